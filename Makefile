@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------
+# Makefile  luazi-clock lock run, plots, tests and sign-off
+# ----------------------------------------------------------------------
+
+CONFIG  := signoff/luazi_clock.toml
+PYTHON  ?= python3
+SIM     := build/signoff/luazi_clock.sim
+export TMPDIR := /tmp
+
+.PHONY: all lock plots test pytest signoff wire-double dev-loop clean
+
+# ---------------------------------------------------------------- main job
+all: lock plots
+
+lock:
+	signoff sim $(CONFIG) loop --corner tt
+
+plots:
+	signoff sim $(CONFIG) osc --corner tt
+	$(PYTHON) scripts/plot_tuning.py --title "Tuning curves, tt at 0 C (transistors, osc bench)" \
+	    $(SIM).osc/spec/osc/tt_temp_0/tuning.csv doc/tuning_tt.png
+	$(PYTHON) scripts/plot_lock.py $(SIM).loop/spec/loop/tt/phase_error.csv doc/lock_tt.png
+
+# ---------------------------------------------------------------- tests
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+# ---------------------------------------------------------------- sweeps
+wire-double:
+	signoff run $(CONFIG) -D wire=double --out build/signoff/wire_double
+
+dev-loop:
+	mkdir -p build/dev_loop
+	printf 'set num_threads=1\n' > build/dev_loop/.spiceinit
+	cd build/dev_loop && ngspice -b ../../benches/dev_loop.sp > dev_loop.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+* ----------------------------------------------------------------------
+* pll.sp  luazi-clock top level, blocks wired
+* ----------------------------------------------------------------------
+* Control inputs are register outputs, static during a lock run.
+
+.subckt pll VDD VSS REF EN BAND3 BAND2 BAND1 BAND0 TRIM3 TRIM2 TRIM1 TRIM0
++ HOLD HSEL1 HSEL0 FUP FDN SSEN CLKOUT PRE REFO
+
+* ---------------------------------------------------------------- reference path
+Xbias    VDD VSS EN VBN VBP                                  bias
+Xrefbuf  VDD VSS REF SCK SCKB PULSE REFO                     refbuf
+Xsampler VDD VSS OSC_S SCK SCKB VS                           sampler
+
+* ---------------------------------------------------------------- pump and filter
+Xpump    VDD VSS VBN VBP VS PULSE SSEN TRIM3 TRIM2 TRIM1 TRIM0
++        FUP FDN VCTRL C1TOP                                 pump
+Xfilter  VDD VSS VCTRL C1TOP HOLD HSEL1 HSEL0                filter
+
+* ---------------------------------------------------------------- oscillator and outputs
+Xring    VDD VSS VCTRL BAND3 BAND2 BAND1 BAND0 EN OSC_S OSC_D OSC_O ring
+Xpre     VDD VSS OSC_D PRE                                   prescaler
+Xoutbuf  VDD VSS OSC_O CLKOUT                                outbuf
+
+.ends pll

@@ -1,0 +1,124 @@
+* ----------------------------------------------------------------------
+* pump.sp  pulse-gated transconductor with helper currents
+* ----------------------------------------------------------------------
+.subckt pump VDD VSS VBN VBP VS PULSE SSEN TRIM3 TRIM2 TRIM1 TRIM0 FUP FDN VCTRL C1TOP
+
+* ---------------------------------------------------------------- reference
+* replica of the isolation inverter, input tied to output
+NRP  VRR   VRR   VDD   VDD  pmos_rvt   l=20n  nfin=1
+NRN  VRR   VRR   VSS   VSS  nmos_rvt   l=20n  nfin=1
+RREF VRR   VREF  {50k*rscale}                            $ filters gate kick from the pair
+CREF VREF  VSS   {50f*cscale}
+
+* ---------------------------------------------------------------- core
+* separate tails, RDEG alone sets gm_u (gm = 1/(RDEG + 2/gm_pair))
+NIA  DA    VREF  SA    VSS  nmos_slvt  l=20n  nfin=6     $ low density for a low Vgs at VS = VREF-0.2
+NIB  DB    VS    SB    VSS  nmos_slvt  l=20n  nfin=6
+RDEG SA    SB    {178k*rscale}                           $ sets gm_u
+NTA  SA    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=1     $ tail, about 0.8 uA from VBN
+NTB  SB    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=1
+NDA  DA    DA    VDD   VDD  pmos_lvt   l=60n  nfin=16    $ diode, 16 units
+NDB  DB    DB    VDD   VDD  pmos_lvt   l=60n  nfin=16
+NMB  NG    DB    VDD   VDD  pmos_lvt   l=60n  nfin=16    $ copies the VS-side current down
+NDN  NG    NG    VSS   VSS  nmos_lvt   l=60n  nfin=16    $ diode, 16 units
+
+* ---------------------------------------------------------------- output slices
+* gm = gm_core*(8+TRIM)/16, binary slices by fin count
+NPS  PSUM  DA    VDD   VDD  pmos_lvt   l=60n  nfin=8
+NP0  PE0   DA    VDD   VDD  pmos_lvt   l=60n  nfin=1
+NP1  PE1   DA    VDD   VDD  pmos_lvt   l=60n  nfin=2
+NP2  PE2   DA    VDD   VDD  pmos_lvt   l=60n  nfin=4
+NP3  PE3   DA    VDD   VDD  pmos_lvt   l=60n  nfin=8
+NQ0  PE0   TB0   PSUM  VDD  pmos_lvt   l=20n  nfin=1
+NQ1  PE1   TB1   PSUM  VDD  pmos_lvt   l=20n  nfin=1
+NQ2  PE2   TB2   PSUM  VDD  pmos_lvt   l=20n  nfin=1
+NQ3  PE3   TB3   PSUM  VDD  pmos_lvt   l=20n  nfin=1
+NNS  NSUM  NG    VSS   VSS  nmos_lvt   l=60n  nfin=8
+NN0  NE0   NG    VSS   VSS  nmos_lvt   l=60n  nfin=1
+NN1  NE1   NG    VSS   VSS  nmos_lvt   l=60n  nfin=2
+NN2  NE2   NG    VSS   VSS  nmos_lvt   l=60n  nfin=4
+NN3  NE3   NG    VSS   VSS  nmos_lvt   l=60n  nfin=8
+NM0  NE0   TRIM0 NSUM  VSS  nmos_lvt   l=20n  nfin=1
+NM1  NE1   TRIM1 NSUM  VSS  nmos_lvt   l=20n  nfin=1
+NM2  NE2   TRIM2 NSUM  VSS  nmos_lvt   l=20n  nfin=1
+NM3  NE3   TRIM3 NSUM  VSS  nmos_lvt   l=20n  nfin=1
+
+* ---------------------------------------------------------------- trim inverters
+NV0P TB0   TRIM0 VDD   VDD  pmos_rvt   l=20n  nfin=1
+NV0N TB0   TRIM0 VSS   VSS  nmos_rvt   l=20n  nfin=1
+NV1P TB1   TRIM1 VDD   VDD  pmos_rvt   l=20n  nfin=1
+NV1N TB1   TRIM1 VSS   VSS  nmos_rvt   l=20n  nfin=1
+NV2P TB2   TRIM2 VDD   VDD  pmos_rvt   l=20n  nfin=1
+NV2N TB2   TRIM2 VSS   VSS  nmos_rvt   l=20n  nfin=1
+NV3P TB3   TRIM3 VDD   VDD  pmos_rvt   l=20n  nfin=1
+NV3N TB3   TRIM3 VSS   VSS  nmos_rvt   l=20n  nfin=1
+
+* ---------------------------------------------------------------- steering
+* switched cascodes, the dump side keeps PSUM and NSUM at their on-state level
+* so the off cascode sees a reverse gate bias and leaks little into VCTRL
+NCP  VCTRL CGP   PSUM  VDD  pmos_lvt   l=20n  nfin=1     $ PSUM near VDD-0.1 when on
+NCN  VCTRL CGN   NSUM  VSS  nmos_lvt   l=20n  nfin=1     $ NSUM near 0.1 when on
+NXP  VSS   CDP   PSUM  VDD  pmos_lvt   l=20n  nfin=1     $ dump
+NXN  VDD   CDN   NSUM  VSS  nmos_lvt   l=20n  nfin=1     $ dump
+
+* ---------------------------------------------------------------- gate drivers
+NGP1 CGP   ONB   VBP   VDD  pmos_rvt   l=20n  nfin=1
+NGP2 CGP   ON    VDD   VDD  pmos_rvt   l=20n  nfin=1
+NGN1 CGN   ON    VBN   VSS  nmos_rvt   l=20n  nfin=1
+NGN2 CGN   ONB   VSS   VSS  nmos_rvt   l=20n  nfin=1
+NDP1 CDP   ON    VBP   VDD  pmos_rvt   l=20n  nfin=1
+NDP2 CDP   ONB   VDD   VDD  pmos_rvt   l=20n  nfin=1
+NDN1 CDN   ONB   VBN   VSS  nmos_rvt   l=20n  nfin=1
+NDN2 CDN   ON    VSS   VSS  nmos_rvt   l=20n  nfin=1
+
+* ---------------------------------------------------------------- gating
+NA1  ONB   PULSE VDD   VDD  pmos_rvt   l=20n  nfin=1
+NA2  ONB   SSEN  VDD   VDD  pmos_rvt   l=20n  nfin=1
+NA3  ONB   PULSE NA    VSS  nmos_rvt   l=20n  nfin=2
+NA4  NA    SSEN  VSS   VSS  nmos_rvt   l=20n  nfin=2
+NO1  ON    ONB   VDD   VDD  pmos_rvt   l=20n  nfin=2
+NO2  ON    ONB   VSS   VSS  nmos_rvt   l=20n  nfin=2
+
+* ---------------------------------------------------------------- helper currents
+NUS  UD    VBP   VDD   VDD  pmos_rvt   l=40n  nfin=72    $ 6x the bias branch, 60 uA
+NUW  C1TOP FUPB  UD    VDD  pmos_lvt   l=20n  nfin=6
+NDS  DD    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=72    $ 6x the bias branch, 60 uA
+NDW  C1TOP FDN   DD    VSS  nmos_lvt   l=20n  nfin=6
+NFP  FUPB  FUP   VDD   VDD  pmos_rvt   l=20n  nfin=1
+NFN  FUPB  FUP   VSS   VSS  nmos_rvt   l=20n  nfin=1
+
+* ---------------------------------------------------------------- wiring
+CW01 VRR   VSS {cwire}
+CW02 VREF  VSS {cwire}
+CW03 DA    VSS {cwire}
+CW04 DB    VSS {cwire}
+CW05 SA    VSS {cwire}
+CW06 SB    VSS {cwire}
+CW07 NG    VSS {cwire}
+CW08 PSUM  VSS {cwire}
+CW09 NSUM  VSS {cwire}
+CW10 PE0   VSS {cwire}
+CW11 PE1   VSS {cwire}
+CW12 PE2   VSS {cwire}
+CW13 PE3   VSS {cwire}
+CW14 NE0   VSS {cwire}
+CW15 NE1   VSS {cwire}
+CW16 NE2   VSS {cwire}
+CW17 NE3   VSS {cwire}
+CW18 TB0   VSS {cwire}
+CW19 TB1   VSS {cwire}
+CW20 TB2   VSS {cwire}
+CW21 TB3   VSS {cwire}
+CW22 CGP   VSS {cwire}
+CW23 CGN   VSS {cwire}
+CW24 CDP   VSS {cwire}
+CW25 CDN   VSS {cwire}
+CW26 ONB   VSS {cwire}
+CW27 ON    VSS {cwire}
+CW28 NA    VSS {cwire}
+CW29 UD    VSS {cwire}
+CW30 DD    VSS {cwire}
+CW31 FUPB  VSS {cwire}
+CW32 VCTRL VSS {cwire}
+CW33 C1TOP VSS {cwire}
+.ends pump

@@ -1,0 +1,1 @@
+* wire_nominal.sp  nominal wire load, set by the corners

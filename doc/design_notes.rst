@@ -1,0 +1,146 @@
+.. ----------------------------------------------------------------------
+.. design_notes.rst  design failures met, with cause and fix
+.. ----------------------------------------------------------------------
+
+==================================
+luazi-clock design notes
+==================================
+
+1. Loop
+=======
+
+The loop numbers were first settled on the behavioural deck
+benches/dev_loop.sp (ideal blocks, development only, never a sign-off
+figure). It was run by hand with S = 15 mV/ps, Kv = 2.8 GHz/V, gm = 6.6 uS,
+tau/T = 0.47 and the filter of the architecture.
+
+1.1 A 5 mV preset slips cycles
+------------------------------
+
+With C1 preset 5 mV high the behavioural loop slipped cycles for the whole
+1 us and never locked. It locked from 3 mV and failed again from 4 mV.
+
+Cause: the detector saturates once the sampled voltage reaches a rail, so the
+largest error current is gm x 0.35 V during the pulse. Through R that holds at
+most gm x 0.35 V x tau/T x R = 2.2 mV of error on C1. Beyond it the pump can't
+hold the phase, and a beat note averages to almost no charge, so there is no
+pull-in either. The plan's own preset tolerance of 5 mV lies outside this
+range.
+
+Fix: the loop bench no longer presets from the oscillator table alone. It
+runs the whole deck open loop (SSEN low, C1 held) and moves C1 by the secant
+rule until the ring is within 0.5 MHz of 6.0 GHz, which is about 0.15 mV.
+
+1.2 Detector slope too steep for the pump's range
+-------------------------------------------------
+
+The first whole-deck runs (transistors, tt) showed an edge of 86 mV/ps at
+OSC_S, because the isolation inverter has the ring's 128 fins and drives only
+the 5 fF hold capacitor. The detector was then linear over only 2 ps, and the
+gm that gives 10 MHz of bandwidth (about 0.9 uS) would hold only 0.3 mV of
+error on C1.
+
+A weaker isolation inverter was tried next, keeping the tap load with dummy
+fins. With 1 to 3 fins the sampler's charge kicked OSC_S so hard that edges
+went missing for a whole reference period, and 10 fins still gave 64 mV/ps.
+
+Fix: a slope network inside the sampler, 2.4 kOhm into 8 fF, rounds the edge
+to about 15 mV/ps at tt (18 mV/ps was measured with 2 kOhm). It follows R C,
+so the slope moves with the passives, and the gain trim does not measure it.
+Its spread over corners is left to the model bench.
+
+1.3 Operating point does not converge
+-------------------------------------
+
+The whole deck's operating point failed in gmin and source stepping, with a
+singular matrix at the internal drain of the sampler's shorted dummy and no
+stable point for the ring.
+
+Fix: the lock run starts with uic from C1, VCTRL and one ring tap, every other
+node at 0 V. The bias starts from there within the first nanoseconds. The
+reference is held so that the first sampling instant falls at 4 ns, after the
+ring has settled and with PULSE low until then.
+
+1.4 Lock run slower than planned
+--------------------------------
+
+The plan took 1.2 s of CPU per ns. The whole deck (about 250 devices with the
+kit's flip-flop loads) takes about 3 s per ns at a 3 ps step, at four Newton
+iterations a time point, almost all of it in the BSIM-CMG model's load. The
+1.0 us lock run therefore takes about 50 minutes a corner.
+
+Fix: none yet. The lock runs start first and run in parallel in CI, which
+then takes about an hour against the aim of 30 minutes.
+
+1.5 Step failures with the FF models
+------------------------------------
+
+At ff (FF models at 0 C, and at 25 C) the whole deck stopped with 'timestep
+too small' within the first few nanoseconds at a 3 ps step. The failure moved
+in time with every change to the deck and followed no one block: it came back
+with the pump, the kit driver, the flip-flop loads or the reference buffer
+replaced, with the ring and the output buffer alone, with gear in place of
+trap, and with a raised iteration limit, looser or tighter tolerances, KLU,
+gmin, rshunt or trapezoidal damping. The same deck ran clean with the FF
+models at 100 C and with the TT models at 0 C. At a 2 ps and a 1.5 ps step it
+ran clean (20 ns each).
+
+Fix: the loop bench tries 3 ps, then 2 ps, then 1.5 ps, and redoes the whole
+corner (open-loop search and lock run) at the first step that passes, since the
+simulated ring frequency moves with the step. The step used is printed as
+step_ps. The cause inside the model was not found.
+
+2. Blocks
+=========
+
+2.1 Pump input range at 0.665 V
+-------------------------------
+
+VS spans about 0.14 to 0.54 V, and no pair at normal fin density covered it.
+An slvt NMOS pair at low density (Vgs near 0.15 V) with separate tails does.
+At VS = VREF - 0.2 V the VS side cuts off gracefully and the tail current
+returns through the degeneration resistor.
+
+2.2 Pump compliance
+-------------------
+
+Even at l = 200 nm the output current moved 11% over VCTRL of 0.15 to
+0.50 V. Switched lvt cascodes on the rvt-referenced bias fixed it to within
+10% at ss (9.95% at VCTRL = 0.50 V, the edge of the budget).
+
+2.3 Pump leakage
+----------------
+
+An slvt off switch at ss and 100 C leaks 6 to 14 nA a fin into VCTRL. Dump
+cascodes now hold the steering node at its on-state level, so the off cascode
+sees a negative Vgs and leaks about 0.1 nA.
+
+2.4 Open block items
+--------------------
+
+These were measured on the block benches (transistors) and are not yet
+mended:
+
+- TRIM codes compress at the top, giving a range of 2.55 against 2.875. The
+  gain trim measures the result, so the loop tolerates it.
+- The hold ladder settles C1 with a time constant of about 115 ns at ss
+  against 80 ns, because of three series transmission gates and the ladder's
+  own resistance.
+- FUP falls to 41 uA at ss with C1TOP at 0.50 V, because the rvt source runs
+  out of headroom.
+
+2.5 Reference path
+------------------
+
+The non-overlap guards of refbuf came out at 24 and 28 ps at ff. Upsizing the
+second delay inverter made them shorter, because it drives the NOR faster.
+Small capacitors on the first delay node fixed them (30 ps at ff). SCKB led SCK
+by 3.7 ps through a 2-fin pass gate, and by 2.2 ps at most through a 1-fin
+gate. The output receiver of 56 fins a side measured 6.1 fF and was cut to 46.
+
+2.6 Kit cells in scratch benches
+--------------------------------
+
+The kit's cell netlists use M devices, which ngspice does not bind to the
+OSDI model. The sign-off tool renames them. Scratch benches need a copy with
+the devices renamed to N and W removed.

@@ -1,0 +1,128 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  review findings against the plan and their cover
+.. ----------------------------------------------------------------------
+
+====================================
+luazi-clock design review
+====================================
+
+1. Scope
+========
+
+The plan was reviewed before circuit design by reviewers who had only the
+specification and the plan. Each finding below was shown with a concrete
+failing case. A second reading of the plan added findings 9 to 11. No limit of
+the specification was eased by any fix.
+
+2. Findings
+===========
+
+The table gives each finding, its severity, the fix taken and the test or run
+that covers it. Where the covering part is not built yet, the part is named and
+listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ff the filter zero rises to 1.58 MHz, and with C1 = 70 pF peaking
+       reaches 1.65 dB at the low end of the gain window.
+     - high
+     - C1 = 100 pF, R = 2 kOhm, C2 = 2 pF. The pump pulse is now the whole
+       hold half-period (finding 10), so its width no longer adds to the
+       gain error.
+     - Rows jitter_peaking, bandwidth_low and bandwidth_high at ff (model
+       bench, not built, listed).
+   * - 2
+     - The old band plan left 7.0 GHz unreached at ss and a gap between the
+       fastest bands. A search counting only at VM could declare a good ring
+       failed.
+     - high
+     - Bands set from the ring's measured spread over corners, fine range at
+       least 1.4 times the largest step, 16 GHz ceiling, end band recounted
+       at VH or VL before failure.
+     - osc bench at both temperature ends of every corner (band_coverage_low,
+       band_coverage_high, band_overlap, oscillator_ceiling,
+       prescaler_range). The recount and the N = 28 case at ss belong to
+       band_search and the calibrate bench (not built, listed).
+   * - 3
+     - A gain trim taking the argmin over codes can never fail, so a ring
+       with a third of the gain still locks with 6.5 MHz of bandwidth.
+     - high
+     - Unclamped code c* = G/Delta - 8, FAIL outside -0.5 to 15.5 or under a
+       floor of Delta, GAIN_TARGET range-checked.
+     - gain_trim and the calibrate case with an unreachable gain (not built,
+       listed). The loop bench's preset uses the same rule on the measured
+       oscillator gain.
+   * - 4
+     - Cold start took 11 to 12 us: the band search stopped a step away, the
+       hold stayed at VH, the helper slewed slowly through R and steered on
+       accumulated phase.
+     - high
+     - Fifth window on the neighbour band, hold back at VM before release,
+       60 uA straight into C1, frequency steps on d before steering.
+     - cold_start row at every corner (calibrate bench, not built, listed).
+       The pump's FUP and FDN sources into C1TOP exist in the first cut.
+   * - 5
+     - Hand-over admitted 16 to 27 MHz of error, and pull-in from there took
+       7 us and tripped loss of lock.
+     - high
+     - Dead zone of one count, hand-over only once e holds within one count
+       for 8 windows, SSEN raised during those windows, pump linear to
+       +-0.2 V.
+     - calibrate case entering hand-over 16 MHz off (not built, listed).
+   * - 6
+     - A lock that settles at e = 2 satisfies neither LOCKED nor loss of lock,
+       so the sequencer hangs with no reason.
+     - medium
+     - e latched as e0, loss of lock at abs(e - e0) >= 3, a time-out on every
+       waiting state, bounded retries ending in FAIL with a reason.
+     - calibrate cases at e = 2 and with a loss of lock, logic bench
+       time-outs (not built, listed).
+   * - 7
+     - Signed loop figures against one-sided limits pass a lock one harmonic
+       low and fail a valid lagging start.
+     - medium
+     - Judged figures are magnitudes. Signed values go out as
+       start_error_signed_ps and cycle_error_signed.
+     - tests/test_measure.py (cases of +-1 cycle and +-30 ps) and the loop
+       bench rows lock_start_error and lock_cycle_count.
+   * - 8
+     - A 1 us lock run is needed at ss because a preset error in C1 decays
+       with R C1.
+     - medium
+     - 1.0 us lock run started first in CI. The preset is found on the whole
+       deck itself (finding 12 in the design notes), well inside 5 mV.
+     - lock_every_corner at ss.
+   * - 9
+     - Steering C1 on the accumulated error e is a double integrator, so the
+       helper overshoots to the opposite frequency error and times out.
+     - high
+     - Steer on frequency: at abs(e) = 2, one charge proportional to e over
+       the windows elapsed, then clear e and measure again.
+     - freq_track and cold starts at all nine N with swept residual error
+       (not built, listed; the rule is in the freq_track description).
+   * - 10
+     - A bias-tracked pulse delay follows R C, so the 400 ps pulse moves by
+       +32% and -28% over corners, beyond the whole gain window.
+     - high
+     - The pump is gated for the hold half-period, from just after SCK falls
+       to just before it rises, and gm is cut to one fifth (about 6.6 uS at
+       TRIM = 7). The width then moves only by two gate delays in 2 ns.
+     - refbuf's pulse width at every corner in the loop bench (printed as
+       pulse_width_ps), and the model rows (not built, listed).
+   * - 11
+     - LOCKED rises within 1 us with a dead detector 5 MHz off, because d
+       stays within one count for any error under 62.5 MHz.
+     - high
+     - LOCKED only after e stays within one count of a latched value for 32
+       windows, restarting whenever it leaves, and the failed-return count
+       cleared only then.
+     - lock_detect and a calibrate case with a dead detector (not built,
+       listed; the rule is in the lock_detect description).

@@ -1,0 +1,360 @@
+# ----------------------------------------------------------------------
+# osc.py  oscillator deck, runs and edge measurements
+# ----------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+CEILING_HZ      = 16e9
+STEPS_PER_CYCLE = 50
+SETTLE_CYCLES   = 4
+START_EDGES     = 1
+PRE_INTERVALS   = 4
+DIVIDE          = 8
+BAND_RATIO      = 1.15
+TIMEOUT_S       = 900
+
+FAILURE = re.compile(
+    r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+    r"singular matrix|no such vector|unable to open|simulation interrupted|"
+    r"too (few|many) parameters|unknown (parameter|subckt|model)|could not find"
+)
+
+
+class OscError(RuntimeError):
+    pass
+
+
+RERUNS = []
+
+
+# ---------------------------------------------------------------- edge measurement
+
+def rising_crossings(time, value, level):
+    """Times where VALUE rises through LEVEL, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise OscError("time and value must be 1-D arrays of equal length")
+    if time.size < 2:
+        raise OscError("waveform has fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise OscError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise OscError("time is not strictly increasing")
+
+    below, above = value[:-1] < level, value[1:] >= level
+    index = np.nonzero(below & above)[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mean_frequency(edges):
+    """Mean frequency from a run of rising edges, first to last."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise OscError("fewer than two edges, no oscillation to measure")
+    span = edges[-1] - edges[0]
+    if span <= 0:
+        raise OscError("edges are not in time order")
+    return (edges.size - 1) / span
+
+
+def divider_counts(fast_edges, slow_edges):
+    """Fast edges in each interval between consecutive slow edges, half open [a, b)."""
+    fast_edges = np.asarray(fast_edges, dtype=float)
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    if slow_edges.size < 2:
+        raise OscError("fewer than two divided edges, no interval to count")
+    position = np.searchsorted(fast_edges, slow_edges, side="left")
+    return np.diff(position)
+
+
+def divides_exactly(fast_edges, slow_edges, ratio=DIVIDE):
+    return bool(np.all(divider_counts(fast_edges, slow_edges) == ratio))
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file holding COLUMNS vectors against one time axis."""
+    path = Path(path)
+    if not path.is_file():
+        raise OscError(f"{path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * columns:
+            raise OscError(f"{path}:{number}: expected {2 * columns} fields, got {len(fields)}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError:
+            raise OscError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise OscError(f"{path} holds no waveform")
+    data = np.array(rows)
+    time = data[:, 0]
+    for k in range(1, columns):
+        if not np.array_equal(time, data[:, 2 * k]):
+            raise OscError(f"{path}: vectors do not share one time axis")
+    return time, [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def measure_waveform(time, osc, pre, vdd, stop_time):
+    """Frequency of OSC_D and the prescaler check for one run.
+
+    Returns (frequency_hz, prescaler_ok, enough) where enough is False when the
+    run held too few cycles to judge; the caller must then run longer."""
+    if time[-1] < stop_time * (1 - 1e-6):
+        raise OscError(f"run stopped at {time[-1]:.4g} s, short of {stop_time:.4g} s")
+    level = vdd / 2
+    osc_edges = rising_crossings(time, osc, level)
+    if osc_edges.size < SETTLE_CYCLES + 3:
+        raise OscError(f"no oscillation: {osc_edges.size} rising edges on OSC_D")
+
+    # From a zero start the divider may run short periods until the ring has
+    # settled, so the first PRE edge after that still belongs to start-up.
+    settled = osc_edges[SETTLE_CYCLES]
+    pre_edges = rising_crossings(time, pre, level)
+    pre_edges = pre_edges[pre_edges > settled][START_EDGES:]
+    needed = SETTLE_CYCLES + DIVIDE * (PRE_INTERVALS + START_EDGES + 1) + 1
+    long_enough = osc_edges.size >= needed
+
+    if pre_edges.size >= PRE_INTERVALS + 1:
+        window = osc_edges[(osc_edges >= pre_edges[0]) & (osc_edges <= pre_edges[-1])]
+        if window.size < 20:
+            window = osc_edges[SETTLE_CYCLES:]
+        frequency = mean_frequency(window)
+        return frequency, divides_exactly(osc_edges, pre_edges), True
+
+    # too few PRE edges: a broken divider if the run held enough cycles
+    frequency = mean_frequency(osc_edges[SETTLE_CYCLES:])
+    return frequency, False, long_enough
+
+
+# ---------------------------------------------------------------- deck
+
+def deck_text(header, netlist, band, vctrl, vdd, step, stop_time, data_path, extra_lines=()):
+    bits = [(band >> k) & 1 for k in (3, 2, 1, 0)]
+    lines = [
+        f"* oscillator band {band} at VCTRL {vctrl:.4f} V",
+        f".include {header}",
+        f".include {netlist}",
+        f".param vctrl={vctrl:.6f}",
+        "",
+        "VDD    vdd    0  {vdd}",
+        "VEN    en     0  {vdd}",
+        "VCTRL  vctrl  0  {vctrl}",
+    ]
+    for k, bit in zip((3, 2, 1, 0), bits):
+        lines.append(f"VBAND{k} band{k} 0  {'{vdd}' if bit else '0'}")
+    lines += [
+        "",
+        "XRING  vdd 0 vctrl band3 band2 band1 band0 en osc_s osc_d osc_o  ring",
+        "XPRE   vdd 0 osc_d pre  prescaler",
+        "XSAMP  vdd 0 osc_s vdd 0 vs  sampler",
+        "XOBUF  vdd 0 osc_o clkout  outbuf",
+        "XCNT   0 vdd pre cnt_d cnt_d  DFFHQNx1_ASAP7_75t_R",
+        "",
+        "* The run starts from uic with every node at 0 V except one ring tap. The",
+        "* prescaler's dynamic nodes give no operating point, and a zero start is",
+        "* also the power-up case the divider must survive.",
+        f".ic v(xring.tap1)={vdd:.4f}",
+        ".options method=trap",
+    ]
+    lines += list(extra_lines)
+    lines += [
+        ".control",
+        "set noaskquit",
+        f"tran {step:.6e} {stop_time:.9e} 0 {step:.6e} uic",
+        "set wr_singlescale=false",
+        f"wrdata {data_path} v(osc_d) v(pre)",
+        "echo OSC_RUN_DONE",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(text, folder, name, timeout=TIMEOUT_S):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise OscError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise OscError(f"{deck} timed out after {timeout} s") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if "timestep too small" in output.lower():
+        raise OscError(f"{deck}: ngspice reported timestep too small, see {log}")
+    match = FAILURE.search(output)
+    if match:
+        raise OscError(f"{deck}: ngspice reported {match.group(0).strip()!r}, see {log}")
+    if done.returncode != 0:
+        raise OscError(f"{deck}: ngspice exited {done.returncode}, see {log}")
+    if "OSC_RUN_DONE" not in output:
+        raise OscError(f"{deck}: control block did not finish, see {log}")
+
+
+def simulate_point(header, netlist, folder, band, vctrl, vdd, f_upper, f_lower, extra_lines=()):
+    """One run at (band, vctrl). Returns (frequency_hz, prescaler_ok)."""
+    name = f"osc_b{band:02d}_v{round(vctrl * 1000):03d}"
+    data = Path(folder) / f"{name}.dat"
+    step = 1.0 / (STEPS_PER_CYCLE * f_upper)
+    cycles = SETTLE_CYCLES + DIVIDE * (PRE_INTERVALS + START_EDGES + 1) + 2
+    stop_time = cycles / f_lower
+
+    for attempt in range(4):
+        if data.exists():
+            data.unlink()
+        try:
+            run_deck(deck_text(header, netlist, band, vctrl, vdd, step, stop_time, data.name,
+                               extra_lines), folder, name)
+        except OscError as fault:
+            # The trapezoidal rule rings on OSC_S, whose sampler load settles faster
+            # than one step, and a run can stop with timestep too small. Rerun that
+            # point at half the step.
+            if "timestep too small" not in str(fault).lower() or attempt == 3:
+                raise
+            RERUNS.append((band, vctrl, step))
+            step /= 2
+            continue
+        time, (osc, pre) = read_wrdata(data, 2)
+        frequency, prescaler_ok, enough = measure_waveform(time, osc, pre, vdd, stop_time)
+        coarse = step > 1.25 / (STEPS_PER_CYCLE * frequency)
+        if enough and not coarse:
+            return frequency, prescaler_ok
+        step = min(step, 1.0 / (STEPS_PER_CYCLE * frequency))
+        stop_time = max(stop_time, 1.2 * cycles / frequency)
+    raise OscError(f"band {band} VCTRL {vctrl}: no settled run after four attempts")
+
+
+def probe(header, netlist, folder, band, vctrl, vdd, extra_lines=()):
+    """Short run at the ceiling step to seed the step and length of the sweep."""
+    name = f"osc_probe_b{band:02d}"
+    data = Path(folder) / f"{name}.dat"
+    step = 1.0 / (STEPS_PER_CYCLE * CEILING_HZ)
+    stop_time = 3e-9
+    run_deck(deck_text(header, netlist, band, vctrl, vdd, step, stop_time, data.name, extra_lines),
+             folder, name)
+    time, (osc, _) = read_wrdata(data, 2)
+    if time[-1] < stop_time * (1 - 1e-6):
+        raise OscError(f"probe stopped at {time[-1]:.4g} s, short of {stop_time:.4g} s")
+    edges = rising_crossings(time, osc, vdd / 2)
+    if edges.size < 4:
+        raise OscError(f"no oscillation in the probe of band {band}")
+    return mean_frequency(edges[2:])
+
+
+# ---------------------------------------------------------------- sweep
+
+def measure_points(points, header, netlist, folder, vdd, extra_lines=()):
+    """Frequency and prescaler check at each (band, vctrl) of POINTS.
+
+    Points run fastest first, so that every step size comes from a point
+    already measured that is at least as fast (f rises with band and VCTRL).
+    Returns {(band, vctrl): (frequency_hz, prescaler_ok)}."""
+    points = sorted({(int(b), float(v)) for b, v in points}, key=lambda p: (-p[0], -p[1]))
+    if not points:
+        raise OscError("no points to measure")
+    for band, vctrl in points:
+        if not 0 <= band <= 15:
+            raise OscError(f"band {band} is outside 0 to 15")
+        if not 0.0 <= vctrl <= vdd:
+            raise OscError(f"VCTRL {vctrl} V is outside the supply")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise OscError(f"{path} does not exist")
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    # Under sign-off SPICE_USERINIT_DIR points ngspice at the tool's own start-up
+    # file, and a second one here would shadow it, so write one only when run alone.
+    if "SPICE_USERINIT_DIR" not in os.environ and not (folder / ".spiceinit").exists():
+        (folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+
+    results = {}
+    first = probe(header, netlist, folder, *points[0], vdd, extra_lines)
+    for band, vctrl in points:
+        faster = [f for (b, v), (f, _) in results.items() if b >= band and v >= vctrl]
+        f_upper = min(faster) if faster else 1.1 * first
+        f_lower = f_upper / BAND_RATIO
+        results[(band, vctrl)] = simulate_point(header, netlist, folder, band, vctrl, vdd,
+                                                f_upper, f_lower, extra_lines)
+    return results
+
+
+def corner_from_environment():
+    """Header, netlist, run folder and supply handed over by the sign-off tool."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise OscError(f"{missing.args[0]} is not set") from None
+    except ValueError:
+        raise OscError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    return header, netlist, folder, vdd
+
+
+def frequency_table(points, extra_lines=(), folder=None):
+    """f(band, vctrl) in Hz at the corner of the environment, for the loop bench."""
+    header, netlist, run_folder, vdd = corner_from_environment()
+    folder = Path(folder) if folder else run_folder / "osc"
+    results = measure_points(points, header, netlist, folder, vdd, extra_lines)
+    return {point: frequency for point, (frequency, _) in results.items()}
+
+
+# ---------------------------------------------------------------- band plan figures
+
+def band_ranges(table, bands, vctrl):
+    """Lowest and highest frequency of each band over the control points, in GHz."""
+    ranges = {}
+    for band in bands:
+        try:
+            values = [table[(band, v)][0] / 1e9 for v in vctrl]
+        except KeyError as missing:
+            raise OscError(f"no result at {missing.args[0]}") from None
+        ranges[band] = (min(values), max(values))
+    return ranges
+
+
+def least_overlap(ranges, low=5.0, high=7.0):
+    """Least overlap of adjacent bands that both reach into low to high, in % of their step.
+
+    Negative means a gap. Raises when no pair reaches into the window."""
+    worst = None
+    bands = sorted(ranges)
+    for below, above in zip(bands, bands[1:]):
+        lo_a, hi_a = ranges[below]
+        lo_b, hi_b = ranges[above]
+        if hi_a < low or lo_a > high or hi_b < low or lo_b > high:
+            continue
+        step = lo_b - lo_a
+        if step <= 0:
+            raise OscError(f"band {above} starts no higher than band {below}")
+        overlap = 100.0 * (hi_a - lo_b) / step
+        worst = overlap if worst is None else min(worst, overlap)
+    if worst is None:
+        raise OscError(f"no adjacent pair of bands reaches into {low} to {high} GHz")
+    return worst
+
+
+def gain_per_volt(f_low, f_mid, f_high, v_low, v_high):
+    """Kv/f0 across the control range, normalised to the middle point."""
+    if v_high <= v_low or f_mid <= 0:
+        raise OscError("control points out of order or no frequency")
+    return (f_high - f_low) / (v_high - v_low) / f_mid

@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------
+# test_loop.py  lock-run presets, deck and ngspice checks
+# ----------------------------------------------------------------------
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from luazi import loop, ngspice  # noqa: E402
+
+RC_DECK = """rc step
+V1 in 0 PULSE(0 1 1n 10p 10p 5n 10n)
+R1 in out 1k
+C1 out 0 1p
+.tran 10p {stop}
+.control
+run
+let last_time = time[length(time)-1]
+print last_time
+.endc
+.end
+"""
+
+
+# ---------------------------------------------------------------- codes
+def test_bits_most_significant_first():
+    assert loop.bits(10) == [1, 0, 1, 0]
+    assert loop.bits(1) == [0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("code", [-1, 16])
+def test_bits_out_of_range(code):
+    with pytest.raises(ValueError):
+        loop.bits(code)
+
+
+@pytest.mark.parametrize("kv, code", [(2.8e9, 7), (3.59e9, 4), (2.1e9, 12), (1.0e9, 15), (6.0e9, 0)])
+def test_trim_holds_gain_product(kv, code):
+    assert loop.trim_code(kv) == code
+
+
+def test_trim_falls_as_gain_rises():
+    assert loop.trim_code(2.4e9) > loop.trim_code(3.2e9)
+
+
+# ---------------------------------------------------------------- deck
+def test_deck_ties_codes_to_rails():
+    preset = loop.Preset(band=10, trim=4, vctrl=0.3281, delay=3.9e-9)
+    text = loop.deck("h.sp", "n.sp", preset, ssen=1, stop=1e-6, ring_kick={"tap1": 0.0}, out="x.dat")
+    line = next(row for row in text.split("\n") if row.startswith("Xpll"))
+    assert line.split()[5:13] == ["vip", "0", "vip", "0", "0", "vip", "0", "0"]
+    assert line.split()[18] == "vip"
+    assert "3.900000e-09" in text
+    assert "v(xpll.c1top)=0.328100" in text
+    assert "v(xpll.xring.tap1)=0.0" in text
+
+
+def test_deck_open_loop_disables_pump():
+    preset = loop.Preset(band=0, trim=0, vctrl=0.3)
+    text = loop.deck("h.sp", "n.sp", preset, ssen=0, stop=3e-8, ring_kick={}, out="x.dat")
+    line = next(row for row in text.split("\n") if row.startswith("Xpll"))
+    assert line.split()[18] == "0"
+
+
+# ---------------------------------------------------------------- ngspice runs
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@needs_ngspice
+def test_run_reaches_stop(tmp_path):
+    text = ngspice.run(RC_DECK.format(stop="20n"), tmp_path, "rc", stop_time=20e-9)
+    assert "last_time" in text
+
+
+@needs_ngspice
+def test_run_short_of_stop_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="short of"):
+        ngspice.run(RC_DECK.format(stop="20n"), tmp_path, "rc", stop_time=40e-9)
+
+
+@needs_ngspice
+def test_run_with_error_fails(tmp_path):
+    broken = RC_DECK.format(stop="20n").replace("R1 in out 1k", "R1 in out {missing}")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(broken, tmp_path, "rc", stop_time=20e-9)
+
+
+def test_environment_missing(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ngspice.SimulationError, match="SIGNOFF_HEADER"):
+        ngspice.environment_header()
+
+
+
+# ---------------------------------------------------------------- failure classes
+def fake_ngspice(folder, text, code):
+    script = folder / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {code}\n")
+    script.chmod(0o755)
+    return str(script.parent)
+
+
+def test_step_failure_told_apart(tmp_path, monkeypatch):
+    text = 'doAnalyses: TRAN:  Timestep too small; time = 1.3e-09, timestep = 3.75e-24: trouble with node "x"'
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, text, 1), prepend=":")
+    with pytest.raises(ngspice.StepFailure):
+        ngspice.run("deck", tmp_path, "fake", stop_time=1e-6)
+
+
+def test_other_error_is_not_a_step_failure(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "Error: unknown subckt: xpll", 1), prepend=":")
+    with pytest.raises(ngspice.SimulationError) as raised:
+        ngspice.run("deck", tmp_path, "fake", stop_time=1e-6)
+    assert not isinstance(raised.value, ngspice.StepFailure)
+
+
+def test_exit_zero_without_last_time_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "No. of Data Rows : 10", 0), prepend=":")
+    with pytest.raises(ngspice.SimulationError, match="no last_time"):
+        ngspice.run("deck", tmp_path, "fake", stop_time=1e-6)
