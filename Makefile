@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIM     := build/signoff/luazi_clock.sim
 export TMPDIR := /tmp
 
-.PHONY: all lock plots test pytest signoff wire-double dev-loop clean
+.PHONY: all lock plots test pytest signoff wire-double dev-loop dev-swap clean
 
 # ---------------------------------------------------------------- main job
 all: lock plots
@@ -29,8 +29,6 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
-	@echo "---- signoff/pending"
-	@cat signoff/pending
 
 # ---------------------------------------------------------------- sweeps
 wire-double:
@@ -40,6 +38,10 @@ dev-loop:
 	mkdir -p build/dev_loop
 	printf 'set num_threads=1\n' > build/dev_loop/.spiceinit
 	cd build/dev_loop && ngspice -b ../../benches/dev_loop.sp > dev_loop.log
+
+dev-swap: lock
+	$(PYTHON) benches/dev_swap.py characterise
+	$(PYTHON) benches/dev_swap.py sequence
 
 clean:
 	rm -rf build

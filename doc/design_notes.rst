@@ -90,6 +90,71 @@ corner (open-loop search and lock run) at the first step that passes, since the
 simulated ring frequency moves with the step. The step used is printed as
 step_ps. The cause inside the model was not found.
 
+1.6 Block swaps
+---------------
+
+After the behavioural loop settled the numbers, the blocks were moved to
+transistors one group at a time in benches/dev_swap.py (development deck, tt,
+band 10, TRIM 1, 400 ns at a 3 ps step, C1 preset within 1 MHz of 6.0 GHz,
+start 40 ps off). Stand-ins take their values from the transistor blocks: VBN
+0.339 V, VBP 0.356 V, gm 4.16 uS at TRIM 1, Kv 4.43 GHz/V and a 71 mV/ps edge
+at OSC_S. The table below gives each run's outcome. Step g is the whole
+transistor loop, which the loop bench runs for 1.0 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - On transistors
+     - Outcome
+     - Settled offset (ps)
+     - Largest error about it, last 50 cycles (ps)
+   * - a
+     - none
+     - locked
+     - -25.6
+     - 2.52
+   * - b
+     - refbuf
+     - SWAP_B
+   * - c
+     - refbuf, sampler
+     - SWAP_C
+   * - d
+     - refbuf, sampler, pump, bias
+     - locked
+     - -33.3
+     - 2.96
+   * - e
+     - as d, and filter
+     - locked
+     - -33.3
+     - 2.97
+   * - f
+     - as e, and ring
+     - locked
+     - -35.8
+     - 3.32
+   * - g
+     - every block
+     - locked (loop bench, 1.0 us)
+     - -27.3
+     - 0.02
+
+No swap slipped a cycle, and every 32-cycle count was exact. The 400 ns runs
+still drift by about 4 ps over their last 50 cycles, which is the R C1 tail.
+The settled offset is where the slope network's output crosses VREF, about
+2.4 kOhm x 13 fF after the OSC_S crossing, plus 7 mV of pump offset.
+
+Three failures were met on the way. The first mixed decks ran as slowly as
+transistors, because the kit flip-flop loads and hard behavioural steps forced
+8 Newton iterations a point. The flip-flops now sit only behind transistor
+drivers, and behavioural steps are 10 mV tanh edges. An ideal switch straight
+on OSC_S gave a 71 mV/ps detector, so the sampler stand-in keeps the slope
+network. Swapping in the ring moved the C1 preset by 8.9 mV, because the
+capacitor stand-ins for the prescaler and output buffer loaded the ring less
+than the real blocks. A second open-loop run found the new preset.
+
 2. Blocks
 =========
 

@@ -115,8 +115,10 @@ listed in signoff/pending.
      - The pump is gated for the hold half-period, from just after SCK falls
        to just before it rises, and gm is cut to one fifth (about 6.6 uS at
        TRIM = 7). The width then moves only by two gate delays in 2 ns.
-     - refbuf's pulse width at every corner in the loop bench (printed as
-       pulse_width_ps), and the model rows (not built, listed).
+     - The project's own row pump_pulse_width holds PULSE within 8% of its
+       1959 ps at every corner (loop bench). The block bench of refbuf gave
+       -1.0% to +0.6% over tt, ss and ff at 0 and 100 C (transistors).
+       The model rows are not built and are listed.
    * - 11
      - LOCKED rises within 1 us with a dead detector 5 MHz off, because d
        stays within one count for any error under 62.5 MHz.

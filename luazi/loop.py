@@ -92,6 +92,24 @@ def waveforms(path):
     return time, data
 
 
+def free_running(time, osc, sck, vdd, delay, name):
+    """Frequency of OSC_S after OPEN_FROM, and the phase error at the first sampling instant after DELAY."""
+    rises = measure.crossings(time, osc, vdd / 2, "rise")
+    kept = rises[rises > OPEN_FROM]
+    if len(kept) < 20:
+        raise ngspice.SimulationError(f"{name}: the ring gave {len(kept)} rising edges after {OPEN_FROM:.3g} s")
+    frequency = (len(kept) - 1) / (kept[-1] - kept[0])
+
+    # A uic start can toggle SCK once before the reference arrives, so the
+    # first sampling instant is the first falling edge after the delay.
+    samples = measure.crossings(time, sck, vdd / 2, "fall")
+    samples = samples[samples > delay]
+    if not len(samples):
+        raise ngspice.SimulationError(f"{name}: SCK never fell after {delay:.3g} s")
+    first = measure.phase_errors(samples[:1], rises)[0]
+    return frequency, first
+
+
 def open_loop(header, netlist, folder, preset, ring_kick, name):
     """Frequency of the free-running ring inside the whole deck, pump disabled, C1 held at the preset."""
     out = f"{name}.dat"
@@ -99,13 +117,7 @@ def open_loop(header, netlist, folder, preset, ring_kick, name):
                 folder, name, stop_time=OPEN_TIME)
     time, data = waveforms(Path(folder) / out)
     vdd = float(np.max(data["v(xpll.sck)"]))
-    rises = measure.crossings(time, data["v(xpll.osc_s)"], vdd / 2, "rise")
-    kept = rises[rises > OPEN_FROM]
-    if len(kept) < 20:
-        raise ngspice.SimulationError(f"{name}: the ring gave {len(kept)} rising edges after {OPEN_FROM:.3g} s")
-    frequency = (len(kept) - 1) / (kept[-1] - kept[0])
-    samples = measure.crossings(time, data["v(xpll.sck)"], vdd / 2, "fall")
-    first = measure.phase_errors(samples[:1], rises)[0]
+    frequency, first = free_running(time, data["v(xpll.osc_s)"], data["v(xpll.sck)"], vdd, preset.delay, name)
     (Path(folder) / out).unlink()
     return frequency, first
 

@@ -9,7 +9,8 @@ from pathlib import Path
 
 FAILURE = re.compile(
     r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-    r"singular matrix|no such vector|unable to open|too (few|many) parameters"
+    r"singular matrix|no such vector|unable to open|simulation interrupted|"
+    r"too (few|many) parameters|unknown (parameter|subckt|model)|could not find"
 )
 
 

@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------
 
 import os
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
+
+from . import measure, ngspice
 
 CEILING_HZ      = 16e9
 STEPS_PER_CYCLE = 50
@@ -18,14 +18,7 @@ DIVIDE          = 8
 BAND_RATIO      = 1.15
 TIMEOUT_S       = 900
 
-FAILURE = re.compile(
-    r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-    r"singular matrix|no such vector|unable to open|simulation interrupted|"
-    r"too (few|many) parameters|unknown (parameter|subckt|model)|could not find"
-)
-
-
-class OscError(RuntimeError):
+class OscError(ngspice.SimulationError):
     pass
 
 
@@ -36,22 +29,10 @@ RERUNS = []
 
 def rising_crossings(time, value, level):
     """Times where VALUE rises through LEVEL, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape:
-        raise OscError("time and value must be 1-D arrays of equal length")
-    if time.size < 2:
-        raise OscError("waveform has fewer than two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise OscError("waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise OscError("time is not strictly increasing")
-
-    below, above = value[:-1] < level, value[1:] >= level
-    index = np.nonzero(below & above)[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    try:
+        return measure.crossings(time, value, level, "rise")
+    except ValueError as fault:
+        raise OscError(str(fault)) from None
 
 
 def mean_frequency(edges):
@@ -81,28 +62,12 @@ def divides_exactly(fast_edges, slow_edges, ratio=DIVIDE):
 
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file holding COLUMNS vectors against one time axis."""
-    path = Path(path)
-    if not path.is_file():
-        raise OscError(f"{path} was not written")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2 * columns:
-            raise OscError(f"{path}:{number}: expected {2 * columns} fields, got {len(fields)}")
-        try:
-            rows.append([float(x) for x in fields])
-        except ValueError:
-            raise OscError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
-    if len(rows) < 2:
-        raise OscError(f"{path} holds no waveform")
-    data = np.array(rows)
-    time = data[:, 0]
-    for k in range(1, columns):
-        if not np.array_equal(time, data[:, 2 * k]):
-            raise OscError(f"{path}: vectors do not share one time axis")
-    return time, [data[:, 2 * k + 1] for k in range(columns)]
+    names = [f"v{k}" for k in range(columns)]
+    try:
+        time, data = measure.read_wrdata(path, names)
+    except ValueError as fault:
+        raise OscError(str(fault)) from None
+    return time, [data[name] for name in names]
 
 
 def measure_waveform(time, osc, pre, vdd, stop_time):
@@ -174,37 +139,22 @@ def deck_text(header, netlist, band, vctrl, vdd, step, stop_time, data_path, ext
         f"tran {step:.6e} {stop_time:.9e} 0 {step:.6e} uic",
         "set wr_singlescale=false",
         f"wrdata {data_path} v(osc_d) v(pre)",
-        "echo OSC_RUN_DONE",
+        "let last_time = time[length(time)-1]",
+        "print last_time",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def run_deck(text, folder, name, timeout=TIMEOUT_S):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
+def run_deck(text, folder, name, stop_time=None, timeout=TIMEOUT_S):
+    Path(folder).mkdir(parents=True, exist_ok=True)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise OscError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise OscError(f"{deck} timed out after {timeout} s") from None
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    if "timestep too small" in output.lower():
-        raise OscError(f"{deck}: ngspice reported timestep too small, see {log}")
-    match = FAILURE.search(output)
-    if match:
-        raise OscError(f"{deck}: ngspice reported {match.group(0).strip()!r}, see {log}")
-    if done.returncode != 0:
-        raise OscError(f"{deck}: ngspice exited {done.returncode}, see {log}")
-    if "OSC_RUN_DONE" not in output:
-        raise OscError(f"{deck}: control block did not finish, see {log}")
+        ngspice.run(text, folder, name, stop_time=stop_time, timeout=timeout)
+    except ngspice.StepFailure:
+        raise
+    except ngspice.SimulationError as fault:
+        raise OscError(str(fault)) from None
 
 
 def simulate_point(header, netlist, folder, band, vctrl, vdd, f_upper, f_lower, extra_lines=()):
@@ -220,12 +170,12 @@ def simulate_point(header, netlist, folder, band, vctrl, vdd, f_upper, f_lower, 
             data.unlink()
         try:
             run_deck(deck_text(header, netlist, band, vctrl, vdd, step, stop_time, data.name,
-                               extra_lines), folder, name)
-        except OscError as fault:
+                               extra_lines), folder, name, stop_time)
+        except ngspice.StepFailure:
             # The trapezoidal rule rings on OSC_S, whose sampler load settles faster
             # than one step, and a run can stop with timestep too small. Rerun that
             # point at half the step.
-            if "timestep too small" not in str(fault).lower() or attempt == 3:
+            if attempt == 3:
                 raise
             RERUNS.append((band, vctrl, step))
             step /= 2
@@ -247,7 +197,7 @@ def probe(header, netlist, folder, band, vctrl, vdd, extra_lines=()):
     step = 1.0 / (STEPS_PER_CYCLE * CEILING_HZ)
     stop_time = 3e-9
     run_deck(deck_text(header, netlist, band, vctrl, vdd, step, stop_time, data.name, extra_lines),
-             folder, name)
+             folder, name, stop_time)
     time, (osc, _) = read_wrdata(data, 2)
     if time[-1] < stop_time * (1 - 1e-6):
         raise OscError(f"probe stopped at {time[-1]:.4g} s, short of {stop_time:.4g} s")

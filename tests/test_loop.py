@@ -6,6 +6,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -123,3 +124,31 @@ def test_exit_zero_without_last_time_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "No. of Data Rows : 10", 0), prepend=":")
     with pytest.raises(ngspice.SimulationError, match="no last_time"):
         ngspice.run("deck", tmp_path, "fake", stop_time=1e-6)
+
+
+# ---------------------------------------------------------------- open-loop figures
+def square(time, period, delay, vdd=0.7, edge=10e-12):
+    phase = np.mod(time - delay, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    return vdd * (rising - falling)
+
+
+def test_free_running_skips_the_early_toggle():
+    time = np.arange(0, 30e-9, 1e-12)
+    osc = square(time, 1 / 6e9, 30e-12)
+    sck = 0.7 * np.ones_like(time)
+    sck[(time > 5e-12) & (time < 20e-12)] = 0.0
+    sck[time > 4.1e-9] = 0.0
+    frequency, first = loop.free_running(time, osc, sck, 0.7, 4e-9, "synthetic")
+    assert frequency == pytest.approx(6e9, rel=1e-4)
+    rises = 30e-12 + 5e-12 + np.arange(0, 200) / 6e9
+    expected = rises[np.argmin(abs(rises - 4.1e-9))] - 4.1e-9
+    assert first == pytest.approx(expected, abs=1e-12)
+
+
+def test_free_running_without_a_sampling_edge_fails():
+    time = np.arange(0, 30e-9, 1e-12)
+    osc = square(time, 1 / 6e9, 30e-12)
+    with pytest.raises(ngspice.SimulationError, match="SCK never fell"):
+        loop.free_running(time, osc, 0.7 * np.ones_like(time), 0.7, 4e-9, "synthetic")

@@ -184,15 +184,15 @@ def test_gain_per_volt_sign_and_scale():
 # ---------------------------------------------------------------- ngspice failures
 
 def test_deck_with_unknown_subcircuit_raises(tmp_path):
-    text = "* broken deck\nX1 a 0 nosuchcell\n.control\ntran 1p 10p\necho OSC_RUN_DONE\n.endc\n.end\n"
+    text = "* broken deck\nX1 a 0 nosuchcell\n.control\ntran 1p 10p\n.endc\n.end\n"
     with pytest.raises(osc.OscError):
-        osc.run_deck(text, tmp_path, "broken", timeout=60)
+        osc.run_deck(text, tmp_path, "broken", stop_time=10e-12, timeout=60)
 
 
-def test_deck_that_never_finishes_its_control_block_raises(tmp_path):
-    text = "* no marker\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
+def test_deck_that_never_reports_its_last_time_point_raises(tmp_path):
+    text = "* no transient\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(osc.OscError):
-        osc.run_deck(text, tmp_path, "silent", timeout=60)
+        osc.run_deck(text, tmp_path, "silent", stop_time=1e-9, timeout=60)
 
 
 def divided_pair(periods, fast=8e9, step=1e-12):

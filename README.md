@@ -27,7 +27,46 @@ detector's capture range before it hands over.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the first results. Every figure comes from the
+transistors (the SPICE schematics of circuits/ with the kit's BSIM-CMG models,
+no layout), from the sign-off benches run one corner at a time with
+`signoff sim signoff/luazi_clock.toml BENCH --corner C`. The osc bench runs
+each corner at 0 and 100 °C and the worst of the two is given. Corners are tt
+(0.70 V, 25 °C), ss (0.665 V, 100 °C, R +20%, C +10%) and ff (0.735 V, 0 °C,
+R −20%, C −10%).
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| lowest frequency of the slowest band (GHz) | ≤ 5.0 | 2.98 | 2.11 | 4.08 |
+| highest frequency of the fastest band (GHz) | ≥ 7.0 | 10.17 | 7.65 | 12.99 |
+| least overlap of adjacent bands in 5 to 7 GHz (% of step) | ≥ 20 | 105.9 | 74.8 | 137.4 |
+| fastest frequency of any band (GHz) | ≤ 16 | 10.62 | 7.91 | 13.68 |
+| bands the prescaler fails to divide by 8 | 0 | 0 | 0 | 0 |
+| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.022 | 0.46 | FF_PHASE |
+| start error from the settled value (ps) | ≥ 20 | 66.7 | 77.6 | FF_START |
+| output cycles in 32 reference cycles less 32N | 0 | 0 | 0 | FF_CYCLE |
+| power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.99 | 0.72 | FF_POWER |
+| duty cycle at the end of the spine stub (%) | 45 to 55 | 48.9 | 53.3 | FF_DUTY |
+| width of PULSE in lock (ps), the project's own row | 1802 to 2116 | 1959 | 1940 | FF_PULSE |
+
+The lock runs start from the band nearest 6.0 GHz at VCTRL = 0.325 V, a trim
+code from the measured oscillator gain, C1 preset by open-loop runs of the
+whole deck to within 0.5 MHz of 6.0 GHz, and a sampling instant 40 ps ahead of
+the ring's rising crossing. They then run 1.0 µs of the whole transistor deck
+with the trapezoidal rule. The lock transient at tt is in doc/lock_tt.png and
+the tuning curves at tt and 0 °C in doc/tuning_tt.png.
+
+| lock run | tt | ss | ff |
+|---|---|---|---|
+| band, TRIM | 10, 1 | 13, 2 | FF_BAND |
+| oscillator gain at VCTRL = 0.325 V (GHz/V) | 4.63 | 4.03 | FF_KV |
+| C1 preset (V) | 0.298 | 0.344 | FF_VC |
+| settled phase, rising crossing less sampling instant (ps) | −27.3 | −38.1 | FF_SETTLED |
+| maximum step (ps) | 3 | 3 | FF_STEP |
+
+The loop dynamics, jitter, spur, calibration, cold start, logic and flow rows
+are not built yet. They stand in signoff/pending with every other part still
+to be built.
 
 ## 3. Set-up
 
@@ -41,8 +80,10 @@ make          # typical lock run of the whole transistor loop, and its plots
 make test     # unit tests, then signoff run signoff/luazi_clock.toml
 ```
 
-`make wire-double` repeats the sign-off with 0.30 fF on every local net and
-`make dev-loop` runs the behavioural development loop.
+`make wire-double` repeats the sign-off with 0.30 fF on every local net.
+`make dev-loop` runs the behavioural development loop, and `make dev-swap` the
+development runs that move one block at a time from its behavioural stand-in
+to transistors. Neither development deck gives a sign-off figure.
 
 ## 4. Contents
 
@@ -60,4 +101,12 @@ The repository is laid out as follows.
 
 ## 5. Status
 
-STATUS_TEXT
+The whole loop of section 1 exists as first-cut transistors and locks at
+tt, ss and ff from preset codes. The helper logic (doc/logic.rst), the model,
+the spur and mismatch benches, the calibration bench, the bring-up code, the
+flow and the planted faults are not built. signoff/pending lists each of them
+and every specification row they leave open, and CI prints that list. The
+design review of the plan and its cover are in doc/design_review.rst, and the
+failures met during the design, with cause and fix, in doc/design_notes.rst.
+
+CI_TIME
