@@ -116,10 +116,14 @@ transistor loop, which the loop bench runs for 1.0 us.
      - 2.52
    * - b
      - refbuf
-     - SWAP_B
+     - locked
+     - -25.5
+     - 2.58
    * - c
      - refbuf, sampler
-     - SWAP_C
+     - locked
+     - -32.0
+     - 3.01
    * - d
      - refbuf, sampler, pump, bias
      - locked
@@ -144,7 +148,8 @@ transistor loop, which the loop bench runs for 1.0 us.
 No swap slipped a cycle, and every 32-cycle count was exact. The 400 ns runs
 still drift by about 4 ps over their last 50 cycles, which is the R C1 tail.
 The settled offset is where the slope network's output crosses VREF, about
-2.4 kOhm x 13 fF after the OSC_S crossing, plus 7 mV of pump offset.
+2.4 kOhm x 13 fF after the OSC_S crossing. The transistor sampler adds 6.5 ps
+of it (step c) and the pump's 7 mV offset most of the rest (step d).
 
 Three failures were met on the way. The first mixed decks ran as slowly as
 transistors, because the kit flip-flop loads and hard behavioural steps forced
