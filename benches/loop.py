@@ -29,7 +29,7 @@ def lock_run(header, netlist, folder, preset, kv, notes):
 
     ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=loop.LOCK_TIME, ring_kick=ring_kick,
                           out="lock.dat"), folder, "lock", stop_time=loop.LOCK_TIME)
-    values, samples, errors = loop.figures(folder / "lock.dat")
+    values, samples, errors = loop.figures(folder / "lock.dat", ngspice.corner_vdd())
     (folder / "lock.dat").unlink()
     return values, samples, errors, vlock, frequency
 

@@ -116,7 +116,7 @@ def open_loop(header, netlist, folder, preset, ring_kick, name):
     ngspice.run(deck(header, netlist, preset, ssen=0, stop=OPEN_TIME, ring_kick=ring_kick, out=out),
                 folder, name, stop_time=OPEN_TIME)
     time, data = waveforms(Path(folder) / out)
-    vdd = float(np.max(data["v(xpll.sck)"]))
+    vdd = ngspice.corner_vdd()
     frequency, first = free_running(time, data["v(xpll.osc_s)"], data["v(xpll.sck)"], vdd, preset.delay, name)
     (Path(folder) / out).unlink()
     return frequency, first
@@ -149,9 +149,8 @@ def trim_code(kv):
     return int(min(15, max(0, round(code))))
 
 
-def figures(path, ndiv=NDIV):
+def figures(path, vdd, ndiv=NDIV):
     time, data = waveforms(path)
-    vdd = float(np.max(data["v(xpll.sck)"]))
     rises = measure.crossings(time, data["v(xpll.osc_s)"], vdd / 2, "rise")
     samples = measure.crossings(time, data["v(xpll.sck)"], vdd / 2, "fall")
     samples = samples[(samples > rises[0] + 0.5e-9) & (samples < rises[-1] - 0.5e-9)]

@@ -36,6 +36,16 @@ def environment_header():
     return header, netlist, folder
 
 
+def corner_vdd():
+    """The corner's supply, as the sign-off tool hands it to a command bench."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except KeyError:
+        raise SimulationError("SIGNOFF_VDD is not set; run this bench through signoff") from None
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+
+
 def run(deck, folder, name, stop_time=None, timeout=3600):
     """Write DECK as NAME.sp in FOLDER, run it, and return the log text.
 

@@ -152,3 +152,46 @@ def test_free_running_without_a_sampling_edge_fails():
     osc = square(time, 1 / 6e9, 30e-12)
     with pytest.raises(ngspice.SimulationError, match="SCK never fell"):
         loop.free_running(time, osc, 0.7 * np.ones_like(time), 0.7, 4e-9, "synthetic")
+
+
+def test_corner_vdd(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    assert ngspice.corner_vdd() == 0.665
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7V")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.corner_vdd()
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.corner_vdd()
+
+
+# ---------------------------------------------------------------- lock-run figures
+def write_lock_record(path, osc_hz, late, duty=0.48, current=-1.4e-3, stop=260e-9, step=5e-12):
+    """A locked loop: SCK falls every 4 ns, the ring's rising crossing LATE after it."""
+    time = np.arange(0, stop, step)
+    sample_delay = 4e-9 + 50e-12
+    osc = square(time, 1 / osc_hz, sample_delay + late - 5e-12)
+    sck = 0.7 - square(time, 4e-9, sample_delay - 2e-9 - 5e-12)
+    pulse = square(time, 4e-9, sample_delay + 20e-12) * (np.mod(time - sample_delay - 20e-12, 4e-9) < 1.96e-9)
+    clock = 0.7 * (np.mod(time - 7e-12, 1 / osc_hz) < duty / osc_hz)
+    columns = [time]
+    for value in (osc, sck, pulse, clock, current * np.ones_like(time)):
+        columns += [time, value]
+    np.savetxt(path, np.column_stack(columns[1:]), fmt="%.9e")
+
+
+def test_figures_of_a_settled_lock(tmp_path):
+    write_lock_record(tmp_path / "lock.dat", 6e9, -27e-12)
+    values, samples, errors = loop.figures(tmp_path / "lock.dat", 0.7)
+    assert values["phase_error_ps"] < 0.2
+    assert values["settled_mean_ps"] == pytest.approx(-27, abs=0.5)
+    assert (values["cycle_error"], values["cycle_error_signed"]) == (0, 0)
+    assert values["duty_pct"] == pytest.approx(48, abs=0.5)
+    assert values["power_mw"] == pytest.approx(0.98, rel=1e-3)
+    assert values["pulse_width_ps"] == pytest.approx(1960, abs=10)
+
+
+def test_figures_of_a_lock_one_harmonic_high(tmp_path):
+    write_lock_record(tmp_path / "lock.dat", 6.25e9, 0.0)
+    values, _, _ = loop.figures(tmp_path / "lock.dat", 0.7)
+    assert (values["cycle_error"], values["cycle_error_signed"]) == (32, 32)
