@@ -214,18 +214,7 @@ Vsense_o osc_o osc_o_in 0
 {loads}
 
 .ic v(c1top)={vctrl:.6f} v(vctrl)={vctrl:.6f} {start}
-.options method=trap
-.tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e} uic
-.control
-save {" ".join(signals)}
-run
-let last_time = time[length(time)-1]
-print last_time
-wrdata {out} {" ".join(signals)}
-rusage all
-.endc
-.end
-"""
+""" + ngspice.transient(STEP, stop, signals, out, extra=["rusage all"])
 
 
 def simulate(text, folder, name, stop):

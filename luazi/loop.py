@@ -74,17 +74,7 @@ Xrefload 0 vbench refo 0 refquiet DFFHQNx1_ASAP7_75t_R
 * The operating point of a ring has no oscillation and does not converge
 * here, so the run starts from these nodes with every other node at 0 V.
 .ic v(xpll.c1top)={preset.vctrl:.6f} v(xpll.vctrl)={preset.vctrl:.6f} {kick}
-.options method=trap
-.tran {preset.step:.3e} {stop:.6e} 0 {preset.step:.3e} uic
-.control
-save {" ".join(SIGNALS)}
-run
-let last_time = time[length(time)-1]
-print last_time
-wrdata {out} {" ".join(SIGNALS)}
-.endc
-.end
-"""
+""" + ngspice.transient(preset.step, stop, SIGNALS, out)
 
 
 def waveforms(path):

@@ -46,6 +46,24 @@ def corner_vdd():
         raise SimulationError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
 
 
+def transient(step, stop, signals, out, extra=()):
+    """The closing lines of a lock-run deck: trap from uic, the saved signals to OUT, and the last time point."""
+    names = " ".join(signals)
+    return "\n".join([
+        ".options method=trap",
+        f".tran {step:.3e} {stop:.6e} 0 {step:.3e} uic",
+        ".control",
+        f"save {names}",
+        "run",
+        "let last_time = time[length(time)-1]",
+        "print last_time",
+        f"wrdata {out} {names}",
+        *extra,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def run(deck, folder, name, stop_time=None, timeout=3600):
     """Write DECK as NAME.sp in FOLDER, run it, and return the log text.
 
