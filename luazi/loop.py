@@ -19,7 +19,10 @@ STEPS         = (3e-12, 2e-12, 1.5e-12)
 LOCK_TIME     = 1.0e-6
 OPEN_TIME     = 30e-9
 OPEN_FROM     = 10e-9
-START_OFFSET  = 40e-12
+# The loop settles with the ring's rising crossing 27 to 38 ps before the
+# sampling instant (the slope network's delay and the pump's offset), so a
+# first instant 10 ps ahead of the crossing starts about 40 ps off lock.
+START_OFFSET  = 10e-12
 SETTLE_CYCLES = 50
 COUNT_WINDOW  = 32
 KV_NOMINAL    = 2.8e9

@@ -51,8 +51,8 @@ R −20%, C −10%).
 
 The lock runs start from the band nearest 6.0 GHz at VCTRL = 0.325 V, a trim
 code from the measured oscillator gain, C1 preset by open-loop runs of the
-whole deck to within 0.5 MHz of 6.0 GHz, and a sampling instant 40 ps ahead of
-the ring's rising crossing. They then run 1.0 µs of the whole transistor deck
+whole deck to within 0.5 MHz of 6.0 GHz, and a first sampling instant about
+40 ps from where the loop settles. They then run 1.0 µs of the whole transistor deck
 with the trapezoidal rule. The lock transient at tt is in doc/lock_tt.png and
 the tuning curves at tt and 0 °C in doc/tuning_tt.png.
 
