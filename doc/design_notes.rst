@@ -208,7 +208,74 @@ Small capacitors on the first delay node fixed them (30 ps at ff). SCKB led SCK
 by 3.7 ps through a 2-fin pass gate, and by 2.2 ps at most through a 1-fin
 gate. The output receiver of 56 fins a side measured 6.1 fF and was cut to 46.
 
-2.6 Kit cells in scratch benches
+2.6 Band plan from the measured spread
+--------------------------------------
+
+The ring's spread was measured first on the osc bench (transistors, every
+band at VCTRL of 0.15, 0.325 and 0.50 V, each corner at 0 and 100 C, one
+`signoff sim` run a corner) and the bank was set from it. The table gives the
+result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Slowest band, low end (GHz)
+     - Fastest band, high end (GHz)
+     - Least overlap in 5 to 7 GHz (% of step)
+   * - tt, 0 C
+     - 2.98
+     - 10.62
+     - 123.7
+   * - tt, 100 C
+     - 2.71
+     - 10.17
+     - 105.9
+   * - ss, 0 C
+     - 2.11
+     - 7.91
+     - 80.3
+   * - ss, 100 C
+     - 1.91
+     - 7.65
+     - 74.8
+   * - ff, 0 C
+     - 4.08
+     - 13.68
+     - 192.5
+   * - ff, 100 C
+     - 3.71
+     - 12.99
+     - 137.4
+
+The fastest band loses 25% from tt to ss at 100 C, and the slowest band gains
+37% from tt to ff at 0 C. The plan's 3.8 to 9.5 GHz at tt would have missed
+7.0 GHz at ss, so the bank spans 2.7 to 10.6 GHz at tt instead. That leaves 9%
+above 7.0 GHz at ss and 18% below 5.0 GHz at ff. The prescaler divided by 8 in
+every band, up to 13.7 GHz at ff and 0 C. It was not run alone at 16 GHz.
+
+2.7 Ring and prescaler
+----------------------
+
+With an rvt VCTRL device the tuning was nearly flat below 0.3 V (4% from 0.15
+to 0.325 V against 30% above). An slvt device made it close to linear.
+
+With the bank switches on the ground side, the off capacitor's plate floated
+and was pumped to -0.65 V, and runs stopped with 'timestep too small'. The
+switches now sit in series on the tap side. That made each capacitor about
+68% as effective, so the unit went from 6.75 to 11 fF.
+
+From a zero start the prescaler runs two short periods before it settles,
+which flagged bands 2 and 8 at ss and 100 C as miscounts. The bench now treats
+the first PRE edge after the ring settles as start-up and checks four full
+periods after it.
+
+The ring's taps run high for 43% of a cycle, because VCTRL starves only the
+pull-down, and CLKOUT came out at 42.7% at tt. The output buffer's first
+stage is now 1:4 (P:N), which trips low and rises slowly, and CLKOUT is at 48.9%
+at tt and 53.3% at ss in lock (loop bench).
+
+2.8 Kit cells in scratch benches
 --------------------------------
 
 The kit's cell netlists use M devices, which ngspice does not bind to the
