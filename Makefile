@@ -27,8 +27,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Nine benches run at once, so that the ff lock run does not queue behind an
+# osc run and CI stays within its limit.
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j 9 $(CONFIG)
 
 # ---------------------------------------------------------------- sweeps
 wire-double:

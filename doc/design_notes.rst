@@ -65,12 +65,14 @@ ring has settled and with PULSE low until then.
 --------------------------------
 
 The plan took 1.2 s of CPU per ns. The whole deck (about 250 devices with the
-kit's flip-flop loads) takes about 3 s per ns at a 3 ps step, at four Newton
+kit's flip-flop loads) takes about 2.5 s per ns at a 3 ps step, at four Newton
 iterations a time point, almost all of it in the BSIM-CMG model's load. The
-1.0 us lock run therefore takes about 50 minutes a corner.
+1.0 us lock run takes about 45 minutes at tt and ss, and about 50 minutes at
+ff, where it needs a 2 ps step (section 1.5).
 
-Fix: none yet. The lock runs start first and run in parallel in CI, which
-then takes about an hour against the aim of 30 minutes.
+Fix: none yet. The benches run in parallel in CI, which takes about 80 to
+100 minutes on 8 cores against the aim of 30. The first CI run stopped the ff
+lock run at the bench's 60-minute limit, which is now 100 minutes.
 
 1.5 Step failures with the FF models
 ------------------------------------
@@ -141,9 +143,9 @@ transistor loop, which the loop bench runs for 1.0 us.
      - 3.32
    * - g
      - every block
-     - locked (loop bench, 1.0 us)
-     - -27.3
-     - 0.02
+     - locked (loop bench, 1.0 us, CI's sign-off run)
+     - -27.8
+     - 0.05
 
 No swap slipped a cycle, and every 32-cycle count was exact. The 400 ns runs
 still drift by about 4 ps over their last 50 cycles, which is the R C1 tail.

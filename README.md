@@ -29,11 +29,11 @@ detector's capture range before it hands over.
 
 The table below gives the first results. Every figure comes from the
 transistors (the SPICE schematics of circuits/ with the kit's BSIM-CMG models,
-no layout), from the sign-off benches run one corner at a time with
-`signoff sim signoff/luazi_clock.toml BENCH --corner C`. The osc bench runs
-each corner at 0 and 100 °C and the worst of the two is given. Corners are tt
-(0.70 V, 25 °C), ss (0.665 V, 100 °C, R +20%, C +10%) and ff (0.735 V, 0 °C,
-R −20%, C −10%).
+no layout). The osc figures come from `signoff sim signoff/luazi_clock.toml osc
+--corner C` runs, and the lock figures from the lock runs of CI's
+`signoff run signoff/luazi_clock.toml`. The osc bench runs each corner at 0 and
+100 °C and the worse of the two is given. Corners are tt (0.70 V, 25 °C), ss
+(0.665 V, 100 °C, R +20%, C +10%) and ff (0.735 V, 0 °C, R −20%, C −10%).
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -42,27 +42,32 @@ R −20%, C −10%).
 | least overlap of adjacent bands in 5 to 7 GHz (% of step) | ≥ 20 | 105.9 | 74.8 | 137.4 |
 | fastest frequency of any band (GHz) | ≤ 16 | 10.62 | 7.91 | 13.68 |
 | bands the prescaler fails to divide by 8 | 0 | 0 | 0 | 0 |
-| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.022 | 0.46 | FF_PHASE |
-| start error from the settled value (ps) | ≥ 20 | 66.7 | 77.6 | FF_START |
-| output cycles in 32 reference cycles less 32N | 0 | 0 | 0 | FF_CYCLE |
-| power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.99 | 0.72 | FF_POWER |
-| duty cycle at the end of the spine stub (%) | 45 to 55 | 48.9 | 53.3 | FF_DUTY |
-| width of PULSE in lock (ps), the project's own row | 1802 to 2116 | 1959 | 1940 | FF_PULSE |
+| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.054 | 0.256 | see below |
+| start error from the settled value (ps) | ≥ 20 | 36.7 | 47.2 | see below |
+| output cycles in 32 reference cycles less 32N | 0 | 0 | 0 | see below |
+| power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.93 | 0.68 | see below |
+| duty cycle at the end of the spine stub (%) | 45 to 55 | 49.7 | 54.5 | see below |
+| width of PULSE in lock (ps), the project's own row | 1802 to 2116 | 1959 | 1941 | see below |
 
 The lock runs start from the band nearest 6.0 GHz at VCTRL = 0.325 V, a trim
 code from the measured oscillator gain, C1 preset by open-loop runs of the
 whole deck to within 0.5 MHz of 6.0 GHz, and a first sampling instant about
-40 ps from where the loop settles. They then run 1.0 µs of the whole transistor deck
-with the trapezoidal rule. The lock transient at tt is in doc/lock_tt.png and
-the tuning curves at tt and 0 °C in doc/tuning_tt.png.
+40 ps from where the loop settles. They then run 1.0 µs of the whole transistor
+deck with the trapezoidal rule. The ff lock run needs a 2 ps step and takes
+over 55 minutes. Its figures had not come back when this table was written, so
+they are in the report of CI's sign-off run and in no document yet. The lock
+transient at tt is in doc/lock_tt.png and the tuning curves at tt and 0 °C in
+doc/tuning_tt.png.
+
+The presets of the lock runs are given below.
 
 | lock run | tt | ss | ff |
 |---|---|---|---|
-| band, TRIM | 10, 1 | 13, 2 | FF_BAND |
-| oscillator gain at VCTRL = 0.325 V (GHz/V) | 4.63 | 4.03 | FF_KV |
-| C1 preset (V) | 0.298 | 0.344 | FF_VC |
-| settled phase, rising crossing less sampling instant (ps) | −27.3 | −38.1 | FF_SETTLED |
-| maximum step (ps) | 3 | 3 | FF_STEP |
+| band, TRIM | 10, 1 | 13, 2 | 5, 2 |
+| oscillator gain at VCTRL = 0.325 V (GHz/V) | 4.63 | 4.03 | in CI's report |
+| C1 preset (V) | 0.298 | 0.344 | 0.367 |
+| settled phase, rising crossing less sampling instant (ps) | −27.8 | −38.4 | in CI's report |
+| maximum step (ps) | 3 | 3 | 2 |
 
 The loop dynamics, jitter, spur, calibration, cold start, logic and flow rows
 are not built yet. They stand in signoff/pending with every other part still
@@ -109,4 +114,7 @@ and every specification row they leave open, and CI prints that list. The
 design review of the plan and its cover are in doc/design_review.rst, and the
 failures met during the design, with cause and fix, in doc/design_notes.rst.
 
-CI_TIME
+CI (.ci/run) takes about 80 to 100 minutes on 8 cores, against an aim of
+30 minutes and a limit of 120. The 1.0 µs lock runs set it, above all the
+one at ff with its 2 ps step. An earlier CI run took 70 minutes and stopped
+that run at the bench's former 60-minute limit.
