@@ -28,7 +28,7 @@ def lock_run(header, netlist, folder, preset, kv, notes):
     preset = dataclasses.replace(preset, vctrl=vlock, delay=delay)
 
     ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=loop.LOCK_TIME, ring_kick=ring_kick,
-                          out="lock.dat"), folder, "lock", stop_time=loop.LOCK_TIME)
+                          out="lock.dat"), folder, "lock", stop_time=loop.LOCK_TIME, timeout=loop.LOCK_TIMEOUT)
     values, samples, errors = loop.figures(folder / "lock.dat", ngspice.corner_vdd())
     (folder / "lock.dat").unlink()
     return values, samples, errors, vlock, frequency

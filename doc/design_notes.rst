@@ -72,7 +72,9 @@ ff, where it needs a 2 ps step (section 1.5).
 
 Fix: none yet. The benches run in parallel in CI, which takes about 80 to
 100 minutes on 8 cores against the aim of 30. The first CI run stopped the ff
-lock run at the bench's 60-minute limit, which is now 100 minutes.
+lock run at the bench's 60-minute limit, and the second at the runner's own
+60-minute time-out. The ff lock run alone takes over an hour, so the lock
+run's time-out is now 100 minutes and the bench's 110.
 
 1.5 Step failures with the FF models
 ------------------------------------

@@ -17,6 +17,7 @@ NDIV          = 24
 TARGET_HZ     = NDIV * REFERENCE_HZ
 STEPS         = (3e-12, 2e-12, 1.5e-12)
 LOCK_TIME     = 1.0e-6
+LOCK_TIMEOUT  = 100 * 60
 OPEN_TIME     = 30e-9
 OPEN_FROM     = 10e-9
 # The loop settles with the ring's rising crossing 27 to 38 ps before the

@@ -54,7 +54,7 @@ code from the measured oscillator gain, C1 preset by open-loop runs of the
 whole deck to within 0.5 MHz of 6.0 GHz, and a first sampling instant about
 40 ps from where the loop settles. They then run 1.0 µs of the whole transistor
 deck with the trapezoidal rule. The ff lock run needs a 2 ps step and takes
-over 55 minutes. Its figures had not come back when this table was written, so
+over an hour. Its figures had not come back when this table was written, so
 they are in the report of CI's sign-off run and in no document yet. The lock
 transient at tt is in doc/lock_tt.png and the tuning curves at tt and 0 °C in
 doc/tuning_tt.png.
@@ -116,5 +116,6 @@ failures met during the design, with cause and fix, in doc/design_notes.rst.
 
 CI (.ci/run) takes about 80 to 100 minutes on 8 cores, against an aim of
 30 minutes and a limit of 120. The 1.0 µs lock runs set it, above all the
-one at ff with its 2 ps step. An earlier CI run took 70 minutes and stopped
-that run at the bench's former 60-minute limit.
+one at ff with its 2 ps step. Two earlier CI runs stopped that run at 60
+minutes (the bench's limit, then the runner's own time-out), and both limits
+have been raised.
