@@ -249,15 +249,9 @@ def measure_points(points, header, netlist, folder, vdd, extra_lines=()):
 def corner_from_environment():
     """Header, netlist, run folder and supply handed over by the sign-off tool."""
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise OscError(f"{missing.args[0]} is not set") from None
-    except ValueError:
-        raise OscError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    return header, netlist, folder, vdd
+        return (*ngspice.environment_header(), ngspice.corner_vdd())
+    except ngspice.SimulationError as fault:
+        raise OscError(str(fault)) from None
 
 
 def frequency_table(points, extra_lines=(), folder=None):
