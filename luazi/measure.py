@@ -107,14 +107,18 @@ def read_wrdata(path, names):
                 f"{path}, line {_data_lines(path, skip)[row]}: time column of {names[index]!r} "
                 f"({other[row]!r}) disagrees with {time[row]!r}")
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        row = int(np.argmax(steps <= 0)) + 1
+    if np.any(steps < 0):
+        row = int(np.argmax(steps < 0)) + 1
         raise ValueError(
-            f"{path}, line {_data_lines(path, skip)[row]}: time {time[row]!r} does not increase "
-            f"from {time[row - 1]!r}")
+            f"{path}, line {_data_lines(path, skip)[row]}: time {float(time[row])!r} goes back "
+            f"from {float(time[row - 1])!r}")
 
-    vectors = {name: data[:, 2 * index + 1].copy() for index, name in enumerate(names)}
-    return time.copy(), vectors
+    # Where ngspice cuts its step hard at a breakpoint, successive points can
+    # lie closer than the printed digits, so that they share one printed
+    # time. They are one instant here, and the last point printed stands.
+    keep = np.append(steps > 0, True)
+    vectors = {name: data[keep, 2 * index + 1].copy() for index, name in enumerate(names)}
+    return time[keep].copy(), vectors
 
 
 def _data_lines(path, skip):

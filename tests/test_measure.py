@@ -301,7 +301,7 @@ def backwards(text):
     (garble_late, "line 5: .* not a number"),
     (truncate, "columns"),
     (disagree, "disagrees"),
-    (backwards, "does not increase"),
+    (backwards, "line 4: time 2e-12 goes back from 3e-12"),
     (lambda text: "", "no data"),
     (lambda text: "\n\n", "no data"),
     (lambda text: text.replace("0.00000000e+00", "\x00\x01\x02", 1), "not a number"),
@@ -312,6 +312,18 @@ def test_read_wrdata_rejects_bad_file(tmp_path, spoil, message):
     path.write_text(spoil(path.read_text()))
     with pytest.raises(ValueError, match=message):
         read_wrdata(path, NAMES)
+
+
+def test_read_wrdata_merges_one_printed_time(tmp_path):
+    # ngspice prints three points of one instant at a breakpoint; the last stands
+    time = np.array([0.0, 1.0, 2.0, 2.0, 2.0, 3.0]) * 1e-12
+    out = np.array([0.0, 1.0, 2.0, 2.5, 2.25, 3.0]) * 1e-3
+    columns = [time, out, time, -out, time, np.full(6, -1e-3)]
+    read_time, vectors = read_wrdata(write_wrdata(tmp_path / "loop.txt", columns), NAMES)
+    assert np.allclose(read_time, np.array([0.0, 1.0, 2.0, 3.0]) * 1e-12, rtol=1e-8, atol=0)
+    assert np.allclose(vectors["v(ref)"], np.array([0.0, 1.0, 2.25, 3.0]) * 1e-3, rtol=1e-8, atol=0)
+    assert np.allclose(vectors["v(out)"], -vectors["v(ref)"], rtol=1e-8, atol=0)
+    assert vectors["i(vvdd)"].size == 4
 
 
 def test_read_wrdata_missing_file(tmp_path):
