@@ -67,14 +67,19 @@ ring has settled and with PULSE low until then.
 The plan took 1.2 s of CPU per ns. The whole deck (about 250 devices with the
 kit's flip-flop loads) takes about 2.5 s per ns at a 3 ps step, at four Newton
 iterations a time point, almost all of it in the BSIM-CMG model's load. The
-1.0 us lock run takes about 45 minutes at tt and ss, and about 50 minutes at
-ff, where it needs a 2 ps step (section 1.5).
+1.0 us lock run takes about 45 to 55 minutes at tt and ss, and well over an
+hour at ff, where it needs a 2 ps step (section 1.5).
 
 Fix: none yet. The benches run in parallel in CI, which takes about 80 to
 100 minutes on 8 cores against the aim of 30. The first CI run stopped the ff
 lock run at the bench's 60-minute limit, and the second at the runner's own
-60-minute time-out. The ff lock run alone takes over an hour, so the lock
-run's time-out is now 100 minutes and the bench's 110.
+60-minute time-out. The lock run's time-out is now 100 minutes and the
+bench's 110. In a `signoff sim signoff/luazi_clock.toml loop --corner ff` run
+here, with a clean-clone CI run and short decks sharing the cores, the ff lock
+run at 2 ps took 99 minutes of its 100: 511,955 time points at about 11.6 ms
+each, against about 9.7 ms at tt. Every point sits at the maximum step, so
+the run's length is set by the step and the device count, and the ff run
+stays close to its time-out while the step is 2 ps.
 
 1.5 Step failures with the FF models
 ------------------------------------
@@ -93,6 +98,29 @@ Fix: the loop bench tries 3 ps, then 2 ps, then 1.5 ps, and redoes the whole
 corner (open-loop search and lock run) at the first step that passes, since the
 simulated ring frequency moves with the step. The step used is printed as
 step_ps. The cause inside the model was not found.
+
+Further runs of 30 ns decks at ff (FF models, 0 C, 3 ps unless said) narrowed
+it without finding the cause:
+
+- A 2.5 ps step fails as well.
+- Holding the step to 1.5 ps over the first 10 ns or 20 ns (a 1 mV source of
+  its own with breakpoints every 1.5 ps) only moves the failure to about
+  2 ns after the step may grow again, so it is not a start-up event.
+- The ring alone, with every band switch off (its fastest band), fails the
+  same way, with the TT models too, and with gear, KLU, a higher iteration
+  limit, a tighter charge tolerance or a looser voltage tolerance. It runs
+  clean at 2 ps, at 100 C, at band 5, with the three isolation inverters
+  removed, or with every device at 32 fins in place of 128. Tying the off
+  bank capacitors to ground does not help.
+- The whole deck still fails with the isolation inverters cut to 32 or 64
+  active fins (the rest as gate-load dummies), with the kit's reference
+  driver replaced by an own inverter, and with the kit flip-flop loads also
+  removed.
+
+The failures are Newton failures that persist down to a step of 4e-24 s,
+which points at a charge or Jacobian fault in the model at some bias rather
+than at the step control. They stay under this note as open, and the lock run
+at ff stays at 2 ps.
 
 1.6 Block swaps
 ---------------
@@ -163,6 +191,22 @@ on OSC_S gave a 71 mV/ps detector, so the sampler stand-in keeps the slope
 network. Swapping in the ring moved the C1 preset by 8.9 mV, because the
 capacitor stand-ins for the prescaler and output buffer loaded the ring less
 than the real blocks. A second open-loop run found the new preset.
+
+1.7 Repeated time stamps in the ff lock waveform
+-----------------------------------------------
+
+The ff lock run of a CI run, and of a `signoff sim` run here, finished its
+1.0 us at 2 ps and then gave no figures: the reader stopped at line 351,798 of
+lock.dat with 'time 6.86048688e-07 does not increase'. At that falling edge
+of the reference ngspice cut its step so hard that four points fell within
+the eleven printed digits of one time.
+
+Fix: the reader takes points that share one printed time as one instant and
+keeps the last of them. Time that goes back still fails. A test writes three
+points at one time and checks that the last stands. Measured again from that
+run's waveform with the fixed reader, ff gives 0.211 ps of phase error, 30.8
+ps of start error, no cycle error, 1.38 mW, 46.1% duty and a 1971 ps PULSE
+(transistors).
 
 2. Blocks
 =========
@@ -276,8 +320,13 @@ periods after it.
 
 The ring's taps run high for 43% of a cycle, because VCTRL starves only the
 pull-down, and CLKOUT came out at 42.7% at tt. The output buffer's first
-stage is now 1:4 (P:N), which trips low and rises slowly, and CLKOUT is at 48.9%
-at tt and 53.3% at ss in lock (loop bench).
+stage is now 1:4 (P:N), which trips low and rises slowly. In lock (loop
+bench, CI's sign-off runs at tt and ss, and the ff run of section 1.7) CLKOUT
+is at 49.7% at tt, 54.5% at ss and 46.1% at ff. The fix follows the P:N
+ratio of the corner, so ss and ff sit within 0.5 and 1.1 points of the
+specification's 45 to 55% and the duty stays open as a margin item: a
+correction loop on the buffer, or a ring that starves both edges, would hold
+it to the middle.
 
 2.8 Kit cells in scratch benches
 --------------------------------
