@@ -42,31 +42,33 @@ no layout). The osc figures come from `signoff sim signoff/luazi_clock.toml osc
 | least overlap of adjacent bands in 5 to 7 GHz (% of step) | ≥ 20 | 105.9 | 74.8 | 137.4 |
 | fastest frequency of any band (GHz) | ≤ 16 | 10.62 | 7.91 | 13.68 |
 | bands the prescaler fails to divide by 8 | 0 | 0 | 0 | 0 |
-| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.054 | 0.256 | see below |
-| start error from the settled value (ps) | ≥ 20 | 36.7 | 47.2 | see below |
-| output cycles in 32 reference cycles less 32N | 0 | 0 | 0 | see below |
-| power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.93 | 0.68 | see below |
-| duty cycle at the end of the spine stub (%) | 45 to 55 | 49.7 | 54.5 | see below |
-| width of PULSE in lock (ps), the project's own row | 1802 to 2116 | 1959 | 1941 | see below |
+| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.054 | 0.256 | 0.211 |
+| start error from the settled value (ps) | ≥ 20 | 36.7 | 47.2 | 30.8 |
+| output cycles in 32 reference cycles less 32N | 0 | 0 | 0 | 0 |
+| power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.93 | 0.68 | 1.38 |
+| duty cycle at the end of the spine stub (%) | 45 to 55 | 49.7 | 54.5 | 46.1 |
+| width of PULSE in lock (ps), the project's own row | 1802 to 2116 | 1959 | 1941 | 1971 |
 
 The lock runs start from the band nearest 6.0 GHz at VCTRL = 0.325 V, a trim
 code from the measured oscillator gain, C1 preset by open-loop runs of the
 whole deck to within 0.5 MHz of 6.0 GHz, and a first sampling instant about
 40 ps from where the loop settles. They then run 1.0 µs of the whole transistor
-deck with the trapezoidal rule. The ff lock run needs a 2 ps step and takes
-over an hour. Its figures had not come back when this table was written, so
-they are in the report of CI's sign-off run and in no document yet. The lock
-transient at tt is in doc/lock_tt.png and the tuning curves at tt and 0 °C in
-doc/tuning_tt.png.
+deck with the trapezoidal rule. The ff lock run needs a 2 ps step (design
+notes, section 1.5) and took about 95 minutes in the clean-clone CI run that
+gave this table. Every lock figure above comes from that run of .ci/run
+(6405 s, SIGNOFF OPEN), and tt and ss repeat the two earlier CI runs to every
+printed digit. The duty cycle is the row with least margin: 0.5 points inside
+the limit at ss and 1.1 points at ff. The lock transient at tt is in
+doc/lock_tt.png and the tuning curves at tt and 0 °C in doc/tuning_tt.png.
 
 The presets of the lock runs are given below.
 
 | lock run | tt | ss | ff |
 |---|---|---|---|
 | band, TRIM | 10, 1 | 13, 2 | 5, 2 |
-| oscillator gain at VCTRL = 0.325 V (GHz/V) | 4.63 | 4.03 | in CI's report |
+| oscillator gain at VCTRL = 0.325 V (GHz/V) | 4.63 | 4.03 | 4.21 |
 | C1 preset (V) | 0.298 | 0.344 | 0.367 |
-| settled phase, rising crossing less sampling instant (ps) | −27.8 | −38.4 | in CI's report |
+| settled phase, rising crossing less sampling instant (ps) | −27.8 | −38.4 | −21.2 |
 | maximum step (ps) | 3 | 3 | 2 |
 
 The loop dynamics, jitter, spur, calibration, cold start, logic and flow rows
@@ -114,8 +116,10 @@ and every specification row they leave open, and CI prints that list. The
 design review of the plan and its cover are in doc/design_review.rst, and the
 failures met during the design, with cause and fix, in doc/design_notes.rst.
 
-CI (.ci/run) takes about 80 to 100 minutes on 8 cores, against an aim of
-30 minutes and a limit of 120. The 1.0 µs lock runs set it, above all the
-one at ff with its 2 ps step. Two earlier CI runs stopped that run at 60
-minutes (the bench's limit, then the runner's own time-out), and both limits
-have been raised.
+CI (.ci/run) took 6405 s (107 minutes) in a clean clone with an empty HOME
+on this 8-core machine, against an aim of 30 minutes and a limit of 120, and
+an earlier CI run of the project, which failed on the ff waveform's repeated
+time stamps (design notes, section 1.7), took 5217 s. The 1.0 µs lock runs set
+it, above all the one at ff with its 2 ps step, which took about 95 of those
+minutes, close to its 100-minute time-out. Making the ff run pass at 3 ps is open
+(design notes, section 1.5).
