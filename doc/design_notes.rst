@@ -206,7 +206,8 @@ keeps the last of them. Time that goes back still fails. A test writes three
 points at one time and checks that the last stands. Measured again from that
 run's waveform with the fixed reader, ff gives 0.211 ps of phase error, 30.8
 ps of start error, no cycle error, 1.38 mW, 46.1% duty and a 1971 ps PULSE
-(transistors).
+(transistors). A clean-clone CI run with the fix printed the same figures and
+ended SIGNOFF OPEN.
 
 2. Blocks
 =========
