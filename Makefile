@@ -28,9 +28,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Nine benches run at once, so that the ff lock run does not queue behind an
-# osc run and CI stays within its limit.
+# osc run and CI stays within its limit. -v prints every item, so that none
+# is left only in report.json.
 signoff:
-	signoff run -j 9 $(CONFIG)
+	signoff run -v -j 9 $(CONFIG)
 
 # ---------------------------------------------------------------- sweeps
 wire-double:
