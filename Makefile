@@ -5,6 +5,7 @@
 CONFIG  := signoff/luazi_clock.toml
 PYTHON  ?= python3
 SIM     := build/signoff/luazi_clock.sim
+JOBS    ?= $(shell nproc)
 export TMPDIR := /tmp
 
 .PHONY: all lock plots test pytest signoff wire-double dev-loop dev-swap clean
@@ -27,11 +28,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Nine benches run at once, so that the ff lock run does not queue behind an
-# osc run and CI stays within its limit. -v prints every item, so that none
-# is left only in report.json.
+# No more jobs than cores. -v prints every item, so that none is left only
+# in report.json.
 signoff:
-	signoff run -v -j 9 $(CONFIG)
+	signoff run -v -j $(JOBS) $(CONFIG)
 
 # ---------------------------------------------------------------- sweeps
 wire-double:
