@@ -11,8 +11,10 @@ luazi-clock design review
 
 The plan was reviewed before circuit design by reviewers who had only the
 specification and the plan. Each finding below was shown with a concrete
-failing case. A second reading of the plan added findings 9 to 11. No limit of
-the specification was eased by any fix.
+failing case. A second reading of the plan added findings 9 to 11, and a review of the
+first landed loop, which recomputed its figures with an independent loop
+calculation from the lock runs' presets, added findings 12 to 14. No limit
+of the specification was eased by any fix.
 
 2. Findings
 ===========
@@ -128,3 +130,40 @@ listed in signoff/pending.
        cleared only then.
      - lock_detect and a calibrate case with a dead detector (not built,
        listed; the rule is in the lock_detect description).
+   * - 12
+     - The loop gain after trim goes as 1/(R C N). The slope network makes S
+       follow 1/(R C) while the pulse was the fixed hold half-period, and
+       the trim held (8 + TRIM) Kv rather than Kv/f0. From the first loop's
+       presets the bandwidth is 11.1, 7.3 and 17.7 MHz at tt, ss and ff for
+       N = 24, about 6 MHz at ss for N = 28 and 21 MHz at ff for N = 20.
+     - high
+     - PULSE is timed by an RC delay of the slope network's own resistor and
+       capacitor kinds, so S tau holds. The trim divides Delta by the count
+       at VM (c* = G c_M / Delta - 8), so it holds Kv/f0. G is set so that
+       the codes sit mid-range at tt.
+     - Rows bandwidth_low, bandwidth_high and jitter_peaking at every corner
+       over N = 20, 24 and 28 (model bench), and the project's own row on
+       S tau (model bench) in place of pump_pulse_width.
+   * - 13
+     - CI had no time left. The ff lock run at 2 ps took 99 of its 100
+       minutes, CI took 107 of its 120, and the benches still to come need
+       the cores that the osc bench frees. A 2-core machine could not finish.
+     - high
+     - Lock runs cut to the length the settling needs, at most 30 minutes on
+       one core. Where the whole deck is slower (ff at 2 ps), a settling run
+       with a behavioural ring and prescaler plus ten reference cycles of the
+       whole transistor deck stand in its place. The osc bench is cut to the
+       points its rows use. No more jobs than cores.
+     - .ci/run prints its wall time and summed CPU time against 40 minutes
+       and 180 core-minutes. lock_typical and lock_every_corner stay met.
+   * - 14
+     - The output duty rests on a one-fin P:N skew in the output buffer's
+       first stage. It follows corner and frequency (49.7, 54.5 and 46.1% at
+       tt, ss and ff), and the doubled wire load or a 1.1 sigma mismatch
+       puts ss past 55%.
+     - medium
+     - A slow duty-cycle correction at the stub's end sets a balanced first
+       stage.
+     - The project's own row on the duty at 5.0, 6.0 and 7.0 GHz with the
+       ring open loop (duty bench) at every corner, output_duty in lock, and
+       one recorded loop-bench run at ss with the doubled wire load.
