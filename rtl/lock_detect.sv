@@ -1,0 +1,70 @@
+// ----------------------------------------------------------------------
+// lock_detect.sv  LOCKED after 32 steady windows, loss of lock
+// ----------------------------------------------------------------------
+
+module lock_detect #(
+    parameter int LOCK_WINDOWS = 32,
+    parameter int LOSS_LIMIT   = 3
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              enable,
+    input  logic              tick,
+    input  logic signed [7:0] e,
+    output logic              locked,
+    output logic              lost
+);
+
+    logic signed [7:0] e_latched;
+    logic signed [7:0] e_lock;
+    logic [5:0]        steady;
+    logic              started;
+    logic [8:0]        from_latched;
+    logic [8:0]        from_lock;
+
+    function automatic logic [8:0] distance(logic signed [7:0] a, logic signed [7:0] b);
+        logic signed [8:0] difference;
+        difference = $signed({a[7], a}) - $signed({b[7], b});
+        return difference[8] ? 9'(-difference) : 9'(difference);
+    endfunction
+
+    assign from_latched = distance(e, e_latched);
+    assign from_lock    = distance(e, e_lock);
+
+    // e_lock is the value at hand-over until LOCKED, then the value latched
+    // at the start of the confirming stretch
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            e_latched <= '0;
+            e_lock    <= '0;
+            steady    <= '0;
+            started   <= 1'b0;
+            locked    <= 1'b0;
+            lost      <= 1'b0;
+        end else if (!enable) begin
+            started <= 1'b0;
+            locked  <= 1'b0;
+            lost    <= 1'b0;
+        end else if (!started) begin
+            e_latched <= e;
+            e_lock    <= e;
+            steady    <= '0;
+            started   <= 1'b1;
+        end else if (tick && !lost) begin
+            if (from_lock >= 9'(LOSS_LIMIT)) begin
+                lost <= 1'b1;
+            end else if (!locked) begin
+                if (from_latched > 9'd1) begin
+                    e_latched <= e;
+                    steady    <= '0;
+                end else if (steady == 6'(LOCK_WINDOWS - 1)) begin
+                    locked <= 1'b1;
+                    e_lock <= e_latched;
+                end else begin
+                    steady <= steady + 1'b1;
+                end
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,251 @@
+// ----------------------------------------------------------------------
+// sequencer.sv  start-up sequence, time-outs and control outputs
+// ----------------------------------------------------------------------
+
+module sequencer #(
+    parameter int BIAS_CYCLES   = 100,
+    parameter int SETTLE_CYCLES = 100,
+    parameter int ALIVE_COUNT   = 8,
+    parameter int TIMEOUT_BIAS  = 1024,
+    parameter int TIMEOUT_BAND  = 1024,
+    parameter int TIMEOUT_TRIM  = 2048,
+    parameter int TIMEOUT_TRACK = 8192,
+    parameter int TIMEOUT_PHASE = 4096
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       stop,
+    input  logic       band_override,
+    input  logic       trim_override,
+    input  logic [3:0] band_value,
+    input  logic [3:0] trim_value,
+    input  logic       tick,
+    input  logic [7:0] count,
+
+    output logic       band_enable,
+    input  logic [3:0] band_found,
+    input  logic [1:0] band_hsel,
+    input  logic       band_done,
+    input  logic       band_fail,
+
+    output logic       trim_enable,
+    input  logic [3:0] trim_found,
+    input  logic [1:0] trim_hsel,
+    input  logic       trim_done,
+    input  logic       trim_fail,
+
+    output logic       track_enable,
+    input  logic       track_ssen,
+    input  logic       track_fup,
+    input  logic       track_fdn,
+    input  logic       track_done,
+    input  logic       track_fail,
+
+    output logic       lock_enable,
+    input  logic       lock_locked,
+    input  logic       lock_lost,
+
+    output logic       settled,
+    output logic [3:0] state,
+    output logic [2:0] reason,
+    output logic       en,
+    output logic [3:0] band,
+    output logic [3:0] trim,
+    output logic       hold,
+    output logic [1:0] hsel,
+    output logic       ssen,
+    output logic       fup,
+    output logic       fdn,
+    output logic       locked
+);
+
+    // state codes
+    localparam logic [3:0] IDLE        = 4'd0;
+    localparam logic [3:0] BIAS_WAIT   = 4'd1;
+    localparam logic [3:0] BAND_SEARCH = 4'd2;
+    localparam logic [3:0] GAIN_TRIM   = 4'd3;
+    localparam logic [3:0] FREQ_TRACK  = 4'd4;
+    localparam logic [3:0] PHASE_LOCK  = 4'd5;
+    localparam logic [3:0] LOCKED      = 4'd6;
+    localparam logic [3:0] FAIL        = 4'd7;
+
+    // fail reasons
+    localparam logic [2:0] NO_BAND      = 3'd1;
+    localparam logic [2:0] TRIM_RANGE   = 3'd2;
+    localparam logic [2:0] NO_TRACK     = 3'd3;
+    localparam logic [2:0] LOST_TOO_OFTEN = 3'd4;
+    localparam logic [2:0] TIME_OUT     = 3'd5;
+
+    localparam logic [1:0] HSEL_VM = 2'b00;
+
+    logic [3:0]  state_next;
+    logic [2:0]  reason_next;
+    logic [13:0] in_state;
+    logic [13:0] time_limit;
+    logic [7:0]  settle_count;
+    logic        alive;
+    logic [1:0]  returns;
+    logic [1:0]  returns_next;
+    logic        searches;
+    logic        searches_next;
+
+    logic        hold_next;
+    logic [1:0]  hsel_next;
+
+    assign band_enable  = (state == BAND_SEARCH) && !band_override;
+    assign trim_enable  = (state == GAIN_TRIM) && !trim_override;
+    assign track_enable = (state == FREQ_TRACK);
+    assign lock_enable  = (state == PHASE_LOCK) || (state == LOCKED);
+
+    // hold and tap
+    always_comb begin
+        hold_next = !(state == FREQ_TRACK || state == PHASE_LOCK || state == LOCKED);
+        case (state)
+            BAND_SEARCH: hsel_next = band_override ? HSEL_VM : band_hsel;
+            GAIN_TRIM:   hsel_next = trim_override ? HSEL_VM : trim_hsel;
+            default:     hsel_next = HSEL_VM;
+        endcase
+    end
+
+    // Settled is withheld in the cycle a change is being registered, so a
+    // block that moves the tap never sees the old tap's settled flag.
+    assign settled = (settle_count == 8'(SETTLE_CYCLES))
+                     && hold_next == hold && hsel_next == hsel;
+
+    always_comb begin
+        case (state)
+            BIAS_WAIT:   time_limit = 14'(TIMEOUT_BIAS);
+            BAND_SEARCH: time_limit = 14'(TIMEOUT_BAND);
+            GAIN_TRIM:   time_limit = 14'(TIMEOUT_TRIM);
+            FREQ_TRACK:  time_limit = 14'(TIMEOUT_TRACK);
+            PHASE_LOCK:  time_limit = 14'(TIMEOUT_PHASE);
+            default:     time_limit = '1;
+        endcase
+    end
+
+    // next state
+    always_comb begin
+        state_next    = state;
+        reason_next   = reason;
+        returns_next  = returns;
+        searches_next = searches;
+
+        case (state)
+            BIAS_WAIT:
+                if (in_state >= 14'(BIAS_CYCLES) && alive)
+                    state_next = BAND_SEARCH;
+            BAND_SEARCH:
+                if (band_override || band_done)
+                    state_next = GAIN_TRIM;
+                else if (band_fail) begin
+                    state_next  = FAIL;
+                    reason_next = NO_BAND;
+                end
+            GAIN_TRIM:
+                if (trim_override || trim_done)
+                    state_next = FREQ_TRACK;
+                else if (trim_fail) begin
+                    state_next  = FAIL;
+                    reason_next = TRIM_RANGE;
+                end
+            FREQ_TRACK:
+                if (track_done)
+                    state_next = PHASE_LOCK;
+                else if (track_fail) begin
+                    state_next  = FAIL;
+                    reason_next = NO_TRACK;
+                end
+            PHASE_LOCK, LOCKED:
+                if (lock_lost) begin
+                    if (returns != 2'd2) begin
+                        state_next   = FREQ_TRACK;
+                        returns_next = returns + 1'b1;
+                    end else if (!searches) begin
+                        state_next    = BAND_SEARCH;
+                        returns_next  = '0;
+                        searches_next = 1'b1;
+                    end else begin
+                        state_next  = FAIL;
+                        reason_next = LOST_TOO_OFTEN;
+                    end
+                end else if (lock_locked && state == PHASE_LOCK) begin
+                    state_next    = LOCKED;
+                    returns_next  = '0;
+                    searches_next = 1'b0;
+                end
+            default: ;
+        endcase
+
+        // time-out of a waiting state
+        if (state_next == state && in_state == time_limit && state != LOCKED
+            && state != IDLE && state != FAIL) begin
+            state_next  = FAIL;
+            reason_next = TIME_OUT;
+        end
+
+        if (stop) begin
+            state_next  = IDLE;
+        end else if (start) begin
+            state_next    = BIAS_WAIT;
+            reason_next   = '0;
+            returns_next  = '0;
+            searches_next = 1'b0;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            reason       <= '0;
+            in_state     <= '0;
+            alive        <= 1'b0;
+            returns      <= '0;
+            searches     <= 1'b0;
+            settle_count <= '0;
+            en           <= 1'b0;
+            band         <= 4'd8;
+            trim         <= 4'd8;
+            hold         <= 1'b1;
+            hsel         <= HSEL_VM;
+            ssen         <= 1'b0;
+            fup          <= 1'b0;
+            fdn          <= 1'b0;
+            locked       <= 1'b0;
+        end else begin
+            state    <= state_next;
+            reason   <= reason_next;
+            returns  <= returns_next;
+            searches <= searches_next;
+
+            if (state_next != state || start)
+                in_state <= '0;
+            else if (in_state != '1)
+                in_state <= in_state + 1'b1;
+
+            // ring alive once a window counts edges in BIAS_WAIT
+            if (state != BIAS_WAIT)
+                alive <= 1'b0;
+            else if (tick && count >= 8'(ALIVE_COUNT))
+                alive <= 1'b1;
+
+            // cycles since hold or tap last moved, or since en rose
+            if (hold_next != hold || hsel_next != hsel || (state_next != IDLE && !en))
+                settle_count <= '0;
+            else if (settle_count != 8'(SETTLE_CYCLES))
+                settle_count <= settle_count + 1'b1;
+
+            // registered outputs
+            en     <= (state_next != IDLE);
+            band   <= band_override ? band_value : band_found;
+            trim   <= trim_override ? trim_value : trim_found;
+            hold   <= hold_next;
+            hsel   <= hsel_next;
+            ssen   <= (state == FREQ_TRACK && track_ssen) || state == PHASE_LOCK || state == LOCKED;
+            fup    <= (state == FREQ_TRACK) && track_fup;
+            fdn    <= (state == FREQ_TRACK) && track_fdn;
+            locked <= (state_next == LOCKED);
+        end
+    end
+
+endmodule

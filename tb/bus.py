@@ -1,0 +1,89 @@
+# ----------------------------------------------------------------------
+# bus.py  register access and clock for the logic benches
+# ----------------------------------------------------------------------
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+
+CTRL        = 0x0
+NDIV        = 0x1
+BAND        = 0x2
+TRIM        = 0x3
+GAIN_TARGET = 0x4
+STATUS      = 0x5
+COUNT       = 0x6
+CAL_M       = 0x7
+CAL_D       = 0x8
+
+START    = 0x01
+STOP     = 0x02
+BAND_OVR = 0x04
+TRIM_OVR = 0x08
+CLEAR    = 0x10
+
+IDLE, BIAS_WAIT, BAND_SEARCH, GAIN_TRIM, FREQ_TRACK, PHASE_LOCK, LOCKED, FAIL = range(8)
+
+
+async def reset(dut, cycles=5):
+    cocotb.start_soon(Clock(dut.clk, 4, unit="ns").start())
+    dut.rst_n.value = 0
+    dut.bus_addr.value = 0
+    dut.bus_wdata.value = 0
+    dut.bus_write.value = 0
+    await Timer(10, "ns")
+    await ClockCycles(dut.clk, cycles)
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    await ClockCycles(dut.clk, 3)
+
+
+async def write(dut, address, value):
+    await FallingEdge(dut.clk)
+    dut.bus_addr.value = address
+    dut.bus_wdata.value = value & 0xFFFF
+    dut.bus_write.value = 1
+    await FallingEdge(dut.clk)
+    dut.bus_write.value = 0
+
+
+async def read(dut, address):
+    await FallingEdge(dut.clk)
+    dut.bus_addr.value = address
+    await Timer(1, "ps")
+    return int(dut.bus_rdata.value)
+
+
+def status_fields(word):
+    return {
+        "state":  word & 0xF,
+        "locked": (word >> 4) & 1,
+        "fail":   (word >> 5) & 1,
+        "err":    (word >> 6) & 1,
+        "reason": (word >> 7) & 0x7,
+    }
+
+
+async def status(dut):
+    return status_fields(await read(dut, STATUS))
+
+
+async def wait_state(dut, states, limit_cycles, poll=8):
+    """Poll STATUS until its state is one of states; return the fields."""
+    states = set(states)
+    waited = 0
+    while waited < limit_cycles:
+        fields = await status(dut)
+        if fields["state"] in states:
+            return fields
+        await ClockCycles(dut.clk, poll)
+        waited += poll + 1
+    return await status(dut)
+
+
+def signed16(word):
+    return word - 0x10000 if word & 0x8000 else word
+
+
+def signed8(byte):
+    return byte - 0x100 if byte & 0x80 else byte

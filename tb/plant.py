@@ -1,0 +1,91 @@
+# ----------------------------------------------------------------------
+# plant.py  behavioural ring, ladder and helper for the logic benches
+# ----------------------------------------------------------------------
+
+import math
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+REF_NS     = 4.0
+TAPS_V     = {0: 0.325, 1: 0.225, 2: 0.425, 3: 0.325}
+VM         = 0.325
+LADDER_NS  = 115.0
+HELPER_V   = 2.4e-3
+CAPTURE_HZ = 10e6
+PULL_IN_NS = 150.0
+
+
+def band_table(base_ghz=3.0, ratio=1.09):
+    return [base_ghz * ratio ** band for band in range(16)]
+
+
+class Plant:
+    """Ring frequency from a band table and a linear fine range.
+
+    VCTRL follows the ladder tap while HOLD is high, moves by a fixed step
+    per reference cycle of FUP or FDN, and is pulled to the exact rate N x
+    250 MHz once SSEN is high and the ring is within the capture range.
+    """
+
+    def __init__(self, dut, table=None, kv_per_volt=0.75, helper_scale=1.0,
+                 capture=True, ndiv=24):
+        self.dut = dut
+        self.table = table or band_table()
+        self.kv_per_volt = kv_per_volt
+        self.helper_scale = helper_scale
+        self.capture = capture
+        self.ndiv = ndiv
+        self.vctrl = VM
+        self.offset_hz = 0.0
+        self.frequency_hz = self.table[8] * 1e9
+        self.running = False
+        self.locked_cycles = 0
+
+    def ring_hz(self, band, vctrl):
+        base = self.table[band] * 1e9
+        return base * (1.0 + self.kv_per_volt * (vctrl - VM)) + self.offset_hz
+
+    def vctrl_for(self, band, frequency_hz):
+        base = self.table[band] * 1e9
+        return VM + ((frequency_hz - self.offset_hz) / base - 1.0) / self.kv_per_volt
+
+    def start(self):
+        cocotb.start_soon(self._control())
+        cocotb.start_soon(self._prescaled())
+
+    async def _control(self):
+        dut = self.dut
+        ladder = 1.0 - math.exp(-REF_NS / LADDER_NS)
+        pull = 1.0 - math.exp(-REF_NS / PULL_IN_NS)
+        while True:
+            await RisingEdge(dut.clk)
+            self.running = dut.en.value == 1
+            band = int(dut.band.value)
+            if dut.hold.value == 1:
+                self.vctrl += (TAPS_V[int(dut.hsel.value)] - self.vctrl) * ladder
+            else:
+                if dut.fup.value == 1:
+                    self.vctrl += HELPER_V * self.helper_scale
+                if dut.fdn.value == 1:
+                    self.vctrl -= HELPER_V * self.helper_scale
+                if self.capture and dut.ssen.value == 1:
+                    goal = self.ndiv * 250e6
+                    if abs(self.ring_hz(band, self.vctrl) - goal) < CAPTURE_HZ:
+                        target = self.vctrl_for(band, goal)
+                        self.vctrl += (target - self.vctrl) * pull
+            self.frequency_hz = self.ring_hz(band, self.vctrl)
+
+    async def _prescaled(self):
+        dut = self.dut
+        dut.pre.value = 0
+        while True:
+            if not self.running or self.frequency_hz <= 0:
+                dut.pre.value = 0
+                await FallingEdge(dut.clk)
+                continue
+            half_fs = max(1, round(1e15 * 8 / (2 * self.frequency_hz)))
+            dut.pre.value = 1
+            await Timer(half_fs, "fs")
+            dut.pre.value = 0
+            await Timer(half_fs, "fs")
