@@ -70,9 +70,7 @@ module regs #(
                 ADDR_CTRL: begin
                     band_override <= bus_wdata[2];
                     trim_override <= bus_wdata[3];
-                    if (bus_wdata[0] && error)
-                        error <= 1'b1;
-                    else if (bus_wdata[4])
+                    if (bus_wdata[4])
                         error <= 1'b0;
                 end
                 ADDR_NDIV: begin

@@ -25,8 +25,14 @@ CLEAR    = 0x10
 IDLE, BIAS_WAIT, BAND_SEARCH, GAIN_TRIM, FREQ_TRACK, PHASE_LOCK, LOCKED, FAIL = range(8)
 
 
+_clock = {}
+
+
 async def reset(dut, cycles=5):
-    cocotb.start_soon(Clock(dut.clk, 4, unit="ns").start())
+    # one reference clock per test, kept across resets inside a test
+    task = _clock.get("task")
+    if task is None or task.done():
+        _clock["task"] = cocotb.start_soon(Clock(dut.clk, 4, unit="ns").start())
     dut.rst_n.value = 0
     dut.bus_addr.value = 0
     dut.bus_wdata.value = 0
@@ -87,3 +93,17 @@ def signed16(word):
 
 def signed8(byte):
     return byte - 0x100 if byte & 0x80 else byte
+
+
+async def trace(dut, stop_states, limit_cycles, history=None):
+    """Read STATUS every cycle until a stop state; return [(cycle, state)]."""
+    history = [] if history is None else history
+    last = None
+    for cycle in range(limit_cycles):
+        fields = await status(dut)
+        if fields["state"] != last:
+            history.append((cycle, fields["state"]))
+            last = fields["state"]
+        if fields["state"] in stop_states:
+            return fields, history
+    return await status(dut), history

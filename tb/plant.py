@@ -12,7 +12,7 @@ TAPS_V     = {0: 0.325, 1: 0.225, 2: 0.425, 3: 0.325}
 VM         = 0.325
 LADDER_NS  = 115.0
 HELPER_V   = 2.4e-3
-CAPTURE_HZ = 10e6
+CAPTURE_HZ = 16e6
 PULL_IN_NS = 150.0
 
 
@@ -40,7 +40,16 @@ class Plant:
         self.offset_hz = 0.0
         self.frequency_hz = self.table[8] * 1e9
         self.running = False
-        self.locked_cycles = 0
+        self.kicks = 0
+        self.swallows = 0
+
+    def kick(self, cycles):
+        """Insert extra prescaled cycles, a phase jump of that many counts."""
+        self.kicks += cycles
+
+    def unkick(self, cycles):
+        """Swallow prescaled cycles, a phase jump of minus that many counts."""
+        self.swallows += cycles
 
     def ring_hz(self, band, vctrl):
         base = self.table[band] * 1e9
@@ -51,8 +60,11 @@ class Plant:
         return VM + ((frequency_hz - self.offset_hz) / base - 1.0) / self.kv_per_volt
 
     def start(self):
-        cocotb.start_soon(self._control())
-        cocotb.start_soon(self._prescaled())
+        self.tasks = [cocotb.start_soon(self._control()), cocotb.start_soon(self._prescaled())]
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
 
     async def _control(self):
         dut = self.dut
@@ -85,7 +97,22 @@ class Plant:
                 await FallingEdge(dut.clk)
                 continue
             half_fs = max(1, round(1e15 * 8 / (2 * self.frequency_hz)))
+            if self.swallows > 0:
+                self.swallows -= 1
+                await Timer(2 * half_fs, "fs")
+                continue
             dut.pre.value = 1
             await Timer(half_fs, "fs")
             dut.pre.value = 0
-            await Timer(half_fs, "fs")
+
+            # an extra short cycle inside the low half keeps the schedule
+            if self.kicks > 0:
+                self.kicks -= 1
+                third = half_fs // 3
+                await Timer(third, "fs")
+                dut.pre.value = 1
+                await Timer(third, "fs")
+                dut.pre.value = 0
+                await Timer(half_fs - 2 * third, "fs")
+            else:
+                await Timer(half_fs, "fs")

@@ -1,28 +1,152 @@
 # ----------------------------------------------------------------------
-# test_sequence.py  start to LOCKED, loss of lock and retries
+# test_sequence.py  start to LOCKED, tracking, lock detect and retries
 # ----------------------------------------------------------------------
 
 import cocotb
-from cocotb.triggers import ClockCycles, RisingEdge
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 import bus
 from plant import Plant
 
+WINDOW = 32
 
-async def start_plant(dut, **options):
+
+async def begin(dut, ndiv=24, control=0, **options):
     await bus.reset(dut)
-    plant = Plant(dut, **options)
+    plant = Plant(dut, ndiv=ndiv, **options)
     plant.start()
+    await bus.write(dut, bus.NDIV, ndiv)
+    await bus.write(dut, bus.CTRL, control | bus.START)
     return plant
 
 
+def entered(history, state):
+    return [cycle for cycle, code in history if code == state]
+
+
 @cocotb.test()
-async def cold_start_locks(dut):
-    """N = 24 from reset: LOCKED, with the trim and band in range."""
-    plant = await start_plant(dut)
+async def cold_start_every_range_end(dut):
+    """N = 20, 24 and 28 from reset reach LOCKED on the exact rate."""
+    for ndiv in (20, 24, 28):
+        plant = await begin(dut, ndiv)
+        fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+        dut._log.info("N = %d, states %s, band %d, trim %d", ndiv, history,
+                      int(dut.band.value), int(dut.trim.value))
+        assert fields["state"] == bus.LOCKED and dut.locked.value == 1, (ndiv, history)
+        assert abs(plant.frequency_hz - ndiv * 250e6) < 2e6
+        hand_over = entered(history, bus.PHASE_LOCK)[0]
+        dut._log.info("N = %d, %.1f MHz off at LOCKED", ndiv, (plant.frequency_hz - ndiv * 250e6) / 1e6)
+        assert hand_over < 1750, (ndiv, history)
+        await bus.write(dut, bus.CTRL, bus.STOP)
+        plant.stop()
+
+
+@cocotb.test()
+async def frequency_step_length(dut):
+    """The first FDN pulse lasts 6 cycles per count of d."""
+    plant = await begin(dut, 24, bus.BAND_OVR | bus.TRIM_OVR)
+    plant.offset_hz = 300e6
+    await bus.write(dut, bus.BAND, 8)
+    await bus.write(dut, bus.CTRL, bus.BAND_OVR | bus.TRIM_OVR | bus.START)
+    for _ in range(2000):
+        await RisingEdge(dut.clk)
+        if dut.fdn.value == 1 or dut.fup.value == 1:
+            break
+    assert dut.fdn.value == 1, "the first step must lower the frequency"
+    count = (await bus.read(dut, bus.COUNT)) & 0xFF
+    width = 1
+    while dut.fdn.value == 1 and width < 200:
+        await RisingEdge(dut.clk)
+        if dut.fdn.value == 1:
+            width += 1
+    expected = min(6 * abs(count - 96), 64)
+    dut._log.info("count %d, FDN for %d cycles", count, width)
+    assert width == expected, (count, width)
+
+
+@cocotb.test()
+async def helper_that_does_not_move_fails(dut):
+    """A helper current with no effect ends in FAIL with reason 3."""
+    plant = await begin(dut, 24, helper_scale=0.0)
+    plant.offset_hz = 400e6
+    fields, history = await bus.trace(dut, {bus.FAIL, bus.LOCKED}, 6000)
+    assert fields["state"] == bus.FAIL and fields["reason"] == 3, history
+
+
+async def windows_of_e(dut, windows):
+    """Values of e over the next windows."""
+    seen = []
+    for _ in range(windows):
+        await ClockCycles(dut.clk, WINDOW)
+        seen.append(bus.signed8((await bus.read(dut, bus.COUNT)) >> 8))
+    return seen
+
+
+@cocotb.test()
+async def lock_count_restarts(dut):
+    """A jump of 2 counts in PHASE_LOCK restarts the 32 windows without a loss."""
+    plant = await begin(dut, 24)
+    fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 3000)
+    assert fields["state"] == bus.PHASE_LOCK, history
+    seen = await windows_of_e(dut, 6)
+    reference = bus.signed8(int(dut.lock.e_lock.value))
+
+    # jump away from the side that e toggles to, so that it stays under 3
+    jump = 2 if max(seen) <= reference else -2
+    plant.kick(jump) if jump > 0 else plant.unkick(-jump)
+    fields, after = await bus.trace(dut, {bus.LOCKED, bus.FAIL, bus.FREQ_TRACK}, 3000)
+    dut._log.info("e %s, hand-over value %d, jump %d, LOCKED %d cycles later",
+                  seen, reference, jump, after[-1][0])
+    assert fields["state"] == bus.LOCKED, after
+    assert after[-1][0] >= 31 * WINDOW, after
+
+
+@cocotb.test()
+async def loss_of_lock_returns(dut):
+    """A jump of 4 counts in LOCKED drops LOCKED, returns to FREQ_TRACK and relocks."""
+    plant = await begin(dut, 24)
+    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED, history
+    await ClockCycles(dut.clk, 4 * WINDOW)
+    plant.kick(4)
+    fields, history = await bus.trace(dut, {bus.FREQ_TRACK, bus.FAIL}, 3 * WINDOW)
+    assert fields["state"] == bus.FREQ_TRACK and dut.locked.value == 0, history
+    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED, history
+
+
+@cocotb.test()
+async def lock_lost_too_often(dut):
+    """Three losses restart the band search, three more end in FAIL with reason 4."""
+    plant = await begin(dut, 24)
+    history = []
+    losses = 0
+    fields = await bus.status(dut)
+    while fields["state"] != bus.FAIL and losses < 10:
+        fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000, history)
+        if fields["state"] != bus.PHASE_LOCK:
+            break
+        await ClockCycles(dut.clk, 2 * WINDOW)
+        plant.kick(4)
+        losses += 1
+        fields, history = await bus.trace(dut, {bus.FREQ_TRACK, bus.BAND_SEARCH, bus.FAIL},
+                                          3 * WINDOW, history)
+    codes = [code for index, (_, code) in enumerate(history)
+             if index == 0 or history[index - 1][1] != code]
+    dut._log.info("losses %d, states %s", losses, codes)
+    assert fields["state"] == bus.FAIL and fields["reason"] == 4, codes
+    assert losses == 6
+    assert codes.count(bus.BAND_SEARCH) == 2
+
+
+@cocotb.test()
+async def restart_from_locked(dut):
+    """START in LOCKED runs the whole sequence again."""
+    plant = await begin(dut, 24)
+    fields, _ = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED
     await bus.write(dut, bus.CTRL, bus.START)
-    fields = await bus.wait_state(dut, {bus.LOCKED, bus.FAIL}, 6000)
-    dut._log.info("status %s band %d trim %d", fields, int(dut.band.value), int(dut.trim.value))
-    assert fields["state"] == bus.LOCKED, fields
-    assert dut.locked.value == 1
-    assert abs(plant.frequency_hz - 6.0e9) < 2e6
+    await ClockCycles(dut.clk, 2)
+    assert (await bus.status(dut))["state"] == bus.BIAS_WAIT and dut.locked.value == 0
+    fields, _ = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED
