@@ -56,7 +56,9 @@ module freq_track #(
                                        : 9'($signed({e_start[7], e_start}) - $signed({e[7], e}));
     assign step_length = 13'(d_magnitude) * 13'(STEP_GAIN);
 
-    // steering charge: STEP_GAIN |e| / windows, rounded half up
+    // Steering charge STEP_GAIN (|e| - 1/2) / windows, rounded half up. e is
+    // first seen at 2 when the phase has moved by 1 to 2 counts, so half a
+    // count is taken off to avoid a charge that overshoots and hunts.
     assign steer_length = overflow ? 9'(STEP_MAX) : (9'(quotient) + 9'd1) >> 1;
 
     divider #(
@@ -67,7 +69,7 @@ module freq_track #(
         .clk         (clk),
         .rst_n       (rst_n),
         .start       (divide_start),
-        .numerator   (16'(e_magnitude) * 16'(2 * STEP_GAIN)),
+        .numerator   ((16'(e_magnitude) * 16'd2 - 16'd1) * 16'(STEP_GAIN)),
         .denominator (windows),
         .done        (divide_done),
         .quotient    (quotient),

@@ -150,3 +150,27 @@ async def restart_from_locked(dut):
     assert (await bus.status(dut))["state"] == bus.BIAS_WAIT and dut.locked.value == 0
     fields, _ = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
     assert fields["state"] == bus.LOCKED
+
+
+@cocotb.test()
+async def steering_settles_without_detector(dut):
+    """With the detector's capture off, steering hands over inside 15.6 MHz and does not hunt."""
+    worst_hz, longest = 0.0, 0
+    for offset_hz in (-193e6, 66e6, 251e6):
+        for helper_scale in (1.0, 0.68):
+            await bus.reset(dut)
+            plant = Plant(dut, capture=False, helper_scale=helper_scale)
+            plant.offset_hz = offset_hz
+            plant.start()
+            await bus.write(dut, bus.CTRL, bus.BAND_OVR | bus.TRIM_OVR | bus.START)
+            fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 2000)
+            assert fields["state"] == bus.PHASE_LOCK, (offset_hz, helper_scale, history)
+            error_hz = plant.frequency_hz - 6.0e9
+            worst_hz = max(worst_hz, abs(error_hz))
+            longest = max(longest, history[-1][0] - entered(history, bus.FREQ_TRACK)[0])
+            await bus.write(dut, bus.CTRL, bus.STOP)
+            plant.stop()
+    dut._log.info("worst error at hand-over %.1f MHz, longest tracking %d cycles",
+                  worst_hz / 1e6, longest)
+    assert worst_hz < 2 * 62.5e6 / 8
+    assert longest <= 1000
