@@ -348,11 +348,12 @@ capture off, a ring 10.6 MHz fast (cocotb on the table ring, helper at
 to 2 cycles of FDN (21.6 MHz), and the error swung to -10.9 MHz and back for
 the whole run. e first reads 2 when the phase has moved by between 1 and 2
 counts, so the estimate was biased high by about half a count. The charge is
-now STEP_GAIN (|e| - 1/2) / windows, rounded half up. Over offsets of
--300 to +300 MHz at full and 68% helper current the same sweep then handed
-over every time, within 854 cycles of the start of FREQ_TRACK, and the test
-steering_settles_without_detector keeps three of those offsets. Rounding down
-in place of half up was also tried and took up to 1047 cycles.
+now STEP_GAIN (|e| - 1/2) / windows, rounded half up. A development sweep
+(cocotb on the table ring, offsets of -300 to +300 MHz at full and 68% helper
+current, not part of the logic bench) then handed over every time, within 854
+cycles of the start of FREQ_TRACK. Rounding down in place of half up took up
+to 1047 cycles. The test steering_settles_without_detector keeps three of
+those offsets at both currents and fails on the old charge.
 
 3.2 Hand-over residual
 ----------------------
@@ -360,8 +361,9 @@ in place of half up was also tried and took up to 1047 cycles.
 Hand-over waits for e to stay within one count of a latched value for 8
 windows. e is a count of whole prescaled edges, so that rule bounds the drift
 only to under 2 counts in 8 windows, 15.6 MHz of output frequency, and not to
-the 9 MHz that the detector's pull-in is budgeted for. In the sweep of 3.1
-the worst residual at hand-over was 13.6 MHz. One cycle of FUP moves the ring
+the 9 MHz that the detector's pull-in is budgeted for. In the development
+sweep of 3.1 the worst residual at hand-over was 13.6 MHz, and 9.2 MHz in
+steering_settles_without_detector (logic bench). One cycle of FUP moves the ring
 by about 10.8 MHz (2.4 mV at 4.5 GHz/V), so steering cannot settle finer than
 about 5 MHz. The detector's pull-in range must therefore be checked against
 15.6 MHz on the model, or HOLD_WINDOWS raised to 16 (7.8 MHz, 1 us more of
