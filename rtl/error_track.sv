@@ -6,6 +6,7 @@ module error_track (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              window,
+    input  logic              restart,
     input  logic [7:0]        count,
     input  logic [6:0]        target,
     input  logic              clear,
@@ -26,14 +27,16 @@ module error_track (
                   : (e_sum < -10'sd128) ? -8'sd128
                   : e_sum[7:0];
 
-    // tick follows window by one cycle, with d and e updated
+    // Tick follows window by one cycle, with d and e updated. A window that
+    // ends as a restart is issued belongs to the old setting, so it gives no
+    // tick.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tick <= 1'b0;
             d    <= '0;
             e    <= '0;
         end else begin
-            tick <= window;
+            tick <= window && !restart;
             if (window)
                 d <= d_now;
             if (clear)

@@ -12,6 +12,9 @@ module luazi_ctrl #(
     parameter int STEP_MAX          = 64,
     parameter int STEP_LIMIT        = 16,
     parameter int STEER_LIMIT       = 16,
+    parameter int HOLD_WINDOWS      = 8,
+    parameter int LOCK_WINDOWS      = 32,
+    parameter int LOSS_LIMIT        = 3,
     parameter int TIMEOUT_BIAS      = 1024,
     parameter int TIMEOUT_BAND      = 1024,
     parameter int TIMEOUT_TRIM      = 2048,
@@ -130,15 +133,16 @@ module luazi_ctrl #(
     );
 
     error_track errors (
-        .clk    (clk),
-        .rst_n  (rst_sync_n),
-        .window (window),
-        .count  (count),
-        .target (target),
-        .clear  (clear && track_enable),
-        .tick   (tick),
-        .d      (d),
-        .e      (e)
+        .clk     (clk),
+        .rst_n   (rst_sync_n),
+        .window  (window),
+        .restart (restart),
+        .count   (count),
+        .target  (target),
+        .clear   (clear && track_enable),
+        .tick    (tick),
+        .d       (d),
+        .e       (e)
     );
 
     // ---------------------------------------------------------------- registers
@@ -254,10 +258,11 @@ module luazi_ctrl #(
     );
 
     freq_track #(
-        .STEP_GAIN   (STEP_GAIN),
-        .STEP_MAX    (STEP_MAX),
-        .STEP_LIMIT  (STEP_LIMIT),
-        .STEER_LIMIT (STEER_LIMIT)
+        .STEP_GAIN    (STEP_GAIN),
+        .STEP_MAX     (STEP_MAX),
+        .STEP_LIMIT   (STEP_LIMIT),
+        .STEER_LIMIT  (STEER_LIMIT),
+        .HOLD_WINDOWS (HOLD_WINDOWS)
     ) tracking (
         .clk     (clk),
         .rst_n   (rst_sync_n),
@@ -274,7 +279,10 @@ module luazi_ctrl #(
         .fail    (track_fail)
     );
 
-    lock_detect lock (
+    lock_detect #(
+        .LOCK_WINDOWS (LOCK_WINDOWS),
+        .LOSS_LIMIT   (LOSS_LIMIT)
+    ) lock (
         .clk    (clk),
         .rst_n  (rst_sync_n),
         .enable (lock_enable),

@@ -83,7 +83,7 @@ module sequencer #(
     logic [2:0]  reason_next;
     logic [13:0] in_state;
     logic [13:0] time_limit;
-    logic [7:0]  settle_count;
+    logic [9:0]  settle_count;
     logic        alive;
     logic [1:0]  returns;
     logic [1:0]  returns_next;
@@ -110,7 +110,7 @@ module sequencer #(
 
     // Settled is withheld in the cycle a change is being registered, so a
     // block that moves the tap never sees the old tap's settled flag.
-    assign settled = (settle_count == 8'(SETTLE_CYCLES))
+    assign settled = (settle_count == 10'(SETTLE_CYCLES))
                      && hold_next == hold && hsel_next == hsel;
 
     always_comb begin
@@ -232,7 +232,7 @@ module sequencer #(
             // cycles since hold or tap last moved, or since en rose
             if (hold_next != hold || hsel_next != hsel || (state_next != IDLE && !en))
                 settle_count <= '0;
-            else if (settle_count != 8'(SETTLE_CYCLES))
+            else if (settle_count != 10'(SETTLE_CYCLES))
                 settle_count <= settle_count + 1'b1;
 
             // registered outputs
