@@ -161,12 +161,13 @@ def parse_figure(text, name):
     return int(values[0])
 
 
-def reset_test(folder):
+def reset_test(folder, design=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset_tb.vvp"
+    design = sources() if design is None else design
     code, _ = run([tool("iverilog"), "-g2012", "-s", "reset_tb", "-o", str(image)]
-                  + [str(path) for path in sources()] + [str(ROOT / "tb" / "reset_tb.sv")],
+                  + [str(path) for path in design] + [str(ROOT / "tb" / "reset_tb.sv")],
                   ROOT, folder / "reset_build.log")
     if code != 0:
         raise LogicError(f"iverilog exited with {code} on the reset test")
