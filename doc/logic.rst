@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------
-.. logic.rst  frequency-locked helper logic, planned behaviour
+.. logic.rst  frequency-locked helper logic, datasheet
 .. ----------------------------------------------------------------------
 
 =======================================
@@ -9,63 +9,549 @@ luazi-clock helper logic
 1. Design
 =========
 
-The helper logic runs on REFO (250 MHz) except for a free-running 8-bit Gray
-counter on PRE, which the reference domain samples through a two-flop
-synchroniser every 32 reference cycles. Each window gives a count c and its
-error d = c - 4N. The accumulated error e is the phase of the prescaled clock in
-units of 8 output cycles. One count is 62.5 MHz of output frequency.
+The helper logic ``luazi_ctrl`` brings the ring to the reference from a cold
+start and watches the lock afterwards. It runs on REFO (250 MHz, 4 ns) except
+for a free-running 8-bit Gray counter on PRE. A two-flop synchroniser brings
+that counter into the reference domain every cycle, and the window counter
+takes the difference of two samples 32 cycles apart. Windows follow each
+other with no gap, so no prescaled edge is lost between them. Each window
+gives a count c and its error d = c - 4N. The accumulated error e, the sum of
+d since it was last cleared, is the phase of the prescaled clock in units of
+8 output cycles. One count is 62.5 MHz of output frequency.
 
-None of the modules below is written yet. Each is listed in signoff/pending
-under its own name, and the rules here are the ones the RTL must follow.
+A block that moves the band, the hold or the tap restarts the window, so that
+every count belongs to one setting. A window that ends in the cycle of a
+restart is discarded.
 
-2. Modules
-==========
+The reset is asserted asynchronously and released through a two-flop
+synchroniser in each clock domain. Every control output is a flip-flop that
+the reset sets directly, so it is known as soon as rst_n falls. bus_rdata is
+a multiplexer of registers.
 
-The modules and their duties are given in the table below.
+The blocks are listed in the table below, one SystemVerilog module a file in
+rtl/.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 82
+   :widths: 20 80
 
    * - Module
-     - Behaviour
+     - Function
    * - luazi_ctrl
-     - Top level with the register bus and the analog control outputs (BAND,
-       TRIM, HOLD, HSEL, FUP, FDN, SSEN, EN).
+     - Top level, register bus and analog control outputs
    * - sequencer
-     - RESET, BIAS_WAIT (100 cycles), BAND_SEARCH, GAIN_TRIM, FREQ_TRACK,
-       PHASE_LOCK, LOCKED and FAIL, with a time-out on every waiting state.
+     - State machine, time-outs, hold settling and the registered outputs
    * - band_search
-     - VCTRL held at VM. Binary search from the most significant bit, one
-       window a step, then one window on the neighbour across the target,
-       keeping the band whose count is nearer 4N. An end band is counted
-       once more at VH or VL before no band is declared.
+     - Binary band search at VM with a neighbour window and an end-band recount
    * - gain_trim
-     - 8 windows at VM and 8 at VH give the count difference Delta. The
-       unclamped code is c* = G/Delta - 8. FAIL if Delta is under its floor or
-       c* lies outside -0.5 to 15.5, else TRIM = round(c*). The hold returns to
-       VM before release.
+     - Counts at VM and VH, trim code and its range check
    * - freq_track
-     - SSEN low. Each window with abs(d) > 1 drives FUP or FDN for a number of
-       cycles proportional to d, clamped. Once abs(d) <= 1, e is cleared and
-       SSEN rises. Steering is then on frequency, not on e: when abs(e)
-       reaches 2, one charge proportional to e divided by the windows since
-       e was cleared is applied, e is cleared, and the error is measured
-       again. Charge into C1 bypasses R, so steering on e itself would be a
-       double integrator that overshoots to the opposite error.
+     - Frequency steps on d, then steering on the mean frequency error
    * - lock_detect
-     - LOCKED is asserted only after e has stayed within one count of a value
-       latched at the start of the stretch for 32 windows, and the stretch
-       restarts whenever e leaves. d within one count is not enough, because
-       it holds for any error under 62.5 MHz, a dead detector included.
-       Loss of lock is abs(e - e0) >= 3 and returns control to freq_track. The
-       count of failed returns is cleared only when LOCKED is asserted. After
-       two failed returns band search restarts, and after two band searches
-       the sequence stops in FAIL.
+     - LOCKED after 32 steady windows, loss of lock
    * - regs
-     - CTRL, NDIV, BAND, TRIM, GAIN_TARGET, STATUS and COUNT, with overrides
-       for band and trim. NDIV outside 20 to 28 and GAIN_TARGET outside its
-       legal range are refused with an error flag, and nothing starts.
+     - Register bank with range checks
+   * - gray_counter
+     - Free-running Gray counter on PRE
+   * - sync2
+     - Two-flop synchroniser of the Gray count
+   * - window_counter
+     - Count over 32 reference cycles, with restart
+   * - error_track
+     - d and the saturating 8-bit e
+   * - divider
+     - Sequential restoring divider with a saturating quotient
+   * - reset_sync
+     - Reset release in each clock domain
 
-FAIL carries a reason: no band reaches 4N, trim out of range, tracking did not
-converge, or lock lost too often.
+2. Ports
+========
+
+The ports are listed in the table below. Every port except ``pre`` is in the
+REFO domain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 68
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - clk
+     - in
+     - 1
+     - REFO, 250 MHz
+   * - rst_n
+     - in
+     - 1
+     - Reset, active low, asynchronous assertion
+   * - pre
+     - in
+     - 1
+     - Prescaled ring clock (ring / 8), 300 MHz to 2 GHz
+   * - bus_addr
+     - in
+     - 4
+     - Register address
+   * - bus_wdata
+     - in
+     - 16
+     - Write data
+   * - bus_write
+     - in
+     - 1
+     - One-cycle write strobe
+   * - bus_rdata
+     - out
+     - 16
+     - Read data of bus_addr, combinational from the registers
+   * - en
+     - out
+     - 1
+     - Bias and ring enable
+   * - band
+     - out
+     - 4
+     - Ring band, code 0 slowest
+   * - trim
+     - out
+     - 4
+     - Pump trim, gm = gm_u (8 + TRIM)
+   * - hold
+     - out
+     - 1
+     - Ties C1's top plate to the ladder tap
+   * - hsel
+     - out
+     - 2
+     - Tap: 00 VM, 01 VL, 10 VH, 11 VM
+   * - fup
+     - out
+     - 1
+     - Helper current into C1
+   * - fdn
+     - out
+     - 1
+     - Helper current out of C1
+   * - ssen
+     - out
+     - 1
+     - Sub-sampling pump enable
+   * - locked
+     - out
+     - 1
+     - LOCKED
+
+The outputs after reset are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Output
+     - Reset value
+     - Note
+   * - en
+     - 0
+     - Ring and bias off
+   * - hold, hsel
+     - 1, 00
+     - C1 held at VM
+   * - ssen, fup, fdn
+     - 0
+     - No current into the filter
+   * - band, trim
+     - 8, 8
+     - Middle codes
+   * - locked
+     - 0
+     -
+
+3. Registers
+============
+
+The registers are 16 bits wide and are listed in the table below. Reserved
+bits read 0 and writes to them are ignored, except where a field is checked
+on the whole word.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 50 20
+
+   * - Addr
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0
+     - CTRL
+     - rw
+     - [0] START, [1] STOP, [2] BAND_OVR, [3] TRIM_OVR, [4] CLEAR
+     - 0x0000
+   * - 1
+     - NDIV
+     - rw
+     - [4:0] N, legal 20 to 28
+     - 24
+   * - 2
+     - BAND
+     - rw
+     - [3:0] write: override band; read: band output
+     - 8
+   * - 3
+     - TRIM
+     - rw
+     - [3:0] write: override trim; read: trim output
+     - 8
+   * - 4
+     - GAIN_TARGET
+     - rw
+     - [7:0] G in units of 1/64, legal 32 to 192
+     - GAIN_TARGET_RESET
+   * - 5
+     - STATUS
+     - ro
+     - [3:0] state, [4] LOCKED, [5] FAIL, [6] ERR, [9:7] fail reason
+     - 0x0000
+   * - 6
+     - COUNT
+     - ro
+     - [7:0] last window count c, [15:8] e, signed
+     - 0x0000
+   * - 7
+     - CAL_M
+     - ro
+     - c_M, sum of 8 windows at VM
+     - 0x0000
+   * - 8
+     - CAL_D
+     - ro
+     - Delta = c_H - c_M over 8 windows, signed
+     - 0x0000
+
+START, STOP and CLEAR are strobes and read 0. BAND_OVR and TRIM_OVR read back
+as written. A write of NDIV outside 20 to 28, or of GAIN_TARGET outside 32 to
+192, is refused: the register keeps its value and ERR is set. Both are checked
+on the whole 16-bit word, so stray upper bits are refused as well. ERR is
+sticky and is cleared only by CLEAR. While ERR is set, START is refused and
+nothing starts. START is judged against ERR as it stood before the write, so
+START in the same write as CLEAR is refused. STOP wins over START in one write.
+
+START is taken in every state and restarts the sequence at BIAS_WAIT, with
+the fail reason and the retry counts cleared. STOP returns to IDLE with en
+low. With BAND_OVR set, band search is skipped and the band output follows
+BAND. With TRIM_OVR set, gain trim is skipped and the trim output follows
+TRIM. Writes to read-only registers are ignored.
+
+4. States and fail reasons
+==========================
+
+The state codes in STATUS[3:0] are listed in the table below with the outputs
+that each state drives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 10 14 10 40
+
+   * - Code
+     - State
+     - en
+     - hold, hsel
+     - ssen
+     - Leaves on
+   * - 0
+     - IDLE
+     - 0
+     - 1, VM
+     - 0
+     - START
+   * - 1
+     - BIAS_WAIT
+     - 1
+     - 1, VM
+     - 0
+     - 100 cycles and a window of at least 8 counts
+   * - 2
+     - BAND_SEARCH
+     - 1
+     - 1, VM (VH or VL in a recount)
+     - 0
+     - band found, or FAIL 1
+   * - 3
+     - GAIN_TRIM
+     - 1
+     - 1, VM then VH then VM
+     - 0
+     - trim set and hold settled at VM, or FAIL 2
+   * - 4
+     - FREQ_TRACK
+     - 1
+     - 0
+     - 0, then 1
+     - hand-over, or FAIL 3
+   * - 5
+     - PHASE_LOCK
+     - 1
+     - 0
+     - 1
+     - LOCKED, or loss of lock
+   * - 6
+     - LOCKED
+     - 1
+     - 0
+     - 1
+     - loss of lock
+   * - 7
+     - FAIL
+     - 1
+     - 1, VM
+     - 0
+     - START or STOP
+
+FAIL keeps the ring running, so that COUNT can still be read. The fail
+reasons in STATUS[9:7] are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Reason
+     - Meaning
+   * - 0
+     - None
+   * - 1
+     - No band reaches 4N, even at VH (band 15) or VL (band 0)
+   * - 2
+     - Trim out of range: Delta under its floor, or c* outside -0.5 to 15.5
+   * - 3
+     - Tracking did not converge: 16 frequency steps, or 16 steering charges,
+       without hand-over
+   * - 4
+     - Lock lost too often: six losses, with a second band search after the
+       third, and no LOCKED between them
+   * - 5
+     - Time-out of a waiting state
+
+5. Sequence
+===========
+
+5.1 Bias and band search
+------------------------
+
+BIAS_WAIT raises en and lasts 100 cycles, and longer until a window has
+counted at least 8 prescaled edges, so that a ring that never starts ends in
+its time-out. The hold sits at VM from reset, and the settling count starts
+again when en rises, so the hold has settled by the end of BIAS_WAIT.
+
+Band search holds VCTRL at VM. It tries band 8 and then decides one bit a
+window from the most significant, keeping a trial bit while the count is at
+or below 4N. The fifth window counts the neighbour across 4N from the fourth
+trial, and the band whose count is nearer 4N is kept (the first of the two on
+a tie). If the band kept is band 15 and still below 4N, it is counted once
+more at VH. If it is band 0 and still above 4N, it is counted once more at VL.
+A recount that does not reach 4N ends in FAIL with reason 1. Each band change
+waits 4 cycles before its window starts.
+
+5.2 Gain trim
+-------------
+
+Gain trim sums 8 windows at VM (c_M), moves the tap to VH, waits for the hold
+to settle, and sums 8 windows at VH (c_H). It then moves the tap back to VM,
+and the divider runs while the hold settles there. With Delta = c_H - c_M and
+G = GAIN_TARGET / 64 the unclamped code is
+
+   c* = G c_M / Delta - 8.
+
+The divider returns q = floor(2 G c_M / Delta). The code is legal when
+15 <= q <= 46, which is c* from -0.5 up to but not including 15.5, and then
+TRIM = (q + 1) / 2 - 8, which rounds c* half up. Delta under DELTA_FLOOR (8,
+one count a window) or a code outside that range ends in FAIL with reason 2.
+CAL_M and CAL_D hold the last counts whether or not the trim passed. The hold
+is released only after it has settled back at VM.
+
+5.3 Hold settling
+-----------------
+
+The ladder settles C1 with a time constant of about 115 ns at ss. Every count
+taken under the hold waits until HOLD and HSEL have stood still for
+SETTLE_CYCLES (100 cycles, 400 ns) and until en has been high as long.
+
+5.4 Frequency tracking
+----------------------
+
+FREQ_TRACK releases the hold with SSEN low. Each window with abs(d) > 1 is
+followed by FUP (d < 0) or FDN (d > 0) for STEP_GAIN abs(d) cycles, at most
+STEP_MAX, and two idle cycles before the next window starts. The helper's
+60 uA into C1 (100 pF) moves VCTRL by about 2.4 mV a cycle, and one count is
+about 14 mV at a Kv of 4.5 GHz/V, so STEP_GAIN is 6.
+
+Once a window has abs(d) <= 1, e is cleared and SSEN rises. Steering is then
+on frequency and not on e, because charge into C1 bypasses R and steering on
+e itself would be a double integrator that overshoots to the opposite error.
+When abs(e) reaches 2 after n windows, one charge of STEP_GAIN (abs(e) - 1/2)
+/ n cycles, rounded half up, is applied against the sign of e. e is then
+cleared and a new window starts. Half a count is taken off because e first
+reads 2 when the phase has moved by between 1 and 2 counts.
+
+Hand-over to PHASE_LOCK follows once e has stayed within one count of a value
+latched at the start of a stretch for HOLD_WINDOWS (8) windows. The stretch
+restarts whenever e leaves. This bounds the frequency error at hand-over to
+under 2 counts in 8 windows, 15.6 MHz of output frequency.
+
+5.5 Lock detect
+---------------
+
+In PHASE_LOCK the value of e at hand-over is taken as e0, and LOCKED is
+asserted once e has stayed within one count of a latched value for
+LOCK_WINDOWS (32) windows. The stretch restarts, with a new latched value,
+whenever e leaves. d within one count is not used, because it holds for any
+error under 62.5 MHz, a dead detector included. At LOCKED, e0 becomes the
+latched value of the confirming stretch.
+
+Loss of lock is abs(e - e0) >= 3, in PHASE_LOCK or LOCKED. It drops LOCKED
+and returns to FREQ_TRACK. The count of returns is cleared only when LOCKED
+is asserted. A loss after two returns restarts band search in place of a
+third return. After that second band search, a loss after two more returns
+ends in FAIL with reason 4. The count of band searches is cleared at LOCKED
+as well, so reason 4 means six losses with no LOCKED between them.
+
+6. Timing
+=========
+
+The duration of each step in reference cycles is given in the table below.
+The minimum follows from the RTL. The observed figures are from the test
+cold_start_every_range_end of the logic bench (cocotb on the table ring in
+Icarus, N = 20, 24 and 28), which is not the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Step
+     - Cycles
+     - Observed
+     - Time-out
+   * - BIAS_WAIT
+     - 100, more until a window counts 8 edges
+     - 100
+     - 1024
+   * - BAND_SEARCH
+     - 5 windows of 32 + 6 each; a recount adds about 140
+     - 197
+     - 1024
+   * - GAIN_TRIM
+     - 16 windows of 32, two settles of 100, about 10 more
+     - 722
+     - 2048
+   * - FREQ_TRACK
+     - each step 32 + 6 abs(d) + 3; at least 8 windows of steering
+     - 293 to 459
+     - 8192
+   * - PHASE_LOCK
+     - 32 windows, 1024 at least
+     - 1024
+     - 4096
+
+Hand-over came 1312 to 1478 cycles (5.2 to 5.9 us) after START in that test,
+and LOCKED 1024 cycles later. The step sizes of FREQ_TRACK were checked with
+the table ring off by -300 to +300 MHz at full and 68% helper current, with
+the detector's capture off, in a development sweep (not part of the bench):
+hand-over came at most 854 cycles after FREQ_TRACK began. The cold-start
+figure itself comes from the calibrate bench around the model.
+
+7. Parameters
+=============
+
+The parameters of ``luazi_ctrl`` are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Parameter
+     - Default
+     - Function
+   * - GAIN_TARGET_RESET
+     - 96
+     - Reset value of GAIN_TARGET, to be set from the analog design
+   * - BIAS_CYCLES
+     - 100
+     - Least length of BIAS_WAIT
+   * - SETTLE_CYCLES
+     - 100
+     - Hold settling before a count
+   * - BAND_WAIT
+     - 4
+     - Cycles after a band change before its window
+   * - DELTA_FLOOR
+     - 8
+     - Least Delta over 8 windows
+   * - STEP_GAIN
+     - 6
+     - FUP or FDN cycles per count of d
+   * - STEP_MAX
+     - 64
+     - Longest frequency step or charge
+   * - STEP_LIMIT, STEER_LIMIT
+     - 16, 16
+     - Steps and charges before FAIL with reason 3
+   * - HOLD_WINDOWS
+     - 8
+     - Steady windows before hand-over
+   * - LOCK_WINDOWS
+     - 32
+     - Steady windows before LOCKED
+   * - LOSS_LIMIT
+     - 3
+     - abs(e - e0) that is a loss of lock
+   * - TIMEOUT_BIAS, _BAND, _TRIM, _TRACK, _PHASE
+     - 1024, 1024, 2048, 8192, 4096
+     - Time-out of each waiting state in cycles
+
+8. Verification
+===============
+
+The logic bench (benches/logic.py, ``signoff sim signoff/luazi_clock.toml
+logic``) lints the RTL with Verilator -Wall, synthesises it with Yosys
+(read_slang) to the ASAP7 RVT TT cells, runs an Icarus reset test that counts
+every output bit that is X or Z in reset, after release and after START, and
+runs the self-checking cocotb benches in tb/ in Icarus and Verilator. The
+cocotb benches drive PRE from a behavioural ring whose frequency is a table of
+bands times a linear fine range. VCTRL follows the ladder under the hold,
+steps 2.4 mV a cycle of FUP or FDN, and is pulled to N x 250 MHz once SSEN is
+high and the ring is within 16 MHz. The cases cover the register reset
+values, read-back and range checks, the band found at every N, both end
+bands, a band search and a trim that fail, trim codes on both sides of -0.5
+and 15.5, the length of a frequency step, steering with the capture off,
+lock detect restarting after a jump of 2 counts, loss of lock and its
+retries, and the time-out of every waiting state. The time-outs of
+BAND_SEARCH, GAIN_TRIM, FREQ_TRACK and PHASE_LOCK are reached in four Icarus
+builds with that time-out shortened, and BIAS_WAIT's on a ring that never
+starts.
+
+The results of the run ``signoff sim signoff/luazi_clock.toml logic`` are
+given in the table below (RTL and gate-level statistics, no analog corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - failures
+     - 0
+     - of 58 cases, Icarus and Verilator
+   * - unknown_outputs
+     - 0
+     - of 36 output bits
+   * - lint_warnings
+     - 0
+     - Verilator 5.046 -Wall
+   * - latches
+     - 0
+     - Yosys, before and after mapping
+   * - cells
+     - 2798
+     - ASAP7 RVT TT, 379 of them flip-flops, 342 um2
