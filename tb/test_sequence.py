@@ -174,3 +174,27 @@ async def steering_settles_without_detector(dut):
                   worst_hz / 1e6, longest)
     assert worst_hz < 2 * 62.5e6 / 8
     assert longest <= 1000
+
+
+@cocotb.test()
+async def dead_detector_never_locks(dut):
+    """A dead detector 5 MHz off: no LOCKED, and each PHASE_LOCK ends in a loss."""
+    plant = await begin(dut, 24, capture=False)
+    seen_locked = False
+
+    async def watch():
+        nonlocal seen_locked
+        while True:
+            await RisingEdge(dut.clk)
+            seen_locked = seen_locked or dut.locked.value == 1
+
+    watcher = cocotb.start_soon(watch())
+    for _ in range(3):
+        fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.LOCKED, bus.FAIL}, 4000)
+        assert fields["state"] == bus.PHASE_LOCK, history
+        plant.vctrl = plant.vctrl_for(int(dut.band.value), 24 * 250e6 + 5e6)
+        fields, history = await bus.trace(dut, {bus.LOCKED, bus.FREQ_TRACK, bus.BAND_SEARCH,
+                                                bus.FAIL}, 4000)
+        assert fields["state"] in (bus.FREQ_TRACK, bus.BAND_SEARCH), history
+    watcher.cancel()
+    assert not seen_locked
