@@ -97,7 +97,9 @@ module band_search #(
                                 if (bit_mask == 4'b0001) begin
                                     first_band  <= band;
                                     first_count <= count;
-                                    if (at_or_below && band == 4'd15) begin
+                                    if (band == 4'd15 && count == {1'b0, target}) begin
+                                        state <= S_DONE;
+                                    end else if (band == 4'd15 && at_or_below) begin
                                         hsel <= HSEL_VH;
                                         step <= STEP_RECOUNT;
                                     end else begin
@@ -111,21 +113,14 @@ module band_search #(
                                 end
                             end
 
-                            // keep the band nearer 4N, then check an end band
+                            // Keep the band nearer 4N. The last trial is odd, so
+                            // only band 0 can be reached here as an end band.
                             STEP_NEIGHBOUR: begin
                                 if (distance_first <= distance_now) begin
-                                    band <= first_band;
-                                    if (first_band == 4'd15 && first_count < {1'b0, target}) begin
-                                        hsel <= HSEL_VH;
-                                        step <= STEP_RECOUNT;
-                                    end else begin
-                                        state <= S_DONE;
-                                    end
+                                    band  <= first_band;
+                                    state <= S_DONE;
                                 end else if (band == 4'd0 && above) begin
                                     hsel <= HSEL_VL;
-                                    step <= STEP_RECOUNT;
-                                end else if (band == 4'd15 && count < {1'b0, target}) begin
-                                    hsel <= HSEL_VH;
                                     step <= STEP_RECOUNT;
                                 end else begin
                                     state <= S_DONE;
