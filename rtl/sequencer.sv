@@ -71,11 +71,11 @@ module sequencer #(
     localparam logic [3:0] FAIL        = 4'd7;
 
     // fail reasons
-    localparam logic [2:0] NO_BAND      = 3'd1;
-    localparam logic [2:0] TRIM_RANGE   = 3'd2;
-    localparam logic [2:0] NO_TRACK     = 3'd3;
+    localparam logic [2:0] NO_BAND        = 3'd1;
+    localparam logic [2:0] TRIM_RANGE     = 3'd2;
+    localparam logic [2:0] NO_TRACK       = 3'd3;
     localparam logic [2:0] LOST_TOO_OFTEN = 3'd4;
-    localparam logic [2:0] TIME_OUT     = 3'd5;
+    localparam logic [2:0] TIME_OUT       = 3'd5;
 
     localparam logic [1:0] HSEL_VM = 2'b00;
 
