@@ -525,7 +525,8 @@ values, read-back and range checks, the band found at every N, both end
 bands, a band search and a trim that fail, trim codes on both sides of -0.5
 and 15.5, the length of a frequency step, steering with the capture off,
 lock detect restarting after a jump of 2 counts, loss of lock and its
-retries, and the time-out of every waiting state. The time-outs of
+retries, a dead detector 5 MHz off that never reaches LOCKED, and the time-out of
+every waiting state. The time-outs of
 BAND_SEARCH, GAIN_TRIM, FREQ_TRACK and PHASE_LOCK are reached in four Icarus
 builds with that time-out shortened, and BIAS_WAIT's on a ring that never
 starts.
@@ -542,7 +543,7 @@ given in the table below (RTL and gate-level statistics, no analog corner).
      - Note
    * - failures
      - 0
-     - of 58 cases, Icarus and Verilator
+     - of 60 cases, Icarus and Verilator
    * - unknown_outputs
      - 0
      - of 36 output bits
@@ -553,5 +554,5 @@ given in the table below (RTL and gate-level statistics, no analog corner).
      - 0
      - Yosys, before and after mapping
    * - cells
-     - 2798
+     - 2816
      - ASAP7 RVT TT, 379 of them flip-flops, 342 um2
