@@ -516,23 +516,24 @@ The logic bench (benches/logic.py, ``signoff sim signoff/luazi_clock.toml
 logic``) lints the RTL with Verilator -Wall, synthesises it with Yosys
 (read_slang) to the ASAP7 RVT TT cells, runs an Icarus reset test that counts
 every output bit that is X or Z in reset, after release and after START, and
-runs the self-checking cocotb benches in tb/ in Icarus and Verilator. The
-cocotb benches drive PRE from a behavioural ring whose frequency is a table of
-bands times a linear fine range. VCTRL follows the ladder under the hold,
-steps 2.4 mV a cycle of FUP or FDN, and is pulled to N x 250 MHz once SSEN is
-high and the ring is within 16 MHz. The cases cover the register reset
-values, read-back and range checks, the band found at every N, both end
-bands, a band search and a trim that fail, trim codes on both sides of -0.5
-and 15.5, the length of a frequency step, steering with the capture off,
-lock detect restarting after a jump of 2 counts, loss of lock and its
-retries, a dead detector 5 MHz off that never reaches LOCKED, and the time-out of
-every waiting state. The time-outs of
-BAND_SEARCH, GAIN_TRIM, FREQ_TRACK and PHASE_LOCK are reached in four Icarus
-builds with that time-out shortened, and BIAS_WAIT's on a ring that never
-starts.
+runs the self-checking cocotb benches in tb/ in Icarus and Verilator.
 
-The results of the run ``signoff sim signoff/luazi_clock.toml logic`` are
-given in the table below (RTL and gate-level statistics, no analog corner).
+The cocotb benches drive PRE from a behavioural ring whose frequency is a
+table of bands times a linear fine range. VCTRL follows the ladder under the
+hold, steps 2.4 mV a cycle of FUP or FDN, and is pulled to N x 250 MHz once
+SSEN is high and the ring is within 16 MHz. The cases cover the register
+reset values, read-back and range checks, the band found at every N, both
+end bands, a band search and a trim that fail, trim codes on both sides of
+-0.5 and 15.5, the length of a frequency step, steering with the capture off,
+lock detect restarting after a jump of 2 counts, loss of lock and its
+retries, a dead detector 5 MHz off that never reaches LOCKED, and the
+time-out of every waiting state. The time-outs of BAND_SEARCH, GAIN_TRIM,
+FREQ_TRACK and PHASE_LOCK are reached in four Icarus builds with that
+time-out shortened, and that of BIAS_WAIT on a ring that never starts.
+
+The results of the run ``signoff sim signoff/luazi_clock.toml logic --corner
+tt`` are given in the table below. They come from the RTL and its Yosys
+netlist, and no analog corner applies.
 
 .. list-table::
    :header-rows: 1
