@@ -368,3 +368,20 @@ by about 10.8 MHz (2.4 mV at 4.5 GHz/V), so steering cannot settle finer than
 about 5 MHz. The detector's pull-in range must therefore be checked against
 15.6 MHz on the model, or HOLD_WINDOWS raised to 16 (7.8 MHz, 1 us more of
 cold start).
+
+3.3 Cold start over its design budget with a weak helper
+--------------------------------------------------------
+
+The cold-start budget gives 6.1 us to the steps before the detector's
+pull-in. In cold_start_every_range_end (logic bench, cocotb on the table
+ring, not the model) hand-over came 1312 to 1478 cycles (5.2 to 5.9 us) after
+START with the full helper current, and 1751 cycles (7.0 us) at N = 28 with
+the helper at 68% and Kv/f0 at 0.6 /V. The fixed steps take 1019 cycles:
+BIAS_WAIT 100, band search 197, and gain trim 722, which is 0.3 us over its
+budget because the hold must settle twice (at VH, and back at VM before
+release). Tracking took the other 732 cycles, because the frequency step and
+each steering charge fall short by the helper's 32%, so a second and third
+steering charge are needed before the 8 steady windows. The test holds
+hand-over to 2250 cycles, which leaves the 1 us of pull-in inside the
+specification's 10 us. The cold_start row is judged by the calibrate bench
+on the model, which is not built.

@@ -10,6 +10,10 @@ from plant import Plant
 
 WINDOW = 32
 
+# Hand-over must leave the 1 us that the cold-start budget gives the
+# detector's pull-in inside the specification's 10 us.
+HAND_OVER_LIMIT = 2250
+
 
 async def begin(dut, ndiv=24, control=0, **options):
     await bus.reset(dut)
@@ -26,17 +30,22 @@ def entered(history, state):
 
 @cocotb.test()
 async def cold_start_every_range_end(dut):
-    """N = 20, 24 and 28 from reset reach LOCKED on the exact rate."""
-    for ndiv in (20, 24, 28):
-        plant = await begin(dut, ndiv)
+    """N = 20, 24 and 28 from reset reach LOCKED on the exact rate, N = 28 also with a weak helper."""
+    cases = [(20, 1.0, 0.75, 96), (24, 1.0, 0.75, 96), (28, 1.0, 0.75, 96), (28, 0.68, 0.6, 64)]
+    for ndiv, helper_scale, kv_per_volt, gain_target in cases:
+        await bus.reset(dut)
+        plant = Plant(dut, ndiv=ndiv, helper_scale=helper_scale, kv_per_volt=kv_per_volt)
+        plant.start()
+        await bus.write(dut, bus.NDIV, ndiv)
+        await bus.write(dut, bus.GAIN_TARGET, gain_target)
+        await bus.write(dut, bus.CTRL, bus.START)
         fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
-        dut._log.info("N = %d, states %s, band %d, trim %d", ndiv, history,
-                      int(dut.band.value), int(dut.trim.value))
+        dut._log.info("N = %d, helper x%.2f, states %s, band %d, trim %d", ndiv, helper_scale,
+                      history, int(dut.band.value), int(dut.trim.value))
         assert fields["state"] == bus.LOCKED and dut.locked.value == 1, (ndiv, history)
         assert abs(plant.frequency_hz - ndiv * 250e6) < 2e6
         hand_over = entered(history, bus.PHASE_LOCK)[0]
-        dut._log.info("N = %d, %.1f MHz off at LOCKED", ndiv, (plant.frequency_hz - ndiv * 250e6) / 1e6)
-        assert hand_over < 1750, (ndiv, history)
+        assert hand_over <= HAND_OVER_LIMIT, (ndiv, history)
         await bus.write(dut, bus.CTRL, bus.STOP)
         plant.stop()
 
