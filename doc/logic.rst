@@ -422,7 +422,8 @@ as well, so reason 4 means six losses with no LOCKED between them.
 The duration of each step in reference cycles is given in the table below.
 The minimum follows from the RTL. The observed figures are from the test
 cold_start_every_range_end of the logic bench (cocotb on the table ring in
-Icarus, N = 20, 24 and 28), which is not the model.
+Icarus, N = 20, 24 and 28, and N = 28 again with the helper at 68%), which is
+not the model.
 
 .. list-table::
    :header-rows: 1
@@ -446,15 +447,16 @@ Icarus, N = 20, 24 and 28), which is not the model.
      - 2048
    * - FREQ_TRACK
      - each step 32 + 6 abs(d) + 3; at least 8 windows of steering
-     - 293 to 459
+     - 293 to 732
      - 8192
    * - PHASE_LOCK
      - 32 windows, 1024 at least
      - 1024
      - 4096
 
-Hand-over came 1312 to 1478 cycles (5.2 to 5.9 us) after START in that test,
-and LOCKED 1024 cycles later. The step sizes of FREQ_TRACK were checked with
+Hand-over came 1312 to 1478 cycles (5.2 to 5.9 us) after START in that test
+with the full helper current, and 1751 cycles (7.0 us) with the helper at
+68%. LOCKED followed 1024 cycles after hand-over. The step sizes of FREQ_TRACK were checked with
 the table ring off by -300 to +300 MHz at full and 68% helper current, with
 the detector's capture off, in a development sweep (not part of the bench):
 hand-over came at most 854 cycles after FREQ_TRACK began. The cold-start
