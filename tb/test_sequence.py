@@ -52,25 +52,30 @@ async def cold_start_every_range_end(dut):
 
 @cocotb.test()
 async def frequency_step_length(dut):
-    """The first FDN pulse lasts 6 cycles per count of d."""
-    plant = await begin(dut, 24, bus.BAND_OVR | bus.TRIM_OVR)
-    plant.offset_hz = 300e6
-    await bus.write(dut, bus.BAND, 8)
-    await bus.write(dut, bus.CTRL, bus.BAND_OVR | bus.TRIM_OVR | bus.START)
-    for _ in range(2000):
-        await RisingEdge(dut.clk)
-        if dut.fdn.value == 1 or dut.fup.value == 1:
-            break
-    assert dut.fdn.value == 1, "the first step must lower the frequency"
-    count = (await bus.read(dut, bus.COUNT)) & 0xFF
-    width = 1
-    while dut.fdn.value == 1 and width < 200:
-        await RisingEdge(dut.clk)
-        if dut.fdn.value == 1:
-            width += 1
-    expected = min(6 * abs(count - 96), 64)
-    dut._log.info("count %d, FDN for %d cycles", count, width)
-    assert width == expected, (count, width)
+    """The first step lasts 6 cycles per count of d, at most 64, in the right direction."""
+    for offset_hz, lower in ((300e6, True), (-300e6, False), (900e6, True)):
+        await bus.reset(dut)
+        plant = Plant(dut)
+        plant.offset_hz = offset_hz
+        plant.start()
+        await bus.write(dut, bus.CTRL, bus.BAND_OVR | bus.TRIM_OVR | bus.START)
+        for _ in range(2000):
+            await RisingEdge(dut.clk)
+            if dut.fdn.value == 1 or dut.fup.value == 1:
+                break
+        pin = dut.fdn if lower else dut.fup
+        assert pin.value == 1 and dut.fup.value != dut.fdn.value, offset_hz
+        count = (await bus.read(dut, bus.COUNT)) & 0xFF
+        width = 1
+        while pin.value == 1 and width < 200:
+            await RisingEdge(dut.clk)
+            if pin.value == 1:
+                width += 1
+        expected = min(6 * abs(count - 96), 64)
+        dut._log.info("offset %.0f MHz, count %d, step of %d cycles", offset_hz / 1e6, count, width)
+        assert width == expected, (offset_hz, count, width)
+        await bus.write(dut, bus.CTRL, bus.STOP)
+        plant.stop()
 
 
 @cocotb.test()
