@@ -382,7 +382,7 @@ SETTLE_CYCLES (100 cycles, 400 ns) and until en has been high as long.
 
 FREQ_TRACK releases the hold with SSEN low. Each window with abs(d) > 1 is
 followed by FUP (d < 0) or FDN (d > 0) for STEP_GAIN abs(d) cycles, at most
-STEP_MAX, and two idle cycles before the next window starts. The helper's
+STEP_MAX, and three idle cycles before the next window starts. The helper's
 60 uA into C1 (100 pF) moves VCTRL by about 2.4 mV a cycle, and one count is
 about 14 mV at a Kv of 4.5 GHz/V, so STEP_GAIN is 6.
 
