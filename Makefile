@@ -8,7 +8,7 @@ SIM     := build/signoff/luazi_clock.sim
 JOBS    ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all lock plots test pytest signoff wire-double dev-loop dev-swap clean
+.PHONY: all lock plots test pytest signoff logic lint wire-double dev-loop dev-swap clean
 
 # ---------------------------------------------------------------- main job
 all: lock plots
@@ -32,6 +32,13 @@ pytest:
 # in report.json.
 signoff:
 	signoff run -v -j $(JOBS) $(CONFIG)
+
+# ---------------------------------------------------------------- logic
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
+lint:
+	verilator --lint-only -Wall --top-module luazi_ctrl rtl/*.sv
 
 # ---------------------------------------------------------------- sweeps
 wire-double:
