@@ -239,7 +239,7 @@ def kick_shifts(reference_edges, kicked_edges, kick_times, period, settle=KICK_S
     if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
         raise JitterError("kick times must be given in order")
     moved = kicked - reference
-    if np.any(np.abs(moved) > period / 12):
+    if np.any(np.abs(np.diff(moved)) > period / 12):
         raise JitterError("a kick moved a crossing by more than a twelfth of a period; charge too large")
     ends = np.append(kicks[1:], reference[-1] + period)
     starts = kicks + settle * period
@@ -258,16 +258,21 @@ def kick_shifts(reference_edges, kicked_edges, kick_times, period, settle=KICK_S
 
 
 def pair_crossings(reference, kicked, period):
-    """The kicked run's crossing nearest each unkicked one, within a twelfth of a period."""
+    """The kicked run's crossing that follows each unkicked one.
+
+    Crossings are paired in order, each against the shift that the one before
+    it had reached, so that kicks may add up to more than the spacing of
+    crossings as long as no one kick moves a crossing by a twelfth of a period."""
     kicked = np.sort(np.asarray(kicked, dtype=float))
     if kicked.size < 2:
         raise JitterError("the kicked run holds fewer than 2 crossings")
-    after = np.clip(np.searchsorted(kicked, reference), 1, kicked.size - 1)
-    nearer = np.where(np.abs(kicked[after] - reference) < np.abs(kicked[after - 1] - reference),
-                      after, after - 1)
-    paired = kicked[nearer]
-    if np.any(np.abs(paired - reference) > period / 12) or np.unique(nearer).size != nearer.size:
-        raise JitterError("the kicked run lost or gained a crossing against the unkicked run")
+    paired, moved, used = np.empty(len(reference)), 0.0, -1
+    for index, moment in enumerate(reference):
+        expected = moment + moved
+        nearest = int(np.argmin(np.abs(kicked - expected)))
+        if abs(kicked[nearest] - expected) > period / 12 or nearest <= used:
+            raise JitterError(f"the kicked run lost or gained a crossing near {moment:.6g} s")
+        paired[index], moved, used = kicked[nearest], kicked[nearest] - moment, nearest
     return paired
 
 
@@ -330,8 +335,13 @@ def read_table(path, names):
     path = Path(path)
     if not path.is_file():
         raise JitterError(f"{path}: no such file")
+    with open(path) as handle:
+        first = handle.readline().split()
+    header = bool(first) and not _is_number(first[0])
+    if header and len(first) != len(names) + 1:
+        raise JitterError(f"{path}: header names {len(first)} columns, expected {len(names) + 1}")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        data = np.loadtxt(path, ndmin=2, skiprows=int(header))
     except ValueError as fault:
         raise JitterError(f"{path}: {fault}") from None
     if data.shape[0] == 0 or data.shape[1] != len(names) + 1:
@@ -339,6 +349,14 @@ def read_table(path, names):
     if not np.all(np.isfinite(data)):
         raise JitterError(f"{path}: holds values that are not finite")
     return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
 
 
 def _spiceinit(folder):
@@ -437,12 +455,15 @@ def ring_noise_deck(header, netlist, band, vctrl, taps, devices, files):
               f"GHOLD  xring.tap1 hold xring.tap1 hold {1.0 / HOLD_OHM:g}",
               f"VTAP2  xring.tap2 0  {first[1]:.6f}",
               f"VTAP3  xring.tap3 0  {first[2]:.6f}", "",
+              "* Gmin stepping meets a singular matrix at the bank switches' inner",
+              "* nodes and only the transient op converges, so go straight to it.",
+              ".options gminsteps=0",
               ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
     vectors = " ".join(f"onoise_n.xring.{d} onoise_n.xring.{d}_1overf" for d in devices)
     for index, (tap1, tap2, tap3) in enumerate(taps):
         lines += [f"alter vhold dc = {tap1:.6f}", f"alter vtap2 dc = {tap2:.6f}",
                   f"alter vtap3 dc = {tap3:.6f}",
-                  f"noise v(xring.tap1) vhold dec 1 {FLICKER_HZ:g} {THERMAL_HZ:g}",
+                  f"noise v(xring.tap1) vhold dec 1 {FLICKER_HZ:g} {THERMAL_HZ:g} 1",
                   f"setplot noise{2 * index + 1}",
                   f"wrdata {files[index]} onoise_spectrum {vectors}"]
     lines += [".endc", ".end"]
@@ -597,7 +618,6 @@ def ring_sensitivity(header, netlist, folder, band, vctrl, vdd, f_guess):
             runs[name] = measure.read_wrdata(data, ["tap1", "tap2", "tap3"])
         except ValueError as fault:
             raise JitterError(str(fault)) from None
-        data.unlink()
 
     time, waves = runs["isf_reference"]
     rises = measure.crossings(time, waves["tap1"], vdd / 2, "rise")
@@ -619,6 +639,8 @@ def ring_sensitivity(header, netlist, folder, band, vctrl, vdd, f_guess):
     grid = np.arange(BIAS_POINTS) / BIAS_POINTS
     moments = start + grid * period
     taps = np.column_stack([np.interp(moments, time, waves[name]) for name in ("tap1", "tap2", "tap3")])
+    for name in runs:
+        (folder / f"{name}.dat").unlink()
     return {"period_s": period, "phases": phases, "h": h, "shifts_s": shifts,
             "grid": grid, "taps": taps, "h_grid": periodic_resample(phases, h, grid)}
 

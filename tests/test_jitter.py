@@ -356,3 +356,11 @@ def test_estimate_needs_its_inputs(tmp_path):
     header.write_text("* nokit\n")
     with pytest.raises(jitter.JitterError):
         jitter.estimate(header, header, tmp_path, {"gm_s": 6.6e-6})
+
+
+def test_kicks_may_add_up_past_the_crossing_spacing():
+    reference, kicked, _, kick_times, shifts, period, _ = synthetic_runs(
+        lambda phase, period: 0 * phase + period / 40)
+    paired = jitter.pair_crossings(reference, kicked, period)
+    assert np.allclose(jitter.kick_shifts(reference, paired, kick_times, period), shifts, atol=1e-18)
+    assert kicked[-1] - reference[-1] > period / 6
