@@ -456,7 +456,8 @@ def ring_noise_deck(header, netlist, band, vctrl, taps, devices, files):
               f"VTAP2  xring.tap2 0  {first[1]:.6f}",
               f"VTAP3  xring.tap3 0  {first[2]:.6f}", "",
               "* Gmin stepping meets a singular matrix at the bank switches' inner",
-              "* nodes and only the transient op converges, so go straight to it.",
+              "* nodes and only the transient op converges, so every frozen deck",
+              "* skips it.",
               ".options gminsteps=0",
               ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
     vectors = " ".join(f"onoise_n.xring.{d} onoise_n.xring.{d}_1overf" for d in devices)
@@ -470,23 +471,31 @@ def ring_noise_deck(header, netlist, band, vctrl, taps, devices, files):
     return "\n".join(lines) + "\n"
 
 
-def reference_body(header, netlist, vctrl, vref):
-    """Kit driver, refbuf and its loads: the sampler's switches, the pump's gating and a flip-flop."""
+def reference_body(header, netlist, vctrl, vref, loads=True):
+    """Kit driver and refbuf, with the sampler's switches, the pump's gating and a flip-flop as loads.
+
+    A frozen stage forces every port of refbuf, so the loads are left out
+    there: they change no noise current into the held node, and the
+    sampler's shorted dummy and the flip-flop stop the operating point."""
     period = 1.0 / 250e6
-    return "\n".join([
+    lines = [
         f".include {header}", f".include {netlist}", "",
         "VDD    vdd    0  {vdd}",
         "VBENCH vbench 0  {vdd}",
         f"Vsrc   src    0  PULSE(0 {{vdd}} {REFERENCE_DELAY:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})",
         "Xdrv   0 vbench src ref  INVx1_ASAP7_75t_R",
         "Xrefbuf vdd 0 ref sck sckb pulse refo  refbuf",
-        "Xrefload 0 vbench refo 0 refquiet  DFFHQNx1_ASAP7_75t_R",
-        f"VOSC   osc_s  0  {vref:.6f}",
-        "Xsamp  vdd 0 osc_s sck sckb vs  sampler",
-        "Xbias  vdd 0 vdd vbn vbp  bias",
-        f"VCTRL  vctrl  0  {vctrl:.6f}",
-        "Xpump  vdd 0 vbn vbp vs pulse vdd 0 vdd vdd vdd 0 0 vctrl vctrl  pump",
-    ])
+    ]
+    if loads:
+        lines += [
+            "Xrefload 0 vbench refo 0 refquiet  DFFHQNx1_ASAP7_75t_R",
+            f"VOSC   osc_s  0  {vref:.6f}",
+            "Xsamp  vdd 0 osc_s sck sckb vs  sampler",
+            "Xbias  vdd 0 vdd vbn vbp  bias",
+            f"VCTRL  vctrl  0  {vctrl:.6f}",
+            "Xpump  vdd 0 vbn vbp vs pulse vdd 0 vdd vdd vdd 0 0 vctrl vctrl  pump",
+        ]
+    return "\n".join(lines)
 
 
 def reference_transient_deck(body, data, vdd):
@@ -495,9 +504,11 @@ def reference_transient_deck(body, data, vdd):
     names = " ".join(f"v({node})" for node in REFERENCE_NODES)
     return "\n".join([
         "* reference path edges", body, "",
+        "* The operating point of this deck converges or not with the last digit",
+        "* of a bias, so the run starts from uic and the first period settles it.",
         ".options method=trap",
         ".control", "set noaskquit",
-        f"tran {REFERENCE_STEP:.3e} {stop:.6e} 0 {REFERENCE_STEP:.3e}",
+        f"tran {REFERENCE_STEP:.3e} {stop:.6e} 0 {REFERENCE_STEP:.3e} uic",
         "set wr_singlescale=false",
         f"wrdata {data} {names}",
         "let last_time = time[length(time)-1]", "print last_time",
@@ -515,8 +526,8 @@ def frozen_stage_deck(body, frozen, output, data):
             lines.append(f"VF{index:02d}   {node} 0  {value:.6f}")
     lines.append(f"VSRCF  srcf 0 {frozen['src']:.6f}")
     lines = [line.replace(" src ref ", " srcf ref ") if line.startswith("Xdrv") else line for line in lines]
-    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "op",
-              f"print v({output})-v(hold)",
+    lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+              "op", f"print v({output})-v(hold)",
               f"noise v({output}) vhold dec 1 {FLICKER_HZ:g} {THERMAL_HZ:g}",
               "setplot noise1", f"wrdata {data} onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -533,7 +544,7 @@ def pump_deck(header, netlist, vctrl, vs, data):
              f"VC1    c1top  0  {vctrl:.6f}",
              f"VHOLD  hold   0  {vctrl:.6f}",
              f"GHOLD  vctrl hold vctrl hold {1.0 / HOLD_OHM:g}", "",
-             ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+             ".options gminsteps=0", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
              "op", "print v(xpump.vref)",
              "noise v(vctrl) vvs dec 2 1e3 1e9",
              "setplot noise1", f"wrdata {data} onoise_spectrum inoise_spectrum", ".endc", ".end"]
@@ -547,7 +558,7 @@ def vref_deck(header, netlist):
              "VVS    vs     0  0.35",
              "Xpump  vdd 0 vbn vbp vs vdd vdd 0 vdd vdd vdd 0 0 vctrl vctrl  pump",
              "VC1    vctrl  0  0.325", "",
-             ".control", "set noaskquit", "op", "print v(xpump.vref)", ".endc", ".end"]
+             ".options gminsteps=0", ".control", "set noaskquit", "op", "print v(xpump.vref)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -557,7 +568,7 @@ def sampler_deck(header, netlist, vref, data):
              "VDD    vdd    0  {vdd}",
              f"VOSC   osc_s  0  {vref:.6f} ac 1",
              "Xsamp  vdd 0 osc_s vdd 0 vs  sampler", "",
-             ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
+             ".options gminsteps=0", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
              "noise v(vs) vosc dec 10 1e3 1e13",
              "setplot noise2", "print onoise_total", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -694,9 +705,8 @@ def reference_sources(header, netlist, folder, vdd, vctrl, vref):
     Each stage's output noise current is read with the stage frozen at its
     output's crossing; the white part is taken as integrated over the stage's
     delay, the flicker part as a slow change of its delay."""
-    body = reference_body(header, netlist, vctrl, vref)
     data = folder / "refpath.dat"
-    deck, stop = reference_transient_deck(body, data.name, vdd)
+    deck, stop = reference_transient_deck(reference_body(header, netlist, vctrl, vref), data.name, vdd)
     _run(deck, folder, "refpath", stop)
     try:
         time, waves = measure.read_wrdata(data, list(REFERENCE_NODES))
@@ -723,6 +733,7 @@ def reference_sources(header, netlist, folder, vdd, vctrl, vref):
         frozen = {node: float(np.interp(moment, time, waves[node])) for node in REFERENCE_NODES}
 
         noise_data = folder / f"refpath_{name}.dat"
+        body = reference_body(header, netlist, vctrl, vref, loads=False)
         text = _run(frozen_stage_deck(body, frozen, output, noise_data.name), folder, f"refpath_{name}")
         current = abs(_printed(text, f"v({output})-v(hold)")) / HOLD_OHM
         f, values = read_table(noise_data, ["total"])
