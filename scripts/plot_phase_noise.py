@@ -54,17 +54,22 @@ def main():
         return 1
 
     offsets = columns.pop("offset_hz")
-    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=90)
+    total = columns.pop("total")
+    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=80)
+    axes.semilogx(offsets, total, color="black", linewidth=3, alpha=0.35, label="total")
     for name, values in columns.items():
-        style = {"total": dict(color="black", linewidth=2),
-                 "ring_free": dict(color="grey", linestyle="--", linewidth=1)}.get(name, dict(linewidth=1))
-        label = {"ring_free": "ring, free-running"}.get(name, name)
-        axes.semilogx(offsets, values, label=label, **style)
+        if name == "ring_free":
+            axes.semilogx(offsets, values, color="grey", linestyle="--", linewidth=1,
+                          label="ring, free-running")
+        else:
+            axes.semilogx(offsets, values, linewidth=1.2, label=name)
+    floor = min(min(values) for name, values in columns.items() if name != "ring_free")
+    axes.set_ylim(10 * math.floor(floor / 10) - 5, 10 * math.ceil(max(total) / 10) + 20)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(args.title, fontsize=10)
     axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=8, loc="lower left")
+    axes.legend(fontsize=8, loc="upper right", ncol=2)
     figure.text(0.01, 0.01, f"{CAPTION}. {args.run}.", fontsize=6.5, wrap=True)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(args.png)
