@@ -36,11 +36,15 @@ def main():
         print(f"{name}_rms_ps = {value * 1e12:.4f}")
     for offset, value in result.ring_free_dbc.items():
         print(f"ring_free_{offset / 1e6:g}mhz_dbc = {value:.2f}")
+    for offset, value in details["ring_thermal_dbc"].items():
+        print(f"ring_thermal_{offset / 1e6:g}mhz_dbc = {value:.2f}")
     print(f"band = {details['band']}")
     print(f"vctrl_v = {details['vctrl_v']:.4f}")
     print(f"ring_ghz = {details['ring_hz'] / 1e9:.4f}")
     print(f"isf_rms_rad_per_fc = {details['isf_rms_rad_per_fc']:.5f}")
     print(f"isf_dc_rad_per_fc = {details['isf_dc_rad_per_fc']:.5f}")
+    print(f"kick_shift_max_ps = {details['largest_shift_s'] * 1e12:.4f}")
+    print(f"kick_scatter_ps = {details['kick_scatter_s'] * 1e12:.4f}")
     print(f"sampler_rms_mv = {details['sampler_rms_v'] * 1e3:.4f}")
     print(f"cpu_s = {details['cpu_s']:.0f}")
 

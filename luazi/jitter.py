@@ -32,7 +32,10 @@ STAGES          = 3
 
 # ring kicks
 KICKS           = 24
-KICK_CHARGE     = 2e-15
+# About 0.5% of the tap's swing charge. Kicks of 2, 1 and 0.5 fC gave an ISF
+# that still moved with the charge late in the low half of the cycle, where
+# the bank switches are off and the tap alone takes the kick.
+KICK_CHARGE     = 0.25e-15
 KICK_WIDTH      = 2e-12
 KICK_SPACING    = 3
 KICK_SETTLE     = 1.5
@@ -274,6 +277,16 @@ def pair_crossings(reference, kicked, period):
             raise JitterError(f"the kicked run lost or gained a crossing near {moment:.6g} s")
         paired[index], moved, used = kicked[nearest], kicked[nearest] - moment, nearest
     return paired
+
+
+def settled_scatter(reference, kicked, kick_times, period, settle=KICK_SETTLE):
+    """Largest standard deviation of the shift over one settled window, in seconds."""
+    moved = np.asarray(kicked, dtype=float) - np.asarray(reference, dtype=float)
+    kicks = np.asarray(kick_times, dtype=float)
+    ends = np.append(kicks[1:], reference[-1] + period)
+    spreads = [np.std(moved[(reference >= start + settle * period) & (reference < end)])
+               for start, end in zip(kicks, ends)]
+    return float(max(spreads))
 
 
 def kick_phases(rise_times, kick_times):
@@ -642,6 +655,7 @@ def ring_sensitivity(header, netlist, folder, band, vctrl, vdd, f_guess):
     reference = reference[(reference > WARMUP_S / 2) & (reference < stop - period)]
     kicked = pair_crossings(reference, kicked, period)
     shifts = kick_shifts(reference, kicked, kicks, period)
+    scatter = settled_scatter(reference, kicked, kicks, period)
     phases = kick_phases(rises, kicks)
     h = sensitivity(shifts, KICK_CHARGE, period)
 
@@ -652,7 +666,7 @@ def ring_sensitivity(header, netlist, folder, band, vctrl, vdd, f_guess):
     taps = np.column_stack([np.interp(moments, time, waves[name]) for name in ("tap1", "tap2", "tap3")])
     for name in runs:
         (folder / f"{name}.dat").unlink()
-    return {"period_s": period, "phases": phases, "h": h, "shifts_s": shifts,
+    return {"period_s": period, "phases": phases, "scatter_s": scatter, "h": h, "shifts_s": shifts,
             "grid": grid, "taps": taps, "h_grid": periodic_resample(phases, h, grid)}
 
 
@@ -781,6 +795,9 @@ def estimate(header, netlist, folder, loop):
     free = ring_phase_noise(offsets, kicks["h_grid"], thermal, flicker) * scale
     free_report = {f: float(dbc(ring_phase_noise(np.array([f]), kicks["h_grid"], thermal, flicker)
                                 * scale)[0]) for f in REPORT_OFFSETS}
+    silent = {name: np.zeros_like(values) for name, values in flicker.items()}
+    thermal_report = {f: float(dbc(ring_phase_noise(np.array([f]), kicks["h_grid"], thermal, silent)
+                                   * scale)[0]) for f in REPORT_OFFSETS}
 
     # ---------------------------------------------------------------- in-band sources
     vref = pump_reference(header, netlist, folder)
@@ -809,7 +826,8 @@ def estimate(header, netlist, folder, loop):
 
     details = {
         "band": band, "vctrl_v": vctrl, "ring_hz": ring_hz,
-        "kick_charge_c": KICK_CHARGE, "kicks": KICKS,
+        "kick_charge_c": KICK_CHARGE, "kicks": KICKS, "kick_scatter_s": kicks["scatter_s"],
+        "largest_shift_s": float(np.max(np.abs(kicks["shifts_s"]))), "ring_thermal_dbc": thermal_report,
         "isf_rms_rad_per_fc": float(np.sqrt(np.mean(kicks["h"] ** 2))) * 1e-15,
         "isf_dc_rad_per_fc": float(np.mean(kicks["h_grid"])) * 1e-15,
         "isf_phases": kicks["phases"].tolist(), "isf_rad_per_c": kicks["h"].tolist(),

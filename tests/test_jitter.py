@@ -364,3 +364,11 @@ def test_kicks_may_add_up_past_the_crossing_spacing():
     paired = jitter.pair_crossings(reference, kicked, period)
     assert np.allclose(jitter.kick_shifts(reference, paired, kick_times, period), shifts, atol=1e-18)
     assert kicked[-1] - reference[-1] > period / 6
+
+
+def test_scatter_of_a_clean_step_is_zero_and_of_a_ragged_one_is_not():
+    reference, kicked, _, kick_times, _, period, _ = synthetic_runs(lambda phase, period: 1e-13 + 0 * phase)
+    assert jitter.settled_scatter(reference, kicked, kick_times, period) == pytest.approx(0, abs=1e-20)
+    ragged = kicked.copy()
+    ragged[-2] += 1e-14
+    assert jitter.settled_scatter(reference, ragged, kick_times, period) > 1e-15
