@@ -335,3 +335,153 @@ it to the middle.
 The kit's cell netlists use M devices, which ngspice does not bind to the
 OSDI model. The sign-off tool renames them. Scratch benches need a copy with
 the devices renamed to N and W removed.
+
+3. Random jitter
+================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so random jitter is an estimate from simulated sensitivities and
+.noise, made by luazi/jitter.py. The kit's model cards carry no noise
+parameters, so every .noise run uses BSIM-CMG's default thermal and flicker
+parameters, and every figure in this section is an estimate on that basis.
+
+3.1 Method
+----------
+
+The ring runs at the band and VCTRL nearest 6.0 GHz with its real loads
+(isolation inverters, sampler, prescaler with a kit flip-flop, output
+buffer). The band is the first one from band 10 whose VCTRL for 6.0 GHz,
+found from one oscillator point at 0.325 V and the loop's Kv, lies within
+0.1 V of 0.325 V.
+
+The impulse sensitivity function (ISF) of tap 1 comes from 24 triangle
+current kicks of 2 ps into the tap, three cycles apart, at phases spread
+over the cycle, in one transient at 200 steps a cycle. An unkicked run with
+the same PWL corners at zero current is the reference, so that both runs
+share their breakpoints until the first kick. Each kick's phase shift is the
+change in the mean timing shift of every tap crossing, on both edges, from
+1.5 cycles after the kick to the next kick.
+
+The noise sources come from 24 points over one cycle of the unkicked run.
+At each, tap 1 is held at its sampled voltage through a noiseless 1 ohm
+(a VCCS), taps 2 and 3 are forced, and .noise gives each device's current
+into tap 1: the white part at 1 GHz and the flicker coefficient at 10 kHz.
+The three stages are taken as alike, so the ring's phase noise is three times
+that of tap 1, in the form of Hajimiri and Lee ("A general theory of phase
+noise in electrical oscillators", IEEE JSSC, 1998):
+
+   S(f) = 3 [ mean(h^2 Sw) + sum over devices of mean(h sqrt(Kd))^2 / f ] / (2 pi f)^2
+
+with h the ISF in rad/C, Sw the summed white current PSD and Kd a device's
+flicker coefficient, each at the same phase. The flicker term keeps every
+device apart, because independent sources add in power even where their
+effective ISFs have opposite signs.
+
+The sources inside the loop are read as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Noise
+     - Referred to the output through
+   * - sampler
+     - integrated .noise on VS while tracking, OSC_S forced at VREF, taken as
+       independent samples at 250 MHz and divided by the slope S
+     - L/(1+L)
+   * - pump
+     - input-referred .noise at TRIM 7 with PULSE and SSEN high, times gm
+       squared, gated by tau/T (white) and (tau/T) squared (flicker)
+     - Z(s) (Kv/f0)/s/(1+L)
+   * - filter resistor
+     - 4kTR in series with R
+     - the divider onto C2, then (Kv/f0)/s/(1+L)
+   * - reference path
+     - each stage from the kit driver to the falling edge of SCK frozen at
+       its output crossing, its noise current integrated over its own delay
+       and divided by its current
+     - L/(1+L)
+
+L(s) is the loop gain of the architecture's loop dynamics section,
+S gm (tau/T) Z(s) (Kv/f0)/s exp(-sT/2), written once in
+`jitter.open_loop`. The jitter is integrated from 10 kHz to 125 MHz.
+
+3.2 Figures at tt
+-----------------
+
+The table gives the estimate at tt from the development jitter bench
+(`signoff sim signoff/luazi_clock.toml jitter --corner tt`, transistors of
+the schematic, with the nominal loop figures S = 15 mV/ps, gm = 6.6 uS,
+tau = 1.4 ns, R = 2 kOhm, C1 = 100 pF, C2 = 2 pF, Kv = 4.6 GHz/V). The ring
+ran at band 10 and VCTRL 0.298 V, at 6.008 GHz. Every figure is an estimate
+from simulated sensitivities and .noise with BSIM-CMG's default noise
+parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Target (ps rms)
+     - Estimate (ps rms)
+   * - ring
+     - 0.9
+     - 1.00
+   * - pump and sampler
+     - 0.1
+     - 0.08 and 0.02
+   * - filter resistor
+     - 0.2
+     - 0.32
+   * - reference path
+     - 0.3
+     - 0.07
+   * - total
+     - 1.0
+     - 1.05
+
+The total is 1.05 ps rms against the specification's limit of 4 ps and its
+stretch of 3 ps. The free-running ring gives -82.9 dBc/Hz at 1 MHz and
+-106.0 dBc/Hz at 10 MHz (-86.5 and -106.5 dBc/Hz from thermal noise alone).
+The ISF has an rms of 0.0267 rad/fC and a mean of -0.0123 rad/fC. The mean is
+large because a kick in the low half of the cycle delays the next falling
+edge, and so the flicker noise of the fixed footer (NF1) and of the pull-up
+(NP1) sets the ring's noise below about 1.3 MHz. The filter resistor is over
+its share because its transfer to the output peaks near the bandwidth. The
+reference path gives 0.19 ps rms an edge, the largest part in the SCK
+predriver. The bench took 196 s of CPU on one core.
+
+doc/phase_noise_tt.png, made by scripts/plot_phase_noise.py from the CSV
+of the same run, shows each source at the output.
+
+3.3 Kick charge
+---------------
+
+The first runs kicked 2 fC. Development runs at the same point, with 2, 1,
+0.5 and 0.25 fC, gave an ISF mean of -0.0206, -0.0152, -0.0132 and
+-0.0123 rad/fC and an rms of 0.0299, 0.0281, 0.0271 and 0.0267 rad/fC.
+The ISF moved with the charge late in the low half of the cycle, where the
+tap is below the bank switches' threshold and takes the kick without the
+bank. With 2 fC the same bench gave -81.6 dBc/Hz at 1 MHz for the
+free-running ring and 1.18 ps in all.
+The bench now kicks 0.25 fC, whose largest shift is 0.32 ps, and prints the
+largest spread of the shift within one settled window (kick_scatter_ps) so
+that the numerical floor stays in view.
+
+3.4 Failures met
+----------------
+
+- .noise wrote no per-device vectors, and wrdata stopped with 'no such
+  vector'. ngspice keeps each device's contribution only when the analysis
+  is given a summary interval, so the frozen ring's .noise ends in 1.
+- The frozen ring's operating point went through gmin stepping, which met a
+  singular matrix at the bank switches' inner nodes before the transient op
+  converged. The run helper reads that warning as a failure, so the frozen
+  decks skip gmin stepping (gminsteps=0).
+- Under the sign-off tool's start-up file, the reference path's operating
+  point failed for biases some 10 uV away from ones that had converged, with
+  the sampler's shorted dummy singular. The transient now starts from uic and
+  uses the second reference edge, and the frozen stage decks leave out the
+  loads, which change no noise current into a held node.
+- After 24 kicks the crossings had moved by over 8 ps in all, more than a
+  twelfth of a period, and pairing each crossing with its nearest failed.
+  Crossings are now paired in order against the shift already reached.
