@@ -228,7 +228,7 @@ def ring_phase_noise(f_hz, sensitivity, thermal, flicker, stages=STAGES):
 
 # ---------------------------------------------------------------- kick arithmetic
 
-def kick_shifts(reference_edges, kicked_edges, kick_times, period, settle=KICK_SETTLE):
+def kick_shifts(reference_edges, kicked_edges, kick_times, period, settle=KICK_SETTLE, guard=KICK_WIDTH):
     """Settled timing shift in seconds that each kick adds, positive when late.
 
     Both runs give their crossings of every tap on both edges; the kicked run
@@ -244,7 +244,8 @@ def kick_shifts(reference_edges, kicked_edges, kick_times, period, settle=KICK_S
     moved = kicked - reference
     if np.any(np.abs(np.diff(moved)) > period / 12):
         raise JitterError("a kick moved a crossing by more than a twelfth of a period; charge too large")
-    ends = np.append(kicks[1:], reference[-1] + period)
+    # a window closes as the next pulse starts, half its width before its centre
+    ends = np.append(kicks[1:] - guard / 2, reference[-1] + period)
     starts = kicks + settle * period
     if np.any(starts + period / 2 > ends):
         raise JitterError("kicks are too close to settle between them")
@@ -255,7 +256,7 @@ def kick_shifts(reference_edges, kicked_edges, kick_times, period, settle=KICK_S
             raise JitterError(f"fewer than 2 crossings between {low:.4g} and {high:.4g} s")
         return float(np.mean(moved[inside]))
 
-    levels = [level(kicks[0] - (ends[0] - starts[0]), kicks[0])]
+    levels = [level(kicks[0] - (ends[0] - starts[0]), kicks[0] - guard / 2)]
     levels += [level(start, end) for start, end in zip(starts, ends)]
     return np.diff(levels)
 
@@ -279,11 +280,11 @@ def pair_crossings(reference, kicked, period):
     return paired
 
 
-def settled_scatter(reference, kicked, kick_times, period, settle=KICK_SETTLE):
+def settled_scatter(reference, kicked, kick_times, period, settle=KICK_SETTLE, guard=KICK_WIDTH):
     """Largest standard deviation of the shift over one settled window, in seconds."""
     moved = np.asarray(kicked, dtype=float) - np.asarray(reference, dtype=float)
     kicks = np.asarray(kick_times, dtype=float)
-    ends = np.append(kicks[1:], reference[-1] + period)
+    ends = np.append(kicks[1:] - guard / 2, reference[-1] + period)
     spreads = [np.std(moved[(reference >= start + settle * period) & (reference < end)])
                for start, end in zip(kicks, ends)]
     return float(max(spreads))

@@ -372,3 +372,12 @@ def test_scatter_of_a_clean_step_is_zero_and_of_a_ragged_one_is_not():
     ragged = kicked.copy()
     ragged[-2] += 1e-14
     assert jitter.settled_scatter(reference, ragged, kick_times, period) > 1e-15
+
+
+def test_a_crossing_inside_the_next_pulse_is_left_out():
+    reference, kicked, _, kick_times, shifts, period, _ = synthetic_runs(lambda phase, period: 1e-13 + 0 * phase)
+    inside = np.argmin(np.abs(reference - (kick_times[5] - 0.4e-12)))
+    reference[inside] = kick_times[5] - 0.4e-12
+    kicked[inside] = reference[inside] + 5 * 1e-13 + 2e-14
+    assert np.allclose(jitter.kick_shifts(reference, kicked, kick_times, period), shifts, atol=1e-18)
+    assert jitter.settled_scatter(reference, kicked, kick_times, period) == pytest.approx(0, abs=1e-20)
