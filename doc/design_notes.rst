@@ -425,7 +425,7 @@ parameters.
      - Estimate (ps rms)
    * - ring
      - 0.9
-     - 1.00
+     - 0.99
    * - pump and sampler
      - 0.1
      - 0.08 and 0.02
@@ -442,13 +442,13 @@ parameters.
 The total is 1.05 ps rms against the specification's limit of 4 ps and its
 stretch of 3 ps. The free-running ring gives -82.9 dBc/Hz at 1 MHz and
 -106.0 dBc/Hz at 10 MHz (-86.5 and -106.5 dBc/Hz from thermal noise alone).
-The ISF has an rms of 0.0267 rad/fC and a mean of -0.0123 rad/fC. The mean is
+The ISF has an rms of 0.0266 rad/fC and a mean of -0.0124 rad/fC. The mean is
 large because a kick in the low half of the cycle delays the next falling
 edge, and so the flicker noise of the fixed footer (NF1) and of the pull-up
 (NP1) sets the ring's noise below about 1.3 MHz. The filter resistor is over
 its share because its transfer to the output peaks near the bandwidth. The
 reference path gives 0.19 ps rms an edge, the largest part in the SCK
-predriver. The bench took 196 s of CPU on one core.
+predriver. The bench took 203 s of CPU on one core.
 
 doc/phase_noise_tt.png, made by scripts/plot_phase_noise.py from the CSV
 of the same run, shows each source at the output.
@@ -456,8 +456,9 @@ of the same run, shows each source at the output.
 3.3 Kick charge
 ---------------
 
-The first runs kicked 2 fC. Development runs at the same point, with 2, 1,
-0.5 and 0.25 fC, gave an ISF mean of -0.0206, -0.0152, -0.0132 and
+The first runs kicked 2 fC. Development runs at the same point (scratch
+decks through the same functions, before the window fix of section 3.4),
+with 2, 1, 0.5 and 0.25 fC, gave an ISF mean of -0.0206, -0.0152, -0.0132 and
 -0.0123 rad/fC and an rms of 0.0299, 0.0281, 0.0271 and 0.0267 rad/fC.
 The ISF moved with the charge late in the low half of the cycle, where the
 tap is below the bank switches' threshold and takes the kick without the
@@ -465,7 +466,8 @@ bank. With 2 fC the same bench gave -81.6 dBc/Hz at 1 MHz for the
 free-running ring and 1.18 ps in all.
 The bench now kicks 0.25 fC, whose largest shift is 0.32 ps, and prints the
 largest spread of the shift within one settled window (kick_scatter_ps) so
-that the numerical floor stays in view.
+that the numerical floor stays in view. It was 0.0028 ps in the run of
+section 3.2.
 
 3.4 Failures met
 ----------------
@@ -485,3 +487,6 @@ that the numerical floor stays in view.
 - After 24 kicks the crossings had moved by over 8 ps in all, more than a
   twelfth of a period, and pairing each crossing with its nearest failed.
   Crossings are now paired in order against the shift already reached.
+- With 0.25 fC one settled window spread by 0.054 ps, against 0.003 ps in
+  every other. Its last crossing fell inside the next pulse, which starts
+  1 ps before the kick's centre. Windows now close half a pulse width early.
