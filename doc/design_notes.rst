@@ -355,12 +355,12 @@ found from one oscillator point at 0.325 V and the loop's Kv, lies within
 0.1 V of 0.325 V.
 
 The impulse sensitivity function (ISF) of tap 1 comes from 24 triangle
-current kicks of 2 ps into the tap, three cycles apart, at phases spread
-over the cycle, in one transient at 200 steps a cycle. An unkicked run with
+current kicks into the tap, each 0.25 fC over 2 ps and three cycles apart,
+at phases spread over the cycle, in one transient at 200 steps a cycle. An unkicked run with
 the same PWL corners at zero current is the reference, so that both runs
 share their breakpoints until the first kick. Each kick's phase shift is the
 change in the mean timing shift of every tap crossing, on both edges, from
-1.5 cycles after the kick to the next kick.
+1.5 cycles after the kick to the start of the next pulse.
 
 The noise sources come from 24 points over one cycle of the unkicked run.
 At each, tap 1 is held at its sampled voltage through a noiseless 1 ohm
@@ -448,7 +448,7 @@ edge, and so the flicker noise of the fixed footer (NF1) and of the pull-up
 (NP1) sets the ring's noise below about 1.3 MHz. The filter resistor is over
 its share because its transfer to the output peaks near the bandwidth. The
 reference path gives 0.19 ps rms an edge, the largest part in the SCK
-predriver. The bench took 203 s of CPU on one core.
+predriver. The run took 203 s of CPU on one core, ngspice included.
 
 doc/phase_noise_tt.png, made by scripts/plot_phase_noise.py from the CSV
 of the same run, shows each source at the output.
@@ -462,9 +462,8 @@ with 2, 1, 0.5 and 0.25 fC, gave an ISF mean of -0.0206, -0.0152, -0.0132 and
 -0.0123 rad/fC and an rms of 0.0299, 0.0281, 0.0271 and 0.0267 rad/fC.
 The ISF moved with the charge late in the low half of the cycle, where the
 tap is below the bank switches' threshold and takes the kick without the
-bank. With 2 fC the same bench gave -81.6 dBc/Hz at 1 MHz for the
-free-running ring and 1.18 ps in all.
-The bench now kicks 0.25 fC, whose largest shift is 0.32 ps, and prints the
+bank. With 2 fC the same bench (before that fix) gave -81.6 dBc/Hz at
+1 MHz for the free-running ring and 1.18 ps in all. The bench now kicks 0.25 fC, whose largest shift is 0.32 ps, and prints the
 largest spread of the shift within one settled window (kick_scatter_ps) so
 that the numerical floor stays in view. It was 0.0028 ps in the run of
 section 3.2.
@@ -478,7 +477,8 @@ section 3.2.
 - The frozen ring's operating point went through gmin stepping, which met a
   singular matrix at the bank switches' inner nodes before the transient op
   converged. The run helper reads that warning as a failure, so the frozen
-  decks skip gmin stepping (gminsteps=0).
+  ring deck and the pump and sampler decks skip gmin stepping
+  (gminsteps=0).
 - Under the sign-off tool's start-up file, the reference path's operating
   point failed for biases some 10 uV away from ones that had converged, with
   the sampler's shorted dummy singular. The transient now starts from uic and
