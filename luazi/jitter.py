@@ -32,9 +32,9 @@ STAGES          = 3
 
 # ring kicks
 KICKS           = 24
-# About 0.5% of the tap's swing charge. Kicks of 2, 1 and 0.5 fC gave an ISF
-# that still moved with the charge late in the low half of the cycle, where
-# the bank switches are off and the tap alone takes the kick.
+# Kicks of 2, 1 and 0.5 fC gave an ISF that still moved with the charge late
+# in the low half of the cycle, where the bank switches are off and the tap
+# alone takes the kick.
 KICK_CHARGE     = 0.25e-15
 KICK_WIDTH      = 2e-12
 KICK_SPACING    = 3
@@ -49,6 +49,7 @@ THERMAL_HZ      = 1e9
 HOLD_OHM        = 1.0
 
 # reference path, from the source edge to the sampling edge of SCK
+REFERENCE_HZ    = 250e6
 REFERENCE_STEP  = 1e-12
 REFERENCE_DELAY = 1e-9
 REFERENCE_STAGES = (
@@ -63,7 +64,6 @@ REFERENCE_NODES = ("src", "ref", "refo", "sck", "sckb", "pulse", "xrefbuf.na", "
                    "xrefbuf.puln", "xrefbuf.sd1", "xrefbuf.sdly", "xrefbuf.pd1", "xrefbuf.pdly")
 
 PUMP_TRIM       = 7
-SOURCES         = ("ring", "sampler", "pump", "resistor", "reference")
 
 
 class JitterError(ngspice.SimulationError):
@@ -231,8 +231,9 @@ def ring_phase_noise(f_hz, sensitivity, thermal, flicker, stages=STAGES):
 def kick_shifts(reference_edges, kicked_edges, kick_times, period, settle=KICK_SETTLE, guard=KICK_WIDTH):
     """Settled timing shift in seconds that each kick adds, positive when late.
 
-    Both runs give their crossings of every tap on both edges; the kicked run
-    must hold the same crossings, each moved by under a twelfth of a period."""
+    Both runs give their crossings of every tap on both edges. The kicked run
+    must hold the same crossings, and no one kick may move them by a twelfth
+    of a period."""
     reference = np.sort(np.asarray(reference_edges, dtype=float))
     kicked = np.sort(np.asarray(kicked_edges, dtype=float))
     kicks = np.asarray(kick_times, dtype=float)
@@ -285,8 +286,12 @@ def settled_scatter(reference, kicked, kick_times, period, settle=KICK_SETTLE, g
     moved = np.asarray(kicked, dtype=float) - np.asarray(reference, dtype=float)
     kicks = np.asarray(kick_times, dtype=float)
     ends = np.append(kicks[1:] - guard / 2, reference[-1] + period)
-    spreads = [np.std(moved[(reference >= start + settle * period) & (reference < end)])
-               for start, end in zip(kicks, ends)]
+    spreads = []
+    for start, end in zip(kicks, ends):
+        inside = (reference >= start + settle * period) & (reference < end)
+        if np.count_nonzero(inside) < 2:
+            raise JitterError(f"fewer than 2 settled crossings after the kick at {start:.4g} s")
+        spreads.append(np.std(moved[inside]))
     return float(max(spreads))
 
 
@@ -470,8 +475,7 @@ def ring_noise_deck(header, netlist, band, vctrl, taps, devices, files):
               f"VTAP2  xring.tap2 0  {first[1]:.6f}",
               f"VTAP3  xring.tap3 0  {first[2]:.6f}", "",
               "* Gmin stepping meets a singular matrix at the bank switches' inner",
-              "* nodes and only the transient op converges, so every frozen deck",
-              "* skips it.",
+              "* nodes and only the transient op converges, so it is skipped.",
               ".options gminsteps=0",
               ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
     vectors = " ".join(f"onoise_n.xring.{d} onoise_n.xring.{d}_1overf" for d in devices)
@@ -491,7 +495,7 @@ def reference_body(header, netlist, vctrl, vref, loads=True):
     A frozen stage forces every port of refbuf, so the loads are left out
     there: they change no noise current into the held node, and the
     sampler's shorted dummy and the flip-flop stop the operating point."""
-    period = 1.0 / 250e6
+    period = 1.0 / REFERENCE_HZ
     lines = [
         f".include {header}", f".include {netlist}", "",
         "VDD    vdd    0  {vdd}",
@@ -513,7 +517,7 @@ def reference_body(header, netlist, vctrl, vref, loads=True):
 
 
 def reference_transient_deck(body, data, vdd):
-    period = 1.0 / 250e6
+    period = 1.0 / REFERENCE_HZ
     stop = REFERENCE_DELAY + 2 * period
     names = " ".join(f"v({node})" for node in REFERENCE_NODES)
     return "\n".join([
@@ -729,7 +733,7 @@ def reference_sources(header, netlist, folder, vdd, vctrl, vref):
         raise JitterError(str(fault)) from None
     data.unlink()
 
-    period = 1.0 / 250e6
+    period = 1.0 / REFERENCE_HZ
     start = REFERENCE_DELAY + period
     stages = {}
     previous = None
