@@ -448,7 +448,8 @@ edge, and so the flicker noise of the fixed footer (NF1) and of the pull-up
 (NP1) sets the ring's noise below about 1.3 MHz. The filter resistor is over
 its share because its transfer to the output peaks near the bandwidth. The
 reference path gives 0.19 ps rms an edge, the largest part in the SCK
-predriver. The run took 203 s of CPU on one core, ngspice included.
+predriver. The bench took 203 and 229 s of CPU on one core, ngspice
+included, in two runs that gave the same figures.
 
 doc/phase_noise_tt.png, made by scripts/plot_phase_noise.py from the CSV
 of the same run, shows each source at the output.
