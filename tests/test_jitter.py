@@ -381,3 +381,44 @@ def test_a_crossing_inside_the_next_pulse_is_left_out():
     kicked[inside] = reference[inside] + 5 * 1e-13 + 2e-14
     assert np.allclose(jitter.kick_shifts(reference, kicked, kick_times, period), shifts, atol=1e-18)
     assert jitter.settled_scatter(reference, kicked, kick_times, period) == pytest.approx(0, abs=1e-20)
+
+
+# ---------------------------------------------------------------- table and plot
+
+def plot_script():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "scripts" / "plot_phase_noise.py"
+    spec = importlib.util.spec_from_file_location("plot_phase_noise", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_csv_round_trip_through_the_plot_reader(tmp_path):
+    f = jitter.offset_grid(points=11)
+    flat = np.full(f.size, 2e-10)
+    result = jitter.Estimate(rms_s=0.0, frequency_hz=6e9, by_source={"ring": flat, "pump": 2 * flat},
+                             offsets_hz=f, rms_by_source_s={}, ring_free_rad2=flat, ring_free_dbc={},
+                             details={})
+    path = tmp_path / "phase_noise.csv"
+    jitter.write_csv(result, path)
+    columns = plot_script().read_table(path)
+    assert list(columns) == ["offset_hz", "ring_free", "ring", "pump", "total"]
+    assert columns["ring"][0] == pytest.approx(-100.0)
+    assert columns["pump"][0] == pytest.approx(-100.0 + 10 * math.log10(2), abs=1e-3)
+    assert columns["total"][0] == pytest.approx(-100.0 + 10 * math.log10(3), abs=1e-3)
+
+
+def test_plot_reader_refuses_garbled_tables(tmp_path):
+    reader = plot_script().read_table
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("offset_hz,ring,total\n1e4,-100,-99\n1e5,x,-99\n")
+    with pytest.raises(ValueError):
+        reader(garbled)
+    headless = tmp_path / "headless.csv"
+    headless.write_text("offset_hz,ring\n1e4,-100\n1e5,-110\n")
+    with pytest.raises(ValueError):
+        reader(headless)
+    with pytest.raises(OSError):
+        reader(tmp_path / "absent.csv")
