@@ -454,8 +454,8 @@ included, in two runs that gave the same figures.
 doc/phase_noise_tt.png, made by scripts/plot_phase_noise.py from the CSV
 of the same run, shows each source at the output.
 
-3.3 Kick charge
----------------
+3.3 Kick charge and symmetry
+----------------------------
 
 The first runs kicked 2 fC. Development runs at the same point (scratch
 decks through the same functions, before the window fix of section 3.4),
@@ -468,6 +468,14 @@ bank. With 2 fC the same bench (before that fix) gave -81.6 dBc/Hz at
 largest spread of the shift within one settled window (kick_scatter_ps) so
 that the numerical floor stays in view. It was 0.0028 ps in the run of
 section 3.2.
+
+The estimate takes the three stages as alike. Development runs that kicked
+taps 2 and 3 in the same way (0.25 fC, same point, same code as the run of
+section 3.2) gave an ISF rms of 0.0288 and 0.0266 rad/fC and a mean of
+-0.0119 and -0.0120 rad/fC, against 0.0266 and -0.0124 rad/fC at tap 1.
+Tap 2, which drives the prescaler's isolation inverter, is 8% above tap 1
+in rms, so the ring's thermal part may be about 6% (0.25 dB) higher than
+the estimate. The noise sources of taps 2 and 3 were not run.
 
 3.4 Failures met
 ----------------
