@@ -508,20 +508,20 @@ of the same run, shows each source at the output.
 ----------------------------
 
 The first runs kicked 2 fC. Development runs at the same point (scratch
-decks through the same functions, before the window fix of section 3.4),
+decks through the same functions, before the window fix of section 4.4),
 with 2, 1, 0.5 and 0.25 fC, gave an ISF mean of -0.0206, -0.0152, -0.0132 and
 -0.0123 rad/fC and an rms of 0.0299, 0.0281, 0.0271 and 0.0267 rad/fC.
 The ISF moved with the charge late in the low half of the cycle, where the
 tap is below the bank switches' threshold and takes the kick without the
 bank. With 2 fC the same bench (before that fix) gave -81.6 dBc/Hz at
-1 MHz for the free-running ring and 1.18 ps in all. The bench now kicks 0.25 fC, whose largest shift is 0.32 ps, and prints the
-largest spread of the shift within one settled window (kick_scatter_ps) so
+1 MHz for the free-running ring and 1.18 ps in all. The bench now kicks
+0.25 fC, whose largest shift is 0.32 ps, and prints the largest spread of the shift within one settled window (kick_scatter_ps) so
 that the numerical floor stays in view. It was 0.0028 ps in the run of
-section 3.2.
+section 4.2.
 
 The estimate takes the three stages as alike. Development runs that kicked
 taps 2 and 3 in the same way (0.25 fC, same point, same code as the run of
-section 3.2) gave an ISF rms of 0.0288 and 0.0266 rad/fC and a mean of
+section 4.2) gave an ISF rms of 0.0288 and 0.0266 rad/fC and a mean of
 -0.0119 and -0.0120 rad/fC, against 0.0266 and -0.0124 rad/fC at tap 1.
 Tap 2, which drives the prescaler's isolation inverter, is 8% above tap 1
 in rms, so the ring's thermal part may be about 6% (0.25 dB) higher than
