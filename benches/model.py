@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# model.py  block fits and loop dynamics at one corner
+# ----------------------------------------------------------------------
+
+import resource
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from luazi import detector, model, ngspice, osc, trim  # noqa: E402
+
+JITTER_CORNERS = ("tt",)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    started = time.time()
+    header, netlist, folder = ngspice.environment_header()
+    corner, *_ = model.corner_environment()
+
+    # ---------------------------------------------------------------- block fits
+    fit = model.fit_corner(header, netlist, folder / "blocks")
+    fit.save(folder / "fit.json")
+    char = fit.characteristic()
+    pump = fit.pump_currents()
+
+    # ---------------------------------------------------------------- loop at each N
+    results = {ndiv: model.dynamics(fit, ndiv) for ndiv in model.DYNAMICS_NDIV}
+    low, high = model.bandwidth_span(results)
+    worst_n, worst = model.worst_peaking(results)
+
+    figures = {
+        "bw_min_mhz": low,
+        "bw_max_mhz": high,
+        "peaking_db": worst["peaking_db"],
+        "slope_pulse_mv": char.sampled_slope * char.pulse_s * 1e3,
+        "peaking_worst_n": worst_n,
+        "sampled_slope_mv_per_ps": char.sampled_slope * 1e-9,
+        "pulse_width_ps": char.pulse_s * 1e12,
+        "charge_slope_fc_per_ps": char.charge_slope * 1e3,
+        "zero_offset_signed_ps": char.zero_offset_s * 1e12,
+        "charge_low_signed_fc": char.saturation_c[0] * 1e15,
+        "charge_high_fc": char.saturation_c[1] * 1e15,
+        "gm_trim8_us": pump.gm_s[8] * 1e6,
+        "gm_unit_us": pump.unit_gm() * 1e6,
+        "gm_ratio_15_to_0": pump.gm_s[15] / pump.gm_s[0],
+        "fup_vm_ua": pump.helper(fit.ladder_v["vm"])[0] * 1e6,
+        "fdn_vm_ua": pump.helper(fit.ladder_v["vm"])[1] * 1e6,
+        "vl_v": fit.ladder_v["vl"],
+        "vm_v": fit.ladder_v["vm"],
+        "vh_v": fit.ladder_v["vh"],
+        "hold_tau_ns": fit.hold_tau_s * 1e9,
+        "lowpass_ps": fit.lowpass_s * 1e12,
+        "logic_delay_ps": fit.logic_delay_s * 1e12,
+        "logic_switch_ps": fit.logic_switch_s * 1e12,
+    }
+    for ndiv, result in results.items():
+        figures |= {
+            f"bw_n{ndiv}_mhz": result["bw_mhz"],
+            f"peaking_n{ndiv}_db": result["peaking_db"],
+            f"band_n{ndiv}": result["band"],
+            f"trim_n{ndiv}": result["trim"],
+            f"kv_n{ndiv}_ghz_per_v": result["kv_hz_per_v"] / 1e9,
+            f"vctrl_n{ndiv}_v": result["vctrl_v"],
+        }
+
+    # ---------------------------------------------------------------- jitter estimate
+    # The estimate runs the ring's own noise benches, at the typical corner only.
+    if corner in JITTER_CORNERS:
+        try:
+            from luazi import jitter
+        except ImportError:
+            print("jitter_rms_ps not printed: luazi/jitter.py is not built", file=sys.stderr)
+        else:
+            loop = model.loop_parameters(fit, results[24]["trim"])
+            figures["jitter_rms_ps"] = jitter.estimate(header, netlist, folder / "jitter", loop).rms_s * 1e12
+
+    figures["osc_points"] = sum(len(points) for points in fit.tuning["curves"].values())
+    figures["run_seconds"] = time.time() - started
+    figures["cpu_seconds"] = cpu_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, osc.OscError, detector.DetectorError, trim.TrimError, ValueError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,838 @@
+# ----------------------------------------------------------------------
+# model.py  two-timescale behavioural model of luazi-clock
+# ----------------------------------------------------------------------
+
+import dataclasses
+import json
+import math
+import numbers
+import os
+import re
+from pathlib import Path
+
+import control
+import numpy as np
+from scipy import interpolate, optimize, signal
+
+from . import detector, measure, ngspice, osc, trim as trim_rule
+
+# ---------------------------------------------------------------- plan
+REFERENCE_HZ   = 250e6
+PERIOD         = 1 / REFERENCE_HZ
+DIVIDE         = 8
+WINDOW_CYCLES  = 32
+COUNT_TIME     = WINDOW_CYCLES * PERIOD / DIVIDE
+TRIM_WINDOWS   = 8
+NDIV_RANGE     = (20, 28)
+DYNAMICS_NDIV  = (20, 24, 28)
+R_FILTER       = 2e3
+C1_FILTER      = 100e-12
+C2_FILTER      = 2e-12
+SHAPE_VCTRL    = (0.15, 0.50)
+LOWPASS_STEP_V = 0.03
+LOWPASS_SOURCE = 100.0
+LOWPASS_FLOOR  = 0.1e-12
+HOLD_START_V   = 0.10
+HOLD_TIME      = 800e-9
+CENTRAL_S      = 40e-12
+PADE_ORDER     = 4
+TIMEOUT_S      = 900
+
+LADDER_TAPS = {"vm": (0, 0), "vl": (0, 1), "vh": (1, 0)}
+TAP_OF_HSEL = {0: "vm", 1: "vl", 2: "vh", 3: "vm"}
+
+
+class ModelError(ngspice.SimulationError):
+    pass
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ModelError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def corner_environment():
+    """Corner name, supply and passive scales handed to a command bench."""
+    values = {}
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE"):
+        if key not in os.environ:
+            raise ModelError(f"{key} is not set; run this through signoff")
+        values[key] = os.environ[key]
+    try:
+        vdd, rscale, cscale = (float(values[k]) for k in ("SIGNOFF_VDD", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE"))
+    except ValueError:
+        raise ModelError(f"a corner value is not a number: {values}") from None
+    return values["SIGNOFF_CORNER"], vdd, rscale, cscale
+
+
+# ---------------------------------------------------------------- fitted corner
+
+@dataclasses.dataclass
+class CornerFit:
+    corner: str
+    vdd: float
+    rscale: float
+    cscale: float
+    detector: dict
+    pump: dict
+    ladder_v: dict
+    hold_tau_s: float
+    tuning: dict
+    lowpass_s: float
+    logic_delay_s: float
+    logic_switch_s: float
+
+    # -------------------------------------------- storage
+    def save(self, path):
+        Path(path).write_text(json.dumps(dataclasses.asdict(self), indent=1))
+
+    @classmethod
+    def load(cls, path):
+        try:
+            raw = json.loads(Path(path).read_text())
+        except (OSError, ValueError) as fault:
+            raise ModelError(f"{path}: {fault}") from None
+        if not isinstance(raw, dict):
+            raise ModelError(f"{path}: not a fitted corner")
+        names = {field.name for field in dataclasses.fields(cls)}
+        if set(raw) != names:
+            raise ModelError(f"{path}: fields {sorted(set(raw) ^ names)} missing or unknown")
+        fit = cls(**raw)
+        fit.check()
+        return fit
+
+    def check(self):
+        for name in ("vdd", "rscale", "cscale", "hold_tau_s", "lowpass_s", "logic_delay_s", "logic_switch_s"):
+            if _finite(name, getattr(self, name)) < 0:
+                raise ModelError(f"{name} is negative")
+        for tap in LADDER_TAPS:
+            _finite(f"ladder tap {tap}", self.ladder_v.get(tap))
+        try:
+            self.characteristic()
+            self.pump_currents()
+            bands = self.tuning["vm_hz"]
+            curves = self.tuning["curves"]
+        except (TypeError, KeyError) as fault:
+            raise ModelError(f"a fitted block is incomplete: {fault}") from None
+        if sorted(int(b) for b in bands) != sorted(set(int(b) for b in bands)) or len(bands) < 2:
+            raise ModelError("the band table needs at least two distinct bands")
+        for band, value in bands.items():
+            if not 0 <= int(band) <= 15 or _finite(f"band {band}", value) <= 0:
+                raise ModelError(f"band {band} at VM has no valid frequency")
+        if self.tuning["shape_band"] not in curves:
+            raise ModelError("the tuning shape band has no curve")
+        for band, points in curves.items():
+            if not points or any(len(point) != 2 for point in points):
+                raise ModelError(f"band {band}'s curve is not a list of (vctrl, frequency)")
+        self._tables()
+
+    # -------------------------------------------- blocks
+    def characteristic(self):
+        return detector.Characteristic(**self.detector)
+
+    def pump_currents(self):
+        return detector.PumpCurrents(**self.pump)
+
+    @property
+    def r_ohm(self):
+        return R_FILTER * self.rscale
+
+    @property
+    def c1_f(self):
+        return C1_FILTER * self.cscale
+
+    @property
+    def c2_f(self):
+        return C2_FILTER * self.cscale
+
+    def tap(self, hsel):
+        return self.ladder_v[TAP_OF_HSEL[hsel]]
+
+    # -------------------------------------------- ring tuning
+    # f(band, v) = f_VM(band) (1 + k(band) (r(v) - 1)), with r the shape band's
+    # curve normalised at VM and k each band's relative tuning, read where its
+    # own second point was measured.
+    def _tables(self):
+        if getattr(self, "_cache", None) is not None:
+            return self._cache
+        vm = self.ladder_v["vm"]
+        bands = sorted((int(b), float(f)) for b, f in self.tuning["vm_hz"].items())
+        band_axis = np.array([b for b, _ in bands], float)
+        period_axis = np.array([1 / f for _, f in bands])
+
+        shape = sorted((float(v), float(f)) for v, f in self.tuning["curves"][self.tuning["shape_band"]])
+        shape_v = np.array([v for v, _ in shape])
+        shape_f = np.array([f for _, f in shape])
+        if np.any(np.diff(shape_v) <= 0) or np.any(np.diff(shape_f) <= 0):
+            raise ModelError("the shape band's frequency does not rise with VCTRL")
+        f_vm = float(np.interp(vm, shape_v, shape_f))
+        spline = interpolate.PchipInterpolator(shape_v, shape_f / f_vm, extrapolate=False)
+
+        relative = {}
+        for band, points in self.tuning["curves"].items():
+            own_vm = float(self.tuning["vm_hz"].get(band, 0.0))
+            for v, f in points:
+                if abs(v - vm) > 0.02 and own_vm > 0:
+                    relative[int(band)] = (f / own_vm - 1) / (self._shape(spline, shape_v, v) - 1)
+                    break
+        if not relative:
+            raise ModelError("no band has a second tuning point")
+        k_axis = np.array(sorted(relative), float)
+        k_value = np.array([relative[int(b)] for b in k_axis])
+
+        # r(v) and its slope on a fine grid, linear beyond the measured ends
+        grid = np.linspace(shape_v[0] - 1.0, shape_v[-1] + 1.0, 4001)
+        ratio = np.array([self._shape(spline, shape_v, v) for v in grid])
+        self._cache = (band_axis, period_axis, grid, ratio, k_axis, k_value)
+        return self._cache
+
+    @staticmethod
+    def _shape(spline, shape_v, v):
+        """r(v), linear beyond the measured ends with the end slopes."""
+        low, high = shape_v[0], shape_v[-1]
+        if v < low:
+            return float(spline(low) + spline.derivative()(low) * (v - low))
+        if v > high:
+            return float(spline(high) + spline.derivative()(high) * (v - high))
+        return float(spline(v))
+
+    def vm_frequency(self, band):
+        band_axis, period_axis, *_ = self._tables()
+        return 1 / float(np.interp(band, band_axis, period_axis))
+
+    def relative_gain(self, band):
+        *_, k_axis, k_value = self._tables()
+        return float(np.interp(band, k_axis, k_value))
+
+    def frequency(self, band, vctrl, kv_scale=1.0):
+        _, _, grid, ratio, _, _ = self._tables()
+        r = float(np.interp(vctrl, grid, ratio))
+        return max(0.0, self.vm_frequency(band) * (1 + kv_scale * self.relative_gain(band) * (r - 1)))
+
+    def kv(self, band, vctrl, kv_scale=1.0, span=1e-3):
+        _, _, grid, ratio, _, _ = self._tables()
+        slope = (np.interp(vctrl + span, grid, ratio) - np.interp(vctrl - span, grid, ratio)) / (2 * span)
+        return self.vm_frequency(band) * kv_scale * self.relative_gain(band) * float(slope)
+
+    # -------------------------------------------- detector
+    def charge(self, error_s, oscillator_hz, trim):
+        """Pump charge of one reference cycle at a timing error, with saturation and wrap.
+
+        Within CENTRAL_S of the zero-charge offset the measured curve is read in
+        time; beyond it the rest of the oscillator period is stretched onto the
+        rest of the measured period, so the curve wraps at the ring's own period."""
+        offset, charge, measured, zero, ratio = self._detector_tables()
+        period = 1 / oscillator_hz
+        central = min(CENTRAL_S, 0.45 * period, 0.45 * measured)
+        d = (error_s - zero + period / 2) % period - period / 2
+        if abs(d) > central:
+            d = math.copysign(central + (abs(d) - central) * (measured / 2 - central) / (period / 2 - central), d)
+        q = float(np.interp(zero + d, offset, charge, period=measured))
+        return q * ratio[trim]
+
+    def _detector_tables(self):
+        if getattr(self, "_detector_cache", None) is None:
+            char = self.characteristic()
+            offset, charge, _ = char.arrays()
+            pump = self.pump_currents()
+            self._detector_cache = (offset, charge, 1 / char.oscillator_hz, char.zero_offset_s,
+                                    [pump.gm_ratio(code, char.trim) for code in range(16)])
+            self._helper_cache = (np.asarray(pump.c1_v), np.asarray(pump.fup_a), np.asarray(pump.fdn_a))
+        return self._detector_cache
+
+    def helper(self, c1_v):
+        """FUP and FDN magnitudes (A) at C1's top-plate voltage."""
+        self._detector_tables()
+        c1, up, down = self._helper_cache
+        return float(np.interp(c1_v, c1, up)), float(np.interp(c1_v, c1, down))
+
+    def charge_slope(self, trim):
+        char = self.characteristic()
+        return char.charge_slope * self.pump_currents().gm_ratio(trim, char.trim)
+
+
+# ---------------------------------------------------------------- block benches
+
+def _run(deck, folder, name, stop=None):
+    try:
+        return ngspice.run(deck, folder, name, stop_time=stop, timeout=TIMEOUT_S)
+    except ngspice.StepFailure:
+        raise
+    except ngspice.SimulationError as fault:
+        raise ModelError(str(fault)) from None
+
+
+def ladder_taps(header, netlist, folder, vdd):
+    """VL, VM and VH at C1's top plate with HOLD high."""
+    lines = [f"""luazi-clock hold ladder taps
+.include "{header}"
+.include "{netlist}"
+Vip    vip   0 {{vdd}}
+Vhold  hold  0 {{vdd}}
+Vh1    hsel1 0 0
+Vh0    hsel0 0 0
+Xf     vip 0 vctrl c1top hold hsel1 hsel0 filter
+.control"""]
+    for h1, h0 in LADDER_TAPS.values():
+        lines += [f"alter vh1 dc = {vdd * h1}", f"alter vh0 dc = {vdd * h0}", "op", "print v(c1top)"]
+    lines += [".endc", ".end"]
+    text = _run("\n".join(lines) + "\n", folder, "ladder_taps")
+    values = [float(v) for v in re.findall(r"(?m)^v\(c1top\)\s*=\s*(\S+)", text)]
+    if len(values) != len(LADDER_TAPS):
+        raise ModelError(f"ladder_taps printed {len(values)} tap voltages, {len(LADDER_TAPS)} expected")
+    taps = dict(zip(LADDER_TAPS, values))
+    if not taps["vl"] < taps["vm"] < taps["vh"]:
+        raise ModelError(f"the ladder taps are out of order: {taps}")
+    return taps
+
+
+def exponential_tau(time, value, final, high=0.5, low=0.05):
+    """Time constant of a settling VALUE, from its deviation between HIGH and LOW of the first."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    deviation = np.abs(value - final)
+    if deviation.size < 3 or deviation[0] <= 0:
+        raise ModelError("no settling to fit")
+    start = deviation[0]
+    window = (deviation <= high * start) & (deviation >= low * start)
+    if np.count_nonzero(window) < 3:
+        raise ModelError("the record does not settle through the fitting window")
+    slope, _ = np.polyfit(time[window], np.log(deviation[window]), 1)
+    if slope >= 0:
+        raise ModelError("the deviation does not decay")
+    return float(-1 / slope)
+
+
+def hold_settling(header, netlist, folder, vm, vdd):
+    """Time constant of C1 settling onto VM through the ladder, started HOLD_START_V above it."""
+    start = vm + HOLD_START_V
+    deck = f"""luazi-clock hold ladder settling
+.include "{header}"
+.include "{netlist}"
+Vip    vip   0 {{vdd}}
+Vhold  hold  0 PWL(0 0 1n 0 1.03n {{vdd}})
+Xf     vip 0 vctrl c1top hold 0 0 filter
+.ic v(c1top)={start:.4f} v(vctrl)={start:.4f}
+.options method=trap
+.control
+tran 1n {HOLD_TIME:.3e} 0 2n
+wrdata hold.dat v(c1top)
+let last_time = time[length(time)-1]
+print last_time
+.endc
+.end
+"""
+    _run(deck, folder, "hold", HOLD_TIME)
+    time, data = measure.read_wrdata(Path(folder) / "hold.dat", ["v(c1top)"])
+    keep = time >= 2e-9
+    return exponential_tau(time[keep], data["v(c1top)"][keep], vm)
+
+
+def lag_from_edges(edges, step_time, settle):
+    """Equivalent delay of a frequency step: where the lines fitted before and after it cross, less STEP_TIME."""
+    edges = np.asarray(edges, float)
+    before = edges[edges < step_time]
+    after = edges[edges > step_time + settle]
+    if before.size < 4 or after.size < 4:
+        raise ModelError("too few edges on one side of the control step")
+    k_before = np.arange(before.size)
+    k_after = np.arange(after.size) + np.searchsorted(edges, after[0])
+    k_before = k_before + np.searchsorted(edges, before[0])
+    p0, a0 = np.polyfit(k_before, before, 1)
+    p1, a1 = np.polyfit(k_after, after, 1)
+    if abs(p0 - p1) < 1e-4 * p0:
+        raise ModelError("the control step did not move the frequency")
+    crossing = (a1 - a0) / (p0 - p1)
+    return float(a0 + p0 * crossing - step_time)
+
+
+def control_lowpass(header, netlist, folder, band, vm, vdd, f_guess):
+    """The ring's modulation lag for a VCTRL step through LOWPASS_SOURCE, as a first-order time constant."""
+    bits = " ".join("vip" if (band >> k) & 1 else "0" for k in (3, 2, 1, 0))
+    step = 1 / (50 * f_guess * 1.1)
+    step_time, stop = 4e-9, 9e-9
+    high = vm + LOWPASS_STEP_V
+    deck = f"""luazi-clock ring control step
+.include "{header}"
+.include "{netlist}"
+Vip    vip   0 {{vdd}}
+Vsrc   vsrc  0 PWL(0 {vm:.4f} {step_time - 10e-12:.4e} {vm:.4f} {step_time + 10e-12:.4e} {high:.4f})
+Rsrc   vsrc  vctrl {LOWPASS_SOURCE:g}
+Xring  vip 0 vctrl {bits} vip osc_s osc_d osc_o ring
+Xpre   vip 0 osc_d pre prescaler
+Xsamp  vip 0 osc_s vip 0 vs sampler
+Xobuf  vip 0 osc_o clkout outbuf
+Xcnt   0 vip pre cnt_d cnt_d DFFHQNx1_ASAP7_75t_R
+.ic v(xring.tap1)={vdd:.4f}
+.options method=trap
+.control
+tran {step:.4e} {stop:.4e} 0 {step:.4e} uic
+wrdata step.dat v(osc_d)
+let last_time = time[length(time)-1]
+print last_time
+.endc
+.end
+"""
+    _run(deck, folder, "lowpass", stop)
+    time, data = measure.read_wrdata(Path(folder) / "step.dat", ["v(osc_d)"])
+    edges = measure.crossings(time, data["v(osc_d)"], vdd / 2, "rise")
+    edges = edges[edges > 1.5e-9]
+    lag = lag_from_edges(edges, step_time, 2e-9)
+    return max(lag, LOWPASS_FLOOR), lag
+
+
+def switching_edge(time, value, start, low, high, rising):
+    """Propagation delay and first-order time constant of one edge from START.
+
+    The 50% and 90% points of the swing fix x(t) = 1 - exp(-(t - Td)/tau)."""
+    span = high - low
+    if span <= 0:
+        raise ModelError("no swing to time")
+    kind = "rise" if rising else "fall"
+    half = measure.crossings(time, value, low + 0.5 * span, kind)
+    near = measure.crossings(time, value, low + (0.9 if rising else 0.1) * span, kind)
+    half, near = half[half > start], near[near > start]
+    if not half.size or not near.size:
+        raise ModelError("the edge does not reach its 50% and 90% points")
+    tau = (near[0] - half[0]) / math.log(5)
+    delay = half[0] - start - tau * math.log(2)
+    return delay, tau
+
+
+def logic_edge(header, netlist, folder, vm, vdd):
+    """Delay and switching time constant from a kit flip-flop's clock edge to the FUP current into C1."""
+    stop, edge, late = 8e-9, 15e-12, 3e-9
+    # The run starts from 0 V, so the bias has 3 ns to start. Captures at 3.5,
+    # 5.0 and 6.5 ns take D = 1, 0, 1, so QN (FUP) rises at the second.
+    times = [late + t for t in (0.5e-9, 1.25e-9, 2.0e-9, 2.75e-9, 3.5e-9)]
+    levels = [("{vdd}", 0), (0, "{vdd}")] * 2 + [("{vdd}", 0)]
+    clock = "PWL(0 {vdd} " + " ".join(f"{t - edge:.4e} {a} {t + edge:.4e} {b}"
+                                        for t, (a, b) in zip(times, levels)) + ")"
+    data_in = (f"PWL(0 0 {late + 1.0e-9 - edge:.4e} 0 {late + 1.0e-9 + edge:.4e} {{vdd}} "
+               f"{late + 2.75e-9 - edge:.4e} {{vdd}} {late + 2.75e-9 + edge:.4e} 0)")
+    deck = f"""luazi-clock logic edge into the helper current
+.include "{header}"
+.include "{netlist}"
+Vip    vip    0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+* the source's falling edge is the flip-flop's rising clock, as REFO through a kit inverter
+Vclk   csrc 0 {clock}
+Xclk   0 vbench csrc clk INVx1_ASAP7_75t_R
+Vdat   dsrc 0 {data_in}
+Xdat   0 vbench dsrc d INVx1_ASAP7_75t_R
+Xff    0 vbench clk d qn DFFHQNx1_ASAP7_75t_R
+Xbias  vip 0 vip vbn vbp bias
+Xpump  vip 0 vbn vbp vs 0 0 0 0 0 0 qn 0 vctrl c1top pump
+Vvs    vs     0 {vm:.4f}
+Vctl   vctrl  0 {vm:.4f}
+Vc1    c1top  0 {vm:.4f}
+.options method=trap
+.control
+tran 3p {stop:.3e} 0 3p uic
+wrdata edge.dat v(clk) i(vc1)
+let last_time = time[length(time)-1]
+print last_time
+.endc
+.end
+"""
+    _run(deck, folder, "logic_edge", stop)
+    time, data = measure.read_wrdata(Path(folder) / "edge.dat", ["v(clk)", "i(vc1)"])
+    current = data["i(vc1)"]
+    clocks = measure.crossings(time, data["v(clk)"], vdd / 2, "rise")
+    clocks = clocks[clocks > late]
+    if clocks.size != 3:
+        raise ModelError(f"the flip-flop's clock gave {clocks.size} rising edges after {late:g} s, 3 expected")
+    low = float(np.median(current[(time > late + 1.5e-9) & (time < late + 1.9e-9)]))
+    on = float(np.median(current[(time > late + 3.0e-9) & (time < late + 3.4e-9)]))
+    off = float(np.median(current[(time > late + 4.6e-9) & (time < late + 4.9e-9)]))
+    if not on > 10 * max(abs(low), abs(off), 1e-9):
+        raise ModelError(f"the helper current did not switch: {low:.3g}, {on:.3g}, {off:.3g} A")
+    rise = switching_edge(time, current, clocks[1], low, on, True)
+    fall = switching_edge(time, current, clocks[2], off, on, False)
+    return (rise[0] + fall[0]) / 2, (rise[1] + fall[1]) / 2
+
+
+# ---------------------------------------------------------------- tuning points
+
+def count(frequency, windows=1):
+    """Prescaled cycles counted over WINDOWS helper windows, c = f x 128 ns / 8 each."""
+    return math.floor(frequency * windows * COUNT_TIME)
+
+
+def nearest_band(vm_frequency, ndiv, bands=range(16)):
+    """The band whose count at VM is nearest 4N, the lower band on a tie."""
+    target = 4 * ndiv
+    return min(bands, key=lambda band: (abs(count(vm_frequency(band)) - target), band))
+
+
+def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
+    """Ring frequencies at the points the model needs, fewest first.
+
+    The end bands at VM give every band by a period linear in the code, which
+    picks a band for each N. Each picked band is then measured at VM and VH,
+    its neighbour too where the table leaves the pick in doubt, and the N = 24
+    band over the whole control range for the tuning shape."""
+    vm, vh, vl = taps["vm"], taps["vh"], taps["vl"]
+    measured = {}
+
+    def measure_points(points):
+        todo = [point for point in points if point not in measured]
+        if todo:
+            results = osc.measure_points(todo, header, netlist, folder, vdd)
+            measured.update({point: frequency for point, (frequency, _) in results.items()})
+
+    def vm_table():
+        return {band: f for (band, v), f in measured.items() if v == vm}
+
+    def vm_frequency(band):
+        table = vm_table()
+        axis = sorted(table)
+        return 1 / float(np.interp(band, axis, [1 / table[b] for b in axis]))
+
+    measure_points([(0, vm), (15, vm)])
+    for _ in range(3):
+        picks = {n: nearest_band(vm_frequency, n) for n in ndivs}
+        measure_points([(band, vm) for band in picks.values()])
+        # a pick whose neighbours the table only estimates is checked against them
+        doubtful = set()
+        for n, band in picks.items():
+            if nearest_band(vm_frequency, n) != band:
+                continue
+            for neighbour in (band - 1, band + 1):
+                if 0 <= neighbour <= 15 and (neighbour, vm) not in measured:
+                    miss = abs(count(vm_frequency(band)) - 4 * n)
+                    if abs(count(vm_frequency(neighbour)) - 4 * n) <= miss + 2:
+                        doubtful.add((neighbour, vm))
+        if not doubtful and all(nearest_band(vm_frequency, n) == picks[n] for n in ndivs):
+            break
+        measure_points(sorted(doubtful))
+    picks = {n: nearest_band(vm_frequency, n) for n in ndivs}
+
+    shape_band = picks[24] if 24 in picks else picks[ndivs[len(ndivs) // 2]]
+    points = [(band, vh) for band in picks.values()]
+    points += [(shape_band, v) for v in (SHAPE_VCTRL[0], vl, SHAPE_VCTRL[1])]
+    measure_points(points)
+
+    curves = {}
+    for (band, v), f in sorted(measured.items()):
+        curves.setdefault(str(band), []).append([v, f])
+    return {"vm_hz": {str(band): f for band, f in sorted(vm_table().items())},
+            "curves": curves, "shape_band": str(shape_band), "picks": {str(n): b for n, b in picks.items()}}
+
+
+# ---------------------------------------------------------------- fit
+
+def fit_corner(header, netlist, folder):
+    """Run every block bench at the corner of the environment and return its CornerFit."""
+    corner, vdd, rscale, cscale = corner_environment()
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise ModelError(f"{path} does not exist")
+    folder = detector.prepare(folder)
+
+    taps = ladder_taps(header, netlist, folder, vdd)
+    hold_tau = hold_settling(header, netlist, folder, taps["vm"], vdd)
+    pump = detector.pump_currents(header, netlist, folder, taps["vm"], vdd)
+    delay, switch = logic_edge(header, netlist, folder, taps["vm"], vdd)
+    char = detector.sweep(header, netlist, folder, vdd, taps["vm"])
+    tuning = tuning_points(header, netlist, folder / "osc", vdd, taps)
+    band = int(tuning["shape_band"])
+    lowpass, _ = control_lowpass(header, netlist, folder, band, taps["vm"], vdd,
+                                 float(tuning["vm_hz"][str(band)]))
+
+    fit = CornerFit(corner=corner, vdd=vdd, rscale=rscale, cscale=cscale,
+                    detector=dataclasses.asdict(char), pump=dataclasses.asdict(pump),
+                    ladder_v=taps, hold_tau_s=hold_tau, tuning=tuning, lowpass_s=lowpass,
+                    logic_delay_s=delay, logic_switch_s=switch)
+    fit.check()
+    return fit
+
+
+# ---------------------------------------------------------------- plant
+
+@dataclasses.dataclass(frozen=True)
+class Controls:
+    en: int
+    band: int
+    trim: int
+    hold: int
+    hsel: int
+    fup: int
+    fdn: int
+    ssen: int
+
+    def __post_init__(self):
+        limits = {"en": 1, "band": 15, "trim": 15, "hold": 1, "hsel": 3, "fup": 1, "fdn": 1, "ssen": 1}
+        for name, top in limits.items():
+            value = getattr(self, name)
+            if isinstance(value, bool):
+                value = int(value)
+                object.__setattr__(self, name, value)
+            if not isinstance(value, numbers.Integral) or not 0 <= value <= top:
+                raise ModelError(f"control {name} = {value!r} is not an integer from 0 to {top}")
+            object.__setattr__(self, name, int(value))
+
+
+@dataclasses.dataclass
+class State:
+    time_s: float
+    vctrl_v: float
+    c1_v: float
+    frequency_hz: float
+    phase_error_s: float
+
+
+class Plant:
+    """The phase-domain loop, stepped once a reference period.
+
+    Filter, helper currents, control low-pass and the integral of the ring's
+    control voltage are one linear system, x = (V_C1, V_CTRL, V_LP, int V_LP,
+    I_UP, I_DN), advanced exactly over each piece of the period between
+    events with its zero-order-hold matrices. The ring's phase is the
+    integral of its frequency at the low-passed control voltage."""
+
+    def __init__(self, fit, ndiv, *, kv_scale=1.0, detector_scale=1.0, start_vctrl=None,
+                 start_phase_s=0.0, frequency_offset_hz=0.0, seed=1):
+        if isinstance(ndiv, bool) or not isinstance(ndiv, numbers.Integral) or \
+                not NDIV_RANGE[0] <= ndiv <= NDIV_RANGE[1]:
+            raise ModelError(f"N = {ndiv!r} lies outside {NDIV_RANGE[0]} to {NDIV_RANGE[1]}")
+        fit.check()
+        self.fit = fit
+        self.ndiv = int(ndiv)
+        self.kv_scale = _finite("kv_scale", kv_scale)
+        self.detector_scale = _finite("detector_scale", detector_scale)
+        if self.detector_scale < 0:
+            raise ModelError("detector_scale is negative")
+        self.frequency_offset = _finite("frequency_offset_hz", frequency_offset_hz)
+        start = fit.ladder_v["vm"] if start_vctrl is None else _finite("start_vctrl", start_vctrl)
+        self.start_phase = _finite("start_phase_s", start_phase_s)
+        self.rng = np.random.default_rng(seed)
+
+        self.reference_period = PERIOD
+        self.x = np.array([start, start, start, 0.0, 0.0, 0.0])
+        self.time = 0.0
+        self.cycles = None
+        self.pre_phase = float(self.rng.uniform(0, DIVIDE))
+        self.previous = None
+        self._discrete = {}
+
+        char = fit.characteristic()
+        end = min(PERIOD, PERIOD / 2 + char.pulse_delay_s + char.pulse_s)
+        self.pulse = (end - char.pulse_s, end)
+        self.delay = fit.logic_delay_s
+        self.switch = fit.logic_delay_s + fit.logic_switch_s * math.log(2)
+
+    # -------------------------------------------- linear part
+    def _matrices(self, hold):
+        fit = self.fit
+        r, c1, c2 = fit.r_ohm, fit.c1_f, fit.c2_f
+        lowpass, switching = fit.lowpass_s, max(fit.logic_switch_s, 1e-15)
+        hold_g = hold / (fit.hold_tau_s / (c1 + c2)) if fit.hold_tau_s > 0 else 0.0
+        a = np.zeros((6, 6))
+        a[0, 0], a[0, 1], a[0, 4], a[0, 5] = -1 / (r * c1) - hold_g / c1, 1 / (r * c1), 1 / c1, -1 / c1
+        a[1, 0], a[1, 1] = 1 / (r * c2), -1 / (r * c2)
+        a[2, 1], a[2, 2] = 1 / lowpass, -1 / lowpass
+        a[3, 2] = 1.0
+        a[4, 4] = a[5, 5] = -1 / switching
+        # inputs: pump current, FUP and FDN target currents, ladder tap voltage
+        b = np.zeros((6, 4))
+        b[1, 0] = 1 / c2
+        b[4, 1] = b[5, 2] = 1 / switching
+        b[0, 3] = hold_g / c1
+        return a, b
+
+    def _advance(self, duration, hold, inputs):
+        key = (round(duration * 1e15), hold)
+        if key not in self._discrete:
+            a, b = self._matrices(hold)
+            ad, bd, *_ = signal.cont2discrete((a, b, np.eye(6), np.zeros((6, 4))), duration, method="zoh")
+            self._discrete[key] = (ad, bd)
+        ad, bd = self._discrete[key]
+        self.x = ad @ self.x + bd @ np.asarray(inputs, float)
+
+    # -------------------------------------------- ring
+    def _frequency(self, band, vctrl):
+        return self.fit.frequency(band, vctrl, self.kv_scale) + self.frequency_offset
+
+    def disturb(self, phase_s=0.0, frequency_hz=0.0):
+        """A step of the ring's timing (positive: later) and of its frequency."""
+        phase_s, frequency_hz = _finite("phase_s", phase_s), _finite("frequency_hz", frequency_hz)
+        if self.cycles is not None and self.previous is not None:
+            self.cycles -= phase_s * max(self._frequency(self.previous.band, self.x[2]), 0.0)
+        elif phase_s:
+            self.start_phase += phase_s
+        self.frequency_offset += frequency_hz
+
+    # -------------------------------------------- one period
+    def step(self, controls):
+        if not isinstance(controls, Controls):
+            raise ModelError(f"step takes Controls, got {type(controls).__name__}")
+        before = self.previous or controls
+        fit = self.fit
+        if self.cycles is None:
+            # the first sampling instant sees the start phase error
+            f = self._frequency(controls.band, self.x[2]) if controls.en else 0.0
+            self.cycles = -self.start_phase * f - f * PERIOD / 2
+
+        sample = PERIOD / 2
+        marks = sorted({0.0, self.delay, self.switch, sample, *self.pulse, PERIOD})
+        marks = [t for t in marks if 0.0 <= t <= PERIOD]
+        edges, error, pump_current = [], float("nan"), 0.0
+
+        for start, stop in zip(marks[:-1], marks[1:]):
+            now = controls if start >= self.switch else before
+            target = controls if start >= self.delay else before
+            if start == sample:
+                error = self._sample(now)
+                pump_current = self._pump_charge(now, error) / (self.pulse[1] - self.pulse[0])
+            pumping = self.pulse[0] <= start < self.pulse[1]
+            up, down = fit.helper(self.x[0])
+            bias = target.en
+            inputs = (pump_current if pumping else 0.0, up * target.fup * bias, down * target.fdn * bias,
+                      fit.tap(now.hsel))
+
+            integral = self.x[3]
+            self._advance(stop - start, now.hold, inputs)
+            mean_vctrl = (self.x[3] - integral) / (stop - start)
+            frequency = max(self._frequency(now.band, mean_vctrl), 0.0) if now.en else 0.0
+            turned = frequency * (stop - start)
+            edges += self._pre_edges(self.cycles, turned, start, stop)
+            self.cycles += turned
+
+        self.time += PERIOD
+        self.previous = controls
+        self.x[3] = 0.0
+        frequency = max(self._frequency(controls.band, self.x[2]), 0.0) if controls.en else 0.0
+        state = State(time_s=self.time, vctrl_v=float(self.x[1]), c1_v=float(self.x[0]),
+                      frequency_hz=frequency, phase_error_s=error)
+        return np.array(edges), state
+
+    def _sample(self, now):
+        """Timing error of the ring's nearest rising crossing at the sampling instant, late positive."""
+        if not now.en:
+            return float("nan")
+        frequency = self._frequency(now.band, self.x[2])
+        if frequency <= 0:
+            return float("nan")
+        fraction = self.cycles - math.floor(self.cycles + 0.5)
+        return -fraction / frequency
+
+    def _pump_charge(self, now, error):
+        if not (now.en and now.ssen) or not math.isfinite(error) or self.detector_scale == 0:
+            return 0.0
+        frequency = self._frequency(now.band, self.x[2])
+        return self.detector_scale * self.fit.charge(error, frequency, now.trim)
+
+    def _pre_edges(self, cycles, turned, start, stop):
+        if turned <= 0:
+            return []
+        first = math.floor((cycles - self.pre_phase) / DIVIDE) + 1
+        last = math.floor((cycles + turned - self.pre_phase) / DIVIDE)
+        times = []
+        for k in range(first, last + 1):
+            position = k * DIVIDE + self.pre_phase
+            if position <= cycles:
+                continue
+            times.append(start + (position - cycles) / turned * (stop - start))
+        return [t for t in times if start <= t < stop]
+
+
+# ---------------------------------------------------------------- loop figures
+
+def lock_vctrl(fit, band, ndiv, kv_scale=1.0):
+    """VCTRL at which the band runs at N times the reference."""
+    target = ndiv * REFERENCE_HZ
+    low, high = 0.0, fit.vdd
+    g = lambda v: fit.frequency(band, v, kv_scale) - target
+    if g(low) * g(high) > 0:
+        raise ModelError(f"band {band} does not reach {target / 1e9:g} GHz between 0 V and VDD")
+    return float(optimize.brentq(g, low, high, xtol=1e-7))
+
+
+def pick(fit, ndiv, gain_target=trim_rule.GAIN_TARGET):
+    """Band by the band search's count at VM and trim by the gain trim's rule."""
+    band = nearest_band(lambda b: fit.frequency(b, fit.ladder_v["vm"]), ndiv)
+    c_mid = count(fit.frequency(band, fit.ladder_v["vm"]), TRIM_WINDOWS)
+    c_high = count(fit.frequency(band, fit.ladder_v["vh"]), TRIM_WINDOWS)
+    return band, trim_rule.trim_code(c_mid, c_high, gain_target), c_mid, c_high
+
+
+def open_loop(kd, period, r, c1, c2, kv_over_f0, lowpass, pade_order=PADE_ORDER):
+    """L(s) = (Kd/T) Z(s) (Kv/f0)/s / (1 + s tau_lp) exp(-s T/2), Kd the charge per second of timing error."""
+    impedance = control.tf([r * c1, 1], [r * c1 * c2, c1 + c2, 0])
+    ring = control.tf([kv_over_f0], [1, 0])
+    lag = control.tf([1], [lowpass, 1])
+    numerator, denominator = control.pade(period / 2, pade_order)
+    return (kd / period) * impedance * ring * lag * control.tf(numerator, denominator)
+
+
+def closed_loop_figures(loop, points=4000):
+    """Closed-loop -3 dB bandwidth (Hz) and jitter peaking (dB) of H = L / (1 + L)."""
+    closed = control.feedback(loop, 1)
+    if np.any(np.real(control.poles(closed)) >= 0):
+        raise ModelError("the closed loop is unstable")
+    level = abs(complex(closed(0j))) / math.sqrt(2)
+    magnitude = lambda f: abs(complex(closed(2j * math.pi * f)))
+    grid = np.logspace(3, 11, points)
+    response = np.array([magnitude(f) for f in grid])
+    below = np.nonzero(response < level)[0]
+    if not below.size or below[0] == 0:
+        raise ModelError("the closed loop has no -3 dB point between 1 kHz and 100 GHz")
+    k = below[0]
+    bandwidth = optimize.brentq(lambda f: magnitude(f) - level, grid[k - 1], grid[k], xtol=1.0)
+    peaking = 20 * math.log10(max(float(response.max()) / (level * math.sqrt(2)), 1.0))
+    return float(bandwidth), peaking
+
+
+def dynamics(fit, ndiv, gain_target=trim_rule.GAIN_TARGET, trim=None):
+    """Band, trim, lock point and the small-signal loop at N."""
+    band, code, c_mid, c_high = pick(fit, ndiv, gain_target)
+    code = code if trim is None else trim
+    vctrl = lock_vctrl(fit, band, ndiv)
+    f0 = ndiv * REFERENCE_HZ
+    kv = fit.kv(band, vctrl)
+    loop = open_loop(fit.charge_slope(code), PERIOD, fit.r_ohm, fit.c1_f, fit.c2_f, kv / f0, fit.lowpass_s)
+    bandwidth, peaking = closed_loop_figures(loop)
+    return {"band": band, "trim": code, "c_mid": c_mid, "c_high": c_high, "vctrl_v": vctrl,
+            "kv_hz_per_v": kv, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking}
+
+
+def worst_peaking(results):
+    """(N, dB) of the largest peaking, the first N on a tie."""
+    if not results:
+        raise ModelError("no loop figures to pick the worst from")
+    return max(results.items(), key=lambda item: (item[1]["peaking_db"], -item[0]))
+
+
+def bandwidth_span(results):
+    """Least and greatest bandwidth over the N of RESULTS, MHz."""
+    if not results:
+        raise ModelError("no loop figures to pick the bandwidth from")
+    values = [result["bw_mhz"] for result in results.values()]
+    return min(values), max(values)
+
+
+def loop_parameters(fit, trim, ndiv=24):
+    """The jitter estimate's loop, from the fit at N = 24 and TRIM."""
+    from . import jitter
+
+    char = fit.characteristic()
+    band = nearest_band(lambda b: fit.frequency(b, fit.ladder_v["vm"]), ndiv)
+    vctrl = lock_vctrl(fit, band, ndiv)
+    slope = char.sampled_slope
+    gm = fit.charge_slope(trim) / (slope * char.pulse_s)
+    return jitter.LoopParameters(slope_v_per_s=slope, gm_s=gm, pulse_s=char.pulse_s, reference_hz=REFERENCE_HZ,
+                                 r_ohm=fit.r_ohm, c1_f=fit.c1_f, c2_f=fit.c2_f,
+                                 kv_hz_per_v=fit.kv(band, vctrl), f0_hz=ndiv * REFERENCE_HZ)
+
+
+def phase_trajectory(fit, ndiv, band, trim, c1_v, start_phase_s, cycles, *, vctrl_v=None, seed=1):
+    """Phase error of each reference cycle of the stepped loop from presets, pump on and helper idle."""
+    if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
+        raise ModelError(f"cycles must be a positive integer, got {cycles!r}")
+    plant = Plant(fit, ndiv, start_vctrl=c1_v, start_phase_s=start_phase_s, seed=seed)
+    if vctrl_v is not None:
+        plant.x[1] = plant.x[2] = _finite("vctrl_v", vctrl_v)
+    controls = Controls(en=1, band=band, trim=trim, hold=0, hsel=0, fup=0, fdn=0, ssen=1)
+    return np.array([plant.step(controls)[1].phase_error_s for _ in range(cycles)])

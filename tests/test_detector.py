@@ -1,0 +1,210 @@
+# ----------------------------------------------------------------------
+# test_detector.py  detector characteristic and pump measurements
+# ----------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from luazi import detector
+
+PERIOD = 1 / 6.0e9
+ZERO = -26e-12
+SLOPE = 0.1e-3          # C/s, 0.1 fC/ps
+LIMIT = 2e-15
+VS_SLOPE = 8e9          # V/s, 8 mV/ps
+
+
+def triangle(offset, zero=ZERO, slope=SLOPE, limit=LIMIT, period=PERIOD):
+    """Clipped linear rise about ZERO, mirrored after a quarter period, repeated every PERIOD."""
+    d = (np.asarray(offset) - zero + period / 2) % period - period / 2
+    d = np.where(np.abs(d) > period / 4, np.sign(d) * (period / 2 - np.abs(d)), d)
+    return np.clip(slope * d, -limit, limit)
+
+
+def characteristic(offsets=None, sign=1.0, **kwargs):
+    if offsets is None:
+        offsets = np.concatenate([np.arange(-60e-12, -10e-12, 4e-12), np.arange(0, 140e-12, 15e-12)])
+        offsets = (offsets + PERIOD / 2) % PERIOD - PERIOD / 2
+    charge = sign * triangle(offsets, **kwargs)
+    held = 0.35 - sign * VS_SLOPE * ((offsets - ZERO + PERIOD / 2) % PERIOD - PERIOD / 2)
+    return detector.Characteristic(offset_s=list(offsets), charge_c=list(charge), held_v=list(held), trim=8,
+                                   oscillator_hz=1 / PERIOD, pulse_s=1.96e-9, pulse_delay_s=40e-12)
+
+
+# ---------------------------------------------------------------- characteristic
+
+def test_zero_and_slope_known():
+    char = characteristic()
+    assert char.zero_offset_s == pytest.approx(ZERO, abs=0.01e-12)
+    assert char.charge_slope == pytest.approx(SLOPE, rel=1e-6)
+    assert char.sampled_slope == pytest.approx(VS_SLOPE, rel=1e-6)
+    assert char.gm == pytest.approx(SLOPE / (VS_SLOPE * 1.96e-9), rel=1e-6)
+
+
+def test_saturation_both_ways():
+    low, high = characteristic().saturation_c
+    assert low == pytest.approx(-LIMIT)
+    assert high == pytest.approx(LIMIT)
+
+
+def test_half_slope_is_seen():
+    char = characteristic(slope=SLOPE / 2)
+    assert char.charge_slope == pytest.approx(SLOPE / 2, rel=1e-6)
+
+
+def test_rising_zero_not_falling():
+    # the falling zero lies half a period away; a swapped sign moves the lock point there
+    char = characteristic(sign=-1.0)
+    falling = (ZERO + PERIOD / 2 + PERIOD / 2) % PERIOD - PERIOD / 2
+    assert char.zero_offset_s == pytest.approx(falling, abs=0.01e-12)
+
+
+def test_zero_found_across_the_wrap():
+    offsets = np.arange(-80e-12, 80e-12, 10e-12)
+    zero = 78e-12
+    charge = triangle(offsets, zero=zero)
+    found = detector.zero_crossing(offsets, charge, PERIOD)
+    assert (found - zero + PERIOD / 2) % PERIOD - PERIOD / 2 == pytest.approx(0, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("offsets, charge", [
+    ([0, 1e-12, 2e-12], [0, 1, 2]),
+    ([0, 1e-12, 1e-12, 3e-12], [0, 1, 2, 3]),
+    ([0, 1e-12, float("nan"), 3e-12], [0, 1, 2, 3]),
+    ([0, 50e-12, 100e-12, 170e-12], [0, 1, 2, 3]),
+    ([0, 1e-12, 2e-12, 3e-12], [0, 1, 2]),
+])
+def test_garbled_characteristic_fails(offsets, charge):
+    with pytest.raises(detector.DetectorError):
+        detector.zero_crossing(offsets, charge, PERIOD)
+
+
+def test_no_zero_fails():
+    offsets = np.arange(0, 160e-12, 10e-12)
+    with pytest.raises(detector.DetectorError):
+        detector.zero_crossing(offsets, np.ones_like(offsets), PERIOD)
+
+
+def test_slope_needs_points_near_zero():
+    offsets = np.arange(-80e-12, 80e-12, 30e-12)
+    with pytest.raises(detector.DetectorError):
+        detector.local_slope(offsets, triangle(offsets), ZERO, PERIOD)
+
+
+# ---------------------------------------------------------------- sweep waveforms
+
+def sweep_record(offsets, charges, vdd=0.7, step=1e-12):
+    """SCK falling each 4 ns, OSC_S rising at the given offsets, pump current pulses of known charge."""
+    cycles = len(offsets)
+    stop = 0.5e-9 + (cycles + 1) * 4e-9
+    time = np.arange(0, stop, step)
+    samples = 0.5e-9 + 4e-9 * np.arange(cycles + 1)
+    corners_t, corners_v = [0.0], [vdd]
+    for s in samples:
+        corners_t += [s - 5e-12, s + 5e-12, s + 2e-9 - 5e-12, s + 2e-9 + 5e-12]
+        corners_v += [vdd, 0.0, 0.0, vdd]
+    sck = np.interp(time, corners_t, corners_v)
+    phase = np.interp(time, samples, np.concatenate([offsets, [offsets[-1]]]))
+    osc = vdd / 2 + vdd / 2 * np.sin(2 * np.pi * 6e9 * (time - samples[0] - phase))
+    pulse = np.zeros(time.size)
+    current = np.zeros(time.size)
+    for s, q in zip(samples, list(charges) + [0.0]):
+        on = (time >= s + 40e-12) & (time < s + 40e-12 + 1.9e-9)
+        pulse[on] = vdd
+        current[on] = q / 1.9e-9
+    held = 0.35 + 0 * time
+    data = {"v(sck)": sck, "v(osc_s)": osc, "v(vs)": held, "i(vsense)": current, "v(pulse)": pulse}
+    return time, data
+
+
+def test_cycle_figures_known():
+    offsets = np.array([-20e-12, 0.0, 15e-12])
+    charges = np.array([1e-15, -2e-15, 0.5e-15])
+    time, data = sweep_record(offsets, charges)
+    samples, found, per_cycle, held, width, delay = detector.cycle_figures(time, data, 0.7, 6e9)
+    assert found[:3] == pytest.approx(offsets, abs=0.2e-12)
+    assert per_cycle[:3] == pytest.approx(charges, rel=2e-3)
+    assert width == pytest.approx(1.9e-9, abs=2e-12)
+    assert delay == pytest.approx(40e-12, abs=2e-12)
+
+
+def test_cycle_figures_missing_edge_fails():
+    offsets = np.array([-20e-12, 0.0, 15e-12])
+    time, data = sweep_record(offsets, np.zeros(3))
+    hole = (time > 4.45e-9) & (time < 4.75e-9)
+    data["v(osc_s)"] = np.where(hole, 0.0, data["v(osc_s)"])
+    with pytest.raises((detector.DetectorError, ValueError)):
+        detector.cycle_figures(time, data, 0.7, 6e9)
+
+
+def test_cycle_figures_without_sampling_fails():
+    offsets = np.array([0.0, 0.0])
+    time, data = sweep_record(offsets, np.zeros(2))
+    data["v(sck)"] = np.zeros(time.size)
+    with pytest.raises((detector.DetectorError, ValueError)):
+        detector.cycle_figures(time, data, 0.7, 6e9)
+
+
+def test_reference_edges_follow_shifts():
+    text = detector.reference_pwl([0.0, -10e-12], vdd_text="0.7")
+    values = [float(v) for v in text[4:-1].split()]
+    times = values[0::2]
+    assert times[1] == pytest.approx(detector.FIRST_SAMPLE - 15e-12)
+    assert times[5] == pytest.approx(detector.FIRST_SAMPLE + 4e-9 - 10e-12 - 15e-12)
+
+
+def test_sweep_covers_one_period():
+    shifts = np.array(detector.sweep_shifts()[detector.SETTLE_CYCLES:])
+    assert shifts.max() - shifts.min() < PERIOD
+    assert np.max(np.diff(np.sort(np.append(shifts, shifts.max() - PERIOD)))) < 25e-12
+
+
+@pytest.mark.parametrize("code", [-1, 16, 3.0, True, "5"])
+def test_trim_code_checked(code):
+    with pytest.raises(detector.DetectorError):
+        detector.trim_bits(code)
+
+
+def test_trim_bits_order():
+    assert detector.trim_bits(8) == [1, 0, 0, 0]
+    assert detector.trim_bits(1) == [0, 0, 0, 1]
+
+
+# ---------------------------------------------------------------- pump at DC
+
+def test_transconductance_known():
+    vs = np.arange(0.1, 0.6, 0.005)
+    current = -7e-6 * (vs - 0.34)
+    gm, balance = detector.transconductance(vs, current)
+    assert gm == pytest.approx(7e-6, rel=1e-6)
+    assert balance == pytest.approx(0.34, abs=1e-6)
+
+
+def test_transconductance_two_zeros_fails():
+    vs = np.arange(0.1, 0.6, 0.005)
+    with pytest.raises(detector.DetectorError):
+        detector.transconductance(vs, np.sin(40 * vs))
+
+
+def test_unit_gm_and_ratio():
+    gm = [0.44e-6 * (8 + code) for code in range(16)]
+    pump = detector.PumpCurrents(gm_s=gm, balance_v=[0.34] * 16, c1_v=[0.1, 0.6], fup_a=[60e-6, 40e-6],
+                                 fdn_a=[50e-6, 60e-6])
+    assert pump.unit_gm() == pytest.approx(0.44e-6)
+    assert pump.gm_ratio(15, 8) == pytest.approx(23 / 16)
+    assert pump.gm_ratio(0, 8) == pytest.approx(8 / 16)
+    assert pump.helper(0.35) == pytest.approx((50e-6, 55e-6))
+
+
+def test_read_sweep_garbled(tmp_path):
+    path = tmp_path / "gm.dat"
+    path.write_text("0.1 1e-6\n0.2 nan\n0.3 2e-6\n")
+    with pytest.raises(detector.DetectorError):
+        detector.read_sweep(path)
+    with pytest.raises(detector.DetectorError):
+        detector.read_sweep(tmp_path / "missing.dat")
+    path.write_text("0.1 1e-6 3\n0.2 1e-6 3\n0.3 2e-6 3\n")
+    with pytest.raises(detector.DetectorError):
+        detector.read_sweep(path)

@@ -1,0 +1,370 @@
+# ----------------------------------------------------------------------
+# test_model.py  fitted corner, stepped plant and loop figures
+# ----------------------------------------------------------------------
+
+import dataclasses
+import json
+import math
+
+import control
+import numpy as np
+import pytest
+
+from luazi import model, trim
+from test_detector import characteristic
+
+VL, VM, VH = 0.22, 0.34, 0.45
+GAIN = 0.7                     # Kv/f0 per volt at VM
+FAST_PERIOD, UNIT = 100e-12, 15.5e-12
+
+
+def vm_frequency(band):
+    return 1 / (FAST_PERIOD + UNIT * (15 - band))
+
+
+def synthetic_fit(**changes):
+    shape = [[v, vm_frequency(10) * (1 + GAIN * (v - VM))] for v in (0.15, VL, VM, VH, 0.5)]
+    tuning = {"vm_hz": {str(b): vm_frequency(b) for b in (0, 9, 10, 11, 15)},
+              "curves": {"0": [[VM, vm_frequency(0)]], "9": [[VM, vm_frequency(9)]], "10": shape,
+                         "11": [[VM, vm_frequency(11)]], "15": [[VM, vm_frequency(15)]]},
+              "shape_band": "10", "picks": {}}
+    pump = {"gm_s": [0.44e-6 * (8 + code) for code in range(16)], "balance_v": [0.34] * 16,
+            "c1_v": [0.1, 0.6], "fup_a": [60e-6, 60e-6], "fdn_a": [60e-6, 60e-6]}
+    values = dict(corner="tt", vdd=0.7, rscale=1.0, cscale=1.0,
+                  detector=dataclasses.asdict(characteristic()), pump=pump,
+                  ladder_v={"vl": VL, "vm": VM, "vh": VH}, hold_tau_s=80e-9, tuning=tuning,
+                  lowpass_s=1e-12, logic_delay_s=50e-12, logic_switch_s=2e-12)
+    values.update(changes)
+    return model.CornerFit(**values)
+
+
+def controls(**changes):
+    values = dict(en=1, band=10, trim=8, hold=0, hsel=0, fup=0, fdn=0, ssen=0)
+    values.update(changes)
+    return model.Controls(**values)
+
+
+def vctrl_for(fit, frequency, band=10):
+    return VM + (frequency / fit.vm_frequency(band) - 1) / GAIN
+
+
+# ---------------------------------------------------------------- fitted corner
+
+def test_tuning_known():
+    fit = synthetic_fit()
+    assert fit.frequency(10, VM) == pytest.approx(vm_frequency(10))
+    assert fit.frequency(10, 0.40) == pytest.approx(vm_frequency(10) * (1 + GAIN * 0.06), rel=1e-9)
+    assert fit.frequency(12, VM) == pytest.approx(vm_frequency(12), rel=1e-9)
+    assert fit.kv(10, 0.38) == pytest.approx(vm_frequency(10) * GAIN, rel=1e-6)
+    assert fit.kv(10, 0.38, kv_scale=0.5) == pytest.approx(vm_frequency(10) * GAIN / 2, rel=1e-6)
+
+
+def test_save_and_load(tmp_path):
+    fit = synthetic_fit()
+    fit.save(tmp_path / "fit.json")
+    again = model.CornerFit.load(tmp_path / "fit.json")
+    assert again.frequency(11, 0.3) == pytest.approx(fit.frequency(11, 0.3))
+    assert again.characteristic().zero_offset_s == pytest.approx(fit.characteristic().zero_offset_s)
+
+
+def test_load_garbled(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text("{ not json")
+    with pytest.raises(model.ModelError):
+        model.CornerFit.load(path)
+    with pytest.raises(model.ModelError):
+        model.CornerFit.load(tmp_path / "missing.json")
+
+    raw = dataclasses.asdict(synthetic_fit())
+    del raw["hold_tau_s"]
+    path.write_text(json.dumps(raw))
+    with pytest.raises(model.ModelError):
+        model.CornerFit.load(path)
+
+    raw = dataclasses.asdict(synthetic_fit())
+    raw["ladder_v"]["vm"] = "high"
+    path.write_text(json.dumps(raw))
+    with pytest.raises(model.ModelError):
+        model.CornerFit.load(path)
+
+    raw = dataclasses.asdict(synthetic_fit())
+    raw["tuning"]["curves"]["10"] = [[0.2, 6e9], [0.3, 5e9]]
+    path.write_text(json.dumps(raw))
+    with pytest.raises(model.ModelError):
+        model.CornerFit.load(path)
+
+
+def test_charge_scales_with_trim():
+    fit = synthetic_fit()
+    zero = fit.characteristic().zero_offset_s
+    q8 = fit.charge(zero + 5e-12, 6e9, 8)
+    assert q8 == pytest.approx(0.1e-3 * 5e-12, rel=1e-6)
+    assert fit.charge(zero + 5e-12, 6e9, 0) == pytest.approx(q8 * 8 / 16, rel=1e-9)
+    assert fit.charge(zero + 5e-12, 6e9, 15) == pytest.approx(q8 * 23 / 16, rel=1e-9)
+    assert fit.charge(zero - 5e-12, 6e9, 8) == pytest.approx(-q8, rel=1e-6)
+
+
+def test_charge_saturates_and_wraps():
+    fit = synthetic_fit()
+    zero = fit.characteristic().zero_offset_s
+    assert fit.charge(zero + 35e-12, 6e9, 8) == pytest.approx(2e-15, rel=1e-6)
+    assert fit.charge(zero - 35e-12, 6e9, 8) == pytest.approx(-2e-15, rel=1e-6)
+    # one whole oscillator period later reads the same
+    assert fit.charge(zero + 5e-12 + 1 / 6e9, 6e9, 8) == pytest.approx(fit.charge(zero + 5e-12, 6e9, 8))
+    # half a period away is the falling zero, at 5 GHz as at 6 GHz
+    assert fit.charge(zero + 0.5 / 5e9 - 1e-13, 5e9, 8) == pytest.approx(0, abs=0.05e-15)
+
+
+# ---------------------------------------------------------------- filter, exactly
+
+def test_helper_current_step_matches_analytic():
+    fit = synthetic_fit(logic_delay_s=0.0, logic_switch_s=1e-15)
+    plant = model.Plant(fit, 24, start_vctrl=0.3)
+    current, r, c1, c2 = 60e-6, 2e3, 100e-12, 2e-12
+    tau = r * c1 * c2 / (c1 + c2)
+    for periods in (1, 5):
+        if periods == 5:
+            for _ in range(4):
+                plant.step(controls(fup=1))
+        else:
+            plant.step(controls(fup=1))
+        t = periods * 4e-9
+        split = current * r * c2 / (c1 + c2) * (1 - math.exp(-t / tau))
+        mean = 0.3 + current * t / (c1 + c2)
+        assert plant.x[0] == pytest.approx(mean + c2 / (c1 + c2) * split, abs=2e-7)
+        assert plant.x[1] == pytest.approx(mean - c1 / (c1 + c2) * split, abs=2e-7)
+
+
+def test_pump_charge_lands_on_the_filter():
+    fit = synthetic_fit()
+    zero = fit.characteristic().zero_offset_s
+    plant = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), start_phase_s=zero + 10e-12)
+    before = plant.x[0] * 100e-12 + plant.x[1] * 2e-12
+    edges, state = plant.step(controls(ssen=1))
+    after = plant.x[0] * 100e-12 + plant.x[1] * 2e-12
+    assert state.phase_error_s == pytest.approx(zero + 10e-12, abs=0.05e-12)
+    assert after - before == pytest.approx(fit.charge(zero + 10e-12, 6e9, 8), rel=1e-3)
+    assert after > before
+
+
+def test_hold_settles_with_its_time_constant():
+    fit = synthetic_fit(logic_delay_s=0.0, logic_switch_s=1e-15)
+    plant = model.Plant(fit, 24, start_vctrl=VM + 0.1)
+    for _ in range(20):
+        plant.step(controls(hold=1, en=0))
+    deviation = (plant.x[0] - VM) / 0.1
+    assert deviation == pytest.approx(math.exp(-80e-9 / 80e-9), rel=0.03)
+
+
+def test_hold_selects_the_tap():
+    fit = synthetic_fit()
+    plant = model.Plant(fit, 24, start_vctrl=VM)
+    for _ in range(300):
+        plant.step(controls(hold=1, hsel=2, en=0))
+    assert plant.x[0] == pytest.approx(VH, abs=1e-4)
+
+
+# ---------------------------------------------------------------- ring and edges
+
+def test_free_ring_holds_phase_and_counts():
+    fit = synthetic_fit()
+    plant = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), start_phase_s=7e-12)
+    edges = []
+    for k in range(64):
+        times, state = plant.step(controls())
+        assert np.all((times >= 0) & (times < 4e-9))
+        edges += list(times + 4e-9 * k)
+        assert state.phase_error_s == pytest.approx(7e-12, abs=0.01e-12)
+    assert len(edges) in (64 * 3 - 1, 64 * 3, 64 * 3 + 1)
+    assert np.diff(edges) == pytest.approx(8 / 6e9, rel=1e-6)
+
+
+def test_fast_ring_runs_early():
+    fit = synthetic_fit()
+    plant = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), frequency_offset_hz=1e6)
+    errors = [plant.step(controls())[1].phase_error_s for _ in range(10)]
+    assert np.diff(errors) == pytest.approx(-1e6 / 6e9 * 4e-9, rel=1e-3)
+
+
+def test_disturbance_moves_the_phase_late():
+    fit = synthetic_fit()
+    plant = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9))
+    first = plant.step(controls())[1].phase_error_s
+    plant.disturb(phase_s=10e-12)
+    assert plant.step(controls())[1].phase_error_s == pytest.approx(first + 10e-12, abs=0.01e-12)
+
+
+def test_stopped_ring_has_no_edges():
+    fit = synthetic_fit()
+    plant = model.Plant(fit, 24, start_vctrl=0.31)
+    for _ in range(5):
+        edges, state = plant.step(controls(en=0, ssen=1, fup=1))
+        assert edges.size == 0
+        assert state.vctrl_v == pytest.approx(0.31, abs=1e-9)
+        assert math.isnan(state.phase_error_s)
+
+
+def test_band_change_waits_for_the_logic_edge():
+    fit = synthetic_fit(logic_delay_s=1e-9, logic_switch_s=1e-15)
+    plant = model.Plant(fit, 24, start_vctrl=VM)
+    plant.step(controls(band=10))
+    start = plant.cycles
+    plant.step(controls(band=11))
+    expected = 1e-9 * vm_frequency(10) + 3e-9 * vm_frequency(11)
+    assert plant.cycles - start == pytest.approx(expected, rel=1e-6)
+
+
+def test_loop_pulls_to_the_zero_charge_offset():
+    fit = synthetic_fit()
+    zero = fit.characteristic().zero_offset_s
+    errors = model.phase_trajectory(fit, 24, 10, 8, vctrl_for(fit, 6e9), zero + 20e-12, 400)
+    assert errors[0] == pytest.approx(zero + 20e-12, abs=0.05e-12)
+    assert errors[-1] == pytest.approx(zero, abs=0.3e-12)
+    dead = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), start_phase_s=zero + 20e-12, detector_scale=0)
+    for _ in range(50):
+        state = dead.step(controls(ssen=1))[1]
+    assert state.phase_error_s == pytest.approx(zero + 20e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("bad", [dict(band=16), dict(trim=-1), dict(hsel=4), dict(en=2), dict(fup=0.5)])
+def test_bad_controls_fail(bad):
+    with pytest.raises(model.ModelError):
+        controls(**bad)
+
+
+@pytest.mark.parametrize("ndiv", [19, 29, 24.0, True])
+def test_bad_ndiv_fails(ndiv):
+    with pytest.raises(model.ModelError):
+        model.Plant(synthetic_fit(), ndiv)
+
+
+def test_step_needs_controls():
+    with pytest.raises(model.ModelError):
+        model.Plant(synthetic_fit(), 24).step((1, 10, 8, 0, 0, 0, 0, 1))
+
+
+# ---------------------------------------------------------------- loop figures
+
+def test_first_order_loop_bandwidth():
+    gain = 2 * math.pi * 10e6
+    bandwidth, peaking = model.closed_loop_figures(control.tf([gain], [1, 0]))
+    assert bandwidth == pytest.approx(10e6, rel=1e-3)
+    assert peaking == pytest.approx(0.0, abs=0.01)
+
+
+def test_second_order_peaking_known():
+    # L = wn^2 / (s (s + 2 zeta wn)) gives H = wn^2 / (s^2 + 2 zeta wn s + wn^2)
+    wn, zeta = 2 * math.pi * 10e6, 0.3
+    bandwidth, peaking = model.closed_loop_figures(control.tf([wn ** 2], [1, 2 * zeta * wn, 0]))
+    expected = -20 * math.log10(2 * zeta * math.sqrt(1 - zeta ** 2))
+    assert peaking == pytest.approx(expected, abs=0.01)
+    root = 1 - 2 * zeta ** 2 + math.sqrt((1 - 2 * zeta ** 2) ** 2 + 1)
+    assert bandwidth == pytest.approx(10e6 * math.sqrt(root), rel=1e-3)
+
+
+def test_unstable_loop_fails():
+    with pytest.raises(model.ModelError):
+        model.closed_loop_figures(control.tf([1e18], [1, 0, 0]) * control.tf([1], [1e-9, 1]))
+
+
+def test_open_loop_gain_scales():
+    slow = model.open_loop(0.05e-3, 4e-9, 2e3, 100e-12, 2e-12, 0.7, 1e-12)
+    fast = model.open_loop(0.10e-3, 4e-9, 2e3, 100e-12, 2e-12, 0.7, 1e-12)
+    assert abs(fast(1j * 2 * math.pi * 1e6)) == pytest.approx(2 * abs(slow(1j * 2 * math.pi * 1e6)), rel=1e-9)
+    low, _ = model.closed_loop_figures(slow)
+    high, _ = model.closed_loop_figures(fast)
+    assert high > 1.5 * low
+
+
+def test_pick_by_count_and_rule():
+    fit = synthetic_fit()
+    band, code, c_mid, c_high = model.pick(fit, 24)
+    frequencies = {b: fit.frequency(b, VM) for b in range(16)}
+    assert band == min(range(16), key=lambda b: abs(math.floor(frequencies[b] * 16e-9) - 96))
+    assert c_mid == math.floor(fit.frequency(band, VM) * 128e-9)
+    assert code == trim.trim_code(c_mid, c_high, 96)
+
+
+def test_count_per_window():
+    assert model.count(6.0e9) == 96
+    assert model.count(6.0e9 - 1, 8) == 767
+
+
+def test_worst_peaking_both_orders():
+    first = {20: {"peaking_db": 0.9, "bw_mhz": 9}, 24: {"peaking_db": 1.2, "bw_mhz": 11}}
+    second = dict(reversed(list(first.items())))
+    assert model.worst_peaking(first) == (24, first[24])
+    assert model.worst_peaking(second) == (24, first[24])
+    assert model.bandwidth_span(first) == (9, 11)
+    assert model.bandwidth_span(second) == (9, 11)
+    with pytest.raises(model.ModelError):
+        model.worst_peaking({})
+
+
+def test_dynamics_of_the_synthetic_corner():
+    fit = synthetic_fit()
+    result = model.dynamics(fit, 24)
+    assert result["band"] == model.pick(fit, 24)[0]
+    assert result["bw_mhz"] > 1
+    assert result["peaking_db"] >= 0
+
+
+# ---------------------------------------------------------------- block measurements
+
+def test_lag_from_edges_known():
+    f0, step, lag = 6.0e9, 0.2e9, 20e-12
+    start = 4e-9
+    time = np.arange(0, 9e-9, 0.05e-12)
+    after = np.clip(time - start, 0, None)
+    cycles = f0 * time + step * (after - lag * (1 - np.exp(-after / lag)))
+    edges = np.interp(np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]) + 1), cycles, time)
+    assert model.lag_from_edges(edges, start, 2e-9) == pytest.approx(lag, abs=0.3e-12)
+    with pytest.raises(model.ModelError):
+        model.lag_from_edges(edges[:3], start, 2e-9)
+
+
+def test_exponential_tau_known():
+    time = np.linspace(0, 500e-9, 501)
+    value = 0.34 + 0.1 * np.exp(-time / 80e-9)
+    assert model.exponential_tau(time, value, 0.34) == pytest.approx(80e-9, rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.exponential_tau(time, 0.34 + 0.1 * np.exp(time / 80e-9), 0.34)
+
+
+def test_switching_edge_known():
+    time = np.linspace(0, 1e-9, 100001)
+    delay, tau = 50e-12, 3e-12
+    rising = np.where(time > 100e-12 + delay, 1 - np.exp(-(time - 100e-12 - delay) / tau), 0.0)
+    found = model.switching_edge(time, 60e-6 * rising, 100e-12, 0.0, 60e-6, True)
+    assert found == pytest.approx((delay, tau), rel=1e-3)
+    found = model.switching_edge(time, 60e-6 * (1 - rising), 100e-12, 0.0, 60e-6, False)
+    assert found == pytest.approx((delay, tau), rel=1e-3)
+
+
+def test_corner_environment_missing(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RSCALE", raising=False)
+    with pytest.raises(model.ModelError):
+        model.corner_environment()
+
+
+def test_corner_environment_garbled(monkeypatch):
+    for key, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_RSCALE", "1.x"),
+                       ("SIGNOFF_CSCALE", "1.0")):
+        monkeypatch.setenv(key, value)
+    with pytest.raises(model.ModelError):
+        model.corner_environment()
+
+
+# ---------------------------------------------------------------- trim rule
+
+def test_trim_rule_known():
+    assert trim.unclamped_code(768, 827, 96) == pytest.approx(1.5 * 768 / 59 - 8)
+    assert trim.trim_code(768, 827, 96) == 12
+    with pytest.raises(trim.TrimError):
+        trim.trim_code(768, 775, 96)
+    with pytest.raises(trim.TrimError):
+        trim.trim_code(768, 1200, 96)
+    with pytest.raises(trim.TrimError):
+        trim.trim_code(768, 827, 200)
+    with pytest.raises(trim.TrimError):
+        trim.trim_code(768.0, 827, 96)
