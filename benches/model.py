@@ -33,15 +33,28 @@ def main():
     pump = fit.pump_currents()
 
     # ---------------------------------------------------------------- loop at each N
-    results = {ndiv: model.dynamics(fit, ndiv) for ndiv in model.DYNAMICS_NDIV}
+    # Where the gain trim's rule fails the helper stops in FAIL and there is no
+    # loop after trim, so the judged figures are left unprinted. The loop is
+    # still figured at the nearest legal code, under names of its own.
+    results, failures = {}, {}
+    for ndiv in model.DYNAMICS_NDIV:
+        try:
+            results[ndiv] = model.dynamics(fit, ndiv)
+        except trim.TrimError as failure:
+            failures[ndiv] = str(failure)
+            band, c_mid, c_high = model.trim_counts(fit, ndiv)
+            code = min(15, max(0, round(trim.unclamped_code(c_mid, c_high))))
+            results[ndiv] = model.dynamics(fit, ndiv, trim=code)
     low, high = model.bandwidth_span(results)
     worst_n, worst = model.worst_peaking(results)
+    suffix = "_clamped" if failures else ""
 
     figures = {
-        "bw_min_mhz": low,
-        "bw_max_mhz": high,
-        "peaking_db": worst["peaking_db"],
+        f"bw_min{suffix}_mhz": low,
+        f"bw_max{suffix}_mhz": high,
+        f"peaking{suffix}_db": worst["peaking_db"],
         "slope_pulse_mv": char.sampled_slope * char.pulse_s * 1e3,
+        "trim_failures": len(failures),
         "peaking_worst_n": worst_n,
         "sampled_slope_mv_per_ps": char.sampled_slope * 1e-9,
         "pulse_width_ps": char.pulse_s * 1e12,
@@ -63,11 +76,13 @@ def main():
         "logic_switch_ps": fit.logic_switch_s * 1e12,
     }
     for ndiv, result in results.items():
+        tag = "_clamped" if ndiv in failures else ""
         figures |= {
-            f"bw_n{ndiv}_mhz": result["bw_mhz"],
-            f"peaking_n{ndiv}_db": result["peaking_db"],
+            f"bw_n{ndiv}{tag}_mhz": result["bw_mhz"],
+            f"peaking_n{ndiv}{tag}_db": result["peaking_db"],
             f"band_n{ndiv}": result["band"],
-            f"trim_n{ndiv}": result["trim"],
+            f"trim_n{ndiv}{tag}": result["trim"],
+            f"trim_unclamped_n{ndiv}": result["trim_unclamped"],
             f"kv_n{ndiv}_ghz_per_v": result["kv_hz_per_v"] / 1e9,
             f"vctrl_n{ndiv}_v": result["vctrl_v"],
         }
@@ -80,6 +95,7 @@ def main():
         except ImportError:
             print("jitter_rms_ps not printed: luazi/jitter.py is not built", file=sys.stderr)
         else:
+            # a failed trim at N = 24 leaves the estimate at the nearest legal code
             loop = model.loop_parameters(fit, results[24]["trim"])
             figures["jitter_rms_ps"] = jitter.estimate(header, netlist, folder / "jitter", loop).rms_s * 1e12
 
@@ -88,6 +104,9 @@ def main():
     figures["cpu_seconds"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for ndiv, failure in failures.items():
+        print(f"N = {ndiv}: the gain trim fails ({failure}), so bw_min_mhz, bw_max_mhz and peaking_db "
+              "are not printed", file=sys.stderr)
 
 
 if __name__ == "__main__":

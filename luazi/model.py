@@ -28,7 +28,6 @@ DYNAMICS_NDIV  = (20, 24, 28)
 R_FILTER       = 2e3
 C1_FILTER      = 100e-12
 C2_FILTER      = 2e-12
-SHAPE_VCTRL    = (0.15, 0.50)
 LOWPASS_STEP_V = 0.03
 LOWPASS_SOURCE = 100.0
 LOWPASS_FLOOR  = 0.1e-12
@@ -465,59 +464,57 @@ def nearest_band(vm_frequency, ndiv, bands=range(16)):
     return min(bands, key=lambda band: (abs(count(vm_frequency(band)) - target), band))
 
 
+def across(band, frequency, ndiv):
+    """The neighbour on the far side of 4N, the band the band search counts last."""
+    neighbour = band - 1 if count(frequency) > 4 * ndiv else band + 1
+    return neighbour if 0 <= neighbour <= 15 else None
+
+
 def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
     """Ring frequencies at the points the model needs, fewest first.
 
     The end bands at VM give every band by a period linear in the code, which
-    picks a band for each N. Each picked band is then measured at VM and VH,
-    its neighbour too where the table leaves the pick in doubt, and the N = 24
-    band over the whole control range for the tuning shape."""
+    picks a band for each N. Each pick is measured with its neighbour across
+    4N until the pick stands on measured bands alone. The picks are then
+    measured at VH for the gain trim, and the N = 24 pick at VL for the shape."""
     vm, vh, vl = taps["vm"], taps["vh"], taps["vl"]
     measured = {}
 
     def measure_points(points):
-        todo = [point for point in points if point not in measured]
+        todo = sorted({point for point in points if point not in measured})
         if todo:
             results = osc.measure_points(todo, header, netlist, folder, vdd)
             measured.update({point: frequency for point, (frequency, _) in results.items()})
 
-    def vm_table():
-        return {band: f for (band, v), f in measured.items() if v == vm}
-
     def vm_frequency(band):
-        table = vm_table()
+        table = {b: f for (b, v), f in measured.items() if v == vm}
         axis = sorted(table)
         return 1 / float(np.interp(band, axis, [1 / table[b] for b in axis]))
 
     measure_points([(0, vm), (15, vm)])
-    for _ in range(3):
+    for _ in range(4):
         picks = {n: nearest_band(vm_frequency, n) for n in ndivs}
-        measure_points([(band, vm) for band in picks.values()])
-        # a pick whose neighbours the table only estimates is checked against them
-        doubtful = set()
+        needed = []
         for n, band in picks.items():
-            if nearest_band(vm_frequency, n) != band:
-                continue
-            for neighbour in (band - 1, band + 1):
-                if 0 <= neighbour <= 15 and (neighbour, vm) not in measured:
-                    miss = abs(count(vm_frequency(band)) - 4 * n)
-                    if abs(count(vm_frequency(neighbour)) - 4 * n) <= miss + 2:
-                        doubtful.add((neighbour, vm))
-        if not doubtful and all(nearest_band(vm_frequency, n) == picks[n] for n in ndivs):
+            needed.append((band, vm))
+            neighbour = across(band, vm_frequency(band), n)
+            if neighbour is not None:
+                needed.append((neighbour, vm))
+        if all(point in measured for point in needed):
             break
-        measure_points(sorted(doubtful))
-    picks = {n: nearest_band(vm_frequency, n) for n in ndivs}
+        measure_points(needed)
+    else:
+        raise ModelError(f"the band picks did not settle on measured bands: {picks}")
 
     shape_band = picks[24] if 24 in picks else picks[ndivs[len(ndivs) // 2]]
-    points = [(band, vh) for band in picks.values()]
-    points += [(shape_band, v) for v in (SHAPE_VCTRL[0], vl, SHAPE_VCTRL[1])]
-    measure_points(points)
+    measure_points([(band, vh) for band in picks.values()] + [(shape_band, vl)])
 
     curves = {}
     for (band, v), f in sorted(measured.items()):
         curves.setdefault(str(band), []).append([v, f])
-    return {"vm_hz": {str(band): f for band, f in sorted(vm_table().items())},
-            "curves": curves, "shape_band": str(shape_band), "picks": {str(n): b for n, b in picks.items()}}
+    vm_table = {str(b): f for (b, v), f in sorted(measured.items()) if v == vm}
+    return {"vm_hz": vm_table, "curves": curves, "shape_band": str(shape_band),
+            "picks": {str(n): b for n, b in picks.items()}}
 
 
 # ---------------------------------------------------------------- fit
@@ -750,11 +747,17 @@ def lock_vctrl(fit, band, ndiv, kv_scale=1.0):
     return float(optimize.brentq(g, low, high, xtol=1e-7))
 
 
-def pick(fit, ndiv, gain_target=trim_rule.GAIN_TARGET):
-    """Band by the band search's count at VM and trim by the gain trim's rule."""
+def trim_counts(fit, ndiv):
+    """Band by the band search's count at VM, and the gain trim's 8-window counts at VM and VH."""
     band = nearest_band(lambda b: fit.frequency(b, fit.ladder_v["vm"]), ndiv)
     c_mid = count(fit.frequency(band, fit.ladder_v["vm"]), TRIM_WINDOWS)
     c_high = count(fit.frequency(band, fit.ladder_v["vh"]), TRIM_WINDOWS)
+    return band, c_mid, c_high
+
+
+def pick(fit, ndiv, gain_target=trim_rule.GAIN_TARGET):
+    """Band and trim code as the helper would pick them, or TrimError where the rule fails."""
+    band, c_mid, c_high = trim_counts(fit, ndiv)
     return band, trim_rule.trim_code(c_mid, c_high, gain_target), c_mid, c_high
 
 
@@ -786,16 +789,20 @@ def closed_loop_figures(loop, points=4000):
 
 
 def dynamics(fit, ndiv, gain_target=trim_rule.GAIN_TARGET, trim=None):
-    """Band, trim, lock point and the small-signal loop at N."""
-    band, code, c_mid, c_high = pick(fit, ndiv, gain_target)
-    code = code if trim is None else trim
+    """Band, trim, lock point and the small-signal loop at N.
+
+    TRIM of None takes the gain trim's code and raises TrimError where the
+    rule fails; a given TRIM is used as it stands."""
+    band, c_mid, c_high = trim_counts(fit, ndiv)
+    unclamped = trim_rule.unclamped_code(c_mid, c_high, gain_target)
+    code = trim_rule.trim_code(c_mid, c_high, gain_target) if trim is None else trim
     vctrl = lock_vctrl(fit, band, ndiv)
     f0 = ndiv * REFERENCE_HZ
     kv = fit.kv(band, vctrl)
     loop = open_loop(fit.charge_slope(code), PERIOD, fit.r_ohm, fit.c1_f, fit.c2_f, kv / f0, fit.lowpass_s)
     bandwidth, peaking = closed_loop_figures(loop)
-    return {"band": band, "trim": code, "c_mid": c_mid, "c_high": c_high, "vctrl_v": vctrl,
-            "kv_hz_per_v": kv, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking}
+    return {"band": band, "trim": code, "trim_unclamped": unclamped, "c_mid": c_mid, "c_high": c_high,
+            "vctrl_v": vctrl, "kv_hz_per_v": kv, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking}
 
 
 def worst_peaking(results):
@@ -828,9 +835,14 @@ def loop_parameters(fit, trim, ndiv=24):
 
 
 def phase_trajectory(fit, ndiv, band, trim, c1_v, start_phase_s, cycles, *, vctrl_v=None, seed=1):
-    """Phase error of each reference cycle of the stepped loop from presets, pump on and helper idle."""
+    """Phase error of each reference cycle of the stepped loop from presets, pump on and helper idle.
+
+    C1_V of None starts C1 at the model's own lock voltage for the band, which
+    is the fair start where the transistor run was preset to lock open loop."""
     if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
         raise ModelError(f"cycles must be a positive integer, got {cycles!r}")
+    if c1_v is None:
+        c1_v = lock_vctrl(fit, band, ndiv)
     plant = Plant(fit, ndiv, start_vctrl=c1_v, start_phase_s=start_phase_s, seed=seed)
     if vctrl_v is not None:
         plant.x[1] = plant.x[2] = _finite("vctrl_v", vctrl_v)
