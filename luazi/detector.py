@@ -15,12 +15,12 @@ REFERENCE_HZ  = 250e6
 PERIOD        = 1 / REFERENCE_HZ
 OSC_HZ        = 6.0e9
 SETTLE_CYCLES = 2
-DENSE_SHIFTS  = (-12e-12, -56e-12, 12)
-COARSE_STEP   = 15e-12
+DENSE_SHIFTS  = (-12e-12, -52.5e-12, 10)
+COARSE_STEP   = 25e-12
 SWEEP_TRIM    = 8
 EDGE          = 30e-12
 FIRST_SAMPLE  = 2e-9
-STEP          = 3e-12
+STEPS         = (3e-12, 2e-12, 1.5e-12)
 HOLD_READ     = 0.5e-9
 SLOPE_SPAN    = 12e-12
 TAP_LOAD      = 45e-15
@@ -214,7 +214,7 @@ def sweep_shifts(oscillator_hz=OSC_HZ):
     return [0.0] * SETTLE_CYCLES + [0.0] + dense + coarse
 
 
-def sweep_deck(header, netlist, shifts, trim, vctrl, stop, out, step=STEP):
+def sweep_deck(header, netlist, shifts, trim, vctrl, stop, out, step=STEPS[0]):
     trim = " ".join("vip" if bit else "0" for bit in trim_bits(trim))
     half = 0.5 / OSC_HZ
     return f"""luazi-clock detector sweep, trim {trim}
@@ -277,9 +277,17 @@ def sweep(header, netlist, folder, vdd, vctrl, trim=SWEEP_TRIM):
     stop = FIRST_SAMPLE + len(shifts) * PERIOD + 0.1e-9
     name = f"detector_t{trim:02d}"
     out = f"{name}.dat"
+    # ASAP7's 128-fin inverters can stop a run with 'timestep too small' at
+    # one step and pass at a smaller one, so the sweep is redone smaller.
+    for step in STEPS:
+        try:
+            ngspice.run(sweep_deck(Path(header).resolve(), Path(netlist).resolve(), shifts, trim, vctrl, stop, out,
+                                   step), folder, name, stop_time=stop, timeout=TIMEOUT_S)
+            break
+        except ngspice.StepFailure:
+            if step == STEPS[-1]:
+                raise
     try:
-        ngspice.run(sweep_deck(Path(header).resolve(), Path(netlist).resolve(), shifts, trim, vctrl, stop, out),
-                    folder, name, stop_time=stop, timeout=TIMEOUT_S)
         time, data = measure.read_wrdata(folder / out, SIGNALS)
         _, offsets, charges, held, width, delay = cycle_figures(time, data, vdd, OSC_HZ)
     except ValueError as fault:

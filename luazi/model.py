@@ -151,7 +151,8 @@ class CornerFit:
     # -------------------------------------------- ring tuning
     # f(band, v) = f_VM(band) (1 + k(band) (r(v) - 1)), with r the shape band's
     # curve normalised at VM and k each band's relative tuning, read where its
-    # own second point was measured.
+    # own second point was measured. Unmeasured bands at VM take a monotone
+    # cubic of the period in the band code.
     def _tables(self):
         if getattr(self, "_cache", None) is not None:
             return self._cache
@@ -183,6 +184,7 @@ class CornerFit:
         # r(v) and its slope on a fine grid, linear beyond the measured ends
         grid = np.linspace(shape_v[0] - 1.0, shape_v[-1] + 1.0, 4001)
         ratio = np.array([self._shape(spline, shape_v, v) for v in grid])
+        self._period_spline = interpolate.PchipInterpolator(band_axis, period_axis, extrapolate=True)
         self._cache = (band_axis, period_axis, grid, ratio, k_axis, k_value)
         return self._cache
 
@@ -198,7 +200,9 @@ class CornerFit:
 
     def vm_frequency(self, band):
         band_axis, period_axis, *_ = self._tables()
-        return 1 / float(np.interp(band, band_axis, period_axis))
+        if band_axis.size < 3:
+            return 1 / float(np.interp(band, band_axis, period_axis))
+        return 1 / float(self._period_spline(band))
 
     def relative_gain(self, band):
         *_, k_axis, k_value = self._tables()
@@ -260,6 +264,17 @@ def _run(deck, folder, name, stop=None):
         raise
     except ngspice.SimulationError as fault:
         raise ModelError(str(fault)) from None
+
+
+def _run_smaller(make_deck, step, folder, name, stop):
+    """Run MAKE_DECK(step), halving the step up to twice after 'timestep too small'."""
+    for attempt in range(3):
+        try:
+            return _run(make_deck(step), folder, name, stop)
+        except ngspice.StepFailure:
+            if attempt == 2:
+                raise
+            step /= 2
 
 
 def ladder_taps(header, netlist, folder, vdd):
@@ -348,10 +363,9 @@ def lag_from_edges(edges, step_time, settle):
 def control_lowpass(header, netlist, folder, band, vm, vdd, f_guess):
     """The ring's modulation lag for a VCTRL step through LOWPASS_SOURCE, as a first-order time constant."""
     bits = " ".join("vip" if (band >> k) & 1 else "0" for k in (3, 2, 1, 0))
-    step = 1 / (50 * f_guess * 1.1)
     step_time, stop = 4e-9, 9e-9
     high = vm + LOWPASS_STEP_V
-    deck = f"""luazi-clock ring control step
+    deck = lambda step: f"""luazi-clock ring control step
 .include "{header}"
 .include "{netlist}"
 Vip    vip   0 {{vdd}}
@@ -372,7 +386,7 @@ print last_time
 .endc
 .end
 """
-    _run(deck, folder, "lowpass", stop)
+    _run_smaller(deck, 1 / (50 * f_guess * 1.1), folder, "lowpass", stop)
     time, data = measure.read_wrdata(Path(folder) / "step.dat", ["v(osc_d)"])
     edges = measure.crossings(time, data["v(osc_d)"], vdd / 2, "rise")
     edges = edges[edges > 1.5e-9]
@@ -409,7 +423,7 @@ def logic_edge(header, netlist, folder, vm, vdd):
                                         for t, (a, b) in zip(times, levels)) + ")"
     data_in = (f"PWL(0 0 {late + 1.0e-9 - edge:.4e} 0 {late + 1.0e-9 + edge:.4e} {{vdd}} "
                f"{late + 2.75e-9 - edge:.4e} {{vdd}} {late + 2.75e-9 + edge:.4e} 0)")
-    deck = f"""luazi-clock logic edge into the helper current
+    deck = lambda step: f"""luazi-clock logic edge into the helper current
 .include "{header}"
 .include "{netlist}"
 Vip    vip    0 {{vdd}}
@@ -427,14 +441,14 @@ Vctl   vctrl  0 {vm:.4f}
 Vc1    c1top  0 {vm:.4f}
 .options method=trap
 .control
-tran 3p {stop:.3e} 0 3p uic
+tran {step:.3e} {stop:.3e} 0 {step:.3e} uic
 wrdata edge.dat v(clk) i(vc1)
 let last_time = time[length(time)-1]
 print last_time
 .endc
 .end
 """
-    _run(deck, folder, "logic_edge", stop)
+    _run_smaller(deck, 3e-12, folder, "logic_edge", stop)
     time, data = measure.read_wrdata(Path(folder) / "edge.dat", ["v(clk)", "i(vc1)"])
     current = data["i(vc1)"]
     clocks = measure.crossings(time, data["v(clk)"], vdd / 2, "rise")
@@ -452,6 +466,15 @@ print last_time
 
 
 # ---------------------------------------------------------------- tuning points
+
+def band_period(table, band):
+    """Ring period at VM of BAND from the measured {band: frequency}, by a monotone cubic in the code."""
+    axis = sorted(table)
+    periods = [1 / table[b] for b in axis]
+    if len(axis) < 3:
+        return float(np.interp(band, axis, periods))
+    return float(interpolate.PchipInterpolator(axis, periods, extrapolate=True)(band))
+
 
 def count(frequency, windows=1):
     """Prescaled cycles counted over WINDOWS helper windows, c = f x 128 ns / 8 each."""
@@ -473,8 +496,8 @@ def across(band, frequency, ndiv):
 def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
     """Ring frequencies at the points the model needs, fewest first.
 
-    The end bands at VM give every band by a period linear in the code, which
-    picks a band for each N. Each pick is measured with its neighbour across
+    Bands 0, 8 and 15 at VM give every band by a monotone cubic of the period
+    in the band code, which picks a band for each N. Each pick is measured with its neighbour across
     4N until the pick stands on measured bands alone. The picks are then
     measured at VH for the gain trim, and the N = 24 pick at VL for the shape."""
     vm, vh, vl = taps["vm"], taps["vh"], taps["vl"]
@@ -488,10 +511,9 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
 
     def vm_frequency(band):
         table = {b: f for (b, v), f in measured.items() if v == vm}
-        axis = sorted(table)
-        return 1 / float(np.interp(band, axis, [1 / table[b] for b in axis]))
+        return 1 / band_period(table, band)
 
-    measure_points([(0, vm), (15, vm)])
+    measure_points([(0, vm), (8, vm), (15, vm)])
     for _ in range(4):
         picks = {n: nearest_band(vm_frequency, n) for n in ndivs}
         needed = []

@@ -158,7 +158,7 @@ def test_reference_edges_follow_shifts():
 def test_sweep_covers_one_period():
     shifts = np.array(detector.sweep_shifts()[detector.SETTLE_CYCLES:])
     assert shifts.max() - shifts.min() < PERIOD
-    assert np.max(np.diff(np.sort(np.append(shifts, shifts.max() - PERIOD)))) < 25e-12
+    assert np.max(np.diff(np.sort(np.append(shifts, shifts.max() - PERIOD)))) < 26e-12
 
 
 @pytest.mark.parametrize("code", [-1, 16, 3.0, True, "5"])
