@@ -368,3 +368,34 @@ def test_trim_rule_known():
         trim.trim_code(768, 827, 200)
     with pytest.raises(trim.TrimError):
         trim.trim_code(768.0, 827, 96)
+
+
+# ---------------------------------------------------------------- stepped against small-signal
+
+def scaled_to_periods(system, period):
+    """The same transfer function with time in reference periods, which keeps its coefficients in range."""
+    numerator = np.array(system.num[0][0], float)
+    denominator = np.array(system.den[0][0], float)
+    numerator = numerator * period ** -np.arange(numerator.size - 1, -1, -1.0)
+    denominator = denominator * period ** -np.arange(denominator.size - 1, -1, -1.0)
+    return control.tf(numerator / denominator[0], denominator / denominator[0])
+
+
+def test_small_phase_step_follows_the_linear_loop():
+    fit = synthetic_fit()
+    zero = fit.characteristic().zero_offset_s
+    band, code, step = 10, 8, 2e-12
+    vctrl = model.lock_vctrl(fit, band, 24)
+    plant = model.Plant(fit, 24, start_vctrl=vctrl, start_phase_s=zero)
+    locked = controls(ssen=1, band=band, trim=code)
+    for _ in range(50):
+        plant.step(locked)
+    plant.disturb(phase_s=step)
+    stepped = np.array([plant.step(locked)[1].phase_error_s for _ in range(150)]) - zero
+
+    loop = model.open_loop(fit.charge_slope(code), 4e-9, 2e3, 100e-12, 2e-12, fit.kv(band, vctrl) / 6e9,
+                           fit.lowpass_s)
+    sensitivity = scaled_to_periods(control.feedback(1, loop), 4e-9)
+    _, linear = control.step_response(sensitivity, np.arange(150) + 0.5)
+    assert stepped[0] == pytest.approx(step, rel=1e-3)
+    assert np.sqrt(np.mean((stepped - step * linear) ** 2)) < 0.05 * step
