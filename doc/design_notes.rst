@@ -335,3 +335,320 @@ it to the middle.
 The kit's cell netlists use M devices, which ngspice does not bind to the
 OSDI model. The sign-off tool renames them. Scratch benches need a copy with
 the devices renamed to N and W removed.
+
+3. Behavioural model
+====================
+
+The model splits the loop into fast and slow parts, as in Efficient and
+Flexible Simulation of Phase Locked Loops, Part I (Sections III to V). The
+fast parts run open loop on transistors at the corner, and the slow part is a
+phase-domain loop stepped once per reference cycle. luazi/model.py holds both.
+The model bench (benches/model.py) runs every block fit at its corner, saves
+the fit as fit.json in its run folder and prints the loop figures for N = 20,
+24 and 28.
+
+3.1 Block fits
+--------------
+
+Every fit includes the corner's header and cells, so no number is carried
+from one corner to another. The table lists the block benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - Deck
+     - Result
+   * - Detector
+     - Bias, refbuf, sampler and pump on transistors. REF comes from a kit
+       inverter driven by a 30 ps edge source. OSC_S comes from a copy of the
+       ring's 128-fin isolation inverter, driven by a 128-fin stage with a
+       tap's load behind a taper from a 6.0 GHz source. The pump works into
+       R, C1 and C2 started at VM, and a 0 V source reads its current.
+     - Charge per reference cycle and held sample against the timing offset,
+       15 offsets over one oscillator period (one a reference cycle after
+       two settling cycles, ten of them 4.5 ps apart near the zero), the
+       PULSE width and its delay after the sampling instant
+   * - Pump at DC
+     - Bias and pump, VS swept with PULSE and SSEN high, VCTRL and C1's top
+       plate held by sources that read the currents
+     - gm at all 16 trim codes, FUP and FDN against C1's top-plate voltage
+   * - Hold ladder
+     - Filter at DC for each HSEL, then C1 released 100 mV above VM as HOLD
+       rises
+     - VL, VM, VH and the settling time constant of C1
+   * - Logic edge
+     - Kit flip-flop clocked through a kit inverter, its QN on the pump's FUP
+       input, C1's top plate held at VM
+     - Delay and first-order time constant of the FUP current, from its 50%
+       and 90% points after the clock edge
+   * - Control step
+     - Ring with its prescaler, sampler, output buffer and counter loads,
+       VCTRL stepped 30 mV through 100 Ohm
+     - Lag of the frequency step, where the lines fitted to the edges before
+       and after it cross, used as the control low-pass's time constant
+   * - Tuning
+     - The osc bench's deck through measure_points
+     - Bands 0, 8 and 15 at VM, each pick for N = 20, 24 and 28 with its
+       neighbour across 4N at VM, each pick at VH and the N = 24 pick at VL
+
+The timing offset is the oscillator's rising crossing less SCK's falling
+crossing, both at VDD/2, positive when the oscillator is late, as in the
+loop bench. The detector sweep runs at TRIM 8, and other codes scale its
+charge by the DC gm ratio. Bands not measured take a monotone cubic of the
+period in the band code. The tuning curve is the N = 24 pick's, normalised at
+VM and scaled per band by its own VM-to-VH gain, and it is extended linearly
+beyond VL and VH.
+
+3.2 Phase-domain loop
+---------------------
+
+The plant's state is V_C1, V_CTRL, the low-passed control voltage V_LP, its
+integral, and the FUP and FDN currents. The filter (R, C1 and C2 with the
+corner's rscale and cscale), the ladder's conductance while HOLD is set, the
+control low-pass and the first-order switching of the helper currents form
+one linear system. Each reference period is cut at the logic-edge delay, the
+logic edge's 50% point, the sampling instant (T/2 after the REFO edge) and the
+ends of PULSE, and every piece is advanced exactly with the zero-order-hold
+matrices of scipy.signal.cont2discrete. The ring's phase grows by
+f(band, V_LP) over each piece, with V_LP its mean there, and PRE rises every 8
+ring cycles from a phase drawn from the seed.
+
+At the sampling instant the timing error of the nearest rising crossing sets
+the pump charge from the measured characteristic. Within 40 ps of the
+zero-charge offset the curve is read in time at any ring frequency, and beyond
+it the rest of the ring's period is stretched onto the rest of the measured
+one, so saturation and the wrap at half a period stay in. The charge enters
+V_CTRL as a constant current over PULSE. Controls sampled at the REFO edge act
+after the logic-edge delay: the helper currents start their exponentials
+there, and HOLD, HSEL, band, trim, EN and SSEN switch at the edge's 50% point.
+
+For the loop figures the open-loop gain in seconds of timing error is
+L(s) = (K_d/T) Z(s) (K_v/f_0) / s / (1 + s tau_lp) exp(-sT/2), with K_d the
+charge slope at the trim code, Z the filter, K_v at the picked band's lock
+voltage and the delay a 4th-order Pade approximant. The bandwidth is where
+L/(1 + L) falls 3 dB below its DC value, and the peaking is its largest gain.
+A 2 ps phase step on the stepped plant follows this linear loop within 1.5%
+rms of the step (tests/test_model.py, synthetic corner).
+
+3.3 Fitted figures
+------------------
+
+The figures below come from one `signoff sim signoff/luazi_clock.toml model
+--corner X` run a corner here, with the first cut of the pulse and the trim
+rule with GAIN_TARGET = 96 (block figures on transistors, loop figures from
+the model). The table gives the block fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - S at the sampling instant (mV/ps)
+     - 8.46
+     - 5.70
+     - 11.95
+   * - PULSE width tau (ps)
+     - 1960
+     - 1941
+     - 1971
+   * - S x tau (mV)
+     - 16575
+     - 11056
+     - 23545
+   * - Charge slope at TRIM 8 (fC/ps)
+     - 0.108
+     - 0.062
+     - 0.192
+   * - Zero-charge offset (ps)
+     - -26.7
+     - -33.5
+     - -21.1
+   * - Charge limits over the period (fC)
+     - -2.17, 2.05
+     - -1.50, 1.73
+     - -3.01, 2.53
+   * - gm at TRIM 8 (uS)
+     - 6.99
+     - 5.65
+     - 8.87
+   * - gm at TRIM 15 over TRIM 0
+     - 2.54
+     - 2.36
+     - 2.59
+   * - FUP, FDN at VM (uA)
+     - 54.6, 55.5
+     - 53.8, 56.0
+     - 64.0, 65.5
+   * - VL, VM, VH (V)
+     - 0.223, 0.340, 0.429
+     - 0.211, 0.318, 0.399
+     - 0.236, 0.360, 0.453
+   * - Hold settling time constant (ns)
+     - 81.6
+     - 122.6
+     - 53.6
+   * - Logic delay, switching time constant (ps)
+     - 50.8, 1.6
+     - 70.6, 2.6
+     - 38.2, 1.3
+   * - Control low-pass (ps)
+     - 2.4
+     - 0.1 (floor)
+     - 2.4
+   * - Bench CPU time (s)
+     - 395
+     - 345
+     - 482
+
+gm x R holds within 3% over the corners (0.0140, 0.0136 and 0.0142 at TRIM
+8), so the loop gain moves with S x tau, which spans 11056 to 23545 mV.
+
+3.4 Loop dynamics
+-----------------
+
+The gain trim's rule fails at every corner and N with GAIN_TARGET = 96. With
+VH 81 to 93 mV above VM, c_M/Delta lies between 15.7 and 23.8, and
+c* = 1.5 c_M/Delta - 8 between 15.6 and 27.8, beyond 15.5. The helper would
+stop in FAIL (reason 2), so the bench leaves bw_min_mhz, bw_max_mhz and
+peaking_db unprinted and gives the loop at TRIM 15, the nearest legal code,
+under names ending in _clamped. The table gives those figures (model, same
+runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, N
+     - Band
+     - c_M, c_H
+     - c*
+     - Bandwidth at TRIM 15 (MHz)
+     - Peaking at TRIM 15 (dB)
+   * - tt, 20
+     - 7
+     - 629, 669
+     - 15.59
+     - 12.36
+     - 0.70
+   * - tt, 24
+     - 10
+     - 793, 841
+     - 16.78
+     - 11.93
+     - 0.72
+   * - tt, 28
+     - 11
+     - 863, 915
+     - 16.89
+     - 11.46
+     - 0.73
+   * - ss, 20
+     - 11
+     - 623, 660
+     - 17.26
+     - 7.88
+     - 0.75
+   * - ss, 24
+     - 13
+     - 755, 794
+     - 21.04
+     - 6.80
+     - 0.82
+   * - ss, 28
+     - 15
+     - 906, 944
+     - 27.76
+     - 5.19
+     - 0.99
+   * - ff, 20
+     - 2
+     - 645, 684
+     - 16.81
+     - 17.29
+     - 0.74
+   * - ff, 24
+     - 5
+     - 764, 809
+     - 17.47
+     - 16.83
+     - 0.75
+   * - ff, 28
+     - 8
+     - 926, 980
+     - 17.72
+     - 17.04
+     - 0.75
+
+Even with a legal code at every point the window of 7 to 14 MHz is missed:
+ss runs at 5.2 to 7.9 MHz and ff at 16.8 to 17.3 MHz at the same code, a
+spread of 3.3 to 1. S x tau alone moves by 2.13 to 1 from ss to ff, because S
+goes as 1/(R C) of the slope network while PULSE stays the hold half-period.
+At ss and N = 28 the top band's Kv/f0 at its lock voltage of 0.295 V is 0.50
+per volt, against 0.63 to 0.72 elsewhere, which the trim could take up only
+with a legal code. Peaking stays at or under 0.99 dB at TRIM 15 and reaches
+1.39 to 1.84 dB at TRIM 0 (same fits), so it rises as the loop gain falls.
+These rows stay unmet until the pulse is timed by the slope network's own
+resistor and capacitor kinds and GAIN_TARGET is set for codes near the middle
+at tt (about 62 for c* near 8).
+
+3.5 Singular node in the detector's operating point
+---------------------------------------------------
+
+The first detector sweep computed an operating point, and its gmin stepping
+warned of a singular matrix at the internal drain of the sampler's shorted
+dummy. The shared runner fails any run whose log holds that line. The sweep
+now starts from uic with C1 and VCTRL set, and two settling cycles let the
+bias start before the first kept cycle.
+
+3.6 Step failures in the detector and control step
+--------------------------------------------------
+
+At a 4 ps step the detector sweep stopped at 56 ps with 'timestep too small'
+at the output of the kit reference inverter. It runs at 3 ps, and redoes the
+sweep at 2 ps and 1.5 ps after such a stop. At ff the control step stopped
+the same way at 3.0 ps and passed at 1.5 ps, so it halves its step up to
+twice. The logic-edge deck does the same from 3 ps.
+
+3.7 Detector slope from two points
+----------------------------------
+
+A sweep of 16 offsets spread evenly over the oscillator period (10.4 ps apart)
+left two points within 15 ps of the zero, where the curve is linear over
+about 12 ps each way. Ten offsets 4.5 ps apart now cover the zero's spread
+over the corners (-21 to -34 ps), and the slope is fitted within 12 ps of it.
+Moving from 4 ps to 4.5 ps spacing changed the tt charge slope by 2.4% (0.106
+to 0.108 fC/ps), which gives the fit's resolution.
+
+3.8 Tuning points
+----------------
+
+The first tt run measured both neighbours of every pick and ran 14 osc points
+and 4 probes, 8.3 CPU-minutes in all. A period linear in the band code
+between bands 0 and 15 placed band 10 at 5.82 GHz against 6.20 GHz measured,
+so every first pick was in doubt. A monotone cubic through bands 0, 8 and 15
+is within 1.5% at tt, and only the neighbour across 4N is measured, as the
+band search does. The tt bench now measures 12 points and 3 probes.
+
+3.9 Kit cells in the operating point
+------------------------------------
+
+The logic-edge deck's operating point failed at the kit clock inverter's
+output ('Timestep too small; initial timepoint'). It starts from uic and gives
+the bias 3 ns before the first clock edge.
+
+3.10 Control low-pass below resolution
+--------------------------------------
+
+The lag of the ring's frequency after a 30 mV step came out at -0.7 ps and
+2.4 ps in two tt runs of one deck, within the few ps that the edge fit can
+resolve. It is kept as measured where positive and floored at 0.1 ps, a pole
+far above the loop's bandwidth either way.
+
+3.11 Bandwidth from python-control
+----------------------------------
+
+control.bandwidth gave 9.976 MHz for a first-order loop of 10 MHz. The model
+finds the -3 dB point by root finding on the closed-loop gain, which the
+first- and second-order tests hold to 0.1%.
