@@ -51,6 +51,12 @@ def _finite(name, value):
     return float(value)
 
 
+def _code(trim):
+    if isinstance(trim, bool) or not isinstance(trim, numbers.Integral) or not 0 <= trim <= 15:
+        raise ModelError(f"trim code {trim!r} is not an integer from 0 to 15")
+    return int(trim)
+
+
 def corner_environment():
     """Corner name, supply and passive scales handed to a command bench."""
     values = {}
@@ -108,12 +114,16 @@ class CornerFit:
         for tap in LADDER_TAPS:
             _finite(f"ladder tap {tap}", self.ladder_v.get(tap))
         try:
-            self.characteristic()
-            self.pump_currents()
+            char = self.characteristic()
+            if not (char.charge_slope > 0 and char.sampled_slope > 0):
+                raise ModelError("the detector's slopes at its zero-charge offset are not positive")
+            pump = self.pump_currents()
+            if len(pump.gm_s) != 16 or min(pump.gm_s) <= 0:
+                raise ModelError("the pump needs a positive gm at each of the 16 trim codes")
             bands = self.tuning["vm_hz"]
             curves = self.tuning["curves"]
-        except (TypeError, KeyError) as fault:
-            raise ModelError(f"a fitted block is incomplete: {fault}") from None
+        except (TypeError, KeyError, ValueError, detector.DetectorError) as fault:
+            raise ModelError(f"a fitted block is incomplete or garbled: {fault}") from None
         if sorted(int(b) for b in bands) != sorted(set(int(b) for b in bands)) or len(bands) < 2:
             raise ModelError("the band table needs at least two distinct bands")
         for band, value in bands.items():
@@ -124,6 +134,9 @@ class CornerFit:
         for band, points in curves.items():
             if not points or any(len(point) != 2 for point in points):
                 raise ModelError(f"band {band}'s curve is not a list of (vctrl, frequency)")
+            for v, f in points:
+                _finite(f"band {band}'s VCTRL", v)
+                _finite(f"band {band}'s frequency", f)
         self._tables()
 
     # -------------------------------------------- blocks
@@ -226,13 +239,15 @@ class CornerFit:
         time; beyond it the rest of the oscillator period is stretched onto the
         rest of the measured period, so the curve wraps at the ring's own period."""
         offset, charge, measured, zero, ratio = self._detector_tables()
+        if not oscillator_hz > 0:
+            raise ModelError(f"no charge for an oscillator at {oscillator_hz!r} Hz")
         period = 1 / oscillator_hz
         central = min(CENTRAL_S, 0.45 * period, 0.45 * measured)
         d = (error_s - zero + period / 2) % period - period / 2
         if abs(d) > central:
             d = math.copysign(central + (abs(d) - central) * (measured / 2 - central) / (period / 2 - central), d)
         q = float(np.interp(zero + d, offset, charge, period=measured))
-        return q * ratio[trim]
+        return q * ratio[_code(trim)]
 
     def _detector_tables(self):
         if getattr(self, "_detector_cache", None) is None:
@@ -251,8 +266,9 @@ class CornerFit:
         return float(np.interp(c1_v, c1, up)), float(np.interp(c1_v, c1, down))
 
     def charge_slope(self, trim):
+        """dQ/d(error) at the zero-charge offset and TRIM, C/s."""
         char = self.characteristic()
-        return char.charge_slope * self.pump_currents().gm_ratio(trim, char.trim)
+        return char.charge_slope * self.pump_currents().gm_ratio(_code(trim), char.trim)
 
 
 # ---------------------------------------------------------------- block benches

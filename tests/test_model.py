@@ -88,6 +88,18 @@ def test_load_garbled(tmp_path):
         model.CornerFit.load(path)
 
     raw = dataclasses.asdict(synthetic_fit())
+    raw["tuning"]["curves"]["11"] = [[VM, "fast"]]
+    path.write_text(json.dumps(raw))
+    with pytest.raises(model.ModelError):
+        model.CornerFit.load(path)
+
+    raw = dataclasses.asdict(synthetic_fit())
+    raw["detector"]["charge_c"] = raw["detector"]["charge_c"][:-1]
+    path.write_text(json.dumps(raw))
+    with pytest.raises(model.ModelError):
+        model.CornerFit.load(path)
+
+    raw = dataclasses.asdict(synthetic_fit())
     raw["tuning"]["curves"]["10"] = [[0.2, 6e9], [0.3, 5e9]]
     path.write_text(json.dumps(raw))
     with pytest.raises(model.ModelError):
@@ -102,6 +114,15 @@ def test_charge_scales_with_trim():
     assert fit.charge(zero + 5e-12, 6e9, 0) == pytest.approx(q8 * 8 / 16, rel=1e-9)
     assert fit.charge(zero + 5e-12, 6e9, 15) == pytest.approx(q8 * 23 / 16, rel=1e-9)
     assert fit.charge(zero - 5e-12, 6e9, 8) == pytest.approx(-q8, rel=1e-6)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 8.0])
+def test_charge_needs_a_trim_code(code):
+    fit = synthetic_fit()
+    with pytest.raises(model.ModelError):
+        fit.charge_slope(code)
+    with pytest.raises(model.ModelError):
+        fit.charge(0.0, 6e9, code)
 
 
 def test_charge_saturates_and_wraps():
