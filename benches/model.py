@@ -3,16 +3,35 @@
 # model.py  block fits and loop dynamics at one corner
 # ----------------------------------------------------------------------
 
+import csv
 import resource
 import sys
 import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from luazi import detector, model, ngspice, osc, trim  # noqa: E402
 
 JITTER_CORNERS = ("tt",)
+
+
+def write_tables(folder, char, pump):
+    """The detector's characteristic and the pump's gm per code, for plots and the datasheet."""
+    offset, charge, held = char.arrays()
+    order = np.argsort(offset)
+    with open(folder / "detector.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_ps", "charge_fc", "held_v"])
+        for k in order:
+            writer.writerow([f"{offset[k] * 1e12:.3f}", f"{charge[k] * 1e15:.5f}", f"{held[k]:.5f}"])
+    with open(folder / "pump_gm.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["trim", "gm_us", "ratio_to_trim8"])
+        for code, gm in enumerate(pump.gm_s):
+            writer.writerow([code, f"{gm * 1e6:.4f}", f"{pump.gm_ratio(code):.4f}"])
 
 
 def cpu_seconds():
@@ -31,6 +50,7 @@ def main():
     fit.save(folder / "fit.json")
     char = fit.characteristic()
     pump = fit.pump_currents()
+    write_tables(folder, char, pump)
 
     # ---------------------------------------------------------------- loop at each N
     # Where the gain trim's rule fails the helper stops in FAIL and there is no
