@@ -423,6 +423,35 @@ V_CTRL as a constant current over PULSE. Controls sampled at the REFO edge act
 after the logic-edge delay: the helper currents start their exponentials
 there, and HOLD, HSEL, band, trim, EN and SSEN switch at the edge's 50% point.
 
+The table gives the plant's interface. Controls are the logic's outputs as
+sampled at the REFO edge that starts a period, and each call of step advances
+one reference period (4 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Meaning
+   * - Plant(fit, ndiv, kv_scale, detector_scale, start_vctrl, start_phase_s, frequency_offset_hz, seed)
+     - A plant at N from a CornerFit. kv_scale scales every band's tuning
+       about VM, detector_scale the pump's charge (0 is a dead detector),
+       frequency_offset_hz is added to every band. start_vctrl presets C1 and
+       VCTRL (VM by default) and start_phase_s is the timing error at the
+       first sampling instant. The seed sets the prescaler's phase.
+   * - Controls(en, band, trim, hold, hsel, fup, fdn, ssen)
+     - The logic's outputs for one period, checked against their widths
+   * - step(controls)
+     - PRE rising edges within the period (s from its start) and a State
+   * - State
+     - time_s at the end of the period, vctrl_v and c1_v there,
+       frequency_hz, and phase_error_s at this period's sampling instant
+       (late positive, NaN while EN is low)
+   * - disturb(phase_s, frequency_hz)
+     - A step of the ring's timing (positive later) and frequency
+   * - phase_trajectory(fit, ndiv, band, trim, c1_v, start_phase_s, cycles)
+     - Phase error per cycle from presets with the pump on and the helper
+       idle, C1 at the model's own lock voltage when c1_v is None
+
 For the loop figures the open-loop gain in seconds of timing error is
 L(s) = (K_d/T) Z(s) (K_v/f_0) / s / (1 + s tau_lp) exp(-sT/2), with K_d the
 charge slope at the trim code, Z the filter, K_v at the picked band's lock
@@ -437,7 +466,9 @@ rms of the step (tests/test_model.py, synthetic corner).
 The figures below come from one `signoff sim signoff/luazi_clock.toml model
 --corner X` run a corner here, with the first cut of the pulse and the trim
 rule with GAIN_TARGET = 96 (block figures on transistors, loop figures from
-the model). The table gives the block fits.
+the model). A second tt run gave the same figures, and its CPU time is
+given too, since the time moves with the machine's load. The table gives the
+block fits.
 
 .. list-table::
    :header-rows: 1
@@ -499,7 +530,7 @@ the model). The table gives the block fits.
      - 0.1 (floor)
      - 2.4
    * - Bench CPU time (s)
-     - 395
+     - 395, 446
      - 345
      - 482
 
