@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import csv
+import importlib.util
 import resource
 import sys
 import time
@@ -110,11 +111,11 @@ def main():
     # ---------------------------------------------------------------- jitter estimate
     # The estimate runs the ring's own noise benches, at the typical corner only.
     if corner in JITTER_CORNERS:
-        try:
-            from luazi import jitter
-        except ImportError:
+        if importlib.util.find_spec("luazi.jitter") is None:
             print("jitter_rms_ps not printed: luazi/jitter.py is not built", file=sys.stderr)
         else:
+            from luazi import jitter
+
             # a failed trim at N = 24 leaves the estimate at the nearest legal code
             loop = model.loop_parameters(fit, results[24]["trim"])
             figures["jitter_rms_ps"] = jitter.estimate(header, netlist, folder / "jitter", loop).rms_s * 1e12
