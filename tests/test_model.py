@@ -420,3 +420,24 @@ def test_small_phase_step_follows_the_linear_loop():
     _, linear = control.step_response(sensitivity, np.arange(150) + 0.5)
     assert stepped[0] == pytest.approx(step, rel=1e-3)
     assert np.sqrt(np.mean((stepped - step * linear) ** 2)) < 0.05 * step
+
+
+def test_loop_parameters_for_the_jitter_estimate(monkeypatch):
+    import collections
+    import sys
+    import types
+
+    stub = types.ModuleType("luazi.jitter")
+    stub.LoopParameters = collections.namedtuple(
+        "LoopParameters", "slope_v_per_s gm_s pulse_s reference_hz r_ohm c1_f c2_f kv_hz_per_v f0_hz")
+    monkeypatch.setitem(sys.modules, "luazi.jitter", stub)
+    fit = synthetic_fit(rscale=1.2, cscale=1.1)
+    loop = model.loop_parameters(fit, 12)
+    char = fit.characteristic()
+    assert loop.slope_v_per_s == pytest.approx(char.sampled_slope)
+    assert loop.slope_v_per_s * loop.gm_s * loop.pulse_s == pytest.approx(fit.charge_slope(12))
+    assert loop.gm_s == pytest.approx(char.gm * 20 / 16)
+    assert (loop.r_ohm, loop.c1_f, loop.c2_f) == pytest.approx((2.4e3, 110e-12, 2.2e-12))
+    assert loop.f0_hz == 6.0e9 and loop.reference_hz == 250e6
+    band = model.pick(fit, 24)[0]
+    assert loop.kv_hz_per_v == pytest.approx(fit.kv(band, model.lock_vctrl(fit, band, 24)))
