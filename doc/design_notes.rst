@@ -620,9 +620,11 @@ At ss and N = 28 the top band's Kv/f0 at its lock voltage of 0.295 V is 0.50
 per volt, against 0.63 to 0.72 elsewhere, which the trim could take up only
 with a legal code. Peaking stays at or under 0.99 dB at TRIM 15 and reaches
 1.39 to 1.84 dB at TRIM 0 (same fits), so it rises as the loop gain falls.
-These rows stay unmet until the pulse is timed by the slope network's own
-resistor and capacitor kinds and GAIN_TARGET is set for codes near the middle
-at tt (about 62 for c* near 8).
+GAIN_TARGET = 62 puts the tt codes at 7 and 8, and with it the rule passes at
+every point of these fits, but the loop still spans 5.2 MHz (ss, N = 28, TRIM
+15) to 12.3 MHz (ff, N = 28, TRIM 9), 2.4 to 1 (model, same fits). These rows
+stay unmet until the pulse is timed by the slope network's own resistor and
+capacitor kinds and GAIN_TARGET is set again for codes near the middle at tt.
 
 3.5 Singular node in the detector's operating point
 ---------------------------------------------------
