@@ -389,14 +389,15 @@ from one corner to another. The table lists the block benches.
        and after it cross, used as the control low-pass's time constant
    * - Tuning
      - The osc bench's deck through measure_points
-     - Bands 0, 8 and 15 at VM, each pick for N = 20, 24 and 28 with its
+     - Bands 8 and 15 at VM, each pick for N = 20, 24 and 28 with its
        neighbour across 4N at VM, each pick at VH and the N = 24 pick at VL
 
 The timing offset is the oscillator's rising crossing less SCK's falling
 crossing, both at VDD/2, positive when the oscillator is late, as in the
 loop bench. The detector sweep runs at TRIM 8, and other codes scale its
 charge by the DC gm ratio. Bands not measured take a monotone cubic of the
-period in the band code. The tuning curve is the N = 24 pick's, normalised at
+period in the band code between measured bands, and the end segments' slopes
+beyond them. The tuning curve is the N = 24 pick's, normalised at
 VM and scaled per band by its own VM-to-VH gain, and it is extended linearly
 beyond VL and VH.
 
@@ -660,9 +661,14 @@ to 0.108 fC/ps), which gives the fit's resolution.
 The first tt run measured both neighbours of every pick and ran 14 osc points
 and 4 probes, 8.3 CPU-minutes in all. A period linear in the band code
 between bands 0 and 15 placed band 10 at 5.82 GHz against 6.20 GHz measured,
-so every first pick was in doubt. A monotone cubic through bands 0, 8 and 15
-is within 1.5% at tt, and only the neighbour across 4N is measured, as the
-band search does. The tt bench now measures 12 points and 3 probes.
+so every first pick was in doubt. Band 0 alone took 68 s of CPU, because
+measure_points sizes each run from the faster band before it and reran it
+longer. Bands 8 and 15 now seed the picks (band 10 then falls 1.9% low at
+tt), only the neighbour across 4N is measured, as the band search does, and
+the picks settle on measured bands in a second pass. Band 0 is no longer
+run, and bands beyond the measured ones carry the end slope of the period
+(3.32 GHz for band 0 at tt from the other tt points, against 3.23 GHz
+measured).
 
 3.9 Kit cells in the operating point
 ------------------------------------

@@ -164,8 +164,8 @@ class CornerFit:
     # -------------------------------------------- ring tuning
     # f(band, v) = f_VM(band) (1 + k(band) (r(v) - 1)), with r the shape band's
     # curve normalised at VM and k each band's relative tuning, read where its
-    # own second point was measured. Unmeasured bands at VM take a monotone
-    # cubic of the period in the band code.
+    # own second point was measured. Unmeasured bands at VM take the period
+    # of band_period.
     def _tables(self):
         if getattr(self, "_cache", None) is not None:
             return self._cache
@@ -197,7 +197,7 @@ class CornerFit:
         # r(v) and its slope on a fine grid, linear beyond the measured ends
         grid = np.linspace(shape_v[0] - 1.0, shape_v[-1] + 1.0, 4001)
         ratio = np.array([self._shape(spline, shape_v, v) for v in grid])
-        self._period_spline = interpolate.PchipInterpolator(band_axis, period_axis, extrapolate=True)
+        self._vm_table = {int(b): 1 / p for b, p in zip(band_axis, period_axis)}
         self._cache = (band_axis, period_axis, grid, ratio, k_axis, k_value)
         return self._cache
 
@@ -212,10 +212,8 @@ class CornerFit:
         return float(spline(v))
 
     def vm_frequency(self, band):
-        band_axis, period_axis, *_ = self._tables()
-        if band_axis.size < 3:
-            return 1 / float(np.interp(band, band_axis, period_axis))
-        return 1 / float(self._period_spline(band))
+        self._tables()
+        return 1 / band_period(self._vm_table, band)
 
     def relative_gain(self, band):
         *_, k_axis, k_value = self._tables()
@@ -484,12 +482,21 @@ print last_time
 # ---------------------------------------------------------------- tuning points
 
 def band_period(table, band):
-    """Ring period at VM of BAND from the measured {band: frequency}, by a monotone cubic in the code."""
-    axis = sorted(table)
-    periods = [1 / table[b] for b in axis]
-    if len(axis) < 3:
-        return float(np.interp(band, axis, periods))
-    return float(interpolate.PchipInterpolator(axis, periods, extrapolate=True)(band))
+    """Ring period at VM of BAND from the measured {band: frequency}.
+
+    A monotone cubic in the band code runs between measured bands, and the
+    end segments' slopes carry it beyond them."""
+    axis = np.array(sorted(table), float)
+    periods = np.array([1 / table[b] for b in sorted(table)])
+    if axis.size < 3:
+        inside = float(np.interp(band, axis, periods))
+    else:
+        inside = float(interpolate.PchipInterpolator(axis, periods)(min(max(band, axis[0]), axis[-1])))
+    if band < axis[0]:
+        return inside + (periods[1] - periods[0]) / (axis[1] - axis[0]) * (band - axis[0])
+    if band > axis[-1]:
+        return inside + (periods[-1] - periods[-2]) / (axis[-1] - axis[-2]) * (band - axis[-1])
+    return inside
 
 
 def count(frequency, windows=1):
@@ -512,8 +519,8 @@ def across(band, frequency, ndiv):
 def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
     """Ring frequencies at the points the model needs, fewest first.
 
-    Bands 0, 8 and 15 at VM give every band by a monotone cubic of the period
-    in the band code, which picks a band for each N. Each pick is measured with its neighbour across
+    Bands 8 and 15 at VM give every band by the period's slope in the band
+    code, which picks a band for each N. Each pick is measured with its neighbour across
     4N until the pick stands on measured bands alone. The picks are then
     measured at VH for the gain trim, and the N = 24 pick at VL for the shape."""
     vm, vh, vl = taps["vm"], taps["vh"], taps["vl"]
@@ -529,7 +536,7 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
         table = {b: f for (b, v), f in measured.items() if v == vm}
         return 1 / band_period(table, band)
 
-    measure_points([(0, vm), (8, vm), (15, vm)])
+    measure_points([(8, vm), (15, vm)])
     for _ in range(4):
         picks = {n: nearest_band(vm_frequency, n) for n in ndivs}
         needed = []
