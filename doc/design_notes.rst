@@ -467,9 +467,9 @@ rms of the step (tests/test_model.py, synthetic corner).
 The figures below come from one `signoff sim signoff/luazi_clock.toml model
 --corner X` run a corner here, with the first cut of the pulse and the trim
 rule with GAIN_TARGET = 96 (block figures on transistors, loop figures from
-the model). A second tt run gave the same figures, and its CPU time is
-given too, since the time moves with the machine's load. The table gives the
-block fits.
+the model). These are the last runs, after the tuning points were cut, and
+the earlier runs of sections 3.7 and 3.8 gave the same figures. The table
+gives the block fits.
 
 .. list-table::
    :header-rows: 1
@@ -531,9 +531,9 @@ block fits.
      - 0.1 (floor)
      - 2.4
    * - Bench CPU time (s)
-     - 395, 446
-     - 345
-     - 482
+     - 362
+     - 385
+     - 627
 
 gm x R holds within 3% over the corners (0.0140, 0.0136 and 0.0142 at TRIM
 8), so the loop gain moves with S x tau, which spans 11056 to 23545 mV.
@@ -668,7 +668,13 @@ tt), only the neighbour across 4N is measured, as the band search does, and
 the picks settle on measured bands in a second pass. Band 0 is no longer
 run, and bands beyond the measured ones carry the end slope of the period
 (3.32 GHz for band 0 at tt from the other tt points, against 3.23 GHz
-measured).
+measured). The tt bench then took 6.0 CPU-minutes (11 points, 3 probes)
+against 6.6 and 7.4 in two runs with band 0. At ff the picks (bands 2, 5
+and 8) lie at and below the seed bands, they settled only in a third pass,
+and the bench took 10.4 CPU-minutes (13 points, 4 probes) against 8.0 with
+band 0. Most ff osc runs were redone at half step after 'timestep too small'
+(section 1.5), which doubles their cost. The CPU time also moves by about 10%
+with the machine's load, so these figures are single runs.
 
 3.9 Kit cells in the operating point
 ------------------------------------
