@@ -673,7 +673,7 @@ against 6.6 and 7.4 in two runs with band 0. At ff the picks (bands 2, 5
 and 8) lie at and below the seed bands, they settled only in a third pass,
 and the bench took 10.4 CPU-minutes (13 points, 4 probes) against 8.0 with
 band 0. The ff osc runs also used steps of 1.3 to 2.4 ps against 1.9 to
-3.6 ps at tt, since measure_points halves its step after 'timestep too small'
+3.5 ps at tt, since measure_points halves its step after 'timestep too small'
 (section 1.5). The CPU time moves by about 10% with the machine's load, and
 these figures are single runs.
 
