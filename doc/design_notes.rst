@@ -529,7 +529,7 @@ gives the block fits.
    * - Control low-pass (ps)
      - 2.4
      - 0.1 (floor)
-     - 2.4
+     - 2.2
    * - Bench CPU time (s)
      - 362
      - 385
@@ -610,7 +610,7 @@ runs).
      - 8
      - 926, 980
      - 17.72
-     - 17.04
+     - 17.06
      - 0.75
 
 Even with a legal code at every point the window of 7 to 14 MHz is missed:
@@ -675,7 +675,10 @@ and the bench took 10.4 CPU-minutes (13 points, 4 probes) against 8.0 with
 band 0. The ff osc runs also used steps of 1.3 to 2.4 ps against 1.9 to
 3.5 ps at tt, since measure_points halves its step after 'timestep too small'
 (section 1.5). The CPU time moves by about 10% with the machine's load, and
-these figures are single runs.
+these figures are single runs. A ring's simulated frequency moves with the
+step that measure_points takes from the points run before it, so a different
+set of points moved the ff fit slightly (the N = 28 bandwidth at TRIM 15 from
+17.04 to 17.06 MHz, the control low-pass from 2.4 to 2.2 ps).
 
 3.9 Kit cells in the operating point
 ------------------------------------
