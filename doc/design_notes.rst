@@ -467,8 +467,9 @@ rms of the step (tests/test_model.py, synthetic corner).
 The figures below come from one `signoff sim signoff/luazi_clock.toml model
 --corner X` run a corner here, with the first cut of the pulse and the trim
 rule with GAIN_TARGET = 96 (block figures on transistors, loop figures from
-the model). These are the last runs, after the tuning points were cut, and
-the earlier runs of sections 3.7 and 3.8 gave the same figures. The table
+the model). These are the last runs, after the tuning points were cut. An
+earlier run a corner with band 0 among the tuning points gave the same
+figures at tt and ss and moved the ff fit slightly (section 3.8). The table
 gives the block fits.
 
 .. list-table::
