@@ -533,7 +533,7 @@ gives the block fits.
      - 2.2
    * - Bench CPU time (s)
      - 362
-     - 385
+     - 388
      - 627
 
 gm x R holds within 3% over the corners (0.0140, 0.0136 and 0.0142 at TRIM
