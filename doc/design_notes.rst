@@ -541,7 +541,7 @@ gm x R holds within 3% over the corners (0.0140, 0.0136 and 0.0142 at TRIM
 
 The zero-charge offset is where the loop settles. The whole-transistor lock
 runs of CI's sign-off run settled at -27.8, -38.4 and -21.2 ps at tt, ss and
-ff (section 1.6 and the review of the first landed loop), against -26.7,
+ff (section 1.6, and finding 12 of the design review), against -26.7,
 -33.5 and -21.1 ps here. The ss gap of 4.9 ps was not traced. The sweep's
 OSC_S comes from a driver with a fixed tap load rather than from the ring, so
 its edge at ss is one suspect.
