@@ -539,9 +539,11 @@ gives the block fits.
 gm x R holds within 3% over the corners (0.0140, 0.0136 and 0.0142 at TRIM
 8), so the loop gain moves with S x tau, which spans 11056 to 23545 mV.
 
-The zero-charge offset is where the loop settles. The whole-transistor lock
-runs of CI's sign-off run settled at -27.8, -38.4 and -21.2 ps at tt, ss and
-ff (section 1.6, and finding 12 of the design review), against -26.7,
+The whole-transistor lock runs of CI's sign-off run (the lock-run presets in
+the README) give two cross-checks. They ran at N = 24 in bands 10, 13 and 5,
+the model's picks, with C1 preset by open-loop runs to 0.298, 0.344 and
+0.367 V, against the model's lock voltages of 0.293, 0.346 and 0.368 V. They
+settled at -27.8, -38.4 and -21.2 ps, against zero-charge offsets of -26.7,
 -33.5 and -21.1 ps here. The ss gap of 4.9 ps was not traced. The sweep's
 OSC_S comes from a driver with a fixed tap load rather than from the ring, so
 its edge at ss is one suspect.
