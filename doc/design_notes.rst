@@ -549,3 +549,379 @@ the estimate. The noise sources of taps 2 and 3 were not run.
 - With 0.25 fC one settled window spread by 0.054 ps, against 0.003 ps in
   every other. Its last crossing fell inside the next pulse, which starts
   1 ps before the kick's centre. Windows now close half a pulse width early.
+
+5. Behavioural model
+====================
+
+The model splits the loop into fast and slow parts, as in Efficient and
+Flexible Simulation of Phase Locked Loops, Part I (Sections III to V). The
+fast parts run open loop on transistors at the corner, and the slow part is a
+phase-domain loop stepped once per reference cycle. luazi/model.py holds both.
+The model bench (benches/model.py) runs every block fit at its corner, saves
+the fit as fit.json in its run folder and prints the loop figures for N = 20,
+24 and 28.
+
+5.1 Block fits
+--------------
+
+Every fit includes the corner's header and cells, so no number is carried
+from one corner to another. The table lists the block benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - Deck
+     - Result
+   * - Detector
+     - Bias, refbuf, sampler and pump on transistors. REF comes from a kit
+       inverter driven by a 30 ps edge source. OSC_S comes from a copy of the
+       ring's 128-fin isolation inverter, driven by a 128-fin stage with a
+       tap's load behind a taper from a 6.0 GHz source. The pump works into
+       R, C1 and C2 started at VM, and a 0 V source reads its current.
+     - Charge per reference cycle and held sample against the timing offset,
+       15 offsets over one oscillator period (one a reference cycle after
+       two settling cycles, ten of them 4.5 ps apart near the zero), the
+       PULSE width and its delay after the sampling instant
+   * - Pump at DC
+     - Bias and pump, VS swept with PULSE and SSEN high, VCTRL and C1's top
+       plate held by sources that read the currents
+     - gm at all 16 trim codes, FUP and FDN against C1's top-plate voltage
+   * - Hold ladder
+     - Filter at DC for each HSEL, then C1 released 100 mV above VM as HOLD
+       rises
+     - VL, VM, VH and the settling time constant of C1
+   * - Logic edge
+     - Kit flip-flop clocked through a kit inverter, its QN on the pump's FUP
+       input, C1's top plate held at VM
+     - Delay and first-order time constant of the FUP current, from its 50%
+       and 90% points after the clock edge
+   * - Control step
+     - Ring with its prescaler, sampler, output buffer and counter loads,
+       VCTRL stepped 30 mV through 100 Ohm
+     - Lag of the frequency step, where the lines fitted to the edges before
+       and after it cross, used as the control low-pass's time constant
+   * - Tuning
+     - The osc bench's deck through measure_points
+     - Bands 8 and 15 at VM, each pick for N = 20, 24 and 28 with its
+       neighbour across 4N at VM, each pick at VH and the N = 24 pick at VL
+
+The timing offset is the oscillator's rising crossing less SCK's falling
+crossing, both at VDD/2, positive when the oscillator is late, as in the
+loop bench. The detector sweep runs at TRIM 8, and other codes scale its
+charge by the DC gm ratio. Bands not measured take a monotone cubic of the
+period in the band code between measured bands, and the end segments' slopes
+beyond them. The tuning curve is the N = 24 pick's, normalised at
+VM and scaled per band by its own VM-to-VH gain, and it is extended linearly
+beyond VL and VH.
+
+5.2 Phase-domain loop
+---------------------
+
+The plant's state is V_C1, V_CTRL, the low-passed control voltage V_LP, its
+integral, and the FUP and FDN currents. The filter (R, C1 and C2 with the
+corner's rscale and cscale), the ladder's conductance while HOLD is set, the
+control low-pass and the first-order switching of the helper currents form
+one linear system. Each reference period is cut at the logic-edge delay, the
+logic edge's 50% point, the sampling instant (T/2 after the REFO edge) and the
+ends of PULSE, and every piece is advanced exactly with the zero-order-hold
+matrices of scipy.signal.cont2discrete. The ring's phase grows by
+f(band, V_LP) over each piece, with V_LP its mean there, and PRE rises every 8
+ring cycles from a phase drawn from the seed.
+
+At the sampling instant the timing error of the nearest rising crossing sets
+the pump charge from the measured characteristic. Within 40 ps of the
+zero-charge offset the curve is read in time at any ring frequency, and beyond
+it the rest of the ring's period is stretched onto the rest of the measured
+one, so saturation and the wrap at half a period stay in. The charge enters
+V_CTRL as a constant current over PULSE. Controls sampled at the REFO edge act
+after the logic-edge delay: the helper currents start their exponentials
+there, and HOLD, HSEL, band, trim, EN and SSEN switch at the edge's 50% point.
+
+The table gives the plant's interface. Controls are the logic's outputs as
+sampled at the REFO edge that starts a period, and each call of step advances
+one reference period (4 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Meaning
+   * - Plant(fit, ndiv, kv_scale, detector_scale, start_vctrl, start_phase_s, frequency_offset_hz, seed)
+     - A plant at N from a CornerFit. kv_scale scales every band's tuning
+       about VM, detector_scale the pump's charge (0 is a dead detector),
+       frequency_offset_hz is added to every band. start_vctrl presets C1 and
+       VCTRL (VM by default) and start_phase_s is the timing error at the
+       first sampling instant. The seed sets the prescaler's phase.
+   * - Controls(en, band, trim, hold, hsel, fup, fdn, ssen)
+     - The logic's outputs for one period, checked against their widths
+   * - step(controls)
+     - PRE rising edges within the period (s from its start) and a State
+   * - State
+     - time_s at the end of the period, vctrl_v and c1_v there,
+       frequency_hz, and phase_error_s at this period's sampling instant
+       (late positive, NaN while EN is low)
+   * - disturb(phase_s, frequency_hz)
+     - A step of the ring's timing (positive later) and frequency
+   * - phase_trajectory(fit, ndiv, band, trim, c1_v, start_phase_s, cycles)
+     - Phase error per cycle from presets with the pump on and the helper
+       idle, C1 at the model's own lock voltage when c1_v is None
+
+For the loop figures the open-loop gain in seconds of timing error is
+L(s) = (K_d/T) Z(s) (K_v/f_0) / s / (1 + s tau_lp) exp(-sT/2), with K_d the
+charge slope at the trim code, Z the filter, K_v at the picked band's lock
+voltage and the delay a 4th-order Pade approximant. The bandwidth is where
+L/(1 + L) falls 3 dB below its DC value, and the peaking is its largest gain.
+A 2 ps phase step on the stepped plant follows this linear loop within 1.5%
+rms of the step (tests/test_model.py, synthetic corner).
+
+5.3 Fitted figures
+------------------
+
+The figures below come from one `signoff sim signoff/luazi_clock.toml model
+--corner X` run a corner here, with the first cut of the pulse and the trim
+rule with GAIN_TARGET = 96 (block figures on transistors, loop figures from
+the model). These are the last runs, after the tuning points were cut. An
+earlier run a corner with band 0 among the tuning points gave the same
+figures at tt and ss and moved the ff fit slightly (section 5.8). The table
+gives the block fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - S at the sampling instant (mV/ps)
+     - 8.46
+     - 5.70
+     - 11.95
+   * - PULSE width tau (ps)
+     - 1960
+     - 1941
+     - 1971
+   * - S x tau (mV)
+     - 16575
+     - 11056
+     - 23545
+   * - Charge slope at TRIM 8 (fC/ps)
+     - 0.108
+     - 0.062
+     - 0.192
+   * - Zero-charge offset (ps)
+     - -26.7
+     - -33.5
+     - -21.1
+   * - Charge limits over the period (fC)
+     - -2.17, 2.05
+     - -1.50, 1.73
+     - -3.01, 2.53
+   * - gm at TRIM 8 (uS)
+     - 6.99
+     - 5.65
+     - 8.87
+   * - gm at TRIM 15 over TRIM 0
+     - 2.54
+     - 2.36
+     - 2.59
+   * - FUP, FDN at VM (uA)
+     - 54.6, 55.5
+     - 53.8, 56.0
+     - 64.0, 65.5
+   * - VL, VM, VH (V)
+     - 0.223, 0.340, 0.429
+     - 0.211, 0.318, 0.399
+     - 0.236, 0.360, 0.453
+   * - Hold settling time constant (ns)
+     - 81.6
+     - 122.6
+     - 53.6
+   * - Logic delay, switching time constant (ps)
+     - 50.8, 1.6
+     - 70.6, 2.6
+     - 38.2, 1.3
+   * - Control low-pass (ps)
+     - 2.4
+     - 0.1 (floor)
+     - 2.2
+   * - Bench CPU time (s)
+     - 362
+     - 388
+     - 627
+
+gm x R holds within 3% over the corners (0.0140, 0.0136 and 0.0142 at TRIM
+8), so the loop gain moves with S x tau, which spans 11056 to 23545 mV.
+
+The whole-transistor lock runs of CI's sign-off run (the lock-run presets in
+the README) give two cross-checks. They ran at N = 24 in bands 10, 13 and 5,
+the model's picks, with C1 preset by open-loop runs to 0.298, 0.344 and
+0.367 V, against the model's lock voltages of 0.293, 0.346 and 0.368 V. They
+settled at -27.8, -38.4 and -21.2 ps, against zero-charge offsets of -26.7,
+-33.5 and -21.1 ps here. The ss gap of 4.9 ps was not traced. The sweep's
+OSC_S comes from a driver with a fixed tap load rather than from the ring, so
+its edge at ss is one suspect.
+
+5.4 Loop dynamics
+-----------------
+
+The gain trim's rule fails at every corner and N with GAIN_TARGET = 96. With
+VH 81 to 93 mV above VM, c_M/Delta lies between 15.7 and 23.8, and
+c* = 1.5 c_M/Delta - 8 between 15.6 and 27.8, beyond 15.5. The helper would
+stop in FAIL (reason 2), so the bench leaves bw_min_mhz, bw_max_mhz and
+peaking_db unprinted and gives the loop at TRIM 15, the nearest legal code,
+under names ending in _clamped. The table gives those figures (model, same
+runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, N
+     - Band
+     - c_M, c_H
+     - c*
+     - Bandwidth at TRIM 15 (MHz)
+     - Peaking at TRIM 15 (dB)
+   * - tt, 20
+     - 7
+     - 629, 669
+     - 15.59
+     - 12.36
+     - 0.70
+   * - tt, 24
+     - 10
+     - 793, 841
+     - 16.78
+     - 11.93
+     - 0.72
+   * - tt, 28
+     - 11
+     - 863, 915
+     - 16.89
+     - 11.46
+     - 0.73
+   * - ss, 20
+     - 11
+     - 623, 660
+     - 17.26
+     - 7.88
+     - 0.75
+   * - ss, 24
+     - 13
+     - 755, 794
+     - 21.04
+     - 6.80
+     - 0.82
+   * - ss, 28
+     - 15
+     - 906, 944
+     - 27.76
+     - 5.19
+     - 0.99
+   * - ff, 20
+     - 2
+     - 645, 684
+     - 16.81
+     - 17.29
+     - 0.74
+   * - ff, 24
+     - 5
+     - 764, 809
+     - 17.47
+     - 16.83
+     - 0.75
+   * - ff, 28
+     - 8
+     - 926, 980
+     - 17.72
+     - 17.06
+     - 0.75
+
+Even with a legal code at every point the window of 7 to 14 MHz is missed:
+ss runs at 5.2 to 7.9 MHz and ff at 16.8 to 17.3 MHz at the same code, a
+spread of 3.3 to 1. S x tau alone moves by 2.13 to 1 from ss to ff, because S
+goes as 1/(R C) of the slope network while PULSE stays the hold half-period.
+At ss and N = 28 the top band's Kv/f0 at its lock voltage of 0.295 V is 0.50
+per volt, against 0.63 to 0.72 elsewhere, which the trim could take up only
+with a legal code. Peaking stays at or under 0.99 dB at TRIM 15 and reaches
+1.39 to 1.84 dB at TRIM 0 (same fits), so it rises as the loop gain falls.
+GAIN_TARGET = 62 puts the tt codes at 7 and 8, and with it the rule passes at
+every point of these fits, but the loop still spans 5.2 MHz (ss, N = 28, TRIM
+15) to 12.3 MHz (ff, N = 28, TRIM 9), 2.4 to 1 (model, same fits). These rows
+stay unmet until the pulse is timed by the slope network's own resistor and
+capacitor kinds and GAIN_TARGET is set again for codes near the middle at tt.
+
+5.5 Singular node in the detector's operating point
+---------------------------------------------------
+
+The first detector sweep computed an operating point, and its gmin stepping
+warned of a singular matrix at the internal drain of the sampler's shorted
+dummy. The shared runner fails any run whose log holds that line. The sweep
+now starts from uic with C1 and VCTRL set, and two settling cycles let the
+bias start before the first kept cycle.
+
+5.6 Step failures in the detector and control step
+--------------------------------------------------
+
+At a 4 ps step the detector sweep stopped at 56 ps with 'timestep too small'
+at the output of the kit reference inverter. It runs at 3 ps, and redoes the
+sweep at 2 ps and 1.5 ps after such a stop. At ff the control step stopped
+the same way at 3.0 ps and passed at 1.5 ps, so it halves its step up to
+twice. The logic-edge deck does the same from 3 ps.
+
+5.7 Detector slope from two points
+----------------------------------
+
+A sweep of 16 offsets spread evenly over the oscillator period (10.4 ps apart)
+left two points within 15 ps of the zero, where the curve is linear over
+about 12 ps each way. Ten offsets 4.5 ps apart now cover the zero's spread
+over the corners (-21 to -34 ps), and the slope is fitted within 12 ps of it.
+Moving from 4 ps to 4.5 ps spacing changed the tt charge slope by 2.4% (0.106
+to 0.108 fC/ps), which gives the fit's resolution.
+
+5.8 Tuning points
+----------------
+
+The first tt run measured both neighbours of every pick and ran 14 osc points
+and 4 probes, 8.3 CPU-minutes in all. A period linear in the band code
+between bands 0 and 15 placed band 10 at 5.82 GHz against 6.20 GHz measured,
+so every first pick was in doubt. Band 0 alone took 68 s of CPU, because
+measure_points sizes each run from the faster band before it and reran it
+longer. Bands 8 and 15 now seed the picks (band 10 then falls 1.9% low at
+tt), only the neighbour across 4N is measured, as the band search does, and
+the picks settle on measured bands in a second pass. Band 0 is no longer
+run, and bands beyond the measured ones carry the end slope of the period
+(3.32 GHz for band 0 at tt from the other tt points, against 3.23 GHz
+measured). The tt bench then took 6.0 CPU-minutes (11 points, 3 probes)
+against 6.6 and 7.4 in two runs with band 0. At ff the picks (bands 2, 5
+and 8) lie at and below the seed bands, they settled only in a third pass,
+and the bench took 10.4 CPU-minutes (13 points, 4 probes) against 8.0 with
+band 0. The ff osc runs also used steps of 1.3 to 2.4 ps against 1.9 to
+3.5 ps at tt, since measure_points halves its step after 'timestep too small'
+(section 1.5). The CPU time moves by about 10% with the machine's load, and
+these figures are single runs. A ring's simulated frequency moves with the
+step that measure_points takes from the points run before it, so a different
+set of points moved the ff fit slightly (the N = 28 bandwidth at TRIM 15 from
+17.04 to 17.06 MHz, the control low-pass from 2.4 to 2.2 ps).
+
+5.9 Kit cells in the operating point
+------------------------------------
+
+The logic-edge deck's operating point failed at the kit clock inverter's
+output ('Timestep too small; initial timepoint'). It starts from uic and gives
+the bias 3 ns before the first clock edge.
+
+5.10 Control low-pass below resolution
+--------------------------------------
+
+The lag of the ring's frequency after a 30 mV step came out at -0.7 ps and
+2.4 ps in two tt runs of one deck, within the few ps that the edge fit can
+resolve. It is kept as measured where positive and floored at 0.1 ps, a pole
+far above the loop's bandwidth either way.
+
+5.11 Bandwidth from python-control
+----------------------------------
+
+control.bandwidth gave 9.976 MHz for a first-order loop of 10 MHz. The model
+finds the -3 dB point by root finding on the closed-loop gain, which the
+first- and second-order tests hold to 0.1%.
