@@ -8,7 +8,7 @@ SIM     := build/signoff/luazi_clock.sim
 JOBS    ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all lock plots test pytest signoff logic lint wire-double dev-loop dev-swap clean
+.PHONY: all lock plots phase-noise model test pytest signoff logic lint wire-double dev-loop dev-swap clean
 
 # ---------------------------------------------------------------- main job
 all: lock plots
@@ -21,6 +21,15 @@ plots:
 	$(PYTHON) scripts/plot_tuning.py --title "Tuning curves, tt at 0 C (transistors, osc bench)" \
 	    $(SIM).osc/spec/osc/tt_temp_0/tuning.csv doc/tuning_tt.png
 	$(PYTHON) scripts/plot_lock.py $(SIM).loop/spec/loop/tt/phase_error.csv doc/lock_tt.png
+
+# The random jitter estimate runs inside the model bench at tt.
+model:
+	signoff sim $(CONFIG) model --corner tt
+
+phase-noise: model
+	$(PYTHON) scripts/plot_phase_noise.py $(SIM).model/spec/model/tt/jitter/phase_noise.csv \
+	    doc/phase_noise_tt.png --title "Phase noise at 6.0 GHz by source, tt (transistors, estimate)" \
+	    --run "Made from the model bench at tt (signoff sim)"
 
 # ---------------------------------------------------------------- tests
 test: pytest signoff

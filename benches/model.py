@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------
 
 import csv
-import importlib.util
 import resource
 import sys
 import time
@@ -14,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import detector, model, ngspice, osc, trim  # noqa: E402
+from luazi import detector, jitter, model, ngspice, osc, trim  # noqa: E402
 
 JITTER_CORNERS = ("tt",)
 
@@ -111,14 +110,14 @@ def main():
     # ---------------------------------------------------------------- jitter estimate
     # The estimate runs the ring's own noise benches, at the typical corner only.
     if corner in JITTER_CORNERS:
-        if importlib.util.find_spec("luazi.jitter") is None:
-            print("jitter_rms_ps not printed: luazi/jitter.py is not built", file=sys.stderr)
-        else:
-            from luazi import jitter
-
-            # a failed trim at N = 24 leaves the estimate at the nearest legal code
-            loop = model.loop_parameters(fit, results[24]["trim"])
-            figures["jitter_rms_ps"] = jitter.estimate(header, netlist, folder / "jitter", loop).rms_s * 1e12
+        # a failed trim at N = 24 leaves the estimate at the nearest legal code
+        loop = model.loop_parameters(fit, results[24]["trim"])
+        estimate = jitter.estimate(header, netlist, folder / "jitter", loop)
+        figures["jitter_rms_ps"] = estimate.rms_s * 1e12
+        for name, value in estimate.rms_by_source_s.items():
+            figures[f"jitter_{name}_rms_ps"] = value * 1e12
+        for offset, value in estimate.ring_free_dbc.items():
+            figures[f"ring_free_{offset / 1e6:g}mhz_dbc"] = value
 
     figures["osc_points"] = sum(len(points) for points in fit.tuning["curves"].values())
     figures["run_seconds"] = time.time() - started
