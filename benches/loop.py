@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import loop, ngspice, osc  # noqa: E402
+from luazi import loop, ngspice, osc, trim  # noqa: E402
 
 VM = 0.325
 KV_SPAN = 0.02
@@ -43,9 +43,13 @@ def main():
     band = min(range(16), key=lambda code: abs(scan[(code, VM)] - loop.TARGET_HZ))
 
     # ---------------------------------------------------------------- oscillator gain and trim
-    local = osc.frequency_table([(band, VM - KV_SPAN), (band, VM + KV_SPAN)], folder=folder / "gain")
+    # The trim counts at the ladder's own taps, as the gain trim does.
+    _, vm_tap, vh_tap = loop.ladder_taps(header, netlist, folder / "ladder")
+    local = osc.frequency_table([(band, VM - KV_SPAN), (band, VM + KV_SPAN), (band, vm_tap), (band, vh_tap)],
+                                folder=folder / "gain")
     kv = (local[(band, VM + KV_SPAN)] - local[(band, VM - KV_SPAN)]) / (2 * KV_SPAN)
-    trim = loop.trim_code(kv)
+    c_mid, c_high = trim.counts(local[(band, vm_tap)], local[(band, vh_tap)])
+    trim_code = loop.trim_code(local[(band, vm_tap)], local[(band, vh_tap)])
     guess = VM + (loop.TARGET_HZ - scan[(band, VM)]) / kv
 
     # ---------------------------------------------------------------- preset and lock run
@@ -54,7 +58,7 @@ def main():
     # smaller step. The open-loop search and the lock run always share one step,
     # because the ring's simulated frequency moves with it.
     for step in loop.STEPS:
-        preset = loop.Preset(band=band, trim=trim, vctrl=guess, step=step)
+        preset = loop.Preset(band=band, trim=trim_code, vctrl=guess, step=step)
         try:
             values, samples, errors, vlock, frequency = lock_run(header, netlist, folder, preset, kv, notes)
             break
@@ -67,7 +71,8 @@ def main():
     np.savetxt(folder / "phase_error.csv", np.column_stack([samples * 1e9, errors * 1e12]),
                fmt="%.6f", delimiter=",", header="time_ns,phase_error_ps", comments="")
     figures = {
-        "band": band, "trim": trim, "kv_ghz_per_v": kv / 1e9, "vctrl_preset_v": vlock,
+        "band": band, "trim": trim_code, "c_mid": c_mid, "c_high": c_high, "vm_tap_v": vm_tap,
+        "vh_tap_v": vh_tap, "kv_ghz_per_v": kv / 1e9, "vctrl_preset_v": vlock,
         "f_open_ghz": frequency / 1e9, "step_ps": step * 1e12, "start_error_ps": values["start_error_ps"],
         "start_error_signed_ps": values["start_error_signed_ps"],
         "settled_phase_ps": values["settled_mean_ps"], "phase_error_ps": values["phase_error_ps"],
@@ -82,6 +87,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, osc.OscError, ValueError) as failure:
+    except (ngspice.SimulationError, osc.OscError, trim.TrimError, ValueError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

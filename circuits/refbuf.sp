@@ -6,14 +6,14 @@
 
 * ---------------------------------------------------------------- squarer
 * small input stage, one kit inverter drives REF
-NPA    NA     REF    VDD    VDD  pmos_rvt  l=20n  nfin=2
+NPA    NA     REF    VDD    VDD  pmos_rvt  l=20n  nfin=2   $ light load on the kit driver
 NNA    NA     REF    VSS    VSS  nmos_rvt  l=20n  nfin=2
-NPX    NX     NA     VDD    VDD  pmos_rvt  l=20n  nfin=3  $ drives one NOR input
+NPX    NX     NA     VDD    VDD  pmos_rvt  l=20n  nfin=3   $ drives one NOR input
 NNX    NX     NA     VSS    VSS  nmos_rvt  l=20n  nfin=3
 
 * ---------------------------------------------------------------- logic clock
 * own inverter keeps the flip-flop load off the sampling path
-NPO    REFO   NA     VDD    VDD  pmos_rvt  l=20n  nfin=2
+NPO    REFO   NA     VDD    VDD  pmos_rvt  l=20n  nfin=2   $ one kit flip-flop clock
 NNO    REFO   NA     VSS    VSS  nmos_rvt  l=20n  nfin=2
 
 * ---------------------------------------------------------------- track phase
@@ -42,18 +42,40 @@ NP2B   PHI2   NX     P2M    VDD  pmos_rvt  l=20n  nfin=4
 NN2A   PHI2   NX     VSS    VSS  nmos_rvt  l=20n  nfin=2
 NN2B   PHI2   SDLY   VSS    VSS  nmos_rvt  l=20n  nfin=2
 
+* ---------------------------------------------------------------- pulse timer
+* PULSE ends when CT, charged through RT from the start of the hold phase,
+* reaches the trip of a replica of the pump's VREF inverter. S is set by the
+* same kinds of R and C in the slope network and by the same trip level, so
+* S x tau holds over the passives and tracks that trip to first order.
+NPT1   PHB    PHI2   VDD    VDD  pmos_rvt  l=20n  nfin=2   $ drives the charge and reset gates
+NNT1   PHB    PHI2   VSS    VSS  nmos_rvt  l=20n  nfin=2
+NPTC   TC     PHB    VDD    VDD  pmos_lvt  l=20n  nfin=4   $ on-resistance under 3% of RT
+RT     TC     TR     {86e3*rscale}                          $ sets tau with CT, 1.35 ns at tt
+CT     TR     VSS    {20e-15*cscale}                        $ 40 times the device load on TR
+NNTR   TR     PHB    VSS    VSS  nmos_rvt  l=20n  nfin=2   $ empties CT within the track phase
+NPTD   TN     TR     VDD    VDD  pmos_rvt  l=20n  nfin=1   $ replica of the pump's VREF inverter
+NNTD   TN     TR     VSS    VSS  nmos_rvt  l=20n  nfin=1
+NPTE   TP     TN     VDD    VDD  pmos_rvt  l=20n  nfin=1   $ sharpens the slow trip
+NNTE   TP     TN     VSS    VSS  nmos_rvt  l=20n  nfin=1
+NPTF   TQ     TP     VDD    VDD  pmos_rvt  l=20n  nfin=2   $ drives the NAND input
+NNTF   TQ     TP     VSS    VSS  nmos_rvt  l=20n  nfin=2
+
 * ---------------------------------------------------------------- PULSE driver
+* NAND of the hold phase and the timer, series nmos doubled for equal edges
+NPU1A  PULN   PHI2   VDD    VDD  pmos_rvt  l=20n  nfin=2
+NPU1B  PULN   TQ     VDD    VDD  pmos_rvt  l=20n  nfin=2
+NNU1A  PULN   PHI2   PUM    VSS  nmos_rvt  l=20n  nfin=4
+NNU1B  PUM    TQ     VSS    VSS  nmos_rvt  l=20n  nfin=4
 * 4 fins for the pump's gating switches
-NPU1   PULN   PHI2   VDD    VDD  pmos_rvt  l=20n  nfin=2
-NNU1   PULN   PHI2   VSS    VSS  nmos_rvt  l=20n  nfin=2
 NPU2   PULSE  PULN   VDD    VDD  pmos_rvt  l=20n  nfin=4
 NNU2   PULSE  PULN   VSS    VSS  nmos_rvt  l=20n  nfin=4
 
 * ---------------------------------------------------------------- guard delays
 * Feedback is taken after the drivers so that the non-overlap holds at the
-* ports. Single-fin inverters and small caps set the guard, so the width is
-* the reference half period less two gate-delay guards.
-NPS1   SD1    SCK    VDD    VDD  pmos_rvt  l=20n  nfin=1
+* ports. Single-fin inverters and small caps set the guard. PULSE starts one
+* guard after SCK falls, and SCK rises one guard after PULSE falls or the
+* half period ends, whichever is later.
+NPS1   SD1    SCK    VDD    VDD  pmos_rvt  l=20n  nfin=1   $ slow on purpose
 NNS1   SD1    SCK    VSS    VSS  nmos_rvt  l=20n  nfin=1
 NPS2   SDLY   SD1    VDD    VDD  pmos_rvt  l=20n  nfin=1
 NNS2   SDLY   SD1    VSS    VSS  nmos_rvt  l=20n  nfin=1
@@ -76,6 +98,13 @@ CWK    SCK    VSS    {cwire}
 CWKB   SCKB   VSS    {cwire}
 CW2M   P2M    VSS    {cwire}
 CW2    PHI2   VSS    {cwire}
+CWTB   PHB    VSS    {cwire}
+CWTC   TC     VSS    {cwire}
+CWTR   TR     VSS    {cwire}
+CWTN   TN     VSS    {cwire}
+CWTP   TP     VSS    {cwire}
+CWTQ   TQ     VSS    {cwire}
+CWUM   PUM    VSS    {cwire}
 CWUN   PULN   VSS    {cwire}
 CWU    PULSE  VSS    {cwire}
 CWS1   SD1    VSS    {cwire}

@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
+import re
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice
+from . import measure, ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,7 +28,6 @@ START_OFFSET  = 10e-12
 SETTLE_CYCLES = 50
 COUNT_WINDOW  = 32
 KV_NOMINAL    = 2.8e9
-TRIM_NOMINAL  = 7
 FREQ_TOLERANCE = 0.5e6
 
 SIGNALS = ["v(xpll.osc_s)", "v(xpll.sck)", "v(xpll.pulse)", "v(clkout)", "i(vip)"]
@@ -137,10 +137,35 @@ def find_lock_point(header, netlist, folder, preset, kv, ring_kick, log):
     raise ngspice.SimulationError(f"no C1 preset within {FREQ_TOLERANCE / 1e6:g} MHz of {TARGET_HZ / 1e9:g} GHz: {found}")
 
 
-def trim_code(kv):
-    """The pump code that holds detector gain times oscillator gain, by the gain trim's rule."""
-    code = (8 + TRIM_NOMINAL) * KV_NOMINAL / kv - 8
-    return int(min(15, max(0, round(code))))
+def trim_code(frequency_vm, frequency_vh, gain_target=trim.GAIN_TARGET):
+    """The pump code by the gain trim's rule, from the ring's frequencies at the ladder's VM and VH."""
+    return trim.trim_code(*trim.counts(frequency_vm, frequency_vh), gain_target)
+
+
+def ladder_taps(header, netlist, folder):
+    """VL, VM and VH of the hold ladder at the corner, from an operating point of the filter."""
+    text = f"""luazi-clock hold ladder
+.include "{header}"
+.include "{netlist}"
+Vip  vip 0 {{vdd}}
+Xf   vip 0 vctrl c1top vip 0 0 filter
+.control
+op
+print v(xf.vl) v(xf.vm) v(xf.vh)
+.endc
+.end
+"""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    log = ngspice.run(text, folder, "ladder")
+    taps = []
+    for name in ("vl", "vm", "vh"):
+        found = re.search(rf"(?m)^\s*v\(xf\.{name}\)\s*=\s*(\S+)", log)
+        if not found:
+            raise ngspice.SimulationError(f"the ladder run printed no v(xf.{name}); see {folder}/ladder.log")
+        taps.append(float(found.group(1)))
+    if not taps[0] < taps[1] < taps[2]:
+        raise ngspice.SimulationError(f"ladder taps out of order: {taps}")
+    return tuple(taps)
 
 
 def figures(path, vdd, ndiv=NDIV):

@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import loop, ngspice  # noqa: E402
+from luazi import loop, ngspice, trim  # noqa: E402
 
 RC_DECK = """rc step
 V1 in 0 PULSE(0 1 1n 10p 10p 5n 10n)
@@ -39,13 +39,18 @@ def test_bits_out_of_range(code):
         loop.bits(code)
 
 
-@pytest.mark.parametrize("kv, code", [(2.8e9, 7), (3.59e9, 4), (2.1e9, 12), (1.0e9, 15), (6.0e9, 0)])
-def test_trim_holds_gain_product(kv, code):
-    assert loop.trim_code(kv) == code
+@pytest.mark.parametrize("f_vh, code", [(6.5e9, 4), (6.4e9, 7), (6.3e9, 12)])
+def test_trim_from_frequencies(f_vh, code):
+    assert loop.trim_code(6.0e9, f_vh, 64) == code
 
 
 def test_trim_falls_as_gain_rises():
-    assert loop.trim_code(2.4e9) > loop.trim_code(3.2e9)
+    assert loop.trim_code(6.0e9, 6.4e9) > loop.trim_code(6.0e9, 6.5e9)
+
+
+def test_trim_out_of_range_fails():
+    with pytest.raises(trim.TrimError):
+        loop.trim_code(6.0e9, 6.9e9, 32)
 
 
 # ---------------------------------------------------------------- deck
