@@ -141,9 +141,10 @@ def pulse_figures(time, data, vdd, level_vs):
     tq_fall = measure.crossings(time, data["v(xpll.xrefbuf.tq)"], level, "fall")
     tn_fall = measure.crossings(time, data["v(xpll.xrefbuf.tn)"], level, "fall")
     sck_fall = sck_fall[sck_fall > DELAY]
+    complete = sck_fall[sck_fall < sck_rise[-1]] if len(sck_rise) else sck_fall[:0]
 
     widths, starts, ends, margins, trips = [], [], [], [], []
-    for sample in sck_fall[-2:]:
+    for sample in complete[-2:]:
         rise = edges_between(pulse_rise, sample, sample + 1e-9)
         if len(rise) != 1:
             raise PulseError(f"no single PULSE rise within 1 ns after the SCK fall at {sample * 1e9:.3f} ns")

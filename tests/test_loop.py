@@ -131,6 +131,25 @@ def test_exit_zero_without_last_time_fails(tmp_path, monkeypatch):
         ngspice.run("deck", tmp_path, "fake", stop_time=1e-6)
 
 
+@pytest.mark.parametrize("printed, expected", [
+    ("v(xf.vl) = 2.23e-01\nv(xf.vm) = 3.404e-01\nv(xf.vh) = 4.285e-01", (0.223, 0.3404, 0.4285)),
+    ("v(xf.vh) = 4.0e-01\nv(xf.vl) = 2.1e-01\nv(xf.vm) = 3.2e-01", (0.21, 0.32, 0.40)),
+])
+def test_ladder_taps_read(tmp_path, printed, expected, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, printed, 0), prepend=":")
+    assert loop.ladder_taps("h.sp", "n.sp", tmp_path / "run") == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("printed", [
+    "v(xf.vl) = 3.5e-01\nv(xf.vm) = 3.404e-01\nv(xf.vh) = 4.285e-01",
+    "v(xf.vl) = 2.23e-01\nv(xf.vh) = 4.285e-01",
+])
+def test_ladder_taps_garbled_fail(tmp_path, printed, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, printed, 0), prepend=":")
+    with pytest.raises(ngspice.SimulationError):
+        loop.ladder_taps("h.sp", "n.sp", tmp_path / "run")
+
+
 # ---------------------------------------------------------------- open-loop figures
 def square(time, period, delay, vdd=0.7, edge=10e-12):
     phase = np.mod(time - delay, period)
