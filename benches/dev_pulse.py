@@ -23,7 +23,7 @@ from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import loop, measure, ngspice, trim  # noqa: E402
+from luazi import loop, measure, ngspice, osc, trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -48,6 +48,7 @@ C2           = 2e-12
 REFERENCE_HZ = loop.REFERENCE_HZ
 NDIVS        = (20, 24, 28)
 WINDOW_MHZ   = (7.0, 14.0)
+KV_SPAN      = 0.015
 
 
 class PulseError(RuntimeError):
@@ -260,7 +261,8 @@ def transconductance(vs, current):
 
 # ---------------------------------------------------------------- measure
 
-def run_measure(args):
+def prepare(args):
+    """Header, netlist and folder of a run, from signoff's environment or stand-alone files."""
     if "SIGNOFF_HEADER" in os.environ and args.header is None:
         header, netlist, folder = ngspice.environment_header()
         label = args.label or os.environ.get("SIGNOFF_CORNER", "corner")
@@ -286,6 +288,11 @@ def run_measure(args):
     passives.update({name: float(params[name]) for name in passives if name in params})
     header = corner_header(header, params, folder)
     netlist = kit_netlist(netlist, folder)
+    return header, netlist, folder, label, vdd, passives
+
+
+def run_measure(args):
+    header, netlist, folder, label, vdd, passives = prepare(args)
     cpu = {}
 
     # ---------------------------------------------------------------- ladder
@@ -358,6 +365,37 @@ def show(result, code):
     print(f"  cpu                        {' '.join(f'{k} {v:.1f}' for k, v in result['cpu'].items())}")
 
 
+# ---------------------------------------------------------------- oscillator gain at the trim taps
+
+def run_gain(args):
+    """Counts at the ladder's VM and VH and Kv/f0 at the lock point, for each N, on the osc deck."""
+    header, netlist, folder, label, vdd, passives = prepare(args)
+    _, vm, vh = json.loads(Path(args.pulse).read_text())["ladder_v"]
+    before = children_cpu()
+    scan = osc.measure_points([(band, vm) for band in range(16)], header, netlist, folder / "osc", vdd)
+    rows = []
+    for ndiv in NDIVS:
+        target = ndiv * REFERENCE_HZ
+        band = min(range(16), key=lambda code: abs(scan[(code, vm)][0] - target))
+        f_vm = scan[(band, vm)][0]
+        f_vh = osc.measure_points([(band, vh)], header, netlist, folder / "osc", vdd)[(band, vh)][0]
+        guess = vm + (target - f_vm) * (vh - vm) / (f_vh - f_vm)
+        near = [(band, round(guess - KV_SPAN, 4)), (band, round(guess + KV_SPAN, 4))]
+        local = osc.measure_points(near, header, netlist, folder / "osc", vdd)
+        (low, f_low), (high, f_high) = [(v, local[(band, v)][0]) for _, v in near]
+        kv = (f_high - f_low) / (high - low)
+        vlock = low + (target - f_low) / kv
+        rows.append({"ndiv": ndiv, "band": band, "f_vm": f_vm, "f_vh": f_vh, "vlock": vlock,
+                     "kv_per_f0": kv / target})
+        print(f"  N {ndiv}  band {band:2d}  f(VM) {f_vm / 1e9:.4f}  f(VH) {f_vh / 1e9:.4f} GHz"
+              f"  lock {vlock:.4f} V  Kv/f0 {kv / target:.4f} /V", flush=True)
+    result = {"label": label, "vdd": vdd, **passives, "vm": vm, "vh": vh, "rows": rows,
+              "scan_ghz": [scan[(band, vm)][0] / 1e9 for band in range(16)],
+              "cpu_s": children_cpu() - before}
+    (folder / "gain.json").write_text(json.dumps(result, indent=2) + "\n")
+    print(f"  cpu {result['cpu_s']:.0f} s")
+
+
 # ---------------------------------------------------------------- budget
 
 def read_tuning(path):
@@ -396,53 +434,60 @@ def closed_loop(parameters):
     return bandwidth, 20 * np.log10(response.max())
 
 
+def points_from_tuning(table, vm, vh):
+    """Per N: band, f at VM and VH, lock VCTRL and Kv/f0 there, from a quadratic through each band's 3 points."""
+    fits = {band: np.polyfit(*zip(*points), 2) for band, points in table.items()}
+    rows = []
+    for ndiv in NDIVS:
+        target = ndiv * REFERENCE_HZ
+        band = min(fits, key=lambda b: abs(np.polyval(fits[b], vm) - target))
+        fit = fits[band]
+        roots = np.roots(fit - np.array([0, 0, target]))
+        lock = [r.real for r in roots if abs(r.imag) < 1e-12 and 0.1 < r.real < 0.6]
+        if not lock:
+            raise PulseError(f"band {band} reaches {target / 1e9:g} GHz nowhere in 0.1 to 0.6 V")
+        kv = np.polyval(np.polyder(fit), lock[0])
+        rows.append({"ndiv": ndiv, "band": band, "f_vm": np.polyval(fit, vm), "f_vh": np.polyval(fit, vh),
+                     "vlock": lock[0], "kv_per_f0": kv / target})
+    return rows
+
+
 def run_budget(args):
     pulses = {}
     for item in args.pulse:
         name, path = item.split("=", 1)
         pulses[name] = json.loads(Path(path).read_text())
-    tunings = {}
+    points = {}
     for item in args.tuning:
         name, path = item.split("=", 1)
-        tunings[name] = read_tuning(path)
-    missing = set(pulses) - set(tunings)
+        _, vm, vh = pulses[name]["ladder_v"]
+        points[name] = points_from_tuning(read_tuning(path), vm, vh)
+    for item in args.gain:
+        name, path = item.split("=", 1)
+        points[name] = json.loads(Path(path).read_text())["rows"]
+    missing = set(pulses) - set(points)
     if missing:
-        raise PulseError(f"no tuning table for {sorted(missing)}")
+        raise PulseError(f"no tuning table or gain run for {sorted(missing)}")
 
     rows = []
     for name, pulse in pulses.items():
-        table = tunings[name]
-        _, vm, vh = pulse["ladder_v"]
-        for ndiv in NDIVS:
-            target = ndiv * REFERENCE_HZ
-            fits = {band: np.polyfit(*zip(*points), 2) for band, points in table.items()}
-            band = min(fits, key=lambda b: abs(np.polyval(fits[b], vm) - target))
-            fit = fits[band]
-            f_vm, f_vh = np.polyval(fit, vm), np.polyval(fit, vh)
-            c_mid, c_high = trim.counts(f_vm, f_vh)
+        rscale, cscale = pulse["rscale"], pulse["cscale"]
+        for point in points[name]:
+            c_mid, c_high = trim.counts(point["f_vm"], point["f_vh"])
+            row = {"corner": name, "ndiv": point["ndiv"], "band": point["band"], "c_mid": c_mid,
+                   "c_high": c_high, "vlock": point["vlock"], "kv_per_f0": point["kv_per_f0"]}
             try:
                 code = trim.trim_code(c_mid, c_high, args.gain_target)
             except trim.TrimError as fault:
-                rows.append({"corner": name, "ndiv": ndiv, "band": band, "fault": str(fault)})
+                rows.append(row | {"fault": str(fault)})
                 continue
-            roots = np.roots(fit - np.array([0, 0, target]))
-            lock = [r.real for r in roots if abs(r.imag) < 1e-12 and 0.1 < r.real < 0.6]
-            if not lock:
-                rows.append({"corner": name, "ndiv": ndiv, "band": band, "code": code,
-                             "fault": "no lock VCTRL in 0.1 to 0.6 V"})
-                continue
-            vlock = lock[0]
-            kv = np.polyval(np.polyder(fit), vlock)
-            rscale, cscale = pulse["rscale"], pulse["cscale"]
             gm = pulse["gm_us"][code] * 1e-6 * args.gm_scale
             parameters = (pulse["slope_mv_per_ps"] * 1e9, gm, pulse["pulse_ps"] * 1e-12, RESISTOR * rscale,
-                          C1 * cscale, C2 * cscale, kv / target)
+                          C1 * cscale, C2 * cscale, point["kv_per_f0"])
             bandwidth, peaking = closed_loop(parameters)
-            product = (parameters[0] * gm * parameters[2] * parameters[3] * parameters[6])
-            rows.append({"corner": name, "ndiv": ndiv, "band": band, "code": code,
-                         "c_star": trim.unclamped(c_mid, c_high, args.gain_target), "c_mid": c_mid,
-                         "c_high": c_high, "vlock": vlock, "kv_per_f0": kv / target,
-                         "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking, "product": product})
+            product = parameters[0] * gm * parameters[2] * parameters[3] * parameters[6]
+            rows.append(row | {"code": code, "c_star": trim.unclamped(c_mid, c_high, args.gain_target),
+                               "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking, "product": product})
 
     reference = next((row["product"] for row in rows if row["corner"] == args.reference and row["ndiv"] == 24
                       and "product" in row), None)
@@ -451,9 +496,11 @@ def run_budget(args):
           f" {'Kv/f0':>6} {'BW MHz':>7} {'pk dB':>6} {'rel %':>6}")
     for row in rows:
         if "fault" in row:
-            print(f"{row['corner']:<8} {row['ndiv']:>3} {row['band']:>4}  {row['fault']}")
+            print(f"{row['corner']:<8} {row['ndiv']:>3} {row['band']:>4} {row['c_mid']:>5} {row['c_high']:>5}"
+                  f"  {row['fault']}")
             continue
         relative = 100 * (row["product"] / reference - 1) if reference else float("nan")
+        row["relative_pct"] = relative
         print(f"{row['corner']:<8} {row['ndiv']:>3} {row['band']:>4} {row['c_mid']:>5} {row['c_high']:>5}"
               f" {row['c_star']:>6.2f} {row['code']:>4} {row['vlock']:>6.3f} {row['kv_per_f0']:>6.3f}"
               f" {row['bandwidth_mhz']:>7.2f} {row['peaking_db']:>6.2f} {relative:>+6.1f}")
@@ -476,18 +523,23 @@ def main():
     one.add_argument("--vctrl", type=float, default=0.325)
     one.add_argument("--trim", type=int, default=8)
     one.add_argument("--keep", action="store_true", help="keep the waveform file")
+    gain = commands.add_parser("gain")
+    gain.add_argument("--header", type=Path, default=None, help="stand-alone corner header")
+    gain.add_argument("--netlist", type=Path, default=None, help="cells netlist holding the kit cells")
+    gain.add_argument("--param", action="append", default=[], help="later .param, for example rscale=0.8")
+    gain.add_argument("--label", default=None)
+    gain.add_argument("--folder", type=Path, default=Path("build/dev_pulse"))
+    gain.add_argument("--pulse", required=True, help="pulse.json of the same corner, for the ladder taps")
     two = commands.add_parser("budget")
     two.add_argument("--pulse", action="append", default=[], help="NAME=pulse.json")
     two.add_argument("--tuning", action="append", default=[], help="NAME=tuning.csv of the osc bench")
+    two.add_argument("--gain", action="append", default=[], help="NAME=gain.json of the gain command")
     two.add_argument("--gain-target", type=int, default=trim.GAIN_TARGET)
     two.add_argument("--reference", default="tt")
     two.add_argument("--gm-scale", type=float, default=1.0, help="what-if factor on the measured gm")
     two.add_argument("--out", type=Path, default=None)
     args = parser.parse_args()
-    if args.command == "measure":
-        run_measure(args)
-    else:
-        run_budget(args)
+    {"measure": run_measure, "gain": run_gain, "budget": run_budget}[args.command](args)
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ CREF VREF  VSS   {50f*cscale}
 * inversion on the bias current, so 2/gm_pair tracks R as RDEG does
 NIA  DA    VREF  SA    VSS  nmos_slvt  l=20n  nfin=6     $ low density for a low Vgs at VS = VREF-0.2
 NIB  DB    VS    SB    VSS  nmos_slvt  l=20n  nfin=6
-RDEG SA    SB    {58k*rscale}                            $ sets gm_u, 0.87 uS at tt
+RDEG SA    SB    {98k*rscale}                            $ sets gm_u, 0.68 uS at tt
 NTA  SA    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=1     $ tail, about 0.8 uA from VBN
 NTB  SB    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=1
 NDA  DA    DA    VDD   VDD  pmos_lvt   l=60n  nfin=16    $ diode, 16 units
