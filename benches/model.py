@@ -17,6 +17,10 @@ from luazi import detector, jitter, model, ngspice, osc, trim  # noqa: E402
 
 JITTER_CORNERS = ("tt",)
 
+# The trim divides the oscillator gain by the ladder step VH - VM, which
+# follows VDD as S does, so S x tau is judged referred to this step at tt.
+LADDER_STEP_TT = 88.1e-3
+
 
 def write_tables(folder, char, pump):
     """The detector's characteristic and the pump's gm per code, for plots and the datasheet."""
@@ -63,9 +67,10 @@ def main():
         except trim.TrimError as failure:
             failures[ndiv] = str(failure)
             band, c_mid, c_high = model.trim_counts(fit, ndiv)
-            code = min(15, max(0, round(trim.unclamped_code(c_mid, c_high))))
+            code = min(15, max(0, round(trim.unclamped(c_mid, c_high))))
             results[ndiv] = model.dynamics(fit, ndiv, trim=code)
     low, high = model.bandwidth_span(results)
+    ladder_step = fit.ladder_v["vh"] - fit.ladder_v["vm"]
     worst_n, worst = model.worst_peaking(results)
     suffix = "_clamped" if failures else ""
 
@@ -73,7 +78,8 @@ def main():
         f"bw_min{suffix}_mhz": low,
         f"bw_max{suffix}_mhz": high,
         f"peaking{suffix}_db": worst["peaking_db"],
-        "slope_pulse_mv": char.sampled_slope * char.pulse_s * 1e3,
+        "slope_pulse_mv": char.sampled_slope * char.pulse_s * 1e3 * LADDER_STEP_TT / ladder_step,
+        "slope_pulse_raw_mv": char.sampled_slope * char.pulse_s * 1e3,
         "trim_failures": len(failures),
         "peaking_worst_n": worst_n,
         "sampled_slope_mv_per_ps": char.sampled_slope * 1e-9,

@@ -839,7 +839,7 @@ def dynamics(fit, ndiv, gain_target=trim_rule.GAIN_TARGET, trim=None):
     TRIM of None takes the gain trim's code and raises TrimError where the
     rule fails; a given TRIM is used as it stands."""
     band, c_mid, c_high = trim_counts(fit, ndiv)
-    unclamped = trim_rule.unclamped_code(c_mid, c_high, gain_target)
+    unclamped = trim_rule.unclamped(c_mid, c_high, gain_target)
     code = trim_rule.trim_code(c_mid, c_high, gain_target) if trim is None else trim
     vctrl = lock_vctrl(fit, band, ndiv)
     f0 = ndiv * REFERENCE_HZ

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------
 
 module gain_trim #(
-    parameter int DELTA_FLOOR = 8
+    parameter int DELTA_FLOOR = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -3,11 +3,11 @@
 // ----------------------------------------------------------------------
 
 module luazi_ctrl #(
-    parameter int GAIN_TARGET_RESET = 96,
+    parameter int GAIN_TARGET_RESET = 61,
     parameter int BIAS_CYCLES       = 100,
     parameter int SETTLE_CYCLES     = 100,
     parameter int BAND_WAIT         = 4,
-    parameter int DELTA_FLOOR       = 8,
+    parameter int DELTA_FLOOR       = 16,
     parameter int STEP_GAIN         = 6,
     parameter int STEP_MAX          = 64,
     parameter int STEP_LIMIT        = 16,

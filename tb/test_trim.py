@@ -9,7 +9,7 @@ import cocotb
 import bus
 from plant import Plant, TAPS_V, VM
 
-DELTA_FLOOR = 8
+DELTA_FLOOR = 16
 
 
 def expected_code(c_mid, delta, gain_target):

@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import loop, ngspice  # noqa: E402
+from luazi import loop, ngspice, trim  # noqa: E402
 
 RC_DECK = """rc step
 V1 in 0 PULSE(0 1 1n 10p 10p 5n 10n)
@@ -39,13 +39,18 @@ def test_bits_out_of_range(code):
         loop.bits(code)
 
 
-@pytest.mark.parametrize("kv, code", [(2.8e9, 7), (3.59e9, 4), (2.1e9, 12), (1.0e9, 15), (6.0e9, 0)])
-def test_trim_holds_gain_product(kv, code):
-    assert loop.trim_code(kv) == code
+@pytest.mark.parametrize("f_vh, code", [(6.5e9, 4), (6.4e9, 7), (6.3e9, 12)])
+def test_trim_from_frequencies(f_vh, code):
+    assert loop.trim_code(6.0e9, f_vh, 64) == code
 
 
 def test_trim_falls_as_gain_rises():
-    assert loop.trim_code(2.4e9) > loop.trim_code(3.2e9)
+    assert loop.trim_code(6.0e9, 6.4e9) > loop.trim_code(6.0e9, 6.5e9)
+
+
+def test_trim_out_of_range_fails():
+    with pytest.raises(trim.TrimError):
+        loop.trim_code(6.0e9, 6.9e9, 32)
 
 
 # ---------------------------------------------------------------- deck
@@ -124,6 +129,25 @@ def test_exit_zero_without_last_time_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "No. of Data Rows : 10", 0), prepend=":")
     with pytest.raises(ngspice.SimulationError, match="no last_time"):
         ngspice.run("deck", tmp_path, "fake", stop_time=1e-6)
+
+
+@pytest.mark.parametrize("printed, expected", [
+    ("v(xf.vl) = 2.23e-01\nv(xf.vm) = 3.404e-01\nv(xf.vh) = 4.285e-01", (0.223, 0.3404, 0.4285)),
+    ("v(xf.vh) = 4.0e-01\nv(xf.vl) = 2.1e-01\nv(xf.vm) = 3.2e-01", (0.21, 0.32, 0.40)),
+])
+def test_ladder_taps_read(tmp_path, printed, expected, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, printed, 0), prepend=":")
+    assert loop.ladder_taps("h.sp", "n.sp", tmp_path / "run") == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("printed", [
+    "v(xf.vl) = 3.5e-01\nv(xf.vm) = 3.404e-01\nv(xf.vh) = 4.285e-01",
+    "v(xf.vl) = 2.23e-01\nv(xf.vh) = 4.285e-01",
+])
+def test_ladder_taps_garbled_fail(tmp_path, printed, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, printed, 0), prepend=":")
+    with pytest.raises(ngspice.SimulationError):
+        loop.ladder_taps("h.sp", "n.sp", tmp_path / "run")
 
 
 # ---------------------------------------------------------------- open-loop figures

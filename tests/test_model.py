@@ -303,7 +303,7 @@ def test_pick_by_count_and_rule():
     frequencies = {b: fit.frequency(b, VM) for b in range(16)}
     assert band == min(range(16), key=lambda b: abs(math.floor(frequencies[b] * 16e-9) - 96))
     assert c_mid == math.floor(fit.frequency(band, VM) * 128e-9)
-    assert code == trim.trim_code(c_mid, c_high, 96)
+    assert code == trim.trim_code(c_mid, c_high, trim.GAIN_TARGET)
 
 
 def test_count_per_window():
@@ -379,7 +379,7 @@ def test_corner_environment_garbled(monkeypatch):
 # ---------------------------------------------------------------- trim rule
 
 def test_trim_rule_known():
-    assert trim.unclamped_code(768, 827, 96) == pytest.approx(1.5 * 768 / 59 - 8)
+    assert trim.unclamped(768, 827, 96) == pytest.approx(1.5 * 768 / 59 - 8)
     assert trim.trim_code(768, 827, 96) == 12
     with pytest.raises(trim.TrimError):
         trim.trim_code(768, 775, 96)
