@@ -1,23 +1,32 @@
 * ----------------------------------------------------------------------
-* outbuf.sp  tapered clock driver and spine stub
+* outbuf.sp  duty-corrected clock driver and spine stub
 * ----------------------------------------------------------------------
 
 .subckt outbuf VDD VSS OSC_O CLKOUT
 
+* ---------------------------------------------------------------- trimmed first stage
+* VADJ strengthens the pull-down and weakens the pull-up as it rises, which
+* raises the duty at CLKOUT. The fixed legs keep N1 moving at either end of
+* the range, so the loop never sees a stuck stage.
+NP1F   N1     OSC_O  VDD    VDD  pmos_rvt   l=20n  nfin=1
+NN1F   N1     OSC_O  VSS    VSS  nmos_rvt   l=20n  nfin=2
+NP1T   N1     OSC_O  HEAD   VDD  pmos_rvt   l=20n  nfin=8
+NN1T   N1     OSC_O  FOOT   VSS  nmos_rvt   l=20n  nfin=8
+* slvt so that the trim still acts with VADJ near either rail
+NPH    HEAD   VADJ   VDD    VDD  pmos_slvt  l=20n  nfin=8
+NNF    FOOT   VADJ   VSS    VSS  nmos_slvt  l=20n  nfin=8
+* slows N1 so that the trimmed delays span about 30 ps at ff
+CN1    N1     VSS    {4e-15*cscale}
+
 * ---------------------------------------------------------------- taper
-* The ring's taps run high for only 43% of a cycle, since VCTRL starves the
-* pull-down alone. A 1:4 first stage trips low and rises slowly, which puts
-* CLKOUT back near 50%.
-NP1    N1     OSC_O  VDD  VDD  pmos_rvt  l=20n  nfin=1
-NN1    N1     OSC_O  VSS  VSS  nmos_rvt  l=20n  nfin=4
 * fanout near 3 a stage
-NP2    N2     N1     VDD  VDD  pmos_rvt  l=20n  nfin=6
-NN2    N2     N1     VSS  VSS  nmos_rvt  l=20n  nfin=6
-NP3    N3     N2     VDD  VDD  pmos_rvt  l=20n  nfin=16
-NN3    N3     N2     VSS  VSS  nmos_rvt  l=20n  nfin=16
+NP2    N2     N1     VDD    VDD  pmos_rvt   l=20n  nfin=6
+NN2    N2     N1     VSS    VSS  nmos_rvt   l=20n  nfin=6
+NP3    N3     N2     VDD    VDD  pmos_rvt   l=20n  nfin=16
+NN3    N3     N2     VSS    VSS  nmos_rvt   l=20n  nfin=16
 * driver sized for 20 fF of stub and the 5 fF receiver
-NP4    SPINE0 N3     VDD  VDD  pmos_rvt  l=20n  nfin=40
-NN4    SPINE0 N3     VSS  VSS  nmos_rvt  l=20n  nfin=40
+NP4    SPINE0 N3     VDD    VDD  pmos_rvt   l=20n  nfin=40
+NN4    SPINE0 N3     VSS    VSS  nmos_rvt   l=20n  nfin=40
 
 * ---------------------------------------------------------------- spine stub
 * three pi sections of 33.3 ohm and 6.67 fF, shared end caps merged
@@ -31,8 +40,28 @@ CS3    CLKOUT VSS    {3.333e-15*cscale}
 
 * ---------------------------------------------------------------- receiver
 * 46 fins a side give about 5 fF of switching gate charge
-NPR    RXOUT  CLKOUT VDD  VDD  pmos_rvt  l=20n  nfin=46
-NNR    RXOUT  CLKOUT VSS  VSS  nmos_rvt  l=20n  nfin=46
+NPR    RXOUT  CLKOUT VDD    VDD  pmos_rvt   l=20n  nfin=46
+NNR    RXOUT  CLKOUT VSS    VSS  nmos_rvt   l=20n  nfin=46
+
+* ---------------------------------------------------------------- duty sense
+* 100 kOhm loads the stub's end by under 0.1% of its drive
+RAVG   CLKOUT AVG    {40e3*rscale}
+CAVG   AVG    VSS    {20e-15*cscale}
+* VDD/2 from an equal pair, so the ratio holds over the passive corners
+RREFH  VDD    REF    {200e3*rscale}
+RREFL  REF    VSS    {200e3*rscale}
+CREF   REF    VSS    {5e-15*cscale}
+
+* ---------------------------------------------------------------- integrator
+* Long devices give the gain that holds the residual error under 0.5 points.
+* 16 input fins keep the pair's offset near 4 mV a sigma.
+NM1    MIRROR REF    TAIL   VSS  nmos_slvt  l=100n nfin=16
+NM2    VADJ   AVG    TAIL   VSS  nmos_slvt  l=100n nfin=16
+NM3    MIRROR MIRROR VDD    VDD  pmos_rvt   l=100n nfin=8
+NM4    VADJ   MIRROR VDD    VDD  pmos_rvt   l=100n nfin=8
+* tail on the rail, a few uA
+NT     TAIL   VDD    VSS    VSS  nmos_rvt   l=100n nfin=1
+CADJ   VADJ   VSS    {80e-15*cscale}
 
 * ---------------------------------------------------------------- wire load
 CW1    N1     VSS    {cwire}
@@ -43,5 +72,12 @@ CW5    SPINE1 VSS    {cwire}
 CW6    SPINE2 VSS    {cwire}
 CW7    CLKOUT VSS    {cwire}
 CW8    RXOUT  VSS    {cwire}
+CW9    HEAD   VSS    {cwire}
+CW10   FOOT   VSS    {cwire}
+CW11   AVG    VSS    {cwire}
+CW12   REF    VSS    {cwire}
+CW13   MIRROR VSS    {cwire}
+CW14   VADJ   VSS    {cwire}
+CW15   TAIL   VSS    {cwire}
 
 .ends outbuf
