@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import numbers
 import re
 
 import numpy as np
@@ -154,7 +155,12 @@ def worst(duties):
     """(name, duty) of the duty farthest from 50%, the first one on a tie."""
     if not duties:
         raise DutyError("no duty values to pick the worst from")
-    name, _ = measure.worst({key: value - 50.0 for key, value in duties.items()})
+    offsets = {}
+    for key, value in duties.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise DutyError(f"duty of {key!r} is not a finite number: {value!r}")
+        offsets[key] = value - 50.0
+    name, _ = measure.worst(offsets)
     return name, float(duties[name])
 
 

@@ -1,0 +1,231 @@
+# ----------------------------------------------------------------------
+# test_duty.py  known-answer tests for the output duty bench
+# ----------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from luazi import duty  # noqa: E402
+
+VDD    = 0.7
+PERIOD = 1.0 / 6.0e9
+EDGE   = 12e-12
+PS     = 1e-12
+
+
+# ---------------------------------------------------------------- signals
+
+def clock(time, period, high):
+    """0 to VDD clock with linear edges, high for HIGH at mid-swing."""
+    phase = np.mod(time, period)
+    corners_t = [0.0, EDGE, high, high + EDGE, period]
+    corners_v = [0.0, VDD, VDD, 0.0, 0.0]
+    return np.interp(phase, corners_t, corners_v)
+
+
+def run_of(high_fraction, length=20e-9):
+    time = np.arange(0.0, length, 0.5 * PS)
+    return time, clock(time, PERIOD, high_fraction * PERIOD)
+
+
+# ---------------------------------------------------------------- worst pick
+
+def test_worst_picks_farthest_from_fifty_above():
+    assert duty.worst({"5ghz": 47.0, "7ghz": 54.0}) == ("7ghz", 54.0)
+    assert duty.worst({"7ghz": 54.0, "5ghz": 47.0}) == ("7ghz", 54.0)
+
+
+def test_worst_picks_farthest_from_fifty_below():
+    assert duty.worst({"5ghz": 44.5, "6ghz": 52.0}) == ("5ghz", 44.5)
+    assert duty.worst({"6ghz": 52.0, "5ghz": 44.5}) == ("5ghz", 44.5)
+
+
+def test_worst_is_not_the_largest_value():
+    # 51 is larger but 48 lies farther from 50
+    assert duty.worst({"a": 51.0, "b": 48.0}) == ("b", 48.0)
+    assert duty.worst({"b": 48.0, "a": 51.0}) == ("b", 48.0)
+
+
+def test_worst_takes_the_first_on_a_tie():
+    assert duty.worst({"a": 47.0, "b": 53.0}) == ("a", 47.0)
+    assert duty.worst({"b": 53.0, "a": 47.0}) == ("b", 53.0)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": float("nan")}, {"a": "50"}, {"a": None}])
+def test_worst_refuses_garbled_values(values):
+    with pytest.raises(ValueError):
+        duty.worst(values)
+
+
+# ---------------------------------------------------------------- settled duty
+
+@pytest.mark.parametrize("fraction", [0.40, 0.50, 0.57])
+def test_settled_duty_known_answer(fraction):
+    time, value = run_of(fraction)
+    found, drift = duty.settled_duty(time, value, VDD)
+    assert found == pytest.approx(100 * fraction, abs=0.05)
+    assert abs(drift) < 0.05
+
+
+def test_settled_duty_of_inverted_clock_is_the_complement():
+    time, value = run_of(0.40)
+    found, _ = duty.settled_duty(time, VDD - value, VDD)
+    assert found == pytest.approx(60.0, abs=0.05)
+
+
+def test_settled_duty_fails_while_still_moving():
+    time = np.arange(0.0, 20e-9, 0.5 * PS)
+    high = np.interp(time, [0.0, 20e-9], [0.40, 0.50]) * PERIOD
+    phase = np.mod(time, PERIOD)
+    value = np.where(phase < high, VDD, 0.0)
+    with pytest.raises(duty.DutyError, match="not settled"):
+        duty.settled_duty(time, value, VDD)
+
+
+def test_settled_duty_fails_on_a_short_run():
+    time, value = run_of(0.5, length=6e-9)
+    with pytest.raises(duty.DutyError, match="shorter"):
+        duty.settled_duty(time, value, VDD)
+
+
+def test_settled_duty_fails_on_a_stuck_clock():
+    time = np.arange(0.0, 20e-9, 0.5 * PS)
+    with pytest.raises(ValueError):
+        duty.settled_duty(time, np.full_like(time, VDD), VDD)
+
+
+def test_settled_duty_fails_on_nan():
+    time, value = run_of(0.5)
+    value[len(value) // 2] = np.nan
+    with pytest.raises(ValueError):
+        duty.settled_duty(time, value, VDD)
+
+
+# ---------------------------------------------------------------- trim node
+
+def test_trim_window_mean_and_ripple():
+    time = np.arange(0.0, 20e-9, 1 * PS)
+    trim = 0.35 + 0.002 * np.sin(2 * np.pi * 6e9 * time)
+    mean, ripple = duty.trim_window(time, trim, VDD)
+    assert mean == pytest.approx(0.35, abs=1e-4)
+    assert ripple == pytest.approx(0.004, rel=0.02)
+
+
+@pytest.mark.parametrize("level", [0.02, 0.68])
+def test_trim_window_fails_at_a_rail(level):
+    time = np.arange(0.0, 20e-9, 1 * PS)
+    with pytest.raises(duty.DutyError, match="rail"):
+        duty.trim_window(time, np.full_like(time, level), VDD)
+
+
+# ---------------------------------------------------------------- frequency
+
+def test_ring_frequency_known_answer():
+    time = np.arange(0.0, 3e-9, 0.5 * PS)
+    value = clock(time, 1 / 5.5e9, 0.45 / 5.5e9)
+    assert duty.ring_frequency(time, value, VDD, 1e-9) == pytest.approx(5.5e9, rel=1e-4)
+
+
+def test_ring_frequency_fails_without_oscillation():
+    time = np.arange(0.0, 3e-9, 0.5 * PS)
+    with pytest.raises(duty.DutyError, match="rising crossings"):
+        duty.ring_frequency(time, np.zeros_like(time), VDD, 1e-9)
+
+
+def test_next_point_moves_vctrl_by_the_relative_error():
+    band, vctrl = duty.next_point(10, 0.30, 6.0e9 / 1.07, 6.0e9, gain=0.7)
+    assert band == 10
+    assert vctrl == pytest.approx(0.40, abs=1e-9)
+    band, vctrl = duty.next_point(10, 0.30, 6.0e9 * 1.035, 6.0e9, gain=0.7)
+    assert vctrl == pytest.approx(0.30 + (1 / 1.035 - 1) / 0.7, abs=1e-9)
+    assert vctrl < 0.30
+
+
+def test_next_point_changes_band_outside_the_control_range():
+    assert duty.next_point(10, 0.45, 5.0e9, 6.0e9, gain=0.7) == (11, pytest.approx(0.325))
+    assert duty.next_point(10, 0.20, 7.0e9, 6.0e9, gain=0.7) == (9, pytest.approx(0.325))
+
+
+def test_next_point_fails_past_the_last_band():
+    with pytest.raises(duty.DutyError, match="no band"):
+        duty.next_point(15, 0.45, 5.0e9, 7.0e9, gain=0.7)
+
+
+def test_next_point_refuses_a_negative_frequency():
+    with pytest.raises(duty.DutyError):
+        duty.next_point(10, 0.3, -6e9, 6e9)
+
+
+# ---------------------------------------------------------------- deck
+
+def test_deck_presets_the_trim_node_and_sets_the_band():
+    text = duty.deck("h.sp", "n.sp", 6, 0.28, VDD, 2e-12, 20e-9, "x.dat", preset=0.35)
+    assert f"v({duty.TRIM_NODE})=0.3500" in text
+    assert "VBAND2 band2 0 {vdd}" in text and "VBAND1 band1 0 {vdd}" in text
+    assert "VBAND3 band3 0 0" in text and "VBAND0 band0 0 0" in text
+    assert "wrdata x.dat" in text
+
+
+def test_deck_refuses_a_wrong_band():
+    with pytest.raises(duty.DutyError):
+        duty.deck("h.sp", "n.sp", 16, 0.28, VDD, 2e-12, 20e-9, "x.dat")
+
+
+# ---------------------------------------------------------------- mismatch
+
+NETLIST = """* cells
+.subckt other A B
+NX1 A B 0 0 nmos_rvt l=20n nfin=4
+.ends other
+.subckt outbuf VDD VSS OSC_O CLKOUT
+NP1 N1 OSC_O VDD VDD pmos_rvt l=20n nfin=1
+NN1 N1 OSC_O VSS VSS nmos_slvt l=100n nfin=16
+R1  N1 VSS 1k
+.ends outbuf
+"""
+
+
+def shifts(text):
+    return [float(line.split("delvtrand=")[1]) for line in text.splitlines() if "delvtrand=" in line]
+
+
+def test_mismatch_draws_each_device_at_its_own_sigma():
+    text = duty.mismatched(NETLIST, "outbuf", seed=3)
+    generator = np.random.default_rng(3)
+    expected = [generator.normal(0, 12e-3 / math.sqrt(1)), generator.normal(0, 12e-3 / math.sqrt(16))]
+    assert shifts(text) == pytest.approx(expected, rel=1e-5)
+    assert text.startswith(".subckt outbuf") and "NX1" not in text and "R1  N1 VSS 1k" in text
+
+
+def test_mismatch_repeats_with_its_seed_and_moves_with_another():
+    assert duty.mismatched(NETLIST, "outbuf", 1) == duty.mismatched(NETLIST, "outbuf", 1)
+    assert shifts(duty.mismatched(NETLIST, "outbuf", 1)) != shifts(duty.mismatched(NETLIST, "outbuf", 2))
+
+
+def test_mismatch_sigma_scales_with_the_root_of_fins():
+    draws = np.array([shifts(duty.mismatched(NETLIST, "outbuf", seed)) for seed in range(400)])
+    assert np.std(draws[:, 0]) == pytest.approx(12e-3, rel=0.15)
+    assert np.std(draws[:, 1]) == pytest.approx(3e-3, rel=0.15)
+
+
+def test_mismatch_fails_without_the_cell():
+    with pytest.raises(duty.DutyError, match="no subcircuit"):
+        duty.mismatched(NETLIST, "nocell", 1)
+
+
+def test_mismatch_fails_on_a_device_without_fins():
+    garbled = NETLIST.replace("l=20n nfin=1", "l=20n")
+    with pytest.raises(duty.DutyError, match="fin count"):
+        duty.mismatched(garbled, "outbuf", 1)
+
+
+def test_mismatch_refuses_a_second_draw():
+    twice = duty.mismatched(NETLIST, "outbuf", 1)
+    with pytest.raises(duty.DutyError, match="already"):
+        duty.mismatched(twice, "outbuf", 2)
