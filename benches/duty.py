@@ -17,9 +17,9 @@ from luazi import duty, measure, ngspice  # noqa: E402
 TIMEOUT_S = 600
 
 
-def simulate(header, netlist, folder, name, band, vctrl, vdd, step, stop, preset, mismatch):
+def simulate(header, netlist, folder, name, band, vctrl, vdd, step, stop, preset):
     out = f"{name}.dat"
-    text = duty.deck(header, netlist, band, vctrl, vdd, step, stop, out, preset, mismatch)
+    text = duty.deck(header, netlist, band, vctrl, vdd, step, stop, out, preset)
     ngspice.run(text, folder, name, stop_time=stop, timeout=TIMEOUT_S)
     time_s, data = measure.read_wrdata(Path(folder) / out, duty.SIGNALS)
     (Path(folder) / out).unlink()
@@ -31,7 +31,7 @@ def tune(header, netlist, folder, label, start, target, vdd, step, notes):
     band, vctrl = start
     for attempt in range(4):
         time_s, data = simulate(header, netlist, folder, f"freq_{label}_{attempt}", band, vctrl, vdd,
-                                step, duty.FREQ_TIME, None, None)
+                                step, duty.FREQ_TIME, None)
         frequency = duty.ring_frequency(time_s, data["v(osc_d)"], vdd, duty.FREQ_FROM)
         notes.append(f"{label}: band {band} VCTRL {vctrl:.4f} V gives {frequency / 1e9:.4f} GHz")
         if abs(frequency / target - 1) <= duty.FREQ_TOLERANCE:
@@ -40,10 +40,10 @@ def tune(header, netlist, folder, label, start, target, vdd, step, notes):
     raise duty.DutyError(f"{label}: no point within {duty.FREQ_TOLERANCE:.1%} of {target / 1e9:g} GHz")
 
 
-def measure_target(header, netlist, folder, label, start, target, vdd, step, mismatch, notes):
+def measure_target(header, netlist, folder, label, start, target, vdd, step, notes):
     band, vctrl = tune(header, netlist, folder, label, start, target, vdd, step, notes)
     time_s, data = simulate(header, netlist, folder, f"duty_{label}", band, vctrl, vdd, step,
-                            duty.RUN_TIME, vdd / 2, mismatch)
+                            duty.RUN_TIME, vdd / 2)
     frequency = duty.ring_frequency(time_s, data["v(osc_d)"], vdd, duty.RUN_TIME - duty.WINDOW)
     if abs(frequency / target - 1) > duty.FREQ_TOLERANCE:
         raise duty.DutyError(f"{label}: the duty run ran at {frequency / 1e9:.4f} GHz")
@@ -56,22 +56,28 @@ def measure_target(header, netlist, folder, label, start, target, vdd, step, mis
 def main():
     parser = argparse.ArgumentParser(description="output duty at the stub's end")
     parser.add_argument("--seed", type=int, help="mismatch on every outbuf device, this seed")
+    parser.add_argument("--ghz", type=float, nargs="+", help="these of 5, 6 and 7 GHz only")
     args = parser.parse_args()
 
     started = time.time()
     header, netlist, folder = ngspice.environment_header()
     vdd = ngspice.corner_vdd()
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    targets = duty.TARGETS_HZ
+    if args.ghz:
+        targets = [value * 1e9 for value in args.ghz]
+        if any(target not in duty.TARGETS_HZ for target in targets):
+            raise duty.DutyError(f"--ghz takes 5, 6 or 7, got {args.ghz}")
     if corner not in duty.START_POINTS:
         raise duty.DutyError(f"no start points for corner {corner!r}")
 
     # ---------------------------------------------------------------- mismatch copy
-    mismatch = None
     if args.seed is not None:
         folder = folder / f"seed{args.seed}"
         folder.mkdir(parents=True, exist_ok=True)
-        mismatch = folder / "outbuf_mismatch.sp"
-        mismatch.write_text(duty.mismatched(Path(netlist).read_text(), "outbuf", args.seed))
+        copy = folder / "cells_mismatch.spice"
+        copy.write_text(duty.mismatched(Path(netlist).read_text(), "outbuf", args.seed))
+        netlist = copy
 
     # ---------------------------------------------------------------- each frequency
     # A corner that stops with 'timestep too small' is redone whole at the
@@ -79,11 +85,11 @@ def main():
     notes, results = [], {}
     for step in duty.STEPS:
         try:
-            for target in duty.TARGETS_HZ:
+            for target in targets:
                 label = f"{target / 1e9:.0f}ghz"
                 start = duty.START_POINTS[corner][target]
                 results[label] = measure_target(header, netlist, folder, label, start, target, vdd,
-                                                step, mismatch, notes)
+                                                step, notes)
             break
         except ngspice.StepFailure as failure:
             notes.append(f"step {step * 1e12:g} ps: {failure}")

@@ -42,13 +42,12 @@ class DutyError(ValueError):
 
 # ---------------------------------------------------------------- deck
 
-def deck(header, netlist, band, vctrl, vdd, step, stop, out, preset=None, mismatch=None):
+def deck(header, netlist, band, vctrl, vdd, step, stop, out, preset=None):
     """Ring open loop with its real loads, the output buffer and the stub.
 
     The ring's taps feed the prescaler and sampler as in the PLL, so that
     its frequency matches the osc bench. PRESET sets the trim node at the
-    start. MISMATCH is a file holding a mismatched outbuf, which replaces
-    the netlist's own because a later .subckt of one name wins."""
+    start."""
     if not 0 <= band <= 15:
         raise DutyError(f"band {band} is outside 0 to 15")
     if not 0.0 <= vctrl <= vdd:
@@ -62,7 +61,6 @@ def deck(header, netlist, band, vctrl, vdd, step, stop, out, preset=None, mismat
         f"* output duty, band {band} at VCTRL {vctrl:.4f} V",
         f".include {header}",
         f".include {netlist}",
-        *([f".include {mismatch}"] if mismatch else []),
         "",
         "VDD    vdd    0  {vdd}",
         "VEN    en     0  {vdd}",
@@ -167,9 +165,10 @@ def worst(duties):
 # ---------------------------------------------------------------- mismatch
 
 def mismatched(netlist_text, cell, seed, sigma=SIGMA_VT):
-    """The subcircuit CELL of a netlist with a seeded delvtrand on every device.
+    """The netlist with a seeded delvtrand on every device of the subcircuit CELL.
 
-    Each threshold shift is drawn at SIGMA over the root of the fin count."""
+    Each threshold shift is drawn at SIGMA over the root of the fin count.
+    Every other line is kept as it was."""
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*", netlist_text)
     if not match:
         raise DutyError(f"no subcircuit {cell!r} in the netlist")
@@ -185,4 +184,4 @@ def mismatched(netlist_text, cell, seed, sigma=SIGMA_VT):
             shift = generator.normal(0.0, sigma / math.sqrt(int(fins.group(1))))
             line = f"{line} delvtrand={shift:.6e}"
         lines.append(line)
-    return "\n".join(lines) + "\n"
+    return netlist_text[:match.start()] + "\n".join(lines) + netlist_text[match.end():]

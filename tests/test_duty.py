@@ -200,7 +200,9 @@ def test_mismatch_draws_each_device_at_its_own_sigma():
     generator = np.random.default_rng(3)
     expected = [generator.normal(0, 12e-3 / math.sqrt(1)), generator.normal(0, 12e-3 / math.sqrt(16))]
     assert shifts(text) == pytest.approx(expected, rel=1e-5)
-    assert text.startswith(".subckt outbuf") and "NX1" not in text and "R1  N1 VSS 1k" in text
+    untouched = NETLIST.split(".subckt outbuf")[0]
+    assert text.startswith(untouched) and "NX1 A B 0 0 nmos_rvt l=20n nfin=4\n" in text
+    assert "R1  N1 VSS 1k" in text and text.rstrip().endswith(".ends outbuf")
 
 
 def test_mismatch_repeats_with_its_seed_and_moves_with_another():
