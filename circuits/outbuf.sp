@@ -15,7 +15,7 @@ NN1T   N1     OSC_O  FOOT   VSS  nmos_rvt   l=20n  nfin=8
 * slvt so that the trim still acts with VADJ near either rail
 NPH    HEAD   VADJ   VDD    VDD  pmos_slvt  l=20n  nfin=8
 NNF    FOOT   VADJ   VSS    VSS  nmos_slvt  l=20n  nfin=8
-* slows N1 so that the trimmed delays span about 30 ps at ff
+* slows N1, so that VADJ of 0.15 to 0.55 V spans about 31 to 63% at ff
 CN1    N1     VSS    {4e-15*cscale}
 
 * ---------------------------------------------------------------- taper
@@ -44,7 +44,7 @@ NPR    RXOUT  CLKOUT VDD    VDD  pmos_rvt   l=20n  nfin=46
 NNR    RXOUT  CLKOUT VSS    VSS  nmos_rvt   l=20n  nfin=46
 
 * ---------------------------------------------------------------- duty sense
-* 100 kOhm loads the stub's end by under 0.1% of its drive
+* averages over 0.8 ns and draws under 9 uA from the stub's end
 RAVG   CLKOUT AVG    {40e3*rscale}
 CAVG   AVG    VSS    {20e-15*cscale}
 * VDD/2 from an equal pair, so the ratio holds over the passive corners
@@ -53,14 +53,16 @@ RREFL  REF    VSS    {200e3*rscale}
 CREF   REF    VSS    {5e-15*cscale}
 
 * ---------------------------------------------------------------- integrator
-* Long devices give the gain that holds the residual error under 0.5 points.
-* 16 input fins keep the pair's offset near 4 mV a sigma.
-NM1    MIRROR REF    TAIL   VSS  nmos_slvt  l=100n nfin=16
-NM2    VADJ   AVG    TAIL   VSS  nmos_slvt  l=100n nfin=16
-NM3    MIRROR MIRROR VDD    VDD  pmos_rvt   l=100n nfin=8
-NM4    VADJ   MIRROR VDD    VDD  pmos_rvt   l=100n nfin=8
-* tail on the rail, a few uA
+* Long devices hold AVG within 3 mV of REF over the trim range. 16 input
+* fins keep the pair's offset near 4 mV a sigma.
+NI1    MIRROR REF    TAIL   VSS  nmos_slvt  l=100n nfin=16
+NI2    VADJ   AVG    TAIL   VSS  nmos_slvt  l=100n nfin=16
+NL1    MIRROR MIRROR VDD    VDD  pmos_rvt   l=100n nfin=8
+NL2    VADJ   MIRROR VDD    VDD  pmos_rvt   l=100n nfin=8
+* gate on the rail, since no bias line reaches this block
 NT     TAIL   VDD    VSS    VSS  nmos_rvt   l=100n nfin=1
+* Returns only to VSS, so that an .ic on VADJ is its start value. It sets
+* settling near 8 ns with the 0.8 ns average.
 CADJ   VADJ   VSS    {80e-15*cscale}
 
 * ---------------------------------------------------------------- wire load
