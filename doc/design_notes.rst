@@ -335,3 +335,148 @@ it to the middle.
 The kit's cell netlists use M devices, which ngspice does not bind to the
 OSDI model. The sign-off tool renames them. Scratch benches need a copy with
 the devices renamed to N and W removed.
+
+2.9 Output duty correction
+--------------------------
+
+The output buffer now holds the duty cycle at the stub's end with a slow
+loop, which replaces the 1:4 first stage of section 2.7. The ring still
+starves only its pull-down and is unchanged.
+
+The first stage has fixed legs of 1 P and 2 N fins and trimmed legs of 8
+fins a side. The trimmed legs' slvt header and footer share one gate, VADJ,
+so that a rising VADJ strengthens the pull-down and weakens the pull-up
+together and raises the duty at CLKOUT. The fixed legs keep N1 switching at
+either end of VADJ's range, and a 4 fF capacitor on N1 makes the trimmed
+delays a useful part of the period. The taper, the stub and the receiver are
+as before. CLKOUT is averaged by an RC and compared with VDD/2 by a
+five-transistor integrator, whose output is VADJ. The table below gives the
+loop's parts. Resistors scale with rscale and capacitors with cscale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Reason
+   * - Average (RAVG, CAVG)
+     - 40 kOhm, 20 fF
+     - 0.8 ns, fast enough for a short settling, 0.4 to 3.6 mV of ripple left on VADJ
+   * - Reference (RREFH, RREFL, CREF)
+     - 2 x 200 kOhm, 5 fF
+     - the ratio holds over the passive corners
+   * - Input pair (NI1, NI2)
+     - slvt, 16 fins, l = 100 nm
+     - about 4 mV of offset a sigma, works at VDD/2 and 0.665 V
+   * - Mirror (NL1, NL2)
+     - rvt, 8 fins, l = 100 nm
+     - gain that holds AVG within 3 mV of REF
+   * - Tail (NT)
+     - rvt, 1 fin, l = 100 nm, gate on VDD
+     - no bias line reaches the buffer
+   * - Integrating capacitor (CADJ)
+     - 80 fF to VSS
+     - settles in about 8 ns from VDD/2
+
+CADJ returns only to VSS, so that an .ic on VADJ (xobuf.vadj in the duty
+bench, xpll.xoutbuf.vadj in the loop deck) is its start value. The lock run
+sets none, so VADJ starts there from 0 V. In scratch runs of the duty bench's
+deck (transistors, 24 ns) the duty came within 0.3 points of its settled
+value after 12 ns at tt and 6.0 GHz from 0 V, after 8 ns at ff and 5.0 GHz
+from 0 V, and after 14 ns at ss and 7.0 GHz from VDD.
+
+The duty bench (benches/duty.py) runs the ring open loop with its real
+loads (sampler, prescaler and its flip-flop) and the output buffer with its
+stub, at the band and VCTRL that give 5.0, 6.0 and 7.0 GHz at the corner.
+A table holds a start point for each, one 3 ns run checks the frequency, and
+VCTRL is corrected from the tuning gain until it is within 1.5%. The duty
+run then starts VADJ at VDD/2 and runs 20 ns. The duty is the mean over the
+last 4 ns, and the run fails if it moved by more than 0.3 points from the
+4 ns before, if VADJ ends within 50 mV of a rail, or if the ring left the
+1.5% band. A corner that stops with 'timestep too small' is redone at the
+next smaller step (2.5, 2.0 then 1.5 ps). The table below gives the figures
+of `signoff sim signoff/luazi_clock.toml duty --corner tt,ss,ff -j 1` and of
+the same bench at ss with `-D wire=double` (transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5.0 GHz (%)
+     - 6.0 GHz (%)
+     - 7.0 GHz (%)
+     - Worst (%)
+     - VADJ at 5, 6, 7 GHz (V)
+     - CPU (s)
+   * - tt
+     - 50.14
+     - 50.26
+     - 50.38
+     - 50.38
+     - 0.379, 0.359, 0.343
+     - 146
+   * - ss
+     - 50.64
+     - 50.87
+     - 51.10
+     - 51.10
+     - 0.329, 0.310, 0.295
+     - 161
+   * - ff
+     - 49.86
+     - 49.98
+     - 50.08
+     - 49.86
+     - 0.443, 0.420, 0.401
+     - 162
+   * - ss, doubled wire load
+     - 50.66
+     - 50.88
+     - 51.11
+     - 51.11
+     - 0.328, 0.309, 0.294
+     - 103
+
+The ff corner ran at 2 ps after its first 2.5 ps run stopped (section 1.5).
+The doubled wire load moved no figure by more than 0.02 points, against the
+design review's estimate of at least 1.1 points for the old stage. The rest from 50% is the integrator's
+finite gain and the difference between the waveform's mean and its
+mid-swing crossings, which grows with frequency as the edges take a larger
+part of the period.
+
+Mismatch was run by hand with `benches/duty.py --seed N --ghz F` in the run
+folders of the ss and ff corners. It puts a seeded delvtrand on every device
+of the output buffer at 12 mV over the root of its fin count. Ten seeds at ss
+and 7.0 GHz gave 50.32 to 52.15% (seed 9 the highest), and six seeds at ff
+and 5.0 GHz gave 49.30 to 50.22% (transistors). As a check of the mechanism,
+20 mV on NI2 alone moved the duty at ss and 7.0 GHz from 51.10 to 48.20%,
+which is the 3.0 points that 20 mV makes of 0.665 V.
+
+The trimmed stage costs edge rate and a little power. At tt and 6.0 GHz
+(scratch run with a second copy of the buffer on its own supply,
+transistors) N1 rises in 44 ps and falls in 23 ps (10 to 90%), against 25
+and 6 ps with the 1:4 stage, and the buffer draws 191 uA against 159 uA. The buffer's own noise has not been estimated. The lock
+run's duty at 6.0 GHz (loop bench) has not been run with this buffer.
+
+Failures met on the way, each from scratch runs of the same deck
+(transistors):
+
+- A starved stage with only the trimmed legs (rvt, 4 fins) was far too
+  steep. At tt and 6.1 GHz it gave 31.9% at VADJ = 0.35 V, and N1 stuck
+  at a rail at 0.30 and 0.40 V. Fix: fixed legs in parallel and slvt header and
+  footer, so that the strength ratio stays bounded.
+- Fixed legs with no added load on N1 moved the duty only from 39.4 to
+  44.8% over VADJ of 0.1 to 0.6 V at tt, because the sharp OSC_O edges left
+  the delays small. Fix: 4 fF on N1.
+- Balanced fixed legs (2 and 2 fins) with 6-fin trimmed legs and 2 fF
+  reached only 46.8% at the top
+  of VADJ's range at ff and 6.2 GHz. Fix: fixed legs of 1 P and 2 N fins,
+  8-fin trimmed legs and 4 fF, which span about 31 to 63% at ff and 5.5 GHz.
+- The first loop had 80 fF from VADJ to each rail, so that a cold start
+  would sit at VDD/2, 100 kOhm and 20 fF in the average and 20 fF on REF.
+  With uic ngspice starts VDD at 0 V, so VDD's first step lifted a preset
+  VADJ of 0.35 V to 0.69 V. REF took 8 ns to rise, and the duty swung from
+  42.9 to 51.6% and settled only after 22 ns. Fix: CADJ to VSS alone,
+  40 kOhm and 5 fF, which settle in 8 ns from the preset.
+- The FF models stopped the first 2.5 ps run at ff with 'timestep too
+  small', as in section 1.5. Fix: the bench redoes the corner at 2 ps.
