@@ -8,8 +8,10 @@
 * VADJ strengthens the pull-down and weakens the pull-up as it rises, which
 * raises the duty at CLKOUT. The fixed legs keep N1 moving at either end of
 * the range, so the loop never sees a stuck stage.
+* fixed legs at 1:2 settle VADJ near VDD/2 at tt
 NP1F   N1     OSC_O  VDD    VDD  pmos_rvt   l=20n  nfin=1
 NN1F   N1     OSC_O  VSS    VSS  nmos_rvt   l=20n  nfin=2
+* trimmed legs of 8 fins reach 50% at ff and 5.0 GHz
 NP1T   N1     OSC_O  HEAD   VDD  pmos_rvt   l=20n  nfin=8
 NN1T   N1     OSC_O  FOOT   VSS  nmos_rvt   l=20n  nfin=8
 * slvt so that the trim still acts with VADJ near either rail
