@@ -455,8 +455,11 @@ which is the 3.0 points that 20 mV makes of 0.665 V.
 The trimmed stage costs edge rate and a little power. At tt and 6.0 GHz
 (scratch run with a second copy of the buffer on its own supply,
 transistors) N1 rises in 44 ps and falls in 23 ps (10 to 90%), against 25
-and 6 ps with the 1:4 stage, and the buffer draws 191 uA against 159 uA. The buffer's own noise has not been estimated. The lock
-run's duty at 6.0 GHz (loop bench) has not been run with this buffer.
+and 6 ps with the 1:4 stage, and the buffer draws 191 uA against 159 uA. The buffer's own noise has not been estimated. In lock at
+6.0 GHz (`signoff sim signoff/luazi_clock.toml loop --corner tt`, transistors)
+CLKOUT is at 50.26% against 49.7% with the 1:4 stage, and the PLL draws
+0.952 mW against 0.93 mW. The lock runs at ss and ff were not run with this
+buffer.
 
 Failures met on the way, each from scratch runs of the same deck
 (transistors):
