@@ -11,20 +11,20 @@ RREF VRR   VREF  {50k*rscale}                            $ filters gate kick fro
 CREF VREF  VSS   {50f*cscale}
 
 * ---------------------------------------------------------------- core
-* separate tails, gm_u = 1/(8 (RDEG + 2/gm_pair)); the pair runs in weak
+* separate tails, gm_u = 2/(11 (RDEG + 2/gm_pair)); the pair runs in weak
 * inversion on the bias current, so 2/gm_pair tracks R as RDEG does
 NIA  DA    VREF  SA    VSS  nmos_slvt  l=20n  nfin=6     $ low density for a low Vgs at VS = VREF-0.2
 NIB  DB    VS    SB    VSS  nmos_slvt  l=20n  nfin=6
-RDEG SA    SB    {98k*rscale}                            $ sets gm_u, 0.68 uS at tt
+RDEG SA    SB    {98k*rscale}                            $ sets gm_u, 0.90 uS at tt
 NTA  SA    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=1     $ tail, about 0.8 uA from VBN
 NTB  SB    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=1
-NDA  DA    DA    VDD   VDD  pmos_lvt   l=60n  nfin=16    $ diode, 16 units
-NDB  DB    DB    VDD   VDD  pmos_lvt   l=60n  nfin=16
-NMB  NG    DB    VDD   VDD  pmos_lvt   l=60n  nfin=16    $ copies the VS-side current down
-NDN  NG    NG    VSS   VSS  nmos_lvt   l=60n  nfin=16    $ diode, 16 units
+NDA  DA    DA    VDD   VDD  pmos_lvt   l=60n  nfin=11    $ diode, 11 units, slices copy at 16/11 for loop gain
+NDB  DB    DB    VDD   VDD  pmos_lvt   l=60n  nfin=11
+NMB  NG    DB    VDD   VDD  pmos_lvt   l=60n  nfin=11    $ copies the VS-side current down
+NDN  NG    NG    VSS   VSS  nmos_lvt   l=60n  nfin=11    $ diode, 11 units
 
 * ---------------------------------------------------------------- output slices
-* gm = gm_core*(8+TRIM)/16, binary slices by fin count
+* gm = gm_core*(8+TRIM)/11, binary slices by fin count
 NPS  PSUM  DA    VDD   VDD  pmos_lvt   l=60n  nfin=8
 NP0  PE0   DA    VDD   VDD  pmos_lvt   l=60n  nfin=1
 NP1  PE1   DA    VDD   VDD  pmos_lvt   l=60n  nfin=2
