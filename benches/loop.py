@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# loop.py  lock run of the whole transistor PLL
+# loop.py  lock runs of the transistor PLL
 # ----------------------------------------------------------------------
 
+import argparse
 import dataclasses
+import resource
 import sys
 from pathlib import Path
 
@@ -13,70 +15,176 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from luazi import loop, ngspice, osc  # noqa: E402
 
-VM = 0.325
-KV_SPAN = 0.02
+VM        = 0.325
+KV_SPAN   = 0.02
+RING_KICK = {"tap1": 0.0}
+
+WHOLE_RUN   = "lock run, whole transistor deck"
+SETTLE_RUN  = "settling run, behavioural ring and prescaler, every other block transistors"
+TENFOLD_RUN = "tenfold run, whole transistor deck started in lock"
+OPEN_RUN    = "open-loop runs, whole transistor deck"
+OSC_RUN     = "oscillator deck, transistors"
 
 
-def lock_run(header, netlist, folder, preset, kv, notes):
-    ring_kick = {"tap1": 0.0}
-    vlock, frequency, first = loop.find_lock_point(header, netlist, folder, preset, kv, ring_kick, notes)
+# ---------------------------------------------------------------- oscillator deck
+def band_frequency(sweep, band):
+    """f(band, VM), the run sized from the nearest band already measured."""
+    known = {b: f for (b, v), (f, _) in sweep.results.items() if v == VM}
+    if band in known:
+        return known[band]
+    if not known:
+        return sweep.frequency(band, VM)
+    near = min(known, key=lambda b: (abs(b - band), b))
+    estimate = known[near] * osc.CODE_RATIO ** (band - near)
+    return sweep.frequency(band, VM, bounds=(estimate * osc.BAND_RATIO, estimate / osc.BAND_RATIO))
 
+
+def band_search(sweep):
+    """The logic's band search at VM: a binary search from the top bit, then the neighbour across the target."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if band_frequency(sweep, code | bit) <= loop.TARGET_HZ:
+            code |= bit
+    near = [code] + ([code + 1] if code < 15 else [])
+    return min(near, key=lambda band: abs(band_frequency(sweep, band) - loop.TARGET_HZ))
+
+
+def oscillator_gain(sweep, band, vctrl, estimate):
+    """Kv (Hz/V) from two runs KV_SPAN either side of VCTRL, both at one step."""
+    bounds = (1.1 * estimate, estimate / 1.1)
+    low = sweep.frequency(band, vctrl - KV_SPAN, bounds=bounds)
+    high = sweep.frequency(band, vctrl + KV_SPAN, bounds=bounds)
+    return (high - low) / (2 * KV_SPAN)
+
+
+# ---------------------------------------------------------------- runs
+def lock_run(header, netlist, folder, preset, first, *, length, timeout, ring_kick, model=None, name="lock"):
     # Moving the reference later by (first - offset) puts the first sampling
     # instant START_OFFSET ahead of the ring's rising crossing. The ring runs
     # free of the reference until the pump first acts, so the shift is exact.
     delay = preset.delay + first - loop.START_OFFSET
-    preset = dataclasses.replace(preset, vctrl=vlock, delay=delay)
+    preset = dataclasses.replace(preset, delay=delay)
+    out = f"{name}.dat"
+    ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=length, ring_kick=ring_kick, out=out, model=model),
+                folder, name, stop_time=length, timeout=timeout)
+    values, samples, errors = loop.figures(folder / out, ngspice.corner_vdd())
+    (folder / out).unlink()
+    return values, samples, errors
 
-    ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=loop.LOCK_TIME, ring_kick=ring_kick,
-                          out="lock.dat"), folder, "lock", stop_time=loop.LOCK_TIME, timeout=loop.LOCK_TIMEOUT)
-    values, samples, errors = loop.figures(folder / "lock.dat", ngspice.corner_vdd())
-    (folder / "lock.dat").unlink()
-    return values, samples, errors, vlock, frequency
+
+def tenfold_run(header, netlist, folder, preset, first, settled):
+    """Ten reference cycles of the whole deck from the open-loop preset, TENFOLD_OFFSET late of the settled phase."""
+    delay = preset.delay + first - (settled + loop.TENFOLD_OFFSET)
+    preset = dataclasses.replace(preset, delay=delay)
+    stop = delay + (loop.TENFOLD_CYCLES + 1) / loop.REFERENCE_HZ + 0.5e-9
+    signals = loop.SIGNALS + loop.FILTER_SIGNALS
+    ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=stop, ring_kick=RING_KICK, out="tenfold.dat",
+                          signals=signals), folder, "tenfold", stop_time=stop, timeout=loop.LOCK_TIMEOUT)
+    c1, c2 = loop.corner_capacitors()
+    values = loop.tenfold_figures(folder / "tenfold.dat", ngspice.corner_vdd(), settled, c1, c2, after=delay)
+    (folder / "tenfold.dat").unlink()
+    return values
 
 
-def main():
-    header, netlist, folder = ngspice.environment_header()
-    notes = []
+def presets_at_working_step(header, netlist, folder, preset, kv, ring_kick, notes, model=None, name="open"):
+    """C1 preset by open-loop runs at the first step of loop.STEPS that runs clean.
 
-    # ---------------------------------------------------------------- band
-    scan = osc.frequency_table([(band, VM) for band in range(16)], folder=folder / "bands")
-    band = min(range(16), key=lambda code: abs(scan[(code, VM)] - loop.TARGET_HZ))
-
-    # ---------------------------------------------------------------- oscillator gain and trim
-    local = osc.frequency_table([(band, VM - KV_SPAN), (band, VM + KV_SPAN)], folder=folder / "gain")
-    kv = (local[(band, VM + KV_SPAN)] - local[(band, VM - KV_SPAN)]) / (2 * KV_SPAN)
-    trim = loop.trim_code(kv)
-    guess = VM + (loop.TARGET_HZ - scan[(band, VM)]) / kv
-
-    # ---------------------------------------------------------------- preset and lock run
-    # The FF models below room temperature stop some runs with 'timestep too
-    # small' at a 3 ps step, so such a corner is redone whole at the next
-    # smaller step. The open-loop search and the lock run always share one step,
-    # because the ring's simulated frequency moves with it.
+    The FF models below room temperature stop the whole deck with 'timestep
+    too small' at 3 ps (design notes, section 1.5). The open-loop search and
+    the runs after it share one step, because the ring's simulated frequency
+    moves with it."""
     for step in loop.STEPS:
-        preset = loop.Preset(band=band, trim=trim, vctrl=guess, step=step)
+        trial = dataclasses.replace(preset, step=step)
         try:
-            values, samples, errors, vlock, frequency = lock_run(header, netlist, folder, preset, kv, notes)
-            break
+            vlock, frequency, first, found = loop.find_lock_point(header, netlist, folder, trial, kv, ring_kick,
+                                                                  notes, model, name)
+            return dataclasses.replace(trial, vctrl=vlock), frequency, first, found
         except ngspice.StepFailure as failure:
-            notes.append(f"step {step * 1e12:g} ps: {failure}")
+            notes.append(f"{name} at {step * 1e12:g} ps: {failure}")
+    raise ngspice.SimulationError("every step stopped with 'timestep too small': " + "; ".join(notes))
+
+
+def save_phase(folder, name, samples, errors):
+    np.savetxt(folder / name, np.column_stack([samples * 1e9, errors * 1e12]),
+               fmt="%.6f", delimiter=",", header="time_ns,phase_error_ps", comments="")
+
+
+# ---------------------------------------------------------------- bench
+def main():
+    parser = argparse.ArgumentParser(description="lock runs of luazi-clock at the corner of the environment")
+    parser.add_argument("--whole", action="store_true",
+                        help=f"one {loop.WHOLE_TIME * 1e6:g} us whole-deck lock run at the corner's working step")
+    args = parser.parse_args()
+    header, netlist, folder = ngspice.environment_header()
+    notes, figures = [], {}
+
+    # ---------------------------------------------------------------- band, gain and trim
+    sweep = osc.corner_sweep(folder / "osc")
+    band = band_search(sweep)
+    f_band = band_frequency(sweep, band)
+    kv = oscillator_gain(sweep, band, VM, f_band)
+    trim = loop.trim_code(kv)
+    guess = VM + (loop.TARGET_HZ - f_band) / kv
+    figures |= {"band": (band, OSC_RUN), "trim": (trim, OSC_RUN), "kv_ghz_per_v": (kv / 1e9, OSC_RUN)}
+
+    # ---------------------------------------------------------------- transistor preset
+    preset = loop.Preset(band=band, trim=trim, vctrl=guess)
+    preset, frequency, first, _ = presets_at_working_step(header, netlist, folder, preset, kv, RING_KICK, notes)
+    figures |= {"vctrl_preset_v": (preset.vctrl, OPEN_RUN), "f_open_ghz": (frequency / 1e9, OPEN_RUN),
+                "step_ps": (preset.step * 1e12, OPEN_RUN)}
+
+    if args.whole or preset.step >= loop.WHOLE_STEP:
+        # ---------------------------------------------------------------- whole-deck lock run
+        length, timeout = (loop.WHOLE_TIME, loop.WHOLE_TIMEOUT) if args.whole else (loop.LOCK_TIME, loop.LOCK_TIMEOUT)
+        values, samples, errors = lock_run(header, netlist, folder, preset, first, length=length,
+                                           timeout=timeout, ring_kick=RING_KICK)
+        save_phase(folder, "phase_error.csv", samples, errors)
+        run = WHOLE_RUN
+        for name in ("phase_error_ps", "start_error_ps", "start_error_signed_ps", "cycle_error",
+                     "cycle_error_signed", "power_mw", "duty_pct", "pulse_width_ps"):
+            figures[name] = (values[name], run)
+        figures["settled_phase_ps"] = (values["settled_mean_ps"], run)
+        figures["lock_time_ns"] = (length * 1e9, run)
     else:
-        raise ngspice.SimulationError("every step stopped with 'timestep too small': " + "; ".join(notes))
+        # ---------------------------------------------------------------- settling run
+        f_lock = sweep.frequency(band, preset.vctrl, bounds=(1.1 * frequency, frequency / 1.1))
+        kv_lock = oscillator_gain(sweep, band, preset.vctrl, f_lock)
+        for step in loop.STEPS:
+            model = loop.RingModel(frequency=frequency, vctrl=preset.vctrl, gain=kv_lock, step=step)
+            trial = dataclasses.replace(preset, step=step)
+            try:
+                vlock, _, model_first, _ = loop.find_lock_point(header, netlist, folder, trial, kv_lock,
+                                                                loop.PHASE_KICK, notes, model, "model_open")
+                model_preset = dataclasses.replace(trial, vctrl=vlock)
+                break
+            except ngspice.StepFailure as failure:
+                notes.append(f"behavioural deck at {step * 1e12:g} ps: {failure}")
+        else:
+            raise ngspice.SimulationError("the behavioural deck stopped at every step: " + "; ".join(notes))
+        values, samples, errors = lock_run(header, netlist, folder, model_preset, model_first,
+                                           length=loop.LOCK_TIME, timeout=loop.LOCK_TIMEOUT,
+                                           ring_kick=loop.PHASE_KICK, model=model, name="settle")
+        save_phase(folder, "phase_error.csv", samples, errors)
+        run = SETTLE_RUN
+        for name in ("phase_error_ps", "start_error_ps", "start_error_signed_ps", "cycle_error",
+                     "cycle_error_signed"):
+            figures[name] = (values[name], run)
+        figures |= {"settled_phase_ps": (values["settled_mean_ps"], run), "lock_time_ns": (loop.LOCK_TIME * 1e9, run),
+                    "model_kv_ghz_per_v": (kv_lock / 1e9, OSC_RUN),
+                    "model_vctrl_preset_v": (model_preset.vctrl, "open-loop runs, behavioural deck"),
+                    "model_step_ps": (model_preset.step * 1e12, "open-loop runs, behavioural deck")}
+
+        # ---------------------------------------------------------------- tenfold run
+        tenfold = tenfold_run(header, netlist, folder, preset, first, values["settled_mean_ps"] * 1e-12)
+        for name, value in tenfold.items():
+            figures[name] = (value, TENFOLD_RUN)
 
     (folder / "presets.txt").write_text("\n".join(notes) + "\n")
-    np.savetxt(folder / "phase_error.csv", np.column_stack([samples * 1e9, errors * 1e12]),
-               fmt="%.6f", delimiter=",", header="time_ns,phase_error_ps", comments="")
-    figures = {
-        "band": band, "trim": trim, "kv_ghz_per_v": kv / 1e9, "vctrl_preset_v": vlock,
-        "f_open_ghz": frequency / 1e9, "step_ps": step * 1e12, "start_error_ps": values["start_error_ps"],
-        "start_error_signed_ps": values["start_error_signed_ps"],
-        "settled_phase_ps": values["settled_mean_ps"], "phase_error_ps": values["phase_error_ps"],
-        "cycle_error": values["cycle_error"], "cycle_error_signed": values["cycle_error_signed"],
-        "power_mw": values["power_mw"], "duty_pct": values["duty_pct"],
-        "pulse_width_ps": values["pulse_width_ps"],
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+    figures["cpu_minutes"] = (cpu / 60, "this bench and its ngspice runs")
+    for name, (value, run) in figures.items():
+        print(f"{name} = {value:.6g}  ({run})")
 
 
 if __name__ == "__main__":

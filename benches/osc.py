@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# osc.py  oscillator bench, every band over the control range
+# osc.py  oscillator bench, band ends and prescaler range
 # ----------------------------------------------------------------------
 
 import csv
@@ -13,45 +13,83 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from luazi import osc  # noqa: E402
 
 BANDS      = range(16)
-VCTRL      = (0.15, 0.325, 0.50)
+LOW        = 0.15
+MIDDLE     = 0.325
+HIGH       = 0.50
 WINDOW_GHZ = (5.0, 7.0)
 CENTRE_GHZ = 6.0
 
 
-def nearest_centre(table):
-    return min(table, key=lambda point: abs(table[point][0] / 1e9 - CENTRE_GHZ))
+def high_end(sweep, band):
+    return sweep.results[(band, HIGH)][0]
 
 
-def gain_near_centre(table, band):
-    f_low, f_mid, f_high = (table[(band, v)][0] for v in VCTRL)
-    return osc.gain_per_volt(f_low, f_mid, f_high, VCTRL[0], VCTRL[-1])
+def low_end(sweep, band, reference):
+    """Low end of BAND, its run sized from the tuning ratio of the REFERENCE band."""
+    ratio = sweep.results[(reference, LOW)][0] / high_end(sweep, reference)
+    estimate = high_end(sweep, band) * ratio
+    return sweep.frequency(band, LOW, bounds=(1.05 * estimate, estimate / 1.1))
+
+
+def window_bands(sweep):
+    """Low ends of every band whose high end reaches 5.0 GHz, up to the first band that starts above 7.0 GHz."""
+    reaching = [band for band in BANDS if high_end(sweep, band) / 1e9 >= WINDOW_GHZ[0]]
+    if not reaching:
+        raise osc.OscError(f"no band reaches {WINDOW_GHZ[0]} GHz at VCTRL {HIGH} V")
+    inside, reference = [], 0
+    for band in reaching:
+        if low_end(sweep, band, reference) / 1e9 > WINDOW_GHZ[1]:
+            break
+        inside.append(band)
+        reference = band
+    return inside
 
 
 def main():
     started = time.time()
     header, netlist, folder, vdd = osc.corner_from_environment()
-    points = [(band, v) for band in BANDS for v in VCTRL]
-    table = osc.measure_points(points, header, netlist, folder / "osc", vdd)
+    sweep = osc.Sweep(header, netlist, folder / "osc", vdd)
+
+    # ---------------------------------------------------------------- fastest point of every band
+    # f rises with VCTRL, so each band's fastest point is at the top of the
+    # pump's compliance range, and the prescaler is checked there.
+    for band in reversed(BANDS):
+        sweep.measure(band, HIGH)
+
+    # ---------------------------------------------------------------- low ends
+    # The tuning range is well under 1.6 to 1, so band 0's run is sized from its
+    # high end, and every later band's from the band below it.
+    sweep.frequency(0, LOW, bounds=(high_end(sweep, 0), high_end(sweep, 0) / 1.6))
+    inside = window_bands(sweep)
+
+    ranges = {band: (sweep.results[(band, LOW)][0] / 1e9, sweep.results[(band, HIGH)][0] / 1e9)
+              for band in BANDS if (band, LOW) in sweep.results}
+    centre = min(inside or ranges, key=lambda band: abs(sum(ranges[band]) / 2 - CENTRE_GHZ))
+    estimate = sum(ranges[centre]) / 2 * 1e9
+    f_middle = sweep.frequency(centre, MIDDLE, bounds=(1.05 * estimate, estimate / 1.1))
+    table = {point: result for point, result in sweep.results.items()}
+    centre_vctrl = min((LOW, MIDDLE, HIGH), key=lambda v: abs(table[(centre, v)][0] / 1e9 - CENTRE_GHZ))
 
     with open(folder / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl", "f_ghz", "prescaler_ok"])
         for band, v in sorted(table):
             frequency, ok = table[(band, v)]
-            writer.writerow([band, f"{v:.3f}", f"{frequency / 1e9:.4f}", int(ok)])
+            writer.writerow([band, f"{v:.3f}", f"{frequency / 1e9:.4f}", "" if ok is None else int(ok)])
 
-    ranges = osc.band_ranges(table, BANDS, VCTRL)
-    failing = sorted({band for (band, _), (_, ok) in table.items() if not ok})
-    centre_band, centre_vctrl = nearest_centre(table)
+    failing = sorted(band for band in BANDS if not table[(band, HIGH)][1])
+    overlap = osc.least_overlap({band: ranges[band] for band in inside}, *WINDOW_GHZ)
+    gain = osc.gain_per_volt(table[(centre, LOW)][0], f_middle, table[(centre, HIGH)][0], LOW, HIGH)
 
     print(f"f_low_ghz = {ranges[0][0]:.4f}")
-    print(f"f_high_ghz = {ranges[15][1]:.4f}")
-    print(f"overlap_pct = {osc.least_overlap(ranges, *WINDOW_GHZ):.2f}")
-    print(f"f_max_ghz = {max(hi for _, hi in ranges.values()):.4f}")
+    print(f"f_high_ghz = {table[(15, HIGH)][0] / 1e9:.4f}")
+    print(f"overlap_pct = {overlap:.2f}")
+    print(f"f_max_ghz = {max(table[(band, HIGH)][0] for band in BANDS) / 1e9:.4f}")
     print(f"prescaler_errors = {len(failing)}")
-    print(f"kv_per_v_6ghz = {gain_near_centre(table, centre_band):.4f}")
-    print(f"band_6ghz = {centre_band}")
+    print(f"kv_per_v_6ghz = {gain:.4f}")
+    print(f"band_6ghz = {centre}")
     print(f"vctrl_6ghz = {centre_vctrl:.3f}")
+    print(f"oscillator_runs = {len(table)}")
     print(f"reruns_at_half_step = {len(osc.RERUNS)}")
     print(f"run_seconds = {time.time() - started:.0f}")
     if failing:

@@ -268,6 +268,43 @@ def cycle_error(rise_times, ref_times, ndiv, window=32):
     return abs(signed), signed
 
 
+def cycle_counts(rise_times, ref_times):
+    """Oscillator rises in each reference interval [ref_times[k], ref_times[k+1])."""
+    rises = _increasing("rise_times", rise_times)
+    refs = _increasing("ref_times", ref_times)
+    if refs.size < 2:
+        raise ValueError(f"need at least 2 reference times, got {refs.size}")
+    if rises.size < 2 or rises[0] > refs[0] or rises[-1] < refs[-1]:
+        raise ValueError("the oscillator record does not span the reference intervals")
+    position = np.searchsorted(rises, refs, side="left")
+    return np.diff(position)
+
+
+# ---------------------------------------------------------------- charge
+
+def filter_charge(time, v_c1, v_ctrl, c1, c2, instants):
+    """Charge (C) put on the loop filter between successive instants.
+
+    The filter holds c1 on C1's top plate and c2 on VCTRL, so the charge that
+    the pump delivers over an interval is c1 dV(C1) + c2 dV(VCTRL), whatever
+    flows through R inside it."""
+    time, v_c1 = _waveform(time, v_c1)
+    _, v_ctrl = _waveform(time, v_ctrl)
+    c1 = _number("c1", c1)
+    c2 = _number("c2", c2)
+    if c1 <= 0 or c2 < 0:
+        raise ValueError(f"capacitors must be positive, got c1 {c1!r} and c2 {c2!r}")
+    instants = _increasing("instants", instants)
+    if instants.size < 2:
+        raise ValueError(f"need at least 2 instants, got {instants.size}")
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ValueError(
+            f"instants {instants[0]!r} s to {instants[-1]!r} s lie outside the record "
+            f"{time[0]!r} s to {time[-1]!r} s")
+    stored = c1 * np.interp(instants, time, v_c1) + c2 * np.interp(instants, time, v_ctrl)
+    return np.diff(stored)
+
+
 # ---------------------------------------------------------------- clock
 
 def duty(time, value, level, t_start, t_end):

@@ -13,9 +13,11 @@ CEILING_HZ      = 16e9
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES   = 4
 START_EDGES     = 1
-PRE_INTERVALS   = 4
+PRE_INTERVALS   = 2
 DIVIDE          = 8
 BAND_RATIO      = 1.15
+FREQUENCY_CYCLES = 16
+CODE_RATIO      = 1.095
 TIMEOUT_S       = 900
 
 class OscError(ngspice.SimulationError):
@@ -102,6 +104,20 @@ def measure_waveform(time, osc, pre, vdd, stop_time):
     return frequency, False, long_enough
 
 
+def measure_frequency(time, osc, vdd, stop_time):
+    """Frequency of OSC_D over FREQUENCY_CYCLES after the start-up cycles, with no prescaler check.
+
+    Returns (frequency_hz, enough) where enough is False when the run held too
+    few cycles; the caller must then run longer."""
+    if time[-1] < stop_time * (1 - 1e-6):
+        raise OscError(f"run stopped at {time[-1]:.4g} s, short of {stop_time:.4g} s")
+    osc_edges = rising_crossings(time, osc, vdd / 2)
+    if osc_edges.size < SETTLE_CYCLES + 3:
+        raise OscError(f"no oscillation: {osc_edges.size} rising edges on OSC_D")
+    window = osc_edges[SETTLE_CYCLES:SETTLE_CYCLES + FREQUENCY_CYCLES + 1]
+    return mean_frequency(window), window.size == FREQUENCY_CYCLES + 1
+
+
 # ---------------------------------------------------------------- deck
 
 def deck_text(header, netlist, band, vctrl, vdd, step, stop_time, data_path, extra_lines=()):
@@ -157,12 +173,19 @@ def run_deck(text, folder, name, stop_time=None, timeout=TIMEOUT_S):
         raise OscError(str(fault)) from None
 
 
-def simulate_point(header, netlist, folder, band, vctrl, vdd, f_upper, f_lower, extra_lines=()):
-    """One run at (band, vctrl). Returns (frequency_hz, prescaler_ok)."""
+def simulate_point(header, netlist, folder, band, vctrl, vdd, f_upper, f_lower, extra_lines=(),
+                   prescaler=True):
+    """One run at (band, vctrl). Returns (frequency_hz, prescaler_ok).
+
+    Without the prescaler check the run is cut to the start-up and
+    FREQUENCY_CYCLES, and prescaler_ok is None."""
     name = f"osc_b{band:02d}_v{round(vctrl * 1000):03d}"
     data = Path(folder) / f"{name}.dat"
     step = 1.0 / (STEPS_PER_CYCLE * f_upper)
-    cycles = SETTLE_CYCLES + DIVIDE * (PRE_INTERVALS + START_EDGES + 1) + 2
+    if prescaler:
+        cycles = SETTLE_CYCLES + DIVIDE * (PRE_INTERVALS + START_EDGES + 1) + 2
+    else:
+        cycles = SETTLE_CYCLES + FREQUENCY_CYCLES + 2
     stop_time = cycles / f_lower
 
     for attempt in range(4):
@@ -181,7 +204,10 @@ def simulate_point(header, netlist, folder, band, vctrl, vdd, f_upper, f_lower, 
             step /= 2
             continue
         time, (osc, pre) = read_wrdata(data, 2)
-        frequency, prescaler_ok, enough = measure_waveform(time, osc, pre, vdd, stop_time)
+        if prescaler:
+            frequency, prescaler_ok, enough = measure_waveform(time, osc, pre, vdd, stop_time)
+        else:
+            (frequency, enough), prescaler_ok = measure_frequency(time, osc, vdd, stop_time), None
         coarse = step > 1.25 / (STEPS_PER_CYCLE * frequency)
         if enough and not coarse:
             return frequency, prescaler_ok
@@ -209,41 +235,85 @@ def probe(header, netlist, folder, band, vctrl, vdd, extra_lines=()):
 
 # ---------------------------------------------------------------- sweep
 
-def measure_points(points, header, netlist, folder, vdd, extra_lines=()):
-    """Frequency and prescaler check at each (band, vctrl) of POINTS.
+class Sweep:
+    """Runs of the oscillator deck at one corner, each step seeded from a point already measured.
 
-    Points run fastest first, so that every step size comes from a point
-    already measured that is at least as fast (f rises with band and VCTRL).
+    A point's step comes from the slowest measured point that is at least as
+    fast (f rises with band and VCTRL), or from a probe of the first point
+    asked for. Where no such point exists, the nearest measured band at the
+    same VCTRL is scaled by CODE_RATIO a code."""
+
+    def __init__(self, header, netlist, folder, vdd, extra_lines=()):
+        for path in (header, netlist):
+            if not Path(path).is_file():
+                raise OscError(f"{path} does not exist")
+        self.header, self.netlist = Path(header).resolve(), Path(netlist).resolve()
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.extra_lines = tuple(extra_lines)
+        self.results = {}
+        self.probed = None
+        self.folder.mkdir(parents=True, exist_ok=True)
+        # Under sign-off SPICE_USERINIT_DIR points ngspice at the tool's own start-up
+        # file, and a second one here would shadow it, so write one only when run alone.
+        if "SPICE_USERINIT_DIR" not in os.environ and not (self.folder / ".spiceinit").exists():
+            (self.folder / ".spiceinit").write_text(
+                "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
+
+    def _check(self, band, vctrl):
+        if isinstance(band, bool) or int(band) != band or not 0 <= band <= 15:
+            raise OscError(f"band {band} is outside 0 to 15")
+        if not 0.0 <= vctrl <= self.vdd:
+            raise OscError(f"VCTRL {vctrl} V is outside the supply")
+        return int(band), float(vctrl)
+
+    def _bounds(self, band, vctrl):
+        faster = [f for (b, v), (f, _) in self.results.items() if b >= band and v >= vctrl]
+        if faster:
+            f_upper = min(faster)
+            return f_upper, f_upper / BAND_RATIO
+        level = {b: f for (b, v), (f, _) in self.results.items() if v == vctrl}
+        if level:
+            nearest = min(level, key=lambda b: (abs(b - band), b))
+            estimate = level[nearest] * CODE_RATIO ** (band - nearest)
+            return estimate * BAND_RATIO, estimate / BAND_RATIO
+        if self.probed is None:
+            self.probed = probe(self.header, self.netlist, self.folder, band, vctrl, self.vdd,
+                                self.extra_lines)
+        f_upper = 1.1 * self.probed
+        return f_upper, f_upper / BAND_RATIO
+
+    def measure(self, band, vctrl, prescaler=True, bounds=None):
+        """(frequency_hz, prescaler_ok) at one point; prescaler_ok is None without the check.
+
+        BOUNDS (f_upper, f_lower) in Hz, where given, set the first run's step and
+        length in place of the seeding rule."""
+        band, vctrl = self._check(band, vctrl)
+        known = self.results.get((band, vctrl))
+        if known is not None and (known[1] is not None or not prescaler):
+            return known
+        upper, lower = bounds if bounds is not None else self._bounds(band, vctrl)
+        if not 0 < lower <= upper:
+            raise OscError(f"bounds {upper:.4g} Hz over {lower:.4g} Hz are not a range")
+        self.results[(band, vctrl)] = simulate_point(self.header, self.netlist, self.folder, band, vctrl,
+                                                     self.vdd, upper, lower, self.extra_lines, prescaler)
+        return self.results[(band, vctrl)]
+
+    def frequency(self, band, vctrl, bounds=None):
+        return self.measure(band, vctrl, prescaler=False, bounds=bounds)[0]
+
+
+def measure_points(points, header, netlist, folder, vdd, extra_lines=()):
+    """Frequency and prescaler check at each (band, vctrl) of POINTS, fastest first.
+
     Returns {(band, vctrl): (frequency_hz, prescaler_ok)}."""
     points = sorted({(int(b), float(v)) for b, v in points}, key=lambda p: (-p[0], -p[1]))
     if not points:
         raise OscError("no points to measure")
+    sweep = Sweep(header, netlist, folder, vdd, extra_lines)
     for band, vctrl in points:
-        if not 0 <= band <= 15:
-            raise OscError(f"band {band} is outside 0 to 15")
-        if not 0.0 <= vctrl <= vdd:
-            raise OscError(f"VCTRL {vctrl} V is outside the supply")
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise OscError(f"{path} does not exist")
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    # Under sign-off SPICE_USERINIT_DIR points ngspice at the tool's own start-up
-    # file, and a second one here would shadow it, so write one only when run alone.
-    if "SPICE_USERINIT_DIR" not in os.environ and not (folder / ".spiceinit").exists():
-        (folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n")
-
-    results = {}
-    first = probe(header, netlist, folder, *points[0], vdd, extra_lines)
-    for band, vctrl in points:
-        faster = [f for (b, v), (f, _) in results.items() if b >= band and v >= vctrl]
-        f_upper = min(faster) if faster else 1.1 * first
-        f_lower = f_upper / BAND_RATIO
-        results[(band, vctrl)] = simulate_point(header, netlist, folder, band, vctrl, vdd,
-                                                f_upper, f_lower, extra_lines)
-    return results
+        sweep._check(band, vctrl)
+    return {point: sweep.measure(*point) for point in points}
 
 
 def corner_from_environment():
@@ -254,12 +324,10 @@ def corner_from_environment():
         raise OscError(str(fault)) from None
 
 
-def frequency_table(points, extra_lines=(), folder=None):
-    """f(band, vctrl) in Hz at the corner of the environment, for the loop bench."""
-    header, netlist, run_folder, vdd = corner_from_environment()
-    folder = Path(folder) if folder else run_folder / "osc"
-    results = measure_points(points, header, netlist, folder, vdd, extra_lines)
-    return {point: frequency for point, (frequency, _) in results.items()}
+def corner_sweep(folder, extra_lines=()):
+    """A sweep at the corner of the environment, for the loop bench."""
+    header, netlist, _, vdd = corner_from_environment()
+    return Sweep(header, netlist, folder, vdd, extra_lines)
 
 
 # ---------------------------------------------------------------- band plan figures

@@ -2,6 +2,7 @@
 # test_loop.py  lock-run presets, deck and ngspice checks
 # ----------------------------------------------------------------------
 
+import importlib.util
 import shutil
 import sys
 from pathlib import Path
@@ -12,6 +13,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from luazi import loop, ngspice  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
 
 RC_DECK = """rc step
 V1 in 0 PULSE(0 1 1n 10p 10p 5n 10n)
@@ -195,3 +198,256 @@ def test_figures_of_a_lock_one_harmonic_high(tmp_path):
     write_lock_record(tmp_path / "lock.dat", 6.25e9, 0.0)
     values, _, _ = loop.figures(tmp_path / "lock.dat", 0.7)
     assert (values["cycle_error"], values["cycle_error_signed"]) == (32, 32)
+
+
+# ---------------------------------------------------------------- tenfold run
+def write_tenfold_record(path, osc_hz=6e9, late=-20e-12, c1_rate=0.0, extra_cycle=None, stop=48e-9, step=5e-12):
+    """Eleven sampling instants, the ring LATE after each, and C1 moving at C1_RATE (V/s).
+
+    EXTRA_CYCLE puts one more short pulse in the ring's low half of that cycle."""
+    time = np.arange(0, stop, step)
+    sample_delay = 4e-9 + 50e-12
+    osc = square(time, 1 / osc_hz, sample_delay + late - 5e-12)
+    if extra_cycle is not None:
+        start = sample_delay + late + (extra_cycle + 0.7) / osc_hz
+        osc[(time >= start) & (time < start + 20e-12)] = 0.7
+    sck = 0.7 - square(time, 4e-9, sample_delay - 2e-9 - 5e-12)
+    pulse = square(time, 4e-9, sample_delay + 20e-12) * (np.mod(time - sample_delay - 20e-12, 4e-9) < 1.96e-9)
+    clock = 0.7 * (np.mod(time - 7e-12, 1 / osc_hz) < 0.48 / osc_hz)
+    c1 = 0.33 + c1_rate * time
+    vctrl = c1 + 1e-3 * np.sin(2 * np.pi * 250e6 * time)
+    columns = []
+    for value in (osc, sck, pulse, clock, -1.4e-3 * np.ones_like(time), c1, vctrl):
+        columns += [time, value]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+
+
+def test_tenfold_counts_and_correction(tmp_path):
+    write_tenfold_record(tmp_path / "t.dat", late=-20e-12, c1_rate=1e3)
+    values = loop.tenfold_figures(tmp_path / "t.dat", 0.7, -25e-12, 100e-12, 2e-12, after=3e-9)
+    assert values["tenfold_cycle_error"] == 0
+    assert values["tenfold_offset_ps"] == pytest.approx(5, abs=0.2)
+    # 1 mV/us on 100 pF over 40 ns is 4 fC, and the ripple returns each cycle
+    assert values["tenfold_charge_fc"] == pytest.approx(102e-12 * 1e3 * 40e-9 * 1e15, rel=0.02)
+    assert values["correction_sign_ok"] == 1
+    assert values["duty_pct"] == pytest.approx(48, abs=0.5)
+    assert values["power_mw"] == pytest.approx(0.98, rel=1e-3)
+
+
+def test_tenfold_wrong_sign_is_caught(tmp_path):
+    write_tenfold_record(tmp_path / "t.dat", late=-20e-12, c1_rate=-1e3)
+    values = loop.tenfold_figures(tmp_path / "t.dat", 0.7, -25e-12, 100e-12, 2e-12, after=3e-9)
+    assert values["tenfold_charge_fc"] < 0
+    assert values["correction_sign_ok"] == 0
+
+
+def test_tenfold_early_ring_needs_negative_charge(tmp_path):
+    write_tenfold_record(tmp_path / "t.dat", late=-30e-12, c1_rate=-1e3)
+    values = loop.tenfold_figures(tmp_path / "t.dat", 0.7, -25e-12, 100e-12, 2e-12, after=3e-9)
+    assert values["tenfold_offset_ps"] == pytest.approx(-5, abs=0.2)
+    assert values["correction_sign_ok"] == 1
+
+
+def test_tenfold_extra_cycle_is_counted(tmp_path):
+    write_tenfold_record(tmp_path / "t.dat", c1_rate=1e3, extra_cycle=100)
+    values = loop.tenfold_figures(tmp_path / "t.dat", 0.7, -25e-12, 100e-12, 2e-12, after=3e-9)
+    assert values["tenfold_cycle_error"] == 1
+    assert values["tenfold_cycle_error_signed"] == 1
+
+
+def test_tenfold_too_short_fails(tmp_path):
+    write_tenfold_record(tmp_path / "t.dat", c1_rate=1e3, stop=30e-9)
+    with pytest.raises(ValueError, match="sampling instants"):
+        loop.tenfold_figures(tmp_path / "t.dat", 0.7, -25e-12, 100e-12, 2e-12, after=3e-9)
+
+
+def test_tenfold_without_charge_is_undecided(tmp_path):
+    write_tenfold_record(tmp_path / "t.dat", c1_rate=0.0)
+    with pytest.raises(ValueError, match="undecided"):
+        loop.tenfold_figures(tmp_path / "t.dat", 0.7, -25e-12, 100e-12, 2e-12, after=3e-9)
+
+
+def test_tenfold_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(ValueError):
+        loop.tenfold_figures(tmp_path / "absent.dat", 0.7, -25e-12, 100e-12, 2e-12, after=3e-9)
+    (tmp_path / "bad.dat").write_text("0 0.1 0 0.2\n1e-12 x 1e-12 0.3\n")
+    with pytest.raises(ValueError):
+        loop.tenfold_figures(tmp_path / "bad.dat", 0.7, -25e-12, 100e-12, 2e-12, after=3e-9)
+
+
+def test_corner_capacitors_follow_scale(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CSCALE", "0.9")
+    assert loop.corner_capacitors() == pytest.approx((90e-12, 1.8e-12))
+    monkeypatch.setenv("SIGNOFF_CSCALE", "0.9x")
+    with pytest.raises(ngspice.SimulationError):
+        loop.corner_capacitors()
+
+
+# ---------------------------------------------------------------- behavioural ring
+NETLIST = """* cells
+.subckt ring VDD VSS VCTRL BAND3 BAND2 BAND1 BAND0 EN OSC_S OSC_D OSC_O
+NP1   TAP1  TAP3   VDD    VDD  pmos_rvt   l=20n nfin=128
+NV1   FOOT1 VCTRL  TAIL1  VSS  nmos_slvt  l=20n nfin=16
+NPS   OSC_S  TAP1   VDD    VDD  pmos_rvt   l=20n nfin=128
+NNS   OSC_S  TAP1   VSS    VSS  nmos_rvt   l=20n nfin=128
+NPD   OSC_D  TAP2   VDD    VDD  pmos_rvt   l=20n nfin=128
+NND   OSC_D  TAP2   VSS    VSS  nmos_rvt   l=20n nfin=128
+NPO   OSC_O  TAP3   VDD    VDD  pmos_rvt   l=20n nfin=128
+NNO   OSC_O  TAP3   VSS    VSS  nmos_rvt   l=20n nfin=128
+CW01  TAP1   VSS {cwire}
+CW22  OSC_S  VSS {cwire}
+.ends ring
+.subckt prescaler VDD VSS OSC_D PRE
+NP12  X1    OSC_D  A1    VDD  pmos_rvt   l=20n nfin=4
+NN13  B1    OSC_D  VSS   VSS  nmos_rvt   l=20n nfin=4
+NP21  A2    Q2     VDD   VDD  pmos_rvt   l=20n nfin=2
+NPO   PRE   Q3     VDD   VDD  pmos_rvt   l=20n nfin=2
+NNO   PRE   Q3     VSS   VSS  nmos_rvt   l=20n nfin=2
+CW19  PRE   VSS {cwire}
+.ends prescaler
+"""
+
+
+def test_kept_devices_are_drivers_and_loads():
+    kept = loop.kept_devices(NETLIST)
+    names = [line.split()[0] for line in kept]
+    assert "NPS_ring" in names and "NPO_ring" in names and "NPO_prescaler" in names
+    assert not {"NP1_ring", "NP21_prescaler", "NP21_prescaler_load"} & set(names)
+    assert "CW22_ring" in names and "CW19_prescaler" in names and "CW01_ring" not in names
+    load = next(line for line in kept if line.startswith("NV1_ring_load")).split()
+    assert load[1:5] == ["VSS", "VCTRL", "VSS", "VSS"]
+    load = next(line for line in kept if line.startswith("NP12_prescaler_load")).split()
+    assert load[1:5] == ["VDD", "OSC_D", "VDD", "VDD"]
+
+
+def test_kept_devices_need_every_driver():
+    with pytest.raises(ValueError, match="drive only"):
+        loop.kept_devices(NETLIST.replace("PRE   Q3", "PRX   Q3"))
+    with pytest.raises(ValueError, match="no complete subcircuit"):
+        loop.kept_devices(NETLIST.replace(".ends prescaler", ""))
+
+
+def test_ring_model_runs_at_its_frequency_after_the_trapezoidal_warp():
+    model = loop.RingModel(frequency=6e9, vctrl=0.36, gain=4.2e9, step=3e-12)
+    angle = 2 * np.pi * 6e9 * (np.tan(np.pi * 6e9 * 3e-12) / (np.pi * 6e9 * 3e-12)) * 3e-12
+    assert 2 * np.arctan(angle / 2) == pytest.approx(2 * np.pi * 6e9 * 3e-12, rel=1e-9)
+    assert "(v(VCTRL,VSS)-0.36)" in model.radians()
+
+
+def test_ring_model_rejects_bad_fit():
+    with pytest.raises(ValueError):
+        loop.RingModel(frequency=6e9, vctrl=0.36, gain=-1e9, step=3e-12)
+    with pytest.raises(ValueError):
+        loop.RingModel(frequency=float("nan"), vctrl=0.36, gain=4e9, step=3e-12)
+
+
+def test_ring_model_netlist_replaces_ring_and_prescaler(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    text = loop.RingModel(frequency=6e9, vctrl=0.36, gain=4.2e9, step=3e-12).netlist(path)
+    top = text[text.index(".subckt pll_model"):]
+    assert "ring_model" in top and "prescaler" not in top.split(".ends")[0].split("Xoutbuf")[0].replace("ring_model", "")
+    assert "Xpre " not in top and ".ends pll_model" in top
+    assert "tanh(12*v(y8,VSS))" in text
+
+
+@needs_ngspice
+def test_ring_model_frequency_and_gain_in_ngspice(tmp_path):
+    """The model alone with its taps on ideal loads, at two control voltages."""
+    model = loop.RingModel(frequency=6e9, vctrl=0.30, gain=4e9, step=3e-12)
+    core = model.netlist_core().split("\n")
+    results = {}
+    for vctrl in (0.30, 0.32):
+        deck = "\n".join(["ring model", "VDD VDD 0 0.7", "VSS VSS 0 0", f"VC VCTRL 0 {vctrl}", *core,
+                          ".ic v(x)=1 v(y)=0 v(x8)=1 v(y8)=0", ".options method=trap",
+                          ".tran 3e-12 6e-9 0 3e-12 uic", ".control", "run",
+                          "let last_time = time[length(time)-1]", "print last_time",
+                          "wrdata out.dat v(tap1) v(q3)", ".endc", ".end"])
+        ngspice.run(deck, tmp_path, f"m{vctrl}", stop_time=6e-9)
+        time, data = loop.measure.read_wrdata(tmp_path / "out.dat", ["v(tap1)", "v(q3)"])
+        rises = loop.measure.crossings(time, data["v(tap1)"], 0.35, "rise")
+        slow = loop.measure.crossings(time, data["v(q3)"], 0.35, "rise")
+        results[vctrl] = ((len(rises) - 1) / (rises[-1] - rises[0]), slow)
+    assert results[0.30][0] == pytest.approx(6e9, rel=2e-4)
+    assert results[0.32][0] - results[0.30][0] == pytest.approx(0.08e9, rel=0.01)
+    assert np.diff(results[0.30][1]) == pytest.approx(8 / 6e9, rel=1e-3)
+
+
+
+# ---------------------------------------------------------------- counts and charge
+def test_cycle_counts_known_answer():
+    refs = np.arange(0, 5) * 4e-9 + 1.05e-9
+    rises = np.arange(0, 130) / 6e9
+    assert list(loop.measure.cycle_counts(rises, refs)) == [24, 24, 24, 24]
+    extra = np.sort(np.append(rises, 6.01e-9))
+    assert list(loop.measure.cycle_counts(extra, refs)) == [24, 25, 24, 24]
+
+
+def test_cycle_counts_rejects_short_or_unordered_records():
+    refs = np.arange(0, 5) * 4e-9 + 1.05e-9
+    with pytest.raises(ValueError, match="span"):
+        loop.measure.cycle_counts(np.arange(0, 60) / 6e9, refs)
+    with pytest.raises(ValueError):
+        loop.measure.cycle_counts(np.arange(0, 130)[::-1] / 6e9, refs)
+    with pytest.raises(ValueError):
+        loop.measure.cycle_counts(np.arange(0, 130) / 6e9, refs[:1])
+
+
+def test_filter_charge_weighs_each_capacitor():
+    time = np.linspace(0, 10e-9, 1001)
+    c1_volts = 0.3 + 1e5 * time
+    vctrl = 0.3 + 2e5 * time
+    charge = loop.measure.filter_charge(time, c1_volts, vctrl, 100e-12, 2e-12, [0.0, 5e-9, 10e-9])
+    assert charge == pytest.approx([100e-12 * 5e-4 + 2e-12 * 1e-3] * 2, rel=1e-9)
+    swapped = loop.measure.filter_charge(time, vctrl, c1_volts, 100e-12, 2e-12, [0.0, 5e-9, 10e-9])
+    assert swapped[0] > 1.9 * charge[0]
+    falling = loop.measure.filter_charge(time, 0.6 - c1_volts, 0.6 - vctrl, 100e-12, 2e-12, [0.0, 10e-9])
+    assert falling[0] == pytest.approx(-2 * charge[0], rel=1e-9)
+
+
+def test_filter_charge_rejects_bad_input():
+    time = np.linspace(0, 10e-9, 11)
+    flat = np.full(11, 0.3)
+    with pytest.raises(ValueError, match="outside"):
+        loop.measure.filter_charge(time, flat, flat, 100e-12, 2e-12, [0.0, 20e-9])
+    with pytest.raises(ValueError, match="positive"):
+        loop.measure.filter_charge(time, flat, flat, -100e-12, 2e-12, [0.0, 5e-9])
+    with pytest.raises(ValueError):
+        loop.measure.filter_charge(time, np.append(flat[:-1], np.nan), flat, 100e-12, 2e-12, [0.0, 5e-9])
+    with pytest.raises(ValueError):
+        loop.measure.filter_charge(time, flat, flat, 100e-12, 2e-12, [5e-9])
+
+
+# ---------------------------------------------------------------- band search
+class BandSweep:
+    def __init__(self, table):
+        self.table = table
+        self.results = {}
+
+    def frequency(self, band, vctrl, bounds=None):
+        self.results[(band, vctrl)] = (self.table[band], None)
+        return self.table[band]
+
+
+def loop_bench():
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("f10, f11, expected", [(5.95e9, 6.30e9, 10), (5.70e9, 6.05e9, 11)])
+def test_band_search_keeps_the_nearer_neighbour(f10, f11, expected):
+    table = [3e9 + 0.2e9 * band for band in range(16)]
+    table[10], table[11] = f10, f11
+    table[12:] = [6.4e9 + 0.3e9 * k for k in range(4)]
+    bench = loop_bench()
+    sweep = BandSweep(table)
+    assert bench.band_search(sweep) == expected
+    assert len(sweep.results) <= 6
+
+
+def test_band_search_at_the_ends():
+    bench = loop_bench()
+    assert bench.band_search(BandSweep([7e9 + 0.1e9 * band for band in range(16)])) == 0
+    assert bench.band_search(BandSweep([3e9 + 0.1e9 * band for band in range(16)])) == 15

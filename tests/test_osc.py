@@ -2,10 +2,15 @@
 # test_osc.py  edge and divider measurements of the oscillator bench
 # ----------------------------------------------------------------------
 
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from luazi import osc
+
+ROOT = Path(__file__).resolve().parent.parent
 
 VDD = 0.7
 
@@ -215,3 +220,126 @@ def test_short_period_at_start_up_is_allowed():
 def test_short_period_after_start_up_flags():
     time, osc_d, pre = divided_pair([8, 8, 8, 4, 8, 8, 8])
     assert not osc.measure_waveform(time, osc_d, pre, VDD, time[-1])[1]
+
+
+# ---------------------------------------------------------------- frequency-only runs
+
+def test_frequency_only_known_answer():
+    time, value = square(6e9, 5e-9)
+    frequency, enough = osc.measure_frequency(time, value, VDD, time[-1])
+    assert frequency == pytest.approx(6e9, rel=2e-3)
+    assert enough
+
+
+def test_frequency_only_asks_for_a_longer_run():
+    time, value = square(6e9, 2e-9)
+    frequency, enough = osc.measure_frequency(time, value, VDD, time[-1])
+    assert frequency == pytest.approx(6e9, rel=5e-3)
+    assert not enough
+
+
+def test_frequency_only_truncated_or_flat_raises():
+    time, value = square(6e9, 5e-9)
+    with pytest.raises(osc.OscError, match="short of"):
+        osc.measure_frequency(time, value, VDD, 6e-9)
+    with pytest.raises(osc.OscError, match="no oscillation"):
+        osc.measure_frequency(time, np.zeros_like(time), VDD, time[-1])
+
+
+# ---------------------------------------------------------------- sweep seeding
+
+def sweep_with(tmp_path, results):
+    for name in ("header.sp", "cells.sp"):
+        (tmp_path / name).write_text("* empty\n")
+    sweep = osc.Sweep(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path / "osc", VDD)
+    sweep.results.update(results)
+    return sweep
+
+
+def test_step_seeded_from_slowest_faster_point(tmp_path):
+    sweep = sweep_with(tmp_path, {(5, 0.5): (6.0e9, True), (6, 0.5): (6.6e9, True), (4, 0.5): (5.4e9, True)})
+    upper, lower = sweep._bounds(5, 0.15)
+    assert upper == pytest.approx(6.0e9)
+    assert lower == pytest.approx(6.0e9 / osc.BAND_RATIO)
+
+
+def test_step_seeded_from_nearest_slower_band(tmp_path):
+    sweep = sweep_with(tmp_path, {(8, 0.325): (5.6e9, None)})
+    upper, _ = sweep._bounds(12, 0.325)
+    assert upper == pytest.approx(5.6e9 * osc.CODE_RATIO ** 4 * osc.BAND_RATIO)
+    sweep = sweep_with(tmp_path, {(8, 0.325): (5.6e9, None), (12, 0.325): (8.0e9, None)})
+    upper, lower = sweep._bounds(10, 0.325)
+    assert upper == pytest.approx(8.0e9)
+    sweep = sweep_with(tmp_path, {(4, 0.325): (4.0e9, None), (4, 0.3): (3.9e9, None)})
+    _, lower = sweep._bounds(6, 0.325)
+    assert lower == pytest.approx(4.0e9 * osc.CODE_RATIO ** 2 / osc.BAND_RATIO)
+
+
+def test_sweep_rejects_bad_points_and_bounds(tmp_path):
+    sweep = sweep_with(tmp_path, {(5, 0.5): (6.0e9, True)})
+    with pytest.raises(osc.OscError):
+        sweep.measure(16, 0.5)
+    with pytest.raises(osc.OscError):
+        sweep.measure(3, 0.9)
+    with pytest.raises(osc.OscError, match="not a range"):
+        sweep.measure(3, 0.3, bounds=(5e9, 6e9))
+    assert sweep.measure(5, 0.5) == (6.0e9, True)
+
+
+def test_sweep_needs_its_files(tmp_path):
+    with pytest.raises(osc.OscError, match="does not exist"):
+        osc.Sweep(tmp_path / "none.sp", tmp_path / "none.sp", tmp_path, VDD)
+
+
+# ---------------------------------------------------------------- bench plan
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class TableSweep:
+    """A sweep that answers from a table of f(band, vctrl) in GHz and logs what was asked."""
+
+    def __init__(self, table):
+        self.table = table
+        self.results = {}
+        self.asked = []
+
+    def measure(self, band, vctrl, prescaler=True, bounds=None):
+        self.asked.append((band, vctrl))
+        self.results[(band, vctrl)] = (self.table(band, vctrl) * 1e9, True if prescaler else None)
+        return self.results[(band, vctrl)]
+
+    def frequency(self, band, vctrl, bounds=None):
+        return self.measure(band, vctrl, prescaler=False, bounds=bounds)[0]
+
+
+def linear_bands(band, vctrl):
+    return 3.0 * 1.1 ** band * (1 + 0.8 * (vctrl - 0.15))
+
+
+def test_window_bands_known_answer():
+    plan = bench("osc")
+    sweep = TableSweep(linear_bands)
+    for band in range(16):
+        sweep.measure(band, plan.HIGH)
+    sweep.frequency(0, plan.LOW)
+    inside = plan.window_bands(sweep)
+    highs = [b for b in range(16) if linear_bands(b, 0.5) >= 5.0]
+    lows = [b for b in range(16) if linear_bands(b, 0.15) <= 7.0]
+    assert inside == [b for b in highs if b in lows]
+    assert (max(inside) + 1, plan.LOW) in sweep.results
+    assert (max(inside) + 2, plan.LOW) not in sweep.results
+
+
+def test_window_bands_none_reaching_raises():
+    plan = bench("osc")
+    sweep = TableSweep(lambda band, vctrl: 2.0 + 0.01 * band)
+    for band in range(16):
+        sweep.measure(band, plan.HIGH)
+    sweep.frequency(0, plan.LOW)
+    with pytest.raises(osc.OscError, match="no band reaches"):
+        plan.window_bands(sweep)
