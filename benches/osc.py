@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import csv
+import resource
 import sys
 import time
 from pathlib import Path
@@ -52,7 +53,8 @@ def main():
 
     # ---------------------------------------------------------------- fastest point of every band
     # f rises with VCTRL, so each band's fastest point is at the top of the
-    # pump's compliance range, and the prescaler is checked there.
+    # pump's compliance range, and a TSPC divider fails first at its fastest
+    # input, so the prescaler is checked there.
     for band in reversed(BANDS):
         sweep.measure(band, HIGH)
 
@@ -92,6 +94,8 @@ def main():
     print(f"oscillator_runs = {len(table)}")
     print(f"reruns_at_half_step = {len(osc.RERUNS)}")
     print(f"run_seconds = {time.time() - started:.0f}")
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60:.2f}")
     if failing:
         print("prescaler miss at bands " + " ".join(str(b) for b in failing), file=sys.stderr)
 

@@ -16,9 +16,13 @@ START_EDGES     = 1
 PRE_INTERVALS   = 2
 DIVIDE          = 8
 BAND_RATIO      = 1.15
-FREQUENCY_CYCLES = 16
+FREQUENCY_CYCLES = 12
 CODE_RATIO      = 1.095
 TIMEOUT_S       = 900
+# A step of 3.6 ps and more lets the trapezoidal rule ring on OSC_S at 0 C,
+# and the slow bands stop with 'timestep too small', so no run takes a
+# longer step than this.
+MAX_STEP        = 3.3e-12
 
 class OscError(ngspice.SimulationError):
     pass
@@ -181,7 +185,7 @@ def simulate_point(header, netlist, folder, band, vctrl, vdd, f_upper, f_lower, 
     FREQUENCY_CYCLES, and prescaler_ok is None."""
     name = f"osc_b{band:02d}_v{round(vctrl * 1000):03d}"
     data = Path(folder) / f"{name}.dat"
-    step = 1.0 / (STEPS_PER_CYCLE * f_upper)
+    step = min(1.0 / (STEPS_PER_CYCLE * f_upper), MAX_STEP)
     if prescaler:
         cycles = SETTLE_CYCLES + DIVIDE * (PRE_INTERVALS + START_EDGES + 1) + 2
     else:
