@@ -451,3 +451,22 @@ def test_band_search_at_the_ends():
     bench = loop_bench()
     assert bench.band_search(BandSweep([7e9 + 0.1e9 * band for band in range(16)])) == 0
     assert bench.band_search(BandSweep([3e9 + 0.1e9 * band for band in range(16)])) == 15
+
+
+class GainSweep:
+    def __init__(self, f0, kv):
+        self.f0, self.kv, self.asked = f0, kv, []
+        self.results = {}
+
+    def frequency(self, band, vctrl, bounds=None):
+        self.asked.append((band, vctrl, bounds))
+        return self.f0 + self.kv * (vctrl - 0.325)
+
+
+def test_oscillator_gain_known_answer_at_one_step():
+    bench = loop_bench()
+    sweep = GainSweep(6e9, 4.2e9)
+    assert bench.oscillator_gain(sweep, 10, 0.325, 6e9) == pytest.approx(4.2e9)
+    assert [(band, round(vctrl, 6)) for band, vctrl, _ in sweep.asked] == [(10, 0.305), (10, 0.345)]
+    assert sweep.asked[0][2] == sweep.asked[1][2]
+    assert bench.oscillator_gain(GainSweep(6e9, -4.2e9), 10, 0.325, 6e9) == pytest.approx(-4.2e9)
