@@ -42,6 +42,7 @@ FREQ_TOLERANCE = 0.5e6
 # ---------------------------------------------------------------- tenfold run
 TENFOLD_CYCLES = 10
 TENFOLD_OFFSET = 5e-12
+# C1 and C2 of circuits/filter.sp before the corner's capacitor scale
 C1_F           = 100e-12
 C2_F           = 2e-12
 
