@@ -335,3 +335,424 @@ it to the middle.
 The kit's cell netlists use M devices, which ngspice does not bind to the
 OSDI model. The sign-off tool renames them. Scratch benches need a copy with
 the devices renamed to N and W removed.
+
+3. Sign-off runs
+================
+
+The loop bench and the osc bench set CI's time. With the 1.0 us lock runs
+(45 to 55 minutes at tt and ss, 95 to 99 at ff, section 1.4) CI took 98 to
+107 of its 120 minutes. This section gives the length that a lock run needs,
+the cheaper presets and oscillator runs, and the two runs that replace the
+lock run at ff.
+
+3.1 Lock run length
+-------------------
+
+The lock run starts about 37 ps from its settled phase, well outside the
+detector's linear range of about 13 ps, so the pump works at its limit and
+the phase error falls at about 0.5 ps/ns. It crosses the settled phase at
+about 90 ns, overshoots by 6.8 ps at 200 ns, and then returns with the
+R C1 tail. The charge put on C1 during the pull-in, not the small preset
+error of C1, sets how long the run must be.
+
+The evidence is the 1.0 us lock run at tt made by the landed bench (whole
+transistor deck, 3 ps step, band 10, TRIM 1, C1 preset 0.29778 V, start
+error 36.7 ps), run with `signoff sim signoff/luazi_clock.toml loop --corner
+tt`. It printed the same figures as CI's earlier runs: settled phase
+-27.768 ps, phase error 0.054 ps, no cycle error, 0.928 mW and 49.66% duty.
+The table below gives, from the phase error of that run, the settled phase
+and the phase error over the 50 reference cycles that end at each length,
+against the settled phase at 1.0 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run length (ns)
+     - Settled phase less the 1.0 us run's (ps)
+     - Phase error about it, last 50 cycles (ps)
+   * - 450
+     - -3.30
+     - 2.54
+   * - 500
+     - -2.31
+     - 2.18
+   * - 600
+     - -1.03
+     - 1.08
+   * - 650
+     - -0.62
+     - 0.74
+   * - 700
+     - -0.35
+     - 0.58
+   * - 800
+     - -0.07
+     - 0.18
+
+At today's loop gain the run must be at least 610 ns for its settled phase to
+lie within 1 ps of the 1.0 us run's. A 450 ns run, the length first
+planned from the 200 ns R C1 tail, would still pass lock_every_corner with
+2.5 ps, but its settled phase is 3.3 ps off.
+
+The margin for a loop gain 26% lower comes from a calculation, not a run.
+A phase-domain loop of the filter of the architecture with a pump that
+limits its current, stepped at 50 ps and sampled every reference period, was
+fitted to the phase error of the 1.0 us run (gain and limit fitted, rms
+misfit 0.6 ps). It gives a settled phase 0.48 ps off at 700 ns at today's
+gain and 0.83 ps off with the pump's gain and limit both 26% lower, against
+3.0 and 4.9 ps at 450 ns. The lock run is therefore 700 ns.
+
+The 700 ns run of the new bench at tt (whole transistor deck, 3 ps step,
+band 10, TRIM 1, C1 preset 0.29776 V from one open-loop run at 6.00004 GHz)
+gave the figures below, beside those of the 1.0 us run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1.0 us run
+     - 700 ns run
+   * - settled phase (ps)
+     - -27.768
+     - -28.116
+   * - phase error, last 50 cycles (ps)
+     - 0.054
+     - 0.571
+   * - start error (ps)
+     - 36.7
+     - 37.1
+   * - cycle error
+     - 0
+     - 0
+   * - power (mW)
+     - 0.928
+     - 0.928
+   * - duty (%)
+     - 49.66
+     - 49.64
+   * - width of PULSE (ps)
+     - 1959.4
+     - 1959.4
+
+The settled phases differ by 0.35 ps, inside the 1 ps asked of them, and the
+phase error of 0.57 ps is a ninth of the limit of lock_every_corner.
+
+A 700 ns run at 3 ps is 233,000 points. The run above took 51.2 minutes
+(13.2 ms a point) on this machine with other runs beside it, and the whole
+bench 52.2 CPU minutes. At the 9.7 ms a point of CI's runs (section 1.4) it
+would take 38 minutes. The lock run therefore still misses the budget of 30
+minutes of one core at tt and ss. Nothing in the run's length is left to
+cut. Two ways remain, and neither was tried in a lock run:
+
+- The two kit flip-flops that load REFO and PRE take about 45% of each
+  point. In 6 ns runs of the ff behavioural deck at 2 ps (section 3.3) the
+  CPU time was 31.7 s with them and 17.0 s without, at the same 3.7 Newton
+  iterations a point, because their extracted networks add devices and
+  nodes to every iteration. A lighter clock load that is still the logic's
+  own first clock stage would bring a 700 ns run to about 20 to 27 minutes.
+- A start error nearer the row's 20 ps would shorten the pull-in and the
+  overshoot, but the settled phase moves whenever the pulse timing changes,
+  and a start error under 20 ps fails lock_start_error.
+
+3.2 Presets
+-----------
+
+The presets at tt now take 1.7 minutes of one core, against 12.2 for the
+landed bench in the 1.0 us run of section 3.1 (measured with 16 cycles a
+band run, and one open-loop run). The band is found at VM (0.325 V) on the
+oscillator deck by the band search of the logic: a
+binary search from the top bit, then the neighbour across 6.0 GHz, keeping
+the band nearer to it. That takes four or five runs in place of sixteen. Each
+run measures 12 cycles after 4 start-up cycles, with no prescaler check, and
+takes its step and length from the nearest band already measured. The
+oscillator gain is measured as before, 20 mV either side of VM, both runs at
+one step.
+
+The open-loop runs of the whole deck that set C1 now stop at 14 ns and
+measure the ring from 6 ns. In a 20 ns open-loop run at ff (transistors, 2 ps
+step, C1 at 0.367 V) the ring's frequency in 4 ns windows from 2 ns to 16 ns
+stayed within 0.15 MHz of 5.9987 GHz, against the preset's tolerance of 0.5
+MHz.
+
+The 1.5 ps step is gone. A 700 ns run at 1.5 ps is 467,000 points, about
+90 minutes.
+
+3.3 Settling and tenfold runs at ff
+-----------------------------------
+
+The FF models at 0 C stop the deck at a 3 ps step (section 1.5), so ff runs
+at 2 ps. A 700 ns whole-deck run at 2 ps is 350,000 points, about 68 minutes
+at the 11.6 ms a point of section 1.4. Where the working step is under 3 ps,
+the loop bench therefore runs the two runs that the specification allows in
+place of the lock run.
+
+The settling run is the lock run with the ring's core and the prescaler's
+divider replaced by a behavioural model. The model is a phase on the unit
+circle, integrated by two capacitors and B-sources, whose frequency is the
+whole deck's open-loop frequency at the C1 preset plus Kv times the change in
+VCTRL. Kv is measured on the oscillator deck 20 mV either side of that
+preset. The three taps are tanh functions of the phase, 120 degrees apart,
+and a second phase at one eighth of the frequency drives the prescaler's
+output inverter. The trapezoidal rule turns a rotation of w h a step into
+2 atan(w h / 2), so w is raised by that factor to run at the fitted
+frequency. The taps' tanh gain of 1.5 was set by hand, not fitted to the
+ring's edges. The isolation inverters square the edge before OSC_S, and the
+settled phase came within 0.15 ps of the whole deck's (below). Every other
+device is the transistor deck's own, and these ring and prescaler devices
+are kept as drivers and loads:
+
+- the three isolation inverters, so that OSC_S, OSC_D and OSC_O have their
+  real drivers and loads;
+- the prescaler's output inverter and the kit flip-flop on PRE;
+- the gates that VCTRL and OSC_D drive, with their channels tied to the bulk.
+
+The settling run starts from the same band and trim, with C1 set by an
+open-loop run of the behavioural deck, and from the same start error as a
+lock run. It gives the lock figures. The behavioural deck stops at 3 ps at ff
+as well (at 0.5 ns, and at 2.0 ns with the isolation inverters removed), so
+it also runs at 2 ps.
+
+The tenfold run is ten reference cycles of the whole transistor deck at the
+corner's working step, from the transistor open-loop preset, with the first
+sampling instant 5 ps later than the settled phase of the settling run. It
+counts the ring's rising crossings between successive sampling instants, and
+takes the pump's charge from the filter, C1 dV(C1TOP) + C2 dV(VCTRL) between
+the first and last sampling instants. A late ring must get positive charge,
+which raises VCTRL and the ring's frequency. Power, duty and the width of
+PULSE at ff also come from this run.
+
+The bench ran at ff with the settling run at 450 ns, before the lock run was
+lengthened to 700 ns. The table below gives every figure that it printed and
+the run that made it. Every run named is on transistors except the ring's
+core and the prescaler's divider in the settling run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - band, trim, kv_ghz_per_v
+     - 5, 2, 4.2022
+     - oscillator deck
+   * - vctrl_preset_v, f_open_ghz, step_ps
+     - 0.36732, 6.0000, 2
+     - open-loop runs, whole deck
+   * - model_kv_ghz_per_v
+     - 4.1699
+     - oscillator deck, 20 mV either side of the C1 preset
+   * - model_vctrl_preset_v, model_step_ps
+     - 0.36732, 2
+     - open-loop run, behavioural deck (5.99993 GHz)
+   * - phase_error_ps
+     - 0.780
+     - settling run
+   * - start_error_ps
+     - 31.06
+     - settling run
+   * - cycle_error
+     - 0
+     - settling run
+   * - settled_phase_ps
+     - -21.352
+     - settling run
+   * - tenfold_cycle_error
+     - 0
+     - tenfold run
+   * - tenfold_offset_ps
+     - 5.06
+     - tenfold run
+   * - tenfold_charge_fc
+     - 3.40 (first cycle 0.23)
+     - tenfold run
+   * - correction_sign_ok
+     - 1
+     - tenfold run
+   * - power_mw
+     - 1.381
+     - tenfold run
+   * - duty_pct
+     - 46.15
+     - tenfold run
+   * - pulse_width_ps
+     - 1970.8
+     - tenfold run
+
+The settling run's settled phase lies 0.15 ps from the -21.2 ps of the
+whole-deck 1.0 us run at ff (section 1.7), and power, duty and the width of
+PULSE from the tenfold run repeat that run's 1.38 mW, 46.1% and 1971 ps. The
+bench took 52.4 CPU minutes: 5.7 for the presets, 43.0 for the settling run
+(225,000 points at 11.4 ms) and 4.2 for the tenfold run (24,300 points). At
+700 ns the settling run is 350,000 points, about 67 minutes, which was not
+run. The behavioural deck was no faster a point than the whole deck (11.4
+ms in the settling run against 10.4 ms in the tenfold run, on a machine
+shared with other runs), because the blocks that stay on transistors and
+the two kit flip-flops take most of each point. ff therefore misses the 30
+minutes of a lock run too.
+
+The whole-deck 1.0 us run at ff stays as a command of its own, the bench
+loop_whole of the configuration (`python3 benches/loop.py --whole`), which
+no row reads. Its last result is that of sections 1.4 and 1.7: 99 of its
+100 minutes at 2 ps (511,955 points at about 11.6 ms), phase error 0.211 ps,
+start error 30.8 ps, no cycle error, 1.38 mW, 46.1% duty and a 1971 ps PULSE
+(transistors), from CI's clean-clone run.
+
+The tenfold figures are the project's own, and two rows are proposed for
+them at the corners that run it: loop.tenfold_cycle_error at most 0, and
+loop.correction_sign_ok at least 1.
+
+3.4 Oscillator bench
+--------------------
+
+The osc bench ran every band at VCTRL of 0.15, 0.325 and 0.50 V with a
+prescaler check in every run, 48 runs at each temperature. Its rows need far
+fewer. f_low needs band 0 at 0.15 V, f_high and f_max band 15 at 0.50 V, and
+the overlap both ends of every band that reaches into 5 to 7 GHz. A TSPC
+divider fails first at its fastest input, so each band's prescaler check is
+made at 0.50 V. The bench now runs:
+
+- every band at 0.50 V with the prescaler check, fastest first, each step
+  taken from the band above as before;
+- band 0 at 0.15 V;
+- the low end of each band whose high end reaches 5.0 GHz, from the lowest
+  up, stopping at the first band that starts above 7.0 GHz;
+- the middle point of the band nearest 6.0 GHz, for kv_per_v_6ghz.
+
+The runs at 0.15 and 0.325 V measure 12 cycles with no prescaler check. The
+prescaler runs check two whole PRE periods after the start-up edge, in place
+of four, which still catches a ratio other than 8 and a lost or extra edge.
+No run takes a step over 3.3 ps: at 0 C a run at 3.6 ps stopped with
+'timestep too small', and the landed bench reran 14 points at half the step
+at tt and 100 C.
+
+The frequency of one run, measured over different windows of 12 to 32
+cycles, moves by up to 0.5 MHz (transistors, the 48 runs of the landed bench
+at tt and 100 C), because each edge lies between time points. A figure in GHz
+is therefore good to about 0.0005 GHz, and overlap_pct to about 0.2 points.
+The table below compares the landed bench with the new one at tt
+(transistors, `signoff sim signoff/luazi_clock.toml osc --corner tt`). The
+landed bench's 0 C run was not repeated here, so its 0 C figures are those of
+section 2.6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Landed, 0 C
+     - New, 0 C
+     - Landed, 100 C
+     - New, 100 C
+   * - f_low_ghz
+     - 2.98
+     - 2.9850
+     - 2.7089
+     - 2.7091
+   * - f_high_ghz
+     - 10.62
+     - 10.6174
+     - 10.1656
+     - 10.1653
+   * - overlap_pct
+     - 123.7
+     - 123.91
+     - 105.89
+     - 106.02
+   * - f_max_ghz
+     - 10.62
+     - 10.6174
+     - 10.1656
+     - 10.1653
+   * - prescaler_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - runs (reruns at half the step)
+     - 48
+     - 26 (1)
+     - 48 (14)
+     - 25 (0)
+   * - CPU time (minutes)
+     - not run
+     - 3.90
+     - 17.9 (wall)
+     - 4.89
+
+Every figure agrees within the accuracy above (0.3 MHz at most at 100 C,
+and 0.2 points of overlap against the rounded 0 C figures). The bench at tt
+took 8.8 CPU minutes against about 36 for the landed one (twice its 100 C
+run), over the 7 that were aimed at. The slow bands cost most, because the
+3.3 ps cap puts over 100 steps in each of their cycles, but a longer step
+fails at 0 C.
+
+3.5 CPU time
+------------
+
+The table below gives the CPU time of each bench at each corner after these
+changes, from `/usr/bin/time -v signoff sim signoff/luazi_clock.toml BENCH
+--corner C` on this 8-core machine with up to seven other simulations
+running beside it. The osc bench runs twice a corner, at 0 and 100 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - loop (minutes)
+     - 52.2 (lock run 51.2)
+     - 50.3 (lock run 49.5)
+     - 52.4 (settling run of 450 ns 43.0, tenfold run 4.2)
+   * - osc (minutes)
+     - 8.8
+     - 10.7
+     - 11.5
+
+The loop bench at ff was run before the lock run became 700 ns, and with the
+settling run at 700 ns it would take about 77 minutes (not run). At ss the
+shorter oscillator-deck runs measured Kv as 3.99 GHz/V against 4.03, which
+moved TRIM across the rounding point from 2 to 3. The 700 ns run at ss gave a
+phase error of 1.06 ps, a start error of 48.5 ps, no cycle error, 0.678 mW,
+54.52% duty, a 1940.9 ps PULSE and a settled phase of -39.65 ps (transistors).
+
+The osc bench at ss and ff gave the band plan of section 2.6 again within the
+accuracy above, except the overlap at ff and 0 C: 190.76% against 192.5%.
+That run reran 16 points at half the step, because the FF models at 0 C stop
+the oscillator deck at steps under 3.3 ps as well, and its 7.6 CPU minutes
+are the most of any temperature run. The figures of the new bench (transistors)
+are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - f_low_ghz
+     - f_high_ghz
+     - overlap_pct
+     - Reruns at half the step
+     - CPU time (minutes)
+   * - ss, 0 C
+     - 2.1483
+     - 7.9143
+     - 80.23
+     - 0
+     - 4.93
+   * - ss, 100 C
+     - 1.9141
+     - 7.6522
+     - 74.92
+     - 0
+     - 5.74
+   * - ff, 0 C
+     - 4.0852
+     - 13.6773
+     - 190.76
+     - 16
+     - 7.61
+   * - ff, 100 C
+     - 3.7101
+     - 12.9925
+     - 137.36
+     - 3
+     - 3.92
