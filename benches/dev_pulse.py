@@ -310,6 +310,15 @@ def run_measure(args):
         gm.append(value)
         zeros.append(zero)
 
+    if args.dc_only:
+        result = json.loads((folder / "pulse.json").read_text())
+        result.update({"gm_us": [value * 1e6 for value in gm], "gm_zero_v": zeros, "ladder_v": list(taps),
+                       "gm_r": gm[args.trim] * RESISTOR * passives["rscale"]})
+        result["cpu"]["gm_s"] = cpu["gm_s"]
+        (folder / "pulse.json").write_text(json.dumps(result, indent=2) + "\n")
+        show(result, args.trim)
+        return
+
     # ---------------------------------------------------------------- slope and pulse
     stop = DELAY + PERIODS / REFERENCE_HZ
     before = children_cpu()
@@ -367,16 +376,28 @@ def show(result, code):
 
 # ---------------------------------------------------------------- oscillator gain at the trim taps
 
+def scan_bands(scan):
+    return sorted(band for band, _ in scan)
+
+
 def run_gain(args):
     """Counts at the ladder's VM and VH and Kv/f0 at the lock point, for each N, on the osc deck."""
     header, netlist, folder, label, vdd, passives = prepare(args)
     _, vm, vh = json.loads(Path(args.pulse).read_text())["ladder_v"]
+    first, last = args.bands
+    bands = range(first, last + 1)
     before = children_cpu()
-    scan = osc.measure_points([(band, vm) for band in range(16)], header, netlist, folder / "osc", vdd)
+    scan = osc.measure_points([(band, vm) for band in bands], header, netlist, folder / "osc", vdd)
     rows = []
-    for ndiv in NDIVS:
+    for ndiv in args.ndiv:
         target = ndiv * REFERENCE_HZ
-        band = min(range(16), key=lambda code: abs(scan[(code, vm)][0] - target))
+        # a band at the end of the scan may have a nearer neighbour outside it
+        while True:
+            band = min(scan_bands(scan), key=lambda code: abs(scan[(code, vm)][0] - target))
+            outside = band - 1 if band == min(scan_bands(scan)) else band + 1
+            if band not in (min(scan_bands(scan)), max(scan_bands(scan))) or not 0 <= outside <= 15:
+                break
+            scan.update(osc.measure_points([(outside, vm)], header, netlist, folder / "osc", vdd))
         f_vm = scan[(band, vm)][0]
         f_vh = osc.measure_points([(band, vh)], header, netlist, folder / "osc", vdd)[(band, vh)][0]
         guess = vm + (target - f_vm) * (vh - vm) / (f_vh - f_vm)
@@ -390,7 +411,7 @@ def run_gain(args):
         print(f"  N {ndiv}  band {band:2d}  f(VM) {f_vm / 1e9:.4f}  f(VH) {f_vh / 1e9:.4f} GHz"
               f"  lock {vlock:.4f} V  Kv/f0 {kv / target:.4f} /V", flush=True)
     result = {"label": label, "vdd": vdd, **passives, "vm": vm, "vh": vh, "rows": rows,
-              "scan_ghz": [scan[(band, vm)][0] / 1e9 for band in range(16)],
+              "scan_ghz": {band: scan[(band, vm)][0] / 1e9 for band in scan_bands(scan)},
               "cpu_s": children_cpu() - before}
     (folder / "gain.json").write_text(json.dumps(result, indent=2) + "\n")
     print(f"  cpu {result['cpu_s']:.0f} s")
@@ -510,6 +531,16 @@ def run_budget(args):
 
 # ---------------------------------------------------------------- command line
 
+def band_range(text):
+    try:
+        first, last = (int(part) for part in text.split("-"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a band range such as 9-15") from None
+    if not 0 <= first < last <= 15:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a rising range inside 0 to 15")
+    return first, last
+
+
 def main():
     parser = argparse.ArgumentParser(description="Slope, pulse and gm at one corner (development, never sign-off).")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -523,6 +554,7 @@ def main():
     one.add_argument("--vctrl", type=float, default=0.325)
     one.add_argument("--trim", type=int, default=8)
     one.add_argument("--keep", action="store_true", help="keep the waveform file")
+    one.add_argument("--dc-only", action="store_true", help="redo gm and the ladder, keep the slope and pulse")
     gain = commands.add_parser("gain")
     gain.add_argument("--header", type=Path, default=None, help="stand-alone corner header")
     gain.add_argument("--netlist", type=Path, default=None, help="cells netlist holding the kit cells")
@@ -530,6 +562,8 @@ def main():
     gain.add_argument("--label", default=None)
     gain.add_argument("--folder", type=Path, default=Path("build/dev_pulse"))
     gain.add_argument("--pulse", required=True, help="pulse.json of the same corner, for the ladder taps")
+    gain.add_argument("--bands", type=band_range, default=(0, 15), help="bands of the scan at VM, for example 9-15")
+    gain.add_argument("--ndiv", type=int, nargs="+", default=list(NDIVS))
     two = commands.add_parser("budget")
     two.add_argument("--pulse", action="append", default=[], help="NAME=pulse.json")
     two.add_argument("--tuning", action="append", default=[], help="NAME=tuning.csv of the osc bench")

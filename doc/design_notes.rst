@@ -335,3 +335,203 @@ it to the middle.
 The kit's cell netlists use M devices, which ngspice does not bind to the
 OSDI model. The sign-off tool renames them. Scratch benches need a copy with
 the devices renamed to N and W removed.
+
+2.9 Pump pulse and gain trim
+----------------------------
+
+After trim the loop gain in seconds of timing error is S gm (tau/T) Z(s)
+(Kv/f0)/s with half a reference period of delay, and each factor is now held
+by its own means. The sampled slope S goes as 1/(R C) of the slope network,
+so PULSE is timed by an RC of the same kinds. At the start of the hold phase
+a 4-fin switch charges CT (20 fF, scaled by cscale) through RT (86 kOhm,
+scaled by rscale), and PULSE ends when CT reaches the trip of an inverter
+that replicates the pump's VREF inverter. The width is then RT CT
+ln(VDD/(VDD - Vtrip)) plus a few gate delays, which does not depend on the
+supply, while S at the lock level goes as (VDD - VREF)/(R C). Because the
+timer trips at the replica's level and S is read at the same level, S x tau
+depends on that level only through x ln(1/x) with x = 1 - Vtrip/VDD near 0.5.
+A 10 mV shift of the trip then moves S x tau by about 1%, where it would move
+a width timed alone by 4%. PULSE still starts one guard after SCK falls, and
+the half period still ends it if the timer has not, so the non-overlap with
+SCK is kept at every corner.
+
+The gain trim divides Delta by the count at VM, so (8 + TRIM) Kv/f0 is held
+at G/(VH - VM). The ladder step VH - VM and S both follow VDD, so the supply
+cancels in the trimmed product. RDEG is 98 kOhm and GAIN_TARGET is 61 (G = 0.953), which put tt at
+TRIM 7 (c* = 7.43) and 9.8 MHz at N = 24. The pair's own 2/gm (about
+85 kOhm) is close to RDEG, and gm_u R still holds because the pair runs in
+weak inversion on the beta multiplier's current, which tracks 1/R. At tt the pump's gm stays above
+half its peak over 266 mV of VS, which is plus or minus 15 ps of timing error
+at the measured slope. The trim rule in Python is luazi/trim.py, with a Delta
+floor of 16 counts.
+
+The figures below come from benches/dev_pulse.py, a development deck that
+prints no sign-off figure (transistors, whole PLL open loop with the pump
+disabled and C1 preset, REF from a kit inverter fed by a 30 ps edge source,
+3 ps step and 2 ps with the FF models). S is the slope of VS through the
+pump's DC balance level during the track phase, which is where the locked
+loop holds the sample. The crossings are the SS models with R -20% and
+C -10% (ss-x) and the FF models with R +20% and C +10% (ff-x). The runs
+away from tt were made with RDEG at 58 kOhm, which moves the balance level by
+about 1 mV and S at tt by 0.3%. Their gm and ladder taps were redone at
+98 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S (mV/ps)
+     - PULSE (ps)
+     - S x tau (mV)
+     - VH - VM (mV)
+     - S x tau referred to 88.1 mV (mV, % from tt)
+     - Timer ahead of the half period (ps)
+   * - tt
+     - 8.88
+     - 1351
+     - 11995
+     - 88.1
+     - 11995 (0.0)
+     - 604
+   * - ss
+     - 5.88
+     - 1838
+     - 10802
+     - 80.7
+     - 11792 (-1.7)
+     - 98
+   * - ff
+     - 12.85
+     - 955
+     - 12272
+     - 93.2
+     - 11600 (-3.3)
+     - 1012
+   * - ss-x
+     - 9.36
+     - 1065
+     - 9972
+     - 72.7
+     - 12089 (+0.8)
+     - 873
+   * - ff-x
+     - 7.59
+     - 1679
+     - 12744
+     - 98.7
+     - 11372 (-5.2)
+     - 288
+
+With RDEG at 98 kOhm, gm_u R (from code 0) is 1.346e-3 at tt and 1.349e-3,
+1.361e-3, 1.352e-3 and 1.361e-3 at ss, ff, ss-x and ff-x, so it holds within
+1.1%. At code 7 the top slices compress more at ss, and gm R there is 2.6%
+(ss) and 3.1% (ss-x) under tt. PULSE starts 31 to 61 ps after SCK falls at every corner, and the timer ends
+it at least 98 ps (ss) before the half period would. Each run takes 1 to 2.6
+minutes of CPU, most of it in the 16 ns transient.
+
+S x tau alone falls by 9.9% at ss and by 16.9% at ss-x. At ss about half of
+it is the supply, as intended. The rest, and the spread between the passive
+extremes of one process, comes from the transistor parts of the slope
+network (the isolation inverter, the switch and the loads on VS), which do
+not scale with the passives, so S follows R C with an exponent near 0.8
+while the timer follows it almost fully. The ladder's step moves with rscale
+in the same sense, because its switches are in series with the resistors,
+so S x tau referred to the ladder step stays within -5.2% to +0.8% of tt.
+That referred figure is what the trimmed loop gain sees. A timer that made
+S x tau alone flat over the passives would move the trimmed gain by the
+ladder's 11% instead, so the timer must follow any later change of the
+ladder's switches.
+
+The counts, codes and bandwidths below are a continuous-time calculation of
+the loop from transistor figures: S, tau and gm at the code from the pulse
+deck, R, C1 and C2 scaled to the corner, and Kv/f0 from runs of the osc deck
+at the lock point (dev_pulse.py gain, tt, 9.6 minutes of CPU). The counts
+are those of the ladder's own taps, and the bandwidth is the -3 dB point of
+L/(1 + L).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N
+     - Band
+     - c_M
+     - c_H
+     - TRIM (c*)
+     - Kv/f0 at lock (/V)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Loop gain from tt, N = 24 (%)
+   * - tt
+     - 20
+     - 7
+     - 630
+     - 670
+     - 7 (7.01)
+     - 0.715
+     - 9.4
+     - 0.83
+     - -3.6
+   * - tt
+     - 24
+     - 10
+     - 793
+     - 842
+     - 7 (7.43)
+     - 0.741
+     - 9.8
+     - 0.80
+     - +0.0
+   * - tt
+     - 28
+     - 11
+     - 864
+     - 916
+     - 8 (7.84)
+     - 0.652
+     - 9.0
+     - 0.85
+     - -7.3
+
+
+At tt the loop gain stays within -7.3% to 0% of N = 24 over N = 20 to 28,
+which is the curvature of the tuning between the trim levels and the lock
+point. The gain-trim runs at ss, ff and the crossings were not made. From
+the pulse deck's figures alone, S x tau referred to the ladder step times
+gm R at code 7 puts the loop gain at -4.3% (ss), -1.7% (ff), -2.3% (ss-x)
+and -3.2% (ff-x) from tt, before the curvature and quantisation terms, which
+were measured only at tt.
+
+The loop bench at tt (`signoff sim signoff/luazi_clock.toml loop --corner
+tt`, transistors) counted c_M = 793 and c_H = 842 at the taps of 0.3404 and
+0.4285 V in band 10, preset TRIM 7 by the rule, and found C1's preset at
+0.2978 V. Its 1.0 us lock run kept lock_typical met, with 0.074 ps of phase
+error about a settled phase of -28.1 ps over the last 50 cycles, 37.1 ps of start error, no cycle
+error, 0.93 mW, 49.6% duty at the stub's end and a PULSE of 1352 ps. The run
+took 86 minutes of CPU on a shared machine.
+
+Four failures were met on the way.
+
+- With RT at 100 kOhm the first width was 1552 ps at tt. The slow ramp on
+  CT (about 0.2 mV/ps at the trip) leaves the one-fin inverter behind, so
+  PULSE ends when CT reads 0.362 V where the replica's static trip is
+  0.348 V. RT was cut to 86 kOhm. The lag scales with the ramp time, so it
+  follows R C as the rest of the width does.
+- The slope first read at the pump's VREF node came out low. The deck starts
+  from uic and VREF settles through 50 kOhm and 50 fF, so it was still 25 mV
+  low during the run. The level is now the pump's DC balance point at the
+  trim code, which the same deck finds in its gm sweep.
+- The slope at tt is 8.9 mV/ps, not the 15 mV/ps read earlier from the
+  settled offsets, and Kv/f0 at the lock point is 0.74 /V. A first choice
+  of RDEG 58 kOhm and GAIN_TARGET 53 was made with Kv/f0 and the counts
+  taken from the osc bench's tuning table by a quadratic through its three
+  points per band. That fit gave Kv/f0 0.54 /V and Delta 42 counts at tt,
+  where runs at the lock point and at VH give 0.74 /V and 49 counts, so the
+  loop bench set TRIM 5 and the loop would have run near 11.5 MHz. The deck
+  now measures the counts at the ladder's own taps and Kv/f0 at the lock
+  point (its gain command), and the loop bench counts at the taps as the
+  gain trim does.
+- The gm sweep at tt stopped on singular-matrix warnings at the idle helper
+  switches and the steering gate drivers. C1TOP now shares the VCTRL source,
+  and the remaining warnings, which dynamic gmin stepping clears, are
+  accepted only when every sweep completes and no other fault is logged.
