@@ -445,7 +445,8 @@ ladder's switches.
 The counts, codes and bandwidths below are a continuous-time calculation of
 the loop from transistor figures: S, tau and gm at the code from the pulse
 deck, R, C1 and C2 scaled to the corner, and Kv/f0 from runs of the osc deck
-at the lock point (dev_pulse.py gain, tt, 9.6 minutes of CPU). The counts
+at the lock point (dev_pulse.py gain, 9.6 minutes of CPU at tt and 5.2 at ss
+over fewer bands). The counts
 are those of the ladder's own taps, and the bandwidth is the -3 dB point of
 L/(1 + L).
 
@@ -492,15 +493,47 @@ L/(1 + L).
      - 9.0
      - 0.85
      - -7.3
+   * - ss
+     - 20
+     - 11
+     - 623
+     - 660
+     - 8 (8.05)
+     - 0.734
+     - 9.0
+     - 0.69
+     - -9.1
+   * - ss
+     - 24
+     - 13
+     - 755
+     - 794
+     - 10 (10.45)
+     - 0.663
+     - 8.9
+     - 0.70
+     - -10.0
+   * - ss
+     - 28
+     - 15
+     - 906
+     - 944
+     - 15 (14.72)
+     - 0.549
+     - 8.7
+     - 0.71
+     - -11.7
 
 
 At tt the loop gain stays within -7.3% to 0% of N = 24 over N = 20 to 28,
 which is the curvature of the tuning between the trim levels and the lock
-point. The gain-trim runs at ss, ff and the crossings were not made. From
-the pulse deck's figures alone, S x tau referred to the ladder step times
-gm R at code 7 puts the loop gain at -4.3% (ss), -1.7% (ff), -2.3% (ss-x)
-and -3.2% (ff-x) from tt, before the curvature and quantisation terms, which
-were measured only at tt.
+point. At ss it sits 9% to 12% low, mostly because the top slices of the
+pump compress more there, and every bandwidth lies in 8.7 to 9.8 MHz. At ss
+and N = 28 c* reaches 14.72, within 0.8 of the trim's upper bound. The
+gain-trim runs at ff and the crossings were not made. From the pulse deck's
+figures alone, S x tau referred to the ladder step times gm R at code 7
+puts the loop gain at -1.7% (ff), -2.3% (ss-x) and -3.2% (ff-x) from tt,
+before the curvature and quantisation terms.
 
 The loop bench at tt (`signoff sim signoff/luazi_clock.toml loop --corner
 tt`, transistors) counted c_M = 793 and c_H = 842 at the taps of 0.3404 and
