@@ -365,8 +365,9 @@ G = GAIN_TARGET / 64 the unclamped code is
 
 The divider returns q = floor(2 G c_M / Delta). The code is legal when
 15 <= q <= 46, which is c* from -0.5 up to but not including 15.5, and then
-TRIM = (q + 1) / 2 - 8, which rounds c* half up. Delta under DELTA_FLOOR (8,
-one count a window) or a code outside that range ends in FAIL with reason 2.
+TRIM = (q + 1) / 2 - 8, which rounds c* half up. Delta under DELTA_FLOOR (16,
+two counts a window, a quarter of the typical step) or a code outside that
+range ends in FAIL with reason 2.
 CAL_M and CAL_D hold the last counts whether or not the trim passed. The hold
 is released only after it has settled back at VM.
 
@@ -475,8 +476,9 @@ The parameters of ``luazi_ctrl`` are listed in the table below.
      - Default
      - Function
    * - GAIN_TARGET_RESET
-     - 96
-     - Reset value of GAIN_TARGET, to be set from the analog design
+     - 61
+     - Reset value of GAIN_TARGET (G = 0.953), which puts TRIM near 7 at tt
+       and N = 24
    * - BIAS_CYCLES
      - 100
      - Least length of BIAS_WAIT
@@ -487,7 +489,7 @@ The parameters of ``luazi_ctrl`` are listed in the table below.
      - 4
      - Cycles after a band change before its window
    * - DELTA_FLOOR
-     - 8
+     - 16
      - Least Delta over 8 windows
    * - STEP_GAIN
      - 6
