@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# calibrate.py  helper logic in Icarus around the fitted model
+# ----------------------------------------------------------------------
+
+import os
+import resource
+import shutil
+import sys
+import time
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parent.parent
+CASES   = ROOT / "tb" / "calibrate"
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(CASES))
+
+import figures  # noqa: E402
+
+TOP     = "luazi_ctrl"
+MODULE  = "calibrate_cases"
+NDIVS   = range(20, 29)
+EXPECTED = ([f"cold_start_n{n}" for n in NDIVS]
+            + ["gain_too_low", "gain_too_high", "dead_detector", "handover_16mhz",
+               "lock_at_e2", "loss_of_lock", "ndiv_19_refused", "ndiv_29_refused"])
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+# ---------------------------------------------------------------- model fit
+def fit_model(header, netlist, folder):
+    from luazi import model
+    fit = model.fit_corner(header, netlist, folder / "fit")
+    path = folder / "fit.json"
+    fit.save(path)
+    return path
+
+
+# ---------------------------------------------------------------- logic around the model
+def rtl_sources(rtl):
+    sources = sorted(Path(rtl).glob("*.sv"))
+    if not any(source.stem == TOP for source in sources):
+        raise BenchError(f"{rtl}/{TOP}.sv is missing")
+    return sources
+
+
+def run_cases(sources, fit_path, folder):
+    """Builds the logic in Icarus and runs every case; returns the results file and records folder."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("Icarus Verilog (iverilog, vvp) is not on PATH")
+    from cocotb_tools.runner import get_runner
+
+    records = folder / "records"
+    shutil.rmtree(records, ignore_errors=True)
+    records.mkdir(parents=True)
+    results = folder / "results.xml"
+    runner = get_runner("icarus")
+    python_path = os.pathsep.join(filter(None, [str(CASES), str(ROOT), os.environ.get("PYTHONPATH")]))
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build",
+                     timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+        runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build",
+                    test_dir=folder, results_xml=str(results), seed=1,
+                    extra_env={"PYTHONPATH": python_path, "CALIBRATE_FIT": str(fit_path),
+                               "CALIBRATE_RECORDS": str(records)},
+                    log_file=folder / "cases.log")
+    except SystemExit as stop:
+        raise BenchError(f"the simulator exited with code {stop.code}; see {folder}/cases.log") from None
+    except Exception as fault:
+        raise BenchError(f"cocotb could not build or run the logic: {fault}") from None
+    return results, records
+
+
+# ---------------------------------------------------------------- report
+def report(results, records):
+    verdicts = figures.case_verdicts(results)
+    missing = [case for case in EXPECTED if case not in verdicts]
+    extra = [case for case in verdicts if case not in EXPECTED]
+    if missing or extra:
+        raise BenchError(f"cases missing {missing}, unexpected {extra}")
+
+    lines = []
+    cold = {}
+    for case in EXPECTED:
+        record = figures.read_record(records, case)
+        lines.append(f"{case}_passed = {int(verdicts[case])}")
+        for name, value in record["figures"].items():
+            lines.append(f"{case}_{name} = {value}")
+        if case.startswith("cold_start_n"):
+            if "us" not in record["figures"]:
+                raise BenchError(f"case {case} printed no cold-start time")
+            cold[int(case[len("cold_start_n"):])] = record["figures"]["us"]
+        if not verdicts[case]:
+            print(f"calibrate miss {case}: " + "; ".join(record["notes"]), file=sys.stderr)
+
+    worst_n, worst_us = figures.worst_case(cold)
+    failures = sum(1 for case in EXPECTED if not verdicts[case])
+    lines += [f"cold_start_worst_n = {worst_n}", f"cold_start_us = {worst_us}",
+              f"failures = {failures}", f"cases = {len(EXPECTED)}"]
+    return lines
+
+
+def main():
+    started = time.time()
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+
+    fit_path = fit_model(header, netlist, folder)
+    fit_cpu = cpu_seconds()
+    results, records = run_cases(rtl_sources(ROOT / "rtl"), fit_path, folder)
+    lines = report(results, records)
+
+    for line in lines:
+        print(line)
+    print(f"fit_cpu_s = {fit_cpu:.0f}")
+    print(f"cases_cpu_s = {cpu_seconds() - fit_cpu:.0f}")
+    print(f"run_seconds = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, figures.FigureError) as fault:
+        print(f"calibrate bench error: {fault}", file=sys.stderr)
+        sys.exit(1)

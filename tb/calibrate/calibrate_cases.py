@@ -1,0 +1,407 @@
+# ----------------------------------------------------------------------
+# calibrate_cases.py  self-checking cases of the logic around the model
+# ----------------------------------------------------------------------
+
+import os
+
+import cocotb
+import numpy as np
+
+from luazi import model
+
+import figures
+from harness import (BAND_SEARCH, CAL_D, CAL_M, CLEAR, CTRL, FAIL, FREQ_TRACK, GAIN_TARGET,
+                     GAIN_TRIM, IDLE, LOCKED, NDIV, PHASE_LOCK, START, STATE_NAMES, STATUS,
+                     Bench, Status)
+
+FIT     = model.CornerFit.load(os.environ["CALIBRATE_FIT"])
+RECORDS = os.environ["CALIBRATE_RECORDS"]
+SEED    = 1
+
+# ---------------------------------------------------------------- bounds, in reference cycles
+LOCK_BOUND     = 10000     # 40 us to the first LOCKED
+SETTLE_TAIL    = 500       # 2 us kept after LOCKED, to judge the settled phase
+FAIL_BOUND     = 3000      # 12 us for a calibration that must fail
+RETRY_BOUND    = 20000     # 80 us for a dead detector
+IDLE_CYCLES    = 200
+
+# ---------------------------------------------------------------- residual error of cold starts
+# Each N takes one pair, so that the nine N cover every pair once.
+START_VCTRL_V  = (0.20, 0.325, 0.45)
+START_PHASE_S  = (0.0, 40e-12, -60e-12)
+
+COLD_START_LIMIT_US = 10.0
+HANDOVER_STEP_HZ    = 16e6
+DEAD_OFFSET_HZ      = 5e6
+LOSS_STEP_HZ        = 200e6
+E_TARGET            = 2
+TRIM_HIGH_TARGET    = 29       # c* + 8 aimed at 29, so c* near 21
+TRIM_LOW_TARGET     = 5        # c* + 8 aimed at 5, so c* near -3
+
+
+# ---------------------------------------------------------------- helpers
+class Case:
+    """Figures and verdict of one case, written out before the verdict is raised."""
+
+    def __init__(self, name):
+        self.name = name
+        self.figures = {}
+        self.misses = []
+
+    def check(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+
+    def close(self, bench=None):
+        notes = list(self.misses)
+        if bench is not None:
+            notes += sequence(bench)
+        figures.write_record(RECORDS, self.name, self.figures, notes)
+        assert not self.misses, f"{self.name}: " + "; ".join(self.misses)
+
+
+def sequence(bench, limit=60):
+    """State changes with time, e, d, band and trim, for the record of a case."""
+    lines = []
+    last = None
+    ndiv = getattr(bench, "ndiv", None)
+    for index, status in enumerate(bench.trace.state):
+        if status is None:
+            continue
+        count = bench.trace.count[index]
+        outputs = bench.trace.outputs[index]
+        key = (status.state, status.locked, status.fail, outputs["ssen"])
+        if key == last:
+            continue
+        last = key
+        e = d = "-"
+        if count is not None:
+            e = count[1]
+            d = count[0] - 4 * ndiv if ndiv else "-"
+        lines.append(f"{bench.trace.time_s[index] * 1e6:8.3f} us  {STATE_NAMES[status.state]:<11}"
+                     f" locked {int(status.locked)} fail {int(status.fail)} reason {status.reason}"
+                     f" e {e} d {d} band {outputs['band']} trim {outputs['trim']}"
+                     f" ssen {outputs['ssen']} vctrl {bench.trace.vctrl_v[index]:.4f} V")
+    if len(lines) > limit:
+        lines = lines[:limit // 2] + ["..."] + lines[-limit // 2:]
+    return lines
+
+
+async def open_bench(dut, ndiv, **plant_options):
+    plant_options.setdefault("seed", SEED)
+    plant = model.Plant(FIT, ndiv, **plant_options)
+    bench = Bench(dut, plant)
+    bench.ndiv = ndiv
+    await bench.start()
+    return bench
+
+
+async def calibrate(bench, ndiv):
+    """Writes NDIV and GAIN_TARGET, then START, as bring-up would."""
+    gain = await bench.read_register(GAIN_TARGET)
+    await bench.write(NDIV, ndiv)
+    await bench.write(GAIN_TARGET, gain)
+    await bench.write(CTRL, START)
+    bench.gain_target = gain
+
+
+def state_now(bench):
+    return bench.status.state if bench.status is not None else -1
+
+
+def is_locked(bench):
+    return bench.trace.outputs[-1]["locked"] == 1
+
+
+def entered(bench, state):
+    return any(s == state for s in bench.states())
+
+
+def settled_figures(bench, case, time_name="settle_us"):
+    """Cold-start time and settled phase from the trace since reset release."""
+    first = bench.released()
+    times = bench.trace.array("time_s")[first:]
+    phases = bench.trace.array("phase_s")[first:]
+    periods = bench.trace.array("period_s")[first:]
+    try:
+        start_s = figures.cold_start_time(times, phases, bench.release_s, periods)
+        case.figures[time_name] = round(start_s * 1e6, 4)
+        case.figures["settled"] = 1
+        settled = figures.settled_phase(phases, periods)
+        case.figures["settled_phase_ps"] = round(settled * 1e12, 3)
+        deviation = figures.deviations(phases[-figures.TAIL_CYCLES:], settled,
+                                       periods[-figures.TAIL_CYCLES:])
+        case.figures["phase_error_ps"] = round(float(np.max(np.abs(deviation))) * 1e12, 3)
+        return start_s
+    except figures.NotSettled as fault:
+        # An unsettled run counts as its whole length, a bound the true figure exceeds.
+        case.figures[time_name] = round((times[-1] - bench.release_s) * 1e6, 4)
+        case.figures["settled"] = 0
+        case.check(False, f"phase not settled: {fault}")
+        return None
+
+
+def first_time(bench, predicate):
+    for index, status in enumerate(bench.trace.state):
+        if status is not None and predicate(status, bench.trace.outputs[index]):
+            return bench.trace.time_s[index]
+    return None
+
+
+# ---------------------------------------------------------------- cold starts
+async def cold_start(dut, ndiv):
+    index = ndiv - 20
+    vctrl = START_VCTRL_V[index % 3]
+    phase = START_PHASE_S[index // 3 % 3]
+    case = Case(f"cold_start_n{ndiv}")
+    case.figures.update(start_vctrl_v=vctrl, start_phase_ps=phase * 1e12)
+    bench = await open_bench(dut, ndiv, start_vctrl=vctrl, start_phase_s=phase)
+    try:
+        await calibrate(bench, ndiv)
+        locked = await bench.run(LOCK_BOUND, until=is_locked)
+        case.check(locked, f"LOCKED not asserted in {LOCK_BOUND} cycles")
+        if locked:
+            case.figures["locked_us"] = round((bench.now_s() - bench.release_s) * 1e6, 4)
+            await bench.run(SETTLE_TAIL)
+            held = bench.output("locked")[-SETTLE_TAIL:]
+            case.check(held.all(), "LOCKED fell after it was asserted")
+        case.figures["band"] = bench.trace.outputs[-1]["band"]
+        case.figures["trim"] = bench.trace.outputs[-1]["trim"]
+        start_s = settled_figures(bench, case, time_name="us")
+        if start_s is not None:
+            case.check(start_s * 1e6 <= COLD_START_LIMIT_US,
+                       f"cold start {start_s * 1e6:.2f} us over {COLD_START_LIMIT_US} us")
+    finally:
+        case.close(bench)
+
+
+def cold_start_case(ndiv):
+    async def case(dut):
+        await cold_start(dut, ndiv)
+    return cocotb.test(name=f"cold_start_n{ndiv}")(case)
+
+
+for _ndiv in range(20, 29):
+    globals()[f"cold_start_n{_ndiv}"] = cold_start_case(_ndiv)
+
+
+# ---------------------------------------------------------------- unreachable gain
+async def nominal_trim(dut, ndiv=24):
+    """Trim code of the nominal ring at NDIV, to aim the unreachable gains."""
+    bench = await open_bench(dut, ndiv)
+    await calibrate(bench, ndiv)
+    await bench.run(FAIL_BOUND, until=lambda b: state_now(b) >= FREQ_TRACK)
+    if state_now(bench) < FREQ_TRACK or state_now(bench) == FAIL:
+        raise AssertionError(f"nominal calibration ended in {STATE_NAMES[state_now(bench)]}")
+    return bench.trace.outputs[-1]["trim"]
+
+
+async def unreachable_gain(dut, name, target):
+    case = Case(name)
+    bench = None
+    try:
+        code = await nominal_trim(dut)
+        kv_scale = round((code + 8) / target, 4)
+        case.figures.update(nominal_trim=code, kv_scale=kv_scale)
+        bench = await open_bench(dut, 24, kv_scale=kv_scale)
+        await calibrate(bench, 24)
+        await bench.run(FAIL_BOUND, until=lambda b: state_now(b) == FAIL)
+        await bench.run(IDLE_CYCLES)
+        status = Status.decode(await bench.read_register(STATUS))
+        case.figures.update(fail=int(status.fail), fail_reason=status.reason,
+                            cal_m=await bench.read_register(CAL_M),
+                            cal_d=await bench.read_register(CAL_D),
+                            locked_ever=int(bench.output("locked").any()),
+                            ssen_ever=int(bench.output("ssen").any()))
+        case.check(status.state == FAIL and status.fail, f"ended in {STATE_NAMES[status.state]}, not FAIL")
+        case.check(status.reason == 2, f"fail reason {status.reason}, not 2")
+        case.check(not bench.output("locked").any(), "LOCKED was asserted")
+        case.check(not entered(bench, FREQ_TRACK), "the sequence went past GAIN_TRIM")
+    finally:
+        case.close(bench)
+
+
+@cocotb.test()
+async def gain_too_low(dut):
+    await unreachable_gain(dut, "gain_too_low", TRIM_HIGH_TARGET)
+
+
+@cocotb.test()
+async def gain_too_high(dut):
+    await unreachable_gain(dut, "gain_too_high", TRIM_LOW_TARGET)
+
+
+# ---------------------------------------------------------------- dead detector
+@cocotb.test()
+async def dead_detector(dut):
+    # The ring is put 5 MHz off at every hand-over, so that each stretch of
+    # lock detection judges a dead detector 5 MHz off, not whatever residual
+    # the helper's own steering left.
+    case = Case("dead_detector")
+    bench = await open_bench(dut, 24, detector_scale=0.0)
+    handovers = []
+
+    def offset_at_handover(bench):
+        states = bench.states()
+        if len(states) >= 2 and states[-1] == PHASE_LOCK and states[-2] != PHASE_LOCK:
+            bench.plant.disturb(frequency_hz=DEAD_OFFSET_HZ)
+            handovers.append(bench.now_s())
+
+    try:
+        await calibrate(bench, 24)
+        bench.hooks.append(offset_at_handover)
+        await bench.run(RETRY_BOUND, until=lambda b: state_now(b) == FAIL)
+        status = bench.status
+        states = bench.states()
+        returns = sum(1 for a, b in zip(states, states[1:]) if a == PHASE_LOCK and b == FREQ_TRACK)
+        searches = sum(1 for a, b in zip(states, states[1:]) if a != BAND_SEARCH and b == BAND_SEARCH)
+        case.figures.update(handovers=len(handovers), returns=returns, band_searches=searches,
+                            final_state=status.state, fail_reason=status.reason,
+                            locked_ever=int(bench.output("locked").any()),
+                            run_us=round((bench.now_s() - bench.release_s) * 1e6, 3))
+        case.check(not bench.output("locked").any(), "LOCKED was asserted with a dead detector")
+        case.check(returns >= 1, "control was never handed back to the helper")
+        ended_well = (status.state == FAIL and status.reason in (3, 4, 5)) \
+            or status.state in (BAND_SEARCH, GAIN_TRIM, FREQ_TRACK, PHASE_LOCK)
+        case.check(ended_well, f"ended in {STATE_NAMES[status.state]} with reason {status.reason}")
+    finally:
+        case.close(bench)
+
+
+# ---------------------------------------------------------------- hand-over 16 MHz off
+@cocotb.test()
+async def handover_16mhz(dut):
+    case = Case("handover_16mhz")
+    bench = await open_bench(dut, 24)
+    stepped = []
+
+    def step_at_ssen(bench):
+        if not stepped and bench.trace.outputs[-1]["ssen"]:
+            bench.plant.disturb(frequency_hz=HANDOVER_STEP_HZ)
+            stepped.append(bench.now_s())
+
+    try:
+        await calibrate(bench, 24)
+        bench.hooks.append(step_at_ssen)
+        locked = await bench.run(LOCK_BOUND, until=is_locked)
+        case.check(bool(stepped), "SSEN never rose")
+        case.check(locked, f"LOCKED not asserted in {LOCK_BOUND} cycles")
+        if locked:
+            case.figures["step_to_locked_us"] = round((bench.now_s() - stepped[0]) * 1e6, 3)
+            await bench.run(SETTLE_TAIL)
+            case.check(bench.output("locked")[-SETTLE_TAIL:].all(), "LOCKED fell after it was asserted")
+        settled_figures(bench, case)
+    finally:
+        case.close(bench)
+
+
+# ---------------------------------------------------------------- lock at e = 2
+@cocotb.test()
+async def lock_at_e2(dut):
+    # Sixteen whole oscillator cycles are two counts of e and invisible to the
+    # sub-sampling detector, so the loop relocks with e left at 2.
+    case = Case("lock_at_e2")
+    bench = await open_bench(dut, 24)
+    kicked = []
+
+    def kick_at_handover(bench):
+        states = bench.states()
+        if not kicked and states[-1] == PHASE_LOCK:
+            cycles = 8 * E_TARGET / bench.plant_state.frequency_hz
+            bench.plant.disturb(phase_s=-cycles)
+            kicked.append(bench.now_s())
+
+    try:
+        await calibrate(bench, 24)
+        bench.hooks.append(kick_at_handover)
+        locked = await bench.run(LOCK_BOUND, until=is_locked)
+        case.check(bool(kicked), "PHASE_LOCK never entered")
+        case.check(locked, f"LOCKED not asserted in {LOCK_BOUND} cycles")
+        if locked:
+            await bench.run(SETTLE_TAIL)
+        tail = [c[1] for c in bench.trace.count[-SETTLE_TAIL:] if c is not None]
+        e_mode = max(set(tail), key=tail.count) if tail else 0
+        case.figures.update(e_settled=e_mode, e_min=min(tail, default=0), e_max=max(tail, default=0),
+                            locked=int(locked))
+        case.check(abs(e_mode) == E_TARGET, f"e settled at {e_mode}, not {E_TARGET}")
+        settled_figures(bench, case)
+    finally:
+        case.close(bench)
+
+
+# ---------------------------------------------------------------- loss of lock
+@cocotb.test()
+async def loss_of_lock(dut):
+    case = Case("loss_of_lock")
+    bench = await open_bench(dut, 24)
+    try:
+        await calibrate(bench, 24)
+        locked = await bench.run(LOCK_BOUND, until=is_locked)
+        case.check(locked, "LOCKED not asserted before the disturbance")
+        if locked:
+            await bench.run(SETTLE_TAIL)
+            bench.plant.disturb(frequency_hz=LOSS_STEP_HZ)
+            step_s = bench.now_s()
+            step_index = len(bench.trace.time_s)
+            fell = await bench.run(LOCK_BOUND, until=lambda b: not is_locked(b))
+            case.check(fell, "LOCKED did not fall")
+            fell_s = bench.now_s()
+            returned = await bench.run(LOCK_BOUND, until=lambda b: state_now(b) == FREQ_TRACK)
+            case.check(returned, "control did not return to FREQ_TRACK")
+            relocked = await bench.run(LOCK_BOUND, until=is_locked)
+            case.check(relocked, "lock was not regained")
+            case.figures.update(step_to_unlocked_us=round((fell_s - step_s) * 1e6, 3),
+                                step_to_relocked_us=round((bench.now_s() - step_s) * 1e6, 3))
+            if relocked:
+                await bench.run(SETTLE_TAIL)
+            states = bench.states()[step_index:]
+            case.figures["band_search_after_loss"] = int(BAND_SEARCH in states)
+            case.figures["final_state"] = state_now(bench)
+            settled_figures(bench, case)
+    finally:
+        case.close(bench)
+
+
+# ---------------------------------------------------------------- NDIV refused
+async def refused_ndiv(dut, value):
+    case = Case(f"ndiv_{value}_refused")
+    bench = await open_bench(dut, 24)
+    try:
+        before = await bench.read_register(NDIV)
+        await bench.write(NDIV, value)
+        after = await bench.read_register(NDIV)
+        status = Status.decode(await bench.read_register(STATUS))
+        case.figures.update(ndiv_before=before, ndiv_after=after, err=int(status.err))
+        case.check(status.err, "ERR not set by an illegal NDIV")
+        case.check(after == before, f"NDIV changed from {before} to {after}")
+
+        mark = len(bench.trace.time_s)
+        await bench.write(CTRL, START)
+        await bench.run(IDLE_CYCLES)
+        status = Status.decode(await bench.read_register(STATUS))
+        started = int(bench.output("en")[mark:].any()) or int(status.state != IDLE)
+        case.figures.update(started_with_err=started)
+        case.check(not started, f"START was taken while ERR was set (state {STATE_NAMES[status.state]})")
+
+        # positive control: once ERR is cleared the same START is taken
+        await bench.write(CTRL, CLEAR)
+        cleared = Status.decode(await bench.read_register(STATUS))
+        await bench.write(CTRL, START)
+        await bench.run(20)
+        status = Status.decode(await bench.read_register(STATUS))
+        case.figures.update(err_after_clear=int(cleared.err),
+                            started_after_clear=int(status.state != IDLE))
+        case.check(not cleared.err, "CLEAR did not clear ERR")
+        case.check(status.state != IDLE, "START after CLEAR was not taken")
+    finally:
+        case.close(bench)
+
+
+@cocotb.test()
+async def ndiv_19_refused(dut):
+    await refused_ndiv(dut, 19)
+
+
+@cocotb.test()
+async def ndiv_29_refused(dut):
+    await refused_ndiv(dut, 29)
