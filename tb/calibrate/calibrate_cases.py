@@ -34,6 +34,7 @@ COLD_START_LIMIT_US = 10.0
 HANDOVER_STEP_HZ    = 16e6
 DEAD_OFFSET_HZ      = 5e6
 LOSS_STEP_HZ        = 200e6
+REFERENCE_HZ        = 250e6
 E_TARGET            = 2
 TRIM_HIGH_TARGET    = 29       # c* + 8 aimed at 29, so c* near 21
 TRIM_LOW_TARGET     = 5        # c* + 8 aimed at 5, so c* near -3
@@ -117,14 +118,15 @@ def entered(bench, state):
     return any(s == state for s in bench.states())
 
 
-def settled_figures(bench, case, time_name="settle_us"):
-    """Cold-start time and settled phase from the trace since reset release."""
-    first = bench.released()
+def settled_figures(bench, case, time_name="settle_us", since_s=None):
+    """Time from SINCE_S (reset release by default) to a settled phase, and the phase itself."""
+    since_s = bench.release_s if since_s is None else since_s
+    first = bench.trace.since(since_s)
     times = bench.trace.array("time_s")[first:]
     phases = bench.trace.array("phase_s")[first:]
     periods = bench.trace.array("period_s")[first:]
     try:
-        start_s = figures.cold_start_time(times, phases, bench.release_s, periods)
+        start_s = figures.cold_start_time(times, phases, since_s, periods)
         case.figures[time_name] = round(start_s * 1e6, 4)
         case.figures["settled"] = 1
         settled = figures.settled_phase(phases, periods)
@@ -135,7 +137,7 @@ def settled_figures(bench, case, time_name="settle_us"):
         return start_s
     except figures.NotSettled as fault:
         # An unsettled run counts as its whole length, a bound the true figure exceeds.
-        case.figures[time_name] = round((times[-1] - bench.release_s) * 1e6, 4)
+        case.figures[time_name] = round((times[-1] - since_s) * 1e6, 4)
         case.figures["settled"] = 0
         case.check(False, f"phase not settled: {fault}")
         return None
@@ -234,9 +236,9 @@ async def gain_too_high(dut):
 # ---------------------------------------------------------------- dead detector
 @cocotb.test()
 async def dead_detector(dut):
-    # The ring is put 5 MHz off at every hand-over, so that each stretch of
-    # lock detection judges a dead detector 5 MHz off, not whatever residual
-    # the helper's own steering left.
+    # The ring is set exactly 5 MHz off at every hand-over, so that each
+    # stretch of lock detection judges a dead detector 5 MHz off, not whatever
+    # residual the helper's own steering left.
     case = Case("dead_detector")
     bench = await open_bench(dut, 24, detector_scale=0.0)
     handovers = []
@@ -244,7 +246,8 @@ async def dead_detector(dut):
     def offset_at_handover(bench):
         states = bench.states()
         if len(states) >= 2 and states[-1] == PHASE_LOCK and states[-2] != PHASE_LOCK:
-            bench.plant.disturb(frequency_hz=DEAD_OFFSET_HZ)
+            error = bench.plant_state.frequency_hz - bench.ndiv * REFERENCE_HZ
+            bench.plant.disturb(frequency_hz=DEAD_OFFSET_HZ - error)
             handovers.append(bench.now_s())
 
     try:
@@ -357,7 +360,7 @@ async def loss_of_lock(dut):
             states = bench.states()[step_index:]
             case.figures["band_search_after_loss"] = int(BAND_SEARCH in states)
             case.figures["final_state"] = state_now(bench)
-            settled_figures(bench, case)
+            settled_figures(bench, case, time_name="step_to_settled_us", since_s=step_s)
     finally:
         case.close(bench)
 

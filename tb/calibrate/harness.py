@@ -9,9 +9,9 @@ from cocotb.triggers import Timer
 
 from luazi import model
 
-PERIOD_PS   = 4000
-HALF_PS     = 2000
-PULSE_PS    = 100
+PERIOD_PS    = 4000
+HALF_PS      = 2000
+PULSE_PS     = 100
 RESET_CYCLES = 4
 
 # ---------------------------------------------------------------- registers
@@ -75,8 +75,8 @@ class Trace:
         return np.asarray(getattr(self, name), dtype=float)
 
     def since(self, start_s):
-        first = int(np.searchsorted(self.array("time_s"), start_s))
-        return first
+        """Index of the first cycle that starts at or after START_S."""
+        return int(np.searchsorted(self.array("time_s"), start_s))
 
 
 # ---------------------------------------------------------------- pulse train
@@ -249,6 +249,3 @@ class Bench:
 
     def output(self, name):
         return np.asarray([o[name] for o in self.trace.outputs])
-
-    def released(self):
-        return self.trace.since(self.release_s)
