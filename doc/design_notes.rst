@@ -335,3 +335,53 @@ it to the middle.
 The kit's cell netlists use M devices, which ngspice does not bind to the
 OSDI model. The sign-off tool renames them. Scratch benches need a copy with
 the devices renamed to N and W removed.
+
+3. Logic
+========
+
+3.1 Steering charge hunted
+--------------------------
+
+The first steering charge was STEP_GAIN |e| / windows. With the detector's
+capture off, a ring 10.6 MHz fast (cocotb on the table ring, helper at
+60 uA) never handed over: e first read 2 after seven windows, the charge came
+to 2 cycles of FDN (21.6 MHz), and the error swung to -10.9 MHz and back for
+the whole run. e first reads 2 when the phase has moved by between 1 and 2
+counts, so the estimate was biased high by about half a count. The charge is
+now STEP_GAIN (|e| - 1/2) / windows, rounded half up. A development sweep
+(cocotb on the table ring, offsets of -300 to +300 MHz at full and 68% helper
+current, not part of the logic bench) then handed over every time, within 854
+cycles of the start of FREQ_TRACK. Rounding down in place of half up took up
+to 1047 cycles. The test steering_settles_without_detector keeps three of
+those offsets at both currents and fails on the old charge.
+
+3.2 Hand-over residual
+----------------------
+
+Hand-over waits for e to stay within one count of a latched value for 8
+windows. e is a count of whole prescaled edges, so that rule bounds the drift
+only to under 2 counts in 8 windows, 15.6 MHz of output frequency, and not to
+the 9 MHz that the detector's pull-in is budgeted for. In the development
+sweep of 3.1 the worst residual at hand-over was 13.6 MHz, and 9.2 MHz in
+steering_settles_without_detector (logic bench). One cycle of FUP moves the ring
+by about 10.8 MHz (2.4 mV at 4.5 GHz/V), so steering cannot settle finer than
+about 5 MHz. The detector's pull-in range must therefore be checked against
+15.6 MHz on the model, or HOLD_WINDOWS raised to 16 (7.8 MHz, 1 us more of
+cold start).
+
+3.3 Cold start over its design budget with a weak helper
+--------------------------------------------------------
+
+The cold-start budget gives 6.1 us to the steps before the detector's
+pull-in. In cold_start_every_range_end (logic bench, cocotb on the table
+ring, not the model) hand-over came 1312 to 1478 cycles (5.2 to 5.9 us) after
+START with the full helper current, and 1751 cycles (7.0 us) at N = 28 with
+the helper at 68% and Kv/f0 at 0.6 /V. The fixed steps take 1019 cycles:
+BIAS_WAIT 100, band search 197, and gain trim 722, which is 0.3 us over its
+budget because the hold must settle twice (at VH, and back at VM before
+release). Tracking took the other 732 cycles, because the frequency step and
+each steering charge fall short by the helper's 32%, so a second and third
+steering charge are needed before the 8 steady windows. The test holds
+hand-over to 2250 cycles, which leaves the 1 us of pull-in inside the
+specification's 10 us. The cold_start row is judged by the calibrate bench
+on the model, which is not built.

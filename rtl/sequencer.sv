@@ -71,11 +71,11 @@ module sequencer #(
     localparam logic [3:0] FAIL        = 4'd7;
 
     // fail reasons
-    localparam logic [2:0] NO_BAND      = 3'd1;
-    localparam logic [2:0] TRIM_RANGE   = 3'd2;
-    localparam logic [2:0] NO_TRACK     = 3'd3;
+    localparam logic [2:0] NO_BAND        = 3'd1;
+    localparam logic [2:0] TRIM_RANGE     = 3'd2;
+    localparam logic [2:0] NO_TRACK       = 3'd3;
     localparam logic [2:0] LOST_TOO_OFTEN = 3'd4;
-    localparam logic [2:0] TIME_OUT     = 3'd5;
+    localparam logic [2:0] TIME_OUT       = 3'd5;
 
     localparam logic [1:0] HSEL_VM = 2'b00;
 
@@ -83,7 +83,7 @@ module sequencer #(
     logic [2:0]  reason_next;
     logic [13:0] in_state;
     logic [13:0] time_limit;
-    logic [7:0]  settle_count;
+    logic [9:0]  settle_count;
     logic        alive;
     logic [1:0]  returns;
     logic [1:0]  returns_next;
@@ -110,7 +110,7 @@ module sequencer #(
 
     // Settled is withheld in the cycle a change is being registered, so a
     // block that moves the tap never sees the old tap's settled flag.
-    assign settled = (settle_count == 8'(SETTLE_CYCLES))
+    assign settled = (settle_count == 10'(SETTLE_CYCLES))
                      && hold_next == hold && hsel_next == hsel;
 
     always_comb begin
@@ -232,7 +232,7 @@ module sequencer #(
             // cycles since hold or tap last moved, or since en rose
             if (hold_next != hold || hsel_next != hsel || (state_next != IDLE && !en))
                 settle_count <= '0;
-            else if (settle_count != 8'(SETTLE_CYCLES))
+            else if (settle_count != 10'(SETTLE_CYCLES))
                 settle_count <= settle_count + 1'b1;
 
             // registered outputs
