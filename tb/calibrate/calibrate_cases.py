@@ -7,7 +7,7 @@ import os
 import cocotb
 import numpy as np
 
-from luazi import model
+from luazi import model, trim
 
 import figures
 from harness import (BAND_SEARCH, CAL_D, CAL_M, CLEAR, CTRL, FAIL, FREQ_TRACK, GAIN_TARGET,
@@ -99,11 +99,23 @@ async def open_bench(dut, ndiv, **plant_options):
 
 async def calibrate(bench, ndiv):
     """Writes NDIV and GAIN_TARGET, then START, as bring-up would."""
-    gain = await bench.read_register(GAIN_TARGET)
     await bench.write(NDIV, ndiv)
-    await bench.write(GAIN_TARGET, gain)
+    await bench.write(GAIN_TARGET, trim.GAIN_TARGET)
     await bench.write(CTRL, START)
-    bench.gain_target = gain
+
+
+async def trim_counts(bench, case):
+    """CAL_M and CAL_D as the logic left them, and c* by the shared trim rule."""
+    c_mid = await bench.read_register(CAL_M)
+    delta = await bench.read_register(CAL_D)
+    delta = delta - 65536 if delta >= 32768 else delta
+    case.figures.update(cal_m=c_mid, cal_d=delta)
+    try:
+        c_star = trim.unclamped_code(c_mid, c_mid + delta, trim.GAIN_TARGET)
+        case.figures["c_star"] = round(c_star, 3)
+    except trim.TrimError:
+        c_star = None
+    return c_mid, delta, c_star
 
 
 def state_now(bench):
@@ -167,8 +179,15 @@ async def cold_start(dut, ndiv):
             await bench.run(SETTLE_TAIL)
             held = bench.output("locked")[-SETTLE_TAIL:]
             case.check(held.all(), "LOCKED fell after it was asserted")
+        code = bench.trace.outputs[-1]["trim"]
         case.figures["band"] = bench.trace.outputs[-1]["band"]
-        case.figures["trim"] = bench.trace.outputs[-1]["trim"]
+        case.figures["trim"] = code
+        c_mid, delta, _ = await trim_counts(bench, case)
+        try:
+            expected = trim.trim_code(c_mid, c_mid + delta, trim.GAIN_TARGET)
+            case.check(code == expected, f"TRIM {code} where the trim rule gives {expected}")
+        except trim.TrimError as fault:
+            case.check(False, f"the trim rule refuses the logic's counts: {fault}")
         start_s = settled_figures(bench, case, time_name="us")
         if start_s is not None:
             case.check(start_s * 1e6 <= COLD_START_LIMIT_US,
@@ -188,37 +207,44 @@ for _ndiv in range(20, 29):
 
 
 # ---------------------------------------------------------------- unreachable gain
-async def nominal_trim(dut, ndiv=24):
-    """Trim code of the nominal ring at NDIV, to aim the unreachable gains."""
+async def nominal_code(dut, case, ndiv=24):
+    """c* of the nominal ring at NDIV, from the logic's own counts, to aim the unreachable gains."""
     bench = await open_bench(dut, ndiv)
     await calibrate(bench, ndiv)
     await bench.run(FAIL_BOUND, until=lambda b: state_now(b) >= FREQ_TRACK)
     if state_now(bench) < FREQ_TRACK or state_now(bench) == FAIL:
         raise AssertionError(f"nominal calibration ended in {STATE_NAMES[state_now(bench)]}")
-    return bench.trace.outputs[-1]["trim"]
+    _, _, c_star = await trim_counts(bench, Case("nominal"))
+    case.figures["nominal_c_star"] = round(c_star, 3)
+    return c_star
 
 
 async def unreachable_gain(dut, name, target):
+    # c* + 8 goes as 1/kv_scale, so the scale is chosen to put c* + 8 at TARGET
     case = Case(name)
     bench = None
     try:
-        code = await nominal_trim(dut)
-        kv_scale = round((code + 8) / target, 4)
-        case.figures.update(nominal_trim=code, kv_scale=kv_scale)
+        c_star = await nominal_code(dut, case)
+        kv_scale = round((c_star + 8) / target, 4)
+        case.figures["kv_scale"] = kv_scale
         bench = await open_bench(dut, 24, kv_scale=kv_scale)
         await calibrate(bench, 24)
         await bench.run(FAIL_BOUND, until=lambda b: state_now(b) == FAIL)
         await bench.run(IDLE_CYCLES)
         status = Status.decode(await bench.read_register(STATUS))
+        c_mid, delta, _ = await trim_counts(bench, case)
         case.figures.update(fail=int(status.fail), fail_reason=status.reason,
-                            cal_m=await bench.read_register(CAL_M),
-                            cal_d=await bench.read_register(CAL_D),
                             locked_ever=int(bench.output("locked").any()),
                             ssen_ever=int(bench.output("ssen").any()))
         case.check(status.state == FAIL and status.fail, f"ended in {STATE_NAMES[status.state]}, not FAIL")
         case.check(status.reason == 2, f"fail reason {status.reason}, not 2")
         case.check(not bench.output("locked").any(), "LOCKED was asserted")
         case.check(not entered(bench, FREQ_TRACK), "the sequence went past GAIN_TRIM")
+        try:
+            code = trim.trim_code(c_mid, c_mid + delta, trim.GAIN_TARGET)
+            case.check(False, f"the trim rule gives code {code} for the logic's counts")
+        except trim.TrimError:
+            pass
     finally:
         case.close(bench)
 
