@@ -12,6 +12,9 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tb" / "calibrate"
+
+# The runner hands this process's own path to the simulator's Python, so the
+# cases and the luazi package are found through it.
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
 
@@ -70,14 +73,12 @@ def run_cases(sources, fit_path, folder):
     records.mkdir(parents=True)
     results = folder / "results.xml"
     runner = get_runner("icarus")
-    python_path = os.pathsep.join(filter(None, [str(CASES), str(ROOT), os.environ.get("PYTHONPATH")]))
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build",
                      timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
         runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build",
                     test_dir=folder, results_xml=str(results), seed=1,
-                    extra_env={"PYTHONPATH": python_path, "CALIBRATE_FIT": str(fit_path),
-                               "CALIBRATE_RECORDS": str(records)},
+                    extra_env={"CALIBRATE_FIT": str(fit_path), "CALIBRATE_RECORDS": str(records)},
                     log_file=folder / "cases.log")
     except SystemExit as stop:
         raise BenchError(f"the simulator exited with code {stop.code}; see {folder}/cases.log") from None

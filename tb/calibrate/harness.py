@@ -9,10 +9,11 @@ from cocotb.triggers import Timer
 
 from luazi import model
 
-PERIOD_PS    = 4000
-HALF_PS      = 2000
-PULSE_PS     = 100
-RESET_CYCLES = 4
+PERIOD_PS      = 4000
+HALF_PS        = 2000
+PULSE_PS       = 100
+RESET_CYCLES   = 4
+RELEASE_CYCLES = 3
 
 # ---------------------------------------------------------------- registers
 CTRL        = 0x0
@@ -221,6 +222,10 @@ class Bench:
         await self.run(reset_cycles)
         self.release_pending = True
         await self.cycle()
+
+        # The logic releases its reset through two flops of its own, and a
+        # write that arrives before them is lost, so the bus waits.
+        await self.run(RELEASE_CYCLES)
 
     async def write(self, address, data):
         self.queue.append((address, data, 1))
