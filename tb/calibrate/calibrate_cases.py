@@ -36,6 +36,8 @@ DEAD_OFFSET_HZ      = 5e6
 LOSS_STEP_HZ        = 200e6
 REFERENCE_HZ        = 250e6
 E_TARGET            = 2
+BURST_CYCLES        = 4
+REFERENCE_PERIOD_S  = 4e-9
 TRIM_HIGH_TARGET    = 29       # c* + 8 aimed at 29, so c* near 21
 TRIM_LOW_TARGET     = 5        # c* + 8 aimed at 5, so c* near -3
 
@@ -327,18 +329,21 @@ async def handover_16mhz(dut):
 # ---------------------------------------------------------------- lock at e = 2
 @cocotb.test()
 async def lock_at_e2(dut):
-    # Sixteen whole oscillator cycles are two counts of e and invisible to the
-    # sub-sampling detector, so the loop relocks with e left at 2.
+    # The ring is advanced by sixteen whole cycles (two counts of e) through a
+    # short frequency burst, so that the prescaler counts every extra edge.
+    # A bare phase step would carry no edges, and sixteen whole cycles are
+    # invisible to the sub-sampling detector, so the loop relocks with e at 2.
     case = Case("lock_at_e2")
     bench = await open_bench(dut, 24)
     kicked = []
+    burst_hz = 8 * E_TARGET / (BURST_CYCLES * REFERENCE_PERIOD_S)
 
     def kick_at_handover(bench):
-        states = bench.states()
-        if not kicked and states[-1] == PHASE_LOCK:
-            cycles = 8 * E_TARGET / bench.plant_state.frequency_hz
-            bench.plant.disturb(phase_s=-cycles)
-            kicked.append(bench.now_s())
+        if not kicked and bench.states()[-1] == PHASE_LOCK:
+            bench.plant.disturb(frequency_hz=burst_hz)
+            kicked.append(len(bench.trace.time_s))
+        elif kicked and len(bench.trace.time_s) == kicked[0] + BURST_CYCLES:
+            bench.plant.disturb(frequency_hz=-burst_hz)
 
     try:
         await calibrate(bench, 24)
@@ -352,7 +357,11 @@ async def lock_at_e2(dut):
         e_mode = max(set(tail), key=tail.count) if tail else 0
         case.figures.update(e_settled=e_mode, e_min=min(tail, default=0), e_max=max(tail, default=0),
                             locked=int(locked))
-        case.check(abs(e_mode) == E_TARGET, f"e settled at {e_mode}, not {E_TARGET}")
+        case.check(e_mode == E_TARGET, f"e settled at {e_mode}, not {E_TARGET}")
+        if kicked:
+            returned = FREQ_TRACK in bench.states()[kicked[0]:]
+            case.figures["returned_to_tracking"] = int(returned)
+            case.check(not returned, "the burst sent control back to FREQ_TRACK")
         settled_figures(bench, case)
     finally:
         case.close(bench)
