@@ -128,6 +128,10 @@ def is_locked(bench):
     return bench.trace.outputs[-1]["locked"] == 1
 
 
+def locked_or_failed(bench):
+    return is_locked(bench) or state_now(bench) == FAIL
+
+
 def entered(bench, state):
     return any(s == state for s in bench.states())
 
@@ -150,8 +154,9 @@ def settled_figures(bench, case, time_name="settle_us", since_s=None):
         case.figures["phase_error_ps"] = round(float(np.max(np.abs(deviation))) * 1e12, 3)
         return start_s
     except figures.NotSettled as fault:
-        # An unsettled run counts as its whole length, a bound the true figure exceeds.
-        case.figures[time_name] = round((times[-1] - since_s) * 1e6, 4)
+        # An unsettled run counts as the whole bound the case allows, so that
+        # a run cut short by FAIL can never print a passing time.
+        case.figures[time_name] = round(LOCK_BOUND * REFERENCE_PERIOD_S * 1e6, 4)
         case.figures["settled"] = 0
         case.check(False, f"phase not settled: {fault}")
         return None
@@ -174,7 +179,8 @@ async def cold_start(dut, ndiv):
     bench = await open_bench(dut, ndiv, start_vctrl=vctrl, start_phase_s=phase)
     try:
         await calibrate(bench, ndiv)
-        locked = await bench.run(LOCK_BOUND, until=is_locked)
+        await bench.run(LOCK_BOUND, until=locked_or_failed)
+        locked = is_locked(bench)
         case.check(locked, f"LOCKED not asserted in {LOCK_BOUND} cycles")
         if locked:
             case.figures["locked_us"] = round((bench.now_s() - bench.release_s) * 1e6, 4)
@@ -314,7 +320,8 @@ async def handover_16mhz(dut):
     try:
         await calibrate(bench, 24)
         bench.hooks.append(step_at_ssen)
-        locked = await bench.run(LOCK_BOUND, until=is_locked)
+        await bench.run(LOCK_BOUND, until=locked_or_failed)
+        locked = is_locked(bench)
         case.check(bool(stepped), "SSEN never rose")
         case.check(locked, f"LOCKED not asserted in {LOCK_BOUND} cycles")
         if locked:
@@ -348,7 +355,8 @@ async def lock_at_e2(dut):
     try:
         await calibrate(bench, 24)
         bench.hooks.append(kick_at_handover)
-        locked = await bench.run(LOCK_BOUND, until=is_locked)
+        await bench.run(LOCK_BOUND, until=locked_or_failed)
+        locked = is_locked(bench)
         case.check(bool(kicked), "PHASE_LOCK never entered")
         case.check(locked, f"LOCKED not asserted in {LOCK_BOUND} cycles")
         if locked:
@@ -374,7 +382,8 @@ async def loss_of_lock(dut):
     bench = await open_bench(dut, 24)
     try:
         await calibrate(bench, 24)
-        locked = await bench.run(LOCK_BOUND, until=is_locked)
+        await bench.run(LOCK_BOUND, until=locked_or_failed)
+        locked = is_locked(bench)
         case.check(locked, "LOCKED not asserted before the disturbance")
         if locked:
             await bench.run(SETTLE_TAIL)
@@ -386,7 +395,8 @@ async def loss_of_lock(dut):
             fell_s = bench.now_s()
             returned = await bench.run(LOCK_BOUND, until=lambda b: state_now(b) == FREQ_TRACK)
             case.check(returned, "control did not return to FREQ_TRACK")
-            relocked = await bench.run(LOCK_BOUND, until=is_locked)
+            await bench.run(LOCK_BOUND, until=locked_or_failed)
+            relocked = is_locked(bench)
             case.check(relocked, "lock was not regained")
             case.figures.update(step_to_unlocked_us=round((fell_s - step_s) * 1e6, 3),
                                 step_to_relocked_us=round((bench.now_s() - step_s) * 1e6, 3))
