@@ -220,9 +220,15 @@ async def nominal_code(dut, case, ndiv=24):
     bench = await open_bench(dut, ndiv)
     await calibrate(bench, ndiv)
     await bench.run(FAIL_BOUND, until=lambda b: state_now(b) >= FREQ_TRACK)
-    if state_now(bench) < FREQ_TRACK or state_now(bench) == FAIL:
-        raise AssertionError(f"nominal calibration ended in {STATE_NAMES[state_now(bench)]}")
-    _, _, c_star = await trim_counts(bench, Case("nominal"))
+    # A nominal trim out of range still leaves its counts, and aims as well.
+    trimmed = state_now(bench) in (FREQ_TRACK, FAIL) and bench.status.reason in (0, 2)
+    if not trimmed:
+        raise AssertionError(f"nominal calibration ended in {STATE_NAMES[state_now(bench)]},"
+                             f" reason {bench.status.reason}")
+    nominal = Case("nominal")
+    _, _, c_star = await trim_counts(bench, nominal)
+    if c_star is None:
+        raise AssertionError(f"the trim rule refuses the nominal counts {nominal.figures}")
     case.figures["nominal_c_star"] = round(c_star, 3)
     return c_star
 
@@ -232,7 +238,11 @@ async def unreachable_gain(dut, name, target):
     case = Case(name)
     bench = None
     try:
-        c_star = await nominal_code(dut, case)
+        try:
+            c_star = await nominal_code(dut, case)
+        except AssertionError as fault:
+            case.check(False, f"no nominal trim to aim from: {fault}")
+            return
         kv_scale = round((c_star + 8) / target, 4)
         case.figures["kv_scale"] = kv_scale
         bench = await open_bench(dut, 24, kv_scale=kv_scale)
