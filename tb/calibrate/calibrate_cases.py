@@ -11,8 +11,8 @@ from luazi import model, trim
 
 import figures
 from harness import (BAND_SEARCH, CAL_D, CAL_M, CLEAR, CTRL, FAIL, FREQ_TRACK, GAIN_TARGET,
-                     GAIN_TRIM, IDLE, LOCKED, NDIV, PHASE_LOCK, START, STATE_NAMES, STATUS,
-                     Bench, Status)
+                     GAIN_TRIM, IDLE, NDIV, PHASE_LOCK, START, STATUS,
+                     Bench, Status, state_name)
 
 FIT     = model.CornerFit.load(os.environ["CALIBRATE_FIT"])
 RECORDS = os.environ["CALIBRATE_RECORDS"]
@@ -81,7 +81,7 @@ def sequence(bench, limit=60):
         if count is not None:
             e = count[1]
             d = count[0] - 4 * ndiv if ndiv else "-"
-        lines.append(f"{bench.trace.time_s[index] * 1e6:8.3f} us  {STATE_NAMES[status.state]:<11}"
+        lines.append(f"{bench.trace.time_s[index] * 1e6:8.3f} us  {state_name(status.state):<11}"
                      f" locked {int(status.locked)} fail {int(status.fail)} reason {status.reason}"
                      f" e {e} d {d} band {outputs['band']} trim {outputs['trim']}"
                      f" ssen {outputs['ssen']} vctrl {bench.trace.vctrl_v[index]:.4f} V")
@@ -223,7 +223,7 @@ async def nominal_code(dut, case, ndiv=24):
     # A nominal trim out of range still leaves its counts, and aims as well.
     trimmed = state_now(bench) in (FREQ_TRACK, FAIL) and bench.status.reason in (0, 2)
     if not trimmed:
-        raise AssertionError(f"nominal calibration ended in {STATE_NAMES[state_now(bench)]},"
+        raise AssertionError(f"nominal calibration ended in {state_name(state_now(bench))},"
                              f" reason {bench.status.reason}")
     nominal = Case("nominal")
     _, _, c_star = await trim_counts(bench, nominal)
@@ -254,7 +254,7 @@ async def unreachable_gain(dut, name, target):
         case.figures.update(fail=int(status.fail), fail_reason=status.reason,
                             locked_ever=int(bench.output("locked").any()),
                             ssen_ever=int(bench.output("ssen").any()))
-        case.check(status.state == FAIL and status.fail, f"ended in {STATE_NAMES[status.state]}, not FAIL")
+        case.check(status.state == FAIL and status.fail, f"ended in {state_name(status.state)}, not FAIL")
         case.check(status.reason == 2, f"fail reason {status.reason}, not 2")
         case.check(not bench.output("locked").any(), "LOCKED was asserted")
         case.check(not entered(bench, FREQ_TRACK), "the sequence went past GAIN_TRIM")
@@ -310,7 +310,7 @@ async def dead_detector(dut):
         case.check(returns >= 1, "control was never handed back to the helper")
         ended_well = (status.state == FAIL and status.reason in (3, 4, 5)) \
             or status.state in (BAND_SEARCH, GAIN_TRIM, FREQ_TRACK, PHASE_LOCK)
-        case.check(ended_well, f"ended in {STATE_NAMES[status.state]} with reason {status.reason}")
+        case.check(ended_well, f"ended in {state_name(status.state)} with reason {status.reason}")
     finally:
         case.close(bench)
 
@@ -439,7 +439,7 @@ async def refused_ndiv(dut, value):
         status = Status.decode(await bench.read_register(STATUS))
         started = int(bench.output("en")[mark:].any()) or int(status.state != IDLE)
         case.figures.update(started_with_err=started)
-        case.check(not started, f"START was taken while ERR was set (state {STATE_NAMES[status.state]})")
+        case.check(not started, f"START was taken while ERR was set (state {state_name(status.state)})")
 
         # positive control: once ERR is cleared the same START is taken
         await bench.write(CTRL, CLEAR)

@@ -34,6 +34,12 @@ IDLE, BIAS_WAIT, BAND_SEARCH, GAIN_TRIM, FREQ_TRACK, PHASE_LOCK, LOCKED, FAIL = 
 STATE_NAMES = ("IDLE", "BIAS_WAIT", "BAND_SEARCH", "GAIN_TRIM", "FREQ_TRACK",
                "PHASE_LOCK", "LOCKED", "FAIL")
 
+
+
+def state_name(code):
+    return STATE_NAMES[code] if 0 <= code < len(STATE_NAMES) else f"state {code}"
+
+
 OUTPUTS = ("en", "band", "trim", "hold", "hsel", "fup", "fdn", "ssen", "locked")
 
 
@@ -115,10 +121,9 @@ def pre_events(edges_s, carried_rise_ps):
 class Bench:
     """Drives REFO, PRE and the register bus, and steps the plant once a reference cycle."""
 
-    def __init__(self, dut, plant, log=None):
+    def __init__(self, dut, plant):
         self.dut = dut
         self.plant = plant
-        self.log = log
         self.trace = Trace()
         self.cycles = 0
         self.release_s = None
