@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import sys
 
 import cocotb
 import numpy as np
@@ -57,6 +58,9 @@ class Case:
 
     def close(self, bench=None):
         notes = list(self.misses)
+        fault = sys.exc_info()[1]
+        if fault is not None:
+            notes.insert(0, f"raised {type(fault).__name__}: {fault}")
         if bench is not None:
             notes += sequence(bench)
         figures.write_record(RECORDS, self.name, self.figures, notes)
