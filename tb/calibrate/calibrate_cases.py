@@ -166,11 +166,11 @@ def settled_figures(bench, case, time_name="settle_us", since_s=None):
         return None
 
 
-def first_time(bench, predicate):
-    for index, status in enumerate(bench.trace.state):
-        if status is not None and predicate(status, bench.trace.outputs[index]):
-            return bench.trace.time_s[index]
-    return None
+def captured(bench, cycles=50, spread_s=1e-12):
+    """The detector has pulled in: the last CYCLES phases lie within SPREAD_S of each other."""
+    phases = bench.trace.array("phase_s")[-cycles:]
+    return phases.size == cycles and bool(np.all(np.isfinite(phases))) \
+        and float(np.ptp(phases)) < spread_s
 
 
 # ---------------------------------------------------------------- cold starts
@@ -350,28 +350,30 @@ async def handover_16mhz(dut):
 # ---------------------------------------------------------------- lock at e = 2
 @cocotb.test()
 async def lock_at_e2(dut):
-    # The ring is advanced by sixteen whole cycles (two counts of e) through a
-    # short frequency burst, so that the prescaler counts every extra edge.
-    # A bare phase step would carry no edges, and sixteen whole cycles are
-    # invisible to the sub-sampling detector, so the loop relocks with e at 2.
+    # Once the detector has pulled in after hand-over, the ring is advanced by
+    # sixteen whole cycles (two counts of e) through a short frequency burst,
+    # so that the prescaler counts every extra edge. A bare phase step would
+    # carry no edges, and sixteen whole cycles are invisible to the
+    # sub-sampling detector, so the loop stays locked with e moved by 2.
     case = Case("lock_at_e2")
     bench = await open_bench(dut, 24)
     kicked = []
     burst_hz = 8 * E_TARGET / (BURST_CYCLES * REFERENCE_PERIOD_S)
 
-    def kick_at_handover(bench):
-        if not kicked and bench.states()[-1] == PHASE_LOCK:
+    def kick_after_pull_in(bench):
+        if not kicked and bench.states()[-1] == PHASE_LOCK and captured(bench):
             bench.plant.disturb(frequency_hz=burst_hz)
             kicked.append(len(bench.trace.time_s))
+            case.figures["e_before"] = bench.count[1]
         elif kicked and len(bench.trace.time_s) == kicked[0] + BURST_CYCLES:
             bench.plant.disturb(frequency_hz=-burst_hz)
 
     try:
         await calibrate(bench, 24)
-        bench.hooks.append(kick_at_handover)
+        bench.hooks.append(kick_after_pull_in)
         await bench.run(LOCK_BOUND, until=locked_or_failed)
         locked = is_locked(bench)
-        case.check(bool(kicked), "PHASE_LOCK never entered")
+        case.check(bool(kicked), "the detector never pulled in within PHASE_LOCK")
         case.check(locked, f"LOCKED not asserted in {LOCK_BOUND} cycles")
         if locked:
             await bench.run(SETTLE_TAIL)
@@ -379,10 +381,11 @@ async def lock_at_e2(dut):
         e_mode = max(set(tail), key=tail.count) if tail else 0
         case.figures.update(e_settled=e_mode, e_min=min(tail, default=0), e_max=max(tail, default=0),
                             locked=int(locked))
-        case.check(e_mode == E_TARGET, f"e settled at {e_mode}, not {E_TARGET}")
         if kicked:
+            shift = e_mode - case.figures["e_before"]
             returned = FREQ_TRACK in bench.states()[kicked[0]:]
-            case.figures["returned_to_tracking"] = int(returned)
+            case.figures.update(e_shift=shift, returned_to_tracking=int(returned))
+            case.check(shift == E_TARGET, f"e moved by {shift}, not {E_TARGET}")
             case.check(not returned, "the burst sent control back to FREQ_TRACK")
         settled_figures(bench, case)
     finally:
