@@ -702,3 +702,219 @@ far above the loop's bandwidth either way.
 control.bandwidth gave 9.976 MHz for a first-order loop of 10 MHz. The model
 finds the -3 dB point by root finding on the closed-loop gain, which the
 first- and second-order tests hold to 0.1%.
+
+5. Logic around the model
+=========================
+
+The calibrate bench (benches/calibrate.py) fits the model at its corner with
+model.fit_corner, from the model's own block runs, and then runs luazi_ctrl
+and its modules in Icarus under cocotb with the model's Plant as the analog
+side. At each REFO rising edge the testbench samples the logic's outputs,
+steps the plant one reference period with them, and drives PRE with a 100 ps
+pulse at each edge time that the plant returns. The register bus writes NDIV,
+GAIN_TARGET (the value of the shared trim rule in luazi/trim.py) and START,
+and reads STATUS and COUNT on alternate cycles. Every figure in this section
+comes from the model with the logic. The model is noiseless, so a settled
+phase holds to well under 1 fs and the +-5 ps band is judged on a smooth
+trajectory.
+
+5.1 Cases
+---------
+
+The cases are in tb/calibrate/calibrate_cases.py. Each writes its figures and
+its state sequence before it is judged, so that a failing case still prints
+them. The table below gives each case and what it must show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Case
+     - Stimulus
+     - Pass condition
+   * - cold_start_n20 to cold_start_n28
+     - Reset, then N = 20 to 28. The plant starts at VCTRL 0.20, 0.325 or
+       0.45 V and at a phase of 0, +40 or -60 ps, each N taking one of the
+       nine pairs.
+     - LOCKED within 40 us and held for 2 us more, phase within +-5 ps of
+       its settled value (mean of the last 50 cycles), TRIM equal to the
+       trim rule's code for CAL_M and CAL_D, and a cold-start time (reset
+       release to the phase entering and staying within +-5 ps) of at most
+       10 us.
+   * - gain_too_low, gain_too_high
+     - kv_scale set from the counts of a nominal run at N = 24 so that c* + 8
+       falls to 29 or to 5, that is c* near 21 or near -3.
+     - FAIL with reason 2, never LOCKED, never past GAIN_TRIM, and the trim
+       rule also refuses the logic's counts.
+   * - dead_detector
+     - detector_scale 0, and the ring set exactly 5 MHz off at each entry to
+       PHASE_LOCK, for at most 80 us.
+     - LOCKED never asserted, control handed back to FREQ_TRACK at least
+       once, and the run ends in FAIL with reason 3, 4 or 5 or still in a
+       retrying state.
+   * - handover_16mhz
+     - A frequency step of +16 MHz when SSEN first rises.
+     - LOCKED, held, and a settled phase.
+   * - lock_at_e2
+     - In PHASE_LOCK, once the phase has held within 1 ps for 50 cycles, a
+       burst of 1 GHz for 4 reference cycles advances the ring by 16 whole
+       cycles (two counts of e).
+     - LOCKED with e settled two counts from its value before the burst, and
+       no return to FREQ_TRACK.
+   * - loss_of_lock
+     - A frequency step of +200 MHz 2 us after LOCKED.
+     - LOCKED falls, control returns to FREQ_TRACK, LOCKED again and a
+       settled phase.
+   * - ndiv_19_refused, ndiv_29_refused
+     - An illegal NDIV write, then START, then CLEAR and START.
+     - ERR set, NDIV kept, START refused for 200 cycles with EN low, and
+       taken once ERR is cleared.
+
+The bench prints failures (cases that failed) and cold_start_us (the worst
+cold-start time over N), and each case's figures under its own name. A cold
+start that never settles counts as the whole 40 us bound. A missing
+simulator, a crash, a missing case or an unreadable record makes the bench
+exit non-zero.
+
+5.2 Results
+-----------
+
+The table below gives the sign-off runs of the bench,
+`signoff sim signoff/luazi_clock.toml calibrate --corner C`, with
+GAIN_TARGET 96, the value that the trim rule and the logic's reset give.
+
+SIGNOFF_TABLE
+
+Every cold start, dead_detector, handover_16mhz, lock_at_e2 and loss_of_lock
+fail at every corner for the one cause of 5.5, and gain_too_low,
+gain_too_high and both NDIV cases pass.
+
+A development run of the same cases with GAIN_TARGET 56 written over the bus
+in place of 96 (cocotb and Icarus on the fits of the sign-off runs above, not
+a sign-off figure) shows how the rest of the sequence behaves once the trim
+can succeed. Its figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (GAIN_TARGET 56, development run)
+     - tt
+     - ss
+     - ff
+   * - failed cases (of 17)
+     - 0
+     - 2 (cold_start_n20, cold_start_n23)
+     - 0
+   * - cold-start time, worst over N (us)
+     - 7.03 (N = 20)
+     - 10.58 (N = 23)
+     - 5.86 (N = 21)
+   * - first LOCKED after reset release (us)
+     - 9.39 to 10.95
+     - 9.39 to 13.65
+     - 9.59 to 10.82
+   * - TRIM at N = 20 to 28
+     - 6 to 7
+     - 7 to 13
+     - 6 to 7
+   * - settled phase, rising crossing less sampling instant (ps)
+     - -26.7
+     - -33.5
+     - -21.1
+   * - dead_detector end
+     - FAIL, reason 4, at 40.4 us
+     - FAIL, reason 4, at 42.4 us
+     - FAIL, reason 4, at 38.9 us
+   * - handover_16mhz, step to LOCKED (us)
+     - 6.30
+     - 6.06
+     - 5.12
+   * - loss_of_lock, step to LOCKED again (us)
+     - 6.72
+     - 7.70
+     - 5.67
+
+Where the trim succeeds, LOCKED follows the settled phase by about 4.1 us, as
+its 32 confirming windows require. The two misses at ss are described in 5.6.
+
+5.3 Writes lost behind the reset synchroniser
+---------------------------------------------
+
+In the first runs every N calibrated as N = 24: the band search chose band
+10 for N = 20 to 28 alike, and COUNT showed d measured against 96. The
+testbench wrote NDIV in the second cycle after it released rst_n, while the
+logic's own two-flop reset synchroniser still held the registers in reset,
+so the write was dropped. The testbench now leaves the bus idle for three
+cycles after the release, as the contract's synchronous release requires.
+
+5.4 A phase step carries no edges
+---------------------------------
+
+The first lock_at_e2 case stepped the plant's phase by 16 oscillator cycles
+with plant.disturb and read e = 0 at LOCKED. A phase step moves the ring's
+cycle count without the edges in between, so the prescaled counter never saw
+the two extra counts, and 16 whole cycles are invisible to the detector as
+well. The case now advances the ring through a frequency burst of exactly 4
+cycles a reference period for 4 periods, which the counter counts and the
+detector does not see. Applied at the entry to PHASE_LOCK, the burst moved e
+from wherever the pull-in left it, which at ss was -2 after a count slipped
+during pull-in, so e settled at 0. The burst now waits
+until the detector has pulled in, and the case judges the shift of e.
+
+5.5 GAIN_TARGET 96 puts every code out of range
+-----------------------------------------------
+
+With GAIN_TARGET 96 (G = 1.5) the gain trim fails with reason 2 at every N
+and every corner. The sequence at tt and N = 24 is: BIAS_WAIT from 0.056 us,
+BAND_SEARCH from 0.464 us (band 8, d -12), GAIN_TRIM from 1.248 us at band
+10 (d +3), CAL_M 793 and CAL_D 48, so c* = 1.5 x 793 / 48 - 8 = 16.8, and
+FAIL with reason 2 at 3.768 us with TRIM left at its reset value of 8. The
+table below gives the ratio c_M / Delta that the logic measured in the
+sign-off runs of 5.2, against the 5.0 to 15.7 that G = 1.5 maps into -0.5 to
+15.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bands at N = 20 to 28
+     - c_M / Delta
+     - c* at GAIN_TARGET 96
+   * - tt
+     - 7 to 11
+     - 15.8 to 16.9
+     - 15.6 to 17.4
+   * - ss
+     - 11 to 15
+     - 16.8 to 23.8
+     - 17.3 to 27.8
+   * - ff
+     - 2 to 7
+     - 16.2 to 17.4
+     - 16.3 to 18.0
+
+Every code is legal at the three corners for GAIN_TARGET from about 31 (tt,
+N = 20, reaches -0.5) to 63 (ss, N = 28 on band 15, where Kv/f0 is lowest,
+reaches 15.5). The model's own picks (model.pick on the same fits) refuse
+the same points. GAIN_TARGET is set in luazi/trim.py and by the logic's
+GAIN_TARGET_RESET, and its value also sets the loop bandwidth, so it belongs
+with the model bench's dynamics rows. Until it moves, the calibration and
+cold_start rows stay unmet.
+
+5.6 A failed first pull-in at ss
+--------------------------------
+
+In the development run of 5.2 (GAIN_TARGET 56) two cold starts at ss passed
+every check except time. At N = 20 (band 11, TRIM 7) hand-over came at
+6.600 us with e = -1 and VCTRL 0.353 V. The detector did not capture: e
+reached -4 at 8.392 us, which is loss of lock against the e latched at
+hand-over, and control returned to FREQ_TRACK. The second hand-over came at
+9.568 us, LOCKED at 13.664 us, and the cold-start time was 10.05 us. At
+N = 23 (band 13, TRIM 9) the first hand-over at 6.120 us (e = 1) was lost at
+7.656 us (e = 4), the second came at 8.832 us, and the cold-start time was
+10.58 us. e moved three counts in 1.5 to 1.8 us after hand-over, an average
+slip of 13 to 16 MHz, above the 9 MHz that the detector's pull-in is
+budgeted for and close to the 15.6 MHz bound of the hand-over rule (section
+3.2, Hand-over residual). The
+fix lies with the hand-over rule (HOLD_WINDOWS 16 for a 7.8 MHz bound) or the
+detector's pull-in range, and these two cases stay in as the check.
