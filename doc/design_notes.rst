@@ -439,14 +439,15 @@ from one corner to another. The table lists the block benches.
        and after it cross, used as the control low-pass's time constant
    * - Tuning
      - The osc bench's deck through measure_points
-     - Bands 0, 8 and 15 at VM, each pick for N = 20, 24 and 28 with its
+     - Bands 8 and 15 at VM, each pick for N = 20, 24 and 28 with its
        neighbour across 4N at VM, each pick at VH and the N = 24 pick at VL
 
 The timing offset is the oscillator's rising crossing less SCK's falling
 crossing, both at VDD/2, positive when the oscillator is late, as in the
 loop bench. The detector sweep runs at TRIM 8, and other codes scale its
 charge by the DC gm ratio. Bands not measured take a monotone cubic of the
-period in the band code. The tuning curve is the N = 24 pick's, normalised at
+period in the band code between measured bands, and the end segments' slopes
+beyond them. The tuning curve is the N = 24 pick's, normalised at
 VM and scaled per band by its own VM-to-VH gain, and it is extended linearly
 beyond VL and VH.
 
@@ -473,6 +474,35 @@ V_CTRL as a constant current over PULSE. Controls sampled at the REFO edge act
 after the logic-edge delay: the helper currents start their exponentials
 there, and HOLD, HSEL, band, trim, EN and SSEN switch at the edge's 50% point.
 
+The table gives the plant's interface. Controls are the logic's outputs as
+sampled at the REFO edge that starts a period, and each call of step advances
+one reference period (4 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Meaning
+   * - Plant(fit, ndiv, kv_scale, detector_scale, start_vctrl, start_phase_s, frequency_offset_hz, seed)
+     - A plant at N from a CornerFit. kv_scale scales every band's tuning
+       about VM, detector_scale the pump's charge (0 is a dead detector),
+       frequency_offset_hz is added to every band. start_vctrl presets C1 and
+       VCTRL (VM by default) and start_phase_s is the timing error at the
+       first sampling instant. The seed sets the prescaler's phase.
+   * - Controls(en, band, trim, hold, hsel, fup, fdn, ssen)
+     - The logic's outputs for one period, checked against their widths
+   * - step(controls)
+     - PRE rising edges within the period (s from its start) and a State
+   * - State
+     - time_s at the end of the period, vctrl_v and c1_v there,
+       frequency_hz, and phase_error_s at this period's sampling instant
+       (late positive, NaN while EN is low)
+   * - disturb(phase_s, frequency_hz)
+     - A step of the ring's timing (positive later) and frequency
+   * - phase_trajectory(fit, ndiv, band, trim, c1_v, start_phase_s, cycles)
+     - Phase error per cycle from presets with the pump on and the helper
+       idle, C1 at the model's own lock voltage when c1_v is None
+
 For the loop figures the open-loop gain in seconds of timing error is
 L(s) = (K_d/T) Z(s) (K_v/f_0) / s / (1 + s tau_lp) exp(-sT/2), with K_d the
 charge slope at the trim code, Z the filter, K_v at the picked band's lock
@@ -487,7 +517,10 @@ rms of the step (tests/test_model.py, synthetic corner).
 The figures below come from one `signoff sim signoff/luazi_clock.toml model
 --corner X` run a corner here, with the first cut of the pulse and the trim
 rule with GAIN_TARGET = 96 (block figures on transistors, loop figures from
-the model). The table gives the block fits.
+the model). These are the last runs, after the tuning points were cut. An
+earlier run a corner with band 0 among the tuning points gave the same
+figures at tt and ss and moved the ff fit slightly (section 3.8). The table
+gives the block fits.
 
 .. list-table::
    :header-rows: 1
@@ -547,14 +580,23 @@ the model). The table gives the block fits.
    * - Control low-pass (ps)
      - 2.4
      - 0.1 (floor)
-     - 2.4
+     - 2.2
    * - Bench CPU time (s)
-     - 395
-     - 345
-     - 482
+     - 362
+     - 388
+     - 627
 
 gm x R holds within 3% over the corners (0.0140, 0.0136 and 0.0142 at TRIM
 8), so the loop gain moves with S x tau, which spans 11056 to 23545 mV.
+
+The whole-transistor lock runs of CI's sign-off run (the lock-run presets in
+the README) give two cross-checks. They ran at N = 24 in bands 10, 13 and 5,
+the model's picks, with C1 preset by open-loop runs to 0.298, 0.344 and
+0.367 V, against the model's lock voltages of 0.293, 0.346 and 0.368 V. They
+settled at -27.8, -38.4 and -21.2 ps, against zero-charge offsets of -26.7,
+-33.5 and -21.1 ps here. The ss gap of 4.9 ps was not traced. The sweep's
+OSC_S comes from a driver with a fixed tap load rather than from the ring, so
+its edge at ss is one suspect.
 
 3.4 Loop dynamics
 -----------------
@@ -628,7 +670,7 @@ runs).
      - 8
      - 926, 980
      - 17.72
-     - 17.04
+     - 17.06
      - 0.75
 
 Even with a legal code at every point the window of 7 to 14 MHz is missed:
@@ -639,9 +681,11 @@ At ss and N = 28 the top band's Kv/f0 at its lock voltage of 0.295 V is 0.50
 per volt, against 0.63 to 0.72 elsewhere, which the trim could take up only
 with a legal code. Peaking stays at or under 0.99 dB at TRIM 15 and reaches
 1.39 to 1.84 dB at TRIM 0 (same fits), so it rises as the loop gain falls.
-These rows stay unmet until the pulse is timed by the slope network's own
-resistor and capacitor kinds and GAIN_TARGET is set for codes near the middle
-at tt (about 62 for c* near 8).
+GAIN_TARGET = 62 puts the tt codes at 7 and 8, and with it the rule passes at
+every point of these fits, but the loop still spans 5.2 MHz (ss, N = 28, TRIM
+15) to 12.3 MHz (ff, N = 28, TRIM 9), 2.4 to 1 (model, same fits). These rows
+stay unmet until the pulse is timed by the slope network's own resistor and
+capacitor kinds and GAIN_TARGET is set again for codes near the middle at tt.
 
 3.5 Singular node in the detector's operating point
 ---------------------------------------------------
@@ -677,9 +721,24 @@ to 0.108 fC/ps), which gives the fit's resolution.
 The first tt run measured both neighbours of every pick and ran 14 osc points
 and 4 probes, 8.3 CPU-minutes in all. A period linear in the band code
 between bands 0 and 15 placed band 10 at 5.82 GHz against 6.20 GHz measured,
-so every first pick was in doubt. A monotone cubic through bands 0, 8 and 15
-is within 1.5% at tt, and only the neighbour across 4N is measured, as the
-band search does. The tt bench now measures 12 points and 3 probes.
+so every first pick was in doubt. Band 0 alone took 68 s of CPU, because
+measure_points sizes each run from the faster band before it and reran it
+longer. Bands 8 and 15 now seed the picks (band 10 then falls 1.9% low at
+tt), only the neighbour across 4N is measured, as the band search does, and
+the picks settle on measured bands in a second pass. Band 0 is no longer
+run, and bands beyond the measured ones carry the end slope of the period
+(3.32 GHz for band 0 at tt from the other tt points, against 3.23 GHz
+measured). The tt bench then took 6.0 CPU-minutes (11 points, 3 probes)
+against 6.6 and 7.4 in two runs with band 0. At ff the picks (bands 2, 5
+and 8) lie at and below the seed bands, they settled only in a third pass,
+and the bench took 10.4 CPU-minutes (13 points, 4 probes) against 8.0 with
+band 0. The ff osc runs also used steps of 1.3 to 2.4 ps against 1.9 to
+3.5 ps at tt, since measure_points halves its step after 'timestep too small'
+(section 1.5). The CPU time moves by about 10% with the machine's load, and
+these figures are single runs. A ring's simulated frequency moves with the
+step that measure_points takes from the points run before it, so a different
+set of points moved the ff fit slightly (the N = 28 bandwidth at TRIM 15 from
+17.04 to 17.06 MHz, the control low-pass from 2.4 to 2.2 ps).
 
 3.9 Kit cells in the operating point
 ------------------------------------

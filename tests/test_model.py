@@ -88,6 +88,18 @@ def test_load_garbled(tmp_path):
         model.CornerFit.load(path)
 
     raw = dataclasses.asdict(synthetic_fit())
+    raw["tuning"]["curves"]["11"] = [[VM, "fast"]]
+    path.write_text(json.dumps(raw))
+    with pytest.raises(model.ModelError):
+        model.CornerFit.load(path)
+
+    raw = dataclasses.asdict(synthetic_fit())
+    raw["detector"]["charge_c"] = raw["detector"]["charge_c"][:-1]
+    path.write_text(json.dumps(raw))
+    with pytest.raises(model.ModelError):
+        model.CornerFit.load(path)
+
+    raw = dataclasses.asdict(synthetic_fit())
     raw["tuning"]["curves"]["10"] = [[0.2, 6e9], [0.3, 5e9]]
     path.write_text(json.dumps(raw))
     with pytest.raises(model.ModelError):
@@ -102,6 +114,15 @@ def test_charge_scales_with_trim():
     assert fit.charge(zero + 5e-12, 6e9, 0) == pytest.approx(q8 * 8 / 16, rel=1e-9)
     assert fit.charge(zero + 5e-12, 6e9, 15) == pytest.approx(q8 * 23 / 16, rel=1e-9)
     assert fit.charge(zero - 5e-12, 6e9, 8) == pytest.approx(-q8, rel=1e-6)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 8.0])
+def test_charge_needs_a_trim_code(code):
+    fit = synthetic_fit()
+    with pytest.raises(model.ModelError):
+        fit.charge_slope(code)
+    with pytest.raises(model.ModelError):
+        fit.charge(0.0, 6e9, code)
 
 
 def test_charge_saturates_and_wraps():
@@ -399,3 +420,24 @@ def test_small_phase_step_follows_the_linear_loop():
     _, linear = control.step_response(sensitivity, np.arange(150) + 0.5)
     assert stepped[0] == pytest.approx(step, rel=1e-3)
     assert np.sqrt(np.mean((stepped - step * linear) ** 2)) < 0.05 * step
+
+
+def test_loop_parameters_for_the_jitter_estimate(monkeypatch):
+    import collections
+    import sys
+    import types
+
+    stub = types.ModuleType("luazi.jitter")
+    stub.LoopParameters = collections.namedtuple(
+        "LoopParameters", "slope_v_per_s gm_s pulse_s reference_hz r_ohm c1_f c2_f kv_hz_per_v f0_hz")
+    monkeypatch.setitem(sys.modules, "luazi.jitter", stub)
+    fit = synthetic_fit(rscale=1.2, cscale=1.1)
+    loop = model.loop_parameters(fit, 12)
+    char = fit.characteristic()
+    assert loop.slope_v_per_s == pytest.approx(char.sampled_slope)
+    assert loop.slope_v_per_s * loop.gm_s * loop.pulse_s == pytest.approx(fit.charge_slope(12))
+    assert loop.gm_s == pytest.approx(char.gm * 20 / 16)
+    assert (loop.r_ohm, loop.c1_f, loop.c2_f) == pytest.approx((2.4e3, 110e-12, 2.2e-12))
+    assert loop.f0_hz == 6.0e9 and loop.reference_hz == 250e6
+    band = model.pick(fit, 24)[0]
+    assert loop.kv_hz_per_v == pytest.approx(fit.kv(band, model.lock_vctrl(fit, band, 24)))
