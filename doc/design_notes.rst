@@ -842,7 +842,33 @@ The table below gives the sign-off runs of the bench,
 `signoff sim signoff/luazi_clock.toml calibrate --corner C`, with
 GAIN_TARGET 96, the value that the trim rule and the logic's reset give.
 
-SIGNOFF_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - failures (of 17)
+     - 13
+     - 13
+     - 13
+   * - cold_start_us
+     - 40 (the bound, no lock)
+     - 40 (the bound, no lock)
+     - 40 (the bound, no lock)
+   * - c* at N = 20 to 28
+     - 15.6 to 17.4
+     - 17.3 to 27.8
+     - 16.3 to 18.0
+   * - model fit, CPU (s)
+     - 327
+     - 270
+     - 612
+   * - cases, CPU (s)
+     - 128
+     - 110
+     - 143
 
 Every cold start, dead_detector, handover_16mhz, lock_at_e2 and loss_of_lock
 fail at every corner for the one cause of 5.5, and gain_too_low,
@@ -862,15 +888,15 @@ can succeed. Its figures are given below.
      - ff
    * - failed cases (of 17)
      - 0
-     - 2 (cold_start_n20, cold_start_n23)
+     - 1 (cold_start_n23)
      - 0
    * - cold-start time, worst over N (us)
-     - 7.03 (N = 20)
+     - 6.69 (N = 23)
      - 10.58 (N = 23)
-     - 5.86 (N = 21)
+     - 5.80 (N = 20)
    * - first LOCKED after reset release (us)
      - 9.39 to 10.95
-     - 9.39 to 13.65
+     - 9.39 to 12.91
      - 9.59 to 10.82
    * - TRIM at N = 20 to 28
      - 6 to 7
@@ -883,7 +909,7 @@ can succeed. Its figures are given below.
    * - dead_detector end
      - FAIL, reason 4, at 40.4 us
      - FAIL, reason 4, at 42.4 us
-     - FAIL, reason 4, at 38.9 us
+     - FAIL, reason 4, at 38.5 us
    * - handover_16mhz, step to LOCKED (us)
      - 6.30
      - 6.06
@@ -892,9 +918,13 @@ can succeed. Its figures are given below.
      - 6.72
      - 7.70
      - 5.67
+   * - cases, CPU (s)
+     - 381
+     - 470
+     - 402
 
 Where the trim succeeds, LOCKED follows the settled phase by about 4.1 us, as
-its 32 confirming windows require. The two misses at ss are described in 5.6.
+its 32 confirming windows require. The miss at ss is described in 5.6.
 
 5.3 Writes lost behind the reset synchroniser
 ---------------------------------------------
@@ -963,17 +993,17 @@ cold_start rows stay unmet.
 5.6 A failed first pull-in at ss
 --------------------------------
 
-In the development run of 5.2 (GAIN_TARGET 56) two cold starts at ss passed
-every check except time. At N = 20 (band 11, TRIM 7) hand-over came at
-6.600 us with e = -1 and VCTRL 0.353 V. The detector did not capture: e
-reached -4 at 8.392 us, which is loss of lock against the e latched at
-hand-over, and control returned to FREQ_TRACK. The second hand-over came at
-9.568 us, LOCKED at 13.664 us, and the cold-start time was 10.05 us. At
-N = 23 (band 13, TRIM 9) the first hand-over at 6.120 us (e = 1) was lost at
-7.656 us (e = 4), the second came at 8.832 us, and the cold-start time was
-10.58 us. e moved three counts in 1.5 to 1.8 us after hand-over, an average
-slip of 13 to 16 MHz, above the 9 MHz that the detector's pull-in is
-budgeted for and close to the 15.6 MHz bound of the hand-over rule (section
-3.2, Hand-over residual). The
-fix lies with the hand-over rule (HOLD_WINDOWS 16 for a 7.8 MHz bound) or the
-detector's pull-in range, and these two cases stay in as the check.
+In the development run of 5.2 (GAIN_TARGET 56) the cold start at ss and
+N = 23 passed every check except time. The sequence was: GAIN_TRIM from
+1.248 us at band 13, TRIM 9 (c* 8.94), FREQ_TRACK from 4.136 us with d +3,
+SSEN at 4.508 us, and hand-over to PHASE_LOCK at 6.120 us with e = 1 and
+VCTRL 0.282 V. The detector did not capture: e reached 4 at 7.656 us, which
+is loss of lock against the e latched at hand-over, and control returned to
+FREQ_TRACK. The second hand-over came at 8.832 us, LOCKED at 12.928 us, and
+the cold-start time was 10.58 us. e moved three counts in 1.5 us after
+hand-over, an average slip of about 16 MHz, above the 9 MHz that the
+detector's pull-in is budgeted for and at the 15.6 MHz bound of the hand-over
+rule (section 3.2, Hand-over residual). The fix lies with the hand-over rule
+(HOLD_WINDOWS 16 for a 7.8 MHz bound) or the detector's pull-in range, and
+the case stays in as the check. On an earlier ss fit the same happened at
+N = 20 (10.05 us).
