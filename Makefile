@@ -8,7 +8,7 @@ SIM     := build/signoff/luazi_clock.sim
 JOBS    ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all lock plots phase-noise model test pytest signoff logic lint wire-double dev-loop dev-swap clean
+.PHONY: all lock plots phase-noise model calibrate duty test pytest signoff logic lint wire-double lock-ff-whole dev-loop dev-swap clean
 
 # ---------------------------------------------------------------- main job
 all: lock plots
@@ -31,6 +31,12 @@ phase-noise: model
 	    doc/phase_noise_tt.png --title "Phase noise at 6.0 GHz by source, tt (transistors, estimate)" \
 	    --run "Made from the model bench at tt (signoff sim)"
 
+calibrate:
+	signoff sim $(CONFIG) calibrate --corner tt
+
+duty:
+	signoff sim $(CONFIG) duty --corner tt
+
 # ---------------------------------------------------------------- tests
 test: pytest signoff
 
@@ -52,6 +58,11 @@ lint:
 # ---------------------------------------------------------------- sweeps
 wire-double:
 	signoff run $(CONFIG) -D wire=double --out build/signoff/wire_double
+
+# The whole-deck 1.0 us lock run at ff, at its 2 ps step. No row reads it,
+# and its result is recorded in the README.
+lock-ff-whole:
+	signoff sim $(CONFIG) loop_whole --corner ff --out build/signoff/lock_ff_whole
 
 dev-loop:
 	mkdir -p build/dev_loop
