@@ -117,7 +117,7 @@ async def trim_counts(bench, case):
     delta = delta - 65536 if delta >= 32768 else delta
     case.figures.update(cal_m=c_mid, cal_d=delta)
     try:
-        c_star = trim.unclamped_code(c_mid, c_mid + delta, trim.GAIN_TARGET)
+        c_star = trim.unclamped(c_mid, c_mid + delta, trim.GAIN_TARGET)
         case.figures["c_star"] = round(c_star, 3)
     except trim.TrimError:
         c_star = None

@@ -27,70 +27,55 @@ detector's capture range before it hands over.
 
 ## 2. Results
 
-The table below gives the first results. Every figure comes from the
-transistors (the SPICE schematics of circuits/ with the kit's BSIM-CMG models,
-no layout). The osc figures come from `signoff sim signoff/luazi_clock.toml osc
---corner C` runs, and the lock figures from the lock runs of CI's
-`signoff run signoff/luazi_clock.toml`. The osc bench runs each corner at 0 and
-100 °C and the worse of the two is given. Corners are tt (0.70 V, 25 °C), ss
-(0.665 V, 100 °C, R +20%, C +10%) and ff (0.735 V, 0 °C, R −20%, C −10%).
+The table below gives every row built so far at the three corners, from
+CI's `signoff run signoff/luazi_clock.toml` in a clean clone (RESULTS_RUN).
+Each figure names its bench and says whether it comes from the transistors
+(the SPICE schematics of circuits/ with the kit's BSIM-CMG models, estimated
+wire loads, no layout) or from the model (the two-timescale model fitted by
+that bench's own block runs on transistors at the same corner). Corners are
+tt (0.70 V, 25 °C), ss (0.665 V, 100 °C, R +20%, C +10%) and ff (0.735 V,
+0 °C, R −20%, C −10%). The osc rows take the worse of 0 and 100 °C.
 
-| row | limit | tt | ss | ff |
-|---|---|---|---|---|
-| lowest frequency of the slowest band (GHz) | ≤ 5.0 | 2.98 | 2.11 | 4.08 |
-| highest frequency of the fastest band (GHz) | ≥ 7.0 | 10.17 | 7.65 | 12.99 |
-| least overlap of adjacent bands in 5 to 7 GHz (% of step) | ≥ 20 | 105.9 | 74.8 | 137.4 |
-| fastest frequency of any band (GHz) | ≤ 16 | 10.62 | 7.91 | 13.68 |
-| bands the prescaler fails to divide by 8 | 0 | 0 | 0 | 0 |
-| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.054 | 0.256 | 0.211 |
-| start error from the settled value (ps) | ≥ 20 | 36.7 | 47.2 | 30.8 |
-| output cycles in 32 reference cycles less 32N | 0 | 0 | 0 | 0 |
-| power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.93 | 0.68 | 1.38 |
-| duty cycle at the end of the spine stub (%) | 45 to 55 | 49.7 | 54.5 | 46.1 |
-| width of PULSE in lock (ps), the project's own row | 1802 to 2116 | 1959 | 1941 | 1971 |
+RESULTS_TABLE
 
-The lock runs start from the band nearest 6.0 GHz at VCTRL = 0.325 V, a trim
-code from the measured oscillator gain, C1 preset by open-loop runs of the
-whole deck to within 0.5 MHz of 6.0 GHz, and a first sampling instant about
-40 ps from where the loop settles. They then run 1.0 µs of the whole transistor
-deck with the trapezoidal rule. The ff lock run needs a 2 ps step (design
-notes, section 1.5) and took about 95 minutes in the clean-clone CI run that
-gave this table. Every lock figure above comes from that run of .ci/run
-(6405 s, SIGNOFF OPEN), and tt and ss repeat the two earlier CI runs to every
-printed digit. The duty cycle is the row with least margin: 0.5 points inside
-the limit at ss and 1.1 points at ff. The lock transient at tt is in
-doc/lock_tt.png and the tuning curves at tt and 0 °C in doc/tuning_tt.png.
+The lock figures at tt and ss come from 700 ns runs of the whole transistor
+deck at a 3 ps step. The FF models need a 2 ps step (design notes, section
+1.5), so at ff a settling run with a behavioural ring and prescaler fitted to
+that corner's own oscillator runs (every other block on transistors, 450 ns)
+and ten reference cycles of the whole transistor deck started 5 ps off lock
+stand in its place, as the specification allows. The ff phase, start and
+cycle figures come from the settling run, and the power and duty from the
+ten-cycle run. Random jitter is an estimate from impulse-sensitivity kicks
+on the ring and .noise at frozen bias points with BSIM-CMG's default noise
+parameters, because the kit's model cards carry none (design notes, section
+4). doc/phase_noise_tt.png shows it by source, doc/tuning_tt.png the tuning
+curves and doc/lock_tt.png a lock transient.
 
-The presets of the lock runs are given below.
-
-| lock run | tt | ss | ff |
-|---|---|---|---|
-| band, TRIM | 10, 1 | 13, 2 | 5, 2 |
-| oscillator gain at VCTRL = 0.325 V (GHz/V) | 4.63 | 4.03 | 4.21 |
-| C1 preset (V) | 0.298 | 0.344 | 0.367 |
-| settled phase, rising crossing less sampling instant (ps) | −27.8 | −38.4 | −21.2 |
-| maximum step (ps) | 3 | 3 | 2 |
-
-The loop dynamics, jitter, spur, calibration, cold start, logic and flow rows
-are not built yet. They stand in signoff/pending with every other part still
-to be built.
+The whole-deck 1.0 µs lock run at ff is the make target `lock-ff-whole`. Its
+last recorded result, from the first landed loop, took 99 of its 100 minutes
+at 2 ps and gave 0.211 ps of phase error, 30.8 ps of start error, no cycle
+error, 1.38 mW and 46.1% duty (design notes, sections 1.4 and 1.7). It has
+not been run on the present circuits.
 
 ## 3. Set-up
 
-The project needs ngspice 45, Python 3 with the packages in requirements.txt,
-and the sign-off command `signoff`, which judges every row of the
-specification. Only a run whose last line is `SIGNOFF PASS` is signed off. A
-run that ends `SIGNOFF OPEN` has every failure listed in signoff/pending.
+The project needs ngspice 45, Icarus Verilog, Verilator, Yosys, Python 3 with
+the packages in requirements.txt (python-control and cocotb among them), and
+the sign-off command `signoff`, which judges every row of the specification.
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
+`SIGNOFF OPEN` has every failure listed in signoff/pending.
 
 ```
 make          # typical lock run of the whole transistor loop, and its plots
 make test     # unit tests, then signoff run signoff/luazi_clock.toml
 ```
 
-`make wire-double` repeats the sign-off with 0.30 fF on every local net.
-`make dev-loop` runs the behavioural development loop, and `make dev-swap` the
-development runs that move one block at a time from its behavioural stand-in
-to transistors. Neither development deck gives a sign-off figure.
+`make model`, `make calibrate`, `make duty` and `make logic` run one bench at
+tt, `make phase-noise` redraws doc/phase_noise_tt.png from the model bench,
+and `make lint` runs Verilator alone. `make wire-double` repeats the sign-off
+with 0.30 fF on every local net, and `make lock-ff-whole` runs the 1.0 µs
+whole-deck lock at ff. `make dev-loop` and `make dev-swap` run the
+development decks, which give no sign-off figure.
 
 ## 4. Contents
 
@@ -99,27 +84,15 @@ The repository is laid out as follows.
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level pll.sp |
-| benches/ | sign-off bench commands (osc, loop) and the development decks |
-| luazi/ | bench and measurement code in Python |
-| tests/ | pytest unit tests of the measurement code |
+| rtl/ | the helper logic, one SystemVerilog module a file |
+| tb/ | cocotb benches and the reset test of the logic, and the calibrate cases |
+| benches/ | sign-off bench commands and the development decks |
+| luazi/ | measurements, the ngspice runner, the model and the jitter estimate |
+| tests/ | pytest unit tests |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, logic plan and plots |
+| doc/ | logic datasheet, design review, design notes and plots |
 | scripts/ | plot generators |
 
 ## 5. Status
 
-The whole loop of section 1 exists as first-cut transistors and locks at
-tt, ss and ff from preset codes. The helper logic (doc/logic.rst), the model,
-the spur and mismatch benches, the calibration bench, the bring-up code, the
-flow and the planted faults are not built. signoff/pending lists each of them
-and every specification row they leave open, and CI prints that list. The
-design review of the plan and its cover are in doc/design_review.rst, and the
-failures met during the design, with cause and fix, in doc/design_notes.rst.
-
-CI (.ci/run) took 6405 s (107 minutes) in a clean clone with an empty HOME
-on this 8-core machine, against an aim of 30 minutes and a limit of 120, and
-an earlier CI run of the project, which failed on the ff waveform's repeated
-time stamps (design notes, section 1.7), took 5217 s. The 1.0 µs lock runs set
-it, above all the one at ff with its 2 ps step, which took about 95 of those
-minutes, close to its 100-minute time-out. Making the ff run pass at 3 ps is open
-(design notes, section 1.5).
+STATUS_TEXT
