@@ -36,11 +36,10 @@ listed in signoff/pending.
      - At ff the filter zero rises to 1.58 MHz, and with C1 = 70 pF peaking
        reaches 1.65 dB at the low end of the gain window.
      - high
-     - C1 = 100 pF, R = 2 kOhm, C2 = 2 pF. The pump pulse is now the whole
-       hold half-period (finding 10), so its width no longer adds to the
-       gain error.
-     - Rows jitter_peaking, bandwidth_low and bandwidth_high at ff (model
-       bench, not built, listed).
+     - C1 = 100 pF, R = 2 kOhm, C2 = 2 pF. The pulse width is held by
+       finding 12's fix.
+     - Rows jitter_peaking, bandwidth_low and bandwidth_high at every corner
+       (model bench).
    * - 2
      - The old band plan left 7.0 GHz unreached at ss and a gap between the
        fastest bands. A search counting only at VM could declare a good ring
@@ -51,17 +50,17 @@ listed in signoff/pending.
        at VH or VL before failure.
      - osc bench at both temperature ends of every corner (band_coverage_low,
        band_coverage_high, band_overlap, oscillator_ceiling,
-       prescaler_range). The recount and the N = 28 case at ss belong to
-       band_search and the calibrate bench (not built, listed).
+       prescaler_range). The recount is in band_search (logic bench), and
+       the calibrate bench runs cold starts at N = 20 to 28 at every corner.
    * - 3
      - A gain trim taking the argmin over codes can never fail, so a ring
        with a third of the gain still locks with 6.5 MHz of bandwidth.
      - high
-     - Unclamped code c* = G/Delta - 8, FAIL outside -0.5 to 15.5 or under a
-       floor of Delta, GAIN_TARGET range-checked.
-     - gain_trim and the calibrate case with an unreachable gain (not built,
-       listed). The loop bench's preset uses the same rule on the measured
-       oscillator gain.
+     - Unclamped code c* = G c_M/Delta - 8 (finding 12), FAIL outside -0.5
+       to 15.5 or under a floor of Delta, GAIN_TARGET range-checked.
+     - The calibrate cases gain_too_low and gain_too_high, and the logic
+       bench's trim and register cases. The loop bench's preset uses the
+       same rule (luazi/trim.py) on its own counts at the ladder's taps.
    * - 4
      - Cold start took 11 to 12 us: the band search stopped a step away, the
        hold stayed at VH, the helper slewed slowly through R and steered on
@@ -69,8 +68,8 @@ listed in signoff/pending.
      - high
      - Fifth window on the neighbour band, hold back at VM before release,
        60 uA straight into C1, frequency steps on d before steering.
-     - cold_start row at every corner (calibrate bench, not built, listed).
-       The pump's FUP and FDN sources into C1TOP exist in the first cut.
+     - cold_start row at every corner (calibrate bench, cold starts at
+       N = 20 to 28).
    * - 5
      - Hand-over admitted 16 to 27 MHz of error, and pull-in from there took
        7 us and tripped loss of lock.
@@ -78,15 +77,15 @@ listed in signoff/pending.
      - Dead zone of one count, hand-over only once e holds within one count
        for 8 windows, SSEN raised during those windows, pump linear to
        +-0.2 V.
-     - calibrate case entering hand-over 16 MHz off (not built, listed).
+     - The calibrate case handover_16mhz at every corner.
    * - 6
      - A lock that settles at e = 2 satisfies neither LOCKED nor loss of lock,
        so the sequencer hangs with no reason.
      - medium
      - e latched as e0, loss of lock at abs(e - e0) >= 3, a time-out on every
        waiting state, bounded retries ending in FAIL with a reason.
-     - calibrate cases at e = 2 and with a loss of lock, logic bench
-       time-outs (not built, listed).
+     - The calibrate cases lock_at_e2 and loss_of_lock, and the logic
+       bench's time-out cases.
    * - 7
      - Signed loop figures against one-sided limits pass a lock one harmonic
        low and fail a valid lagging start.
@@ -99,8 +98,9 @@ listed in signoff/pending.
      - A 1 us lock run is needed at ss because a preset error in C1 decays
        with R C1.
      - medium
-     - 1.0 us lock run started first in CI. The preset is found on the whole
-       deck itself (finding 12 in the design notes), well inside 5 mV.
+     - The preset is found on the whole deck itself (design notes, section
+       1.1), well inside 5 mV. The run is 700 ns, shown against a 1.0 us run
+       in design notes, section 6.1 (finding 13).
      - lock_every_corner at ss.
    * - 9
      - Steering C1 on the accumulated error e is a double integrator, so the
@@ -108,8 +108,8 @@ listed in signoff/pending.
      - high
      - Steer on frequency: at abs(e) = 2, one charge proportional to e over
        the windows elapsed, then clear e and measure again.
-     - freq_track and cold starts at all nine N with swept residual error
-       (not built, listed; the rule is in the freq_track description).
+     - freq_track in the logic bench, and the calibrate bench's cold starts
+       at all nine N with swept start voltage and phase.
    * - 10
      - A bias-tracked pulse delay follows R C, so the 400 ps pulse moves by
        +32% and -28% over corners, beyond the whole gain window.
@@ -117,10 +117,9 @@ listed in signoff/pending.
      - The pump is gated for the hold half-period, from just after SCK falls
        to just before it rises, and gm is cut to one fifth (about 6.6 uS at
        TRIM = 7). The width then moves only by two gate delays in 2 ns.
-     - The project's own row pump_pulse_width holds PULSE within 8% of its
-       1959 ps at every corner (loop bench). The block bench of refbuf gave
-       -1.0% to +0.6% over tt, ss and ff at 0 and 100 C (transistors).
-       The model rows are not built and are listed.
+     - Superseded by finding 12, which times the pulse by an RC of the
+       slope network's kinds so that S tau holds. The project's own row
+       slope_pulse_product (model bench) replaces pump_pulse_width.
    * - 11
      - LOCKED rises within 1 us with a dead detector 5 MHz off, because d
        stays within one count for any error under 62.5 MHz.
@@ -128,8 +127,8 @@ listed in signoff/pending.
      - LOCKED only after e stays within one count of a latched value for 32
        windows, restarting whenever it leaves, and the failed-return count
        cleared only then.
-     - lock_detect and a calibrate case with a dead detector (not built,
-       listed; the rule is in the lock_detect description).
+     - lock_detect in the logic bench and the calibrate case
+       dead_detector.
    * - 12
      - The loop gain after trim goes as 1/(R C N). The slope network makes S
        follow 1/(R C) while the pulse was the fixed hold half-period, and
@@ -139,8 +138,9 @@ listed in signoff/pending.
      - high
      - PULSE is timed by an RC delay of the slope network's own resistor and
        capacitor kinds, so S tau holds. The trim divides Delta by the count
-       at VM (c* = G c_M / Delta - 8), so it holds Kv/f0. G is set so that
-       the codes sit mid-range at tt.
+       at VM (c* = G c_M / Delta - 8), so it holds Kv/f0. GAIN_TARGET 61
+       (G = 0.953) puts TRIM at 7 to 8 at tt, and the pump's mirror ratio of
+       16/11 sets the level (design notes, sections 2.10 and 2.11).
      - Rows bandwidth_low, bandwidth_high and jitter_peaking at every corner
        over N = 20, 24 and 28 (model bench), and the project's own row on
        S tau (model bench) in place of pump_pulse_width.
