@@ -2013,3 +2013,72 @@ rule (section 3.2, Hand-over residual). The fix lies with the hand-over rule
 (HOLD_WINDOWS 16 for a 7.8 MHz bound) or the detector's pull-in range, and
 the case stays in as the check. On an earlier ss fit the same happened at
 N = 20 (10.05 us).
+
+6.6 Clock loads and the present loop
+------------------------------------
+
+The two kit flip-flops that stood for the logic's clock loads on PRE and
+REFO cost about 45% of every time point of the lock deck, for an input load
+that a clock tree's root buffer also presents. The lock deck now loads PRE
+and REFO with one kit BUFx2 each, the root buffer that the logic's clock tree
+starts with. The osc, duty, model and jitter decks keep their flip-flop
+loads, whose runs are short. The ff settling run is 450 ns, the length whose
+run of section 6.3 settled within 0.15 ps of the 1.0 us whole-deck run at ff.
+
+The present loop (the RC-timed pulse of section 2.10, the mirror ratio of
+section 2.11, the duty loop of section 2.9 and these loads) was checked with
+one `signoff sim signoff/luazi_clock.toml loop --corner tt,ss,ff -j 3` run
+(transistors), with the calibrate bench at three corners running beside it.
+The table gives its figures. At ff the phase, start and cycle figures come
+from the settling run, and the power, duty and PULSE from the tenfold run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, TRIM
+     - 10, 7
+     - 13, 10
+     - 5, 8
+   * - phase error, last 50 cycles (ps)
+     - 0.298
+     - 0.200
+     - 0.431
+   * - start error (ps)
+     - 37.4
+     - 45.8
+     - 31.2
+   * - settled phase (ps)
+     - -28.48
+     - -37.00
+     - -21.49
+   * - cycle error
+     - 0
+     - 0
+     - 0 (tenfold run 0, correction sign right)
+   * - power (mW)
+     - 0.955
+     - 0.700
+     - 1.415
+   * - duty at the stub's end (%)
+     - 50.26
+     - 50.88
+     - 49.99
+   * - PULSE (ps)
+     - 1352
+     - 1839
+     - 956
+   * - CPU of the bench (minutes)
+     - 37.3
+     - 38.2
+     - 39.5
+
+The flip-flop loads' removal saved less than the 45% measured on a 6 ns run,
+so the lock run still takes more than the 30 minutes of its budget, and the
+item stays open in signoff/pending. The 700 ns length was shown against a
+1.0 us run of the first loop (section 6.1). No 1.0 us run of the present
+loop was made, whose higher detector gain settles faster, and its phase
+error at 700 ns is 0.2 to 0.4 ps at every corner.
