@@ -2080,5 +2080,5 @@ The flip-flop loads' removal saved less than the 45% measured on a 6 ns run,
 so the lock run still takes more than the 30 minutes of its budget, and the
 item stays open in signoff/pending. The 700 ns length was shown against a
 1.0 us run of the first loop (section 6.1). No 1.0 us run of the present
-loop was made, whose higher detector gain settles faster, and its phase
-error at 700 ns is 0.2 to 0.4 ps at every corner.
+loop was made. Its phase error over the last 50 cycles of these runs is 0.2
+to 0.4 ps at every corner.
