@@ -2082,3 +2082,63 @@ item stays open in signoff/pending. The 700 ns length was shown against a
 1.0 us run of the first loop (section 6.1). No 1.0 us run of the present
 loop was made. Its phase error over the last 50 cycles of these runs is 0.2
 to 0.4 ps at every corner.
+
+7.7 Results with GAIN_TARGET 61
+-------------------------------
+
+GAIN_TARGET moved to 61 (section 2.10) and the pump's mirror to 16/11
+(section 2.11), and the logic's reset value and Delta floor of 16 follow
+luazi/trim.py. The calibrate bench was then run at the three corners with
+`signoff sim signoff/luazi_clock.toml calibrate --corner tt,ss,ff -j 3`
+(model with the logic, block fits on transistors), beside the loop check of
+section 6.6. Every case passed at every corner. The table below gives its
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - failed cases (of 17)
+     - 0
+     - 0
+     - 0
+   * - cold start to +-5 ps, worst over N (us)
+     - 6.48 (N = 21)
+     - 6.49 (N = 28)
+     - 6.54 (N = 21)
+   * - TRIM at N = 20 to 28
+     - 7 to 8
+     - 9 to 15
+     - 7 to 8
+   * - gain_too_low and gain_too_high, c*
+     - 19.99, -3.06
+     - 21.98, -2.93
+     - 21.17, -3.11
+   * - dead_detector, end state
+     - FAIL, reason 4, at 39.0 us
+     - FAIL, reason 4, at 39.0 us
+     - FAIL, reason 4, at 38.8 us
+   * - handover_16mhz, step to LOCKED (us)
+     - 6.30
+     - 5.12
+     - 6.40
+   * - lock_at_e2, e shift at LOCKED
+     - 2
+     - 2
+     - 2
+   * - loss_of_lock, step to LOCKED again (us)
+     - 6.85
+     - 6.60
+     - 5.67
+   * - CPU of the fit, of the cases (s)
+     - 345, 457
+     - 317, 450
+     - 494, 428
+
+The failed first pull-in of section 7.6 did not recur at ss, where the
+detector's charge slope is now 1.45 times that of the development run. TRIM
+reaches 15 at ss and N = 28 (c* 14.75), within 0.75 of the trim's upper
+bound, which is the least margin of the trim range.
