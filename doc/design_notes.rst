@@ -2138,7 +2138,7 @@ figures.
      - 317, 450
      - 494, 428
 
-The failed first pull-in of section 7.6 did not recur at ss, where the
-detector's charge slope is now 1.45 times that of the development run. TRIM
+The failed first pull-in of section 7.6, whose fits were made on the first
+loop's pulse and pump, did not recur at ss with the present ones. TRIM
 reaches 15 at ss and N = 28 (c* 14.75), within 0.75 of the trim's upper
 bound, which is the least margin of the trim range.
