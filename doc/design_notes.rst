@@ -1347,6 +1347,15 @@ control.bandwidth gave 9.976 MHz for a first-order loop of 10 MHz. The model
 finds the -3 dB point by root finding on the closed-loop gain, which the
 first- and second-order tests hold to 0.1%.
 
+5.12 Present figures
+--------------------
+
+The figures of sections 5.3 and 5.4 were made on the first loop's pulse and
+pump with GAIN_TARGET 96. The pulse timer of section 2.10, GAIN_TARGET 61
+and the pump's mirror ratio of section 2.11 came after them, and the model
+bench's figures on the present circuits are those of section 2.11 and of the
+README's results table.
+
 6. Sign-off runs
 ================
 
