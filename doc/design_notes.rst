@@ -971,6 +971,21 @@ the estimate. The noise sources of taps 2 and 3 were not run.
   every other. Its last crossing fell inside the next pulse, which starts
   1 ps before the kick's centre. Windows now close half a pulse width early.
 
+4.5 In the model bench
+----------------------
+
+The model bench calls the same estimate at tt with the loop of its own fit
+(the detector's measured charge slope, gm at the picked trim code, Kv/f0 at
+the lock point) in place of the nominal figures above. On the present
+circuits (sections 2.10 and 2.11) its run
+`signoff sim signoff/luazi_clock.toml model --corner tt` gave 1.12 ps rms
+from 10 kHz to 125 MHz at 6.0 GHz: ring 1.07 ps, filter resistor 0.31 ps,
+pump 0.09 ps, reference path 0.06 ps and sampler 0.04 ps. The free-running
+ring gave -82.8 dBc/Hz at 1 MHz and -106.0 dBc/Hz at 10 MHz. Every figure is
+an estimate from simulated sensitivities and .noise with BSIM-CMG's default
+noise parameters. The development jitter bench was removed once the model
+bench printed the figure.
+
 5. Behavioural model
 ====================
 

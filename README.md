@@ -95,4 +95,16 @@ The repository is laid out as follows.
 
 ## 5. Status
 
-STATUS_TEXT
+The whole loop of section 1 locks on transistors at tt, ss and ff from
+preset codes, and the helper logic brings it from reset to lock around the
+model at every corner. The model, the random jitter estimate, the logic with
+its own benches, the calibrate bench and the output duty correction are
+built, and their rows are met. The spur and mismatch benches, the model's
+comparison with the transistor lock run, the bring-up code, the logic's
+flow and the four planted faults are not built yet. signoff/pending lists
+each of them and every specification row they leave open, and CI prints that
+list. The design review and its cover are in doc/design_review.rst, the logic
+in doc/logic.rst, and the failures met during the design, with cause and
+fix, in doc/design_notes.rst.
+
+CI_TEXT
