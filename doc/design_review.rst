@@ -156,6 +156,9 @@ listed in signoff/pending.
        points its rows use. No more jobs than cores.
      - .ci/run prints its wall time and summed CPU time against 40 minutes
        and 180 core-minutes. lock_typical and lock_every_corner stay met.
+       Not met yet: the clean-clone run took 47 minutes and about 229
+       CPU-minutes, and the lock runs about 35 minutes each (listed in
+       signoff/pending).
    * - 14
      - The output duty rests on a one-fin P:N skew in the output buffer's
        first stage. It follows corner and frequency (49.7, 54.5 and 46.1% at
