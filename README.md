@@ -28,7 +28,10 @@ detector's capture range before it hands over.
 ## 2. Results
 
 The table below gives every row built so far at the three corners, from
-CI's `signoff run signoff/luazi_clock.toml` in a clean clone (commit c4afadd, empty HOME, 8 cores, SIGNOFF OPEN).
+CI's `signoff run signoff/luazi_clock.toml` in a clean clone of commit
+c4afadd with an empty HOME on 8 cores, which ended SIGNOFF OPEN. That run's
+.ci/run then stopped in its own budget lines on a `read` at end of file, a
+fault of the script since fixed, after the sign-off had finished.
 Each figure names its bench and says whether it comes from the transistors
 (the SPICE schematics of circuits/ with the kit's BSIM-CMG models, estimated
 wire loads, no layout) or from the model (the two-timescale model fitted by
@@ -63,6 +66,10 @@ dash marks a row that the specification gives at fewer corners.
 | output bits unknown after reset in Icarus | 0 | 0 | – | – | logic, RTL |
 | Verilator -Wall warnings, the project's own row | 0 | 0 | – | – | logic, RTL |
 | latches after Yosys synthesis, the project's own row | 0 | 0 | – | – | logic, RTL |
+
+The reference spur and its mismatch spread, the model's agreement with the
+transistor lock run, the bring-up code and the logic's flow are not built,
+and their rows stand in signoff/pending.
 
 The lock figures at tt and ss come from 700 ns runs of the whole transistor
 deck at a 3 ps step. The FF models need a 2 ps step (design notes, section
