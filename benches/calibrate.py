@@ -17,6 +17,7 @@ CASES   = ROOT / "tb" / "calibrate"
 # cases and the luazi package are found through it.
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
+sys.path.insert(0, str(ROOT / "tb"))
 
 import figures  # noqa: E402
 

@@ -356,7 +356,7 @@ def read_table(path, names):
         raise JitterError(f"{path}: no such file")
     with open(path) as handle:
         first = handle.readline().split()
-    header = bool(first) and not _is_number(first[0])
+    header = bool(first) and not measure.is_number(first[0])
     if header and len(first) != len(names) + 1:
         raise JitterError(f"{path}: header names {len(first)} columns, expected {len(names) + 1}")
     try:
@@ -368,14 +368,6 @@ def read_table(path, names):
     if not np.all(np.isfinite(data)):
         raise JitterError(f"{path}: holds values that are not finite")
     return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
-
-
-def _is_number(token):
-    try:
-        float(token)
-    except ValueError:
-        return False
-    return True
 
 
 def _spiceinit(folder):

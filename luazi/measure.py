@@ -80,7 +80,7 @@ def read_wrdata(path, names):
             tokens = line.split()
             if not tokens:
                 continue
-            if data_line is None and skip == 0 and not any(_is_number(token) for token in tokens):
+            if data_line is None and skip == 0 and not any(is_number(token) for token in tokens):
                 _check_header(path, number, tokens, names)
                 skip = number
                 continue
@@ -146,7 +146,7 @@ def _scan(path, skip, columns, count):
                     raise ValueError(f"{path}, line {number}: {token!r} is not a finite number")
 
 
-def _is_number(token):
+def is_number(token):
     try:
         float(token)
     except ValueError:

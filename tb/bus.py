@@ -6,23 +6,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
-CTRL        = 0x0
-NDIV        = 0x1
-BAND        = 0x2
-TRIM        = 0x3
-GAIN_TARGET = 0x4
-STATUS      = 0x5
-COUNT       = 0x6
-CAL_M       = 0x7
-CAL_D       = 0x8
-
-START    = 0x01
-STOP     = 0x02
-BAND_OVR = 0x04
-TRIM_OVR = 0x08
-CLEAR    = 0x10
-
-IDLE, BIAS_WAIT, BAND_SEARCH, GAIN_TRIM, FREQ_TRACK, PHASE_LOCK, LOCKED, FAIL = range(8)
+from registers import *  # noqa: F401,F403
 
 
 _clock = {}

@@ -8,32 +8,15 @@ import numpy as np
 from cocotb.triggers import Timer
 
 from luazi import model
+from registers import (BAND, BAND_SEARCH, BIAS_WAIT, CAL_D, CAL_M, CLEAR, COUNT, CTRL,  # noqa: F401
+                       FAIL, FREQ_TRACK, GAIN_TARGET, GAIN_TRIM, IDLE, LOCKED, NDIV, PHASE_LOCK,
+                       START, STATE_NAMES, STATUS, STOP, TRIM)
 
 PERIOD_PS      = 4000
 HALF_PS        = 2000
 PULSE_PS       = 100
 RESET_CYCLES   = 4
 RELEASE_CYCLES = 3
-
-# ---------------------------------------------------------------- registers
-CTRL        = 0x0
-NDIV        = 0x1
-BAND        = 0x2
-TRIM        = 0x3
-GAIN_TARGET = 0x4
-STATUS      = 0x5
-COUNT       = 0x6
-CAL_M       = 0x7
-CAL_D       = 0x8
-
-START = 1 << 0
-STOP  = 1 << 1
-CLEAR = 1 << 4
-
-IDLE, BIAS_WAIT, BAND_SEARCH, GAIN_TRIM, FREQ_TRACK, PHASE_LOCK, LOCKED, FAIL = range(8)
-STATE_NAMES = ("IDLE", "BIAS_WAIT", "BAND_SEARCH", "GAIN_TRIM", "FREQ_TRACK",
-               "PHASE_LOCK", "LOCKED", "FAIL")
-
 
 
 def state_name(code):
