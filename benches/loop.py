@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import loop, ngspice, osc, trim  # noqa: E402
+from luazi import loop, model, ngspice, osc, trim  # noqa: E402
 
 VM        = 0.325
 KV_SPAN   = 0.02
@@ -24,6 +24,11 @@ SETTLE_RUN  = "settling run, behavioural ring and prescaler, every other block t
 TENFOLD_RUN = "tenfold run, whole transistor deck started in lock"
 OPEN_RUN    = "open-loop runs, whole transistor deck"
 OSC_RUN     = "oscillator deck, transistors"
+MODEL_RUN   = "model from the same presets and start, its blocks fitted by this bench on transistors"
+
+# The model's ring curve keeps points at least this far apart in VCTRL, so
+# that two runs a few mV apart cannot turn the curve's slope over.
+CURVE_SPACING = 0.01
 
 
 # ---------------------------------------------------------------- oscillator deck
@@ -104,6 +109,40 @@ def presets_at_working_step(header, netlist, folder, preset, kv, ring_kick, note
     raise ngspice.SimulationError("every step stopped with 'timestep too small': " + "; ".join(notes))
 
 
+def bench_tuning(sweep, band, taps):
+    """The model's ring tuning from this bench's own oscillator runs.
+
+    BAND's curve is every point the bench ran on it, thinned to CURVE_SPACING
+    around the ladder's VM; the neighbouring band at VM gives the band table
+    its second entry."""
+    vm = taps["vm"]
+    own = {v: f for (b, v), (f, _) in sweep.results.items() if b == band}
+    if vm not in own:
+        raise ValueError(f"band {band} was not run at the ladder's VM of {vm:.4f} V")
+    kept = {vm: own[vm]}
+    for v in sorted(own, key=lambda v: abs(v - vm)):
+        if all(abs(v - k) >= CURVE_SPACING for k in kept):
+            kept[v] = own[v]
+    if len(kept) < 2:
+        raise ValueError(f"band {band} has no run {CURVE_SPACING * 1e3:g} mV or more from VM")
+    neighbour = band + 1 if band < 15 else band - 1
+    estimate = own[vm] * osc.CODE_RATIO ** (neighbour - band)
+    f_neighbour = sweep.frequency(neighbour, vm, bounds=(estimate * osc.BAND_RATIO, estimate / osc.BAND_RATIO))
+    return {"vm_hz": {str(band): own[vm], str(neighbour): f_neighbour},
+            "curves": {str(band): [[v, kept[v]] for v in sorted(kept)], str(neighbour): [[vm, f_neighbour]]},
+            "shape_band": str(band), "picks": {str(loop.NDIV): band}}
+
+
+def model_agreement(header, netlist, folder, sweep, taps, preset, errors):
+    """The model fitted by this bench's block runs, stepped from the presets and the first phase error."""
+    fit = model.fit_corner(header, netlist, folder / "model", taps=taps, tuning=bench_tuning(sweep, preset.band, taps))
+    fit.save(folder / "fit.json")
+    predicted = model.phase_trajectory(fit, loop.NDIV, preset.band, preset.trim, None, float(errors[0]), errors.size)
+    np.savetxt(folder / "model_phase.csv", np.column_stack([np.arange(errors.size), errors * 1e12, predicted * 1e12]),
+               fmt="%.6f", delimiter=",", header="cycle,transistors_ps,model_ps", comments="")
+    return model.agreement(errors, predicted, loop.SETTLE_CYCLES)
+
+
 def save_phase(folder, name, samples, errors):
     np.savetxt(folder / name, np.column_stack([samples * 1e9, errors * 1e12]),
                fmt="%.6f", delimiter=",", header="time_ns,phase_error_ps", comments="")
@@ -126,7 +165,7 @@ def main():
     guess = VM + (loop.TARGET_HZ - f_band) / kv
 
     # The trim counts at the ladder's own taps, as the gain trim does.
-    _, vm_tap, vh_tap = loop.ladder_taps(header, netlist, folder / "ladder")
+    vl_tap, vm_tap, vh_tap = loop.ladder_taps(header, netlist, folder / "ladder")
     bounds = (1.25 * f_band, f_band / 1.1)
     f_mid = sweep.frequency(band, vm_tap, bounds=bounds)
     f_high = sweep.frequency(band, vh_tap, bounds=bounds)
@@ -158,7 +197,9 @@ def main():
         # ---------------------------------------------------------------- settling run
         f_lock = sweep.frequency(band, preset.vctrl, bounds=(1.1 * frequency, frequency / 1.1))
         kv_lock = oscillator_gain(sweep, band, preset.vctrl, f_lock)
-        for step in loop.STEPS:
+        # The behavioural deck starts at the whole deck's working step: at ff
+        # every coarser step has already stopped with 'timestep too small'.
+        for step in [step for step in loop.STEPS if step <= preset.step]:
             model = loop.RingModel(frequency=frequency, vctrl=preset.vctrl, gain=kv_lock, step=step)
             trial = dataclasses.replace(preset, step=step)
             try:
@@ -187,6 +228,14 @@ def main():
         tenfold = tenfold_run(header, netlist, folder, preset, first, values["settled_mean_ps"] * 1e-12)
         for name, value in tenfold.items():
             figures[name] = (value, TENFOLD_RUN)
+
+    # ---------------------------------------------------------------- model from the same start
+    # Not for the whole-deck run of make lock-ff-whole, which no row reads.
+    if not args.whole:
+        taps = {"vl": vl_tap, "vm": vm_tap, "vh": vh_tap}
+        for name, value in model_agreement(header, netlist, folder, sweep, taps, preset, errors).items():
+            figures[name] = (value, MODEL_RUN)
+        figures["model_against"] = (1 if run == WHOLE_RUN else 2, "1: lock run, 2: settling run")
 
     (folder / "presets.txt").write_text("\n".join(notes) + "\n")
     own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)

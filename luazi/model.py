@@ -213,7 +213,13 @@ class CornerFit:
 
     def vm_frequency(self, band):
         self._tables()
-        return 1 / band_period(self._vm_table, band)
+        # The plant asks for this several times a reference period, and the
+        # band's period interpolator is the costliest part, so each code's
+        # value is kept once worked out.
+        known = self.__dict__.setdefault("_vm_by_band", {})
+        if band not in known:
+            known[band] = 1 / band_period(self._vm_table, band)
+        return known[band]
 
     def relative_gain(self, band):
         *_, k_axis, k_value = self._tables()
@@ -525,12 +531,19 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
     measured at VH for the gain trim, and the N = 24 pick at VL for the shape."""
     vm, vh, vl = taps["vm"], taps["vh"], taps["vl"]
     measured = {}
+    # One sweep for every point, so that each run is seeded from those before
+    # it and the first alone needs a probe; frequency only, since the model
+    # needs no prescaler check and that check doubles a run's length.
+    sweep = osc.Sweep(header, netlist, folder, vdd)
 
     def measure_points(points):
-        todo = sorted({point for point in points if point not in measured})
-        if todo:
-            results = osc.measure_points(todo, header, netlist, folder, vdd)
-            measured.update({point: frequency for point, (frequency, _) in results.items()})
+        for band, v in sorted({point for point in points if point not in measured}, key=lambda p: (-p[0], -p[1])):
+            bounds = None
+            if v == vm and sum(1 for (_, w) in measured if w == vm) >= 2:
+                # sized from the band period's slope, not from a much faster band
+                estimate = vm_frequency(band)
+                bounds = (estimate * osc.BAND_RATIO, estimate / osc.BAND_RATIO)
+            measured[(band, v)] = sweep.frequency(band, v, bounds=bounds)
 
     def vm_frequency(band):
         table = {b: f for (b, v), f in measured.items() if v == vm}
@@ -564,8 +577,12 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
 
 # ---------------------------------------------------------------- fit
 
-def fit_corner(header, netlist, folder):
-    """Run every block bench at the corner of the environment and return its CornerFit."""
+def fit_corner(header, netlist, folder, *, taps=None, tuning=None):
+    """Run every block bench at the corner of the environment and return its CornerFit.
+
+    A bench that has already run the ladder or the ring at this corner hands
+    in TAPS ({"vl", "vm", "vh"} in volts) or TUNING (as tuning_points returns
+    it) from its own runs, and those benches are not run again."""
     corner, vdd, rscale, cscale = corner_environment()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
@@ -573,12 +590,16 @@ def fit_corner(header, netlist, folder):
             raise ModelError(f"{path} does not exist")
     folder = detector.prepare(folder)
 
-    taps = ladder_taps(header, netlist, folder, vdd)
+    if taps is None:
+        taps = ladder_taps(header, netlist, folder, vdd)
+    elif set(taps) != set(LADDER_TAPS):
+        raise ModelError(f"the ladder taps handed in are {sorted(taps)}, not {sorted(LADDER_TAPS)}")
     hold_tau = hold_settling(header, netlist, folder, taps["vm"], vdd)
     pump = detector.pump_currents(header, netlist, folder, taps["vm"], vdd)
     delay, switch = logic_edge(header, netlist, folder, taps["vm"], vdd)
     char = detector.sweep(header, netlist, folder, vdd, taps["vm"])
-    tuning = tuning_points(header, netlist, folder / "osc", vdd, taps)
+    if tuning is None:
+        tuning = tuning_points(header, netlist, folder / "osc", vdd, taps)
     band = int(tuning["shape_band"])
     lowpass, _ = control_lowpass(header, netlist, folder, band, taps["vm"], vdd,
                                  float(tuning["vm_hz"][str(band)]))
@@ -893,3 +914,44 @@ def phase_trajectory(fit, ndiv, band, trim, c1_v, start_phase_s, cycles, *, vctr
         plant.x[1] = plant.x[2] = _finite("vctrl_v", vctrl_v)
     controls = Controls(en=1, band=band, trim=trim, hold=0, hsel=0, fup=0, fdn=0, ssen=1)
     return np.array([plant.step(controls)[1].phase_error_s for _ in range(cycles)])
+
+
+# ---------------------------------------------------------------- agreement with the transistors
+
+def agreement(transistors_s, model_s, settle=50):
+    """How far the model's phase-error trajectory lies from the transistors', cycle by cycle.
+
+    Both are signed errors (s) at the same sampling instants from the same
+    start. The transistors' settled value is the mean of their last SETTLE
+    cycles, and their step is the first error less it. Returns percentages:
+    max_pct, the largest |model - transistors| over the shorter run against
+    the step; rms_pct, the rms of the difference against the rms of the
+    transistors' error about their settled value. The judged model_error_pct
+    is max_pct; rms_pct is printed beside it, and carries the difference of
+    the two settled values over every cycle after the step."""
+    try:
+        tx = np.asarray(transistors_s, dtype=float)
+        md = np.asarray(model_s, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("a trajectory is not a list of numbers") from None
+    for name, value in (("transistors", tx), ("model", md)):
+        if value.ndim != 1 or value.size == 0:
+            raise ModelError(f"the {name}' trajectory is not a list of errors")
+        if not np.all(np.isfinite(value)):
+            raise ModelError(f"the {name}' trajectory holds a value that is not finite")
+    if isinstance(settle, bool) or not isinstance(settle, numbers.Integral) or settle < 1:
+        raise ModelError(f"settle must be a positive count, got {settle!r}")
+    count = min(tx.size, md.size)
+    if count < settle + 1:
+        raise ModelError(f"the trajectories share {count} cycles, fewer than {settle + 1}")
+    tx, md = tx[:count], md[:count]
+    settled = float(np.mean(tx[-settle:]))
+    step = abs(tx[0] - settled)
+    spread = float(np.sqrt(np.mean((tx - settled) ** 2)))
+    if step < 1e-15 or spread < 1e-15:
+        raise ModelError("the transistors' trajectory has no step to compare against")
+    difference = md - tx
+    max_pct = float(np.max(np.abs(difference))) / step * 100
+    rms_pct = float(np.sqrt(np.mean(difference ** 2))) / spread * 100
+    return {"model_error_pct": max_pct, "model_error_rms_pct": rms_pct, "model_settled_ps": float(np.mean(md[-settle:])) * 1e12,
+            "compared_cycles": count}

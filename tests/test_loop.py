@@ -494,3 +494,52 @@ def test_oscillator_gain_known_answer_at_one_step():
     assert [(band, round(vctrl, 6)) for band, vctrl, _ in sweep.asked] == [(10, 0.305), (10, 0.345)]
     assert sweep.asked[0][2] == sweep.asked[1][2]
     assert bench.oscillator_gain(GainSweep(6e9, -4.2e9), 10, 0.325, 6e9) == pytest.approx(-4.2e9)
+
+
+class TuningSweep:
+    """A band-and-VCTRL table of runs already made, and a linear ring for new ones."""
+
+    def __init__(self, points):
+        self.results = {point: (frequency, None) for point, frequency in points.items()}
+        self.asked = []
+
+    def frequency(self, band, vctrl, bounds=None):
+        self.asked.append((band, vctrl))
+        value = 6e9 * 1.095 ** (band - 10) + 4e9 * (vctrl - 0.34)
+        self.results[(band, vctrl)] = (value, None)
+        return value
+
+
+def test_bench_tuning_thins_the_curve_about_vm():
+    bench = loop_bench()
+    taps = {"vl": 0.25, "vm": 0.34, "vh": 0.43}
+    points = {(10, 0.305): 5.86e9, (10, 0.325): 5.94e9, (10, 0.34): 6.0e9, (10, 0.345): 6.02e9,
+              (10, 0.43): 6.36e9, (9, 0.325): 5.43e9}
+    sweep = TuningSweep(points)
+    tuning = bench.bench_tuning(sweep, 10, taps)
+    curve = tuning["curves"]["10"]
+    # 0.345 lies 5 mV from VM and is dropped; VM itself is kept
+    assert [v for v, _ in curve] == [0.305, 0.325, 0.34, 0.43]
+    assert tuning["vm_hz"]["10"] == 6.0e9
+    # the neighbour above is run at VM, and band 9's run at 0.325 is not taken for VM
+    assert sweep.asked == [(11, 0.34)]
+    assert tuning["vm_hz"]["11"] == pytest.approx(6e9 * 1.095)
+    assert tuning["shape_band"] == "10"
+
+
+def test_bench_tuning_top_band_takes_the_one_below():
+    bench = loop_bench()
+    taps = {"vl": 0.25, "vm": 0.34, "vh": 0.43}
+    sweep = TuningSweep({(15, 0.34): 9e9, (15, 0.43): 9.4e9})
+    tuning = bench.bench_tuning(sweep, 15, taps)
+    assert sweep.asked == [(14, 0.34)]
+    assert set(tuning["vm_hz"]) == {"15", "14"}
+
+
+def test_bench_tuning_refuses_a_band_without_vm_or_a_second_point():
+    bench = loop_bench()
+    taps = {"vl": 0.25, "vm": 0.34, "vh": 0.43}
+    with pytest.raises(ValueError, match="not run at the ladder's VM"):
+        bench.bench_tuning(TuningSweep({(10, 0.325): 5.9e9, (10, 0.43): 6.3e9}), 10, taps)
+    with pytest.raises(ValueError, match="no run"):
+        bench.bench_tuning(TuningSweep({(10, 0.34): 6e9, (10, 0.345): 6.02e9}), 10, taps)

@@ -441,3 +441,72 @@ def test_loop_parameters_for_the_jitter_estimate(monkeypatch):
     assert loop.f0_hz == 6.0e9 and loop.reference_hz == 250e6
     band = model.pick(fit, 24)[0]
     assert loop.kv_hz_per_v == pytest.approx(fit.kv(band, model.lock_vctrl(fit, band, 24)))
+
+
+# ---------------------------------------------------------------- agreement with the transistors
+
+def _step(start_ps, settled_ps, cycles=120, tau=8.0):
+    k = np.arange(cycles)
+    return (settled_ps + (start_ps - settled_ps) * np.exp(-k / tau)) * 1e-12
+
+
+def test_agreement_is_zero_for_the_same_trajectory():
+    tx = _step(10.0, -30.0)
+    result = model.agreement(tx, tx.copy())
+    assert result["model_error_pct"] == 0.0
+    assert result["model_error_rms_pct"] == 0.0
+    assert result["model_settled_ps"] == pytest.approx(-30.0, abs=0.01)
+
+
+def test_agreement_known_offset_against_the_step():
+    # a model 4 ps off the whole way, against a 40 ps step: 10%
+    tx = _step(10.0, -30.0)
+    result = model.agreement(tx, tx + 4e-12)
+    assert result["model_error_pct"] == pytest.approx(10.0, rel=1e-3)
+    # doubling the difference doubles the figure; halving the step doubles it too
+    assert model.agreement(tx, tx + 8e-12)["model_error_pct"] == pytest.approx(20.0, rel=1e-3)
+    small = _step(-10.0, -30.0)
+    assert model.agreement(small, small + 4e-12)["model_error_pct"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_agreement_sign_and_order():
+    # the largest difference is taken as a magnitude, wherever it lies, and
+    # the figure is against the transistors' step, not the model's
+    tx = _step(10.0, -30.0)
+    early = tx.copy()
+    early[3] -= 6e-12
+    late = tx.copy()
+    late[-1] += 2e-12
+    assert model.agreement(tx, early)["model_error_pct"] == pytest.approx(15.0, rel=1e-3)
+    assert model.agreement(tx, late)["model_error_pct"] == pytest.approx(5.0, rel=1e-3)
+    slow = _step(10.0, -30.0, tau=16.0)
+    forward = model.agreement(tx, slow)["model_error_pct"]
+    backward = model.agreement(slow, tx)["model_error_pct"]
+    assert forward == pytest.approx(backward, rel=1e-2)  # a step of 40 ps both ways
+    assert model.agreement(tx, slow)["model_error_rms_pct"] != pytest.approx(
+        model.agreement(slow, tx)["model_error_rms_pct"], rel=1e-3)
+
+
+def test_agreement_uses_the_shorter_run():
+    tx = _step(10.0, -30.0, cycles=120)
+    long = np.concatenate([tx, np.full(40, 50e-12)])
+    assert model.agreement(tx, long)["compared_cycles"] == 120
+    assert model.agreement(tx, long)["model_error_pct"] == 0.0
+
+
+@pytest.mark.parametrize("bad", [np.array([]), np.array([1e-12, np.nan] * 60), np.zeros((60, 2)), "garbled"])
+def test_agreement_refuses_garbled_trajectories(bad):
+    with pytest.raises(model.ModelError):
+        model.agreement(_step(10.0, -30.0), bad)
+    with pytest.raises(model.ModelError):
+        model.agreement(bad, _step(10.0, -30.0))
+
+
+def test_agreement_refuses_short_or_flat_runs():
+    with pytest.raises(model.ModelError, match="fewer than"):
+        model.agreement(_step(10.0, -30.0, cycles=30), _step(10.0, -30.0, cycles=30))
+    flat = np.full(80, -30e-12)
+    with pytest.raises(model.ModelError, match="no step"):
+        model.agreement(flat, flat)
+    with pytest.raises(model.ModelError, match="settle"):
+        model.agreement(_step(10.0, -30.0), _step(10.0, -30.0), settle=0)
