@@ -510,3 +510,14 @@ def test_agreement_refuses_short_or_flat_runs():
         model.agreement(flat, flat)
     with pytest.raises(model.ModelError, match="settle"):
         model.agreement(_step(10.0, -30.0), _step(10.0, -30.0), settle=0)
+
+
+def test_fit_corner_refuses_ladder_taps_without_all_three(tmp_path, monkeypatch):
+    for key, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_RSCALE": "1.0",
+                       "SIGNOFF_CSCALE": "1.0"}.items():
+        monkeypatch.setenv(key, value)
+    header, netlist = tmp_path / "header.sp", tmp_path / "cells.sp"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    with pytest.raises(model.ModelError, match="ladder taps"):
+        model.fit_corner(header, netlist, tmp_path / "fit", taps={"vm": 0.34, "vh": 0.43})
