@@ -2166,3 +2166,132 @@ The failed first pull-in of section 7.6, whose fits were made on the first
 loop's pulse and pump, did not recur at ss with the present ones. TRIM
 reaches 15 at ss and N = 28 (c* 14.75), within 0.75 of the trim's upper
 bound, which is the least margin of the trim range.
+
+6.7 Run lengths of the present loop
+-----------------------------------
+
+Section 6.1 set the lock run from a 1.0 us run of the first loop. The present
+loop (RC-timed PULSE, the 16/11 mirror, the duty loop and the BUFx2 clock
+loads) was run for 1.0 us at tt with `signoff sim signoff/luazi_clock.toml
+loop_whole --corner tt` (whole transistor deck, 3 ps step, band 10, TRIM 7,
+C1 preset 0.29740 V). It printed a settled phase of -28.229 ps, a phase
+error of 0.011 ps, a start error of 37.16 ps, no cycle error, 0.955 mW and
+50.26% duty, in 50.9 CPU-minutes. The phase starts at +8.9 ps, crosses the
+settled value at 60 ns, reaches -33.2 ps at 112 ns and then comes back with
+the tail of the filter's zero (R C1 = 200 ns at tt). The table below gives,
+from that run's phase error, the settled phase and the phase error over
+the 50 reference cycles that end at each length (transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run length (ns)
+     - Settled phase less the 1.0 us run's (ps)
+     - Phase error about it, last 50 cycles (ps)
+   * - 400
+     - -1.93
+     - 1.23
+   * - 450
+     - -1.46
+     - 0.80
+   * - 500
+     - -1.12
+     - 0.75
+   * - 550
+     - -0.81
+     - 0.61
+   * - 600
+     - -0.58
+     - 0.46
+   * - 650
+     - -0.39
+     - 0.35
+   * - 700
+     - -0.26
+     - 0.30
+   * - 800
+     - -0.08
+     - 0.15
+
+The lock run is therefore 600 ns, the shortest length in the table whose
+settled phase is within 1 ps of the 1.0 us run's with a margin of 0.4 ps.
+The lock run of the loop bench at tt at that length (`signoff sim
+signoff/luazi_clock.toml loop --corner tt`, transistors) printed a settled
+phase of -28.806 ps, the table's figure for 600 ns, and a phase error of
+0.457 ps.
+
+At ff the settling run has the zero of R C1 at 144 ns (R -20%, C -10%). A
+fit of a + b exp(-t / tau) to the 450 ns settling run of the earlier CI run
+(after 150 ns) gave a = -21.18 ps and tau = 92 ns, and the settled phase of
+the last 50 cycles lies 0.54 ps from a at 400 ns and 0.31 ps at 450 ns. The
+settling run is therefore 400 ns. At that length the loop bench at ff
+printed a settled phase of -21.728 ps, a phase error of 0.731 ps and a start
+error of 31.43 ps (settling run, behavioural ring and prescaler, every other
+block transistors), and the tenfold run started 5.37 ps late of it gave no
+cycle error and 4.10 fC of correcting charge (whole transistor deck).
+
+6.8 The model against the lock run
+----------------------------------
+
+The loop bench now fits the model at its corner from block runs of its own
+and steps it from the lock run's presets (band, TRIM, and C1 at the model's
+own lock voltage for the band, as the transistor run's C1 was set by
+open-loop runs to lock) and from the lock run's first phase error. The
+ladder taps and the ring's tuning come from the bench's own runs: the band's
+curve is every point the oscillator deck ran on it (the band search's point,
+the two points of Kv, the ladder's VM and VH and, at ff, the points about
+the preset), kept at least 10 mV apart about VM, with the next band up at
+VM as the band table's second entry. The detector sweep, the pump's
+currents, the hold ladder's settling, the logic edge and the control
+low-pass are the model bench's own functions, run again in this bench. That
+fit costs 2.5 to 3 CPU-minutes a corner, most of it the detector sweep.
+
+loop.model_error_pct is the largest difference between the two phase-error
+trajectories, cycle by cycle over the shorter run, as a percentage of the
+transistors' step (their first error less their settled value), as the
+specification's row asks. Beside it the bench prints model_error_rms_pct,
+the rms of the difference against the rms of the transistors' error about
+their settled value, which is how the row's own text reads. The two differ
+because the model settles 1.3 to 2.7 ps from the transistors (the
+detector's zero-charge offset measured open loop against the closed loop's
+settled phase), and after the step that offset is most of the rms
+difference over the 100 cycles in which the transistors' error is almost
+nothing. The judged figure is the first; the second is printed, not judged.
+
+Figures of `signoff sim signoff/luazi_clock.toml loop --corner C` for each
+corner, with the lock and settling runs of section 6.7 (model with its block
+fits on transistors, against the transistor runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - compared against
+     - lock run, 149 cycles
+     - lock run, 149 cycles
+     - settling run, 99 cycles
+   * - model_error_pct
+     - 8.72
+     - 6.57
+     - 1.85
+   * - model_error_rms_pct (printed only)
+     - 28.4
+     - 30.7
+     - 3.58
+   * - settled phase, transistors and model (ps)
+     - -28.81, -27.47
+     - -37.23, -34.54
+     - -21.73, -22.06
+
+At ff the transistor trajectory is the settling run's, whose ring and
+prescaler are themselves behavioural, so the ff figure compares the model
+with a deck that shares its ring. A dry run of the comparison on the earlier
+CI run's 700 ns trajectories with the model bench's own fits gave 13.6, 6.5
+and 7.4%. At tt the largest difference, 3.3 ps, falls at cycle 29, where the
+transistors overshoot to -33.2 ps, 5.0 ps past their settled phase, and the
+model to -29.9 ps, 2.4 ps past its own. Over cycles 3 to 12 the transistors
+pull in at 3.10 ps a cycle and the model at 2.90, so the model's charge
+beyond the detector's linear range is about 7% low.
