@@ -2295,3 +2295,58 @@ transistors overshoot to -33.2 ps, 5.0 ps past their settled phase, and the
 model to -29.9 ps, 2.4 ps past its own. Over cycles 3 to 12 the transistors
 pull in at 3.10 ps a cycle and the model at 2.90, so the model's charge
 beyond the detector's linear range is about 7% low.
+
+6.9 The loop bench at ss with the doubled wire load
+---------------------------------------------------
+
+The output duty's slow loop (section 2.9) was shown in lock at ss with the
+doubled wire load by `signoff sim signoff/luazi_clock.toml loop --corner ss
+-D wire=double` (0.30 fF on every local net, whole transistor deck, 600 ns
+lock run at 3 ps). Beside the nominal load's run of section 6.8 it printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (transistors)
+     - ss, nominal
+     - ss, doubled wire load
+   * - band, TRIM, c_M, Delta
+     - 13, 10, 756, 39
+     - 13, 10, 754, 39
+   * - Kv at VM (GHz/V)
+     - 3.995
+     - 3.989
+   * - C1 preset (V)
+     - 0.34306
+     - 0.34665
+   * - duty at the stub's end in lock (%)
+     - 50.88
+     - 50.89
+   * - phase error, last 50 cycles (ps)
+     - 0.299
+     - 0.481
+   * - start error (ps)
+     - 46.07
+     - 46.78
+   * - settled phase (ps)
+     - -37.23
+     - -38.58
+   * - cycle error
+     - 0
+     - 0
+   * - power in lock (mW)
+     - 0.700
+     - 0.707
+   * - PULSE width (ps)
+     - 1838
+     - 1904
+   * - model_error_pct (model against this run)
+     - 6.57
+     - 7.74
+   * - CPU of the bench (minutes)
+     - 32.0
+     - 29.6
+
+The duty moves by 0.02 points with the doubled load, against 51.11% for the
+ring open loop at 6.0 GHz in the duty bench with the same load (section
+2.9). PULSE widens by 66 ps with the load on the RC delay's nodes.
