@@ -2347,6 +2347,6 @@ lock run at 3 ps). Beside the nominal load's run of section 6.8 it printed:
      - 32.0
      - 29.6
 
-The duty moves by 0.02 points with the doubled load, against 51.11% for the
-ring open loop at 6.0 GHz in the duty bench with the same load (section
-2.9). PULSE widens by 66 ps with the load on the RC delay's nodes.
+The duty moves by 0.02 points with the doubled load, as in the duty bench
+with the ring open loop (50.88% at 6.0 GHz and 51.11% at 7.0 GHz with the
+same load, section 2.9). PULSE widens by 66 ps with the load on the RC delay's nodes.
