@@ -99,8 +99,8 @@ listed in signoff/pending.
        with R C1.
      - medium
      - The preset is found on the whole deck itself (design notes, section
-       1.1), well inside 5 mV. The run is 700 ns, shown against a 1.0 us run
-       in design notes, section 6.1 (finding 13).
+       1.1), well inside 5 mV. The run is 600 ns, shown against a 1.0 us run
+       of the present loop in design notes, section 6.7 (finding 13).
      - lock_every_corner at ss.
    * - 9
      - Steering C1 on the accumulated error e is a double integrator, so the

@@ -67,18 +67,23 @@ dash marks a row that the specification gives at fewer corners.
 | Verilator -Wall warnings, the project's own row | 0 | 0 | – | – | logic, RTL |
 | latches after Yosys synthesis, the project's own row | 0 | 0 | – | – | logic, RTL |
 
-The reference spur and its mismatch spread, the model's agreement with the
-transistor lock run, the bring-up code and the logic's flow are not built,
-and their rows stand in signoff/pending.
+The reference spur and its mismatch spread, the bring-up code and the
+logic's flow are not built, and their rows stand in signoff/pending.
 
-The lock figures at tt and ss come from 700 ns runs of the whole transistor
-deck at a 3 ps step. The FF models need a 2 ps step (design notes, section
-1.5), so at ff a settling run with a behavioural ring and prescaler fitted to
-that corner's own oscillator runs (every other block on transistors, 450 ns)
-and ten reference cycles of the whole transistor deck started 5 ps off lock
-stand in its place, as the specification allows. The ff phase, start and
-cycle figures come from the settling run, and the power and duty from the
-ten-cycle run. Random jitter is an estimate from impulse-sensitivity kicks
+The lock figures at tt and ss come from 600 ns runs of the whole transistor
+deck at a 3 ps step, whose settled phase lies 0.58 ps from that of a 1.0 µs
+run at tt (design notes, section 6.7). The FF models need a 2 ps step (design
+notes, section 1.5), so at ff a settling run with a behavioural ring and
+prescaler fitted to that corner's own oscillator runs (every other block on
+transistors, 400 ns) and ten reference cycles of the whole transistor deck
+started 5 ps off lock stand in its place, as the specification allows. The
+ff phase, start and cycle figures come from the settling run, and the power
+and duty from the ten-cycle run. The loop bench then fits the model from
+block runs of its own and steps it from the same presets and first phase
+error; the model row gives the largest difference of the two trajectories
+against the transistors' step (design notes, section 6.8), at ff against
+the settling run. The duty in lock at ss with the doubled wire load was
+50.89% (design notes, section 6.9). Random jitter is an estimate from impulse-sensitivity kicks
 on the ring and .noise at frozen bias points with BSIM-CMG's default noise
 parameters, because the kit's model cards carry none (design notes, section
 4). doc/phase_noise_tt.png shows it by source, doc/tuning_tt.png the tuning
@@ -132,9 +137,9 @@ The whole loop of section 1 locks on transistors at tt, ss and ff from
 preset codes, and the helper logic brings it from reset to lock around the
 model at every corner. The model, the random jitter estimate, the logic with
 its own benches, the calibrate bench and the output duty correction are
-built, and their rows are met. The spur and mismatch benches, the model's
-comparison with the transistor lock run, the bring-up code, the logic's
-flow and the four planted faults are not built yet. signoff/pending lists
+built, and their rows are met, the model's agreement with the transistor
+lock run among them. The spur and mismatch benches, the bring-up code, the
+logic's flow and the four planted faults are not built yet. signoff/pending lists
 each of them and every specification row they leave open, and CI prints that
 list. The design review and its cover are in doc/design_review.rst, the logic
 in doc/logic.rst, and the failures met during the design, with cause and
