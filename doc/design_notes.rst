@@ -2230,6 +2230,15 @@ error of 31.43 ps (settling run, behavioural ring and prescaler, every other
 block transistors), and the tenfold run started 5.37 ps late of it gave no
 cycle error and 4.10 fC of correcting charge (whole transistor deck).
 
+The whole-deck 1.0 us run at ff (`make lock-ff-whole`, 2 ps step, band 5,
+TRIM 8, C1 preset 0.36702 V, transistors) then gave a settled phase of
+-21.582 ps, a phase error of 0.005 ps, a start error of 31.51 ps, no cycle
+error, 1.41 mW and 49.97% duty in 68.2 CPU-minutes. The settling run's
+settled phase at 400 ns lies 0.15 ps from it. The whole deck's own settled
+phase at 350, 400, 450 and 600 ns lies 1.20, 0.78, 0.47 and 0.10 ps from its
+value at 1.0 us, with phase errors of 1.28, 0.91, 0.56 and 0.18 ps over the
+last 50 cycles.
+
 6.8 The model against the lock run
 ----------------------------------
 

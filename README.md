@@ -90,10 +90,11 @@ parameters, because the kit's model cards carry none (design notes, section
 curves and doc/lock_tt.png a lock transient.
 
 The whole-deck 1.0 µs lock run at ff is the make target `lock-ff-whole`. Its
-last recorded result, from the first landed loop, took 99 of its 100 minutes
-at 2 ps and gave 0.211 ps of phase error, 30.8 ps of start error, no cycle
-error, 1.38 mW and 46.1% duty (design notes, sections 1.4 and 1.7). It has
-not been run on the present circuits.
+last recorded result, on the present circuits at 2 ps (`make lock-ff-whole`,
+transistors), took 68.2 CPU-minutes and gave 0.005 ps of phase error about
+a settled phase of -21.58 ps, 31.5 ps of start error, no cycle error,
+1.41 mW and 49.97% duty (design notes, section 6.7). The settling run's
+settled phase at 400 ns lies 0.15 ps from it.
 
 ## 3. Set-up
 
