@@ -23,6 +23,7 @@ DIVIDE         = 8
 WINDOW_CYCLES  = 32
 COUNT_TIME     = WINDOW_CYCLES * PERIOD / DIVIDE
 TRIM_WINDOWS   = 8
+TUNING_SETTLE_CYCLES = 20
 NDIV_RANGE     = (20, 28)
 DYNAMICS_NDIV  = (20, 24, 28)
 R_FILTER       = 2e3
@@ -533,8 +534,10 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
     measured = {}
     # One sweep for every point, so that each run is seeded from those before
     # it and the first alone needs a probe; frequency only, since the model
-    # needs no prescaler check and that check doubles a run's length.
-    sweep = osc.Sweep(header, netlist, folder, vdd)
+    # needs no prescaler check, after TUNING_SETTLE_CYCLES of start-up, since
+    # the ring's frequency is still falling after the osc bench's four
+    # (design notes, section 5.13).
+    sweep = osc.Sweep(header, netlist, folder, vdd, settle=TUNING_SETTLE_CYCLES)
 
     def measure_points(points):
         for band, v in sorted({point for point in points if point not in measured}, key=lambda p: (-p[0], -p[1])):

@@ -108,17 +108,19 @@ def measure_waveform(time, osc, pre, vdd, stop_time):
     return frequency, False, long_enough
 
 
-def measure_frequency(time, osc, vdd, stop_time):
-    """Frequency of OSC_D over FREQUENCY_CYCLES after the start-up cycles, with no prescaler check.
+def measure_frequency(time, osc, vdd, stop_time, settle=SETTLE_CYCLES):
+    """Frequency of OSC_D over FREQUENCY_CYCLES after SETTLE start-up cycles, with no prescaler check.
 
     Returns (frequency_hz, enough) where enough is False when the run held too
     few cycles; the caller must then run longer."""
+    if isinstance(settle, bool) or not isinstance(settle, int) or settle < 1:
+        raise OscError(f"settle must be a positive count of cycles, got {settle!r}")
     if time[-1] < stop_time * (1 - 1e-6):
         raise OscError(f"run stopped at {time[-1]:.4g} s, short of {stop_time:.4g} s")
     osc_edges = rising_crossings(time, osc, vdd / 2)
-    if osc_edges.size < SETTLE_CYCLES + 3:
+    if osc_edges.size < settle + 3:
         raise OscError(f"no oscillation: {osc_edges.size} rising edges on OSC_D")
-    window = osc_edges[SETTLE_CYCLES:SETTLE_CYCLES + FREQUENCY_CYCLES + 1]
+    window = osc_edges[settle:settle + FREQUENCY_CYCLES + 1]
     return mean_frequency(window), window.size == FREQUENCY_CYCLES + 1
 
 
@@ -178,7 +180,7 @@ def run_deck(text, folder, name, stop_time=None, timeout=TIMEOUT_S):
 
 
 def simulate_point(header, netlist, folder, band, vctrl, vdd, f_upper, f_lower, extra_lines=(),
-                   prescaler=True):
+                   prescaler=True, settle=SETTLE_CYCLES):
     """One run at (band, vctrl). Returns (frequency_hz, prescaler_ok).
 
     Without the prescaler check the run is cut to the start-up and
@@ -189,7 +191,7 @@ def simulate_point(header, netlist, folder, band, vctrl, vdd, f_upper, f_lower, 
     if prescaler:
         cycles = SETTLE_CYCLES + DIVIDE * (PRE_INTERVALS + START_EDGES + 1) + 2
     else:
-        cycles = SETTLE_CYCLES + FREQUENCY_CYCLES + 2
+        cycles = settle + FREQUENCY_CYCLES + 2
     stop_time = cycles / f_lower
 
     for attempt in range(4):
@@ -211,7 +213,7 @@ def simulate_point(header, netlist, folder, band, vctrl, vdd, f_upper, f_lower, 
         if prescaler:
             frequency, prescaler_ok, enough = measure_waveform(time, osc, pre, vdd, stop_time)
         else:
-            (frequency, enough), prescaler_ok = measure_frequency(time, osc, vdd, stop_time), None
+            (frequency, enough), prescaler_ok = measure_frequency(time, osc, vdd, stop_time, settle), None
         coarse = step > 1.25 / (STEPS_PER_CYCLE * frequency)
         if enough and not coarse:
             return frequency, prescaler_ok
@@ -247,7 +249,7 @@ class Sweep:
     asked for. Where no such point exists, the nearest measured band at the
     same VCTRL is scaled by CODE_RATIO a code."""
 
-    def __init__(self, header, netlist, folder, vdd, extra_lines=()):
+    def __init__(self, header, netlist, folder, vdd, extra_lines=(), settle=SETTLE_CYCLES):
         for path in (header, netlist):
             if not Path(path).is_file():
                 raise OscError(f"{path} does not exist")
@@ -255,6 +257,9 @@ class Sweep:
         self.folder = Path(folder)
         self.vdd = vdd
         self.extra_lines = tuple(extra_lines)
+        # start-up cycles before a frequency-only measurement; the prescaler
+        # check keeps SETTLE_CYCLES
+        self.settle = settle
         self.results = {}
         self.probed = None
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -300,7 +305,8 @@ class Sweep:
         if not 0 < lower <= upper:
             raise OscError(f"bounds {upper:.4g} Hz over {lower:.4g} Hz are not a range")
         self.results[(band, vctrl)] = simulate_point(self.header, self.netlist, self.folder, band, vctrl,
-                                                     self.vdd, upper, lower, self.extra_lines, prescaler)
+                                                     self.vdd, upper, lower, self.extra_lines, prescaler,
+                                                     self.settle)
         return self.results[(band, vctrl)]
 
     def frequency(self, band, vctrl, bounds=None):

@@ -343,3 +343,28 @@ def test_window_bands_none_reaching_raises():
     sweep.frequency(0, plan.LOW)
     with pytest.raises(osc.OscError, match="no band reaches"):
         plan.window_bands(sweep)
+
+
+def test_frequency_only_skips_the_settle_cycles_asked_for():
+    # 6.3 GHz for the first 10 cycles, then 6.0 GHz: four cycles of start-up
+    # read a mix, twenty read the settled frequency alone
+    step = 0.5e-12
+    fast, slow = 1 / 6.3e9, 1 / 6.0e9
+    edges = np.concatenate([np.arange(10) * fast, 10 * fast + np.arange(40) * slow])
+    time = np.arange(0, edges[-1] + slow, step)
+    phase = np.searchsorted(edges, time, side="right") - 1
+    start = edges[np.clip(phase, 0, edges.size - 1)]
+    period = np.where(phase < 10, fast, slow)
+    value = np.where((time - start) < period / 2, VDD, 0.0)
+    early, _ = osc.measure_frequency(time, value, VDD, time[-1])
+    late, enough = osc.measure_frequency(time, value, VDD, time[-1], settle=20)
+    assert late == pytest.approx(6.0e9, rel=2e-3)
+    assert early > 6.05e9
+    assert enough
+
+
+@pytest.mark.parametrize("settle", [0, -3, 2.5, True])
+def test_frequency_only_refuses_a_bad_settle(settle):
+    time, value = square(6e9, 5e-9)
+    with pytest.raises(osc.OscError, match="settle"):
+        osc.measure_frequency(time, value, VDD, time[-1], settle=settle)
