@@ -2359,3 +2359,48 @@ lock run at 3 ps). Beside the nominal load's run of section 6.8 it printed:
 The duty moves by 0.02 points with the doubled load, as in the duty bench
 with the ring open loop (50.88% at 6.0 GHz and 51.11% at 7.0 GHz with the
 same load, section 2.9). PULSE widens by 66 ps with the load on the RC delay's nodes.
+
+5.13 Ring frequency still settling after four cycles
+----------------------------------------------------
+
+To save CPU the model's tuning points were moved to frequency-only runs of
+the oscillator deck (four start-up cycles, then twelve measured) in one
+sweep, in place of runs with the prescaler check (four start-up cycles,
+then about 32 measured). In the clean-clone CI run of commit 10d998b the
+calibrate bench then failed one case at ff: cold_start_n22 took 10.82 us
+against 10 (model with the logic). Band 4 was handed over at VCTRL 0.31 V,
+the phase lock slipped four counts, FREQ_TRACK took the loop back at
+7.54 us, and LOCKED came at 14.2 us.
+
+Cause: the ring's frequency is still falling after four cycles from the
+deck's uic start. Band 4 at VM (0.35993 V) at ff, on the oscillator deck
+(transistors), read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start-up cycles, measured cycles
+     - Frequency (GHz)
+   * - 4, 12 (the osc bench's frequency-only run)
+     - 5.6458
+   * - 4, about 32 (the run with the prescaler check)
+     - 5.6348
+   * - 4, 40
+     - 5.6340
+   * - 20, 40
+     - 5.6289
+   * - 40, 12
+     - 5.6289
+
+The short run reads 0.30% high and the prescaler run 0.10% high, against
+the settled frequency. One count of the gain trim's eight windows is
+7.8 MHz, 0.14% at 5.6 GHz, so the short runs moved the fitted band table and
+Delta by about a count.
+
+Fix: the model's tuning sweep measures after 20 start-up cycles
+(TUNING_SETTLE_CYCLES), a run of 34 cycles, shorter than the prescaler
+run's 38. The osc bench and the loop bench keep four: the osc bench's rows
+hold margins of whole bands, and the loop bench's band search, trim and
+open-loop presets all read the same kind of run, so their bias is common.
+The loop bench's own fit for the model comparison (section 6.8) takes its
+band's curve from those runs, so it carries the same bias.
