@@ -2213,18 +2213,19 @@ the 50 reference cycles that end at each length (transistors).
      - -0.08
      - 0.15
 
-The lock run is therefore 600 ns, the shortest length in the table whose
-settled phase is within 1 ps of the 1.0 us run's with a margin of 0.4 ps.
-The lock run of the loop bench at tt at that length (`signoff sim
-signoff/luazi_clock.toml loop --corner tt`, transistors) printed a settled
-phase of -28.806 ps, the table's figure for 600 ns, and a phase error of
-0.457 ps.
+The lock run was first cut to 600 ns, 0.58 ps from the 1.0 us run, and the
+loop bench at tt at that length (`signoff sim signoff/luazi_clock.toml loop
+--corner tt`, transistors) printed a settled phase of -28.806 ps, the
+table's figure for 600 ns, and a phase error of 0.457 ps. CI's budget
+(section 6.10) then took it to 550 ns, the shortest length in the table
+whose settled phase is within 1 ps of the 1.0 us run's (0.81 ps), with a
+phase error of 0.61 ps.
 
 At ff the settling run has the zero of R C1 at 144 ns (R -20%, C -10%). A
 fit of a + b exp(-t / tau) to the 450 ns settling run of the earlier CI run
 (after 150 ns) gave a = -21.18 ps and tau = 92 ns, and the settled phase of
 the last 50 cycles lies 0.54 ps from a at 400 ns and 0.31 ps at 450 ns. The
-settling run is therefore 400 ns. At that length the loop bench at ff
+settling run was therefore first cut to 400 ns. At that length the loop bench at ff
 printed a settled phase of -21.728 ps, a phase error of 0.731 ps and a start
 error of 31.43 ps (settling run, behavioural ring and prescaler, every other
 block transistors), and the tenfold run started 5.37 ps late of it gave no
@@ -2234,7 +2235,10 @@ The whole-deck 1.0 us run at ff (`make lock-ff-whole`, 2 ps step, band 5,
 TRIM 8, C1 preset 0.36702 V, transistors) then gave a settled phase of
 -21.582 ps, a phase error of 0.005 ps, a start error of 31.51 ps, no cycle
 error, 1.41 mW and 49.97% duty in 68.2 CPU-minutes. The settling run's
-settled phase at 400 ns lies 0.15 ps from it. The whole deck's own settled
+settled phase at 400 ns lies 0.15 ps from it, and read at 350 ns from the
+same run 0.52 ps (-22.104 ps, with a phase error of 1.25 ps and a start
+error of 31.81 ps). For CI's budget (section 6.10) the settling run is
+therefore 350 ns. The whole deck's own settled
 phase at 350, 400, 450 and 600 ns lies 1.20, 0.78, 0.47 and 0.10 ps from its
 value at 1.0 us, with phase errors of 1.28, 0.91, 0.56 and 0.18 ps over the
 last 50 cycles.

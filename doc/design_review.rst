@@ -99,7 +99,7 @@ listed in signoff/pending.
        with R C1.
      - medium
      - The preset is found on the whole deck itself (design notes, section
-       1.1), well inside 5 mV. The run is 600 ns, shown against a 1.0 us run
+       1.1), well inside 5 mV. The run is 550 ns, shown against a 1.0 us run
        of the present loop in design notes, section 6.7 (finding 13).
      - lock_every_corner at ss.
    * - 9

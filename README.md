@@ -70,12 +70,12 @@ dash marks a row that the specification gives at fewer corners.
 The reference spur and its mismatch spread, the bring-up code and the
 logic's flow are not built, and their rows stand in signoff/pending.
 
-The lock figures at tt and ss come from 600 ns runs of the whole transistor
-deck at a 3 ps step, whose settled phase lies 0.58 ps from that of a 1.0 µs
+The lock figures at tt and ss come from 550 ns runs of the whole transistor
+deck at a 3 ps step, whose settled phase lies 0.81 ps from that of a 1.0 µs
 run at tt (design notes, section 6.7). The FF models need a 2 ps step (design
 notes, section 1.5), so at ff a settling run with a behavioural ring and
 prescaler fitted to that corner's own oscillator runs (every other block on
-transistors, 400 ns) and ten reference cycles of the whole transistor deck
+transistors, 350 ns) and ten reference cycles of the whole transistor deck
 started 5 ps off lock stand in its place, as the specification allows. The
 ff phase, start and cycle figures come from the settling run, and the power
 and duty from the ten-cycle run. The loop bench then fits the model from
@@ -94,7 +94,7 @@ last recorded result, on the present circuits at 2 ps (`make lock-ff-whole`,
 transistors), took 68.2 CPU-minutes and gave 0.005 ps of phase error about
 a settled phase of -21.58 ps, 31.5 ps of start error, no cycle error,
 1.41 mW and 49.97% duty (design notes, section 6.7). The settling run's
-settled phase at 400 ns lies 0.15 ps from it.
+settled phase at 350 ns lies 0.52 ps from it.
 
 ## 3. Set-up
 
