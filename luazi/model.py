@@ -546,6 +546,10 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
                 # sized from the band period's slope, not from a much faster band
                 estimate = vm_frequency(band)
                 bounds = (estimate * osc.BAND_RATIO, estimate / osc.BAND_RATIO)
+            elif v != vm and (band, vm) in measured:
+                # VH and VL lie within a quarter of the band's own VM frequency
+                estimate = measured[(band, vm)]
+                bounds = (estimate * 1.25, estimate / 1.25)
             measured[(band, v)] = sweep.frequency(band, v, bounds=bounds)
 
     def vm_frequency(band):

@@ -118,9 +118,12 @@ def measure_frequency(time, osc, vdd, stop_time, settle=SETTLE_CYCLES):
     if time[-1] < stop_time * (1 - 1e-6):
         raise OscError(f"run stopped at {time[-1]:.4g} s, short of {stop_time:.4g} s")
     osc_edges = rising_crossings(time, osc, vdd / 2)
-    if osc_edges.size < settle + 3:
+    if osc_edges.size < 3:
         raise OscError(f"no oscillation: {osc_edges.size} rising edges on OSC_D")
     window = osc_edges[settle:settle + FREQUENCY_CYCLES + 1]
+    if window.size < 2:
+        # a run sized for a faster ring: the edges there are size the next one
+        return mean_frequency(osc_edges[1:]), False
     return mean_frequency(window), window.size == FREQUENCY_CYCLES + 1
 
 

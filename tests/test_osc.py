@@ -368,3 +368,12 @@ def test_frequency_only_refuses_a_bad_settle(settle):
     time, value = square(6e9, 5e-9)
     with pytest.raises(osc.OscError, match="settle"):
         osc.measure_frequency(time, value, VDD, time[-1], settle=settle)
+
+
+def test_frequency_only_short_run_asks_for_a_longer_one():
+    # a run sized for a faster ring holds fewer edges than the settle cycles:
+    # it gives the frequency of the edges there are and asks for more
+    time, value = square(6e9, 2.5e-9)
+    frequency, enough = osc.measure_frequency(time, value, VDD, time[-1], settle=20)
+    assert frequency == pytest.approx(6e9, rel=5e-3)
+    assert not enough
