@@ -2408,3 +2408,37 @@ hold margins of whole bands, and the loop bench's band search, trim and
 open-loop presets all read the same kind of run, so their bias is common.
 The loop bench's own fit for the model comparison (section 6.8) takes its
 band's curve from those runs, so it carries the same bias.
+
+6.10 CI's budget, second and third attempts
+-------------------------------------------
+
+CI's budget is 40 minutes on 8 cores and 180 core-minutes summed over every
+job. The first attempt (commit c4afadd) took 47 minutes and about 229
+CPU-minutes (section 6.5 and the README of that commit).
+
+Second attempt, commit 10d998b: lock runs of 600 ns at tt and ss and a
+settling run of 400 ns at ff (section 6.7), the behavioural deck started at
+the whole deck's working step, the model's Plant keeping each band's VM
+frequency (the band period's interpolator was 88% of a step's time, so the
+calibrate cases ran four times faster), and the model's tuning points in one
+sweep of frequency-only runs. The loop bench gained the model's fit of
+section 6.8 (2.5 to 3 CPU-minutes a corner). The loop benches run beside
+each other one hour before (section 6.8, six simulations on the machine)
+took 30.6, 32.0 and 33.7 CPU-minutes at tt, ss and ff, with lock runs of
+25.9 and 26.8 minutes and a settling run of 21.7.
+
+The clean-clone run of .ci/run on that commit printed a wall time of 3424 s
+(57 minutes) and 232.9 core-minutes, and failed: the calibrate bench missed
+cold_start_n22 at ff (section 5.13). The benches' own CPU figures were loop
+45.3, 46.7 and 50.5 minutes at tt, ss and ff, calibrate 6.5, 6.2 and 8.5,
+model 8.8, 4.3 and 6.9, osc 5.2 to 8.5 a temperature run (36.5 in all),
+duty 3.0, 2.9 and 3.7, and logic 1.9. The same lock deck at tt took 40.0
+minutes in that run against 25.9 an hour before, and the ff settling run
+35 against 21.7, with three simulations on the machine against six, so
+ngspice ran about 1.5 times slower in that hour; the osc, model and
+calibrate benches, which ran in the run's first 17 minutes, took what they
+had taken before.
+
+Third attempt: the lock run cut to 550 ns and the settling run to 350 ns
+(section 6.7), and the model's tuning sweep after 20 start-up cycles
+(section 5.13), which gives back part of the fit's saving.
