@@ -2442,3 +2442,10 @@ had taken before.
 Third attempt: the lock run cut to 550 ns and the settling run to 350 ns
 (section 6.7), and the model's tuning sweep after 20 start-up cycles
 (section 5.13), which gives back part of the fit's saving.
+
+The third attempt's first clean-clone run (commit 85527b3) was stopped by
+hand after the osc bench at ff and 0 C passed its 10-minute time-out at
+05:46 (its runs at 3.3 ps stop with 'timestep too small' and are redone at
+half the step, and ngspice ran slow that hour). The time-outs, which guard
+against a hung run and are no budget, were raised: osc 25, model 40, duty
+20 and calibrate 45 minutes.
