@@ -2449,3 +2449,25 @@ hand after the osc bench at ff and 0 C passed its 10-minute time-out at
 half the step, and ngspice ran slow that hour). The time-outs, which guard
 against a hung run and are no budget, were raised: osc 25, model 40, duty
 20 and calibrate 45 minutes.
+
+The third attempt's clean-clone run (commit f92dd30, .ci/run on 8 cores
+with an empty HOME) ended SIGNOFF OPEN and .ci/run green, and printed a
+wall time of 3049 s (50 minutes) and 235.5 core-minutes. The benches' own
+CPU figures: loop 39.4, 40.1 and 43.0 minutes at tt, ss and ff, calibrate
+8.3, 8.0 and 11.9 (fit and cases), model 11.5, 6.6 and 10.9, osc 6.3 to
+10.0 a temperature run (43.2 in all), duty 2.9, 2.9 and 3.7, logic 1.8. The
+osc runs took 6.3 to 10.0 minutes against 5.2 to 8.5 in the second
+attempt's run, with the same decks, so this hour was slower again. Its lock
+figures (transistors): phase error 0.613, 0.406 and 1.254 ps, start error
+38.0, 46.2 and 31.8 ps, no cycle error; model_error_pct 8.7, 6.6 and 1.8
+(model against the lock runs at tt and ss and the settling run at ff).
+
+The budget is therefore missed after three recorded attempts, and stays in
+signoff/pending with these figures. What sets it, from the fast hour's
+figures: the lock and settling runs take about 24, 25 and 19 CPU-minutes at
+their present lengths, and cannot be shorter than the 50-cycle window plus
+the R C1 tail of section 6.7; each corner fits the model's blocks three
+times (model, calibrate and loop benches, which share no results), 4 to 11
+CPU-minutes each; the osc bench runs six times (0 and 100 C at each
+corner). On a 2-core machine the 235.5 core-minutes are about 118 minutes,
+at CI's hard limit of 120.

@@ -29,9 +29,8 @@ detector's capture range before it hands over.
 
 The table below gives every row built so far at the three corners, from
 CI's `signoff run signoff/luazi_clock.toml` in a clean clone of commit
-c4afadd with an empty HOME on 8 cores, which ended SIGNOFF OPEN. That run's
-.ci/run then stopped in its own budget lines on a `read` at end of file, a
-fault of the script since fixed, after the sign-off had finished.
+f92dd30 with an empty HOME on 8 cores, which ended SIGNOFF OPEN and .ci/run
+green.
 Each figure names its bench and says whether it comes from the transistors
 (the SPICE schematics of circuits/ with the kit's BSIM-CMG models, estimated
 wire loads, no layout) or from the model (the two-timescale model fitted by
@@ -47,21 +46,22 @@ dash marks a row that the specification gives at fewer corners.
 | least overlap of adjacent bands in 5 to 7 GHz (% of step) | ≥ 20 | 106.0 | 74.9 | 137.4 | osc, transistors |
 | fastest frequency of any band (GHz) | ≤ 16 | 10.62 | 7.92 | 13.68 | osc, transistors |
 | bands the prescaler fails to divide by 8 | 0 | 0 | 0 | 0 | osc, transistors |
-| least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≥ 7 | 10.19 | 8.71 | 8.94 | model |
-| greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≤ 14 | 10.59 | 10.99 | 9.77 | model |
-| greatest jitter peaking (dB) | ≤ 1.5 | 0.79 | 0.71 | 1.10 | model |
-| integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.12 | – | – | model |
+| least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≥ 7 | 10.04 | 8.73 | 9.02 | model |
+| greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≤ 14 | 10.33 | 10.97 | 9.23 | model |
+| greatest jitter peaking (dB) | ≤ 1.5 | 0.79 | 0.70 | 1.09 | model |
+| integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.14 | – | – | model |
 | S × tau referred to the tt ladder step (mV), the project's own row | 10502 to 12328 | 11415 | 11427 | 10777 | model's detector run, transistors |
-| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.298 | 0.200 | 0.431 | loop, transistors |
-| start error from the settled value (ps) | ≥ 20 | 37.4 | 45.8 | 31.2 | loop, transistors |
+| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.613 | 0.406 | 1.254 | loop, transistors |
+| start error from the settled value (ps) | ≥ 20 | 38.0 | 46.2 | 31.8 | loop, transistors |
 | output cycles in 32 reference cycles less 32N | 0 | 0 | 0 | 0 | loop, transistors |
 | output-cycle error in ten cycles started in lock, the project's own row | 0 | – | – | 0 | loop, transistors |
 | pump charge corrects a 5 ps offset (1 = yes), the project's own row | 1 | – | – | 1 | loop, transistors |
+| largest model less transistor phase error over the lock run, % of the start error | ≤ 20 | 8.7 | 6.6 | 1.8 | loop, model against transistors |
 | power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.96 | – | – | loop, transistors |
 | duty cycle at the end of the spine stub in lock (%) | 45 to 55 | 50.3 | 50.9 | 50.0 | loop, transistors |
 | duty farthest from 50% at 5.0, 6.0 and 7.0 GHz, ring open loop (%), the project's own row | 45 to 55 | 50.38 | 51.10 | 49.86 | duty, transistors |
 | failed calibrate cases (17 a corner) | 0 | 0 | 0 | 0 | calibrate, model with the logic |
-| cold start to ±5 ps, worst of N = 20 to 28 (µs) | ≤ 10 | 6.48 | 6.49 | 6.54 | calibrate, model with the logic |
+| cold start to ±5 ps, worst of N = 20 to 28 (µs) | ≤ 10 | 6.51 | 6.58 | 6.19 | calibrate, model with the logic |
 | failed cases of the logic's own benches (60) | 0 | 0 | – | – | logic, RTL |
 | output bits unknown after reset in Icarus | 0 | 0 | – | – | logic, RTL |
 | Verilator -Wall warnings, the project's own row | 0 | 0 | – | – | logic, RTL |
@@ -146,11 +146,15 @@ list. The design review and its cover are in doc/design_review.rst, the logic
 in doc/logic.rst, and the failures met during the design, with cause and
 fix, in doc/design_notes.rst.
 
-CI (.ci/run) took 47 minutes in that clean-clone run on this 8-core
-machine, against an aim of 30 and a budget of 40, and its benches used about
-229 CPU-minutes against a budget of 180 (summed from each bench's own CPU
-figure: loop 36 to 38 a corner, calibrate 14 to 16, model 6 to 10, osc 5 to
-9 a temperature run, duty 3, logic 2). On a 2-core machine that is close to
-CI's limit of 120 minutes. The lock runs (about 35 minutes each) and the
-calibrate bench's model fits, which repeat the model bench's, set it. Both
-budgets stay open in signoff/pending.
+CI (.ci/run) printed a wall time of 3049 s (50 minutes) on this 8-core
+machine in that clean-clone run, against an aim of 30 and a budget of 40,
+and 235.5 core-minutes summed over every job against a budget of 180. The
+benches' own CPU figures were loop 39.4, 40.1 and 43.0 minutes at tt, ss and
+ff, calibrate 8.3, 8.0 and 11.9, model 11.5, 6.6 and 10.9, osc 6.3 to 10.0
+a temperature run (43.2 in all), duty 2.9, 2.9 and 3.7, and logic 1.8. On
+a 2-core machine that is about 120 minutes, CI's hard limit. ngspice's speed
+on this machine moved by about half from hour to hour: the same loop
+benches took 30.6 to 33.7 CPU-minutes run beside each other earlier that
+day (design notes, section 6.10). The budget is missed after three recorded
+attempts (47 minutes and about 229 CPU-minutes, then 57 and 232.9, then 50
+and 235.5), and stays in signoff/pending with those figures.
