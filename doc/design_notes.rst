@@ -2465,7 +2465,8 @@ figures (transistors): phase error 0.613, 0.406 and 1.254 ps, start error
 The budget is therefore missed after three recorded attempts, and stays in
 signoff/pending with these figures. What sets it, from the fast hour's
 figures: the lock and settling runs take about 24, 25 and 19 CPU-minutes at
-their present lengths, and cannot be shorter than the 50-cycle window plus
+their present lengths (34.1, 33.6 and 27.7 in the third run, over the 30
+minutes a lock run may take, so lock_run_time stays in signoff/pending too), and cannot be shorter than the 50-cycle window plus
 the R C1 tail of section 6.7; each corner fits the model's blocks three
 times (model, calibrate and loop benches, which share no results), 4 to 11
 CPU-minutes each; the osc bench runs six times (0 and 100 C at each

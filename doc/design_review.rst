@@ -155,11 +155,12 @@ listed in signoff/pending.
        whole transistor deck stand in its place. The osc bench is cut to the
        points its rows use. No more jobs than cores.
      - .ci/run prints its wall time and summed CPU time against 40 minutes
-       and 180 core-minutes. lock_typical and lock_every_corner stay met,
-       and each lock run took under 30 CPU-minutes run beside five others
-       (design notes, section 6.10). Not met after three recorded attempts:
-       the clean-clone runs took 47, 57 and 50 minutes and about 229, 232.9
-       and 235.5 core-minutes (listed in signoff/pending as ci_budget).
+       and 180 core-minutes. lock_typical and lock_every_corner stay met.
+       Not met after three recorded attempts: the clean-clone runs took 47,
+       57 and 50 minutes and about 229, 232.9 and 235.5 core-minutes, and
+       the last one's lock runs 34.1, 33.6 and 27.7 CPU-minutes, against
+       25.9, 26.8 and 21.7 an hour before (listed in signoff/pending as
+       ci_budget and lock_run_time; design notes, section 6.10).
    * - 14
      - The output duty rests on a one-fin P:N skew in the output buffer's
        first stage. It follows corner and frequency (49.7, 54.5 and 46.1% at
