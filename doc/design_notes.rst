@@ -2408,12 +2408,16 @@ hold margins of whole bands, and the loop bench's band search, trim and
 open-loop presets all read the same kind of run, so their bias is common.
 The loop bench's own fit for the model comparison (section 6.8) takes its
 band's curve from those runs, so it carries the same bias.
+The bias sits in osc.py's four start-up cycles, which every frequency-only
+run shares; raising them there for every bench would move the osc rows and
+the loop bench's band, trim and presets, and was not done or run.
 
 6.10 CI's budget, second and third attempts
 -------------------------------------------
 
 CI's budget is 40 minutes on 8 cores and 180 core-minutes summed over every
-job. The first attempt (commit c4afadd) took 47 minutes and about 229
+job (200 core-minutes in the issue that set it; .ci/run prints the stricter
+180). The first attempt (commit c4afadd) took 47 minutes and about 229
 CPU-minutes (section 6.5 and the README of that commit).
 
 Second attempt, commit 10d998b: lock runs of 600 ns at tt and ss and a
