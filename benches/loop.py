@@ -13,53 +13,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import loop, model, ngspice, osc, trim  # noqa: E402
-
-VM        = 0.325
-KV_SPAN   = 0.02
-RING_KICK = {"tap1": 0.0}
+from luazi import loop, model, ngspice, osc, presets, trim  # noqa: E402
+from luazi.presets import OSC_RUN, RING_KICK, oscillator_gain  # noqa: E402
 
 WHOLE_RUN   = "lock run, whole transistor deck"
 SETTLE_RUN  = "settling run, behavioural ring and prescaler, every other block transistors"
 TENFOLD_RUN = "tenfold run, whole transistor deck started in lock"
-OPEN_RUN    = "open-loop runs, whole transistor deck"
-OSC_RUN     = "oscillator deck, transistors"
 MODEL_RUN   = "model from the same presets and start, its blocks fitted by this bench on transistors"
 
 # The model's ring curve keeps points at least this far apart in VCTRL, so
 # that two runs a few mV apart cannot turn the curve's slope over.
 CURVE_SPACING = 0.01
-
-
-# ---------------------------------------------------------------- oscillator deck
-def band_frequency(sweep, band):
-    """f(band, VM), the run sized from the nearest band already measured."""
-    known = {b: f for (b, v), (f, _) in sweep.results.items() if v == VM}
-    if band in known:
-        return known[band]
-    if not known:
-        return sweep.frequency(band, VM)
-    near = min(known, key=lambda b: (abs(b - band), b))
-    estimate = known[near] * osc.CODE_RATIO ** (band - near)
-    return sweep.frequency(band, VM, bounds=(estimate * osc.BAND_RATIO, estimate / osc.BAND_RATIO))
-
-
-def band_search(sweep):
-    """The logic's band search at VM: a binary search from the top bit, then the neighbour across the target."""
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if band_frequency(sweep, code | bit) <= loop.TARGET_HZ:
-            code |= bit
-    near = [code] + ([code + 1] if code < 15 else [])
-    return min(near, key=lambda band: abs(band_frequency(sweep, band) - loop.TARGET_HZ))
-
-
-def oscillator_gain(sweep, band, vctrl, estimate):
-    """Kv (Hz/V) from two runs KV_SPAN either side of VCTRL, both at one step."""
-    bounds = (1.1 * estimate, estimate / 1.1)
-    low = sweep.frequency(band, vctrl - KV_SPAN, bounds=bounds)
-    high = sweep.frequency(band, vctrl + KV_SPAN, bounds=bounds)
-    return (high - low) / (2 * KV_SPAN)
 
 
 # ---------------------------------------------------------------- runs
@@ -89,24 +53,6 @@ def tenfold_run(header, netlist, folder, preset, first, settled):
     values = loop.tenfold_figures(folder / "tenfold.dat", ngspice.corner_vdd(), settled, c1, c2, after=delay)
     (folder / "tenfold.dat").unlink()
     return values
-
-
-def presets_at_working_step(header, netlist, folder, preset, kv, ring_kick, notes, model=None, name="open"):
-    """C1 preset by open-loop runs at the first step of loop.STEPS that runs clean.
-
-    The FF models below room temperature stop the whole deck with 'timestep
-    too small' at 3 ps (design notes, section 1.5). The open-loop search and
-    the runs after it share one step, because the ring's simulated frequency
-    moves with it."""
-    for step in loop.STEPS:
-        trial = dataclasses.replace(preset, step=step)
-        try:
-            vlock, frequency, first, found = loop.find_lock_point(header, netlist, folder, trial, kv, ring_kick,
-                                                                  notes, model, name)
-            return dataclasses.replace(trial, vctrl=vlock), frequency, first, found
-        except ngspice.StepFailure as failure:
-            notes.append(f"{name} at {step * 1e12:g} ps: {failure}")
-    raise ngspice.SimulationError("every step stopped with 'timestep too small': " + "; ".join(notes))
 
 
 def bench_tuning(sweep, band, taps):
@@ -157,29 +103,11 @@ def main():
     header, netlist, folder = ngspice.environment_header()
     notes, figures = [], {}
 
-    # ---------------------------------------------------------------- band, gain and trim
-    sweep = osc.corner_sweep(folder / "osc")
-    band = band_search(sweep)
-    f_band = band_frequency(sweep, band)
-    kv = oscillator_gain(sweep, band, VM, f_band)
-    guess = VM + (loop.TARGET_HZ - f_band) / kv
-
-    # The trim counts at the ladder's own taps, as the gain trim does.
-    vl_tap, vm_tap, vh_tap = loop.ladder_taps(header, netlist, folder / "ladder")
-    bounds = (1.25 * f_band, f_band / 1.1)
-    f_mid = sweep.frequency(band, vm_tap, bounds=bounds)
-    f_high = sweep.frequency(band, vh_tap, bounds=bounds)
-    c_mid, c_high = trim.counts(f_mid, f_high)
-    trim_code = loop.trim_code(f_mid, f_high)
-    figures |= {"band": (band, OSC_RUN), "trim": (trim_code, OSC_RUN), "c_mid": (c_mid, OSC_RUN),
-                "c_high": (c_high, OSC_RUN), "vm_tap_v": (vm_tap, "ladder operating point"),
-                "vh_tap_v": (vh_tap, "ladder operating point"), "kv_ghz_per_v": (kv / 1e9, OSC_RUN)}
-
-    # ---------------------------------------------------------------- transistor preset
-    preset = loop.Preset(band=band, trim=trim_code, vctrl=guess)
-    preset, frequency, first, _ = presets_at_working_step(header, netlist, folder, preset, kv, RING_KICK, notes)
-    figures |= {"vctrl_preset_v": (preset.vctrl, OPEN_RUN), "f_open_ghz": (frequency / 1e9, OPEN_RUN),
-                "step_ps": (preset.step * 1e12, OPEN_RUN)}
+    # ---------------------------------------------------------------- presets
+    corner = presets.corner_presets(header, netlist, folder, notes)
+    sweep, preset, frequency, first = corner.sweep, corner.preset, corner.frequency, corner.first
+    band = preset.band
+    figures |= corner.figures
 
     if args.whole or preset.step >= loop.WHOLE_STEP:
         # ---------------------------------------------------------------- whole-deck lock run
@@ -232,8 +160,7 @@ def main():
     # ---------------------------------------------------------------- model from the same start
     # Not for the whole-deck run of make lock-ff-whole, which no row reads.
     if not args.whole:
-        taps = {"vl": vl_tap, "vm": vm_tap, "vh": vh_tap}
-        for name, value in model_agreement(header, netlist, folder, sweep, taps, preset, errors).items():
+        for name, value in model_agreement(header, netlist, folder, sweep, corner.taps, preset, errors).items():
             figures[name] = (value, MODEL_RUN)
         figures["model_against"] = (1 if run == WHOLE_RUN else 2, "1: lock run, 2: settling run")
 

@@ -12,7 +12,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import loop, ngspice, trim  # noqa: E402
+from luazi import loop, ngspice, presets, trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -465,16 +465,14 @@ def test_band_search_keeps_the_nearer_neighbour(f10, f11, expected):
     table = [3e9 + 0.2e9 * band for band in range(16)]
     table[10], table[11] = f10, f11
     table[12:] = [6.4e9 + 0.3e9 * k for k in range(4)]
-    bench = loop_bench()
     sweep = BandSweep(table)
-    assert bench.band_search(sweep) == expected
+    assert presets.band_search(sweep) == expected
     assert len(sweep.results) <= 6
 
 
 def test_band_search_at_the_ends():
-    bench = loop_bench()
-    assert bench.band_search(BandSweep([7e9 + 0.1e9 * band for band in range(16)])) == 0
-    assert bench.band_search(BandSweep([3e9 + 0.1e9 * band for band in range(16)])) == 15
+    assert presets.band_search(BandSweep([7e9 + 0.1e9 * band for band in range(16)])) == 0
+    assert presets.band_search(BandSweep([3e9 + 0.1e9 * band for band in range(16)])) == 15
 
 
 class GainSweep:
@@ -488,12 +486,11 @@ class GainSweep:
 
 
 def test_oscillator_gain_known_answer_at_one_step():
-    bench = loop_bench()
     sweep = GainSweep(6e9, 4.2e9)
-    assert bench.oscillator_gain(sweep, 10, 0.325, 6e9) == pytest.approx(4.2e9)
+    assert presets.oscillator_gain(sweep, 10, 0.325, 6e9) == pytest.approx(4.2e9)
     assert [(band, round(vctrl, 6)) for band, vctrl, _ in sweep.asked] == [(10, 0.305), (10, 0.345)]
     assert sweep.asked[0][2] == sweep.asked[1][2]
-    assert bench.oscillator_gain(GainSweep(6e9, -4.2e9), 10, 0.325, 6e9) == pytest.approx(-4.2e9)
+    assert presets.oscillator_gain(GainSweep(6e9, -4.2e9), 10, 0.325, 6e9) == pytest.approx(-4.2e9)
 
 
 class TuningSweep:
