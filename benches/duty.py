@@ -48,9 +48,10 @@ def measure_target(header, netlist, folder, label, start, target, vdd, step, not
     if abs(frequency / target - 1) > duty.FREQ_TOLERANCE:
         raise duty.DutyError(f"{label}: the duty run ran at {frequency / 1e9:.4f} GHz")
     value, drift = duty.settled_duty(time_s, data["v(clkout)"], vdd)
-    trim, ripple = duty.trim_window(time_s, data[f"v({duty.TRIM_NODE})"], vdd)
+    trim, ripple = duty.trim_window(time_s, data[f"v({duty.TRIM_NODE})"])
     return {"duty_pct": value, "drift_pct": drift, "f_ghz": frequency / 1e9, "band": band,
-            "vctrl_v": vctrl, "trim_v": trim, "trim_ripple_mv": ripple * 1e3}
+            "vctrl_v": vctrl, "trim_v": trim, "trim_ripple_mv": ripple * 1e3,
+            "headroom_v": duty.rail_headroom(trim, vdd)}
 
 
 def main():
@@ -103,6 +104,7 @@ def main():
     for label, result in results.items():
         print(f"duty_{label}_pct = {result['duty_pct']:.3f}")
     print(f"worst_pct = {worst_value:.3f}")
+    print(f"trim_headroom_mv = {min(result['headroom_v'] for result in results.values()) * 1e3:.1f}")
     for label, result in results.items():
         print(f"f_{label}_ghz = {result['f_ghz']:.4f}")
         print(f"band_{label} = {result['band']}")

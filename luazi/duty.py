@@ -135,18 +135,19 @@ def settled_duty(time, clock, vdd, window=WINDOW, tolerance=SETTLE_TOLERANCE):
     return last, drift
 
 
-def trim_window(time, trim, vdd, window=WINDOW, guard=RAIL_GUARD):
-    """Mean and peak-to-peak of the trim node over the last WINDOW (V).
-
-    Fails when the mean lies within GUARD of a rail, where the trim has
-    run out of range."""
+def trim_window(time, trim, window=WINDOW):
+    """Mean and peak-to-peak of the trim node over the last WINDOW (V)."""
     inside = time >= time[-1] - window
     if np.count_nonzero(inside) < 2:
         raise DutyError("no trim samples in the last window")
-    mean = float(np.mean(trim[inside]))
-    if not guard < mean < vdd - guard:
-        raise DutyError(f"trim node at {mean:.3f} V, within {guard} V of a rail")
-    return mean, float(np.ptp(trim[inside]))
+    return float(np.mean(trim[inside])), float(np.ptp(trim[inside]))
+
+
+def rail_headroom(trim, vdd):
+    """Distance (V) of the trim node's mean from the nearer rail; under RAIL_GUARD the trim has run out of range."""
+    if not math.isfinite(trim) or not 0 < vdd:
+        raise DutyError(f"trim {trim!r} V or supply {vdd!r} V is not usable")
+    return min(trim, vdd - trim)
 
 
 def worst(duties):
