@@ -2416,9 +2416,9 @@ the loop bench's band, trim and presets, and was not done or run.
 -------------------------------------------
 
 CI's budget is 40 minutes on 8 cores and 180 core-minutes summed over every
-job (200 core-minutes in the issue that set it; .ci/run prints the stricter
-180). The first attempt (commit c4afadd) took 47 minutes and about 229
-CPU-minutes (section 6.5 and the README of that commit).
+job, and .ci/run prints both. The first attempt (commit c4afadd) took 47
+minutes and about 229 CPU-minutes (section 6.5 and the README of that
+commit).
 
 Second attempt, commit 10d998b: lock runs of 600 ns at tt and ss and a
 settling run of 400 ns at ff (section 6.7), the behavioural deck started at

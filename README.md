@@ -148,8 +148,7 @@ fix, in doc/design_notes.rst.
 
 CI (.ci/run) printed a wall time of 3049 s (50 minutes) on this 8-core
 machine in that clean-clone run, against an aim of 30 and a budget of 40,
-and 235.5 core-minutes summed over every job against a budget of 180 (200
-in the issue that set it), over both. The
+and 235.5 core-minutes summed over every job against a budget of 180, over both. The
 benches' own CPU figures were loop 39.4, 40.1 and 43.0 minutes at tt, ss and
 ff, calibrate 8.3, 8.0 and 11.9, model 11.5, 6.6 and 10.9, osc 6.3 to 10.0
 a temperature run (43.2 in all), duty 2.9, 2.9 and 3.7, and logic 1.8. On
