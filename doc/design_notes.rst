@@ -2219,7 +2219,12 @@ loop bench at tt at that length (`signoff sim signoff/luazi_clock.toml loop
 table's figure for 600 ns, and a phase error of 0.457 ps. CI's budget
 (section 6.10) then took it to 550 ns, the shortest length in the table
 whose settled phase is within 1 ps of the 1.0 us run's (0.81 ps), with a
-phase error of 0.61 ps.
+phase error of 0.61 ps. The fourth attempt at the budget took it to 450 ns,
+whose settled phase lies 1.46 ps from the 1.0 us run's with a phase error of
+0.80 ps, close to the 1.20 ps and 1.28 ps of the whole deck at ff read at
+the settling run's 350 ns. The 700 ns runs at tt and ss of the same circuits
+(loop bench, transistors), read at 450 ns, give phase errors of 0.80 and
+0.65 ps and start errors of 38.6 and 46.7 ps.
 
 At ff the settling run has the zero of R C1 at 144 ns (R -20%, C -10%). A
 fit of a + b exp(-t / tau) to the 450 ns settling run of the earlier CI run
@@ -2476,3 +2481,41 @@ times (model, calibrate and loop benches, which share no results), 4 to 11
 CPU-minutes each; the osc bench runs six times (0 and 100 C at each
 corner). On a 2-core machine the 235.5 core-minutes are about 118 minutes,
 at CI's hard limit of 120.
+
+8. Margins
+==========
+
+8.1 Reference spur in lock
+--------------------------
+
+The spur bench starts the whole transistor deck at the loop bench's presets
+(band and trim by the logic's rules, C1 by open-loop runs within 0.5 MHz of
+6.0 GHz) with its first sampling instant 33 ps ahead of the ring's rising
+crossing, near where the loop settles. After eight reference cycles it
+takes four more as the window. The spur is the component of VCTRL at
+250 MHz over the window, with the drift between the window's first and last
+period removed, times the ring's gain at the lock point. The output's own
+rising edges at the stub's end give the cross-check: their deviation from an
+even grid, as phase of the carrier, at 250 MHz.
+
+The first trial (a 64 ns run from the ss lock run's presets and settled
+phase) showed that the window must not start early. The pump's reference
+VREF starts from 0 V with every other node and takes about 30 ns to settle,
+and the phase moves by about 4 ps while it does. The control figure read
+-80.0, -75.2, -78.7, -85.8 and -89.4 dBc for windows starting at cycles 2,
+4, 6, 8 and 10, so it falls as that transient dies. The edge figure held at
+-57 to -60 dBc in every window, which is the sampler's kick reaching the
+ring through the isolation inverter.
+
+At ss (`signoff sim signoff/luazi_clock.toml spur --corner ss`, transistors)
+the bench gave -84.5 dBc from the control ripple (7.6 uV at 250 MHz, Kv
+3.94 GHz/V at the lock point) and -58.4 dBc from the output's edges, with
+50.87% duty and 1.85 ps of phase motion over the window, in 5.7
+CPU-minutes. Both terms lie under the -45 dBc of the architecture's spur
+budget, and the row's limit is -32 dBc (stretch -35).
+
+A C1 preset off by Df holds a steady current of Df / (Kv R) in the pump,
+the same as a leakage of that size, and its ripple is a spur of its own. At
+the 0.5 MHz tolerance that is about 50 nA at ss, and its pulses into C2 and
+R estimate about -74 dBc. That is the floor of this measurement, 42 dB under
+the limit.

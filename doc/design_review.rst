@@ -170,5 +170,8 @@ listed in signoff/pending.
      - A slow duty-cycle correction at the stub's end sets a balanced first
        stage.
      - The project's own row on the duty at 5.0, 6.0 and 7.0 GHz with the
-       ring open loop (duty bench) at every corner, output_duty in lock, and
-       one recorded loop-bench run at ss with the doubled wire load.
+       ring open loop (duty bench) at every corner, with a row on the duty
+       loop's distance from the rails beside it, output_duty in lock, the
+       project's own row on the worst duty over the ten mismatch seeds in
+       lock at ss (mismatch bench), and the doubled wire load at every
+       corner in doc/wire_loads.rst.

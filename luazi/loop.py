@@ -19,12 +19,12 @@ REFERENCE_HZ  = 250e6
 NDIV          = 24
 TARGET_HZ     = NDIV * REFERENCE_HZ
 STEPS         = (3e-12, 2e-12)
-# At 2 ps a whole-deck lock run of LOCK_TIME is 275,000 points, about 53
+# At 2 ps a whole-deck lock run of LOCK_TIME is 225,000 points, about 45
 # minutes, so a corner whose deck needs that step gets the settling and
 # tenfold runs in its place. LOCK_TIME and SETTLE_TIME rest on the 1.0 us
 # runs of design notes section 6.7. The time-outs guard against a hung run only.
 WHOLE_STEP    = 3e-12
-LOCK_TIME     = 550e-9
+LOCK_TIME     = 450e-9
 SETTLE_TIME   = 350e-9
 LOCK_TIMEOUT  = 80 * 60
 WHOLE_TIME    = 1.0e-6
