@@ -129,3 +129,112 @@ def test_rail_headroom_garbled_input_fails():
         duty.rail_headroom(float("nan"), VDD)
     with pytest.raises(duty.DutyError):
         duty.trim_window(np.array([0.0]), np.array([0.3]))
+
+
+# ---------------------------------------------------------------- frequency
+
+def test_ring_frequency_known_answer():
+    time = np.arange(0.0, 3e-9, 0.5 * PS)
+    value = clock(time, 1 / 5.5e9, 0.45 / 5.5e9)
+    assert duty.ring_frequency(time, value, VDD, 1e-9) == pytest.approx(5.5e9, rel=1e-4)
+
+
+def test_ring_frequency_fails_without_oscillation():
+    time = np.arange(0.0, 3e-9, 0.5 * PS)
+    with pytest.raises(duty.DutyError, match="rising crossings"):
+        duty.ring_frequency(time, np.zeros_like(time), VDD, 1e-9)
+
+
+def test_next_point_moves_vctrl_by_the_relative_error():
+    band, vctrl = duty.next_point(10, 0.30, 6.0e9 / 1.07, 6.0e9, gain=0.7)
+    assert band == 10
+    assert vctrl == pytest.approx(0.40, abs=1e-9)
+    band, vctrl = duty.next_point(10, 0.30, 6.0e9 * 1.035, 6.0e9, gain=0.7)
+    assert vctrl == pytest.approx(0.30 + (1 / 1.035 - 1) / 0.7, abs=1e-9)
+    assert vctrl < 0.30
+
+
+def test_next_point_changes_band_outside_the_control_range():
+    assert duty.next_point(10, 0.45, 5.0e9, 6.0e9, gain=0.7) == (11, pytest.approx(0.325))
+    assert duty.next_point(10, 0.20, 7.0e9, 6.0e9, gain=0.7) == (9, pytest.approx(0.325))
+
+
+def test_next_point_fails_past_the_last_band():
+    with pytest.raises(duty.DutyError, match="no band"):
+        duty.next_point(15, 0.45, 5.0e9, 7.0e9, gain=0.7)
+
+
+def test_next_point_refuses_a_negative_frequency():
+    with pytest.raises(duty.DutyError):
+        duty.next_point(10, 0.3, -6e9, 6e9)
+
+
+# ---------------------------------------------------------------- deck
+
+def test_deck_presets_the_trim_node_and_sets_the_band():
+    text = duty.deck("h.sp", "n.sp", 6, 0.28, VDD, 2e-12, 20e-9, "x.dat", preset=0.35)
+    assert f"v({duty.TRIM_NODE})=0.3500" in text
+    assert "VBAND2 band2 0 {vdd}" in text and "VBAND1 band1 0 {vdd}" in text
+    assert "VBAND3 band3 0 0" in text and "VBAND0 band0 0 0" in text
+    assert "wrdata x.dat" in text
+
+
+def test_deck_refuses_a_wrong_band():
+    with pytest.raises(duty.DutyError):
+        duty.deck("h.sp", "n.sp", 16, 0.28, VDD, 2e-12, 20e-9, "x.dat")
+
+
+# ---------------------------------------------------------------- mismatch
+
+NETLIST = """* cells
+.subckt other A B
+NX1 A B 0 0 nmos_rvt l=20n nfin=4
+.ends other
+.subckt outbuf VDD VSS OSC_O CLKOUT
+NP1 N1 OSC_O VDD VDD pmos_rvt l=20n nfin=1
+NN1 N1 OSC_O VSS VSS nmos_slvt l=100n nfin=16
+R1  N1 VSS 1k
+.ends outbuf
+"""
+
+
+def shifts(text):
+    return [float(line.split("delvtrand=")[1]) for line in text.splitlines() if "delvtrand=" in line]
+
+
+def test_mismatch_draws_each_device_at_its_own_sigma():
+    text = duty.mismatched(NETLIST, "outbuf", seed=3)
+    generator = np.random.default_rng(3)
+    expected = [generator.normal(0, 12e-3 / math.sqrt(1)), generator.normal(0, 12e-3 / math.sqrt(16))]
+    assert shifts(text) == pytest.approx(expected, rel=1e-5)
+    untouched = NETLIST.split(".subckt outbuf")[0]
+    assert text.startswith(untouched) and "NX1 A B 0 0 nmos_rvt l=20n nfin=4\n" in text
+    assert "R1  N1 VSS 1k" in text and text.rstrip().endswith(".ends outbuf")
+
+
+def test_mismatch_repeats_with_its_seed_and_moves_with_another():
+    assert duty.mismatched(NETLIST, "outbuf", 1) == duty.mismatched(NETLIST, "outbuf", 1)
+    assert shifts(duty.mismatched(NETLIST, "outbuf", 1)) != shifts(duty.mismatched(NETLIST, "outbuf", 2))
+
+
+def test_mismatch_sigma_scales_with_the_root_of_fins():
+    draws = np.array([shifts(duty.mismatched(NETLIST, "outbuf", seed)) for seed in range(400)])
+    assert np.std(draws[:, 0]) == pytest.approx(12e-3, rel=0.15)
+    assert np.std(draws[:, 1]) == pytest.approx(3e-3, rel=0.15)
+
+
+def test_mismatch_fails_without_the_cell():
+    with pytest.raises(duty.DutyError, match="no subcircuit"):
+        duty.mismatched(NETLIST, "nocell", 1)
+
+
+def test_mismatch_fails_on_a_device_without_fins():
+    garbled = NETLIST.replace("l=20n nfin=1", "l=20n")
+    with pytest.raises(duty.DutyError, match="fin count"):
+        duty.mismatched(garbled, "outbuf", 1)
+
+
+def test_mismatch_refuses_a_second_draw():
+    twice = duty.mismatched(NETLIST, "outbuf", 1)
+    with pytest.raises(duty.DutyError, match="already"):
+        duty.mismatched(twice, "outbuf", 2)
