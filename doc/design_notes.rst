@@ -2519,3 +2519,25 @@ the same as a leakage of that size, and its ripple is a spur of its own. At
 the 0.5 MHz tolerance that is about 50 nA at ss, and its pulses into C2 and
 R estimate about -74 dBc. That is the floor of this measurement, 42 dB under
 the limit.
+
+8.2 Mismatch seeds
+------------------
+
+The mismatch bench draws delvtrand for each of the 224 FinFETs of the eight
+blocks, with a sigma of 12 mV over the root of its fin count, from seeds 1
+to 10 (numpy's default generator, in netlist order). The kit cells that
+drive the reference and load PRE and REFO belong to the bench and stay
+nominal. Band and trim stay at the nominal presets, and each seed gets its
+own C1 by open-loop runs, because the ring moves a great deal with
+mismatch: from -37.6 to +22.3 MHz at the nominal C1 over the ten seeds
+(about 18 MHz a sigma). One secant step with the nominal Kv put every seed
+within 0.5 MHz, so each took two open-loop runs. The spur run is then the
+spur bench's.
+
+At ss (`signoff sim signoff/luazi_clock.toml mismatch --corner ss`,
+transistors) the control figure ranged from -85.4 to -72.8 dBc over the
+seeds, mean plus three sigma in power -71.7 dBc, and the edge figure from
+-59.4 to -58.0 dBc (-57.5 dBc at three sigma). The duty in lock ranged
+from 48.84 to 51.40%. The control figures lie near the floor that the C1
+tolerance sets (section 8.1), so they bound the spread rather than resolve
+it. The bench took 48.9 CPU-minutes, 4.5 a seed.
