@@ -24,9 +24,10 @@ NN1A   PHI1   NA     VSS    VSS  nmos_rvt  l=20n  nfin=2
 NN1B   PHI1   PDLY   VSS    VSS  nmos_rvt  l=20n  nfin=2
 
 * ---------------------------------------------------------------- SCK driver
-* minimum predriver, the final stage only sees the switch gates
-NPK1   SCKN   PHI1   VDD    VDD  pmos_rvt  l=20n  nfin=2
-NNK1   SCKN   PHI1   VSS    VSS  nmos_rvt  l=20n  nfin=2
+* Four fins, not two: with two, the doubled wire load slowed SCK's fall
+* enough at ff to cut the sampled slope by 11%.
+NPK1   SCKN   PHI1   VDD    VDD  pmos_rvt  l=20n  nfin=4
+NNK1   SCKN   PHI1   VSS    VSS  nmos_rvt  l=20n  nfin=4
 * wide pull-down gives the sharp falling edge that samples
 NPK2   SCK    SCKN   VDD    VDD  pmos_rvt  l=20n  nfin=4
 NNK2   SCK    SCKN   VSS    VSS  nmos_rvt  l=20n  nfin=6
