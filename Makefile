@@ -8,7 +8,7 @@ SIM     := build/signoff/luazi_clock.sim
 JOBS    ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all lock plots phase-noise model calibrate duty test pytest signoff logic lint wire-double lock-ff-whole dev-loop dev-swap clean
+.PHONY: all lock plots phase-noise model calibrate duty test pytest signoff logic lint wire-double crossings lock-ff-whole dev-loop dev-swap clean
 
 # ---------------------------------------------------------------- main job
 all: lock plots
@@ -58,6 +58,21 @@ lint:
 # ---------------------------------------------------------------- sweeps
 wire-double:
 	signoff run $(CONFIG) -D wire=double --out build/signoff/wire_double
+
+# The block benches where one corner's process meets another corner's
+# temperature, supply or passives, one crossing after another. Every
+# crossing runs even when one misses a row, and the target then fails.
+CROSS_BENCHES := osc duty model
+CROSS_JOBS    ?= 2
+CROSS_SIM     := signoff sim $(CONFIG) $(CROSS_BENCHES) -j $(CROSS_JOBS)
+
+crossings:
+	status=0; \
+	$(CROSS_SIM) --corner ss --at temp=0 --out build/signoff/crossing_ss_cold || status=1; \
+	$(CROSS_SIM) --corner ff --at temp=100 --at vdd=0.665 --out build/signoff/crossing_ff_hot_low || status=1; \
+	$(CROSS_SIM) --corner ss --at rscale=0.8 --at cscale=0.9 --out build/signoff/crossing_ss_fast_rc || status=1; \
+	$(CROSS_SIM) --corner ff --at rscale=1.2 --at cscale=1.1 --out build/signoff/crossing_ff_slow_rc || status=1; \
+	exit $$status
 
 # The whole-deck 1.0 us lock run at ff, at its 2 ps step. No row reads it,
 # and its result is recorded in the README.
