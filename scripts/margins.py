@@ -305,6 +305,7 @@ def wire_lines(rows, corners, nominal, doubled):
 def crossing_lines(rows, benches, run):
     """Every row the benches feed, with the crossing's figure and whether it is met."""
     lines = []
+    run_corners = {corner for _, (corner, _) in run.figures}
     for bench in benches:
         fed = [row for row in rows if row.bench == bench]
         if not fed:
@@ -312,8 +313,10 @@ def crossing_lines(rows, benches, run):
         for row in fed:
             places = sorted(place for name, place in run.figures if name == row.name)
             if not places:
+                given = run_corners.isdisjoint(row.corners) and run_corners
+                result = f"not run, row given at {words(row.corners)} only" if given else "not run"
                 lines.append([bench, row.name, "", row.source, "not run", row.limit_text(), row.unit,
-                              "not run"])
+                              result])
             for place in places:
                 value = run.figures[(row.name, place)][0]
                 result = "no figure" if value is None else verdict(row, row.margin(value))

@@ -211,7 +211,15 @@ def test_crossing_lines_judge_each_row(project):
     results = {(line[1], line[2]): line[7] for line in lines}
     assert results[("band_overlap", "ss temp=0")] == "missed"
     assert results[("output_duty_range", "ss temp=0")] == "met"
-    assert results[("rms_jitter_stretch", "")] == "not run"
+    assert results[("rms_jitter_stretch", "")] == "not run, row given at tt only"
+
+
+def test_a_crossing_row_with_no_line_at_its_own_corner_is_not_run(project):
+    _, rows = margins.load_rows(project / "config.toml", project)
+    run = margins.read_run("cold", values(project / "c.csv", ["band_overlap,tt temp=0.0,50.0,% of step,schematic"]),
+                           rows)
+    results = {line[1]: line[7] for line in margins.crossing_lines(rows, ["duty", "model"], run)}
+    assert results == {"output_duty_range": "not run", "rms_jitter_stretch": "not run"}
 
 
 def test_a_bench_that_feeds_no_row_fails(project):
