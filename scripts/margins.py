@@ -232,7 +232,7 @@ def look_up(runs, name, place):
 # ---------------------------------------------------------------- judging
 def number(value):
     if value is None:
-        return "no figure"
+        return "blank value"
     if value == 0:
         return "0"
     text = f"{value:.6g}"
@@ -257,7 +257,7 @@ def order_places(places, corners):
 def figure_cell(found, first_label):
     """The figure, naming its run where it is not the column's own."""
     if found is None:
-        return "not run"
+        return "no figure"
     value, label = found
     text = number(value)
     return text if label == first_label else f"{text} ({label})"
@@ -314,12 +314,12 @@ def crossing_lines(rows, benches, run):
             places = sorted(place for name, place in run.figures if name == row.name)
             if not places:
                 given = run_corners.isdisjoint(row.corners) and run_corners
-                result = f"not run, row given at {words(row.corners)} only" if given else "not run"
-                lines.append([bench, row.name, "", row.source, "not run", row.limit_text(), row.unit,
+                result = f"no figure, row given at {words(row.corners)} only" if given else "no figure"
+                lines.append([bench, row.name, "", row.source, "no figure", row.limit_text(), row.unit,
                               result])
             for place in places:
                 value = run.figures[(row.name, place)][0]
-                result = "no figure" if value is None else verdict(row, row.margin(value))
+                result = "blank value" if value is None else verdict(row, row.margin(value))
                 lines.append([bench, row.name, where_text(place), row.source, number(value),
                               row.limit_text(), row.unit, result])
     return lines
@@ -397,8 +397,10 @@ def document(command, corners, rows, nominal, doubled, crossings, benches):
         "negative margin is a missed row. The change is the doubled-load figure",
         "less the nominal one, with its percentage of the nominal figure. A stretch",
         "row gates nothing and is marked. A figure from a run other than the",
-        "column's first names that run in parentheses, and \"not run\" marks a row",
-        "and place for which no run listed holds a line.",
+        "column's first names that run in parentheses. \"No figure\" marks a row",
+        "and place for which the runs hold no line, because its bench is not",
+        "built, stopped with an error or does not run there, and the table of",
+        "runs says which.",
         "",
         f"The figures of the nominal load (run {nominal[0].label}) and the doubled",
         f"load (run {doubled[0].label}) are compared in the following table.",

@@ -181,11 +181,11 @@ def test_a_two_sided_row_missed_on_its_low_side_is_caught(project):
     assert "met, then missed" in line[10]
 
 
-def test_rows_with_no_figure_say_not_run(project):
+def test_rows_with_no_line_say_no_figure(project):
     lines = wire(project, ["lock_every_corner,tt,1.0,ps,schematic"], [])
-    assert lines[("lock_every_corner", "tt")][7] == "not run"
-    assert lines[("lock_every_corner", "ss")][5] == "not run"
-    assert lines[("band_overlap", "ss temp=100")][5] == "not run"
+    assert lines[("lock_every_corner", "tt")][7] == "no figure"
+    assert lines[("lock_every_corner", "ss")][5] == "no figure"
+    assert lines[("band_overlap", "ss temp=100")][5] == "no figure"
 
 
 def test_temperatures_written_either_way_are_one_place(project):
@@ -211,15 +211,15 @@ def test_crossing_lines_judge_each_row(project):
     results = {(line[1], line[2]): line[7] for line in lines}
     assert results[("band_overlap", "ss temp=0")] == "missed"
     assert results[("output_duty_range", "ss temp=0")] == "met"
-    assert results[("rms_jitter_stretch", "")] == "not run, row given at tt only"
+    assert results[("rms_jitter_stretch", "")] == "no figure, row given at tt only"
 
 
-def test_a_crossing_row_with_no_line_at_its_own_corner_is_not_run(project):
+def test_a_crossing_row_with_no_line_at_its_own_corner_has_no_figure(project):
     _, rows = margins.load_rows(project / "config.toml", project)
     run = margins.read_run("cold", values(project / "c.csv", ["band_overlap,tt temp=0.0,50.0,% of step,schematic"]),
                            rows)
     results = {line[1]: line[7] for line in margins.crossing_lines(rows, ["duty", "model"], run)}
-    assert results == {"output_duty_range": "not run", "rms_jitter_stretch": "not run"}
+    assert results == {"output_duty_range": "no figure", "rms_jitter_stretch": "no figure"}
 
 
 def test_a_bench_that_feeds_no_row_fails(project):
@@ -282,9 +282,11 @@ def test_an_unknown_row_fails(project):
         margins.read_run("x", path, rows)
 
 
-def test_an_empty_value_is_no_figure(project):
+def test_an_empty_value_is_read_as_none_and_printed_blank(project):
     path = values(project / "v.csv", ["lock_every_corner,tt,,ps,schematic"])
     assert margins.read_values(path)[("lock_every_corner", ("tt", ()))] == (None, "ps")
+    lines = wire(project, ["lock_every_corner,tt,,ps,schematic"], ["lock_every_corner,tt,1.0,ps,schematic"])
+    assert lines[("lock_every_corner", "tt")][5:9] == ["blank value", "", "1", "4"]
 
 
 # ---------------------------------------------------------------- command line
