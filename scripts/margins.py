@@ -10,6 +10,7 @@ import csv
 import itertools
 import math
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -356,6 +357,10 @@ def run_list(runs):
     return table(["Run", "Load", "Made by", "Values file"], lines)
 
 
+def paragraph(text):
+    return textwrap.fill(" ".join(text.split()), 76)
+
+
 def document(command, corners, rows, nominal, doubled, crossings, benches):
     out = [
         ".. " + "-" * 70,
@@ -366,44 +371,45 @@ def document(command, corners, rows, nominal, doubled, crossings, benches):
     ]
     for run in nominal + doubled + [run for _, run in crossings]:
         out.append(f"..   run {run.label}: {run.path}")
+    runs = ([("nominal", run) for run in nominal] + [("doubled", run) for run in doubled]
+            + [(f"crossing, 2.{index}", run) for index, (_, run) in enumerate(crossings, start=1)])
     out += [
         "",
         "=" * 40,
         "luazi-clock margins",
         "=" * 40,
         "",
-        "The only layout step of luazi-clock on ASAP7 is the wire load, because no",
-        "analog block is drawn. Every local net carries 0.15 fF of estimated wire",
-        "(``cwire``), and the doubled load sets it to 0.30 fF through the ``wire``",
-        "entry of the configuration's [vars]. This document gives the margin of",
-        "every row of the specification at both loads, and the figures of the block",
-        "benches where one corner's process meets another corner's temperature,",
-        "supply or passives. All figures come from signoff's values.csv files of",
-        "the runs below, and the limits are the specification's. Transistor",
-        "figures come from the SPICE schematics of the blocks with the kit's",
-        "BSIM-CMG models and estimated wire loads, as no layout is extracted, and",
-        "model figures from the loop model fitted by the bench's own block runs",
-        "on transistors at the same corner.",
+        paragraph("""The only layout step of luazi-clock on ASAP7 is the wire load, because
+            no analog block is drawn. Every local net carries 0.15 fF of estimated wire
+            (``cwire``), and the doubled load sets it to 0.30 fF through the ``wire``
+            entry of the configuration's [vars]. This document gives the margin of every
+            row of the specification at both loads, and the figures of the block benches
+            where one corner's process meets another corner's temperature, supply or
+            passives. All figures come from signoff's values.csv files of the runs
+            below, and the limits are the specification's. Transistor figures come from
+            the SPICE schematics of the blocks with the kit's BSIM-CMG models and
+            estimated wire loads, as no layout is extracted, and model figures from the
+            loop model fitted by the bench's own block runs on transistors at the same
+            corner."""),
         "",
         "The runs used are listed in the following table.",
         "",
-        run_list([("nominal", run) for run in nominal] + [("doubled", run) for run in doubled]
-                 + [("crossing " + name, run) for name, run in crossings]),
+        run_list(runs),
         "",
         title("1. Wire loads", "="),
         "",
-        "The margin is the figure less the row's min, or its max less the figure,",
-        "in the row's unit, and the lesser of the two for a row with both. A",
-        "negative margin is a missed row. The change is the doubled-load figure",
-        "less the nominal one, with its percentage of the nominal figure. A stretch",
-        "row gates nothing and is marked. A figure from a run other than the",
-        "column's first names that run in parentheses. \"No figure\" marks a row",
-        "and place for which the runs hold no line, because its bench is not",
-        "built, stopped with an error or does not run there, and the table of",
-        "runs says which.",
+        paragraph("""The margin is the figure less the row's min, or its max less the
+            figure, in the row's unit, and the lesser of the two for a row with both. A
+            negative margin is a missed row. The change is the doubled-load figure less
+            the nominal one, with its percentage of the nominal figure. A stretch row
+            gates nothing and is marked. A figure from a run other than the column's
+            first names that run in parentheses. "No figure" marks a row and place for
+            which the runs hold no line, because its bench is not built, stopped with an
+            error or does not run there, and the table of runs says which."""),
         "",
-        f"The figures of the nominal load (run {nominal[0].label}) and the doubled",
-        f"load (run {doubled[0].label}) are compared in the following table.",
+        paragraph(f"""The figures of the nominal load (run {nominal[0].label}) and the
+            doubled load (run {doubled[0].label}) are compared in the following
+            table."""),
         "",
         table(["Row", "Where", "From", "Unit", "Limit", f"Nominal {nominal[0].label}", "Margin",
                f"Doubled {doubled[0].label}", "Margin", "Change", "Note"],
@@ -411,18 +417,19 @@ def document(command, corners, rows, nominal, doubled, crossings, benches):
         "",
         title("2. Crossings", "="),
         "",
-        f"Each crossing runs the {words(benches)} benches once, outside CI, with one",
-        "corner's process and another corner's temperature, supply or passives.",
-        "Every crossing lies within the specification's ranges, so each row is",
-        "judged against its own limit. Where a crossing sets the temperature, the",
-        "osc rows run at that temperature alone.",
+        paragraph(f"""Each crossing runs the {words(benches)} benches once, outside CI,
+            with one corner's process and another corner's temperature, supply or
+            passives. Every crossing lies within the specification's ranges, so each
+            row is judged against its own limit. Where a crossing sets the temperature,
+            the osc rows run at that temperature alone."""),
     ]
     for index, (name, run) in enumerate(crossings, start=1):
         out += [
             "",
             title(f"2.{index} {name}", "-"),
             "",
-            f"Run {run.label} ({run.text or 'signoff values'}) gave the figures in the following table.",
+            paragraph(f"""Run {run.label} ({run.text or 'signoff values'}) gave the
+                figures in the following table."""),
             "",
             table(["Bench", "Row", "Where", "From", "Figure", "Limit", "Unit", "Result"],
                   crossing_lines(rows, benches, run)),
