@@ -81,7 +81,7 @@ def cell(row, run, corner, decimals):
     found = [value for (name, (where, _)), (value, _) in run.figures.items()
              if name == row.name and where == corner]
     if not found:
-        return "not run"
+        return "no figure"
     numbers = [value for value in found if value is not None]
     if not numbers:
         return "no value"

@@ -55,7 +55,7 @@ def test_spur_rows_sit_at_ss_alone_and_print_a_minus_sign(tmp_path, rows):
     cells = line_of(results_table.table(rows, run), "reference spur at").split(" | ")
     assert cells[2:5] == ["–", "−38.2", "–"]
     mismatch = line_of(results_table.table(rows, run), "reference spur, mean").split(" | ")
-    assert mismatch[3] == "not run"
+    assert mismatch[3] == "no figure"
 
 
 def test_the_doubled_figure_stands_beside_each_corner(tmp_path, rows):
