@@ -2476,3 +2476,110 @@ times (model, calibrate and loop benches, which share no results), 4 to 11
 CPU-minutes each; the osc bench runs six times (0 and 100 C at each
 corner). On a 2-core machine the 235.5 core-minutes are about 118 minutes,
 at CI's hard limit of 120.
+
+5.14 A start-up SCK edge read as a sampling instant
+---------------------------------------------------
+
+At the crossing of the ss process with the ff passives (0.665 V, 100 °C,
+rscale 0.8, cscale 0.9, `make crossings`) the model bench stopped with
+"detector_t08: 16 cycles read, 15 expected", so the crossing has no
+bandwidth, peaking or S x tau figure.
+
+Cause: the detector sweep starts from 0 V on every node (uic), and at this
+crossing SCK crosses VDD/2 upward at 7 ps and downward at 8 ps, before the
+bias has started and 2 ns before the first reference edge. The sweep's
+reading takes every falling SCK crossing as a sampling instant, so it found
+18 against 17. The same deck run alone (transistors, 2.1 CPU-minutes)
+shows that from the first true instant at 2.047 ns the refbuf works
+normally: one SCK fall every 4 ns, and PULSE rising about 59 ps after each
+and 1.065 ns wide.
+
+Fix, not applied: the sweep's reading should take SCK falls only from
+about FIRST_SAMPLE less a quarter period. A scratch run of the model bench
+at this crossing with the crossings before 1 ns left out (outside
+signoff, no sign-off figure) printed a least bandwidth of 7.50 MHz, a
+greatest of 8.94 MHz and 1.24 dB of peaking (model), and S x tau of
+11368 mV (transistors), all within their rows, the least bandwidth by
+0.50 MHz.
+
+6.11 The doubled wire load at every corner
+------------------------------------------
+
+`signoff run signoff/luazi_clock.toml -D wire=double -j 4` (0.30 fF on
+every local net, commit dd27140, whose circuits and benches are those of
+f92dd30) ended SIGNOFF FAIL after 3014 s. Its benches reported 194.4
+CPU-minutes: loop 109.3, osc 31.5, calibrate 23.2, model 21.3, duty 7.5
+and logic 1.6. Besides the rows in signoff/pending it missed three rows,
+all at ff: slope_pulse_product (9963.6 mV against at least 10502, 10777.2
+at the nominal load), calibration (1 failed case) and cold_start
+(12.37 µs against 10, 6.19 at the nominal load). Every other row held.
+The margins of every row at both loads are in the margins datasheet
+(luazi-clock margins, section 1).
+
+S x tau at ff falls because the sampled slope falls. The model bench at
+ff at both loads (transistors) printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (transistors)
+     - ff, nominal
+     - ff, doubled wire load
+   * - sampled slope S (mV/ps)
+     - 11.93
+     - 10.65
+   * - PULSE width (ps)
+     - 955.6
+     - 989.1
+   * - S x tau, unreferred (mV)
+     - 11399
+     - 10539
+   * - ladder step VH - VM (mV)
+     - 93.19
+     - 93.19
+   * - charge slope of the pump (fC/ps)
+     - 0.1559
+     - 0.1549
+   * - CPU of the bench (minutes)
+     - 8.3
+     - 7.9
+
+The pump's charge per picosecond of offset, which sets the loop gain, moves
+by 0.6%, so the 7.5% drop of the row comes from S as read at the hold node
+0.5 ns after the sample. At ss S moved by +0.7% and the row by +4.2%. Which
+net's load lowers the read S at ff was not isolated.
+
+The failed case is cold_start_n26 at ff. At both loads N = 26 takes band 6
+and TRIM 8 (c_M 813 and 810, Delta 48 and 47). At the doubled load the
+phase lock gave way to FREQ_TRACK at 7.38 and 10.34 µs, each time with
+e = -4, and LOCKED came at 15.6 µs with VCTRL at 0.40 V. The cases were
+rerun at ff on the nominal-load fit with fields of the doubled-load fit
+put in (model with the logic, about 1.5 CPU-minutes each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - cold_start_n26 (µs)
+     - failed cases
+   * - nominal
+     - 5.59
+     - 0
+   * - nominal, doubled tuning table
+     - 9.91
+     - 0
+   * - nominal, doubled detector characteristic
+     - 5.67
+     - 1 (lock_at_e2)
+   * - nominal, doubled low-pass and logic delays
+     - 5.60
+     - 0
+   * - doubled (the sign-off run)
+     - 12.37
+     - 1 (cold_start_n26)
+
+The band table alone, 0.2 to 0.4% slower at VM, takes N = 26 to within
+0.1 µs of its limit, and the detector's characteristic adds the rest.
+Band 6 runs at 6.33 GHz at VM at the doubled load, so 6.5 GHz sits 2.7%
+up its curve. No fix was made, and the three rows stand as misses at the
+doubled load.
