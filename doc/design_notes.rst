@@ -2554,7 +2554,7 @@ and TRIM 8 (c_M 813 and 810, Delta 48 and 47). At the doubled load the
 phase lock gave way to FREQ_TRACK at 7.38 and 10.34 µs, each time with
 e = -4, and LOCKED came at 15.6 µs with VCTRL at 0.40 V. The cases were
 rerun at ff on the nominal-load fit with fields of the doubled-load fit
-put in (model with the logic, about 1.5 CPU-minutes each):
+put in (model with the logic, about 100 s on one core each):
 
 .. list-table::
    :header-rows: 1
