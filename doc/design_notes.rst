@@ -769,7 +769,7 @@ capture off, a ring 10.6 MHz fast (cocotb on the table ring, helper at
 to 2 cycles of FDN (21.6 MHz), and the error swung to -10.9 MHz and back for
 the whole run. e first reads 2 when the phase has moved by between 1 and 2
 counts, so the estimate was biased high by about half a count. The charge is
-now STEP_GAIN (|e| - 1/2) / windows, rounded half up. A development sweep
+now STEP_GAIN (abs(e) - 1/2) / windows, rounded half up. A development sweep
 (cocotb on the table ring, offsets of -300 to +300 MHz at full and 68% helper
 current, not part of the logic bench) then handed over every time, within 854
 cycles of the start of FREQ_TRACK. Rounding down in place of half up took up
