@@ -153,13 +153,15 @@ def local_slope(offset, values, at, period, span=SLOPE_SPAN):
     return float(slope)
 
 
-def cycle_figures(time, data, vdd, oscillator_hz):
+def cycle_figures(time, data, vdd, oscillator_hz, after=0.0):
     """Offset, charge and held sample of every reference cycle of a sweep run.
 
-    Each cycle runs from one sampling instant (SCK falling) for one reference
-    period, and the last cycle is read only if the record reaches its end."""
+    Each cycle runs from one sampling instant (SCK falling after AFTER) for
+    one reference period, and the last cycle is read only if the record
+    reaches its end."""
     time = np.asarray(time, float)
     samples = measure.crossings(time, data["v(sck)"], vdd / 2, "fall")
+    samples = samples[samples > after]
     rises = measure.crossings(time, data["v(osc_s)"], vdd / 2, "rise")
     if samples.size == 0:
         raise DetectorError("SCK never fell, no sampling instant")
@@ -289,7 +291,10 @@ def sweep(header, netlist, folder, vdd, vctrl, trim=SWEEP_TRIM):
                 raise
     try:
         time, data = measure.read_wrdata(folder / out, SIGNALS)
-        _, offsets, charges, held, width, delay = cycle_figures(time, data, vdd, OSC_HZ)
+        # From every node at 0 V, SCK can cross VDD/2 and back within the first
+        # ps at some corners, long before the reference's first edge.
+        _, offsets, charges, held, width, delay = cycle_figures(time, data, vdd, OSC_HZ,
+                                                                after=FIRST_SAMPLE - PERIOD / 4)
     except ValueError as fault:
         raise DetectorError(f"{name}: {fault}") from None
     (folder / out).unlink()

@@ -130,6 +130,20 @@ def test_cycle_figures_known():
     assert delay == pytest.approx(40e-12, abs=2e-12)
 
 
+def test_cycle_figures_skip_a_start_up_sck_edge():
+    offsets = np.array([-20e-12, 0.0, 15e-12])
+    charges = np.array([1e-15, -2e-15, 0.5e-15])
+    time, data = sweep_record(offsets, charges)
+    clean = detector.cycle_figures(time, data, 0.7, 6e9, after=0.25e-9)
+    glitch = (time >= 6e-12) & (time <= 8e-12)
+    data["v(sck)"] = np.where(time < 10e-12, np.where(glitch, 0.7, 0.0), data["v(sck)"])
+    data["v(sck)"][(time >= 10e-12) & (time < 20e-12)] = 0.7
+    found = detector.cycle_figures(time, data, 0.7, 6e9, after=0.25e-9)
+    assert found[0] == pytest.approx(clean[0])
+    assert found[2] == pytest.approx(clean[2])
+    assert detector.cycle_figures(time, data, 0.7, 6e9)[0].size == clean[0].size + 1
+
+
 def test_cycle_figures_missing_edge_fails():
     offsets = np.array([-20e-12, 0.0, 15e-12])
     time, data = sweep_record(offsets, np.zeros(3))
