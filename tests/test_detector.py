@@ -141,7 +141,8 @@ def test_cycle_figures_skip_a_start_up_sck_edge():
     found = detector.cycle_figures(time, data, 0.7, 6e9, after=0.25e-9)
     assert found[0] == pytest.approx(clean[0])
     assert found[2] == pytest.approx(clean[2])
-    assert detector.cycle_figures(time, data, 0.7, 6e9)[0].size == clean[0].size + 1
+    with pytest.raises((detector.DetectorError, ValueError)):
+        detector.cycle_figures(time, data, 0.7, 6e9)
 
 
 def test_cycle_figures_missing_edge_fails():
