@@ -2559,8 +2559,9 @@ shows that from the first true instant at 2.047 ns the refbuf works
 normally: one SCK fall every 4 ns, and PULSE rising about 59 ps after each
 and 1.065 ns wide.
 
-Fix, not applied: the sweep's reading should take SCK falls only from
-about FIRST_SAMPLE less a quarter period. A scratch run of the model bench
+Fix: the sweep's reading takes SCK falls only from FIRST_SAMPLE less a
+quarter period, which no other corner or crossing reaches. Before the fix
+was made, a scratch run of the model bench
 at this crossing with the crossings before 1 ns left out (outside
 signoff, no sign-off figure) printed a least bandwidth of 7.50 MHz, a
 greatest of 8.94 MHz and 1.24 dB of peaking (model), and S x tau of
