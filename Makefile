@@ -8,7 +8,7 @@ SIM     := build/signoff/luazi_clock.sim
 JOBS    ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all lock plots phase-noise model calibrate duty test pytest signoff logic lint wire-double crossings lock-ff-whole dev-loop dev-swap clean
+.PHONY: all lock plots phase-noise model calibrate duty spur mismatch test pytest signoff logic lint wire-double crossings lock-ff-whole dev-loop dev-swap clean
 
 # ---------------------------------------------------------------- main job
 all: lock plots
@@ -37,6 +37,13 @@ calibrate:
 duty:
 	signoff sim $(CONFIG) duty --corner tt
 
+# The spur rows are given at the slow corner.
+spur:
+	signoff sim $(CONFIG) spur --corner ss
+
+mismatch:
+	signoff sim $(CONFIG) mismatch --corner ss
+
 # ---------------------------------------------------------------- tests
 test: pytest signoff
 
@@ -57,7 +64,7 @@ lint:
 
 # ---------------------------------------------------------------- sweeps
 wire-double:
-	signoff run $(CONFIG) -D wire=double --out build/signoff/wire_double
+	signoff run $(CONFIG) -v -j $(JOBS) -D wire=double --out build/signoff/wire_double
 
 # The block benches where one corner's process meets another corner's
 # temperature, supply or passives, one crossing after another. Every
