@@ -2647,5 +2647,63 @@ put in (model with the logic, about 100 s on one core each):
 The band table alone, 0.2 to 0.4% slower at VM, takes N = 26 to within
 0.1 µs of its limit, and the detector's characteristic adds the rest.
 Band 6 runs at 6.33 GHz at VM at the doubled load, so 6.5 GHz sits 2.7%
-up its curve. No fix was made, and the three rows stand as misses at the
-doubled load.
+up its curve. Section 8.3 gives the fix of S x tau, and the cold start
+that it left.
+
+8.3 Sampling edge under the doubled wire load
+---------------------------------------------
+
+The loss of S at ff under the doubled load (section 6.11) follows the
+sharpness of SCK's fall. The SCK predriver was two fins, and its output
+SCKN, which carries the final stage's gates, a pass gate and its wire, was
+the slowest node of the sampling path, so the extra 0.15 fF there slowed
+SCK's fall most where the sampled edge is steepest (ff). The switch then
+closes over a longer part of the edge, and the held value follows the edge
+less. The detector sweep alone at each corner (transistors, scratch runs
+of luazi.detector.sweep on the corner's own decks) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and load
+     - S, two-fin predriver (mV/ps)
+     - S, four-fin predriver (mV/ps)
+     - S x tau referred, four fins (mV)
+   * - tt, nominal
+     - 8.44
+     - 8.96
+     - 12108
+   * - tt, doubled
+     - 8.12
+     - 8.12
+     - 11377
+   * - ss, nominal
+     - 5.69
+     - 5.95
+     - 11943
+   * - ss, doubled
+     - 5.73
+     - 5.68
+     - 11813
+   * - ff, nominal
+     - 11.93
+     - 12.67
+     - 11446
+   * - ff, doubled
+     - 10.65
+     - 11.99
+     - 11206
+
+Fix: the predriver is four fins a side. Every figure of the table lies
+within the row's 10502 to 12328 mV. The doubled-load run of the benches
+that hold refbuf (`signoff sim signoff/luazi_clock.toml mismatch loop spur
+model calibrate -D wire=double`, commit 0b6c409, transistors and model)
+gave S x tau of 11813 mV at ss and 11208 mV at ff.
+
+The calibrate case cold_start_n26 at ff still missed in that run, at
+12.23 us against 10 (model with the logic), with the same two returns from
+PHASE_LOCK to FREQ_TRACK at e = -4. Section 6.11 traces it to the ring's
+band table, 0.2 to 0.4% slower at the doubled load, which leaves 6.5 GHz
+high on band 6, and the case already swings from 5.6 to 9.9 us with that
+table alone. This was the first attempt, and the case stays in
+signoff/pending as a doubled-load miss.
