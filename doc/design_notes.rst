@@ -2700,6 +2700,14 @@ that hold refbuf (`signoff sim signoff/luazi_clock.toml mismatch loop spur
 model calibrate -D wire=double`, commit 0b6c409, transistors and model)
 gave S x tau of 11813 mV at ss and 11208 mV at ff.
 
+The stronger predriver raised S by about 5% at the nominal load, which took
+the crossings' model runs at that commit (transistors) to 11472 mV at ss
+and 0 C, 12281 mV at ss with the ff passives, 11440 mV at ff with the ss
+passives and 12382 mV at ff, 100 C and 0.665 V, over the row's 12328 mV.
+The figures then spanned 11208 to 12382 mV, whose middle lies 3.3% above
+the row's 11415 mV, so RT went from 86 to 83 kOhm to shorten PULSE by
+about as much.
+
 The calibrate case cold_start_n26 at ff still missed in that run, at
 12.23 us against 10 (model with the logic), with the same two returns from
 PHASE_LOCK to FREQ_TRACK at e = -4. Section 6.11 traces it to the ring's
