@@ -5,7 +5,6 @@
 
 import argparse
 import dataclasses
-import resource
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import loop, model, ngspice, osc, presets, trim  # noqa: E402
+from luazi import loop, model, ngspice, osc, presets  # noqa: E402
 from luazi.presets import OSC_RUN, RING_KICK, oscillator_gain  # noqa: E402
 
 WHOLE_RUN   = "lock run, whole transistor deck"
@@ -165,16 +164,8 @@ def main():
         figures["model_against"] = (1 if run == WHOLE_RUN else 2, "1: lock run, 2: settling run")
 
     (folder / "presets.txt").write_text("\n".join(notes) + "\n")
-    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
-    figures["cpu_minutes"] = (cpu / 60, "this bench and its ngspice runs")
-    for name, (value, run) in figures.items():
-        print(f"{name} = {value:.6g}  ({run})")
+    presets.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, osc.OscError, trim.TrimError, ValueError) as failure:
-        print(f"loop bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    presets.run_bench(main, "loop")

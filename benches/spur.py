@@ -5,7 +5,6 @@
 
 import argparse
 import dataclasses
-import resource
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import loop, measure, ngspice, osc, presets, spur, trim  # noqa: E402
+from luazi import loop, measure, ngspice, presets, spur  # noqa: E402
 
 # The loop settles with the ring's rising crossing 27 to 38 ps before the
 # sampling instant, so the run starts there; the residual phase step and the
@@ -130,16 +129,8 @@ def main():
                     "devices": (devices, f"FinFETs drawn, delvtrand at {spur.SIGMA_VT * 1e3:g} mV over root nfin")}
 
     (folder / "presets.txt").write_text("\n".join(notes) + "\n")
-    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = ((own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60,
-                              "this bench and its ngspice runs")
-    for name, (value, run) in figures.items():
-        print(f"{name} = {value:.6g}  ({run})")
+    presets.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (ngspice.SimulationError, osc.OscError, trim.TrimError, ValueError) as failure:
-        print(f"spur bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    presets.run_bench(main, "spur")

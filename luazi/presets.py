@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
+import resource
+import sys
 
 from . import loop, ngspice, osc, trim
 
@@ -100,3 +102,22 @@ def corner_presets(header, netlist, folder, notes):
                 "step_ps": (preset.step * 1e12, OPEN_RUN)}
     taps = {"vl": vl_tap, "vm": vm_tap, "vh": vh_tap}
     return CornerPresets(sweep, taps, kv, preset, frequency, first, figures)
+
+
+# ---------------------------------------------------------------- bench output
+def print_figures(figures):
+    """Each figure as 'name = value  (run)', this process's CPU time with its ngspice runs last."""
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+    figures = dict(figures) | {"cpu_minutes": (cpu / 60, "this bench and its ngspice runs")}
+    for name, (value, run) in figures.items():
+        print(f"{name} = {value:.6g}  ({run})")
+
+
+def run_bench(main, name):
+    """MAIN, with a simulation or measurement failure reported on stderr and exit status 1."""
+    try:
+        main()
+    except (ngspice.SimulationError, osc.OscError, trim.TrimError, ValueError) as failure:
+        print(f"{name} bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
