@@ -2713,5 +2713,23 @@ The calibrate case cold_start_n26 at ff still missed in that run, at
 PHASE_LOCK to FREQ_TRACK at e = -4. Section 6.11 traces it to the ring's
 band table, 0.2 to 0.4% slower at the doubled load, which leaves 6.5 GHz
 high on band 6, and the case already swings from 5.6 to 9.9 us with that
-table alone. This was the first attempt, and the case stays in
-signoff/pending as a doubled-load miss.
+table alone. After RT went to 83 kOhm the doubled-load run of the same benches (commit
+814add5) gave S x tau of 11022, 11444 and 10856 mV at tt, ss and ff, and the
+case took 13.33 us. No change has yet been aimed at this case, and it stays
+in signoff/pending as a doubled-load miss with these figures.
+
+8.4 The burst case at ff after the sampling-edge fix
+----------------------------------------------------
+
+The clean-clone CI run of commit 5ce426e, the first with the four-fin SCK
+predriver and RT of 83 kOhm, failed one calibrate case at ff (model with
+the logic): lock_at_e2. Its burst, given once the detector has pulled in,
+moved e by 2 as it should, but control went back from PHASE_LOCK to
+FREQ_TRACK at 6.41 us and locked again at e = 0 by 11.68 us, so the case
+read "e moved by 0, not 2". The case passed at ff in every run before the
+fix, and passes at tt and ss in this one. Section 6.11 found it failing
+at ff with the doubled load's detector characteristic alone, so the case
+at ff turns on the detector's shape at the moment of the burst, and it
+failed here with the characteristic of the new SCK edge. The cause within
+the logic's PHASE_LOCK handling was not isolated. The row stays in
+signoff/pending with this case until it is.
