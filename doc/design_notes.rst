@@ -2733,3 +2733,15 @@ at ff turns on the detector's shape at the moment of the burst, and it
 failed here with the characteristic of the new SCK edge. The cause within
 the logic's PHASE_LOCK handling was not isolated. The row stays in
 signoff/pending with this case until it is.
+
+8.5 A stopped output in the duty bench
+--------------------------------------
+
+In the clean-clone CI run of 5ce426e the planted fault that swaps the duty
+integrator's inputs stopped CLKOUT at ss altogether, and the duty bench
+stopped with "duty needs at least 3 whole cycles", an error that signoff's
+faults check does not count as a catch (it had given 25% at tt). A clock
+that has stopped has a duty all the same, so the bench now gives 0% or 100%
+when the stub's end stays on one side of VDD/2 over its last two windows,
+and the row fails on that figure. Its unit test of a stuck clock, which
+expected an error, now expects 100% (and 0% for a clock stuck low).

@@ -119,6 +119,23 @@ def next_point(band, vctrl, frequency, target, gain=GAIN_PER_VOLT, span=VCTRL_RA
 
 # ---------------------------------------------------------------- duty
 
+def stuck_duty(time, clock, vdd, start, end):
+    """0 or 100 (%) when CLOCK stays on one side of VDD/2 from START to END, else None.
+
+    A clock that has stopped has a duty all the same, and the row must see
+    it fail rather than the bench stop."""
+    time, clock = np.asarray(time, float), np.asarray(clock, float)
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(clock[inside])):
+        raise DutyError("no clock samples in the last two windows")
+    high = clock[inside] >= vdd / 2
+    if high.all():
+        return 100.0
+    if not high.any():
+        return 0.0
+    return None
+
+
 def settled_duty(time, clock, vdd, window=WINDOW, tolerance=SETTLE_TOLERANCE):
     """Duty (%) over the last WINDOW, and its move from the window before.
 
@@ -127,6 +144,9 @@ def settled_duty(time, clock, vdd, window=WINDOW, tolerance=SETTLE_TOLERANCE):
     end = float(time[-1])
     if end - 2 * window < time[0]:
         raise DutyError(f"the run of {end - time[0]:.3g} s is shorter than two windows")
+    stuck = stuck_duty(time, clock, vdd, end - 2 * window, end)
+    if stuck is not None:
+        return stuck, 0.0
     last = measure.duty(time, clock, vdd / 2, end - window, end)
     before = measure.duty(time, clock, vdd / 2, end - 2 * window, end - window)
     drift = last - before

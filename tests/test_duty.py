@@ -94,17 +94,26 @@ def test_settled_duty_fails_on_a_short_run():
         duty.settled_duty(time, value, VDD)
 
 
-def test_settled_duty_fails_on_a_stuck_clock():
-    time = np.arange(0.0, 20e-9, 0.5 * PS)
-    with pytest.raises(ValueError):
-        duty.settled_duty(time, np.full_like(time, VDD), VDD)
-
-
 def test_settled_duty_fails_on_nan():
     time, value = run_of(0.5)
     value[len(value) // 2] = np.nan
     with pytest.raises(ValueError):
         duty.settled_duty(time, value, VDD)
+
+
+@pytest.mark.parametrize("level, expected", [(0.68, 100.0), (0.01, 0.0)])
+def test_settled_duty_of_a_stopped_clock(level, expected):
+    time = np.arange(0.0, 20e-9, 1 * PS)
+    value, drift = duty.settled_duty(time, np.full_like(time, level), VDD)
+    assert (value, drift) == (expected, 0.0)
+
+
+def test_stuck_duty_none_while_the_clock_runs():
+    time = np.arange(0.0, 20e-9, 1 * PS)
+    clock = np.where(np.sin(2 * np.pi * 6e9 * time) > 0, VDD, 0.0)
+    assert duty.stuck_duty(time, clock, VDD, 10e-9, 20e-9) is None
+    with pytest.raises(duty.DutyError):
+        duty.stuck_duty(time, clock, VDD, 30e-9, 40e-9)
 
 
 # ---------------------------------------------------------------- trim node
