@@ -2742,6 +2742,6 @@ integrator's inputs stopped CLKOUT at ss altogether, and the duty bench
 stopped with "duty needs at least 3 whole cycles", an error that signoff's
 faults check does not count as a catch (it had given 25% at tt). A clock
 that has stopped has a duty all the same, so the bench now gives 0% or 100%
-when the stub's end stays on one side of VDD/2 over its last two windows,
+when the stub's end stays on one side of VDD/2 over its last window,
 and the row fails on that figure. Its unit test of a stuck clock, which
 expected an error, now expects 100% (and 0% for a clock stuck low).

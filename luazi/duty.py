@@ -144,7 +144,7 @@ def settled_duty(time, clock, vdd, window=WINDOW, tolerance=SETTLE_TOLERANCE):
     end = float(time[-1])
     if end - 2 * window < time[0]:
         raise DutyError(f"the run of {end - time[0]:.3g} s is shorter than two windows")
-    stuck = stuck_duty(time, clock, vdd, end - 2 * window, end)
+    stuck = stuck_duty(time, clock, vdd, end - window, end)
     if stuck is not None:
         return stuck, 0.0
     last = measure.duty(time, clock, vdd / 2, end - window, end)
