@@ -2745,3 +2745,27 @@ that has stopped has a duty all the same, so the bench now gives 0% or 100%
 when the stub's end stays on one side of VDD/2 over its last window,
 and the row fails on that figure. Its unit test of a stuck clock, which
 expected an error, now expects 100% (and 0% for a clock stuck low).
+
+6.12 CI's budget, fourth attempt
+--------------------------------
+
+The lock run was cut to 450 ns (section 6.7). The spur and mismatch benches,
+the two circuit faults and the crossing row came in the same change. The
+clean-clone run of commit 5ce426e (.ci/run on 8 cores with an empty HOME)
+printed a wall time of 4105 s (68 minutes) and 290.1 core-minutes, and
+ended SIGNOFF FAIL on the calibrate case of section 8.4 and the duty fault
+of section 8.5. The benches' own CPU figures: mismatch 50.7 minutes,
+loop 29.5, 31.0 and 34.9 at tt, ss and ff (presets, lock or settling run,
+tenfold run and the model's fit together), calibrate 7.5, 7.5 and 10.5
+(fit and cases), model 10.3, 5.5 and 10.6 and 5.5 at the crossing row, osc
+5.2 to 8.7 a temperature run, spur 6.9, duty 2.5 to 3.2. The faults check reran the
+model bench at the three corners and the duty bench at the three corners.
+The mismatch bench alone takes 50 minutes on one core, so it sets the wall
+time as well. The lock runs alone were not timed apart from their benches;
+each loop bench took about 30 minutes in all.
+
+The budget is missed after four recorded attempts. This attempt saved
+about 12 CPU-minutes on the lock runs, and the parts added with it cost
+about 75 (mismatch 51, spur 7, faults about 25, crossing row 6). On a
+2-core machine 290 core-minutes are about 145 minutes, over CI's hard limit
+of 120.

@@ -156,11 +156,12 @@ listed in signoff/pending.
        points its rows use. No more jobs than cores.
      - .ci/run prints its wall time and summed CPU time against 40 minutes
        and 180 core-minutes. lock_typical and lock_every_corner stay met.
-       Not met after three recorded attempts: the clean-clone runs took 47,
-       57 and 50 minutes and about 229, 232.9 and 235.5 core-minutes, and
-       the last one's lock runs 34.1, 33.6 and 27.7 CPU-minutes, against
-       25.9, 26.8 and 21.7 an hour before (listed in signoff/pending as
-       ci_budget and lock_run_time; design notes, section 6.10).
+       Not met after four recorded attempts: the clean-clone runs took 47,
+       57, 50 and 68 minutes and about 229, 232.9, 235.5 and 290.1
+       core-minutes, the last with the spur and mismatch benches and two
+       faults added, and its loop benches about 30 CPU-minutes each with
+       their presets and fits (listed in signoff/pending as ci_budget and
+       lock_run_time; design notes, sections 6.10 and 6.12).
    * - 14
      - The output duty rests on a one-fin P:N skew in the output buffer's
        first stage. It follows corner and frequency (49.7, 54.5 and 46.1% at
