@@ -31,8 +31,10 @@ The table below gives every row built so far at the three corners. The
 nominal figures come from CI's `signoff run signoff/luazi_clock.toml` in a
 clean clone of commit 5ce426e with an empty HOME on 8 cores. That run ended
 SIGNOFF FAIL on one calibrate case at ff that had passed before (lock_at_e2,
-design notes, section 8.4), and commit a751387 lists that case in signoff/pending with no
-other change to circuits, benches or configuration. {CI2} Beside each corner
+design notes, section 8.4), and commit b9fa431 lists that case in signoff/pending and has the duty
+bench read a stopped output as 0% or 100% (design notes, section 8.5), with
+no change to circuits. A clean-clone CI run of b9fa431 was still running when this table
+was written, so its verdict is not given here. Beside each corner
 stands the same row with 0.30 fF in place of 0.15 fF on every local net.
 Those figures come from `signoff sim ... -D wire=double` at commit 814add5,
 which has the circuits of 5ce426e, for the benches that hold refbuf (model,
@@ -190,4 +192,16 @@ in doc/design_review.rst, the logic in doc/logic.rst, the margins in
 doc/wire_loads.rst, and the failures met during the design, with cause and
 fix, in doc/design_notes.rst.
 
-{CI_BUDGET}
+CI (.ci/run) printed a wall time of 4105 s (68 minutes) on this 8-core
+machine in the clean-clone run of 5ce426e, against an aim of 30 and a
+budget of 40, and 290.1 core-minutes summed over every job against a budget
+of 180, over both. The mismatch bench alone took 50.7 CPU-minutes on one
+core and set the wall time, the loop benches 29.5, 31.0 and 34.9 minutes at
+tt, ss and ff, calibrate 7.5, 7.5 and 10.5, model 10.3, 5.5 and 10.6 (and
+5.5 at the crossing row), osc 5.2 to 8.7 a temperature run, spur 6.9, duty
+2.5 to 3.2, and the faults check reran the model and duty benches at the
+three corners. On a 2-core machine that is about 145 minutes, over CI's
+hard limit of 120. The budget is missed after four recorded attempts (47
+minutes and about 229 CPU-minutes, then 57 and 232.9, then 50 and 235.5,
+then 68 and 290.1), and stays in signoff/pending with those figures
+(design notes, sections 6.10 and 6.12).
