@@ -2730,9 +2730,20 @@ read "e moved by 0, not 2". The case passed at ff in every run before the
 fix, and passes at tt and ss in this one. Section 6.11 found it failing
 at ff with the doubled load's detector characteristic alone, so the case
 at ff turns on the detector's shape at the moment of the burst, and it
-failed here with the characteristic of the new SCK edge. The cause within
-the logic's PHASE_LOCK handling was not isolated. The row stays in
-signoff/pending with this case until it is.
+failed here with the characteristic of the new SCK edge.
+
+Cause, from that run's trace and lock_detect.sv: until LOCKED, lock_detect
+judges a loss from e_lock, the count at hand-over, and LOSS_LIMIT is 3. At
+ff the hand-over came at e = -1 (PHASE_LOCK at 5.896 us), and the detector
+then pulled the loop in to e = 0, where the burst found it. The burst's
+two counts put e at 2, three counts from the hand-over value, which reads
+as a loss. At tt the hand-over came at e = 0 and the same burst left a
+distance of 2. So the sampling-edge fix only moved the hand-over by one
+window count; the fault is the logic's. A fix would take e_lock afresh
+once the count first holds steady after hand-over, but the loss-of-lock
+and dead-detector cases rest on the same rule, and no run was left to
+check them here. The row stays in signoff/pending with this case until
+that fix is made and run.
 
 8.5 A stopped output in the duty bench
 --------------------------------------
