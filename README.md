@@ -85,9 +85,10 @@ The table is made by scripts/results_table.py from those runs' values.csv files.
 | latches after Yosys synthesis, the project's own row | 0 | 0 | 0 | – | – | – | – | logic, RTL |
 
 The bring-up code and the logic's flow are not built, and their rows stand
-in signoff/pending. The calibrate case lock_at_e2 fails at ff since the
-sampling-edge fix of design notes section 8.3 (design notes, section 8.4),
-and the calibration row is listed there too.
+in signoff/pending. The calibrate case lock_at_e2 fails at ff, because
+the logic's lock detection judges a loss from the count at hand-over, which
+came one count off after the sampling-edge fix of design notes section 8.3
+(design notes, section 8.4), and the calibration row is listed there too.
 
 The reference spur is judged as the specification gives it, from the ripple
 on VCTRL at 250 MHz times the ring's gain at the lock point, in the whole
