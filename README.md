@@ -30,11 +30,13 @@ detector's capture range before it hands over.
 The table below gives every row built so far at the three corners. The
 nominal figures come from CI's `signoff run signoff/luazi_clock.toml` in a
 clean clone of commit 5ce426e with an empty HOME on 8 cores. That run ended
-SIGNOFF FAIL on one calibrate case at ff that had passed before (lock_at_e2,
-design notes, section 8.4), and commit b9fa431 lists that case in signoff/pending and has the duty
-bench read a stopped output as 0% or 100% (design notes, section 8.5), with
-no change to circuits. A clean-clone CI run of b9fa431 was still running when this table
-was written, so its verdict is not given here. Beside each corner
+SIGNOFF FAIL on two items: one calibrate case at ff that had passed before
+(lock_at_e2, design notes, section 8.4), and the planted duty fault, whose
+stopped output made the duty bench exit with an error instead of failing
+the row (design notes, section 8.5). Commit b9fa431 lists that case in
+signoff/pending and has the duty bench read a stopped output as 0% or 100%,
+with no change to circuits. A clean-clone CI run of b9fa431 was still
+running when this table was written, so its verdict is not given here. Beside each corner
 stands the same row with 0.30 fF in place of 0.15 fF on every local net.
 Those figures come from `signoff sim ... -D wire=double` at commit 814add5,
 which has the circuits of 5ce426e, for the benches that hold refbuf (model,
