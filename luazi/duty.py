@@ -127,7 +127,7 @@ def stuck_duty(time, clock, vdd, start, end):
     time, clock = np.asarray(time, float), np.asarray(clock, float)
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(clock[inside])):
-        raise DutyError("no clock samples in the last two windows")
+        raise DutyError("no clock samples in the window")
     high = clock[inside] >= vdd / 2
     if high.all():
         return 100.0
