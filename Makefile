@@ -6,30 +6,58 @@ CONFIG  := signoff/luazi_clock.toml
 PYTHON  ?= python3
 SIM     := build/signoff/luazi_clock.sim
 JOBS    ?= $(shell nproc)
+PLOTS   := build/plots
+COMMIT  := $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo unknown)
 export TMPDIR := /tmp
 
-.PHONY: all lock plots phase-noise model calibrate duty spur mismatch test pytest signoff logic lint wire-double crossings lock-ff-whole dev-loop dev-swap clean
+# The mismatch bench runs its seeds in WORKERS processes, and signoff then
+# starts that many fewer jobs less one, so that no more than JOBS run at once.
+WORKERS      ?= $(shell w=$$(( $(JOBS) * 3 / 8 )); [ $$w -ge 1 ] || w=1; echo $$w)
+SIGNOFF_JOBS := $(shell echo $$(( $(JOBS) - $(WORKERS) + 1 )))
+export LUAZI_WORKERS := $(WORKERS)
+
+.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch test pytest signoff logic lint wire-double crossings lock-ff-whole dev-loop dev-swap clean
 
 # ---------------------------------------------------------------- main job
-all: lock plots
+# The lock run and the tuning curves at tt, drawn under build/plots. The
+# committed plots in doc/ change only through make doc-plots.
+all:
+	signoff sim $(CONFIG) loop osc_curves --corner tt -j 2 --out $(SIM).main
+	$(MAKE) plots RUNS=$(SIM).main
 
 lock:
 	signoff sim $(CONFIG) loop --corner tt
 
+curves:
+	signoff sim $(CONFIG) osc_curves --corner tt --out $(SIM).osc_curves
+
+RUNS ?= $(SIM).main
+
 plots:
-	signoff sim $(CONFIG) osc --corner tt
-	$(PYTHON) scripts/plot_tuning.py --title "Tuning curves, tt at 0 C (transistors, osc bench)" \
-	    $(SIM).osc/spec/osc/tt_temp_0/tuning.csv doc/tuning_tt.png
-	$(PYTHON) scripts/plot_lock.py $(SIM).loop/spec/loop/tt/phase_error.csv doc/lock_tt.png
+	mkdir -p $(PLOTS)
+	$(PYTHON) scripts/plot_tuning.py $(RUNS)/spec/osc_curves/tt/tuning.csv $(PLOTS)/tuning_tt.png \
+	    --title "Ring tuning at tt, 25 C (transistors)" \
+	    --run "osc_curves bench, tt, commit $(COMMIT)"
+	$(PYTHON) scripts/plot_lock.py $(RUNS)/spec/loop/tt/phase_error.csv $(PLOTS)/lock_tt.png \
+	    --title "Lock from preset codes, whole transistor loop, tt" \
+	    --run "loop bench, tt, N = 24, commit $(COMMIT)"
 
 # The random jitter estimate runs inside the model bench at tt.
 model:
 	signoff sim $(CONFIG) model --corner tt
 
-phase-noise: model
-	$(PYTHON) scripts/plot_phase_noise.py $(SIM).model/spec/model/tt/jitter/phase_noise.csv \
-	    doc/phase_noise_tt.png --title "Phase noise at 6.0 GHz by source, tt (transistors, estimate)" \
-	    --run "Made from the model bench at tt (signoff sim)"
+# The committed plots, each redrawn from the run its caption names.
+doc-plots:
+	signoff sim $(CONFIG) loop osc_curves model --corner tt -j 3 --out $(SIM).doc
+	$(PYTHON) scripts/plot_tuning.py $(SIM).doc/spec/osc_curves/tt/tuning.csv doc/tuning_tt.png \
+	    --title "Ring tuning at tt, 25 C (transistors)" \
+	    --run "osc_curves bench, tt, commit $(COMMIT)"
+	$(PYTHON) scripts/plot_lock.py $(SIM).doc/spec/loop/tt/phase_error.csv doc/lock_tt.png \
+	    --title "Lock from preset codes, whole transistor loop, tt" \
+	    --run "loop bench, tt, N = 24, commit $(COMMIT)"
+	$(PYTHON) scripts/plot_phase_noise.py $(SIM).doc/spec/model/tt/jitter/phase_noise.csv \
+	    doc/phase_noise_tt.png --title "Phase noise at 6.0 GHz by source, tt (estimate)" \
+	    --run "model bench, tt, N = 24, commit $(COMMIT)"
 
 calibrate:
 	signoff sim $(CONFIG) calibrate --corner tt
@@ -42,7 +70,7 @@ spur:
 	signoff sim $(CONFIG) spur --corner ss
 
 mismatch:
-	signoff sim $(CONFIG) mismatch --corner ss
+	signoff sim $(CONFIG) mismatch --corner ss -j $(WORKERS)
 
 # ---------------------------------------------------------------- tests
 test: pytest signoff
@@ -50,10 +78,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# No more jobs than cores. -v prints every item, so that none is left only
-# in report.json.
+# -v prints every item, so that none is left only in report.json.
 signoff:
-	signoff run -v -j $(JOBS) $(CONFIG)
+	signoff run -v -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # ---------------------------------------------------------------- logic
 logic:

@@ -3,6 +3,7 @@
 # osc.py  oscillator bench, band ends and prescaler range
 # ----------------------------------------------------------------------
 
+import argparse
 import csv
 import resource
 import sys
@@ -19,6 +20,9 @@ MIDDLE     = 0.325
 HIGH       = 0.50
 WINDOW_GHZ = (5.0, 7.0)
 CENTRE_GHZ = 6.0
+
+# The plotted curves span the pump's compliance range in four equal steps.
+CURVE_VCTRL = (0.15, 0.2375, 0.325, 0.4125, 0.50)
 
 
 def high_end(sweep, band):
@@ -46,10 +50,43 @@ def window_bands(sweep):
     return inside
 
 
+def write_table(path, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl", "f_ghz", "prescaler_ok"])
+        for band, v in sorted(table):
+            frequency, ok = table[(band, v)]
+            writer.writerow([band, f"{v:.4f}", f"{frequency / 1e9:.4f}", "" if ok is None else int(ok)])
+
+
+def cpu_minutes():
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
+
+
+def curves(sweep, folder):
+    """Every band at every CURVE_VCTRL point, frequency only, fastest first, for the tuning plot."""
+    for band in reversed(BANDS):
+        for vctrl in reversed(CURVE_VCTRL):
+            sweep.frequency(band, vctrl)
+    write_table(folder / "tuning.csv", sweep.results)
+    print(f"curve_points = {len(sweep.results)}")
+    print(f"f_low_curves_ghz = {min(f for f, _ in sweep.results.values()) / 1e9:.4f}")
+    print(f"f_high_curves_ghz = {max(f for f, _ in sweep.results.values()) / 1e9:.4f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description="oscillator bench of luazi-clock at the corner of the environment")
+    parser.add_argument("--curves", action="store_true",
+                        help="every band over the compliance range, for the tuning plot; no row reads it")
+    args = parser.parse_args()
     started = time.time()
     header, netlist, folder, vdd = osc.corner_from_environment()
     sweep = osc.Sweep(header, netlist, folder / "osc", vdd)
+    if args.curves:
+        curves(sweep, folder)
+        return
 
     # ---------------------------------------------------------------- fastest point of every band
     # f rises with VCTRL, so each band's fastest point is at the top of the
@@ -72,12 +109,7 @@ def main():
     table = {point: result for point, result in sweep.results.items()}
     centre_vctrl = min((LOW, MIDDLE, HIGH), key=lambda v: abs(table[(centre, v)][0] / 1e9 - CENTRE_GHZ))
 
-    with open(folder / "tuning.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "vctrl", "f_ghz", "prescaler_ok"])
-        for band, v in sorted(table):
-            frequency, ok = table[(band, v)]
-            writer.writerow([band, f"{v:.3f}", f"{frequency / 1e9:.4f}", "" if ok is None else int(ok)])
+    write_table(folder / "tuning.csv", table)
 
     failing = sorted(band for band in BANDS if not table[(band, HIGH)][1])
     overlap = osc.least_overlap({band: ranges[band] for band in inside}, *WINDOW_GHZ)
@@ -94,8 +126,7 @@ def main():
     print(f"oscillator_runs = {len(table)}")
     print(f"reruns_at_half_step = {len(osc.RERUNS)}")
     print(f"run_seconds = {time.time() - started:.0f}")
-    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     if failing:
         print("prescaler miss at bands " + " ".join(str(b) for b in failing), file=sys.stderr)
 

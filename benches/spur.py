@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import dataclasses
+import os
 import sys
 from pathlib import Path
 
@@ -22,6 +24,10 @@ SETTLE_CYCLES   = 8
 WINDOW_CYCLES   = 4
 RUN_TIMEOUT     = 20 * 60
 SEEDS           = tuple(range(1, 11))
+
+# Seeds run side by side in this many processes. CI sets it and lowers
+# signoff's own job count to match, so that no more than nproc run at once.
+WORKERS = "LUAZI_WORKERS"
 
 SIGNALS = loop.SIGNALS + loop.FILTER_SIGNALS
 SPUR_RUN = "spur run, whole transistor deck started in lock"
@@ -72,8 +78,9 @@ def spur_run(header, netlist, folder, preset, first, kv, name="spur"):
     return figures
 
 
-def seed_run(header, netlist, folder, nominal, kv, seed, notes):
+def seed_run(header, netlist, folder, nominal, kv, seed):
     """One mismatch draw: its own netlist, its own C1 preset, then the spur run."""
+    notes = []
     folder = Path(folder) / f"seed{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     text, rows = spur.mismatch_netlist(Path(netlist).read_text(), seed)
@@ -84,7 +91,24 @@ def seed_run(header, netlist, folder, nominal, kv, seed, notes):
     vctrl, frequency, first, found = loop.find_lock_point(header, drawn, folder, nominal, kv, presets.RING_KICK,
                                                           notes, name=f"seed{seed:02d}_open")
     preset = dataclasses.replace(nominal, vctrl=vctrl)
-    return spur_run(header, drawn, folder, preset, first, kv), vctrl, found[0][1], len(rows)
+    return spur_run(header, drawn, folder, preset, first, kv), vctrl, found[0][1], len(rows), notes
+
+
+def worker_count(environment=os.environ, seeds=SEEDS):
+    """Processes for the seed runs, from the environment, 1 when unset."""
+    text = environment.get(WORKERS, "1").strip()
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"{WORKERS} must be a whole number of 1 or more, not {text!r}")
+    return min(int(text), len(seeds))
+
+
+def seed_runs(header, netlist, folder, nominal, kv, workers, seeds=SEEDS):
+    """Every seed's result in seed order, run in WORKERS processes."""
+    if workers == 1:
+        return [seed_run(header, netlist, folder, nominal, kv, seed) for seed in seeds]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(seed_run, header, netlist, folder, nominal, kv, seed) for seed in seeds]
+        return [job.result() for job in jobs]
 
 
 # ---------------------------------------------------------------- bench
@@ -109,9 +133,10 @@ def main():
                     "phase_motion_ps": (result.motion_ps, SPUR_RUN), "duty_pct": (result.duty_pct, SPUR_RUN)}
     else:
         rows = []
-        for seed in SEEDS:
-            result, vctrl, f_nominal, devices = seed_run(header, netlist, folder, preset, kv, seed, notes)
+        results = seed_runs(header, netlist, folder, preset, kv, worker_count())
+        for seed, (result, vctrl, f_nominal, devices, seed_notes) in zip(SEEDS, results):
             rows.append((seed, result, vctrl, f_nominal))
+            notes += seed_notes
             run = f"seed {seed}, {SPUR_RUN}"
             figures |= {f"spur_seed{seed}_dbc": (result.control_dbc, run),
                         f"edge_spur_seed{seed}_dbc": (result.edge_dbc, run),
