@@ -14,6 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from margins import DEFAULT_CONFIG, MarginsError, load_rows, read_run  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+MET     = "✓"
+MISSED  = "✗"
 
 # row, description, limit as printed, bench and source, decimals
 ROWS = [
@@ -87,12 +89,13 @@ def cell(row, run, corner, decimals):
     found = [value for (name, (where, _)), (value, _) in run.figures.items()
              if name == row.name and where == corner]
     if not found:
-        return "no figure"
+        return f"no figure {MISSED}"
     numbers = [value for value in found if value is not None]
     if not numbers:
-        return "no value"
+        return f"no value {MISSED}"
     worst = min(numbers, key=row.margin)
-    return f"{worst:.{decimals}f}".replace("-", "−")
+    mark = MET if row.margin(worst) >= 0 else MISSED
+    return f"{worst:.{decimals}f} {mark}".replace("-", "−")
 
 
 def table(rows, nominal, doubled=None):
