@@ -153,6 +153,134 @@ def test_ladder_taps_garbled_fail(tmp_path, printed, monkeypatch):
         loop.ladder_taps("h.sp", "n.sp", tmp_path / "run")
 
 
+# ---------------------------------------------------------------- lock-point search
+class OpenLoopRing:
+    """Open-loop runs answered from a tuning curve, each recorded as (name, vctrl, model)."""
+
+    def __init__(self, curve, first=lambda vctrl: -30e-12 + 1e-9 * (vctrl - 0.3)):
+        self.curve, self.first, self.runs = curve, first, []
+
+    def __call__(self, header, netlist, folder, preset, ring_kick, name, model=None):
+        self.runs.append((name, preset.vctrl, model))
+        return self.curve(preset.vctrl), self.first(preset.vctrl)
+
+    @property
+    def vctrls(self):
+        return [vctrl for _, vctrl, _ in self.runs]
+
+
+def search(monkeypatch, ring, start, kv=8e9, model=None):
+    monkeypatch.setattr(loop, "open_loop", ring)
+    log = []
+    found = loop.find_lock_point("h.sp", "n.sp", "run", loop.Preset(band=10, trim=7, vctrl=start), kv,
+                                 {"tap1": 0.0}, log, model=model)
+    return found, log
+
+
+@pytest.mark.parametrize("start, second", [(0.30, 0.315), (0.36, 0.345)])
+def test_lock_point_secant_on_a_linear_ring(monkeypatch, start, second):
+    # 4 GHz/V through 6 GHz at 0.33 V against a guess of 8 GHz/V: the first
+    # step goes half way, and the secant then lands on 0.33 V
+    ring = OpenLoopRing(lambda v: 6e9 + 4e9 * (v - 0.33))
+    (vctrl, frequency, first, found), log = search(monkeypatch, ring, start)
+    assert ring.vctrls == pytest.approx([start, second, 0.33], abs=1e-9)
+    assert [name for name, _, _ in ring.runs] == ["open0", "open1", "open2"]
+    assert vctrl == pytest.approx(0.33, abs=1e-9)
+    assert frequency == pytest.approx(6e9, abs=1e3)
+    assert first == pytest.approx(-30e-12 + 1e-9 * 0.03, abs=1e-15)
+    assert [v for v, _, _ in found] == pytest.approx(ring.vctrls)
+    assert len(log) == 3
+
+
+@pytest.mark.parametrize("start, vctrls", [
+    (0.28, [0.28, 0.33, 0.33 - 1 / 220, 0.32]),
+    (0.36, [0.36, 0.31, 0.31 + 1 / 220, 0.32]),
+])
+def test_lock_point_secant_uses_the_last_two_runs(monkeypatch, start, vctrls):
+    # 8 GHz/V below 0.30 V and 2 GHz/V above it, mirrored about 0.32 V for
+    # the start from above; only the last two runs give the 2 GHz/V slope
+    def kinked(v):
+        return 6e9 + 2e9 * (v - 0.32) + 6e9 * min(v - 0.30, 0.0)
+
+    def mirrored(v):
+        return 6e9 + 2e9 * (v - 0.32) + 6e9 * max(v - 0.34, 0.0)
+
+    ring = OpenLoopRing(kinked if start < 0.32 else mirrored)
+    (vctrl, frequency, _, _), _ = search(monkeypatch, ring, start, kv=4e9)
+    assert ring.vctrls == pytest.approx(vctrls, abs=1e-9)
+    assert vctrl == pytest.approx(0.32, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_point_tolerance_is_strict(monkeypatch, sign):
+    # exactly 0.5 MHz off is outside; just inside it is taken at once
+    ring = OpenLoopRing(lambda v: 6e9 + sign * 0.5e6 + 4e9 * (v - 0.33))
+    search(monkeypatch, ring, 0.33)
+    assert len(ring.runs) > 1
+    assert ring.vctrls[1] == pytest.approx(0.33 - sign * 0.5e6 / 8e9, abs=1e-12)
+    inside = OpenLoopRing(lambda v: 6e9 + sign * 0.499e6 + 4e9 * (v - 0.33))
+    (vctrl, frequency, _, _), _ = search(monkeypatch, inside, 0.33)
+    assert inside.vctrls == [0.33]
+    assert frequency == 6e9 + sign * 0.499e6
+
+
+def scripted(frequencies):
+    """A ring that answers each run with the next frequency of a list, whatever VCTRL."""
+    answers = iter(frequencies)
+    return OpenLoopRing(lambda v: next(answers))
+
+
+def test_lock_point_takes_its_fifth_run(monkeypatch):
+    ring = scripted([5.90e9, 5.95e9, 5.97e9, 5.99e9, 6.0e9, 6.0e9])
+    (vctrl, frequency, _, found), _ = search(monkeypatch, ring, 0.30, kv=4e9)
+    assert len(ring.runs) == 5
+    assert vctrl == ring.vctrls[-1] and frequency == 6.0e9
+    assert ring.vctrls[:2] == pytest.approx([0.30, 0.325], abs=1e-12)
+
+
+def test_lock_point_gives_up_after_five_runs(monkeypatch):
+    ring = scripted([5.90e9, 5.95e9, 5.97e9, 5.99e9, 5.995e9, 6.0e9])
+    with pytest.raises(ngspice.SimulationError, match="no C1 preset"):
+        search(monkeypatch, ring, 0.30, kv=4e9)
+    assert len(ring.runs) == 5
+
+
+@pytest.mark.parametrize("frequencies, kv", [
+    ([5.9e9, 5.9e9], 4e9),
+    ([5.9e9, 5.8e9], 4e9),
+    ([6.1e9, 6.2e9], 4e9),
+    ([5.9e9], 0.0),
+    ([5.9e9], -4e9),
+])
+def test_lock_point_refuses_a_ring_that_does_not_rise(monkeypatch, frequencies, kv):
+    ring = scripted(frequencies)
+    with pytest.raises(ngspice.SimulationError, match="does not rise"):
+        search(monkeypatch, ring, 0.30, kv=kv)
+    assert len(ring.runs) == len(frequencies)
+
+
+@pytest.mark.parametrize("frequency, kv", [(float("nan"), 4e9), (5.9e9, float("nan"))])
+def test_lock_point_garbled_run_or_gain_fails(monkeypatch, frequency, kv):
+    ring = OpenLoopRing(lambda v: frequency if v == 0.30 else 5.9e9 + 4e9 * (v - 0.30))
+    with pytest.raises(ngspice.SimulationError):
+        search(monkeypatch, ring, 0.30, kv=kv)
+
+
+def test_lock_point_passes_a_step_failure_on(monkeypatch):
+    def stopped(*args, **kwargs):
+        raise ngspice.StepFailure("timestep too small")
+
+    with pytest.raises(ngspice.StepFailure):
+        search(monkeypatch, stopped, 0.30)
+
+
+def test_lock_point_hands_the_model_to_every_run(monkeypatch):
+    ring = OpenLoopRing(lambda v: 6e9 + 4e9 * (v - 0.33))
+    model = loop.RingModel(frequency=6e9, vctrl=0.33, gain=4e9, step=3e-12)
+    search(monkeypatch, ring, 0.30, model=model)
+    assert [run[2] for run in ring.runs] == [model] * 3
+
+
 # ---------------------------------------------------------------- open-loop figures
 def square(time, period, delay, vdd=0.7, edge=10e-12):
     phase = np.mod(time - delay, period)
@@ -225,20 +353,28 @@ def test_figures_of_a_lock_one_harmonic_high(tmp_path):
 
 
 # ---------------------------------------------------------------- tenfold run
-def write_tenfold_record(path, osc_hz=6e9, late=-20e-12, c1_rate=0.0, extra_cycle=None, stop=48e-9, step=5e-12):
-    """Eleven sampling instants, the ring LATE after each, and C1 moving at C1_RATE (V/s).
+def write_tenfold_record(path, osc_hz=6e9, late=-20e-12, c1_rate=0.0, extra_cycles=(), missing_cycles=(),
+                         c1_until=None, stop=48e-9, step=5e-12):
+    """Eleven sampling instants, the ring LATE after each, and C1 moving at C1_RATE (V/s) until C1_UNTIL.
 
-    EXTRA_CYCLE puts one more short pulse in the ring's low half of that cycle."""
+    The ring's rising crossing of cycle m lies at 4.03 ns + m / OSC_HZ when
+    LATE is -20 ps, and reference interval j (from 6.05 ns + j 4 ns) holds
+    cycles 12 + 24 j to 35 + 24 j. EXTRA_CYCLES put one more short pulse in
+    the ring's low half of those cycles, and MISSING_CYCLES hold the ring
+    high across those cycles' rising crossings."""
     time = np.arange(0, stop, step)
     sample_delay = 4e-9 + 50e-12
     osc = square(time, 1 / osc_hz, sample_delay + late - 5e-12)
-    if extra_cycle is not None:
-        start = sample_delay + late + (extra_cycle + 0.7) / osc_hz
+    for cycle in extra_cycles:
+        start = sample_delay + late + (cycle + 0.7) / osc_hz
         osc[(time >= start) & (time < start + 20e-12)] = 0.7
+    for cycle in missing_cycles:
+        rise = sample_delay + late + cycle / osc_hz
+        osc[(time >= rise - 0.5 / osc_hz - 20e-12) & (time <= rise + 20e-12)] = 0.7
     sck = 0.7 - square(time, 4e-9, sample_delay - 2e-9 - 5e-12)
     pulse = square(time, 4e-9, sample_delay + 20e-12) * (np.mod(time - sample_delay - 20e-12, 4e-9) < 1.96e-9)
     clock = 0.7 * (np.mod(time - 7e-12, 1 / osc_hz) < 0.48 / osc_hz)
-    c1 = 0.33 + c1_rate * time
+    c1 = 0.33 + c1_rate * (time if c1_until is None else np.minimum(time, c1_until))
     vctrl = c1 + 1e-3 * np.sin(2 * np.pi * 250e6 * time)
     columns = []
     for value in (osc, sck, pulse, clock, -1.4e-3 * np.ones_like(time), c1, vctrl):
@@ -273,10 +409,60 @@ def test_tenfold_early_ring_needs_negative_charge(tmp_path):
 
 
 def test_tenfold_extra_cycle_is_counted(tmp_path):
-    write_tenfold_record(tmp_path / "t.dat", c1_rate=1e3, extra_cycle=100)
+    write_tenfold_record(tmp_path / "t.dat", c1_rate=1e3, extra_cycles=[100])
     values = loop.tenfold_figures(tmp_path / "t.dat", 0.7, -25e-12, 100e-12, 2e-12, after=3e-9)
     assert values["tenfold_cycle_error"] == 1
     assert values["tenfold_cycle_error_signed"] == 1
+
+
+def tenfold(path):
+    return loop.tenfold_figures(path, 0.7, -25e-12, 100e-12, 2e-12, after=3e-9)
+
+
+@pytest.mark.parametrize("interval", [0, 3, 9])
+def test_tenfold_missing_edge_is_counted(tmp_path, interval):
+    write_tenfold_record(tmp_path / "t.dat", c1_rate=1e3, missing_cycles=[24 + 24 * interval])
+    values = tenfold(tmp_path / "t.dat")
+    assert (values["tenfold_cycle_error"], values["tenfold_cycle_error_signed"]) == (1, -1)
+
+
+@pytest.mark.parametrize("interval", [0, 9])
+def test_tenfold_extra_edge_at_either_end_is_counted(tmp_path, interval):
+    write_tenfold_record(tmp_path / "t.dat", c1_rate=1e3, extra_cycles=[24 + 24 * interval])
+    values = tenfold(tmp_path / "t.dat")
+    assert (values["tenfold_cycle_error"], values["tenfold_cycle_error_signed"]) == (1, 1)
+
+
+@pytest.mark.parametrize("extra, missing, expected", [
+    ([40], [160], (1, 0)),
+    ([160], [40], (1, 0)),
+    ([20, 30], [160], (2, 1)),
+    ([160], [20, 30], (2, -1)),
+    ([160, 170], [40], (2, 1)),
+    ([40], [160, 170], (2, -1)),
+])
+def test_tenfold_worst_interval_in_either_order(tmp_path, extra, missing, expected):
+    # interval 0 holds cycles 12 to 35 and interval 6 cycles 156 to 179
+    write_tenfold_record(tmp_path / "t.dat", c1_rate=1e3, extra_cycles=extra, missing_cycles=missing)
+    values = tenfold(tmp_path / "t.dat")
+    assert (values["tenfold_cycle_error"], values["tenfold_cycle_error_signed"]) == expected
+
+
+def test_tenfold_late_ring_with_negative_charge_is_wrong(tmp_path):
+    write_tenfold_record(tmp_path / "t.dat", late=-30e-12, c1_rate=1e3)
+    values = tenfold(tmp_path / "t.dat")
+    assert values["tenfold_offset_ps"] == pytest.approx(-5, abs=0.2)
+    assert values["correction_sign_ok"] == 0
+
+
+def test_tenfold_first_charge_is_the_first_interval(tmp_path):
+    # C1 ramps 1 mV/us over the first interval alone: 102 pF x 4 uV
+    write_tenfold_record(tmp_path / "t.dat", c1_rate=1e3, c1_until=10.05e-9)
+    values = tenfold(tmp_path / "t.dat")
+    expected = 102e-12 * 1e3 * (10.05e-9 - 6.05e-9) * 1e15
+    assert values["tenfold_first_charge_fc"] == pytest.approx(expected, rel=0.01)
+    assert values["tenfold_charge_fc"] == pytest.approx(expected, rel=0.01)
+    assert values["pulse_width_ps"] == pytest.approx(1960, abs=10)
 
 
 def test_tenfold_too_short_fails(tmp_path):
