@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from luazi.measure import (crossings, cycle_error, duty, lock_figures,  # noqa: E402
+from luazi.measure import (crossings, cycle_counts, cycle_error, duty, lock_figures,  # noqa: E402
                            phase_errors, power_mw, read_wrdata, worst)
 
 VDD       = 0.7
@@ -179,6 +179,47 @@ def test_cycle_error_rejects_bad_arguments():
             cycle_error(rises, refs, ndiv)
     with pytest.raises(ValueError):
         cycle_error(rises, refs[:32], NDIV)
+
+
+def test_cycle_error_missing_edge_at_either_end_of_the_window():
+    refs = T_REF * np.arange(41)
+    rises = (refs[:, None] + (np.arange(NDIV) + 0.5) * (T_REF / NDIV)).ravel()
+    first = np.delete(rises, 8 * NDIV)
+    last = np.delete(rises, 40 * NDIV - 1)
+    before = np.delete(rises, 8 * NDIV - 1)
+    assert cycle_error(first, refs, NDIV) == (1, -1)
+    assert cycle_error(last, refs, NDIV) == (1, -1)
+    assert cycle_error(before, refs, NDIV) == (0, 0)
+
+
+def test_cycle_counts_missing_and_extra_edges():
+    refs = T_REF * np.arange(5) + 0.5 * T_OUT
+    rises = np.arange(4 * NDIV + 2) * T_OUT
+    assert list(cycle_counts(rises, refs)) == [NDIV] * 4
+    assert list(cycle_counts(np.delete(rises, 2 * NDIV + 5), refs)) == [NDIV, NDIV, NDIV - 1, NDIV]
+    extra = np.sort(np.append(rises, 3.5 * T_REF))
+    assert list(cycle_counts(extra, refs)) == [NDIV, NDIV, NDIV, NDIV + 1]
+
+
+def test_cycle_counts_rise_on_a_reference_instant_opens_its_interval():
+    rises = np.arange(4 * NDIV + 2) * T_OUT
+    refs = np.array([rises[0], rises[NDIV] , rises[2 * NDIV] + 0.5 * T_OUT, rises[3 * NDIV] + 0.5 * T_OUT])
+    assert list(cycle_counts(rises, refs)) == [NDIV, NDIV + 1, NDIV]
+    refs = np.array([rises[0] + 0.5 * T_OUT, rises[NDIV], rises[2 * NDIV] + 0.5 * T_OUT])
+    assert list(cycle_counts(rises, refs)) == [NDIV - 1, NDIV + 1]
+
+
+def test_cycle_counts_record_must_span_the_intervals():
+    rises = np.arange(4 * NDIV + 2) * T_OUT
+    refs = T_REF * np.arange(5) + 0.5 * T_OUT
+    with pytest.raises(ValueError, match="span"):
+        cycle_counts(rises[1:], refs - T_OUT)
+    with pytest.raises(ValueError, match="span"):
+        cycle_counts(rises[:-3], refs)
+    with pytest.raises(ValueError):
+        cycle_counts(rises, refs[::-1])
+    with pytest.raises(ValueError):
+        cycle_counts(np.append(rises[:-1], np.nan), refs)
 
 
 # ---------------------------------------------------------------- duty
