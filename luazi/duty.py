@@ -141,6 +141,9 @@ def settled_duty(time, clock, vdd, window=WINDOW, tolerance=SETTLE_TOLERANCE):
 
     Fails when the two differ by more than TOLERANCE points, since the
     correction has then not settled."""
+    time, clock = np.asarray(time, float), np.asarray(clock, float)
+    if time.ndim != 1 or time.shape != clock.shape or time.size < 2:
+        raise DutyError(f"the clock record has {clock.size} points against {time.size} times")
     end = float(time[-1])
     if end - 2 * window < time[0]:
         raise DutyError(f"the run of {end - time[0]:.3g} s is shorter than two windows")

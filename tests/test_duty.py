@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from luazi import duty  # noqa: E402
+from luazi import duty, measure  # noqa: E402
 
 VDD    = 0.7
 PERIOD = 1.0 / 6.0e9
@@ -98,6 +99,64 @@ def test_settled_duty_fails_on_nan():
     time, value = run_of(0.5)
     value[len(value) // 2] = np.nan
     with pytest.raises(ValueError):
+        duty.settled_duty(time, value, VDD)
+
+
+def stepped_run(before, last, length=20e-9, switch=96):
+    """High fractions BEFORE for cycles ahead of SWITCH and LAST from it on.
+
+    Cycle 96 is the first whose rising crossing lies in the last 4 ns of a
+    20 ns run, and cycles 72 to 95 fill the window before it."""
+    time = np.arange(0.0, length, 0.5 * PS)
+    index = np.floor(time / PERIOD)
+    high = np.where(index < switch, before, last) * PERIOD
+    phase = time - index * PERIOD
+    value = VDD * (np.clip(phase / EDGE, 0, 1) - np.clip((phase - high) / EDGE, 0, 1))
+    return time, value
+
+
+def test_settled_duty_fails_while_still_falling():
+    time = np.arange(0.0, 20e-9, 0.5 * PS)
+    high = np.interp(time, [0.0, 20e-9], [0.50, 0.40]) * PERIOD
+    value = np.where(np.mod(time, PERIOD) < high, VDD, 0.0)
+    with pytest.raises(duty.DutyError, match="not settled"):
+        duty.settled_duty(time, value, VDD)
+
+
+@pytest.mark.parametrize("before, last", [(0.500, 0.5035), (0.500, 0.4965), (0.4965, 0.500), (0.5035, 0.500)])
+def test_settled_duty_fails_on_a_step_past_the_tolerance(before, last):
+    time, value = stepped_run(before, last)
+    with pytest.raises(duty.DutyError, match=re.escape(f"{100 * (last - before):+.2f} points")):
+        duty.settled_duty(time, value, VDD)
+
+
+@pytest.mark.parametrize("before, last", [(0.500, 0.5025), (0.500, 0.4975), (0.4975, 0.500), (0.5025, 0.500)])
+def test_settled_duty_reads_the_last_window_within_the_tolerance(before, last):
+    time, value = stepped_run(before, last)
+    found, drift = duty.settled_duty(time, value, VDD)
+    assert found == pytest.approx(100 * last, abs=0.005)
+    assert drift == pytest.approx(100 * (last - before), abs=0.005)
+
+
+@pytest.mark.parametrize("before, last", [(0.500, 0.5025), (0.500, 0.4975)])
+def test_settled_duty_passes_a_move_of_exactly_the_tolerance(before, last):
+    time, value = stepped_run(before, last)
+    end = time[-1]
+    move = abs(measure.duty(time, value, VDD / 2, end - 4e-9, end)
+               - measure.duty(time, value, VDD / 2, end - 8e-9, end - 4e-9))
+    assert move == pytest.approx(0.25, abs=0.005)
+    duty.settled_duty(time, value, VDD, tolerance=move)
+    with pytest.raises(duty.DutyError, match="not settled"):
+        duty.settled_duty(time, value, VDD, tolerance=move * (1 - 1e-9))
+
+
+@pytest.mark.parametrize("time, value", [
+    (np.array([]), np.array([])),
+    (np.arange(0.0, 20e-9, 0.5 * PS), np.zeros(100)),
+    (np.arange(0.0, 20e-9, 0.5 * PS)[::-1], clock(np.arange(0.0, 20e-9, 0.5 * PS), PERIOD, 0.5 * PERIOD)),
+])
+def test_settled_duty_refuses_a_missing_or_garbled_record(time, value):
+    with pytest.raises(duty.DutyError):
         duty.settled_duty(time, value, VDD)
 
 
