@@ -247,6 +247,83 @@ def test_loop_pulls_to_the_zero_charge_offset():
     assert state.phase_error_s == pytest.approx(zero + 20e-12, abs=0.05e-12)
 
 
+# ---------------------------------------------------------------- loop delay
+
+def pulsed_fit(pulse_delay):
+    detector = dataclasses.asdict(characteristic())
+    detector["pulse_delay_s"] = pulse_delay
+    return synthetic_fit(detector=detector)
+
+
+def pump_response(charge, start, width, until, period=4e-9, r=2e3, c1=100e-12, c2=2e-12):
+    """VCTRL's rise at UNTIL and its integral from START, for CHARGE spread evenly over WIDTH from START.
+
+    The mean of the two plates takes the charge over (c1 + c2), and their
+    difference charges through C2 and relaxes through R with c1 c2 / (c1 + c2)."""
+    tau = r * c1 * c2 / (c1 + c2)
+    current = charge / width
+    peak = current * tau / c2 * (1 - math.exp(-width / tau))
+    mean = charge / (c1 + c2)
+    share = c1 / (c1 + c2)
+    rise = mean + share * peak * math.exp(-(until - start - width) / tau)
+    area = mean * (width / 2 + until - start - width) + share * (
+        current * tau / c2 * (width - tau * (1 - math.exp(-width / tau)))
+        + peak * tau * (1 - math.exp(-(until - start - width) / tau)))
+    return rise, area, mean
+
+
+@pytest.mark.parametrize("pulse_delay, start", [(10e-12, 2.01e-9), (100e-12, 2.04e-9)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pump_pulse_follows_the_sample_half_a_period_in(pulse_delay, start, sign):
+    # The sample is taken 2 ns into the period and the 1.96 ns pulse starts
+    # PULSE_DELAY after it, but it is cut at the period's end, so a 100 ps
+    # delay moves the pulse to end there.
+    fit = pulsed_fit(pulse_delay)
+    zero = fit.characteristic().zero_offset_s
+    vctrl = vctrl_for(fit, 6e9)
+    plant = model.Plant(fit, 24, start_vctrl=vctrl, start_phase_s=zero + sign * 10e-12)
+    state = plant.step(controls(ssen=1))[1]
+    charge = sign * 0.1e-3 * 10e-12
+    rise, _, mean = pump_response(charge, start, 1.96e-9, 4e-9)
+    assert state.phase_error_s == pytest.approx(zero + sign * 10e-12, abs=1e-18)
+    assert state.vctrl_v - vctrl == pytest.approx(rise, rel=1e-6)
+    assert state.c1_v - vctrl == pytest.approx(mean - (rise - mean) * 2 / 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("pulse_delay, start", [(10e-12, 2.01e-9), (100e-12, 2.04e-9)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_next_sample_sees_the_pulse(pulse_delay, start, sign):
+    # The ring turns Kv times the area under VCTRL's rise from the pulse to
+    # the next sample, 6 ns after the period began, and a ring that has
+    # gained cycles samples early.
+    fit = pulsed_fit(pulse_delay)
+    zero = fit.characteristic().zero_offset_s
+    vctrl = vctrl_for(fit, 6e9)
+    plant = model.Plant(fit, 24, start_vctrl=vctrl, start_phase_s=zero + sign * 10e-12)
+    first = plant.step(controls(ssen=1))[1].phase_error_s
+    second = plant.step(controls(ssen=1))[1].phase_error_s
+    rise, area, _ = pump_response(sign * 0.1e-3 * 10e-12, start, 1.96e-9, 6e-9)
+    kv = GAIN * vm_frequency(10)
+    expected = (first * 6e9 - kv * area) / (6e9 + kv * rise)
+    assert second - first == pytest.approx(expected - first, rel=1e-3)
+    assert sign * (second - first) < -0.6e-12
+
+
+@pytest.mark.parametrize("frequency, start_phase", [(5.93e9, 7e-12), (6.07e9, -12e-12)])
+def test_first_sample_off_the_reference_grid(frequency, start_phase):
+    # Half a reference period is 11.86 or 12.14 cycles here, not a whole
+    # number, so the start phase must be met at the sampling instant and not
+    # at the period's start. A ring 70 MHz slow then slips 0.28 cycles a
+    # period, which reads 47 ps later.
+    fit = synthetic_fit()
+    plant = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, frequency), start_phase_s=start_phase)
+    first = plant.step(controls())[1].phase_error_s
+    second = plant.step(controls())[1].phase_error_s
+    assert first == pytest.approx(start_phase, abs=1e-16)
+    slip = (6e9 - frequency) * 4e-9 / frequency
+    assert second == pytest.approx(start_phase + slip, abs=1e-16)
+
+
 @pytest.mark.parametrize("bad", [dict(band=16), dict(trim=-1), dict(hsel=4), dict(en=2), dict(fup=0.5)])
 def test_bad_controls_fail(bad):
     with pytest.raises(model.ModelError):
@@ -281,6 +358,17 @@ def test_second_order_peaking_known():
     assert peaking == pytest.approx(expected, abs=0.01)
     root = 1 - 2 * zeta ** 2 + math.sqrt((1 - 2 * zeta ** 2) ** 2 + 1)
     assert bandwidth == pytest.approx(10e6 * math.sqrt(root), rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency", [1e6, 10e6, 30e6])
+def test_open_loop_holds_a_half_period_delay(frequency):
+    loop = model.open_loop(0.07e-3, 4e-9, 2e3, 100e-12, 2e-12, 0.7, 20e-12)
+    found = complex(loop(2j * math.pi * frequency))
+    expected = complex(delayed_loop_by_hand(frequency, 0.07e-3, 0.7, lowpass=20e-12))
+    assert abs(found / expected - 1) < 1e-6
+    # a 2 ns delay is 0.377 rad of phase at 30 MHz
+    assert np.angle(found / expected * np.exp(-1j * math.pi * frequency * 4e-9)) == pytest.approx(
+        -math.pi * frequency * 4e-9, abs=1e-6)
 
 
 def test_unstable_loop_fails():
@@ -322,12 +410,35 @@ def test_worst_peaking_both_orders():
         model.worst_peaking({})
 
 
+def delayed_loop_by_hand(frequency, kd, kv_over_f0, lowpass=1e-12, r=2e3, c1=100e-12, c2=2e-12, period=4e-9):
+    """L(j 2 pi f) of the sampled loop with an exact half-period delay."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    impedance = (1 + s * r * c1) / (s * (s * r * c1 * c2 + c1 + c2))
+    return kd / period * impedance * kv_over_f0 / s / (1 + s * lowpass) * np.exp(-s * period / 2)
+
+
 def test_dynamics_of_the_synthetic_corner():
+    # Band 11 runs at 1 / 162 ps at VM, 98 counts a window against 4N = 96,
+    # where band 10 gives 90. Its 8-window sums are 790 at VM and 850 at VH
+    # (7.7% higher), so at G = 1 the trim is round(790 / 60 - 8) = 5, and it
+    # runs at 6.0 GHz 40 mV under VM.
     fit = synthetic_fit()
-    result = model.dynamics(fit, 24)
-    assert result["band"] == model.pick(fit, 24)[0]
-    assert result["bw_mhz"] > 1
-    assert result["peaking_db"] >= 0
+    result = model.dynamics(fit, 24, gain_target=64)
+    f_band = 1 / 162e-12
+    assert (result["band"], result["c_mid"], result["c_high"], result["trim"]) == (11, 790, 850, 5)
+    assert result["trim_unclamped"] == pytest.approx(790 / 60 - 8, abs=1e-12)
+    assert result["vctrl_v"] == pytest.approx(0.30, abs=1e-6)
+    assert result["kv_hz_per_v"] == pytest.approx(GAIN * f_band, rel=1e-6)
+
+    kd = 0.1e-3 * (8 + 5) / 16
+    grid = np.logspace(5, 9, 40001)
+    loop = delayed_loop_by_hand(grid, kd, GAIN * f_band / 6e9)
+    closed = np.abs(loop / (1 + loop))
+    k = int(np.argmax(closed < 1 / math.sqrt(2)))
+    bandwidth = np.interp(1 / math.sqrt(2), closed[[k, k - 1]], grid[[k, k - 1]])
+    assert result["bw_mhz"] == pytest.approx(bandwidth / 1e6, rel=1e-4)
+    assert result["peaking_db"] == pytest.approx(20 * math.log10(closed.max()), abs=0.002)
+    assert result["peaking_db"] > 0.5
 
 
 # ---------------------------------------------------------------- block measurements
