@@ -123,7 +123,14 @@ def test_cycle_figures_known():
     offsets = np.array([-20e-12, 0.0, 15e-12])
     charges = np.array([1e-15, -2e-15, 0.5e-15])
     time, data = sweep_record(offsets, charges)
+    # VS holds a level for 2 ns from each sampling instant and tracks 0.6 V between
+    levels = np.array([0.31, 0.42, 0.27, 0.35])
+    since = time - 0.5e-9
+    cycle = np.clip(np.floor(since / 4e-9).astype(int), 0, levels.size - 1)
+    data["v(vs)"] = np.where((since >= 0) & (np.mod(since, 4e-9) < 2e-9), levels[cycle], 0.6)
     samples, found, per_cycle, held, width, delay = detector.cycle_figures(time, data, 0.7, 6e9)
+    assert samples[:3] == pytest.approx(0.5e-9 + 4e-9 * np.arange(3), abs=0.1e-12)
+    assert held[:3] == pytest.approx(levels[:3], abs=1e-9)
     assert found[:3] == pytest.approx(offsets, abs=0.2e-12)
     assert per_cycle[:3] == pytest.approx(charges, rel=2e-3)
     assert width == pytest.approx(1.9e-9, abs=2e-12)

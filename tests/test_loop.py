@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import importlib.util
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -537,10 +538,26 @@ def test_kept_devices_need_every_driver():
         loop.kept_devices(NETLIST.replace(".ends prescaler", ""))
 
 
-def test_ring_model_runs_at_its_frequency_after_the_trapezoidal_warp():
-    model = loop.RingModel(frequency=6e9, vctrl=0.36, gain=4.2e9, step=3e-12)
-    angle = 2 * np.pi * 6e9 * (np.tan(np.pi * 6e9 * 3e-12) / (np.pi * 6e9 * 3e-12)) * 3e-12
-    assert 2 * np.arctan(angle / 2) == pytest.approx(2 * np.pi * 6e9 * 3e-12, rel=1e-9)
+def trapezoidal_turn(expression, vctrl, step):
+    """Angle (rad) that one trapezoidal step of x' = -w y, y' = w x turns, w read from a radians() expression."""
+    number = r"([0-9.]+(?:e[-+]?[0-9]+)?)"
+    scale, frequency, gain, centre = (float(value) for value in re.fullmatch(
+        rf"{number}\*\({number}\+{number}\*\(v\(VCTRL,VSS\)-{number}\)\)", expression).groups())
+    w = scale * (frequency + gain * (vctrl - centre))
+    rotation = np.array([[0.0, -w], [w, 0.0]]) * step / 2
+    update = np.linalg.solve(np.eye(2) - rotation, np.eye(2) + rotation)
+    return float(np.angle(np.linalg.eigvals(update)).max())
+
+
+@pytest.mark.parametrize("frequency, step", [(6e9, 3e-12), (7e9, 2e-12), (5e9, 1.5e-12)])
+def test_ring_model_runs_at_its_frequency_after_the_trapezoidal_warp(frequency, step):
+    model = loop.RingModel(frequency=frequency, vctrl=0.36, gain=4.2e9, step=step)
+    ideal = 2 * np.pi * frequency * step
+    assert trapezoidal_turn(model.radians(), 0.36, step) == pytest.approx(ideal, rel=1e-8)
+    assert trapezoidal_turn(model.radians(8), 0.36, step) == pytest.approx(ideal / 8, rel=1e-8)
+    # 10 mV up adds 42 MHz, to within the warp's own change over that span
+    assert trapezoidal_turn(model.radians(), 0.37, step) == pytest.approx(
+        2 * np.pi * (frequency + 42e6) * step, rel=1e-4)
     assert "(v(VCTRL,VSS)-0.36)" in model.radians()
 
 
