@@ -360,15 +360,20 @@ def test_second_order_peaking_known():
     assert bandwidth == pytest.approx(10e6 * math.sqrt(root), rel=1e-3)
 
 
+def delayed_loop_by_hand(frequency, kd, kv_over_f0, lowpass=1e-12, r=2e3, c1=100e-12, c2=2e-12, period=4e-9):
+    """L(j 2 pi f) of the sampled loop with an exact half-period delay."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    impedance = (1 + s * r * c1) / (s * (s * r * c1 * c2 + c1 + c2))
+    return kd / period * impedance * kv_over_f0 / s / (1 + s * lowpass) * np.exp(-s * period / 2)
+
+
 @pytest.mark.parametrize("frequency", [1e6, 10e6, 30e6])
 def test_open_loop_holds_a_half_period_delay(frequency):
+    # the 2 ns delay alone is 0.38 rad at 30 MHz
     loop = model.open_loop(0.07e-3, 4e-9, 2e3, 100e-12, 2e-12, 0.7, 20e-12)
     found = complex(loop(2j * math.pi * frequency))
     expected = complex(delayed_loop_by_hand(frequency, 0.07e-3, 0.7, lowpass=20e-12))
     assert abs(found / expected - 1) < 1e-6
-    # a 2 ns delay is 0.377 rad of phase at 30 MHz
-    assert np.angle(found / expected * np.exp(-1j * math.pi * frequency * 4e-9)) == pytest.approx(
-        -math.pi * frequency * 4e-9, abs=1e-6)
 
 
 def test_unstable_loop_fails():
@@ -408,13 +413,6 @@ def test_worst_peaking_both_orders():
     assert model.bandwidth_span(second) == (9, 11)
     with pytest.raises(model.ModelError):
         model.worst_peaking({})
-
-
-def delayed_loop_by_hand(frequency, kd, kv_over_f0, lowpass=1e-12, r=2e3, c1=100e-12, c2=2e-12, period=4e-9):
-    """L(j 2 pi f) of the sampled loop with an exact half-period delay."""
-    s = 2j * np.pi * np.asarray(frequency, float)
-    impedance = (1 + s * r * c1) / (s * (s * r * c1 * c2 + c1 + c2))
-    return kd / period * impedance * kv_over_f0 / s / (1 + s * lowpass) * np.exp(-s * period / 2)
 
 
 def test_dynamics_of_the_synthetic_corner():
