@@ -355,14 +355,15 @@ def test_figures_of_a_lock_one_harmonic_high(tmp_path):
 
 # ---------------------------------------------------------------- tenfold run
 def write_tenfold_record(path, osc_hz=6e9, late=-20e-12, c1_rate=0.0, extra_cycles=(), missing_cycles=(),
-                         c1_until=None, stop=48e-9, step=5e-12):
+                         c1_until=None, sck_low=2e-9, stop=48e-9, step=5e-12):
     """Eleven sampling instants, the ring LATE after each, and C1 moving at C1_RATE (V/s) until C1_UNTIL.
 
     The ring's rising crossing of cycle m lies at 4.03 ns + m / OSC_HZ when
     LATE is -20 ps, and reference interval j (from 6.05 ns + j 4 ns) holds
     cycles 12 + 24 j to 35 + 24 j. EXTRA_CYCLES put one more short pulse in
     the ring's low half of those cycles, and MISSING_CYCLES hold the ring
-    high across those cycles' rising crossings."""
+    high across those cycles' rising crossings. SCK stays low for SCK_LOW after each
+    falling edge."""
     time = np.arange(0, stop, step)
     sample_delay = 4e-9 + 50e-12
     osc = square(time, 1 / osc_hz, sample_delay + late - 5e-12)
@@ -372,7 +373,8 @@ def write_tenfold_record(path, osc_hz=6e9, late=-20e-12, c1_rate=0.0, extra_cycl
     for cycle in missing_cycles:
         rise = sample_delay + late + cycle / osc_hz
         osc[(time >= rise - 0.5 / osc_hz - 20e-12) & (time <= rise + 20e-12)] = 0.7
-    sck = 0.7 - square(time, 4e-9, sample_delay - 2e-9 - 5e-12)
+    phase = np.mod(time - sample_delay + 2e-9 + 5e-12, 4e-9)
+    sck = 0.7 * (1 - np.clip(phase / 10e-12, 0, 1) + np.clip((phase - sck_low) / 10e-12, 0, 1))
     pulse = square(time, 4e-9, sample_delay + 20e-12) * (np.mod(time - sample_delay - 20e-12, 4e-9) < 1.96e-9)
     clock = 0.7 * (np.mod(time - 7e-12, 1 / osc_hz) < 0.48 / osc_hz)
     c1 = 0.33 + c1_rate * (time if c1_until is None else np.minimum(time, c1_until))
@@ -447,6 +449,14 @@ def test_tenfold_worst_interval_in_either_order(tmp_path, extra, missing, expect
     write_tenfold_record(tmp_path / "t.dat", c1_rate=1e3, extra_cycles=extra, missing_cycles=missing)
     values = tenfold(tmp_path / "t.dat")
     assert (values["tenfold_cycle_error"], values["tenfold_cycle_error_signed"]) == expected
+
+
+def test_tenfold_samples_on_the_falling_edge_of_sck(tmp_path):
+    # SCK rises 1.9 ns (11.4 ring cycles) after it falls, so its rising edge sees another ring phase
+    write_tenfold_record(tmp_path / "t.dat", c1_rate=1e3, sck_low=1.9e-9)
+    values = tenfold(tmp_path / "t.dat")
+    assert values["tenfold_offset_ps"] == pytest.approx(5, abs=0.2)
+    assert (values["tenfold_cycle_error"], values["tenfold_cycle_error_signed"]) == (0, 0)
 
 
 def test_tenfold_late_ring_with_negative_charge_is_wrong(tmp_path):
