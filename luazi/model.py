@@ -688,6 +688,9 @@ class Plant:
         self._discrete = {}
 
         char = fit.characteristic()
+        if not (0 < char.pulse_s <= PERIOD / 2 and 0 <= char.pulse_delay_s < PERIOD):
+            raise ModelError(f"a pulse of {char.pulse_s!r} s from {char.pulse_delay_s!r} s after the sample "
+                             f"does not fit the second half period")
         end = min(PERIOD, PERIOD / 2 + char.pulse_delay_s + char.pulse_s)
         self.pulse = (end - char.pulse_s, end)
         self.delay = fit.logic_delay_s

@@ -309,6 +309,17 @@ def test_next_sample_sees_the_pulse(pulse_delay, start, sign):
     assert sign * (second - first) < -0.6e-12
 
 
+@pytest.mark.parametrize("pulse, delay", [
+    (float("nan"), 40e-12), (0.0, 40e-12), (2.1e-9, 40e-12), (1.96e-9, float("nan")), (1.96e-9, -50e-12),
+])
+def test_plant_refuses_a_pulse_that_misses_the_half_period(pulse, delay):
+    # a pulse that starts before the sample, or none at all, would drop charge without a word
+    detector = dataclasses.asdict(characteristic())
+    detector.update(pulse_s=pulse, pulse_delay_s=delay)
+    with pytest.raises(model.ModelError, match="pulse"):
+        model.Plant(synthetic_fit(detector=detector), 24)
+
+
 @pytest.mark.parametrize("frequency, start_phase", [(5.93e9, 7e-12), (6.07e9, -12e-12)])
 def test_first_sample_off_the_reference_grid(frequency, start_phase):
     # Half a reference period is 11.86 or 12.14 cycles here, not a whole
