@@ -197,13 +197,13 @@ def test_cycle_counts_missing_and_extra_edges():
     rises = np.arange(4 * NDIV + 2) * T_OUT
     assert list(cycle_counts(rises, refs)) == [NDIV] * 4
     assert list(cycle_counts(np.delete(rises, 2 * NDIV + 5), refs)) == [NDIV, NDIV, NDIV - 1, NDIV]
-    extra = np.sort(np.append(rises, 3.5 * T_REF))
+    extra = np.sort(np.append(rises, 3.5 * T_REF + 0.3 * T_OUT))
     assert list(cycle_counts(extra, refs)) == [NDIV, NDIV, NDIV, NDIV + 1]
 
 
 def test_cycle_counts_rise_on_a_reference_instant_opens_its_interval():
     rises = np.arange(4 * NDIV + 2) * T_OUT
-    refs = np.array([rises[0], rises[NDIV] , rises[2 * NDIV] + 0.5 * T_OUT, rises[3 * NDIV] + 0.5 * T_OUT])
+    refs = np.array([rises[0], rises[NDIV], rises[2 * NDIV] + 0.5 * T_OUT, rises[3 * NDIV] + 0.5 * T_OUT])
     assert list(cycle_counts(rises, refs)) == [NDIV, NDIV + 1, NDIV]
     refs = np.array([rises[0] + 0.5 * T_OUT, rises[NDIV], rises[2 * NDIV] + 0.5 * T_OUT])
     assert list(cycle_counts(rises, refs)) == [NDIV - 1, NDIV + 1]
