@@ -54,6 +54,7 @@ module luazi_ctrl #(
 
     logic        start;
     logic        stop;
+    logic        retune;
     logic        band_override;
     logic        trim_override;
     logic [3:0]  band_value;
@@ -164,6 +165,7 @@ module luazi_ctrl #(
         .cal_d         (cal_d),
         .start         (start),
         .stop          (stop),
+        .retune        (retune),
         .band_override (band_override),
         .trim_override (trim_override),
         .band_value    (band_value),
@@ -186,6 +188,7 @@ module luazi_ctrl #(
         .rst_n         (rst_sync_n),
         .start         (start),
         .stop          (stop),
+        .retune        (retune),
         .band_override (band_override),
         .trim_override (trim_override),
         .band_value    (band_value),

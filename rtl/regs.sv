@@ -22,6 +22,7 @@ module regs #(
     input  logic [15:0] cal_d,
     output logic        start,
     output logic        stop,
+    output logic        retune,
     output logic        band_override,
     output logic        trim_override,
     output logic [3:0]  band_value,
@@ -55,6 +56,10 @@ module regs #(
     // START is judged against ERR as it stood before the write
     assign start = write_ctrl && bus_wdata[0] && !bus_wdata[1] && !error;
     assign stop  = write_ctrl && bus_wdata[1];
+
+    // A legal NDIV is taken even while ERR is set, so the sequencer must act
+    // on it as well. Otherwise the loop would run on with the old band.
+    assign retune = bus_write && bus_addr == ADDR_NDIV && ndiv_legal;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -16,6 +16,7 @@ module sequencer #(
     input  logic       rst_n,
     input  logic       start,
     input  logic       stop,
+    input  logic       retune,
     input  logic       band_override,
     input  logic       trim_override,
     input  logic [3:0] band_value,
@@ -89,11 +90,18 @@ module sequencer #(
     logic [1:0]  returns_next;
     logic        searches;
     logic        searches_next;
+    logic        rerun;
+    logic        research;
 
     logic        hold_next;
     logic [1:0]  hsel_next;
 
-    assign band_enable  = (state == BAND_SEARCH) && !band_override;
+    // A new rate in any running state after BIAS_WAIT goes back to band
+    // search. Band search drops its enable for one cycle when it is already
+    // running, so that it starts again from band 8.
+    assign rerun = retune && state != IDLE && state != BIAS_WAIT;
+
+    assign band_enable  = (state == BAND_SEARCH) && !band_override && !research;
     assign trim_enable  = (state == GAIN_TRIM) && !trim_override;
     assign track_enable = (state == FREQ_TRACK);
     assign lock_enable  = (state == PHASE_LOCK) || (state == LOCKED);
@@ -135,13 +143,18 @@ module sequencer #(
             BIAS_WAIT:
                 if (in_state >= 14'(BIAS_CYCLES) && alive)
                     state_next = BAND_SEARCH;
+
+            // no verdict in the cycle that band search is started again
             BAND_SEARCH:
-                if (band_override || band_done)
-                    state_next = GAIN_TRIM;
-                else if (band_fail) begin
-                    state_next  = FAIL;
-                    reason_next = NO_BAND;
+                if (!research) begin
+                    if (band_override || band_done)
+                        state_next = GAIN_TRIM;
+                    else if (band_fail) begin
+                        state_next  = FAIL;
+                        reason_next = NO_BAND;
+                    end
                 end
+
             GAIN_TRIM:
                 if (trim_override || trim_done)
                     state_next = FREQ_TRACK;
@@ -149,13 +162,22 @@ module sequencer #(
                     state_next  = FAIL;
                     reason_next = TRIM_RANGE;
                 end
+
+            // a tracking failure after a loss searches the bands again
             FREQ_TRACK:
                 if (track_done)
                     state_next = PHASE_LOCK;
                 else if (track_fail) begin
-                    state_next  = FAIL;
-                    reason_next = NO_TRACK;
+                    if (returns != '0 && !searches) begin
+                        state_next    = BAND_SEARCH;
+                        searches_next = 1'b1;
+                    end else begin
+                        state_next  = FAIL;
+                        reason_next = NO_TRACK;
+                    end
                 end
+
+            // returns and searches are cleared only at LOCKED
             PHASE_LOCK, LOCKED:
                 if (lock_lost) begin
                     if (returns != 2'd2) begin
@@ -163,7 +185,6 @@ module sequencer #(
                         returns_next = returns + 1'b1;
                     end else if (!searches) begin
                         state_next    = BAND_SEARCH;
-                        returns_next  = '0;
                         searches_next = 1'b1;
                     end else begin
                         state_next  = FAIL;
@@ -174,6 +195,7 @@ module sequencer #(
                     returns_next  = '0;
                     searches_next = 1'b0;
                 end
+
             default: ;
         endcase
 
@@ -186,8 +208,8 @@ module sequencer #(
 
         if (stop) begin
             state_next  = IDLE;
-        end else if (start) begin
-            state_next    = BIAS_WAIT;
+        end else if (start || rerun) begin
+            state_next    = start ? BIAS_WAIT : BAND_SEARCH;
             reason_next   = '0;
             returns_next  = '0;
             searches_next = 1'b0;
@@ -203,6 +225,7 @@ module sequencer #(
             returns      <= '0;
             searches     <= 1'b0;
             settle_count <= '0;
+            research     <= 1'b0;
             en           <= 1'b0;
             band         <= 4'd8;
             trim         <= 4'd8;
@@ -217,8 +240,9 @@ module sequencer #(
             reason   <= reason_next;
             returns  <= returns_next;
             searches <= searches_next;
+            research <= rerun && state == BAND_SEARCH;
 
-            if (state_next != state || start)
+            if (state_next != state || start || rerun)
                 in_state <= '0;
             else if (in_state != '1)
                 in_state <= in_state + 1'b1;
