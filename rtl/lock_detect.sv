@@ -17,10 +17,14 @@ module lock_detect #(
 
     logic signed [7:0] e_latched;
     logic signed [7:0] e_lock;
+    logic signed [7:0] e_handover;
+    logic signed [7:0] e_last;
     logic [5:0]        steady;
     logic              started;
+    logic              settling;
     logic [8:0]        from_latched;
     logic [8:0]        from_lock;
+    logic [8:0]        from_handover;
 
     function automatic logic [8:0] distance(logic signed [7:0] a, logic signed [7:0] b);
         logic signed [8:0] difference;
@@ -28,32 +32,45 @@ module lock_detect #(
         return difference[8] ? 9'(-difference) : 9'(difference);
     endfunction
 
-    assign from_latched = distance(e, e_latched);
-    assign from_lock    = distance(e, e_lock);
+    assign from_latched  = distance(e, e_latched);
+    assign from_lock     = distance(e, e_lock);
+    assign from_handover = distance(e, e_handover);
 
-    // e_lock is the value at hand-over until LOCKED, then the value latched
-    // at the start of the confirming stretch
+    // Before LOCKED, e_lock takes e whenever e holds for a whole window within
+    // one count of its value at hand-over, because that value can be one
+    // count off. The bound keeps a dead detector's slow drift from carrying
+    // e_lock along with it. At LOCKED, e_lock becomes the value latched at the
+    // start of the confirming stretch.
+    assign settling = e == e_last && from_handover <= 9'd1;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            e_latched <= '0;
-            e_lock    <= '0;
-            steady    <= '0;
-            started   <= 1'b0;
-            locked    <= 1'b0;
-            lost      <= 1'b0;
+            e_latched  <= '0;
+            e_lock     <= '0;
+            e_handover <= '0;
+            e_last     <= '0;
+            steady     <= '0;
+            started    <= 1'b0;
+            locked     <= 1'b0;
+            lost       <= 1'b0;
         end else if (!enable) begin
             started <= 1'b0;
             locked  <= 1'b0;
             lost    <= 1'b0;
         end else if (!started) begin
-            e_latched <= e;
-            e_lock    <= e;
-            steady    <= '0;
-            started   <= 1'b1;
+            e_latched  <= e;
+            e_lock     <= e;
+            e_handover <= e;
+            e_last     <= e;
+            steady     <= '0;
+            started    <= 1'b1;
         end else if (tick && !lost) begin
+            e_last <= e;
             if (from_lock >= 9'(LOSS_LIMIT)) begin
                 lost <= 1'b1;
             end else if (!locked) begin
+                if (settling)
+                    e_lock <= e;
                 if (from_latched > 9'd1) begin
                     e_latched <= e;
                     steady    <= '0;
