@@ -26,7 +26,8 @@ MODULE  = "calibrate_cases"
 NDIVS   = range(20, 29)
 EXPECTED = ([f"cold_start_n{n}" for n in NDIVS]
             + ["gain_too_low", "gain_too_high", "dead_detector", "handover_16mhz",
-               "lock_at_e2", "loss_of_lock", "ndiv_19_refused", "ndiv_29_refused"])
+               "lock_at_e2", "loss_of_lock", "ndiv_24_to_20", "ndiv_24_to_25",
+               "ndiv_19_refused", "ndiv_29_refused"])
 
 
 class BenchError(RuntimeError):

@@ -2780,3 +2780,34 @@ about 12 CPU-minutes on the lock runs, and the parts added with it cost
 about 75 (mismatch 51, spur 7, faults about 25, crossing row 6). On a
 2-core machine 290 core-minutes are about 145 minutes, over CI's hard limit
 of 120.
+
+7.8 Rate change in LOCKED
+-------------------------
+
+A write of NDIV in LOCKED used to change the target of the window count and
+nothing else. Lock detection then read the first window's error as a loss,
+and control went back to FREQ_TRACK with the band and trim of the old rate.
+At tt, 24 to 20 ended in FAIL (tracking did not converge), because 5.0 GHz
+lies below the fine range of the band that serves 6.0 GHz, and 24 to 25
+relocked on the old band with the old trim. A new rate needs a new band and
+trim, so a legal NDIV written while EN is high now sends the sequence back
+to band search, as START does, with the fail reason and the retry counts
+cleared. In BIAS_WAIT the new value is taken and the wait goes on. A
+tracking failure after a loss of lock also searches the bands again before
+it ends in FAIL (doc/logic.rst, section 5.5).
+
+Two calibrate cases, ndiv_24_to_20 and ndiv_24_to_25, lock at N = 24 from
+reset, hold LOCKED for 2 us and then write the new N. Each passes when the
+write sends the sequence to BAND_SEARCH, LOCKED comes back and is held for
+2 us, TRIM is the trim rule's code for the new CAL_M and CAL_D, the ring
+settles within 1 MHz of N x 250 MHz with VCTRL inside the pump's compliance
+range (section 2.2), and the phase enters and stays within +-5 ps of its
+settled value within 10 us of the write, the specification's cold-start
+limit.
+
+Both cases were expected to pass at tt, ss and ff before the sign-off runs,
+at about the cold-start time less BIAS_WAIT, because the write starts the
+same band search and trim (hold settling 0.4 us, band search 0.8 us, trim
+2.9 us, then tracking and pull-in). A development run of both cases on the
+ff fit of the calibrate run below (cocotb and Icarus, model with the logic)
+came first and gave 6.42 and 4.59 us from the write.

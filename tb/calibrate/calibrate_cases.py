@@ -41,6 +41,8 @@ BURST_CYCLES        = 4
 REFERENCE_PERIOD_S  = 4e-9
 TRIM_HIGH_TARGET    = 29       # c* + 8 aimed at 29, so c* near 21
 TRIM_LOW_TARGET     = 5        # c* + 8 aimed at 5, so c* near -3
+RATE_ERROR_HZ       = 1e6      # settled frequency against N x 250 MHz after a rate change
+COMPLIANCE_V        = (0.15, 0.50)   # pump compliance, design notes section 2.2
 
 
 # ---------------------------------------------------------------- helpers
@@ -71,10 +73,11 @@ def sequence(bench, limit=60):
     """State changes with time, e, d, band and trim, for the record of a case."""
     lines = []
     last = None
-    ndiv = getattr(bench, "ndiv", None)
+    rates = getattr(bench, "rates", [])
     for index, status in enumerate(bench.trace.state):
         if status is None:
             continue
+        ndiv = next((n for start, n in reversed(rates) if start <= index), None)
         count = bench.trace.count[index]
         outputs = bench.trace.outputs[index]
         key = (status.state, status.locked, status.fail, outputs["ssen"])
@@ -99,6 +102,7 @@ async def open_bench(dut, ndiv, **plant_options):
     plant = model.Plant(FIT, ndiv, **plant_options)
     bench = Bench(dut, plant)
     bench.ndiv = ndiv
+    bench.rates = [(0, ndiv)]
     await bench.start()
     return bench
 
@@ -425,6 +429,81 @@ async def loss_of_lock(dut):
             settled_figures(bench, case, time_name="step_to_settled_us", since_s=step_s)
     finally:
         case.close(bench)
+
+
+# ---------------------------------------------------------------- rate change in LOCKED
+async def rate_change(dut, old, new):
+    # The write must send the sequence back to band search, and the new
+    # rate is held to the cold-start limit from the write.
+    case = Case(f"ndiv_{old}_to_{new}")
+    bench = await open_bench(dut, old)
+    try:
+        await calibrate(bench, old)
+        await bench.run(LOCK_BOUND, until=locked_or_failed)
+        locked = is_locked(bench)
+        case.check(locked, f"LOCKED not asserted at N = {old} in {LOCK_BOUND} cycles")
+        if not locked:
+            return
+        await bench.run(SETTLE_TAIL)
+        case.figures.update(band_before=bench.trace.outputs[-1]["band"],
+                            trim_before=bench.trace.outputs[-1]["trim"])
+
+        mark = len(bench.trace.time_s)
+        write_s = bench.now_s()
+        await bench.write(NDIV, new)
+        bench.ndiv = new
+        bench.rates.append((mark, new))
+        fell = not is_locked(bench) or await bench.run(IDLE_CYCLES, until=lambda b: not is_locked(b))
+        case.check(fell, "LOCKED did not fall at the write")
+        await bench.run(LOCK_BOUND, until=locked_or_failed)
+        relocked = fell and is_locked(bench)
+        case.check(relocked, f"LOCKED not asserted again at N = {new} in {LOCK_BOUND} cycles")
+        if relocked:
+            case.figures["write_to_locked_us"] = round((bench.now_s() - write_s) * 1e6, 4)
+            await bench.run(SETTLE_TAIL)
+            case.check(bench.output("locked")[-SETTLE_TAIL:].all(), "LOCKED fell after it was asserted")
+
+        after = [state for state in bench.states()[mark:] if state != -1]
+        changes = [state for index, state in enumerate(after) if index == 0 or after[index - 1] != state]
+        searched = len(changes) > 1 and changes[1] == BAND_SEARCH
+        case.figures["searched_again"] = int(searched)
+        case.check(searched, "the write did not send the sequence to BAND_SEARCH, states "
+                   + " ".join(state_name(state) for state in changes[:6]))
+
+        outputs = bench.trace.outputs[-1]
+        case.figures.update(band=outputs["band"], trim=outputs["trim"])
+        c_mid, delta, _ = await trim_counts(bench, case)
+        try:
+            expected = trim.trim_code(c_mid, c_mid + delta, trim.GAIN_TARGET)
+            case.check(outputs["trim"] == expected,
+                       f"TRIM {outputs['trim']} where the trim rule gives {expected}")
+        except trim.TrimError as fault:
+            case.check(False, f"the trim rule refuses the logic's counts: {fault}")
+
+        error_hz = bench.plant_state.frequency_hz - new * REFERENCE_HZ
+        vctrl = bench.trace.vctrl_v[-1]
+        case.figures.update(frequency_error_hz=round(error_hz, 1), vctrl_v=round(vctrl, 4))
+        case.check(abs(error_hz) <= RATE_ERROR_HZ,
+                   f"settled {error_hz / 1e6:+.2f} MHz from {new} x 250 MHz")
+        case.check(COMPLIANCE_V[0] <= vctrl <= COMPLIANCE_V[1],
+                   f"VCTRL {vctrl:.3f} V outside the pump's compliance range")
+
+        start_s = settled_figures(bench, case, time_name="write_to_settled_us", since_s=write_s)
+        if start_s is not None:
+            case.check(start_s * 1e6 <= COLD_START_LIMIT_US,
+                       f"{start_s * 1e6:.2f} us from the write, over {COLD_START_LIMIT_US} us")
+    finally:
+        case.close(bench)
+
+
+@cocotb.test()
+async def ndiv_24_to_20(dut):
+    await rate_change(dut, 24, 20)
+
+
+@cocotb.test()
+async def ndiv_24_to_25(dut):
+    await rate_change(dut, 24, 25)
 
 
 # ---------------------------------------------------------------- NDIV refused
