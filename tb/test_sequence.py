@@ -8,7 +8,10 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 import bus
 from plant import Plant
 
-WINDOW = 32
+WINDOW       = 32
+LOCK_WINDOWS = 32
+LOSS_LIMIT   = 3
+OVERRIDES    = bus.BAND_OVR | bus.TRIM_OVR
 
 # Hand-over must leave the 1 us that the cold-start budget gives the
 # detector's pull-in inside the specification's 10 us.
@@ -131,7 +134,7 @@ async def loss_of_lock_returns(dut):
 
 @cocotb.test()
 async def lock_lost_too_often(dut):
-    """Three losses restart the band search, three more end in FAIL with reason 4."""
+    """The third loss without LOCKED searches the bands again, the fourth ends in FAIL 4."""
     plant = await begin(dut, 24)
     history = []
     losses = 0
@@ -149,7 +152,7 @@ async def lock_lost_too_often(dut):
              if index == 0 or history[index - 1][1] != code]
     dut._log.info("losses %d, states %s", losses, codes)
     assert fields["state"] == bus.FAIL and fields["reason"] == 4, codes
-    assert losses == 6
+    assert losses == 4
     assert codes.count(bus.BAND_SEARCH) == 2
 
 
@@ -212,3 +215,283 @@ async def dead_detector_never_locks(dut):
         assert fields["state"] in (bus.FREQ_TRACK, bus.BAND_SEARCH), history
     watcher.cancel()
     assert not seen_locked
+
+
+# ---------------------------------------------------------------- lock detection at its bounds
+def e_now(dut):
+    return bus.signed8(int(dut.e.value))
+
+
+def e_reference(dut):
+    return bus.signed8(int(dut.lock.e_lock.value))
+
+
+async def next_tick(dut):
+    """Waits for the next window's tick, sampled mid-cycle."""
+    while True:
+        await FallingEdge(dut.clk)
+        if dut.tick.value == 1:
+            return
+
+
+def jump(plant, counts):
+    if counts > 0:
+        plant.kick(counts)
+    elif counts < 0:
+        plant.unkick(-counts)
+
+
+def in_lock(dut):
+    return int(dut.control.state.value) in (bus.PHASE_LOCK, bus.LOCKED)
+
+
+async def jump_to(dut, plant, offset, base=None):
+    """Moves e to OFFSET counts from BASE (the reference) inside one window; True on a loss."""
+    await next_tick(dut)
+    target = (e_reference(dut) if base is None else base) + offset
+    jump(plant, target - e_now(dut))
+    await next_tick(dut)
+    assert e_now(dut) == target, (e_now(dut), target)
+    await ClockCycles(dut.clk, 3)
+    return not in_lock(dut)
+
+
+async def phase_lock(dut, plant, limit=4000):
+    fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.LOCKED, bus.FAIL}, limit)
+    assert fields["state"] == bus.PHASE_LOCK, history
+    await next_tick(dut)
+    await next_tick(dut)
+
+
+@cocotb.test()
+async def loss_limit_in_phase_lock(dut):
+    """Before LOCKED a jump of 2 counts either way holds and one of 3 is a loss."""
+    plant = await begin(dut, 24, control=OVERRIDES)
+    await phase_lock(dut, plant)
+    for offset in (2, 0, -2, 0):
+        assert not await jump_to(dut, plant, offset), offset
+        assert int(dut.control.state.value) == bus.PHASE_LOCK
+    for offset in (LOSS_LIMIT, -LOSS_LIMIT):
+        assert await jump_to(dut, plant, offset), offset
+        await phase_lock(dut, plant)
+
+
+@cocotb.test()
+async def loss_limit_in_locked(dut):
+    """In LOCKED a jump of 2 counts either way holds LOCKED and one of 3 drops it."""
+    plant = await begin(dut, 24, control=OVERRIDES)
+    for offset in (LOSS_LIMIT, -LOSS_LIMIT):
+        fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+        assert fields["state"] == bus.LOCKED, history
+        for step in (2, 0, -2, 0):
+            assert not await jump_to(dut, plant, step), step
+            assert dut.locked.value == 1, step
+        assert await jump_to(dut, plant, offset), offset
+        await ClockCycles(dut.clk, 2)
+        assert dut.locked.value == 0
+
+
+async def windows_to_lock(dut, jump_after=None, plant=None):
+    """Ticks from the start of PHASE_LOCK until lock detection asserts LOCKED."""
+    ticks = 0
+    while dut.lock.locked.value != 1:
+        await FallingEdge(dut.clk)
+        if dut.tick.value == 1:
+            ticks += 1
+            if ticks == jump_after:
+                jump(plant, 2)
+        assert ticks <= 3 * LOCK_WINDOWS, ticks
+    return ticks
+
+
+@cocotb.test()
+async def lock_after_32_steady_windows(dut):
+    """LOCKED on the 32nd steady window, and a jump in the 32nd window starts the count again."""
+    plant = await begin(dut, 24, control=OVERRIDES)
+    await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000)
+    assert await windows_to_lock(dut) == LOCK_WINDOWS
+
+    await bus.write(dut, bus.CTRL, OVERRIDES | bus.START)
+    await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000)
+    ticks = await windows_to_lock(dut, jump_after=LOCK_WINDOWS - 1, plant=plant)
+    assert ticks == 2 * LOCK_WINDOWS, ticks
+    assert int(dut.control.state.value) == bus.PHASE_LOCK
+
+
+@cocotb.test()
+async def reference_follows_settled_e(dut):
+    """Before LOCKED the reference takes e once it holds a window within one count of hand-over."""
+    plant = await begin(dut, 24, control=OVERRIDES)
+    for sign in (1, -1):
+        fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000)
+        assert fields["state"] == bus.PHASE_LOCK, history
+        await next_tick(dut)
+        handover = e_reference(dut)
+
+        # one count off, held for a window: the reference follows
+        jump(plant, sign)
+        await next_tick(dut)
+        await ClockCycles(dut.clk, 2)
+        assert e_reference(dut) == handover
+        await next_tick(dut)
+        await ClockCycles(dut.clk, 2)
+        assert e_reference(dut) == handover + sign
+
+        # two more counts are no loss, and the reference stays
+        assert not await jump_to(dut, plant, 2 * sign)
+        await next_tick(dut)
+        await ClockCycles(dut.clk, 2)
+        assert e_reference(dut) == handover + sign
+
+        # the reference never moves past one count from hand-over
+        assert await jump_to(dut, plant, (LOSS_LIMIT + 1) * sign, base=handover)
+
+    # a count that does not hold for a window is not taken
+    fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000)
+    assert fields["state"] == bus.PHASE_LOCK, history
+    await next_tick(dut)
+    handover = e_reference(dut)
+    jump(plant, 1)
+    await next_tick(dut)
+    jump(plant, 2)
+    await next_tick(dut)
+    assert e_now(dut) == handover + 3
+    await ClockCycles(dut.clk, 3)
+    assert not in_lock(dut)
+
+
+# ---------------------------------------------------------------- retries
+@cocotb.test()
+async def losses_after_locked_only_return(dut):
+    """Each loss that follows a LOCKED returns to FREQ_TRACK, because LOCKED clears the returns."""
+    plant = await begin(dut, 24, control=OVERRIDES)
+    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED, history
+    history = []
+    for loss in range(4):
+        fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000, history)
+        assert fields["state"] == bus.LOCKED, (loss, history)
+        await next_tick(dut)
+        plant.kick(4)
+        fields, history = await bus.trace(dut, {bus.FREQ_TRACK, bus.BAND_SEARCH, bus.FAIL},
+                                          3 * WINDOW, history)
+        assert fields["state"] == bus.FREQ_TRACK, (loss, history)
+    assert bus.BAND_SEARCH not in [code for _, code in history]
+
+
+@cocotb.test()
+async def tracking_failure_after_loss_searches_again(dut):
+    """A tracking failure after a loss searches the bands again; a second one ends in FAIL 3."""
+    plant = await begin(dut, 24)
+    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED, history
+
+    # the ring jumps 200 MHz with the helper dead, then the helper recovers
+    plant.helper_scale = 0.0
+    plant.offset_hz = 200e6
+    fields, history = await bus.trace(dut, {bus.BAND_SEARCH, bus.FAIL}, 6000)
+    codes = [code for _, code in history]
+    assert fields["state"] == bus.BAND_SEARCH, history
+    assert codes[:2] == [bus.LOCKED, bus.FREQ_TRACK], history
+    plant.helper_scale = 1.0
+    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED, history
+    assert abs(plant.frequency_hz - 6.0e9) < 2e6
+
+    # the same once more with a helper that stays dead
+    plant.helper_scale = 0.0
+    plant.offset_hz = 400e6
+    fields, history = await bus.trace(dut, {bus.FAIL}, 12000)
+    codes = [code for index, (_, code) in enumerate(history)
+             if index == 0 or history[index - 1][1] != code]
+    dut._log.info("states after the second jump %s", codes)
+    assert fields["state"] == bus.FAIL and fields["reason"] == 3, codes
+    assert codes.count(bus.BAND_SEARCH) == 1, codes
+    assert codes[:3] == [bus.LOCKED, bus.FREQ_TRACK, bus.BAND_SEARCH], codes
+
+
+# ---------------------------------------------------------------- rate change
+@cocotb.test()
+async def ndiv_write_in_locked(dut):
+    """A legal NDIV in LOCKED searches the bands again and locks at the new rate; an illegal one does nothing."""
+    plant = await begin(dut, 24)
+    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED, history
+    band_before = int(dut.band.value)
+
+    await bus.write(dut, bus.NDIV, 20)
+    plant.ndiv = 20
+    fields = await bus.status(dut)
+    assert fields["state"] == bus.BAND_SEARCH and fields["reason"] == 0, fields
+    assert dut.locked.value == 0 and dut.en.value == 1 and dut.hold.value == 1
+    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED, history
+    assert [code for _, code in history][:2] == [bus.BAND_SEARCH, bus.GAIN_TRIM], history
+    assert abs(plant.frequency_hz - 5.0e9) < 2e6
+    assert int(dut.band.value) != band_before
+
+    # illegal: refused, ERR set, the lock untouched
+    await bus.write(dut, bus.NDIV, 29)
+    for _ in range(2 * WINDOW):
+        fields = await bus.status(dut)
+        assert fields["state"] == bus.LOCKED and fields["err"] == 1, fields
+    assert await bus.read(dut, bus.NDIV) == 20
+
+    # legal while ERR is set: taken, and acted on
+    await bus.write(dut, bus.NDIV, 28)
+    plant.ndiv = 28
+    assert (await bus.status(dut))["state"] == bus.BAND_SEARCH
+    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED and fields["err"] == 1, history
+    assert abs(plant.frequency_hz - 7.0e9) < 2e6
+
+
+@cocotb.test()
+async def ndiv_write_in_every_state(dut):
+    """NDIV in BAND_SEARCH, GAIN_TRIM, FREQ_TRACK, PHASE_LOCK and FAIL starts band search afresh."""
+    plant = await begin(dut, 24)
+    for state in (bus.BAND_SEARCH, bus.GAIN_TRIM, bus.FREQ_TRACK, bus.PHASE_LOCK):
+        fields = await bus.wait_state(dut, {state}, 4000, poll=0)
+        assert fields["state"] == state, fields
+        if state == bus.BAND_SEARCH:
+            while int(dut.band.value) == 8:
+                await FallingEdge(dut.clk)
+        await bus.write(dut, bus.NDIV, 24)
+        fields = await bus.status(dut)
+        assert fields["state"] == bus.BAND_SEARCH, (state, fields)
+        await ClockCycles(dut.clk, 6)
+        assert int(dut.band.value) == 8, state
+        assert dut.hold.value == 1 and dut.hsel.value == 0, state
+
+    # FAIL: a helper that does not move, then a new rate
+    plant.helper_scale = 0.0
+    plant.offset_hz = 400e6
+    fields, history = await bus.trace(dut, {bus.FAIL, bus.LOCKED}, 8000)
+    assert fields["state"] == bus.FAIL and fields["reason"] == 3, history
+    plant.helper_scale = 1.0
+    await bus.write(dut, bus.NDIV, 24)
+    fields = await bus.status(dut)
+    assert fields["state"] == bus.BAND_SEARCH and fields["fail"] == 0 and fields["reason"] == 0
+    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED, history
+
+
+@cocotb.test()
+async def ndiv_write_before_band_search(dut):
+    """NDIV in IDLE starts nothing, and in BIAS_WAIT the wait goes on with the new rate."""
+    await bus.reset(dut)
+    plant = Plant(dut, ndiv=20)
+    plant.start()
+    await bus.write(dut, bus.NDIV, 20)
+    await ClockCycles(dut.clk, 20)
+    assert (await bus.status(dut))["state"] == bus.IDLE and dut.en.value == 0
+
+    await bus.write(dut, bus.CTRL, bus.START)
+    await ClockCycles(dut.clk, 20)
+    await bus.write(dut, bus.NDIV, 20)
+    fields, history = await bus.trace(dut, {bus.BAND_SEARCH, bus.FAIL}, 400)
+    assert [code for _, code in history] == [bus.BIAS_WAIT, bus.BAND_SEARCH], history
+    assert history[1][0] >= 50, history
+    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
+    assert fields["state"] == bus.LOCKED, history
+    assert abs(plant.frequency_hz - 5.0e9) < 2e6
