@@ -2,6 +2,7 @@
 # test_calibrate.py  known-answer tests for the calibrate bench figures
 # ----------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -185,3 +186,17 @@ def test_verdicts_missing_or_garbled(tmp_path):
     path.write_text("<testsuites/>")
     with pytest.raises(FigureError):
         case_verdicts(path)
+
+
+# ---------------------------------------------------------------- case list
+def test_bench_lists_every_case():
+    root = Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(root / "benches"))
+    import calibrate
+
+    text = (root / "tb" / "calibrate" / "calibrate_cases.py").read_text()
+    declared = re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(dut\):", text, re.MULTILINE)
+    declared += [f"cold_start_n{n}" for n in calibrate.NDIVS]
+    assert "ndiv_24_to_20" in declared and "ndiv_24_to_25" in declared
+    assert sorted(declared) == sorted(calibrate.EXPECTED)
+    assert len(set(calibrate.EXPECTED)) == len(calibrate.EXPECTED)
