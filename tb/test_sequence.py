@@ -291,7 +291,7 @@ async def loss_limit_in_locked(dut):
         assert dut.locked.value == 0
 
 
-async def windows_to_lock(dut, jump_after=None, plant=None):
+async def windows_to_lock(dut, jump_after=None, plant=None, counts=2):
     """Ticks from the start of PHASE_LOCK until lock detection asserts LOCKED."""
     ticks = 0
     while dut.lock.locked.value != 1:
@@ -299,7 +299,7 @@ async def windows_to_lock(dut, jump_after=None, plant=None):
         if dut.tick.value == 1:
             ticks += 1
             if ticks == jump_after:
-                jump(plant, 2)
+                jump(plant, counts)
         assert ticks <= 3 * LOCK_WINDOWS, ticks
     return ticks
 
@@ -313,9 +313,20 @@ async def lock_after_32_steady_windows(dut):
 
     await bus.write(dut, bus.CTRL, OVERRIDES | bus.START)
     await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000)
+    handover = e_reference(dut)
     ticks = await windows_to_lock(dut, jump_after=LOCK_WINDOWS - 1, plant=plant)
     assert ticks == 2 * LOCK_WINDOWS, ticks
     assert int(dut.control.state.value) == bus.PHASE_LOCK
+
+    # LOCKED judges from the value latched at the restart
+    await ClockCycles(dut.clk, 2)
+    assert e_now(dut) == handover + 2 and e_reference(dut) == handover + 2
+
+    # a count of one is inside the stretch and does not restart it
+    await bus.write(dut, bus.CTRL, OVERRIDES | bus.START)
+    await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000)
+    assert await windows_to_lock(dut, jump_after=LOCK_WINDOWS // 2, plant=plant, counts=1) \
+        == LOCK_WINDOWS
 
 
 @cocotb.test()
@@ -337,14 +348,15 @@ async def reference_follows_settled_e(dut):
         await ClockCycles(dut.clk, 2)
         assert e_reference(dut) == handover + sign
 
-        # two more counts are no loss, and the reference stays
-        assert not await jump_to(dut, plant, 2 * sign)
+        # held two counts from hand-over: the reference stays
+        assert not await jump_to(dut, plant, 2 * sign, base=handover)
         await next_tick(dut)
         await ClockCycles(dut.clk, 2)
         assert e_reference(dut) == handover + sign
 
-        # the reference never moves past one count from hand-over
-        assert await jump_to(dut, plant, (LOSS_LIMIT + 1) * sign, base=handover)
+        # judged from the reference: two counts hold, three are a loss
+        assert not await jump_to(dut, plant, 2 * sign)
+        assert await jump_to(dut, plant, LOSS_LIMIT * sign)
 
     # a count that does not hold for a window is not taken
     fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000)
