@@ -2809,5 +2809,153 @@ Both cases were expected to pass at tt, ss and ff before the sign-off runs,
 at about the cold-start time less BIAS_WAIT, because the write starts the
 same band search and trim (hold settling 0.4 us, band search 0.8 us, trim
 2.9 us, then tracking and pull-in). A development run of both cases on the
-ff fit of the calibrate run below (cocotb and Icarus, model with the logic)
-came first and gave 6.42 and 4.59 us from the write.
+ff fit of the calibrate run of section 7.9 (cocotb and Icarus, model with
+the logic) came first and gave 6.42 and 4.59 us from the write.
+
+Both passed at every corner in the sign-off runs of section 7.9, as
+expected. Their figures are given in the table below (model with the
+logic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band and TRIM at N = 24 before the write
+     - 10, 7
+     - 13, 10
+     - 5, 8
+   * - 24 to 20: band and TRIM after
+     - 7, 7
+     - 11, 9
+     - 2, 8
+   * - 24 to 20: write to +-5 ps (us)
+     - 5.07
+     - 5.96
+     - 6.42
+   * - 24 to 20: write to LOCKED (us)
+     - 10.03
+     - 10.85
+     - 10.90
+   * - 24 to 25: band and TRIM after
+     - 10, 7
+     - 14, 12
+     - 6, 8
+   * - 24 to 25: write to +-5 ps (us)
+     - 5.46
+     - 5.69
+     - 4.59
+   * - 24 to 25: write to LOCKED (us)
+     - 10.39
+     - 10.66
+     - 9.57
+   * - settled VCTRL, 24 to 20 and 24 to 25 (V)
+     - 0.363, 0.353
+     - 0.355, 0.253
+     - 0.346, 0.335
+
+At tt the fresh calibration at N = 25 kept band 10 and TRIM 7, as before
+the write, but from counts taken at the new rate.
+
+7.9 Lock detection after a hand-over one count off
+--------------------------------------------------
+
+Section 8.4 traced the miss of lock_at_e2 at ff to the reference of lock
+detection, which until LOCKED was the value of e at hand-over. A
+development rerun of the case on the fit of the first calibrate run below
+(commit 6e86259, model with the logic) gave e window by window: hand-over at
+5.896 us with e = -1, e = 0 from the window that ended at 6.020 us, and the
+burst at 6.40 us, which took e to 2. The phase stayed within 2 ps of its
+settled -20.2 ps from hand-over on, so the count of -1 was not a move of
+the phase. e counts whole prescaled edges, and where the prescaled edge
+falls close to the window's sampling edge a reading can come one count
+off.
+
+Fix: until LOCKED, the reference e0 takes the value of e whenever e holds
+for a whole window within one count of its value at hand-over. The bound is
+needed because a dead detector 5 MHz off moves e by one count every 12.5
+windows, and a reference that followed every value that held for a window
+would follow that drift and never read a loss. With the bound e0 moves one
+count at most, so the drift is a loss at four counts from hand-over at the
+latest, about 50 windows (6.4 us), well inside PHASE_LOCK's time-out of 128
+windows. The failed-return count and the band-search flag had also been
+cleared at the second band search, which let six losses pass before FAIL 4.
+They are now cleared only at LOCKED (and by START or a rate change), so
+FAIL 4 follows the fourth loss without a LOCKED between.
+
+The calibrate bench was then run at each corner with
+`signoff sim signoff/luazi_clock.toml calibrate --corner C`. Every figure
+below is from the model with the logic, with block fits on transistors at
+that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Failed cases
+     - CPU (min)
+   * - ff, before the fix (lock_detect as in section 8.4)
+     - 6e86259
+     - 1 of 17 (lock_at_e2)
+     - 7.1
+   * - tt
+     - 80a6196
+     - 0 of 19
+     - 4.0
+   * - ss
+     - 9ab53dd
+     - 0 of 19
+     - 4.3
+   * - ff
+     - 817be10
+     - 0 of 19
+     - 7.2
+
+The runs at tt, ss and ff carry the same logic and cases, and their figures
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cold start to +-5 ps, worst over N (us)
+     - 6.64 (N = 21)
+     - 6.73 (N = 28)
+     - 6.13 (N = 25)
+   * - TRIM at N = 20 to 28
+     - 7 to 8
+     - 9 to 15
+     - 8 to 9
+   * - lock_at_e2, e shift at LOCKED, return to FREQ_TRACK
+     - 2, no
+     - 2, no
+     - 2, no
+   * - loss_of_lock, step to LOCKED again (us)
+     - 6.01
+     - 7.70
+     - 5.67
+   * - dead_detector, end
+     - FAIL 4 at 38.2 us
+     - FAIL 4 at 35.1 us
+     - FAIL 4 at 36.8 us
+   * - dead_detector, hand-overs, returns, band searches
+     - 4, 2, 2
+     - 4, 2, 2
+     - 4, 2, 2
+   * - handover_16mhz, step to LOCKED (us)
+     - 5.46
+     - 5.12
+     - 6.02
+   * - gain_too_low and gain_too_high, c*
+     - 21.07, -3.00
+     - 20.78, -3.07
+     - 21.17, -3.04
+
+The dead detector now ends in FAIL 4 after four losses, against six before
+the counts were cleared only at LOCKED.

@@ -240,7 +240,14 @@ START in the same write as CLEAR is refused. STOP wins over START in one write.
 
 START is taken in every state and restarts the sequence at BIAS_WAIT, with
 the fail reason and the retry counts cleared. STOP returns to IDLE with en
-low. With BAND_OVR set, band search is skipped and the band output follows
+low. A legal NDIV written while en is high sends the sequence back to
+BAND_SEARCH in the next cycle, again with the fail reason and the retry
+counts cleared, because a new rate needs a new band and trim. This holds in
+every state from BAND_SEARCH to FAIL, and a band search already running
+starts again from band 8. In BIAS_WAIT the new value is taken and the wait
+goes on, and in IDLE nothing starts. ERR does not block this, because the
+register takes a legal value whether or not ERR is set. An illegal NDIV
+changes nothing but ERR. With BAND_OVR set, band search is skipped and the band output follows
 BAND. With TRIM_OVR set, gain trim is skipped and the trim output follows
 TRIM. Writes to read-only registers are ignored.
 
@@ -289,7 +296,7 @@ that each state drives.
      - 1
      - 0
      - 0, then 1
-     - hand-over, or FAIL 3
+     - hand-over, band search after a loss, or FAIL 3
    * - 5
      - PHASE_LOCK
      - 1
@@ -309,8 +316,9 @@ that each state drives.
      - 0
      - START or STOP
 
-FAIL keeps the ring running, so that COUNT can still be read. The fail
-reasons in STATUS[9:7] are listed in the table below.
+Every state from BAND_SEARCH on also leaves for BAND_SEARCH on a legal NDIV
+write (section 3). FAIL keeps the ring running, so that COUNT can still be
+read. The fail reasons in STATUS[9:7] are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -326,10 +334,11 @@ reasons in STATUS[9:7] are listed in the table below.
      - Trim out of range: Delta under its floor, or c* outside -0.5 to 15.5
    * - 3
      - Tracking did not converge: 16 frequency steps, or 16 steering charges,
-       without hand-over
+       without hand-over, before any loss of lock or after the second band
+       search
    * - 4
-     - Lock lost too often: six losses, with a second band search after the
-       third, and no LOCKED between them
+     - Lock lost too often: a loss after two returns and a second band search,
+       with no LOCKED between them
    * - 5
      - Time-out of a waiting state
 
@@ -403,19 +412,29 @@ under 2 counts in 8 windows, 15.6 MHz of output frequency.
 5.5 Lock detect
 ---------------
 
-In PHASE_LOCK the value of e at hand-over is taken as e0, and LOCKED is
-asserted once e has stayed within one count of a latched value for
-LOCK_WINDOWS (32) windows. The stretch restarts, with a new latched value,
-whenever e leaves. d within one count is not used, because it holds for any
-error under 62.5 MHz, a dead detector included. At LOCKED, e0 becomes the
-latched value of the confirming stretch.
+In PHASE_LOCK, LOCKED is asserted once e has stayed within one count of a
+latched value for LOCK_WINDOWS (32) windows. The value is latched at
+hand-over, and the stretch restarts with a new latched value whenever e
+leaves, so LOCKED comes on the 32nd window after the last restart. d within
+one count is not used, because it holds for any error under 62.5 MHz, a dead
+detector included.
 
-Loss of lock is abs(e - e0) >= 3, in PHASE_LOCK or LOCKED. It drops LOCKED
-and returns to FREQ_TRACK. The count of returns is cleared only when LOCKED
-is asserted. A loss after two returns restarts band search in place of a
-third return. After that second band search, a loss after two more returns
-ends in FAIL with reason 4. The count of band searches is cleared at LOCKED
-as well, so reason 4 means six losses with no LOCKED between them.
+Loss of lock is abs(e - e0) >= LOSS_LIMIT (3), in PHASE_LOCK or LOCKED. e0
+is the value of e at hand-over, and until LOCKED it takes the value of e
+again whenever e holds for a whole window within one count of the hand-over
+value. e is a count of whole prescaled edges, so hand-over can come one
+count from where the detector then holds e, and a later move of two counts
+would otherwise read as a loss. e0 never follows e further than one count
+from the hand-over value, so that a dead detector's slow drift is still
+caught. At LOCKED, e0 becomes the latched value of the confirming stretch.
+
+A loss drops LOCKED and returns to FREQ_TRACK. A loss after two returns
+starts a second band search in place of a third return, and a loss after
+two returns once that search has been spent ends in FAIL with reason 4. A
+tracking failure after a loss starts the second band search at once, or
+ends in FAIL with reason 3 once it has been spent. The counts of returns and
+band searches are cleared only at LOCKED (and by START or an NDIV write), so
+at most four losses come between two LOCKED.
 
 6. Timing
 =========
@@ -531,13 +550,22 @@ end bands, a band search and a trim that fail, trim codes on both sides of
 -0.5 and 15.5, the length of a frequency step, steering with the capture off,
 lock detect restarting after a jump of 2 counts, loss of lock and its
 retries, a dead detector 5 MHz off that never reaches LOCKED, and the
-time-out of every waiting state. The time-outs of BAND_SEARCH, GAIN_TRIM,
+time-out of every waiting state. Lock detection is tested at its bounds:
+jumps of 2 and 3 counts of either sign in PHASE_LOCK and in LOCKED, LOCKED
+on exactly the 32nd steady window, a jump in the 32nd window that restarts
+the stretch, a one-count move that does not, and e0 following a settled e
+one count from hand-over but not two. The retry tests cover losses that
+each follow a LOCKED, a tracking failure after a loss that searches the
+bands again and a second one that ends in FAIL with reason 3. The rate
+tests write NDIV in IDLE, BIAS_WAIT, every state from BAND_SEARCH to FAIL,
+and LOCKED, where the loop locks again at 5.0 and 7.0 GHz and an illegal
+value leaves the lock alone. The time-outs of BAND_SEARCH, GAIN_TRIM,
 FREQ_TRACK and PHASE_LOCK are reached in four Icarus builds with that
 time-out shortened, and that of BIAS_WAIT on a ring that never starts.
 
 The results of the run ``signoff sim signoff/luazi_clock.toml logic --corner
-tt`` are given in the table below. They come from the RTL and its Yosys
-netlist, and no analog corner applies.
+tt`` at commit f395ec5 are given in the table below. They come from the RTL
+and its Yosys netlist, and no analog corner applies.
 
 .. list-table::
    :header-rows: 1
@@ -548,7 +576,7 @@ netlist, and no analog corner applies.
      - Note
    * - failures
      - 0
-     - of 60 cases, Icarus and Verilator
+     - of 78 cases, Icarus and Verilator
    * - unknown_outputs
      - 0
      - of 36 output bits
@@ -559,5 +587,5 @@ netlist, and no analog corner applies.
      - 0
      - Yosys, before and after mapping
    * - cells
-     - 2816
-     - ASAP7 RVT TT, 379 of them flip-flops, 342 um2
+     - 2934
+     - ASAP7 RVT TT, 396 of them flip-flops, 357 um2
