@@ -90,8 +90,8 @@ module sequencer #(
     logic [1:0]  returns_next;
     logic        searches;
     logic        searches_next;
-    logic        rerun;
-    logic        research;
+    logic        new_rate;
+    logic        search_again;
 
     logic        hold_next;
     logic [1:0]  hsel_next;
@@ -99,9 +99,9 @@ module sequencer #(
     // A new rate in any running state after BIAS_WAIT goes back to band
     // search. Band search drops its enable for one cycle when it is already
     // running, so that it starts again from band 8.
-    assign rerun = retune && state != IDLE && state != BIAS_WAIT;
+    assign new_rate = retune && state != IDLE && state != BIAS_WAIT;
 
-    assign band_enable  = (state == BAND_SEARCH) && !band_override && !research;
+    assign band_enable  = (state == BAND_SEARCH) && !band_override && !search_again;
     assign trim_enable  = (state == GAIN_TRIM) && !trim_override;
     assign track_enable = (state == FREQ_TRACK);
     assign lock_enable  = (state == PHASE_LOCK) || (state == LOCKED);
@@ -146,7 +146,7 @@ module sequencer #(
 
             // no verdict in the cycle that band search is started again
             BAND_SEARCH:
-                if (!research) begin
+                if (!search_again) begin
                     if (band_override || band_done)
                         state_next = GAIN_TRIM;
                     else if (band_fail) begin
@@ -177,7 +177,7 @@ module sequencer #(
                     end
                 end
 
-            // returns and searches are cleared only at LOCKED
+            // retries after a loss, counted until LOCKED
             PHASE_LOCK, LOCKED:
                 if (lock_lost) begin
                     if (returns != 2'd2) begin
@@ -208,7 +208,7 @@ module sequencer #(
 
         if (stop) begin
             state_next  = IDLE;
-        end else if (start || rerun) begin
+        end else if (start || new_rate) begin
             state_next    = start ? BIAS_WAIT : BAND_SEARCH;
             reason_next   = '0;
             returns_next  = '0;
@@ -225,7 +225,7 @@ module sequencer #(
             returns      <= '0;
             searches     <= 1'b0;
             settle_count <= '0;
-            research     <= 1'b0;
+            search_again <= 1'b0;
             en           <= 1'b0;
             band         <= 4'd8;
             trim         <= 4'd8;
@@ -236,13 +236,13 @@ module sequencer #(
             fdn          <= 1'b0;
             locked       <= 1'b0;
         end else begin
-            state    <= state_next;
-            reason   <= reason_next;
-            returns  <= returns_next;
-            searches <= searches_next;
-            research <= rerun && state == BAND_SEARCH;
+            state        <= state_next;
+            reason       <= reason_next;
+            returns      <= returns_next;
+            searches     <= searches_next;
+            search_again <= new_rate && state == BAND_SEARCH;
 
-            if (state_next != state || start || rerun)
+            if (state_next != state || start || new_rate)
                 in_state <= '0;
             else if (in_state != '1)
                 in_state <= in_state + 1'b1;
