@@ -2794,7 +2794,7 @@ trim, so a legal NDIV written while EN is high now sends the sequence back
 to band search, as START does, with the fail reason and the retry counts
 cleared. In BIAS_WAIT the new value is taken and the wait goes on. A
 tracking failure after a loss of lock also searches the bands again before
-it ends in FAIL (doc/logic.rst, section 5.5).
+it ends in FAIL (luazi-clock helper logic, section 5.5).
 
 Two calibrate cases, ndiv_24_to_20 and ndiv_24_to_25, lock at N = 24 from
 reset, hold LOCKED for 2 us and then write the new N. Each passes when the
@@ -2959,3 +2959,37 @@ are given in the table below.
 
 The dead detector now ends in FAIL 4 after four losses, against six before
 the counts were cleared only at LOCKED.
+
+The same bench with 0.30 fF on every local net at ff
+(`signoff sim signoff/luazi_clock.toml calibrate --corner ff -D wire=double`,
+commit 919de94, model with the logic) failed none of its 19 cases. The
+case cold_start_n26, which took 13.33 us in the doubled-load run of section
+8.3, took 9.67 us against the limit of 10, with one return from PHASE_LOCK
+(e from -1 at hand-over to -5, a genuine slip of the pull-in) in place of
+two. The margin is 0.33 us, and this run alone does not show the doubled
+load met.
+
+7.10 Slips in the logic rules
+-----------------------------
+
+In the design review of the calibrated loop the logic bench caught 3 of 4
+slips in rtl/, and lock detection at a jump of exactly LOSS_LIMIT survived. The
+rules changed in sections 7.8 and 7.9 were each given a test at their bound
+(luazi-clock helper logic, section 8), and 25 slips were then applied one at a time
+to a copy of rtl/ (never to the product), each followed by the logic
+bench's cocotb modules in Icarus. The slips were a compare at its bound,
+limits and counts one off either way, a swapped sign, a sum for a
+difference, a wrong reference, an inverted condition, a missing clear and a
+missing gate, in lock_detect, sequencer, regs and error_track.
+
+The first pass caught 22. The three survivors were a stretch tolerance of
+zero in place of one count, a refresh bound of two counts in place of one,
+and e0 at LOCKED taken from the hand-over value in place of the stretch's.
+Each led to a check in the tests (a one-count move inside the stretch, a
+settled e two counts from hand-over, and e0 read after a restarted
+stretch). A second pass of all 25 on commit 919de94 caught 24. The
+survivor is a tick given for a window that a restart discards
+(error_track), a rule not changed here. Its effect needs a restart in the
+last cycle of a window, which the frequency steps never reach (their
+length is a multiple of STEP_GAIN) and no test forces, so it stays
+uncovered.

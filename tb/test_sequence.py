@@ -256,7 +256,7 @@ async def jump_to(dut, plant, offset, base=None):
     return not in_lock(dut)
 
 
-async def phase_lock(dut, plant, limit=4000):
+async def phase_lock(dut, limit=4000):
     fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.LOCKED, bus.FAIL}, limit)
     assert fields["state"] == bus.PHASE_LOCK, history
     await next_tick(dut)
@@ -267,13 +267,13 @@ async def phase_lock(dut, plant, limit=4000):
 async def loss_limit_in_phase_lock(dut):
     """Before LOCKED a jump of 2 counts either way holds and one of 3 is a loss."""
     plant = await begin(dut, 24, control=OVERRIDES)
-    await phase_lock(dut, plant)
-    for offset in (2, 0, -2, 0):
+    await phase_lock(dut)
+    for offset in (LOSS_LIMIT - 1, 0, 1 - LOSS_LIMIT, 0):
         assert not await jump_to(dut, plant, offset), offset
         assert int(dut.control.state.value) == bus.PHASE_LOCK
     for offset in (LOSS_LIMIT, -LOSS_LIMIT):
         assert await jump_to(dut, plant, offset), offset
-        await phase_lock(dut, plant)
+        await phase_lock(dut)
 
 
 @cocotb.test()
@@ -283,7 +283,7 @@ async def loss_limit_in_locked(dut):
     for offset in (LOSS_LIMIT, -LOSS_LIMIT):
         fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
         assert fields["state"] == bus.LOCKED, history
-        for step in (2, 0, -2, 0):
+        for step in (LOSS_LIMIT - 1, 0, 1 - LOSS_LIMIT, 0):
             assert not await jump_to(dut, plant, step), step
             assert dut.locked.value == 1, step
         assert await jump_to(dut, plant, offset), offset
