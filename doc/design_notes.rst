@@ -2787,9 +2787,11 @@ of 120.
 A write of NDIV in LOCKED used to change the target of the window count and
 nothing else. Lock detection then read the first window's error as a loss,
 and control went back to FREQ_TRACK with the band and trim of the old rate.
-At tt, 24 to 20 ended in FAIL (tracking did not converge), because 5.0 GHz
-lies below the fine range of the band that serves 6.0 GHz, and 24 to 25
-relocked on the old band with the old trim. A new rate needs a new band and
+The design review ran this on a copy of the calibrate bench at tt (model
+with the logic): 24 to 25 relocked on band 10 with the trim of N = 24, and
+24 to 20 ended in FAIL (tracking did not converge) once the model's band 10
+was given the transistors' points below 5.72 GHz, because 5.0 GHz lies
+below that band's fine range. A new rate needs a new band and
 trim, so a legal NDIV written while EN is high now sends the sequence back
 to band search, as START does, with the fail reason and the retry counts
 cleared. In BIAS_WAIT the new value is taken and the wait goes on. A
@@ -2990,6 +2992,4 @@ settled e two counts from hand-over, and e0 read after a restarted
 stretch). A second pass of all 25 on commit 919de94 caught 24. The
 survivor is a tick given for a window that a restart discards
 (error_track), a rule not changed here. Its effect needs a restart in the
-last cycle of a window, which the frequency steps never reach (their
-length is a multiple of STEP_GAIN) and no test forces, so it stays
-uncovered.
+last cycle of a window, which no test forces, so it stays uncovered.

@@ -564,7 +564,7 @@ FREQ_TRACK and PHASE_LOCK are reached in four Icarus builds with that
 time-out shortened, and that of BIAS_WAIT on a ring that never starts.
 
 The results of the run ``signoff sim signoff/luazi_clock.toml logic --corner
-tt`` at commit f395ec5 are given in the table below. They come from the RTL
+tt`` at commit c00b198 are given in the table below. They come from the RTL
 and its Yosys netlist, and no analog corner applies.
 
 .. list-table::
