@@ -2960,7 +2960,10 @@ are given in the table below.
      - 21.17, -3.04
 
 The dead detector now ends in FAIL 4 after four losses, against six before
-the counts were cleared only at LOCKED.
+the counts were cleared only at LOCKED. The bench was run again at the three
+corners on commit 17e48b3, whose logic differs only in names, and every
+figure of every case came out the same (0 of 19 failed at each corner, 5.5,
+5.3 and 8.1 CPU-minutes at tt, ss and ff).
 
 The same bench with 0.30 fF on every local net at ff
 (`signoff sim signoff/luazi_clock.toml calibrate --corner ff -D wire=double`,
