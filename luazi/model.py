@@ -24,6 +24,7 @@ WINDOW_CYCLES  = 32
 COUNT_TIME     = WINDOW_CYCLES * PERIOD / DIVIDE
 TRIM_WINDOWS   = 8
 TUNING_SETTLE_CYCLES = 20
+COMPLIANCE_V   = (0.15, 0.50)
 NDIV_RANGE     = (20, 28)
 DYNAMICS_NDIV  = (20, 24, 28)
 R_FILTER       = 2e3
@@ -166,7 +167,8 @@ class CornerFit:
     # f(band, v) = f_VM(band) (1 + k(band) (r(v) - 1)), with r the shape band's
     # curve normalised at VM and k each band's relative tuning, read where its
     # own second point was measured. Unmeasured bands at VM take the period
-    # of band_period.
+    # of band_period. The shape band is measured from 0 V to VDD, and r is
+    # held at its end values beyond the measured points, never extended.
     def _tables(self):
         if getattr(self, "_cache", None) is not None:
             return self._cache
@@ -178,39 +180,36 @@ class CornerFit:
         shape = sorted((float(v), float(f)) for v, f in self.tuning["curves"][self.tuning["shape_band"]])
         shape_v = np.array([v for v, _ in shape])
         shape_f = np.array([f for _, f in shape])
-        if np.any(np.diff(shape_v) <= 0) or np.any(np.diff(shape_f) <= 0):
+        if shape_v.size < 2 or np.any(np.diff(shape_v) <= 0) or np.any(np.diff(shape_f) <= 0):
             raise ModelError("the shape band's frequency does not rise with VCTRL")
         f_vm = float(np.interp(vm, shape_v, shape_f))
         spline = interpolate.PchipInterpolator(shape_v, shape_f / f_vm, extrapolate=False)
+
+        # r(v) on a fine grid over the measured span; np.interp holds the ends
+        grid = np.linspace(shape_v[0], shape_v[-1], 4001)
+        ratio = spline(grid)
 
         relative = {}
         for band, points in self.tuning["curves"].items():
             own_vm = float(self.tuning["vm_hz"].get(band, 0.0))
             for v, f in points:
-                if abs(v - vm) > 0.02 and own_vm > 0:
-                    relative[int(band)] = (f / own_vm - 1) / (self._shape(spline, shape_v, v) - 1)
+                shift = float(np.interp(v, grid, ratio)) - 1
+                if abs(v - vm) > 0.02 and own_vm > 0 and abs(shift) > 1e-6:
+                    relative[int(band)] = (f / own_vm - 1) / shift
                     break
         if not relative:
             raise ModelError("no band has a second tuning point")
         k_axis = np.array(sorted(relative), float)
         k_value = np.array([relative[int(b)] for b in k_axis])
 
-        # r(v) and its slope on a fine grid, linear beyond the measured ends
-        grid = np.linspace(shape_v[0] - 1.0, shape_v[-1] + 1.0, 4001)
-        ratio = np.array([self._shape(spline, shape_v, v) for v in grid])
         self._vm_table = {int(b): 1 / p for b, p in zip(band_axis, period_axis)}
         self._cache = (band_axis, period_axis, grid, ratio, k_axis, k_value)
         return self._cache
 
-    @staticmethod
-    def _shape(spline, shape_v, v):
-        """r(v), linear beyond the measured ends with the end slopes."""
-        low, high = shape_v[0], shape_v[-1]
-        if v < low:
-            return float(spline(low) + spline.derivative()(low) * (v - low))
-        if v > high:
-            return float(spline(high) + spline.derivative()(high) * (v - high))
-        return float(spline(v))
+    def tuning_span(self):
+        """Lowest and highest VCTRL of the shape band's measured points."""
+        _, _, grid, *_ = self._tables()
+        return float(grid[0]), float(grid[-1])
 
     def vm_frequency(self, band):
         self._tables()
@@ -529,7 +528,8 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
     Bands 8 and 15 at VM give every band by the period's slope in the band
     code, which picks a band for each N. Each pick is measured with its neighbour across
     4N until the pick stands on measured bands alone. The picks are then
-    measured at VH for the gain trim, and the N = 24 pick at VL for the shape."""
+    measured at VH for the gain trim, and the N = 24 pick at VL, at the
+    pump's compliance ends and at both rails for the shape."""
     vm, vh, vl = taps["vm"], taps["vh"], taps["vl"]
     measured = {}
     # One sweep for every point, so that each run is seeded from those before
@@ -547,7 +547,7 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
                 estimate = vm_frequency(band)
                 bounds = (estimate * osc.BAND_RATIO, estimate / osc.BAND_RATIO)
             elif v != vm and (band, vm) in measured:
-                # VH and VL lie within a quarter of the band's own VM frequency
+                # VH, VL and the rails lie within a quarter of the band's own VM frequency
                 estimate = measured[(band, vm)]
                 bounds = (estimate * 1.25, estimate / 1.25)
             measured[(band, v)] = sweep.frequency(band, v, bounds=bounds)
@@ -573,6 +573,11 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
 
     shape_band = picks[24] if 24 in picks else picks[ndivs[len(ndivs) // 2]]
     measure_points([(band, vh) for band in picks.values()] + [(shape_band, vl)])
+
+    # The shape band also runs at the pump's compliance ends and at the
+    # rails, because the helper can drive VCTRL anywhere between them and the
+    # ring's starving device saturates near 0 V (design notes, section 5.15).
+    measure_points([(shape_band, v) for v in (0.0, *COMPLIANCE_V, vdd)])
 
     curves = {}
     for (band, v), f in sorted(measured.items()):

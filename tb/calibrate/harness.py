@@ -160,6 +160,7 @@ class Bench:
                                        outputs["fdn"], outputs["ssen"])
         edges, state = self.plant.step(self.controls)
         self.plant_state = state
+        self.check_compliance(outputs, state)
 
         trace = self.trace
         trace.time_s.append(self.now_s())
@@ -194,6 +195,18 @@ class Bench:
         for hook in list(self.hooks):
             hook(self)
         self.previous_outputs = outputs
+
+    def check_compliance(self, outputs, state):
+        """Stops the case once VCTRL leaves the pump's compliance range with the ring enabled.
+
+        The model's pump and detector were fitted inside that range, and the
+        pump's current falls outside it, so a run that goes there is no
+        longer the circuit's."""
+        low, high = model.COMPLIANCE_V
+        if outputs["en"] and not low <= state.vctrl_v <= high:
+            where = state_name(self.status.state) if self.status is not None else "no state read yet"
+            raise HarnessError(f"VCTRL {state.vctrl_v:.4f} V at {self.now_s() * 1e6:.3f} us ({where}) lies "
+                               f"outside the pump's compliance range of {low:g} to {high:g} V")
 
     # ------------------------------------------------------------ reset and bus
     async def start(self, reset_cycles=RESET_CYCLES):
