@@ -167,8 +167,9 @@ class CornerFit:
     # f(band, v) = f_VM(band) (1 + k(band) (r(v) - 1)), with r the shape band's
     # curve normalised at VM and k each band's relative tuning, read where its
     # own second point was measured. Unmeasured bands at VM take the period
-    # of band_period. The shape band is measured from 0 V to VDD, and r is
-    # held at its end values beyond the measured points, never extended.
+    # of band_period. The shape band is measured from the pump's low
+    # compliance end to VDD, and r is held at its end values beyond the
+    # measured points, never extended.
     def _tables(self):
         if getattr(self, "_cache", None) is not None:
             return self._cache
@@ -529,7 +530,7 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
     code, which picks a band for each N. Each pick is measured with its neighbour across
     4N until the pick stands on measured bands alone. The picks are then
     measured at VH for the gain trim, and the N = 24 pick at VL, at the
-    pump's compliance ends and at both rails for the shape."""
+    pump's compliance ends and at VDD for the shape."""
     vm, vh, vl = taps["vm"], taps["vh"], taps["vl"]
     measured = {}
     # One sweep for every point, so that each run is seeded from those before
@@ -547,7 +548,7 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
                 estimate = vm_frequency(band)
                 bounds = (estimate * osc.BAND_RATIO, estimate / osc.BAND_RATIO)
             elif v != vm and (band, vm) in measured:
-                # VH, VL and the rails lie within a quarter of the band's own VM frequency
+                # VH, VL and VDD lie within a quarter of the band's own VM frequency
                 estimate = measured[(band, vm)]
                 bounds = (estimate * 1.25, estimate / 1.25)
             measured[(band, v)] = sweep.frequency(band, v, bounds=bounds)
@@ -574,10 +575,11 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
     shape_band = picks[24] if 24 in picks else picks[ndivs[len(ndivs) // 2]]
     measure_points([(band, vh) for band in picks.values()] + [(shape_band, vl)])
 
-    # The shape band also runs at the pump's compliance ends and at the
-    # rails, because the helper can drive VCTRL anywhere between them and the
-    # ring's starving device saturates near 0 V (design notes, section 5.15).
-    measure_points([(shape_band, v) for v in (0.0, *COMPLIANCE_V, vdd)])
+    # The shape band also runs at the pump's compliance ends and at VDD,
+    # where the ring still speeds up. Below the low end the starving device
+    # is off and the ring's frequency holds within 0.4%, so that end is held
+    # and not run (design notes, section 5.15).
+    measure_points([(shape_band, v) for v in (*COMPLIANCE_V, vdd)])
 
     curves = {}
     for (band, v), f in sorted(measured.items()):

@@ -93,13 +93,13 @@ class RecordingSweep:
         return vm_frequency(band) * (1 + GAIN * (vctrl - VM))
 
 
-def test_tuning_points_reach_both_rails(monkeypatch, tmp_path):
+def test_tuning_points_reach_the_compliance_ends_and_vdd(monkeypatch, tmp_path):
     monkeypatch.setattr(model.osc, "Sweep", RecordingSweep)
     taps = {"vl": VL, "vm": VM, "vh": VH}
     tuning = model.tuning_points("header", "netlist", tmp_path, 0.7, taps)
     shape = tuning["shape_band"]
     voltages = sorted(v for v, _ in tuning["curves"][shape])
-    assert voltages == [0.0, 0.15, VL, VM, VH, 0.50, 0.7]
+    assert voltages == [0.15, VL, VM, VH, 0.50, 0.7]
     points = RecordingSweep.last.points
     assert len(points) == len(set(points))
     others = [v for b, v in points if str(b) != shape]
