@@ -8,7 +8,7 @@ module freq_track #(
     parameter int STEP_LIMIT  = 16,
     parameter int STEER_LIMIT = 16,
     parameter int PULSE_GAP   = 2,
-    parameter int HOLD_WINDOWS = 8
+    parameter int HOLD_WINDOWS = 16
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -149,6 +149,9 @@ module freq_track #(
                 end
 
                 // steering on the mean frequency error since e was cleared
+                // Hand-over waits for HOLD_WINDOWS steady windows. Sixteen bound
+                // the residual to 7.8 MHz, inside the detector's pull-in, where
+                // eight let up to 15.6 MHz through.
                 S_STEER: begin
                     if (tick) begin
                         windows <= (windows == 8'hff) ? windows : windows + 1'b1;

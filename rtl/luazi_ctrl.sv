@@ -12,7 +12,7 @@ module luazi_ctrl #(
     parameter int STEP_MAX          = 64,
     parameter int STEP_LIMIT        = 16,
     parameter int STEER_LIMIT       = 16,
-    parameter int HOLD_WINDOWS      = 8,
+    parameter int HOLD_WINDOWS      = 16,
     parameter int LOCK_WINDOWS      = 32,
     parameter int LOSS_LIMIT        = 3,
     parameter int TIMEOUT_BIAS      = 1024,
