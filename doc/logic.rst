@@ -396,9 +396,11 @@ cleared and a new window starts. Half a count is taken off because e first
 reads 2 when the phase has moved by between 1 and 2 counts.
 
 Hand-over to PHASE_LOCK follows once e has stayed within one count of a value
-latched at the start of a stretch for HOLD_WINDOWS (8) windows. The stretch
+latched at the start of a stretch for HOLD_WINDOWS (16) windows. The stretch
 restarts whenever e leaves. This bounds the frequency error at hand-over to
-under 2 counts in 8 windows, 15.6 MHz of output frequency.
+under 2 counts in 16 windows, 7.8 MHz of output frequency, inside the
+detector's pull-in. Eight windows let up to 15.6 MHz through, which the
+detector at times failed to pull in (design notes, section 8.6).
 
 5.5 Lock detect
 ---------------
@@ -447,20 +449,23 @@ not the model.
      - 722
      - 2048
    * - FREQ_TRACK
-     - each step 32 + 6 abs(d) + 3; at least 8 windows of steering
-     - 293 to 732
+     - each step 32 + 6 abs(d) + 3; at least 16 windows of steering
+     - 549 to 988
      - 8192
    * - PHASE_LOCK
      - 32 windows, 1024 at least
      - 1024
      - 4096
 
-Hand-over came 1312 to 1478 cycles (5.2 to 5.9 us) after START in that test
-with the full helper current, and 1751 cycles (7.0 us) with the helper at
+Hand-over came 1568 to 1734 cycles (6.3 to 6.9 us) after START in that test
+with the full helper current, and 2007 cycles (8.0 us) with the helper at
 68%. LOCKED followed 1024 cycles after hand-over. The step sizes of FREQ_TRACK were checked with
 the table ring off by -300 to +300 MHz at full and 68% helper current, with
-the detector's capture off, in a development sweep (not part of the bench):
-hand-over came at most 854 cycles after FREQ_TRACK began. The cold-start
+the detector's capture off, in a development sweep (not part of the bench)
+with HOLD_WINDOWS at 8: hand-over came at most 854 cycles after FREQ_TRACK
+began. The test steering_settles_without_detector, which keeps three of
+those offsets, took at most 1301 cycles with HOLD_WINDOWS at 16, and its
+worst error at hand-over was 4.2 MHz. The cold-start
 figure itself comes from the calibrate bench around the model.
 
 7. Parameters
@@ -501,7 +506,7 @@ The parameters of ``luazi_ctrl`` are listed in the table below.
      - 16, 16
      - Steps and charges before FAIL with reason 3
    * - HOLD_WINDOWS
-     - 8
+     - 16
      - Steady windows before hand-over
    * - LOCK_WINDOWS
      - 32

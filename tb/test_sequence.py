@@ -168,7 +168,7 @@ async def restart_from_locked(dut):
 
 @cocotb.test()
 async def steering_settles_without_detector(dut):
-    """With the detector's capture off, steering hands over inside 15.6 MHz and does not hunt."""
+    """With the detector's capture off, steering hands over inside 7.8 MHz and does not hunt."""
     worst_hz, longest = 0.0, 0
     for offset_hz in (-193e6, 66e6, 251e6):
         for helper_scale in (1.0, 0.68):
@@ -186,8 +186,8 @@ async def steering_settles_without_detector(dut):
             plant.stop()
     dut._log.info("worst error at hand-over %.1f MHz, longest tracking %d cycles",
                   worst_hz / 1e6, longest)
-    assert worst_hz < 2 * 62.5e6 / 8
-    assert longest <= 1000
+    assert worst_hz < 62.5e6 / 8
+    assert longest <= 1536
 
 
 @cocotb.test()
