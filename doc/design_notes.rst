@@ -1040,7 +1040,8 @@ from one corner to another. The table lists the block benches.
    * - Tuning
      - The osc bench's deck through measure_points
      - Bands 8 and 15 at VM, each pick for N = 20, 24 and 28 with its
-       neighbour across 4N at VM, each pick at VH and the N = 24 pick at VL
+       neighbour across 4N at VM, each pick at VH, and the N = 24 pick at
+       VL, 0.15 V, 0.50 V and VDD
 
 The timing offset is the oscillator's rising crossing less SCK's falling
 crossing, both at VDD/2, positive when the oscillator is late, as in the
@@ -1048,8 +1049,9 @@ loop bench. The detector sweep runs at TRIM 8, and other codes scale its
 charge by the DC gm ratio. Bands not measured take a monotone cubic of the
 period in the band code between measured bands, and the end segments' slopes
 beyond them. The tuning curve is the N = 24 pick's, normalised at
-VM and scaled per band by its own VM-to-VH gain, and it is extended linearly
-beyond VL and VH.
+VM and scaled per band by its own VM-to-VH gain. It is held at its value at
+0.15 V below that point, where the ring saturates, and never extended
+(section 5.15).
 
 5.2 Phase-domain loop
 ---------------------
@@ -2780,3 +2782,244 @@ about 12 CPU-minutes on the lock runs, and the parts added with it cost
 about 75 (mismatch 51, spur 7, faults about 25, crossing row 6). On a
 2-core machine 290 core-minutes are about 145 minutes, over CI's hard limit
 of 120.
+
+5.15 Tuning curve beyond the measured points
+--------------------------------------------
+
+The model's tuning curve was the N = 24 pick's, measured at VL, VM and VH
+and extended linearly beyond them with the end slopes. Band 10 at tt,
+measured down to VL (0.223 V, 5.72 GHz), so reached 5.0 GHz at 0.037 V,
+where the oscillator deck gives 5.603, 5.587 and 5.584 GHz at 0.15, 0.10
+and 0.037 V (transistors). A rate change from N = 24 to 20 on band 10 then
+relocked in the model, which the circuit cannot do.
+
+Band 6 at ff with the doubled wire load shows the error at both ends. The
+table compares a sweep of the oscillator deck (transistors, circuits of
+e8940f2, 20 start-up cycles and 12 measured, as in the model's own runs,
+outside signoff) with the model fitted by the calibrate bench at ff with the
+doubled load. The older fit (e8940f2) measured its shape band, band 5, at
+VL, VM and VH (0.236, 0.360 and 0.453 V), and the newer one (c9792c6) also
+at 0.15 V, 0.50 V and VDD. Band 6 itself is run at VM alone in both, so
+its curve is band 5's shape scaled by the neighbouring picks' gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VCTRL (V)
+     - Transistors (GHz)
+     - Model, e8940f2 fit (GHz)
+     - Model, c9792c6 fit (GHz)
+   * - 0
+     - 5.672
+     - 4.837 (-14.7%)
+     - 5.677 (+0.1%)
+   * - 0.10
+     - 5.674
+     - 5.254 (-7.4%)
+     - 5.677 (+0.1%)
+   * - 0.15
+     - 5.686
+     - 5.462 (-3.9%)
+     - 5.677 (-0.1%)
+   * - 0.20
+     - 5.741
+     - 5.671 (-1.2%)
+     - 5.744 (+0.1%)
+   * - 0.30
+     - 6.069
+     - 6.086 (+0.3%)
+     - 6.058 (-0.2%)
+   * - 0.40
+     - 6.508
+     - 6.490 (-0.3%)
+     - 6.495 (-0.2%)
+   * - 0.50
+     - 6.858
+     - 6.885 (+0.4%)
+     - 6.846 (-0.2%)
+   * - 0.60
+     - 7.066
+     - 7.278 (+3.0%)
+     - 7.057 (-0.1%)
+   * - 0.735 (VDD)
+     - 7.222
+     - 7.809 (+8.1%)
+     - 7.215 (-0.1%)
+
+Below about 0.15 V the starving device is off and the ring runs on its
+fixed bias alone, so the frequency holds within 0.24% down to 0 V (band 6
+at ff) and 0.34% down to 0.037 V (band 10 at tt). Above 0.50 V it still
+rises, by 5.3% from 0.50 V to VDD for band 6 at ff.
+
+Fix: the shape band also runs at the pump's compliance ends (0.15 and
+0.50 V) and at VDD, and the curve is held at its end values beyond the
+measured points and never extended. Below 0.15 V the hold stands in for
+the measured saturation, to save a run a fit. The calibrate harness stops
+a case with an error naming the time, the state and the voltage once VCTRL
+leaves 0.15 to 0.50 V with the ring enabled, because the model's pump and
+detector were fitted inside that range. tests/test_model_tuning.py checks
+the hold against band 10's points at tt, and that band 10 there cannot
+reach 5.0 GHz.
+
+The three runs took 39 s of the 221 s that the fit's oscillator runs
+took in the calibrate bench at ff with the doubled load at c9792c6 (wall
+time of its one process, from the files' times, 16 points). The bench
+printed 294 s of CPU for its fit and 74 s for its cases there, against
+333 s and 52 s at e8940f2 (13 points), both run with other jobs sharing the
+machine, so the load moves the totals by more than the added runs.
+
+8.6 Cold start at the doubled wire load
+---------------------------------------
+
+The calibrate case cold_start_n26 at ff missed its limit with 0.30 fF on
+every local net (sections 6.11 and 8.3). Rerun here unchanged (`signoff
+sim signoff/luazi_clock.toml calibrate --corner ff -D wire=double`,
+e8940f2, model with the logic), it took 13.33 us against 10, and every
+other case passed. N = 26 takes band 6 and TRIM 8 (c_M 810, Delta 47),
+and the model puts band 6 at 6.5 GHz at 0.402 V. The sequence of that run
+is listed below, with the ring's frequency error from the case's trace.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (us)
+     - State
+     - e
+     - VCTRL (V)
+     - Frequency error (MHz)
+   * - 4.484
+     - FREQ_TRACK, SSEN rises
+     - 0
+     - 0.3927
+     - -36
+   * - 6.096
+     - PHASE_LOCK
+     - -1
+     - 0.3982
+     - -11 to -17
+   * - 7.376
+     - FREQ_TRACK (loss)
+     - -4
+     - 0.3984
+     - -13
+   * - 8.552
+     - PHASE_LOCK
+     - -1
+     - 0.3998
+     - -9 to -16
+   * - 10.088
+     - FREQ_TRACK (loss)
+     - -4
+     - 0.3997
+     - -11
+   * - 11.256
+     - PHASE_LOCK
+     - -1
+     - 0.4007
+     - -7
+   * - 15.352
+     - LOCKED
+     - -2
+     - 0.4024
+     - 0
+
+Cause: the helper handed over with the ring 9 to 17 MHz slow, and the
+detector, on since SSEN rose, did not pull that in. Over 1.3 to 1.5 us
+after each hand-over VCTRL's mean moved by under 1 mV, the ring slipped three
+counts, and lock detection took it as a loss. From about 7 MHz it pulled in
+at once. Hand-over waits for e to stay within one count for HOLD_WINDOWS
+windows, and eight windows let up to 15.6 MHz through (sections 3.2 and
+7.6), above the detector's pull-in here. The band choice is right (band 6
+counts 101 at VM against 104, band 7 counts 108), and the model's band 6
+lies within 0.3% of the transistors from 0.25 to 0.50 V (section 5.15).
+The doubled load only moved the lock point 2.7% up band 6's curve, where
+the steering's last charge happened to leave 12 MHz. At the nominal load
+the case took 5.59 us (section 6.11). Taking lock detection's e0 afresh before LOCKED would
+not help, because the slip was real.
+
+The case was rerun with HOLD_WINDOWS changed, on the e8940f2 fit with the
+doubled load and the logic of e8940f2 otherwise (outside signoff, model
+with the logic, about 100 s a case). The cold-start time is the time to
+the settled phase, and LOCKED follows 32 windows after hand-over.
+
+.. list-table::
+   :header-rows: 1
+
+   * - HOLD_WINDOWS
+     - Bound at hand-over (MHz)
+     - cold_start_n26 (us)
+     - LOCKED (us)
+   * - 8
+     - 15.6
+     - 13.33
+     - 15.34
+   * - 12
+     - 10.4
+     - 6.65
+     - 11.91
+   * - 16
+     - 7.8
+     - 6.65
+     - 12.43
+
+With 12 or 16 windows the steering charged again at e = -2 and the phase
+settled inside the steering stretch, where SSEN is already high. In the
+same scratch runs cold_start_n20 took 5.73 us with 8 and with 16 windows,
+and cold_start_n25 5.67 us with 16, so the longer stretch moved LOCKED
+but not the settled phase.
+
+The newer tuning fit of section 5.15 moves the case as well. On the
+c9792c6 fit at ff with the doubled load and with HOLD_WINDOWS at 8 (scratch
+runs as above), cold_start_n26 handed over once and took 7.45 us, and
+cold_start_n24 7.60 us. Band 6's curve near 0.40 V moved by under 0.1%
+between the two fits, so where the steering's last charge lands, and with
+it the residual, turns on small changes. The fault is the rule that lets a
+residual beyond the pull-in through, whichever case meets it.
+
+Fix: HOLD_WINDOWS is 16, which bounds the residual to 7.8 MHz, inside the
+detector's pull-in budget of 9 MHz. The logic bench's steering test now
+holds the residual under 7.8 MHz (4.2 MHz seen) and tracking to 1536
+cycles (1301 seen, logic bench at 5675785).
+
+The longer stretch costs time where the detector would have pulled in
+alone. In cold_start_n25 at ff with the nominal load (scratch runs on the
+4ea3cf3 fit) eight windows handed over at 5.54 us with the ring about
+6 MHz slow, and the phase settled at 6.63 us. With sixteen the stretch
+went on while the detector pulled the error from about 8 MHz to 3 MHz, e
+reached -2 at 6.46 us, and the steering charge that followed overshot to
++8 MHz, so the phase settled at 7.11 us.
+
+The calibrate bench gave the figures below with the fix (model with the
+logic, all 17 cases a corner). The doubled-load run is c9792c6 and the
+nominal ones 4ea3cf3, whose logic, model and harness are those of
+c9792c6. The earlier figures are those of the clean-clone CI run of
+5ce426e (nominal) and the doubled-load run of 814add5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and load
+     - Failed cases
+     - Worst cold start (us)
+     - cold_start_n26 (us)
+     - Earlier worst (us)
+   * - tt, nominal
+     - 0
+     - 5.838 (N = 20)
+     - 4.846
+     - 6.64
+   * - ss, nominal
+     - 0
+     - 6.610 (N = 27)
+     - 4.930
+     - 6.73
+   * - ff, nominal
+     - 0
+     - 7.110 (N = 25)
+     - 6.146
+     - 6.13
+   * - ff, doubled
+     - 0
+     - 6.982 (N = 24)
+     - 6.638
+     - 13.33
