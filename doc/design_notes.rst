@@ -2934,8 +2934,8 @@ counts 101 at VM against 104, band 7 counts 108), and the model's band 6
 lies within 0.3% of the transistors from 0.25 to 0.50 V (section 5.15).
 The doubled load only moved the lock point 2.7% up band 6's curve, where
 the steering's last charge happened to leave 12 MHz. At the nominal load
-the case took 5.59 us (section 6.11). Taking lock detection's e0 afresh before LOCKED would
-not help, because the slip was real.
+the case took 5.59 us (section 6.11). Taking lock detection's e0 afresh
+before LOCKED would not help, because the slip was real.
 
 The case was rerun with HOLD_WINDOWS changed, on the e8940f2 fit with the
 doubled load and the logic of e8940f2 otherwise (outside signoff, model
@@ -2962,8 +2962,9 @@ the settled phase, and LOCKED follows 32 windows after hand-over.
      - 6.65
      - 12.43
 
-With 12 or 16 windows the steering charged again at e = -2 and the phase
-settled inside the steering stretch, where SSEN is already high. In the
+With 12 or 16 windows the stretch was still running when e reached -2 at
+6.27 us, the steering charged again, and the phase settled inside the
+steering stretch, where SSEN is already high. In the
 same scratch runs cold_start_n20 took 5.73 us with 8 and with 16 windows,
 and cold_start_n25 5.67 us with 16, so the longer stretch moved LOCKED
 but not the settled phase.
@@ -2990,10 +2991,12 @@ reached -2 at 6.46 us, and the steering charge that followed overshot to
 +8 MHz, so the phase settled at 7.11 us.
 
 The calibrate bench gave the figures below with the fix (model with the
-logic, all 17 cases a corner). The doubled-load run is c9792c6 and the
-nominal ones 4ea3cf3, whose logic, model and harness are those of
-c9792c6. The earlier figures are those of the clean-clone CI run of
-5ce426e (nominal) and the doubled-load run of 814add5.
+logic, all 17 cases a corner). The doubled-load run at ff is c9792c6 and
+the others 4ea3cf3, whose logic, model and harness are those of c9792c6.
+The earlier figures are those of the clean-clone CI run of 5ce426e
+(nominal) and the doubled-load run of 814add5. Every case passed in every
+run, lock_at_e2 at ff among them (section 8.4), and the margins datasheet
+(luazi-clock margins, section 1) carries these runs.
 
 .. list-table::
    :header-rows: 1
@@ -3018,6 +3021,16 @@ c9792c6. The earlier figures are those of the clean-clone CI run of
      - 7.110 (N = 25)
      - 6.146
      - 6.13
+   * - tt, doubled
+     - 0
+     - 6.802 (N = 28)
+     - 6.182
+     - 6.22
+   * - ss, doubled
+     - 0
+     - 6.806 (N = 20)
+     - 5.558
+     - 7.02
    * - ff, doubled
      - 0
      - 6.982 (N = 24)
