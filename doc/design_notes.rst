@@ -2898,6 +2898,14 @@ jitter estimate's reference-path deck stopped with 'singular matrix' at both
 commits, so that crossing of tt with the ff passives has no figure. It lies
 outside CI and was not examined further.
 
+The higher Kv at the lock points also narrows the catch of the planted
+fault sampler_slope_capacitor, which doubles the slope network's capacitor
+and is caught on bandwidth_low. The model bench at ss on a copy with the
+patch applied (outside signoff's faults check, `signoff sim ... model
+--corner ss`) gave a least bandwidth of 6.26 MHz at e8940f2 and 6.86 MHz at
+4ea3cf3 (N = 28, TRIM 15), so the fault is still caught, by 0.14 MHz
+against 0.74 MHz before. The fault was not run at tt or ff.
+
 The three runs took 39 s of the 221 s that the fit's oscillator runs
 took in the calibrate bench at ff with the doubled load at c9792c6 (wall
 time of its one process, from the files' times, 16 points). The bench
