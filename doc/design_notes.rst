@@ -2847,7 +2847,7 @@ its curve is band 5's shape scaled by the neighbouring picks' gain.
      - 7.215 (-0.1%)
 
 Below about 0.15 V the starving device is off and the ring runs on its
-fixed bias alone, so the frequency holds within 0.24% down to 0 V (band 6
+fixed footer alone, so the frequency holds within 0.24% down to 0 V (band 6
 at ff) and 0.34% down to 0.037 V (band 10 at tt). Above 0.50 V it still
 rises, by 5.3% from 0.50 V to VDD for band 6 at ff.
 
