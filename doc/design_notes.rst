@@ -1040,7 +1040,8 @@ from one corner to another. The table lists the block benches.
    * - Tuning
      - The osc bench's deck through measure_points
      - Bands 8 and 15 at VM, each pick for N = 20, 24 and 28 with its
-       neighbour across 4N at VM, each pick at VH and the N = 24 pick at VL
+       neighbour across 4N at VM, each pick at VH, and the N = 24 pick at
+       VL, 0.15 V, 0.50 V and VDD
 
 The timing offset is the oscillator's rising crossing less SCK's falling
 crossing, both at VDD/2, positive when the oscillator is late, as in the
@@ -1048,8 +1049,9 @@ loop bench. The detector sweep runs at TRIM 8, and other codes scale its
 charge by the DC gm ratio. Bands not measured take a monotone cubic of the
 period in the band code between measured bands, and the end segments' slopes
 beyond them. The tuning curve is the N = 24 pick's, normalised at
-VM and scaled per band by its own VM-to-VH gain, and it is extended linearly
-beyond VL and VH.
+VM and scaled per band by its own VM-to-VH gain. It is held at its value at
+0.15 V below that point, where the ring saturates, and never extended
+(section 5.15).
 
 5.2 Phase-domain loop
 ---------------------
@@ -2818,6 +2820,25 @@ Both passed at every corner in the sign-off runs of section 7.9, as
 expected. Their figures are given in the table below (model with the
 logic).
 
+5.15 Tuning curve beyond the measured points
+--------------------------------------------
+
+The model's tuning curve was the N = 24 pick's, measured at VL, VM and VH
+and extended linearly beyond them with the end slopes. Band 10 at tt,
+measured down to VL (0.223 V, 5.72 GHz), so reached 5.0 GHz at 0.037 V,
+where the oscillator deck gives 5.603, 5.587 and 5.584 GHz at 0.15, 0.10
+and 0.037 V (transistors). A rate change from N = 24 to 20 on band 10 then
+relocked in the model, which the circuit cannot do.
+
+Band 6 at ff with the doubled wire load shows the error at both ends. The
+table compares a sweep of the oscillator deck (transistors, circuits of
+e8940f2, 20 start-up cycles and 12 measured, as in the model's own runs,
+outside signoff) with the model fitted by the calibrate bench at ff with the
+doubled load. The older fit (e8940f2) measured its shape band, band 5, at
+VL, VM and VH (0.236, 0.360 and 0.453 V), and the newer one (c9792c6) also
+at 0.15 V, 0.50 V and VDD. Band 6 itself is run at VM alone in both, so
+its curve is band 5's shape scaled by the neighbouring picks' gain.
+
 .. list-table::
    :header-rows: 1
 
@@ -2891,6 +2912,68 @@ The calibrate bench was then run at each corner with
 `signoff sim signoff/luazi_clock.toml calibrate --corner C`. Every figure
 below is from the model with the logic, with block fits on transistors at
 that corner.
+
+   * - VCTRL (V)
+     - Transistors (GHz)
+     - Model, e8940f2 fit (GHz)
+     - Model, c9792c6 fit (GHz)
+   * - 0
+     - 5.672
+     - 4.837 (-14.7%)
+     - 5.677 (+0.1%)
+   * - 0.10
+     - 5.674
+     - 5.254 (-7.4%)
+     - 5.677 (+0.1%)
+   * - 0.15
+     - 5.686
+     - 5.462 (-3.9%)
+     - 5.677 (-0.1%)
+   * - 0.20
+     - 5.741
+     - 5.671 (-1.2%)
+     - 5.744 (+0.1%)
+   * - 0.30
+     - 6.069
+     - 6.086 (+0.3%)
+     - 6.058 (-0.2%)
+   * - 0.40
+     - 6.508
+     - 6.490 (-0.3%)
+     - 6.495 (-0.2%)
+   * - 0.50
+     - 6.858
+     - 6.885 (+0.4%)
+     - 6.846 (-0.2%)
+   * - 0.60
+     - 7.066
+     - 7.278 (+3.0%)
+     - 7.057 (-0.1%)
+   * - 0.735 (VDD)
+     - 7.222
+     - 7.809 (+8.1%)
+     - 7.215 (-0.1%)
+
+Below about 0.15 V the starving device is off and the ring runs on its
+fixed footer alone, so the frequency holds within 0.24% down to 0 V (band 6
+at ff) and 0.34% down to 0.037 V (band 10 at tt). Above 0.50 V it still
+rises, by 5.3% from 0.50 V to VDD for band 6 at ff.
+
+Fix: the shape band also runs at the pump's compliance ends (0.15 and
+0.50 V) and at VDD, and the curve is held at its end values beyond the
+measured points and never extended. Below 0.15 V the hold stands in for
+the measured saturation, to save a run a fit. The calibrate harness stops
+a case with an error naming the time, the state and the voltage once VCTRL
+leaves 0.15 to 0.50 V with the ring enabled, because the model's pump and
+detector were fitted inside that range. tests/test_model_tuning.py checks
+the hold against band 10's points at tt, and that band 10 there cannot
+reach 5.0 GHz.
+
+The added points also move the curve between VL and VM, because the
+monotone cubic's slope at VL now follows the 0.15 V point. Kv at the lock
+points of the model bench's fit at tt was checked on the oscillator deck
+(transistors, 20 start-up cycles, runs 10 mV either side, outside
+signoff), as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -2996,3 +3079,49 @@ stretch). A second pass of all 25 on commit 919de94 caught 24. The
 survivor is a tick given for a window that a restart discards
 (error_track), a rule not changed here. Its effect needs a restart in the
 last cycle of a window, which no test forces, so it stays uncovered.
+
+   * - Lock point at tt
+     - Transistors (GHz/V)
+     - Model, e8940f2 fit (GHz/V)
+     - Model, 4ea3cf3 fit (GHz/V)
+   * - N = 24, band 10, 0.297 V
+     - 4.40
+     - 4.08 (-7.4%)
+     - 4.63 (+5.1%)
+   * - N = 28, band 11, 0.393 V
+     - 4.56
+     - 4.62 (+1.2%)
+     - 4.72 (+3.4%)
+
+Both fits lie within the allocation of 10% for the curvature between the
+trim levels and the lock point in the architecture's loop-gain budget, on
+opposite sides at N = 24. The model bench (`signoff sim
+signoff/luazi_clock.toml model --corner tt`) gave bandwidths of 10.84 to
+11.16 MHz at e8940f2 and 11.31 to 12.68 MHz at 4ea3cf3, with N = 24 moving
+from 10.84 to 12.68 MHz and peaking from 0.76 to 0.74 dB. At ff (4ea3cf3) it
+gave 8.67 to 10.00 MHz and 1.12 dB, against 8.50 to 8.70 MHz and 1.14 dB in
+the CI run of 5ce426e. At ss (4ea3cf3) it gave 9.62 to 11.66 MHz and 0.66 dB
+against 8.71 to 10.94 MHz and 0.71 dB, and the row at ss with the ff
+passives 7.99 MHz against 7.59 MHz. Every row that the bench printed held.
+With --corner tt the ss row with the ff passives runs at tt, and there the
+jitter estimate's reference-path deck stopped with 'singular matrix' at both
+commits, so that crossing of tt with the ff passives has no figure. It lies
+outside CI and was not examined further.
+
+The higher Kv at the lock points also narrows the catch of the planted
+fault sampler_slope_capacitor, which doubles the slope network's capacitor
+and is caught on bandwidth_low. The model bench at ss on a copy with the
+patch applied (outside signoff's faults check, `signoff sim ... model
+--corner ss`) gave a least bandwidth of 6.26 MHz at e8940f2 and 6.86 MHz at
+4ea3cf3 (N = 28, TRIM 15), so the fault is still caught, by 0.14 MHz
+against 0.74 MHz before. The fault was not run at tt or ff.
+
+The three runs took 39 s of the 221 s that the fit's oscillator runs
+took in the calibrate bench at ff with the doubled load at c9792c6 (wall
+time of its one process, from the files' times, 16 points). The bench
+printed 294 s of CPU for its fit and 74 s for its cases there, against
+333 s and 52 s at e8940f2 (13 points). The model bench at tt printed
+427 s of CPU at e8940f2 (11 points) and 463 s at 4ea3cf3 (14 points), and
+at 4ea3cf3 476 s at ff (16 points) and 262 s at ss (13 points). All these
+runs shared the machine with other jobs, so its load moves the totals by
+as much as the added runs do.
