@@ -10,19 +10,32 @@ module gray_counter #(
     output logic [WIDTH-1:0] gray
 );
 
+    localparam int LOW  = WIDTH / 2;
+    localparam int HIGH = WIDTH - LOW;
+    localparam logic [LOW-1:0] BEFORE_WRAP = {{(LOW - 1){1'b1}}, 1'b0};
+
+    logic [LOW-1:0]   low;
+    logic [HIGH-1:0]  high;
+    logic             carry;
     logic [WIDTH-1:0] binary;
-    logic [WIDTH-1:0] binary_next;
 
-    assign binary_next = binary + 1'b1;
+    assign binary = {high, low};
 
-    // Gray output is a register, so that only one bit moves per edge
+    // The carry into the upper half is registered a count ahead, and the
+    // Gray code is taken from the registered count, so that no path
+    // ripples through every bit at 2 GHz. The code trails the count by
+    // one PRE cycle, which no window difference sees.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            binary <= '0;
-            gray   <= '0;
+            low   <= '0;
+            high  <= '0;
+            carry <= 1'b0;
+            gray  <= '0;
         end else begin
-            binary <= binary_next;
-            gray   <= binary_next ^ (binary_next >> 1);
+            low   <= low + 1'b1;
+            carry <= (low == BEFORE_WRAP);
+            high  <= high + HIGH'(carry);
+            gray  <= binary ^ (binary >> 1);
         end
     end
 
