@@ -8,7 +8,7 @@ SIM     := build/signoff/luazi_clock.sim
 JOBS    ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all lock plots phase-noise model calibrate duty spur mismatch test pytest signoff logic lint wire-double crossings lock-ff-whole dev-loop dev-swap clean
+.PHONY: all lock plots phase-noise model calibrate duty spur mismatch test pytest signoff logic lint flow layout-plot wire-double crossings lock-ff-whole dev-loop dev-swap clean
 
 # ---------------------------------------------------------------- main job
 all: lock plots
@@ -61,6 +61,18 @@ logic:
 
 lint:
 	verilator --lint-only -Wall --top-module luazi_ctrl rtl/*.sv
+
+# ---------------------------------------------------------------- layout
+FLOW_OUT := build/signoff/flow
+FLOW_GDS := $(FLOW_OUT)/spec/flow/tt/orfs/results/asap7/luazi_ctrl/base/6_final.gds
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out $(FLOW_OUT)
+
+# Draws the GDS of the last `make flow`.
+layout-plot:
+	$(PYTHON) scripts/plot_layout.py $(FLOW_GDS) doc/logic_layout.png \
+	    --run "Routed logic from the flow bench (make flow, OpenROAD-flow-scripts on asap7) at commit $$(git rev-parse --short HEAD)"
 
 # ---------------------------------------------------------------- sweeps
 wire-double:
