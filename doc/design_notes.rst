@@ -2780,3 +2780,33 @@ about 12 CPU-minutes on the lock runs, and the parts added with it cost
 about 75 (mismatch 51, spur 7, faults about 25, crossing row 6). On a
 2-core machine 290 core-minutes are about 145 minutes, over CI's hard limit
 of 120.
+
+9. Logic layout
+===============
+
+9.1 The prescaled counter at 2 GHz
+----------------------------------
+
+The first run of the flow (flow/run.sh on the RTL of e8940f2, routed logic,
+OpenROAD-flow-scripts on asap7, core utilization 40%) missed setup on PRE by
+22.3 ps at the slow corner with the 5% derate. The Gray counter added one
+to its whole 8-bit count and registered the Gray code of the sum in the same
+cycle. Synthesis built the increment as a ripple of six half adders, so the
+path from binary[1] to binary[6] took 470 ps after the clock against 500 ps,
+with 97 ps of it in the asynchronous-reset flop. The flow's repair could not
+shorten a ripple chain.
+
+The counter now counts in two 4-bit halves. The carry into the upper half is
+registered one count ahead, when the lower half reads 14, and the Gray code
+is taken from the registered count, one PRE cycle later than before. A
+constant delay of one PRE cycle drops out of every window difference. The
+longest PRE path is now a 4-bit increment, and the counter was checked in
+Icarus over 1000 counts (each step one more, one Gray bit changing at a
+time). Synthesis merges Gray bit 0 with bit 1 of the lower half, which hold
+the same value every cycle, so the synchroniser still samples a flop.
+
+In the flow bench's run at commit 3dae2dc (routed logic,
+OpenROAD-flow-scripts on asap7) the worst PRE path at the slow corner is
+the upper half's increment, from high[0] to high[3], with 145.5 ps of setup
+slack. The core utilization was lowered to 30% in the same change, which
+did not move the router's time (helper logic datasheet, section 9.2).

@@ -561,3 +561,118 @@ netlist, and no analog corner applies.
    * - cells
      - 2816
      - ASAP7 RVT TT, 379 of them flip-flops, 342 um2
+
+9. Layout
+=========
+
+The logic is placed and routed by the stock OpenROAD-flow-scripts flow of
+the asap7 platform. flow/run.sh runs it on the RTL in rtl/ with the design
+configuration flow/config.mk and the constraints flow/constraint.sdc, and
+every file it writes stays in its work folder under build/. Yosys reads the
+SystemVerilog through its slang front end and maps it to the RVT cells of
+the slow library. Every later step repairs timing at the slow and fast
+Liberty corners together, and hold is repaired 20 ps past zero. The core is
+filled to 30% and placed at a density of 0.40. OR_SEED is fixed, so a run
+is repeatable on the same tools.
+
+The flow bench (benches/flow.py, ``signoff sim signoff/luazi_clock.toml flow
+--corner tt``) runs the script on one core and then times the routed layout
+in one OpenROAD session per corner, with only that corner's Liberty loaded,
+the flow's extracted parasitics, propagated clocks and a derate of 5% early
+and late on cells and nets. Setup and hold slack are each the worst over
+both corners, and recovery and removal checks count with them. The routing
+figure is the detailed router's DRC count from the flow's own metrics,
+checked against its DRC report, plus the nets that fail the antenna check.
+
+9.1 Constraints
+---------------
+
+The constraints are listed in the table below, in ps and fF as the kit's
+Liberty gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Item
+     - Constraint
+   * - REFO (clk)
+     - 4000 ps period
+   * - PRE (pre)
+     - 500 ps period, the prescaled counter's 2 GHz
+   * - Clock uncertainty
+     - 20 ps for setup, 10 ps for hold, 20 ps clock transition
+   * - Register bus inputs
+     - 1600 ps late and 0 early after REFO, driven by BUFx2
+   * - Analog controls and bus_rdata
+     - 1000 ps late and 0 early before REFO, 4 fF load
+   * - rst_n
+     - 1600 ps late and 0 early after REFO, driven by BUFx2
+   * - rst_n to the PRE domain
+     - at most 4000 ps, no hold check
+   * - PRE to REFO (the Gray count)
+     - at most 500 ps without clock latency, no hold check
+
+The Gray count crosses into REFO through the two-flop synchroniser, so it
+keeps a bound of one PRE period and not a false path. Each bit then arrives
+within one count of the others. rst_n clears the PRE domain's reset
+synchroniser asynchronously, and only the bound of one reference cycle is
+kept on its release.
+
+9.2 Results
+-----------
+
+The results of the run ``signoff sim signoff/luazi_clock.toml flow --corner
+tt`` at commit 3dae2dc are given in the table below. They come from the
+routed logic (OpenROAD-flow-scripts on asap7, one core, OR_SEED 1). Each
+slack is the worst path of its corner with the 5% derate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 52
+
+   * - Figure
+     - Value
+     - Worst path
+   * - setup_slack_ns, slow
+     - 0.1455
+     - PRE, pre_counter.high[0] to high[3]
+   * - setup_slack_ns, fast
+     - 0.3212
+     - PRE, as at the slow corner
+   * - hold_slack_ns, slow
+     - 0.0567
+     - REFO, registers.band_value[1] to control.band[1]
+   * - hold_slack_ns, fast
+     - 0.0203
+     - REFO, as at the slow corner
+   * - route_violations
+     - 0
+     - no DRC error and no antenna net after four router iterations
+   * - cpu_minutes
+     - 19.4
+     - 24.6 minutes of wall time on one core of a loaded 8-core machine
+
+The routed block is 41.4 um square, and its cells other than fill take
+467 um2 (34% of the core). Besides 346 tap cells it holds 3,882 cells,
+among them 380 flip-flops, 382 tie cells on the flip-flops' unused set
+inputs and 297 repair buffers. The detailed router
+takes about 15 of the 19 CPU-minutes, 5 in each of its first two
+iterations. Core utilizations of 45% and 55% (placement densities 0.65 and
+0.75) were tried on the same commit with the flow script alone. Neither
+shortened those two iterations, and at 45% five violations were still left
+after the fifth, so both runs were stopped before the end.
+
+The picture doc/logic_layout.png is drawn by scripts/plot_layout.py from the
+GDS of that run (``make flow``, then ``make layout-plot``). It shows metal 1
+to metal 6.
+
+9.3 Planted fault
+-----------------
+
+The fault layout_hold_margin_sign (tests/faults/layout_hold_margin_sign.patch)
+sets the flow's hold margin to -20 ps in place of 20 ps. On a scratch copy of
+commit 3dae2dc with the patch applied, the flow bench gave a hold slack of
+-0.0111 ns at the fast corner and 0.0076 ns at the slow one, so the row
+logic_hold_slack fails, in 18.9 CPU-minutes. Setup slack and routing were
+unchanged.
