@@ -2800,13 +2800,16 @@ The counter now counts in two 4-bit halves. The carry into the upper half is
 registered one count ahead, when the lower half reads 14, and the Gray code
 is taken from the registered count, one PRE cycle later than before. A
 constant delay of one PRE cycle drops out of every window difference. The
-longest PRE path is now a 4-bit increment, and the counter was checked in
-Icarus over 1000 counts (each step one more, one Gray bit changing at a
-time). Synthesis merges Gray bit 0 with bit 1 of the lower half, which hold
-the same value every cycle, so the synchroniser still samples a flop.
+longest PRE path is now a 4-bit increment. A scratch testbench in Icarus,
+not kept, stepped the counter over 1000 counts and found each step one more
+with one Gray bit changing at a time, and the logic bench (``signoff sim
+signoff/luazi_clock.toml logic --corner tt``, RTL of b94c98b) passed its 60
+cases with it. Synthesis merges Gray bit 0 with bit 1 of the lower half,
+which hold the same value every cycle, so the synchroniser still samples a
+flop.
 
 In the flow bench's run at commit 3dae2dc (routed logic,
 OpenROAD-flow-scripts on asap7) the worst PRE path at the slow corner is
 the upper half's increment, from high[0] to high[3], with 145.5 ps of setup
-slack. The core utilization was lowered to 30% in the same change, which
-did not move the router's time (helper logic datasheet, section 9.2).
+slack. The core utilization had also been lowered from 40% to 30% for that
+run (helper logic datasheet, section 9.2).
