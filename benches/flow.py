@@ -73,6 +73,18 @@ def main():
                  "FLOW_CORNER": corner, "FLOW_LIBERTY": " ".join(libraries),
                  "FLOW_SDC": str(ROOT / "flow" / "constraint.sdc")})
 
+        # constraints as read
+        warnings = []
+        for corner in flow.CORNERS:
+            log = (timing / f"{corner}.log").read_text()
+            warnings += flow.sdc_warnings(log, "constraint.sdc")
+            report = timing / f"timing_{corner}_constraints.rpt"
+            if not report.is_file():
+                raise BenchError(f"missing constraint report {report}")
+            warnings += flow.constraint_warnings(report.read_text(), report.name)
+        if warnings:
+            raise BenchError("the constraints do not hold as read: " + "; ".join(warnings))
+
         # figures
         setup, setup_by_corner = flow.read_worst_slack(timing, "setup")
         hold, hold_by_corner = flow.read_worst_slack(timing, "hold")

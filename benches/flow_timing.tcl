@@ -32,6 +32,12 @@ foreach {check delay} {setup max hold min} {
     sta::redirect_file_end
 }
 
+sta::redirect_file_begin $reports/timing_${corner}_constraints.rpt
+puts "corner $corner"
+check_setup -verbose
+puts "end of check_setup"
+sta::redirect_file_end
+
 sta::redirect_file_begin $reports/timing_${corner}_checks.rpt
 report_check_types -max_delay -min_delay -recovery -removal -max_slew -max_capacitance \
     -max_fanout -min_pulse_width -violators

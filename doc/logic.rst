@@ -580,7 +580,11 @@ The flow bench (benches/flow.py, ``signoff sim signoff/luazi_clock.toml flow
 in one OpenROAD session per corner, with only that corner's Liberty loaded,
 the flow's extracted parasitics, propagated clocks and a derate of 5% early
 and late on cells and nets. Setup and hold slack are each the worst over
-both corners, and recovery and removal checks count with them. The routing
+both corners, and recovery and removal checks count with them. A warning
+that OpenSTA raises against the SDC while reading it, or one from
+check_setup (an unclocked register, an unconstrained endpoint or a port
+without delay), fails the bench, because its slack would then leave paths
+out. The routing
 figure is the detailed router's DRC count from the flow's own metrics,
 checked against its DRC report, plus the nets that fail the antenna check.
 

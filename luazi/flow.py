@@ -12,6 +12,7 @@ SLACK_LINE = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", re.MULTILIN
 TIME_UNIT  = re.compile(r"^\s*time\s+1(\w*s)\s*$", re.MULTILINE)
 CORNER     = re.compile(r"^corner (\S+)\s*$", re.MULTILINE)
 NS_PER     = {"ps": 1e-3, "ns": 1.0}
+CHECK_END  = "end of check_setup"
 
 ROUTE_ERRORS = "detailedroute__route__drc_errors"
 DRC_ENTRY    = re.compile(r"^\s*violation type:", re.MULTILINE)
@@ -75,6 +76,27 @@ def read_worst_slack(folder, check):
             raise FlowError(f"missing timing report {path}")
         reports[corner] = path.read_text()
     return worst_slack(reports)
+
+
+def constraint_warnings(text, name="report"):
+    """Warnings of OpenSTA's check_setup -verbose, between its corner line and end marker."""
+    corner = CORNER.search(text)
+    if corner is None or not text.rstrip().endswith(CHECK_END):
+        raise FlowError(f"{name}: check_setup report incomplete")
+    body = text[corner.end():text.rstrip().rindex(CHECK_END)]
+    warnings = []
+    for line in body.splitlines():
+        if line.startswith("Warning:"):
+            warnings.append(line)
+        elif line.strip() and not line.startswith(" "):
+            raise FlowError(f"{name}: unexpected line {line!r}")
+    return warnings
+
+
+def sdc_warnings(log, sdc_name):
+    """Warnings and errors that OpenSTA raised against the SDC while reading it."""
+    return [line for line in log.splitlines()
+            if re.match(r"\[(WARNING|ERROR) STA-\d+\]", line) and sdc_name in line]
 
 
 # ---------------------------------------------------------------- routing

@@ -140,3 +140,45 @@ def test_route_counts_errors_and_antenna_nets():
 def test_unreadable_route_fails(text, drc):
     with pytest.raises(flow.FlowError):
         flow.route_violations(text, drc)
+
+
+# ---------------------------------------------------------------- constraints
+CHECK_BAD = """corner fast
+Warning: There is 1 input port missing set_input_delay.
+  pre
+Warning: There are 2 unclocked register/latch pins.
+  pre_counter.low[0]$_DFF_PN0_/CLK
+  pre_counter.low[1]$_DFF_PN0_/CLK
+end of check_setup
+"""
+
+
+def test_clean_check_setup():
+    assert flow.constraint_warnings("corner slow\nend of check_setup\n") == []
+
+
+def test_check_setup_warnings_listed():
+    warnings = flow.constraint_warnings(CHECK_BAD)
+    assert len(warnings) == 2
+    assert "unclocked" in warnings[1]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "corner slow\n",
+    "end of check_setup\n",
+    "corner slow\nError: something else\nend of check_setup\n",
+], ids=["empty", "cut short", "no corner", "unknown line"])
+def test_unreadable_check_setup_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.constraint_warnings(text)
+
+
+def test_sdc_warnings_picked_from_log():
+    log = """[WARNING STA-1212] /lib/x.lib.gz line 14748, timing group from output port.
+[WARNING STA-1551] /p/flow/constraint.sdc line 41, 'pre' is not a valid endpoint.
+[INFO ODB-0227] LEF file: tech.lef
+[ERROR STA-0567] /p/flow/constraint.sdc line 9, unknown command.
+"""
+    found = flow.sdc_warnings(log, "constraint.sdc")
+    assert [line[:18] for line in found] == ["[WARNING STA-1551]", "[ERROR STA-0567] /"]
