@@ -2808,7 +2808,7 @@ cases with it. Synthesis merges Gray bit 0 with bit 1 of the lower half,
 which hold the same value every cycle, so the synchroniser still samples a
 flop.
 
-In the flow bench's run at commit 3dae2dc (routed logic,
+In the flow bench's run at commit 11b353b (routed logic,
 OpenROAD-flow-scripts on asap7) the worst PRE path at the slow corner is
 the upper half's increment, from high[0] to high[3], with 145.5 ps of setup
 slack. The core utilization had also been lowered from 40% to 30% for that

@@ -627,7 +627,7 @@ kept on its release.
 -----------
 
 The results of the run ``signoff sim signoff/luazi_clock.toml flow --corner
-tt`` at commit 3dae2dc are given in the table below. They come from the
+tt`` at commit 11b353b are given in the table below. They come from the
 routed logic (OpenROAD-flow-scripts on asap7, one core, OR_SEED 1). Each
 slack is the worst path of its corner with the 5% derate.
 
@@ -654,18 +654,19 @@ slack is the worst path of its corner with the 5% derate.
      - 0
      - no DRC error and no antenna net after four router iterations
    * - cpu_minutes
-     - 19.4
-     - 24.6 minutes of wall time on one core of a loaded 8-core machine
+     - 15.4
+     - 15.8 minutes of wall time on one core
 
 The routed block is 41.4 um square, and its cells other than fill take
 467 um2 (34% of the core). Besides 346 tap cells it holds 3,882 cells,
 among them 380 flip-flops, 382 tie cells on the flip-flops' unused set
-inputs and 297 repair buffers. The detailed router
-takes about 15 of the 19 CPU-minutes, 5 in each of its first two
-iterations. Core utilizations of 45% and 55% (placement densities 0.65 and
-0.75) were tried on the same commit with the flow script alone. Neither
-shortened those two iterations, and at 45% five violations were still left
-after the fifth, so both runs were stopped before the end.
+inputs and 297 repair buffers. The detailed router takes about 10 of the
+15 CPU-minutes, 4 in each of its first two iterations. The same bench took 19.4 CPU-minutes and 24.6 minutes of wall
+time at commit 3dae2dc, with the same figures, while the 8-core machine was
+fully loaded. Core utilizations of 45% and 55% (placement densities 0.65
+and 0.75) were tried at that commit with the flow script alone. Neither
+shortened the router's first two iterations, and at 45% five violations
+were still left after the fifth, so both runs were stopped before the end.
 
 The picture doc/logic_layout.png is drawn by scripts/plot_layout.py from the
 GDS of that run (``make flow``, then ``make layout-plot``). It shows metal 1
@@ -676,7 +677,7 @@ to metal 6.
 
 The fault layout_hold_margin_sign (tests/faults/layout_hold_margin_sign.patch)
 sets the flow's hold margin to -20 ps in place of 20 ps. On a scratch copy of
-commit 3dae2dc with the patch applied, the flow bench gave a hold slack of
+commit 11b353b with the patch applied, the flow bench gave a hold slack of
 -0.0111 ns at the fast corner and 0.0076 ns at the slow one, so the row
-logic_hold_slack fails, in 18.9 CPU-minutes. Setup slack and routing were
-unchanged.
+logic_hold_slack fails, in 15.0 CPU-minutes. Setup slack and routing were
+unchanged. A copy of commit 3dae2dc gave the same figures.
