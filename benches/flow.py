@@ -64,7 +64,7 @@ def main():
         run([str(ROOT / "flow" / "run.sh"), str(work)], folder / "flow.log",
             {"NUM_CORES": os.environ.get("NUM_CORES", "1")})
 
-        # one corner a session
+        # one corner per OpenROAD run
         results = work / "results" / STAGE
         for corner, libraries in liberty_lists(work).items():
             run(["openroad", "-no_init", "-exit", str(ROOT / "benches" / "flow_timing.tcl")],

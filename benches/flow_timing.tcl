@@ -2,7 +2,7 @@
 # flow_timing.tcl  routed luazi_ctrl timed at one corner
 # ----------------------------------------------------------------------
 
-# One Liberty corner a session, because several corners in one session mix
+# One Liberty corner per OpenROAD run, because several corners in one run mix
 # the clock tree's latencies. The derate is set here again, so that the
 # figure holds it whatever the SDC says.
 

@@ -577,7 +577,7 @@ is repeatable on the same tools.
 
 The flow bench (benches/flow.py, ``signoff sim signoff/luazi_clock.toml flow
 --corner tt``) runs the script on one core and then times the routed layout
-in one OpenROAD session per corner, with only that corner's Liberty loaded,
+in one OpenROAD run per corner, with only that corner's Liberty loaded,
 the flow's extracted parasitics, propagated clocks and a derate of 5% early
 and late on cells and nets. Setup and hold slack are each the worst over
 both corners, and recovery and removal checks count with them. A warning
