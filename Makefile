@@ -16,7 +16,7 @@ WORKERS      ?= $(shell w=$$(( $(JOBS) * 3 / 8 )); [ $$w -ge 1 ] || w=1; echo $$
 SIGNOFF_JOBS := $(shell echo $$(( $(JOBS) - $(WORKERS) + 1 )))
 export LUAZI_WORKERS := $(WORKERS)
 
-.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch test pytest signoff logic lint wire-double crossings lock-ff-whole dev-loop dev-swap clean
+.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch test pytest signoff logic lint flow layout-plot wire-double crossings lock-ff-whole dev-loop dev-swap clean
 
 # ---------------------------------------------------------------- main job
 # The lock run and the tuning curves at tt, drawn under build/plots. The
@@ -88,6 +88,18 @@ logic:
 
 lint:
 	verilator --lint-only -Wall --top-module luazi_ctrl rtl/*.sv
+
+# ---------------------------------------------------------------- layout
+FLOW_OUT := build/signoff/flow
+FLOW_GDS := $(FLOW_OUT)/spec/flow/tt/orfs/results/asap7/luazi_ctrl/base/6_final.gds
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out $(FLOW_OUT)
+
+# Draws the GDS of the last `make flow`.
+layout-plot:
+	$(PYTHON) scripts/plot_layout.py $(FLOW_GDS) doc/logic_layout.png \
+	    --run "Routed logic from the flow bench (make flow, OpenROAD-flow-scripts on asap7) at commit $$(git rev-parse --short HEAD)"
 
 # ---------------------------------------------------------------- sweeps
 wire-double:

@@ -3125,3 +3125,36 @@ printed 294 s of CPU for its fit and 74 s for its cases there, against
 at 4ea3cf3 476 s at ff (16 points) and 262 s at ss (13 points). All these
 runs shared the machine with other jobs, so its load moves the totals by
 as much as the added runs do.
+
+9. Logic layout
+===============
+
+9.1 The prescaled counter at 2 GHz
+----------------------------------
+
+The first run of the flow (flow/run.sh on the RTL of e8940f2, routed logic,
+OpenROAD-flow-scripts on asap7, core utilization 40%) missed setup on PRE by
+22.3 ps at the slow corner with the 5% derate. The Gray counter added one
+to its whole 8-bit count and registered the Gray code of the sum in the same
+cycle. Synthesis built the increment as a ripple of six half adders, so the
+path from binary[1] to binary[6] took 470 ps after the clock against 500 ps,
+with 97 ps of it in the asynchronous-reset flop. The flow's repair could not
+shorten a ripple chain.
+
+The counter now counts in two 4-bit halves. The carry into the upper half is
+registered one count ahead, when the lower half reads 14, and the Gray code
+is taken from the registered count, one PRE cycle later than before. A
+constant delay of one PRE cycle drops out of every window difference. The
+longest PRE path is now a 4-bit increment. A scratch testbench in Icarus,
+not kept, stepped the counter over 1000 counts and found each step one more
+with one Gray bit changing at a time, and the logic bench (``signoff sim
+signoff/luazi_clock.toml logic --corner tt``, RTL of b94c98b) passed its 60
+cases with it. Synthesis merges Gray bit 0 with bit 1 of the lower half,
+which hold the same value every cycle, so the synchroniser still samples a
+flop.
+
+In the flow bench's run at commit 11b353b (routed logic,
+OpenROAD-flow-scripts on asap7) the worst PRE path at the slow corner is
+the upper half's increment, from high[0] to high[3], with 145.5 ps of setup
+slack. The core utilization had also been lowered from 40% to 30% for that
+run (helper logic datasheet, section 9.2).
