@@ -84,3 +84,31 @@ def unclamped(c_mid, c_high, gain_target=GAIN_TARGET):
     if delta <= 0:
         raise TrimError(f"Delta {delta} is not positive")
     return _count("gain_target", gain_target) * c_mid / (GAIN_UNIT * delta) - 8
+
+
+# ---------------------------------------------------------------- headroom
+def headroom(c_star):
+    """Codes from c* to the nearer end of its legal range, -0.5 to 15.5; negative outside it."""
+    if isinstance(c_star, bool) or not isinstance(c_star, numbers.Real) or not math.isfinite(c_star):
+        raise TrimError(f"c* must be a finite number, not {c_star!r}")
+    low, high = CODE_RANGE[0] - 0.5, CODE_RANGE[1] + 0.5
+    return min(c_star - low, high - c_star)
+
+
+def least_headroom(counts_by_ndiv, gain_target=GAIN_TARGET):
+    """(N, c*, headroom) of the N whose c* lies nearest an end, from {N: (c_mid, c_high)}.
+
+    The first N in the mapping's order wins a tie."""
+    if not counts_by_ndiv:
+        raise TrimError("no counts to take the headroom from")
+    worst = None
+    for ndiv, pair in counts_by_ndiv.items():
+        try:
+            c_mid, c_high = pair
+        except (TypeError, ValueError):
+            raise TrimError(f"N = {ndiv}: {pair!r} is not a pair of counts") from None
+        c_star = unclamped(c_mid, c_high, gain_target)
+        room = headroom(c_star)
+        if worst is None or room < worst[2]:
+            worst = (ndiv, c_star, room)
+    return worst
