@@ -55,6 +55,19 @@ def fit_model(header, netlist, folder):
     return path
 
 
+def trim_headroom(fit_path):
+    """Lines for the least trim headroom over N = 20 to 28, from the fit's counts."""
+    from luazi import model, trim
+    fit = model.CornerFit.load(fit_path)
+    counts = {}
+    for ndiv in NDIVS:
+        _, c_mid, c_high = model.trim_counts(fit, ndiv)
+        counts[ndiv] = (c_mid, c_high)
+    ndiv, c_star, codes = trim.least_headroom(counts)
+    return [f"trim_headroom_codes = {codes:.4f}", f"trim_headroom_n = {ndiv}",
+            f"trim_headroom_c_star = {c_star:.4f}"]
+
+
 # ---------------------------------------------------------------- logic around the model
 def rtl_sources(rtl):
     sources = sorted(Path(rtl).glob("*.sv"))
@@ -126,7 +139,7 @@ def main():
     fit_path = fit_model(header, netlist, folder)
     fit_cpu = cpu_seconds()
     results, records = run_cases(rtl_sources(ROOT / "rtl"), fit_path, folder)
-    lines = report(results, records)
+    lines = report(results, records) + trim_headroom(fit_path)
 
     for line in lines:
         print(line)

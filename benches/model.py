@@ -18,8 +18,10 @@ from luazi import detector, jitter, model, ngspice, osc, trim  # noqa: E402
 JITTER_CORNERS = ("tt",)
 
 # The trim divides the oscillator gain by the ladder step VH - VM, which
-# follows VDD as S does, so S x tau is judged referred to this step at tt.
+# follows VDD as S does, so the detector's gain is judged referred to this
+# step at tt.
 LADDER_STEP_TT = 88.1e-3
+HALF_PERIOD    = 0.5 / model.REFERENCE_HZ
 
 
 def write_tables(folder, char, pump):
@@ -36,6 +38,15 @@ def write_tables(folder, char, pump):
         writer.writerow(["trim", "gm_us", "ratio_to_trim8"])
         for code, gm in enumerate(pump.gm_s):
             writer.writerow([code, f"{gm * 1e6:.4f}", f"{pump.gm_ratio(code):.4f}"])
+
+
+def trim_headroom(fit):
+    """(N, c*, codes to the nearer end) of the least headroom over N = 20 to 28, from the fit's counts."""
+    counts = {}
+    for ndiv in range(model.NDIV_RANGE[0], model.NDIV_RANGE[1] + 1):
+        _, c_mid, c_high = model.trim_counts(fit, ndiv)
+        counts[ndiv] = (c_mid, c_high)
+    return trim.least_headroom(counts)
 
 
 def cpu_seconds():
@@ -71,6 +82,8 @@ def main():
             results[ndiv] = model.dynamics(fit, ndiv, trim=code)
     low, high = model.bandwidth_span(results)
     ladder_step = fit.ladder_v["vh"] - fit.ladder_v["vm"]
+    referred = LADDER_STEP_TT / ladder_step
+    headroom_n, headroom_c_star, headroom = trim_headroom(fit)
     worst_n, worst = model.worst_peaking(results)
     suffix = "_clamped" if failures else ""
 
@@ -78,8 +91,14 @@ def main():
         f"bw_min{suffix}_mhz": low,
         f"bw_max{suffix}_mhz": high,
         f"peaking{suffix}_db": worst["peaking_db"],
-        "slope_pulse_mv": char.sampled_slope * char.pulse_s * 1e3 * LADDER_STEP_TT / ladder_step,
+        "charge_r_mv": char.charge_slope * fit.r_ohm * 1e3 * referred,
+        "slope_pulse_mv": char.sampled_slope * char.pulse_s * 1e3 * referred,
         "slope_pulse_raw_mv": char.sampled_slope * char.pulse_s * 1e3,
+        "timer_margin_ps": (HALF_PERIOD - char.pulse_delay_s - char.pulse_s) * 1e12,
+        "pulse_delay_ps": char.pulse_delay_s * 1e12,
+        "trim_headroom_codes": headroom,
+        "trim_headroom_n": headroom_n,
+        "trim_headroom_c_star": headroom_c_star,
         "trim_failures": len(failures),
         "peaking_worst_n": worst_n,
         "sampled_slope_mv_per_ps": char.sampled_slope * 1e-9,
