@@ -11,20 +11,23 @@ RREF VRR   VREF  {50k*rscale}                            $ filters gate kick fro
 CREF VREF  VSS   {50f*cscale}
 
 * ---------------------------------------------------------------- core
-* separate tails, gm_u = 2/(11 (RDEG + 2/gm_pair)); the pair runs in weak
-* inversion on the bias current, so 2/gm_pair tracks R as RDEG does
+* separate tails, gm_u = 2/(13 (RDEG + 2/gm_pair)); the pair runs in weak
+* inversion on the bias current, so 2/gm_pair tracks R as RDEG does.
+* Three-fin tails keep the pump linear over the detector's slope fit and
+* shorten the diodes' settling, so that the charge per pulse follows
+* S gm tau over the corners (design notes, section 2.13).
 NIA  DA    VREF  SA    VSS  nmos_slvt  l=20n  nfin=6     $ low density for a low Vgs at VS = VREF-0.2
 NIB  DB    VS    SB    VSS  nmos_slvt  l=20n  nfin=6
-RDEG SA    SB    {98k*rscale}                            $ sets gm_u, 0.90 uS at tt
-NTA  SA    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=1     $ tail, about 0.8 uA from VBN
-NTB  SB    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=1
-NDA  DA    DA    VDD   VDD  pmos_lvt   l=60n  nfin=11    $ diode, 11 units, slices copy at 16/11 for loop gain
-NDB  DB    DB    VDD   VDD  pmos_lvt   l=60n  nfin=11
-NMB  NG    DB    VDD   VDD  pmos_lvt   l=60n  nfin=11    $ copies the VS-side current down
-NDN  NG    NG    VSS   VSS  nmos_lvt   l=60n  nfin=11    $ diode, 11 units
+RDEG SA    SB    {144k*rscale}                            $ sets gm_u
+NTA  SA    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=3     $ tail, about 2.4 uA from VBN
+NTB  SB    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=3
+NDA  DA    DA    VDD   VDD  pmos_lvt   l=60n  nfin=13    $ diode, 13 units
+NDB  DB    DB    VDD   VDD  pmos_lvt   l=60n  nfin=13
+NMB  NG    DB    VDD   VDD  pmos_lvt   l=60n  nfin=13    $ copies the VS-side current down
+NDN  NG    NG    VSS   VSS  nmos_lvt   l=60n  nfin=13    $ diode, 13 units
 
 * ---------------------------------------------------------------- output slices
-* gm = gm_core*(8+TRIM)/11, binary slices by fin count
+* gm = gm_core*(8+TRIM)/13, binary slices by fin count
 NPS  PSUM  DA    VDD   VDD  pmos_lvt   l=60n  nfin=8
 NP0  PE0   DA    VDD   VDD  pmos_lvt   l=60n  nfin=1
 NP1  PE1   DA    VDD   VDD  pmos_lvt   l=60n  nfin=2
@@ -54,13 +57,27 @@ NV2N TB2   TRIM2 VSS   VSS  nmos_rvt   l=20n  nfin=1
 NV3P TB3   TRIM3 VDD   VDD  pmos_rvt   l=20n  nfin=1
 NV3N TB3   TRIM3 VSS   VSS  nmos_rvt   l=20n  nfin=1
 
+* ---------------------------------------------------------------- keepers
+* An off slice's drain is tied to its own rail, so that no node of the pump
+* floats in a DC operating point.
+NK0P PE0   TRIM0 VDD   VDD  pmos_rvt   l=20n  nfin=1
+NK1P PE1   TRIM1 VDD   VDD  pmos_rvt   l=20n  nfin=1
+NK2P PE2   TRIM2 VDD   VDD  pmos_rvt   l=20n  nfin=1
+NK3P PE3   TRIM3 VDD   VDD  pmos_rvt   l=20n  nfin=1
+NK0N NE0   TB0   VSS   VSS  nmos_rvt   l=20n  nfin=1
+NK1N NE1   TB1   VSS   VSS  nmos_rvt   l=20n  nfin=1
+NK2N NE2   TB2   VSS   VSS  nmos_rvt   l=20n  nfin=1
+NK3N NE3   TB3   VSS   VSS  nmos_rvt   l=20n  nfin=1
+
 * ---------------------------------------------------------------- steering
 * switched cascodes, the dump side keeps PSUM and NSUM at their on-state level
-* so the off cascode sees a reverse gate bias and leaks little into VCTRL
-NCP  VCTRL CGP   PSUM  VDD  pmos_lvt   l=20n  nfin=1     $ PSUM near VDD-0.1 when on
-NCN  VCTRL CGN   NSUM  VSS  nmos_lvt   l=20n  nfin=1     $ NSUM near 0.1 when on
-NXP  VSS   CDP   PSUM  VDD  pmos_lvt   l=20n  nfin=1     $ dump
-NXN  VDD   CDN   NSUM  VSS  nmos_lvt   l=20n  nfin=1     $ dump
+* so the off cascode sees a reverse gate bias and leaks little into VCTRL.
+* They are wide so that their Vgs grows little from code 0 to 15, which
+* keeps the slices' drains at least 4 Vt from the rail at 0.665 V and 100 C.
+NCP  VCTRL CGP   PSUM  VDD  pmos_lvt   l=20n  nfin=12
+NCN  VCTRL CGN   NSUM  VSS  nmos_lvt   l=20n  nfin=12
+NXP  VSS   CDP   PSUM  VDD  pmos_lvt   l=20n  nfin=12    $ dump
+NXN  VDD   CDN   NSUM  VSS  nmos_lvt   l=20n  nfin=12    $ dump
 
 * ---------------------------------------------------------------- gate drivers
 NGP1 CGP   ONB   VBP   VDD  pmos_rvt   l=20n  nfin=1
@@ -87,6 +104,10 @@ NDS  DD    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=72    $ 6x the bias branch, 6
 NDW  C1TOP FDN   DD    VSS  nmos_lvt   l=20n  nfin=6
 NFP  FUPB  FUP   VDD   VDD  pmos_rvt   l=20n  nfin=1
 NFN  FUPB  FUP   VSS   VSS  nmos_rvt   l=20n  nfin=1
+NEP  FDNB  FDN   VDD   VDD  pmos_rvt   l=20n  nfin=1
+NEN  FDNB  FDN   VSS   VSS  nmos_rvt   l=20n  nfin=1
+NUK  UD    FUP   VDD   VDD  pmos_rvt   l=20n  nfin=1     $ keeps the idle source's drain at its rail
+NDK  DD    FDNB  VSS   VSS  nmos_rvt   l=20n  nfin=1
 
 * ---------------------------------------------------------------- wiring
 CW01 VRR   VSS {cwire}
@@ -120,6 +141,7 @@ CW28 NA    VSS {cwire}
 CW29 UD    VSS {cwire}
 CW30 DD    VSS {cwire}
 CW31 FUPB  VSS {cwire}
+CW34 FDNB  VSS {cwire}
 CW32 VCTRL VSS {cwire}
 CW33 C1TOP VSS {cwire}
 .ends pump

@@ -51,7 +51,9 @@ NN2B   PHI2   SDLY   VSS    VSS  nmos_rvt  l=20n  nfin=2
 NPT1   PHB    PHI2   VDD    VDD  pmos_rvt  l=20n  nfin=2   $ drives the charge and reset gates
 NNT1   PHB    PHI2   VSS    VSS  nmos_rvt  l=20n  nfin=2
 NPTC   TC     PHB    VDD    VDD  pmos_lvt  l=20n  nfin=4   $ on-resistance under 3% of RT
-RT     TC     TR     {83e3*rscale}                          $ sets tau with CT, 1.30 ns at tt
+* RT leaves the ss timer 300 ps ahead of the half period, so that a sampling
+* edge delayed by up to 250 ps still cannot cut PULSE.
+RT     TC     TR     {75e3*rscale}                          $ sets tau with CT, 1.19 ns at tt
 CT     TR     VSS    {20e-15*cscale}                        $ 40 times the device load on TR
 NNTR   TR     PHB    VSS    VSS  nmos_rvt  l=20n  nfin=2   $ empties CT within the track phase
 NPTD   TN     TR     VDD    VDD  pmos_rvt  l=20n  nfin=1   $ replica of the pump's VREF inverter

@@ -476,9 +476,10 @@ The parameters of ``luazi_ctrl`` are listed in the table below.
      - Default
      - Function
    * - GAIN_TARGET_RESET
-     - 61
-     - Reset value of GAIN_TARGET (G = 0.953), which puts TRIM near 7 at tt
-       and N = 24
+     - 50
+     - Reset value of GAIN_TARGET (G = 0.781), which puts TRIM near 5 at tt
+       and N = 24 and keeps c* at least one code inside -0.5 to 15.5 at
+       every corner and passive crossing
    * - BIAS_CYCLES
      - 100
      - Least length of BIAS_WAIT

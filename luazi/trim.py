@@ -13,7 +13,7 @@ WINDOWS        = 8
 COUNT_CEILING  = 16e9
 
 # ---------------------------------------------------------------- rule
-GAIN_TARGET    = 61
+GAIN_TARGET    = 50
 GAIN_UNIT      = 64
 GAIN_RANGE     = (32, 192)
 # A Delta of 16 counts is a quarter of the typical 8-window step, so below it

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------
 
 module luazi_ctrl #(
-    parameter int GAIN_TARGET_RESET = 61,
+    parameter int GAIN_TARGET_RESET = 50,
     parameter int BIAS_CYCLES       = 100,
     parameter int SETTLE_CYCLES     = 100,
     parameter int BAND_WAIT         = 4,

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------
 
 module regs #(
-    parameter int GAIN_TARGET_RESET = 61
+    parameter int GAIN_TARGET_RESET = 50
 ) (
     input  logic        clk,
     input  logic        rst_n,

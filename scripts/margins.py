@@ -34,7 +34,8 @@ SOURCES = {
     "flow":      "layout",
 }
 ROW_SOURCES = {
-    "slope_pulse_product": "transistors",
+    "charge_slope_product": "transistors",
+    "pulse_timer_margin":  "transistors",
     "rms_jitter":          "model estimate",
     "rms_jitter_stretch":  "model estimate",
     "model_agreement":     "model and transistors",

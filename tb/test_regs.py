@@ -13,7 +13,7 @@ RESET_VALUES = {
     bus.NDIV:        24,
     bus.BAND:        8,
     bus.TRIM:        8,
-    bus.GAIN_TARGET: 61,
+    bus.GAIN_TARGET: 50,
     bus.STATUS:      0x0000,
     bus.COUNT:       0x0000,
     bus.CAL_M:       0x0000,
@@ -109,7 +109,7 @@ async def illegal_gain_target_refused(dut):
     """GAIN_TARGET outside 32 to 192, or with stray upper bits, is refused."""
     await bus.reset(dut)
     for value in (31, 193, 0, 255, 0x0160, 0xFFFF):
-        await refused(dut, bus.GAIN_TARGET, value, 61)
+        await refused(dut, bus.GAIN_TARGET, value, 50)
 
 
 @cocotb.test()

@@ -102,7 +102,7 @@ def test_the_real_configuration_reads():
     corners, rows = margins.load_rows(ROOT / "signoff/luazi_clock.toml", ROOT)
     named = {row.name: row for row in rows}
     assert corners == ["tt", "ss", "ff"]
-    assert (named["slope_pulse_product"].low, named["slope_pulse_product"].high) == (10502, 12328)
+    assert (named["charge_slope_product"].low, named["charge_slope_product"].high) == (273.3, 320.7)
     assert named["ref_spur"].high == -32 and named["ref_spur_stretch"].stretch
 
 

@@ -78,3 +78,32 @@ def test_least_headroom_follows_the_gain_target():
 def test_least_headroom_refuses_garbled(counts):
     with pytest.raises(TrimError):
         least_headroom(counts, 50)
+
+
+# ---------------------------------------------------------------- the default target's reach
+# c_M and c_H of the gain trim at the ends of the range met so far, typed in
+# from the runs of the design notes, section 2.12: the logic's own counts in
+# the calibrate bench at ss with C +10% and R nominal or R -20%, and the model
+# bench's fit at tt for N = 20.
+MET_COUNTS = {
+    "ss, R nominal, C +10%, N = 28":  (906, 942),
+    "ss, R -20%, C +10%, N = 28":     (905, 939),
+    "tt, N = 20":                     (629, 669),
+}
+
+
+@pytest.mark.parametrize("case", sorted(MET_COUNTS))
+def test_default_target_leaves_a_code_at_each_end(case):
+    c_mid, c_high = MET_COUNTS[case]
+    c_star = trim.unclamped(c_mid, c_high)
+    assert headroom(c_star) >= 1.0, (case, c_star)
+    assert 0 <= trim.trim_code(c_mid, c_high) <= 15
+
+
+def test_old_target_fails_the_slow_corner():
+    # GAIN_TARGET 61 put c* of ss, R -20%, N = 28 past the top end
+    c_mid, c_high = MET_COUNTS["ss, R -20%, C +10%, N = 28"]
+    assert headroom(trim.unclamped(c_mid, c_high, 61)) < 0
+    with pytest.raises(TrimError):
+        trim.trim_code(c_mid, c_high, 61)
+    assert math.isclose(trim.unclamped(c_mid, c_high, 61), 61 * 905 / (64 * 34) - 8)
