@@ -757,6 +757,358 @@ below (model, block fits on transistors).
      - 8, 8, 9
      - 1.09
 
+2.12 Trim range and slice weights
+---------------------------------
+
+The calibrate bench at ss with R nominal (C +10%) failed N = 28 with
+c* = 15.99, and with R -20% failed N = 27 and 28 with c* = 17.37, each with
+FAIL reason 2, at GAIN_TARGET 61 (design review, finding 16). The top codes
+also delivered less than their weight. The pump's DC gm at TRIM 15 over that
+at TRIM 0, whose nominal ratio is 2.875, is given below. The first column
+comes from the model bench's pump deck at VM on the circuits of e8940f2, run
+outside sign-off at each case's models, temperature, supply and passives, and
+the second from the model bench runs of the last table of section 2.13 on the present circuits
+(transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - One-fin cascodes, e8940f2
+     - Twelve-fin cascodes, present pump
+   * - tt
+     - 2.30
+     - 2.72
+   * - ss
+     - 2.00
+     - 2.66
+   * - ff
+     - 2.38
+     - 2.74
+   * - ss at 0 C
+     - 2.40
+     - 2.74
+   * - ff at 100 C and 0.665 V
+     - 2.00
+     - 2.66
+   * - ss with R -20% and C -10%
+     - 1.86
+     - 2.62
+   * - ff with R +20% and C +10%
+     - 2.47
+     - 2.76
+
+The output slices share one cascode on each side, and those were one fin
+wide. From code 0 to 15 their current rises from 8 to 23 units, so their Vgs
+grew by about n Vt ln(23/8), 50 mV at ss. At code 15 and ss this put PSUM at
+0.600 V and NSUM at 0.067 V (pump DC deck, operating point), which leaves the
+slices about 65 mV of drain voltage, 2 Vt at 100 C, so each added slice
+copied less than the one before. The slices' own switches drop 5 to 8 mV,
+and doubling them moved the top code by under 1%, so they stay one fin.
+
+Fix: the two output cascodes and the two dump cascodes are 12 fins. In the
+pump DC deck at ss alone the ratio was 2.51 with 2 fins, 2.64 with 3, 2.69
+with 4 and 2.74 with 6, and 12 fins keep the density of 4 with the tripled
+tail current of section 2.13. With 4 fins the ratio at ss and VCTRL = 0.50 V
+went from 1.91 to 2.67, so the compliance gained as well. An off slice's
+drain is now held at its rail by a one-fin keeper, and each idle helper
+source's drain likewise.
+
+GAIN_TARGET is now 50 (G = 0.781) and gm_u was raised with it (section
+2.13), so the 4-bit registers and ports are unchanged. The bandwidth at tt
+went from 10.84 to 11.16 MHz to 8.98 to 9.56 MHz, nearer the middle of the
+specification's window. c* + 8 scales by 50/61. The calibrate and
+model benches print the least headroom over N = 20 to 28, in codes from c* to
+the nearer end of -0.5 to 15.5, from the fit's counts (trim_headroom_codes,
+with the N and c* beside it). The logic's own counts in the calibrate cases
+are printed with each case. The table below gives both, from the runs named
+in it (model with the logic, block fits on the present circuits).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Run
+     - Least headroom, fit (codes, N, c*)
+     - Largest c* of the logic (N, c_M, Delta)
+     - Calibrate cases failed
+   * - tt
+     - model bench
+     - 4.79 (20, 4.29)
+     - not run
+     - not run
+   * - ss
+     - model bench
+     - 4.87 (28, 10.63)
+     - not run
+     - not run
+   * - ff
+     - model bench
+     - 5.42 (20, 4.92)
+     - not run
+     - not run
+   * - ss, R nominal, C +10%
+     - calibrate bench, ``--corner ss --at rscale=1.0``
+     - 4.39 (28, 11.11)
+     - 11.66 (28, 906, 36)
+     - 0 of 17, cold start 5.86 us
+   * - ss, R -20%, C +10%
+     - calibrate bench, ``--corner ss --at rscale=0.8``
+     - 3.32 (28, 12.18)
+     - 12.80 (27 and 28, 905, 34)
+     - 0 of 17, cold start 5.95 us
+   * - ss, R -20%, C -10%
+     - model bench
+     - 5.24 (27, 10.26)
+     - not run
+     - not run
+   * - ss at 0 C
+     - model bench
+     - 4.00 (20, 3.50)
+     - not run
+     - not run
+   * - ff at 100 C and 0.665 V
+     - model bench
+     - 7.23 (20, 6.73)
+     - not run
+     - not run
+   * - ff, R +20%, C +10%
+     - model bench
+     - 4.40 (20, 3.90)
+     - not run
+     - not run
+
+The fit's c* lies about 0.6 code under the logic's at ss, because the fit
+interpolates each band's VH point from the shape band while the logic counts
+the ring itself. Both leave at least 2.7 codes at each end.
+
+2.13 Charge slope over corners
+------------------------------
+
+The model bench's detector run gives the pump's charge per reference cycle
+against the timing offset, and its slope at the zero-charge offset times R,
+referred to the tt ladder step of 88.1 mV, is what the trimmed loop gain
+sees. At e8940f2 it fell by 21% from tt to ff while S x tau referred moved
+by 5.5%, and the charge slope fell short of S gm tau by 3% at ss and by 28%
+at ff. The figures below come from the model bench's own block decks (ladder
+taps, pump DC sweep, detector sweep at TRIM 8), run outside sign-off at each
+case's models, temperature, supply and passives (transistors). The loss is
+1 - (charge slope)/(S gm tau), with gm from the DC sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - S (mV/ps)
+     - Loss (%)
+     - Charge slope x R referred (mV, % from tt)
+   * - tt
+     - 8.96
+     - 10.4
+     - 284.1 (0.0)
+   * - ss
+     - 5.95
+     - 3.1
+     - 278.9 (-1.8)
+   * - ff
+     - 12.67
+     - 27.9
+     - 223.3 (-21.4)
+   * - ss at 0 C
+     - 5.86
+     - 4.9
+     - 286.3 (+0.8)
+   * - ff at 100 C and 0.665 V
+     - 11.46
+     - 17.2
+     - 248.1 (-12.7)
+   * - ss with R -20% and C -10%
+     - 9.50
+     - 10.8
+     - 255.3 (-10.1)
+   * - ff with R +20% and C +10%
+     - 7.64
+     - 12.1
+     - 275.4 (-3.1)
+
+The loss follows S, not the pulse width, so it is not a fixed time. The
+detector deck of attempt 1 below (four-fin cascodes, otherwise e8940f2) at
+ff, rerun with the pump's inner nodes saved, showed two parts. The pump's
+current reached 56% of its final value 80 ps after SCK fell, 80% at 150 ps
+and 98% at 300 ps, because the diodes ran on 0.8 uA and the P side's diode
+node carried 34 fins of 60 nm gates. That cost about 60 ps, 7% of ff's 925
+ps pulse. The larger part was the pump's linear range. With 0.8 uA tails and
+98 kOhm the charge saturated beyond about 80 mV of VS from VREF, while the
+detector's slope is fitted over 12 ps either side of the zero, which is 152
+mV at ff's slope and 72 mV at ss's. The fitted slope therefore took in the
+saturation at ff and not at ss.
+
+Fix: the tails are three fins (about 2.4 uA each at tt), RDEG is 144 kOhm
+and the diodes 13 fins. The linear range, about I_tail (RDEG + 2/gm_pair),
+is estimated three times wider, and the diodes run on three times the
+current. gm_u R, from the model bench's fit of gm over the codes, stays
+within -0.4% to +3.4% of tt at the seven cases of the last table below. RT went to 75 kOhm for section 2.14. The attempts are given below,
+from the same block decks, as charge slope x R referred in mV and in % from
+tt of the same attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss
+     - ff
+     - ss at 0 C
+     - ff at 100 C, 0.665 V
+     - ss, R -20%, C -10%
+     - ff, R +20%, C +10%
+   * - 1. cascodes 4 fins
+     - 330.7
+     - not run
+     - 255.6 (-22.7)
+     - not run
+     - not run
+     - not run
+     - not run
+   * - 2. tails 2 fins, cascodes 8, RT 75 kOhm
+     - 403.8
+     - not run
+     - 356.4 (-11.7)
+     - not run
+     - not run
+     - not run
+     - not run
+   * - 3. as 2 with RDEG 130 kOhm
+     - 335.4
+     - 347.6 (+3.6)
+     - 305.6 (-8.9)
+     - not run
+     - stopped
+     - 351.4 (+4.8)
+     - 315.3 (-6.0)
+   * - 4. tails 3 fins, cascodes 12, RDEG 144 kOhm
+     - 344.7
+     - stopped
+     - 328.3 (-4.8)
+     - 342.6 (-0.6)
+     - 375.9 (+9.1)
+     - 379.0 (+10.0)
+     - 323.0 (-6.3)
+   * - 5. as 4 with cascodes 24, RDEG 160 kOhm
+     - 326.6
+     - stopped
+     - 309.7 (-5.2)
+     - not run
+     - 364.8 (+11.7)
+     - 371.8 (+13.8)
+     - not run
+
+A "stopped" case is a pump DC deck that ngspice ended with a singular-matrix
+warning inside its gmin stepping, which the bench reads as a failure. The
+warning came and went with a 2% change of RDEG. Every operating point of
+these decks goes through gmin stepping because of the bias (a deck of the
+bias alone does too), so the present circuit's pump DC deck was run clean at
+all seven cases before the sign-off runs below.
+
+The loss of attempt 4 was under 1% at tt, ss at 0 C and ff. What remains is
+the supply. At 0.665 V the charge slope exceeds S gm tau by about 5%, and
+the ladder step falls faster than the supply (81.0 mV at ff, 100 C and
+0.665 V against 93.2 mV at ff, 0.735 V), so the referred product goes about
+as VDD^-1.3 over the corners. Attempt 5 shows that a larger RDEG moves the
+0.665 V cases less than the others, because the three-fin tails' output
+conductance then shares the degeneration. The present circuit is attempt 4
+with 13-fin diodes, which scales the level by 11/13. Its figures from the
+model bench are given in the table below (``signoff sim
+signoff/luazi_clock.toml model`` with the corner and crossing named, circuits
+of f14ed25, model with block fits on transistors, N = 20, 24 and 28).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Charge slope x R referred (mV, % from tt)
+     - Timer margin (ps)
+     - Bandwidth, least to greatest (MHz)
+     - Worst peaking (dB)
+     - CPU (min)
+   * - tt
+     - 297.0 (0.0)
+     - 765
+     - 8.98 to 9.56
+     - 0.85
+     - 7.4
+   * - ss
+     - 311.1 (+4.7)
+     - 316
+     - 9.76 to 10.15
+     - 0.66
+     - 4.3
+   * - ff
+     - 282.0 (-5.0)
+     - 1125
+     - 8.88 to 9.08
+     - 1.10
+     - 7.3
+   * - ss at 0 C (``--corner ss --at temp=0``)
+     - 294.7 (-0.8)
+     - 306
+     - 8.02 to 9.47
+     - 0.74
+     - 3.7
+   * - ff at 100 C and 0.665 V (``--corner ff --at temp=100 --at vdd=0.665``)
+     - 326.3 (+9.9)
+     - 1083
+     - 10.25 to 10.44
+     - 1.01
+     - 3.9
+   * - ss with R -20% and C -10% (``--corner ss``, the row's own crossing)
+     - 331.8 (+11.7)
+     - 996
+     - 9.89 to 10.90
+     - 1.03
+     - 4.5
+   * - ff with R +20% and C +10% (``--corner ff --at rscale=1.2 --at cscale=1.1``)
+     - 276.7 (-6.8)
+     - 491
+     - 8.92 to 9.04
+     - 0.70
+     - 5.8
+
+The loop bench at tt on the same circuits (``signoff sim
+signoff/luazi_clock.toml loop --corner tt``, transistors, N = 24) counted
+c_M = 793 and c_H = 842, set TRIM 5 and preset C1 at 0.2974 V. Its 450 ns
+lock run held 0.87 ps of phase error about a settled phase of -28.9 ps, from
+38.0 ps of start error, with no cycle error, 0.96 mW and 50.26% duty at the
+stub's end. The model's largest difference from that run was 9.4% of the
+start error and its rms difference 35.9%. The run took 20.9 CPU-minutes.
+
+The row charge_slope_product holds the figure within 8% of tt's 297.0 mV
+(273.3 to 320.7 mV) at tt, ss and ff. At two crossings it is
+missed, both at 0.665 V with the fast passives' R: 326.3 mV (+9.9%) at ff,
+100 C and 0.665 V, and 331.8 mV (+11.7%) at ss with R -20% and C -10%.
+These stand in signoff/pending with the attempts above. Every bandwidth above
+lies within the specification's 7 to 14 MHz and every peaking under 1.5 dB.
+All lie within 8.5 to 11.5 MHz except ss at 0 C, where N = 24 and 28 give
+8.46 and 8.02 MHz. There band 15 locks N = 28 at 0.266 V, 74 mV under VM,
+and c* of 4.40 rounds down to code 4 at N = 24, but the shortfall has not
+been traced further. The jitter estimate at tt is 1.17 ps rms (model bench
+at tt, from simulated sensitivities and .noise with BSIM-CMG's default noise
+parameters).
+
+2.14 Pulse timer margin for a delayed sampling edge
+---------------------------------------------------
+
+PULSE ends at the half period if the timer has not ended it first, and at
+e8940f2 the ss timer ended only 159 ps before that (model bench's detector
+deck, pulse delay 61 ps and width 1780 ps). A sampling edge delayed by up to
+about 220 ps, as the fractional mode plans, would then cut PULSE. RT is now
+75 kOhm, which shortens PULSE by about 9%, and the pump's gm made up the
+loop gain (section 2.13), so that GAIN_TARGET did not have to change for
+it. The model
+bench prints the margin as T/2 less the pulse's delay after SCK falls and its
+width (timer_margin_ps), and the row pulse_timer_margin holds it at 250 ps or
+more. It is 316 ps at ss and 765 ps at tt (table of section 2.13).
+
 3. Logic
 ========
 
