@@ -1002,6 +1002,22 @@ tt of the same attempt.
      - 364.8 (+11.7)
      - 371.8 (+13.8)
      - not run
+   * - 6. present circuit with input pair 12 fins
+     - 294.8
+     - not run
+     - 279.1 (-5.3)
+     - not run
+     - 316.1 (+7.2)
+     - 319.5 (+8.4)
+     - not run
+   * - 7. present circuit with input pair 24 fins
+     - 289.2
+     - not run
+     - 271.7 (-6.0)
+     - not run
+     - not run
+     - 276.7 (-4.3)
+     - not run
 
 A "stopped" case is a pump DC deck that ngspice ended with a singular-matrix
 warning inside its gmin stepping, which the bench reads as a failure. The
@@ -1082,11 +1098,23 @@ lock run held 0.87 ps of phase error about a settled phase of -28.9 ps, from
 stub's end. The model's largest difference from that run was 9.4% of the
 start error and its rms difference 35.9%. The run took 20.9 CPU-minutes.
 
+Attempts 6 and 7 were made after those runs, on the present circuit with
+only the input pair changed, and are not in it. At 0.665 V the charge grows
+faster than linearly when VS falls below VREF (at ss with R -20% and C -10%,
+16 fC/V just above the balance and 22 fC/V 100 mV below it), so the slope
+fitted over 12 ps reads high. The likely cause is the pair's Vgs on three
+times the current, which leaves the tails little drain voltage on that side,
+and a wider pair, with a lower Vgs, did reduce it. Twelve fins brought the two 0.665 V crossings to +7.2% and
++8.4%, and 24 fins took away the excess there but cut S by 8.5% at ss with
+R -20% and C -10% (9.51 to 8.70 mV/ps), because the pair's gates load the
+5 fF hold node. A pair near 16 fins is the next step, and it needs the
+sampler's figures rerun with it.
+
 The row charge_slope_product holds the figure within 8% of tt's 297.0 mV
 (273.3 to 320.7 mV) at tt, ss and ff. At two crossings it is
 missed, both at 0.665 V with the fast passives' R: 326.3 mV (+9.9%) at ff,
 100 C and 0.665 V, and 331.8 mV (+11.7%) at ss with R -20% and C -10%.
-These stand in signoff/pending with the attempts above. Every bandwidth above
+These stand in signoff/pending with the seven attempts above. Every bandwidth above
 lies within the specification's 7 to 14 MHz and every peaking under 1.5 dB.
 All lie within 8.5 to 11.5 MHz except ss at 0 C, where N = 24 and 28 give
 8.46 and 8.02 MHz. There band 15 locks N = 28 at 0.266 V, 74 mV under VM,
