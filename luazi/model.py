@@ -929,13 +929,12 @@ def agreement(transistors_s, model_s, settle=50):
     """How far the model's phase-error trajectory lies from the transistors', cycle by cycle.
 
     Both are signed errors (s) at the same sampling instants from the same
-    start. The transistors' settled value is the mean of their last SETTLE
-    cycles, and their step is the first error less it. Returns percentages:
-    max_pct, the largest |model - transistors| over the shorter run against
-    the step; rms_pct, the rms of the difference against the rms of the
-    transistors' error about their settled value. The judged model_error_pct
-    is max_pct; rms_pct is printed beside it, and carries the difference of
-    the two settled values over every cycle after the step."""
+    start, compared over the shorter run. The transistors' settled value is
+    the mean of their own last SETTLE cycles. model_error_pct is the rms of
+    the difference against the rms of the transistors' error about that
+    settled value, the model_agreement row's figure. model_error_max_pct, the
+    largest difference against the transistors' step (first error less the
+    settled value), is printed beside it and judged by no row."""
     try:
         tx = np.asarray(transistors_s, dtype=float)
         md = np.asarray(model_s, dtype=float)
@@ -952,13 +951,17 @@ def agreement(transistors_s, model_s, settle=50):
     if count < settle + 1:
         raise ModelError(f"the trajectories share {count} cycles, fewer than {settle + 1}")
     tx, md = tx[:count], md[:count]
+
     settled = float(np.mean(tx[-settle:]))
     step = abs(tx[0] - settled)
     spread = float(np.sqrt(np.mean((tx - settled) ** 2)))
     if step < 1e-15 or spread < 1e-15:
         raise ModelError("the transistors' trajectory has no step to compare against")
     difference = md - tx
-    max_pct = float(np.max(np.abs(difference))) / step * 100
-    rms_pct = float(np.sqrt(np.mean(difference ** 2))) / spread * 100
-    return {"model_error_pct": max_pct, "model_error_rms_pct": rms_pct, "model_settled_ps": float(np.mean(md[-settle:])) * 1e12,
+    model_settled = float(np.mean(md[-settle:]))
+    return {"model_error_pct": float(np.sqrt(np.mean(difference ** 2))) / spread * 100,
+            "model_error_max_pct": float(np.max(np.abs(difference))) / step * 100,
+            "transistor_spread_ps": spread * 1e12,
+            "model_settled_ps": model_settled * 1e12,
+            "settled_difference_ps": (model_settled - settled) * 1e12,
             "compared_cycles": count}
