@@ -47,6 +47,7 @@ BIAS_POINTS     = 24
 FLICKER_HZ      = 1e4
 THERMAL_HZ      = 1e9
 HOLD_OHM        = 1.0
+FREEZE_OHM      = 1.0
 
 # reference path, from the source edge to the sampling edge of SCK
 REFERENCE_HZ    = 250e6
@@ -526,14 +527,19 @@ def reference_transient_deck(body, data, vdd):
 
 
 def frozen_stage_deck(body, frozen, output, data):
-    """Every listed node forced to its sampled value, the stage's output held through 1 ohm."""
-    lines = ["* reference path stage frozen at its crossing", body, ""]
+    """Every listed node held at its sampled value through FREEZE_OHM, the stage's output through HOLD_OHM.
+
+    The holds are noiseless transconductances, not sources on the nodes:
+    with R -20% and C -10% at tt a source on PULN closed a loop through
+    NPU1B that left the operating point singular (design notes, section 4.6)."""
+    lines = ["* reference path stage frozen at its crossing", *body.splitlines(), ""]
     for index, (node, value) in enumerate(frozen.items()):
         if node == output:
             lines += [f"VHOLD  hold 0  {value:.6f} ac 1",
                       f"GHOLD  {node} hold {node} hold {1.0 / HOLD_OHM:g}"]
         elif node != "src":
-            lines.append(f"VF{index:02d}   {node} 0  {value:.6f}")
+            lines += [f"VF{index:02d}   frozen{index:02d} 0  {value:.6f}",
+                      f"GF{index:02d}   {node} frozen{index:02d} {node} frozen{index:02d} {1.0 / FREEZE_OHM:g}"]
     lines.append(f"VSRCF  srcf 0 {frozen['src']:.6f}")
     lines = [line.replace(" src ref ", " srcf ref ") if line.startswith("Xdrv") else line for line in lines]
     lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
