@@ -15,11 +15,16 @@ REFERENCE_HZ  = 250e6
 PERIOD        = 1 / REFERENCE_HZ
 OSC_HZ        = 6.0e9
 SETTLE_CYCLES = 2
-DENSE_SHIFTS  = (-12e-12, -52.5e-12, 10)
+DENSE_OFFSETS = (-10e-12, -50.5e-12, 10)
 COARSE_STEP   = 25e-12
 SWEEP_TRIM    = 8
 EDGE          = 30e-12
-FIRST_SAMPLE  = 2e-9
+# The ring starts from uic and its frequency still falls for about 20
+# cycles, so the first sampling instant waits for it (design notes,
+# section 5.13), and the free run that places the offsets ends after three.
+FIRST_SAMPLE  = 6e-9
+FREE_CYCLES   = 3
+FREE_FIT_FROM = 5e-9
 STEPS         = (3e-12, 2e-12, 1.5e-12)
 HOLD_READ     = 0.5e-9
 SLOPE_SPAN    = 12e-12
@@ -194,32 +199,83 @@ def cycle_figures(time, data, vdd, oscillator_hz, after=0.0):
 
 # ---------------------------------------------------------------- sweep deck
 
-def reference_pwl(shifts, vdd_text="{vdd}"):
-    """A 30 ps edge source whose rising edges, one a reference cycle, are moved by SHIFTS."""
+def reference_pwl(shifts, vdd_text="{vdd}", first=FIRST_SAMPLE):
+    """A 30 ps edge source whose rising edges, one a reference cycle from FIRST, are moved by SHIFTS."""
     points = ["0 0"]
     for k, shift in enumerate(shifts):
-        rise = FIRST_SAMPLE + k * PERIOD + shift
+        rise = first + k * PERIOD + shift
         points.append(f"{rise - EDGE / 2:.6e} 0 {rise + EDGE / 2:.6e} {vdd_text}")
         points.append(f"{rise + PERIOD / 2 - EDGE / 2:.6e} {vdd_text} {rise + PERIOD / 2 + EDGE / 2:.6e} 0")
     return "PWL(" + " ".join(points) + ")"
 
 
-def sweep_shifts(oscillator_hz=OSC_HZ):
-    """Settling cycles at no shift, then shifts once around the oscillator period.
+def target_offsets(oscillator_hz):
+    """Offsets to sample at: dense about the zero-charge offset, then evenly, at most COARSE_STEP apart, once
+    around the oscillator period.
 
-    The zero-charge offset lies near a shift of -36 ps at tt, and the dense
-    points give the slope there over the corners' spread of gate delays."""
+    The zero lies at -21 to -38 ps over the corners, and the dense points
+    give the slope there."""
     period = 1 / oscillator_hz
-    start, stop, count = DENSE_SHIFTS
+    start, stop, count = DENSE_OFFSETS
     dense = list(np.linspace(start, stop, count))
-    coarse = list(np.arange(stop - COARSE_STEP, -period + COARSE_STEP / 2, -COARSE_STEP))
-    return [0.0] * SETTLE_CYCLES + [0.0] + dense + coarse
+    rest = period - (start - stop)
+    gaps = int(np.ceil(rest / COARSE_STEP))
+    coarse = [stop - rest * k / gaps for k in range(1, gaps)]
+    # The dense points come last, once the pump's VREF has settled from 0 V.
+    return [wrap(value, period) for value in coarse + dense]
 
 
-def sweep_deck(header, netlist, shifts, trim, vctrl, stop, out, step=STEPS[0]):
-    trim = " ".join("vip" if bit else "0" for bit in trim_bits(trim))
-    half = 0.5 / OSC_HZ
-    return f"""luazi-clock detector sweep, trim {trim}
+def wrap(value, period):
+    """VALUE moved by whole periods into [-period/2, period/2)."""
+    return float((value + period / 2) % period - period / 2)
+
+
+def free_run_phase(time, osc, sck, vdd, first=FIRST_SAMPLE, fit_from=FREE_FIT_FROM):
+    """The free-running ring's frequency and edge grid, and the reference path's delay.
+
+    Returns (frequency, anchor, delay): rising crossings of OSC_S lie at
+    anchor + j / frequency, from a straight-line fit to those after
+    FIT_FROM, and each sampling instant lies DELAY after its source edge."""
+    rises = measure.crossings(time, osc, vdd / 2, "rise")
+    rises = rises[rises > fit_from]
+    if rises.size < 20:
+        raise DetectorError(f"the ring gave {rises.size} rising crossings after {fit_from:.3g} s, too few to fit")
+    index = np.arange(rises.size)
+    period, anchor = np.polyfit(index, rises, 1)
+    residual = rises - (anchor + period * index)
+    if np.max(np.abs(residual)) > 0.05 * period:
+        raise DetectorError(f"the ring's edges stray {np.max(np.abs(residual)) * 1e12:.2f} ps from a steady period")
+    samples = measure.crossings(time, sck, vdd / 2, "fall")
+    samples = samples[samples > first - PERIOD / 4]
+    if samples.size == 0:
+        raise DetectorError("SCK never fell in the free run")
+    edges = first + PERIOD * np.round((samples - first) / PERIOD)
+    delay = float(np.median(samples - edges))
+    if not 0 < delay < PERIOD / 4:
+        raise DetectorError(f"the reference path's delay of {delay * 1e12:.1f} ps is not believable")
+    return 1 / period, float(anchor), delay
+
+
+def placed_shifts(targets, frequency, anchor, delay, first=FIRST_SAMPLE, settle=SETTLE_CYCLES):
+    """Source shifts that put each kept sampling instant TARGETS away from the ring's predicted crossing.
+
+    The offset is the crossing less the instant, so moving the instant later
+    by a shift lowers the offset by as much. The first SETTLE cycles are
+    not shifted."""
+    period = 1 / frequency
+    shifts = [0.0] * settle
+    for k, target in enumerate(targets, start=settle):
+        instant = first + k * PERIOD + delay
+        free = wrap(anchor - instant, period)
+        shifts.append(wrap(free - target, period))
+    return shifts
+
+
+def sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, step=STEPS[0]):
+    """Refbuf, sampler and pump sampling the ring's own OSC_S, the ring held at VCTRL in BAND."""
+    trim_nodes = " ".join("vip" if bit else "0" for bit in trim_bits(trim))
+    band_nodes = " ".join("vip" if bit else "0" for bit in trim_bits(band))
+    return f"""luazi-clock detector sweep, band {band}, trim {trim}
 .include "{header}"
 .include "{netlist}"
 
@@ -233,29 +289,24 @@ Vbench vbench 0 {{vdd}}
 Vsrc   src 0 {reference_pwl(shifts)}
 Xref   0 vbench src ref INVx1_ASAP7_75t_R
 
-* ---------------------------------------------------------------- oscillator edge
-* 6.0 GHz into a taper, then a 128-fin stage with a tap's load and the ring's
-* own 128-fin isolation inverter, so OSC_S has the ring's edge
-Vosc   osrc 0 PULSE(0 {{vdd}} 0 {EDGE:.3e} {EDGE:.3e} {half - EDGE:.6e} {1 / OSC_HZ:.6e})
-Xosc   0 vbench osrc o1 INVx1_ASAP7_75t_R
-NP2    o2    o1  vbench vbench pmos_rvt l=20n nfin=8
-NN2    o2    o1  0      0      nmos_rvt l=20n nfin=8
-NP3    o3    o2  vbench vbench pmos_rvt l=20n nfin=32
-NN3    o3    o2  0      0      nmos_rvt l=20n nfin=32
-NP4    tap   o3  vbench vbench pmos_rvt l=20n nfin=128
-NN4    tap   o3  0      0      nmos_rvt l=20n nfin=128
-Ctap   tap   0   {{{TAP_LOAD:.3e}*cscale}}
-NPN    next  tap vbench vbench pmos_rvt l=20n nfin=128
-NNN    next  tap 0      0      nmos_rvt l=20n nfin=128
-NPS    osc_s tap vip    vip    pmos_rvt l=20n nfin=128
-NNS    osc_s tap 0      0      nmos_rvt l=20n nfin=128
-Cws    osc_s 0   {{cwire}}
+* ---------------------------------------------------------------- ring
+* The ring runs free in its band, and OSC_S is its own isolation inverter.
+* A copy of the filter, started at VCTRL, holds its control, and the
+* prescaler and output buffer load its other taps. A kit inverter stands for
+* the input of the clock-tree root on PRE, as on REFO.
+Xring  vip 0 vring {band_nodes} vip osc_s osc_d osc_o ring
+Xpre   vip 0 osc_d pre prescaler
+Xobuf  vip 0 osc_o clkout outbuf
+Xpreld 0 vbench pre preroot INVx1_ASAP7_75t_R
+Rr     vring c1r {{2k*rscale}}
+C1r    c1r   0   {{100p*cscale}}
+C2r    vring 0   {{2p*cscale}}
 
 * ---------------------------------------------------------------- blocks
 Xbias  vip 0 vip vbn vbp bias
 Xrefb  vip 0 ref sck sckb pulse refo refbuf
 Xsamp  vip 0 osc_s sck sckb vs sampler
-Xpump  vip 0 vbn vbp vs pulse vip {trim} 0 0 vp c1top pump
+Xpump  vip 0 vbn vbp vs pulse vip {trim_nodes} 0 0 vp c1top pump
 Xload  0 vbench refo refq INVx1_ASAP7_75t_R
 
 * ---------------------------------------------------------------- filter as the pump's load
@@ -266,44 +317,82 @@ C1     c1top 0     {{100p*cscale}}
 C2     vctrl 0     {{2p*cscale}}
 
 * The sampler's shorted dummy leaves a singular node in the operating point,
-* so the run starts from these nodes with every other node at 0 V and the
-* first cycles let the bias start.
-.ic v(c1top)={vctrl:.5f} v(vctrl)={vctrl:.5f} v(vp)={vctrl:.5f}
+* and a ring has none that converges, so the run starts from these nodes
+* with every other node at 0 V.
+.ic v(c1top)={vctrl:.5f} v(vctrl)={vctrl:.5f} v(vp)={vctrl:.5f} v(c1r)={vctrl:.5f} v(vring)={vctrl:.5f} v(xring.tap1)=0
 """ + ngspice.transient(step, stop, SIGNALS, out)
 
 
-def sweep(header, netlist, folder, vdd, vctrl, trim=SWEEP_TRIM):
-    """Run the sweep at one trim code and return its Characteristic."""
-    folder = prepare(folder)
-    shifts = sweep_shifts()
-    stop = FIRST_SAMPLE + len(shifts) * PERIOD + 0.1e-9
-    name = f"detector_t{trim:02d}"
-    out = f"{name}.dat"
-    # ASAP7's 128-fin inverters can stop a run with 'timestep too small' at
-    # one step and pass at a smaller one, so the sweep is redone smaller.
+def _run_steps(make_deck, folder, name, stop):
+    """Run at the first of STEPS that passes: ASAP7's 128-fin inverters can stop a run with
+    'timestep too small' at one step and pass at a smaller one."""
     for step in STEPS:
         try:
-            ngspice.run(sweep_deck(Path(header).resolve(), Path(netlist).resolve(), shifts, trim, vctrl, stop, out,
-                                   step), folder, name, stop_time=stop, timeout=TIMEOUT_S)
-            break
+            ngspice.run(make_deck(step), folder, name, stop_time=stop, timeout=TIMEOUT_S)
+            return step
         except ngspice.StepFailure:
             if step == STEPS[-1]:
+                raise
+    raise DetectorError("no step to run")
+
+
+def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM):
+    """The characteristic at one trim code, the sampler on the ring's own OSC_S in BAND at VCTRL.
+
+    A free run of the same deck, unshifted, gives the ring's edge grid, and
+    the sweep then moves each reference edge so that its sampling instant
+    lands on a chosen offset. The offsets are read back from the sweep itself."""
+    folder = prepare(folder)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    name = f"detector_t{trim:02d}"
+
+    free_stop = FIRST_SAMPLE + FREE_CYCLES * PERIOD
+    free_out = f"{name}_free.dat"
+    free_shifts = [0.0] * (FREE_CYCLES + 1)
+    step = _run_steps(lambda step: sweep_deck(header, netlist, free_shifts, trim, band, vctrl, free_stop, free_out,
+                                              step), folder, f"{name}_free", free_stop)
+    try:
+        time, data = measure.read_wrdata(folder / free_out, SIGNALS)
+        frequency, anchor, delay = free_run_phase(time, data["v(osc_s)"], data["v(sck)"], vdd)
+    except ValueError as fault:
+        raise DetectorError(f"{name}_free: {fault}") from None
+    (folder / free_out).unlink()
+
+    targets = target_offsets(frequency)
+    shifts = placed_shifts(targets, frequency, anchor, delay)
+    # A late shift and the path delay put the last instant up to about 0.2 ns past its source edge.
+    stop = FIRST_SAMPLE + len(shifts) * PERIOD + 0.3e-9
+    out = f"{name}.dat"
+    # The free run's step is kept, because the ring's simulated frequency moves with the step.
+    steps = [value for value in STEPS if value <= step]
+    for value in steps:
+        try:
+            ngspice.run(sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, value), folder, name,
+                        stop_time=stop, timeout=TIMEOUT_S)
+            break
+        except ngspice.StepFailure:
+            if value == steps[-1]:
                 raise
     try:
         time, data = measure.read_wrdata(folder / out, SIGNALS)
         # From every node at 0 V, SCK can cross VDD/2 and back within the first
         # ps at some corners, long before the reference's first edge.
-        _, offsets, charges, held, width, delay = cycle_figures(time, data, vdd, OSC_HZ,
-                                                                after=FIRST_SAMPLE - PERIOD / 4)
+        _, offsets, charges, held, width, pulse_delay = cycle_figures(time, data, vdd, frequency,
+                                                                      after=FIRST_SAMPLE - PERIOD / 4)
     except ValueError as fault:
         raise DetectorError(f"{name}: {fault}") from None
     (folder / out).unlink()
 
     offsets, charges, held = (values[SETTLE_CYCLES:] for values in (offsets, charges, held))
-    if offsets.size != len(shifts) - SETTLE_CYCLES:
-        raise DetectorError(f"{name}: {offsets.size} cycles read, {len(shifts) - SETTLE_CYCLES} expected")
+    if offsets.size != len(targets):
+        raise DetectorError(f"{name}: {offsets.size} cycles read, {len(targets)} expected")
+    period = 1 / frequency
+    misses = [wrap(got - want, period) for got, want in zip(offsets, targets)]
+    lines = ["target_ps,offset_ps,miss_ps"] + [f"{want * 1e12:.3f},{got * 1e12:.3f},{miss * 1e12:.3f}"
+                                               for want, got, miss in zip(targets, offsets, misses)]
+    (folder / f"{name}_offsets.csv").write_text("\n".join(lines) + "\n")
     return Characteristic(offset_s=offsets.tolist(), charge_c=charges.tolist(), held_v=held.tolist(),
-                          trim=trim, oscillator_hz=OSC_HZ, pulse_s=width, pulse_delay_s=delay)
+                          trim=trim, oscillator_hz=frequency, pulse_s=width, pulse_delay_s=pulse_delay)
 
 
 # ---------------------------------------------------------------- pump at DC

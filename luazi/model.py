@@ -26,6 +26,8 @@ TRIM_WINDOWS   = 8
 TUNING_SETTLE_CYCLES = 20
 NDIV_RANGE     = (20, 28)
 DYNAMICS_NDIV  = (20, 24, 28)
+DETECTOR_NDIV  = 24
+DETECTOR_VCTRL = (0.15, 0.50)
 R_FILTER       = 2e3
 C1_FILTER      = 100e-12
 C2_FILTER      = 2e-12
@@ -584,12 +586,43 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
 
 # ---------------------------------------------------------------- fit
 
-def fit_corner(header, netlist, folder, *, taps=None, tuning=None):
+def detector_point(tuning, target=DETECTOR_NDIV * REFERENCE_HZ):
+    """Band and VCTRL at which the detector sweep runs the ring: the shape band where its curve meets TARGET.
+
+    The curve is read linearly between its measured points, and beyond
+    them along its end segment. The sweep measures the ring's own
+    frequency, so a few MHz off does no harm."""
+    try:
+        band = str(tuning["shape_band"])
+        points = sorted((float(v), float(f)) for v, f in tuning["curves"][band])
+    except (KeyError, TypeError, ValueError) as fault:
+        raise ModelError(f"the tuning has no shape band's curve: {fault}") from None
+    volts = np.array([v for v, _ in points])
+    hertz = np.array([f for _, f in points])
+    if volts.size < 2 or np.any(np.diff(hertz) <= 0):
+        raise ModelError(f"band {band}'s curve does not rise with VCTRL at two points or more")
+    if target < hertz[0]:
+        k = 0
+    elif target > hertz[-1]:
+        k = volts.size - 2
+    else:
+        k = min(int(np.searchsorted(hertz, target)) - 1, volts.size - 2)
+        k = max(k, 0)
+    vctrl = volts[k] + (target - hertz[k]) * (volts[k + 1] - volts[k]) / (hertz[k + 1] - hertz[k])
+    if not DETECTOR_VCTRL[0] <= vctrl <= DETECTOR_VCTRL[1]:
+        raise ModelError(f"band {band} reaches {target / 1e9:g} GHz at {vctrl:.3f} V, outside the pump's "
+                         f"compliance of {DETECTOR_VCTRL[0]} to {DETECTOR_VCTRL[1]} V")
+    return int(band), float(vctrl)
+
+
+def fit_corner(header, netlist, folder, *, taps=None, tuning=None, ring=None):
     """Run every block bench at the corner of the environment and return its CornerFit.
 
     A bench that has already run the ladder or the ring at this corner hands
     in TAPS ({"vl", "vm", "vh"} in volts) or TUNING (as tuning_points returns
-    it) from its own runs, and those benches are not run again."""
+    it) from its own runs, and those benches are not run again. The detector
+    samples the ring itself, in band and at VCTRL of RING, (band, volts);
+    without it, in the tuning's shape band at the VCTRL of 6.0 GHz."""
     corner, vdd, rscale, cscale = corner_environment()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
@@ -604,9 +637,11 @@ def fit_corner(header, netlist, folder, *, taps=None, tuning=None):
     hold_tau = hold_settling(header, netlist, folder, taps["vm"], vdd)
     pump = detector.pump_currents(header, netlist, folder, taps["vm"], vdd)
     delay, switch = logic_edge(header, netlist, folder, taps["vm"], vdd)
-    char = detector.sweep(header, netlist, folder, vdd, taps["vm"])
     if tuning is None:
         tuning = tuning_points(header, netlist, folder / "osc", vdd, taps)
+    if ring is None:
+        ring = detector_point(tuning)
+    char = detector.sweep(header, netlist, folder, vdd, *ring)
     band = int(tuning["shape_band"])
     lowpass, _ = control_lowpass(header, netlist, folder, band, taps["vm"], vdd,
                                  float(tuning["vm_hz"][str(band)]))

@@ -170,12 +170,6 @@ def test_reference_edges_follow_shifts():
     assert times[5] == pytest.approx(detector.FIRST_SAMPLE + 4e-9 - 10e-12 - 15e-12)
 
 
-def test_sweep_covers_one_period():
-    shifts = np.array(detector.sweep_shifts()[detector.SETTLE_CYCLES:])
-    assert shifts.max() - shifts.min() < PERIOD
-    assert np.max(np.diff(np.sort(np.append(shifts, shifts.max() - PERIOD)))) < 26e-12
-
-
 @pytest.mark.parametrize("code", [-1, 16, 3.0, True, "5"])
 def test_trim_code_checked(code):
     with pytest.raises(detector.DetectorError):

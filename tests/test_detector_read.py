@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------
+# test_detector_read.py  held-sample read and offset placement
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from luazi import detector
+
+VDD       = 0.7
+OSC_HZ    = 6.0e9
+OSC_T     = 1 / OSC_HZ
+EDGE_RATE = 1e10          # V/s, 10 mV/ps on both edges
+RAMP      = VDD / EDGE_RATE
+FLAT      = OSC_T / 2 - RAMP
+FIRST     = 0.5e-9
+STEP      = 0.5e-12
+
+
+def trapezoid(t):
+    """Rising through VDD/2 at t = 0, falling through it half a period later, 10 mV/ps each way."""
+    x = np.mod(np.asarray(t) + RAMP / 2, OSC_T)
+    return np.select([x < RAMP, x < RAMP + FLAT, x < 2 * RAMP + FLAT],
+                     [EDGE_RATE * x, VDD, VDD - EDGE_RATE * (x - RAMP - FLAT)], 0.0)
+
+
+def held_record(offsets):
+    """SCK falls every 4 ns, the ring's rising crossing OFFSETS after each fall.
+
+    VS follows OSC_S while SCK is high and holds its value from SCK's fall
+    while SCK is low. The track phase after SCK rises sees the ring move on."""
+    offsets = np.asarray(offsets, float)
+    samples = FIRST + 4e-9 * np.arange(offsets.size + 1)
+    time = np.arange(0.0, samples[-1] + 1e-9, STEP)
+    phase = np.interp(time, samples, np.append(offsets, offsets[-1]))
+    osc = trapezoid(time - samples[0] - phase)
+
+    corners_t, corners_v = [0.0], [VDD]
+    for s in samples:
+        corners_t += [s - 5e-12, s + 5e-12, s + 2e-9 - 5e-12, s + 2e-9 + 5e-12]
+        corners_v += [VDD, 0.0, 0.0, VDD]
+    sck = np.interp(time, corners_t, corners_v)
+
+    vs = osc.copy()
+    for s, offset in zip(samples, np.append(offsets, offsets[-1])):
+        hold = (time >= s) & (time < s + 2e-9)
+        vs[hold] = float(trapezoid(-offset))
+    pulse = np.zeros(time.size)
+    for s in samples:
+        pulse[(time >= s + 40e-12) & (time < s + 1.94e-9)] = VDD
+    data = {"v(sck)": sck, "v(osc_s)": osc, "v(vs)": vs, "i(vsense)": np.zeros(time.size), "v(pulse)": pulse}
+    return time, data
+
+
+# ---------------------------------------------------------------- held sample
+
+def test_held_sample_on_the_rising_edge_both_signs():
+    # a late ring (positive offset) is still low at the instant
+    time, data = held_record([10e-12, -10e-12, 0.0])
+    _, offsets, _, held, _, _ = detector.cycle_figures(time, data, VDD, OSC_HZ)
+    assert offsets[:3] == pytest.approx([10e-12, -10e-12, 0.0], abs=0.1e-12)
+    assert held[:3] == pytest.approx([VDD / 2 - 0.1, VDD / 2 + 0.1, VDD / 2], abs=1e-3)
+
+
+def test_held_sample_on_the_falling_edge_both_signs():
+    # the falling crossing 10 ps after the instant leaves the sample high,
+    # 10 ps before it leaves it low, and the offset reads the rising edges
+    half = OSC_T / 2
+    time, data = held_record([10e-12 - half, -10e-12 + half])
+    _, offsets, _, held, _, _ = detector.cycle_figures(time, data, VDD, OSC_HZ)
+    assert offsets[:2] == pytest.approx([10e-12 - half, -10e-12 + half], abs=0.1e-12)
+    assert held[:2] == pytest.approx([VDD / 2 + 0.1, VDD / 2 - 0.1], abs=1e-3)
+
+
+def test_held_sample_is_read_after_the_sampling_edge():
+    # the track phase after SCK rises shows the ring, not the sample
+    time, data = held_record([10e-12, -10e-12])
+    samples, _, _, held, _, _ = detector.cycle_figures(time, data, VDD, OSC_HZ)
+    rises = samples + 2e-9
+    tracking = np.interp(rises + detector.HOLD_READ, time, data["v(vs)"])
+    assert np.max(np.abs(tracking[:2] - held[:2])) > 0.05
+    assert held[0] < held[1]
+
+
+def test_sampled_slope_from_the_held_read():
+    offsets = np.concatenate([np.arange(-20e-12, 21e-12, 4e-12), [60e-12, -60e-12]])
+    time, data = held_record(offsets)
+    _, found, _, held, _, _ = detector.cycle_figures(time, data, VDD, OSC_HZ)
+    found, held = found[:offsets.size], held[:offsets.size]
+    slope = -detector.local_slope(found, held, 0.0, OSC_T)
+    assert slope == pytest.approx(EDGE_RATE, rel=1e-3)
+
+
+# ---------------------------------------------------------------- free run and placement
+
+def free_record(frequency, anchor, delay, first=6e-9, stop=18e-9):
+    time = np.arange(0.0, stop, STEP)
+    osc = trapezoid((time - anchor) * frequency * OSC_T)
+    falls = first + 4e-9 * np.arange(int((stop - first) / 4e-9) + 1) + delay
+    corners_t, corners_v = [0.0], [VDD]
+    for s in falls:
+        corners_t += [s - 5e-12, s + 5e-12, s + 2e-9 - 5e-12, s + 2e-9 + 5e-12]
+        corners_v += [VDD, 0.0, 0.0, VDD]
+    return time, osc, np.interp(time, corners_t, corners_v)
+
+
+@pytest.mark.parametrize("frequency", [5.0e9, 6.013e9, 7.0e9])
+def test_free_run_phase_known(frequency):
+    anchor, delay = 31.7e-12, 62e-12
+    time, osc, sck = free_record(frequency, anchor, delay)
+    found_f, found_anchor, found_delay = detector.free_run_phase(time, osc, sck, VDD)
+    assert found_f == pytest.approx(frequency, rel=2e-5)
+    grid = found_anchor - anchor
+    assert detector.wrap(grid, 1 / frequency) == pytest.approx(0.0, abs=0.1e-12)
+    assert found_delay == pytest.approx(delay, abs=0.1e-12)
+
+
+def test_free_run_phase_refuses_too_few_edges_or_no_sampling():
+    time, osc, sck = free_record(6e9, 0.0, 62e-12)
+    with pytest.raises(detector.DetectorError, match="too few"):
+        detector.free_run_phase(time, osc, sck, VDD, fit_from=17.5e-9)
+    with pytest.raises(detector.DetectorError, match="never fell"):
+        detector.free_run_phase(time, osc, np.full(time.size, VDD), VDD)
+    wobbly = osc.copy()
+    wobbly[(time > 10e-9) & (time < 10.5e-9)] = 0.0
+    with pytest.raises(detector.DetectorError):
+        detector.free_run_phase(time, wobbly, sck, VDD)
+
+
+@pytest.mark.parametrize("frequency, anchor", [(6.0e9, 5e-12), (5.37e9, -71e-12), (6.98e9, 120e-12)])
+def test_placed_shifts_land_on_their_targets(frequency, anchor):
+    delay = 62e-12
+    targets = detector.target_offsets(frequency)
+    shifts = detector.placed_shifts(targets, frequency, anchor, delay)
+    assert shifts[:detector.SETTLE_CYCLES] == [0.0] * detector.SETTLE_CYCLES
+    period = 1 / frequency
+    for k, (target, shift) in enumerate(zip(targets, shifts[detector.SETTLE_CYCLES:]),
+                                        start=detector.SETTLE_CYCLES):
+        instant = detector.FIRST_SAMPLE + k * detector.PERIOD + delay + shift
+        offset = detector.wrap(anchor - instant, period)
+        assert offset == pytest.approx(target, abs=1e-15)
+        assert abs(shift) <= period / 2
+
+
+def test_a_later_instant_lowers_the_offset():
+    # with the ring's crossing fixed, one shift 5 ps later than another
+    # gives an offset 5 ps lower
+    frequency, anchor, delay = 6e9, 0.0, 62e-12
+    base = detector.placed_shifts([-30e-12], frequency, anchor, delay, settle=0)[0]
+    moved = detector.placed_shifts([-35e-12], frequency, anchor, delay, settle=0)[0]
+    assert moved - base == pytest.approx(5e-12, abs=1e-16)
+
+
+def test_target_offsets_cover_one_period():
+    for frequency in (5.0e9, 6.0e9, 7.0e9):
+        period = 1 / frequency
+        targets = np.sort(detector.target_offsets(frequency))
+        assert targets.max() - targets.min() < period
+        gaps = np.diff(np.append(targets, targets[0] + period))
+        assert gaps.max() < 26e-12
+        near = targets[(targets > -40e-12) & (targets < -20e-12)]
+        assert near.size >= 4
