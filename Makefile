@@ -6,15 +6,17 @@ CONFIG  := signoff/luazi_clock.toml
 PYTHON  ?= python3
 SIM     := build/signoff/luazi_clock.sim
 JOBS    ?= $(shell nproc)
+N       ?= 24
 export TMPDIR := /tmp
 
-.PHONY: all lock plots phase-noise model calibrate duty spur mismatch test pytest signoff logic lint wire-double crossings lock-ff-whole dev-loop dev-swap clean
+.PHONY: all lock plots phase-noise model calibrate duty spur mismatch test pytest signoff logic lint wire-double crossings lock-ff-whole lock-range dev-loop dev-swap clean
 
 # ---------------------------------------------------------------- main job
 all: lock plots
 
+# N sets the lock run's division ratio, 20 to 28 (make lock N=28).
 lock:
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop --corner tt -D ndiv=$(N)
 
 plots:
 	signoff sim $(CONFIG) osc --corner tt
@@ -72,6 +74,7 @@ wire-double:
 CROSS_BENCHES := osc duty model
 CROSS_JOBS    ?= 2
 CROSS_SIM     := signoff sim $(CONFIG) $(CROSS_BENCHES) -j $(CROSS_JOBS)
+MODEL_SIM     := signoff sim $(CONFIG) model -j 1
 
 crossings:
 	status=0; \
@@ -79,12 +82,26 @@ crossings:
 	$(CROSS_SIM) --corner ff --at temp=100 --at vdd=0.665 --out build/signoff/crossing_ff_hot_low || status=1; \
 	$(CROSS_SIM) --corner ss --at rscale=0.8 --at cscale=0.9 --out build/signoff/crossing_ss_fast_rc || status=1; \
 	$(CROSS_SIM) --corner ff --at rscale=1.2 --at cscale=1.1 --out build/signoff/crossing_ff_slow_rc || status=1; \
+	$(MODEL_SIM) --corner tt --at rscale=0.8 --at cscale=0.9 --out build/signoff/crossing_tt_fast_rc || status=1; \
+	$(MODEL_SIM) --corner tt --at rscale=1.2 --at cscale=1.1 --out build/signoff/crossing_tt_slow_rc || status=1; \
 	exit $$status
 
-# The whole-deck 1.0 us lock run at ff, at its 2 ps step. No row reads it,
-# and its result is recorded in the README.
+# The whole-deck 1.0 us lock run at ff, at its 2 ps step, with the model
+# held to it. No row reads it, and its result is recorded in the README.
 lock-ff-whole:
 	signoff sim $(CONFIG) loop_whole --corner ff --out build/signoff/lock_ff_whole
+
+# The loop bench at both ends of N at tt and ss, one run after another. Every
+# run goes on when one misses a row, and the target then fails.
+LOCK_RANGE_JOBS ?= 1
+
+lock-range:
+	status=0; \
+	for corner in tt ss; do for n in 20 28; do \
+	    signoff sim $(CONFIG) loop --corner $$corner -D ndiv=$$n -j $(LOCK_RANGE_JOBS) \
+	        --out build/signoff/lock_$${corner}_n$$n || status=1; \
+	done; done; \
+	exit $$status
 
 dev-loop:
 	mkdir -p build/dev_loop

@@ -35,7 +35,7 @@ def lock_run(header, netlist, folder, preset, first, *, length, timeout, ring_ki
     out = f"{name}.dat"
     ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=length, ring_kick=ring_kick, out=out, model=model),
                 folder, name, stop_time=length, timeout=timeout)
-    values, samples, errors = loop.figures(folder / out, ngspice.corner_vdd())
+    values, samples, errors = loop.figures(folder / out, ngspice.corner_vdd(), ndiv=loop.NDIV)
     (folder / out).unlink()
     return values, samples, errors
 
@@ -49,7 +49,8 @@ def tenfold_run(header, netlist, folder, preset, first, settled):
     ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=stop, ring_kick=RING_KICK, out="tenfold.dat",
                           signals=signals), folder, "tenfold", stop_time=stop, timeout=loop.LOCK_TIMEOUT)
     c1, c2 = loop.corner_capacitors()
-    values = loop.tenfold_figures(folder / "tenfold.dat", ngspice.corner_vdd(), settled, c1, c2, after=delay)
+    values = loop.tenfold_figures(folder / "tenfold.dat", ngspice.corner_vdd(), settled, c1, c2, after=delay,
+                                  ndiv=loop.NDIV)
     (folder / "tenfold.dat").unlink()
     return values
 
@@ -80,7 +81,8 @@ def bench_tuning(sweep, band, taps):
 
 def model_agreement(header, netlist, folder, sweep, taps, preset, errors):
     """The model fitted by this bench's block runs, stepped from the presets and the first phase error."""
-    fit = model.fit_corner(header, netlist, folder / "model", taps=taps, tuning=bench_tuning(sweep, preset.band, taps))
+    fit = model.fit_corner(header, netlist, folder / "model", taps=taps, tuning=bench_tuning(sweep, preset.band, taps),
+                           ring=(preset.band, preset.vctrl))
     fit.save(folder / "fit.json")
     predicted = model.phase_trajectory(fit, loop.NDIV, preset.band, preset.trim, None, float(errors[0]), errors.size)
     np.savetxt(folder / "model_phase.csv", np.column_stack([np.arange(errors.size), errors * 1e12, predicted * 1e12]),
@@ -98,9 +100,12 @@ def main():
     parser = argparse.ArgumentParser(description="lock runs of luazi-clock at the corner of the environment")
     parser.add_argument("--whole", action="store_true",
                         help=f"one {loop.WHOLE_TIME * 1e6:g} us whole-deck lock run at the corner's working step")
+    parser.add_argument("--ndiv", type=int, default=loop.NDIV,
+                        help=f"division ratio N, {loop.NDIV_RANGE[0]} to {loop.NDIV_RANGE[1]} (default {loop.NDIV})")
     args = parser.parse_args()
+    loop.use_ndiv(args.ndiv)
     header, netlist, folder = ngspice.environment_header()
-    notes, figures = [], {}
+    notes, figures = [], {"ndiv": (loop.NDIV, "bench setting")}
 
     # ---------------------------------------------------------------- presets
     corner = presets.corner_presets(header, netlist, folder, notes)
@@ -120,6 +125,8 @@ def main():
             figures[name] = (values[name], run)
         figures["settled_phase_ps"] = (values["settled_mean_ps"], run)
         figures["lock_time_ns"] = (length * 1e9, run)
+        tenfold_names = ("tenfold_cycle_error", "tenfold_cycle_error_signed", "tenfold_offset_ps",
+                         "tenfold_charge_fc", "tenfold_first_charge_fc", "correction_sign_ok")
     else:
         # ---------------------------------------------------------------- settling run
         f_lock = sweep.frequency(band, preset.vctrl, bounds=(1.1 * frequency, frequency / 1.1))
@@ -150,18 +157,25 @@ def main():
                     "model_kv_ghz_per_v": (kv_lock / 1e9, OSC_RUN),
                     "model_vctrl_preset_v": (model_preset.vctrl, "open-loop runs, behavioural deck"),
                     "model_step_ps": (model_preset.step * 1e12, "open-loop runs, behavioural deck")}
+        # Here the tenfold run also gives the power and duty rows.
+        tenfold_names = None
 
-        # ---------------------------------------------------------------- tenfold run
+    # ---------------------------------------------------------------- tenfold run
+    # Every corner runs it, so that its rows stand wherever the bench runs.
+    # The make target lock-ff-whole reads no row and skips it.
+    if not args.whole:
         tenfold = tenfold_run(header, netlist, folder, preset, first, values["settled_mean_ps"] * 1e-12)
         for name, value in tenfold.items():
-            figures[name] = (value, TENFOLD_RUN)
+            if tenfold_names is None or name in tenfold_names:
+                figures[name] = (value, TENFOLD_RUN)
 
     # ---------------------------------------------------------------- model from the same start
-    # Not for the whole-deck run of make lock-ff-whole, which no row reads.
-    if not args.whole:
-        for name, value in model_agreement(header, netlist, folder, sweep, corner.taps, preset, errors).items():
-            figures[name] = (value, MODEL_RUN)
-        figures["model_against"] = (1 if run == WHOLE_RUN else 2, "1: lock run, 2: settling run")
+    # Where the settling run stands in for the lock run, the model is held to
+    # a deck whose ring and prescaler are behavioural, and the figures say so.
+    against = f"{MODEL_RUN}, against the {run}"
+    for name, value in model_agreement(header, netlist, folder, sweep, corner.taps, preset, errors).items():
+        figures[name] = (value, against)
+    figures["model_against"] = (1 if run == WHOLE_RUN else 2, "1: lock run, whole deck; 2: settling run")
 
     (folder / "presets.txt").write_text("\n".join(notes) + "\n")
     presets.print_figures(figures)

@@ -4,6 +4,7 @@
 
 import dataclasses
 import math
+import numbers
 import os
 import re
 from pathlib import Path
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # ---------------------------------------------------------------- plan
 REFERENCE_HZ  = 250e6
 NDIV          = 24
+NDIV_RANGE    = (20, 28)
 TARGET_HZ     = NDIV * REFERENCE_HZ
 STEPS         = (3e-12, 2e-12)
 # At 2 ps a whole-deck lock run of LOCK_TIME is 225,000 points, about 45
@@ -64,6 +66,15 @@ class Preset:
     vctrl: float
     delay: float = 4e-9
     step: float = STEPS[0]
+
+
+def use_ndiv(ndiv):
+    """Aim the presets, the open-loop search and the lock runs at N times the reference."""
+    global NDIV, TARGET_HZ
+    if isinstance(ndiv, bool) or not isinstance(ndiv, numbers.Integral) or \
+            not NDIV_RANGE[0] <= ndiv <= NDIV_RANGE[1]:
+        raise ValueError(f"N = {ndiv!r} lies outside {NDIV_RANGE[0]} to {NDIV_RANGE[1]}")
+    NDIV, TARGET_HZ = int(ndiv), int(ndiv) * REFERENCE_HZ
 
 
 def bits(value, width=4):
