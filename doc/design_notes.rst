@@ -986,6 +986,33 @@ an estimate from simulated sensitivities and .noise with BSIM-CMG's default
 noise parameters. The development jitter bench was removed once the model
 bench printed the figure.
 
+4.6 Singular reference-path deck with the fast passives
+-------------------------------------------------------
+
+`signoff sim signoff/luazi_clock.toml model --corner tt` stopped in the
+jitter estimate at tt with R -20% and C -10% (the crossing that the bench's
+ss row puts at every corner it runs), with 'singular matrix' in the frozen
+squarer deck. ngspice named the thermal node of refbuf's NPU1B against the
+source that forced PULN. Each frozen stage deck forced every listed refbuf
+node with a voltage source, and at that bias point two forced nodes closed a
+loop through the device. The same run at tt with nominal passives passed.
+
+Fix: every frozen node is held through a noiseless transconductance of 1 S
+to its own source, as the stage's output already was, so no source sits on
+a refbuf node. The scratch run of the reference path alone at tt
+(transistors, BSIM-CMG's default noise parameters, estimate) gave the same
+stage currents and noise to four figures with either hold (159.57 and
+159.56 fs of white edge jitter), and the fast-passive deck now solves
+(159.56 fs).
+
+The same reading found that the frozen decks never moved the kit driver's
+input to its frozen source. The body of the deck was one multi-line entry,
+so the line that renames the driver's input never matched, and the driver
+stage was frozen with its input at the pulse source's 0 V. With the input
+frozen, the driver's current at its crossing is 46.9 uA against 75.3 uA,
+and the reference path's white edge jitter at tt is 177.2 fs against
+159.6 fs (same scratch run).
+
 5. Behavioural model
 ====================
 
@@ -2567,6 +2594,69 @@ signoff, no sign-off figure) printed a least bandwidth of 7.50 MHz, a
 greatest of 8.94 MHz and 1.24 dB of peaking (model), and S x tau of
 11368 mV (transistors), all within their rows, the least bandwidth by
 0.50 MHz.
+
+5.15 Detector sweep on the ring's own edge
+-----------------------------------------
+
+The detector sweep of section 5.1 drove OSC_S from an ideal 6.0 GHz source
+through a taper and a copy of the isolation inverter, so its edge was
+neither the ring's nor at the frequency of the run. The model then settled
+2.0 ps from the transistors at tt, 3.3 ps at ss and 6.0 ps at ss for
+N = 20 (design review, finding 15).
+
+The sweep now samples the ring itself. The ring runs free in the band of
+the run, with its control held by a copy of the filter started at the run's
+VCTRL, and the prescaler, the output buffer and a kit inverter for the
+clock-tree root load its other taps. OSC_S comes from the ring's own
+isolation inverter. Refbuf, sampler and pump are as before, with the pump
+working into R, C1 and C2 started at the same VCTRL. The loop bench sweeps
+at the lock run's band and C1 preset (open-loop runs, before the lock run),
+and the model and calibrate benches at the band that N = 24 picks and the
+VCTRL at which its measured curve meets 6.0 GHz.
+
+Each sweep is two runs of one deck. A free run with unshifted reference
+edges (6 ns, then three reference cycles) gives the ring's edge grid from a
+straight-line fit to its rising crossings after 5 ns, and the delay from each
+source edge to SCK's fall. The sweep then moves each source edge so that its
+sampling instant lands on a chosen offset: ten 4.5 ps apart from -10 to
+-50.5 ps, last, once the pump's VREF has settled, and the rest of the
+period at most 25 ps apart, first. Two settling cycles come before them. The
+offsets are read back from the sweep itself, and each sweep writes its
+targets, offsets and misses to detector_t08_offsets.csv.
+
+A scratch run of the new sweep at tt on the model bench's decks (band 10,
+VCTRL 0.2974 V, transistors) gave the figures below, beside the old sweep
+of the model bench at tt on commit e8940f2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (transistors)
+     - Ideal source, 6.0 GHz
+     - Ring, band 10
+   * - ring frequency in the sweep (GHz)
+     - 6.000
+     - 6.0006
+   * - zero-charge offset (ps)
+     - -26.35
+     - -27.89
+   * - sampled slope S (mV/ps)
+     - 8.959
+     - 8.937
+   * - charge slope at TRIM 8 (fC/ps)
+     - 0.1420
+     - 0.1350
+   * - PULSE width (ps)
+     - 1308.4
+     - 1308.3
+   * - wall time of the sweep on a loaded machine (s)
+     - 165
+     - 27 and 138
+
+The offsets landed within 1.5 ps of their targets. The ring's edge moves
+the zero 1.5 ps earlier and lowers the charge slope by 5%, while S and PULSE,
+and so the S x tau row, hold. The sweep's length is about that of the old
+one (74 ns against 70 ns), so the bench times barely move.
 
 6.11 The doubled wire load at every corner
 ------------------------------------------
