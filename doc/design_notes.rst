@@ -2870,3 +2870,121 @@ about 12 CPU-minutes on the lock runs, and the parts added with it cost
 about 75 (mismatch 51, spur 7, faults about 25, crossing row 6). On a
 2-core machine 290 core-minutes are about 145 minutes, over CI's hard limit
 of 120.
+
+6.13 Model agreement on the row's own figure
+--------------------------------------------
+
+The row model_agreement is the rms difference of the model's and the
+transistors' phase error over the step response, relative to the
+transistors'. loop.model_error_pct is now exactly that: the rms of the
+difference over every cycle that both runs share, against the rms of the
+transistors' error about their settled value, the mean of their own last
+50 cycles. The largest difference against the transistors' step, which
+section 6.8 judged, is printed beside it as model_error_max_pct and judged
+by no row, with the two settled values and their difference
+(settled_difference_ps). tests/test_agreement.py holds the known answers.
+
+Before the detector sweep of section 5.15 the rms figure was 28.4 and
+30.7% at tt and ss (section 6.8), over the row's 20%, because the model
+settled 1.3 to 2.7 ps from the transistors, and in the 100 cycles after the
+step that offset was most of the rms difference.
+
+The loop bench was then run at each corner with the ring-driven sweep
+(`signoff sim signoff/luazi_clock.toml loop --corner C -j 1 --out
+build/signoff/loop_C`, N = 24, commit 388c1d3). The model is fitted by the
+bench's own block runs (detector sweep at the lock run's band and C1
+preset, pump, ladder, logic edge, control low-pass, tuning from the
+bench's oscillator runs) and never reads the lock run. The table gives the
+figures (model against transistors, and against the settling run at ff,
+whose ring and prescaler are behavioural).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - compared against
+     - lock run, whole deck, 112 cycles
+     - lock run, whole deck, 112 cycles
+     - settling run, 87 cycles
+   * - model_error_pct, judged (%)
+     - 12.38
+     - 7.74
+     - 8.00
+   * - model_error_max_pct, printed only (%)
+     - 4.94
+     - 1.94
+     - 2.90
+   * - settled phase, transistors (ps)
+     - -29.09
+     - -37.16
+     - -21.25
+   * - settled phase, model (ps)
+     - -28.65
+     - -36.32
+     - -21.95
+   * - settled phase, model less transistors (ps)
+     - 0.44
+     - 0.84
+     - -0.70
+   * - CPU of the bench (minutes)
+     - 25.2
+     - 25.3
+     - 28.0
+
+The row is met at every corner on the first attempt, and the model settles
+within 1 ps of the transistors at each. At ff the reference is the
+settling run, as the specification allows where the whole-deck run is too
+long, so that figure holds the model to a deck whose ring and prescaler
+are behavioural. The whole-deck comparison at ff is the
+make target lock-ff-whole, which now prints the same figures against its
+1.0 us run and is recorded when run.
+
+6.14 The tenfold run at every corner
+------------------------------------
+
+`make lock` ran `signoff sim signoff/luazi_clock.toml loop --corner tt`,
+which put the two rows given at ff alone (lock_tenfold_count and
+lock_tenfold_correction) at tt, where the bench printed no value for them,
+so the command exited 1 (design review, finding 19). The tenfold run now
+follows the lock run at every corner, from the lock run's own presets and
+5 ps late of its settled phase, and both rows hold at every corner. At tt
+and ss the power and duty rows still come from the lock run. The runs of
+section 6.13 gave (whole transistor deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - output-cycle error in any of the ten cycles
+     - 0
+     - 0
+     - 0
+   * - start offset from the settled phase (ps)
+     - 4.33
+     - 4.65
+     - 5.31
+   * - filter charge over the ten cycles (fC)
+     - 0.342
+     - 0.211
+     - 3.75
+   * - correction sign right (1 = yes)
+     - 1
+     - 1
+     - 1
+
+The first cycle at tt puts -0.85 fC on the filter, against the sign of the
+offset, and the ten cycles together +0.34 fC, so the figure is the charge
+over the whole run and not the first pulse's.
+
+The loop bench also takes N. The configuration's variable ndiv (24 by
+default) is passed to the bench's command as --ndiv, so `make lock N=28`
+runs `signoff sim signoff/luazi_clock.toml loop --corner tt -D ndiv=28`,
+and the run folder's command line reads `python3 benches/loop.py --ndiv 28`.
+The presets, the open-loop search, the lock and tenfold counts and the
+model comparison all take that N.
