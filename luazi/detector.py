@@ -25,6 +25,8 @@ EDGE          = 30e-12
 FIRST_SAMPLE  = 6e-9
 FREE_CYCLES   = 3
 FREE_FIT_FROM = 5e-9
+FREE_ATTEMPTS = 4
+FREE_ERROR_HZ = 2e6
 STEPS         = (3e-12, 2e-12, 1.5e-12)
 HOLD_READ     = 0.5e-9
 SLOPE_SPAN    = 12e-12
@@ -336,12 +338,14 @@ def _run_steps(make_deck, folder, name, stop):
     raise DetectorError("no step to run")
 
 
-def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM):
+def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=None, kv_hz_per_v=None):
     """The characteristic at one trim code, the sampler on the ring's own OSC_S in BAND at VCTRL.
 
     A free run of the same deck, unshifted, gives the ring's edge grid, and
     the sweep then moves each reference edge so that its sampling instant
-    lands on a chosen offset. The offsets are read back from the sweep itself."""
+    lands on a chosen offset. The offsets are read back from the sweep itself.
+    With TARGET_HZ and KV_HZ_PER_V, VCTRL is first moved by secant steps
+    until the free ring runs within FREE_ERROR_HZ of the target."""
     folder = prepare(folder)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     name = f"detector_t{trim:02d}"
@@ -349,14 +353,30 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM):
     free_stop = FIRST_SAMPLE + FREE_CYCLES * PERIOD
     free_out = f"{name}_free.dat"
     free_shifts = [0.0] * (FREE_CYCLES + 1)
-    step = _run_steps(lambda step: sweep_deck(header, netlist, free_shifts, trim, band, vctrl, free_stop, free_out,
-                                              step), folder, f"{name}_free", free_stop)
-    try:
-        time, data = measure.read_wrdata(folder / free_out, SIGNALS)
-        frequency, anchor, delay = free_run_phase(time, data["v(osc_s)"], data["v(sck)"], vdd)
-    except ValueError as fault:
-        raise DetectorError(f"{name}_free: {fault}") from None
-    (folder / free_out).unlink()
+    tried = []
+    for attempt in range(FREE_ATTEMPTS):
+        step = _run_steps(lambda step: sweep_deck(header, netlist, free_shifts, trim, band, vctrl, free_stop,
+                                                  free_out, step), folder, f"{name}_free", free_stop)
+        try:
+            time, data = measure.read_wrdata(folder / free_out, SIGNALS)
+            frequency, anchor, delay = free_run_phase(time, data["v(osc_s)"], data["v(sck)"], vdd)
+        except ValueError as fault:
+            raise DetectorError(f"{name}_free: {fault}") from None
+        (folder / free_out).unlink()
+        tried.append((vctrl, frequency))
+        if target_hz is None or abs(frequency - target_hz) <= FREE_ERROR_HZ:
+            break
+        if len(tried) == 1:
+            if not kv_hz_per_v or kv_hz_per_v <= 0:
+                raise DetectorError(f"a target of {target_hz / 1e9:g} GHz needs a positive Kv, got {kv_hz_per_v!r}")
+            slope = kv_hz_per_v
+        else:
+            (v0, f0), (v1, f1) = tried[-2], tried[-1]
+            slope = (f1 - f0) / (v1 - v0) if v1 != v0 and f1 != f0 else kv_hz_per_v
+        vctrl = vctrl + (target_hz - frequency) / slope
+    else:
+        raise DetectorError(f"{name}_free: no VCTRL within {FREE_ERROR_HZ / 1e6:g} MHz of "
+                            f"{target_hz / 1e9:g} GHz in band {band}: {tried}")
 
     targets = target_offsets(frequency)
     shifts = placed_shifts(targets, frequency, anchor, delay)
@@ -388,7 +408,7 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM):
         raise DetectorError(f"{name}: {offsets.size} cycles read, {len(targets)} expected")
     period = 1 / frequency
     misses = [wrap(got - want, period) for got, want in zip(offsets, targets)]
-    lines = ["target_ps,offset_ps,miss_ps"] + [f"{want * 1e12:.3f},{got * 1e12:.3f},{miss * 1e12:.3f}"
+    lines = [f"# band {band}, VCTRL {vctrl:.5f} V, ring {frequency / 1e9:.5f} GHz", "target_ps,offset_ps,miss_ps"] + [f"{want * 1e12:.3f},{got * 1e12:.3f},{miss * 1e12:.3f}"
                                                for want, got, miss in zip(targets, offsets, misses)]
     (folder / f"{name}_offsets.csv").write_text("\n".join(lines) + "\n")
     return Characteristic(offset_s=offsets.tolist(), charge_c=charges.tolist(), held_v=held.tolist(),

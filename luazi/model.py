@@ -587,11 +587,11 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
 # ---------------------------------------------------------------- fit
 
 def detector_point(tuning, target=DETECTOR_NDIV * REFERENCE_HZ):
-    """Band and VCTRL at which the detector sweep runs the ring: the shape band where its curve meets TARGET.
+    """Band, VCTRL and Kv (Hz/V) of the shape band where its curve meets TARGET, to start the detector sweep.
 
     The curve is read linearly between its measured points, and beyond
-    them along its end segment. The sweep measures the ring's own
-    frequency, so a few MHz off does no harm."""
+    them along its end segment. The sweep moves VCTRL from there until the
+    ring runs at TARGET."""
     try:
         band = str(tuning["shape_band"])
         points = sorted((float(v), float(f)) for v, f in tuning["curves"][band])
@@ -612,7 +612,8 @@ def detector_point(tuning, target=DETECTOR_NDIV * REFERENCE_HZ):
     if not DETECTOR_VCTRL[0] <= vctrl <= DETECTOR_VCTRL[1]:
         raise ModelError(f"band {band} reaches {target / 1e9:g} GHz at {vctrl:.3f} V, outside the pump's "
                          f"compliance of {DETECTOR_VCTRL[0]} to {DETECTOR_VCTRL[1]} V")
-    return int(band), float(vctrl)
+    kv = (hertz[k + 1] - hertz[k]) / (volts[k + 1] - volts[k])
+    return int(band), float(vctrl), float(kv)
 
 
 def fit_corner(header, netlist, folder, *, taps=None, tuning=None, ring=None):
@@ -622,7 +623,8 @@ def fit_corner(header, netlist, folder, *, taps=None, tuning=None, ring=None):
     in TAPS ({"vl", "vm", "vh"} in volts) or TUNING (as tuning_points returns
     it) from its own runs, and those benches are not run again. The detector
     samples the ring itself, in band and at VCTRL of RING, (band, volts);
-    without it, in the tuning's shape band at the VCTRL of 6.0 GHz."""
+    without it, in the tuning's shape band at the VCTRL where it runs at
+    6.0 GHz."""
     corner, vdd, rscale, cscale = corner_environment()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
@@ -640,8 +642,11 @@ def fit_corner(header, netlist, folder, *, taps=None, tuning=None, ring=None):
     if tuning is None:
         tuning = tuning_points(header, netlist, folder / "osc", vdd, taps)
     if ring is None:
-        ring = detector_point(tuning)
-    char = detector.sweep(header, netlist, folder, vdd, *ring)
+        band, vctrl, kv = detector_point(tuning)
+        char = detector.sweep(header, netlist, folder, vdd, band, vctrl, target_hz=DETECTOR_NDIV * REFERENCE_HZ,
+                              kv_hz_per_v=kv)
+    else:
+        char = detector.sweep(header, netlist, folder, vdd, *ring)
     band = int(tuning["shape_band"])
     lowpass, _ = control_lowpass(header, netlist, folder, band, taps["vm"], vdd,
                                  float(tuning["vm_hz"][str(band)]))

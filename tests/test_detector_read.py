@@ -160,3 +160,60 @@ def test_target_offsets_cover_one_period():
         assert gaps.max() < 26e-12
         near = targets[(targets > -40e-12) & (targets < -20e-12)]
         assert near.size >= 4
+
+
+# ---------------------------------------------------------------- free run on frequency
+
+class Stop(Exception):
+    pass
+
+
+def steered(monkeypatch, tmp_path, kv_true=4.5e9, f_at=lambda v: 6.0e9 + 4.5e9 * (v - 0.30)):
+    """Run sweep() with the simulator replaced: each free run rings at F_AT(VCTRL of its deck)."""
+    runs = []
+
+    def fake_steps(make_deck, folder, name, stop):
+        text = make_deck(3e-12)
+        vctrl = float(text.split("v(vring)=")[1].split()[0])
+        runs.append(vctrl)
+        return 3e-12
+
+    def fake_read(path, names):
+        frequency = f_at(runs[-1])
+        time, osc, sck = free_record(frequency, 10e-12, 62e-12)
+        return time, {"v(osc_s)": osc, "v(sck)": sck}
+
+    def fake_run(*args, **kwargs):
+        raise Stop
+
+    monkeypatch.setattr(detector, "_run_steps", fake_steps)
+    monkeypatch.setattr(detector.measure, "read_wrdata", fake_read)
+    monkeypatch.setattr(detector.ngspice, "run", fake_run)
+    monkeypatch.setattr(detector.Path, "unlink", lambda self: None)
+    return runs
+
+
+def test_free_run_steers_vctrl_onto_the_target(monkeypatch, tmp_path):
+    runs = steered(monkeypatch, tmp_path)
+    with pytest.raises(Stop):
+        detector.sweep(tmp_path / "h.sp", tmp_path / "c.sp", tmp_path / "run", VDD, 10, 0.29,
+                       target_hz=6.0e9, kv_hz_per_v=3.0e9)
+    assert runs[0] == pytest.approx(0.29)
+    assert abs(6.0e9 + 4.5e9 * (runs[-1] - 0.30) - 6.0e9) <= detector.FREE_ERROR_HZ
+    assert 2 <= len(runs) <= detector.FREE_ATTEMPTS
+
+
+def test_free_run_without_a_target_keeps_vctrl(monkeypatch, tmp_path):
+    runs = steered(monkeypatch, tmp_path)
+    with pytest.raises(Stop):
+        detector.sweep(tmp_path / "h.sp", tmp_path / "c.sp", tmp_path / "run", VDD, 10, 0.29)
+    assert runs == [pytest.approx(0.29)]
+
+
+def test_free_run_that_cannot_reach_the_target_fails(monkeypatch, tmp_path):
+    steered(monkeypatch, tmp_path, f_at=lambda v: 5.5e9)
+    with pytest.raises(detector.DetectorError):
+        detector.sweep(tmp_path / "h.sp", tmp_path / "c.sp", tmp_path / "run", VDD, 10, 0.29,
+                       target_hz=6.0e9, kv_hz_per_v=3.0e9)
+    with pytest.raises(detector.DetectorError, match="positive Kv"):
+        detector.sweep(tmp_path / "h.sp", tmp_path / "c.sp", tmp_path / "run", VDD, 10, 0.29, target_hz=6.0e9)
