@@ -15,7 +15,7 @@ REFERENCE_HZ  = 250e6
 PERIOD        = 1 / REFERENCE_HZ
 OSC_HZ        = 6.0e9
 SETTLE_CYCLES = 2
-DENSE_OFFSETS = (-10e-12, -50.5e-12, 10)
+DENSE_OFFSETS = (-5.5e-12, -55e-12, 12)
 COARSE_STEP   = 25e-12
 SWEEP_TRIM    = 8
 EDGE          = 30e-12
@@ -30,6 +30,7 @@ FREE_ERROR_HZ = 2e6
 STEPS         = (3e-12, 2e-12, 1.5e-12)
 HOLD_READ     = 0.5e-9
 SLOPE_SPAN    = 12e-12
+SLOPE_POINTS  = 25
 TAP_LOAD      = 45e-15
 VS_SWEEP      = (0.05, 0.65, 0.005)
 C1_SWEEP      = (0.0, 1.0, 0.01)
@@ -150,13 +151,28 @@ def zero_crossing(offset, charge, period):
 
 
 def local_slope(offset, values, at, period, span=SLOPE_SPAN):
-    """Least-squares slope of VALUES over OFFSET within SPAN of AT, across the period's wrap."""
+    """Slope of VALUES over OFFSET within SPAN of AT, across the period's wrap.
+
+    The record is read by linear interpolation at evenly spaced points over
+    the whole window and a line fitted to them. Both curves bend within a
+    few ps of the zero, and a fit to the measured points alone moved by 4%
+    as one of them crossed the window's edge. The record must reach past
+    both edges of the window, each within SPAN of it, and hold two points
+    inside the window on each side of AT."""
     offset, values = _periodic(offset, values, period)
     distance = (offset - at + period / 2) % period - period / 2
-    near = np.abs(distance) <= span
-    if np.count_nonzero(near) < 3:
-        raise DetectorError(f"fewer than 3 points within {span * 1e12:g} ps of {at * 1e12:.2f} ps")
-    slope, _ = np.polyfit(distance[near], values[near], 1)
+    order = np.argsort(distance)
+    distance, values = distance[order], values[order]
+    inside_below = np.count_nonzero((distance < 0) & (distance >= -span))
+    inside_above = np.count_nonzero((distance >= 0) & (distance <= span))
+    below = distance[distance <= -span]
+    above = distance[distance >= span]
+    if inside_below < 2 or inside_above < 2 or not below.size or not above.size or \
+            below.max() < -2 * span or above.min() > 2 * span:
+        raise DetectorError(f"too few points about {at * 1e12:.2f} ps to read a slope within "
+                            f"{span * 1e12:g} ps of it")
+    grid = np.linspace(-span, span, SLOPE_POINTS)
+    slope, _ = np.polyfit(grid, np.interp(grid, distance, values), 1)
     return float(slope)
 
 
@@ -216,7 +232,7 @@ def target_offsets(oscillator_hz):
     around the oscillator period.
 
     The zero lies at -21 to -38 ps over the corners, and the dense points
-    give the slope there."""
+    reach past both edges of the slope's window about it."""
     period = 1 / oscillator_hz
     start, stop, count = DENSE_OFFSETS
     dense = list(np.linspace(start, stop, count))

@@ -217,3 +217,40 @@ def test_free_run_that_cannot_reach_the_target_fails(monkeypatch, tmp_path):
                        target_hz=6.0e9, kv_hz_per_v=3.0e9)
     with pytest.raises(detector.DetectorError, match="positive Kv"):
         detector.sweep(tmp_path / "h.sp", tmp_path / "c.sp", tmp_path / "run", VDD, 10, 0.29, target_hz=6.0e9)
+
+
+# ---------------------------------------------------------------- slope at the zero
+
+def bent(offset, zero=-26e-12):
+    """A held-sample curve with curvature: 9 mV/ps at ZERO, steeper later."""
+    d = np.asarray(offset) - zero
+    return 0.35 - 9e9 * d - 2e20 * d ** 2
+
+
+def test_slope_is_the_derivative_at_the_zero_for_a_bent_curve():
+    offsets = np.arange(-60e-12, 0e-12, 4.5e-12)
+    slope = detector.local_slope(offsets, bent(offsets), -26e-12, OSC_T)
+    assert slope == pytest.approx(-9e9, rel=0.01)
+
+
+def test_slope_does_not_move_with_the_points_positions():
+    # the same curve read at points shifted by a fraction of their spacing
+    found = []
+    for shift in np.linspace(0, 4.5e-12, 7):
+        offsets = np.arange(-60e-12, 0e-12, 4.5e-12) + shift
+        found.append(detector.local_slope(offsets, bent(offsets), -26e-12, OSC_T))
+    assert max(found) - min(found) < 0.01 * 9e9
+
+
+def test_slope_sign_and_scale():
+    offsets = np.arange(-60e-12, 0e-12, 4.5e-12)
+    assert detector.local_slope(offsets, 2 * bent(offsets), -26e-12, OSC_T) == pytest.approx(-18e9, rel=0.01)
+    assert detector.local_slope(offsets, -bent(offsets), -26e-12, OSC_T) == pytest.approx(9e9, rel=0.01)
+
+
+def test_slope_needs_points_past_both_edges():
+    offsets = np.arange(-60e-12, -20e-12, 4.5e-12)
+    with pytest.raises(detector.DetectorError, match="too few points"):
+        detector.local_slope(offsets, bent(offsets), -26e-12, OSC_T)
+    with pytest.raises(detector.DetectorError, match="too few points"):
+        detector.local_slope(offsets + 30e-12, bent(offsets + 30e-12), -26e-12, OSC_T)
