@@ -2610,16 +2610,19 @@ VCTRL, and the prescaler, the output buffer and a kit inverter for the
 clock-tree root load its other taps. OSC_S comes from the ring's own
 isolation inverter. Refbuf, sampler and pump are as before, with the pump
 working into R, C1 and C2 started at the same VCTRL. The loop bench sweeps
-at the lock run's band and C1 preset (open-loop runs, before the lock run),
-and the model and calibrate benches at the band that N = 24 picks and the
-VCTRL at which its measured curve meets 6.0 GHz.
+at the lock run's band and C1 preset (open-loop runs, before the lock run).
+The model and calibrate benches sweep at the band that N = 24 picks, from
+the VCTRL at which its measured curve meets 6.0 GHz, and move VCTRL by
+secant steps on the free run until the ring runs within 2 MHz of 6.0 GHz.
+The first model bench run at tt, without those steps, swept the ring at
+5.974 GHz, because the tuning curve's three points are read linearly.
 
 Each sweep is two runs of one deck. A free run with unshifted reference
 edges (6 ns, then three reference cycles) gives the ring's edge grid from a
 straight-line fit to its rising crossings after 5 ns, and the delay from each
 source edge to SCK's fall. The sweep then moves each source edge so that its
-sampling instant lands on a chosen offset: ten 4.5 ps apart from -10 to
--50.5 ps, last, once the pump's VREF has settled, and the rest of the
+sampling instant lands on a chosen offset: twelve 4.5 ps apart from -5.5
+to -55 ps, last, once the pump's VREF has settled, and the rest of the
 period at most 25 ps apart, first. Two settling cycles come before them. The
 offsets are read back from the sweep itself, and each sweep writes its
 targets, offsets and misses to detector_t08_offsets.csv.
@@ -2657,6 +2660,32 @@ The offsets landed within 1.5 ps of their targets. The ring's edge moves
 the zero 1.5 ps earlier and lowers the charge slope by 5%, while S and PULSE,
 and so the S x tau row, hold. The sweep's length is about that of the old
 one (74 ns against 70 ns), so the bench times barely move.
+
+5.16 Slopes that moved with the sweep's points
+----------------------------------------------
+
+Three sweeps of the ring at tt read S and the charge slope from a
+least-squares line through the measured points within 12 ps of the zero,
+as section 5.7 set it. They were the loop bench's (band 10, 0.2974 V,
+6.0006 GHz, commit 388c1d3), the model bench's first (band 10, 0.2914 V,
+5.974 GHz, commit de8e031) and its second (band 10, 0.2973 V, 6.0000 GHz,
+commit 0bafba3), all on transistors. Their zeros lay within 0.05 ps of
+each other, but S read 8.937, 8.719 and 8.545 mV/ps and the charge slope
+0.1350, 0.1395 and 0.1376 fC/ps. The held sample's slope rises from about
+8 to 10 mV/ps across the window, and in the third sweep the point 12.15 ps
+from the zero fell outside it, which took 4.4% off S and S x tau.
+
+Fix: the record is read by linear interpolation at 25 points evenly spread
+over the 12 ps either side of the zero, and the line is fitted to those, so
+the fit stays centred wherever the measured points fall. The record must
+reach past both edges of the window, so the dense offsets now run from
+-5.5 to -55 ps and cover the zeros of every corner with 12 ps to spare.
+Read again this way, the three records give S of 8.661, 8.652 and
+8.657 mV/ps and charge slopes of 0.1329, 0.1332 and 0.1328 fC/ps. The old
+sweep's record of the model bench at tt (ideal source, commit e8940f2)
+gives 8.920 mV/ps and 0.1348 fC/ps, against 8.959 and 0.1420 from its
+window fit. The test holds a bent curve's slope within 1% of its
+derivative at the zero while its points move by a whole spacing.
 
 6.11 The doubled wire load at every corner
 ------------------------------------------
