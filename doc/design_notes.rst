@@ -989,10 +989,10 @@ bench printed the figure.
 4.6 Singular reference-path deck with the fast passives
 -------------------------------------------------------
 
-`signoff sim signoff/luazi_clock.toml model --corner tt` stopped in the
-jitter estimate at tt with R -20% and C -10% (the crossing that the bench's
-ss row puts at every corner it runs), with 'singular matrix' in the frozen
-squarer deck. ngspice named the thermal node of refbuf's NPU1B against the
+`signoff sim signoff/luazi_clock.toml model --corner tt` also runs the
+bench's ss row of R -20% and C -10% at tt, and that run stopped in the
+jitter estimate with 'singular matrix' in the frozen squarer deck (commit
+e8940f2), so the command exited 1. ngspice named the thermal node of refbuf's NPU1B against the
 source that forced PULN. Each frozen stage deck forced every listed refbuf
 node with a voltage source, and at that bias point two forced nodes closed a
 loop through the device. The same run at tt with nominal passives passed.
@@ -1003,7 +1003,31 @@ a refbuf node. The scratch run of the reference path alone at tt
 (transistors, BSIM-CMG's default noise parameters, estimate) gave the same
 stage currents and noise to four figures with either hold (159.57 and
 159.56 fs of white edge jitter), and the fast-passive deck now solves
-(159.56 fs).
+(159.56 fs). After the fix the model bench at tt ran to the end at both
+passive ends (model, estimate for the jitter):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Jitter (ps rms)
+     - S x tau (mV)
+   * - tt, R -20%, C -10% (model3 run of section 5.15, commit ea92ae9)
+     - 8.94 to 9.18
+     - 1.10
+     - 1.13
+     - 11273
+   * - tt, R +20%, C +10% (`make crossings` line, commit 44a4641)
+     - 11.37 to 11.77
+     - 0.60
+     - 1.12
+     - 11198
+
+The second run predates the sweep's frequency steps and the slope reading
+of sections 5.15 and 5.16. Both exited 0, and `make crossings` now holds
+both lines.
 
 The same reading found that the frozen decks never moved the kit driver's
 input to its frozen source. The body of the deck was one multi-line entry,
@@ -2627,39 +2651,102 @@ period at most 25 ps apart, first. Two settling cycles come before them. The
 offsets are read back from the sweep itself, and each sweep writes its
 targets, offsets and misses to detector_t08_offsets.csv.
 
-A scratch run of the new sweep at tt on the model bench's decks (band 10,
-VCTRL 0.2974 V, transistors) gave the figures below, beside the old sweep
-of the model bench at tt on commit e8940f2.
+The table compares the model bench's fit at each corner before the change
+(`signoff sim signoff/luazi_clock.toml model --corner tt`, commit e8940f2,
+ideal source, and at ss and ff the README's figures of the clean-clone run
+of 5ce426e) with the run after it (`signoff sim signoff/luazi_clock.toml
+model --corner tt,ss,ff -j 2 --out build/signoff/model3`, commit ea92ae9,
+ring, slopes read as in section 5.16). Block figures are transistors, loop
+figures the model.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (transistors)
-     - Ideal source, 6.0 GHz
-     - Ring, band 10
-   * - ring frequency in the sweep (GHz)
-     - 6.000
-     - 6.0006
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - ring in the sweep (band, GHz)
+     - ideal, 6.000
+     - 10, 6.0000
+     - ideal, 6.000
+     - 13, 5.9999
+     - ideal, 6.000
+     - 5, 6.0007
    * - zero-charge offset (ps)
      - -26.35
      - -27.89
+     - –
+     - -34.94
+     - –
+     - -20.75
    * - sampled slope S (mV/ps)
      - 8.959
-     - 8.937
+     - 8.656
+     - –
+     - 5.635
+     - –
+     - 12.56
    * - charge slope at TRIM 8 (fC/ps)
      - 0.1420
-     - 0.1350
-   * - PULSE width (ps)
-     - 1308.4
-     - 1308.3
-   * - wall time of the sweep on a loaded machine (s)
-     - 165
-     - 27 and 138
+     - 0.1328
+     - –
+     - 0.0983
+     - –
+     - 0.1451
+   * - S x tau referred to the tt step (mV)
+     - 11725
+     - 11327
+     - 11563
+     - 10952
+     - 11080
+     - 10984
+   * - bandwidth over N = 20, 24, 28 (MHz)
+     - 10.84 to 11.16
+     - 10.00 to 10.28
+     - 8.71 to 10.94
+     - 7.92 to 9.92
+     - 8.50 to 8.70
+     - 8.35 to 8.54
+   * - greatest peaking (dB)
+     - 0.76
+     - 0.80
+     - 0.71
+     - 0.75
+     - 1.14
+     - 1.15
+   * - jitter at 6.0 GHz, estimate (ps rms)
+     - 1.11
+     - 1.14
+     - –
+     - –
+     - –
+     - –
 
-The offsets landed within 1.5 ps of their targets. The ring's edge moves
-the zero 1.5 ps earlier and lowers the charge slope by 5%, while S and PULSE,
-and so the S x tau row, hold. The sweep's length is about that of the old
-one (74 ns against 70 ns), so the bench times barely move.
+Every row of the bench holds at every corner. The same run put the ss row
+of R -20% and C -10% at ss, where the least bandwidth is 7.17 MHz against
+7.59 before and the row's 7 MHz, and at tt, where it is 8.94 MHz with
+1.10 dB of peaking and 1.13 ps (estimate). The run exited 1 only because
+`--corner tt,ss,ff` also put the two jitter rows, given at tt alone, at ss
+and ff, where the bench prints no jitter.
+
+The charge slope falls by 6.5% at tt, and the bandwidth by 7.8%. Most of
+it comes from reading the slope evenly over its window (section 5.16,
+0.1420 to 0.1348 fC/ps on the old sweep's own record), and the rest from
+the ring's edge. Note that the charge curve is steepest at its zero, about
+0.15 fC/ps at tt between the two points either side of it, so a reading
+over 12 ps each way lies about 12% under the small-signal slope, and the
+bandwidths above lie low by as much. The phase step of section 6.13 reads
+the measured curve itself, not this slope.
+
+The free runs that steer the ring onto 6.0 GHz took 216, 165 and 285 s
+of wall time at tt, ss and ff in that run, and the sweep itself 158, 149
+and 250 s, against 165 s for the old sweep at tt, with other runs sharing
+the machine each time. The model bench's CPU time at tt rose from 6.2 to
+9.2 minutes.
 
 5.16 Slopes that moved with the sweep's points
 ----------------------------------------------
