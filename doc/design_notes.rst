@@ -1026,8 +1026,10 @@ passive ends (model, estimate for the jitter):
      - 11198
 
 The second run predates the sweep's frequency steps and the slope reading
-of sections 5.15 and 5.16. Both exited 0, and `make crossings` now holds
-both lines.
+of sections 5.15 and 5.16, and exited 0. `signoff sim
+signoff/luazi_clock.toml model --corner tt` at commit 0bafba3, before the
+slope reading, also exited 0, with 9.08 to 9.33 MHz, 1.09 dB, 1.12 ps and
+11728 mV at R -20% and C -10%. `make crossings` now holds both lines.
 
 The same reading found that the frozen decks never moved the kit driver's
 input to its frozen source. The body of the deck was one multi-line entry,
