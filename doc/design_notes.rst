@@ -3106,3 +3106,106 @@ runs `signoff sim signoff/luazi_clock.toml loop --corner tt -D ndiv=28`,
 and the run folder's command line reads `python3 benches/loop.py --ndiv 28`.
 The presets, the open-loop search, the lock and tenfold counts and the
 model comparison all take that N.
+
+6.15 The lock run at both ends of N
+-----------------------------------
+
+`make lock-range` runs the loop bench at N = 20 and 28 at tt and ss, each
+into its own folder under build/signoff/lock_C_nN. The four runs were made
+with the target's own command lines, three at a time (`signoff sim
+signoff/luazi_clock.toml loop --corner C -D ndiv=N -j 1 --out
+build/signoff/lock_C_nN`), the tt run at N = 20 at commit 0bafba3 and the
+others at 6d6ce37. The table gives their figures (whole transistor deck,
+and the model against the lock run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, N = 20
+     - tt, N = 28
+     - ss, N = 20
+     - ss, N = 28
+   * - band, TRIM
+     - 7, 7
+     - 12, 8
+     - 11, 9
+     - 15, 15
+   * - phase error, last 50 cycles (ps)
+     - 0.600
+     - 0.466
+     - 0.798
+     - 0.989
+   * - start error (ps)
+     - 39.4
+     - 37.7
+     - 48.7
+     - 44.6
+   * - cycle error
+     - 0
+     - 0
+     - 0
+     - 0
+   * - power in lock (mW)
+     - 0.957
+     - 0.966
+     - 0.688
+     - 0.691
+   * - duty at the stub's end (%)
+     - 50.12
+     - 50.37
+     - 50.64
+     - 51.09
+   * - settled phase, transistors (ps)
+     - -29.87
+     - -27.74
+     - -39.80
+     - -34.37
+   * - settled phase, model less transistors (ps)
+     - 0.11
+     - 0.28
+     - 1.21
+     - 0.21
+   * - model_error_pct (%)
+     - 2.91
+     - 11.60
+     - 14.34
+     - 8.93
+   * - tenfold run: cycle error, offset (ps), charge (fC)
+     - 0, 4.86, 2.25
+     - 0, 5.16, 2.57
+     - 0, 4.40, -0.62
+     - 0, 5.32, 1.77
+   * - correction sign right (1 = yes)
+     - 1
+     - 1
+     - 0
+     - 1
+   * - exit status of signoff sim
+     - 0
+     - 0
+     - 1
+     - 0
+   * - CPU of the bench (minutes)
+     - 23.5
+     - 18.0
+     - 16.8
+     - 16.9
+
+The loop locks at every point, and the model holds to the transistors
+within 15% on the row's figure. At ss for N = 20 it settles 1.21 ps from
+them, against 6.0 ps with the old sweep, and so misses the aim of 1 ps
+there by 0.21 ps. The other three settle within 0.3 ps.
+
+The tenfold run at ss for N = 20 misses lock_tenfold_correction: started
+4.40 ps late of the settled phase, its ten cycles put -0.62 fC on the
+filter. At tt and ss the first cycle's charge is negative in every
+tenfold run made here, though each starts late (-0.74, -0.78, -1.88 and
+-2.05 fC for N = 20 and 28 at tt and ss, -0.85 and -1.92 fC for N = 24),
+and at ff it is +0.25 fC. So the run starts with a transient that the
+ten-cycle sum carries, largest at ss. One suspect is the
+pump's VREF, which starts from 0 V with every node but C1's and VCTRL and
+takes about 30 ns to settle (section 8.1). The cause was not traced and no
+fix was run. At N = 24 the sums are +0.34 fC at tt and +0.21 fC at ss
+(section 6.14), so CI's rows hold with little margin. The miss is listed
+in signoff/pending.
