@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import loop, model, ngspice, osc, presets  # noqa: E402
+from luazi import jitter, loop, model, ngspice, osc, presets  # noqa: E402
 from luazi.presets import OSC_RUN, RING_KICK, oscillator_gain  # noqa: E402
 
 WHOLE_RUN   = "lock run, whole transistor deck"
@@ -41,13 +41,19 @@ def lock_run(header, netlist, folder, preset, first, *, length, timeout, ring_ki
 
 
 def tenfold_run(header, netlist, folder, preset, first, settled):
-    """Ten reference cycles of the whole deck from the open-loop preset, TENFOLD_OFFSET late of the settled phase."""
+    """Ten reference cycles of the whole deck from the open-loop preset, TENFOLD_OFFSET late of the settled phase.
+
+    The pump's VREF starts at its operating point. From 0 V it took about
+    five cycles to settle and turned the first cycles' charge against the
+    offset (design notes, section 6.16)."""
     delay = preset.delay + first - (settled + loop.TENFOLD_OFFSET)
     preset = dataclasses.replace(preset, delay=delay)
     stop = delay + (loop.TENFOLD_CYCLES + 1) / loop.REFERENCE_HZ + 0.5e-9
     signals = loop.SIGNALS + loop.FILTER_SIGNALS
+    vref = jitter.pump_reference(header, netlist, folder)
     ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=stop, ring_kick=RING_KICK, out="tenfold.dat",
-                          signals=signals), folder, "tenfold", stop_time=stop, timeout=loop.LOCK_TIMEOUT)
+                          signals=signals, initial={"xpump.vref": vref}), folder, "tenfold", stop_time=stop,
+                timeout=loop.LOCK_TIMEOUT)
     c1, c2 = loop.corner_capacitors()
     values = loop.tenfold_figures(folder / "tenfold.dat", ngspice.corner_vdd(), settled, c1, c2, after=delay,
                                   ndiv=loop.NDIV)

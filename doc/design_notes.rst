@@ -3209,3 +3209,77 @@ takes about 30 ns to settle (section 8.1). The cause was not traced and no
 fix was run. At N = 24 the sums are +0.34 fC at tt and +0.21 fC at ss
 (section 6.14), so CI's rows hold with little margin. The miss is listed
 in signoff/pending.
+
+6.16 The tenfold run's first cycles
+-----------------------------------
+
+The tenfold run of section 6.15 at ss for N = 20 was rerun alone from the
+bench's own deck, with the pump's VREF, the bias and VS saved (scratch
+run, whole transistor deck). It gave the bench's figures exactly (-0.617
+fC over ten cycles, -1.877 fC in the first). VREF started from 0 V with
+every other node, stood at 0.283 V at the first sampling instant against
+its operating point of 0.338 V, and settled over about five cycles (0.316,
+0.329, 0.334 and 0.336 V at the next four), while VBN and VBP had settled
+before the first instant. The pump compares the held sample with VREF, so
+its first cycles put charge against the offset.
+
+Fix: the tenfold run starts VREF at its operating point, from the pump's
+own operating-point deck of the jitter estimate (0.3475, 0.3378 and
+0.3600 V at tt, ss and ff), because the run is to start in lock. The
+tenfold decks of the N = 24 runs of section 6.14 and of the ss run at
+N = 20, rerun alone with that start (scratch runs, whole transistor deck),
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Offset (ps)
+     - First cycle's charge (fC)
+     - Charge over ten cycles (fC)
+     - Correction sign right
+   * - tt, N = 24, VREF from 0 V
+     - 4.33
+     - -0.85
+     - 0.34
+     - 1
+   * - tt, N = 24, VREF at its operating point
+     - 4.38
+     - 0.48
+     - 0.50
+     - 1
+   * - ss, N = 24, VREF from 0 V
+     - 4.65
+     - -1.92
+     - 0.21
+     - 1
+   * - ss, N = 24, VREF at its operating point
+     - 4.70
+     - 0.28
+     - 0.96
+     - 1
+   * - ff, N = 24, VREF from 0 V
+     - 5.31
+     - 0.25
+     - 3.75
+     - 1
+   * - ff, N = 24, VREF at its operating point
+     - 5.30
+     - 0.93
+     - 3.77
+     - 1
+   * - ss, N = 20, VREF from 0 V
+     - 4.40
+     - -1.88
+     - -0.62
+     - 0
+   * - ss, N = 20, VREF at its operating point
+     - 4.50
+     - 0.22
+     - -0.07
+     - 0
+
+Every first cycle now corrects, and the margins at N = 24 grow. At ss for
+N = 20 the ten cycles still sum to -0.07 fC, so lock_tenfold_correction
+stays missed there, and that case stays in signoff/pending. The cause of
+the rest was not traced.

@@ -83,16 +83,18 @@ def bits(value, width=4):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def deck(header, netlist, preset, *, ssen, stop, ring_kick, out, signals=SIGNALS, model=None):
+def deck(header, netlist, preset, *, ssen, stop, ring_kick, out, signals=SIGNALS, model=None, initial=None):
     """The whole PLL with a reference driver and the logic's clock loads.
 
     With MODEL (a RingModel) the ring's core and the prescaler's divider are
-    behavioural, and every other device is the transistor deck's own."""
+    behavioural, and every other device is the transistor deck's own.
+    INITIAL gives more starting voltages, by node under the pll instance."""
     rail = {0: "0", 1: "vip"}
     top, core = ("pll", "") if model is None else ("pll_model", model.netlist(netlist))
     band = " ".join(rail[bit] for bit in bits(preset.band))
     trim = " ".join(rail[bit] for bit in bits(preset.trim))
     kick = " ".join(f"v(xpll.xring.{node})={value}" for node, value in ring_kick.items())
+    kick += "".join(f" v(xpll.{node})={value:.6f}" for node, value in (initial or {}).items())
     return f"""luazi-clock lock run
 .include "{header}"
 .include "{netlist}"

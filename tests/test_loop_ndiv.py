@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_loop_ndiv.py  the loop bench's division ratio
+# test_loop_ndiv.py  the loop bench's division ratio and start
 # ----------------------------------------------------------------------
 
 import pytest
@@ -37,3 +37,14 @@ def test_illegal_n_is_refused_and_keeps_the_old_one(restore_ndiv, ndiv):
     with pytest.raises(ValueError):
         loop.use_ndiv(ndiv)
     assert loop.NDIV == 28 and loop.TARGET_HZ == pytest.approx(7.0e9)
+
+
+def test_deck_starts_given_nodes_at_their_values():
+    preset = loop.Preset(band=10, trim=7, vctrl=0.3)
+    text = loop.deck("h.sp", "c.sp", preset, ssen=1, stop=1e-8, ring_kick={"tap1": 0.0}, out="x.dat",
+                     initial={"xpump.vref": 0.3475})
+    start = [line for line in text.splitlines() if line.startswith(".ic ")]
+    assert start == [".ic v(xpll.c1top)=0.300000 v(xpll.vctrl)=0.300000 v(xpll.xring.tap1)=0.0 "
+                     "v(xpll.xpump.vref)=0.347500"]
+    plain = loop.deck("h.sp", "c.sp", preset, ssen=1, stop=1e-8, ring_kick={"tap1": 0.0}, out="x.dat")
+    assert "xpump.vref" not in plain
