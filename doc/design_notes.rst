@@ -3283,3 +3283,14 @@ Every first cycle now corrects, and the margins at N = 24 grow. At ss for
 N = 20 the ten cycles still sum to -0.07 fC, so lock_tenfold_correction
 stays missed there, and that case stays in signoff/pending. The cause of
 the rest was not traced.
+
+The loop bench with this start (commit 7668784, transistors) confirmed
+the scratch runs. `make lock` (`signoff sim signoff/luazi_clock.toml loop
+--corner tt -D ndiv=24`) exited 0 with every row met: tenfold charge
++0.50 fC, first cycle +0.48 fC, model_error_pct 12.47%, settled phase
+0.44 ps from the transistors'. The same bench at ss exited 0 with +0.96 fC,
+7.61% and 0.84 ps, and at ss for N = 20 exited 1 on
+lock_tenfold_correction alone, with -0.06 fC, 14.34% and 1.21 ps. These
+three took 13.2, 13.4 and 12.7 CPU-minutes on a machine that was then
+lightly loaded, against 25.2 and 25.3 minutes for the runs of section 6.13
+at tt and ss, when it was full.
