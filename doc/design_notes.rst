@@ -1366,6 +1366,59 @@ an estimate from simulated sensitivities and .noise with BSIM-CMG's default
 noise parameters. The development jitter bench was removed once the model
 bench printed the figure.
 
+4.6 Singular reference-path deck with the fast passives
+-------------------------------------------------------
+
+`signoff sim signoff/luazi_clock.toml model --corner tt` also runs the
+bench's ss row of R -20% and C -10% at tt, and that run stopped in the
+jitter estimate with 'singular matrix' in the frozen squarer deck (commit
+e8940f2), so the command exited 1. ngspice named the thermal node of refbuf's NPU1B against the
+source that forced PULN. Each frozen stage deck forced every listed refbuf
+node with a voltage source, and at that bias point two forced nodes closed a
+loop through the device. The same run at tt with nominal passives passed.
+
+Fix: every frozen node is held through a noiseless transconductance of 1 S
+to its own source, as the stage's output already was, so no source sits on
+a refbuf node. The scratch run of the reference path alone at tt
+(transistors, BSIM-CMG's default noise parameters, estimate) gave the same
+stage currents and noise to four figures with either hold (159.57 and
+159.56 fs of white edge jitter), and the fast-passive deck now solves
+(159.56 fs). After the fix the model bench at tt ran to the end at both
+passive ends (model, estimate for the jitter):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Jitter (ps rms)
+     - S x tau (mV)
+   * - tt, R -20%, C -10% (model3 run of section 5.15, commit ea92ae9)
+     - 8.94 to 9.18
+     - 1.10
+     - 1.13
+     - 11273
+   * - tt, R +20%, C +10% (`make crossings` line, commit 44a4641)
+     - 11.37 to 11.77
+     - 0.60
+     - 1.12
+     - 11198
+
+The second run predates the sweep's frequency steps and the slope reading
+of sections 5.15 and 5.16, and exited 0. `signoff sim
+signoff/luazi_clock.toml model --corner tt` at commit 0bafba3, before the
+slope reading, also exited 0, with 9.08 to 9.33 MHz, 1.09 dB, 1.12 ps and
+11728 mV at R -20% and C -10%. `make crossings` now holds both lines.
+
+The same reading found that the frozen decks never moved the kit driver's
+input to its frozen source. The body of the deck was one multi-line entry,
+so the line that renames the driver's input never matched, and the driver
+stage was frozen with its input at the pulse source's 0 V. With the input
+frozen, the driver's current at its crossing is 46.9 uA against 75.3 uA,
+and the reference path's white edge jitter at tt is 177.2 fs against
+159.6 fs (same scratch run).
+
 5. Behavioural model
 ====================
 
@@ -1431,7 +1484,7 @@ period in the band code between measured bands, and the end segments' slopes
 beyond them. The tuning curve is the N = 24 pick's, normalised at
 VM and scaled per band by its own VM-to-VH gain. It is held at its value at
 0.15 V below that point, where the ring saturates, and never extended
-(section 5.15).
+(section 5.17).
 
 5.2 Phase-domain loop
 ---------------------
@@ -1752,6 +1805,254 @@ pump with GAIN_TARGET 96. The pulse timer of section 2.10, GAIN_TARGET 61
 and the pump's mirror ratio of section 2.11 came after them, and the model
 bench's figures on the present circuits are those of section 2.11 and of the
 README's results table.
+
+5.13 Ring frequency still settling after four cycles
+----------------------------------------------------
+
+To save CPU the model's tuning points were moved to frequency-only runs of
+the oscillator deck (four start-up cycles, then twelve measured) in one
+sweep, in place of runs with the prescaler check (four start-up cycles,
+then about 32 measured). In the clean-clone CI run of commit 10d998b the
+calibrate bench then failed one case at ff: cold_start_n22 took 10.82 us
+against 10 (model with the logic). Band 4 was handed over at VCTRL 0.31 V,
+the phase lock slipped four counts, FREQ_TRACK took the loop back at
+7.54 us, and LOCKED came at 14.2 us.
+
+Cause: the ring's frequency is still falling after four cycles from the
+deck's uic start. Band 4 at VM (0.35993 V) at ff, on the oscillator deck
+(transistors), read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start-up cycles, measured cycles
+     - Frequency (GHz)
+   * - 4, 12 (the osc bench's frequency-only run)
+     - 5.6458
+   * - 4, about 32 (the run with the prescaler check)
+     - 5.6348
+   * - 4, 40
+     - 5.6340
+   * - 20, 40
+     - 5.6289
+   * - 40, 12
+     - 5.6289
+
+The short run reads 0.30% high and the prescaler run 0.10% high, against
+the settled frequency. One count of the gain trim's eight windows is
+7.8 MHz, 0.14% at 5.6 GHz, so the short runs moved the fitted band table and
+Delta by about a count.
+
+Fix: the model's tuning sweep measures after 20 start-up cycles
+(TUNING_SETTLE_CYCLES), a run of 34 cycles, shorter than the prescaler
+run's 38. The osc bench and the loop bench keep four: the osc bench's rows
+hold margins of whole bands, and the loop bench's band search, trim and
+open-loop presets all read the same kind of run, so their bias is common.
+The loop bench's own fit for the model comparison (section 6.8) takes its
+band's curve from those runs, so it carries the same bias.
+The bias sits in osc.py's four start-up cycles, which every frequency-only
+run shares; raising them there for every bench would move the osc rows and
+the loop bench's band, trim and presets, and was not done or run.
+
+5.14 A start-up SCK edge read as a sampling instant
+---------------------------------------------------
+
+At the crossing of the ss process with the ff passives (0.665 V, 100 °C,
+rscale 0.8, cscale 0.9, `make crossings`) the model bench stopped with
+"detector_t08: 16 cycles read, 15 expected", so the crossing has no
+bandwidth, peaking or S x tau figure.
+
+Cause: the detector sweep starts from 0 V on every node (uic), and at this
+crossing SCK crosses VDD/2 upward at 7 ps and downward at 8 ps, before the
+bias has started and 2 ns before the first reference edge. The sweep's
+reading takes every falling SCK crossing as a sampling instant, so it found
+18 against 17. The same deck run alone (transistors, 2.1 CPU-minutes)
+shows that from the first true instant at 2.047 ns the refbuf works
+normally: one SCK fall every 4 ns, and PULSE rising about 59 ps after each
+and 1.065 ns wide.
+
+Fix: the sweep's reading takes SCK falls only from FIRST_SAMPLE less a
+quarter period, which no other corner or crossing reaches. Before the fix
+was made, a scratch run of the model bench
+at this crossing with the crossings before 1 ns left out (outside
+signoff, no sign-off figure) printed a least bandwidth of 7.50 MHz, a
+greatest of 8.94 MHz and 1.24 dB of peaking (model), and S x tau of
+11368 mV (transistors), all within their rows, the least bandwidth by
+0.50 MHz.
+
+5.15 Detector sweep on the ring's own edge
+-----------------------------------------
+
+The detector sweep of section 5.1 drove OSC_S from an ideal 6.0 GHz source
+through a taper and a copy of the isolation inverter, so its edge was
+neither the ring's nor at the frequency of the run. The model then settled
+2.0 ps from the transistors at tt, 3.3 ps at ss and 6.0 ps at ss for
+N = 20 (design review, finding 15).
+
+The sweep now samples the ring itself. The ring runs free in the band of
+the run, with its control held by a copy of the filter started at the run's
+VCTRL, and the prescaler, the output buffer and a kit inverter for the
+clock-tree root load its other taps. OSC_S comes from the ring's own
+isolation inverter. Refbuf, sampler and pump are as before, with the pump
+working into R, C1 and C2 started at the same VCTRL. The loop bench sweeps
+at the lock run's band and C1 preset (open-loop runs, before the lock run).
+The model and calibrate benches sweep at the band that N = 24 picks, from
+the VCTRL at which its measured curve meets 6.0 GHz, and move VCTRL by
+secant steps on the free run until the ring runs within 2 MHz of 6.0 GHz.
+The first model bench run at tt, without those steps, swept the ring at
+5.974 GHz, because the tuning curve's three points are read linearly.
+
+Each sweep is two runs of one deck. A free run with unshifted reference
+edges (6 ns, then three reference cycles) gives the ring's edge grid from a
+straight-line fit to its rising crossings after 5 ns, and the delay from each
+source edge to SCK's fall. The sweep then moves each source edge so that its
+sampling instant lands on a chosen offset: twelve 4.5 ps apart from -5.5
+to -55 ps, last, once the pump's VREF has settled, and the rest of the
+period at most 25 ps apart, first. Two settling cycles come before them. The
+offsets are read back from the sweep itself, and each sweep writes its
+targets, offsets and misses to detector_t08_offsets.csv.
+
+The table compares the model bench's fit at each corner before the change
+(`signoff sim signoff/luazi_clock.toml model --corner tt`, commit e8940f2,
+ideal source, and at ss and ff the README's figures of the clean-clone run
+of 5ce426e) with the run after it (`signoff sim signoff/luazi_clock.toml
+model --corner tt,ss,ff -j 2 --out build/signoff/model3`, commit ea92ae9,
+ring, slopes read as in section 5.16). Block figures are transistors, loop
+figures the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - ring in the sweep (band, GHz)
+     - ideal, 6.000
+     - 10, 6.0000
+     - ideal, 6.000
+     - 13, 5.9999
+     - ideal, 6.000
+     - 5, 6.0007
+   * - zero-charge offset (ps)
+     - -26.35
+     - -27.89
+     - –
+     - -34.94
+     - –
+     - -20.75
+   * - sampled slope S (mV/ps)
+     - 8.959
+     - 8.656
+     - –
+     - 5.635
+     - –
+     - 12.56
+   * - charge slope at TRIM 8 (fC/ps)
+     - 0.1420
+     - 0.1328
+     - –
+     - 0.0983
+     - –
+     - 0.1451
+   * - S x tau referred to the tt step (mV)
+     - 11725
+     - 11327
+     - 11563
+     - 10952
+     - 11080
+     - 10984
+   * - bandwidth over N = 20, 24, 28 (MHz)
+     - 10.84 to 11.16
+     - 10.00 to 10.28
+     - 8.71 to 10.94
+     - 7.92 to 9.92
+     - 8.50 to 8.70
+     - 8.35 to 8.54
+   * - greatest peaking (dB)
+     - 0.76
+     - 0.80
+     - 0.71
+     - 0.75
+     - 1.14
+     - 1.15
+   * - jitter at 6.0 GHz, estimate (ps rms)
+     - 1.11
+     - 1.14
+     - –
+     - –
+     - –
+     - –
+
+Every row of the bench holds at every corner. The same run put the ss row
+of R -20% and C -10% at ss, where the least bandwidth is 7.17 MHz against
+7.59 before and the row's 7 MHz, and at tt, where it is 8.94 MHz with
+1.10 dB of peaking and 1.13 ps (estimate). The run exited 1 only because
+`--corner tt,ss,ff` also put the two jitter rows, given at tt alone, at ss
+and ff, where the bench prints no jitter.
+
+The charge slope falls by 6.5% at tt, and the bandwidth by 7.8%. Most of
+it comes from reading the slope evenly over its window (section 5.16,
+0.1420 to 0.1348 fC/ps on the old sweep's own record), and the rest from
+the ring's edge. Note that the charge curve is steepest at its zero, about
+0.15 fC/ps at tt between the two points either side of it, so a reading
+over 12 ps each way lies about 12% under the small-signal slope, and the
+bandwidths above lie low by as much. The phase step of section 6.13 reads
+the measured curve itself, not this slope.
+
+The free runs that steer the ring onto 6.0 GHz took 216, 165 and 285 s
+of wall time at tt, ss and ff in that run, and the sweep itself 158, 149
+and 250 s, against 165 s for the old sweep at tt, with other runs sharing
+the machine each time. The model bench's CPU time at tt rose from 6.2 to
+9.2 minutes.
+
+5.16 Slopes that moved with the sweep's points
+----------------------------------------------
+
+Three sweeps of the ring at tt read S and the charge slope from a
+least-squares line through the measured points within 12 ps of the zero,
+as section 5.7 set it. They were the loop bench's (band 10, 0.2974 V,
+6.0006 GHz, commit 388c1d3), the model bench's first (band 10, 0.2914 V,
+5.974 GHz, commit de8e031) and its second (band 10, 0.2973 V, 6.0000 GHz,
+commit 0bafba3), all on transistors. Their zeros lay within 0.05 ps of
+each other, but S read 8.937, 8.719 and 8.545 mV/ps and the charge slope
+0.1350, 0.1395 and 0.1376 fC/ps. The held sample's slope rises from about
+8 to 10 mV/ps across the window, and in the third sweep the point 12.15 ps
+from the zero fell outside it, which took 4.4% off S and S x tau.
+
+Fix: the record is read by linear interpolation at 25 points evenly spread
+over the 12 ps either side of the zero, and the line is fitted to those, so
+the fit stays centred wherever the measured points fall. The record must
+reach past both edges of the window, so the dense offsets now run from
+-5.5 to -55 ps and cover the zeros of every corner with 12 ps to spare.
+Read again this way, the three records give S of 8.661, 8.652 and
+8.657 mV/ps and charge slopes of 0.1329, 0.1332 and 0.1328 fC/ps. The old
+sweep's record of the model bench at tt (ideal source, commit e8940f2)
+gives 8.920 mV/ps and 0.1348 fC/ps, against 8.959 and 0.1420 from its
+window fit. The test holds a bent curve's slope within 1% of its
+derivative at the zero while its points move by a whole spacing.
+
+5.17 Tuning curve beyond the measured points
+--------------------------------------------
+
+The model's tuning curve was the N = 24 pick's, measured at VL, VM and VH
+and extended linearly beyond them with the end slopes. Band 10 at tt,
+measured down to VL (0.223 V, 5.72 GHz), so reached 5.0 GHz at 0.037 V,
+where the oscillator deck gives 5.603, 5.587 and 5.584 GHz at 0.15, 0.10
+and 0.037 V (transistors). A rate change from N = 24 to 20 on band 10 then
+relocked in the model, which the circuit cannot do.
+
+Band 6 at ff with the doubled wire load shows the error at both ends. The
+table compares a sweep of the oscillator deck (transistors, circuits of
+e8940f2, 20 start-up cycles and 12 measured, as in the model's own runs,
+outside signoff) with the model fitted by the calibrate bench at ff with the
+doubled load. The older fit (e8940f2) measured its shape band, band 5, at
+VL, VM and VH (0.236, 0.360 and 0.453 V), and the newer one (c9792c6) also
+at 0.15 V, 0.50 V and VDD. Band 6 itself is run at VM alone in both, so
+its curve is band 5's shape scaled by the neighbouring picks' gain.
 
 6. Sign-off runs
 ================
@@ -2174,6 +2475,770 @@ are below.
      - 3
      - 3.92
 
+6.6 Clock loads and the present loop
+------------------------------------
+
+The two kit flip-flops that stood for the logic's clock loads on PRE and
+REFO cost about 45% of every time point of the lock deck, for an input load
+that a clock tree's root buffer also presents. The lock deck now loads PRE
+and REFO with one kit BUFx2 each, the root buffer that the logic's clock tree
+starts with. The osc, duty, model and jitter decks keep their flip-flop
+loads, whose runs are short. The ff settling run is 450 ns, the length whose
+run of section 6.3 settled within 0.15 ps of the 1.0 us whole-deck run at ff.
+
+The present loop (the RC-timed pulse of section 2.10, the mirror ratio of
+section 2.11, the duty loop of section 2.9 and these loads) was checked with
+one `signoff sim signoff/luazi_clock.toml loop --corner tt,ss,ff -j 3` run
+(transistors), with the calibrate bench at three corners running beside it.
+The table gives its figures. At ff the phase, start and cycle figures come
+from the settling run, and the power, duty and PULSE from the tenfold run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, TRIM
+     - 10, 7
+     - 13, 10
+     - 5, 8
+   * - phase error, last 50 cycles (ps)
+     - 0.298
+     - 0.200
+     - 0.431
+   * - start error (ps)
+     - 37.4
+     - 45.8
+     - 31.2
+   * - settled phase (ps)
+     - -28.48
+     - -37.00
+     - -21.49
+   * - cycle error
+     - 0
+     - 0
+     - 0 (tenfold run 0, correction sign right)
+   * - power (mW)
+     - 0.955
+     - 0.700
+     - 1.415
+   * - duty at the stub's end (%)
+     - 50.26
+     - 50.88
+     - 49.99
+   * - PULSE (ps)
+     - 1352
+     - 1839
+     - 956
+   * - CPU of the bench (minutes)
+     - 37.3
+     - 38.2
+     - 39.5
+
+The flip-flop loads' removal saved less than the 45% measured on a 6 ns run,
+so the lock run still takes more than the 30 minutes of its budget, and the
+item stays open in signoff/pending. The 700 ns length was shown against a
+1.0 us run of the first loop (section 6.1). No 1.0 us run of the present
+loop was made. Its phase error over the last 50 cycles of these runs is 0.2
+to 0.4 ps at every corner.
+
+6.7 Run lengths of the present loop
+-----------------------------------
+
+Section 6.1 set the lock run from a 1.0 us run of the first loop. The present
+loop (RC-timed PULSE, the 16/11 mirror, the duty loop and the BUFx2 clock
+loads) was run for 1.0 us at tt with `signoff sim signoff/luazi_clock.toml
+loop_whole --corner tt` (whole transistor deck, 3 ps step, band 10, TRIM 7,
+C1 preset 0.29740 V). It printed a settled phase of -28.229 ps, a phase
+error of 0.011 ps, a start error of 37.16 ps, no cycle error, 0.955 mW and
+50.26% duty, in 50.9 CPU-minutes. The phase starts at +8.9 ps, crosses the
+settled value at 60 ns, reaches -33.2 ps at 112 ns and then comes back with
+the tail of the filter's zero (R C1 = 200 ns at tt). The table below gives,
+from that run's phase error, the settled phase and the phase error over
+the 50 reference cycles that end at each length (transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run length (ns)
+     - Settled phase less the 1.0 us run's (ps)
+     - Phase error about it, last 50 cycles (ps)
+   * - 400
+     - -1.93
+     - 1.23
+   * - 450
+     - -1.46
+     - 0.80
+   * - 500
+     - -1.12
+     - 0.75
+   * - 550
+     - -0.81
+     - 0.61
+   * - 600
+     - -0.58
+     - 0.46
+   * - 650
+     - -0.39
+     - 0.35
+   * - 700
+     - -0.26
+     - 0.30
+   * - 800
+     - -0.08
+     - 0.15
+
+The lock run was first cut to 600 ns, 0.58 ps from the 1.0 us run, and the
+loop bench at tt at that length (`signoff sim signoff/luazi_clock.toml loop
+--corner tt`, transistors) printed a settled phase of -28.806 ps, the
+table's figure for 600 ns, and a phase error of 0.457 ps. CI's budget
+(section 6.10) then took it to 550 ns, the shortest length in the table
+whose settled phase is within 1 ps of the 1.0 us run's (0.81 ps), with a
+phase error of 0.61 ps. The fourth attempt at the budget took it to 450 ns,
+whose settled phase lies 1.46 ps from the 1.0 us run's with a phase error of
+0.80 ps, close to the 1.20 ps and 1.28 ps of the whole deck at ff read at
+the settling run's 350 ns. The 700 ns runs at tt and ss of the same circuits
+(loop bench, transistors), read at 450 ns, give phase errors of 0.80 and
+0.65 ps and start errors of 38.6 and 46.7 ps.
+
+At ff the settling run has the zero of R C1 at 144 ns (R -20%, C -10%). A
+fit of a + b exp(-t / tau) to the 450 ns settling run of the earlier CI run
+(after 150 ns) gave a = -21.18 ps and tau = 92 ns, and the settled phase of
+the last 50 cycles lies 0.54 ps from a at 400 ns and 0.31 ps at 450 ns. The
+settling run was therefore first cut to 400 ns. At that length the loop bench at ff
+printed a settled phase of -21.728 ps, a phase error of 0.731 ps and a start
+error of 31.43 ps (settling run, behavioural ring and prescaler, every other
+block transistors), and the tenfold run started 5.37 ps late of it gave no
+cycle error and 4.10 fC of correcting charge (whole transistor deck).
+
+The whole-deck 1.0 us run at ff (`make lock-ff-whole`, 2 ps step, band 5,
+TRIM 8, C1 preset 0.36702 V, transistors) then gave a settled phase of
+-21.582 ps, a phase error of 0.005 ps, a start error of 31.51 ps, no cycle
+error, 1.41 mW and 49.97% duty in 68.2 CPU-minutes. The settling run's
+settled phase at 400 ns lies 0.15 ps from it, and read at 350 ns from the
+same run 0.52 ps (-22.104 ps, with a phase error of 1.25 ps and a start
+error of 31.81 ps). For CI's budget (section 6.10) the settling run is
+therefore 350 ns. The whole deck's own settled
+phase at 350, 400, 450 and 600 ns lies 1.20, 0.78, 0.47 and 0.10 ps from its
+value at 1.0 us, with phase errors of 1.28, 0.91, 0.56 and 0.18 ps over the
+last 50 cycles.
+
+6.8 The model against the lock run
+----------------------------------
+
+The loop bench now fits the model at its corner from block runs of its own
+and steps it from the lock run's presets (band, TRIM, and C1 at the model's
+own lock voltage for the band, as the transistor run's C1 was set by
+open-loop runs to lock) and from the lock run's first phase error. The
+ladder taps and the ring's tuning come from the bench's own runs: the band's
+curve is every point the oscillator deck ran on it (the band search's point,
+the two points of Kv, the ladder's VM and VH and, at ff, the points about
+the preset), kept at least 10 mV apart about VM, with the next band up at
+VM as the band table's second entry. The detector sweep, the pump's
+currents, the hold ladder's settling, the logic edge and the control
+low-pass are the model bench's own functions, run again in this bench. That
+fit costs 2.5 to 3 CPU-minutes a corner, most of it the detector sweep.
+
+loop.model_error_pct is the largest difference between the two phase-error
+trajectories, cycle by cycle over the shorter run, as a percentage of the
+transistors' step (their first error less their settled value), as the
+specification's row asks. Beside it the bench prints model_error_rms_pct,
+the rms of the difference against the rms of the transistors' error about
+their settled value, which is how the row's own text reads. The two differ
+because the model settles 1.3 to 2.7 ps from the transistors (the
+detector's zero-charge offset measured open loop against the closed loop's
+settled phase), and after the step that offset is most of the rms
+difference over the 100 cycles in which the transistors' error is almost
+nothing. The judged figure is the first; the second is printed, not judged.
+
+Figures of `signoff sim signoff/luazi_clock.toml loop --corner C` for each
+corner, with the lock and settling runs of section 6.7 (model with its block
+fits on transistors, against the transistor runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - compared against
+     - lock run, 149 cycles
+     - lock run, 149 cycles
+     - settling run, 99 cycles
+   * - model_error_pct
+     - 8.72
+     - 6.57
+     - 1.85
+   * - model_error_rms_pct (printed only)
+     - 28.4
+     - 30.7
+     - 3.58
+   * - settled phase, transistors and model (ps)
+     - -28.81, -27.47
+     - -37.23, -34.54
+     - -21.73, -22.06
+
+At ff the transistor trajectory is the settling run's, whose ring and
+prescaler are themselves behavioural, so the ff figure compares the model
+with a deck that shares its ring. A dry run of the comparison on the earlier
+CI run's 700 ns trajectories with the model bench's own fits gave 13.6, 6.5
+and 7.4%. At tt the largest difference, 3.3 ps, falls at cycle 29, where the
+transistors overshoot to -33.2 ps, 5.0 ps past their settled phase, and the
+model to -29.9 ps, 2.4 ps past its own. Over cycles 3 to 12 the transistors
+pull in at 3.10 ps a cycle and the model at 2.90, so the model's charge
+beyond the detector's linear range is about 7% low.
+
+6.9 The loop bench at ss with the doubled wire load
+---------------------------------------------------
+
+The output duty's slow loop (section 2.9) was shown in lock at ss with the
+doubled wire load by `signoff sim signoff/luazi_clock.toml loop --corner ss
+-D wire=double` (0.30 fF on every local net, whole transistor deck, 600 ns
+lock run at 3 ps). Beside the nominal load's run of section 6.8 it printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (transistors)
+     - ss, nominal
+     - ss, doubled wire load
+   * - band, TRIM, c_M, Delta
+     - 13, 10, 756, 39
+     - 13, 10, 754, 39
+   * - Kv at VM (GHz/V)
+     - 3.995
+     - 3.989
+   * - C1 preset (V)
+     - 0.34306
+     - 0.34665
+   * - duty at the stub's end in lock (%)
+     - 50.88
+     - 50.89
+   * - phase error, last 50 cycles (ps)
+     - 0.299
+     - 0.481
+   * - start error (ps)
+     - 46.07
+     - 46.78
+   * - settled phase (ps)
+     - -37.23
+     - -38.58
+   * - cycle error
+     - 0
+     - 0
+   * - power in lock (mW)
+     - 0.700
+     - 0.707
+   * - PULSE width (ps)
+     - 1838
+     - 1904
+   * - model_error_pct (model against this run)
+     - 6.57
+     - 7.74
+   * - CPU of the bench (minutes)
+     - 32.0
+     - 29.6
+
+The duty moves by 0.02 points with the doubled load, as in the duty bench
+with the ring open loop (50.88% at 6.0 GHz and 51.11% at 7.0 GHz with the
+same load, section 2.9). PULSE widens by 66 ps with the load on the RC delay's nodes.
+
+6.10 CI's budget, second and third attempts
+-------------------------------------------
+
+CI's budget is 40 minutes on 8 cores and 180 core-minutes summed over every
+job, and .ci/run prints both. The first attempt (commit c4afadd) took 47
+minutes and about 229 CPU-minutes (section 6.5 and the README of that
+commit).
+
+Second attempt, commit 10d998b: lock runs of 600 ns at tt and ss and a
+settling run of 400 ns at ff (section 6.7), the behavioural deck started at
+the whole deck's working step, the model's Plant keeping each band's VM
+frequency (the band period's interpolator was 88% of a step's time, so the
+calibrate cases ran four times faster), and the model's tuning points in one
+sweep of frequency-only runs. The loop bench gained the model's fit of
+section 6.8 (2.5 to 3 CPU-minutes a corner). The loop benches run beside
+each other one hour before (section 6.8, six simulations on the machine)
+took 30.6, 32.0 and 33.7 CPU-minutes at tt, ss and ff, with lock runs of
+25.9 and 26.8 minutes and a settling run of 21.7.
+
+The clean-clone run of .ci/run on that commit printed a wall time of 3424 s
+(57 minutes) and 232.9 core-minutes, and failed: the calibrate bench missed
+cold_start_n22 at ff (section 5.13). The benches' own CPU figures were loop
+45.3, 46.7 and 50.5 minutes at tt, ss and ff, calibrate 6.5, 6.2 and 8.5,
+model 8.8, 4.3 and 6.9, osc 5.2 to 8.5 a temperature run (36.5 in all),
+duty 3.0, 2.9 and 3.7, and logic 1.9. The same lock deck at tt took 40.0
+minutes in that run against 25.9 an hour before, and the ff settling run
+35 against 21.7, with three simulations on the machine against six, so
+ngspice ran about 1.5 times slower in that hour; the osc, model and
+calibrate benches, which ran in the run's first 17 minutes, took what they
+had taken before.
+
+Third attempt: the lock run cut to 550 ns and the settling run to 350 ns
+(section 6.7), and the model's tuning sweep after 20 start-up cycles
+(section 5.13), which gives back part of the fit's saving.
+
+The third attempt's first clean-clone run (commit 85527b3) was stopped by
+hand after the osc bench at ff and 0 C passed its 10-minute time-out at
+05:46 (its runs at 3.3 ps stop with 'timestep too small' and are redone at
+half the step, and ngspice ran slow that hour). The time-outs, which guard
+against a hung run and are no budget, were raised: osc 25, model 40, duty
+20 and calibrate 45 minutes.
+
+The third attempt's clean-clone run (commit f92dd30, .ci/run on 8 cores
+with an empty HOME) ended SIGNOFF OPEN and .ci/run green, and printed a
+wall time of 3049 s (50 minutes) and 235.5 core-minutes. The benches' own
+CPU figures: loop 39.4, 40.1 and 43.0 minutes at tt, ss and ff, calibrate
+8.3, 8.0 and 11.9 (fit and cases), model 11.5, 6.6 and 10.9, osc 6.3 to
+10.0 a temperature run (43.2 in all), duty 2.9, 2.9 and 3.7, logic 1.8. The
+osc runs took 6.3 to 10.0 minutes against 5.2 to 8.5 in the second
+attempt's run, with the same decks, so this hour was slower again. Its lock
+figures (transistors): phase error 0.613, 0.406 and 1.254 ps, start error
+38.0, 46.2 and 31.8 ps, no cycle error; model_error_pct 8.7, 6.6 and 1.8
+(model against the lock runs at tt and ss and the settling run at ff).
+
+The budget is therefore missed after three recorded attempts, and stays in
+signoff/pending with these figures. What sets it, from the fast hour's
+figures: the lock and settling runs take about 24, 25 and 19 CPU-minutes at
+their present lengths (34.1, 33.6 and 27.7 in the third run, over the 30
+minutes a lock run may take, so lock_run_time stays in signoff/pending too), and cannot be shorter than the 50-cycle window plus
+the R C1 tail of section 6.7; each corner fits the model's blocks three
+times (model, calibrate and loop benches, which share no results), 4 to 11
+CPU-minutes each; the osc bench runs six times (0 and 100 C at each
+corner). On a 2-core machine the 235.5 core-minutes are about 118 minutes,
+at CI's hard limit of 120.
+
+6.11 The doubled wire load at every corner
+------------------------------------------
+
+`signoff run signoff/luazi_clock.toml -D wire=double -j 4` (0.30 fF on
+every local net, commit dd27140, whose circuits and benches are those of
+f92dd30) ended SIGNOFF FAIL after 3014 s. Its benches reported 194.4
+CPU-minutes: loop 109.3, osc 31.5, calibrate 23.2, model 21.3, duty 7.5
+and logic 1.6. Besides the rows in signoff/pending it missed three rows,
+all at ff: slope_pulse_product (9963.6 mV against at least 10502, 10777.2
+at the nominal load), calibration (1 failed case) and cold_start
+(12.37 µs against 10, 6.19 at the nominal load). Every other row held.
+The margins of every row at both loads are in the margins datasheet
+(luazi-clock margins, section 1).
+
+S x tau at ff falls because the sampled slope falls. The model bench at
+ff at both loads (transistors) printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (transistors)
+     - ff, nominal
+     - ff, doubled wire load
+   * - sampled slope S (mV/ps)
+     - 11.93
+     - 10.65
+   * - PULSE width (ps)
+     - 955.6
+     - 989.1
+   * - S x tau, unreferred (mV)
+     - 11399
+     - 10539
+   * - ladder step VH - VM (mV)
+     - 93.19
+     - 93.19
+   * - charge slope of the pump (fC/ps)
+     - 0.1559
+     - 0.1549
+   * - CPU of the bench (minutes)
+     - 8.3
+     - 7.9
+
+The pump's charge per picosecond of offset, which sets the loop gain, moves
+by 0.6%, so the 7.5% drop of the row comes from S as read at the hold node
+0.5 ns after the sample. At ss S moved by +0.7% and the row by +4.2%. Which
+net's load lowers the read S at ff was not isolated.
+
+The failed case is cold_start_n26 at ff. At both loads N = 26 takes band 6
+and TRIM 8 (c_M 813 and 810, Delta 48 and 47). At the doubled load the
+phase lock gave way to FREQ_TRACK at 7.38 and 10.34 µs, each time with
+e = -4, and LOCKED came at 15.6 µs with VCTRL at 0.40 V. The cases were
+rerun at ff on the nominal-load fit with fields of the doubled-load fit
+put in (model with the logic, about 100 s on one core each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - cold_start_n26 (µs)
+     - failed cases
+   * - nominal
+     - 5.59
+     - 0
+   * - nominal, doubled tuning table
+     - 9.91
+     - 0
+   * - nominal, doubled detector characteristic
+     - 5.67
+     - 1 (lock_at_e2)
+   * - nominal, doubled low-pass and logic delays
+     - 5.60
+     - 0
+   * - doubled (the sign-off run)
+     - 12.37
+     - 1 (cold_start_n26)
+
+The band table alone, 0.2 to 0.4% slower at VM, takes N = 26 to within
+0.1 µs of its limit, and the detector's characteristic adds the rest.
+Band 6 runs at 6.33 GHz at VM at the doubled load, so 6.5 GHz sits 2.7%
+up its curve. Section 8.3 gives the fix of S x tau, and the cold start
+that it left.
+
+6.12 CI's budget, fourth attempt
+--------------------------------
+
+The lock run was cut to 450 ns (section 6.7). The spur and mismatch benches,
+the two circuit faults and the crossing row came in the same change. The
+clean-clone run of commit 5ce426e (.ci/run on 8 cores with an empty HOME)
+printed a wall time of 4105 s (68 minutes) and 290.1 core-minutes, and
+ended SIGNOFF FAIL on the calibrate case of section 8.4 and the duty fault
+of section 8.5. The benches' own CPU figures: mismatch 50.7 minutes,
+loop 29.5, 31.0 and 34.9 at tt, ss and ff (presets, lock or settling run,
+tenfold run and the model's fit together), calibrate 7.5, 7.5 and 10.5
+(fit and cases), model 10.3, 5.5 and 10.6 and 5.5 at the crossing row, osc
+5.2 to 8.7 a temperature run, spur 6.9, duty 2.5 to 3.2. The faults check reran the
+model bench at the three corners and the duty bench at the three corners.
+The mismatch bench alone takes 50 minutes on one core, so it sets the wall
+time as well. The lock runs alone were not timed apart from their benches;
+each loop bench took about 30 minutes in all.
+
+The budget is missed after four recorded attempts. This attempt saved
+about 12 CPU-minutes on the lock runs, and the parts added with it cost
+about 75 (mismatch 51, spur 7, faults about 25, crossing row 6). On a
+2-core machine 290 core-minutes are about 145 minutes, over CI's hard limit
+of 120.
+
+6.13 Model agreement on the row's own figure
+--------------------------------------------
+
+The row model_agreement is the rms difference of the model's and the
+transistors' phase error over the step response, relative to the
+transistors'. loop.model_error_pct is now exactly that: the rms of the
+difference over every cycle that both runs share, against the rms of the
+transistors' error about their settled value, the mean of their own last
+50 cycles. The largest difference against the transistors' step, which
+section 6.8 judged, is printed beside it as model_error_max_pct and judged
+by no row, with the two settled values and their difference
+(settled_difference_ps). tests/test_agreement.py holds the known answers.
+
+Before the detector sweep of section 5.15 the rms figure was 28.4 and
+30.7% at tt and ss (section 6.8), over the row's 20%, because the model
+settled 1.3 to 2.7 ps from the transistors, and in the 100 cycles after the
+step that offset was most of the rms difference.
+
+The loop bench was then run at each corner with the ring-driven sweep
+(`signoff sim signoff/luazi_clock.toml loop --corner C -j 1 --out
+build/signoff/loop_C`, N = 24, commit 388c1d3). The model is fitted by the
+bench's own block runs (detector sweep at the lock run's band and C1
+preset, pump, ladder, logic edge, control low-pass, tuning from the
+bench's oscillator runs) and never reads the lock run. The table gives the
+figures (model against transistors, and against the settling run at ff,
+whose ring and prescaler are behavioural).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band and TRIM at N = 24 before the write
+     - 10, 7
+     - 13, 10
+     - 5, 8
+   * - 24 to 20: band and TRIM after
+     - 7, 7
+     - 11, 9
+     - 2, 8
+   * - 24 to 20: write to +-5 ps (us)
+     - 5.07
+     - 5.96
+     - 6.42
+   * - 24 to 20: write to LOCKED (us)
+     - 10.03
+     - 10.85
+     - 10.90
+   * - 24 to 25: band and TRIM after
+     - 10, 7
+     - 14, 12
+     - 6, 8
+   * - 24 to 25: write to +-5 ps (us)
+     - 5.46
+     - 5.69
+     - 4.59
+   * - 24 to 25: write to LOCKED (us)
+     - 10.39
+     - 10.66
+     - 9.57
+   * - settled VCTRL, 24 to 20 and 24 to 25 (V)
+     - 0.363, 0.353
+     - 0.355, 0.253
+     - 0.346, 0.335
+
+At tt the fresh calibration at N = 25 kept band 10 and TRIM 7, as before
+the write, but from counts taken at the new rate.
+
+6.14 The tenfold run at every corner
+------------------------------------
+
+`make lock` ran `signoff sim signoff/luazi_clock.toml loop --corner tt`,
+which put the two rows given at ff alone (lock_tenfold_count and
+lock_tenfold_correction) at tt, where the bench printed no value for them,
+so the command exited 1 (design review, finding 19). The tenfold run now
+follows the lock run at every corner, from the lock run's own presets and
+5 ps late of its settled phase, and both rows hold at every corner. At tt
+and ss the power and duty rows still come from the lock run. The runs of
+section 6.13 gave (whole transistor deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - output-cycle error in any of the ten cycles
+     - 0
+     - 0
+     - 0
+   * - start offset from the settled phase (ps)
+     - 4.33
+     - 4.65
+     - 5.31
+   * - filter charge over the ten cycles (fC)
+     - 0.342
+     - 0.211
+     - 3.75
+   * - correction sign right (1 = yes)
+     - 1
+     - 1
+     - 1
+
+The first cycle at tt puts -0.85 fC on the filter, against the sign of the
+offset, and the ten cycles together +0.34 fC, so the figure is the charge
+over the whole run and not the first pulse's.
+
+The loop bench also takes N. The configuration's variable ndiv (24 by
+default) is passed to the bench's command as --ndiv, so `make lock N=28`
+runs `signoff sim signoff/luazi_clock.toml loop --corner tt -D ndiv=28`,
+and the run folder's command line reads `python3 benches/loop.py --ndiv 28`.
+The presets, the open-loop search, the lock and tenfold counts and the
+model comparison all take that N.
+
+6.15 The lock run at both ends of N
+-----------------------------------
+
+`make lock-range` runs the loop bench at N = 20 and 28 at tt and ss, each
+into its own folder under build/signoff/lock_C_nN. The four runs were made
+with the target's own command lines, three at a time (`signoff sim
+signoff/luazi_clock.toml loop --corner C -D ndiv=N -j 1 --out
+build/signoff/lock_C_nN`), the tt run at N = 20 at commit 0bafba3 and the
+others at 6d6ce37. The table gives their figures (whole transistor deck,
+and the model against the lock run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, N = 20
+     - tt, N = 28
+     - ss, N = 20
+     - ss, N = 28
+   * - band, TRIM
+     - 7, 7
+     - 12, 8
+     - 11, 9
+     - 15, 15
+   * - phase error, last 50 cycles (ps)
+     - 0.600
+     - 0.466
+     - 0.798
+     - 0.989
+   * - start error (ps)
+     - 39.4
+     - 37.7
+     - 48.7
+     - 44.6
+   * - cycle error
+     - 0
+     - 0
+     - 0
+     - 0
+   * - power in lock (mW)
+     - 0.957
+     - 0.966
+     - 0.688
+     - 0.691
+   * - duty at the stub's end (%)
+     - 50.12
+     - 50.37
+     - 50.64
+     - 51.09
+   * - settled phase, transistors (ps)
+     - -29.87
+     - -27.74
+     - -39.80
+     - -34.37
+   * - settled phase, model less transistors (ps)
+     - 0.11
+     - 0.28
+     - 1.21
+     - 0.21
+   * - model_error_pct (%)
+     - 2.91
+     - 11.60
+     - 14.34
+     - 8.93
+   * - tenfold run: cycle error, offset (ps), charge (fC)
+     - 0, 4.86, 2.25
+     - 0, 5.16, 2.57
+     - 0, 4.40, -0.62
+     - 0, 5.32, 1.77
+   * - correction sign right (1 = yes)
+     - 1
+     - 1
+     - 0
+     - 1
+   * - exit status of signoff sim
+     - 0
+     - 0
+     - 1
+     - 0
+   * - CPU of the bench (minutes)
+     - 23.5
+     - 18.0
+     - 16.8
+     - 16.9
+
+The loop locks at every point, and the model holds to the transistors
+within 15% on the row's figure. At ss for N = 20 it settles 1.21 ps from
+them, against 6.0 ps with the old sweep, and so misses the aim of 1 ps
+there by 0.21 ps. The other three settle within 0.3 ps.
+
+The tenfold run at ss for N = 20 misses lock_tenfold_correction: started
+4.40 ps late of the settled phase, its ten cycles put -0.62 fC on the
+filter. At tt and ss the first cycle's charge is negative in every
+tenfold run made here, though each starts late (-0.74, -0.78, -1.88 and
+-2.05 fC for N = 20 and 28 at tt and ss, -0.85 and -1.92 fC for N = 24),
+and at ff it is +0.25 fC. So the run starts with a transient that the
+ten-cycle sum carries, largest at ss. One suspect is the
+pump's VREF, which starts from 0 V with every node but C1's and VCTRL and
+takes about 30 ns to settle (section 8.1). The cause was not traced and no
+fix was run. At N = 24 the sums are +0.34 fC at tt and +0.21 fC at ss
+(section 6.14), so CI's rows hold with little margin. The miss is listed
+in signoff/pending.
+
+6.16 The tenfold run's first cycles
+-----------------------------------
+
+The tenfold run of section 6.15 at ss for N = 20 was rerun alone from the
+bench's own deck, with the pump's VREF, the bias and VS saved (scratch
+run, whole transistor deck). It gave the bench's figures exactly (-0.617
+fC over ten cycles, -1.877 fC in the first). VREF started from 0 V with
+every other node, stood at 0.283 V at the first sampling instant against
+its operating point of 0.338 V, and settled over about five cycles (0.316,
+0.329, 0.334 and 0.336 V at the next four), while VBN and VBP had settled
+before the first instant. The pump compares the held sample with VREF, so
+its first cycles put charge against the offset.
+
+Fix: the tenfold run starts VREF at its operating point, from the pump's
+own operating-point deck of the jitter estimate (0.3475, 0.3378 and
+0.3600 V at tt, ss and ff), because the run is to start in lock. The
+tenfold decks of the N = 24 runs of section 6.14 and of the ss run at
+N = 20, rerun alone with that start (scratch runs, whole transistor deck),
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Commit
+     - Failed cases
+     - CPU (min)
+   * - ff, before the fix (lock_detect as in section 8.4)
+     - 6e86259
+     - 1 of 17 (lock_at_e2)
+     - 7.1
+   * - tt
+     - 80a6196
+     - 0 of 19
+     - 4.0
+   * - ss
+     - 9ab53dd
+     - 0 of 19
+     - 4.3
+   * - ff
+     - 817be10
+     - 0 of 19
+     - 7.2
+
+The runs at tt, ss and ff carry the same logic and cases, and their figures
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cold start to +-5 ps, worst over N (us)
+     - 6.64 (N = 21)
+     - 6.73 (N = 28)
+     - 6.13 (N = 25)
+   * - TRIM at N = 20 to 28
+     - 7 to 8
+     - 9 to 15
+     - 8 to 9
+   * - lock_at_e2, e shift at LOCKED, return to FREQ_TRACK
+     - 2, no
+     - 2, no
+     - 2, no
+   * - loss_of_lock, step to LOCKED again (us)
+     - 6.01
+     - 7.70
+     - 5.67
+   * - dead_detector, end
+     - FAIL 4 at 38.2 us
+     - FAIL 4 at 35.1 us
+     - FAIL 4 at 36.8 us
+   * - dead_detector, hand-overs, returns, band searches
+     - 4, 2, 2
+     - 4, 2, 2
+     - 4, 2, 2
+   * - handover_16mhz, step to LOCKED (us)
+     - 5.46
+     - 5.12
+     - 6.02
+   * - gain_too_low and gain_too_high, c*
+     - 21.07, -3.00
+     - 20.78, -3.07
+     - 21.17, -3.04
+
+The dead detector now ends in FAIL 4 after four losses, against six before
+the counts were cleared only at LOCKED. The bench was run again at the three
+corners on commit 17e48b3, whose logic differs only in names, and every
+figure of every case came out the same (0 of 19 failed at each corner, 5.5,
+5.3 and 8.1 CPU-minutes at tt, ss and ff).
+
+The same bench with 0.30 fF on every local net at ff
+(`signoff sim signoff/luazi_clock.toml calibrate --corner ff -D wire=double`,
+commit 919de94, model with the logic) failed none of its 19 cases. The
+case cold_start_n26, which took 13.33 us in the doubled-load run of section
+8.3, took 9.67 us against the limit of 10, with one return from PHASE_LOCK
+(e from -1 at hand-over to -5, a genuine slip of the pull-in) in place of
+two. The margin is 0.33 us, and this run alone does not show the doubled
+load met.
+
 7. Logic around the model
 =========================
 
@@ -2420,75 +3485,6 @@ rule (section 3.2, Hand-over residual). The fix lies with the hand-over rule
 the case stays in as the check. On an earlier ss fit the same happened at
 N = 20 (10.05 us).
 
-6.6 Clock loads and the present loop
-------------------------------------
-
-The two kit flip-flops that stood for the logic's clock loads on PRE and
-REFO cost about 45% of every time point of the lock deck, for an input load
-that a clock tree's root buffer also presents. The lock deck now loads PRE
-and REFO with one kit BUFx2 each, the root buffer that the logic's clock tree
-starts with. The osc, duty, model and jitter decks keep their flip-flop
-loads, whose runs are short. The ff settling run is 450 ns, the length whose
-run of section 6.3 settled within 0.15 ps of the 1.0 us whole-deck run at ff.
-
-The present loop (the RC-timed pulse of section 2.10, the mirror ratio of
-section 2.11, the duty loop of section 2.9 and these loads) was checked with
-one `signoff sim signoff/luazi_clock.toml loop --corner tt,ss,ff -j 3` run
-(transistors), with the calibrate bench at three corners running beside it.
-The table gives its figures. At ff the phase, start and cycle figures come
-from the settling run, and the power, duty and PULSE from the tenfold run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - band, TRIM
-     - 10, 7
-     - 13, 10
-     - 5, 8
-   * - phase error, last 50 cycles (ps)
-     - 0.298
-     - 0.200
-     - 0.431
-   * - start error (ps)
-     - 37.4
-     - 45.8
-     - 31.2
-   * - settled phase (ps)
-     - -28.48
-     - -37.00
-     - -21.49
-   * - cycle error
-     - 0
-     - 0
-     - 0 (tenfold run 0, correction sign right)
-   * - power (mW)
-     - 0.955
-     - 0.700
-     - 1.415
-   * - duty at the stub's end (%)
-     - 50.26
-     - 50.88
-     - 49.99
-   * - PULSE (ps)
-     - 1352
-     - 1839
-     - 956
-   * - CPU of the bench (minutes)
-     - 37.3
-     - 38.2
-     - 39.5
-
-The flip-flop loads' removal saved less than the 45% measured on a 6 ns run,
-so the lock run still takes more than the 30 minutes of its budget, and the
-item stays open in signoff/pending. The 700 ns length was shown against a
-1.0 us run of the first loop (section 6.1). No 1.0 us run of the present
-loop was made. Its phase error over the last 50 cycles of these runs is 0.2
-to 0.4 ps at every corner.
-
 7.7 Results with GAIN_TARGET 61
 -------------------------------
 
@@ -2549,320 +3545,241 @@ loop's pulse and pump, did not recur at ss with the present ones. TRIM
 reaches 15 at ss and N = 28 (c* 14.75), within 0.75 of the trim's upper
 bound, which is the least margin of the trim range.
 
-6.7 Run lengths of the present loop
------------------------------------
+7.8 Rate change in LOCKED
+-------------------------
 
-Section 6.1 set the lock run from a 1.0 us run of the first loop. The present
-loop (RC-timed PULSE, the 16/11 mirror, the duty loop and the BUFx2 clock
-loads) was run for 1.0 us at tt with `signoff sim signoff/luazi_clock.toml
-loop_whole --corner tt` (whole transistor deck, 3 ps step, band 10, TRIM 7,
-C1 preset 0.29740 V). It printed a settled phase of -28.229 ps, a phase
-error of 0.011 ps, a start error of 37.16 ps, no cycle error, 0.955 mW and
-50.26% duty, in 50.9 CPU-minutes. The phase starts at +8.9 ps, crosses the
-settled value at 60 ns, reaches -33.2 ps at 112 ns and then comes back with
-the tail of the filter's zero (R C1 = 200 ns at tt). The table below gives,
-from that run's phase error, the settled phase and the phase error over
-the 50 reference cycles that end at each length (transistors).
+A write of NDIV in LOCKED used to change the target of the window count and
+nothing else. Lock detection then read the first window's error as a loss,
+and control went back to FREQ_TRACK with the band and trim of the old rate.
+The design review ran this on a copy of the calibrate bench at tt (model
+with the logic): 24 to 25 relocked on band 10 with the trim of N = 24, and
+24 to 20 ended in FAIL (tracking did not converge) once the model's band 10
+was given the transistors' points below 5.72 GHz, because 5.0 GHz lies
+below that band's fine range. A new rate needs a new band and
+trim, so a legal NDIV written while EN is high now sends the sequence back
+to band search, as START does, with the fail reason and the retry counts
+cleared. In BIAS_WAIT the new value is taken and the wait goes on. A
+tracking failure after a loss of lock also searches the bands again before
+it ends in FAIL (luazi-clock helper logic, section 5.5).
 
-.. list-table::
-   :header-rows: 1
+Two calibrate cases, ndiv_24_to_20 and ndiv_24_to_25, lock at N = 24 from
+reset, hold LOCKED for 2 us and then write the new N. Each passes when the
+write sends the sequence to BAND_SEARCH, LOCKED comes back and is held for
+2 us, TRIM is the trim rule's code for the new CAL_M and CAL_D, the ring
+settles within 1 MHz of N x 250 MHz with VCTRL inside the pump's compliance
+range (section 2.2), and the phase enters and stays within +-5 ps of its
+settled value within 10 us of the write, the specification's cold-start
+limit.
 
-   * - Run length (ns)
-     - Settled phase less the 1.0 us run's (ps)
-     - Phase error about it, last 50 cycles (ps)
-   * - 400
-     - -1.93
-     - 1.23
-   * - 450
-     - -1.46
-     - 0.80
-   * - 500
-     - -1.12
-     - 0.75
-   * - 550
-     - -0.81
-     - 0.61
-   * - 600
-     - -0.58
-     - 0.46
-   * - 650
-     - -0.39
-     - 0.35
-   * - 700
-     - -0.26
-     - 0.30
-   * - 800
-     - -0.08
-     - 0.15
+Both cases were expected to pass at tt, ss and ff before the sign-off runs,
+at about the cold-start time less BIAS_WAIT, because the write starts the
+same band search and trim (hold settling 0.4 us, band search 0.8 us, trim
+2.9 us, then tracking and pull-in). A development run of both cases on the
+ff fit of the calibrate run of section 7.9 (cocotb and Icarus, model with
+the logic) came first and gave 6.42 and 4.59 us from the write.
 
-The lock run was first cut to 600 ns, 0.58 ps from the 1.0 us run, and the
-loop bench at tt at that length (`signoff sim signoff/luazi_clock.toml loop
---corner tt`, transistors) printed a settled phase of -28.806 ps, the
-table's figure for 600 ns, and a phase error of 0.457 ps. CI's budget
-(section 6.10) then took it to 550 ns, the shortest length in the table
-whose settled phase is within 1 ps of the 1.0 us run's (0.81 ps), with a
-phase error of 0.61 ps. The fourth attempt at the budget took it to 450 ns,
-whose settled phase lies 1.46 ps from the 1.0 us run's with a phase error of
-0.80 ps, close to the 1.20 ps and 1.28 ps of the whole deck at ff read at
-the settling run's 350 ns. The 700 ns runs at tt and ss of the same circuits
-(loop bench, transistors), read at 450 ns, give phase errors of 0.80 and
-0.65 ps and start errors of 38.6 and 46.7 ps.
+Both passed at every corner in the sign-off runs of section 7.9, as
+expected. Their figures are given in the table below (model with the
+logic).
 
-At ff the settling run has the zero of R C1 at 144 ns (R -20%, C -10%). A
-fit of a + b exp(-t / tau) to the 450 ns settling run of the earlier CI run
-(after 150 ns) gave a = -21.18 ps and tau = 92 ns, and the settled phase of
-the last 50 cycles lies 0.54 ps from a at 400 ns and 0.31 ps at 450 ns. The
-settling run was therefore first cut to 400 ns. At that length the loop bench at ff
-printed a settled phase of -21.728 ps, a phase error of 0.731 ps and a start
-error of 31.43 ps (settling run, behavioural ring and prescaler, every other
-block transistors), and the tenfold run started 5.37 ps late of it gave no
-cycle error and 4.10 fC of correcting charge (whole transistor deck).
+7.9 Lock detection after a hand-over one count off
+--------------------------------------------------
 
-The whole-deck 1.0 us run at ff (`make lock-ff-whole`, 2 ps step, band 5,
-TRIM 8, C1 preset 0.36702 V, transistors) then gave a settled phase of
--21.582 ps, a phase error of 0.005 ps, a start error of 31.51 ps, no cycle
-error, 1.41 mW and 49.97% duty in 68.2 CPU-minutes. The settling run's
-settled phase at 400 ns lies 0.15 ps from it, and read at 350 ns from the
-same run 0.52 ps (-22.104 ps, with a phase error of 1.25 ps and a start
-error of 31.81 ps). For CI's budget (section 6.10) the settling run is
-therefore 350 ns. The whole deck's own settled
-phase at 350, 400, 450 and 600 ns lies 1.20, 0.78, 0.47 and 0.10 ps from its
-value at 1.0 us, with phase errors of 1.28, 0.91, 0.56 and 0.18 ps over the
-last 50 cycles.
+Section 8.4 traced the miss of lock_at_e2 at ff to the reference of lock
+detection, which until LOCKED was the value of e at hand-over. A
+development rerun of the case on the fit of the first calibrate run below
+(commit 6e86259, model with the logic) gave e window by window: hand-over at
+5.896 us with e = -1, e = 0 from the window that ended at 6.020 us, and the
+burst at 6.40 us, which took e to 2. The phase stayed within 2 ps of its
+settled -20.2 ps from hand-over on, so the count of -1 was not a move of
+the phase. e counts whole prescaled edges, and where the prescaled edge
+falls close to the window's sampling edge a reading can come one count
+off.
 
-6.8 The model against the lock run
-----------------------------------
+Fix: until LOCKED, the reference e0 takes the value of e whenever e holds
+for a whole window within one count of its value at hand-over. The bound is
+needed because a dead detector 5 MHz off moves e by one count every 12.5
+windows, and a reference that followed every value that held for a window
+would follow that drift and never read a loss. With the bound e0 moves one
+count at most, so the drift is a loss at four counts from hand-over at the
+latest, about 50 windows (6.4 us), well inside PHASE_LOCK's time-out of 128
+windows. The failed-return count and the band-search flag had also been
+cleared at the second band search, which let six losses pass before FAIL 4.
+They are now cleared only at LOCKED (and by START or a rate change), so
+FAIL 4 follows the fourth loss without a LOCKED between.
 
-The loop bench now fits the model at its corner from block runs of its own
-and steps it from the lock run's presets (band, TRIM, and C1 at the model's
-own lock voltage for the band, as the transistor run's C1 was set by
-open-loop runs to lock) and from the lock run's first phase error. The
-ladder taps and the ring's tuning come from the bench's own runs: the band's
-curve is every point the oscillator deck ran on it (the band search's point,
-the two points of Kv, the ladder's VM and VH and, at ff, the points about
-the preset), kept at least 10 mV apart about VM, with the next band up at
-VM as the band table's second entry. The detector sweep, the pump's
-currents, the hold ladder's settling, the logic edge and the control
-low-pass are the model bench's own functions, run again in this bench. That
-fit costs 2.5 to 3 CPU-minutes a corner, most of it the detector sweep.
+The calibrate bench was then run at each corner with
+`signoff sim signoff/luazi_clock.toml calibrate --corner C`. Every figure
+below is from the model with the logic, with block fits on transistors at
+that corner.
 
-loop.model_error_pct is the largest difference between the two phase-error
-trajectories, cycle by cycle over the shorter run, as a percentage of the
-transistors' step (their first error less their settled value), as the
-specification's row asks. Beside it the bench prints model_error_rms_pct,
-the rms of the difference against the rms of the transistors' error about
-their settled value, which is how the row's own text reads. The two differ
-because the model settles 1.3 to 2.7 ps from the transistors (the
-detector's zero-charge offset measured open loop against the closed loop's
-settled phase), and after the step that offset is most of the rms
-difference over the 100 cycles in which the transistors' error is almost
-nothing. The judged figure is the first; the second is printed, not judged.
+   * - VCTRL (V)
+     - Transistors (GHz)
+     - Model, e8940f2 fit (GHz)
+     - Model, c9792c6 fit (GHz)
+   * - 0
+     - 5.672
+     - 4.837 (-14.7%)
+     - 5.677 (+0.1%)
+   * - 0.10
+     - 5.674
+     - 5.254 (-7.4%)
+     - 5.677 (+0.1%)
+   * - 0.15
+     - 5.686
+     - 5.462 (-3.9%)
+     - 5.677 (-0.1%)
+   * - 0.20
+     - 5.741
+     - 5.671 (-1.2%)
+     - 5.744 (+0.1%)
+   * - 0.30
+     - 6.069
+     - 6.086 (+0.3%)
+     - 6.058 (-0.2%)
+   * - 0.40
+     - 6.508
+     - 6.490 (-0.3%)
+     - 6.495 (-0.2%)
+   * - 0.50
+     - 6.858
+     - 6.885 (+0.4%)
+     - 6.846 (-0.2%)
+   * - 0.60
+     - 7.066
+     - 7.278 (+3.0%)
+     - 7.057 (-0.1%)
+   * - 0.735 (VDD)
+     - 7.222
+     - 7.809 (+8.1%)
+     - 7.215 (-0.1%)
 
-Figures of `signoff sim signoff/luazi_clock.toml loop --corner C` for each
-corner, with the lock and settling runs of section 6.7 (model with its block
-fits on transistors, against the transistor runs):
+Below about 0.15 V the starving device is off and the ring runs on its
+fixed footer alone, so the frequency holds within 0.24% down to 0 V (band 6
+at ff) and 0.34% down to 0.037 V (band 10 at tt). Above 0.50 V it still
+rises, by 5.3% from 0.50 V to VDD for band 6 at ff.
 
-.. list-table::
-   :header-rows: 1
+Fix: the shape band also runs at the pump's compliance ends (0.15 and
+0.50 V) and at VDD, and the curve is held at its end values beyond the
+measured points and never extended. Below 0.15 V the hold stands in for
+the measured saturation, to save a run a fit. The calibrate harness stops
+a case with an error naming the time, the state and the voltage once VCTRL
+leaves 0.15 to 0.50 V with the ring enabled, because the model's pump and
+detector were fitted inside that range. tests/test_model_tuning.py checks
+the hold against band 10's points at tt, and that band 10 there cannot
+reach 5.0 GHz.
 
-   * - Figure
-     - tt
-     - ss
-     - ff
+The added points also move the curve between VL and VM, because the
+monotone cubic's slope at VL now follows the 0.15 V point. Kv at the lock
+points of the model bench's fit at tt was checked on the oscillator deck
+(transistors, 20 start-up cycles, runs 10 mV either side, outside
+signoff), as listed below.
+
    * - compared against
-     - lock run, 149 cycles
-     - lock run, 149 cycles
-     - settling run, 99 cycles
-   * - model_error_pct
-     - 8.72
-     - 6.57
-     - 1.85
-   * - model_error_rms_pct (printed only)
-     - 28.4
-     - 30.7
-     - 3.58
-   * - settled phase, transistors and model (ps)
-     - -28.81, -27.47
-     - -37.23, -34.54
-     - -21.73, -22.06
-
-At ff the transistor trajectory is the settling run's, whose ring and
-prescaler are themselves behavioural, so the ff figure compares the model
-with a deck that shares its ring. A dry run of the comparison on the earlier
-CI run's 700 ns trajectories with the model bench's own fits gave 13.6, 6.5
-and 7.4%. At tt the largest difference, 3.3 ps, falls at cycle 29, where the
-transistors overshoot to -33.2 ps, 5.0 ps past their settled phase, and the
-model to -29.9 ps, 2.4 ps past its own. Over cycles 3 to 12 the transistors
-pull in at 3.10 ps a cycle and the model at 2.90, so the model's charge
-beyond the detector's linear range is about 7% low.
-
-6.9 The loop bench at ss with the doubled wire load
----------------------------------------------------
-
-The output duty's slow loop (section 2.9) was shown in lock at ss with the
-doubled wire load by `signoff sim signoff/luazi_clock.toml loop --corner ss
--D wire=double` (0.30 fF on every local net, whole transistor deck, 600 ns
-lock run at 3 ps). Beside the nominal load's run of section 6.8 it printed:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (transistors)
-     - ss, nominal
-     - ss, doubled wire load
-   * - band, TRIM, c_M, Delta
-     - 13, 10, 756, 39
-     - 13, 10, 754, 39
-   * - Kv at VM (GHz/V)
-     - 3.995
-     - 3.989
-   * - C1 preset (V)
-     - 0.34306
-     - 0.34665
-   * - duty at the stub's end in lock (%)
-     - 50.88
-     - 50.89
-   * - phase error, last 50 cycles (ps)
-     - 0.299
-     - 0.481
-   * - start error (ps)
-     - 46.07
-     - 46.78
-   * - settled phase (ps)
-     - -37.23
-     - -38.58
-   * - cycle error
-     - 0
-     - 0
-   * - power in lock (mW)
-     - 0.700
-     - 0.707
-   * - PULSE width (ps)
-     - 1838
-     - 1904
-   * - model_error_pct (model against this run)
-     - 6.57
+     - lock run, whole deck, 112 cycles
+     - lock run, whole deck, 112 cycles
+     - settling run, 87 cycles
+   * - model_error_pct, judged (%)
+     - 12.38
      - 7.74
+     - 8.00
+   * - model_error_max_pct, printed only (%)
+     - 4.94
+     - 1.94
+     - 2.90
+   * - settled phase, transistors (ps)
+     - -29.09
+     - -37.16
+     - -21.25
+   * - settled phase, model (ps)
+     - -28.65
+     - -36.32
+     - -21.95
+   * - settled phase, model less transistors (ps)
+     - 0.44
+     - 0.84
+     - -0.70
    * - CPU of the bench (minutes)
-     - 32.0
-     - 29.6
+     - 25.2
+     - 25.3
+     - 28.0
 
-The duty moves by 0.02 points with the doubled load, as in the duty bench
-with the ring open loop (50.88% at 6.0 GHz and 51.11% at 7.0 GHz with the
-same load, section 2.9). PULSE widens by 66 ps with the load on the RC delay's nodes.
+The row is met at every corner on the first attempt, and the model settles
+within 1 ps of the transistors at each. At ff the reference is the
+settling run, as the specification allows where the whole-deck run is too
+long, so that figure holds the model to a deck whose ring and prescaler
+are behavioural. The whole-deck comparison at ff is the
+make target lock-ff-whole, which now prints the same figures against its
+1.0 us run and is recorded when run.
 
-5.13 Ring frequency still settling after four cycles
-----------------------------------------------------
+7.10 Slips in the logic rules
+-----------------------------
 
-To save CPU the model's tuning points were moved to frequency-only runs of
-the oscillator deck (four start-up cycles, then twelve measured) in one
-sweep, in place of runs with the prescaler check (four start-up cycles,
-then about 32 measured). In the clean-clone CI run of commit 10d998b the
-calibrate bench then failed one case at ff: cold_start_n22 took 10.82 us
-against 10 (model with the logic). Band 4 was handed over at VCTRL 0.31 V,
-the phase lock slipped four counts, FREQ_TRACK took the loop back at
-7.54 us, and LOCKED came at 14.2 us.
+In the design review of the calibrated loop the logic bench caught 3 of 4
+slips in rtl/, and lock detection at a jump of exactly LOSS_LIMIT survived. The
+rules changed in sections 7.8 and 7.9 were each given a test at their bound
+(luazi-clock helper logic, section 8), and 25 slips were then applied one at a time
+to a copy of rtl/ (never to the product), each followed by the logic
+bench's cocotb modules in Icarus. The slips were a compare at its bound,
+limits and counts one off either way, a swapped sign, a sum for a
+difference, a wrong reference, an inverted condition, a missing clear and a
+missing gate, in lock_detect, sequencer, regs and error_track.
 
-Cause: the ring's frequency is still falling after four cycles from the
-deck's uic start. Band 4 at VM (0.35993 V) at ff, on the oscillator deck
-(transistors), read:
+The first pass caught 22. The three survivors were a stretch tolerance of
+zero in place of one count, a refresh bound of two counts in place of one,
+and e0 at LOCKED taken from the hand-over value in place of the stretch's.
+Each led to a check in the tests (a one-count move inside the stretch, a
+settled e two counts from hand-over, and e0 read after a restarted
+stretch). A second pass of all 25 on commit 919de94 caught 24. The
+survivor is a tick given for a window that a restart discards
+(error_track), a rule not changed here. Its effect needs a restart in the
+last cycle of a window, which no test forces, so it stays uncovered.
 
-.. list-table::
-   :header-rows: 1
+   * - Lock point at tt
+     - Transistors (GHz/V)
+     - Model, e8940f2 fit (GHz/V)
+     - Model, 4ea3cf3 fit (GHz/V)
+   * - N = 24, band 10, 0.297 V
+     - 4.40
+     - 4.08 (-7.4%)
+     - 4.63 (+5.1%)
+   * - N = 28, band 11, 0.393 V
+     - 4.56
+     - 4.62 (+1.2%)
+     - 4.72 (+3.4%)
 
-   * - Start-up cycles, measured cycles
-     - Frequency (GHz)
-   * - 4, 12 (the osc bench's frequency-only run)
-     - 5.6458
-   * - 4, about 32 (the run with the prescaler check)
-     - 5.6348
-   * - 4, 40
-     - 5.6340
-   * - 20, 40
-     - 5.6289
-   * - 40, 12
-     - 5.6289
+Both fits lie within the allocation of 10% for the curvature between the
+trim levels and the lock point in the architecture's loop-gain budget, on
+opposite sides at N = 24. The model bench (`signoff sim
+signoff/luazi_clock.toml model --corner tt`) gave bandwidths of 10.84 to
+11.16 MHz at e8940f2 and 11.31 to 12.68 MHz at 4ea3cf3, with N = 24 moving
+from 10.84 to 12.68 MHz and peaking from 0.76 to 0.74 dB. At ff (4ea3cf3) it
+gave 8.67 to 10.00 MHz and 1.12 dB, against 8.50 to 8.70 MHz and 1.14 dB in
+the CI run of 5ce426e. At ss (4ea3cf3) it gave 9.62 to 11.66 MHz and 0.66 dB
+against 8.71 to 10.94 MHz and 0.71 dB, and the row at ss with the ff
+passives 7.99 MHz against 7.59 MHz. Every row that the bench printed held.
+With --corner tt the ss row with the ff passives runs at tt, and there the
+jitter estimate's reference-path deck stopped with 'singular matrix' at both
+commits, so that crossing of tt with the ff passives has no figure. It lies
+outside CI and was not examined further.
 
-The short run reads 0.30% high and the prescaler run 0.10% high, against
-the settled frequency. One count of the gain trim's eight windows is
-7.8 MHz, 0.14% at 5.6 GHz, so the short runs moved the fitted band table and
-Delta by about a count.
+The higher Kv at the lock points also narrows the catch of the planted
+fault sampler_slope_capacitor, which doubles the slope network's capacitor
+and is caught on bandwidth_low. The model bench at ss on a copy with the
+patch applied (outside signoff's faults check, `signoff sim ... model
+--corner ss`) gave a least bandwidth of 6.26 MHz at e8940f2 and 6.86 MHz at
+4ea3cf3 (N = 28, TRIM 15), so the fault is still caught, by 0.14 MHz
+against 0.74 MHz before. The fault was not run at tt or ff.
 
-Fix: the model's tuning sweep measures after 20 start-up cycles
-(TUNING_SETTLE_CYCLES), a run of 34 cycles, shorter than the prescaler
-run's 38. The osc bench and the loop bench keep four: the osc bench's rows
-hold margins of whole bands, and the loop bench's band search, trim and
-open-loop presets all read the same kind of run, so their bias is common.
-The loop bench's own fit for the model comparison (section 6.8) takes its
-band's curve from those runs, so it carries the same bias.
-The bias sits in osc.py's four start-up cycles, which every frequency-only
-run shares; raising them there for every bench would move the osc rows and
-the loop bench's band, trim and presets, and was not done or run.
-
-6.10 CI's budget, second and third attempts
--------------------------------------------
-
-CI's budget is 40 minutes on 8 cores and 180 core-minutes summed over every
-job, and .ci/run prints both. The first attempt (commit c4afadd) took 47
-minutes and about 229 CPU-minutes (section 6.5 and the README of that
-commit).
-
-Second attempt, commit 10d998b: lock runs of 600 ns at tt and ss and a
-settling run of 400 ns at ff (section 6.7), the behavioural deck started at
-the whole deck's working step, the model's Plant keeping each band's VM
-frequency (the band period's interpolator was 88% of a step's time, so the
-calibrate cases ran four times faster), and the model's tuning points in one
-sweep of frequency-only runs. The loop bench gained the model's fit of
-section 6.8 (2.5 to 3 CPU-minutes a corner). The loop benches run beside
-each other one hour before (section 6.8, six simulations on the machine)
-took 30.6, 32.0 and 33.7 CPU-minutes at tt, ss and ff, with lock runs of
-25.9 and 26.8 minutes and a settling run of 21.7.
-
-The clean-clone run of .ci/run on that commit printed a wall time of 3424 s
-(57 minutes) and 232.9 core-minutes, and failed: the calibrate bench missed
-cold_start_n22 at ff (section 5.13). The benches' own CPU figures were loop
-45.3, 46.7 and 50.5 minutes at tt, ss and ff, calibrate 6.5, 6.2 and 8.5,
-model 8.8, 4.3 and 6.9, osc 5.2 to 8.5 a temperature run (36.5 in all),
-duty 3.0, 2.9 and 3.7, and logic 1.9. The same lock deck at tt took 40.0
-minutes in that run against 25.9 an hour before, and the ff settling run
-35 against 21.7, with three simulations on the machine against six, so
-ngspice ran about 1.5 times slower in that hour; the osc, model and
-calibrate benches, which ran in the run's first 17 minutes, took what they
-had taken before.
-
-Third attempt: the lock run cut to 550 ns and the settling run to 350 ns
-(section 6.7), and the model's tuning sweep after 20 start-up cycles
-(section 5.13), which gives back part of the fit's saving.
-
-The third attempt's first clean-clone run (commit 85527b3) was stopped by
-hand after the osc bench at ff and 0 C passed its 10-minute time-out at
-05:46 (its runs at 3.3 ps stop with 'timestep too small' and are redone at
-half the step, and ngspice ran slow that hour). The time-outs, which guard
-against a hung run and are no budget, were raised: osc 25, model 40, duty
-20 and calibrate 45 minutes.
-
-The third attempt's clean-clone run (commit f92dd30, .ci/run on 8 cores
-with an empty HOME) ended SIGNOFF OPEN and .ci/run green, and printed a
-wall time of 3049 s (50 minutes) and 235.5 core-minutes. The benches' own
-CPU figures: loop 39.4, 40.1 and 43.0 minutes at tt, ss and ff, calibrate
-8.3, 8.0 and 11.9 (fit and cases), model 11.5, 6.6 and 10.9, osc 6.3 to
-10.0 a temperature run (43.2 in all), duty 2.9, 2.9 and 3.7, logic 1.8. The
-osc runs took 6.3 to 10.0 minutes against 5.2 to 8.5 in the second
-attempt's run, with the same decks, so this hour was slower again. Its lock
-figures (transistors): phase error 0.613, 0.406 and 1.254 ps, start error
-38.0, 46.2 and 31.8 ps, no cycle error; model_error_pct 8.7, 6.6 and 1.8
-(model against the lock runs at tt and ss and the settling run at ff).
-
-The budget is therefore missed after three recorded attempts, and stays in
-signoff/pending with these figures. What sets it, from the fast hour's
-figures: the lock and settling runs take about 24, 25 and 19 CPU-minutes at
-their present lengths (34.1, 33.6 and 27.7 in the third run, over the 30
-minutes a lock run may take, so lock_run_time stays in signoff/pending too), and cannot be shorter than the 50-cycle window plus
-the R C1 tail of section 6.7; each corner fits the model's blocks three
-times (model, calibrate and loop benches, which share no results), 4 to 11
-CPU-minutes each; the osc bench runs six times (0 and 100 C at each
-corner). On a 2-core machine the 235.5 core-minutes are about 118 minutes,
-at CI's hard limit of 120.
+The three runs took 39 s of the 221 s that the fit's oscillator runs
+took in the calibrate bench at ff with the doubled load at c9792c6 (wall
+time of its one process, from the files' times, 16 points). The bench
+printed 294 s of CPU for its fit and 74 s for its cases there, against
+333 s and 52 s at e8940f2 (13 points). The model bench at tt printed
+427 s of CPU at e8940f2 (11 points) and 463 s at 4ea3cf3 (14 points), and
+at 4ea3cf3 476 s at ff (16 points) and 262 s at ss (13 points). All these
+runs shared the machine with other jobs, so its load moves the totals by
+as much as the added runs do.
 
 8. Margins
 ==========
@@ -2923,114 +3840,6 @@ seeds, mean plus three sigma in power -71.7 dBc, and the edge figure from
 from 48.84 to 51.40%. The control figures lie near the floor that the C1
 tolerance sets (section 8.1), so they bound the spread rather than resolve
 it. The bench took 48.9 CPU-minutes, 4.5 a seed.
-
-5.14 A start-up SCK edge read as a sampling instant
----------------------------------------------------
-
-At the crossing of the ss process with the ff passives (0.665 V, 100 °C,
-rscale 0.8, cscale 0.9, `make crossings`) the model bench stopped with
-"detector_t08: 16 cycles read, 15 expected", so the crossing has no
-bandwidth, peaking or S x tau figure.
-
-Cause: the detector sweep starts from 0 V on every node (uic), and at this
-crossing SCK crosses VDD/2 upward at 7 ps and downward at 8 ps, before the
-bias has started and 2 ns before the first reference edge. The sweep's
-reading takes every falling SCK crossing as a sampling instant, so it found
-18 against 17. The same deck run alone (transistors, 2.1 CPU-minutes)
-shows that from the first true instant at 2.047 ns the refbuf works
-normally: one SCK fall every 4 ns, and PULSE rising about 59 ps after each
-and 1.065 ns wide.
-
-Fix: the sweep's reading takes SCK falls only from FIRST_SAMPLE less a
-quarter period, which no other corner or crossing reaches. Before the fix
-was made, a scratch run of the model bench
-at this crossing with the crossings before 1 ns left out (outside
-signoff, no sign-off figure) printed a least bandwidth of 7.50 MHz, a
-greatest of 8.94 MHz and 1.24 dB of peaking (model), and S x tau of
-11368 mV (transistors), all within their rows, the least bandwidth by
-0.50 MHz.
-
-6.11 The doubled wire load at every corner
-------------------------------------------
-
-`signoff run signoff/luazi_clock.toml -D wire=double -j 4` (0.30 fF on
-every local net, commit dd27140, whose circuits and benches are those of
-f92dd30) ended SIGNOFF FAIL after 3014 s. Its benches reported 194.4
-CPU-minutes: loop 109.3, osc 31.5, calibrate 23.2, model 21.3, duty 7.5
-and logic 1.6. Besides the rows in signoff/pending it missed three rows,
-all at ff: slope_pulse_product (9963.6 mV against at least 10502, 10777.2
-at the nominal load), calibration (1 failed case) and cold_start
-(12.37 µs against 10, 6.19 at the nominal load). Every other row held.
-The margins of every row at both loads are in the margins datasheet
-(luazi-clock margins, section 1).
-
-S x tau at ff falls because the sampled slope falls. The model bench at
-ff at both loads (transistors) printed:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure (transistors)
-     - ff, nominal
-     - ff, doubled wire load
-   * - sampled slope S (mV/ps)
-     - 11.93
-     - 10.65
-   * - PULSE width (ps)
-     - 955.6
-     - 989.1
-   * - S x tau, unreferred (mV)
-     - 11399
-     - 10539
-   * - ladder step VH - VM (mV)
-     - 93.19
-     - 93.19
-   * - charge slope of the pump (fC/ps)
-     - 0.1559
-     - 0.1549
-   * - CPU of the bench (minutes)
-     - 8.3
-     - 7.9
-
-The pump's charge per picosecond of offset, which sets the loop gain, moves
-by 0.6%, so the 7.5% drop of the row comes from S as read at the hold node
-0.5 ns after the sample. At ss S moved by +0.7% and the row by +4.2%. Which
-net's load lowers the read S at ff was not isolated.
-
-The failed case is cold_start_n26 at ff. At both loads N = 26 takes band 6
-and TRIM 8 (c_M 813 and 810, Delta 48 and 47). At the doubled load the
-phase lock gave way to FREQ_TRACK at 7.38 and 10.34 µs, each time with
-e = -4, and LOCKED came at 15.6 µs with VCTRL at 0.40 V. The cases were
-rerun at ff on the nominal-load fit with fields of the doubled-load fit
-put in (model with the logic, about 100 s on one core each):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Fit
-     - cold_start_n26 (µs)
-     - failed cases
-   * - nominal
-     - 5.59
-     - 0
-   * - nominal, doubled tuning table
-     - 9.91
-     - 0
-   * - nominal, doubled detector characteristic
-     - 5.67
-     - 1 (lock_at_e2)
-   * - nominal, doubled low-pass and logic delays
-     - 5.60
-     - 0
-   * - doubled (the sign-off run)
-     - 12.37
-     - 1 (cold_start_n26)
-
-The band table alone, 0.2 to 0.4% slower at VM, takes N = 26 to within
-0.1 µs of its limit, and the detector's characteristic adds the rest.
-Band 6 runs at 6.33 GHz at VM at the doubled load, so 6.5 GHz sits 2.7%
-up its curve. Section 8.3 gives the fix of S x tau, and the cold start
-that it left.
 
 8.3 Sampling edge under the doubled wire load
 ---------------------------------------------
@@ -3139,373 +3948,6 @@ when the stub's end stays on one side of VDD/2 over its last window,
 and the row fails on that figure. Its unit test of a stuck clock, which
 expected an error, now expects 100% (and 0% for a clock stuck low).
 
-6.12 CI's budget, fourth attempt
---------------------------------
-
-The lock run was cut to 450 ns (section 6.7). The spur and mismatch benches,
-the two circuit faults and the crossing row came in the same change. The
-clean-clone run of commit 5ce426e (.ci/run on 8 cores with an empty HOME)
-printed a wall time of 4105 s (68 minutes) and 290.1 core-minutes, and
-ended SIGNOFF FAIL on the calibrate case of section 8.4 and the duty fault
-of section 8.5. The benches' own CPU figures: mismatch 50.7 minutes,
-loop 29.5, 31.0 and 34.9 at tt, ss and ff (presets, lock or settling run,
-tenfold run and the model's fit together), calibrate 7.5, 7.5 and 10.5
-(fit and cases), model 10.3, 5.5 and 10.6 and 5.5 at the crossing row, osc
-5.2 to 8.7 a temperature run, spur 6.9, duty 2.5 to 3.2. The faults check reran the
-model bench at the three corners and the duty bench at the three corners.
-The mismatch bench alone takes 50 minutes on one core, so it sets the wall
-time as well. The lock runs alone were not timed apart from their benches;
-each loop bench took about 30 minutes in all.
-
-The budget is missed after four recorded attempts. This attempt saved
-about 12 CPU-minutes on the lock runs, and the parts added with it cost
-about 75 (mismatch 51, spur 7, faults about 25, crossing row 6). On a
-2-core machine 290 core-minutes are about 145 minutes, over CI's hard limit
-of 120.
-
-7.8 Rate change in LOCKED
--------------------------
-
-A write of NDIV in LOCKED used to change the target of the window count and
-nothing else. Lock detection then read the first window's error as a loss,
-and control went back to FREQ_TRACK with the band and trim of the old rate.
-The design review ran this on a copy of the calibrate bench at tt (model
-with the logic): 24 to 25 relocked on band 10 with the trim of N = 24, and
-24 to 20 ended in FAIL (tracking did not converge) once the model's band 10
-was given the transistors' points below 5.72 GHz, because 5.0 GHz lies
-below that band's fine range. A new rate needs a new band and
-trim, so a legal NDIV written while EN is high now sends the sequence back
-to band search, as START does, with the fail reason and the retry counts
-cleared. In BIAS_WAIT the new value is taken and the wait goes on. A
-tracking failure after a loss of lock also searches the bands again before
-it ends in FAIL (luazi-clock helper logic, section 5.5).
-
-Two calibrate cases, ndiv_24_to_20 and ndiv_24_to_25, lock at N = 24 from
-reset, hold LOCKED for 2 us and then write the new N. Each passes when the
-write sends the sequence to BAND_SEARCH, LOCKED comes back and is held for
-2 us, TRIM is the trim rule's code for the new CAL_M and CAL_D, the ring
-settles within 1 MHz of N x 250 MHz with VCTRL inside the pump's compliance
-range (section 2.2), and the phase enters and stays within +-5 ps of its
-settled value within 10 us of the write, the specification's cold-start
-limit.
-
-Both cases were expected to pass at tt, ss and ff before the sign-off runs,
-at about the cold-start time less BIAS_WAIT, because the write starts the
-same band search and trim (hold settling 0.4 us, band search 0.8 us, trim
-2.9 us, then tracking and pull-in). A development run of both cases on the
-ff fit of the calibrate run of section 7.9 (cocotb and Icarus, model with
-the logic) came first and gave 6.42 and 4.59 us from the write.
-
-Both passed at every corner in the sign-off runs of section 7.9, as
-expected. Their figures are given in the table below (model with the
-logic).
-
-5.15 Tuning curve beyond the measured points
---------------------------------------------
-
-The model's tuning curve was the N = 24 pick's, measured at VL, VM and VH
-and extended linearly beyond them with the end slopes. Band 10 at tt,
-measured down to VL (0.223 V, 5.72 GHz), so reached 5.0 GHz at 0.037 V,
-where the oscillator deck gives 5.603, 5.587 and 5.584 GHz at 0.15, 0.10
-and 0.037 V (transistors). A rate change from N = 24 to 20 on band 10 then
-relocked in the model, which the circuit cannot do.
-
-Band 6 at ff with the doubled wire load shows the error at both ends. The
-table compares a sweep of the oscillator deck (transistors, circuits of
-e8940f2, 20 start-up cycles and 12 measured, as in the model's own runs,
-outside signoff) with the model fitted by the calibrate bench at ff with the
-doubled load. The older fit (e8940f2) measured its shape band, band 5, at
-VL, VM and VH (0.236, 0.360 and 0.453 V), and the newer one (c9792c6) also
-at 0.15 V, 0.50 V and VDD. Band 6 itself is run at VM alone in both, so
-its curve is band 5's shape scaled by the neighbouring picks' gain.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - band and TRIM at N = 24 before the write
-     - 10, 7
-     - 13, 10
-     - 5, 8
-   * - 24 to 20: band and TRIM after
-     - 7, 7
-     - 11, 9
-     - 2, 8
-   * - 24 to 20: write to +-5 ps (us)
-     - 5.07
-     - 5.96
-     - 6.42
-   * - 24 to 20: write to LOCKED (us)
-     - 10.03
-     - 10.85
-     - 10.90
-   * - 24 to 25: band and TRIM after
-     - 10, 7
-     - 14, 12
-     - 6, 8
-   * - 24 to 25: write to +-5 ps (us)
-     - 5.46
-     - 5.69
-     - 4.59
-   * - 24 to 25: write to LOCKED (us)
-     - 10.39
-     - 10.66
-     - 9.57
-   * - settled VCTRL, 24 to 20 and 24 to 25 (V)
-     - 0.363, 0.353
-     - 0.355, 0.253
-     - 0.346, 0.335
-
-At tt the fresh calibration at N = 25 kept band 10 and TRIM 7, as before
-the write, but from counts taken at the new rate.
-
-7.9 Lock detection after a hand-over one count off
---------------------------------------------------
-
-Section 8.4 traced the miss of lock_at_e2 at ff to the reference of lock
-detection, which until LOCKED was the value of e at hand-over. A
-development rerun of the case on the fit of the first calibrate run below
-(commit 6e86259, model with the logic) gave e window by window: hand-over at
-5.896 us with e = -1, e = 0 from the window that ended at 6.020 us, and the
-burst at 6.40 us, which took e to 2. The phase stayed within 2 ps of its
-settled -20.2 ps from hand-over on, so the count of -1 was not a move of
-the phase. e counts whole prescaled edges, and where the prescaled edge
-falls close to the window's sampling edge a reading can come one count
-off.
-
-Fix: until LOCKED, the reference e0 takes the value of e whenever e holds
-for a whole window within one count of its value at hand-over. The bound is
-needed because a dead detector 5 MHz off moves e by one count every 12.5
-windows, and a reference that followed every value that held for a window
-would follow that drift and never read a loss. With the bound e0 moves one
-count at most, so the drift is a loss at four counts from hand-over at the
-latest, about 50 windows (6.4 us), well inside PHASE_LOCK's time-out of 128
-windows. The failed-return count and the band-search flag had also been
-cleared at the second band search, which let six losses pass before FAIL 4.
-They are now cleared only at LOCKED (and by START or a rate change), so
-FAIL 4 follows the fourth loss without a LOCKED between.
-
-The calibrate bench was then run at each corner with
-`signoff sim signoff/luazi_clock.toml calibrate --corner C`. Every figure
-below is from the model with the logic, with block fits on transistors at
-that corner.
-
-   * - VCTRL (V)
-     - Transistors (GHz)
-     - Model, e8940f2 fit (GHz)
-     - Model, c9792c6 fit (GHz)
-   * - 0
-     - 5.672
-     - 4.837 (-14.7%)
-     - 5.677 (+0.1%)
-   * - 0.10
-     - 5.674
-     - 5.254 (-7.4%)
-     - 5.677 (+0.1%)
-   * - 0.15
-     - 5.686
-     - 5.462 (-3.9%)
-     - 5.677 (-0.1%)
-   * - 0.20
-     - 5.741
-     - 5.671 (-1.2%)
-     - 5.744 (+0.1%)
-   * - 0.30
-     - 6.069
-     - 6.086 (+0.3%)
-     - 6.058 (-0.2%)
-   * - 0.40
-     - 6.508
-     - 6.490 (-0.3%)
-     - 6.495 (-0.2%)
-   * - 0.50
-     - 6.858
-     - 6.885 (+0.4%)
-     - 6.846 (-0.2%)
-   * - 0.60
-     - 7.066
-     - 7.278 (+3.0%)
-     - 7.057 (-0.1%)
-   * - 0.735 (VDD)
-     - 7.222
-     - 7.809 (+8.1%)
-     - 7.215 (-0.1%)
-
-Below about 0.15 V the starving device is off and the ring runs on its
-fixed footer alone, so the frequency holds within 0.24% down to 0 V (band 6
-at ff) and 0.34% down to 0.037 V (band 10 at tt). Above 0.50 V it still
-rises, by 5.3% from 0.50 V to VDD for band 6 at ff.
-
-Fix: the shape band also runs at the pump's compliance ends (0.15 and
-0.50 V) and at VDD, and the curve is held at its end values beyond the
-measured points and never extended. Below 0.15 V the hold stands in for
-the measured saturation, to save a run a fit. The calibrate harness stops
-a case with an error naming the time, the state and the voltage once VCTRL
-leaves 0.15 to 0.50 V with the ring enabled, because the model's pump and
-detector were fitted inside that range. tests/test_model_tuning.py checks
-the hold against band 10's points at tt, and that band 10 there cannot
-reach 5.0 GHz.
-
-The added points also move the curve between VL and VM, because the
-monotone cubic's slope at VL now follows the 0.15 V point. Kv at the lock
-points of the model bench's fit at tt was checked on the oscillator deck
-(transistors, 20 start-up cycles, runs 10 mV either side, outside
-signoff), as listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Commit
-     - Failed cases
-     - CPU (min)
-   * - ff, before the fix (lock_detect as in section 8.4)
-     - 6e86259
-     - 1 of 17 (lock_at_e2)
-     - 7.1
-   * - tt
-     - 80a6196
-     - 0 of 19
-     - 4.0
-   * - ss
-     - 9ab53dd
-     - 0 of 19
-     - 4.3
-   * - ff
-     - 817be10
-     - 0 of 19
-     - 7.2
-
-The runs at tt, ss and ff carry the same logic and cases, and their figures
-are given in the table below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - cold start to +-5 ps, worst over N (us)
-     - 6.64 (N = 21)
-     - 6.73 (N = 28)
-     - 6.13 (N = 25)
-   * - TRIM at N = 20 to 28
-     - 7 to 8
-     - 9 to 15
-     - 8 to 9
-   * - lock_at_e2, e shift at LOCKED, return to FREQ_TRACK
-     - 2, no
-     - 2, no
-     - 2, no
-   * - loss_of_lock, step to LOCKED again (us)
-     - 6.01
-     - 7.70
-     - 5.67
-   * - dead_detector, end
-     - FAIL 4 at 38.2 us
-     - FAIL 4 at 35.1 us
-     - FAIL 4 at 36.8 us
-   * - dead_detector, hand-overs, returns, band searches
-     - 4, 2, 2
-     - 4, 2, 2
-     - 4, 2, 2
-   * - handover_16mhz, step to LOCKED (us)
-     - 5.46
-     - 5.12
-     - 6.02
-   * - gain_too_low and gain_too_high, c*
-     - 21.07, -3.00
-     - 20.78, -3.07
-     - 21.17, -3.04
-
-The dead detector now ends in FAIL 4 after four losses, against six before
-the counts were cleared only at LOCKED. The bench was run again at the three
-corners on commit 17e48b3, whose logic differs only in names, and every
-figure of every case came out the same (0 of 19 failed at each corner, 5.5,
-5.3 and 8.1 CPU-minutes at tt, ss and ff).
-
-The same bench with 0.30 fF on every local net at ff
-(`signoff sim signoff/luazi_clock.toml calibrate --corner ff -D wire=double`,
-commit 919de94, model with the logic) failed none of its 19 cases. The
-case cold_start_n26, which took 13.33 us in the doubled-load run of section
-8.3, took 9.67 us against the limit of 10, with one return from PHASE_LOCK
-(e from -1 at hand-over to -5, a genuine slip of the pull-in) in place of
-two. The margin is 0.33 us, and this run alone does not show the doubled
-load met.
-
-7.10 Slips in the logic rules
------------------------------
-
-In the design review of the calibrated loop the logic bench caught 3 of 4
-slips in rtl/, and lock detection at a jump of exactly LOSS_LIMIT survived. The
-rules changed in sections 7.8 and 7.9 were each given a test at their bound
-(luazi-clock helper logic, section 8), and 25 slips were then applied one at a time
-to a copy of rtl/ (never to the product), each followed by the logic
-bench's cocotb modules in Icarus. The slips were a compare at its bound,
-limits and counts one off either way, a swapped sign, a sum for a
-difference, a wrong reference, an inverted condition, a missing clear and a
-missing gate, in lock_detect, sequencer, regs and error_track.
-
-The first pass caught 22. The three survivors were a stretch tolerance of
-zero in place of one count, a refresh bound of two counts in place of one,
-and e0 at LOCKED taken from the hand-over value in place of the stretch's.
-Each led to a check in the tests (a one-count move inside the stretch, a
-settled e two counts from hand-over, and e0 read after a restarted
-stretch). A second pass of all 25 on commit 919de94 caught 24. The
-survivor is a tick given for a window that a restart discards
-(error_track), a rule not changed here. Its effect needs a restart in the
-last cycle of a window, which no test forces, so it stays uncovered.
-
-   * - Lock point at tt
-     - Transistors (GHz/V)
-     - Model, e8940f2 fit (GHz/V)
-     - Model, 4ea3cf3 fit (GHz/V)
-   * - N = 24, band 10, 0.297 V
-     - 4.40
-     - 4.08 (-7.4%)
-     - 4.63 (+5.1%)
-   * - N = 28, band 11, 0.393 V
-     - 4.56
-     - 4.62 (+1.2%)
-     - 4.72 (+3.4%)
-
-Both fits lie within the allocation of 10% for the curvature between the
-trim levels and the lock point in the architecture's loop-gain budget, on
-opposite sides at N = 24. The model bench (`signoff sim
-signoff/luazi_clock.toml model --corner tt`) gave bandwidths of 10.84 to
-11.16 MHz at e8940f2 and 11.31 to 12.68 MHz at 4ea3cf3, with N = 24 moving
-from 10.84 to 12.68 MHz and peaking from 0.76 to 0.74 dB. At ff (4ea3cf3) it
-gave 8.67 to 10.00 MHz and 1.12 dB, against 8.50 to 8.70 MHz and 1.14 dB in
-the CI run of 5ce426e. At ss (4ea3cf3) it gave 9.62 to 11.66 MHz and 0.66 dB
-against 8.71 to 10.94 MHz and 0.71 dB, and the row at ss with the ff
-passives 7.99 MHz against 7.59 MHz. Every row that the bench printed held.
-With --corner tt the ss row with the ff passives runs at tt, and there the
-jitter estimate's reference-path deck stopped with 'singular matrix' at both
-commits, so that crossing of tt with the ff passives has no figure. It lies
-outside CI and was not examined further.
-
-The higher Kv at the lock points also narrows the catch of the planted
-fault sampler_slope_capacitor, which doubles the slope network's capacitor
-and is caught on bandwidth_low. The model bench at ss on a copy with the
-patch applied (outside signoff's faults check, `signoff sim ... model
---corner ss`) gave a least bandwidth of 6.26 MHz at e8940f2 and 6.86 MHz at
-4ea3cf3 (N = 28, TRIM 15), so the fault is still caught, by 0.14 MHz
-against 0.74 MHz before. The fault was not run at tt or ff.
-
-The three runs took 39 s of the 221 s that the fit's oscillator runs
-took in the calibrate bench at ff with the doubled load at c9792c6 (wall
-time of its one process, from the files' times, 16 points). The bench
-printed 294 s of CPU for its fit and 74 s for its cases there, against
-333 s and 52 s at e8940f2 (13 points). The model bench at tt printed
-427 s of CPU at e8940f2 (11 points) and 463 s at 4ea3cf3 (14 points), and
-at 4ea3cf3 476 s at ff (16 points) and 262 s at ss (13 points). All these
-runs shared the machine with other jobs, so its load moves the totals by
-as much as the added runs do.
-
 9. Logic layout
 ===============
 
@@ -3538,3 +3980,64 @@ OpenROAD-flow-scripts on asap7) the worst PRE path at the slow corner is
 the upper half's increment, from high[0] to high[3], with 145.5 ps of setup
 slack. The core utilization had also been lowered from 40% to 30% for that
 run (helper logic datasheet, section 9.2).
+
+     - Offset (ps)
+     - First cycle's charge (fC)
+     - Charge over ten cycles (fC)
+     - Correction sign right
+   * - tt, N = 24, VREF from 0 V
+     - 4.33
+     - -0.85
+     - 0.34
+     - 1
+   * - tt, N = 24, VREF at its operating point
+     - 4.38
+     - 0.48
+     - 0.50
+     - 1
+   * - ss, N = 24, VREF from 0 V
+     - 4.65
+     - -1.92
+     - 0.21
+     - 1
+   * - ss, N = 24, VREF at its operating point
+     - 4.70
+     - 0.28
+     - 0.96
+     - 1
+   * - ff, N = 24, VREF from 0 V
+     - 5.31
+     - 0.25
+     - 3.75
+     - 1
+   * - ff, N = 24, VREF at its operating point
+     - 5.30
+     - 0.93
+     - 3.77
+     - 1
+   * - ss, N = 20, VREF from 0 V
+     - 4.40
+     - -1.88
+     - -0.62
+     - 0
+   * - ss, N = 20, VREF at its operating point
+     - 4.50
+     - 0.22
+     - -0.07
+     - 0
+
+Every first cycle now corrects, and the margins at N = 24 grow. At ss for
+N = 20 the ten cycles still sum to -0.07 fC, so lock_tenfold_correction
+stays missed there, and that case stays in signoff/pending. The cause of
+the rest was not traced.
+
+The loop bench with this start (commit 7668784, transistors) confirmed
+the scratch runs. `make lock` (`signoff sim signoff/luazi_clock.toml loop
+--corner tt -D ndiv=24`) exited 0 with every row met: tenfold charge
++0.50 fC, first cycle +0.48 fC, model_error_pct 12.47%, settled phase
+0.44 ps from the transistors'. The same bench at ss exited 0 with +0.96 fC,
+7.61% and 0.84 ps, and at ss for N = 20 exited 1 on
+lock_tenfold_correction alone, with -0.06 fC, 14.34% and 1.21 ps. These
+three took 13.2, 13.4 and 12.7 CPU-minutes on a machine that was then
+lightly loaded, against 25.2 and 25.3 minutes for the runs of section 6.13
+at tt and ss, when it was full.

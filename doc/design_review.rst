@@ -13,8 +13,11 @@ The plan was reviewed before circuit design by reviewers who had only the
 specification and the plan. Each finding below was shown with a concrete
 failing case. A second reading of the plan added findings 9 to 11, and a review of the
 first landed loop, which recomputed its figures with an independent loop
-calculation from the lock runs' presets, added findings 12 to 14. No limit
-of the specification was eased by any fix.
+calculation from the lock runs' presets, added findings 12 to 14. A review
+of the calibrated loop, which reran the lock bench at other settings, reran
+CI in a clean clone, applied hand-made slips to a copy of the code and tried
+the project as a new user, added findings 15 to 21. No limit of the
+specification was eased by any fix.
 
 2. Findings
 ===========
@@ -119,7 +122,8 @@ listed in signoff/pending.
        TRIM = 7). The width then moves only by two gate delays in 2 ns.
      - Superseded by finding 12, which times the pulse by an RC of the
        slope network's kinds so that S tau holds. The project's own row
-       slope_pulse_product (model bench) replaces pump_pulse_width.
+       charge_slope_product (model bench, finding 18) replaces
+       pump_pulse_width.
    * - 11
      - LOCKED rises within 1 us with a dead detector 5 MHz off, because d
        stays within one count for any error under 62.5 MHz.
@@ -143,7 +147,8 @@ listed in signoff/pending.
        16/11 sets the level (design notes, sections 2.10 and 2.11).
      - Rows bandwidth_low, bandwidth_high and jitter_peaking at every corner
        over N = 20, 24 and 28 (model bench), and the project's own row on
-       S tau (model bench) in place of pump_pulse_width.
+       the measured charge slope times R (model bench, finding 18) in place
+       of pump_pulse_width.
    * - 13
      - CI had no time left. The ff lock run at 2 ps took 99 of its 100
        minutes, CI took 107 of its 120, and the benches still to come need
@@ -176,3 +181,106 @@ listed in signoff/pending.
        project's own row on the worst duty over the ten mismatch seeds in
        lock at ss (mismatch bench), and the doubled wire load at every
        corner in doc/wire_loads.rst.
+   * - 15
+     - loop.model_error_pct was the largest difference of the model's and
+       the transistors' phase error as a share of the start error (8.6, 7.2
+       and 1.4%), while the row defines the rms difference relative to the
+       transistors'. The rms form was 29.3% at tt and 29.6% at ss, and 57.8%
+       at ss for N = 20, because the detector sweep drove OSC_S from an
+       ideal 6.0 GHz source through a taper and the model settled 2.0 to
+       6.0 ps from the transistors. At ff the reference was the settling
+       run, called transistors.
+     - high
+     - RMS_FIX
+     - RMS_COVER
+   * - 16
+     - The gain trim had one code to spare at 7.0 GHz on the slow process.
+       At ss with C +10%, c* reached 15.99 at N = 28 with R nominal and
+       17.37 at N = 27 and 28 with R -20%, both FAIL, and the top codes
+       delivered 2.55 of the nominal 2.875 units, because the one-fin shared
+       cascodes left the slices too little drain voltage.
+     - high
+     - GAIN_TARGET 61 to 50 with the pump's unit gm raised in proportion
+       (4-bit trim and ports unchanged), 12-fin output and dump cascodes,
+       keepers on the off slices, tails of 3 fins and RDEG 144 kOhm. TRIM
+       15 over TRIM 0 is now 2.62 to 2.76 at every corner and crossing
+       (design notes, sections 2.12 and 2.13).
+     - The project's own rows trim_headroom at every corner (model bench)
+       and trim_headroom_ss_r_nominal and trim_headroom_ss_r_low at ss with
+       R 1.0 and 0.8 (calibrate bench), each at least one code.
+   * - 17
+     - An NDIV write in LOCKED changed only the count target. At 24 to 20
+       lock detection read a loss and tracking on band 10 ended in FAIL,
+       and at 24 to 25 the loop relocked with the old trim. The model hid
+       the fault, because it extended band 10 linearly below its lowest
+       measured point (0.223 V, 5.72 GHz) to 5.0 GHz, where the transistors
+       give 5.58 GHz.
+     - medium
+     - A legal NDIV written while EN is high restarts band search, a
+       tracking failure after a loss searches the bands again, and before
+       LOCKED lock detection takes its reference afresh where e settles
+       within one count of the hand-over value. The model measures its
+       shape band from 0 V to VDD and holds each curve at its measured ends,
+       never extending it, and a calibrate case fails when VCTRL leaves 0.15
+       to 0.50 V (design notes, sections 5.17, 7.8 and 7.9).
+     - Calibrate cases ndiv_24_to_20 and ndiv_24_to_25 at every corner,
+       judged by the cold-start limit from the write, the logic bench's
+       rate-change, retry and refresh tests, and a model test that a band
+       beyond its measured range holds at the measured end.
+   * - 18
+     - The S tau row did not follow the loop gain. From ff to ff with the ss
+       passives S tau moved 0.1% while the bandwidth rose about 35%,
+       because the pump lost a fixed part of each pulse, a larger share of
+       ff's 0.96 ns pulse than of ss's 1.84 ns.
+     - medium
+     - The loss was mostly the pump's saturation beyond about 80 mV of VS,
+       which the ±12 ps slope fit reaches at ff, and its settling. The
+       stronger cascodes remove it (under 1% at tt and ff), and the row
+       charge_slope_product holds the measured charge slope times R within
+       8% of tt. RT 75 kOhm leaves the pulse timer 316 ps before the half
+       period at ss (design notes, sections 2.13 and 2.14).
+     - charge_slope_product and pulse_timer_margin at every corner (model
+       bench), and the bandwidth rows. Not met at two of the four
+       crossings (+9.9% at ff, 100 C and 0.665 V, +11.7% at ss with the ff
+       passives), listed in signoff/pending with seven recorded attempts.
+   * - 19
+     - make stopped with an error after 18 minutes, because signoff sim
+       --corner tt put the two tenfold rows given at ff alone at tt, where
+       the loop bench printed nothing. make also overwrote the committed
+       plots, the tuning plot showed six bands as lone points, no plot
+       named its run, NDIV was fixed at 24 in the loop bench, and the README
+       gave no versions or run times.
+     - high
+     - The tenfold run and its two rows at every corner. make runs the loop
+       and osc_curves benches at tt and draws under build/plots, and make
+       doc-plots alone redraws doc/*.png, each caption naming its bench,
+       corner, N and commit. The osc_curves bench runs every band over the
+       compliance range. The loop bench takes N (make lock N=28). The
+       README gives the results with a met or missed mark, then their
+       source, then set-up with versions and run times.
+     - make in a clean clone with an empty HOME.
+   * - 20
+     - The model bench at tt with R -20% and C -10% stopped, because the
+       jitter estimate's frozen-bias deck of the reference path was
+       singular there (refpath_squarer).
+     - medium
+     - FROZEN_FIX
+     - FROZEN_COVER
+   * - 21
+     - Of 21 hand-made slips in luazi/ the unit tests caught 13, and of 4 in
+       rtl/ the logic bench caught 3. Among the survivors were the rms
+       agreement, the lock-point search, the model's loop delay, the
+       detector's held-sample read, the duty settling check on a falling
+       duty, a tenfold count with a missing edge and lock detection at a
+       jump of exactly LOSS_LIMIT. Three tests could not fail.
+     - medium
+     - Known-answer tests for each of them, in both orders and both signs,
+       and the three tests now assert on the product's own figures. Two
+       product faults found on the way were fixed: the duty settling check
+       failed with an IndexError on an empty record, and the model's plant
+       accepted a missing or misplaced pump pulse.
+     - A slip check on copies of the code: 31 slips in luazi/, of which
+       the tests caught 7 before and 31 after, and 25 in rtl/, of which the
+       logic bench caught 24 (design notes, section 7.10). The one survivor
+       is a tick given for a window that a restart discards in
+       error_track.

@@ -4,6 +4,7 @@
 
 import dataclasses
 import math
+import numbers
 import os
 import re
 from pathlib import Path
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # ---------------------------------------------------------------- plan
 REFERENCE_HZ  = 250e6
 NDIV          = 24
+NDIV_RANGE    = (20, 28)
 TARGET_HZ     = NDIV * REFERENCE_HZ
 STEPS         = (3e-12, 2e-12)
 # At 2 ps a whole-deck lock run of LOCK_TIME is 225,000 points, about 45
@@ -66,22 +68,33 @@ class Preset:
     step: float = STEPS[0]
 
 
+def use_ndiv(ndiv):
+    """Aim the presets, the open-loop search and the lock runs at N times the reference."""
+    global NDIV, TARGET_HZ
+    if isinstance(ndiv, bool) or not isinstance(ndiv, numbers.Integral) or \
+            not NDIV_RANGE[0] <= ndiv <= NDIV_RANGE[1]:
+        raise ValueError(f"N = {ndiv!r} lies outside {NDIV_RANGE[0]} to {NDIV_RANGE[1]}")
+    NDIV, TARGET_HZ = int(ndiv), int(ndiv) * REFERENCE_HZ
+
+
 def bits(value, width=4):
     if not 0 <= value < 1 << width:
         raise ValueError(f"code {value} does not fit {width} bits")
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def deck(header, netlist, preset, *, ssen, stop, ring_kick, out, signals=SIGNALS, model=None):
+def deck(header, netlist, preset, *, ssen, stop, ring_kick, out, signals=SIGNALS, model=None, initial=None):
     """The whole PLL with a reference driver and the logic's clock loads.
 
     With MODEL (a RingModel) the ring's core and the prescaler's divider are
-    behavioural, and every other device is the transistor deck's own."""
+    behavioural, and every other device is the transistor deck's own.
+    INITIAL gives more starting voltages, by node under the pll instance."""
     rail = {0: "0", 1: "vip"}
     top, core = ("pll", "") if model is None else ("pll_model", model.netlist(netlist))
     band = " ".join(rail[bit] for bit in bits(preset.band))
     trim = " ".join(rail[bit] for bit in bits(preset.trim))
     kick = " ".join(f"v(xpll.xring.{node})={value}" for node, value in ring_kick.items())
+    kick += "".join(f" v(xpll.{node})={value:.6f}" for node, value in (initial or {}).items())
     return f"""luazi-clock lock run
 .include "{header}"
 .include "{netlist}"

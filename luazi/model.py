@@ -27,6 +27,8 @@ TUNING_SETTLE_CYCLES = 20
 COMPLIANCE_V   = (0.15, 0.50)
 NDIV_RANGE     = (20, 28)
 DYNAMICS_NDIV  = (20, 24, 28)
+DETECTOR_NDIV  = 24
+DETECTOR_VCTRL = (0.15, 0.50)
 R_FILTER       = 2e3
 C1_FILTER      = 100e-12
 C2_FILTER      = 2e-12
@@ -578,7 +580,7 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
     # The shape band also runs at the pump's compliance ends and at VDD,
     # where the ring still speeds up. Below the low end the starving device
     # is off and the ring's frequency holds within 0.4%, so that end is held
-    # and not run (design notes, section 5.15).
+    # and not run (design notes, section 5.17).
     measure_points([(shape_band, v) for v in (*COMPLIANCE_V, vdd)])
 
     curves = {}
@@ -591,12 +593,45 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
 
 # ---------------------------------------------------------------- fit
 
-def fit_corner(header, netlist, folder, *, taps=None, tuning=None):
+def detector_point(tuning, target=DETECTOR_NDIV * REFERENCE_HZ):
+    """Band, VCTRL and Kv (Hz/V) of the shape band where its curve meets TARGET, to start the detector sweep.
+
+    The curve is read linearly between its measured points, and beyond
+    them along its end segment. The sweep moves VCTRL from there until the
+    ring runs at TARGET."""
+    try:
+        band = str(tuning["shape_band"])
+        points = sorted((float(v), float(f)) for v, f in tuning["curves"][band])
+    except (KeyError, TypeError, ValueError) as fault:
+        raise ModelError(f"the tuning has no shape band's curve: {fault}") from None
+    volts = np.array([v for v, _ in points])
+    hertz = np.array([f for _, f in points])
+    if volts.size < 2 or np.any(np.diff(hertz) <= 0):
+        raise ModelError(f"band {band}'s curve does not rise with VCTRL at two points or more")
+    if target < hertz[0]:
+        k = 0
+    elif target > hertz[-1]:
+        k = volts.size - 2
+    else:
+        k = min(int(np.searchsorted(hertz, target)) - 1, volts.size - 2)
+        k = max(k, 0)
+    vctrl = volts[k] + (target - hertz[k]) * (volts[k + 1] - volts[k]) / (hertz[k + 1] - hertz[k])
+    if not DETECTOR_VCTRL[0] <= vctrl <= DETECTOR_VCTRL[1]:
+        raise ModelError(f"band {band} reaches {target / 1e9:g} GHz at {vctrl:.3f} V, outside the pump's "
+                         f"compliance of {DETECTOR_VCTRL[0]} to {DETECTOR_VCTRL[1]} V")
+    kv = (hertz[k + 1] - hertz[k]) / (volts[k + 1] - volts[k])
+    return int(band), float(vctrl), float(kv)
+
+
+def fit_corner(header, netlist, folder, *, taps=None, tuning=None, ring=None):
     """Run every block bench at the corner of the environment and return its CornerFit.
 
     A bench that has already run the ladder or the ring at this corner hands
     in TAPS ({"vl", "vm", "vh"} in volts) or TUNING (as tuning_points returns
-    it) from its own runs, and those benches are not run again."""
+    it) from its own runs, and those benches are not run again. The detector
+    samples the ring itself, in band and at VCTRL of RING, (band, volts);
+    without it, in the tuning's shape band at the VCTRL where it runs at
+    6.0 GHz."""
     corner, vdd, rscale, cscale = corner_environment()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
@@ -611,9 +646,14 @@ def fit_corner(header, netlist, folder, *, taps=None, tuning=None):
     hold_tau = hold_settling(header, netlist, folder, taps["vm"], vdd)
     pump = detector.pump_currents(header, netlist, folder, taps["vm"], vdd)
     delay, switch = logic_edge(header, netlist, folder, taps["vm"], vdd)
-    char = detector.sweep(header, netlist, folder, vdd, taps["vm"])
     if tuning is None:
         tuning = tuning_points(header, netlist, folder / "osc", vdd, taps)
+    if ring is None:
+        band, vctrl, kv = detector_point(tuning)
+        char = detector.sweep(header, netlist, folder, vdd, band, vctrl, target_hz=DETECTOR_NDIV * REFERENCE_HZ,
+                              kv_hz_per_v=kv)
+    else:
+        char = detector.sweep(header, netlist, folder, vdd, *ring)
     band = int(tuning["shape_band"])
     lowpass, _ = control_lowpass(header, netlist, folder, band, taps["vm"], vdd,
                                  float(tuning["vm_hz"][str(band)]))
@@ -939,13 +979,12 @@ def agreement(transistors_s, model_s, settle=50):
     """How far the model's phase-error trajectory lies from the transistors', cycle by cycle.
 
     Both are signed errors (s) at the same sampling instants from the same
-    start. The transistors' settled value is the mean of their last SETTLE
-    cycles, and their step is the first error less it. Returns percentages:
-    max_pct, the largest |model - transistors| over the shorter run against
-    the step; rms_pct, the rms of the difference against the rms of the
-    transistors' error about their settled value. The judged model_error_pct
-    is max_pct; rms_pct is printed beside it, and carries the difference of
-    the two settled values over every cycle after the step."""
+    start, compared over the shorter run. The transistors' settled value is
+    the mean of their own last SETTLE cycles. model_error_pct is the rms of
+    the difference against the rms of the transistors' error about that
+    settled value, the model_agreement row's figure. model_error_max_pct, the
+    largest difference against the transistors' step (first error less the
+    settled value), is printed beside it and judged by no row."""
     try:
         tx = np.asarray(transistors_s, dtype=float)
         md = np.asarray(model_s, dtype=float)
@@ -962,13 +1001,17 @@ def agreement(transistors_s, model_s, settle=50):
     if count < settle + 1:
         raise ModelError(f"the trajectories share {count} cycles, fewer than {settle + 1}")
     tx, md = tx[:count], md[:count]
+
     settled = float(np.mean(tx[-settle:]))
     step = abs(tx[0] - settled)
     spread = float(np.sqrt(np.mean((tx - settled) ** 2)))
     if step < 1e-15 or spread < 1e-15:
         raise ModelError("the transistors' trajectory has no step to compare against")
     difference = md - tx
-    max_pct = float(np.max(np.abs(difference))) / step * 100
-    rms_pct = float(np.sqrt(np.mean(difference ** 2))) / spread * 100
-    return {"model_error_pct": max_pct, "model_error_rms_pct": rms_pct, "model_settled_ps": float(np.mean(md[-settle:])) * 1e12,
+    model_settled = float(np.mean(md[-settle:]))
+    return {"model_error_pct": float(np.sqrt(np.mean(difference ** 2))) / spread * 100,
+            "model_error_max_pct": float(np.max(np.abs(difference))) / step * 100,
+            "transistor_spread_ps": spread * 1e12,
+            "model_settled_ps": model_settled * 1e12,
+            "settled_difference_ps": (model_settled - settled) * 1e12,
             "compared_cycles": count}
