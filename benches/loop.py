@@ -5,6 +5,7 @@
 
 import argparse
 import dataclasses
+import resource
 import sys
 from pathlib import Path
 
@@ -33,11 +34,19 @@ def lock_run(header, netlist, folder, preset, first, *, length, timeout, ring_ki
     delay = preset.delay + first - loop.START_OFFSET
     preset = dataclasses.replace(preset, delay=delay)
     out = f"{name}.dat"
+    before = children_cpu_s()
     ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=length, ring_kick=ring_kick, out=out, model=model),
                 folder, name, stop_time=length, timeout=timeout)
     values, samples, errors = loop.figures(folder / out, ngspice.corner_vdd(), ndiv=loop.NDIV)
+    values["run_cpu_minutes"] = (children_cpu_s() - before) / 60
     (folder / out).unlink()
     return values, samples, errors
+
+
+def children_cpu_s():
+    """CPU seconds of every finished ngspice run so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def tenfold_run(header, netlist, folder, preset, first, settled):
@@ -131,6 +140,7 @@ def main():
             figures[name] = (values[name], run)
         figures["settled_phase_ps"] = (values["settled_mean_ps"], run)
         figures["lock_time_ns"] = (length * 1e9, run)
+        figures["lock_run_cpu_minutes"] = (values["run_cpu_minutes"], run)
         tenfold_names = ("tenfold_cycle_error", "tenfold_cycle_error_signed", "tenfold_offset_ps",
                          "tenfold_charge_fc", "tenfold_first_charge_fc", "correction_sign_ok")
     else:
@@ -160,6 +170,7 @@ def main():
                      "cycle_error_signed"):
             figures[name] = (values[name], run)
         figures |= {"settled_phase_ps": (values["settled_mean_ps"], run), "lock_time_ns": (loop.SETTLE_TIME * 1e9, run),
+                    "lock_run_cpu_minutes": (values["run_cpu_minutes"], run),
                     "model_kv_ghz_per_v": (kv_lock / 1e9, OSC_RUN),
                     "model_vctrl_preset_v": (model_preset.vctrl, "open-loop runs, behavioural deck"),
                     "model_step_ps": (model_preset.step * 1e12, "open-loop runs, behavioural deck")}
