@@ -3948,6 +3948,175 @@ when the stub's end stays on one side of VDD/2 over its last window,
 and the row fails on that figure. Its unit test of a stuck clock, which
 expected an error, now expects 100% (and 0% for a clock stuck low).
 
+8.6 Cold start at the doubled wire load
+---------------------------------------
+
+The calibrate case cold_start_n26 at ff missed its limit with 0.30 fF on
+every local net (sections 6.11 and 8.3). Rerun here unchanged (`signoff
+sim signoff/luazi_clock.toml calibrate --corner ff -D wire=double`,
+e8940f2, model with the logic), it took 13.33 us against 10, and every
+other case passed. N = 26 takes band 6 and TRIM 8 (c_M 810, Delta 47),
+and the model puts band 6 at 6.5 GHz at 0.402 V. The sequence of that run
+is listed below, with the ring's frequency error from the case's trace.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time (us)
+     - State
+     - e
+     - VCTRL (V)
+     - Frequency error (MHz)
+   * - 4.484
+     - FREQ_TRACK, SSEN rises
+     - 0
+     - 0.3927
+     - -36
+   * - 6.096
+     - PHASE_LOCK
+     - -1
+     - 0.3982
+     - -11 to -17
+   * - 7.376
+     - FREQ_TRACK (loss)
+     - -4
+     - 0.3984
+     - -13
+   * - 8.552
+     - PHASE_LOCK
+     - -1
+     - 0.3998
+     - -9 to -16
+   * - 10.088
+     - FREQ_TRACK (loss)
+     - -4
+     - 0.3997
+     - -11
+   * - 11.256
+     - PHASE_LOCK
+     - -1
+     - 0.4007
+     - -7
+   * - 15.352
+     - LOCKED
+     - -2
+     - 0.4024
+     - 0
+
+Cause: the helper handed over with the ring 9 to 17 MHz slow, and the
+detector, on since SSEN rose, did not pull that in. Over 1.3 to 1.5 us
+after each hand-over VCTRL's mean moved by under 1 mV, the ring slipped three
+counts, and lock detection took it as a loss. From about 7 MHz it pulled in
+at once. Hand-over waits for e to stay within one count for HOLD_WINDOWS
+windows, and eight windows let up to 15.6 MHz through (sections 3.2 and
+7.6), above the detector's pull-in here. The band choice is right (band 6
+counts 101 at VM against 104, band 7 counts 108), and the model's band 6
+lies within 0.3% of the transistors from 0.25 to 0.50 V (section 5.15).
+The doubled load only moved the lock point 2.7% up band 6's curve, where
+the steering's last charge happened to leave 12 MHz. At the nominal load
+the case took 5.59 us (section 6.11). Taking lock detection's e0 afresh
+before LOCKED would not help, because the slip was real.
+
+The case was rerun with HOLD_WINDOWS changed, on the e8940f2 fit with the
+doubled load and the logic of e8940f2 otherwise (outside signoff, model
+with the logic, about 100 s a case). The cold-start time is the time to
+the settled phase, and LOCKED follows 32 windows after hand-over.
+
+.. list-table::
+   :header-rows: 1
+
+   * - HOLD_WINDOWS
+     - Bound at hand-over (MHz)
+     - cold_start_n26 (us)
+     - LOCKED (us)
+   * - 8
+     - 15.6
+     - 13.33
+     - 15.34
+   * - 12
+     - 10.4
+     - 6.65
+     - 11.91
+   * - 16
+     - 7.8
+     - 6.65
+     - 12.43
+
+With 12 or 16 windows the stretch was still running when e reached -2 at
+6.27 us, the steering charged again, and the phase settled inside the
+steering stretch, where SSEN is already high. In the
+same scratch runs cold_start_n20 took 5.73 us with 8 and with 16 windows,
+and cold_start_n25 5.67 us with 16, so the longer stretch moved LOCKED
+but not the settled phase.
+
+The newer tuning fit of section 5.15 moves the case as well. On the
+c9792c6 fit at ff with the doubled load and with HOLD_WINDOWS at 8 (scratch
+runs as above), cold_start_n26 handed over once and took 7.45 us, and
+cold_start_n24 7.60 us. Band 6's curve near 0.40 V moved by under 0.1%
+between the two fits, so where the steering's last charge lands, and with
+it the residual, turns on small changes. The fault is the rule that lets a
+residual beyond the pull-in through, whichever case meets it.
+
+Fix: HOLD_WINDOWS is 16, which bounds the residual to 7.8 MHz, inside the
+detector's pull-in budget of 9 MHz. The logic bench's steering test now
+holds the residual under 7.8 MHz (4.2 MHz seen) and tracking to 1536
+cycles (1301 seen, logic bench at 5675785).
+
+The longer stretch costs time where the detector would have pulled in
+alone. In cold_start_n25 at ff with the nominal load (scratch runs on the
+4ea3cf3 fit) eight windows handed over at 5.54 us with the ring about
+6 MHz slow, and the phase settled at 6.63 us. With sixteen the stretch
+went on while the detector pulled the error from about 8 MHz to 3 MHz, e
+reached -2 at 6.46 us, and the steering charge that followed overshot to
++8 MHz, so the phase settled at 7.11 us.
+
+The calibrate bench gave the figures below with the fix (model with the
+logic, all 17 cases a corner). The doubled-load run at ff is c9792c6 and
+the others 4ea3cf3, whose logic, model and harness are those of c9792c6.
+The earlier figures are those of the clean-clone CI run of 5ce426e
+(nominal) and the doubled-load run of 814add5. Every case passed in every
+run, lock_at_e2 at ff among them (section 8.4), and the margins datasheet
+(luazi-clock margins, section 1) carries these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and load
+     - Failed cases
+     - Worst cold start (us)
+     - cold_start_n26 (us)
+     - Earlier worst (us)
+   * - tt, nominal
+     - 0
+     - 5.838 (N = 20)
+     - 4.846
+     - 6.64
+   * - ss, nominal
+     - 0
+     - 6.610 (N = 27)
+     - 4.930
+     - 6.73
+   * - ff, nominal
+     - 0
+     - 7.110 (N = 25)
+     - 6.146
+     - 6.13
+   * - tt, doubled
+     - 0
+     - 6.802 (N = 28)
+     - 6.182
+     - 6.22
+   * - ss, doubled
+     - 0
+     - 6.806 (N = 20)
+     - 5.558
+     - 7.02
+   * - ff, doubled
+     - 0
+     - 6.982 (N = 24)
+     - 6.638
+     - 13.33
+
 9. Logic layout
 ===============
 

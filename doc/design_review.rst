@@ -191,8 +191,19 @@ listed in signoff/pending.
        6.0 ps from the transistors. At ff the reference was the settling
        run, called transistors.
      - high
-     - RMS_FIX
-     - RMS_COVER
+     - The row's rms form is judged and the largest difference is printed
+       beside it as model_error_max_pct. The detector sweep drives the
+       sampler from the ring's own isolation inverter in the run's band, the
+       ring steered to the run's frequency, with the reference placed at each
+       offset from a free run, and the slopes are read evenly over a window
+       about the zero. Every model figure names the run it is compared with,
+       at ff the settling run, and make lock-ff-whole compares the model
+       with the whole deck (design notes, sections 5.15, 5.16 and 6.13).
+     - model_agreement at every corner (loop bench). The loop bench at
+       N = 20 and 28 at tt and ss (make lock-range) puts the model's settled
+       phase within 0.11 to 0.84 ps of the transistors', except 1.21 ps at ss
+       for N = 20 (design notes, section 6.15). make lock-ff-whole was not
+       run on these circuits.
    * - 16
      - The gain trim had one code to spare at 7.0 GHz on the slow process.
        At ss with C +10%, c* reached 15.99 at N = 28 with R nominal and
@@ -264,8 +275,12 @@ listed in signoff/pending.
        jitter estimate's frozen-bias deck of the reference path was
        singular there (refpath_squarer).
      - medium
-     - FROZEN_FIX
-     - FROZEN_COVER
+     - Frozen nodes are held through noiseless 1 S transconductances in
+       place of voltage sources, and the kit driver's input, which had been
+       left at 0 V, is frozen too (design notes, section 4.6).
+     - The crossings target runs the model bench at tt at both passive ends
+       (tt with R -20% and C -10% ran clean: 9.08 to 9.33 MHz, 1.09 dB,
+       1.12 ps rms estimate).
    * - 21
      - Of 21 hand-made slips in luazi/ the unit tests caught 13, and of 4 in
        rtl/ the logic bench caught 3. Among the survivors were the rms
