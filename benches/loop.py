@@ -25,6 +25,10 @@ MODEL_RUN   = "model from the same presets and start, its blocks fitted by this 
 # that two runs a few mV apart cannot turn the curve's slope over.
 CURVE_SPACING = 0.01
 
+# A band's frequency at the compliance ends and at VDD lies within these
+# ratios of its frequency at VM.
+END_SPAN = (0.75, 1.35)
+
 
 # ---------------------------------------------------------------- runs
 def lock_run(header, netlist, folder, preset, first, *, length, timeout, ring_kick, model=None, name="lock"):
@@ -70,16 +74,21 @@ def tenfold_run(header, netlist, folder, preset, first, settled):
     return values
 
 
-def bench_tuning(sweep, band, taps):
+def bench_tuning(sweep, band, taps, ends=()):
     """The model's ring tuning from this bench's own oscillator runs.
 
     BAND's curve is every point the bench ran on it, thinned to CURVE_SPACING
-    around the ladder's VM; the neighbouring band at VM gives the band table
-    its second entry."""
+    around the ladder's VM, with runs added at ENDS; the neighbouring band at
+    VM gives the band table its second entry."""
     vm = taps["vm"]
     own = {v: f for (b, v), (f, _) in sweep.results.items() if b == band}
     if vm not in own:
         raise ValueError(f"band {band} was not run at the ladder's VM of {vm:.4f} V")
+
+    # The model holds a curve at its measured ends and never extends it, so
+    # the curve must span the lock point: runs at the compliance ends and VDD.
+    for v in ends:
+        own[v] = sweep.frequency(band, v, bounds=(END_SPAN[1] * own[vm], END_SPAN[0] * own[vm]))
     kept = {vm: own[vm]}
     for v in sorted(own, key=lambda v: abs(v - vm)):
         if all(abs(v - k) >= CURVE_SPACING for k in kept):
@@ -96,7 +105,7 @@ def bench_tuning(sweep, band, taps):
 
 def model_agreement(header, netlist, folder, sweep, taps, preset, errors):
     """The model fitted by this bench's block runs, stepped from the presets and the first phase error."""
-    fit = model.fit_corner(header, netlist, folder / "model", taps=taps, tuning=bench_tuning(sweep, preset.band, taps),
+    fit = model.fit_corner(header, netlist, folder / "model", taps=taps, tuning=bench_tuning(sweep, preset.band, taps, ends=(*model.COMPLIANCE_V, ngspice.corner_vdd())),
                            ring=(preset.band, preset.vctrl))
     fit.save(folder / "fit.json")
     predicted = model.phase_trajectory(fit, loop.NDIV, preset.band, preset.trim, None, float(errors[0]), errors.size)

@@ -737,6 +737,19 @@ def test_bench_tuning_thins_the_curve_about_vm():
     assert tuning["shape_band"] == "10"
 
 
+def test_bench_tuning_runs_its_band_at_the_ends():
+    bench = loop_bench()
+    taps = {"vl": 0.25, "vm": 0.34, "vh": 0.43}
+    sweep = TuningSweep({(10, 0.34): 6.0e9, (10, 0.43): 6.36e9})
+    tuning = bench.bench_tuning(sweep, 10, taps, ends=(0.15, 0.50, 0.70))
+    assert sweep.asked[:3] == [(10, 0.15), (10, 0.50), (10, 0.70)]
+    curve = dict(tuning["curves"]["10"])
+    assert sorted(curve) == [0.15, 0.34, 0.43, 0.50, 0.70]
+    # the lock point below VM now lies inside the measured curve
+    assert curve[0.15] == pytest.approx(6e9 - 4e9 * 0.19)
+    assert min(curve.values()) < 6.0e9 - 1e8 < max(curve.values())
+
+
 def test_bench_tuning_top_band_takes_the_one_below():
     bench = loop_bench()
     taps = {"vl": 0.25, "vm": 0.34, "vh": 0.43}
