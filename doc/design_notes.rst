@@ -2054,6 +2054,120 @@ VL, VM and VH (0.236, 0.360 and 0.453 V), and the newer one (c9792c6) also
 at 0.15 V, 0.50 V and VDD. Band 6 itself is run at VM alone in both, so
 its curve is band 5's shape scaled by the neighbouring picks' gain.
 
+.. list-table::
+   :header-rows: 1
+
+   * - VCTRL (V)
+     - Transistors (GHz)
+     - Model, e8940f2 fit (GHz)
+     - Model, c9792c6 fit (GHz)
+   * - 0
+     - 5.672
+     - 4.837 (-14.7%)
+     - 5.677 (+0.1%)
+   * - 0.10
+     - 5.674
+     - 5.254 (-7.4%)
+     - 5.677 (+0.1%)
+   * - 0.15
+     - 5.686
+     - 5.462 (-3.9%)
+     - 5.677 (-0.1%)
+   * - 0.20
+     - 5.741
+     - 5.671 (-1.2%)
+     - 5.744 (+0.1%)
+   * - 0.30
+     - 6.069
+     - 6.086 (+0.3%)
+     - 6.058 (-0.2%)
+   * - 0.40
+     - 6.508
+     - 6.490 (-0.3%)
+     - 6.495 (-0.2%)
+   * - 0.50
+     - 6.858
+     - 6.885 (+0.4%)
+     - 6.846 (-0.2%)
+   * - 0.60
+     - 7.066
+     - 7.278 (+3.0%)
+     - 7.057 (-0.1%)
+   * - 0.735 (VDD)
+     - 7.222
+     - 7.809 (+8.1%)
+     - 7.215 (-0.1%)
+
+Below about 0.15 V the starving device is off and the ring runs on its
+fixed footer alone, so the frequency holds within 0.24% down to 0 V (band 6
+at ff) and 0.34% down to 0.037 V (band 10 at tt). Above 0.50 V it still
+rises, by 5.3% from 0.50 V to VDD for band 6 at ff.
+
+Fix: the shape band also runs at the pump's compliance ends (0.15 and
+0.50 V) and at VDD, and the curve is held at its end values beyond the
+measured points and never extended. Below 0.15 V the hold stands in for
+the measured saturation, to save a run a fit. The calibrate harness stops
+a case with an error naming the time, the state and the voltage once VCTRL
+leaves 0.15 to 0.50 V with the ring enabled, because the model's pump and
+detector were fitted inside that range. tests/test_model_tuning.py checks
+the hold against band 10's points at tt, and that band 10 there cannot
+reach 5.0 GHz.
+
+The added points also move the curve between VL and VM, because the
+monotone cubic's slope at VL now follows the 0.15 V point. Kv at the lock
+points of the model bench's fit at tt was checked on the oscillator deck
+(transistors, 20 start-up cycles, runs 10 mV either side, outside
+signoff), as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lock point at tt
+     - Transistors (GHz/V)
+     - Model, e8940f2 fit (GHz/V)
+     - Model, 4ea3cf3 fit (GHz/V)
+   * - N = 24, band 10, 0.297 V
+     - 4.40
+     - 4.08 (-7.4%)
+     - 4.63 (+5.1%)
+   * - N = 28, band 11, 0.393 V
+     - 4.56
+     - 4.62 (+1.2%)
+     - 4.72 (+3.4%)
+
+Both fits lie within the allocation of 10% for the curvature between the
+trim levels and the lock point in the architecture's loop-gain budget, on
+opposite sides at N = 24. The model bench (`signoff sim
+signoff/luazi_clock.toml model --corner tt`) gave bandwidths of 10.84 to
+11.16 MHz at e8940f2 and 11.31 to 12.68 MHz at 4ea3cf3, with N = 24 moving
+from 10.84 to 12.68 MHz and peaking from 0.76 to 0.74 dB. At ff (4ea3cf3) it
+gave 8.67 to 10.00 MHz and 1.12 dB, against 8.50 to 8.70 MHz and 1.14 dB in
+the CI run of 5ce426e. At ss (4ea3cf3) it gave 9.62 to 11.66 MHz and 0.66 dB
+against 8.71 to 10.94 MHz and 0.71 dB, and the row at ss with the ff
+passives 7.99 MHz against 7.59 MHz. Every row that the bench printed held.
+With --corner tt the ss row with the ff passives runs at tt, and there the
+jitter estimate's reference-path deck stopped with 'singular matrix' at both
+commits, so that crossing of tt with the ff passives has no figure. It lies
+outside CI and was not examined further.
+
+The higher Kv at the lock points also narrows the catch of the planted
+fault sampler_slope_capacitor, which doubles the slope network's capacitor
+and is caught on bandwidth_low. The model bench at ss on a copy with the
+patch applied (outside signoff's faults check, `signoff sim ... model
+--corner ss`) gave a least bandwidth of 6.26 MHz at e8940f2 and 6.86 MHz at
+4ea3cf3 (N = 28, TRIM 15), so the fault is still caught, by 0.14 MHz
+against 0.74 MHz before. The fault was not run at tt or ff.
+
+The three runs took 39 s of the 221 s that the fit's oscillator runs
+took in the calibrate bench at ff with the doubled load at c9792c6 (wall
+time of its one process, from the files' times, 16 points). The bench
+printed 294 s of CPU for its fit and 74 s for its cases there, against
+333 s and 52 s at e8940f2 (13 points). The model bench at tt printed
+427 s of CPU at e8940f2 (11 points) and 463 s at 4ea3cf3 (14 points), and
+at 4ea3cf3 476 s at ff (16 points) and 262 s at ss (13 points). All these
+runs shared the machine with other jobs, so its load moves the totals by
+as much as the added runs do.
+
 6. Sign-off runs
 ================
 
@@ -2951,41 +3065,42 @@ whose ring and prescaler are behavioural).
      - tt
      - ss
      - ff
-   * - band and TRIM at N = 24 before the write
-     - 10, 7
-     - 13, 10
-     - 5, 8
-   * - 24 to 20: band and TRIM after
-     - 7, 7
-     - 11, 9
-     - 2, 8
-   * - 24 to 20: write to +-5 ps (us)
-     - 5.07
-     - 5.96
-     - 6.42
-   * - 24 to 20: write to LOCKED (us)
-     - 10.03
-     - 10.85
-     - 10.90
-   * - 24 to 25: band and TRIM after
-     - 10, 7
-     - 14, 12
-     - 6, 8
-   * - 24 to 25: write to +-5 ps (us)
-     - 5.46
-     - 5.69
-     - 4.59
-   * - 24 to 25: write to LOCKED (us)
-     - 10.39
-     - 10.66
-     - 9.57
-   * - settled VCTRL, 24 to 20 and 24 to 25 (V)
-     - 0.363, 0.353
-     - 0.355, 0.253
-     - 0.346, 0.335
+   * - compared against
+     - lock run, whole deck, 112 cycles
+     - lock run, whole deck, 112 cycles
+     - settling run, 87 cycles
+   * - model_error_pct, judged (%)
+     - 12.38
+     - 7.74
+     - 8.00
+   * - model_error_max_pct, printed only (%)
+     - 4.94
+     - 1.94
+     - 2.90
+   * - settled phase, transistors (ps)
+     - -29.09
+     - -37.16
+     - -21.25
+   * - settled phase, model (ps)
+     - -28.65
+     - -36.32
+     - -21.95
+   * - settled phase, model less transistors (ps)
+     - 0.44
+     - 0.84
+     - -0.70
+   * - CPU of the bench (minutes)
+     - 25.2
+     - 25.3
+     - 28.0
 
-At tt the fresh calibration at N = 25 kept band 10 and TRIM 7, as before
-the write, but from counts taken at the new rate.
+The row is met at every corner on the first attempt, and the model settles
+within 1 ps of the transistors at each. At ff the reference is the
+settling run, as the specification allows where the whole-deck run is too
+long, so that figure holds the model to a deck whose ring and prescaler
+are behavioural. The whole-deck comparison at ff is the
+make target lock-ff-whole, which now prints the same figures against its
+1.0 us run and is recorded when run.
 
 6.14 The tenfold run at every corner
 ------------------------------------
@@ -3161,83 +3276,66 @@ gave:
    :header-rows: 1
 
    * - Run
-     - Commit
-     - Failed cases
-     - CPU (min)
-   * - ff, before the fix (lock_detect as in section 8.4)
-     - 6e86259
-     - 1 of 17 (lock_at_e2)
-     - 7.1
-   * - tt
-     - 80a6196
-     - 0 of 19
-     - 4.0
-   * - ss
-     - 9ab53dd
-     - 0 of 19
-     - 4.3
-   * - ff
-     - 817be10
-     - 0 of 19
-     - 7.2
+     - Offset (ps)
+     - First cycle's charge (fC)
+     - Charge over ten cycles (fC)
+     - Correction sign right
+   * - tt, N = 24, VREF from 0 V
+     - 4.33
+     - -0.85
+     - 0.34
+     - 1
+   * - tt, N = 24, VREF at its operating point
+     - 4.38
+     - 0.48
+     - 0.50
+     - 1
+   * - ss, N = 24, VREF from 0 V
+     - 4.65
+     - -1.92
+     - 0.21
+     - 1
+   * - ss, N = 24, VREF at its operating point
+     - 4.70
+     - 0.28
+     - 0.96
+     - 1
+   * - ff, N = 24, VREF from 0 V
+     - 5.31
+     - 0.25
+     - 3.75
+     - 1
+   * - ff, N = 24, VREF at its operating point
+     - 5.30
+     - 0.93
+     - 3.77
+     - 1
+   * - ss, N = 20, VREF from 0 V
+     - 4.40
+     - -1.88
+     - -0.62
+     - 0
+   * - ss, N = 20, VREF at its operating point
+     - 4.50
+     - 0.22
+     - -0.07
+     - 0
 
-The runs at tt, ss and ff carry the same logic and cases, and their figures
-are given in the table below.
+Every first cycle now corrects, and the margins at N = 24 grow. At ss for
+N = 20 the ten cycles still sum to -0.07 fC, so lock_tenfold_correction
+stays missed there, and that case stays in signoff/pending. The cause of
+the rest was not traced.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - cold start to +-5 ps, worst over N (us)
-     - 6.64 (N = 21)
-     - 6.73 (N = 28)
-     - 6.13 (N = 25)
-   * - TRIM at N = 20 to 28
-     - 7 to 8
-     - 9 to 15
-     - 8 to 9
-   * - lock_at_e2, e shift at LOCKED, return to FREQ_TRACK
-     - 2, no
-     - 2, no
-     - 2, no
-   * - loss_of_lock, step to LOCKED again (us)
-     - 6.01
-     - 7.70
-     - 5.67
-   * - dead_detector, end
-     - FAIL 4 at 38.2 us
-     - FAIL 4 at 35.1 us
-     - FAIL 4 at 36.8 us
-   * - dead_detector, hand-overs, returns, band searches
-     - 4, 2, 2
-     - 4, 2, 2
-     - 4, 2, 2
-   * - handover_16mhz, step to LOCKED (us)
-     - 5.46
-     - 5.12
-     - 6.02
-   * - gain_too_low and gain_too_high, c*
-     - 21.07, -3.00
-     - 20.78, -3.07
-     - 21.17, -3.04
-
-The dead detector now ends in FAIL 4 after four losses, against six before
-the counts were cleared only at LOCKED. The bench was run again at the three
-corners on commit 17e48b3, whose logic differs only in names, and every
-figure of every case came out the same (0 of 19 failed at each corner, 5.5,
-5.3 and 8.1 CPU-minutes at tt, ss and ff).
-
-The same bench with 0.30 fF on every local net at ff
-(`signoff sim signoff/luazi_clock.toml calibrate --corner ff -D wire=double`,
-commit 919de94, model with the logic) failed none of its 19 cases. The
-case cold_start_n26, which took 13.33 us in the doubled-load run of section
-8.3, took 9.67 us against the limit of 10, with one return from PHASE_LOCK
-(e from -1 at hand-over to -5, a genuine slip of the pull-in) in place of
-two. The margin is 0.33 us, and this run alone does not show the doubled
-load met.
+The loop bench with this start (commit 7668784, transistors) confirmed
+the scratch runs. `make lock` (`signoff sim signoff/luazi_clock.toml loop
+--corner tt -D ndiv=24`) exited 0 with every row met: tenfold charge
++0.50 fC, first cycle +0.48 fC, model_error_pct 12.47%, settled phase
+0.44 ps from the transistors'. The same bench at ss exited 0 with +0.96 fC,
+7.61% and 0.84 ps, and at ss for N = 20 exited 1 on
+lock_tenfold_correction alone, with -0.06 fC, 14.34% and 1.21 ps. These
+three took 13.2, 13.4 and 12.7 CPU-minutes on a machine that was then
+lightly loaded, against 25.2 and 25.3 minutes for the runs of section 6.13
+at tt and ss, when it was full.
 
 7. Logic around the model
 =========================
@@ -3582,6 +3680,49 @@ Both passed at every corner in the sign-off runs of section 7.9, as
 expected. Their figures are given in the table below (model with the
 logic).
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band and TRIM at N = 24 before the write
+     - 10, 7
+     - 13, 10
+     - 5, 8
+   * - 24 to 20: band and TRIM after
+     - 7, 7
+     - 11, 9
+     - 2, 8
+   * - 24 to 20: write to +-5 ps (us)
+     - 5.07
+     - 5.96
+     - 6.42
+   * - 24 to 20: write to LOCKED (us)
+     - 10.03
+     - 10.85
+     - 10.90
+   * - 24 to 25: band and TRIM after
+     - 10, 7
+     - 14, 12
+     - 6, 8
+   * - 24 to 25: write to +-5 ps (us)
+     - 5.46
+     - 5.69
+     - 4.59
+   * - 24 to 25: write to LOCKED (us)
+     - 10.39
+     - 10.66
+     - 9.57
+   * - settled VCTRL, 24 to 20 and 24 to 25 (V)
+     - 0.363, 0.353
+     - 0.355, 0.253
+     - 0.346, 0.335
+
+At tt the fresh calibration at N = 25 kept band 10 and TRIM 7, as before
+the write, but from counts taken at the new rate.
+
 7.9 Lock detection after a hand-over one count off
 --------------------------------------------------
 
@@ -3613,104 +3754,87 @@ The calibrate bench was then run at each corner with
 below is from the model with the logic, with block fits on transistors at
 that corner.
 
-   * - VCTRL (V)
-     - Transistors (GHz)
-     - Model, e8940f2 fit (GHz)
-     - Model, c9792c6 fit (GHz)
-   * - 0
-     - 5.672
-     - 4.837 (-14.7%)
-     - 5.677 (+0.1%)
-   * - 0.10
-     - 5.674
-     - 5.254 (-7.4%)
-     - 5.677 (+0.1%)
-   * - 0.15
-     - 5.686
-     - 5.462 (-3.9%)
-     - 5.677 (-0.1%)
-   * - 0.20
-     - 5.741
-     - 5.671 (-1.2%)
-     - 5.744 (+0.1%)
-   * - 0.30
-     - 6.069
-     - 6.086 (+0.3%)
-     - 6.058 (-0.2%)
-   * - 0.40
-     - 6.508
-     - 6.490 (-0.3%)
-     - 6.495 (-0.2%)
-   * - 0.50
-     - 6.858
-     - 6.885 (+0.4%)
-     - 6.846 (-0.2%)
-   * - 0.60
-     - 7.066
-     - 7.278 (+3.0%)
-     - 7.057 (-0.1%)
-   * - 0.735 (VDD)
-     - 7.222
-     - 7.809 (+8.1%)
-     - 7.215 (-0.1%)
+.. list-table::
+   :header-rows: 1
 
-Below about 0.15 V the starving device is off and the ring runs on its
-fixed footer alone, so the frequency holds within 0.24% down to 0 V (band 6
-at ff) and 0.34% down to 0.037 V (band 10 at tt). Above 0.50 V it still
-rises, by 5.3% from 0.50 V to VDD for band 6 at ff.
+   * - Run
+     - Commit
+     - Failed cases
+     - CPU (min)
+   * - ff, before the fix (lock_detect as in section 8.4)
+     - 6e86259
+     - 1 of 17 (lock_at_e2)
+     - 7.1
+   * - tt
+     - 80a6196
+     - 0 of 19
+     - 4.0
+   * - ss
+     - 9ab53dd
+     - 0 of 19
+     - 4.3
+   * - ff
+     - 817be10
+     - 0 of 19
+     - 7.2
 
-Fix: the shape band also runs at the pump's compliance ends (0.15 and
-0.50 V) and at VDD, and the curve is held at its end values beyond the
-measured points and never extended. Below 0.15 V the hold stands in for
-the measured saturation, to save a run a fit. The calibrate harness stops
-a case with an error naming the time, the state and the voltage once VCTRL
-leaves 0.15 to 0.50 V with the ring enabled, because the model's pump and
-detector were fitted inside that range. tests/test_model_tuning.py checks
-the hold against band 10's points at tt, and that band 10 there cannot
-reach 5.0 GHz.
+The runs at tt, ss and ff carry the same logic and cases, and their figures
+are given in the table below.
 
-The added points also move the curve between VL and VM, because the
-monotone cubic's slope at VL now follows the 0.15 V point. Kv at the lock
-points of the model bench's fit at tt was checked on the oscillator deck
-(transistors, 20 start-up cycles, runs 10 mV either side, outside
-signoff), as listed below.
+.. list-table::
+   :header-rows: 1
 
-   * - compared against
-     - lock run, whole deck, 112 cycles
-     - lock run, whole deck, 112 cycles
-     - settling run, 87 cycles
-   * - model_error_pct, judged (%)
-     - 12.38
-     - 7.74
-     - 8.00
-   * - model_error_max_pct, printed only (%)
-     - 4.94
-     - 1.94
-     - 2.90
-   * - settled phase, transistors (ps)
-     - -29.09
-     - -37.16
-     - -21.25
-   * - settled phase, model (ps)
-     - -28.65
-     - -36.32
-     - -21.95
-   * - settled phase, model less transistors (ps)
-     - 0.44
-     - 0.84
-     - -0.70
-   * - CPU of the bench (minutes)
-     - 25.2
-     - 25.3
-     - 28.0
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cold start to +-5 ps, worst over N (us)
+     - 6.64 (N = 21)
+     - 6.73 (N = 28)
+     - 6.13 (N = 25)
+   * - TRIM at N = 20 to 28
+     - 7 to 8
+     - 9 to 15
+     - 8 to 9
+   * - lock_at_e2, e shift at LOCKED, return to FREQ_TRACK
+     - 2, no
+     - 2, no
+     - 2, no
+   * - loss_of_lock, step to LOCKED again (us)
+     - 6.01
+     - 7.70
+     - 5.67
+   * - dead_detector, end
+     - FAIL 4 at 38.2 us
+     - FAIL 4 at 35.1 us
+     - FAIL 4 at 36.8 us
+   * - dead_detector, hand-overs, returns, band searches
+     - 4, 2, 2
+     - 4, 2, 2
+     - 4, 2, 2
+   * - handover_16mhz, step to LOCKED (us)
+     - 5.46
+     - 5.12
+     - 6.02
+   * - gain_too_low and gain_too_high, c*
+     - 21.07, -3.00
+     - 20.78, -3.07
+     - 21.17, -3.04
 
-The row is met at every corner on the first attempt, and the model settles
-within 1 ps of the transistors at each. At ff the reference is the
-settling run, as the specification allows where the whole-deck run is too
-long, so that figure holds the model to a deck whose ring and prescaler
-are behavioural. The whole-deck comparison at ff is the
-make target lock-ff-whole, which now prints the same figures against its
-1.0 us run and is recorded when run.
+The dead detector now ends in FAIL 4 after four losses, against six before
+the counts were cleared only at LOCKED. The bench was run again at the three
+corners on commit 17e48b3, whose logic differs only in names, and every
+figure of every case came out the same (0 of 19 failed at each corner, 5.5,
+5.3 and 8.1 CPU-minutes at tt, ss and ff).
+
+The same bench with 0.30 fF on every local net at ff
+(`signoff sim signoff/luazi_clock.toml calibrate --corner ff -D wire=double`,
+commit 919de94, model with the logic) failed none of its 19 cases. The
+case cold_start_n26, which took 13.33 us in the doubled-load run of section
+8.3, took 9.67 us against the limit of 10, with one return from PHASE_LOCK
+(e from -1 at hand-over to -5, a genuine slip of the pull-in) in place of
+two. The margin is 0.33 us, and this run alone does not show the doubled
+load met.
 
 7.10 Slips in the logic rules
 -----------------------------
@@ -3734,52 +3858,6 @@ stretch). A second pass of all 25 on commit 919de94 caught 24. The
 survivor is a tick given for a window that a restart discards
 (error_track), a rule not changed here. Its effect needs a restart in the
 last cycle of a window, which no test forces, so it stays uncovered.
-
-   * - Lock point at tt
-     - Transistors (GHz/V)
-     - Model, e8940f2 fit (GHz/V)
-     - Model, 4ea3cf3 fit (GHz/V)
-   * - N = 24, band 10, 0.297 V
-     - 4.40
-     - 4.08 (-7.4%)
-     - 4.63 (+5.1%)
-   * - N = 28, band 11, 0.393 V
-     - 4.56
-     - 4.62 (+1.2%)
-     - 4.72 (+3.4%)
-
-Both fits lie within the allocation of 10% for the curvature between the
-trim levels and the lock point in the architecture's loop-gain budget, on
-opposite sides at N = 24. The model bench (`signoff sim
-signoff/luazi_clock.toml model --corner tt`) gave bandwidths of 10.84 to
-11.16 MHz at e8940f2 and 11.31 to 12.68 MHz at 4ea3cf3, with N = 24 moving
-from 10.84 to 12.68 MHz and peaking from 0.76 to 0.74 dB. At ff (4ea3cf3) it
-gave 8.67 to 10.00 MHz and 1.12 dB, against 8.50 to 8.70 MHz and 1.14 dB in
-the CI run of 5ce426e. At ss (4ea3cf3) it gave 9.62 to 11.66 MHz and 0.66 dB
-against 8.71 to 10.94 MHz and 0.71 dB, and the row at ss with the ff
-passives 7.99 MHz against 7.59 MHz. Every row that the bench printed held.
-With --corner tt the ss row with the ff passives runs at tt, and there the
-jitter estimate's reference-path deck stopped with 'singular matrix' at both
-commits, so that crossing of tt with the ff passives has no figure. It lies
-outside CI and was not examined further.
-
-The higher Kv at the lock points also narrows the catch of the planted
-fault sampler_slope_capacitor, which doubles the slope network's capacitor
-and is caught on bandwidth_low. The model bench at ss on a copy with the
-patch applied (outside signoff's faults check, `signoff sim ... model
---corner ss`) gave a least bandwidth of 6.26 MHz at e8940f2 and 6.86 MHz at
-4ea3cf3 (N = 28, TRIM 15), so the fault is still caught, by 0.14 MHz
-against 0.74 MHz before. The fault was not run at tt or ff.
-
-The three runs took 39 s of the 221 s that the fit's oscillator runs
-took in the calibrate bench at ff with the doubled load at c9792c6 (wall
-time of its one process, from the files' times, 16 points). The bench
-printed 294 s of CPU for its fit and 74 s for its cases there, against
-333 s and 52 s at e8940f2 (13 points). The model bench at tt printed
-427 s of CPU at e8940f2 (11 points) and 463 s at 4ea3cf3 (14 points), and
-at 4ea3cf3 476 s at ff (16 points) and 262 s at ss (13 points). All these
-runs shared the machine with other jobs, so its load moves the totals by
-as much as the added runs do.
 
 8. Margins
 ==========
@@ -4011,7 +4089,7 @@ at once. Hand-over waits for e to stay within one count for HOLD_WINDOWS
 windows, and eight windows let up to 15.6 MHz through (sections 3.2 and
 7.6), above the detector's pull-in here. The band choice is right (band 6
 counts 101 at VM against 104, band 7 counts 108), and the model's band 6
-lies within 0.3% of the transistors from 0.25 to 0.50 V (section 5.15).
+lies within 0.3% of the transistors from 0.25 to 0.50 V (section 5.17).
 The doubled load only moved the lock point 2.7% up band 6's curve, where
 the steering's last charge happened to leave 12 MHz. At the nominal load
 the case took 5.59 us (section 6.11). Taking lock detection's e0 afresh
@@ -4049,7 +4127,7 @@ same scratch runs cold_start_n20 took 5.73 us with 8 and with 16 windows,
 and cold_start_n25 5.67 us with 16, so the longer stretch moved LOCKED
 but not the settled phase.
 
-The newer tuning fit of section 5.15 moves the case as well. On the
+The newer tuning fit of section 5.17 moves the case as well. On the
 c9792c6 fit at ff with the doubled load and with HOLD_WINDOWS at 8 (scratch
 runs as above), cold_start_n26 handed over once and took 7.45 us, and
 cold_start_n24 7.60 us. Band 6's curve near 0.40 V moved by under 0.1%
@@ -4149,64 +4227,3 @@ OpenROAD-flow-scripts on asap7) the worst PRE path at the slow corner is
 the upper half's increment, from high[0] to high[3], with 145.5 ps of setup
 slack. The core utilization had also been lowered from 40% to 30% for that
 run (helper logic datasheet, section 9.2).
-
-     - Offset (ps)
-     - First cycle's charge (fC)
-     - Charge over ten cycles (fC)
-     - Correction sign right
-   * - tt, N = 24, VREF from 0 V
-     - 4.33
-     - -0.85
-     - 0.34
-     - 1
-   * - tt, N = 24, VREF at its operating point
-     - 4.38
-     - 0.48
-     - 0.50
-     - 1
-   * - ss, N = 24, VREF from 0 V
-     - 4.65
-     - -1.92
-     - 0.21
-     - 1
-   * - ss, N = 24, VREF at its operating point
-     - 4.70
-     - 0.28
-     - 0.96
-     - 1
-   * - ff, N = 24, VREF from 0 V
-     - 5.31
-     - 0.25
-     - 3.75
-     - 1
-   * - ff, N = 24, VREF at its operating point
-     - 5.30
-     - 0.93
-     - 3.77
-     - 1
-   * - ss, N = 20, VREF from 0 V
-     - 4.40
-     - -1.88
-     - -0.62
-     - 0
-   * - ss, N = 20, VREF at its operating point
-     - 4.50
-     - 0.22
-     - -0.07
-     - 0
-
-Every first cycle now corrects, and the margins at N = 24 grow. At ss for
-N = 20 the ten cycles still sum to -0.07 fC, so lock_tenfold_correction
-stays missed there, and that case stays in signoff/pending. The cause of
-the rest was not traced.
-
-The loop bench with this start (commit 7668784, transistors) confirmed
-the scratch runs. `make lock` (`signoff sim signoff/luazi_clock.toml loop
---corner tt -D ndiv=24`) exited 0 with every row met: tenfold charge
-+0.50 fC, first cycle +0.48 fC, model_error_pct 12.47%, settled phase
-0.44 ps from the transistors'. The same bench at ss exited 0 with +0.96 fC,
-7.61% and 0.84 ps, and at ss for N = 20 exited 1 on
-lock_tenfold_correction alone, with -0.06 fC, 14.34% and 1.21 ps. These
-three took 13.2, 13.4 and 12.7 CPU-minutes on a machine that was then
-lightly loaded, against 25.2 and 25.3 minutes for the runs of section 6.13
-at tt and ss, when it was full.
