@@ -86,7 +86,7 @@ def bench_tuning(sweep, band, taps, ends=()):
         raise ValueError(f"band {band} was not run at the ladder's VM of {vm:.4f} V")
 
     # The model holds a curve at its measured ends and never extends it, so
-    # the curve must span the lock point: runs at the compliance ends and VDD.
+    # the curve must span the lock point.
     for v in ends:
         own[v] = sweep.frequency(band, v, bounds=(END_SPAN[1] * own[vm], END_SPAN[0] * own[vm]))
     kept = {vm: own[vm]}
@@ -103,9 +103,19 @@ def bench_tuning(sweep, band, taps, ends=()):
             "shape_band": str(band), "picks": {str(loop.NDIV): band}}
 
 
+def lock_ends(preset):
+    """Where the model's curve of the run's band is run besides the presets' points.
+
+    The compliance ends and VDD bound the curve, and two runs either side
+    of the C1 preset give its slope at the lock point, which the PCHIP
+    interpolation between VL and the compliance end would otherwise put
+    about a fifth low at tt."""
+    return (*model.COMPLIANCE_V, ngspice.corner_vdd(), preset.vctrl - presets.KV_SPAN, preset.vctrl + presets.KV_SPAN)
+
+
 def model_agreement(header, netlist, folder, sweep, taps, preset, errors):
     """The model fitted by this bench's block runs, stepped from the presets and the first phase error."""
-    fit = model.fit_corner(header, netlist, folder / "model", taps=taps, tuning=bench_tuning(sweep, preset.band, taps, ends=(*model.COMPLIANCE_V, ngspice.corner_vdd())),
+    fit = model.fit_corner(header, netlist, folder / "model", taps=taps, tuning=bench_tuning(sweep, preset.band, taps, ends=lock_ends(preset)),
                            ring=(preset.band, preset.vctrl))
     fit.save(folder / "fit.json")
     predicted = model.phase_trajectory(fit, loop.NDIV, preset.band, preset.trim, None, float(errors[0]), errors.size)

@@ -3337,6 +3337,35 @@ three took 13.2, 13.4 and 12.7 CPU-minutes on a machine that was then
 lightly loaded, against 25.2 and 25.3 minutes for the runs of section 6.13
 at tt and ss, when it was full.
 
+6.17 The loop bench's model curve after the hold at measured ends
+-----------------------------------------------------------------
+
+The clean-clone CI run of commit 54b99ee stopped the loop bench at tt with
+"band 10 does not reach 6 GHz between 0 V and VDD", after the lock run and
+the tenfold run had finished, so every loop row at tt had no value. The
+model now holds a tuning curve at its measured ends and never extends it
+(section 5.17), but the loop bench gives the model its own curve of the
+run's band from the preset search's oscillator runs, which at tt lie at
+0.305 V and above, while 6.0 GHz lies near 0.29 V on band 10. The held
+curve then never came down to 6.0 GHz. The model and calibrate benches were
+not touched, because their fits measure the shape band at the compliance
+ends and at VDD.
+
+Fix: the loop bench also runs its band at 0.15 V, 0.50 V and VDD before the
+fit, so that the curve spans the lock point at every corner. The loop bench
+at tt with that fix (`signoff sim signoff/luazi_clock.toml loop --corner
+tt`, commit e019406, transistors and model) then met every row but
+model_agreement, 20.90% against 20, with the settled phases 0.22 ps apart
+and the model slower than the transistors over the first 20 cycles. Its Kv
+at the lock point (0.297 V) was 3.67 GHz/V against 4.60 GHz/V measured at
+VM, because the PCHIP curve between 0.15 and 0.305 V follows the ring's
+saturation below VL. Two more runs, 20 mV either side of the C1 preset
+(0.2774 and 0.3174 V, transistors), put into that run's saved fit gave Kv
+4.65 GHz/V there and 16.0% on the row's figure (5.3% largest difference),
+from the same transistor trajectory (scratch replay of the model, no new
+lock run). The bench now runs those two points as well, five
+frequency-only runs in all.
+
 7. Logic around the model
 =========================
 

@@ -9,6 +9,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import types
+
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -748,6 +750,15 @@ def test_bench_tuning_runs_its_band_at_the_ends():
     # the lock point below VM now lies inside the measured curve
     assert curve[0.15] == pytest.approx(6e9 - 4e9 * 0.19)
     assert min(curve.values()) < 6.0e9 - 1e8 < max(curve.values())
+
+
+def test_lock_ends_bound_the_curve_and_straddle_the_preset(monkeypatch):
+    bench = loop_bench()
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    preset = types.SimpleNamespace(vctrl=0.2974)
+    ends = bench.lock_ends(preset)
+    assert ends[:3] == (0.15, 0.50, 0.665)
+    assert ends[3] == pytest.approx(0.2774) and ends[4] == pytest.approx(0.3174)
 
 
 def test_bench_tuning_top_band_takes_the_one_below():
