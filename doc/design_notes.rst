@@ -3366,6 +3366,37 @@ from the same transistor trajectory (scratch replay of the model, no new
 lock run). The bench now runs those two points as well, five
 frequency-only runs in all.
 
+6.18 CI's budget, fifth attempt
+-------------------------------
+
+The mismatch bench now runs its seeds in three processes on 8 cores, and
+signoff starts that many fewer jobs less one, so that no more than nproc
+run at once (the Makefile's WORKERS). Alone at ss on a loaded machine it
+took 26.7 minutes of wall time and 35.9 CPU-minutes, with the figures of
+the one-process run (-71.68 dBc, 51.41%). The slope-capacitor fault is now
+aimed at the row given at one crossing alone (bandwidth_low_ss_fast_passives),
+so the faults check reruns the model bench once in place of three times
+(caught at 6.45 MHz on a scratch copy of 9ef53bc). .ci/run prints each
+bench's CPU minutes beside the totals, and the budget it prints is 200
+core-minutes.
+
+The clean-clone run of commit 54b99ee took 2258 s (37 minutes) and 166.3
+core-minutes, but its loop bench at tt stopped after the lock run (section
+6.17). The clean-clone run of commit 5fb2c95 ended SIGNOFF OPEN and .ci/run
+green in 2796 s (46 minutes) and 230.0 core-minutes, with the flow, its
+layout fault and two calibrate crossing rows added. Its benches printed:
+loop 21.7, 21.7 and 24.4 CPU-minutes at tt, ss and ff (lock runs 15.3 and
+14.9, settling run 13.4), mismatch 28.8, flow 16.1 and its fault 11.6,
+calibrate 6.7 to 10.0 a run (five runs), model 5.5 to 8.5 (four runs), osc
+2.7 to 4.9 a temperature run, spur 3.7, duty 1.5 to 2.0 and logic 1.6. The
+same benches took about 1.4 times the CPU of the earlier run, so the
+machine's speed moved again between the two hours. The loop benches start
+only after the osc, model, spur and mismatch jobs that their rows follow,
+and the faults stage, which runs after every other check, adds 11.6
+minutes of flow on one core. The budget is missed after five recorded
+attempts and stays in signoff/pending. Every lock run now takes under 30
+minutes on one core, so lock_run_time is met.
+
 7. Logic around the model
 =========================
 

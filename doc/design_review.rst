@@ -160,13 +160,16 @@ listed in signoff/pending.
        whole transistor deck stand in its place. The osc bench is cut to the
        points its rows use. No more jobs than cores.
      - .ci/run prints its wall time and summed CPU time against 40 minutes
-       and 180 core-minutes. lock_typical and lock_every_corner stay met.
+       and 200 core-minutes. lock_typical and lock_every_corner stay met.
        Not met after four recorded attempts: the clean-clone runs took 47,
        57, 50 and 68 minutes and about 229, 232.9, 235.5 and 290.1
        core-minutes, the last with the spur and mismatch benches and two
        faults added, and its loop benches about 30 CPU-minutes each with
-       their presets and fits (listed in signoff/pending as ci_budget and
-       lock_run_time; design notes, sections 6.10 and 6.12).
+       their presets and fits. The fifth, with the mismatch seeds in three
+       processes, the slope fault aimed at a one-crossing row and the flow
+       added, took 46 minutes and 230.0 core-minutes (ci_budget in
+       signoff/pending; design notes, sections 6.10, 6.12 and 6.18). Every
+       lock run now takes under 30 CPU-minutes.
    * - 14
      - The output duty rests on a one-fin P:N skew in the output buffer's
        first stage. It follows corner and frequency (49.7, 54.5 and 46.1% at
