@@ -117,27 +117,30 @@ largest difference is printed beside it as model_error_max_pct. The model
 is fitted by the loop bench's own block runs, with the detector swept on
 the ring's own isolation inverter in the run's band, and is compared with
 the lock run at tt and ss and with the settling run at ff. `make
-lock-ff-whole` compares it with the 1.0 µs whole-deck run at ff, and was not
-run on the present circuits.
+lock-ff-whole` compares it with the 1.0 µs whole-deck run at ff: on commit
+b5d91b0 that run locked to 0.0042 ps about its settled value from a 30.4 ps
+start, and the model's rms difference was 3.56% (settled phase 0.07 ps
+apart, 39.5 CPU-minutes).
 
 The loop bench takes N (`make lock N=28`, 24 by default), and `make
-lock-range` runs it at N = 20 and 28 at tt and ss. Its four runs (commits
-0bafba3 and 6d6ce37, whole transistor deck, circuits before the pump change
-of f14ed25, not rerun since) all locked, as the table below gives (design
-notes, section 6.15). The tenfold run at ss for N = 20 put charge of the
-wrong sign on the filter, so lock_tenfold_correction reads 0 there, and it
-is listed in signoff/pending.
+lock-range` runs it at N = 20 and 28 at tt and ss. Its four runs on commit
+b9fce91 (circuits of b5d91b0, whole transistor deck, 14.9 to 16.7
+CPU-minutes each) all locked, as the table below gives. The tenfold run at
+ss for N = 20 again put charge of the wrong sign on the filter over its ten
+cycles (−0.12 fC, the first cycle +0.19 fC), so lock_tenfold_correction
+reads 0 there, and it stays in signoff/pending (design notes, sections 6.15
+and 6.16).
 
 | figure | tt, N = 20 | tt, N = 28 | ss, N = 20 | ss, N = 28 |
 |---|---|---|---|---|
-| band, TRIM | 7, 7 | 12, 8 | 11, 9 | 15, 15 |
-| phase error, last 50 cycles (ps) | 0.600 ✓ | 0.466 ✓ | 0.798 ✓ | 0.989 ✓ |
-| start error (ps) | 39.4 ✓ | 37.7 ✓ | 48.7 ✓ | 44.6 ✓ |
+| band, TRIM | 7, 4 | 12, 5 | 11, 6 | 15, 11 |
+| phase error, last 50 cycles (ps) | 0.764 ✓ | 0.644 ✓ | 0.812 ✓ | 0.897 ✓ |
+| start error (ps) | 39.2 ✓ | 37.6 ✓ | 48.3 ✓ | 44.1 ✓ |
 | cycle error | 0 ✓ | 0 ✓ | 0 ✓ | 0 ✓ |
-| power in lock (mW) | 0.957 | 0.966 | 0.688 | 0.691 |
-| duty at the stub's end (%) | 50.12 ✓ | 50.37 ✓ | 50.64 ✓ | 51.09 ✓ |
-| model less transistors, settled phase (ps) | 0.11 | 0.28 | 1.21 | 0.21 |
-| model_error_pct (%) | 2.91 ✓ | 11.60 ✓ | 14.34 ✓ | 8.93 ✓ |
+| power in lock (mW) | 0.961 | 0.970 | 0.692 | 0.695 |
+| duty at the stub's end (%) | 50.12 ✓ | 50.37 ✓ | 50.64 ✓ | 51.08 ✓ |
+| model less transistors, settled phase (ps) | 0.02 | 0.20 | 1.53 | 0.37 |
+| model_error_pct (%) | 5.21 ✓ | 6.22 ✓ | 19.85 ✓ | 8.13 ✓ |
 | tenfold correction sign right | 1 ✓ | 1 ✓ | 0 ✗ | 1 ✓ |
 
 Random jitter is an estimate from impulse-sensitivity kicks on the ring and
@@ -151,32 +154,36 @@ its fin count (design notes, sections 8.1 and 8.2).
 
 The bandwidth rows give the least and greatest closed-loop bandwidth over
 N = 20, 24 and 28 after trim at each corner (model). The aim is 8.5 to
-11.5 MHz, ±15% of tt's. At the four crossings of the specification's ranges
-the model bench gave the figures below on commit f14ed25, before the
-ring-driven detector sweep and the model's held tuning ends were merged
-(design notes, section 2.13); of those, only ss with the ff passives has
-been rerun on the present circuits (commit 9ef53bc: 9.46 to 10.25 MHz,
-1.06 dB).
+11.5 MHz, ±15% of tt's. `make crossings` on commit b5d91b0 gave the figures
+below at the four crossings of the specification's ranges and at tt with
+either end of the passives (model bench).
 
-| crossing (model bench, commit f14ed25) | bandwidth (MHz) | peaking (dB) |
-|---|---|---|
-| ss at 0 °C | 8.02 to 9.47, under the aim at N = 24 and 28 | 0.74 ✓ |
-| ff at 100 °C and 0.665 V | 10.25 to 10.44 ✓ | 1.01 ✓ |
-| ss with R −20% and C −10% | 9.89 to 10.90 ✓ | 1.03 ✓ |
-| ff with R +20% and C +10% | 8.92 to 9.04 ✓ | 0.70 ✓ |
+| crossing (model bench, commit b5d91b0) | bandwidth (MHz) | peaking (dB) | charge slope × R (mV) |
+|---|---|---|---|
+| ss at 0 °C | 8.43 to 9.57, under the aim at its least | 0.72 ✓ | 280.0 ✓ |
+| ff at 100 °C and 0.665 V | 9.76 to 9.98 ✓ | 1.04 ✓ | 305.3 ✓ |
+| ss with R −20% and C −10% | 9.46 to 10.25 ✓ | 1.06 ✓ | 308.5 ✓ |
+| ff with R +20% and C +10% | 9.12 to 10.35 ✓ | 0.69 ✓ | 274.8 ✓ |
+| tt with R −20% and C −10% | 9.26 to 10.15 ✓ | 1.07 ✓ | 299.3 ✓ |
+| tt with R +20% and C +10% | 9.56 to 10.42 ✓ | 0.67 ✓ | 289.6 ✓ |
 
-Every crossing meets the specification's 7 to 14 MHz and 1.5 dB. Only ss at
-0 °C falls under the aim of 8.5 MHz, at N = 24 and 28 (8.46 and 8.02 MHz),
-and its cause is not traced.
+Every crossing meets the specification's 7 to 14 MHz and 1.5 dB, and the
+charge slope × R lies within its window of 273.3 to 320.7 mV at every one.
+Only ss at 0 °C falls under the aim of 8.5 MHz (8.43 MHz), and its cause is
+not traced. The target exits with status 2 because the rms jitter rows,
+given at tt only, print no figure at the ss and ff crossings; no row with a
+figure was missed.
 
 doc/wire_loads.rst gives the margin of every row at the nominal and the
-doubled wire load (0.30 fF on every local net) and at the four crossings of
-the specification's ranges. Its doubled-load figures come from runs made
-before the pump and pulse-timer change of f14ed25 and the ring-driven
-detector sweep of 9e0b562, and the doubled load has not been run on the
-present circuits. On the circuits before f14ed25 the calibrate bench met
-every case at the doubled load at every corner once the helper hands over
-after 16 steady windows (design notes, section 8.6).
+doubled wire load (0.30 fF on every local net) and at the crossings. The
+calibrate and model benches were rerun at the doubled load on commit b5d91b0
+at tt, ss and ff: calibration failed 0 of 19 cases at every corner, the
+worst cold start was 6.75 µs, and the bandwidth stayed within 8.39 to
+11.23 MHz. Two of the project's own rows missed at the doubled load: the
+charge slope × R fell to 270.98 mV at tt and 272.49 mV at ff (window 273.3
+to 320.7), and the PULSE timer margin to 239.6 ps at ss (at least 250). Both
+are listed in signoff/pending. The loop, spur, mismatch, duty and osc
+figures of the doubled load come from older runs that the document names.
 
 The plots in doc/ are redrawn by `make doc-plots`, and each caption names
 the bench, corner, N and commit of its run: doc/tuning_tt.png (osc_curves
@@ -212,18 +219,17 @@ make test     # unit tests, then signoff run signoff/luazi_clock.toml
 ```
 
 `make` runs the loop bench and the osc_curves bench at tt side by side and
-draws their plots under build/plots. On this machine the loop bench took
-about 23 minutes and 22 CPU-minutes at tt (its lock run 16 of them) and
-osc_curves 6.4 CPU-minutes, so `make` takes about 25 minutes on two cores.
-Those two runs were made at commits e019406 and e267a58; `make` as a whole
-was not run again in a clean clone on the final commit.
+draws their plots under build/plots. In a clean clone of commit b5d91b0
+with an empty HOME, `make` ended with status 0 after 16.6 minutes and 19.6
+CPU-minutes on this machine (loop bench 15.4 CPU-minutes, osc_curves 4.1),
+and left every committed file as it was.
 `make test` is CI's own command: the unit tests take about 10 s and the
 sign-off the rest of the 46 minutes of section 3 on eight cores.
 `make lock N=28` runs the loop bench alone at another N, `make lock-range`
-runs it at N = 20 and 28 at tt and ss (about 20 CPU-minutes a run), `make
-crossings` runs the osc, duty and model benches at the crossings, `make
-wire-double` repeats the sign-off with the doubled wire load, `make
-lock-ff-whole` runs the 1.0 µs whole-deck lock at ff (about 70
+runs it at N = 20 and 28 at tt and ss (about 16 CPU-minutes a run), `make
+crossings` runs the osc, duty and model benches at the crossings (about 60
+CPU-minutes), `make wire-double` repeats the sign-off with the doubled wire load, `make
+lock-ff-whole` runs the 1.0 µs whole-deck lock at ff (about 40
 CPU-minutes), `make flow` runs the logic's flow (about 13 CPU-minutes), and
 `make doc-plots` redraws the committed plots from new runs.
 
