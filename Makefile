@@ -17,7 +17,7 @@ WORKERS      ?= $(shell w=$$(( $(JOBS) * 3 / 8 )); [ $$w -ge 1 ] || w=1; echo $$
 SIGNOFF_JOBS := $(shell echo $$(( $(JOBS) - $(WORKERS) + 1 )))
 export LUAZI_WORKERS := $(WORKERS)
 
-.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch test pytest signoff logic lint flow layout-plot wire-double crossings lock-ff-whole lock-range dev-loop dev-swap clean
+.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch test pytest signoff logic lint flow layout-plot wire-double crossings lock-ff-whole lock-range clean
 
 # ---------------------------------------------------------------- main job
 # The lock run and the tuning curves at tt, drawn under build/plots. The
@@ -141,15 +141,6 @@ lock-range:
 	        --out build/signoff/lock_$${corner}_n$$n || status=1; \
 	done; done; \
 	exit $$status
-
-dev-loop:
-	mkdir -p build/dev_loop
-	printf 'set num_threads=1\n' > build/dev_loop/.spiceinit
-	cd build/dev_loop && ngspice -b ../../benches/dev_loop.sp > dev_loop.log
-
-dev-swap: lock
-	$(PYTHON) benches/dev_swap.py characterise
-	$(PYTHON) benches/dev_swap.py sequence
 
 clean:
 	rm -rf build

@@ -9,10 +9,10 @@ luazi-clock design notes
 1. Loop
 =======
 
-The loop numbers were first settled on the behavioural deck
-benches/dev_loop.sp (ideal blocks, development only, never a sign-off
-figure). It was run by hand with S = 15 mV/ps, Kv = 2.8 GHz/V, gm = 6.6 uS,
-tau/T = 0.47 and the filter of the architecture.
+The loop numbers were first settled by hand on a behavioural deck of ideal
+blocks (commit 1ba470c, development only, never a sign-off figure, removed
+since), with S = 15 mV/ps, Kv = 2.8 GHz/V, gm = 6.6 uS, tau/T = 0.47 and the
+filter of the architecture.
 
 1.1 A 5 mV preset slips cycles
 ------------------------------
@@ -126,9 +126,9 @@ at ff stays at 2 ps.
 ---------------
 
 After the behavioural loop settled the numbers, the blocks were moved to
-transistors one group at a time in benches/dev_swap.py (development deck, tt,
-band 10, TRIM 1, 400 ns at a 3 ps step, C1 preset within 1 MHz of 6.0 GHz,
-start 40 ps off). Stand-ins take their values from the transistor blocks: VBN
+transistors one group at a time in a development deck of commit 6fcdd47
+(removed since, tt, band 10, TRIM 1, 400 ns at a 3 ps step, C1 preset within
+1 MHz of 6.0 GHz, start 40 ps off). Stand-ins take their values from the transistor blocks: VBN
 0.339 V, VBP 0.356 V, gm 4.16 uS at TRIM 1, Kv 4.43 GHz/V and a 71 mV/ps edge
 at OSC_S. The table below gives each run's outcome. Step g is the whole
 transistor loop, which the loop bench runs for 1.0 us.
@@ -505,17 +505,20 @@ SCK is kept at every corner.
 
 The gain trim divides Delta by the count at VM, so (8 + TRIM) Kv/f0 is held
 at G/(VH - VM). The ladder step VH - VM and S both follow VDD, so the supply
-cancels in the trimmed product. RDEG is 98 kOhm and GAIN_TARGET is 61 (G = 0.953), which put tt at
-TRIM 7 (c* = 7.43) and 9.8 MHz at N = 24. The pair's own 2/gm (about
+cancels in the trimmed product. RDEG was 98 kOhm and GAIN_TARGET 61
+(G = 0.953), which put tt at TRIM 7 (c* = 7.43) and 9.8 MHz at N = 24. RT
+has since gone to 75 kOhm, RDEG to 144 kOhm and GAIN_TARGET to 50 (sections
+2.12 to 2.14). The pair's own 2/gm (about
 85 kOhm) is close to RDEG, and gm_u R still holds because the pair runs in
 weak inversion on the beta multiplier's current, which tracks 1/R. At tt the pump's gm stays above
 half its peak over 266 mV of VS, which is plus or minus 15 ps of timing error
 at the measured slope. The trim rule in Python is luazi/trim.py, with a Delta
 floor of 16 counts.
 
-The figures below come from benches/dev_pulse.py, a development deck that
-prints no sign-off figure (transistors, whole PLL open loop with the pump
-disabled and C1 preset, REF from a kit inverter fed by a 30 ps edge source,
+The figures below come from the pulse deck, a development deck of commit
+4fe3ce5 that printed no sign-off figure and was removed once the model bench
+printed S x tau and the timer margin at every corner (transistors, whole PLL
+open loop with the pump disabled and C1 preset, REF from a kit inverter fed by a 30 ps edge source,
 3 ps step and 2 ps with the FF models). S is the slope of VS through the
 pump's DC balance level during the track phase, which is where the locked
 loop holds the sample. The crossings are the SS models with R -20% and
@@ -593,9 +596,9 @@ ladder's switches.
 The counts, codes and bandwidths below are a continuous-time calculation of
 the loop from transistor figures: S, tau and gm at the code from the pulse
 deck, R, C1 and C2 scaled to the corner, and Kv/f0 from runs of the osc deck
-at the lock point (dev_pulse.py gain, 9.6 minutes of CPU at tt and 5.2 at ss
-over fewer bands). The counts
-are those of the ladder's own taps, and the bandwidth is the -3 dB point of
+at the lock point (the pulse deck's gain command, 9.6 minutes of CPU at tt
+and 5.2 at ss over fewer bands). The counts are those of the ladder's own
+taps, and the bandwidth is the -3 dB point of
 L/(1 + L).
 
 .. list-table::
@@ -698,24 +701,25 @@ Four failures were met on the way.
   PULSE ends when CT reads 0.362 V where the replica's static trip is
   0.348 V. RT was cut to 86 kOhm. The lag scales with the ramp time, so it
   follows R C as the rest of the width does.
-- The slope first read at the pump's VREF node came out low. The deck starts
+- The slope first read at the pump's VREF node came out low. The deck started
   from uic and VREF settles through 50 kOhm and 50 fF, so it was still 25 mV
-  low during the run. The level is now the pump's DC balance point at the
-  trim code, which the same deck finds in its gm sweep.
-- The slope at tt is 8.9 mV/ps, not the 15 mV/ps read earlier from the
-  settled offsets, and Kv/f0 at the lock point is 0.74 /V. A first choice
+  low during the run. The level was then taken at the pump's DC balance
+  point at the trim code, which the same deck found in its gm sweep.
+- The slope at tt was 8.9 mV/ps, not the 15 mV/ps read earlier from the
+  settled offsets, and Kv/f0 at the lock point was 0.74 /V. A first choice
   of RDEG 58 kOhm and GAIN_TARGET 53 was made with Kv/f0 and the counts
   taken from the osc bench's tuning table by a quadratic through its three
   points per band. That fit gave Kv/f0 0.54 /V and Delta 42 counts at tt,
   where runs at the lock point and at VH give 0.74 /V and 49 counts, so the
-  loop bench set TRIM 5 and the loop would have run near 11.5 MHz. The deck
-  now measures the counts at the ladder's own taps and Kv/f0 at the lock
-  point (its gain command), and the loop bench counts at the taps as the
-  gain trim does.
+  loop bench set TRIM 5 and the loop would have run near 11.5 MHz. The
+  pulse deck then measured the counts at the ladder's own taps and Kv/f0 at
+  the lock point (its gain command), and the loop bench counts at the taps
+  as the gain trim does.
 - The gm sweep at tt stopped on singular-matrix warnings at the idle helper
-  switches and the steering gate drivers. C1TOP now shares the VCTRL source,
-  and the remaining warnings, which dynamic gmin stepping clears, are
-  accepted only when every sweep completes and no other fault is logged.
+  switches and the steering gate drivers. C1TOP then shared the VCTRL
+  source, and the remaining warnings, which dynamic gmin stepping clears,
+  were accepted only when every sweep completed and no other fault was
+  logged.
 
 2.11 Loop gain from the model's own fit
 ---------------------------------------
