@@ -506,14 +506,14 @@ SCK is kept at every corner.
 The gain trim divides Delta by the count at VM, so (8 + TRIM) Kv/f0 is held
 at G/(VH - VM). The ladder step VH - VM and S both follow VDD, so the supply
 cancels in the trimmed product. RDEG was 98 kOhm and GAIN_TARGET 61
-(G = 0.953), which put tt at TRIM 7 (c* = 7.43) and 9.8 MHz at N = 24. RT
-has since gone to 75 kOhm, RDEG to 144 kOhm and GAIN_TARGET to 50 (sections
-2.12 to 2.14). The pair's own 2/gm (about
-85 kOhm) is close to RDEG, and gm_u R still holds because the pair runs in
-weak inversion on the beta multiplier's current, which tracks 1/R. At tt the pump's gm stays above
-half its peak over 266 mV of VS, which is plus or minus 15 ps of timing error
-at the measured slope. The trim rule in Python is luazi/trim.py, with a Delta
-floor of 16 counts.
+(G = 0.953), which put tt at TRIM 7 (c* = 7.43) and 9.8 MHz at N = 24. The
+pair's own 2/gm (about 85 kOhm) was close to RDEG, and gm_u R still holds
+because the pair runs in weak inversion on the beta multiplier's current,
+which tracks 1/R. At tt the pump's gm stayed above half its peak over 266 mV
+of VS, which is plus or minus 15 ps of timing error at the measured slope.
+The trim rule in Python is luazi/trim.py, with a Delta floor of 16 counts.
+RT has since gone to 75 kOhm, RDEG to 144 kOhm and GAIN_TARGET to 50
+(sections 2.12 to 2.14).
 
 The figures below come from the pulse deck, a development deck of commit
 4fe3ce5 that printed no sign-off figure and was removed once the model bench
