@@ -70,16 +70,23 @@ iterations a time point, almost all of it in the BSIM-CMG model's load. The
 1.0 us lock run takes about 45 to 55 minutes at tt and ss, and well over an
 hour at ff, where it needs a 2 ps step (section 1.5).
 
-Fix: none yet. The benches run in parallel in CI, which takes about 80 to
-100 minutes on 8 cores against the aim of 30. The first CI run stopped the ff
-lock run at the bench's 60-minute limit, and the second at the runner's own
-60-minute time-out. The lock run's time-out is now 100 minutes and the
-bench's 110. In a `signoff sim signoff/luazi_clock.toml loop --corner ff` run
-here, with a clean-clone CI run and short decks sharing the cores, the ff lock
-run at 2 ps took 99 minutes of its 100: 511,955 time points at about 11.6 ms
-each, against about 9.7 ms at tt. Every point sits at the maximum step, so
-the run's length is set by the step and the device count, and the ff run
-stays close to its time-out while the step is 2 ps.
+The benches ran in parallel in CI, which took about 80 to 100 minutes on 8
+cores against the aim of 30. The first CI run stopped the ff lock run at the
+bench's 60-minute limit, and the second at the runner's own 60-minute
+time-out. The lock run's time-out was then raised to 100 minutes and the
+bench's to 110. In a `signoff sim signoff/luazi_clock.toml loop --corner ff`
+run here, with a clean-clone CI run and short decks sharing the cores, the ff
+lock run at 2 ps took 99 minutes of its 100: 511,955 time points at about
+11.6 ms each, against about 9.7 ms at tt.
+
+Cause: every point sits at the maximum step, so the run's length is set by
+the step and the device count, and the kit's flip-flop loads add devices to
+every point.
+
+Fix: the lock run was cut from 1.0 us to 450 ns, the flip-flop clock loads
+gave way to the root buffer, and ff runs a settling run and a tenfold run in
+place of the lock run (sections 6.1, 6.3, 6.6 and 6.7). Every lock run now
+takes under 30 minutes on one core (section 6.18).
 
 1.5 Step failures with the FF models
 ------------------------------------
@@ -237,16 +244,18 @@ sees a negative Vgs and leaks about 0.1 nA.
 2.4 Open block items
 --------------------
 
-These were measured on the block benches (transistors) and are not yet
-mended:
+These were measured on the block benches (transistors) and are not
+mended in the circuit. The model's block fits measure both (section 5.1),
+so the calibrate cases run with them.
 
-- TRIM codes compress at the top, giving a range of 2.55 against 2.875. The
-  gain trim measures the result, so the loop tolerates it.
 - The hold ladder settles C1 with a time constant of about 115 ns at ss
   against 80 ns, because of three series transmission gates and the ladder's
   own resistance.
 - FUP falls to 41 uA at ss with C1TOP at 0.50 V, because the rvt source runs
   out of headroom.
+
+The TRIM codes also compressed at the top, giving a range of 2.55 against
+2.875. Section 2.12 gives the cause and the fix.
 
 2.5 Reference path
 ------------------
@@ -321,13 +330,12 @@ periods after it.
 
 The ring's taps run high for 43% of a cycle, because VCTRL starves only the
 pull-down, and CLKOUT came out at 42.7% at tt. The output buffer's first
-stage is now 1:4 (P:N), which trips low and rises slowly. In lock (loop
-bench, CI's sign-off runs at tt and ss, and the ff run of section 1.7) CLKOUT
-is at 49.7% at tt, 54.5% at ss and 46.1% at ff. The fix follows the P:N
-ratio of the corner, so ss and ff sit within 0.5 and 1.1 points of the
-specification's 45 to 55% and the duty stays open as a margin item: a
-correction loop on the buffer, or a ring that starves both edges, would hold
-it to the middle.
+stage was then made 1:4 (P:N), which trips low and rises slowly. In lock
+(loop bench, CI's sign-off runs at tt and ss, and the ff run of section 1.7)
+CLKOUT was at 49.7% at tt, 54.5% at ss and 46.1% at ff. That fix follows
+the P:N ratio of the corner, so ss and ff sat within 0.5 and 1.1 points of the
+specification's 45 to 55%. The correction loop of section 2.9 replaced it
+and holds the duty near the middle.
 
 2.8 Kit cells in scratch benches
 --------------------------------
@@ -458,8 +466,8 @@ transistors) N1 rises in 44 ps and falls in 23 ps (10 to 90%), against 25
 and 6 ps with the 1:4 stage, and the buffer draws 191 uA against 159 uA. The buffer's own noise has not been estimated. In lock at
 6.0 GHz (`signoff sim signoff/luazi_clock.toml loop --corner tt`, transistors)
 CLKOUT is at 50.26% against 49.7% with the 1:4 stage, and the PLL draws
-0.952 mW against 0.93 mW. The lock runs at ss and ff were not run with this
-buffer.
+0.952 mW against 0.93 mW. The lock runs at ss and ff with this buffer came
+later (section 6.6).
 
 Failures met on the way, each from scratch runs of the same deck
 (transistors):
@@ -735,8 +743,9 @@ tt,ss,ff`, block fits on transistors). The spread over corners and N was only
 
 RDEG at 55 kOhm raised the charge slope at ff by 13% alone, because 2/gm_pair
 of the weak-inversion pair is most of the degeneration, and the pump's DC deck
-of the model bench then stopped on a singular matrix at tt and ss. The value
-was returned to 98 kOhm. The pump's diodes went from 16 to 11 fins instead, so
+of the model bench then stopped on a singular matrix at tt and ss (section
+2.13 gives what was found of that warning). The value was returned to
+98 kOhm. The pump's diodes went from 16 to 11 fins instead, so
 the output slices copy the pair at 16/11 and the loop gain rises by 1.45 with
 the bias and the trim codes unchanged. The same bench then gave the figures
 below (model, block fits on transistors).
@@ -1172,7 +1181,8 @@ steering_settles_without_detector (logic bench). One cycle of FUP moves the ring
 by about 10.8 MHz (2.4 mV at 4.5 GHz/V), so steering cannot settle finer than
 about 5 MHz. The detector's pull-in range must therefore be checked against
 15.6 MHz on the model, or HOLD_WINDOWS raised to 16 (7.8 MHz, 1 us more of
-cold start).
+cold start). The calibrate cases met this residual twice (sections 7.6 and
+8.6), and HOLD_WINDOWS is now 16 (section 8.6).
 
 3.3 Cold start over its design budget with a weak helper
 --------------------------------------------------------
@@ -1188,8 +1198,9 @@ release). Tracking took the other 732 cycles, because the frequency step and
 each steering charge fall short by the helper's 32%, so a second and third
 steering charge are needed before the 8 steady windows. The test holds
 hand-over to 2250 cycles, which leaves the 1 us of pull-in inside the
-specification's 10 us. The cold_start row is judged by the calibrate bench
-on the model, which is not built.
+specification's 10 us. No step was shortened for it, because the whole cold
+start stays inside that limit. The cold_start row is judged by the calibrate
+bench on the model (section 7), and section 8.6 gives its latest figures.
 
 4. Random jitter
 ================
@@ -1265,12 +1276,12 @@ S gm (tau/T) Z(s) (Kv/f0)/s exp(-sT/2), written once in
 -----------------
 
 The table gives the estimate at tt from the development jitter bench
-(`signoff sim signoff/luazi_clock.toml jitter --corner tt`, transistors of
-the schematic, with the nominal loop figures S = 15 mV/ps, gm = 6.6 uS,
-tau = 1.4 ns, R = 2 kOhm, C1 = 100 pF, C2 = 2 pF, Kv = 4.6 GHz/V). The ring
-ran at band 10 and VCTRL 0.298 V, at 6.008 GHz. Every figure is an estimate
-from simulated sensitivities and .noise with BSIM-CMG's default noise
-parameters.
+(`signoff sim signoff/luazi_clock.toml jitter --corner tt` at commit
+980b7fa, transistors of the schematic, with the nominal loop figures
+S = 15 mV/ps, gm = 6.6 uS, tau = 1.4 ns, R = 2 kOhm, C1 = 100 pF, C2 = 2 pF,
+Kv = 4.6 GHz/V). The ring ran at band 10 and VCTRL 0.298 V, at 6.008 GHz.
+Every figure is an estimate from simulated sensitivities and .noise with
+BSIM-CMG's default noise parameters.
 
 .. list-table::
    :header-rows: 1
@@ -1306,9 +1317,6 @@ reference path gives 0.19 ps rms an edge, the largest part in the SCK
 predriver. The bench took 203 and 229 s of CPU on one core, ngspice
 included, in two runs that gave the same figures.
 
-doc/phase_noise_tt.png, made by scripts/plot_phase_noise.py from the CSV
-of the same run, shows each source at the output.
-
 4.3 Kick charge and symmetry
 ----------------------------
 
@@ -1336,24 +1344,23 @@ the estimate. The noise sources of taps 2 and 3 were not run.
 ----------------
 
 - .noise wrote no per-device vectors, and wrdata stopped with 'no such
-  vector'. ngspice keeps each device's contribution only when the analysis
-  is given a summary interval, so the frozen ring's .noise ends in 1.
+  vector'. ngspice keeps each device's contribution only when the analysis is
+  given a summary interval, so the frozen ring's .noise ends in 1.
 - The frozen ring's operating point went through gmin stepping, which met a
   singular matrix at the bank switches' inner nodes before the transient op
   converged. The run helper reads that warning as a failure, so the frozen
-  ring deck and the pump and sampler decks skip gmin stepping
-  (gminsteps=0).
+  ring deck and the pump and sampler decks skip gmin stepping (gminsteps=0).
 - Under the sign-off tool's start-up file, the reference path's operating
   point failed for biases some 10 uV away from ones that had converged, with
-  the sampler's shorted dummy singular. The transient now starts from uic and
-  uses the second reference edge, and the frozen stage decks leave out the
-  loads, which change no noise current into a held node.
+  the sampler's shorted dummy singular (section 1.3). The transient now starts
+  from uic and uses the second reference edge, and the frozen stage decks
+  leave out the loads, which change no noise current into a held node.
 - After 24 kicks the crossings had moved by over 8 ps in all, more than a
   twelfth of a period, and pairing each crossing with its nearest failed.
   Crossings are now paired in order against the shift already reached.
 - With 0.25 fC one settled window spread by 0.054 ps, against 0.003 ps in
-  every other. Its last crossing fell inside the next pulse, which starts
-  1 ps before the kick's centre. Windows now close half a pulse width early.
+  every other. Its last crossing fell inside the next pulse, which starts 1 ps
+  before the kick's centre. Windows now close half a pulse width early.
 
 4.5 In the model bench
 ----------------------
@@ -1361,14 +1368,17 @@ the estimate. The noise sources of taps 2 and 3 were not run.
 The model bench calls the same estimate at tt with the loop of its own fit
 (the detector's measured charge slope, gm at the picked trim code, Kv/f0 at
 the lock point) in place of the nominal figures above. On the present
-circuits (sections 2.10 and 2.11) its run
+circuits of sections 2.10 and 2.11 its run
 `signoff sim signoff/luazi_clock.toml model --corner tt` gave 1.12 ps rms
 from 10 kHz to 125 MHz at 6.0 GHz: ring 1.07 ps, filter resistor 0.31 ps,
 pump 0.09 ps, reference path 0.06 ps and sampler 0.04 ps. The free-running
 ring gave -82.8 dBc/Hz at 1 MHz and -106.0 dBc/Hz at 10 MHz. Every figure is
 an estimate from simulated sensitivities and .noise with BSIM-CMG's default
 noise parameters. The development jitter bench was removed once the model
-bench printed the figure.
+bench printed the figure. doc/phase_noise_tt.png, drawn by
+scripts/plot_phase_noise.py through make doc-plots, shows each source at
+the output from the model bench at tt in the clean-clone CI run of commit
+5fb2c95.
 
 4.6 Singular reference-path deck with the fast passives
 -------------------------------------------------------
@@ -1633,9 +1643,10 @@ the README) give two cross-checks. They ran at N = 24 in bands 10, 13 and 5,
 the model's picks, with C1 preset by open-loop runs to 0.298, 0.344 and
 0.367 V, against the model's lock voltages of 0.293, 0.346 and 0.368 V. They
 settled at -27.8, -38.4 and -21.2 ps, against zero-charge offsets of -26.7,
--33.5 and -21.1 ps here. The ss gap of 4.9 ps was not traced. The sweep's
-OSC_S comes from a driver with a fixed tap load rather than from the ring, so
-its edge at ss is one suspect.
+-33.5 and -21.1 ps here. The ss gap of 4.9 ps was not traced at
+the time. The sweep's OSC_S came from a driver with a fixed tap load rather
+than from the ring, so its edge at ss was one suspect, and section 5.15
+gives the sweep on the ring's own edge that replaced it.
 
 5.4 Loop dynamics
 -----------------
@@ -1714,26 +1725,31 @@ runs).
 
 Even with a legal code at every point the window of 7 to 14 MHz is missed:
 ss runs at 5.2 to 7.9 MHz and ff at 16.8 to 17.3 MHz at the same code, a
-spread of 3.3 to 1. S x tau alone moves by 2.13 to 1 from ss to ff, because S
-goes as 1/(R C) of the slope network while PULSE stays the hold half-period.
-At ss and N = 28 the top band's Kv/f0 at its lock voltage of 0.295 V is 0.50
-per volt, against 0.63 to 0.72 elsewhere, which the trim could take up only
-with a legal code. Peaking stays at or under 0.99 dB at TRIM 15 and reaches
-1.39 to 1.84 dB at TRIM 0 (same fits), so it rises as the loop gain falls.
-GAIN_TARGET = 62 puts the tt codes at 7 and 8, and with it the rule passes at
-every point of these fits, but the loop still spans 5.2 MHz (ss, N = 28, TRIM
-15) to 12.3 MHz (ff, N = 28, TRIM 9), 2.4 to 1 (model, same fits). These rows
-stay unmet until the pulse is timed by the slope network's own resistor and
-capacitor kinds and GAIN_TARGET is set again for codes near the middle at tt.
+spread of 3.3 to 1. S x tau alone moves by 2.13 to 1 from ss to ff, because
+S goes as 1/(R C) of the slope network while PULSE stays the hold
+half-period. At ss and N = 28 the top band's Kv/f0 at its lock voltage of
+0.295 V is 0.50 per volt, against 0.63 to 0.72 elsewhere, which the trim
+could take up only with a legal code. Peaking stays at or under 0.99 dB at
+TRIM 15 and reaches 1.39 to 1.84 dB at TRIM 0 (same fits), so it rises as
+the loop gain falls. GAIN_TARGET = 62 puts the tt codes at 7 and 8, and with
+it the rule passes at every point of these fits, but the loop still spans
+5.2 MHz (ss, N = 28, TRIM 15) to 12.3 MHz (ff, N = 28, TRIM 9), 2.4 to 1
+(model, same fits). The logic met the same failure in the calibrate cases
+(section 7.5).
+
+Fix: the pulse is timed by the slope network's own resistor and capacitor
+kinds, and GAIN_TARGET was set again for codes near the middle at tt
+(sections 2.10 and 2.12).
 
 5.5 Singular node in the detector's operating point
 ---------------------------------------------------
 
 The first detector sweep computed an operating point, and its gmin stepping
 warned of a singular matrix at the internal drain of the sampler's shorted
-dummy. The shared runner fails any run whose log holds that line. The sweep
-now starts from uic with C1 and VCTRL set, and two settling cycles let the
-bias start before the first kept cycle.
+dummy, as the whole deck's had (section 1.3). The shared runner fails any
+run whose log holds that line. The sweep now starts from uic with C1 and
+VCTRL set, and two settling cycles let the bias start before the first kept
+cycle.
 
 5.6 Step failures in the detector and control step
 --------------------------------------------------
@@ -1806,8 +1822,9 @@ first- and second-order tests hold to 0.1%.
 
 The figures of sections 5.3 and 5.4 were made on the first loop's pulse and
 pump with GAIN_TARGET 96. The pulse timer of section 2.10, GAIN_TARGET 61
-and the pump's mirror ratio of section 2.11 came after them, and the model
-bench's figures on the present circuits are those of section 2.11 and of the
+and the pump's mirror ratio of section 2.11 came after them, and then
+GAIN_TARGET 50 and the pump of sections 2.12 and 2.13. The model bench's
+figures on the present circuits are those of section 2.13 and of the
 README's results table.
 
 5.13 Ring frequency still settling after four cycles
@@ -1885,7 +1902,7 @@ greatest of 8.94 MHz and 1.24 dB of peaking (model), and S x tau of
 0.50 MHz.
 
 5.15 Detector sweep on the ring's own edge
------------------------------------------
+------------------------------------------
 
 The detector sweep of section 5.1 drove OSC_S from an ideal 6.0 GHz source
 through a taper and a copy of the isolation inverter, so its edge was
@@ -2290,6 +2307,8 @@ cut. Two ways remain, and neither was tried in a lock run:
   overshoot, but the settled phase moves whenever the pulse timing changes,
   and a start error under 20 ps fails lock_start_error.
 
+The lock deck later took the first of them (section 6.6).
+
 6.2 Presets
 -----------
 
@@ -2428,14 +2447,15 @@ minutes of a lock run too.
 
 The whole-deck 1.0 us run at ff stays as a command of its own, the bench
 loop_whole of the configuration (`python3 benches/loop.py --whole`), which
-no row reads. Its last result is that of sections 1.4 and 1.7: 99 of its
-100 minutes at 2 ps (511,955 points at about 11.6 ms), phase error 0.211 ps,
-start error 30.8 ps, no cycle error, 1.38 mW, 46.1% duty and a 1971 ps PULSE
-(transistors), from CI's clean-clone run.
+no row reads. Its result at that time was that of sections 1.4 and 1.7: 99
+of its 100 minutes at 2 ps (511,955 points at about 11.6 ms), phase error
+0.211 ps, start error 30.8 ps, no cycle error, 1.38 mW, 46.1% duty and a
+1971 ps PULSE (transistors), from CI's clean-clone run.
 
-The tenfold figures are the project's own, and two rows are proposed for
-them at the corners that run it: loop.tenfold_cycle_error at most 0, and
-loop.correction_sign_ok at least 1.
+The tenfold figures are the project's own, and two rows hold them:
+loop.tenfold_cycle_error at most 0 (lock_tenfold_count) and
+loop.correction_sign_ok at least 1 (lock_tenfold_correction). Section 6.14
+runs them at every corner.
 
 6.4 Oscillator bench
 --------------------
@@ -2656,11 +2676,11 @@ from the settling run, and the power, duty and PULSE from the tenfold run.
      - 39.5
 
 The flip-flop loads' removal saved less than the 45% measured on a 6 ns run,
-so the lock run still takes more than the 30 minutes of its budget, and the
-item stays open in signoff/pending. The 700 ns length was shown against a
-1.0 us run of the first loop (section 6.1). No 1.0 us run of the present
-loop was made. Its phase error over the last 50 cycles of these runs is 0.2
-to 0.4 ps at every corner.
+so the lock run still took more than the 30 minutes of its budget, and the
+item stayed open in signoff/pending until the runs of section 6.18. The
+700 ns length was shown against a 1.0 us run of the first loop (section
+6.1). No 1.0 us run of the present loop was made. Its phase error over the last 50
+cycles of these runs is 0.2 to 0.4 ps at every corner.
 
 6.7 Run lengths of the present loop
 -----------------------------------
@@ -2769,7 +2789,8 @@ because the model settles 1.3 to 2.7 ps from the transistors (the
 detector's zero-charge offset measured open loop against the closed loop's
 settled phase), and after the step that offset is most of the rms
 difference over the 100 cycles in which the transistors' error is almost
-nothing. The judged figure is the first; the second is printed, not judged.
+nothing. The judged figure was then the first, and the second was printed
+only. Section 6.13 swapped them to follow the row's own text.
 
 Figures of `signoff sim signoff/luazi_clock.toml loop --corner C` for each
 corner, with the lock and settling runs of section 6.7 (model with its block
@@ -2974,7 +2995,8 @@ ff at both loads (transistors) printed:
 The pump's charge per picosecond of offset, which sets the loop gain, moves
 by 0.6%, so the 7.5% drop of the row comes from S as read at the hold node
 0.5 ns after the sample. At ss S moved by +0.7% and the row by +4.2%. Which
-net's load lowers the read S at ff was not isolated.
+net's load lowers the read S at ff was not isolated in these runs, and
+section 8.3 traces it to the SCK predriver.
 
 The failed case is cold_start_n26 at ff. At both loads N = 26 takes band 6
 and TRIM 8 (c_M 813 and 810, Delta 48 and 47). At the doubled load the
@@ -3008,8 +3030,8 @@ put in (model with the logic, about 100 s on one core each):
 The band table alone, 0.2 to 0.4% slower at VM, takes N = 26 to within
 0.1 µs of its limit, and the detector's characteristic adds the rest.
 Band 6 runs at 6.33 GHz at VM at the doubled load, so 6.5 GHz sits 2.7%
-up its curve. Section 8.3 gives the fix of S x tau, and the cold start
-that it left.
+up its curve. Section 8.3 gives the fix of S x tau, and section 8.6 the
+cause and fix of the cold start.
 
 6.12 CI's budget, fourth attempt
 --------------------------------
@@ -3249,12 +3271,12 @@ filter. At tt and ss the first cycle's charge is negative in every
 tenfold run made here, though each starts late (-0.74, -0.78, -1.88 and
 -2.05 fC for N = 20 and 28 at tt and ss, -0.85 and -1.92 fC for N = 24),
 and at ff it is +0.25 fC. So the run starts with a transient that the
-ten-cycle sum carries, largest at ss. One suspect is the
-pump's VREF, which starts from 0 V with every node but C1's and VCTRL and
-takes about 30 ns to settle (section 8.1). The cause was not traced and no
-fix was run. At N = 24 the sums are +0.34 fC at tt and +0.21 fC at ss
-(section 6.14), so CI's rows hold with little margin. The miss is listed
-in signoff/pending.
+ten-cycle sum carries, largest at ss. One suspect is the pump's VREF,
+which starts from 0 V with every node but C1's and VCTRL and takes about
+30 ns to settle (section 8.1), and section 6.16 traces the first cycles to
+it and gives the fix. At N = 24 the sums are +0.34 fC at tt and +0.21 fC
+at ss (section 6.14), so CI's rows hold with little margin. The miss is
+listed in signoff/pending.
 
 6.16 The tenfold run's first cycles
 -----------------------------------
@@ -3626,8 +3648,11 @@ N = 20, reaches -0.5) to 63 (ss, N = 28 on band 15, where Kv/f0 is lowest,
 reaches 15.5). The model's own picks (model.pick on the same fits) refuse
 the same points. GAIN_TARGET is set in luazi/trim.py and by the logic's
 GAIN_TARGET_RESET, and its value also sets the loop bandwidth, so it belongs
-with the model bench's dynamics rows. Until it moves, the calibration and
-cold_start rows stay unmet.
+with the model bench's dynamics rows, where section 5.4 gives the same
+failure.
+
+Fix: GAIN_TARGET moved to 61 (section 2.10) and later to 50 (section 2.12),
+and with 61 every case passed at every corner (section 7.7).
 
 7.6 A failed first pull-in at ss
 --------------------------------
@@ -3642,10 +3667,9 @@ FREQ_TRACK. The second hand-over came at 8.832 us, LOCKED at 12.928 us, and
 the cold-start time was 10.58 us. e moved three counts in 1.5 us after
 hand-over, an average slip of about 16 MHz, above the 9 MHz that the
 detector's pull-in is budgeted for and at the 15.6 MHz bound of the hand-over
-rule (section 3.2, Hand-over residual). The fix lies with the hand-over rule
-(HOLD_WINDOWS 16 for a 7.8 MHz bound) or the detector's pull-in range, and
-the case stays in as the check. On an earlier ss fit the same happened at
-N = 20 (10.05 us).
+rule (section 3.2, Hand-over residual). On an earlier ss fit the same
+happened at N = 20 (10.05 us). The fix, HOLD_WINDOWS 16 for a 7.8 MHz
+bound, is given in section 8.6, and the case stays in as the check.
 
 7.7 Results with GAIN_TARGET 61
 -------------------------------
@@ -3898,7 +3922,7 @@ case cold_start_n26, which took 13.33 us in the doubled-load run of section
 8.3, took 9.67 us against the limit of 10, with one return from PHASE_LOCK
 (e from -1 at hand-over to -5, a genuine slip of the pull-in) in place of
 two. The margin is 0.33 us, and this run alone does not show the doubled
-load met.
+load met. Section 8.6 gives the cause of the slip and its fix.
 
 7.10 Slips in the logic rules
 -----------------------------
@@ -4048,8 +4072,7 @@ band table, 0.2 to 0.4% slower at the doubled load, which leaves 6.5 GHz
 high on band 6, and the case already swings from 5.6 to 9.9 us with that
 table alone. After RT went to 83 kOhm the doubled-load run of the same benches (commit
 814add5) gave S x tau of 11022, 11444 and 10856 mV at tt, ss and ff, and the
-case took 13.33 us. No change has yet been aimed at this case, and it stays
-in signoff/pending as a doubled-load miss with these figures.
+case took 13.33 us. Section 8.6 gives its cause and fix.
 
 8.4 The burst case at ff after the sampling-edge fix
 ----------------------------------------------------
@@ -4072,11 +4095,13 @@ then pulled the loop in to e = 0, where the burst found it. The burst's
 two counts put e at 2, three counts from the hand-over value, which reads
 as a loss. At tt the hand-over came at e = 0 and the same burst left a
 distance of 2. So the sampling-edge fix only moved the hand-over by one
-window count; the fault is the logic's. A fix would take e_lock afresh
-once the count first holds steady after hand-over, but the loss-of-lock
-and dead-detector cases rest on the same rule, and no run was left to
-check them here. The row stays in signoff/pending with this case until
-that fix is made and run.
+window count, and the fault is the logic's.
+
+Fix: until LOCKED, lock detection takes its reference afresh once e holds
+for a whole window within one count of its value at hand-over. Section 7.9
+gives the rule's bound, which keeps the loss-of-lock and dead-detector
+cases, and the calibrate runs at the three corners that passed every case
+with it.
 
 8.5 A stopped output in the duty bench
 --------------------------------------

@@ -236,7 +236,7 @@ The repository is laid out as follows.
 | circuits/ | one SPICE subcircuit a block, and the top level pll.sp |
 | rtl/ | the helper logic, one SystemVerilog module a file |
 | tb/ | cocotb benches and the reset test of the logic, and the calibrate cases |
-| benches/ | sign-off bench commands and the development decks |
+| benches/ | sign-off bench commands |
 | flow/ | the OpenROAD-flow-scripts run of the logic, its configuration and constraints |
 | luazi/ | measurements, the ngspice runner, the model, the jitter estimate and the flow reports' reader |
 | tests/ | pytest unit tests, and the planted faults in tests/faults |
