@@ -135,9 +135,9 @@ at ff stays at 2 ps.
 After the behavioural loop settled the numbers, the blocks were moved to
 transistors one group at a time in a development deck of commit 6fcdd47
 (removed since, tt, band 10, TRIM 1, 400 ns at a 3 ps step, C1 preset within
-1 MHz of 6.0 GHz, start 40 ps off). Stand-ins take their values from the transistor blocks: VBN
-0.339 V, VBP 0.356 V, gm 4.16 uS at TRIM 1, Kv 4.43 GHz/V and a 71 mV/ps edge
-at OSC_S. The table below gives each run's outcome. Step g is the whole
+1 MHz of 6.0 GHz, start 40 ps off). Its stand-ins took their values from the
+transistor blocks: VBN 0.339 V, VBP 0.356 V, gm 4.16 uS at TRIM 1,
+Kv 4.43 GHz/V and a 71 mV/ps edge at OSC_S. The table below gives each run's outcome. Step g is the whole
 transistor loop, which the loop bench runs for 1.0 us.
 
 .. list-table::
@@ -192,10 +192,10 @@ of it (step c) and the pump's 7 mV offset most of the rest (step d).
 
 Three failures were met on the way. The first mixed decks ran as slowly as
 transistors, because the kit flip-flop loads and hard behavioural steps forced
-8 Newton iterations a point. The flip-flops now sit only behind transistor
-drivers, and behavioural steps are 10 mV tanh edges. An ideal switch straight
-on OSC_S gave a 71 mV/ps detector, so the sampler stand-in keeps the slope
-network. Swapping in the ring moved the C1 preset by 8.9 mV, because the
+8 Newton iterations a point. The flip-flops were then put only behind
+transistor drivers, and the behavioural steps became 10 mV tanh edges. An
+ideal switch straight on OSC_S gave a 71 mV/ps detector, so the sampler
+stand-in kept the slope network. Swapping in the ring moved the C1 preset by 8.9 mV, because the
 capacitor stand-ins for the prescaler and output buffer loaded the ring less
 than the real blocks. A second open-loop run found the new preset.
 
