@@ -524,10 +524,11 @@ RT has since gone to 75 kOhm, RDEG to 144 kOhm and GAIN_TARGET to 50
 (sections 2.12 to 2.14).
 
 The figures below come from the pulse deck, a development deck of commit
-4fe3ce5 that printed no sign-off figure and was removed once the model bench
-printed S x tau and the timer margin at every corner (transistors, whole PLL
-open loop with the pump disabled and C1 preset, REF from a kit inverter fed by a 30 ps edge source,
-3 ps step and 2 ps with the FF models). S is the slope of VS through the
+4fe3ce5 that printed no sign-off figure. It was removed later, since the
+model bench prints S x tau and the timer margin at every corner (sections
+2.13 and 2.14). The pulse deck ran the whole PLL open loop with the pump
+disabled and C1 preset, REF from a kit inverter fed by a 30 ps edge source,
+at a 3 ps step and 2 ps with the FF models (transistors). S is the slope of VS through the
 pump's DC balance level during the track phase, which is where the locked
 loop holds the sample. The crossings are the SS models with R -20% and
 C -10% (ss-x) and the FF models with R +20% and C +10% (ff-x). The runs
@@ -584,9 +585,10 @@ about 1 mV and S at tt by 0.3%. Their gm and ladder taps were redone at
 With RDEG at 98 kOhm, gm_u R (from code 0) is 1.346e-3 at tt and 1.349e-3,
 1.361e-3, 1.352e-3 and 1.361e-3 at ss, ff, ss-x and ff-x, so it holds within
 1.1%. At code 7 the top slices compress more at ss, and gm R there is 2.6%
-(ss) and 3.1% (ss-x) under tt. PULSE starts 31 to 61 ps after SCK falls at every corner, and the timer ends
-it at least 98 ps (ss) before the half period would. Each run takes 1 to 2.6
-minutes of CPU, most of it in the 16 ns transient.
+(ss) and 3.1% (ss-x) under tt. PULSE started 31 to 61 ps after SCK fell at
+every corner, and the timer ended it at least 98 ps (ss) before the half
+period would. Each run took 1 to 2.6 minutes of CPU, most of it in the
+16 ns transient.
 
 S x tau alone falls by 9.9% at ss and by 16.9% at ss-x. At ss about half of
 it is the supply, as intended. The rest, and the spread between the passive
@@ -606,8 +608,7 @@ the loop from transistor figures: S, tau and gm at the code from the pulse
 deck, R, C1 and C2 scaled to the corner, and Kv/f0 from runs of the osc deck
 at the lock point (the pulse deck's gain command, 9.6 minutes of CPU at tt
 and 5.2 at ss over fewer bands). The counts are those of the ladder's own
-taps, and the bandwidth is the -3 dB point of
-L/(1 + L).
+taps, and the bandwidth is the -3 dB point of L/(1 + L).
 
 .. list-table::
    :header-rows: 1
