@@ -526,7 +526,7 @@ RT has since gone to 75 kOhm, RDEG to 144 kOhm and GAIN_TARGET to 50
 The figures below come from the pulse deck, a development deck of commit
 4fe3ce5 that printed no sign-off figure. It was removed later, since the
 model bench prints S x tau and the timer margin at every corner (sections
-2.13 and 2.14). The pulse deck ran the whole PLL open loop with the pump
+2.14 and 5.15). The pulse deck ran the whole PLL open loop with the pump
 disabled and C1 preset, REF from a kit inverter fed by a 30 ps edge source,
 at a 3 ps step and 2 ps with the FF models (transistors). S is the slope of VS through the
 pump's DC balance level during the track phase, which is where the locked
