@@ -4100,9 +4100,9 @@ window count, and the fault is the logic's.
 
 Fix: until LOCKED, lock detection takes its reference afresh once e holds
 for a whole window within one count of its value at hand-over. Section 7.9
-gives the rule's bound, which keeps the loss-of-lock and dead-detector
-cases, and the calibrate runs at the three corners that passed every case
-with it.
+gives the bound that keeps the loss-of-lock and dead-detector cases
+working, and the calibrate runs that passed every case with it at the three
+corners.
 
 8.5 A stopped output in the duty bench
 --------------------------------------
