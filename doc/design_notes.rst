@@ -1128,7 +1128,7 @@ The row charge_slope_product holds the figure within 8% of tt's 297.0 mV
 (273.3 to 320.7 mV) at tt, ss and ff. At two crossings it is
 missed, both at 0.665 V with the fast passives' R: 326.3 mV (+9.9%) at ff,
 100 C and 0.665 V, and 331.8 mV (+11.7%) at ss with R -20% and C -10%.
-These stand in signoff/pending with the seven attempts above. Every bandwidth above
+These stood in signoff/pending with the seven attempts above until the crossings were rerun on b5d91b0 (below). Every bandwidth above
 lies within the specification's 7 to 14 MHz and every peaking under 1.5 dB.
 All lie within 8.5 to 11.5 MHz except ss at 0 C, where N = 24 and 28 give
 8.46 and 8.02 MHz. There band 15 locks N = 28 at 0.266 V, 74 mV under VM,
@@ -1150,6 +1150,39 @@ it. The model
 bench prints the margin as T/2 less the pulse's delay after SCK falls and its
 width (timer_margin_ps), and the row pulse_timer_margin holds it at 250 ps or
 more. It is 316 ps at ss and 765 ps at tt (table of section 2.13).
+
+2.15 Crossings and the doubled wire load on the present circuits
+----------------------------------------------------------------
+
+After the ring-driven detector sweep (5.16 and 5.17) the crossings were rerun
+with ``make crossings`` on b5d91b0 (model bench, block fits on transistors).
+The charge slope x R referred to the tt ladder step was 280.0 mV at ss and
+0 C, 305.3 mV at ff, 100 C and 0.665 V, 308.5 mV at ss with R -20% and
+C -10%, and 274.8 mV at ff with R +20% and C +10%, so every crossing now lies
+in the window of 273.3 to 320.7 mV, and the row of section 2.13 left
+signoff/pending. What moved the 0.665 V crossings back was not traced apart
+from the merged sweep. The bandwidth lay within 8.43 to 10.35 MHz and the peaking under
+1.11 dB at all four, and within 9.26 to 10.42 MHz at tt with either end of
+the passives.
+
+The calibrate and model benches were then run with ``-D wire=double`` at tt,
+ss and ff on b5d91b0 (doc/wire_loads.rst, run wire-b5d91b0). Calibration
+failed no case and the worst cold start was 6.75 us, but two of the
+project's own rows were missed. The charge slope x R fell to 270.98 mV at tt
+(-7.3% from its nominal-load figure) and 272.49 mV at ff, and the PULSE
+timer margin at ss fell from 315.8 to 239.6 ps. The model bench's detector
+figures give the cause. The sampled slope S fell from 8.75 to 7.86 mV/ps at
+tt (-10%) and from 12.72 to 11.93 mV/ps at ff, because the added wire sits
+on the 5 fF hold node and on the slope network. PULSE grew longer with the
+slower edges (1193 to 1239 ps at tt), which made up less than half of that.
+At ss PULSE began 14.6 ps later and lasted 61.6 ps longer, which took 76 ps
+from the timer margin. Relative to the doubled load's own tt figure the spread over tt, ss and ff
+is 0 to +7.8%, so the loop gain is still held over corners, and the
+bandwidth stayed within 8.39 to 11.23 MHz. The window is fixed at the
+nominal load's tt, though, so both rows stand in signoff/pending. No design
+attempt has been made yet. Each candidate (a smaller hold capacitor that
+counts its wire, or a shorter timer RT for the margin) needs the model, loop
+and calibrate benches rerun at every corner.
 
 3. Logic
 ========
