@@ -10,6 +10,7 @@ import argparse
 import math
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -17,38 +18,39 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import results_table  # noqa: E402
 from margins import DEFAULT_CONFIG, MarginsError, load_rows, read_run, where_text  # noqa: E402
 
-CORNERS = results_table.CORNERS
-NDIVS   = (20, 24, 28)
-COLD_NDIVS = tuple(range(20, 29))
+CORNERS     = results_table.CORNERS
+NDIVS       = (20, 24, 28)
+COLD_NDIVS  = tuple(range(20, 29))
 MET, MISSED = results_table.MET, results_table.MISSED
-GENERATOR = "scripts/datasheet_tables.py"
+GENERATOR   = "scripts/datasheet_tables.py"
 
-BEGIN    = re.compile(r"^\.\. begin generated (\S+)\s*$")
-END      = re.compile(r"^\.\. end generated (\S+)\s*$")
-LOG_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)(?:\s+\((.*)\))?\s*$")
+BEGIN        = re.compile(r"^\.\. begin generated (\S+)\s*$")
+END          = re.compile(r"^\.\. end generated (\S+)\s*$")
+LOG_LINE     = re.compile(r"^([A-Za-z_]\w*) = (\S+)(?:\s+\((.*)\))?\s*$")
+PENDING_LINE = re.compile(r"^(\S+)\s+(\S.*\S)\s*$")
 
-# blocks fed by --run, by --run with --doubled, and by --crossing
+# blocks by the option that feeds them
 RUN_BLOCKS      = ("performance", "bandwidth", "jitter", "power", "cold_start", "calibrate_cases")
 DOUBLED_BLOCKS  = ("doubled",)
 CROSSING_BLOCKS = ("crossing_loop", "crossing_blocks")
 PENDING_BLOCKS  = ("pending",)
-BLOCKS = RUN_BLOCKS + DOUBLED_BLOCKS + CROSSING_BLOCKS + PENDING_BLOCKS
-PENDING_LINE = re.compile(r"^(\S+)\s+(\S.*\S)\s*$")
+BLOCKS          = RUN_BLOCKS + DOUBLED_BLOCKS + CROSSING_BLOCKS + PENDING_BLOCKS
 
 CROSSING_LOOP_ROWS = [
-    ("bandwidth_low",        "Least bandwidth (MHz)",           2),
-    ("bandwidth_high",       "Greatest bandwidth (MHz)",        2),
-    ("jitter_peaking",       "Peaking (dB)",                    2),
-    ("charge_slope_product", "Charge slope × R (mV)",           1),
-    ("trim_headroom",        "Trim headroom (codes)",           2),
+    ("bandwidth_low",        "Least bandwidth",    2),
+    ("bandwidth_high",       "Greatest bandwidth", 2),
+    ("jitter_peaking",       "Peaking",            2),
+    ("charge_slope_product", "Charge slope × R",   1),
+    ("pulse_timer_margin",   "PULSE timer margin", 0),
+    ("trim_headroom",        "Trim headroom",      2),
 ]
 CROSSING_BLOCK_ROWS = [
-    ("band_coverage_low",         "Slowest band, lowest (GHz)",  2),
-    ("band_coverage_high",        "Fastest band, highest (GHz)", 2),
-    ("band_overlap",              "Least overlap (% of step)",   1),
-    ("prescaler_range",           "Prescaler errors (bands)",    0),
-    ("output_duty_range",         "Duty (%)",                    2),
-    ("output_duty_trim_headroom", "Duty trim headroom (mV)",     1),
+    ("band_coverage_low",         "Slowest band, lowest",  2),
+    ("band_coverage_high",        "Fastest band, highest", 2),
+    ("band_overlap",              "Least overlap",         1),
+    ("prescaler_range",           "Prescaler errors",      0),
+    ("output_duty_range",         "Duty",                  2),
+    ("output_duty_trim_headroom", "Duty trim headroom",    1),
 ]
 DOUBLED_BENCHES = ("model", "calibrate")
 JITTER_SOURCES = [
@@ -154,14 +156,7 @@ def list_table(headings, lines):
 
 
 def paragraph(text):
-    words, lines, line = " ".join(text.split()).split(" "), [], ""
-    for word in words:
-        if line and len(line) + 1 + len(word) > 76:
-            lines.append(line)
-            line = word
-        else:
-            line = f"{line} {word}" if line else word
-    return lines + [line]
+    return textwrap.wrap(" ".join(text.split()), 76, break_on_hyphens=False, break_long_words=False)
 
 
 def header(files, *folders):
@@ -377,11 +372,11 @@ def crossing_table(rows, crossings, chosen, what):
         run = folder.run
         benches = {named[key].bench for key, _ in run.figures}
         lines.append([name, text] + [worst_cell(named[row], run, benches, decimals) for row, _, decimals in chosen])
-    limits = ", ".join(f"{label[0].lower() + label[1:]} {named[row].limit_text()}" for row, label, _ in chosen)
+    heads = [f"{label} ({named[row].limit_text()} {named[row].unit})" for row, label, _ in chosen]
     return header("spec/values.csv", *[folder for _, _, folder in crossings]) + paragraph(
         f"""The table gives {what} at each crossing, the worst over the places that its run
-        holds, with the row's mark ({limits}). A dash marks a bench that the crossing
-        did not run.""") + [""] + list_table(["Crossing", "Run"] + [label for _, label, _ in chosen], lines)
+        holds, with its mark against the limit in the heading. A dash marks a bench that
+        the crossing did not run.""") + [""] + list_table(["Crossing", "Run"] + heads, lines)
 
 
 def crossing_loop(rows, crossings):

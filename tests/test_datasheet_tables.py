@@ -193,6 +193,7 @@ def test_crossing_takes_the_worse_place_in_either_order(tmp_path, rows, order):
     folder = make_run(tmp_path, values=lines[::order])
     out = tables.crossing_blocks(rows, [("ss cold", "make crossings", tables.Folder("x", folder, rows))])
     line = cells(out, "ss cold")
+    assert "     - Least overlap (≥ 20 % of step)" in out
     assert line[2] == "no figure ✗"
     assert line[4] == "18.0 ✗"
     assert line[6] == "–"
