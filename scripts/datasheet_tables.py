@@ -342,25 +342,23 @@ def doubled(rows, nominal, double):
         row = named[name]
         if row.bench not in DOUBLED_BENCHES:
             continue
-        places = sorted((place for key, place in double.run.figures if key == name),
-                        key=lambda place: (CORNERS.index(place[0]) if place[0] in CORNERS else 9, place))
-        for place in places:
-            after = double.run.figures[(name, place)][0]
+        for place in row.places():
             before = nominal.run.figures.get((name, place), (None, ""))[0]
-            if after is None:
-                raise MarginsError(f"{double.path}: {name} at {where_text(place)} has no value")
+            after = double.run.figures.get((name, place), (None, ""))[0]
             change = "–"
-            if before is not None and before != 0:
+            if before is not None and after is not None and before != 0:
                 change = f"{100 * (after - before) / abs(before):+.1f}%".replace("-", "−")
             lines.append([text, where_text(place), row.limit_text(),
                           "–" if before is None else text_of(before, decimals),
-                          marked(after, decimals, row.margin(after) >= 0), change])
-    if not lines:
+                          f"no figure {MISSED}" if after is None else marked(after, decimals, row.margin(after) >= 0),
+                          change])
+    if not any(named[key].bench in DOUBLED_BENCHES for key, _ in double.run.figures):
         raise MarginsError(f"{double.path}: no row of the {' or '.join(DOUBLED_BENCHES)} bench")
     return header("spec/values.csv", nominal, double) + paragraph(
         f"""The table sets the figures of {double.text} (0.30 fF on every local net)
         beside those of {nominal.text} (0.15 fF) for the rows of the model and
-        calibrate benches, with the mark of the doubled load.""") + [""] + list_table(
+        calibrate benches, at the corners where each row is given, with the mark
+        of the doubled load.""") + [""] + list_table(
         ["Row", "Where", "Limit", "Nominal", "Doubled", "Change"], lines)
 
 

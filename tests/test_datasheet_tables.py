@@ -177,13 +177,17 @@ def test_doubled_gives_the_change_with_its_sign(tmp_path, rows):
                                                     "bandwidth_low,ss,8.0,MHz,schematic"])
     double = make_run(tmp_path, "double", values=["bandwidth_low,ss,8.8,MHz,schematic",
                                                   "bandwidth_low,tt,9.0,MHz,schematic",
-                                                  "bandwidth_low,ff,6.9,MHz,schematic"])
+                                                  "bandwidth_low,ff,6.9,MHz,schematic",
+                                                  "trim_headroom_ss_r_nominal,tt rscale=1.0,4.0,codes,schematic"])
     lines = tables.doubled(rows, tables.Folder("N", nominal, rows), tables.Folder("D", double, rows))
     records = [line[7:] for line in lines if line.startswith("     - ")]
-    assert records == ["Where", "Limit", "Nominal", "Doubled", "Change",
-                       "tt", "≥ 7", "10.00", "9.00 ✓", "−10.0%",
-                       "ss", "≥ 7", "8.00", "8.80 ✓", "+10.0%",
-                       "ff", "≥ 7", "–", "6.90 ✗", "–"]
+    assert records[:20] == ["Where", "Limit", "Nominal", "Doubled", "Change",
+                            "tt", "≥ 7", "10.00", "9.00 ✓", "−10.0%",
+                            "ss", "≥ 7", "8.00", "8.80 ✓", "+10.0%",
+                            "ff", "≥ 7", "–", "6.90 ✗", "–"]
+    assert "tt rscale=1" not in records
+    assert cells(lines, "least trim headroom at ss with R nominal (codes), the project's own row")[1:] == [
+        "ss rscale=1", "≥ 1", "–", "no figure ✗", "–"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -354,3 +358,10 @@ def test_a_case_verdict_other_than_0_or_1_fails(tmp_path, rows):
         write_log(folder, "calibrate", corner, case_figures(passed=passed))
     with pytest.raises(MarginsError, match="not 0 or 1"):
         tables.calibrate_cases(rows, tables.Folder("A", folder, rows))
+
+
+def test_a_doubled_run_without_model_or_calibrate_rows_fails(tmp_path, rows):
+    nominal = make_run(tmp_path, "nominal", values=["bandwidth_low,tt,10.0,MHz,schematic"])
+    double = make_run(tmp_path, "double", values=["band_overlap,tt temp=0,80.0,% of step,schematic"])
+    with pytest.raises(MarginsError, match="no row of the model or calibrate bench"):
+        tables.doubled(rows, tables.Folder("N", nominal, rows), tables.Folder("D", double, rows))
