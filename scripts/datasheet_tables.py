@@ -149,7 +149,9 @@ def list_table(headings, lines):
             raise MarginsError(f"a table line has {len(line)} cells against {len(headings)} headings")
     out = [".. list-table::", "   :header-rows: 1", ""]
     for line in [headings] + lines:
-        cells = [str(cell) if str(cell) else "–" for cell in line]
+        # a cell that opens with a list marker would be read as a nested list
+        cells = [str(cell) or "–" for cell in line]
+        cells = ["\\" + cell if re.match(r"[-+*](\s|$)", cell) else cell for cell in cells]
         out.append(f"   * - {cells[0]}")
         out += [f"     - {cell}" for cell in cells[1:]]
     return out
@@ -335,6 +337,19 @@ def calibrate_cases(rows, folder):
 
 
 # ---------------------------------------------------------------- block fed by --doubled
+def logged(folder, row, place):
+    # signoff writes no line for a row that one of the run's corners gave no
+    # figure of, even where another corner printed it, so such a figure is
+    # read from the bench's own log at a plain corner.
+    corner, conditions = place
+    path = folder.path / "spec" / row.bench / corner / "command.log"
+    if conditions or not path.is_file():
+        return None
+    log = folder.log(row.bench, corner)
+    name = row.figure.split(".", 1)[1]
+    return figure(log, name) if name in log else None
+
+
 def doubled(rows, nominal, double):
     named = rows_by_name(rows)
     lines = []
@@ -345,20 +360,24 @@ def doubled(rows, nominal, double):
         for place in row.places():
             before = nominal.run.figures.get((name, place), (None, ""))[0]
             after = double.run.figures.get((name, place), (None, ""))[0]
+            cell = f"no figure {MISSED}" if after is None else marked(after, decimals, row.margin(after) >= 0)
+            if after is None:
+                after = logged(double, row, place)
+                if after is not None:
+                    cell = marked(after, decimals, row.margin(after) >= 0) + " (command.log)"
             change = "–"
             if before is not None and after is not None and before != 0:
                 change = f"{100 * (after - before) / abs(before):+.1f}%".replace("-", "−")
             lines.append([text, where_text(place), row.limit_text(),
-                          "–" if before is None else text_of(before, decimals),
-                          f"no figure {MISSED}" if after is None else marked(after, decimals, row.margin(after) >= 0),
-                          change])
+                          "–" if before is None else text_of(before, decimals), cell, change])
     if not any(named[key].bench in DOUBLED_BENCHES for key, _ in double.run.figures):
         raise MarginsError(f"{double.path}: no row of the {' or '.join(DOUBLED_BENCHES)} bench")
     return header("spec/values.csv", nominal, double) + paragraph(
         f"""The table sets the figures of {double.text} (0.30 fF on every local net)
         beside those of {nominal.text} (0.15 fF) for the rows of the model and
         calibrate benches, at the corners where each row is given, with the mark
-        of the doubled load.""") + [""] + list_table(
+        of the doubled load. A figure that signoff left out of values.csv is read
+        from the bench's command.log and says so.""") + [""] + list_table(
         ["Row", "Where", "Limit", "Nominal", "Doubled", "Change"], lines)
 
 

@@ -365,3 +365,21 @@ def test_a_doubled_run_without_model_or_calibrate_rows_fails(tmp_path, rows):
     double = make_run(tmp_path, "double", values=["band_overlap,tt temp=0,80.0,% of step,schematic"])
     with pytest.raises(MarginsError, match="no row of the model or calibrate bench"):
         tables.doubled(rows, tables.Folder("N", nominal, rows), tables.Folder("D", double, rows))
+
+
+def test_a_doubled_figure_missing_from_values_is_read_from_the_log(tmp_path, rows):
+    nominal = make_run(tmp_path, "nominal", values=["rms_jitter,tt,1.12,ps rms,schematic"])
+    double = make_run(tmp_path, "double", values=["bandwidth_low,tt,9.0,MHz,schematic"])
+    lines = tables.doubled(rows, tables.Folder("N", nominal, rows), tables.Folder("D", double, rows))
+    jitter = "integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate)"
+    assert cells(lines, jitter)[1:] == ["tt", "≤ 4", "1.12", "1.20 ✓ (command.log)", "+7.1%"]
+    (double / "spec" / "model" / "tt" / "command.log").write_text("bw_n20_mhz = 9.0\n")
+    lines = tables.doubled(rows, tables.Folder("N", nominal, rows), tables.Folder("D", double, rows))
+    assert cells(lines, jitter)[4] == "no figure ✗"
+
+
+def test_a_cell_that_opens_with_a_list_marker_is_escaped():
+    lines = tables.list_table(["Key", "Reason"], [["a", "- 0.62 fC on the filter"], ["-0.6", ""]])
+    assert "     - \\- 0.62 fC on the filter" in lines
+    assert "   * - -0.6" in lines
+    assert lines[-1] == "     - –"

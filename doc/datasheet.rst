@@ -1,0 +1,1791 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst  luazi-clock IP datasheet
+.. ----------------------------------------------------------------------
+.. The blocks between '.. begin generated' and '.. end generated' are
+.. rewritten by scripts/datasheet_tables.py from signoff's run folders
+.. (--run, --doubled, --crossing) and the pending list (--pending).
+
+==========================================
+luazi-clock sub-sampling PLL
+==========================================
+
+1. Description
+==============
+
+luazi-clock is the per-channel clock generator of a wide stacked-memory PHY
+on an ASAP7 logic base die. It is a sub-sampling PLL that makes 5.0 to
+7.0 GHz from a 250 MHz reference at integer N of 20 to 28, with 6.0 GHz at
+N = 24 as the main rate, from a 0.7 V supply. The IP is one analog macro
+(``pll``, hand-written SPICE in circuits/) and one block of helper logic
+(``luazi_ctrl``, SystemVerilog in rtl/).
+
+The buffered reference samples the ring oscillator's own waveform on a
+switch and a 5 fF capacitor, so there is no divider in the loop and the
+detector gain is the slope of the sampled edge. A pulse-gated transconductor
+with a 4-bit trim turns the held sample into a charge packet for a passive
+RC filter (R 2 kΩ, C1 100 pF, C2 2 pF), which tunes a three-stage inverter
+ring with a 4-bit capacitor bank. The PHY's deskew assumes one loop
+bandwidth, so the helper logic holds the loop gain still over PVT. It
+counts the ring through a divide-by-8 prescaler over 32 reference cycles,
+selects the band, trims the pump so that detector gain times oscillator gain
+stays constant, and steers the ring into the detector's capture range before
+it hands over. A slow duty loop at the end of the output's spine stub trims
+the output buffer's first stage, so that the duty holds near 50% over
+corners, wire load and mismatch.
+
+1.1 Block diagram
+-----------------
+
+The diagram shows the signal path, the helper's controls and the duty loop.
+Every block except the helper logic is part of the analog macro.
+
+::
+
+    REF ─►[refbuf]─ SCK, SCKB ──────►[sampler]◄── OSC_S ◄──────────┐
+             │  └── PULSE ─────────┐     │ VS                        │
+             │ REFO                ▼     ▼                           │
+             │              [pump gm×(8+TRIM)]──► VCTRL ──►[ring, 3 stages, 16 bands]── OSC_O ─►[outbuf]─► spine stub ─► CLKOUT
+             │               ▲ FUP FDN SSEN   [filter R, C1, C2, hold ladder]   │ BAND[3:0]        ▲ VADJ               │
+             ▼               │ (into C1)        ▲ HOLD HSEL                     │                  └──[duty integrator]◄──┘
+      [helper logic: sequencer, band search, gain trim, tracking, lock detect, registers] ◄── PRE ◄─[prescaler ÷8]◄─ OSC_D
+             └── BAND TRIM HOLD HSEL FUP FDN SSEN EN ──► analog            [bias] ─► VBN VBP
+
+The blocks of the analog macro are listed in the table below, one SPICE
+subcircuit a file in circuits/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Function
+   * - bias
+     - Beta multiplier with start-up, whose resistor is of the filter's kind, so
+       that the pump's gm tracks 1/R
+   * - refbuf
+     - Squares REF and makes the sampling clocks SCK and SCKB, the pump pulse
+       PULSE timed by an RC of the slope network's kinds, and REFO for the logic
+   * - sampler
+     - Slope network (2.4 kΩ into 8 fF), SLVT NMOS switch with a half-size
+       dummy, 5 fF hold capacitor
+   * - pump
+     - Degenerated transconductor, gm = gm_u (8 + TRIM), gated by PULSE and
+       SSEN, and the helper's currents FUP and FDN into C1's top plate
+   * - filter
+     - R in series with C1, C2 to ground, and a hold ladder whose tap VL, VM
+       or VH HOLD connects to C1's top plate
+   * - ring
+     - Three 128-fin inverters starved by VCTRL, a binary capacitor bank per
+       stage (code 0 slowest), and an isolation inverter on each tap
+   * - prescaler
+     - Three TSPC divide-by-2 stages, PRE = ring / 8
+   * - outbuf
+     - Trimmed first stage, tapered drivers, spine stub of three π sections
+       (100 Ω and 20 fF in all) into a 5 fF receiver, and the duty integrator
+       that sets VADJ
+
+2. Pins
+=======
+
+2.1 Analog macro
+----------------
+
+The ports of the subcircuit ``pll`` in circuits/pll.sp are listed in the
+table below. Every control input is driven by a register output of the
+helper logic, and the loop bench ties them to the rails. Every local net
+inside the macro carries the estimated wire load of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 76
+
+   * - Pin
+     - Dir
+     - Function
+   * - VDD, VSS
+     - supply
+     - 0.7 V ±5% supply and ground, one supply for every block
+   * - REF
+     - in
+     - 250 MHz reference, full-swing CMOS. The benches drive it through a kit
+       inverter (INVx1_ASAP7_75t_R) from a source with 30 ps edges.
+   * - EN
+     - in
+     - Bias and ring enable, active high
+   * - BAND3 to BAND0
+     - in
+     - Ring band, code 0 slowest
+   * - TRIM3 to TRIM0
+     - in
+     - Pump trim, gm = gm_u (8 + TRIM)
+   * - HOLD
+     - in
+     - Ties C1's top plate to the ladder tap selected by HSEL
+   * - HSEL1, HSEL0
+     - in
+     - Ladder tap: 00 VM, 01 VL, 10 VH, 11 VM
+   * - FUP, FDN
+     - in
+     - Helper current into or out of C1's top plate, about 55 µA at tt
+       (model bench of the clean-clone CI run of commit 5fb2c95, transistors)
+   * - SSEN
+     - in
+     - Enables the sub-sampling pump's output current
+   * - CLKOUT
+     - out
+     - Output clock at the end of the spine stub, 5.0 to 7.0 GHz, loaded
+       inside the macro by the stub and its 5 fF receiver
+   * - PRE
+     - out
+     - Ring divided by 8, to the logic's ``pre`` input. The benches load it
+       with the root buffer of a clock tree (BUFx2_ASAP7_75t_R).
+   * - REFO
+     - out
+     - Squared reference, 250 MHz, to the logic's ``clk`` input, loaded as PRE
+
+2.2 Helper logic
+----------------
+
+The ports of ``luazi_ctrl`` are listed in section 2 of the helper logic's
+own datasheet (luazi-clock helper logic, in doc/logic.rst), and its
+registers are described in section 3 below. The connections between the logic and the analog macro are given in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Logic port
+     - Macro pin
+     - Note
+   * - clk
+     - REFO
+     - Every port but ``pre`` is in this domain
+   * - pre
+     - PRE
+     - Counted by a free-running Gray counter
+   * - en
+     - EN
+     -
+   * - band[3:0]
+     - BAND3 to BAND0
+     -
+   * - trim[3:0]
+     - TRIM3 to TRIM0
+     -
+   * - hold, hsel[1:0]
+     - HOLD, HSEL1, HSEL0
+     -
+   * - fup, fdn, ssen
+     - FUP, FDN, SSEN
+     -
+   * - rst_n, bus_*, locked
+     - none
+     - System reset, register bus and lock flag, to the PHY
+
+2.3 Logic layout
+----------------
+
+The helper logic is placed and routed by the stock OpenROAD-flow-scripts
+flow of the asap7 platform into a block 41.4 µm square (flow bench at
+commit 11b353b, helper logic datasheet, section 9.2). The analog macro has no layout, so no figure of this datasheet
+comes from an extracted netlist.
+
+.. figure:: logic_layout.png
+   :width: 70%
+
+   Routed helper logic, metal 1 to metal 6. Drawn by scripts/plot_layout.py
+   (``make layout-plot``) from the GDS of the flow bench run ``signoff sim
+   signoff/luazi_clock.toml flow --corner tt`` at commit 11b353b (routed
+   layout).
+
+3. Registers
+============
+
+The registers are 16 bits wide on a 4-bit address and are listed in the
+table below. Reserved bits read 0, and addresses 9 to 15 read 0 and ignore
+writes. A write takes effect on the next REFO edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 14 10 8 12 49
+
+   * - Addr
+     - Name
+     - Bits
+     - Access
+     - Reset
+     - Function
+   * - 0x0
+     - CTRL
+     - [0] START
+     - w, reads 0
+     - 0
+     - Strobe. Restarts the sequence at BIAS_WAIT and clears the fail reason
+       and retry counts. Refused while ERR is set, and in the write that sets
+       STOP.
+   * -
+     -
+     - [1] STOP
+     - w, reads 0
+     - 0
+     - Strobe. Returns to IDLE with EN low.
+   * -
+     -
+     - [2] BAND_OVR
+     - rw
+     - 0
+     - Skips band search, and the band follows BAND
+   * -
+     -
+     - [3] TRIM_OVR
+     - rw
+     - 0
+     - Skips gain trim, and the trim follows TRIM
+   * -
+     -
+     - [4] CLEAR
+     - w, reads 0
+     - 0
+     - Strobe. Clears ERR.
+   * - 0x1
+     - NDIV
+     - [4:0]
+     - rw
+     - 24
+     - Division ratio N, legal 20 to 28. A legal write while EN is high
+       restarts the sequence from BAND_SEARCH.
+   * - 0x2
+     - BAND
+     - [3:0]
+     - rw
+     - 8
+     - Write: band override value. Read: the band output.
+   * - 0x3
+     - TRIM
+     - [3:0]
+     - rw
+     - 8
+     - Write: trim override value. Read: the trim output.
+   * - 0x4
+     - GAIN_TARGET
+     - [7:0]
+     - rw
+     - 50
+     - Loop-gain target G in units of 1/64, legal 32 to 192. The reset value
+       is the parameter GAIN_TARGET_RESET.
+   * - 0x5
+     - STATUS
+     - [3:0] state
+     - r
+     - 0
+     - Sequencer state (section 10.1)
+   * -
+     -
+     - [4] LOCKED
+     - r
+     - 0
+     - Lock detected
+   * -
+     -
+     - [5] FAIL
+     - r
+     - 0
+     - Sequencer in FAIL
+   * -
+     -
+     - [6] ERR
+     - r
+     - 0
+     - A refused write, sticky until CLEAR
+   * -
+     -
+     - [9:7] reason
+     - r
+     - 0
+     - Fail reason (section 10.2)
+   * - 0x6
+     - COUNT
+     - [7:0] c
+     - r
+     - 0
+     - Count of the last window, 4N when the ring is on frequency
+   * -
+     -
+     - [15:8] e
+     - r
+     - 0
+     - Accumulated count error, signed, in units of 8 output cycles
+   * - 0x7
+     - CAL_M
+     - [15:0]
+     - r
+     - 0
+     - c_M, the count of 8 windows at VM in the last gain trim
+   * - 0x8
+     - CAL_D
+     - [15:0]
+     - r
+     - 0
+     - Delta = c_H - c_M over 8 windows, signed
+
+NDIV and GAIN_TARGET are checked on the whole 16-bit word. A value outside
+the legal range, stray upper bits included, is refused: the register keeps
+its value and ERR is set. While ERR is set START is refused and nothing
+starts. ERR is judged as it stood before the write, so START in the same
+write as CLEAR is refused, and the bring-up code writes CLEAR first. A legal
+NDIV is taken even while ERR is set. The full rules are in section 3 of the
+helper logic's datasheet.
+
+4. Operating conditions
+=======================
+
+The IP is specified over the conditions in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Reference frequency
+     - 250 MHz (4 ns)
+   * - Output frequency
+     - 5.0 to 7.0 GHz, integer N = 20 to 28 (N × 250 MHz)
+   * - Supply
+     - 0.7 V ±5% (0.665 to 0.735 V)
+   * - Temperature
+     - 0 to 100 °C
+   * - Resistors
+     - Ideal, ±20% over corners
+   * - Capacitors
+     - Ideal, ±10% over corners
+   * - Wire load
+     - 0.15 fF estimated on every local net (section 7 doubles it)
+   * - Mismatch
+     - Threshold offset of σ 12 mV for a minimum device, over the root of
+       the fin count
+
+The design is pre-layout, on the kit's predictive ASAP7 FinFET models
+(BSIM-CMG). The corners of the sign-off are given in the table below. The
+osc bench runs each corner at 0 and 100 °C and takes the worse figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - R scale
+     - C scale
+     - Wire (fF)
+   * - tt
+     - tt
+     - 0.700
+     - 25
+     - 1.0
+     - 1.0
+     - 0.15
+   * - ss
+     - ss
+     - 0.665
+     - 100
+     - 1.2
+     - 1.1
+     - 0.15
+   * - ff
+     - ff
+     - 0.735
+     - 0
+     - 0.8
+     - 0.9
+     - 0.15
+
+The crossings of these ranges are run once outside CI (section 6.2): the ss
+process at 0 °C, the ff process at 100 °C and 0.665 V, each process with the
+opposite passives, and tt with either set of passives.
+
+5. Performance
+==============
+
+5.1 Sign-off figures
+--------------------
+
+Each figure says where it comes from. Transistor figures come from the
+SPICE schematics of circuits/ with the kit's BSIM-CMG models and the
+estimated wire loads, with no layout. Model figures come from the
+two-timescale loop model, fitted by that bench's own block runs on
+transistors at the same corner. RTL figures come from the logic in Icarus
+and Verilator, and the slack and routing figures from the routed logic.
+
+The lock figures at tt and ss come from 450 ns runs of the whole transistor
+deck from preset codes and a phase error. The FF models need a 2 ps step,
+so at ff a settling run with a behavioural ring and prescaler, fitted to
+that corner's own oscillator runs (every other block on transistors),
+and ten reference cycles of the whole transistor deck started 5 ps off lock
+stand in its place. The power and duty at ff come from the ten-cycle run.
+
+.. begin generated performance
+
+.. Generated by scripts/datasheet_tables.py, do not edit by hand. Read from spec/values.csv under:
+   /work/ci-clone/build/signoff/luazi_clock
+
+The table gives every row at the three corners from the clean-clone CI run
+of commit 5fb2c95. A figure carries ✓ where it meets the specification's
+limit or the project's own row and ✗ where it does not, and a dash marks a
+row given at fewer corners. Each line names the bench and whether its figure
+comes from the transistors, the model, the RTL or the routed logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench, source
+   * - lowest frequency of the slowest band (GHz)
+     - ≤ 5.0
+     - 2.99 ✓
+     - 2.15 ✓
+     - 4.09 ✓
+     - osc, transistors
+   * - highest frequency of the fastest band (GHz)
+     - ≥ 7.0
+     - 10.17 ✓
+     - 7.66 ✓
+     - 13.00 ✓
+     - osc, transistors
+   * - least overlap of adjacent bands in 5 to 7 GHz (% of step)
+     - ≥ 20
+     - 106.0 ✓
+     - 74.9 ✓
+     - 137.4 ✓
+     - osc, transistors
+   * - fastest frequency of any band (GHz)
+     - ≤ 16
+     - 10.62 ✓
+     - 7.92 ✓
+     - 13.68 ✓
+     - osc, transistors
+   * - bands the prescaler fails to divide by 8
+     - 0
+     - 0 ✓
+     - 0 ✓
+     - 0 ✓
+     - osc, transistors
+   * - least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
+     - ≥ 7
+     - 9.29 ✓
+     - 9.73 ✓
+     - 9.04 ✓
+     - model
+   * - greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
+     - ≤ 14
+     - 10.93 ✓
+     - 9.94 ✓
+     - 10.44 ✓
+     - model
+   * - least bandwidth at ss with R −20% and C −10% (MHz), the project's own row
+     - ≥ 7
+     - –
+     - 9.46 ✓
+     - –
+     - model
+   * - greatest jitter peaking (dB)
+     - ≤ 1.5
+     - 0.83 ✓
+     - 0.66 ✓
+     - 1.09 ✓
+     - model
+   * - integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate)
+     - ≤ 4 (stretch 3)
+     - 1.12 ✓
+     - –
+     - –
+     - model
+   * - reference spur at 6.0 GHz (dBc)
+     - ≤ −32 (stretch −35)
+     - –
+     - −82.0 ✓
+     - –
+     - spur, transistors
+   * - reference spur, mean plus three sigma over 10 mismatch seeds (dBc)
+     - ≤ −32
+     - –
+     - −65.7 ✓
+     - –
+     - mismatch, transistors
+   * - charge slope × R referred to the tt ladder step (mV), the project's own row
+     - 273.3 to 320.7
+     - 292.3 ✓
+     - 288.7 ✓
+     - 281.6 ✓
+     - model's detector run, transistors
+   * - PULSE timer ahead of the half period (ps), the project's own row
+     - ≥ 250
+     - 765 ✓
+     - 316 ✓
+     - 1125 ✓
+     - model's detector run, transistors
+   * - least trim headroom over N = 20 to 28 (codes), the project's own row
+     - ≥ 1
+     - 4.79 ✓
+     - 4.87 ✓
+     - 5.42 ✓
+     - model
+   * - least trim headroom at ss with R nominal (codes), the project's own row
+     - ≥ 1
+     - –
+     - 4.39 ✓
+     - –
+     - calibrate's fit, model
+   * - least trim headroom at ss with R −20% (codes), the project's own row
+     - ≥ 1
+     - –
+     - 3.32 ✓
+     - –
+     - calibrate's fit, model
+   * - phase error about its settled value, last 50 cycles (ps)
+     - ≤ 5
+     - 0.873 ✓
+     - 0.680 ✓
+     - 1.591 ✓
+     - loop, transistors
+   * - start error from the settled value (ps)
+     - ≥ 20
+     - 38.0 ✓
+     - 46.2 ✓
+     - 31.1 ✓
+     - loop, transistors
+   * - output cycles in 32 reference cycles less 32N
+     - 0
+     - 0 ✓
+     - 0 ✓
+     - 0 ✓
+     - loop, transistors
+   * - output-cycle error in ten cycles started in lock, the project's own row
+     - 0
+     - 0 ✓
+     - 0 ✓
+     - 0 ✓
+     - loop, transistors
+   * - pump charge corrects a 5 ps offset (1 = yes), the project's own row
+     - 1
+     - 1 ✓
+     - 1 ✓
+     - 1 ✓
+     - loop, transistors
+   * - rms of model less transistor phase error over the step response, % of the transistors' rms
+     - ≤ 20
+     - 15.8 ✓
+     - 12.6 ✓
+     - 8.4 ✓
+     - loop, model against transistors
+   * - power in lock at 6.0 GHz (mW)
+     - ≤ 20 at tt
+     - 0.96 ✓
+     - –
+     - –
+     - loop, transistors
+   * - duty cycle at the end of the spine stub in lock (%)
+     - 45 to 55
+     - 50.3 ✓
+     - 50.9 ✓
+     - 50.0 ✓
+     - loop, transistors
+   * - duty farthest from 50% at 5.0, 6.0 and 7.0 GHz, ring open loop (%), the project's own row
+     - 45 to 55
+     - 50.38 ✓
+     - 51.10 ✓
+     - 49.86 ✓
+     - duty, transistors
+   * - distance of the duty loop's trim node from the nearer rail (mV), the project's own row
+     - ≥ 50
+     - 321.1 ✓
+     - 295.1 ✓
+     - 291.6 ✓
+     - duty, transistors
+   * - duty farthest from 50% over 10 mismatch seeds in lock (%), the project's own row
+     - 45 to 55
+     - –
+     - 52.11 ✓
+     - –
+     - mismatch, transistors
+   * - failed calibrate cases (19 a corner)
+     - 0
+     - 0 ✓
+     - 0 ✓
+     - 0 ✓
+     - calibrate, model with the logic
+   * - cold start to ±5 ps, worst of N = 20 to 28 (µs)
+     - ≤ 10
+     - 6.80 ✓
+     - 6.45 ✓
+     - 6.26 ✓
+     - calibrate, model with the logic
+   * - failed cases of the logic's own benches (78)
+     - 0
+     - 0 ✓
+     - –
+     - –
+     - logic, RTL
+   * - output bits unknown after reset in Icarus
+     - 0
+     - 0 ✓
+     - –
+     - –
+     - logic, RTL
+   * - Verilator -Wall warnings, the project's own row
+     - 0
+     - 0 ✓
+     - –
+     - –
+     - logic, RTL
+   * - latches after Yosys synthesis, the project's own row
+     - 0
+     - 0 ✓
+     - –
+     - –
+     - logic, RTL
+   * - worst setup slack of the routed logic, slow and fast corners, 5% derate (ns)
+     - ≥ 0
+     - 0.171 ✓
+     - –
+     - –
+     - flow, routed layout
+   * - worst hold slack of the routed logic, slow and fast corners, 5% derate (ns)
+     - ≥ 0
+     - 0.0226 ✓
+     - –
+     - –
+     - flow, routed layout
+   * - violations left by the router
+     - 0
+     - 0 ✓
+     - –
+     - –
+     - flow, routed layout
+
+.. end generated performance
+
+The loop bench also ran at N = 20 and 28 at tt and ss (``make
+lock-range``, commits 0bafba3 and 6d6ce37, whole transistor deck, on the
+circuits before the pump change of commit f14ed25, not rerun since). Its
+four runs gave the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, N = 20
+     - tt, N = 28
+     - ss, N = 20
+     - ss, N = 28
+   * - Band, TRIM
+     - 7, 7
+     - 12, 8
+     - 11, 9
+     - 15, 15
+   * - Phase error, last 50 cycles (ps)
+     - 0.600 ✓
+     - 0.466 ✓
+     - 0.798 ✓
+     - 0.989 ✓
+   * - Start error (ps)
+     - 39.4 ✓
+     - 37.7 ✓
+     - 48.7 ✓
+     - 44.6 ✓
+   * - Cycle error
+     - 0 ✓
+     - 0 ✓
+     - 0 ✓
+     - 0 ✓
+   * - Power in lock (mW)
+     - 0.957
+     - 0.966
+     - 0.688
+     - 0.691
+   * - Duty at the stub's end (%)
+     - 50.12 ✓
+     - 50.37 ✓
+     - 50.64 ✓
+     - 51.09 ✓
+   * - Model less transistors, rms over the step (%)
+     - 2.91 ✓
+     - 11.60 ✓
+     - 14.34 ✓
+     - 8.93 ✓
+   * - Tenfold correction of the right sign
+     - 1 ✓
+     - 1 ✓
+     - 0 ✗
+     - 1 ✓
+
+Every run locked. At ss and N = 20 the ten-cycle run put charge of the wrong
+sign on the filter, which stands in section 12.
+
+At ff the whole transistor deck was also run for 1.0 µs at its 2 ps step
+(``make lock-ff-whole``, commit b5d91b0, band 5 and TRIM 5 as in CI). It
+settled at −20.43 ps with a phase error of 0.004 ps over the last 50 cycles,
+a start error of 30.39 ps, no cycle error, 1.419 mW and 49.97% duty, and the
+model started from the same presets differed from it by 3.56% rms
+(transistors, 39.5 CPU-minutes). Its settled phase lies 0.94 ps from that of
+the settling run in section 5.1's table (−21.37 ps).
+
+5.2 Ring tuning
+---------------
+
+The ring's 16 bands over the pump's compliance range at tt are drawn below.
+They span 2.71 to 10.62 GHz at tt over 0 and 100 °C, wide enough that 5.0 to
+7.0 GHz stays covered with overlapping bands at ss and ff (osc bench of the
+clean-clone CI run of commit 5fb2c95, transistors, section 5.1).
+
+.. figure:: tuning_tt.png
+   :width: 80%
+
+   Ring frequency against VCTRL for each band at tt and 25 °C. Drawn by
+   scripts/plot_tuning.py from the osc_curves bench at tt, commit e267a58
+   (transistors).
+
+5.3 Lock on transistors
+-----------------------
+
+The phase error of the lock run at tt is drawn below. It stays within ±5 ps
+of its settled value (−28.9 ps) from 40 ns after the start (loop bench of
+the clean-clone CI run of commit 5fb2c95, transistors).
+
+.. figure:: lock_tt.png
+   :width: 80%
+
+   Phase error of the whole transistor loop from preset codes at tt and
+   N = 24. Drawn by scripts/plot_lock.py from the loop bench of the
+   clean-clone CI run of commit 5fb2c95 (transistors).
+
+6. Loop bandwidth
+=================
+
+6.1 Bandwidth over N
+--------------------
+
+The gain trim measures the ring's gain at every start and picks the pump
+code that holds (8 + TRIM)·Kv/f0 to its target, so that the bandwidth does
+not move as 1/N. The design aims at 8.5 to 11.5 MHz, ±15% of tt's, inside
+the specification's 7 to 14 MHz.
+
+.. begin generated bandwidth
+
+.. Generated by scripts/datasheet_tables.py, do not edit by hand. Read from spec/model/CORNER/command.log under:
+   /work/ci-clone/build/signoff/luazi_clock
+
+The table gives the closed-loop bandwidth and jitter peaking of the model
+after trim at each N that the model bench runs, with the band and TRIM that
+its trim rule picks and the ring's gain at the lock point, from the model
+bench of the clean-clone CI run of commit 5fb2c95. The marks are against the
+specification's 7 to 14 MHz and 1.5 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Output (GHz)
+     - Corner
+     - Band
+     - TRIM
+     - Kv (GHz/V)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+   * - 20
+     - 5.00
+     - tt
+     - 7
+     - 4
+     - 3.67
+     - 9.38 ✓
+     - 0.83 ✓
+   * - 20
+     - 5.00
+     - ss
+     - 11
+     - 5
+     - 3.76
+     - 9.73 ✓
+     - 0.66 ✓
+   * - 20
+     - 5.00
+     - ff
+     - 2
+     - 5
+     - 3.53
+     - 9.87 ✓
+     - 1.03 ✓
+   * - 24
+     - 6.00
+     - tt
+     - 10
+     - 5
+     - 4.63
+     - 10.93 ✓
+     - 0.75 ✓
+   * - 24
+     - 6.00
+     - ss
+     - 13
+     - 7
+     - 4.01
+     - 9.94 ✓
+     - 0.65 ✓
+   * - 24
+     - 6.00
+     - ff
+     - 5
+     - 5
+     - 3.91
+     - 9.04 ✓
+     - 1.09 ✓
+   * - 28
+     - 7.00
+     - tt
+     - 11
+     - 5
+     - 4.72
+     - 9.29 ✓
+     - 0.83 ✓
+   * - 28
+     - 7.00
+     - ss
+     - 15
+     - 11
+     - 3.77
+     - 9.85 ✓
+     - 0.66 ✓
+   * - 28
+     - 7.00
+     - ff
+     - 8
+     - 5
+     - 5.19
+     - 10.44 ✓
+     - 0.99 ✓
+
+.. end generated bandwidth
+
+6.2 Bandwidth at the crossings
+------------------------------
+
+The crossings run the osc, duty and model benches (``make crossings``), and
+the two tt crossings run the model bench alone.
+
+.. begin generated crossing_loop
+
+.. Generated by scripts/datasheet_tables.py, do not edit by hand. Read from spec/values.csv under:
+   /work/main/build/signoff/crossing_ss_cold
+   /work/main/build/signoff/crossing_ff_hot_low
+   /work/main/build/signoff/crossing_ss_fast_rc
+   /work/main/build/signoff/crossing_ff_slow_rc
+   /work/main/build/signoff/crossing_tt_fast_rc
+   /work/main/build/signoff/crossing_tt_slow_rc
+
+The table gives the model bench's loop figures over N = 20, 24 and 28 after
+trim at each crossing, the worst over the places that its run holds, with
+its mark against the limit in the heading. A dash marks a bench that the
+crossing did not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - Least bandwidth (≥ 7 MHz)
+     - Greatest bandwidth (≤ 14 MHz)
+     - Peaking (≤ 1.5 dB)
+     - Charge slope × R (273.3 to 320.7 mV)
+     - PULSE timer margin (≥ 250 ps)
+     - Trim headroom (≥ 1 codes)
+   * - ss process at 0 °C
+     - make crossings, b5d91b0
+     - 8.43 ✓
+     - 9.57 ✓
+     - 0.72 ✓
+     - 280.0 ✓
+     - 306 ✓
+     - 4.00 ✓
+   * - ff process at 100 °C and 0.665 V
+     - make crossings, b5d91b0
+     - 9.76 ✓
+     - 9.98 ✓
+     - 1.04 ✓
+     - 305.3 ✓
+     - 1082 ✓
+     - 7.23 ✓
+   * - ss process with ff passives
+     - make crossings, b5d91b0
+     - 9.46 ✓
+     - 10.25 ✓
+     - 1.06 ✓
+     - 308.5 ✓
+     - 996 ✓
+     - 5.24 ✓
+   * - ff process with ss passives
+     - make crossings, b5d91b0
+     - 9.12 ✓
+     - 10.35 ✓
+     - 0.69 ✓
+     - 274.8 ✓
+     - 491 ✓
+     - 4.40 ✓
+   * - tt process with ff passives
+     - make crossings, b5d91b0
+     - 9.26 ✓
+     - 10.15 ✓
+     - 1.07 ✓
+     - 299.3 ✓
+     - 1071 ✓
+     - 5.63 ✓
+   * - tt process with ss passives
+     - make crossings, b5d91b0
+     - 9.56 ✓
+     - 10.42 ✓
+     - 0.67 ✓
+     - 289.6 ✓
+     - 418 ✓
+     - 4.48 ✓
+
+.. end generated crossing_loop
+
+Every crossing meets the specification's 7 to 14 MHz and 1.5 dB and the
+project's rows for the charge slope, the PULSE timer and the trim headroom
+(``make crossings``, commit b5d91b0, model). The charge slope × R lies
+between 274.8 mV (ff process with ss passives, −7.5% of tt's 297.0 mV) and
+308.5 mV (ss process with ff passives, +3.9%), inside the ±8% of its row at
+every crossing. The open item charge_product_crossings of section 12 was
+written before these runs. Only the ss process at 0 °C falls under the
+design aim of 8.5 MHz, with 8.43 MHz at N = 24 (9.57 and 8.84 MHz at N = 20
+and 28, same run), and the cause is not traced.
+
+7. Wire-load and crossing margins
+=================================
+
+No analog block is drawn, so the only layout step is the wire load. The
+margins document (luazi-clock margins, in doc/wire_loads.rst) gives the
+margin of every row at the nominal load of the clean-clone CI run of commit
+5fb2c95 and at the doubled load (0.30 fF on every local net), and every
+figure of the block benches at the six crossings of section 6.2.
+
+The calibrate and model benches were run at the doubled load on the present
+circuits (``signoff sim`` of both benches at tt, ss and ff with ``-D
+wire=double``, commit b5d91b0), and the table below sets their figures
+beside those of the clean-clone CI run. Every row of the specification
+holds at the doubled load: the bandwidth stays within 8.39 to 11.23 MHz, the
+peaking at most 1.12 dB, every calibrate case passes and the cold start stays
+under 6.8 µs. Three figures of the project's own rows are missed. The charge
+slope × R falls to 271.0 mV at tt (−7.3%) and 272.5 mV at ff (−3.2%), under
+the row's 273.3 mV, and the PULSE timer margin falls to 240 ps at ss (−24%),
+under its 250 ps. The doubled load is not a corner of the sign-off, and
+these misses stand in no row of section 12. The rows of the osc, duty, loop,
+spur and mismatch benches at the doubled load come from older runs, on the
+circuits before the pump and pulse-timer change of commit f14ed25 for the
+loop, spur, mismatch and duty benches, which the margins document lists with
+their commits. Every one of them held at the doubled load.
+
+.. begin generated doubled
+
+.. Generated by scripts/datasheet_tables.py, do not edit by hand. Read from spec/values.csv under:
+   /work/ci-clone/build/signoff/luazi_clock
+   /work/main/build/signoff/wire_double_cal_model
+
+The table sets the figures of the calibrate and model benches with -D
+wire=double at commit b5d91b0 (0.30 fF on every local net) beside those of
+the clean-clone CI run of commit 5fb2c95 (0.15 fF) for the rows of the model
+and calibrate benches, at the corners where each row is given, with the mark
+of the doubled load. A figure that signoff left out of values.csv is read
+from the bench's command.log and says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Where
+     - Limit
+     - Nominal
+     - Doubled
+     - Change
+   * - least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
+     - tt
+     - ≥ 7
+     - 9.29
+     - 8.39 ✓
+     - −9.7%
+   * - least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
+     - ss
+     - ≥ 7
+     - 9.73
+     - 9.83 ✓
+     - +1.0%
+   * - least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
+     - ff
+     - ≥ 7
+     - 9.04
+     - 8.68 ✓
+     - −4.0%
+   * - greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
+     - tt
+     - ≤ 14
+     - 10.93
+     - 9.99 ✓
+     - −8.5%
+   * - greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
+     - ss
+     - ≤ 14
+     - 9.94
+     - 10.11 ✓
+     - +1.7%
+   * - greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
+     - ff
+     - ≤ 14
+     - 10.44
+     - 11.23 ✓
+     - +7.5%
+   * - least bandwidth at ss with R −20% and C −10% (MHz), the project's own row
+     - ss cscale=0.9 rscale=0.8
+     - ≥ 7
+     - 9.46
+     - 9.35 ✓
+     - −1.1%
+   * - greatest jitter peaking (dB)
+     - tt
+     - ≤ 1.5
+     - 0.83
+     - 0.89 ✓
+     - +6.6%
+   * - greatest jitter peaking (dB)
+     - ss
+     - ≤ 1.5
+     - 0.66
+     - 0.66 ✓
+     - −0.6%
+   * - greatest jitter peaking (dB)
+     - ff
+     - ≤ 1.5
+     - 1.09
+     - 1.12 ✓
+     - +2.7%
+   * - integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate)
+     - tt
+     - ≤ 4
+     - 1.12
+     - 1.16 ✓ (command.log)
+     - +3.7%
+   * - charge slope × R referred to the tt ladder step (mV), the project's own row
+     - tt
+     - 273.3 to 320.7
+     - 292.3
+     - 271.0 ✗
+     - −7.3%
+   * - charge slope × R referred to the tt ladder step (mV), the project's own row
+     - ss
+     - 273.3 to 320.7
+     - 288.7
+     - 292.1 ✓
+     - +1.2%
+   * - charge slope × R referred to the tt ladder step (mV), the project's own row
+     - ff
+     - 273.3 to 320.7
+     - 281.6
+     - 272.5 ✗
+     - −3.2%
+   * - PULSE timer ahead of the half period (ps), the project's own row
+     - tt
+     - ≥ 250
+     - 765
+     - 709 ✓
+     - −7.2%
+   * - PULSE timer ahead of the half period (ps), the project's own row
+     - ss
+     - ≥ 250
+     - 316
+     - 240 ✗
+     - −24.1%
+   * - PULSE timer ahead of the half period (ps), the project's own row
+     - ff
+     - ≥ 250
+     - 1125
+     - 1087 ✓
+     - −3.4%
+   * - least trim headroom over N = 20 to 28 (codes), the project's own row
+     - tt
+     - ≥ 1
+     - 4.79
+     - 4.77 ✓
+     - −0.4%
+   * - least trim headroom over N = 20 to 28 (codes), the project's own row
+     - ss
+     - ≥ 1
+     - 4.87
+     - 4.91 ✓
+     - +0.8%
+   * - least trim headroom over N = 20 to 28 (codes), the project's own row
+     - ff
+     - ≥ 1
+     - 5.42
+     - 5.38 ✓
+     - −0.7%
+   * - least trim headroom at ss with R nominal (codes), the project's own row
+     - ss rscale=1
+     - ≥ 1
+     - 4.39
+     - 4.43 ✓
+     - +1.0%
+   * - least trim headroom at ss with R −20% (codes), the project's own row
+     - ss rscale=0.8
+     - ≥ 1
+     - 3.32
+     - 3.37 ✓
+     - +1.3%
+   * - failed calibrate cases (19 a corner)
+     - tt
+     - ≤ 0
+     - 0
+     - 0 ✓
+     - –
+   * - failed calibrate cases (19 a corner)
+     - ss
+     - ≤ 0
+     - 0
+     - 0 ✓
+     - –
+   * - failed calibrate cases (19 a corner)
+     - ff
+     - ≤ 0
+     - 0
+     - 0 ✓
+     - –
+   * - cold start to ±5 ps, worst of N = 20 to 28 (µs)
+     - tt
+     - ≤ 10
+     - 6.80
+     - 6.03 ✓
+     - −11.4%
+   * - cold start to ±5 ps, worst of N = 20 to 28 (µs)
+     - ss
+     - ≤ 10
+     - 6.45
+     - 6.75 ✓
+     - +4.7%
+   * - cold start to ±5 ps, worst of N = 20 to 28 (µs)
+     - ff
+     - ≤ 10
+     - 6.26
+     - 6.12 ✓
+     - −2.2%
+
+.. end generated doubled
+
+The block benches' figures at the crossings are given in the following
+table, generated as that of section 6.2.
+
+.. begin generated crossing_blocks
+
+.. Generated by scripts/datasheet_tables.py, do not edit by hand. Read from spec/values.csv under:
+   /work/main/build/signoff/crossing_ss_cold
+   /work/main/build/signoff/crossing_ff_hot_low
+   /work/main/build/signoff/crossing_ss_fast_rc
+   /work/main/build/signoff/crossing_ff_slow_rc
+   /work/main/build/signoff/crossing_tt_fast_rc
+   /work/main/build/signoff/crossing_tt_slow_rc
+
+The table gives the osc and duty benches' figures (transistors) at each
+crossing, the worst over the places that its run holds, with its mark
+against the limit in the heading. A dash marks a bench that the crossing did
+not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Run
+     - Slowest band, lowest (≤ 5 GHz)
+     - Fastest band, highest (≥ 7 GHz)
+     - Least overlap (≥ 20 % of step)
+     - Prescaler errors (≤ 0 bands)
+     - Duty (45 to 55 %)
+     - Duty trim headroom (≥ 50 mV)
+   * - ss process at 0 °C
+     - make crossings, b5d91b0
+     - 2.15 ✓
+     - 7.92 ✓
+     - 80.2 ✓
+     - 0 ✓
+     - 50.67 ✓
+     - 299.7 ✓
+   * - ff process at 100 °C and 0.665 V
+     - make crossings, b5d91b0
+     - 3.30 ✓
+     - 11.47 ✓
+     - 128.0 ✓
+     - 0 ✓
+     - 50.27 ✓
+     - 266.7 ✓
+   * - ss process with ff passives
+     - make crossings, b5d91b0
+     - 2.43 ✓
+     - 8.22 ✓
+     - 89.3 ✓
+     - 0 ✓
+     - 50.93 ✓
+     - 304.4 ✓
+   * - ff process with ss passives
+     - make crossings, b5d91b0
+     - 3.58 ✓
+     - 12.25 ✓
+     - 118.5 ✓
+     - 0 ✓
+     - 50.15 ✓
+     - 303.2 ✓
+   * - tt process with ff passives
+     - make crossings, b5d91b0
+     - –
+     - –
+     - –
+     - –
+     - –
+     - –
+   * - tt process with ss passives
+     - make crossings, b5d91b0
+     - –
+     - –
+     - –
+     - –
+     - –
+     - –
+
+.. end generated crossing_blocks
+
+8. Jitter and phase noise
+=========================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so random jitter and phase noise are estimates. The model bench
+kicks the ring's tap with small charges to find its impulse sensitivity,
+runs .noise at 24 frozen bias points over the cycle, and refers the
+sampler, pump, filter resistor and reference path to the output through
+the loop of its own fit. The kit's model cards carry no noise parameters,
+so every .noise run uses BSIM-CMG's defaults.
+
+.. begin generated jitter
+
+.. Generated by scripts/datasheet_tables.py, do not edit by hand. Read from spec/model/tt/command.log under:
+   /work/ci-clone/build/signoff/luazi_clock
+
+The table gives the integrated jitter from 10 kHz to 125 MHz at 6.0 GHz and
+N = 24 by source, from the model bench at tt of the clean-clone CI run of
+commit 5fb2c95. Every figure is an estimate from simulated sensitivities and
+.noise with BSIM-CMG's default noise parameters, referred to the output
+through the loop of the bench's own fit. The free-running ring gives −82.9
+dBc/Hz at 1 MHz and −106.0 dBc/Hz at 10 MHz (estimate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Jitter (ps rms, estimate)
+   * - ring (thermal and flicker, ISF kicks and .noise)
+     - 1.054
+   * - filter resistor (4kTR)
+     - 0.342
+   * - pump (input-referred .noise, gated by the pulse)
+     - 0.140
+   * - reference path (each stage frozen at its crossing)
+     - 0.060
+   * - sampler (.noise on VS while tracking)
+     - 0.034
+   * - total, the sources added in power
+     - 1.119 ✓
+
+.. end generated jitter
+
+The ring sets most of the jitter and the filter resistor most of the rest,
+because the resistor's transfer to the output peaks near the bandwidth.
+
+.. figure:: phase_noise_tt.png
+   :width: 80%
+
+   Phase noise at 6.0 GHz by source at tt (estimate from simulated ISF
+   kicks and .noise with BSIM-CMG's default noise parameters). Drawn by
+   scripts/plot_phase_noise.py from the model bench at tt, N = 24, of the
+   clean-clone CI run of commit 5fb2c95.
+
+The reference spur is judged from the ripple on VCTRL at 250 MHz times the
+ring's gain at the lock point, in the whole transistor deck started in
+lock at ss (section 5.1). The mismatch bench repeats it over the fixed seeds
+1 to 10.
+
+9. Power
+========
+
+.. begin generated power
+
+.. Generated by scripts/datasheet_tables.py, do not edit by hand. Read from spec/loop/CORNER/command.log under:
+   /work/ci-clone/build/signoff/luazi_clock
+
+The table gives the supply power of the whole analog macro in lock at 6.0
+GHz and N = 24 from the loop bench of the clean-clone CI run of commit
+5fb2c95 (transistors). The specification's limit of 20 mW holds at tt alone,
+and the other corners are given for information.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power (mW)
+     - Run within the loop bench
+   * - tt
+     - 0.959 ✓
+     - lock run, whole transistor deck
+   * - ss
+     - 0.704
+     - lock run, whole transistor deck
+   * - ff
+     - 1.420
+     - tenfold run, whole transistor deck started in lock
+
+.. end generated power
+
+No bench measures power block by block, so power by block has not been
+measured. The loop bench reads the current of the macro's one supply
+source, and each figure above covers every analog block together. The
+reference driver and the clock loads on PRE and REFO are supplied apart and
+are left out.
+
+The helper logic's power is not in those figures either. The flow's own
+power report of the routed logic gives 0.37 mW at the slow Liberty corner
+and 0.59 mW at the fast one (flow bench of the clean-clone CI run of commit
+5fb2c95, routed logic). It is a vectorless estimate, with no activity file
+and with PRE switching at its constraint of 2 GHz rather than the 750 MHz of
+6.0 GHz, and not a measurement. With the fast corner's figure added, the
+whole IP stays under 1.6 mW at tt against the specification's 20 mW.
+
+10. Calibration
+===============
+
+10.1 Sequence
+-------------
+
+START (CTRL[0]) starts the sequence below from IDLE or any other state. Every
+step counts the prescaled ring over windows of 32 reference cycles
+(128 ns), whose expected count is 4N, and one count is 62.5 MHz of output
+frequency. The state codes are those of STATUS[3:0].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 16 77
+
+   * - Code
+     - State
+     - Action
+   * - 0
+     - IDLE
+     - EN low, C1 held at VM, no current into the filter
+   * - 1
+     - BIAS_WAIT
+     - EN high for 100 cycles and until a window counts 8 prescaled edges
+   * - 2
+     - BAND_SEARCH
+     - VCTRL held at VM. Binary search from band 8, one window a bit, then the
+       neighbour across 4N, keeping the band whose count is nearer 4N. An end
+       band is counted again at VH or VL.
+   * - 3
+     - GAIN_TRIM
+     - 8 windows at VM and 8 at VH give c_M and Delta = c_H - c_M, and
+       TRIM = round(G c_M / Delta - 8). The hold returns to VM before release.
+   * - 4
+     - FREQ_TRACK
+     - Hold released. Frequency steps of FUP or FDN while abs(d) > 1, then SSEN
+       high and steering on the mean frequency error, until e holds within one
+       count for 16 windows (hand-over)
+   * - 5
+     - PHASE_LOCK
+     - The detector holds the phase. LOCKED after e has held within one count
+       for 32 windows.
+   * - 6
+     - LOCKED
+     - Lock watched. abs(e - e0) ≥ 3 is a loss, which returns to FREQ_TRACK.
+   * - 7
+     - FAIL
+     - The ring keeps running, so that COUNT can be read. Left by START or STOP.
+
+Each waiting state has a time-out, and repeated losses of lock lead to a
+second band search and then to FAIL. The windows, settling waits, step
+sizes, time-outs and retry rules are given in sections 4 to 7 of the helper
+logic's datasheet.
+
+10.2 Fail reasons
+-----------------
+
+The fail reasons in STATUS[9:7] are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Reason
+     - Meaning
+   * - 0
+     - None
+   * - 1
+     - No band reaches 4N, even at VH (band 15) or VL (band 0)
+   * - 2
+     - Trim out of range: Delta under its floor, or the unclamped code outside
+       -0.5 to 15.5
+   * - 3
+     - Tracking did not converge
+   * - 4
+     - Lock lost too often
+   * - 5
+     - Time-out of a waiting state
+
+10.3 Cold start
+---------------
+
+The cold start is judged by the phase, within ±5 ps of its settled value,
+and not by LOCKED, whose 32 confirming windows (4.1 µs) follow. The
+calibrate bench runs the logic in Icarus under cocotb around the model, and
+starts each N from one of three control voltages (0.20, 0.325 and 0.45 V)
+and one of three phases (0, 40 and −60 ps).
+
+.. begin generated cold_start
+
+.. Generated by scripts/datasheet_tables.py, do not edit by hand. Read from spec/calibrate/CORNER/command.log under:
+   /work/ci-clone/build/signoff/luazi_clock
+
+The table gives the time from reset release to a phase within ±5 ps of its
+settled value, against the specification's 10 µs, and to LOCKED, at every N
+from the calibrate bench of the clean-clone CI run of commit 5fb2c95 (the
+logic in Icarus around the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - tt, ±5 ps (µs)
+     - tt, LOCKED (µs)
+     - ss, ±5 ps (µs)
+     - ss, LOCKED (µs)
+     - ff, ±5 ps (µs)
+     - ff, LOCKED (µs)
+   * - 20
+     - 5.58 ✓
+     - 11.22
+     - 5.51 ✓
+     - 11.08
+     - 4.72 ✓
+     - 10.76
+   * - 21
+     - 6.80 ✓
+     - 12.69
+     - 5.65 ✓
+     - 11.79
+     - 4.81 ✓
+     - 10.77
+   * - 22
+     - 6.30 ✓
+     - 12.08
+     - 5.96 ✓
+     - 11.08
+     - 4.67 ✓
+     - 10.61
+   * - 23
+     - 4.78 ✓
+     - 10.88
+     - 5.28 ✓
+     - 11.10
+     - 4.70 ✓
+     - 10.61
+   * - 24
+     - 6.09 ✓
+     - 11.23
+     - 5.63 ✓
+     - 11.74
+     - 4.89 ✓
+     - 11.00
+   * - 25
+     - 4.62 ✓
+     - 10.76
+     - 6.45 ✓
+     - 12.31
+     - 4.72 ✓
+     - 10.65
+   * - 26
+     - 4.87 ✓
+     - 10.66
+     - 4.80 ✓
+     - 10.41
+     - 4.89 ✓
+     - 10.61
+   * - 27
+     - 4.59 ✓
+     - 10.41
+     - 5.59 ✓
+     - 11.15
+     - 5.32 ✓
+     - 11.00
+   * - 28
+     - 4.60 ✓
+     - 10.66
+     - 4.94 ✓
+     - 10.61
+     - 6.26 ✓
+     - 12.36
+
+.. end generated cold_start
+
+The worst N at each corner gives the cold-start row of section 5.1. Besides
+the cold starts, the calibrate bench runs the cases below at every corner:
+two oscillator gains that the trim cannot reach, which must end in FAIL
+with reason 2 before the hold is released, a dead detector, which must never
+assert LOCKED, the disturbances that lock detection must ride out or catch,
+and the rate changes and refused writes that the bring-up code relies on.
+
+.. begin generated calibrate_cases
+
+.. Generated by scripts/datasheet_tables.py, do not edit by hand. Read from spec/calibrate/CORNER/command.log under:
+   /work/ci-clone/build/signoff/luazi_clock
+
+The table gives the calibrate bench's cases other than the cold starts, from
+the clean-clone CI run of commit 5fb2c95 (the logic in Icarus around the
+model). Times run from the step or the write, flags read 1 for yes, and each
+case carries the bench's own verdict.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss
+     - ff
+   * - Oscillator gain under the trim's reach
+     - FAIL 2 with Kv × 0.44 ✓
+     - FAIL 2 with Kv × 0.51 ✓
+     - FAIL 2 with Kv × 0.46 ✓
+   * - Oscillator gain over the trim's reach
+     - FAIL 2 with Kv × 2.53 ✓
+     - FAIL 2 with Kv × 2.95 ✓
+     - FAIL 2 with Kv × 2.66 ✓
+   * - Detector dead, ring 5 MHz off
+     - FAIL 3 after 63.8 µs ✓
+     - FAIL 4 after 43.7 µs ✓
+     - FAIL 4 after 42.5 µs ✓
+   * - Frequency step of 16 MHz as SSEN rises
+     - ±5 ps 5.06 µs, LOCKED 6.49 µs ✓
+     - ±5 ps 5.15 µs, LOCKED 6.50 µs ✓
+     - ±5 ps 4.89 µs, LOCKED 6.14 µs ✓
+   * - Ring advanced 16 cycles after pull-in, so e moves by 2
+     - LOCKED 1, back to FREQ_TRACK 0 ✓
+     - LOCKED 1, back to FREQ_TRACK 0 ✓
+     - LOCKED 1, back to FREQ_TRACK 0 ✓
+   * - Frequency step of 200 MHz in LOCKED
+     - lost 0.18 µs, ±5 ps 3.80 µs, LOCKED 9.86 µs ✓
+     - lost 0.18 µs, ±5 ps 2.55 µs, LOCKED 8.34 µs ✓
+     - lost 0.18 µs, ±5 ps 1.64 µs, LOCKED 7.41 µs ✓
+   * - NDIV 24 to 20 written in LOCKED
+     - ±5 ps 5.24 µs, LOCKED 10.72 µs ✓
+     - ±5 ps 5.50 µs, LOCKED 11.03 µs ✓
+     - ±5 ps 4.58 µs, LOCKED 10.71 µs ✓
+   * - NDIV 24 to 25 written in LOCKED
+     - ±5 ps 5.62 µs, LOCKED 10.83 µs ✓
+     - ±5 ps 7.92 µs, LOCKED 13.61 µs ✓
+     - ±5 ps 4.67 µs, LOCKED 10.60 µs ✓
+   * - NDIV 19 refused
+     - ERR 1, START with ERR 0, after CLEAR 1 ✓
+     - ERR 1, START with ERR 0, after CLEAR 1 ✓
+     - ERR 1, START with ERR 0, after CLEAR 1 ✓
+   * - NDIV 29 refused
+     - ERR 1, START with ERR 0, after CLEAR 1 ✓
+     - ERR 1, START with ERR 0, after CLEAR 1 ✓
+     - ERR 1, START with ERR 0, after CLEAR 1 ✓
+
+.. end generated calibrate_cases
+
+11. Bring-up code
+=================
+
+The bring-up code in sw/ is a C library (luazi_bringup.h and
+luazi_bringup.c) that starts the helper, waits for lock with a bound,
+reports the codes and fails cleanly, and a program, luazi_bringup, that runs
+it. It is built with gcc (``make sw``, C11 with -Wall -Wextra -Werror) into
+build/sw/luazi_bringup. The calibrate bench runs the program against the
+model through a register shim.
+
+11.1 Register shim
+------------------
+
+The library reaches the registers only through ``struct luazi_shim``
+(luazi_shim.h), whose calls are listed in the table below. Each returns 0 on
+success, and on a fault it returns nonzero and leaves a description in the
+shim's ``fault`` text. The program's own shim (shim_line.c) sends one request
+a line on its standard output, or on the descriptors given by --fds, and
+reads one reply a line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 58
+
+   * - Call
+     - Function
+   * - ``read(context, address, &value)``
+     - Reads one 16-bit register
+   * - ``write(context, address, value)``
+     - Writes one 16-bit register
+   * - ``wait(context, cycles)``
+     - Lets the given number of reference cycles pass
+
+11.2 Calls
+----------
+
+The library's calls are listed in the table below in the order of use.
+Every call fills a ``struct luazi_result`` with the last STATUS word, its
+decoded fields, the lock figures once LOCKED has been reached and a line of
+detail on a failure, and returns one of the outcomes of section 11.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Call
+     - Function
+   * - ``luazi_start(shim, ndiv, gain_target, result)``
+     - Writes CLEAR, then NDIV and GAIN_TARGET, reading STATUS after each so
+       that a refused value (ERR set) returns before anything starts, then
+       START, then waits for lock as ``luazi_wait_lock``
+   * - ``luazi_wait_lock(shim, ndiv, result)``
+     - Bounded wait. Polls STATUS every 64 reference cycles, at most 160
+       times (10240 cycles, 40.96 µs, four times the cold-start limit).
+       LOCKED counts only after a poll has seen another state, so that a
+       STATUS read before a restart took effect is never taken for the new
+       lock. At LOCKED it reads BAND, TRIM, CAL_M and CAL_D and then STATUS
+       again, and returns only if the lock still stands.
+   * - ``luazi_set_rate(shim, ndiv, result)``
+     - Writes NDIV, which restarts the logic at band search by itself, and
+       waits for lock. A refused value leaves the old rate running.
+   * - ``luazi_watch(shim, polls, &used, result)``
+     - Polls a lock up to the given number of times and returns LOST at the
+       first state other than LOCKED, after which ``luazi_wait_lock`` waits
+       for the lock to return
+   * - ``luazi_decode_status(word, &status)``
+     - Decodes STATUS and refuses a word the logic cannot return (reserved
+       bits set, an undefined state, or LOCKED or FAIL against the state)
+   * - ``luazi_message(outcome)``, ``luazi_state_name(state)``
+     - Text of an outcome and of a state code
+
+At lock the result holds N, the band, the trim code, c_M, Delta, c_H =
+c_M + Delta and the number of polls the wait took. STATUS is decoded on
+every read, and a word that the logic cannot return is a shim fault.
+
+11.3 Outcomes and exit codes
+----------------------------
+
+The outcomes are listed in the table below. Each is also the program's exit
+code, except LOST, which only ``luazi_watch`` returns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 64
+
+   * - Code
+     - Outcome
+     - Meaning
+   * - 0
+     - LUAZI_OK
+     - LOCKED reached and confirmed, codes reported
+   * - 1
+     - LUAZI_LOST
+     - Lock lost while watched
+   * - 2
+     - LUAZI_USAGE
+     - Bad or missing argument of the program
+   * - 3
+     - LUAZI_NDIV_REFUSED
+     - NDIV refused by the logic, nothing started
+   * - 4
+     - LUAZI_GAIN_REFUSED
+     - GAIN_TARGET refused by the logic, nothing started
+   * - 5
+     - LUAZI_NO_BAND
+     - FAIL reason 1
+   * - 6
+     - LUAZI_TRIM_RANGE
+     - FAIL reason 2
+   * - 7
+     - LUAZI_NO_TRACK
+     - FAIL reason 3
+   * - 8
+     - LUAZI_LOST_TOO_OFTEN
+     - FAIL reason 4
+   * - 9
+     - LUAZI_LOGIC_TIME_OUT
+     - FAIL reason 5
+   * - 10
+     - LUAZI_WAIT_TIME_OUT
+     - No LOCKED within the bounded wait
+   * - 11
+     - LUAZI_SHIM_FAULT
+     - The shim failed, or a register read a value the logic cannot return
+   * - 12
+     - LUAZI_UNKNOWN_REASON
+     - FAIL with a reason the logic does not define
+   * - 13
+     - LUAZI_NOT_STARTED
+     - The sequence is in IDLE
+
+The program is called as below, and prints its report on standard error.
+
+::
+
+    luazi_bringup --ndiv N [--gain-target G] [--rate N2] [--watch POLLS] [--fds IN,OUT]
+
+It starts the helper at N (GAIN_TARGET 50 by default), reports the band,
+trim, c_M and c_H at lock, then with --rate moves to N2 and waits again, and
+with --watch polls the lock and relocks after a loss.
+
+Note that a dead detector reached FAIL only 42 to 64 µs after reset in the
+calibrate bench (section 10.3), later than the bounded wait, so there the
+code returns its own time-out (10) rather than reason 3 or 4. No run of the
+bring-up cases is recorded in this datasheet (section 12).
+
+12. Open items
+==============
+
+The items below are open, and the sign-off ends SIGNOFF OPEN while any
+stands. Every row of section 5.1 that CI judges is met at every corner.
+
+.. begin generated pending
+
+.. Generated by scripts/datasheet_tables.py, do not edit by hand. Read from signoff/pending.
+
+The table copies every open item of the pending list that CI prints, with
+its reason as written there. A key of the form NAME:CHECK:ITEM is a row of
+the sign-off, and a key with no colon is a part not built yet or a budget
+not met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Reason
+   * - ``luazi_clock:spec:bringup``
+     - the bring-up code and its register shim are not built, so calibrate prints no bringup_failures
+   * - ``bringup``
+     - C bring-up code, register shim and datasheet
+   * - ``fault_logic``
+     - planted logic fault caught by the logic bench
+   * - ``lock_range_tenfold_ss_n20``
+     - make lock-range at ss for N = 20: the tenfold run started 4.40 ps late of the settled phase put -0.62 fC on the filter (whole transistor deck, run of 6d6ce37), so lock_tenfold_correction reads 0 there; with VREF started at its operating point the first cycle corrects but the ten sum to -0.07 fC (scratch run of the same deck), rest not traced (design notes 6.15 and 6.16)
+   * - ``charge_product_crossings``
+     - the detector's charge slope x R referred to the tt ladder step must lie within 8% of tt's 297.0 mV at the four crossings; on f14ed25 it was 326.3 mV (+9.9%) at ff, 100 C and 0.665 V and 331.8 mV (+11.7%) at ss with R -20% and C -10% (model bench crossings), seven attempts recorded (design notes 2.13); after the ring-driven detector sweep was merged (9ef53bc) the ss crossing gave 308.5 mV (+3.9%), and the ff crossing at 0.665 V has not been rerun, so that best figure stays +9.9%
+   * - ``ci_budget``
+     - missed after five recorded attempts (design notes 6.10, 6.12 and 6.18): clean-clone CI took 47 min and about 229 CPU-min (c4afadd), 57 and 232.9 (10d998b), 50 and 235.5 (f92dd30), 68 and 290.1 (5ce426e), and 46 min and 230.0 core-minutes (5fb2c95, with the flow, its fault and the calibrate crossing rows added; best wall time) on 8 cores, against 40 min and 200; an earlier run of 54b99ee whose loop bench at tt stopped early took 37 min and 166.3, and the same benches took about 1.4 times the CPU in the later run; the loop benches (22 to 24 CPU-min each), the mismatch bench (29), the flow and its fault (28) and the faults stage running after every other check set it
+
+.. end generated pending

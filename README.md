@@ -14,6 +14,9 @@ detector's capture range before it hands over. A slow duty loop at the end of
 the output's spine stub trims the output buffer's first stage, so that the
 duty holds near 50% over corners, wire load and mismatch.
 
+The IP's datasheet, doc/datasheet.rst, gives its pins, registers, operating
+conditions, performance at each corner, calibration and bring-up code.
+
 ## 1. Block diagram
 
 The diagram shows the signal path, the helper's controls and the duty loop.
@@ -78,9 +81,9 @@ CI run named in section 3.
 | violations left by the router | 0 | 0 ✓ | – | – | flow, routed layout |
 
 Every row built so far is met at every corner where the table marks it ✓.
-The bring-up code and its register shim, the logic's planted fault and the
-datasheet are not built yet, so the row bringup prints no figure and
-stands in signoff/pending with them. signoff/pending also lists what is
+The bring-up code and its register shim and the logic's planted fault are
+not built yet, so the row bringup prints no figure and stands in
+signoff/pending with them. signoff/pending also lists what is
 missed outside CI's own runs: the charge-slope product at one crossing and
 the tenfold correction at ss for N = 20 (section 3).
 
@@ -241,8 +244,8 @@ The repository is laid out as follows.
 | luazi/ | measurements, the ngspice runner, the model, the jitter estimate and the flow reports' reader |
 | tests/ | pytest unit tests, and the planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | logic datasheet, design review, design notes, margins and plots |
-| scripts/ | plot, results-table, margins and CPU-report generators |
+| doc/ | IP and logic datasheets, design review, design notes, margins and plots |
+| scripts/ | plot, results-table, datasheet-table, margins and CPU-report generators |
 
 ## 6. Status
 
@@ -255,8 +258,9 @@ mismatch benches, the wire-load and crossing margins and three planted
 faults are built: a doubled slope-network capacitor, caught by the least
 bandwidth at ss with the ff passives, the duty integrator's inputs swapped,
 caught by the duty bench, and the flow's hold margin typed with the wrong
-sign, caught by the flow bench's hold slack. The bring-up code, the logic's
-planted fault and the datasheet are not built yet.
+sign, caught by the flow bench's hold slack. The datasheet is in
+doc/datasheet.rst. The bring-up code and the logic's planted fault are not
+built yet.
 
 signoff/pending, which CI prints, lists every part and row still open:
 bring-up (with its row and the datasheet), the logic's fault, the
