@@ -148,8 +148,8 @@ inside the macro carries the estimated wire load of section 4.
 
 The ports of ``luazi_ctrl`` are listed in section 2 of the helper logic's
 own datasheet (luazi-clock helper logic, in doc/logic.rst), and its
-registers are described in section 3 below. The connections between the logic and the analog macro are given in
-the table below.
+registers are described in section 3 below. The connections between the
+logic and the analog macro are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -187,9 +187,9 @@ the table below.
 ----------------
 
 The helper logic is placed and routed by the stock OpenROAD-flow-scripts
-flow of the asap7 platform into a block 41.4 µm square (flow bench at
-commit 11b353b, helper logic datasheet, section 9.2). The analog macro has no layout, so no figure of this datasheet
-comes from an extracted netlist.
+flow of the asap7 platform into a block 41.4 µm square (flow bench at commit
+11b353b, helper logic datasheet, section 9.2). The analog macro has no
+layout, so no figure of this datasheet comes from an extracted netlist.
 
 .. figure:: logic_layout.png
    :width: 70%
@@ -734,7 +734,7 @@ settled at −20.43 ps with a phase error of 0.004 ps over the last 50 cycles,
 a start error of 30.39 ps, no cycle error, 1.419 mW and 49.97% duty, and the
 model started from the same presets differed from it by 3.56% rms
 (transistors, 39.5 CPU-minutes). Its settled phase lies 0.94 ps from that of
-the settling run in section 5.1's table (−21.37 ps).
+the settling run at ff in the clean-clone CI run (−21.37 ps).
 
 5.2 Ring tuning
 ---------------
@@ -958,13 +958,15 @@ crossing did not run.
 
 Every crossing meets the specification's 7 to 14 MHz and 1.5 dB and the
 project's rows for the charge slope, the PULSE timer and the trim headroom
-(``make crossings``, commit b5d91b0, model). The charge slope × R lies
-between 274.8 mV (ff process with ss passives, −7.5% of tt's 297.0 mV) and
-308.5 mV (ss process with ff passives, +3.9%), inside the ±8% of its row at
-every crossing. The open item charge_product_crossings of section 12 was
-written before these runs. Only the ss process at 0 °C falls under the
-design aim of 8.5 MHz, with 8.43 MHz at N = 24 (9.57 and 8.84 MHz at N = 20
-and 28, same run), and the cause is not traced.
+(``make crossings``, commit b5d91b0, the loop figures from the model and the
+charge slope and PULSE timer from the model bench's detector run on
+transistors). The charge slope × R lies between 274.8 mV (ff process with ss
+passives, −7.5% of tt's 297.0 mV) and 308.5 mV (ss process with ff passives,
++3.9%), inside the ±8% of its row at every crossing. The open item
+charge_product_crossings of section 12 was written before these runs. Only
+the ss process at 0 °C falls under the design aim of 8.5 MHz, with 8.43 MHz
+at N = 24 (9.57 and 8.84 MHz at N = 20 and 28, same run), and the cause is
+not traced.
 
 7. Wire-load and crossing margins
 =================================
@@ -978,18 +980,19 @@ figure of the block benches at the six crossings of section 6.2.
 The calibrate and model benches were run at the doubled load on the present
 circuits (``signoff sim`` of both benches at tt, ss and ff with ``-D
 wire=double``, commit b5d91b0), and the table below sets their figures
-beside those of the clean-clone CI run. Every row of the specification
-holds at the doubled load: the bandwidth stays within 8.39 to 11.23 MHz, the
-peaking at most 1.12 dB, every calibrate case passes and the cold start stays
-under 6.8 µs. Three figures of the project's own rows are missed. The charge
-slope × R falls to 271.0 mV at tt (−7.3%) and 272.5 mV at ff (−3.2%), under
-the row's 273.3 mV, and the PULSE timer margin falls to 240 ps at ss (−24%),
-under its 250 ps. The doubled load is not a corner of the sign-off, and
-these misses stand in no row of section 12. The rows of the osc, duty, loop,
-spur and mismatch benches at the doubled load come from older runs, on the
-circuits before the pump and pulse-timer change of commit f14ed25 for the
-loop, spur, mismatch and duty benches, which the margins document lists with
-their commits. Every one of them held at the doubled load.
+beside those of the clean-clone CI run. Every row of the specification that
+these benches feed holds at the doubled load: the bandwidth stays within
+8.39 to 11.23 MHz, the peaking at most 1.12 dB, every calibrate case passes
+and the cold start stays under 6.8 µs. Three figures of the project's own
+rows are missed. The charge slope × R falls to 271.0 mV at tt (−7.3%) and
+272.5 mV at ff (−3.2%), under the row's 273.3 mV, and the PULSE timer margin
+falls to 240 ps at ss (−24%), under its 250 ps. The doubled load is not a
+corner of the sign-off, and these misses stand in no row of section 12. The
+rows of the osc, duty, loop, spur and mismatch benches at the doubled load
+come from older runs, on the circuits before the pump and pulse-timer change
+of commit f14ed25 for the loop, spur, mismatch and duty benches, which the
+margins document lists with their commits. Every one of them held at the
+doubled load.
 
 .. begin generated doubled
 
