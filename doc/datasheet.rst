@@ -1620,7 +1620,10 @@ luazi_bringup.c) that starts the helper, waits for lock with a bound,
 reports the codes and fails cleanly, and a program, luazi_bringup, that runs
 it. It is built with gcc (``make sw``, C11 with -Wall -Wextra -Werror) into
 build/sw/luazi_bringup. The calibrate bench runs the program against the
-model through a register shim.
+logic and the model through a register shim. Its cases start the program at
+N = 20, 24 and 28, with oscillator gains the trim cannot reach, with no band
+reaching 4N, with NDIV 19 and GAIN_TARGET 193 refused, with the lock lost
+too often while watched, and with a rate change from N = 24 to 28.
 
 11.1 Register shim
 ------------------
@@ -1665,8 +1668,8 @@ detail on a failure, and returns one of the outcomes of section 11.3.
        START, then waits for lock as ``luazi_wait_lock``
    * - ``luazi_wait_lock(shim, ndiv, result)``
      - Bounded wait. Polls STATUS every 64 reference cycles, at most 160
-       times (10240 cycles, 40.96 µs, four times the cold-start limit).
-       LOCKED counts only after a poll has seen another state, so that a
+       times (10240 cycles, 40.96 µs). LOCKED counts only after a poll has
+       seen another state, so that a
        STATUS read before a restart took effect is never taken for the new
        lock. At LOCKED it reads BAND, TRIM, CAL_M and CAL_D and then STATUS
        again, and returns only if the lock still stands.
@@ -1753,10 +1756,15 @@ It starts the helper at N (GAIN_TARGET 50 by default), reports the band,
 trim, c_M and c_H at lock, then with --rate moves to N2 and waits again, and
 with --watch polls the lock and relocks after a loss.
 
-Note that a dead detector reached FAIL only 42 to 64 µs after reset in the
-calibrate bench (section 10.3), later than the bounded wait, so there the
-code returns its own time-out (10) rather than reason 3 or 4. No run of the
-bring-up cases is recorded in this datasheet (section 12).
+The bound of the wait is set from LOCKED, which follows the settled phase by
+32 windows (4.1 µs), and not from the 10 µs cold-start limit. In the
+calibrate bench at tt (model with the logic, run of commit 973772d) the
+program saw LOCKED 10.68 to 11.20 µs after START at N = 20, 24 and 28
+(design notes, section 3.4). Note that a dead detector reached FAIL 42 to
+64 µs after reset in the calibrate bench (section 10.3), later than the
+wait, so the code would report its own time-out (10) there rather than
+reason 3 or 4. No bring-up case runs a dead detector, and the row bringup
+has no figure in the clean-clone CI run (section 12).
 
 12. Open items
 ==============
