@@ -672,9 +672,9 @@ comes from the transistors, the model, the RTL or the routed logic.
 .. end generated performance
 
 The loop bench also ran at N = 20 and 28 at tt and ss (``make
-lock-range``, commits 0bafba3 and 6d6ce37, whole transistor deck, on the
-circuits before the pump change of commit f14ed25, not rerun since). Its
-four runs gave the figures in the table below.
+lock-range``, commit b9fce91 with the circuits of b5d91b0, whole transistor
+deck, 14.9 to 16.7 CPU-minutes a run). Its four runs gave the figures in the
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -685,40 +685,40 @@ four runs gave the figures in the table below.
      - ss, N = 20
      - ss, N = 28
    * - Band, TRIM
-     - 7, 7
-     - 12, 8
-     - 11, 9
-     - 15, 15
+     - 7, 4
+     - 12, 5
+     - 11, 6
+     - 15, 11
    * - Phase error, last 50 cycles (ps)
-     - 0.600 ✓
-     - 0.466 ✓
-     - 0.798 ✓
-     - 0.989 ✓
+     - 0.764 ✓
+     - 0.644 ✓
+     - 0.812 ✓
+     - 0.897 ✓
    * - Start error (ps)
-     - 39.4 ✓
-     - 37.7 ✓
-     - 48.7 ✓
-     - 44.6 ✓
+     - 39.2 ✓
+     - 37.6 ✓
+     - 48.3 ✓
+     - 44.1 ✓
    * - Cycle error
      - 0 ✓
      - 0 ✓
      - 0 ✓
      - 0 ✓
    * - Power in lock (mW)
-     - 0.957
-     - 0.966
-     - 0.688
-     - 0.691
+     - 0.961
+     - 0.970
+     - 0.692
+     - 0.695
    * - Duty at the stub's end (%)
      - 50.12 ✓
      - 50.37 ✓
      - 50.64 ✓
-     - 51.09 ✓
+     - 51.08 ✓
    * - Model less transistors, rms over the step (%)
-     - 2.91 ✓
-     - 11.60 ✓
-     - 14.34 ✓
-     - 8.93 ✓
+     - 5.21 ✓
+     - 6.22 ✓
+     - 19.85 ✓
+     - 8.13 ✓
    * - Tenfold correction of the right sign
      - 1 ✓
      - 1 ✓
@@ -726,7 +726,8 @@ four runs gave the figures in the table below.
      - 1 ✓
 
 Every run locked. At ss and N = 20 the ten-cycle run put charge of the wrong
-sign on the filter, which stands in section 12.
+sign on the filter (−0.12 fC over the ten cycles), which stands in
+section 12.
 
 At ff the whole transistor deck was also run for 1.0 µs at its 2 ps step
 (``make lock-ff-whole``, commit b5d91b0, band 5 and TRIM 5 as in CI). It
@@ -962,8 +963,8 @@ project's rows for the charge slope, the PULSE timer and the trim headroom
 charge slope and PULSE timer from the model bench's detector run on
 transistors). The charge slope × R lies between 274.8 mV (ff process with ss
 passives, −7.5% of tt's 297.0 mV) and 308.5 mV (ss process with ff passives,
-+3.9%), inside the ±8% of its row at every crossing. The open item
-charge_product_crossings of section 12 was written before these runs. Only
++3.9%), inside the ±8% of its row at every crossing, so that item has left the
+pending list. Only
 the ss process at 0 °C falls under the design aim of 8.5 MHz, with 8.43 MHz
 at N = 24 (9.57 and 8.84 MHz at N = 20 and 28, same run), and the cause is
 not traced.
@@ -987,7 +988,9 @@ and the cold start stays under 6.8 µs. Three figures of the project's own
 rows are missed. The charge slope × R falls to 271.0 mV at tt (−7.3%) and
 272.5 mV at ff (−3.2%), under the row's 273.3 mV, and the PULSE timer margin
 falls to 240 ps at ss (−24%), under its 250 ps. The doubled load is not a
-corner of the sign-off, and these misses stand in no row of section 12. The
+corner of the sign-off, and these misses stand in section 12 as
+wire_double_charge_timer, with their cause in the design notes (section
+2.15). The
 rows of the osc, duty, loop, spur and mismatch benches at the doubled load
 come from older runs, on the circuits before the pump and pulse-timer change
 of commit f14ed25 for the loop, spur, mismatch and duty benches, which the
@@ -1790,13 +1793,11 @@ not met.
      - the bring-up code and its register shim are not built, so calibrate prints no bringup_failures
    * - ``bringup``
      - C bring-up code, register shim and datasheet
-   * - ``fault_logic``
-     - planted logic fault caught by the logic bench
    * - ``lock_range_tenfold_ss_n20``
-     - make lock-range at ss for N = 20: the tenfold run started 4.40 ps late of the settled phase put -0.62 fC on the filter (whole transistor deck, run of 6d6ce37), so lock_tenfold_correction reads 0 there; with VREF started at its operating point the first cycle corrects but the ten sum to -0.07 fC (scratch run of the same deck), rest not traced (design notes 6.15 and 6.16)
-   * - ``charge_product_crossings``
-     - the detector's charge slope x R referred to the tt ladder step must lie within 8% of tt's 297.0 mV at the four crossings; on f14ed25 it was 326.3 mV (+9.9%) at ff, 100 C and 0.665 V and 331.8 mV (+11.7%) at ss with R -20% and C -10% (model bench crossings), seven attempts recorded (design notes 2.13); after the ring-driven detector sweep was merged (9ef53bc) the ss crossing gave 308.5 mV (+3.9%), and the ff crossing at 0.665 V has not been rerun, so that best figure stays +9.9%
+     - make lock-range at ss for N = 20: the tenfold run started 4.49 ps late of the settled phase put -0.12 fC on the filter over its ten cycles (first cycle +0.19 fC; whole transistor deck, run of b9fce91 with the circuits of b5d91b0), so lock_tenfold_correction reads 0 there; the run of 6d6ce37 gave -0.62 fC, and with VREF started at its operating point a scratch run gave -0.07 fC, rest not traced (design notes 6.15 and 6.16)
    * - ``ci_budget``
      - missed after five recorded attempts (design notes 6.10, 6.12 and 6.18): clean-clone CI took 47 min and about 229 CPU-min (c4afadd), 57 and 232.9 (10d998b), 50 and 235.5 (f92dd30), 68 and 290.1 (5ce426e), and 46 min and 230.0 core-minutes (5fb2c95, with the flow, its fault and the calibrate crossing rows added; best wall time) on 8 cores, against 40 min and 200; an earlier run of 54b99ee whose loop bench at tt stopped early took 37 min and 166.3, and the same benches took about 1.4 times the CPU in the later run; the loop benches (22 to 24 CPU-min each), the mismatch bench (29), the flow and its fault (28) and the faults stage running after every other check set it
+   * - ``wire_double_charge_timer``
+     - at the doubled wire load (0.30 fF on every local net) the calibrate and model benches of b5d91b0 gave charge slope x R of 270.98 mV at tt and 272.49 mV at ff, under the window of 273.3 to 320.7 mV, and a PULSE timer margin of 239.6 ps at ss against at least 250 (doc/wire_loads.rst, run wire-b5d91b0); the sampled slope S falls 10% at tt with the wire on the hold node and PULSE starts later at ss; no design attempt has been made on them yet, and the bandwidth, calibration and cold start stay met at that load (design notes 2.15)
 
 .. end generated pending
