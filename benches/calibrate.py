@@ -49,8 +49,13 @@ def environment(name):
 
 # ---------------------------------------------------------------- model fit
 def fit_model(header, netlist, folder):
-    from luazi import model
-    fit = model.fit_corner(header, netlist, folder / "fit")
+    from luazi import fitcache
+    try:
+        fit, outcome = fitcache.corner_fit(header, netlist, folder / "fit")
+    except fitcache.FitCacheError as fault:
+        raise BenchError(str(fault)) from None
+    for line in outcome.lines():
+        print(line, flush=True)
     path = folder / "fit.json"
     fit.save(path)
     return path
