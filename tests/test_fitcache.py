@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import dataclasses
+import importlib.util
 import json
 import multiprocessing
 import os
@@ -16,6 +17,7 @@ from luazi import fitcache, model
 from test_model import synthetic_fit
 
 PACKAGE = Path(fitcache.__file__).resolve().parent
+ROOT    = PACKAGE.parent
 KIT     = "/opt/pdk/asap7/models/ngspice/7nm_TT.pm"
 
 CELLS = """* sampler
@@ -261,3 +263,31 @@ def test_relative_cache_folder_fails(shared, monkeypatch):
     monkeypatch.setenv(fitcache.VARIABLE, "build/fit_cache")
     with pytest.raises(fitcache.FitCacheError, match="absolute"):
         ask_here(shared)
+
+
+# ---------------------------------------------------------------- bench wiring
+def test_calibrate_bench_loads_the_shared_fit(project, tmp_path, monkeypatch, capsys):
+    spec = importlib.util.spec_from_file_location("calibrate_bench", ROOT / "benches" / "calibrate.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    monkeypatch.setattr(model, "fit_corner", stand_in_fit)
+    monkeypatch.setenv(fitcache.VARIABLE, str(tmp_path / "cache"))
+    for name, value in CORNER.items():
+        monkeypatch.setenv(name, value)
+
+    shown = []
+    for name in ("model", "calibrate"):
+        folder = project / "build" / name
+        path = bench.fit_model(folder / "header.spice", folder / "cells.spice", folder)
+        expected = json.loads(json.dumps(dataclasses.asdict(synthetic_fit())))
+        assert dataclasses.asdict(model.CornerFit.load(path)) == expected
+        shown.append(capsys.readouterr().out.splitlines())
+    assert shown[0][0] == "fit_shared = 0" and shown[1][0] == "fit_shared = 1"
+    assert (project / "build" / "model" / "fit.json").read_text() == \
+        (project / "build" / "calibrate" / "fit.json").read_text()
+    assert not (project / "build" / "calibrate" / CALLS).exists()
+
+    entry = next((tmp_path / "cache").glob("*.json"))
+    entry.write_text("{}")
+    with pytest.raises(bench.BenchError, match=str(entry)):
+        bench.fit_model(folder / "header.spice", folder / "cells.spice", folder)
