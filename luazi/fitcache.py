@@ -39,12 +39,12 @@ class Outcome:
 
     def lines(self):
         if self.key is None:
-            return ["fit_shared = 0", f"fit cache off ({VARIABLE} is not set), so the fit was computed here"]
+            return ["fit_shared = 0", f"fit computed here, since {VARIABLE} is not set"]
         if self.loaded:
             text = f"fit cache entry {self.key} loaded, computed in {self.computed_in}"
         else:
             text = f"fit cache entry {self.key} computed here"
-        return ["fit_shared = " + str(int(self.loaded)), f"fit_wait_s = {self.wait_s:.0f}", text]
+        return [f"fit_shared = {int(self.loaded)}", f"fit_wait_s = {self.wait_s:.0f}", text]
 
 
 # ---------------------------------------------------------------- key
@@ -54,7 +54,7 @@ def _include_target(line, source, root):
     if not match:
         return None
     rest = match.group(2)
-    if rest[:1] in "\"'":
+    if rest and rest[0] in "\"'":
         end = rest.find(rest[0], 1)
         if end < 0:
             raise FitCacheError(f"{source}: unclosed quote in '{line.strip()}'")
@@ -170,6 +170,7 @@ def _parse_entry(text, path, key):
 def _write_entry(path, text):
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=path.stem + ".", suffix=".tmp")
     try:
+        os.fchmod(handle, 0o644)
         with os.fdopen(handle, "w") as stream:
             stream.write(text)
             stream.flush()

@@ -133,6 +133,15 @@ def test_missing_include_fails(project):
         key(project)
 
 
+def test_include_naming_no_file_fails(project):
+    (project / "circuits" / "stub.sp").write_text("* stub\n.include   \n")
+    with pytest.raises(fitcache.FitCacheError, match="names no file"):
+        key(project)
+    (project / "circuits" / "stub.sp").write_text("* stub\n.include \"open.sp\n")
+    with pytest.raises(fitcache.FitCacheError, match="unclosed quote"):
+        key(project)
+
+
 def test_unkeyable_argument_fails(project):
     with pytest.raises(fitcache.FitCacheError):
         key(project, options={"taps": object()})
