@@ -4287,3 +4287,138 @@ OpenROAD-flow-scripts on asap7) the worst PRE path at the slow corner is
 the upper half's increment, from high[0] to high[3], with 145.5 ps of setup
 slack. The core utilization had also been lowered from 40% to 30% for that
 run (helper logic datasheet, section 9.2).
+
+9.2 Router time
+---------------
+
+In the clean-clone CI run of 5fb2c95 the flow bench took 16.1 CPU-minutes,
+and 11 of them went to detailed routing: 1.5 minutes of pin access, 4.0 in
+the first iteration, which ended with 729 violations, 4.5 in the second (34
+left) and under a minute in the last two. Global routing took 1.7 minutes,
+1.4 of them in its own pin access. The block is not congested. Global
+routing filled 20% of M2, 15% of M3 and almost nothing above.
+
+Pin access ran twice, because the platform's global routing step calls it
+and the detailed router repeats it. A profile of the call (perf, on the
+clock-tree database of that CI run) put most of its time in memory
+allocation and in building the design rule checker's polygons for each
+check, and its pattern step checks whole groups of abutting cells (2,869
+groups). The power grid's M1 to M2 vias, one array of 1,059 cuts on
+each of the 141 rail pairs, were suspected too. Thinned to a cut every
+1.08 um in a scratch run, they left pin access at 58.7 s against 61.1 s, so
+the grid stays as the platform builds it.
+
+The second iteration rips up and reroutes every router tile (7 by 7 routing
+cells of 0.57 um, 121 tiles over the block) that holds a violation. The
+first iteration was rerun alone on the global route of trial 1 below
+(scratch OpenROAD run, same 759 violations) to write out its violations.
+They lay in 77 of 121 squares of 4 um, so the second iteration redid most of
+the block. Of the 759, 225 were M2 end-of-line keep-outs and 111 M1 spacings
+at pin access vias. They lay on FAx1 cells in 115 cases (122 instances), on
+DFFASRHQNx1 in 102 (397), on OA211x2 in 66 (103) and on AO21x1 in 49 (230).
+The power grid took part in 47 and the clock nets in 145.
+
+Each trial in the table below is one flow bench run (``signoff sim
+signoff/luazi_clock.toml flow --corner tt``, routed logic, one core) on a
+scratch copy of b5d91b0 with the flow settings changed. Trials 3, 4 and 6
+add their change to trial 2, and trials 7 and 8 change the M2 capacity of
+trial 5. Each gives the bench's cpu_minutes, the first iteration's
+violations, the CPU minutes of the first two iterations and the worst
+setup and hold slack, and each ended with no violation after four
+iterations. The CI row comes from a more loaded machine, so its minutes
+are not comparable one for one (last paragraph).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 12 12 10 14
+
+   * - Trial
+     - Settings
+     - cpu_minutes
+     - First iteration
+     - Second (min)
+     - Setup, hold (ns)
+   * - CI
+     - 5fb2c95 as committed
+     - 16.1
+     - 729, 4.0 min
+     - 4.5
+     - 0.171, 0.0226
+   * - 1
+     - router reuses the stored access points, layers up to M5
+     - 10.94
+     - 759, 3.1 min
+     - 3.3
+     - 0.1687, 0.0225
+   * - 2
+     - trial 1 with one site of cell padding, density 0.50
+     - 10.30
+     - 795, 3.1 min
+     - 3.4
+     - 0.1706, 0.0227
+   * - 3
+     - no full-adder cells (ADDER_MAP_FILE empty)
+     - 11.06
+     - 762, 3.3 min
+     - 3.7
+     - 0.1823, 0.0190
+   * - 4
+     - clock routing from M2
+     - 10.61
+     - 831, 3.2 min
+     - 3.4
+     - 0.1706, 0.0226
+   * - 5
+     - trial 2 up to M7, global routing keeps 20% of M2
+     - 9.42
+     - 510, 2.6 min
+     - 3.2
+     - 0.1690, 0.0223
+   * - 6
+     - core utilization 45%, density 0.70, up to M7
+     - 10.58
+     - 830, 3.3 min
+     - 3.2
+     - 0.1608, 0.0189
+   * - 7
+     - one M2 track a routing cell, M3 derated by 50%
+     - 9.17
+     - 464, 2.5 min
+     - 3.1
+     - 0.1690, 0.0222
+   * - 8
+     - one M2 track a routing cell
+     - 9.08
+     - 448, 2.4 min
+     - 3.1
+     - 0.1690, 0.0222
+
+The settings of trial 8 were kept (commit 3474ca4). One site of padding on each side of
+every cell leaves no abutting cells, and pin access in global routing fell
+from 56 to 16 s. The placement density was raised to 0.50, because the
+padded cells fill 42% of the core. The detailed router takes the access
+points that global routing stored (``-no_pin_access`` in
+DETAILED_ROUTE_ARGS, which replaces the platform's own arguments), and on
+the CI run's global route it gave the same first iteration as with its own
+pin access (729 violations, 11,269 um). Global routing is left one M2 track
+in each routing cell (flow/fastroute.tcl), so it moves the horizontal wires
+to M4 and leaves M2 to the pins. The first iteration then ends with about
+450 violations in 2.4 minutes in place of about 760 in 3.1.
+
+Routing only up to M5, mapping no full adders, routing the clocks from M2
+and the denser core saved nothing and were dropped. The second iteration
+still reroutes most of the block in about 3 minutes, because the first
+iteration's violations stay spread over it, so the flow stays above half of
+its former time. A thread count was not tried, because the budget counts
+CPU time.
+
+The run ``make flow`` at commit 3474ca4 gave the figures of trial 8 (9.07
+CPU-minutes, 448, 27, 3 and 0 violations over four iterations, setup slack
+0.1690 ns, hold slack 0.0222 ns). Its detailed routing took 368
+CPU-seconds and its global routing 34, against 669 and 102 in the CI run.
+Global placement, which no change touched, took 15.6 CPU-seconds against
+20.0 in the CI run, so the machine was less loaded, and the CI figure will
+be known only from the next clean-clone run. Scaled by that step, the flow
+bench would take about 12 CPU-minutes in CI. The planted fault layout_hold_margin_sign, on a scratch copy of
+3474ca4 with its patch applied, still fails logic_hold_slack (-0.0138 ns
+at the fast corner, 9.09 CPU-minutes).

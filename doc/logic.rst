@@ -606,8 +606,11 @@ every file it writes stays in its work folder under build/. Yosys reads the
 SystemVerilog through its slang front end and maps it to the RVT cells of
 the slow library. Every later step repairs timing at the slow and fast
 Liberty corners together, and hold is repaired 20 ps past zero. The core is
-filled to 30% and placed at a density of 0.40. OR_SEED is fixed, so a run
-is repeatable on the same tools.
+filled to 30%, and every cell is placed with one site of padding on each
+side at a density of 0.50. Global routing leaves M2 mostly to the cells'
+pins (flow/fastroute.tcl), and the detailed router reuses the pin access
+points that global routing stored. OR_SEED is fixed, so a run is
+repeatable on the same tools.
 
 The flow bench (benches/flow.py, ``signoff sim signoff/luazi_clock.toml flow
 --corner tt``) runs the script on one core and then times the routed layout
@@ -660,10 +663,10 @@ kept on its release.
 9.2 Results
 -----------
 
-The results of the run ``signoff sim signoff/luazi_clock.toml flow --corner
-tt`` at commit 11b353b are given in the table below. They come from the
-routed logic (OpenROAD-flow-scripts on asap7, one core, OR_SEED 1). Each
-slack is the worst path of its corner with the 5% derate.
+The results of the run ``make flow`` (``signoff sim signoff/luazi_clock.toml
+flow --corner tt``) at commit 3474ca4 are given in the table below. They
+come from the routed logic (OpenROAD-flow-scripts on asap7, one core,
+OR_SEED 1). Each slack is the worst path of its corner with the 5% derate.
 
 .. list-table::
    :header-rows: 1
@@ -673,34 +676,32 @@ slack is the worst path of its corner with the 5% derate.
      - Value
      - Worst path
    * - setup_slack_ns, slow
-     - 0.1455
-     - PRE, pre_counter.high[0] to high[3]
+     - 0.1690
+     - PRE, pre_counter.high[0] to high[2]
    * - setup_slack_ns, fast
-     - 0.3212
+     - 0.3278
      - PRE, as at the slow corner
    * - hold_slack_ns, slow
-     - 0.0567
-     - REFO, registers.band_value[1] to control.band[1]
+     - 0.0638
+     - PRE, pre_counter.low[0] to itself
    * - hold_slack_ns, fast
-     - 0.0203
-     - REFO, as at the slow corner
+     - 0.0222
+     - PRE, as at the slow corner
    * - route_violations
      - 0
      - no DRC error and no antenna net after four router iterations
    * - cpu_minutes
-     - 15.4
-     - 15.8 minutes of wall time on one core
+     - 9.07
+     - 9.0 minutes of wall time on one core
 
-The routed block is 41.4 um square, and its cells other than fill take
-467 um2 (34% of the core). Besides 346 tap cells it holds 3,882 cells,
-among them 380 flip-flops, 382 tie cells on the flip-flops' unused set
-inputs and 297 repair buffers. The detailed router takes about 10 of the
-15 CPU-minutes, 4 in each of its first two iterations. The same bench took 19.4 CPU-minutes and 24.6 minutes of wall
-time at commit 3dae2dc, with the same figures, while the 8-core machine was
-fully loaded. Core utilizations of 45% and 55% (placement densities 0.65
-and 0.75) were tried at that commit with the flow script alone. Neither
-shortened the router's first two iterations, and at 45% five violations
-were still left after the fifth, so both runs were stopped before the end.
+The routed block is 42.2 um square, and its cells other than tap and fill
+cells take 476 um2 (33% of the core). Besides 351 tap cells it holds 4,037
+cells, among them 397 flip-flops, 399 tie cells on the flip-flops' unused
+set inputs and 319 buffers outside the clock tree, 170 of them for hold.
+The detailed router takes 6 of the 9 CPU-minutes, 2.5 in its first
+iteration, which ends with 448 violations, and 3.0 in its second. The
+causes of the router's time and the settings tried against it are given
+in the design notes, section 9.2.
 
 The picture doc/logic_layout.png is drawn by scripts/plot_layout.py from the
 GDS of that run (``make flow``, then ``make layout-plot``). It shows metal 1
@@ -711,7 +712,7 @@ to metal 6.
 
 The fault layout_hold_margin_sign (tests/faults/layout_hold_margin_sign.patch)
 sets the flow's hold margin to -20 ps in place of 20 ps. On a scratch copy of
-commit 11b353b with the patch applied, the flow bench gave a hold slack of
--0.0111 ns at the fast corner and 0.0076 ns at the slow one, so the row
-logic_hold_slack fails, in 15.0 CPU-minutes. Setup slack and routing were
-unchanged. A copy of commit 3dae2dc gave the same figures.
+commit 3474ca4 with the patch applied, the flow bench gave a hold slack of
+-0.0138 ns at the fast corner and -0.0048 ns at the slow one (bus_wdata[12]
+to control.search_again), so the row logic_hold_slack fails, in 9.09
+CPU-minutes. Setup slack (0.1689 ns) and routing (no violation) passed.
