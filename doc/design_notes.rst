@@ -4290,7 +4290,6 @@ run (helper logic datasheet, section 9.2).
 
 9.2 Router time
 ---------------
-
 In the clean-clone CI run of 5fb2c95 the flow bench took 16.1 CPU-minutes,
 and 11 of them went to detailed routing: 1.5 minutes of pin access, 4.0 in
 the first iteration, which ended with 729 violations, 4.5 in the second (34
@@ -4303,10 +4302,10 @@ and the detailed router repeats it. A profile of the call (perf, on the
 clock-tree database of that CI run) put most of its time in memory
 allocation and in building the design rule checker's polygons for each
 check, and its pattern step checks whole groups of abutting cells (2,869
-groups). The power grid's M1 to M2 vias, one array of 1,059 cuts on
-each of the 141 rail pairs, were suspected too. Thinned to a cut every
-1.08 um in a scratch run, they left pin access at 58.7 s against 61.1 s, so
-the grid stays as the platform builds it.
+groups). The power grid's M1 to M2 vias, one array of 1,059 cuts on each of
+the 141 rail pairs, were suspected too. Thinned to a cut every 1.08 um in a
+scratch run, they left pin access at 58.7 s against 61.1 s, so the grid
+stays as the platform builds it.
 
 The second iteration rips up and reroutes every router tile (7 by 7 routing
 cells of 0.57 um, 121 tiles over the block) that holds a violation. The
@@ -4320,13 +4319,14 @@ The power grid took part in 47 and the clock nets in 145.
 
 Each trial in the table below is one flow bench run (``signoff sim
 signoff/luazi_clock.toml flow --corner tt``, routed logic, one core) on a
-scratch copy of b5d91b0 with the flow settings changed. Trials 3, 4 and 6
-add their change to trial 2, and trials 7 and 8 change the M2 capacity of
-trial 5. Each gives the bench's cpu_minutes, the first iteration's
-violations, the CPU minutes of the first two iterations and the worst
-setup and hold slack, and each ended with no violation after four
-iterations. The CI row comes from a more loaded machine, so its minutes
-are not comparable one for one (last paragraph).
+scratch copy of b5d91b0 with the flow settings changed (trial 9 on one of
+4b714e9). Trials 3, 4 and 6 add their change to trial 2, trials 7 and 8
+change the M2 capacity of trial 5, and trial 9 adds its change to trial 8.
+Each gives the bench's cpu_minutes, the first iteration's violations, the
+CPU minutes of the first two iterations and the worst setup and hold slack,
+and each ended with no violation after four iterations. The CI row comes
+from a more loaded machine, so its minutes are not comparable one for one
+(last paragraph).
 
 .. list-table::
    :header-rows: 1
@@ -4392,33 +4392,43 @@ are not comparable one for one (last paragraph).
      - 448, 2.4 min
      - 3.1
      - 0.1690, 0.0222
+   * - 9
+     - no full-adder cells
+     - 10.02
+     - 632, 2.7 min
+     - 3.5
+     - 0.1806, 0.0239
 
-The settings of trial 8 were kept (commit 3474ca4). One site of padding on each side of
-every cell leaves no abutting cells, and pin access in global routing fell
-from 56 to 16 s. The placement density was raised to 0.50, because the
-padded cells fill 42% of the core. The detailed router takes the access
-points that global routing stored (``-no_pin_access`` in
+The settings of trial 8 were kept (commit 3474ca4). One site of padding on
+each side of every cell leaves no abutting cells, and pin access in global
+routing fell from 56 to 16 s. The placement density was raised to 0.50,
+because the padded cells fill 42% of the core. The detailed router takes the
+access points that global routing stored (``-no_pin_access`` in
 DETAILED_ROUTE_ARGS, which replaces the platform's own arguments), and on
 the CI run's global route it gave the same first iteration as with its own
 pin access (729 violations, 11,269 um). Global routing is left one M2 track
 in each routing cell (flow/fastroute.tcl), so it moves the horizontal wires
 to M4 and leaves M2 to the pins. The first iteration then ends with about
-450 violations in 2.4 minutes in place of about 760 in 3.1.
+450 violations in 2.4 minutes in place of about 760 in 3.1. Rerun alone on
+the global route of the make flow run below (scratch OpenROAD run), its 448
+violations lay in 56 of the 121 squares, and FAx1 cells were still in 64 of
+them, but without full-adder cells (trial 9) it ended with 632.
 
-Routing only up to M5, mapping no full adders, routing the clocks from M2
-and the denser core saved nothing and were dropped. The second iteration
-still reroutes most of the block in about 3 minutes, because the first
-iteration's violations stay spread over it, so the flow stays above half of
-its former time. A thread count was not tried, because the budget counts
-CPU time.
+Routing only up to M5, mapping no full adders (with M2 crowded or not),
+routing the clocks from M2 and the denser core saved nothing and were
+dropped. The second iteration still reroutes most of the block in about 3
+minutes, because the first iteration's violations stay spread over it, so
+the flow stays above half of its former time. A thread count was not tried,
+because the budget counts CPU time.
 
 The run ``make flow`` at commit 3474ca4 gave the figures of trial 8 (9.07
 CPU-minutes, 448, 27, 3 and 0 violations over four iterations, setup slack
-0.1690 ns, hold slack 0.0222 ns). Its detailed routing took 368
-CPU-seconds and its global routing 34, against 669 and 102 in the CI run.
-Global placement, which no change touched, took 15.6 CPU-seconds against
-20.0 in the CI run, so the machine was less loaded, and the CI figure will
-be known only from the next clean-clone run. Scaled by that step, the flow
-bench would take about 12 CPU-minutes in CI. The planted fault layout_hold_margin_sign, on a scratch copy of
-3474ca4 with its patch applied, still fails logic_hold_slack (-0.0138 ns
-at the fast corner, 9.09 CPU-minutes).
+0.1690 ns, hold slack 0.0222 ns). Its detailed routing took 368 CPU-seconds
+and its global routing 34, against 669 and 102 in the CI run. Global
+placement, which no change touched, took 15.6 CPU-seconds against 20.0 in
+the CI run, so the machine was less loaded, and the CI figure will be known
+only from the next clean-clone run. Scaled by that step, the flow bench
+would take about 12 CPU-minutes in CI. The planted fault
+layout_hold_margin_sign, on a scratch copy of 3474ca4 with its patch
+applied, still fails logic_hold_slack (-0.0138 ns at the fast corner, 9.09
+CPU-minutes).
