@@ -17,7 +17,7 @@ WORKERS      ?= $(shell w=$$(( $(JOBS) * 3 / 8 )); [ $$w -ge 1 ] || w=1; echo $$
 SIGNOFF_JOBS := $(shell echo $$(( $(JOBS) - $(WORKERS) + 1 )))
 export LUAZI_WORKERS := $(WORKERS)
 
-.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch test pytest signoff logic lint flow layout-plot wire-double crossings lock-ff-whole lock-range dev-loop dev-swap clean
+.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch test pytest signoff logic lint sw flow layout-plot wire-double crossings lock-ff-whole lock-range dev-loop dev-swap clean
 
 # ---------------------------------------------------------------- main job
 # The lock run and the tuning curves at tt, drawn under build/plots. The
@@ -90,6 +90,17 @@ logic:
 
 lint:
 	verilator --lint-only -Wall --top-module luazi_ctrl rtl/*.sv
+
+# ---------------------------------------------------------------- bring-up code
+SW_CC     ?= gcc
+SW_CFLAGS := -std=c11 -Wall -Wextra -Werror -O2
+SW_OUT    := build/sw
+
+sw: $(SW_OUT)/luazi_bringup
+
+$(SW_OUT)/luazi_bringup: $(wildcard sw/*.c sw/*.h)
+	mkdir -p $(SW_OUT)
+	$(SW_CC) $(SW_CFLAGS) -o $@ $(wildcard sw/*.c)
 
 # ---------------------------------------------------------------- layout
 FLOW_OUT := build/signoff/flow

@@ -22,12 +22,17 @@ sys.path.insert(0, str(ROOT / "tb"))
 import figures  # noqa: E402
 
 TOP     = "luazi_ctrl"
-MODULE  = "calibrate_cases"
+MODULES = ["calibrate_cases", "bringup_cases"]
 NDIVS   = range(20, 29)
-EXPECTED = ([f"cold_start_n{n}" for n in NDIVS]
-            + ["gain_too_low", "gain_too_high", "dead_detector", "handover_16mhz",
-               "lock_at_e2", "loss_of_lock", "ndiv_24_to_20", "ndiv_24_to_25",
-               "ndiv_19_refused", "ndiv_29_refused"])
+CALIBRATE_CASES = ([f"cold_start_n{n}" for n in NDIVS]
+                   + ["gain_too_low", "gain_too_high", "dead_detector", "handover_16mhz",
+                      "lock_at_e2", "loss_of_lock", "ndiv_24_to_20", "ndiv_24_to_25",
+                      "ndiv_19_refused", "ndiv_29_refused"])
+BRINGUP_CASES = ["bringup_lock_n20", "bringup_lock_n24", "bringup_lock_n28",
+                 "bringup_gain_too_low", "bringup_gain_too_high", "bringup_no_band",
+                 "bringup_ndiv_19_refused", "bringup_gain_target_refused",
+                 "bringup_lost_too_often", "bringup_ndiv_24_to_28"]
+EXPECTED = CALIBRATE_CASES + BRINGUP_CASES
 
 
 class BenchError(RuntimeError):
@@ -77,11 +82,22 @@ def rtl_sources(rtl):
     return sources
 
 
+def build_bringup(folder):
+    """The bring-up program compiled from sw/ into the run folder."""
+    from luazi import bringup
+    try:
+        return bringup.build(folder / "sw")
+    except bringup.BringupError as fault:
+        raise BenchError(str(fault)) from None
+
+
 def run_cases(sources, fit_path, folder):
     """Builds the logic in Icarus and runs every case; returns the results file and records folder."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("Icarus Verilog (iverilog, vvp) is not on PATH")
     from cocotb_tools.runner import get_runner
+
+    program = build_bringup(folder)
 
     records = folder / "records"
     shutil.rmtree(records, ignore_errors=True)
@@ -91,9 +107,10 @@ def run_cases(sources, fit_path, folder):
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build",
                      timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
-        runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build",
+        runner.test(test_module=MODULES, hdl_toplevel=TOP, build_dir=folder / "sim_build",
                     test_dir=folder, results_xml=str(results), seed=1,
-                    extra_env={"CALIBRATE_FIT": str(fit_path), "CALIBRATE_RECORDS": str(records)},
+                    extra_env={"CALIBRATE_FIT": str(fit_path), "CALIBRATE_RECORDS": str(records),
+                               "CALIBRATE_BRINGUP": str(program)},
                     log_file=folder / "cases.log")
     except SystemExit as stop:
         raise BenchError(f"the simulator exited with code {stop.code}; see {folder}/cases.log") from None
@@ -124,10 +141,14 @@ def report(results, records):
         if not verdicts[case]:
             print(f"calibrate miss {case}: " + "; ".join(record["notes"]), file=sys.stderr)
 
+    # failures keeps counting the logic's own cases, and the bring-up
+    # program's cases are counted apart
     worst_n, worst_us = figures.worst_case(cold)
-    failures = sum(1 for case in EXPECTED if not verdicts[case])
+    failures = sum(1 for case in CALIBRATE_CASES if not verdicts[case])
+    bringup_failures = sum(1 for case in BRINGUP_CASES if not verdicts[case])
     lines += [f"cold_start_worst_n = {worst_n}", f"cold_start_us = {worst_us}",
-              f"failures = {failures}", f"cases = {len(EXPECTED)}"]
+              f"failures = {failures}", f"cases = {len(CALIBRATE_CASES)}",
+              f"bringup_failures = {bringup_failures}", f"bringup_cases = {len(BRINGUP_CASES)}"]
     return lines
 
 

@@ -198,5 +198,15 @@ def test_bench_lists_every_case():
     declared = re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(dut\):", text, re.MULTILINE)
     declared += [f"cold_start_n{n}" for n in calibrate.NDIVS]
     assert "ndiv_24_to_20" in declared and "ndiv_24_to_25" in declared
-    assert sorted(declared) == sorted(calibrate.EXPECTED)
+    assert sorted(declared) == sorted(calibrate.CALIBRATE_CASES)
+    assert len(calibrate.CALIBRATE_CASES) == 19
+
+    text = (root / "tb" / "calibrate" / "bringup_cases.py").read_text()
+    bringup = re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(dut\):", text, re.MULTILINE)
+    bringup += re.findall(r"^(\w+) = lock_test\(\d+\)$", text, re.MULTILINE)
+    assert sorted(bringup) == sorted(calibrate.BRINGUP_CASES)
+    outcomes = re.findall(r'^    "(\w+)":\s+\(', text, re.MULTILINE)
+    assert sorted(outcomes) == sorted(calibrate.BRINGUP_CASES)
+
+    assert calibrate.EXPECTED == calibrate.CALIBRATE_CASES + calibrate.BRINGUP_CASES
     assert len(set(calibrate.EXPECTED)) == len(calibrate.EXPECTED)

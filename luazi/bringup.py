@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------
+# bringup.py  build, protocol and report of the bring-up code
+# ----------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT     = Path(__file__).resolve().parent.parent
+SOURCES  = ROOT / "sw"
+HEADER   = SOURCES / "luazi_bringup.h"
+PROGRAM  = "luazi_bringup"
+CFLAGS   = ("-std=c11", "-Wall", "-Wextra", "-Werror", "-O2")
+BUILD_TIMEOUT_S = 120
+
+# a wait longer than this is refused by the testbench as a runaway request
+WAIT_LIMIT = 1 << 20
+
+
+class BringupError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- build
+def build(folder, compiler="gcc", sources=SOURCES):
+    """Compiles the C files of SOURCES (sw/) into FOLDER and returns the program's path."""
+    cc = shutil.which(compiler)
+    if cc is None:
+        raise BringupError(f"{compiler} is not on PATH, so the bring-up code cannot be built")
+    folder_of_sources = Path(sources)
+    sources = sorted(folder_of_sources.glob("*.c"))
+    if not sources:
+        raise BringupError(f"no C sources in {folder_of_sources}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / PROGRAM
+    command = [cc, *CFLAGS, "-o", str(program), *map(str, sources)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BringupError(f"{compiler} took over {BUILD_TIMEOUT_S} s on the bring-up code") from None
+    (folder / "build.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0 or not program.is_file():
+        raise BringupError(f"the bring-up code did not build (exit {done.returncode}): "
+                           + (done.stderr.strip().splitlines() or ["no message"])[0])
+    return program
+
+
+# ---------------------------------------------------------------- header constants
+def constants(header=HEADER):
+    """Outcomes and bounds named in the bring-up header, by name."""
+    text = Path(header).read_text()
+    values = {name: int(value) for name, value in
+              re.findall(r"^\s*LUAZI_([A-Z_]+)\s*=\s*(\d+),?", text, re.MULTILINE)}
+    values.update({name: int(value) for name, value in
+                   re.findall(r"^#define LUAZI_(POLLS|POLL_CYCLES)\s+(\d+)u", text, re.MULTILINE)})
+    for needed in ("OK", "NDIV_REFUSED", "GAIN_REFUSED", "NO_BAND", "TRIM_RANGE", "NO_TRACK",
+                   "LOST_TOO_OFTEN", "LOGIC_TIME_OUT", "WAIT_TIME_OUT", "SHIM_FAULT", "POLLS",
+                   "POLL_CYCLES"):
+        if needed not in values:
+            raise BringupError(f"{header} does not define LUAZI_{needed}")
+    return values
+
+
+# exit code for each FAIL reason of the logic
+REASON_OUTCOME = {1: "NO_BAND", 2: "TRIM_RANGE", 3: "NO_TRACK", 4: "LOST_TOO_OFTEN", 5: "LOGIC_TIME_OUT"}
+
+
+# ---------------------------------------------------------------- protocol
+REQUEST = re.compile(r"(?:R (\d{1,5})|W (\d{1,5}) (\d{1,5})|T (\d{1,10}))\n")
+
+
+def parse_request(line):
+    """('read', address), ('write', address, value) or ('wait', cycles) from one request line."""
+    match = REQUEST.fullmatch(line)
+    if match is None:
+        raise BringupError(f"garbled request {line!r}")
+    read, address, value, cycles = match.groups()
+    if read is not None:
+        request = ("read", int(read))
+    elif address is not None:
+        request = ("write", int(address), int(value))
+    else:
+        request = ("wait", int(cycles))
+    if request[0] != "wait" and not 0 <= request[1] <= 15:
+        raise BringupError(f"request {line.strip()!r} names no register of the 4-bit bus")
+    if request[0] == "write" and request[2] > 0xFFFF:
+        raise BringupError(f"request {line.strip()!r} writes more than 16 bits")
+    if request[0] == "wait" and not 1 <= request[1] <= WAIT_LIMIT:
+        raise BringupError(f"request {line.strip()!r} waits outside 1 to {WAIT_LIMIT} cycles")
+    return request
+
+
+# ---------------------------------------------------------------- report
+LOCKED = re.compile(r"^luazi_bringup: locked at N = (\d+) after (\d+) polls: band (\d+), trim (\d+), "
+                    r"c_M (\d+), c_H (-?\d+)$", re.MULTILINE)
+ERROR  = re.compile(r"^luazi_bringup: error: (.*)$", re.MULTILINE)
+LOST   = re.compile(r"^luazi_bringup: lock lost at watch poll (\d+)", re.MULTILINE)
+
+
+def parse_report(text):
+    """Locks, losses and the error line printed by the program."""
+    locks = [dict(ndiv=int(n), polls=int(p), band=int(b), trim=int(t), c_m=int(m), c_h=int(h))
+             for n, p, b, t, m, h in LOCKED.findall(text)]
+    errors = ERROR.findall(text)
+    return {"locks": locks, "errors": errors, "losses": len(LOST.findall(text))}

@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------
+# test_bringup_report.py  calibrate figures of the bring-up cases
+# ----------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tb" / "calibrate"))
+
+import calibrate  # noqa: E402
+import figures  # noqa: E402
+
+
+def results(tmp_path, failed=(), left_out=()):
+    records = tmp_path / "records"
+    rows = []
+    for index, case in enumerate(calibrate.EXPECTED):
+        if case in left_out:
+            continue
+        values = {"us": 5.0 + index / 10} if case.startswith("cold_start_n") else {"exit_code": 0}
+        figures.write_record(records, case, values)
+        verdict = '<failure message="miss"/>' if case in failed else ""
+        rows.append(f'<testcase name="{case}">{verdict}</testcase>')
+    path = tmp_path / "results.xml"
+    path.write_text("<testsuites><testsuite>" + "".join(rows) + "</testsuite></testsuites>")
+    return path, records
+
+
+def figure(lines, name):
+    values = [line.split(" = ")[1] for line in lines if line.startswith(name + " = ")]
+    assert len(values) == 1, f"{name} printed {len(values)} times"
+    return values[0]
+
+
+def test_failures_are_counted_apart(tmp_path):
+    path, records = results(tmp_path, failed=("bringup_no_band", "bringup_lock_n24", "lock_at_e2"))
+    lines = calibrate.report(path, records)
+    assert figure(lines, "failures") == "1"
+    assert figure(lines, "cases") == "19"
+    assert figure(lines, "bringup_failures") == "2"
+    assert figure(lines, "bringup_cases") == str(len(calibrate.BRINGUP_CASES))
+    assert figure(lines, "bringup_no_band_passed") == "0"
+
+
+def test_all_passing(tmp_path):
+    lines = calibrate.report(*results(tmp_path))
+    assert figure(lines, "failures") == "0"
+    assert figure(lines, "bringup_failures") == "0"
+
+
+def test_missing_bringup_case_is_an_error(tmp_path):
+    with pytest.raises(calibrate.BenchError, match="bringup_ndiv_24_to_28"):
+        calibrate.report(*results(tmp_path, left_out=("bringup_ndiv_24_to_28",)))
+
+
+def test_missing_compiler_is_a_bench_error(tmp_path, monkeypatch):
+    from luazi import bringup
+    monkeypatch.setattr(bringup.shutil, "which", lambda name: None)
+    with pytest.raises(calibrate.BenchError, match="gcc is not on PATH"):
+        calibrate.build_bringup(tmp_path)
