@@ -1187,6 +1187,28 @@ hand-over to 2250 cycles, which leaves the 1 us of pull-in inside the
 specification's 10 us. The cold_start row is judged by the calibrate bench
 on the model, which is not built.
 
+3.4 Bring-up wait set by LOCKED, and a stalled testbench
+--------------------------------------------------------
+
+The bring-up program polls STATUS 160 times, 64 reference cycles apart, so it
+waits at most 10240 cycles (40.96 us) for LOCKED. The bound must be set from
+LOCKED and not from the specification's cold start limit of 10 us, because
+LOCKED comes 32 steady windows (4.1 us) after the phase has pulled in. In the
+calibrate bench at tt (model with the logic, run of commit 973772d) the
+program saw LOCKED 10.68 to 11.20 us after START at N = 20, 24 and 28. The
+cold-start cases of the same run settled the phase to within 5 ps after 4.6
+to 6.1 us at those N, and cold_start_n21 asserted LOCKED 12.69 us after reset
+release. A bound of 10 us would have timed out before every one of those
+locks, so the bound is 40.96 us, 3.2 times the latest LOCKED seen.
+
+The first unit test of a reply cut off before its line end hung until the
+test's own deadline. The shim reads each reply up to its newline, and a far
+end that neither ends the line nor closes the pipe leaves it waiting. The
+shim's waits are counted in reference cycles and it has no wall-clock
+time-out, so the testbench holds that limit (30 s a request in the calibrate
+bench, 20 s a conversation in the unit tests). A reply cut off and then
+closed is a shim fault (exit code 11), and the test now checks that case.
+
 4. Random jitter
 ================
 

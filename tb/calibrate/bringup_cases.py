@@ -202,7 +202,7 @@ async def judge(bench, case, program):
             read = (bench.ndiv, band, trim, c_m, c_m + delta)
             case.check(printed == read, f"printed N, band, trim, c_M, c_H {printed}, the logic holds {read}")
         error_hz = bench.plant_state.frequency_hz - bench.ndiv * REFERENCE_HZ
-        case.figures["frequency_error_hz"] = round(error_hz, 1)
+        case.figures["frequency_error_hz"] = round(error_hz, 1) + 0.0
         case.check(abs(error_hz) <= RATE_ERROR_HZ, f"ring {error_hz / 1e6:+.2f} MHz from N x 250 MHz")
     else:
         message = MESSAGES[exit_name]
