@@ -1209,6 +1209,20 @@ time-out, so the testbench holds that limit (30 s a request in the calibrate
 bench, 20 s a conversation in the unit tests). A reply cut off and then
 closed is a shim fault (exit code 11), and the test now checks that case.
 
+The bring-up case of no band reaching 4N first slowed the ring by a
+frequency offset that put band 15 at VH at 90% of 4N at N = 28. It passed at
+tt and ss, but at ff the offset of -7.32 GHz left band 8 at VM at -0.08 GHz
+(calibrate bench at ff, model with the logic, run of commit 40d452f). The
+ring never counted in BIAS_WAIT, so the logic ended in its time-out (FAIL
+reason 5, exit code 9) and not in FAIL reason 1. At ff the bank spans about
+1.9 to 1 from band 15 at VH to band 8 at VM, so no single offset can slow
+the one below 7 GHz and keep the other counting. The case now speeds the
+ring up instead. An offset puts band 0 at VL 10% above 4N at N = 20, which
+is +2.46 GHz at tt, +3.39 GHz at ss and +1.30 GHz at ff, with band 8 at VM
+at 7.1 to 8.5 GHz, well inside the 8-bit window count. A scratch rerun of
+that case on the three corners' fits ended in FAIL reason 1 and exit code 5
+at each.
+
 4. Random jitter
 ================
 

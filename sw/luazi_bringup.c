@@ -100,7 +100,7 @@ static int read_field(struct luazi_shim *shim, unsigned address, uint16_t mask,
 
 static int fail_outcome(const struct luazi_status *status, struct luazi_result *result)
 {
-    snprintf(result->detail, sizeof result->detail, "STATUS 0x%04x, FAIL reason %u",
+    snprintf(result->detail, sizeof result->detail, "STATUS 0x%04x, reason field %u",
              result->status_word, status->reason);
     switch (status->reason) {
     case LUAZI_REASON_NO_BAND:        return LUAZI_NO_BAND;

@@ -25,9 +25,9 @@ EXIT_TIMEOUT_S  = 10
 CYCLE_LIMIT     = 60000       # 240 us of reference cycles served to one program
 WATCH_POLLS     = 40
 LOSS_DWELL      = 128         # cycles in PHASE_LOCK or LOCKED before the next step
-NO_BAND_SHORT   = 0.9         # band 15 at VH as a fraction of 4N
-NO_BAND_NDIV    = 28
-ALIVE_HZ        = 1.0e9       # band 8 at VM must still count in BIAS_WAIT
+NO_BAND_EXCESS  = 1.1         # band 0 at VL as a multiple of 4N
+NO_BAND_NDIV    = 20
+COUNT_CEILING_HZ = 255 * 8 / (32 * PERIOD_PS * 1e-12)   # a window's 8-bit count
 
 # ---------------------------------------------------------------- expected outcomes
 # Written before any case runs: the program's exit code, the logic's fail
@@ -291,17 +291,17 @@ async def bringup_gain_too_high(dut):
 # ---------------------------------------------------------------- no band
 @cocotb.test()
 async def bringup_no_band(dut):
-    # A negative frequency offset puts band 15 at VH at 90% of 4N at N = 28,
-    # so that no band reaches 4N while band 8 still counts in BIAS_WAIT.
+    # A positive offset puts band 0 at VL 10% above 4N at N = 20, where a negative one stops band 8 at ff.
     case = Case("bringup_no_band")
     bench = None
     try:
-        fastest = FIT.frequency(15, FIT.ladder_v["vh"])
-        offset = NO_BAND_SHORT * NO_BAND_NDIV * REFERENCE_HZ - fastest
-        alive = FIT.frequency(8, FIT.ladder_v["vm"]) + offset
-        case.figures.update(offset_mhz=round(offset / 1e6, 1), band8_vm_ghz=round(alive / 1e9, 3))
-        case.check(offset < 0, "band 15 at VH already falls short of 4N without an offset")
-        case.check(alive >= ALIVE_HZ, f"band 8 at VM runs at {alive / 1e9:.2f} GHz, too slow to count")
+        slowest = FIT.frequency(0, FIT.ladder_v["vl"])
+        offset = NO_BAND_EXCESS * NO_BAND_NDIV * REFERENCE_HZ - slowest
+        first = FIT.frequency(8, FIT.ladder_v["vm"]) + offset
+        case.figures.update(offset_mhz=round(offset / 1e6, 1), band8_vm_ghz=round(first / 1e9, 3))
+        case.check(offset > 0, "band 0 at VL already lies above 4N without an offset")
+        case.check(first < COUNT_CEILING_HZ, f"band 8 at VM runs at {first / 1e9:.2f} GHz, past the "
+                   f"window count's {COUNT_CEILING_HZ / 1e9:.2f} GHz")
         bench = await open_bench(dut, NO_BAND_NDIV, frequency_offset_hz=offset)
         program = await run_program(bench, case, ["--ndiv", NO_BAND_NDIV])
         await judge(bench, case, program)
