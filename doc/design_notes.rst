@@ -1194,12 +1194,12 @@ The bring-up program polls STATUS 160 times, 64 reference cycles apart, so it
 waits at most 10240 cycles (40.96 us) for LOCKED. The bound must be set from
 LOCKED and not from the specification's cold start limit of 10 us, because
 LOCKED comes 32 steady windows (4.1 us) after the phase has pulled in. In the
-calibrate bench at tt (model with the logic, run of commit 973772d) the
-program saw LOCKED 10.68 to 11.20 us after START at N = 20, 24 and 28. The
-cold-start cases of the same run settled the phase to within 5 ps after 4.6
-to 6.1 us at those N, and cold_start_n21 asserted LOCKED 12.69 us after reset
-release. A bound of 10 us would have timed out before every one of those
-locks, so the bound is 40.96 us, 3.2 times the latest LOCKED seen.
+calibrate bench at tt, ss and ff, each run with both R settings of the ss
+crossing rows as well (model with the logic, runs of commit d83efc6), the
+program saw LOCKED 10.68 to 13.28 us after START or after the NDIV write.
+The cold-start cases of the three corner runs settled the phase to within
+5 ps after 4.6 to 6.3 us at N = 20, 24 and 28. A bound of 10 us would have timed out before every one
+of those locks, so the bound is 40.96 us, 3.1 times the latest LOCKED seen.
 
 The first unit test of a reply cut off before its line end hung until the
 test's own deadline. The shim reads each reply up to its newline, and a far
@@ -1221,7 +1221,7 @@ ring up instead. An offset puts band 0 at VL 10% above 4N at N = 20, which
 is +2.46 GHz at tt, +3.39 GHz at ss and +1.30 GHz at ff, with band 8 at VM
 at 7.1 to 8.5 GHz, well inside the 8-bit window count. A scratch rerun of
 that case on the three corners' fits ended in FAIL reason 1 and exit code 5
-at each.
+at each, and so did the whole bench at tt, ss and ff on commit d83efc6.
 
 4. Random jitter
 ================
