@@ -1236,6 +1236,42 @@ specification's 10 us. No step was shortened for it, because the whole cold
 start stays inside that limit. The cold_start row is judged by the calibrate
 bench on the model (section 7), and section 8.6 gives its latest figures.
 
+3.4 Bring-up wait set by LOCKED, and a stalled testbench
+--------------------------------------------------------
+
+The bring-up program polls STATUS 160 times, 64 reference cycles apart, so it
+waits at most 10240 cycles (40.96 us) for LOCKED. The bound must be set from
+LOCKED and not from the specification's cold start limit of 10 us, because
+LOCKED comes 32 steady windows (4.1 us) after the phase has pulled in. In the
+calibrate bench at tt, ss and ff, each run with both R settings of the ss
+crossing rows as well (model with the logic, runs of commit d83efc6), the
+program saw LOCKED 10.68 to 13.28 us after START or after the NDIV write.
+The cold-start cases of the three corner runs settled the phase to within
+5 ps after 4.6 to 6.3 us at N = 20, 24 and 28. A bound of 10 us would have timed out before every one
+of those locks, so the bound is 40.96 us, 3.1 times the latest LOCKED seen.
+
+The first unit test of a reply cut off before its line end hung until the
+test's own deadline. The shim reads each reply up to its newline, and a far
+end that neither ends the line nor closes the pipe leaves it waiting. The
+shim's waits are counted in reference cycles and it has no wall-clock
+time-out, so the testbench holds that limit (30 s a request in the calibrate
+bench, 20 s a conversation in the unit tests). A reply cut off and then
+closed is a shim fault (exit code 11), and the test now checks that case.
+
+The bring-up case of no band reaching 4N first slowed the ring by a
+frequency offset that put band 15 at VH at 90% of 4N at N = 28. It passed at
+tt and ss, but at ff the offset of -7.32 GHz left band 8 at VM at -0.08 GHz
+(calibrate bench at ff, model with the logic, run of commit 40d452f). The
+ring never counted in BIAS_WAIT, so the logic ended in its time-out (FAIL
+reason 5, exit code 9) and not in FAIL reason 1. At ff the bank spans about
+1.9 to 1 from band 15 at VH to band 8 at VM, so no single offset can slow
+the one below 7 GHz and keep the other counting. The case now speeds the
+ring up instead. An offset puts band 0 at VL 10% above 4N at N = 20, which
+is +2.46 GHz at tt, +3.39 GHz at ss and +1.30 GHz at ff, with band 8 at VM
+at 7.1 to 8.5 GHz, well inside the 8-bit window count. A scratch rerun of
+that case on the three corners' fits ended in FAIL reason 1 and exit code 5
+at each, and so did the whole bench at tt, ss and ff on commit d83efc6.
+
 4. Random jitter
 ================
 
