@@ -213,6 +213,7 @@ failure listed in signoff/pending, which CI prints.
 | Python | 3.11 | the machine image |
 | numpy, scipy, matplotlib, pytest, control 0.10.2, cocotb 2.1.0 | requirements.txt | PyPI, installed by .ci/run |
 | make | 4.4 | Debian, installed by .ci/run |
+| gcc (C11, for the bring-up code) | 12.4 | Debian, installed by .ci/run |
 
 The two main commands are below.
 
@@ -247,6 +248,7 @@ The repository is laid out as follows.
 | tb/ | cocotb benches and the reset test of the logic, and the calibrate cases |
 | benches/ | sign-off bench commands |
 | flow/ | the OpenROAD-flow-scripts run of the logic, its configuration and constraints |
+| sw/ | the bring-up code in C and its line-protocol register shim (`make sw`) |
 | luazi/ | measurements, the ngspice runner, the model, the jitter estimate and the flow reports' reader |
 | tests/ | pytest unit tests, and the planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
