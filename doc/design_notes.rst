@@ -3493,6 +3493,37 @@ minutes of flow on one core. The budget is missed after five recorded
 attempts and stays in signoff/pending. Every lock run now takes under 30
 minutes on one core, so lock_run_time is met.
 
+6.19 CI's budget, sixth attempt
+-------------------------------
+
+Two repeated costs were removed. The model and calibrate benches ran the
+same block fit at each corner (335 to 542 CPU-seconds of the calibrate
+bench's 400 to 600), so they now share it through a cache under build/
+whose key is a hash of the header, the cells, every included project file,
+the luazi sources and the fit's arguments, and which the Makefile empties
+before every sign-off run. A second bench asking for a fit waits on the
+first one's lock and then loads it, and a patched copy of the project gets
+another key, so a fault run never reuses the product's fit. The flow's
+detailed router spent 11 of its 16 minutes on two iterations spread over
+most of the block (section 9.2); with one site of cell padding, global
+routing kept off M2 and the router reusing the stored pin access, the flow
+bench took 9.07 CPU-minutes with the same gates met. The bring-up cases
+added about 12 CPU-seconds a calibrate run, and the logic's planted fault
+1.1 CPU-minutes.
+
+The clean-clone run of commit 4ce4e79 ended SIGNOFF PASS and .ci/run green
+in 2148 s (35 minutes) and 167.3 core-minutes, with all four faults caught,
+so the budget of 40 minutes and 200 core-minutes is met. Its benches
+printed: loop 17.8, 18.1 and 19.8 CPU-minutes at tt, ss and ff (lock runs
+12.7 and 12.8, settling run 11.3), mismatch 23.7, flow 9.7 and its fault
+9.3, calibrate 0.9 to 1.1 at the three corners, whose fit was loaded, and
+5.7 and 5.8 at the two ss crossings, model 4.3 to 6.9, osc 2.2 to 3.5 a
+temperature run, spur 2.7, duty 1.1 to 1.4 and logic 1.2. The loop and
+mismatch benches took about 0.82 times their CPU of the run of 5fb2c95,
+so this hour's machine was faster. On a machine 1.4 times slower, as
+between the two runs of section 6.18, the same work would take about 234
+core-minutes, so the margin rests on the machine.
+
 7. Logic around the model
 =========================
 
