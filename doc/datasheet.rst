@@ -187,17 +187,17 @@ logic and the analog macro are given in the table below.
 ----------------
 
 The helper logic is placed and routed by the stock OpenROAD-flow-scripts
-flow of the asap7 platform into a block 41.4 µm square (flow bench at commit
-11b353b, helper logic datasheet, section 9.2). The analog macro has no
+flow of the asap7 platform into a block 42.2 µm square (``make flow`` at
+commit 3474ca4, helper logic datasheet, section 9). The analog macro has no
 layout, so no figure of this datasheet comes from an extracted netlist.
 
 .. figure:: logic_layout.png
    :width: 70%
 
    Routed helper logic, metal 1 to metal 6. Drawn by scripts/plot_layout.py
-   (``make layout-plot``) from the GDS of the flow bench run ``signoff sim
-   signoff/luazi_clock.toml flow --corner tt`` at commit 11b353b (routed
-   layout).
+   (``make layout-plot``) from the GDS of the flow bench run ``make flow``
+   (``signoff sim signoff/luazi_clock.toml flow --corner tt``) at commit
+   3474ca4 (routed layout).
 
 3. Registers
 ============
@@ -432,7 +432,7 @@ stand in its place. The power and duty at ff come from the ten-cycle run.
    /work/ci-clone/build/signoff/luazi_clock
 
 The table gives every row at the three corners from the clean-clone CI run
-of commit 5fb2c95. A figure carries ✓ where it meets the specification's
+of commit 4ce4e79. A figure carries ✓ where it meets the specification's
 limit or the project's own row and ✗ where it does not, and a dash marks a
 row given at fewer corners. Each line names the bench and whether its figure
 comes from the transistors, the model, the RTL or the routed logic.
@@ -626,6 +626,12 @@ comes from the transistors, the model, the RTL or the routed logic.
      - 6.45 ✓
      - 6.26 ✓
      - calibrate, model with the logic
+   * - failed cases of the bring-up code through its register shim (10 a corner)
+     - 0
+     - 0 ✓
+     - 0 ✓
+     - 0 ✓
+     - calibrate, C code with the logic and model
    * - failed cases of the logic's own benches (78)
      - 0
      - 0 ✓
@@ -652,13 +658,13 @@ comes from the transistors, the model, the RTL or the routed logic.
      - logic, RTL
    * - worst setup slack of the routed logic, slow and fast corners, 5% derate (ns)
      - ≥ 0
-     - 0.171 ✓
+     - 0.169 ✓
      - –
      - –
      - flow, routed layout
    * - worst hold slack of the routed logic, slow and fast corners, 5% derate (ns)
      - ≥ 0
-     - 0.0226 ✓
+     - 0.0222 ✓
      - –
      - –
      - flow, routed layout
@@ -785,7 +791,7 @@ the specification's 7 to 14 MHz.
 The table gives the closed-loop bandwidth and jitter peaking of the model
 after trim at each N that the model bench runs, with the band and TRIM that
 its trim rule picks and the ring's gain at the lock point, from the model
-bench of the clean-clone CI run of commit 5fb2c95. The marks are against the
+bench of the clean-clone CI run of commit 4ce4e79. The marks are against the
 specification's 7 to 14 MHz and 1.5 dB.
 
 .. list-table::
@@ -1005,7 +1011,7 @@ doubled load.
 
 The table sets the figures of the calibrate and model benches with -D
 wire=double at commit b5d91b0 (0.30 fF on every local net) beside those of
-the clean-clone CI run of commit 5fb2c95 (0.15 fF) for the rows of the model
+the clean-clone CI run of commit 4ce4e79 (0.15 fF) for the rows of the model
 and calibrate benches, at the corners where each row is given, with the mark
 of the doubled load. A figure that signoff left out of values.csv is read
 from the bench's command.log and says so.
@@ -1187,6 +1193,24 @@ from the bench's command.log and says so.
      - 6.26
      - 6.12 ✓
      - −2.2%
+   * - failed cases of the bring-up code through its register shim (10 a corner)
+     - tt
+     - ≤ 0
+     - 0
+     - no figure ✗
+     - –
+   * - failed cases of the bring-up code through its register shim (10 a corner)
+     - ss
+     - ≤ 0
+     - 0
+     - no figure ✗
+     - –
+   * - failed cases of the bring-up code through its register shim (10 a corner)
+     - ff
+     - ≤ 0
+     - 0
+     - no figure ✗
+     - –
 
 .. end generated doubled
 
@@ -1288,7 +1312,7 @@ so every .noise run uses BSIM-CMG's defaults.
 
 The table gives the integrated jitter from 10 kHz to 125 MHz at 6.0 GHz and
 N = 24 by source, from the model bench at tt of the clean-clone CI run of
-commit 5fb2c95. Every figure is an estimate from simulated sensitivities and
+commit 4ce4e79. Every figure is an estimate from simulated sensitivities and
 .noise with BSIM-CMG's default noise parameters, referred to the output
 through the loop of the bench's own fit. The free-running ring gives −82.9
 dBc/Hz at 1 MHz and −106.0 dBc/Hz at 10 MHz (estimate).
@@ -1339,7 +1363,7 @@ lock at ss (section 5.1). The mismatch bench repeats it over the fixed seeds
 
 The table gives the supply power of the whole analog macro in lock at 6.0
 GHz and N = 24 from the loop bench of the clean-clone CI run of commit
-5fb2c95 (transistors). The specification's limit of 20 mW holds at tt alone,
+4ce4e79 (transistors). The specification's limit of 20 mW holds at tt alone,
 and the other corners are given for information.
 
 .. list-table::
@@ -1367,9 +1391,9 @@ reference driver and the clock loads on PRE and REFO are supplied apart and
 are left out.
 
 The helper logic's power is not in those figures either. The flow's own
-power report of the routed logic gives 0.37 mW at the slow Liberty corner
-and 0.59 mW at the fast one (flow bench of the clean-clone CI run of commit
-5fb2c95, routed logic). It is a vectorless estimate, with no activity file
+power report of the routed logic gives 0.38 mW at the slow Liberty corner
+and 0.60 mW at the fast one (flow bench of the clean-clone CI run of commit
+4ce4e79, routed logic). It is a vectorless estimate, with no activity file
 and with PRE switching at its constraint of 2 GHz rather than the 750 MHz of
 6.0 GHz, and not a measurement. With the fast corner's figure added, the
 whole IP stays under 1.6 mW at tt against the specification's 20 mW.
@@ -1469,7 +1493,7 @@ and one of three phases (0, 40 and −60 ps).
 
 The table gives the time from reset release to a phase within ±5 ps of its
 settled value, against the specification's 10 µs, and to LOCKED, at every N
-from the calibrate bench of the clean-clone CI run of commit 5fb2c95 (the
+from the calibrate bench of the clean-clone CI run of commit 4ce4e79 (the
 logic in Icarus around the model).
 
 .. list-table::
@@ -1561,7 +1585,7 @@ and the rate changes and refused writes that the bring-up code relies on.
    /work/ci-clone/build/signoff/luazi_clock
 
 The table gives the calibrate bench's cases other than the cold starts, from
-the clean-clone CI run of commit 5fb2c95 (the logic in Icarus around the
+the clean-clone CI run of commit 4ce4e79 (the logic in Icarus around the
 model). Times run from the step or the write, flags read 1 for yes, and each
 case carries the bench's own verdict.
 
@@ -1789,14 +1813,8 @@ not met.
 
    * - Key
      - Reason
-   * - ``luazi_clock:spec:bringup``
-     - the bring-up code and its register shim are not built, so calibrate prints no bringup_failures
-   * - ``bringup``
-     - C bring-up code, register shim and datasheet
    * - ``lock_range_tenfold_ss_n20``
      - make lock-range at ss for N = 20: the tenfold run started 4.49 ps late of the settled phase put -0.12 fC on the filter over its ten cycles (first cycle +0.19 fC; whole transistor deck, run of b9fce91 with the circuits of b5d91b0), so lock_tenfold_correction reads 0 there; the run of 6d6ce37 gave -0.62 fC, and with VREF started at its operating point a scratch run gave -0.07 fC, rest not traced (design notes 6.15 and 6.16)
-   * - ``ci_budget``
-     - missed after five recorded attempts (design notes 6.10, 6.12 and 6.18): clean-clone CI took 47 min and about 229 CPU-min (c4afadd), 57 and 232.9 (10d998b), 50 and 235.5 (f92dd30), 68 and 290.1 (5ce426e), and 46 min and 230.0 core-minutes (5fb2c95, with the flow, its fault and the calibrate crossing rows added; best wall time) on 8 cores, against 40 min and 200; an earlier run of 54b99ee whose loop bench at tt stopped early took 37 min and 166.3, and the same benches took about 1.4 times the CPU in the later run; the loop benches (22 to 24 CPU-min each), the mismatch bench (29), the flow and its fault (28) and the faults stage running after every other check set it
    * - ``wire_double_charge_timer``
      - at the doubled wire load (0.30 fF on every local net) the calibrate and model benches of b5d91b0 gave charge slope x R of 270.98 mV at tt and 272.49 mV at ff, under the window of 273.3 to 320.7 mV, and a PULSE timer margin of 239.6 ps at ss against at least 250 (doc/wire_loads.rst, run wire-b5d91b0); the sampled slope S falls 10% at tt with the wire on the hold node and PULSE starts later at ss; no design attempt has been made on them yet, and the bandwidth, calibration and cold start stay met at that load (design notes 2.15)
 
