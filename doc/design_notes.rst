@@ -3493,6 +3493,262 @@ minutes of flow on one core. The budget is missed after five recorded
 attempts and stays in signoff/pending. Every lock run now takes under 30
 minutes on one core, so lock_run_time is met.
 
+6.19 The tenfold run at ss for N = 20
+-------------------------------------
+
+With VREF started at its operating point (section 6.16), `make lock-range`
+at ss for N = 20 (`signoff sim signoff/luazi_clock.toml loop --corner ss -D
+ndiv=20 -j 1`, the run of b9fce91 on the circuits of b5d91b0) still misses
+lock_tenfold_correction. Its tenfold run started 4.49 ps late of the settled
+phase of -39.45 ps. The first cycle put +0.19 fC on the filter, and the ten
+cycles together -0.12 fC. The run folder's own decks were rerun alone in a
+scratch folder with more nodes saved (whole transistor deck, ngspice at the
+bench's 3 ps step), and the tenfold deck gave the bench's figures to the
+last printed digit. Every figure of this section comes from these scratch
+runs on transistors. The table below gives the phase error at each sampling
+instant of the rerun and the charge that the cycle after it put on the
+filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Phase error (ps)
+     - Offset from the settled phase (ps)
+     - Charge (fC)
+     - Running sum (fC)
+   * - 0
+     - -34.96
+     - 4.49
+     - +0.189
+     - +0.189
+   * - 1
+     - -35.49
+     - 3.96
+     - +0.136
+     - +0.325
+   * - 2
+     - -36.06
+     - 3.38
+     - +0.080
+     - +0.405
+   * - 3
+     - -36.59
+     - 2.86
+     - +0.029
+     - +0.434
+   * - 4
+     - -37.05
+     - 2.39
+     - -0.017
+     - +0.417
+   * - 5
+     - -37.46
+     - 1.99
+     - -0.055
+     - +0.363
+   * - 6
+     - -37.81
+     - 1.64
+     - -0.086
+     - +0.276
+   * - 7
+     - -38.11
+     - 1.34
+     - -0.112
+     - +0.164
+   * - 8
+     - -38.35
+     - 1.10
+     - -0.134
+     - +0.030
+   * - 9
+     - -38.53
+     - 0.92
+     - -0.150
+     - -0.119
+
+The charge of a cycle turns negative at cycle 4, while the phase is still
+2.39 ps late of the settled phase, and the running sum turns at cycle 9.
+
+In every run of this section the charge of a cycle follows the phase error
+at its start on a straight line. From the bench's start (three runs, at
+offsets of 0.07, 4.49 and 9.39 ps) the line is 0.098 fC/ps with its zero at
+-36.99 ps, within 0.011 fC rms. Along the lock run's tail (cycles 60 to 110)
+it is 0.091 fC/ps with its zero at -37.66 ps. The detector therefore gives
+every cycle a charge of the sign of its phase against that zero, and the
+ten-cycle sign is decided by where the run starts and where its zero lies.
+
+The lock run has not settled at 450 ns. Over the last 50 cycles its phase
+rises steadily by 0.028 ps a cycle, from -40.26 to -38.84 ps, and its charge
+is still -0.11 fC a cycle at the end. An exponential fitted to cycles 40 to
+111 has a time constant of 46 cycles (186 ns) and an end value of -38.1 ps,
+and leaves 0.013 ps rms. The transient has no noise, so the 0.81 ps of
+phase_error_ps is the span of this tail and not a random wander, and the
+4.49 ps offset does not lie inside any random spread. The settled phase, the
+mean of those 50 cycles, lies 1.79 ps before the lock run's zero-charge
+phase of -37.66 ps. The other three runs of the same `make lock-range` show
+the same tail, rising 0.021 to 0.027 ps a cycle at the end with the mean 0.6
+to 1.5 ps before the fitted end value. The model's settled phase (-37.91 ps)
+lies 0.25 ps from the lock run's zero-charge phase, so most of the 1.53 ps
+between model and transistors at this N can be put down to the lock run's
+unfinished tail.
+
+The tenfold run starts from the open-loop preset of C1 and VCTRL (0.352922
+V), with VREF at its operating point and every other node at 0 V. The bias
+and VREF start within 0.4 mV of their lock values. The duty loop's VADJ
+reads 0.198 V at the first instant and settles at its lock value of 0.329 V
+by the fourth. The nodes that move through all ten cycles are given in
+the table below, at the first and last sampling instants of the tenfold run
+and at the end of the lock run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Tenfold run, first instant
+     - Tenfold run, last instant
+     - Lock run, end
+   * - hold ladder and select tree, VM and Q (V)
+     - 0.367
+     - 0.479
+     - 0.610
+   * - plates of the off bank capacitors, SW13, SW11 and SW10 (V)
+     - 0.009
+     - 0.012
+     - 0.035
+   * - VCTRL less C1TOP between pulses (mV)
+     - +0.06
+     - -0.10
+     - -0.12
+   * - ring frequency between pulses (GHz)
+     - 5.00151
+     - 5.00092
+     - 5.00072
+   * - C1TOP (mV)
+     - 352.92
+     - 352.92
+     - 352.90
+
+The ladder is off in lock (HOLD low), so its nodes float and are charged by
+leakage through its off top switch, and they reach 0.61 V only after about
+50 cycles of the lock run. The off bank plates still rise at the end of the
+lock run (0.009, 0.021 and 0.035 V at cycles 0, 50 and 110) and change the
+ring's load slowly. From the bench's start the ring runs 0.8 MHz faster
+between pulses than at the end of the lock run, and the detector's zero lies
+0.67 ps later than in lock.
+
+Started on the settled phase (offset 0.07 ps), the run held its phase within
+0.25 ps of -39.4 ps for ten cycles and put -0.21 to -0.25 fC on the filter
+in every cycle, -2.34 fC in all. That charge is the proportional path
+holding a fast ring near one phase, and it belongs to the start state, not
+to the offset. It is larger than the correction that a start 5 ps late earns
+in ten cycles, because C1 moves only some 20 uV in that time. The ten-cycle
+sums of the three runs from the bench's start lie on a line of 0.51 fC/ps
+that crosses zero at an offset of 4.67 ps, within 0.03 fC. The bench's start
+therefore passes only where it lands no more than 0.33 ps short of the aimed
+5 ps, and at N = 20 it landed at 4.49 ps.
+
+Three attempts were made, each on the decks of that run folder. None changes
+what the row judges. Each counts the ten cycles from the first sampling
+instant, takes the charge on C1 and C2 over them, and reads the offset from
+the same settled phase of -39.45 ps.
+
+1. C1 and VCTRL start at the lock run's last-cycle values (0.352899 and
+   0.352775 V) in place of the open-loop preset, and every other start is
+   the bench's.
+2. Every node starts at the lock run's own state at 446.93 ns, 1.0 ns before
+   a reference edge with the pump idle, and the reference's edges come 4.39
+   ps earlier than in the lock run, so that the first instant lands about 5
+   ps late of the settled phase. The state is applied by .ic without uic, so
+   the operating point holds each node at its saved value and the devices'
+   charges agree with it. With uic the compact model's charge states started
+   out of step with the node voltages, and the ladder fell from 0.61 to 0.095
+   V in the first 30 fs. A control run with the reference unmoved continued
+   the lock run, with -38.844 ps at its first instant against the lock run's
+   -38.838 ps at that edge and -0.108 fC in its first cycle, and -1.00 fC
+   over ten cycles as the tail went on.
+3. The lock run runs on for eleven more reference cycles, with those edges
+   of its reference moved 5 ps earlier than the lock run's own. The source
+   is a PWL source with the lock run's 30 ps edges into the same kit
+   inverter, so the first 450 ns are the lock run's (settled phase -39.446
+   ps and phase_error_ps 0.815 against the bench's -39.446 and 0.812). The
+   same start was also run as a restart from the state of attempt 2.
+
+The table gives the figures of each attempt (whole transistor deck).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Offset (ps)
+     - First cycle's charge (fC)
+     - Charge over ten cycles (fC)
+     - Cycle error
+     - Correction sign right
+   * - bench's start, rerun
+     - 4.49
+     - +0.189
+     - -0.119
+     - 0
+     - 0
+   * - attempt 1, C1 and VCTRL from the lock run
+     - 4.76
+     - +0.214
+     - +0.338
+     - 0
+     - 1
+   * - attempt 2, every node from the lock run
+     - 4.96
+     - +0.300
+     - +1.219
+     - 0
+     - 1
+   * - attempt 3, lock run continued
+     - 5.58
+     - +0.363
+     - +1.547
+     - 0
+     - 1
+   * - attempt 3, as a restart from the lock run's state
+     - 5.55
+     - +0.360
+     - +1.531
+     - 0
+     - 1
+
+Attempt 1 corrects by 0.34 fC, but it is not a fix. Its detector zero
+(-36.90 ps) is still that of the bench's start, the ladder and the bank
+plates still start far from lock, and 0.14 fC of its gain comes from the
+0.27 ps by which its offset grew. Attempt 2 is the run the specification
+asks for, ten cycles started in lock. Its zero is the lock run's
+(-37.66 ps), and with its control run its ten-cycle sums lie on a line of
+0.51 fC/ps that crosses zero at 2.56 ps, so by that line it corrects any
+start later than that. Attempt 3 is attempt 2 in the form the bench can run,
+because the bench cannot know the settled phase before the lock run ends and
+so moves the edges by 5 ps from where the loop stands, which reads 5.58 ps
+from the settled phase. Attempt 2 shows that the margin does not rest on
+that larger offset. At ss for N = 28, where the bench's start passes, the
+same start from that run's own lock state (its lock deck rerun with every
+node saved over the last 4 ns, then restarted with the edges 5 ps earlier)
+gave 5.27 ps, +0.59 fC in the first cycle and +2.90 fC over ten with no
+cycle error, against the bench's 5.31 ps, +0.53 and +2.91 fC.
+
+The miss therefore comes from the tenfold run's start, not from the detector
+and not from random wander. The open-loop preset with every other node at
+0 V is not in lock. The hold ladder and the bank plates take tens of cycles
+to reach their lock values, the ring runs 0.8 MHz fast between pulses, and
+the proportional path's answer to that outweighs a 5 ps offset over ten
+cycles unless the start lands no more than 0.33 ps short of it. The settled
+phase, the mean of a tail that is still rising, lies 1.8 ps before the lock
+run's zero-charge phase, which the model's settled phase matches within
+0.25 ps. Started from the lock run's own state, the same ten cycles correct
+with 1.2 to 1.5 fC. Adopting attempt 3 at tt and ss is a change to the loop
+bench. At ff, where no whole-deck lock run exists, the tenfold run would
+keep its present start, which corrects there with 3.77 fC (section 6.16).
+Until the change is adopted and the loop bench rerun at every corner, the
+miss stays in signoff/pending.
+
 7. Logic around the model
 =========================
 
