@@ -133,8 +133,13 @@ b9fce91 (circuits of b5d91b0, whole transistor deck, 14.9 to 16.7
 CPU-minutes each) all locked, as the table below gives. The tenfold run at
 ss for N = 20 again put charge of the wrong sign on the filter over its ten
 cycles (−0.12 fC, the first cycle +0.19 fC), so lock_tenfold_correction
-reads 0 there, and it stays in signoff/pending (design notes, sections 6.15
-and 6.16).
+reads 0 there, and it stays in signoff/pending. Scratch reruns of its deck
+trace the miss to the run's start state, in which the hold ladder and the
+band's off capacitor plates have not reached their lock values, and not to
+the detector. Started from the lock run's own state, the same ten cycles
+correct with +1.22 to +1.55 fC, but that start needs a change to the loop
+bench that has not been adopted (design notes, sections 6.15, 6.16 and
+6.20).
 
 | figure | tt, N = 20 | tt, N = 28 | ss, N = 20 | ss, N = 28 |
 |---|---|---|---|---|
