@@ -1814,7 +1814,7 @@ not met.
    * - Key
      - Reason
    * - ``lock_range_tenfold_ss_n20``
-     - make lock-range at ss for N = 20: the tenfold run started 4.49 ps late of the settled phase put -0.12 fC on the filter over its ten cycles (first cycle +0.19 fC; whole transistor deck, run of b9fce91 with the circuits of b5d91b0), so lock_tenfold_correction reads 0 there; the run of 6d6ce37 gave -0.62 fC, and with VREF started at its operating point a scratch run gave -0.07 fC, rest not traced (design notes 6.15 and 6.16)
+     - make lock-range at ss for N = 20: the tenfold run started 4.49 ps late of the settled phase put -0.12 fC on the filter over its ten cycles (first cycle +0.19 fC; whole transistor deck, run of b9fce91 with the circuits of b5d91b0), so lock_tenfold_correction reads 0 there. Scratch reruns traced it to the start state, not the detector (linear, 0.098 fC/ps) nor wander (the lock run's spread is a noiseless tail still rising 0.028 ps a cycle): the open-loop preset with every other node at 0 V leaves the hold ladder at 0.37 V against 0.61 V and the off bank plates at 0.009 against 0.035 V, with the ring 0.8 MHz fast, so the sum turns positive only above a 4.67 ps offset. Three attempts on scratch decks: C1 and VCTRL from the lock run's end, +0.34 fC at 4.76 ps (not a fix); every node from the lock run's state, +1.22 fC at 4.96 ps; the lock run continued with its last eleven reference edges 5 ps earlier, +1.55 fC at 5.58 ps (best figure), all with no cycle error. The last needs a loop-bench change not yet adopted, with the loop bench rerun at every corner (design notes 6.15, 6.16 and 6.20)
    * - ``wire_double_charge_timer``
      - at the doubled wire load (0.30 fF on every local net) the calibrate and model benches of b5d91b0 gave charge slope x R of 270.98 mV at tt and 272.49 mV at ff, under the window of 273.3 to 320.7 mV, and a PULSE timer margin of 239.6 ps at ss against at least 250 (doc/wire_loads.rst, run wire-b5d91b0); the sampled slope S falls 10% at tt with the wire on the hold node and PULSE starts later at ss; no design attempt has been made on them yet, and the bandwidth, calibration and cold start stay met at that load (design notes 2.15)
 
