@@ -733,7 +733,9 @@ table below.
 
 Every run locked. At ss and N = 20 the ten-cycle run put charge of the wrong
 sign on the filter (−0.12 fC over the ten cycles), which stands in
-section 12.
+section 12. Its cause is the run's start state rather than the detector, and
+a start from the lock run's own state corrects with +1.22 to +1.55 fC in
+scratch runs of the same deck (design notes, section 6.20).
 
 At ff the whole transistor deck was also run for 1.0 µs at its 2 ps step
 (``make lock-ff-whole``, commit b5d91b0, band 5 and TRIM 5 as in CI). It
