@@ -1180,9 +1180,232 @@ from the timer margin. Relative to the doubled load's own tt figure the spread o
 is 0 to +7.8%, so the loop gain is still held over corners, and the
 bandwidth stayed within 8.39 to 11.23 MHz. The window is fixed at the
 nominal load's tt, though, so both rows stand in signoff/pending. No design
-attempt has been made yet. Each candidate (a smaller hold capacitor that
-counts its wire, or a shorter timer RT for the margin) needs the model, loop
-and calibrate benches rerun at every corner.
+attempt had been made then, and section 2.16 gives the attempts since.
+
+2.16 Charge product and PULSE timer at the doubled wire load
+------------------------------------------------------------
+
+The doubled wire load of section 2.15 costs the charge slope x R referred
+7.3% at tt, where the wire adds about 2% to the sampler's two capacitors,
+and it costs the ss timer 76 ps. To find where the loss comes from, the
+model bench's own detector deck was taken from the nominal-load model run of
+the clean-clone CI run of 4ce4e79 (circuits of f14ed25, as in run
+wire-b5d91b0) and rerun with ngspice outside sign-off, with the wire doubled
+on one group of nets at a time and the deck's source shifts kept
+(transistors). The deck reproduced the bench's figures to four digits with
+no net changed. The results at tt are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets with 0.30 fF (tt)
+     - S (mV/ps, % from nominal)
+     - Charge slope (fC/ps)
+     - PULSE width (ps)
+   * - none
+     - 8.75 (0.0)
+     - 0.1461
+     - 1192.8
+   * - sampler (SIN, VS)
+     - 8.58 (-1.9)
+     - 0.1433
+     - 1192.8
+   * - reference path to SCK (NA, NX, REFO, P1M, PHI1, SCKN, SCK, SCKB)
+     - 8.00 (-8.5)
+     - 0.1334
+     - 1193.1
+   * - SCKN alone
+     - 8.11 (-7.3)
+     - 0.1349
+     - 1193.0
+   * - SCK alone
+     - 8.44 (-3.5)
+     - 0.1407
+     - 1192.9
+   * - SCKB alone
+     - 8.57 (-2.1)
+     - 0.1428
+     - 1192.8
+   * - NA, NX, REFO, P1M and PHI1
+     - 8.83 (+1.0)
+     - 0.1478
+     - 1192.8
+   * - hold phase, timer, PULSE and guards (15 nets)
+     - 8.79 (+0.4)
+     - 0.1527
+     - 1238.9
+   * - every local net (model bench, run wire-b5d91b0)
+     - 7.86 (-10.1)
+     - 0.1355
+     - 1238.9
+
+The three main groups add up to -10.0%, against -10.1% with every net
+doubled, which leaves little for the wire of the pump, the ring and the
+other blocks, whose groups were not run alone. The sampler's own nets account for 1.9%, which
+is what their capacitance predicts. Most of the loss is on SCKN, the
+predriver's output, whose gates and drains come to only about 0.86 fF (ramp
+deck at tt, transistors), so the doubled wire adds 15% to that node. SCKN
+drives the gate of the SCK pull-down, and with the wire on SCKN alone the
+top of SCK's fall, from 90 to 70% of VDD, took 1.62 ps where it took
+1.22 ps, while the part from 60 to 40% did not slow. The switch, holding VS
+near 0.34 V, turns off in the upper part of that fall. A simple aperture
+estimate, S = s a/(a + s) with SCK falling at a = 115 mV/ps, gives only
+about 3% for the slower top, and the four parts of the reference path add
+up to -11.9% against -8.5% together, so they interact. The rest of the
+mechanism was not traced. A wider SCK pull-down did not restore S, and a
+wider predriver pull-up did, in runs of the deck of run wire-b5d91b0 at the
+doubled load with one device changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change (doubled load, tt)
+     - S (mV/ps)
+     - Charge slope (fC/ps)
+   * - none (run wire-b5d91b0)
+     - 7.86
+     - 0.1355
+   * - NNK2 10 fins
+     - 7.94
+     - 0.1366
+   * - NPK1 8 fins
+     - 8.63
+     - 0.1494
+   * - NPK1 8 fins and NNK2 8 fins
+     - 8.62
+     - 0.1493
+
+At ss the same deck split the timer's loss as follows. The wire on the
+timer's nets (PHB, TC, TR, TN, TP and TQ) lengthened PULSE from 1623.5 to
+1683.4 ps, and the wire on the guard nets (SD1, SDLY, PD1 and PDLY) moved
+its start from 60.7 to 69.1 ps after SCK falls. With every net doubled the
+bench gave 1685.1 and 75.3 ps. CT's own share is about 10 ps (0.15 fF more
+on 22 fF at ss). Most of the rest is on TN, the output of the replica
+inverter, whose devices come to about 0.13 fF, so the doubled wire takes
+that node from about 0.28 to 0.43 fF. CT ramps slowly through the replica's
+trip, so TN moves only as fast as the replica's small current at its trip
+allows. With the replica at two fins a side (NPTD and NNTD, the same ratio
+and trip) the doubled-load deck gave 1643.9 ps and a margin of 280.8 ps at
+ss. Larger hold and slope capacitors would address only the sampler's 1.9%,
+and a shorter RT would shorten PULSE at every corner, so the charge product
+at tt would fall further.
+
+Three attempts were made on scratch copies of 3e15202 with the model bench
+(``signoff sim signoff/luazi_clock.toml model --corner C -j 1``, with
+``-D wire=double`` for the doubled load, model with block fits on
+transistors). A run with ``--corner`` also figures the fast-passive row (R
+-20% and C -10%) at that corner. Their judged figures are given in the
+table below, with the product's figures for comparison (nominal load from
+the CI run of 4ce4e79, doubled load from run wire-b5d91b0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Charge slope x R referred (mV)
+     - Timer margin (ps)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+     - Trim headroom (codes)
+   * - product, nominal, tt / ss / ff
+     - 292.3 / 288.7 / 281.6
+     - 765 / 316 / 1125
+     - 9.29 to 10.93 / 9.73 to 9.94 / 9.04 to 10.44
+     - 0.83 / 0.66 / 1.09
+     - 4.79 / 4.87 / 5.42
+   * - product, doubled, tt / ss / ff
+     - 271.0 / 292.1 / 272.5
+     - 709 / 240 / 1087
+     - 8.39 to 9.99 / 9.83 to 10.11 / 8.68 to 11.23
+     - 0.89 / 0.66 / 1.12
+     - 4.77 / 4.91 / 5.38
+   * - 1. NPK1 8 fins, replica 2 fins, nominal, tt / ss / ff
+     - stopped / 299.8 / 265.9
+     - stopped / 344 / 1139
+     - stopped / 10.19 to 10.41 / 8.50 to 9.79
+     - stopped / 0.64 / 1.14
+     - stopped / 4.87 / 5.42
+   * - 1. as above, doubled, tt / ss / ff
+     - 291.0 / 298.1 / 277.8
+     - 741 / 281 / 1107
+     - 9.12 to 10.90 / 10.08 to 10.36 / 8.87 to 11.49
+     - 0.84 / 0.65 / 1.10
+     - 4.77 / 4.91 / 5.38
+   * - 2. RDEG 138 kOhm, replica 2 fins, nominal, tt
+     - 295.3
+     - 786
+     - 9.41 to 11.07
+     - 0.83
+     - 4.79
+   * - 2. as above, doubled, tt / ss / ff
+     - 271.7 / 293.0 / 273.3
+     - 741 / 281 / 1107
+     - 8.42 to 10.03 / 9.87 to 10.15 / 8.71 to 11.27
+     - 0.89 / 0.65 / 1.12
+     - 4.77 / 4.91 / 5.38
+   * - 3. NPK1 6 fins, replica 2 fins, nominal, tt / ss / ff
+     - 284.2 / 296.0 / 266.9
+     - 786 / 344 / 1139
+     - 8.99 to 10.56 / 10.03 to 10.25 / 8.53 to 9.83
+     - 0.85 / 0.65 / 1.13
+     - 4.79 / 4.87 / 5.42
+   * - 3. as above, doubled, tt / ss / ff
+     - 284.2 / 297.0 / 277.7
+     - 741 / 281 / 1107
+     - 8.86 to 10.58 / 10.04 to 10.32 / 8.86 to 11.49
+     - 0.86 / 0.65 / 1.10
+     - 4.77 / 4.91 / 5.38
+
+Attempt 1 met both rows at tt, ss and ff at the doubled load, and at ss at
+the nominal load. Its fast-passive row at ss came to 9.63 MHz (nominal) and
+9.49 MHz (doubled), with the charge product there at 313.5 and 318.1 mV. At
+the nominal load and ff, though, the charge product fell to 265.9 mV, under
+the window, because S fell from 12.72 to 12.28 mV/ps. At the nominal load
+and tt the bench stopped in its jitter estimate with 'singular matrix' at
+the inner drain node of NP2B in the frozen squarer deck (the deck of section
+4.6), so it printed no figure and exited 1. Its saved block fit, read with
+the bench's own formulae, gives 280.7 mV and S of 8.54 mV/ps there, below
+the product's 8.75 mV/ps. The same deck passed at the doubled load and with
+the fast passives at tt (303.4 mV, 1.11 ps rms, estimate from simulated
+sensitivities and .noise). At the nominal load S is therefore near its
+greatest with the present 4-fin predriver, and a stronger one lowers it,
+while at the doubled load it raises S by 10%. Attempt 1 is rejected.
+
+Attempt 2 left the predriver alone and raised the pump's gm by 3% to make
+up the charge instead. The timer held (281 ps at ss, doubled), but the
+charge product at tt and the doubled load came to 271.7 mV, because the
+shorter PULSE took back most of the gain, and the pump DC deck stopped with
+'singular matrix' in its gmin stepping at the fast passives at tt and ss,
+as it had near other values of RDEG (section 2.13). Attempt 2 is rejected.
+
+Attempt 3 took the predriver's pull-up to 6 fins. At tt it gave 284.2 mV at
+both loads, so the wire no longer moved the product there, and at the
+doubled load and ff it gave 277.7 mV. At the nominal load and ff, though, it
+gave 266.9 mV, under the window, with S at 12.32 mV/ps against the product's
+12.72 mV/ps and PULSE 14 ps shorter (829.6 ps against 843.5 ps), which is
+the replica's share. At ss it held both rows at both loads (296.0 and 297.0
+mV, 344 and 281 ps), and its fast-passive row at ss came to 9.40 MHz
+(nominal) and 9.21 MHz (doubled), with the charge product there at 307.0 and
+309.5 mV. Attempt 3 is rejected.
+
+Some runs were stopped once one of their two cases had printed (attempt 1
+at ff and the nominal load, attempt 2 at ff and the doubled load, attempt 3
+at tt and ff), so attempt 3 has no fast-passive case at tt. At ff the two
+cases are the same, since the ff corner's passives are already R -20% and
+C -10%.
+
+Neither attempt that held the doubled load held the nominal load at ff, and
+the reason is the same in both. A stronger predriver lowers S by about 3% at
+ff and the nominal load, and the replica shortens PULSE by 1.6% there, while
+the product at ff sits only 3.0% above the window's floor. At tt the replica
+alone costs about 2.8% of the charge (attempt 2, taking the charge as
+proportional to gm), so the timer's fix and the charge product compete for
+the same margin. A gain raised evenly at every corner cannot make it up
+either, since the product's own figures at both loads, 271.0 to 313.9 mV
+with the ss fast-passive case, already span 90% of the 47.4 mV window. The
+next candidate must make S insensitive to SCKN's edge without lowering it at
+ff, and none has been tried. Both rows therefore stay in signoff/pending
+with the product's figures of section 2.15, and the product is unchanged.
 
 3. Logic
 ========
