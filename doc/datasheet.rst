@@ -997,8 +997,9 @@ rows are missed. The charge slope × R falls to 271.0 mV at tt (−7.3%) and
 272.5 mV at ff (−3.2%), under the row's 273.3 mV, and the PULSE timer margin
 falls to 240 ps at ss (−24%), under its 250 ps. The doubled load is not a
 corner of the sign-off, and these misses stand in section 12 as
-wire_double_charge_timer, with their cause in the design notes (section
-2.15). The
+wire_double_charge_timer, with their cause and three recorded design
+attempts in the design notes (sections 2.15 and 2.16). No attempt held the
+charge product at both loads, so the circuits are unchanged. The
 rows of the osc, duty, loop, spur and mismatch benches at the doubled load
 come from older runs, on the circuits before the pump and pulse-timer change
 of commit f14ed25 for the loop, spur, mismatch and duty benches, which the
@@ -1818,6 +1819,6 @@ not met.
    * - ``lock_range_tenfold_ss_n20``
      - make lock-range at ss for N = 20: the tenfold run started 4.49 ps late of the settled phase put -0.12 fC on the filter over its ten cycles (first cycle +0.19 fC; whole transistor deck, run of b9fce91 with the circuits of b5d91b0), so lock_tenfold_correction reads 0 there. Scratch reruns traced it to the start state, not the detector (linear, 0.098 fC/ps) nor wander (the lock run's spread is a noiseless tail still rising 0.028 ps a cycle): the open-loop preset with every other node at 0 V leaves the hold ladder at 0.37 V against 0.61 V and the off bank plates at 0.009 against 0.035 V, with the ring 0.8 MHz fast, so the sum turns positive only above a 4.67 ps offset. Three attempts on scratch decks: C1 and VCTRL from the lock run's end, +0.34 fC at 4.76 ps (not a fix); every node from the lock run's state, +1.22 fC at 4.96 ps; the lock run continued with its last eleven reference edges 5 ps earlier, +1.55 fC at 5.58 ps (best figure), all with no cycle error. The last needs a loop-bench change not yet adopted, with the loop bench rerun at every corner (design notes 6.15, 6.16 and 6.20)
    * - ``wire_double_charge_timer``
-     - at the doubled wire load (0.30 fF on every local net) the calibrate and model benches of b5d91b0 gave charge slope x R of 270.98 mV at tt and 272.49 mV at ff, under the window of 273.3 to 320.7 mV, and a PULSE timer margin of 239.6 ps at ss against at least 250 (doc/wire_loads.rst, run wire-b5d91b0); the sampled slope S falls 10% at tt with the wire on the hold node and PULSE starts later at ss; no design attempt has been made on them yet, and the bandwidth, calibration and cold start stay met at that load (design notes 2.15)
+     - at the doubled wire load (0.30 fF on every local net) the calibrate and model benches of b5d91b0 gave charge slope x R of 270.98 mV at tt and 272.49 mV at ff, under the window of 273.3 to 320.7 mV, and a PULSE timer margin of 239.6 ps at ss against at least 250 (doc/wire_loads.rst, run wire-b5d91b0); per-net-group reruns of the model bench's detector deck put 7.3 of the 10% loss of S at tt on the SCK predriver's output SCKN (about 0.86 fF of devices) and 1.9% on the sampler's own capacitors, and most of the timer's 76 ps on the replica inverter's output TN (about 0.13 fF); three recorded attempts on scratch copies of 3e15202 (model bench at tt, ss and ff): 1. predriver pull-up 8 fins and replica 2 fins held both rows at the doubled load (291.0, 298.1 and 277.8 mV; 281.1 ps at ss) but gave 265.9 mV at ff and the nominal load, and its nominal tt run stopped with 'singular matrix' in the frozen squarer deck; 2. RDEG 138 kOhm and replica 2 fins gave 271.7 mV at tt, doubled, and a singular pump DC deck at the fast passives; 3. pull-up 6 fins and replica 2 fins gave 284.2 mV at tt at both loads, 297.0 mV and 281.0 ps at ss, doubled, and 277.7 mV at ff, doubled, but 266.9 mV at ff and the nominal load; a stronger predriver lowers S by about 3% at nominal ff while the product there sits 3.0% above the floor, so no attempt holds both loads and the product is unchanged; best figures are the product's own (design notes 2.15 and 2.16)
 
 .. end generated pending

@@ -191,8 +191,14 @@ at tt, ss and ff: calibration failed 0 of 19 cases at every corner, the
 worst cold start was 6.75 µs, and the bandwidth stayed within 8.39 to
 11.23 MHz. Two of the project's own rows missed at the doubled load: the
 charge slope × R fell to 270.98 mV at tt and 272.49 mV at ff (window 273.3
-to 320.7), and the PULSE timer margin to 239.6 ps at ss (at least 250). Both
-are listed in signoff/pending. The loop, spur, mismatch, duty and osc
+to 320.7), and the PULSE timer margin to 239.6 ps at ss (at least 250). Most
+of the slope's loss comes from the wire on the sampling clock's predriver
+output, and most of the timer's from the wire on its replica inverter. Three
+recorded attempts on scratch copies (a stronger predriver, a wider replica,
+a larger degeneration) held the doubled load but took the charge product at
+ff and the nominal load under its window, or missed at tt, so the product is
+unchanged and both rows are listed in signoff/pending (design notes,
+sections 2.15 and 2.16). The loop, spur, mismatch, duty and osc
 figures of the doubled load come from older runs that the document names.
 
 The plots in doc/ are redrawn by `make doc-plots`, and each caption names
