@@ -189,7 +189,9 @@ doubled wire load (0.30 fF on every local net) and at the crossings. The
 calibrate and model benches were rerun at the doubled load on commit b5d91b0
 at tt, ss and ff: calibration failed 0 of 19 cases at every corner, the
 worst cold start was 6.75 µs, and the bandwidth stayed within 8.39 to
-11.23 MHz. Two of the project's own rows missed at the doubled load: the
+11.23 MHz. The calibrate bench with its bring-up cases was rerun at the
+doubled load on commit b810780, and the bring-up code failed 0 of 10 cases
+at every corner. Two of the project's own rows missed at the doubled load: the
 charge slope × R fell to 270.98 mV at tt and 272.49 mV at ff (window 273.3
 to 320.7), and the PULSE timer margin to 239.6 ps at ss (at least 250). Most
 of the slope's loss comes from the wire on the sampling clock's predriver
