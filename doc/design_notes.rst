@@ -1170,10 +1170,11 @@ ss and ff on b5d91b0 (doc/wire_loads.rst, run wire-b5d91b0). Calibration
 failed no case and the worst cold start was 6.75 us, but two of the
 project's own rows were missed. The charge slope x R fell to 270.98 mV at tt
 (-7.3% from its nominal-load figure) and 272.49 mV at ff, and the PULSE
-timer margin at ss fell from 315.8 to 239.6 ps. The model bench's detector
-figures give the cause. The sampled slope S fell from 8.75 to 7.86 mV/ps at
-tt (-10%) and from 12.72 to 11.93 mV/ps at ff, because the added wire sits
-on the 5 fF hold node and on the slope network. PULSE grew longer with the
+timer margin at ss fell from 315.8 to 239.6 ps. In the model bench's
+detector figures the sampled slope S fell from 8.75 to 7.86 mV/ps at tt
+(-10%) and from 12.72 to 11.93 mV/ps at ff. Most of that loss comes from the
+wire on the sampling clock's predriver output, not from the sampler's own
+capacitors (section 2.16). PULSE grew longer with the
 slower edges (1193 to 1239 ps at tt), which made up less than half of that.
 At ss PULSE began 14.6 ps later and lasted 61.6 ps longer, which took 76 ps
 from the timer margin. Relative to the doubled load's own tt figure the spread over tt, ss and ff
