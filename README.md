@@ -95,7 +95,9 @@ caught. That run took 2148 s (35 minutes) and 167.3 core-minutes summed
 over every job, within CI's budget of 40 minutes and 200 core-minutes; the
 benches' own CPU figures add up to 166.7 core-minutes, and .ci/run prints
 each of them. Commits after 4ce4e79 change only the documents, the pending
-list's reasons and the table generators.
+list's reasons and the table generators. A second clean-clone CI run, of
+commit fd01799, ended SIGNOFF PASS with every figure of the table the same,
+in 2071 s (34 minutes) and 164.1 core-minutes.
 
 Each figure says whether it comes from the transistors (the SPICE schematics
 of circuits/ with the kit's BSIM-CMG models, estimated wire loads of 0.15 fF
