@@ -179,13 +179,7 @@ def worst_cell(row, run, benches, decimals):
     if row.bench not in benches:
         return "–"
     found = [value for (name, _), (value, _) in run.figures.items() if name == row.name]
-    if not found:
-        return f"no figure {MISSED}"
-    numbers = [value for value in found if value is not None]
-    if not numbers:
-        return f"no value {MISSED}"
-    worst = min(numbers, key=row.margin)
-    return marked(worst, decimals, row.margin(worst) >= 0)
+    return results_table.worst_text(row, found, decimals)
 
 
 # ---------------------------------------------------------------- blocks fed by --run

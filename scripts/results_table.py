@@ -104,6 +104,11 @@ def cell(row, run, corner, decimals):
         return "–"
     found = [value for (name, (where, _)), (value, _) in run.figures.items()
              if name == row.name and where == corner]
+    return worst_text(row, found, decimals)
+
+
+def worst_text(row, found, decimals):
+    """The least-margin figure of FOUND with its mark, or why there is none."""
     if not found:
         return f"no figure {MISSED}"
     numbers = [value for value in found if value is not None]
