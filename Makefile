@@ -8,7 +8,6 @@ SIM     := build/signoff/luazi_clock.sim
 JOBS    ?= $(shell nproc)
 N       ?= 24
 PLOTS   := build/plots
-FITS    := $(CURDIR)/build/fit_cache
 COMMIT  := $(shell git describe --always --dirty --abbrev=7 2>/dev/null || echo unknown)
 export TMPDIR := /tmp
 
@@ -81,12 +80,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# -v prints every item, so that none is left only in report.json. The model
-# and calibrate benches share the block fit of a corner through FITS. Its key
-# leaves out the tools and the kit's model cards, so every run starts empty.
+# -v prints every item, so that none is left only in report.json.
 signoff:
-	rm -rf $(FITS)/signoff
-	LUAZI_FIT_CACHE=$(FITS)/signoff signoff run -v -j $(SIGNOFF_JOBS) $(CONFIG)
+	signoff run -v -j $(SIGNOFF_JOBS) $(CONFIG)
 
 # ---------------------------------------------------------------- logic
 logic:
@@ -120,8 +116,7 @@ layout-plot:
 
 # ---------------------------------------------------------------- sweeps
 wire-double:
-	rm -rf $(FITS)/wire_double
-	LUAZI_FIT_CACHE=$(FITS)/wire_double signoff run $(CONFIG) -v -j $(JOBS) -D wire=double --out build/signoff/wire_double
+	signoff run $(CONFIG) -v -j $(JOBS) -D wire=double --out build/signoff/wire_double
 
 # The block benches where one corner's process meets another corner's
 # temperature, supply or passives, one crossing after another. Every

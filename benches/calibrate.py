@@ -54,13 +54,8 @@ def environment(name):
 
 # ---------------------------------------------------------------- model fit
 def fit_model(header, netlist, folder):
-    from luazi import fitcache
-    try:
-        fit, outcome = fitcache.corner_fit(header, netlist, folder / "fit")
-    except fitcache.FitCacheError as fault:
-        raise BenchError(str(fault)) from None
-    for line in outcome.lines():
-        print(line, flush=True)
+    from luazi import model
+    fit = model.fit_corner(header, netlist, folder / "fit")
     path = folder / "fit.json"
     fit.save(path)
     return path

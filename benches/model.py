@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import detector, fitcache, jitter, model, ngspice, osc, trim  # noqa: E402
+from luazi import detector, jitter, model, ngspice, osc, trim  # noqa: E402
 
 JITTER_CORNERS = ("tt",)
 
@@ -61,9 +61,7 @@ def main():
     corner, *_ = model.corner_environment()
 
     # ---------------------------------------------------------------- block fits
-    fit, outcome = fitcache.corner_fit(header, netlist, folder / "blocks")
-    for line in outcome.lines():
-        print(line, flush=True)
+    fit = model.fit_corner(header, netlist, folder / "blocks")
     fit.save(folder / "fit.json")
     char = fit.characteristic()
     pump = fit.pump_currents()

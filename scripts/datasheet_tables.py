@@ -27,10 +27,6 @@ GENERATOR   = "scripts/datasheet_tables.py"
 BEGIN        = re.compile(r"^\.\. begin generated (\S+)\s*$")
 END          = re.compile(r"^\.\. end generated (\S+)\s*$")
 LOG_LINE     = re.compile(r"^([A-Za-z_]\w*) = (\S+)(?:\s+\((.*)\))?\s*$")
-# the fit cache's own notes in the model and calibrate benches' logs
-FIT_CACHE_NOTE = re.compile(r"^fit (cache entry [0-9a-f]{64} (computed here|loaded, computed in \S.*"
-                            r"|is being computed by another bench; waiting)"
-                            r"|computed here, since LUAZI_FIT_CACHE is not set)$")
 PENDING_LINE = re.compile(r"^(\S+)\s+(\S.*\S)\s*$")
 
 # blocks by the option that feeds them
@@ -106,7 +102,7 @@ def read_log(path):
         raise MarginsError(f"{path}: no such command.log")
     figures = Log(path)
     for number, line in enumerate(path.read_text(encoding="utf-8").splitlines(), start=1):
-        if not line.strip() or FIT_CACHE_NOTE.match(line.strip()):
+        if not line.strip():
             continue
         match = LOG_LINE.match(line)
         if not match:

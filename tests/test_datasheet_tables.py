@@ -221,18 +221,6 @@ def test_a_garbled_log_line_fails_with_its_line(tmp_path, rows):
         tables.power(rows, tables.Folder("A", folder, rows))
 
 
-def test_the_fit_cache_notes_are_read_past_and_a_near_miss_fails(tmp_path):
-    key = "ab" * 32
-    path = tmp_path / "command.log"
-    path.write_text(f"fit_shared = 1\nfit cache entry {key} loaded, computed in /x/model/tt/blocks\n"
-                    f"fit cache entry {key} computed here\nbw_min_mhz = 9.29\n")
-    log = tables.read_log(path)
-    assert float(log["bw_min_mhz"][0]) == 9.29 and float(log["fit_shared"][0]) == 1
-    path.write_text(f"fit cache entry {key[:-1]} computed here\n")
-    with pytest.raises(MarginsError, match="line 1"):
-        tables.read_log(path)
-
-
 def test_a_figure_that_is_not_a_number_fails(tmp_path, rows):
     folder = make_run(tmp_path)
     (folder / "spec" / "loop" / "ff" / "command.log").write_text("power_mw = nan\n")
