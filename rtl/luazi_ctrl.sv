@@ -19,7 +19,9 @@ module luazi_ctrl #(
     parameter int TIMEOUT_BAND      = 1024,
     parameter int TIMEOUT_TRIM      = 2048,
     parameter int TIMEOUT_TRACK     = 8192,
-    parameter int TIMEOUT_PHASE     = 4096
+    parameter int TIMEOUT_PHASE     = 4096,
+    parameter int RETURN_LIMIT      = 2,
+    parameter int SEARCH_LIMIT      = 2
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -182,7 +184,9 @@ module luazi_ctrl #(
         .TIMEOUT_BAND  (TIMEOUT_BAND),
         .TIMEOUT_TRIM  (TIMEOUT_TRIM),
         .TIMEOUT_TRACK (TIMEOUT_TRACK),
-        .TIMEOUT_PHASE (TIMEOUT_PHASE)
+        .TIMEOUT_PHASE (TIMEOUT_PHASE),
+        .RETURN_LIMIT  (RETURN_LIMIT),
+        .SEARCH_LIMIT  (SEARCH_LIMIT)
     ) control (
         .clk           (clk),
         .rst_n         (rst_sync_n),

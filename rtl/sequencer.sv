@@ -10,7 +10,9 @@ module sequencer #(
     parameter int TIMEOUT_BAND  = 1024,
     parameter int TIMEOUT_TRIM  = 2048,
     parameter int TIMEOUT_TRACK = 8192,
-    parameter int TIMEOUT_PHASE = 4096
+    parameter int TIMEOUT_PHASE = 4096,
+    parameter int RETURN_LIMIT  = 2,
+    parameter int SEARCH_LIMIT  = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -86,10 +88,14 @@ module sequencer #(
     logic [13:0] time_limit;
     logic [9:0]  settle_count;
     logic        alive;
-    logic [1:0]  returns;
-    logic [1:0]  returns_next;
-    logic        searches;
-    logic        searches_next;
+    localparam int RETURN_BITS = $clog2(RETURN_LIMIT + 1);
+    localparam int SEARCH_BITS = $clog2(SEARCH_LIMIT + 1);
+
+    logic [RETURN_BITS-1:0] returns;
+    logic [RETURN_BITS-1:0] returns_next;
+    logic [SEARCH_BITS-1:0] searches;
+    logic [SEARCH_BITS-1:0] searches_next;
+    logic                   search_left;
     logic        new_rate;
     logic        search_again;
 
@@ -100,6 +106,9 @@ module sequencer #(
     // search. Band search drops its enable for one cycle when it is already
     // running, so that it starts again from band 8.
     assign new_rate = retune && state != IDLE && state != BIAS_WAIT;
+
+    // searches counts the band searches after the first one
+    assign search_left = 32'(searches) + 1 < SEARCH_LIMIT;
 
     assign band_enable  = (state == BAND_SEARCH) && !band_override && !search_again;
     assign trim_enable  = (state == GAIN_TRIM) && !trim_override;
@@ -168,9 +177,9 @@ module sequencer #(
                 if (track_done)
                     state_next = PHASE_LOCK;
                 else if (track_fail) begin
-                    if (returns != '0 && !searches) begin
+                    if (returns != '0 && search_left) begin
                         state_next    = BAND_SEARCH;
-                        searches_next = 1'b1;
+                        searches_next = searches + 1'b1;
                     end else begin
                         state_next  = FAIL;
                         reason_next = NO_TRACK;
@@ -180,12 +189,12 @@ module sequencer #(
             // retries after a loss, counted until LOCKED
             PHASE_LOCK, LOCKED:
                 if (lock_lost) begin
-                    if (returns != 2'd2) begin
+                    if (32'(returns) < RETURN_LIMIT) begin
                         state_next   = FREQ_TRACK;
                         returns_next = returns + 1'b1;
-                    end else if (!searches) begin
+                    end else if (search_left) begin
                         state_next    = BAND_SEARCH;
-                        searches_next = 1'b1;
+                        searches_next = searches + 1'b1;
                     end else begin
                         state_next  = FAIL;
                         reason_next = LOST_TOO_OFTEN;
@@ -193,7 +202,7 @@ module sequencer #(
                 end else if (lock_locked && state == PHASE_LOCK) begin
                     state_next    = LOCKED;
                     returns_next  = '0;
-                    searches_next = 1'b0;
+                    searches_next = '0;
                 end
 
             default: ;
@@ -212,7 +221,7 @@ module sequencer #(
             state_next    = start ? BIAS_WAIT : BAND_SEARCH;
             reason_next   = '0;
             returns_next  = '0;
-            searches_next = 1'b0;
+            searches_next = '0;
         end
     end
 
@@ -223,7 +232,7 @@ module sequencer #(
             in_state     <= '0;
             alive        <= 1'b0;
             returns      <= '0;
-            searches     <= 1'b0;
+            searches     <= '0;
             settle_count <= '0;
             search_again <= 1'b0;
             en           <= 1'b0;
