@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from luazi import logic  # noqa: E402
 
-MODULES = ["test_regs", "test_band", "test_trim", "test_sequence", "test_timeouts"]
+MODULES = ["test_regs", "test_band", "test_trim", "test_sequence", "test_timeouts", "test_lock_check"]
 
 # Each waiting state is built once with a time-out shorter than its normal
 # stay. BIAS_WAIT times out in the default build, on a ring that never starts.

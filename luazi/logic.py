@@ -17,6 +17,7 @@ TOP  = "luazi_ctrl"
 RTL_FILES = [
     "reset_sync.sv", "gray_counter.sv", "sync2.sv", "window_counter.sv", "error_track.sv",
     "divider.sv", "band_search.sv", "gain_trim.sv", "freq_track.sv", "lock_detect.sv",
+    "offset_servo.sv", "detector_check.sv",
     "regs.sv", "sequencer.sv", "luazi_ctrl.sv",
 ]
 
@@ -28,8 +29,9 @@ LIBERTY = [
     "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib",
 ]
 
-LATCH_CELL = re.compile(r"dlatch|DLATCH|^D[HL]Lx\d", re.IGNORECASE)
-TIMEOUT_S  = 600
+LATCH_CELL  = re.compile(r"dlatch|DLATCH|^D[HL]Lx\d", re.IGNORECASE)
+TIMEOUT_S   = 600
+OUTPUT_BITS = 44
 
 
 class LogicError(RuntimeError):
@@ -174,7 +176,7 @@ def reset_test(folder, design=None):
     code, text = run([tool("vvp"), "-n", str(image)], folder, folder / "reset.log")
     if code != 0:
         raise LogicError(f"vvp exited with {code} on the reset test")
-    if parse_figure(text, "checked_bits") != 36:
+    if parse_figure(text, "checked_bits") != OUTPUT_BITS:
         raise LogicError("the reset test checked the wrong number of output bits")
     return parse_figure(text, "unknown_outputs")
 

@@ -41,6 +41,19 @@ CENTRAL_S      = 40e-12
 PADE_ORDER     = 4
 TIMEOUT_S      = 900
 
+# ---------------------------------------------------------------- comparator and nudge
+# Nominal design values. The calibrate bench does not fit the comparator's
+# step or the nudge's current at its corner yet, so the plant takes these.
+OFS_STEP_V     = 0.6e-3
+OFS_CENTRE     = 32
+NUDGE_A        = 3e-6
+SAMPLE_NOISE_S = 1e-12
+
+# The fit carries no VREF. The plant places it this far below the held
+# sample at the fitted pump's zero charge, the systematic offset of the
+# first loop's pump, and pump_offset_v moves the pump's balance from there.
+PUMP_OFFSET_V  = 7e-3
+
 LADDER_TAPS = {"vm": (0, 0), "vl": (0, 1), "vh": (1, 0)}
 TAP_OF_HSEL = {0: "vm", 1: "vl", 2: "vh", 3: "vm"}
 
@@ -245,21 +258,32 @@ class CornerFit:
         Within CENTRAL_S of the zero-charge offset the measured curve is read in
         time; beyond it the rest of the oscillator period is stretched onto the
         rest of the measured period, so the curve wraps at the ring's own period."""
-        offset, charge, measured, zero, ratio = self._detector_tables()
+        offset, charge, measured, _, ratio = self._detector_tables()
+        q = float(np.interp(self._measured_offset(error_s, oscillator_hz), offset, charge, period=measured))
+        return q * ratio[_code(trim)]
+
+    def held(self, error_s, oscillator_hz):
+        """Held sample VS (V) at a timing error, read on the same mapping as the charge."""
+        offset, _, measured, _, _ = self._detector_tables()
+        return float(np.interp(self._measured_offset(error_s, oscillator_hz), offset,
+                               self._held_cache, period=measured))
+
+    def _measured_offset(self, error_s, oscillator_hz):
+        _, _, measured, zero, _ = self._detector_tables()
         if not oscillator_hz > 0:
-            raise ModelError(f"no charge for an oscillator at {oscillator_hz!r} Hz")
+            raise ModelError(f"no detector reading for an oscillator at {oscillator_hz!r} Hz")
         period = 1 / oscillator_hz
         central = min(CENTRAL_S, 0.45 * period, 0.45 * measured)
         d = (error_s - zero + period / 2) % period - period / 2
         if abs(d) > central:
             d = math.copysign(central + (abs(d) - central) * (measured / 2 - central) / (period / 2 - central), d)
-        q = float(np.interp(zero + d, offset, charge, period=measured))
-        return q * ratio[_code(trim)]
+        return zero + d
 
     def _detector_tables(self):
         if getattr(self, "_detector_cache", None) is None:
             char = self.characteristic()
-            offset, charge, _ = char.arrays()
+            offset, charge, held = char.arrays()
+            self._held_cache = held
             pump = self.pump_currents()
             self._detector_cache = (offset, charge, 1 / char.oscillator_hz, char.zero_offset_s,
                                     [pump.gm_ratio(code, char.trim) for code in range(16)])
@@ -678,9 +702,13 @@ class Controls:
     fup: int
     fdn: int
     ssen: int
+    nup: int = 0
+    ndn: int = 0
+    ofs: int = OFS_CENTRE
 
     def __post_init__(self):
-        limits = {"en": 1, "band": 15, "trim": 15, "hold": 1, "hsel": 3, "fup": 1, "fdn": 1, "ssen": 1}
+        limits = {"en": 1, "band": 15, "trim": 15, "hold": 1, "hsel": 3, "fup": 1, "fdn": 1, "ssen": 1,
+                  "nup": 1, "ndn": 1, "ofs": 63}
         for name, top in limits.items():
             value = getattr(self, name)
             if isinstance(value, bool):
@@ -698,6 +726,7 @@ class State:
     c1_v: float
     frequency_hz: float
     phase_error_s: float
+    comp: int
 
 
 class Plant:
@@ -707,10 +736,14 @@ class Plant:
     control voltage are one linear system, x = (V_C1, V_CTRL, V_LP, int V_LP,
     I_UP, I_DN), advanced exactly over each piece of the period between
     events with its zero-order-hold matrices. The ring's phase is the
-    integral of its frequency at the low-passed control voltage."""
+    integral of its frequency at the low-passed control voltage.
 
-    def __init__(self, fit, ndiv, *, kv_scale=1.0, detector_scale=1.0, start_vctrl=None,
-                 start_phase_s=0.0, frequency_offset_hz=0.0, seed=1):
+    The sampled timing noise moves the sample that the pump and the
+    comparator see, not the phase_error_s that a State reports."""
+
+    def __init__(self, fit, ndiv, *, kv_scale=1.0, detector_scale=1.0, pump_scale=1.0,
+                 pump_offset_v=PUMP_OFFSET_V, comparator_offset_v=0.0, sample_noise_s=SAMPLE_NOISE_S,
+                 start_vctrl=None, start_phase_s=0.0, frequency_offset_hz=0.0, seed=1):
         if isinstance(ndiv, bool) or not isinstance(ndiv, numbers.Integral) or \
                 not NDIV_RANGE[0] <= ndiv <= NDIV_RANGE[1]:
             raise ModelError(f"N = {ndiv!r} lies outside {NDIV_RANGE[0]} to {NDIV_RANGE[1]}")
@@ -719,8 +752,15 @@ class Plant:
         self.ndiv = int(ndiv)
         self.kv_scale = _finite("kv_scale", kv_scale)
         self.detector_scale = _finite("detector_scale", detector_scale)
-        if self.detector_scale < 0:
-            raise ModelError("detector_scale is negative")
+        self.pump_scale = _finite("pump_scale", pump_scale)
+        for name in ("detector_scale", "pump_scale"):
+            if getattr(self, name) < 0:
+                raise ModelError(f"{name} is negative")
+        self.pump_offset = _finite("pump_offset_v", pump_offset_v)
+        self.comparator_offset = _finite("comparator_offset_v", comparator_offset_v)
+        self.sample_noise = _finite("sample_noise_s", sample_noise_s)
+        if self.sample_noise < 0:
+            raise ModelError("sample_noise_s is negative")
         self.frequency_offset = _finite("frequency_offset_hz", frequency_offset_hz)
         start = fit.ladder_v["vm"] if start_vctrl is None else _finite("start_vctrl", start_vctrl)
         self.start_phase = _finite("start_phase_s", start_phase_s)
@@ -742,6 +782,12 @@ class Plant:
         self.pulse = (end - char.pulse_s, end)
         self.delay = fit.logic_delay_s
         self.switch = fit.logic_delay_s + fit.logic_switch_s * math.log(2)
+
+        # comparator reference and the pump's shift of its zero-charge point
+        self.slope = char.sampled_slope
+        self.balance_v = fit.held(char.zero_offset_s, char.oscillator_hz)
+        self.vref = self.balance_v - PUMP_OFFSET_V
+        self.pump_shift_s = (self.pump_offset - PUMP_OFFSET_V) / self.slope
 
     # -------------------------------------------- linear part
     def _matrices(self, hold):
@@ -798,14 +844,17 @@ class Plant:
         sample = PERIOD / 2
         marks = sorted({0.0, self.delay, self.switch, sample, *self.pulse, PERIOD})
         marks = [t for t in marks if 0.0 <= t <= PERIOD]
-        edges, error, pump_current = [], float("nan"), 0.0
+        edges, error, pump_current, comp = [], float("nan"), 0.0, 0
 
         for start, stop in zip(marks[:-1], marks[1:]):
             now = controls if start >= self.switch else before
             target = controls if start >= self.delay else before
             if start == sample:
                 error = self._sample(now)
-                pump_current = self._pump_charge(now, error) / (self.pulse[1] - self.pulse[0])
+                sampled = error + self.sample_noise * float(self.rng.standard_normal())
+                comp = self._compare(now, sampled)
+                pump_current = (self._pump_charge(now, sampled) + self._nudge_charge(now)) \
+                    / (self.pulse[1] - self.pulse[0])
             pumping = self.pulse[0] <= start < self.pulse[1]
             up, down = fit.helper(self.x[0])
             bias = target.en
@@ -825,7 +874,7 @@ class Plant:
         self.x[3] = 0.0
         frequency = max(self._frequency(controls.band, self.x[2]), 0.0) if controls.en else 0.0
         state = State(time_s=self.time, vctrl_v=float(self.x[1]), c1_v=float(self.x[0]),
-                      frequency_hz=frequency, phase_error_s=error)
+                      frequency_hz=frequency, phase_error_s=error, comp=comp)
         return np.array(edges), state
 
     def _sample(self, now):
@@ -842,7 +891,30 @@ class Plant:
         if not (now.en and now.ssen) or not math.isfinite(error) or self.detector_scale == 0:
             return 0.0
         frequency = self._frequency(now.band, self.x[2])
-        return self.detector_scale * self.fit.charge(error, frequency, now.trim)
+        scale = self.detector_scale * self.pump_scale
+        return scale * self.fit.charge(error + self.pump_shift_s, frequency, now.trim)
+
+    def threshold_v(self, ofs):
+        """Comparator threshold at code OFS, VREF plus the trim and the comparator's own offset."""
+        return self.vref + (ofs - OFS_CENTRE) * OFS_STEP_V + self.comparator_offset
+
+    def held_v(self, now, error):
+        """VS that the comparator sees. A dead sampler leaves it at the loop's balance point,
+        where the offset servo can still settle, the harder case for lock detection."""
+        if self.detector_scale == 0:
+            return self.balance_v + self.pump_offset - PUMP_OFFSET_V
+        return self.fit.held(error, self._frequency(now.band, self.x[2]))
+
+    def _compare(self, now, error):
+        if not now.en or (self.detector_scale != 0 and not math.isfinite(error)):
+            return 0
+        return int(self.held_v(now, error) > self.threshold_v(now.ofs))
+
+    def _nudge_charge(self, now):
+        """Charge of NUP (into VCTRL) or NDN (out of it) over one PULSE, C."""
+        if not now.en:
+            return 0.0
+        return (now.nup - now.ndn) * NUDGE_A * (self.pulse[1] - self.pulse[0])
 
     def _pre_edges(self, cycles, turned, start, stop):
         if turned <= 0:
@@ -961,12 +1033,13 @@ def phase_trajectory(fit, ndiv, band, trim, c1_v, start_phase_s, cycles, *, vctr
     """Phase error of each reference cycle of the stepped loop from presets, pump on and helper idle.
 
     C1_V of None starts C1 at the model's own lock voltage for the band, which
-    is the fair start where the transistor run was preset to lock open loop."""
+    is the fair start where the transistor run was preset to lock open loop.
+    The sampled noise is left out, as the transistor run has none."""
     if isinstance(cycles, bool) or not isinstance(cycles, numbers.Integral) or cycles < 1:
         raise ModelError(f"cycles must be a positive integer, got {cycles!r}")
     if c1_v is None:
         c1_v = lock_vctrl(fit, band, ndiv)
-    plant = Plant(fit, ndiv, start_vctrl=c1_v, start_phase_s=start_phase_s, seed=seed)
+    plant = Plant(fit, ndiv, start_vctrl=c1_v, start_phase_s=start_phase_s, sample_noise_s=0.0, seed=seed)
     if vctrl_v is not None:
         plant.x[1] = plant.x[2] = _finite("vctrl_v", vctrl_v)
     controls = Controls(en=1, band=band, trim=trim, hold=0, hsel=0, fup=0, fdn=0, ssen=1)

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// lock_detect.sv  LOCKED after 32 steady windows, loss of lock
+// lock_detect.sv  LOCKED on steady e and a working detector
 // ----------------------------------------------------------------------
 
 module lock_detect #(
@@ -11,6 +11,7 @@ module lock_detect #(
     input  logic              enable,
     input  logic              tick,
     input  logic signed [7:0] e,
+    input  logic              checked,
     output logic              locked,
     output logic              lost
 );
@@ -19,9 +20,12 @@ module lock_detect #(
     logic signed [7:0] e_lock;
     logic signed [7:0] e_handover;
     logic signed [7:0] e_last;
-    logic [5:0]        steady;
+    localparam int STEADY_BITS = $clog2(LOCK_WINDOWS + 1);
+
+    logic [STEADY_BITS-1:0] steady;
     logic              started;
     logic              settling;
+    logic              e_ready;
     logic [8:0]        from_latched;
     logic [8:0]        from_lock;
     logic [8:0]        from_handover;
@@ -42,6 +46,11 @@ module lock_detect #(
     // e_lock along with it. At LOCKED, e_lock becomes the value latched at the
     // start of the confirming stretch.
     assign settling = e == e_last && from_handover <= 9'd1;
+
+    // e may finish its stretch before the detector check passes. The count
+    // then stops at LOCK_WINDOWS and LOCKED waits for the check, while a
+    // move of e still restarts the stretch.
+    assign e_ready = steady == STEADY_BITS'(LOCK_WINDOWS);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -74,13 +83,16 @@ module lock_detect #(
                 if (from_latched > 9'd1) begin
                     e_latched <= e;
                     steady    <= '0;
-                end else if (steady == 6'(LOCK_WINDOWS - 1)) begin
+                end else if (steady >= STEADY_BITS'(LOCK_WINDOWS - 1) && checked) begin
                     locked <= 1'b1;
                     e_lock <= e_latched;
-                end else begin
+                end else if (!e_ready) begin
                     steady <= steady + 1'b1;
                 end
             end
+        end else if (!locked && !lost && e_ready && checked) begin
+            locked <= 1'b1;
+            e_lock <= e_latched;
         end
     end
 

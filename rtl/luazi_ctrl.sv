@@ -21,11 +21,25 @@ module luazi_ctrl #(
     parameter int TIMEOUT_TRACK     = 8192,
     parameter int TIMEOUT_PHASE     = 4096,
     parameter int RETURN_LIMIT      = 2,
-    parameter int SEARCH_LIMIT      = 2
+    parameter int SEARCH_LIMIT      = 2,
+    parameter int CLEAR_CYCLES      = 8192,
+    parameter int SERVO_BLOCK       = 16,
+    parameter int SERVO_BAND        = 4,
+    parameter int STATION_CYCLES    = 128,
+    parameter int STATION_STEPS     = 3,
+    parameter int STATION_ONES      = 16,
+    parameter int STATION_LIMIT     = 2048,
+    parameter int FLIP_DELAY        = 2,
+    parameter int FLIP_CYCLES       = 8,
+    parameter int FLIP_ONES         = 6,
+    parameter int RETURN_CYCLES     = 16,
+    parameter int HOLD_BLOCK        = 16,
+    parameter int HOLD_CYCLES       = 128
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        pre,
+    input  logic        comp,
     input  logic [3:0]  bus_addr,
     input  logic [15:0] bus_wdata,
     input  logic        bus_write,
@@ -38,7 +52,10 @@ module luazi_ctrl #(
     output logic        fup,
     output logic        fdn,
     output logic        ssen,
-    output logic        locked
+    output logic        locked,
+    output logic [5:0]  ofs,
+    output logic        nup,
+    output logic        ndn
 );
 
     logic        rst_sync_n;
@@ -96,6 +113,12 @@ module luazi_ctrl #(
     logic        lock_locked;
     logic        lock_lost;
 
+    logic        comp_sync;
+    logic        check_enable;
+    logic        check_freeze;
+    logic        check_passed;
+    logic        check_fail;
+
     assign target  = {ndiv, 2'b00};
     assign restart = band_restart || trim_restart || track_restart;
 
@@ -148,6 +171,15 @@ module luazi_ctrl #(
         .e       (e)
     );
 
+    // The comparator decides about 2 ns before REFO rises, in the reference
+    // domain, so one flop retimes it.
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            comp_sync <= 1'b0;
+        else
+            comp_sync <= comp;
+    end
+
     // ---------------------------------------------------------------- registers
     regs #(.GAIN_TARGET_RESET(GAIN_TARGET_RESET)) registers (
         .clk           (clk),
@@ -165,6 +197,7 @@ module luazi_ctrl #(
         .e             (e),
         .cal_m         (cal_m),
         .cal_d         (cal_d),
+        .ofs           (ofs),
         .start         (start),
         .stop          (stop),
         .retune        (retune),
@@ -186,7 +219,8 @@ module luazi_ctrl #(
         .TIMEOUT_TRACK (TIMEOUT_TRACK),
         .TIMEOUT_PHASE (TIMEOUT_PHASE),
         .RETURN_LIMIT  (RETURN_LIMIT),
-        .SEARCH_LIMIT  (SEARCH_LIMIT)
+        .SEARCH_LIMIT  (SEARCH_LIMIT),
+        .CLEAR_CYCLES  (CLEAR_CYCLES)
     ) control (
         .clk           (clk),
         .rst_n         (rst_sync_n),
@@ -218,6 +252,8 @@ module luazi_ctrl #(
         .lock_enable   (lock_enable),
         .lock_locked   (lock_locked),
         .lock_lost     (lock_lost),
+        .check_enable  (check_enable),
+        .check_fail    (check_fail),
         .settled       (settled),
         .state         (state),
         .reason        (reason),
@@ -290,13 +326,51 @@ module luazi_ctrl #(
         .LOCK_WINDOWS (LOCK_WINDOWS),
         .LOSS_LIMIT   (LOSS_LIMIT)
     ) lock (
+        .clk     (clk),
+        .rst_n   (rst_sync_n),
+        .enable  (lock_enable),
+        .tick    (tick),
+        .e       (e),
+        .checked (check_passed),
+        .locked  (lock_locked),
+        .lost    (lock_lost)
+    );
+
+    // ---------------------------------------------------------------- detector check
+    offset_servo #(
+        .SERVO_BLOCK (SERVO_BLOCK),
+        .SERVO_BAND  (SERVO_BAND)
+    ) servo (
         .clk    (clk),
         .rst_n  (rst_sync_n),
         .enable (lock_enable),
-        .tick   (tick),
-        .e      (e),
-        .locked (lock_locked),
-        .lost   (lock_lost)
+        .freeze (check_freeze),
+        .comp   (comp_sync),
+        .ofs    (ofs)
+    );
+
+    detector_check #(
+        .STATION_CYCLES (STATION_CYCLES),
+        .STATION_STEPS  (STATION_STEPS),
+        .STATION_ONES   (STATION_ONES),
+        .STATION_LIMIT  (STATION_LIMIT),
+        .FLIP_DELAY     (FLIP_DELAY),
+        .FLIP_CYCLES    (FLIP_CYCLES),
+        .FLIP_ONES      (FLIP_ONES),
+        .RETURN_CYCLES  (RETURN_CYCLES),
+        .HOLD_BLOCK     (HOLD_BLOCK),
+        .HOLD_CYCLES    (HOLD_CYCLES)
+    ) check (
+        .clk    (clk),
+        .rst_n  (rst_sync_n),
+        .enable (check_enable),
+        .comp   (comp_sync),
+        .ofs    (ofs),
+        .freeze (check_freeze),
+        .nup    (nup),
+        .ndn    (ndn),
+        .passed (check_passed),
+        .fail   (check_fail)
     );
 
 endmodule

@@ -20,6 +20,7 @@ module regs #(
     input  logic [7:0]  e,
     input  logic [15:0] cal_m,
     input  logic [15:0] cal_d,
+    input  logic [5:0]  ofs,
     output logic        start,
     output logic        stop,
     output logic        retune,
@@ -40,6 +41,7 @@ module regs #(
     localparam logic [3:0] ADDR_COUNT       = 4'h6;
     localparam logic [3:0] ADDR_CAL_M       = 4'h7;
     localparam logic [3:0] ADDR_CAL_D       = 4'h8;
+    localparam logic [3:0] ADDR_OFS         = 4'h9;
 
     localparam logic [3:0] STATE_FAIL = 4'd7;
 
@@ -112,6 +114,7 @@ module regs #(
             ADDR_COUNT:       bus_rdata = {e, count};
             ADDR_CAL_M:       bus_rdata = cal_m;
             ADDR_CAL_D:       bus_rdata = cal_d;
+            ADDR_OFS:         bus_rdata = {10'd0, ofs};
             default:          bus_rdata = 16'd0;
         endcase
     end

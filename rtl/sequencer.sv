@@ -12,7 +12,8 @@ module sequencer #(
     parameter int TIMEOUT_TRACK = 8192,
     parameter int TIMEOUT_PHASE = 4096,
     parameter int RETURN_LIMIT  = 2,
-    parameter int SEARCH_LIMIT  = 2
+    parameter int SEARCH_LIMIT  = 2,
+    parameter int CLEAR_CYCLES  = 8192
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -49,6 +50,9 @@ module sequencer #(
     input  logic       lock_locked,
     input  logic       lock_lost,
 
+    output logic       check_enable,
+    input  logic       check_fail,
+
     output logic       settled,
     output logic [3:0] state,
     output logic [2:0] reason,
@@ -79,6 +83,7 @@ module sequencer #(
     localparam logic [2:0] NO_TRACK       = 3'd3;
     localparam logic [2:0] LOST_TOO_OFTEN = 3'd4;
     localparam logic [2:0] TIME_OUT       = 3'd5;
+    localparam logic [2:0] NO_DETECTOR    = 3'd6;
 
     localparam logic [1:0] HSEL_VM = 2'b00;
 
@@ -96,6 +101,9 @@ module sequencer #(
     logic [SEARCH_BITS-1:0] searches;
     logic [SEARCH_BITS-1:0] searches_next;
     logic                   search_left;
+    logic                   loss;
+    logic                   check_failed;
+    logic                   check_failed_next;
     logic        new_rate;
     logic        search_again;
 
@@ -114,6 +122,10 @@ module sequencer #(
     assign trim_enable  = (state == GAIN_TRIM) && !trim_override;
     assign track_enable = (state == FREQ_TRACK);
     assign lock_enable  = (state == PHASE_LOCK) || (state == LOCKED);
+    assign check_enable = (state == PHASE_LOCK);
+
+    // a failed detector check counts as a loss of lock
+    assign loss = lock_lost || (check_enable && check_fail);
 
     // hold and tap
     always_comb begin
@@ -145,8 +157,9 @@ module sequencer #(
     always_comb begin
         state_next    = state;
         reason_next   = reason;
-        returns_next  = returns;
-        searches_next = searches;
+        returns_next      = returns;
+        searches_next     = searches;
+        check_failed_next = check_failed || (check_enable && check_fail);
 
         case (state)
             BIAS_WAIT:
@@ -186,9 +199,11 @@ module sequencer #(
                     end
                 end
 
-            // retries after a loss, counted until LOCKED
+            // Retries after a loss, counted until LOCKED has held for
+            // CLEAR_CYCLES, so a loop that cycles between lock and loss
+            // still ends in FAIL.
             PHASE_LOCK, LOCKED:
-                if (lock_lost) begin
+                if (loss) begin
                     if (32'(returns) < RETURN_LIMIT) begin
                         state_next   = FREQ_TRACK;
                         returns_next = returns + 1'b1;
@@ -197,12 +212,14 @@ module sequencer #(
                         searches_next = searches + 1'b1;
                     end else begin
                         state_next  = FAIL;
-                        reason_next = LOST_TOO_OFTEN;
+                        reason_next = check_failed_next ? NO_DETECTOR : LOST_TOO_OFTEN;
                     end
                 end else if (lock_locked && state == PHASE_LOCK) begin
-                    state_next    = LOCKED;
-                    returns_next  = '0;
-                    searches_next = '0;
+                    state_next = LOCKED;
+                end else if (state == LOCKED && in_state == 14'(CLEAR_CYCLES - 1)) begin
+                    returns_next      = '0;
+                    searches_next     = '0;
+                    check_failed_next = 1'b0;
                 end
 
             default: ;
@@ -219,9 +236,10 @@ module sequencer #(
             state_next  = IDLE;
         end else if (start || new_rate) begin
             state_next    = start ? BIAS_WAIT : BAND_SEARCH;
-            reason_next   = '0;
-            returns_next  = '0;
-            searches_next = '0;
+            reason_next       = '0;
+            returns_next      = '0;
+            searches_next     = '0;
+            check_failed_next = 1'b0;
         end
     end
 
@@ -233,6 +251,7 @@ module sequencer #(
             alive        <= 1'b0;
             returns      <= '0;
             searches     <= '0;
+            check_failed <= 1'b0;
             settle_count <= '0;
             search_again <= 1'b0;
             en           <= 1'b0;
@@ -249,6 +268,7 @@ module sequencer #(
             reason       <= reason_next;
             returns      <= returns_next;
             searches     <= searches_next;
+            check_failed <= check_failed_next;
             search_again <= new_rate && state == BAND_SEARCH;
 
             if (state_next != state || start || new_rate)

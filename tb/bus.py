@@ -21,6 +21,7 @@ async def reset(dut, cycles=5):
     dut.bus_addr.value = 0
     dut.bus_wdata.value = 0
     dut.bus_write.value = 0
+    dut.comp.value = 0
     await Timer(10, "ns")
     await ClockCycles(dut.clk, cycles)
     await FallingEdge(dut.clk)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import random
 
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
@@ -15,6 +16,14 @@ HELPER_V   = 2.4e-3
 CAPTURE_HZ = 16e6
 PULL_IN_NS = 150.0
 
+# comparator and nudge
+OFS_STEP_MV  = 0.6
+SLOPE_MV_PS  = 8.7
+NOISE_PS     = 1.0
+NUDGE_PS     = 4.0
+NUDGE_DECAY  = 0.75
+BALANCE_CODE = 40.3
+
 
 def band_table(base_ghz=3.0, ratio=1.09):
     return [base_ghz * ratio ** band for band in range(16)]
@@ -26,10 +35,20 @@ class Plant:
     VCTRL follows the ladder tap while HOLD is high, moves by a fixed step
     per reference cycle of FUP or FDN, and is pulled to the exact rate N x
     250 MHz once SSEN is high and the ring is within the capture range.
+
+    The comparator reads the sampled phase against the threshold that OFS
+    sets, with the loop's balance at BALANCE_CODE. A captured loop removes a
+    nudge's phase step by NUDGE_DECAY a cycle. Without capture the phase
+    beats at the frequency error and a nudge stays. COMPARATOR "frozen" is a
+    dead sampler held at the balance, and a callable of (plant, ofs) is a
+    scripted source.
     """
 
     def __init__(self, dut, table=None, kv_per_volt=0.75, helper_scale=1.0,
-                 capture=True, ndiv=24):
+                 capture=True, ndiv=24, comparator="sampled", balance_code=BALANCE_CODE,
+                 noise_ps=NOISE_PS, seed=1):
+        if comparator not in ("sampled", "frozen") and not callable(comparator):
+            raise ValueError(f"comparator {comparator!r} is not 'sampled', 'frozen' or a callable")
         self.dut = dut
         self.table = table or band_table()
         self.kv_per_volt = kv_per_volt
@@ -42,6 +61,14 @@ class Plant:
         self.running = False
         self.kicks = 0
         self.swallows = 0
+        self.comparator = comparator
+        self.balance_code = balance_code
+        self.noise_ps = noise_ps
+        self.random = random.Random(seed)
+        self.phase_ps = 0.0
+        self.captured = False
+        self.cycles = 0
+        self.nudges = []
 
     def kick(self, cycles):
         """Insert extra prescaled cycles, a phase jump of that many counts."""
@@ -59,6 +86,33 @@ class Plant:
         base = self.table[band] * 1e9
         return VM + ((frequency_hz - self.offset_hz) / base - 1.0) / self.kv_per_volt
 
+    def compare(self, ofs):
+        """Comparator decision for the current phase at code OFS."""
+        if callable(self.comparator):
+            return int(self.comparator(self, ofs))
+        if self.comparator == "frozen":
+            return int(self.balance_code > ofs)
+        if not self.running or self.frequency_hz <= 0:
+            return 0
+        period_ps = 1e12 / self.frequency_hz
+        held_mv = -SLOPE_MV_PS * period_ps / (2 * math.pi) * math.sin(2 * math.pi * self.phase_ps / period_ps)
+        noise_mv = SLOPE_MV_PS * self.random.gauss(0.0, self.noise_ps)
+        return int(held_mv + noise_mv + (self.balance_code - ofs) * OFS_STEP_MV > 0)
+
+    def _sample(self):
+        goal = self.ndiv * 250e6
+        if self.captured:
+            self.phase_ps *= NUDGE_DECAY
+        elif self.frequency_hz > 0:
+            period_ps = 1e12 / self.frequency_hz
+            drift = (self.frequency_hz - goal) / goal * REF_NS * 1e3
+            self.phase_ps = (self.phase_ps + drift + period_ps / 2) % period_ps - period_ps / 2
+        nudge = int(self.dut.nup.value) - int(self.dut.ndn.value)
+        if nudge:
+            self.nudges.append((self.cycles, nudge))
+            self.phase_ps -= NUDGE_PS * nudge
+        self.dut.comp.value = self.compare(int(self.dut.ofs.value))
+
     def start(self):
         self.tasks = [cocotb.start_soon(self._control()), cocotb.start_soon(self._prescaled())]
 
@@ -70,10 +124,13 @@ class Plant:
         dut = self.dut
         ladder = 1.0 - math.exp(-REF_NS / LADDER_NS)
         pull = 1.0 - math.exp(-REF_NS / PULL_IN_NS)
+        dut.comp.value = 0
         while True:
             await RisingEdge(dut.clk)
+            self.cycles += 1
             self.running = dut.en.value == 1
             band = int(dut.band.value)
+            self.captured = False
             if dut.hold.value == 1:
                 self.vctrl += (TAPS_V[int(dut.hsel.value)] - self.vctrl) * ladder
             else:
@@ -86,7 +143,9 @@ class Plant:
                     if abs(self.ring_hz(band, self.vctrl) - goal) < CAPTURE_HZ:
                         target = self.vctrl_for(band, goal)
                         self.vctrl += (target - self.vctrl) * pull
+                        self.captured = True
             self.frequency_hz = self.ring_hz(band, self.vctrl)
+            self._sample()
 
     async def _prescaled(self):
         dut = self.dut

@@ -6,10 +6,11 @@
 
 module reset_tb;
 
-    localparam int OUTPUT_BITS = 36;
+    localparam int OUTPUT_BITS = 44;
 
     logic        clk = 1'b0;
     logic        pre = 1'b0;
+    logic        comp = 1'b0;
     logic        rst_n = 1'b0;
     logic [3:0]  bus_addr = 4'd0;
     logic [15:0] bus_wdata = 16'd0;
@@ -24,6 +25,9 @@ module reset_tb;
     logic        fdn;
     logic        ssen;
     logic        locked;
+    logic [5:0]  ofs;
+    logic        nup;
+    logic        ndn;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown = '0;
@@ -33,8 +37,9 @@ module reset_tb;
 
     always #2 clk = !clk;
     always #0.667 pre = !pre;
+    always #6 comp = !comp;
 
-    assign outputs = {bus_rdata, en, band, trim, hold, hsel, fup, fdn, ssen, locked};
+    assign outputs = {bus_rdata, en, band, trim, hold, hsel, fup, fdn, ssen, locked, ofs, nup, ndn};
 
     // every bit that is ever X or Z at a sample is counted once
     task automatic sample(input int cycles);

@@ -18,12 +18,14 @@ RESET_VALUES = {
     bus.COUNT:       0x0000,
     bus.CAL_M:       0x0000,
     bus.CAL_D:       0x0000,
+    bus.OFS:         32,
 }
 
 
 def outputs(dut):
     return {name: int(getattr(dut, name).value)
-            for name in ("en", "band", "trim", "hold", "hsel", "fup", "fdn", "ssen", "locked")}
+            for name in ("en", "band", "trim", "hold", "hsel", "fup", "fdn", "ssen", "locked",
+                         "ofs", "nup", "ndn")}
 
 
 @cocotb.test()
@@ -33,8 +35,9 @@ async def reset_values(dut):
     for address, value in RESET_VALUES.items():
         assert await bus.read(dut, address) == value, f"register {address:#x}"
     assert outputs(dut) == {"en": 0, "band": 8, "trim": 8, "hold": 1, "hsel": 0,
-                            "fup": 0, "fdn": 0, "ssen": 0, "locked": 0}
-    for address in range(9, 16):
+                            "fup": 0, "fdn": 0, "ssen": 0, "locked": 0,
+                            "ofs": 32, "nup": 0, "ndn": 0}
+    for address in range(10, 16):
         assert await bus.read(dut, address) == 0, f"unused address {address:#x}"
 
 
@@ -71,11 +74,11 @@ async def legal_writes_read_back(dut):
 
 @cocotb.test()
 async def status_and_count_are_read_only(dut):
-    """Writes to STATUS, COUNT, CAL_M and CAL_D change nothing."""
+    """Writes to STATUS, COUNT, CAL_M, CAL_D and OFS change nothing."""
     await bus.reset(dut)
-    for address in (bus.STATUS, bus.COUNT, bus.CAL_M, bus.CAL_D):
+    for address in (bus.STATUS, bus.COUNT, bus.CAL_M, bus.CAL_D, bus.OFS):
         await bus.write(dut, address, 0xFFFF)
-        assert await bus.read(dut, address) == 0, f"register {address:#x}"
+        assert await bus.read(dut, address) == RESET_VALUES[address], f"register {address:#x}"
     assert outputs(dut)["en"] == 0
 
 

@@ -11,6 +11,7 @@ from plant import Plant
 WINDOW       = 32
 LOCK_WINDOWS = 32
 LOSS_LIMIT   = 3
+CLEAR_CYCLES = 8192
 OVERRIDES    = bus.BAND_OVR | bus.TRIM_OVR
 
 # Hand-over must leave the 1 us that the cold-start budget gives the
@@ -374,12 +375,11 @@ async def reference_follows_settled_e(dut):
 
 # ---------------------------------------------------------------- retries
 @cocotb.test()
-async def losses_after_locked_only_return(dut):
-    """Each loss that follows a LOCKED returns to FREQ_TRACK, because LOCKED clears the returns."""
+async def losses_soon_after_locked_keep_the_count(dut):
+    """Losses soon after LOCKED keep the retry count: two returns, a band search, then FAIL 4."""
     plant = await begin(dut, 24, control=OVERRIDES)
-    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
-    assert fields["state"] == bus.LOCKED, history
     history = []
+    routes = []
     for loss in range(4):
         fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000, history)
         assert fields["state"] == bus.LOCKED, (loss, history)
@@ -387,8 +387,10 @@ async def losses_after_locked_only_return(dut):
         plant.kick(4)
         fields, history = await bus.trace(dut, {bus.FREQ_TRACK, bus.BAND_SEARCH, bus.FAIL},
                                           3 * WINDOW, history)
-        assert fields["state"] == bus.FREQ_TRACK, (loss, history)
-    assert bus.BAND_SEARCH not in [code for _, code in history]
+        routes.append(fields["state"])
+    dut._log.info("states after each loss %s", routes)
+    assert routes == [bus.FREQ_TRACK, bus.FREQ_TRACK, bus.BAND_SEARCH, bus.FAIL], routes
+    assert fields["reason"] == 4, fields
 
 
 @cocotb.test()
@@ -409,6 +411,12 @@ async def tracking_failure_after_loss_searches_again(dut):
     fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 4000)
     assert fields["state"] == bus.LOCKED, history
     assert abs(plant.frequency_hz - 6.0e9) < 2e6
+
+    # LOCKED held for CLEAR_CYCLES clears the return and search counts
+    assert int(dut.control.returns.value) == 1 and int(dut.control.searches.value) == 1
+    await ClockCycles(dut.clk, CLEAR_CYCLES + 4)
+    assert int(dut.control.state.value) == bus.LOCKED
+    assert int(dut.control.returns.value) == 0 and int(dut.control.searches.value) == 0
 
     # the same once more with a helper that stays dead
     plant.helper_scale = 0.0

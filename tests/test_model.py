@@ -281,7 +281,8 @@ def test_pump_pulse_follows_the_sample_half_a_period_in(pulse_delay, start, sign
     fit = pulsed_fit(pulse_delay)
     zero = fit.characteristic().zero_offset_s
     vctrl = vctrl_for(fit, 6e9)
-    plant = model.Plant(fit, 24, start_vctrl=vctrl, start_phase_s=zero + sign * 10e-12)
+    plant = model.Plant(fit, 24, start_vctrl=vctrl, start_phase_s=zero + sign * 10e-12,
+                         sample_noise_s=0.0)
     state = plant.step(controls(ssen=1))[1]
     charge = sign * 0.1e-3 * 10e-12
     rise, _, mean = pump_response(charge, start, 1.96e-9, 4e-9)
@@ -299,7 +300,8 @@ def test_next_sample_sees_the_pulse(pulse_delay, start, sign):
     fit = pulsed_fit(pulse_delay)
     zero = fit.characteristic().zero_offset_s
     vctrl = vctrl_for(fit, 6e9)
-    plant = model.Plant(fit, 24, start_vctrl=vctrl, start_phase_s=zero + sign * 10e-12)
+    plant = model.Plant(fit, 24, start_vctrl=vctrl, start_phase_s=zero + sign * 10e-12,
+                         sample_noise_s=0.0)
     first = plant.step(controls(ssen=1))[1].phase_error_s
     second = plant.step(controls(ssen=1))[1].phase_error_s
     rise, area, _ = pump_response(sign * 0.1e-3 * 10e-12, start, 1.96e-9, 6e-9)
@@ -527,7 +529,7 @@ def test_small_phase_step_follows_the_linear_loop():
     zero = fit.characteristic().zero_offset_s
     band, code, step = 10, 8, 2e-12
     vctrl = model.lock_vctrl(fit, band, 24)
-    plant = model.Plant(fit, 24, start_vctrl=vctrl, start_phase_s=zero)
+    plant = model.Plant(fit, 24, start_vctrl=vctrl, start_phase_s=zero, sample_noise_s=0.0)
     locked = controls(ssen=1, band=band, trim=code)
     for _ in range(50):
         plant.step(locked)

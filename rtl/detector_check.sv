@@ -1,0 +1,173 @@
+// ----------------------------------------------------------------------
+// detector_check.sv  stationarity and nudge checks of the detector
+// ----------------------------------------------------------------------
+
+module detector_check #(
+    parameter int STATION_CYCLES = 128,
+    parameter int STATION_STEPS  = 3,
+    parameter int STATION_ONES   = 16,
+    parameter int STATION_LIMIT  = 2048,
+    parameter int FLIP_DELAY     = 2,
+    parameter int FLIP_CYCLES    = 8,
+    parameter int FLIP_ONES      = 6,
+    parameter int RETURN_CYCLES  = 16,
+    parameter int HOLD_BLOCK     = 16,
+    parameter int HOLD_CYCLES    = 128
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       comp,
+    input  logic [5:0] ofs,
+    output logic       freeze,
+    output logic       nup,
+    output logic       ndn,
+    output logic       passed,
+    output logic       fail
+);
+
+    localparam int NUDGE_END = RETURN_CYCLES + HOLD_CYCLES;
+    localparam int FLIP_END  = FLIP_DELAY + FLIP_CYCLES;
+    localparam int WAIT_BITS = $clog2(STATION_LIMIT + 1);
+    localparam int STEP_BITS = $clog2((STATION_CYCLES > NUDGE_END ? STATION_CYCLES : NUDGE_END) + 1);
+
+    // check states
+    localparam logic [2:0] IDLE       = 3'd0;
+    localparam logic [2:0] STATION    = 3'd1;
+    localparam logic [2:0] NUDGE_UP   = 3'd2;
+    localparam logic [2:0] NUDGE_DOWN = 3'd3;
+    localparam logic [2:0] PASSED     = 3'd4;
+    localparam logic [2:0] FAILED     = 3'd5;
+
+    logic [2:0]           state;
+    logic [WAIT_BITS-1:0] waited;
+    logic [STEP_BITS-1:0] step;
+    logic [STEP_BITS-1:0] ones;
+    logic [STEP_BITS-1:0] ones_total;
+    logic [5:0]           ofs_start;
+    logic [6:0]           ofs_moved;
+    logic                 stretch_end;
+    logic                 balanced;
+    logic                 in_flip;
+    logic                 flip_end;
+    logic                 flipped;
+    logic                 in_hold;
+    logic                 hold_block_end;
+    logic                 hold_balanced;
+    logic                 nudge_end;
+    logic                 nudging;
+
+    assign nudging    = state == NUDGE_UP || state == NUDGE_DOWN;
+    assign freeze     = nudging;
+    assign passed     = state == PASSED;
+    assign ones_total = ones + STEP_BITS'(comp);
+
+    // stationarity: OFS near its value at the stretch start, density near half
+    assign ofs_moved   = ofs >= ofs_start ? 7'(ofs - ofs_start) : 7'(ofs_start - ofs);
+    assign stretch_end = step == STEP_BITS'(STATION_CYCLES - 1);
+    assign balanced    = 32'(ones_total) >= STATION_CYCLES / 2 - STATION_ONES
+                         && 32'(ones_total) <= STATION_CYCLES / 2 + STATION_ONES;
+
+    // nudge: a flip in its window, then balanced blocks from RETURN_CYCLES on
+    assign in_flip        = 32'(step) >= FLIP_DELAY && 32'(step) < FLIP_END;
+    assign flip_end       = step == STEP_BITS'(FLIP_END - 1);
+    assign flipped        = state == NUDGE_UP ? 32'(ones_total) >= FLIP_ONES
+                                              : 32'(ones_total) <= FLIP_CYCLES - FLIP_ONES;
+    assign in_hold        = 32'(step) >= RETURN_CYCLES;
+    assign hold_block_end = in_hold && (32'(step) - RETURN_CYCLES) % HOLD_BLOCK == HOLD_BLOCK - 1;
+    assign hold_balanced  = ones_total != '0 && 32'(ones_total) != HOLD_BLOCK;
+    assign nudge_end      = step == STEP_BITS'(NUDGE_END - 1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= IDLE;
+            waited    <= '0;
+            step      <= '0;
+            ones      <= '0;
+            ofs_start <= 6'd32;
+            nup       <= 1'b0;
+            ndn       <= 1'b0;
+            fail      <= 1'b0;
+        end else if (!enable) begin
+            state <= IDLE;
+            nup   <= 1'b0;
+            ndn   <= 1'b0;
+            fail  <= 1'b0;
+        end else begin
+            nup  <= 1'b0;
+            ndn  <= 1'b0;
+            fail <= 1'b0;
+
+            case (state)
+                IDLE: begin
+                    state     <= STATION;
+                    waited    <= '0;
+                    step      <= '0;
+                    ones      <= '0;
+                    ofs_start <= ofs;
+                end
+
+                // The servo must settle within STATION_LIMIT, or the detector
+                // is taken as not working.
+                STATION: begin
+                    if (waited != '1)
+                        waited <= waited + 1'b1;
+                    if (32'(waited) >= STATION_LIMIT - 1) begin
+                        state <= FAILED;
+                        fail  <= 1'b1;
+                    end else if (32'(ofs_moved) > STATION_STEPS) begin
+                        step      <= '0;
+                        ones      <= '0;
+                        ofs_start <= ofs;
+                    end else if (stretch_end) begin
+                        step      <= '0;
+                        ones      <= '0;
+                        ofs_start <= ofs;
+                        if (balanced) begin
+                            state <= NUDGE_UP;
+                            nup   <= 1'b1;
+                        end
+                    end else begin
+                        step <= step + 1'b1;
+                        ones <= ones_total;
+                    end
+                end
+
+                // step counts cycles since the nudge's own cycle
+                NUDGE_UP, NUDGE_DOWN: begin
+                    step <= step + 1'b1;
+                    if (in_flip)
+                        ones <= ones_total;
+                    if (flip_end) begin
+                        ones <= '0;
+                        if (!flipped) begin
+                            state <= FAILED;
+                            fail  <= 1'b1;
+                        end
+                    end
+                    if (in_hold) begin
+                        ones <= ones_total;
+                        if (hold_block_end) begin
+                            ones <= '0;
+                            if (!hold_balanced) begin
+                                state <= FAILED;
+                                fail  <= 1'b1;
+                            end else if (nudge_end) begin
+                                step <= '0;
+                                if (state == NUDGE_UP) begin
+                                    state <= NUDGE_DOWN;
+                                    ndn   <= 1'b1;
+                                end else begin
+                                    state <= PASSED;
+                                end
+                            end
+                        end
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
