@@ -27,7 +27,10 @@ NDIVS   = range(20, 29)
 CALIBRATE_CASES = ([f"cold_start_n{n}" for n in NDIVS]
                    + ["gain_too_low", "gain_too_high", "dead_detector", "handover_16mhz",
                       "lock_at_e2", "loss_of_lock", "ndiv_24_to_20", "ndiv_24_to_25",
-                      "ndiv_19_refused", "ndiv_29_refused"])
+                      "ndiv_19_refused", "ndiv_29_refused"]
+                   + [f"dead_detector_{sign}{mhz}mhz" for mhz in ("0_5", "1", "2", "5") for sign in "pm"]
+                   + ["dead_detector_helper", "dead_pump"]
+                   + [f"offsets_{side}_n{n}" for n in (20, 24, 28) for side in ("plus", "minus")])
 BRINGUP_CASES = ["bringup_lock_n20", "bringup_lock_n24", "bringup_lock_n28",
                  "bringup_gain_too_low", "bringup_gain_too_high", "bringup_no_band",
                  "bringup_ndiv_19_refused", "bringup_gain_target_refused",

@@ -4,14 +4,15 @@
 
 module detector_check #(
     parameter int STATION_CYCLES = 128,
-    parameter int STATION_STEPS  = 3,
+    parameter int STATION_STEPS  = 4,
     parameter int STATION_ONES   = 16,
     parameter int STATION_LIMIT  = 2048,
-    parameter int FLIP_DELAY     = 2,
+    parameter int NUDGES         = 4,
+    parameter int FLIP_DELAY     = 3,
     parameter int FLIP_CYCLES    = 8,
-    parameter int FLIP_ONES      = 6,
+    parameter int FLIP_ONES      = 5,
     parameter int RETURN_CYCLES  = 16,
-    parameter int HOLD_BLOCK     = 16,
+    parameter int HOLD_BLOCK     = 32,
     parameter int HOLD_CYCLES    = 128
 ) (
     input  logic       clk,
@@ -32,14 +33,17 @@ module detector_check #(
     localparam int STEP_BITS = $clog2((STATION_CYCLES > NUDGE_END ? STATION_CYCLES : NUDGE_END) + 1);
 
     // check states
-    localparam logic [2:0] IDLE       = 3'd0;
-    localparam logic [2:0] STATION    = 3'd1;
-    localparam logic [2:0] NUDGE_UP   = 3'd2;
-    localparam logic [2:0] NUDGE_DOWN = 3'd3;
-    localparam logic [2:0] PASSED     = 3'd4;
-    localparam logic [2:0] FAILED     = 3'd5;
+    localparam logic [2:0] IDLE    = 3'd0;
+    localparam logic [2:0] STATION = 3'd1;
+    localparam logic [2:0] NUDGE   = 3'd2;
+    localparam logic [2:0] PASSED  = 3'd3;
+    localparam logic [2:0] FAILED  = 3'd4;
 
-    logic [2:0]           state;
+    localparam int NUDGE_BITS = $clog2(NUDGES + 1);
+
+    logic [2:0]            state;
+    logic [NUDGE_BITS-1:0] nudges;
+    logic                  down;
     logic [WAIT_BITS-1:0] waited;
     logic [STEP_BITS-1:0] step;
     logic [STEP_BITS-1:0] ones;
@@ -55,10 +59,10 @@ module detector_check #(
     logic                 hold_block_end;
     logic                 hold_balanced;
     logic                 nudge_end;
-    logic                 nudging;
 
-    assign nudging    = state == NUDGE_UP || state == NUDGE_DOWN;
-    assign freeze     = nudging;
+    // nudges alternate, NUP first
+    assign down       = nudges[0];
+    assign freeze     = state == NUDGE;
     assign passed     = state == PASSED;
     assign ones_total = ones + STEP_BITS'(comp);
 
@@ -71,8 +75,8 @@ module detector_check #(
     // nudge: a flip in its window, then balanced blocks from RETURN_CYCLES on
     assign in_flip        = 32'(step) >= FLIP_DELAY && 32'(step) < FLIP_END;
     assign flip_end       = step == STEP_BITS'(FLIP_END - 1);
-    assign flipped        = state == NUDGE_UP ? 32'(ones_total) >= FLIP_ONES
-                                              : 32'(ones_total) <= FLIP_CYCLES - FLIP_ONES;
+    assign flipped        = down ? 32'(ones_total) <= FLIP_CYCLES - FLIP_ONES
+                                 : 32'(ones_total) >= FLIP_ONES;
     assign in_hold        = 32'(step) >= RETURN_CYCLES;
     assign hold_block_end = in_hold && (32'(step) - RETURN_CYCLES) % HOLD_BLOCK == HOLD_BLOCK - 1;
     assign hold_balanced  = ones_total != '0 && 32'(ones_total) != HOLD_BLOCK;
@@ -82,6 +86,7 @@ module detector_check #(
         if (!rst_n) begin
             state     <= IDLE;
             waited    <= '0;
+            nudges    <= '0;
             step      <= '0;
             ones      <= '0;
             ofs_start <= 6'd32;
@@ -102,6 +107,7 @@ module detector_check #(
                 IDLE: begin
                     state     <= STATION;
                     waited    <= '0;
+                    nudges    <= '0;
                     step      <= '0;
                     ones      <= '0;
                     ofs_start <= ofs;
@@ -124,7 +130,7 @@ module detector_check #(
                         ones      <= '0;
                         ofs_start <= ofs;
                         if (balanced) begin
-                            state <= NUDGE_UP;
+                            state <= NUDGE;
                             nup   <= 1'b1;
                         end
                     end else begin
@@ -134,7 +140,7 @@ module detector_check #(
                 end
 
                 // step counts cycles since the nudge's own cycle
-                NUDGE_UP, NUDGE_DOWN: begin
+                NUDGE: begin
                     step <= step + 1'b1;
                     if (in_flip)
                         ones <= ones_total;
@@ -153,12 +159,13 @@ module detector_check #(
                                 state <= FAILED;
                                 fail  <= 1'b1;
                             end else if (nudge_end) begin
-                                step <= '0;
-                                if (state == NUDGE_UP) begin
-                                    state <= NUDGE_DOWN;
-                                    ndn   <= 1'b1;
-                                end else begin
+                                step   <= '0;
+                                nudges <= nudges + 1'b1;
+                                if (32'(nudges) == NUDGES - 1) begin
                                     state <= PASSED;
+                                end else begin
+                                    nup <= down;
+                                    ndn <= !down;
                                 end
                             end
                         end

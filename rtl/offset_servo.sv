@@ -4,7 +4,7 @@
 
 module offset_servo #(
     parameter int SERVO_BLOCK = 16,
-    parameter int SERVO_BAND  = 4
+    parameter int SERVO_BAND  = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -212,7 +212,7 @@ module sequencer #(
                         searches_next = searches + 1'b1;
                     end else begin
                         state_next  = FAIL;
-                        reason_next = check_failed_next ? NO_DETECTOR : LOST_TOO_OFTEN;
+                        reason_next = LOST_TOO_OFTEN;
                     end
                 end else if (lock_locked && state == PHASE_LOCK) begin
                     state_next = LOCKED;
@@ -231,6 +231,12 @@ module sequencer #(
             state_next  = FAIL;
             reason_next = TIME_OUT;
         end
+
+        // Once a detector check has failed, a later failure to track, to
+        // hold lock or to leave a state in time is put down to the detector.
+        if (state_next == FAIL && state != FAIL && check_failed_next
+            && (reason_next == NO_TRACK || reason_next == LOST_TOO_OFTEN || reason_next == TIME_OUT))
+            reason_next = NO_DETECTOR;
 
         if (stop) begin
             state_next  = IDLE;

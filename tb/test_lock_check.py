@@ -16,8 +16,9 @@ GOAL_HZ   = 24 * 250e6
 # detector check parameters, as luazi_ctrl's defaults
 SERVO_BLOCK    = 16
 STATION_LIMIT  = 2048
-FLIP_END       = 10
+FLIP_END       = 11
 RETURN_CYCLES  = 16
+HOLD_BLOCK     = 32
 NUDGE_END      = 144
 NO_DETECTOR    = 6
 
@@ -83,33 +84,27 @@ class Script:
 # ---------------------------------------------------------------- servo
 @cocotb.test()
 async def servo_follows_the_comparator(dut):
-    """A comparator at 1 moves OFS up one step a block to 63, at 0 down; OFS holds outside lock."""
-    script = Script(lambda plant, ofs: 1)
-    await begin(dut, comparator=script)
-    await until_state(dut, {bus.FREQ_TRACK}, 3000)
-    await ClockCycles(dut.clk, 200)
-    assert int(dut.ofs.value) == 32, "OFS moved before PHASE_LOCK"
-    assert await bus.read(dut, bus.OFS) == 32
+    """A comparator at 1 moves OFS up one step a block to 63, at 0 down to 0; OFS holds outside lock."""
+    for level, rail in ((1, 63), (0, 0)):
+        plant = await begin(dut, comparator=Script(lambda plant, ofs: level))
+        await until_state(dut, {bus.FREQ_TRACK}, 3000)
+        await ClockCycles(dut.clk, 200)
+        assert int(dut.ofs.value) == 32, "OFS moved before PHASE_LOCK"
+        assert await bus.read(dut, bus.OFS) == 32
 
-    await until_state(dut, {bus.PHASE_LOCK}, 3000)
-    start = int(dut.ofs.value)
-    watch = Watch(dut)
-    await ClockCycles(dut.clk, 10 * SERVO_BLOCK)
-    codes = [row[1] for row in watch.rows]
-    assert all(b - a in (0, 1) for a, b in zip(codes, codes[1:])), codes
-    assert codes[-1] - start in (9, 10), (start, codes[-1])
+        await until_state(dut, {bus.PHASE_LOCK}, 3000)
+        watch = Watch(dut)
+        await ClockCycles(dut.clk, 10 * SERVO_BLOCK)
+        codes = [row[1] for row in watch.rows]
+        direction = 1 if level else -1
+        assert all((b - a) * direction in (0, 1) for a, b in zip(codes, codes[1:])), codes
+        assert (codes[-1] - 32) * direction in (9, 10), codes[-1]
 
-    await ClockCycles(dut.clk, 24 * SERVO_BLOCK)
-    assert int(dut.ofs.value) == 63
-    assert await bus.read(dut, bus.OFS) == 63
-
-    script.rule = lambda plant, ofs: 0
-    mark = len(watch.rows)
-    await ClockCycles(dut.clk, 10 * SERVO_BLOCK)
-    codes = [row[1] for row in watch.rows[mark:]]
-    assert all(a - b in (0, 1) for a, b in zip(codes, codes[1:])), codes
-    assert 63 - codes[-1] in (9, 10), codes[-1]
-    watch.stop()
+        await ClockCycles(dut.clk, 24 * SERVO_BLOCK)
+        assert int(dut.ofs.value) == rail
+        assert await bus.read(dut, bus.OFS) == rail
+        watch.stop()
+        plant.stop()
 
 
 @cocotb.test()
@@ -173,7 +168,7 @@ async def stationarity_needs_half_density(dut):
 # ---------------------------------------------------------------- nudge and return
 @cocotb.test()
 async def nudge_and_return(dut):
-    """A working loop sees one NUP, one NDN 144 cycles later, OFS frozen between, then LOCKED."""
+    """A working loop sees NUP, NDN, NUP, NDN 144 cycles apart, OFS frozen through them, then LOCKED."""
     plant = await begin(dut)
     await until_state(dut, {bus.PHASE_LOCK}, 3000)
     watch = Watch(dut)
@@ -182,11 +177,12 @@ async def nudge_and_return(dut):
     watch.stop()
     assert state(dut) == bus.LOCKED
     up, down = watch.cycles(2), watch.cycles(3)
-    assert len(up) == 1 and len(down) == 1, (up, down)
-    assert down[0] - up[0] == NUDGE_END, (up, down)
-    codes = {row[1] for row in watch.rows[up[0]:down[0] + NUDGE_END]}
+    first = up[0]
+    assert up == [first, first + 2 * NUDGE_END], up
+    assert down == [first + NUDGE_END, first + 3 * NUDGE_END], down
+    codes = {row[1] for row in watch.rows[first:first + 4 * NUDGE_END]}
     assert len(codes) == 1, codes
-    assert [sign for _, sign in plant.nudges] == [1, -1]
+    assert [sign for _, sign in plant.nudges] == [1, -1, 1, -1]
 
 
 async def failed_nudge(dut, rule):
@@ -206,9 +202,8 @@ def since_nudge(plant):
 
 @cocotb.test()
 async def nudge_without_flip_fails(dut):
-    """A sign that ignores the nudge fails at the end of the flip window."""
-    noise = random.Random(3)
-    watch = await failed_nudge(dut, lambda plant, ofs: noise.random() < 0.5)
+    """A sign that ignores the nudge, alternating every cycle, fails at the end of the flip window."""
+    watch = await failed_nudge(dut, lambda plant, ofs: plant.cycles % 2)
     up = watch.cycles(2)
     assert len(up) == 1 and not watch.cycles(3), up
     assert len(watch.rows) - up[0] <= FLIP_END + 3, (up, len(watch.rows))
@@ -226,12 +221,12 @@ async def nudge_without_return_fails(dut):
     watch = await failed_nudge(dut, rule)
     up = watch.cycles(2)
     assert len(up) == 1 and not watch.cycles(3), up
-    assert len(watch.rows) - up[0] <= RETURN_CYCLES + SERVO_BLOCK + 3
+    assert len(watch.rows) - up[0] <= RETURN_CYCLES + HOLD_BLOCK + 3
 
 
 @cocotb.test()
 async def nudge_return_that_does_not_hold_fails(dut):
-    """A sign that returns and then beats (a square wave of 40-cycle halves) fails in the hold."""
+    """A sign that returns and then beats (a square wave of 80-cycle halves) fails in the hold."""
     noise = random.Random(5)
 
     def rule(plant, ofs):
@@ -240,7 +235,7 @@ async def nudge_return_that_does_not_hold_fails(dut):
             return 1
         if after is None or after < 40:
             return noise.random() < 0.5
-        return (after // 40) % 2
+        return (after // 80) % 2
 
     watch = await failed_nudge(dut, rule)
     up = watch.cycles(2)

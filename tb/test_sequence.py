@@ -196,26 +196,29 @@ async def steering_settles_without_detector(dut):
 
 @cocotb.test()
 async def dead_detector_never_locks(dut):
-    """A dead detector 5 MHz off: no LOCKED, and each PHASE_LOCK ends in a loss."""
+    """A dead pump 5 MHz off at every hand-over: no LOCKED, and FAIL with reason 6."""
     plant = await begin(dut, 24, capture=False)
     seen_locked = False
+    handovers = 0
 
     async def watch():
-        nonlocal seen_locked
+        nonlocal seen_locked, handovers
+        last = None
         while True:
             await RisingEdge(dut.clk)
             seen_locked = seen_locked or dut.locked.value == 1
+            now = int(dut.control.state.value)
+            if now == bus.PHASE_LOCK and last != bus.PHASE_LOCK:
+                plant.vctrl = plant.vctrl_for(int(dut.band.value), 24 * 250e6 + 5e6)
+                handovers += 1
+            last = now
 
     watcher = cocotb.start_soon(watch())
-    for _ in range(3):
-        fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.LOCKED, bus.FAIL}, 4000)
-        assert fields["state"] == bus.PHASE_LOCK, history
-        plant.vctrl = plant.vctrl_for(int(dut.band.value), 24 * 250e6 + 5e6)
-        fields, history = await bus.trace(dut, {bus.LOCKED, bus.FREQ_TRACK, bus.BAND_SEARCH,
-                                                bus.FAIL}, 4000)
-        assert fields["state"] in (bus.FREQ_TRACK, bus.BAND_SEARCH), history
+    fields, history = await bus.trace(dut, {bus.FAIL}, 60000)
     watcher.cancel()
-    assert not seen_locked
+    dut._log.info("%d hand-overs, FAIL reason %d", handovers, fields["reason"])
+    assert fields["state"] == bus.FAIL and fields["reason"] == 6, history
+    assert handovers >= 1 and not seen_locked
 
 
 # ---------------------------------------------------------------- lock detection at its bounds

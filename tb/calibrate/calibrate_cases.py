@@ -34,6 +34,8 @@ START_PHASE_S  = (0.0, 40e-12, -60e-12)
 COLD_START_LIMIT_US = 10.0
 HANDOVER_STEP_HZ    = 16e6
 DEAD_OFFSET_HZ      = 5e6
+DEAD_PUMP_HZ        = 1.5e6
+NO_DETECTOR         = 6
 LOSS_STEP_HZ        = 200e6
 REFERENCE_HZ        = 250e6
 E_TARGET            = 2
@@ -43,6 +45,21 @@ TRIM_HIGH_TARGET    = 29       # c* + 8 aimed at 29, so c* near 21
 TRIM_LOW_TARGET     = 5        # c* + 8 aimed at 5, so c* near -3
 RATE_ERROR_HZ       = 1e6      # settled frequency against N x 250 MHz after a rate change
 COMPLIANCE_V        = (0.15, 0.50)   # pump compliance, design notes section 2.2
+
+# dead-detector residuals at hand-over, None for the helper's own
+DEAD_RESIDUALS = {
+    "dead_detector_p0_5mhz": 0.5e6, "dead_detector_m0_5mhz": -0.5e6,
+    "dead_detector_p1mhz":   1e6,   "dead_detector_m1mhz":   -1e6,
+    "dead_detector_p2mhz":   2e6,   "dead_detector_m2mhz":   -2e6,
+    "dead_detector_p5mhz":   5e6,   "dead_detector_m5mhz":   -5e6,
+    "dead_detector_helper":  None,
+}
+
+# pump and comparator offsets, the first loop's figures
+PUMP_OFFSET_V       = model.PUMP_OFFSET_V
+PUMP_SIGMA_V        = 7e-3
+COMPARATOR_SIGMA_V  = 3e-3
+OFFSET_NDIVS        = (20, 24, 28)
 
 
 # ---------------------------------------------------------------- helpers
@@ -286,21 +303,19 @@ async def gain_too_high(dut):
 
 
 # ---------------------------------------------------------------- dead detector
-@cocotb.test()
-async def dead_detector(dut):
-    # The ring is set exactly 5 MHz off at every hand-over, so that each
-    # stretch of lock detection judges a dead detector 5 MHz off, not whatever
-    # residual the helper's own steering left.
-    case = Case("dead_detector")
-    bench = await open_bench(dut, 24, detector_scale=0.0)
+async def dead_detector_run(dut, name, residual_hz, **plant_options):
+    """A dead detector until FAIL, the ring set RESIDUAL_HZ off at every hand-over (None leaves the helper's own)."""
+    case = Case(name)
+    bench = await open_bench(dut, 24, **plant_options)
     handovers = []
 
     def offset_at_handover(bench):
         states = bench.states()
         if len(states) >= 2 and states[-1] == PHASE_LOCK and states[-2] != PHASE_LOCK:
             error = bench.plant_state.frequency_hz - bench.ndiv * REFERENCE_HZ
-            bench.plant.disturb(frequency_hz=DEAD_OFFSET_HZ - error)
-            handovers.append(bench.now_s())
+            if residual_hz is not None:
+                bench.plant.disturb(frequency_hz=residual_hz - error)
+            handovers.append(round(error / 1e6, 3))
 
     try:
         await calibrate(bench, 24)
@@ -314,13 +329,81 @@ async def dead_detector(dut):
                             final_state=status.state, fail_reason=status.reason,
                             locked_ever=int(bench.output("locked").any()),
                             run_us=round((bench.now_s() - bench.release_s) * 1e6, 3))
+        if handovers:
+            case.figures["first_residual_mhz"] = handovers[0]
         case.check(not bench.output("locked").any(), "LOCKED was asserted with a dead detector")
         case.check(returns >= 1, "control was never handed back to the helper")
-        ended_well = (status.state == FAIL and status.reason in (3, 4, 5)) \
-            or status.state in (BAND_SEARCH, GAIN_TRIM, FREQ_TRACK, PHASE_LOCK)
-        case.check(ended_well, f"ended in {state_name(status.state)} with reason {status.reason}")
+        case.check(status.state == FAIL and status.reason == NO_DETECTOR,
+                   f"ended in {state_name(status.state)} with reason {status.reason}, not FAIL {NO_DETECTOR}")
     finally:
         case.close(bench)
+
+
+# The ring is set exactly 5 MHz off at every hand-over, so that each stretch
+# of lock detection judges a dead detector 5 MHz off, not whatever residual
+# the helper's own steering left.
+@cocotb.test()
+async def dead_detector(dut):
+    await dead_detector_run(dut, "dead_detector", DEAD_OFFSET_HZ, detector_scale=0.0)
+
+
+def dead_residual_case(name, residual_hz):
+    async def case(dut):
+        await dead_detector_run(dut, name, residual_hz, detector_scale=0.0)
+    return cocotb.test(name=name)(case)
+
+
+for _name, _residual in DEAD_RESIDUALS.items():
+    globals()[_name] = dead_residual_case(_name, _residual)
+
+
+# The pump is dead while the sampler and the comparator work, so the sign
+# beats at the residual and a nudge moves the phase for good.
+@cocotb.test()
+async def dead_pump(dut):
+    await dead_detector_run(dut, "dead_pump", DEAD_PUMP_HZ, pump_scale=0.0)
+
+
+# ---------------------------------------------------------------- offsets at 3 sigma
+async def offset_lock(dut, name, ndiv, sign):
+    case = Case(name)
+    pump_v = PUMP_OFFSET_V + sign * 3 * PUMP_SIGMA_V
+    comparator_v = sign * 3 * COMPARATOR_SIGMA_V
+    case.figures.update(pump_offset_mv=round(pump_v * 1e3, 2), comparator_offset_mv=round(comparator_v * 1e3, 2))
+    bench = await open_bench(dut, ndiv, pump_offset_v=pump_v, comparator_offset_v=comparator_v)
+    try:
+        await calibrate(bench, ndiv)
+        await bench.run(LOCK_BOUND, until=locked_or_failed)
+        locked = is_locked(bench)
+        case.check(locked, f"LOCKED not asserted in {LOCK_BOUND} cycles")
+        if locked:
+            case.figures["locked_us"] = round((bench.now_s() - bench.release_s) * 1e6, 4)
+            case.figures["ofs"] = bench.trace.outputs[-1]["ofs"]
+            await bench.run(SETTLE_TAIL)
+            case.check(bench.output("locked")[-SETTLE_TAIL:].all(), "LOCKED fell after it was asserted")
+        checks = sum(1 for a, b in zip(bench.states(), bench.states()[1:]) if a == PHASE_LOCK and b == FREQ_TRACK)
+        case.figures["returns"] = checks
+        start_s = settled_figures(bench, case, time_name="us")
+        if start_s is not None:
+            case.check(start_s * 1e6 <= COLD_START_LIMIT_US,
+                       f"cold start {start_s * 1e6:.2f} us over {COLD_START_LIMIT_US} us")
+    finally:
+        case.close(bench)
+
+
+def offset_name(ndiv, sign):
+    return f"offsets_{'plus' if sign > 0 else 'minus'}_n{ndiv}"
+
+
+def offset_case(ndiv, sign):
+    async def case(dut):
+        await offset_lock(dut, offset_name(ndiv, sign), ndiv, sign)
+    return cocotb.test(name=offset_name(ndiv, sign))(case)
+
+
+for _ndiv in OFFSET_NDIVS:
+    for _sign in (1, -1):
+        globals()[offset_name(_ndiv, _sign)] = offset_case(_ndiv, _sign)
 
 
 # ---------------------------------------------------------------- hand-over 16 MHz off

@@ -23,7 +23,7 @@ def state_name(code):
     return STATE_NAMES[code] if 0 <= code < len(STATE_NAMES) else f"state {code}"
 
 
-OUTPUTS = ("en", "band", "trim", "hold", "hsel", "fup", "fdn", "ssen", "locked")
+OUTPUTS = ("en", "band", "trim", "hold", "hsel", "fup", "fdn", "ssen", "locked", "nup", "ndn", "ofs")
 
 
 class HarnessError(RuntimeError):
@@ -60,6 +60,7 @@ class Trace:
     outputs:   list = field(default_factory=list)
     state:     list = field(default_factory=list)
     count:     list = field(default_factory=list)
+    comp:      list = field(default_factory=list)
 
     def array(self, name):
         return np.asarray(getattr(self, name), dtype=float)
@@ -157,7 +158,8 @@ class Bench:
 
         self.controls = model.Controls(outputs["en"], outputs["band"], outputs["trim"],
                                        outputs["hold"], outputs["hsel"], outputs["fup"],
-                                       outputs["fdn"], outputs["ssen"])
+                                       outputs["fdn"], outputs["ssen"], nup=outputs["nup"],
+                                       ndn=outputs["ndn"], ofs=outputs["ofs"])
         edges, state = self.plant.step(self.controls)
         self.plant_state = state
         self.check_compliance(outputs, state)
@@ -170,6 +172,7 @@ class Bench:
         trace.outputs.append(outputs)
         trace.state.append(self.status)
         trace.count.append(self.count)
+        trace.comp.append(state.comp)
 
         self.dut.clk.value = 1
         events, self.carried = pre_events(edges, self.carried)
@@ -180,8 +183,11 @@ class Bench:
             if at > now:
                 await Timer(at - now, unit="ps")
                 now = at
+            # The comparator decides in the hold half-period, so its sign of
+            # this cycle is in place before the next REFO edge takes it.
             if level is None:
                 self.dut.clk.value = 0
+                self.dut.comp.value = state.comp
                 self.apply_bus()
                 if self.release_pending:
                     self.dut.rst_n.value = 1
@@ -215,6 +221,7 @@ class Bench:
         dut.rst_n.value = 0
         dut.clk.value = 0
         dut.pre.value = 0
+        dut.comp.value = 0
         dut.bus_addr.value = STATUS
         dut.bus_wdata.value = 0
         dut.bus_write.value = 0
