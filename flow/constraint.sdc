@@ -30,7 +30,20 @@ set_output_delay -clock refo -min 0 [get_ports {bus_rdata[*]}]
 set controls [get_ports {en band[*] trim[*] hold hsel[*] fup fdn ssen locked}]
 set_output_delay -clock refo -max [expr 0.25 * $refo_period] $controls
 set_output_delay -clock refo -min 0 $controls
+
+# NUP, NDN and OFS act in the cycle they are launched, NUP and NDN during
+# PULSE and OFS at the comparator's strobe, both just after mid-cycle, so
+# they must settle within the first 45% of the cycle.
+set nudge_controls [get_ports {ofs[*] nup ndn}]
+set_output_delay -clock refo -max [expr 0.55 * $refo_period] $nudge_controls
+set_output_delay -clock refo -min 0 $nudge_controls
 set_load 4 [all_outputs]
+
+# ---------------------------------------------------------------- comparator
+# COMP is decided in the hold half-period, about 2 ns before REFO rises.
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports comp]
+set_input_delay -clock refo -max [expr 0.50 * $refo_period] [get_ports comp]
+set_input_delay -clock refo -min 0 [get_ports comp]
 
 # ---------------------------------------------------------------- reset
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports rst_n]
