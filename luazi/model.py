@@ -771,6 +771,7 @@ class Plant:
         self.time = 0.0
         self.cycles = None
         self.pre_phase = float(self.rng.uniform(0, DIVIDE))
+        self.sampled_s = float("nan")
         self.previous = None
         self._discrete = {}
 
@@ -852,8 +853,9 @@ class Plant:
             if start == sample:
                 error = self._sample(now)
                 sampled = error + self.sample_noise * float(self.rng.standard_normal())
-                comp = self._compare(now, sampled)
-                pump_current = (self._pump_charge(now, sampled) + self._nudge_charge(now)) \
+                self.sampled_s = sampled
+                comp = self.compare(now, sampled)
+                pump_current = (self._pump_charge(now, sampled) + self.nudge_charge(now)) \
                     / (self.pulse[1] - self.pulse[0])
             pumping = self.pulse[0] <= start < self.pulse[1]
             up, down = fit.helper(self.x[0])
@@ -905,12 +907,13 @@ class Plant:
             return self.balance_v + self.pump_offset - PUMP_OFFSET_V
         return self.fit.held(error, self._frequency(now.band, self.x[2]))
 
-    def _compare(self, now, error):
+    def compare(self, now, error):
+        """Comparator decision, 1 when VS lies above the threshold at NOW's OFS."""
         if not now.en or (self.detector_scale != 0 and not math.isfinite(error)):
             return 0
         return int(self.held_v(now, error) > self.threshold_v(now.ofs))
 
-    def _nudge_charge(self, now):
+    def nudge_charge(self, now):
         """Charge of NUP (into VCTRL) or NDN (out of it) over one PULSE, C."""
         if not now.en:
             return 0.0
