@@ -726,7 +726,7 @@ class State:
     c1_v: float
     frequency_hz: float
     phase_error_s: float
-    comp: int
+    comp: int = 0
 
 
 class Plant:

@@ -136,11 +136,12 @@ def test_results_missing_fails(tmp_path):
 # ---------------------------------------------------------------- reset test
 STUB = """
 module luazi_ctrl (
-    input  logic clk, input logic rst_n, input logic pre,
+    input  logic clk, input logic rst_n, input logic pre, input logic comp,
     input  logic [3:0] bus_addr, input logic [15:0] bus_wdata, input logic bus_write,
     output logic [15:0] bus_rdata, output logic en, output logic [3:0] band,
     output logic [3:0] trim, output logic hold, output logic [1:0] hsel,
-    output logic fup, output logic fdn, output logic ssen, output logic locked
+    output logic fup, output logic fdn, output logic ssen, output logic locked,
+    output logic [5:0] ofs, output logic nup, output logic ndn
 );
     logic [3:0] stored;
     always_ff @(posedge clk) if (bus_write) stored <= bus_wdata[3:0];
@@ -152,12 +153,16 @@ module luazi_ctrl (
     assign hold = 1'bz;
     assign hsel = 2'b00;
     assign {fup, fdn, ssen, locked} = 4'b0000;
+    assign ofs = 6'd32;
+    assign nup = comp;
+    assign ndn = 1'b0;
 endmodule
 """
 
 
 def test_reset_test_counts_unknown_bits(tmp_path):
-    # band (4 bits), BAND's read-back (4 bits) and a floating hold: 9 bits
+    # band (4 bits), BAND's read-back (4 bits) and a floating hold: 9 bits, with nup
+    # following comp, which the reset test drives
     stub = tmp_path / "stub.sv"
     stub.write_text(STUB)
     assert logic.reset_test(tmp_path, [stub]) == 9
