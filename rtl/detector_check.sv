@@ -13,11 +13,13 @@ module detector_check #(
     parameter int FLIP_ONES      = 5,
     parameter int RETURN_CYCLES  = 16,
     parameter int HOLD_BLOCK     = 32,
-    parameter int HOLD_CYCLES    = 128
+    parameter int HOLD_CYCLES    = 128,
+    parameter int FAIL_TICKS     = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       tick,
     input  logic       comp,
     input  logic [5:0] ofs,
     output logic       freeze,
@@ -37,9 +39,11 @@ module detector_check #(
     localparam logic [2:0] STATION = 3'd1;
     localparam logic [2:0] NUDGE   = 3'd2;
     localparam logic [2:0] PASSED  = 3'd3;
-    localparam logic [2:0] FAILED  = 3'd4;
+    localparam logic [2:0] FAILING = 3'd4;
+    localparam logic [2:0] FAILED  = 3'd5;
 
     localparam int NUDGE_BITS = $clog2(NUDGES + 1);
+    localparam int TICK_BITS  = $clog2(FAIL_TICKS + 1);
 
     logic [2:0]            state;
     logic [NUDGE_BITS-1:0] nudges;
@@ -59,6 +63,7 @@ module detector_check #(
     logic                 hold_block_end;
     logic                 hold_balanced;
     logic                 nudge_end;
+    logic [TICK_BITS-1:0] ticks;
 
     // nudges alternate, NUP first
     assign down       = nudges[0];
@@ -87,6 +92,7 @@ module detector_check #(
             state     <= IDLE;
             waited    <= '0;
             nudges    <= '0;
+            ticks     <= '0;
             step      <= '0;
             ones      <= '0;
             ofs_start <= 6'd32;
@@ -108,6 +114,7 @@ module detector_check #(
                     state     <= STATION;
                     waited    <= '0;
                     nudges    <= '0;
+                    ticks     <= '0;
                     step      <= '0;
                     ones      <= '0;
                     ofs_start <= ofs;
@@ -119,8 +126,7 @@ module detector_check #(
                     if (waited != '1)
                         waited <= waited + 1'b1;
                     if (32'(waited) >= STATION_LIMIT - 1) begin
-                        state <= FAILED;
-                        fail  <= 1'b1;
+                        state <= FAILING;
                     end else if (32'(ofs_moved) > STATION_STEPS) begin
                         step      <= '0;
                         ones      <= '0;
@@ -147,8 +153,7 @@ module detector_check #(
                     if (flip_end) begin
                         ones <= '0;
                         if (!flipped) begin
-                            state <= FAILED;
-                            fail  <= 1'b1;
+                            state <= FAILING;
                         end
                     end
                     if (in_hold) begin
@@ -156,8 +161,7 @@ module detector_check #(
                         if (hold_block_end) begin
                             ones <= '0;
                             if (!hold_balanced) begin
-                                state <= FAILED;
-                                fail  <= 1'b1;
+                                state <= FAILING;
                             end else if (nudge_end) begin
                                 step   <= '0;
                                 nudges <= nudges + 1'b1;
@@ -168,6 +172,20 @@ module detector_check #(
                                     ndn <= !down;
                                 end
                             end
+                        end
+                    end
+                end
+
+                // A disturbance that upsets the check also moves e, and lock
+                // detection then reports the loss within two windows. The
+                // failure waits for those ticks, so that only a check failed
+                // with e at rest is laid to the detector.
+                FAILING: begin
+                    if (tick) begin
+                        ticks <= ticks + 1'b1;
+                        if (32'(ticks) == FAIL_TICKS - 1) begin
+                            state <= FAILED;
+                            fail  <= 1'b1;
                         end
                     end
                 end

@@ -35,7 +35,8 @@ module luazi_ctrl #(
     parameter int FLIP_ONES         = 5,
     parameter int RETURN_CYCLES     = 16,
     parameter int HOLD_BLOCK        = 32,
-    parameter int HOLD_CYCLES       = 128
+    parameter int HOLD_CYCLES       = 128,
+    parameter int FAIL_TICKS        = 2
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -361,11 +362,13 @@ module luazi_ctrl #(
         .FLIP_ONES      (FLIP_ONES),
         .RETURN_CYCLES  (RETURN_CYCLES),
         .HOLD_BLOCK     (HOLD_BLOCK),
-        .HOLD_CYCLES    (HOLD_CYCLES)
+        .HOLD_CYCLES    (HOLD_CYCLES),
+        .FAIL_TICKS     (FAIL_TICKS)
     ) check (
         .clk    (clk),
         .rst_n  (rst_sync_n),
         .enable (check_enable),
+        .tick   (tick),
         .comp   (comp_sync),
         .ofs    (ofs),
         .freeze (check_freeze),

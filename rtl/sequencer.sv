@@ -159,7 +159,7 @@ module sequencer #(
         reason_next   = reason;
         returns_next      = returns;
         searches_next     = searches;
-        check_failed_next = check_failed || (check_enable && check_fail);
+        check_failed_next = check_failed || (check_enable && check_fail && !lock_lost);
 
         case (state)
             BIAS_WAIT:

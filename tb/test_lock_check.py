@@ -21,6 +21,7 @@ RETURN_CYCLES  = 16
 HOLD_BLOCK     = 32
 NUDGE_END      = 144
 NO_DETECTOR    = 6
+FAIL_WAIT      = 2 * 32 + 4     # a failed check waits two window ticks for a loss of e
 
 RESIDUALS_HZ = (0.5e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6)
 
@@ -142,7 +143,7 @@ async def stationarity_bound(dut):
     plant.stop()
     assert state(dut) == bus.FREQ_TRACK
     assert not watch.cycles(2) and not watch.locked_ever()
-    assert STATION_LIMIT - 4 <= left <= STATION_LIMIT + 4, left
+    assert STATION_LIMIT - 4 <= left <= STATION_LIMIT + FAIL_WAIT, left
 
     plant, watch = await ramped_balance(dut, 128)
     await until_state(dut, {bus.FREQ_TRACK, bus.LOCKED, bus.FAIL}, STATION_LIMIT + 400)
@@ -206,7 +207,7 @@ async def nudge_without_flip_fails(dut):
     watch = await failed_nudge(dut, lambda plant, ofs: plant.cycles % 2)
     up = watch.cycles(2)
     assert len(up) == 1 and not watch.cycles(3), up
-    assert len(watch.rows) - up[0] <= FLIP_END + 3, (up, len(watch.rows))
+    assert len(watch.rows) - up[0] <= FLIP_END + FAIL_WAIT, (up, len(watch.rows))
 
 
 @cocotb.test()
@@ -221,7 +222,7 @@ async def nudge_without_return_fails(dut):
     watch = await failed_nudge(dut, rule)
     up = watch.cycles(2)
     assert len(up) == 1 and not watch.cycles(3), up
-    assert len(watch.rows) - up[0] <= RETURN_CYCLES + HOLD_BLOCK + 3
+    assert len(watch.rows) - up[0] <= RETURN_CYCLES + HOLD_BLOCK + FAIL_WAIT
 
 
 @cocotb.test()
@@ -240,7 +241,7 @@ async def nudge_return_that_does_not_hold_fails(dut):
     watch = await failed_nudge(dut, rule)
     up = watch.cycles(2)
     assert len(up) == 1 and not watch.cycles(3), up
-    assert len(watch.rows) - up[0] <= NUDGE_END + 3
+    assert len(watch.rows) - up[0] <= NUDGE_END + FAIL_WAIT
 
 
 # ---------------------------------------------------------------- dead detector
