@@ -1496,6 +1496,105 @@ at 7.1 to 8.5 GHz, well inside the 8-bit window count. A scratch rerun of
 that case on the three corners' fits ended in FAIL reason 1 and exit code 5
 at each, and so did the whole bench at tt, ss and ff on commit d83efc6.
 
+3.5 LOCKED with a dead detector
+-------------------------------
+
+Lock detection judged e alone. e counts whole prescaled edges, 62.5 MHz of
+output frequency a count a window, so a dead detector handed over less than
+about 2 MHz off moves e by under a count in 32 windows and LOCKED rose. LOCKED
+also cleared the retry counts, so a loop that cycled between lock and loss
+never reached FAIL. The new test e_ramp_with_dead_comparator_never_locks
+(logic bench, cocotb on the table ring) reproduces the ramp with the ring
+held 0.5 to 3.0 MHz off: on the old rule LOCKED rose, and with the check it
+never does, with a frozen comparator or one that beats.
+
+LOCKED now also needs the comparator's evidence (luazi-clock helper logic,
+section 5.6), a failed check counts as a loss, and the counts are cleared
+only after 8192 cycles of LOCKED. The planted fault lock_count_not_restarted
+was refreshed against the new lock_detect, with its first lines unchanged,
+and on a copy of commit d886326 with the patch applied the logic bench's
+Icarus run failed lock_count_restarts and lock_after_32_steady_windows.
+
+3.6 False check failures in a working loop
+------------------------------------------
+
+The first check (two nudges, flip on 6 of 8 cycles from cycle 2, hold on
+blocks of 16, servo stepping at 12 of 16) failed a working loop once at tt
+in the calibrate cases on a saved fit (loss_of_lock, model with the logic),
+through its NDN flip. The testbench applies a nudge one cycle later than the
+circuit would, so the window's first cycle was not yet moved. The servo also
+stopped 4 to 5 codes short of the balance, at 38 or 39 against 43.7, because
+its dead band let it rest at a density of 60 to 65%, and on the table ring
+about one check in ten lost a hold block of 16 to a run of one sign.
+
+A script that follows the RTL's rules on the model plant (development runs,
+not part of a bench) then sized the check at tt, ss and ff. Steps at 11 and
+5 of 16 bring the servo within a code or two of the balance, the flip
+window starts at cycle 3, holds are judged on blocks of 32, and four nudges
+make up for a flip that passes on 5 of 8. With the fixed 3 uA nudge the
+phase step is only 2.3 to 2.6 ps at ff, where flips on 6 of 8 failed 5 to 10%
+of working checks.
+
+3.7 A dead detector ended in its time-out
+-----------------------------------------
+
+With the check in place, the calibrate case dead_detector (ring set 5 MHz
+off at every hand-over, saved tt fit) ended in FAIL with reason 5, not 6.
+The check failed within 560 cycles of hand-over, while the ring was still
+5 MHz off, and in FREQ_TRACK each steering charge of STEP_GAIN (abs(e) -
+1/2) / n rounded to no cycles, so hand-over never came and the state timed
+out after 8192 cycles. Before, e had drifted for longer first and tracking
+failed with reason 3. A FAIL with reason 3, 4 or 5 after a failed check now
+carries reason 6, which is what the failure was.
+
+3.8 Nudge size over corners
+---------------------------
+
+The nudge of the model is a fixed 3 uA for the PULSE width, its nominal
+design value, which the calibrate bench does not fit yet. Its phase step
+runs 3.95 to 4.42 ps at tt, 4.96 to 6.95 ps at ss and 2.30 to 2.58 ps at ff
+for N = 20, 24 and 28 (noiseless model plant on the fits of the calibrate
+bench at commit d23d514). The step goes as Kv/f0 x Q x R, and against tt
+that product is 1.41 times larger at ss and 0.48 times at ff (PULSE 1.62 and
+0.84 ns against 1.19, R x 1.2 and x 0.8, Kv/f0 0.67 and 0.65 /V against
+0.77). At ss the step leaves the +-5 ps band that cold start is judged on,
+so the last nudge sets the cold-start time, and at ff it is only about two
+noise sigma. No fixed current meets both, because the band needs the ss step
+under about 4.3 ps and the flips need the ff step over about 2.5 ps, a ratio
+of 1.7 against the corners' 2.9.
+
+Three attempts were made on the model.
+
+1. The nominal 3 uA. The cocotb cases on the saved ss fit gave cold starts of
+   9.41 to 11.24 us.
+2. A fixed 2.2 uA. The steps are 3.63 to 5.09 ps at ss and 1.68 to 1.89 ps at
+   ff (noiseless plant), so N = 20 at ss still leaves the band and ff flips
+   would fail more often. Not run further.
+3. A nudge charge equal to the pump's own charge for 30 ps of timing error at
+   the trim in use, which holds the step at 3.92 to 4.73 ps at every corner
+   and N (noiseless plant). On a scratch copy of commit ca4e3e5 with only the
+   plant's nudge changed, the calibrate cases on the saved ss fit all passed
+   (35 of 35), with cold starts of 4.81 to 6.40 us and 4.97 to 5.58 us with
+   the offsets at 3 sigma.
+
+The third needs the pump's nudge to be drawn from its trimmed slices, a
+circuit change outside the logic. Until it is made, the nominal model stays
+in the product and the cold-start row is open (section 7.11 gives the
+figures of the whole bench).
+
+3.9 A frequency step read as a dead detector
+--------------------------------------------
+
+In the whole calibrate bench at tt (commit ca4e3e5, model with the logic)
+the bring-up case bringup_lost_too_often ended in FAIL with reason 6 where
+it expects 4. The case steps the ring by 200 MHz once PHASE_LOCK or LOCKED
+has lasted 128 cycles. After the first return OFS is kept, so the check was
+already in its first nudge by then, the step spoilt the flip, and the check
+failed 13 cycles after the step, before e had closed the window that shows
+the loss. A failed check now waits two window ticks, and a loss of e in the
+same cycle or before makes it an ordinary loss. A scratch rerun of the same
+stepping on the saved tt fit then ended in FAIL with reason 4.
+
 4. Random jitter
 ================
 
@@ -4015,9 +4114,9 @@ steps the plant one reference period with them, and drives PRE with a 100 ps
 pulse at each edge time that the plant returns. The register bus writes NDIV,
 GAIN_TARGET (the value of the shared trim rule in luazi/trim.py) and START,
 and reads STATUS and COUNT on alternate cycles. Every figure in this section
-comes from the model with the logic. The model is noiseless, so a settled
-phase holds to well under 1 fs and the +-5 ps band is judged on a smooth
-trajectory.
+comes from the model with the logic. The plant adds a seeded sampled timing
+noise of 1 ps rms to what the pump and the comparator see, and the phase
+that cold start is judged on is the ring's own, without that noise.
 
 7.1 Cases
 ---------
@@ -4527,6 +4626,69 @@ stretch). A second pass of all 25 on commit 919de94 caught 24. The
 survivor is a tick given for a window that a restart discards
 (error_track), a rule not changed here. Its effect needs a restart in the
 last cycle of a window, which no test forces, so it stays uncovered.
+
+7.11 Detector check in the whole bench
+--------------------------------------
+
+The calibrate bench was run whole at tt, ss and ff on commit c2e6cdc
+(``signoff sim signoff/luazi_clock.toml calibrate --corner X``, model with
+the logic, 35 calibrate cases and 10 bring-up cases at each corner). Its
+figures are given in the table below. The cold starts are judged by phase,
+and LOCKED is given beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cold start, worst of N = 20 to 28 (us)
+     - 10.046 (N = 22)
+     - 11.242 (N = 25)
+     - 6.270 (N = 28)
+   * - LOCKED after release, N = 20 to 28 (us)
+     - 10.41 to 12.69
+     - 10.41 to 12.31
+     - 10.61 to 12.36
+   * - cold start with offsets at +3 sigma, N = 20, 24, 28 (us)
+     - 5.64, 5.08, 4.60
+     - 10.91, 10.47, 10.38
+     - 4.77, 5.26, 6.38
+   * - cold start with offsets at -3 sigma, N = 20, 24, 28 (us)
+     - 5.64, 9.13, 4.60
+     - 9.76, 9.20, 9.29
+     - 4.77, 5.26, 6.37
+   * - OFS at LOCKED, +3 and -3 sigma
+     - 61, 23 to 24
+     - 59 to 61, 22 to 23
+     - 58 to 59, 26 to 27
+   * - dead detector and dead pump cases ending in FAIL 6 without LOCKED
+     - 11 of 11
+     - 11 of 11
+     - 11 of 11
+   * - longest run to that FAIL (us)
+     - 41.19
+     - 26.95
+     - 44.68
+   * - calibrate cases missed
+     - 1
+     - 10
+     - 0
+   * - bring-up cases missed
+     - 0
+     - 0
+     - 0
+
+Every miss is a cold start over 10 us by phase, set by the last nudge of
+the check (section 3.8): cold_start_n22 at tt, and cold_start_n20 to n25,
+the three offsets_plus cases and ndiv_24_to_25 at ss. The offsets at +3
+sigma put 19 mV between the comparator's threshold at OFS 32 and the loop's
+balance, just past the trim's reach of 18.6 mV. The servo stopped at 58 to
+61, where 1 ps of noise (about 14 codes at tt) already holds the density
+inside its dead band, and none of the offset cases returned from
+PHASE_LOCK.
 
 8. Margins
 ==========

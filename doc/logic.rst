@@ -10,7 +10,8 @@ luazi-clock helper logic
 =========
 
 The helper logic ``luazi_ctrl`` brings the ring to the reference from a cold
-start and watches the lock afterwards. It runs on REFO (250 MHz, 4 ns) except
+start, checks that the sub-sampling detector works, and watches the lock
+afterwards. It runs on REFO (250 MHz, 4 ns) except
 for a free-running 8-bit Gray counter on PRE. A two-flop synchroniser brings
 that counter into the reference domain every cycle, and the window counter
 takes the difference of two samples 32 cycles apart. Windows follow each
@@ -48,7 +49,11 @@ rtl/.
    * - freq_track
      - Frequency steps on d, then steering on the mean frequency error
    * - lock_detect
-     - LOCKED after 32 steady windows, loss of lock
+     - LOCKED on 32 steady windows and a passed detector check, loss of lock
+   * - offset_servo
+     - Comparator offset trim OFS, servoed to a 50% sign density
+   * - detector_check
+     - Stationarity of OFS and four nudges with their flips and returns
    * - regs
      - Register bank with range checks
    * - gray_counter
@@ -68,7 +73,8 @@ rtl/.
 ========
 
 The ports are listed in the table below. Every port except ``pre`` is in the
-REFO domain.
+REFO domain. ``comp`` comes from the clocked comparator, which decides in the
+hold half-period about 2 ns before REFO rises, and is taken by one flop.
 
 .. list-table::
    :header-rows: 1
@@ -90,6 +96,11 @@ REFO domain.
      - in
      - 1
      - Prescaled ring clock (ring / 8), 300 MHz to 2 GHz
+   * - comp
+     - in
+     - 1
+     - Comparator decision of the cycle, 1 when VS lies above VREF plus the
+       trimmed threshold
    * - bus_addr
      - in
      - 4
@@ -142,6 +153,18 @@ REFO domain.
      - out
      - 1
      - LOCKED
+   * - ofs
+     - out
+     - 6
+     - Comparator threshold trim, VREF + (OFS - 32) x 0.6 mV, about +-20 mV
+   * - nup
+     - out
+     - 1
+     - Nudge into VCTRL, about 3 uA during PULSE of one cycle
+   * - ndn
+     - out
+     - 1
+     - Nudge out of VCTRL, about 3 uA during PULSE of one cycle
 
 The outputs after reset are given in the table below.
 
@@ -167,6 +190,12 @@ The outputs after reset are given in the table below.
    * - locked
      - 0
      -
+   * - ofs
+     - 32
+     - Trim at its middle code
+   * - nup, ndn
+     - 0
+     - No nudge
 
 3. Registers
 ============
@@ -229,6 +258,11 @@ on the whole word.
      - ro
      - Delta = c_H - c_M over 8 windows, signed
      - 0x0000
+   * - 9
+     - OFS
+     - ro
+     - [5:0] comparator offset trim
+     - 0x0020
 
 START, STOP and CLEAR are strobes and read 0. BAND_OVR and TRIM_OVR read back
 as written. A write of NDIV outside 20 to 28, or of GAIN_TARGET outside 32 to
@@ -302,7 +336,7 @@ that each state drives.
      - 1
      - 0
      - 1
-     - LOCKED, or loss of lock
+     - LOCKED, or loss of lock or a failed detector check
    * - 6
      - LOCKED
      - 1
@@ -338,9 +372,12 @@ read. The fail reasons in STATUS[9:7] are listed in the table below.
        search
    * - 4
      - Lock lost too often: a loss after two returns and a second band search,
-       with no LOCKED between them
+       with the counts not cleared between them
    * - 5
      - Time-out of a waiting state
+   * - 6
+     - Detector not working: reason 3, 4 or 5 after a detector check has
+       failed since the counts were last cleared
 
 5. Sequence
 ===========
@@ -415,11 +452,16 @@ detector at times failed to pull in (design notes, section 8.6).
 ---------------
 
 In PHASE_LOCK, LOCKED is asserted once e has stayed within one count of a
-latched value for LOCK_WINDOWS (32) windows. The value is latched at
-hand-over, and the stretch restarts with a new latched value whenever e
-leaves, so LOCKED comes on the 32nd window after the last restart. d within
-one count is not used, because it holds for any error under 62.5 MHz, a dead
-detector included.
+latched value for LOCK_WINDOWS (32) windows and the detector check of
+section 5.6 has passed. The value is latched at hand-over, and the stretch
+restarts with a new latched value whenever e leaves, so with the check
+already passed LOCKED comes on the 32nd window after the last restart. A
+stretch that ends before the check holds its count, and LOCKED follows in
+the cycle after the check passes, unless e has moved by then. d within one
+count is not used, because it holds for any error under 62.5 MHz, a dead
+detector included. e alone is not enough either, because a dead detector
+with a hand-over residual under about 2 MHz moves e by less than a count in
+32 windows.
 
 Loss of lock is abs(e - e0) >= LOSS_LIMIT (3), in PHASE_LOCK or LOCKED. e0
 is the value of e at hand-over, and until LOCKED it takes the value of e
@@ -430,13 +472,93 @@ would otherwise read as a loss. e0 never follows e further than one count
 from the hand-over value, so that a dead detector's slow drift is still
 caught. At LOCKED, e0 becomes the latched value of the confirming stretch.
 
-A loss drops LOCKED and returns to FREQ_TRACK. A loss after two returns
-starts a second band search in place of a third return, and a loss after
-two returns once that search has been spent ends in FAIL with reason 4. A
-tracking failure after a loss starts the second band search at once, or
-ends in FAIL with reason 3 once it has been spent. The counts of returns and
-band searches are cleared only at LOCKED (and by START or an NDIV write), so
-at most four losses come between two LOCKED.
+5.6 Offset servo and detector check
+-----------------------------------
+
+The loop locks where the pump's charge is zero, which is VS = VREF plus the
+pump's own offset (about 7 mV systematic and 7 mV sigma) and not VS = VREF.
+In PHASE_LOCK and LOCKED the servo therefore moves OFS so that comp reads 1
+in half the cycles. It counts the ones of each block of SERVO_BLOCK (16)
+cycles and steps OFS up by one when the count is at least 11, down by one
+when it is at most 5, and holds it otherwise. OFS stops at 0 and 63. The
+code is kept outside PHASE_LOCK and LOCKED, so a return to lock starts from
+the last balance, and only the reset sets it to 32.
+
+The check runs once each time PHASE_LOCK is entered and must pass before
+LOCKED. Its steps are given in the table below, with the cycle counts of
+the default parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Step
+     - Rule
+   * - Stationarity
+     - A stretch of STATION_CYCLES (128) in which OFS stays within
+       STATION_STEPS (4) of its value at the stretch start and comp reads 1 in
+       48 to 80 cycles. A stretch that breaks either rule starts again. No
+       stretch passed within STATION_LIMIT (2048) cycles of PHASE_LOCK is a
+       failed check.
+   * - Nudge
+     - NUP for one cycle, then NDN, NUP and NDN, each NUDGE_END (144) cycles
+       after the one before. The servo is frozen from the first nudge to the
+       end of the last.
+   * - Flip
+     - In cycles 3 to 10 after each nudge, comp reads 1 in at least 5 of 8
+       after NUP and in at most 3 of 8 after NDN.
+   * - Return and hold
+     - From cycle 16 after each nudge, four blocks of 32 cycles, none of which
+       reads all 1 or all 0.
+
+NUP raises VCTRL, so the ring's edge moves earlier and VS, sampled on a
+falling slope, rises: comp reads 1. The nudge moves the phase by about 4 ps
+through the filter's resistor, and a working loop removes it on its fast
+pole within about 20 cycles. The flip window starts at cycle 3, which leaves
+one cycle for the comparator's decision and one for the retiming flop after
+the cycle of PULSE that carries the nudge.
+
+A dead detector passes neither step. With a dead sampler VS stands still, so
+after the servo has settled comp is constant while the servo is frozen, and
+one nudge of each pair fails its flip. With a dead pump comp is a square
+wave at the beat, and a nudge moves the phase for good: a beat slower than
+about 4 MHz fills a block of 32 with one sign, and a faster one moves e by
+more than a count in 32 windows.
+
+A check that fails counts as a loss of lock. Its verdict waits for
+FAIL_TICKS (2) window ticks first, because a disturbance that upsets the
+check, such as a step of the ring's frequency, also moves e, and lock
+detection then reports the loss within those windows. A loss reported in
+the same cycle as the failed check, or before it, is an ordinary loss and
+does not count as a failed check.
+
+The check was sized on the model plant at tt, ss and ff with 1 ps rms of
+sampled noise (development runs of a script that follows the RTL's rules,
+not part of any bench). Working loops with the pump and comparator offsets
+at 0 and +-3 sigma failed 1 check in 90 at ff with 3-sigma offsets and none
+otherwise, and 270 runs with a dead pump at 0.1 to 2 MHz and 270 with a dead
+sampler at 0.5 to 5 MHz all failed. A comparator that answers only noise
+passes one flip in 2.8 and all four in about 60.
+
+5.7 Retries
+-----------
+
+A loss or a failed check drops LOCKED and returns to FREQ_TRACK. After
+RETURN_LIMIT (2) returns the next one starts band search again, and after
+SEARCH_LIMIT (2) band searches the next one ends in FAIL with reason 4. A
+tracking failure after a loss starts band search at once, or ends in FAIL
+with reason 3 once the searches are spent. The counts of returns and band
+searches are cleared only after LOCKED has held for CLEAR_CYCLES (8192
+cycles, 32.8 us), and by START or an NDIV write. A loop that cycles between
+lock and loss therefore ends in FAIL. The stretch is longer than the time a
+dead detector 0.75 MHz off takes to move e by three counts, so a lock that
+e alone would have let through does not clear the counts.
+
+Once a check has failed, a later FAIL with reason 3, 4 or 5 carries reason
+6 instead, until the counts are cleared. A dead detector can end in any of
+the three: a failed check returns to FREQ_TRACK with the ring still a few
+MHz off, where a steering charge of STEP_GAIN (abs(e) - 1/2) / n rounds to
+no cycles at all, and the state then ends in its time-out.
 
 6. Timing
 =========
@@ -472,7 +594,7 @@ not the model.
      - 549 to 988
      - 8192
    * - PHASE_LOCK
-     - 32 windows, 1024 at least
+     - 32 windows and a passed detector check, 1024 at least
      - 1024
      - 4096
 
@@ -537,6 +659,36 @@ The parameters of ``luazi_ctrl`` are listed in the table below.
    * - TIMEOUT_BIAS, _BAND, _TRIM, _TRACK, _PHASE
      - 1024, 1024, 2048, 8192, 4096
      - Time-out of each waiting state in cycles
+   * - RETURN_LIMIT
+     - 2
+     - Returns to FREQ_TRACK after a loss or a failed check before band search
+   * - SEARCH_LIMIT
+     - 2
+     - Band searches before FAIL
+   * - CLEAR_CYCLES
+     - 8192
+     - Cycles of LOCKED that clear the retry counts, at most 16383
+   * - SERVO_BLOCK, SERVO_BAND
+     - 16, 5
+     - Servo block, and the margin from either end that steps OFS
+   * - STATION_CYCLES, STATION_STEPS, STATION_ONES
+     - 128, 4, 16
+     - Stationarity stretch, its OFS bound and its bound on the ones from half
+   * - STATION_LIMIT
+     - 2048
+     - Cycles of PHASE_LOCK allowed for the first stationary stretch
+   * - NUDGES
+     - 4
+     - Nudges of the check, alternating from NUP
+   * - FLIP_DELAY, FLIP_CYCLES, FLIP_ONES
+     - 3, 8, 5
+     - Flip window after a nudge and the ones it needs
+   * - RETURN_CYCLES, HOLD_BLOCK, HOLD_CYCLES
+     - 16, 32, 128
+     - Start of the hold after a nudge, its block and its length
+   * - FAIL_TICKS
+     - 2
+     - Window ticks a failed check waits for a loss of e, at most 3
 
 8. Verification
 ===============
@@ -550,19 +702,34 @@ runs the self-checking cocotb benches in tb/ in Icarus and Verilator.
 The cocotb benches drive PRE from a behavioural ring whose frequency is a
 table of bands times a linear fine range. VCTRL follows the ladder under the
 hold, steps 2.4 mV a cycle of FUP or FDN, and is pulled to N x 250 MHz once
-SSEN is high and the ring is within 16 MHz. The cases cover the register
+SSEN is high and the ring is within 16 MHz. Its comparator reads the phase
+with 1 ps rms of noise against a balance at OFS 40.3. A captured loop takes a
+nudge as a 4.4 ps step that decays by 0.88 a cycle, and without capture the
+phase beats at the frequency error. A test can also freeze the comparator
+at the balance (a dead sampler) or script it. The cases cover the register
 reset values, read-back and range checks, the band found at every N, both
 end bands, a band search and a trim that fail, trim codes on both sides of
 -0.5 and 15.5, the length of a frequency step, steering with the capture off,
 lock detect restarting after a jump of 2 counts, loss of lock and its
-retries, a dead detector 5 MHz off that never reaches LOCKED, and the
-time-out of every waiting state. Lock detection is tested at its bounds:
+retries, a dead pump 5 MHz off at every hand-over that ends in FAIL with
+reason 6 and never reaches LOCKED, and the time-out of every waiting state. Lock detection is tested at its bounds:
 jumps of 2 and 3 counts of either sign in PHASE_LOCK and in LOCKED, LOCKED
 on exactly the 32nd steady window, a jump in the 32nd window that restarts
 the stretch, a one-count move that does not, and e0 following a settled e
-one count from hand-over but not two. The retry tests cover losses that
-each follow a LOCKED, a tracking failure after a loss that searches the
-bands again and a second one that ends in FAIL with reason 3. The rate
+one count from hand-over but not two. The retry tests cover four losses,
+each soon after a LOCKED, that take two returns, a band search and FAIL with
+reason 4, the counts cleared after CLEAR_CYCLES of LOCKED, a tracking failure
+after a loss that searches the bands again and a second one that ends in
+FAIL with reason 3. The detector check is tested by the servo's direction
+and rails with the comparator held at 1 and at 0, the servo settling within
+2.5 codes of the balance, OFS moving 5 codes in 128 cycles (no nudge, a
+failed check at STATION_LIMIT) against 1 code (nudges), OFS held at its rail
+with every sign 1 (no nudge), the four nudges 144 cycles apart with OFS
+frozen, a sign that ignores the nudge, one that flips and stays, one that
+returns and then beats, a dead sampler that ends in FAIL with reason 6
+after two returns and a band search, and the ring held 0.5 to 3.0 MHz off
+(and -0.5 to -2.5 MHz) with a frozen or beating comparator, which never
+asserts LOCKED. The rate
 tests write NDIV in IDLE, BIAS_WAIT, every state from BAND_SEARCH to FAIL,
 and LOCKED, where the loop locks again at 5.0 and 7.0 GHz and an illegal
 value leaves the lock alone. The time-outs of BAND_SEARCH, GAIN_TRIM,
@@ -570,7 +737,7 @@ FREQ_TRACK and PHASE_LOCK are reached in four Icarus builds with that
 time-out shortened, and that of BIAS_WAIT on a ring that never starts.
 
 The results of the run ``signoff sim signoff/luazi_clock.toml logic --corner
-tt`` at commit c00b198 are given in the table below. They come from the RTL
+tt`` at commit c2e6cdc are given in the table below. They come from the RTL
 and its Yosys netlist, and no analog corner applies.
 
 .. list-table::
@@ -582,10 +749,10 @@ and its Yosys netlist, and no analog corner applies.
      - Note
    * - failures
      - 0
-     - of 78 cases, Icarus and Verilator
+     - of 98 cases, Icarus and Verilator
    * - unknown_outputs
      - 0
-     - of 36 output bits
+     - of 44 output bits
    * - lint_warnings
      - 0
      - Verilator 5.046 -Wall
@@ -593,8 +760,12 @@ and its Yosys netlist, and no analog corner applies.
      - 0
      - Yosys, before and after mapping
    * - cells
-     - 2934
-     - ASAP7 RVT TT, 396 of them flip-flops, 357 um2
+     - 3349
+     - ASAP7 RVT TT
+
+The planted fault lock_count_not_restarted (tests/faults/) was applied to a
+copy of commit c2e6cdc, and the Icarus run of test_sequence then failed
+lock_count_restarts and lock_after_32_steady_windows.
 
 9. Layout
 =========
@@ -647,6 +818,11 @@ Liberty gives them.
      - 1600 ps late and 0 early after REFO, driven by BUFx2
    * - Analog controls and bus_rdata
      - 1000 ps late and 0 early before REFO, 4 fF load
+   * - ofs, nup, ndn
+     - 2200 ps late and 0 early before REFO, 4 fF load, because PULSE and the
+       comparator's strobe follow mid-cycle
+   * - comp
+     - 2000 ps late and 0 early after REFO, driven by BUFx2
    * - rst_n
      - 1600 ps late and 0 early after REFO, driven by BUFx2
    * - rst_n to the PRE domain
@@ -663,36 +839,41 @@ kept on its release.
 9.2 Results
 -----------
 
-The results of the run ``make flow`` (``signoff sim signoff/luazi_clock.toml
-flow --corner tt``) at commit 3474ca4 are given in the table below. They
-come from the routed logic (OpenROAD-flow-scripts on asap7, one core,
-OR_SEED 1). Each slack is the worst path of its corner with the 5% derate.
+The results of the run ``signoff sim signoff/luazi_clock.toml flow --corner
+tt`` at commit c94b873, the first with the comparator's ports, are given in
+the table below. They come from the routed logic (OpenROAD-flow-scripts on
+asap7, one core, OR_SEED 1). Each slack is the worst of its corner with the
+5% derate, recovery and removal included.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 52
+   :widths: 40 20 40
 
    * - Figure
      - Value
-     - Worst path
+     - Note
    * - setup_slack_ns, slow
-     - 0.1690
-     - PRE, pre_counter.high[0] to high[2]
+     - 0.1602
+     -
    * - setup_slack_ns, fast
-     - 0.3278
-     - PRE, as at the slow corner
+     - 0.3237
+     -
    * - hold_slack_ns, slow
-     - 0.0638
-     - PRE, pre_counter.low[0] to itself
+     - 0.0585
+     -
    * - hold_slack_ns, fast
-     - 0.0222
-     - PRE, as at the slow corner
+     - 0.0204
+     -
    * - route_violations
      - 0
-     - no DRC error and no antenna net after four router iterations
+     - no DRC error and no antenna net
    * - cpu_minutes
-     - 9.07
-     - 9.0 minutes of wall time on one core
+     - 9.18
+     - one core
+
+The figures in the rest of this section are from the earlier run at commit
+3474ca4, before the servo and the check were added, and were not read again
+for c94b873.
 
 The routed block is 42.2 um square, and its cells other than tap and fill
 cells take 476 um2 (33% of the core). Besides 351 tap cells it holds 4,037
