@@ -1512,8 +1512,9 @@ LOCKED now also needs the comparator's evidence (luazi-clock helper logic,
 section 5.6), a failed check counts as a loss, and the counts are cleared
 only after 8192 cycles of LOCKED. The planted fault lock_count_not_restarted
 was refreshed against the new lock_detect, with its first lines unchanged,
-and on a copy of commit d886326 with the patch applied the logic bench's
-Icarus run failed lock_count_restarts and lock_after_32_steady_windows.
+and on copies of commits d886326 and c2e6cdc with the patch applied the
+Icarus run of test_sequence failed lock_count_restarts and
+lock_after_32_steady_windows.
 
 3.6 False check failures in a working loop
 ------------------------------------------
@@ -1532,7 +1533,7 @@ not part of a bench) then sized the check at tt, ss and ff. Steps at 11 and
 5 of 16 bring the servo within a code or two of the balance, the flip
 window starts at cycle 3, holds are judged on blocks of 32, and four nudges
 make up for a flip that passes on 5 of 8. With the fixed 3 uA nudge the
-phase step is only 2.3 to 2.6 ps at ff, where flips on 6 of 8 failed 5 to 10%
+phase step is only 2.3 to 2.6 ps at ff, where flips on 6 of 8 failed 4 to 9%
 of working checks.
 
 3.7 A dead detector ended in its time-out
@@ -1553,8 +1554,8 @@ carries reason 6, which is what the failure was.
 The nudge of the model is a fixed 3 uA for the PULSE width, its nominal
 design value, which the calibrate bench does not fit yet. Its phase step
 runs 3.95 to 4.42 ps at tt, 4.96 to 6.95 ps at ss and 2.30 to 2.58 ps at ff
-for N = 20, 24 and 28 (noiseless model plant on the fits of the calibrate
-bench at commit d23d514). The step goes as Kv/f0 x Q x R, and against tt
+for N = 20, 24 and 28 (noiseless model plant on the block fits that the
+calibrate bench made at tt, ss and ff). The step goes as Kv/f0 x Q x R, and against tt
 that product is 1.41 times larger at ss and 0.48 times at ff (PULSE 1.62 and
 0.84 ns against 1.19, R x 1.2 and x 0.8, Kv/f0 0.67 and 0.65 /V against
 0.77). At ss the step leaves the +-5 ps band that cold start is judged on,

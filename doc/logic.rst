@@ -514,9 +514,10 @@ the default parameters.
 NUP raises VCTRL, so the ring's edge moves earlier and VS, sampled on a
 falling slope, rises: comp reads 1. The nudge moves the phase by about 4 ps
 through the filter's resistor, and a working loop removes it on its fast
-pole within about 20 cycles. The flip window starts at cycle 3, which leaves
-one cycle for the comparator's decision and one for the retiming flop after
-the cycle of PULSE that carries the nudge.
+pole within about 20 cycles. In the circuit the first moved sign reaches the
+logic in cycle 2, after the comparator's decision and the retiming flop. The
+calibrate testbench applies the nudge one cycle later, so the flip window
+starts at cycle 3 to read alike in both.
 
 A dead detector passes neither step. With a dead sampler VS stands still, so
 after the servo has settled comp is constant while the servo is frozen, and
@@ -840,8 +841,7 @@ kept on its release.
 -----------
 
 The results of the run ``signoff sim signoff/luazi_clock.toml flow --corner
-tt`` at commit c94b873, the first with the comparator's ports, are given in
-the table below. They come from the routed logic (OpenROAD-flow-scripts on
+tt`` at commit c2e6cdc are given in the table below. They come from the routed logic (OpenROAD-flow-scripts on
 asap7, one core, OR_SEED 1). Each slack is the worst of its corner with the
 5% derate, recovery and removal included.
 
@@ -853,27 +853,27 @@ asap7, one core, OR_SEED 1). Each slack is the worst of its corner with the
      - Value
      - Note
    * - setup_slack_ns, slow
-     - 0.1602
+     - 0.1424
      -
    * - setup_slack_ns, fast
-     - 0.3237
+     - 0.3198
      -
    * - hold_slack_ns, slow
-     - 0.0585
+     - 0.0543
      -
    * - hold_slack_ns, fast
-     - 0.0204
+     - 0.0196
      -
    * - route_violations
      - 0
      - no DRC error and no antenna net
    * - cpu_minutes
-     - 9.18
+     - 11.35
      - one core
 
 The figures in the rest of this section are from the earlier run at commit
 3474ca4, before the servo and the check were added, and were not read again
-for c94b873.
+for c2e6cdc.
 
 The routed block is 42.2 um square, and its cells other than tap and fill
 cells take 476 um2 (33% of the core). Besides 351 tap cells it holds 4,037
