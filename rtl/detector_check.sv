@@ -45,25 +45,25 @@ module detector_check #(
     localparam int NUDGE_BITS = $clog2(NUDGES + 1);
     localparam int TICK_BITS  = $clog2(FAIL_TICKS + 1);
 
-    logic [2:0]            state;
-    logic [NUDGE_BITS-1:0] nudges;
-    logic                  down;
-    logic [WAIT_BITS-1:0] waited;
-    logic [STEP_BITS-1:0] step;
-    logic [STEP_BITS-1:0] ones;
-    logic [STEP_BITS-1:0] ones_total;
-    logic [5:0]           ofs_start;
-    logic [6:0]           ofs_moved;
-    logic                 stretch_end;
-    logic                 balanced;
-    logic                 in_flip;
-    logic                 flip_end;
-    logic                 flipped;
-    logic                 in_hold;
-    logic                 hold_block_end;
-    logic                 hold_balanced;
-    logic                 nudge_end;
-    logic [TICK_BITS-1:0] ticks;
+    logic [2:0]                  state;
+    logic [NUDGE_BITS-1:0]       nudges;
+    logic                        down;
+    logic [WAIT_BITS-1:0]        waited;
+    logic [STEP_BITS-1:0]        step;
+    logic [STEP_BITS-1:0]        ones;
+    logic [STEP_BITS-1:0]        ones_total;
+    logic [5:0]                  ofs_start;
+    logic [6:0]                  ofs_moved;
+    logic                        stretch_end;
+    logic                        balanced;
+    logic                        in_flip;
+    logic                        flip_end;
+    logic                        flipped;
+    logic                        in_hold;
+    logic                        hold_block_end;
+    logic                        hold_balanced;
+    logic                        nudge_end;
+    logic [TICK_BITS-1:0]        ticks;
 
     // nudges alternate, NUP first
     assign down       = nudges[0];
