@@ -10,7 +10,10 @@ module sequencer #(
     parameter int TIMEOUT_BAND  = 1024,
     parameter int TIMEOUT_TRIM  = 2048,
     parameter int TIMEOUT_TRACK = 8192,
-    parameter int TIMEOUT_PHASE = 4096
+    parameter int TIMEOUT_PHASE = 4096,
+    parameter int RETURN_LIMIT  = 2,
+    parameter int SEARCH_LIMIT  = 2,
+    parameter int CLEAR_CYCLES  = 8192
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -47,6 +50,9 @@ module sequencer #(
     input  logic       lock_locked,
     input  logic       lock_lost,
 
+    output logic       check_enable,
+    input  logic       check_fail,
+
     output logic       settled,
     output logic [3:0] state,
     output logic [2:0] reason,
@@ -77,6 +83,7 @@ module sequencer #(
     localparam logic [2:0] NO_TRACK       = 3'd3;
     localparam logic [2:0] LOST_TOO_OFTEN = 3'd4;
     localparam logic [2:0] TIME_OUT       = 3'd5;
+    localparam logic [2:0] NO_DETECTOR    = 3'd6;
 
     localparam logic [1:0] HSEL_VM = 2'b00;
 
@@ -86,10 +93,17 @@ module sequencer #(
     logic [13:0] time_limit;
     logic [9:0]  settle_count;
     logic        alive;
-    logic [1:0]  returns;
-    logic [1:0]  returns_next;
-    logic        searches;
-    logic        searches_next;
+    localparam int RETURN_BITS = $clog2(RETURN_LIMIT + 1);
+    localparam int SEARCH_BITS = $clog2(SEARCH_LIMIT + 1);
+
+    logic [RETURN_BITS-1:0] returns;
+    logic [RETURN_BITS-1:0] returns_next;
+    logic [SEARCH_BITS-1:0] searches;
+    logic [SEARCH_BITS-1:0] searches_next;
+    logic                   search_left;
+    logic                   loss;
+    logic                   check_failed;
+    logic                   check_failed_next;
     logic        new_rate;
     logic        search_again;
 
@@ -101,10 +115,17 @@ module sequencer #(
     // running, so that it starts again from band 8.
     assign new_rate = retune && state != IDLE && state != BIAS_WAIT;
 
+    // searches counts the band searches after the first one
+    assign search_left = 32'(searches) + 1 < SEARCH_LIMIT;
+
     assign band_enable  = (state == BAND_SEARCH) && !band_override && !search_again;
     assign trim_enable  = (state == GAIN_TRIM) && !trim_override;
     assign track_enable = (state == FREQ_TRACK);
     assign lock_enable  = (state == PHASE_LOCK) || (state == LOCKED);
+    assign check_enable = (state == PHASE_LOCK);
+
+    // a failed detector check counts as a loss of lock
+    assign loss = lock_lost || (check_enable && check_fail);
 
     // hold and tap
     always_comb begin
@@ -136,8 +157,9 @@ module sequencer #(
     always_comb begin
         state_next    = state;
         reason_next   = reason;
-        returns_next  = returns;
-        searches_next = searches;
+        returns_next      = returns;
+        searches_next     = searches;
+        check_failed_next = check_failed || (check_enable && check_fail && !lock_lost);
 
         case (state)
             BIAS_WAIT:
@@ -168,32 +190,36 @@ module sequencer #(
                 if (track_done)
                     state_next = PHASE_LOCK;
                 else if (track_fail) begin
-                    if (returns != '0 && !searches) begin
+                    if (returns != '0 && search_left) begin
                         state_next    = BAND_SEARCH;
-                        searches_next = 1'b1;
+                        searches_next = searches + 1'b1;
                     end else begin
                         state_next  = FAIL;
                         reason_next = NO_TRACK;
                     end
                 end
 
-            // retries after a loss, counted until LOCKED
+            // Retries after a loss, counted until LOCKED has held for
+            // CLEAR_CYCLES, so a loop that cycles between lock and loss
+            // still ends in FAIL.
             PHASE_LOCK, LOCKED:
-                if (lock_lost) begin
-                    if (returns != 2'd2) begin
+                if (loss) begin
+                    if (32'(returns) < RETURN_LIMIT) begin
                         state_next   = FREQ_TRACK;
                         returns_next = returns + 1'b1;
-                    end else if (!searches) begin
+                    end else if (search_left) begin
                         state_next    = BAND_SEARCH;
-                        searches_next = 1'b1;
+                        searches_next = searches + 1'b1;
                     end else begin
                         state_next  = FAIL;
                         reason_next = LOST_TOO_OFTEN;
                     end
                 end else if (lock_locked && state == PHASE_LOCK) begin
-                    state_next    = LOCKED;
-                    returns_next  = '0;
-                    searches_next = 1'b0;
+                    state_next = LOCKED;
+                end else if (state == LOCKED && in_state == 14'(CLEAR_CYCLES - 1)) begin
+                    returns_next      = '0;
+                    searches_next     = '0;
+                    check_failed_next = 1'b0;
                 end
 
             default: ;
@@ -206,13 +232,20 @@ module sequencer #(
             reason_next = TIME_OUT;
         end
 
+        // Once a detector check has failed, a later failure to track, to
+        // hold lock or to leave a state in time is put down to the detector.
+        if (state_next == FAIL && state != FAIL && check_failed_next
+            && (reason_next == NO_TRACK || reason_next == LOST_TOO_OFTEN || reason_next == TIME_OUT))
+            reason_next = NO_DETECTOR;
+
         if (stop) begin
             state_next  = IDLE;
         end else if (start || new_rate) begin
             state_next    = start ? BIAS_WAIT : BAND_SEARCH;
-            reason_next   = '0;
-            returns_next  = '0;
-            searches_next = 1'b0;
+            reason_next       = '0;
+            returns_next      = '0;
+            searches_next     = '0;
+            check_failed_next = 1'b0;
         end
     end
 
@@ -223,7 +256,8 @@ module sequencer #(
             in_state     <= '0;
             alive        <= 1'b0;
             returns      <= '0;
-            searches     <= 1'b0;
+            searches     <= '0;
+            check_failed <= 1'b0;
             settle_count <= '0;
             search_again <= 1'b0;
             en           <= 1'b0;
@@ -240,6 +274,7 @@ module sequencer #(
             reason       <= reason_next;
             returns      <= returns_next;
             searches     <= searches_next;
+            check_failed <= check_failed_next;
             search_again <= new_rate && state == BAND_SEARCH;
 
             if (state_next != state || start || new_rate)
