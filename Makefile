@@ -18,7 +18,7 @@ WORKERS      ?= $(shell w=$$(( $(JOBS) * 3 / 8 )); [ $$w -ge 1 ] || w=1; echo $$
 SIGNOFF_JOBS := $(shell echo $$(( $(JOBS) - $(WORKERS) + 1 )))
 export LUAZI_WORKERS := $(WORKERS)
 
-.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch test pytest signoff logic lint sw flow layout-plot wire-double crossings lock-ff-whole lock-range clean
+.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch test pytest signoff logic lint sw wait-bound flow layout-plot wire-double crossings lock-ff-whole lock-range clean
 
 # ---------------------------------------------------------------- main job
 # The lock run and the tuning curves at tt, drawn under build/plots. The
@@ -105,6 +105,10 @@ sw: $(SW_OUT)/luazi_bringup
 $(SW_OUT)/luazi_bringup: $(wildcard sw/*.c sw/*.h)
 	mkdir -p $(SW_OUT)
 	$(SW_CC) $(SW_CFLAGS) -o $@ $(wildcard sw/*.c)
+
+# sw/luazi_wait.h is generated from the RTL's time-outs and retry limits
+wait-bound:
+	$(PYTHON) scripts/wait_bound.py
 
 # ---------------------------------------------------------------- layout
 FLOW_OUT := build/signoff/flow

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT     = Path(__file__).resolve().parent.parent
 SOURCES  = ROOT / "sw"
 HEADER   = SOURCES / "luazi_bringup.h"
+WAIT     = SOURCES / "luazi_wait.h"
 PROGRAM  = "luazi_bringup"
 CFLAGS   = ("-std=c11", "-Wall", "-Wextra", "-Werror", "-O2")
 BUILD_TIMEOUT_S = 120
@@ -48,23 +49,33 @@ def build(folder, compiler="gcc", sources=SOURCES):
 
 
 # ---------------------------------------------------------------- header constants
-def constants(header=HEADER):
-    """Outcomes and bounds named in the bring-up header, by name."""
+OUTCOMES = ("OK", "NDIV_REFUSED", "GAIN_REFUSED", "NO_BAND", "TRIM_RANGE", "NO_TRACK",
+            "LOST_TOO_OFTEN", "LOGIC_TIME_OUT", "WAIT_TIME_OUT", "SHIM_FAULT", "UNKNOWN_REASON",
+            "NOT_STARTED", "DETECTOR_DEAD")
+BOUNDS   = ("VERDICT_CYCLES", "POLL_CYCLES", "POLLS")
+
+
+def constants(header=HEADER, wait=WAIT):
+    """Outcomes named in the bring-up header and the wait's bounds, by name."""
+    values = {}
+    for path in (header, wait):
+        if not Path(path).is_file():
+            raise BringupError(f"{path} is missing")
     text = Path(header).read_text()
-    values = {name: int(value) for name, value in
-              re.findall(r"^\s*LUAZI_([A-Z_]+)\s*=\s*(\d+),?", text, re.MULTILINE)}
     values.update({name: int(value) for name, value in
-                   re.findall(r"^#define LUAZI_(POLLS|POLL_CYCLES)\s+(\d+)u", text, re.MULTILINE)})
-    for needed in ("OK", "NDIV_REFUSED", "GAIN_REFUSED", "NO_BAND", "TRIM_RANGE", "NO_TRACK",
-                   "LOST_TOO_OFTEN", "LOGIC_TIME_OUT", "WAIT_TIME_OUT", "SHIM_FAULT", "POLLS",
-                   "POLL_CYCLES"):
+                   re.findall(r"^\s*LUAZI_([A-Z_]+)\s*=\s*(\d+),?", text, re.MULTILINE)})
+    text = Path(wait).read_text()
+    values.update({name: int(value) for name, value in
+                   re.findall(r"^#define LUAZI_([A-Z_]+)\s+(\d+)u$", text, re.MULTILINE)})
+    for needed in OUTCOMES + BOUNDS:
         if needed not in values:
-            raise BringupError(f"{header} does not define LUAZI_{needed}")
+            raise BringupError(f"{header} or {wait} does not define LUAZI_{needed}")
     return values
 
 
 # exit code for each FAIL reason of the logic
-REASON_OUTCOME = {1: "NO_BAND", 2: "TRIM_RANGE", 3: "NO_TRACK", 4: "LOST_TOO_OFTEN", 5: "LOGIC_TIME_OUT"}
+REASON_OUTCOME = {1: "NO_BAND", 2: "TRIM_RANGE", 3: "NO_TRACK", 4: "LOST_TOO_OFTEN", 5: "LOGIC_TIME_OUT",
+                  6: "DETECTOR_DEAD"}
 
 
 # ---------------------------------------------------------------- protocol
@@ -97,11 +108,17 @@ LOCKED = re.compile(r"^luazi_bringup: locked at N = (\d+) after (\d+) polls: ban
                     r"c_M (\d+), c_H (-?\d+)$", re.MULTILINE)
 ERROR  = re.compile(r"^luazi_bringup: error: (.*)$", re.MULTILINE)
 LOST   = re.compile(r"^luazi_bringup: lock lost at watch poll (\d+)", re.MULTILINE)
+STOPPED = re.compile(r"^luazi_bringup: error: [^:\n]*, helper stopped: state ([A-Z_]+), reason (\d+), "
+                     r"STATUS 0x([0-9a-f]{4}) after (\d+) polls (\d+) cycles apart; "
+                     r"STOP written, STATUS 0x([0-9a-f]{4})$", re.MULTILINE)
 
 
 def parse_report(text):
-    """Locks, losses and the error line printed by the program."""
+    """Locks, losses, the error line, and the state and reason reported at the wait's own time-out."""
     locks = [dict(ndiv=int(n), polls=int(p), band=int(b), trim=int(t), c_m=int(m), c_h=int(h))
              for n, p, b, t, m, h in LOCKED.findall(text)]
     errors = ERROR.findall(text)
-    return {"locks": locks, "errors": errors, "losses": len(LOST.findall(text))}
+    stopped = [dict(state=s, reason=int(r), status=int(w, 16), polls=int(p), poll_cycles=int(c),
+                    after_stop=int(a, 16))
+               for s, r, w, p, c, a in STOPPED.findall(text)]
+    return {"locks": locks, "errors": errors, "losses": len(LOST.findall(text)), "stopped": stopped}

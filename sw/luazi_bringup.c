@@ -30,10 +30,11 @@ const char *luazi_message(int outcome)
     case LUAZI_NO_TRACK:       return "frequency tracking did not converge (FAIL reason 3)";
     case LUAZI_LOST_TOO_OFTEN: return "lock lost too often (FAIL reason 4)";
     case LUAZI_LOGIC_TIME_OUT: return "time-out of a waiting state in the logic (FAIL reason 5)";
-    case LUAZI_WAIT_TIME_OUT:  return "no LOCKED within the bounded wait";
+    case LUAZI_WAIT_TIME_OUT:  return "no LOCKED or FAIL within the logic's longest path, helper stopped";
     case LUAZI_SHIM_FAULT:     return "register shim fault";
     case LUAZI_UNKNOWN_REASON: return "FAIL with a reason the logic does not define";
     case LUAZI_NOT_STARTED:    return "sequence not running (state IDLE)";
+    case LUAZI_DETECTOR_DEAD:  return "detector not working (FAIL reason 6)";
     default:                   return "unknown outcome";
     }
 }
@@ -108,6 +109,7 @@ static int fail_outcome(const struct luazi_status *status, struct luazi_result *
     case LUAZI_REASON_NO_TRACK:       return LUAZI_NO_TRACK;
     case LUAZI_REASON_LOST_TOO_OFTEN: return LUAZI_LOST_TOO_OFTEN;
     case LUAZI_REASON_TIME_OUT:       return LUAZI_LOGIC_TIME_OUT;
+    case LUAZI_REASON_DETECTOR_DEAD:  return LUAZI_DETECTOR_DEAD;
     default:                          return LUAZI_UNKNOWN_REASON;
     }
 }
@@ -153,6 +155,44 @@ static int read_lock(struct luazi_shim *shim, unsigned ndiv, struct luazi_result
     result->lock.delta = delta >= 0x8000u ? (int)delta - 0x10000 : (int)delta;
     result->lock.c_h   = (long)c_m + result->lock.delta;
     return LUAZI_OK;
+}
+
+/* ---------------------------------------------------------------- own time-out
+ * The logic is still running when the wait gives up, so STOP is written
+ * to leave the ring disabled. STATUS must then read IDLE, and anything
+ * else means the write did not reach the logic. */
+static int stop_after_time_out(struct luazi_shim *shim, struct luazi_result *result)
+{
+    const char *state = luazi_state_name(result->status.state);
+    int outcome;
+
+    result->polled      = result->status;
+    result->polled_word = result->status_word;
+
+    if (shim->write(shim->context, LUAZI_CTRL, LUAZI_CTRL_STOP)) {
+        snprintf(result->detail, sizeof result->detail,
+                 "own time-out in state %s, reason %u, and STOP was not written: %s",
+                 state, result->polled.reason, shim->fault);
+        return LUAZI_SHIM_FAULT;
+    }
+    result->stopped = 1;
+
+    outcome = read_status(shim, result);
+    if (outcome != LUAZI_OK)
+        return outcome;
+    if (result->status.state != LUAZI_IDLE) {
+        snprintf(result->detail, sizeof result->detail,
+                 "own time-out in state %s, reason %u, and STATUS reads 0x%04x (%s) after STOP",
+                 state, result->polled.reason, result->status_word,
+                 luazi_state_name(result->status.state));
+        return LUAZI_SHIM_FAULT;
+    }
+
+    snprintf(result->detail, sizeof result->detail,
+             "state %s, reason %u, STATUS 0x%04x after %u polls %u cycles apart; "
+             "STOP written, STATUS 0x%04x", state, result->polled.reason,
+             result->polled_word, LUAZI_POLLS, LUAZI_POLL_CYCLES, result->status_word);
+    return LUAZI_WAIT_TIME_OUT;
 }
 
 /* ---------------------------------------------------------------- bounded wait
@@ -201,11 +241,7 @@ int luazi_wait_lock(struct luazi_shim *shim, unsigned ndiv, struct luazi_result 
             break;
         }
     }
-
-    snprintf(result->detail, sizeof result->detail,
-             "%u polls %u cycles apart, last STATUS 0x%04x (%s)", LUAZI_POLLS,
-             LUAZI_POLL_CYCLES, result->status_word, luazi_state_name(result->status.state));
-    return LUAZI_WAIT_TIME_OUT;
+    return stop_after_time_out(shim, result);
 }
 
 /* ---------------------------------------------------------------- start and rate */

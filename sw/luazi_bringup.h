@@ -8,6 +8,7 @@
 #include <stdint.h>
 
 #include "luazi_shim.h"
+#include "luazi_wait.h"
 
 /* ---------------------------------------------------------------- registers */
 #define LUAZI_CTRL          0x0u
@@ -39,14 +40,15 @@ enum luazi_state {
 
 enum luazi_reason {
     LUAZI_REASON_NONE, LUAZI_REASON_NO_BAND, LUAZI_REASON_TRIM_RANGE,
-    LUAZI_REASON_NO_TRACK, LUAZI_REASON_LOST_TOO_OFTEN, LUAZI_REASON_TIME_OUT
+    LUAZI_REASON_NO_TRACK, LUAZI_REASON_LOST_TOO_OFTEN, LUAZI_REASON_TIME_OUT,
+    LUAZI_REASON_DETECTOR_DEAD
 };
 
 /* ---------------------------------------------------------------- bounded wait
- * 160 polls 64 reference cycles apart give 10240 cycles (40.96 us at
- * 250 MHz), four times the specification's cold start limit of 10 us. */
-#define LUAZI_POLLS         160u
-#define LUAZI_POLL_CYCLES   64u
+ * LUAZI_POLLS polls LUAZI_POLL_CYCLES apart cover the logic's longest path
+ * from START to LOCKED or FAIL (luazi_wait.h, generated from the RTL). */
+_Static_assert(LUAZI_POLLS * LUAZI_POLL_CYCLES >= LUAZI_VERDICT_CYCLES + LUAZI_POLL_CYCLES,
+               "the bring-up wait is shorter than the logic's longest path");
 
 /* ---------------------------------------------------------------- outcomes
  * Every outcome is also the program's exit code, except LUAZI_LOST, which
@@ -65,7 +67,8 @@ enum luazi_outcome {
     LUAZI_WAIT_TIME_OUT    = 10,
     LUAZI_SHIM_FAULT       = 11,
     LUAZI_UNKNOWN_REASON   = 12,
-    LUAZI_NOT_STARTED      = 13
+    LUAZI_NOT_STARTED      = 13,
+    LUAZI_DETECTOR_DEAD    = 14
 };
 
 struct luazi_status {
@@ -87,12 +90,16 @@ struct luazi_lock {
 };
 
 /* Result of the last call: the logic's STATUS as last read, and the lock
- * figures once LOCKED has been reached. */
+ * figures once LOCKED has been reached. After the wait's own time-out,
+ * polled holds the last poll's STATUS, read before STOP was written. */
 struct luazi_result {
     struct luazi_status status;
     struct luazi_lock   lock;
     uint16_t            status_word;
-    char                detail[200];
+    struct luazi_status polled;
+    uint16_t            polled_word;
+    int                 stopped;
+    char                detail[240];
 };
 
 int luazi_decode_status(uint16_t word, struct luazi_status *status);

@@ -24,8 +24,9 @@ static const char usage[] =
     "  --watch POLLS  then polls the lock POLLS times, relocking after a loss\n"
     "  --fds IN,OUT   speaks the register protocol on these descriptors, not stdin and stdout\n"
     "  The report goes to stderr. Exit codes: 0 locked, 2 usage, 3 NDIV refused,\n"
-    "  4 GAIN_TARGET refused, 5 to 9 FAIL reasons 1 to 5, 10 own time-out,\n"
-    "  11 shim fault, 12 FAIL with an undefined reason, 13 sequence not running.\n";
+    "  4 GAIN_TARGET refused, 5 to 9 FAIL reasons 1 to 5, 14 FAIL reason 6,\n"
+    "  10 own time-out (STOP written), 11 shim fault, 12 FAIL with an undefined\n"
+    "  reason, 13 sequence not running.\n";
 
 /* ---------------------------------------------------------------- arguments */
 struct options {

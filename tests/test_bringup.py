@@ -14,6 +14,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import wait_bound  # noqa: E402
 from luazi import bringup  # noqa: E402
 from luazi.bringup import BringupError, parse_report, parse_request  # noqa: E402
 
@@ -26,6 +29,8 @@ TIMEOUT_S   = 20
 CTRL, NDIV, BAND, TRIM, GAIN_TARGET, STATUS, COUNT, CAL_M, CAL_D = range(9)
 START, STOP, CLEAR = 0x01, 0x02, 0x10
 IDLE, BIAS_WAIT, BAND_SEARCH, GAIN_TRIM, FREQ_TRACK, PHASE_LOCK, LOCKED, FAIL = range(8)
+STATE_NAMES = ("IDLE", "BIAS_WAIT", "BAND_SEARCH", "GAIN_TRIM", "FREQ_TRACK", "PHASE_LOCK",
+               "LOCKED", "FAIL")
 
 COLD = [BIAS_WAIT, BIAS_WAIT, BAND_SEARCH, BAND_SEARCH, GAIN_TRIM, GAIN_TRIM, FREQ_TRACK,
         FREQ_TRACK, PHASE_LOCK, PHASE_LOCK, LOCKED]
@@ -50,6 +55,7 @@ class RegisterFile:
         self.override = override
         self.err = False
         self.started = False
+        self.stopped = False
         self.waits = 0
         self.requests = []
 
@@ -80,7 +86,9 @@ class RegisterFile:
         if address == CTRL:
             if value & CLEAR:
                 self.err = False
-            if value & START and not value & STOP and not self.err:
+            if value & STOP:
+                self.started, self.stopped = False, True
+            elif value & START and not self.err:
                 self.started, self.waits = True, 0
         elif address == NDIV:
             if 20 <= value <= 28:
@@ -103,6 +111,11 @@ class RegisterFile:
     def polls_after_start(self):
         started = next(i for i, r in enumerate(self.requests) if r == ("write", CTRL, START))
         return [r for r in self.requests[started + 1:] if r == ("read", STATUS)]
+
+    def after_stop(self):
+        """The requests from the first STOP on."""
+        index = next(i for i, r in enumerate(self.requests) if r == ("write", CTRL, STOP))
+        return self.requests[index:]
 
 
 def converse(program, registers, *arguments, timeout_s=TIMEOUT_S):
@@ -212,18 +225,46 @@ def test_lock_lost_between_poll_and_figures_is_not_taken(program):
 
 
 # ---------------------------------------------------------------- bounded wait
-def test_never_locked_times_out_after_the_bound(program):
-    registers = RegisterFile([BIAS_WAIT, BAND_SEARCH, FREQ_TRACK, PHASE_LOCK])
+@pytest.mark.parametrize("last, word", [((PHASE_LOCK, 0), 0x0005), ((FREQ_TRACK, 3), 0x0184),
+                                        ((BAND_SEARCH, 0), 0x0002)])
+def test_own_time_out_stops_the_helper_and_reports_state_and_reason(program, last, word):
+    registers = RegisterFile([BIAS_WAIT, BAND_SEARCH, FREQ_TRACK, last])
     code, text = converse(program, registers, "--ndiv", 24)
     assert code == CODES["WAIT_TIME_OUT"], text
-    assert "no LOCKED within the bounded wait" in assert_no_lock(text)
-    assert len(registers.polls_after_start()) == POLLS
+    message = assert_no_lock(text)
+    assert message.startswith("no LOCKED or FAIL within the logic's longest path, helper stopped")
+    assert parse_report(text)["stopped"] == [dict(state=STATE_NAMES[last[0]], reason=last[1],
+                                                  status=word, polls=POLLS, poll_cycles=POLL_CYCLES,
+                                                  after_stop=0)]
+
+    # STOP follows the last poll at once, and STATUS is read back once
+    assert registers.after_stop() == [("write", CTRL, STOP), ("read", STATUS)]
+    assert registers.writes(CTRL) == [CLEAR, START, STOP]
+    assert len(registers.polls_after_start()) == POLLS + 1
     assert sum(1 for r in registers.requests if r[0] == "wait") == POLLS
+    assert not registers.started
 
 
-def test_bound_covers_the_cold_start_limit_with_margin():
-    # the specification's cold start limit is 10 us, 2500 reference cycles
-    assert POLLS * POLL_CYCLES >= 2 * 2500
+def test_wait_in_polls_matches_the_rtl():
+    cycles = wait_bound.verdict_cycles(wait_bound.rtl_parameters())
+    assert CODES["VERDICT_CYCLES"] == cycles
+    assert POLL_CYCLES == wait_bound.POLL_CYCLES
+    assert POLLS == -(-cycles // POLL_CYCLES) + 1
+    assert (POLLS - 1) * POLL_CYCLES >= cycles > (POLLS - 2) * POLL_CYCLES
+
+
+def test_wait_polls_exactly_the_bound(program):
+    # a verdict at the last poll is taken, one poll later it is not
+    registers = RegisterFile([BIAS_WAIT] * (POLLS - 1) + [(FAIL, 6)])
+    code, text = converse(program, registers, "--ndiv", 24)
+    assert code == CODES["DETECTOR_DEAD"], text
+    assert registers.writes(CTRL) == [CLEAR, START]
+
+    registers = RegisterFile([BIAS_WAIT] * POLLS + [(FAIL, 6)])
+    code, text = converse(program, registers, "--ndiv", 24)
+    assert code == CODES["WAIT_TIME_OUT"], text
+    assert registers.writes(CTRL) == [CLEAR, START, STOP]
+    assert sum(1 for r in registers.requests if r[0] == "wait") == POLLS
 
 
 def test_locked_before_the_sequence_ran_is_no_lock(program):
@@ -232,7 +273,47 @@ def test_locked_before_the_sequence_ran_is_no_lock(program):
     code, text = converse(program, registers, "--ndiv", 24)
     assert code == CODES["WAIT_TIME_OUT"], text
     assert_no_lock(text)
-    assert len(registers.polls_after_start()) == POLLS
+    assert parse_report(text)["stopped"][0]["state"] == "LOCKED"
+    assert registers.writes(CTRL) == [CLEAR, START, STOP]
+
+
+def test_stop_refused_after_time_out(program):
+    def refuse_stop(index, request, registers):
+        return "E bus busy\n" if request == ("write", CTRL, STOP) else None
+
+    registers = RegisterFile([BIAS_WAIT, PHASE_LOCK], override=refuse_stop)
+    code, text = converse(program, registers, "--ndiv", 24)
+    assert code == CODES["SHIM_FAULT"], text
+    message = assert_no_lock(text)
+    assert "own time-out in state PHASE_LOCK, reason 0, and STOP was not written" in message
+    assert "bus busy" in message
+    assert registers.requests[-1] == ("write", CTRL, STOP)
+
+
+@pytest.mark.parametrize("after", [status_word(PHASE_LOCK), status_word(FAIL, 6)])
+def test_helper_still_running_after_stop(program, after):
+    def ignore_stop(index, request, registers):
+        if request == ("write", CTRL, STOP):
+            return "K\n"
+        if request == ("read", STATUS) and registers.requests[-2:-1] == [("write", CTRL, STOP)]:
+            return f"D {after}\n"
+        return None
+
+    registers = RegisterFile([BIAS_WAIT, PHASE_LOCK], override=ignore_stop)
+    code, text = converse(program, registers, "--ndiv", 24)
+    assert code == CODES["SHIM_FAULT"], text
+    assert f"STATUS reads 0x{after:04x}" in assert_no_lock(text)
+
+
+def test_relock_after_a_loss_times_out_and_stops(program):
+    script = COLD + [LOCKED, FREQ_TRACK]
+    registers = RegisterFile(script, band=8, trim=7, cal_m=1300, cal_d=66)
+    code, text = converse(program, registers, "--ndiv", 24, "--watch", 5)
+    assert code == CODES["WAIT_TIME_OUT"], text
+    report = parse_report(text)
+    assert len(report["locks"]) == 1 and report["losses"] == 1
+    assert report["stopped"][0]["state"] == "FREQ_TRACK"
+    assert registers.writes(CTRL) == [CLEAR, START, STOP]
 
 
 # ---------------------------------------------------------------- shim faults
@@ -360,9 +441,28 @@ def test_fail_codes_are_distinct():
     others = [CODES[name] for name in ("OK", "USAGE", "NDIV_REFUSED", "GAIN_REFUSED", "WAIT_TIME_OUT",
                                        "SHIM_FAULT", "UNKNOWN_REASON", "NOT_STARTED")]
     assert len(set(codes + others)) == len(codes + others)
+    assert bringup.REASON_OUTCOME[6] == "DETECTOR_DEAD"
 
 
-@pytest.mark.parametrize("reason", [0, 6, 7])
+def test_dead_detector_has_its_own_outcome(program):
+    registers = RegisterFile([BIAS_WAIT, BAND_SEARCH, FREQ_TRACK, PHASE_LOCK, FREQ_TRACK, (FAIL, 6)])
+    code, text = converse(program, registers, "--ndiv", 24)
+    assert code == CODES["DETECTOR_DEAD"] == 14, text
+    assert assert_no_lock(text).startswith("detector not working (FAIL reason 6): STATUS 0x0327, reason field 6")
+    assert STOP not in registers.writes(CTRL)
+
+
+def test_dead_detector_while_watched(program):
+    script = COLD + [LOCKED, FREQ_TRACK, PHASE_LOCK, (FAIL, 6)]
+    registers = RegisterFile(script, band=8, trim=7, cal_m=1300, cal_d=66)
+    code, text = converse(program, registers, "--ndiv", 24, "--watch", 50)
+    assert code == CODES["DETECTOR_DEAD"], text
+    report = parse_report(text)
+    assert len(report["locks"]) == 1 and report["losses"] == 1
+    assert report["errors"][0].startswith("detector not working")
+
+
+@pytest.mark.parametrize("reason", [0, 7])
 def test_fail_with_undefined_reason(program, reason):
     registers = RegisterFile([BIAS_WAIT, (FAIL, reason)])
     code, text = converse(program, registers, "--ndiv", 24)
