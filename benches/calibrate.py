@@ -31,7 +31,7 @@ CALIBRATE_CASES = ([f"cold_start_n{n}" for n in NDIVS]
 BRINGUP_CASES = ["bringup_lock_n20", "bringup_lock_n24", "bringup_lock_n28",
                  "bringup_gain_too_low", "bringup_gain_too_high", "bringup_no_band",
                  "bringup_ndiv_19_refused", "bringup_gain_target_refused",
-                 "bringup_lost_too_often", "bringup_ndiv_24_to_28"]
+                 "bringup_lost_too_often", "bringup_ndiv_24_to_28", "bringup_dead_detector"]
 EXPECTED = CALIBRATE_CASES + BRINGUP_CASES
 
 

@@ -79,7 +79,7 @@ ROWS = [
      "0",               "calibrate, model with the logic", 0),
     ("cold_start",              "cold start to ±5 ps, worst of N = 20 to 28 (µs)",
      "≤ 10",            "calibrate, model with the logic", 2),
-    ("bringup",                 "failed cases of the bring-up code through its register shim (10 a corner)",
+    ("bringup",                 "failed cases of the bring-up code through its register shim (11 a corner)",
      "0",               "calibrate, C code with the logic and model", 0),
     ("logic_bench",             "failed cases of the logic's own benches (78)",
      "0",               "logic, RTL", 0),

@@ -11,10 +11,10 @@ import cocotb
 
 from luazi import bringup
 
-from calibrate_cases import (FIT, LOSS_STEP_HZ, RATE_ERROR_HZ, REFERENCE_HZ, TRIM_HIGH_TARGET,
-                             TRIM_LOW_TARGET, Case, nominal_code, open_bench)
-from harness import (BAND, BAND_SEARCH, CAL_D, CAL_M, CTRL, FAIL, IDLE, LOCKED, NDIV, PERIOD_PS,
-                     PHASE_LOCK, START, STATUS, TRIM, Status, state_name)
+from calibrate_cases import (DEAD_OFFSET_HZ, FIT, LOSS_STEP_HZ, RATE_ERROR_HZ, REFERENCE_HZ,
+                             TRIM_HIGH_TARGET, TRIM_LOW_TARGET, Case, nominal_code, open_bench)
+from harness import (BAND, BAND_SEARCH, CAL_D, CAL_M, CTRL, FAIL, FREQ_TRACK, IDLE, LOCKED, NDIV,
+                     PERIOD_PS, PHASE_LOCK, START, STATUS, STOP, TRIM, Status, state_name)
 
 PROGRAM = os.environ.get("CALIBRATE_BRINGUP")
 CODES   = bringup.constants()
@@ -22,8 +22,10 @@ CODES   = bringup.constants()
 # ---------------------------------------------------------------- limits of a conversation
 REPLY_TIMEOUT_S = 30          # wall time the program may take over one request
 EXIT_TIMEOUT_S  = 10
-CYCLE_LIMIT     = 60000       # 240 us of reference cycles served to one program
 WATCH_POLLS     = 40
+# Two whole bounded waits and the watch, so that the program's own time-out
+# falls inside the testbench's limit and is judged as the program's.
+CYCLE_LIMIT     = (2 * CODES["POLLS"] + WATCH_POLLS) * CODES["POLL_CYCLES"]
 LOSS_DWELL      = 128         # cycles in PHASE_LOCK or LOCKED before the next step
 NO_BAND_EXCESS  = 1.1         # band 0 at VL as a multiple of 4N
 NO_BAND_NDIV    = 20
@@ -44,6 +46,7 @@ OUTCOMES = {
     "bringup_gain_target_refused":   ("GAIN_REFUSED",   0,      IDLE,    1),
     "bringup_lost_too_often":        ("LOST_TOO_OFTEN", 4,      FAIL,    0),
     "bringup_ndiv_24_to_28":         ("OK",             0,      LOCKED,  0),
+    "bringup_dead_detector":         ("DETECTOR_DEAD",  6,      FAIL,    0),
 }
 
 # messages the program prints for each exit code, as in its own table
@@ -53,6 +56,7 @@ MESSAGES = {
     "NO_BAND":        "no band reaches 4N (FAIL reason 1)",
     "TRIM_RANGE":     "oscillator gain out of the trim's reach (FAIL reason 2)",
     "LOST_TOO_OFTEN": "lock lost too often (FAIL reason 4)",
+    "DETECTOR_DEAD":  "detector not working (FAIL reason 6)",
 }
 
 
@@ -192,6 +196,8 @@ async def judge(bench, case, program):
     case.check(status.reason == reason, f"fail reason {status.reason}, expected {reason}")
     case.check(int(status.err) == err, f"ERR {int(status.err)}, expected {err}")
     case.check(status.locked == (state == LOCKED), f"LOCKED bit {int(status.locked)}")
+    case.check(served_at(program, ("write", CTRL, STOP)) is None,
+               "STOP was written, so the program gave up before the logic's verdict")
 
     if exit_name == "OK":
         case.check(report["errors"] == [], f"error lines printed: {report['errors']}")
@@ -411,5 +417,42 @@ async def bringup_ndiv_24_to_28(dut):
         searched = entered_after(bench, BAND_SEARCH, mark)
         case.figures["searched_again"] = int(searched)
         case.check(searched, "the NDIV write did not send the sequence to BAND_SEARCH")
+    finally:
+        case.close(bench)
+
+
+# ---------------------------------------------------------------- dead detector
+@cocotb.test()
+async def bringup_dead_detector(dut):
+    # The ring is set DEAD_OFFSET_HZ off at every hand-over, as in the
+    # calibrate bench's dead-detector case, so that every stretch of lock
+    # detection judges a dead detector at the same residual.
+    case = Case("bringup_dead_detector")
+    bench = await open_bench(dut, 24, detector_scale=0.0)
+    handovers = []
+
+    def offset_at_handover(bench):
+        states = bench.states()
+        if len(states) >= 2 and states[-1] == PHASE_LOCK and states[-2] != PHASE_LOCK:
+            error = bench.plant_state.frequency_hz - bench.ndiv * REFERENCE_HZ
+            bench.plant.disturb(frequency_hz=DEAD_OFFSET_HZ - error)
+            handovers.append(bench.cycles)
+
+    try:
+        bench.hooks.append(offset_at_handover)
+        program = await run_program(bench, case, ["--ndiv", 24])
+        report = await judge(bench, case, program)
+
+        states = bench.states()
+        returns = sum(1 for a, b in zip(states, states[1:]) if a in (PHASE_LOCK, LOCKED) and b == FREQ_TRACK)
+        searches = sum(1 for a, b in zip(states, states[1:]) if a != BAND_SEARCH and b == BAND_SEARCH)
+        case.figures.update(handovers=len(handovers), returns=returns, band_searches=searches,
+                            locked_ever=int(bench.output("locked").any()))
+        started = served_at(program, ("write", CTRL, START))
+        if started is not None and program.served:
+            case.figures["verdict_us"] = cycles_us(program.served[-1][0] - started)
+        case.check(not bench.output("locked").any(), "LOCKED was asserted with a dead detector")
+        case.check(report["locks"] == [], f"{len(report['locks'])} locks reported with a dead detector")
+        case.check(handovers, "control was never handed over to the detector")
     finally:
         case.close(bench)
