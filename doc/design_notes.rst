@@ -1496,6 +1496,41 @@ at 7.1 to 8.5 GHz, well inside the 8-bit window count. A scratch rerun of
 that case on the three corners' fits ended in FAIL reason 1 and exit code 5
 at each, and so did the whole bench at tt, ss and ff on commit d83efc6.
 
+3.5 Bring-up wait shorter than a dead detector's path to FAIL
+-------------------------------------------------------------
+
+The wait of section 3.4 was set from LOCKED alone. A dead detector reaches
+its verdict only after the returns to FREQ_TRACK and a second band search,
+and in the calibrate bench at tt (model with the logic, run of commit
+f47023f) the case dead_detector ended in FAIL 63.84 us after reset. The
+program would have given up at 40.96 us with its own time-out (exit code
+10), without the logic's reason, and it never wrote STOP, so the helper
+went on driving the ring after the program had exited.
+
+The wait is now bounded by the logic's longest path to LOCKED or FAIL. A
+waiting state with time-out T is left after at most T + 1 cycles. BIAS_WAIT
+is passed once, BAND_SEARCH and GAIN_TRIM once a band search, and
+FREQ_TRACK and PHASE_LOCK once a hand-over attempt, of which every band
+search is allowed RETURN_LIMIT + 1. The bound is SEARCH_LIMIT band searches
+of that kind, which does not rely on the return count being kept across a
+search. The parameters are read from rtl/luazi_ctrl.sv by
+scripts/wait_bound.py, which writes them with the bound into the generated
+header sw/luazi_wait.h. A unit test regenerates the header and fails when
+it differs, and the script stops on a missing parameter, a value that is
+not a plain number, a TIMEOUT parameter that it has no place for, or one
+that the top does not pass down. With the parameters of the RTL at commit
+f47023f the bound is 80913 cycles (323.7 us), covered by 1266 polls 64
+cycles apart, one more than the cycles need for the register path's
+latency.
+
+On its own time-out the program writes STOP, reads STATUS back, which must
+read IDLE, and reports the state and reason of its last poll with exit code
+10. FAIL reason 6 (detector not working) has its own exit code, 14. In the
+same run the bring-up program saw the dead detector's FAIL 63.96 us after
+START and reported reason 3 with exit code 7, so the new case
+bringup_dead_detector, which expects reason 6, was a miss until the
+logic's detector check was merged.
+
 4. Random jitter
 ================
 
