@@ -32,6 +32,10 @@ ROLES = {
 }
 LIMITS = ("RETURN_LIMIT", "SEARCH_LIMIT")
 
+# LOCKED has no time-out. A stay shorter than CLEAR_CYCLES keeps the retry
+# counts and can fall between two polls, so every pass is allowed one.
+LOCKED_STAY = "CLEAR_CYCLES"
+
 
 class BoundError(RuntimeError):
     pass
@@ -80,7 +84,7 @@ def rtl_parameters(rtl=RTL):
     if name != TOP:
         raise BoundError(f"{top_path} declares no parameters of module {TOP}")
 
-    wanted = sorted(set(ROLES) | set(LIMITS))
+    wanted = sorted(set(ROLES) | set(LIMITS) | {LOCKED_STAY})
     missing = [key for key in wanted if key not in top]
     if missing:
         raise BoundError(f"{top_path} lacks parameter {', '.join(missing)}")
@@ -97,7 +101,7 @@ def rtl_parameters(rtl=RTL):
             continue
         module, declared = module_parameters(path)
         for key in declared:
-            if not (key.startswith("TIMEOUT_") or key in LIMITS):
+            if not (key.startswith("TIMEOUT_") or key in LIMITS or key == LOCKED_STAY):
                 continue
             if key not in values:
                 raise BoundError(f"{path}: {module} declares {key}, which {TOP} does not")
@@ -106,15 +110,15 @@ def rtl_parameters(rtl=RTL):
 
     if values["SEARCH_LIMIT"] < 1:
         raise BoundError(f"SEARCH_LIMIT = {values['SEARCH_LIMIT']}, at least one band search is run")
-    for key in ROLES:
+    for key in (*ROLES, LOCKED_STAY):
         if values[key] < 1:
-            raise BoundError(f"{key} = {values[key]}, a time-out of no cycles")
+            raise BoundError(f"{key} = {values[key]}, a wait of no cycles")
     return values
 
 
 # ---------------------------------------------------------------- bound
 def verdict_cycles(values):
-    """Reference cycles from START to LOCKED or FAIL on the longest path.
+    """Reference cycles from START to a LOCKED that lasts or to FAIL, on the longest path.
 
     A state whose time-out is T leaves it after at most T + 1 cycles. Each
     band search is taken to allow RETURN_LIMIT returns of its own, which
@@ -122,7 +126,7 @@ def verdict_cycles(values):
     stay = {key: values[key] + 1 for key in ROLES}
     once = sum(stay[key] for key, role in ROLES.items() if role == "once")
     search = sum(stay[key] for key, role in ROLES.items() if role == "search")
-    attempt = sum(stay[key] for key, role in ROLES.items() if role == "pass")
+    attempt = sum(stay[key] for key, role in ROLES.items() if role == "pass") + values[LOCKED_STAY]
     passes = values["RETURN_LIMIT"] + 1
     return once + values["SEARCH_LIMIT"] * (search + passes * attempt)
 
@@ -139,7 +143,7 @@ def render(rtl=RTL):
     values = rtl_parameters(rtl)
     cycles = verdict_cycles(values)
     count = polls(cycles)
-    rows = [(f"LUAZI_{key}", values[key]) for key in (*ROLES, *LIMITS)]
+    rows = [(f"LUAZI_{key}", values[key]) for key in (*ROLES, *LIMITS, LOCKED_STAY)]
     rows += [("LUAZI_VERDICT_CYCLES", cycles), ("LUAZI_POLL_CYCLES", POLL_CYCLES),
              ("LUAZI_POLLS", count)]
     width = max(len(name) for name, _ in rows) + 1

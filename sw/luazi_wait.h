@@ -15,8 +15,9 @@
 #define LUAZI_TIMEOUT_PHASE  4096u
 #define LUAZI_RETURN_LIMIT   2u
 #define LUAZI_SEARCH_LIMIT   2u
-#define LUAZI_VERDICT_CYCLES 80913u
+#define LUAZI_CLEAR_CYCLES   8192u
+#define LUAZI_VERDICT_CYCLES 130065u
 #define LUAZI_POLL_CYCLES    64u
-#define LUAZI_POLLS          1266u
+#define LUAZI_POLLS          2034u
 
 #endif

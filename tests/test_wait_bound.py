@@ -15,7 +15,7 @@ from wait_bound import BoundError  # noqa: E402
 
 # ---------------------------------------------------------------- a small RTL
 VALUES = {"TIMEOUT_BIAS": "10", "TIMEOUT_BAND": "20", "TIMEOUT_TRIM": "30", "TIMEOUT_TRACK": "40",
-          "TIMEOUT_PHASE": "50", "RETURN_LIMIT": "2", "SEARCH_LIMIT": "2"}
+          "TIMEOUT_PHASE": "50", "RETURN_LIMIT": "2", "SEARCH_LIMIT": "2", "CLEAR_CYCLES": "100"}
 
 
 def write_rtl(folder, values=VALUES, passed=None, child=None, extra=""):
@@ -45,22 +45,23 @@ def cycles_of(tmp_path, **changes):
 
 # ---------------------------------------------------------------- known answers
 def test_known_answer(tmp_path):
-    # 11 once, then two searches of 21 + 31 and three passes of 41 + 51
-    assert cycles_of(tmp_path) == 11 + 2 * (52 + 3 * 92) == 667
+    # 11 once, then two searches of 21 + 31 and three passes of 41 + 51 + 100
+    assert cycles_of(tmp_path) == 11 + 2 * (52 + 3 * 192) == 1267
 
 
 def test_limits_each_count(tmp_path):
-    assert cycles_of(tmp_path / "a", RETURN_LIMIT=1) == 11 + 2 * (52 + 2 * 92)
-    assert cycles_of(tmp_path / "b", RETURN_LIMIT=0) == 11 + 2 * (52 + 92)
-    assert cycles_of(tmp_path / "c", SEARCH_LIMIT=1) == 11 + 52 + 3 * 92
-    assert cycles_of(tmp_path / "d", SEARCH_LIMIT=3) == 11 + 3 * (52 + 3 * 92)
+    assert cycles_of(tmp_path / "a", RETURN_LIMIT=1) == 11 + 2 * (52 + 2 * 192)
+    assert cycles_of(tmp_path / "b", RETURN_LIMIT=0) == 11 + 2 * (52 + 192)
+    assert cycles_of(tmp_path / "c", SEARCH_LIMIT=1) == 11 + 52 + 3 * 192
+    assert cycles_of(tmp_path / "d", SEARCH_LIMIT=3) == 11 + 3 * (52 + 3 * 192)
+    assert cycles_of(tmp_path / "e", CLEAR_CYCLES=200) == 11 + 2 * (52 + 3 * 292)
 
 
 def test_roles_are_not_swapped(tmp_path):
     # a search time-out counts once a search, a tracking time-out once a pass
-    assert cycles_of(tmp_path / "a", TIMEOUT_BAND=40, TIMEOUT_TRACK=20) == 11 + 2 * (72 + 3 * 72)
-    assert cycles_of(tmp_path / "b", TIMEOUT_BAND=20, TIMEOUT_TRACK=40) == 667
-    assert cycles_of(tmp_path / "c", TIMEOUT_BIAS=1000) == 667 + 990
+    assert cycles_of(tmp_path / "a", TIMEOUT_BAND=40, TIMEOUT_TRACK=20) == 11 + 2 * (72 + 3 * 172)
+    assert cycles_of(tmp_path / "b", TIMEOUT_BAND=20, TIMEOUT_TRACK=40) == 1267
+    assert cycles_of(tmp_path / "c", TIMEOUT_BIAS=1000) == 1267 + 990
 
 
 def test_polls_cover_the_cycles():
@@ -73,7 +74,7 @@ def test_polls_cover_the_cycles():
 
 
 def test_underscores_in_a_value(tmp_path):
-    assert cycles_of(tmp_path, TIMEOUT_BIAS="1_000") == 667 + 990
+    assert cycles_of(tmp_path, TIMEOUT_BIAS="1_000") == 1267 + 990
 
 
 # ---------------------------------------------------------------- the committed header
@@ -93,8 +94,8 @@ def test_check_fails_on_a_stale_header(tmp_path):
     rtl = write_rtl(tmp_path / "rtl")
     header = tmp_path / "luazi_wait.h"
     assert wait_bound.main(["--rtl", str(rtl), "--out", str(header)]) == 0
-    assert "#define LUAZI_VERDICT_CYCLES 667u" in header.read_text()
-    assert "#define LUAZI_POLLS          12u" in header.read_text()
+    assert "#define LUAZI_VERDICT_CYCLES 1267u" in header.read_text()
+    assert "#define LUAZI_POLLS          21u" in header.read_text()
     assert wait_bound.main(["--rtl", str(rtl), "--out", str(header), "--check"]) == 0
 
     write_rtl(tmp_path / "rtl", dict(VALUES, TIMEOUT_TRACK="41"))
@@ -149,7 +150,8 @@ def test_missing_top_fails(tmp_path):
     assert wait_bound.main(["--rtl", str(tmp_path), "--out", str(tmp_path / "h"), "--check"]) == 1
 
 
-@pytest.mark.parametrize("name, value", [("SEARCH_LIMIT", "0"), ("TIMEOUT_PHASE", "0")])
+@pytest.mark.parametrize("name, value", [("SEARCH_LIMIT", "0"), ("TIMEOUT_PHASE", "0"),
+                                         ("CLEAR_CYCLES", "0")])
 def test_zero_limits_fail(tmp_path, name, value):
     with pytest.raises(BoundError, match=name):
         cycles_of(tmp_path, **{name: value})
