@@ -1513,15 +1513,19 @@ is passed once, BAND_SEARCH and GAIN_TRIM once a band search, and
 FREQ_TRACK and PHASE_LOCK once a hand-over attempt, of which every band
 search is allowed RETURN_LIMIT + 1. The bound is SEARCH_LIMIT band searches
 of that kind, which does not rely on the return count being kept across a
-search. The parameters are read from rtl/luazi_ctrl.sv by
-scripts/wait_bound.py, which writes them with the bound into the generated
-header sw/luazi_wait.h. A unit test regenerates the header and fails when
-it differs, and the script stops on a missing parameter, a value that is
-not a plain number, a TIMEOUT parameter that it has no place for, or one
-that the top does not pass down. With the parameters of the RTL at commit
-f47023f the bound is 80913 cycles (323.7 us), covered by 1266 polls 64
-cycles apart, one more than the cycles need for the register path's
-latency.
+search. LOCKED has no time-out, and the retry counts are cleared only after
+CLEAR_CYCLES of LOCKED, so a shorter stay can fall between two polls and
+leave the counts as they were. Each hand-over attempt is therefore allowed
+one stay of CLEAR_CYCLES as well. The parameters are read from
+rtl/luazi_ctrl.sv by scripts/wait_bound.py, which writes them with the bound
+into the generated header sw/luazi_wait.h. A unit test regenerates the
+header and fails when it differs, and the script stops on a missing
+parameter, a value that is not a plain number, a TIMEOUT parameter that it
+has no place for, or one that the top does not pass down. With the RTL of
+commit f04c147 (TIMEOUT_BIAS 1024, _BAND 1024, _TRIM 2048, _TRACK 8192,
+_PHASE 4096, RETURN_LIMIT 2, SEARCH_LIMIT 2, CLEAR_CYCLES 8192) the bound
+is 130065 cycles (520.3 us), covered by 2034 polls 64 cycles apart, one more
+than the cycles need for the register path's latency.
 
 On its own time-out the program writes STOP, reads STATUS back, which must
 read IDLE, and reports the state and reason of its last poll with exit code
