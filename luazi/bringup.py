@@ -105,7 +105,7 @@ def parse_request(line):
 
 # ---------------------------------------------------------------- report
 LOCKED = re.compile(r"^luazi_bringup: locked at N = (\d+) after (\d+) polls: band (\d+), trim (\d+), "
-                    r"c_M (\d+), c_H (-?\d+)$", re.MULTILINE)
+                    r"c_M (\d+), c_H (-?\d+), ofs (\d+)$", re.MULTILINE)
 ERROR  = re.compile(r"^luazi_bringup: error: (.*)$", re.MULTILINE)
 LOST   = re.compile(r"^luazi_bringup: lock lost at watch poll (\d+)", re.MULTILINE)
 STOPPED = re.compile(r"^luazi_bringup: error: [^:\n]*, helper stopped: state ([A-Z_]+), reason (\d+), "
@@ -115,8 +115,9 @@ STOPPED = re.compile(r"^luazi_bringup: error: [^:\n]*, helper stopped: state ([A
 
 def parse_report(text):
     """Locks, losses, the error line, and the state and reason reported at the wait's own time-out."""
-    locks = [dict(ndiv=int(n), polls=int(p), band=int(b), trim=int(t), c_m=int(m), c_h=int(h))
-             for n, p, b, t, m, h in LOCKED.findall(text)]
+    locks = [dict(ndiv=int(n), polls=int(p), band=int(b), trim=int(t), c_m=int(m), c_h=int(h),
+                  ofs=int(o))
+             for n, p, b, t, m, h, o in LOCKED.findall(text)]
     errors = ERROR.findall(text)
     stopped = [dict(state=s, reason=int(r), status=int(w, 16), polls=int(p), poll_cycles=int(c),
                     after_stop=int(a, 16))

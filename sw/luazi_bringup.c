@@ -136,12 +136,14 @@ static int write_checked(struct luazi_shim *shim, unsigned address, uint16_t val
 /* ---------------------------------------------------------------- lock figures */
 static int read_lock(struct luazi_shim *shim, unsigned ndiv, struct luazi_result *result)
 {
-    uint16_t band, trim, c_m, delta;
+    uint16_t band, trim, ofs, c_m, delta;
     int outcome;
 
     if ((outcome = read_field(shim, LUAZI_BAND, 0x000Fu, &band, result)) != LUAZI_OK)
         return outcome;
     if ((outcome = read_field(shim, LUAZI_TRIM, 0x000Fu, &trim, result)) != LUAZI_OK)
+        return outcome;
+    if ((outcome = read_field(shim, LUAZI_OFS, 0x003Fu, &ofs, result)) != LUAZI_OK)
         return outcome;
     if ((outcome = read_field(shim, LUAZI_CAL_M, 0xFFFFu, &c_m, result)) != LUAZI_OK)
         return outcome;
@@ -154,6 +156,7 @@ static int read_lock(struct luazi_shim *shim, unsigned ndiv, struct luazi_result
     result->lock.c_m   = c_m;
     result->lock.delta = delta >= 0x8000u ? (int)delta - 0x10000 : (int)delta;
     result->lock.c_h   = (long)c_m + result->lock.delta;
+    result->lock.ofs   = ofs;
     return LUAZI_OK;
 }
 

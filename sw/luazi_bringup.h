@@ -20,6 +20,7 @@
 #define LUAZI_COUNT         0x6u
 #define LUAZI_CAL_M         0x7u
 #define LUAZI_CAL_D         0x8u
+#define LUAZI_OFS           0x9u
 
 #define LUAZI_CTRL_START    0x01u
 #define LUAZI_CTRL_STOP     0x02u
@@ -86,6 +87,7 @@ struct luazi_lock {
     unsigned c_m;
     int      delta;
     long     c_h;
+    unsigned ofs;
     unsigned polls;
 };
 

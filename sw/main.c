@@ -19,7 +19,7 @@
 
 static const char usage[] =
     "usage: " PROGRAM " --ndiv N [--gain-target G] [--rate N2] [--watch POLLS] [--fds IN,OUT]\n"
-    "  Starts the helper at N, waits for LOCKED and reports band, trim, c_M and c_H.\n"
+    "  Starts the helper at N, waits for LOCKED and reports band, trim, c_M, c_H and OFS.\n"
     "  --rate N2      then rewrites NDIV to N2 and waits for LOCKED again\n"
     "  --watch POLLS  then polls the lock POLLS times, relocking after a loss\n"
     "  --fds IN,OUT   speaks the register protocol on these descriptors, not stdin and stdout\n"
@@ -117,8 +117,9 @@ static void report_lock(const struct luazi_result *result)
 {
     const struct luazi_lock *lock = &result->lock;
 
-    fprintf(stderr, PROGRAM ": locked at N = %u after %u polls: band %u, trim %u, c_M %u, c_H %ld\n",
-            lock->ndiv, lock->polls, lock->band, lock->trim, lock->c_m, lock->c_h);
+    fprintf(stderr, PROGRAM ": locked at N = %u after %u polls: band %u, trim %u, c_M %u, c_H %ld, "
+            "ofs %u\n", lock->ndiv, lock->polls, lock->band, lock->trim, lock->c_m, lock->c_h,
+            lock->ofs);
 }
 
 static int report_failure(int outcome, const struct luazi_result *result)

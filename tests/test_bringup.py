@@ -26,7 +26,7 @@ POLL_CYCLES = CODES["POLL_CYCLES"]
 TIMEOUT_S   = 20
 
 # ---------------------------------------------------------------- register map
-CTRL, NDIV, BAND, TRIM, GAIN_TARGET, STATUS, COUNT, CAL_M, CAL_D = range(9)
+CTRL, NDIV, BAND, TRIM, GAIN_TARGET, STATUS, COUNT, CAL_M, CAL_D, OFS = range(10)
 START, STOP, CLEAR = 0x01, 0x02, 0x10
 IDLE, BIAS_WAIT, BAND_SEARCH, GAIN_TRIM, FREQ_TRACK, PHASE_LOCK, LOCKED, FAIL = range(8)
 STATE_NAMES = ("IDLE", "BIAS_WAIT", "BAND_SEARCH", "GAIN_TRIM", "FREQ_TRACK", "PHASE_LOCK",
@@ -48,10 +48,12 @@ class RegisterFile:
     An entry is a state or a (state, reason) pair, and the last one holds.
     A legal NDIV written after START starts RATE_SCRIPT in its place."""
 
-    def __init__(self, script, rate_script=None, band=0, trim=0, cal_m=0, cal_d=0, override=None):
+    def __init__(self, script, rate_script=None, band=0, trim=0, cal_m=0, cal_d=0, ofs=32,
+                 override=None):
         self.script = script
         self.rate_script = rate_script or script
-        self.values = {BAND: band, TRIM: trim, CAL_M: cal_m, CAL_D: cal_d, NDIV: 24, GAIN_TARGET: 50}
+        self.values = {BAND: band, TRIM: trim, CAL_M: cal_m, CAL_D: cal_d, OFS: ofs, NDIV: 24,
+                       GAIN_TARGET: 50}
         self.override = override
         self.err = False
         self.started = False
@@ -184,12 +186,13 @@ def assert_no_lock(text):
 
 # ---------------------------------------------------------------- locked sequence
 def test_known_answer_lock(program):
-    registers = RegisterFile(COLD, band=11, trim=5, cal_m=1234, cal_d=57)
+    registers = RegisterFile(COLD, band=11, trim=5, cal_m=1234, cal_d=57, ofs=41)
     code, text = converse(program, registers, "--ndiv", 24)
     assert code == CODES["OK"], text
     report = parse_report(text)
     assert report["errors"] == []
-    assert report["locks"] == [dict(ndiv=24, polls=len(COLD), band=11, trim=5, c_m=1234, c_h=1291)]
+    assert report["locks"] == [dict(ndiv=24, polls=len(COLD), band=11, trim=5, c_m=1234, c_h=1291,
+                                    ofs=41)]
 
     assert registers.requests[:6] == [("write", CTRL, CLEAR), ("write", NDIV, 24), ("read", STATUS),
                                       ("write", GAIN_TARGET, 50), ("read", STATUS),
@@ -201,11 +204,11 @@ def test_known_answer_lock(program):
 
 
 def test_delta_is_signed(program):
-    registers = RegisterFile(COLD, band=3, trim=14, cal_m=900, cal_d=0x10000 - 20)
+    registers = RegisterFile(COLD, band=3, trim=14, cal_m=900, cal_d=0x10000 - 20, ofs=0)
     code, text = converse(program, registers, "--ndiv", 20, "--gain-target", 64)
     assert code == CODES["OK"], text
     assert parse_report(text)["locks"] == [dict(ndiv=20, polls=len(COLD), band=3, trim=14,
-                                                c_m=900, c_h=880)]
+                                                c_m=900, c_h=880, ofs=0)]
     assert registers.writes(GAIN_TARGET) == [64]
 
 
@@ -389,8 +392,9 @@ def test_refusal_from_the_testbench(program):
     assert "no such bus" in assert_no_lock(text)
 
 
-def test_garbled_field_register(program):
-    registers = RegisterFile(COLD, band=0x13, trim=2, cal_m=800, cal_d=50)
+@pytest.mark.parametrize("field", [dict(band=0x13), dict(ofs=64), dict(ofs=0x8020)])
+def test_garbled_field_register(program, field):
+    registers = RegisterFile(COLD, **dict(dict(band=3, trim=2, cal_m=800, cal_d=50), **field))
     code, text = converse(program, registers, "--ndiv", 24)
     assert code == CODES["SHIM_FAULT"], text
     assert "outside its field" in assert_no_lock(text)

@@ -15,6 +15,7 @@ from calibrate_cases import (DEAD_OFFSET_HZ, FIT, LOSS_STEP_HZ, RATE_ERROR_HZ, R
                              TRIM_HIGH_TARGET, TRIM_LOW_TARGET, Case, nominal_code, open_bench)
 from harness import (BAND, BAND_SEARCH, CAL_D, CAL_M, CTRL, FAIL, FREQ_TRACK, IDLE, LOCKED, NDIV,
                      PERIOD_PS, PHASE_LOCK, START, STATUS, STOP, TRIM, Status, state_name)
+from registers import OFS
 
 PROGRAM = os.environ.get("CALIBRATE_BRINGUP")
 CODES   = bringup.constants()
@@ -184,11 +185,12 @@ async def judge(bench, case, program):
     status = Status.decode(await bench.read_register(STATUS))
     band = await bench.read_register(BAND)
     trim = await bench.read_register(TRIM)
+    ofs = await bench.read_register(OFS)
     c_m = await bench.read_register(CAL_M)
     delta = await bench.read_register(CAL_D)
     delta = delta - 65536 if delta >= 32768 else delta
 
-    case.figures.update(exit_code=code, band=band, trim=trim, c_m=c_m, c_h=c_m + delta,
+    case.figures.update(exit_code=code, band=band, trim=trim, ofs=ofs, c_m=c_m, c_h=c_m + delta,
                         final_state=status.state, fail_reason=status.reason, err=int(status.err),
                         locks_reported=len(report["locks"]))
     case.check(code == expected_code, f"exit code {code}, expected {expected_code} ({exit_name})")
@@ -207,6 +209,8 @@ async def judge(bench, case, program):
             printed = (last["ndiv"], last["band"], last["trim"], last["c_m"], last["c_h"])
             read = (bench.ndiv, band, trim, c_m, c_m + delta)
             case.check(printed == read, f"printed N, band, trim, c_M, c_H {printed}, the logic holds {read}")
+            # The offset servo keeps running in LOCKED, so OFS is recorded, not compared.
+            case.figures["ofs_printed"] = last["ofs"]
         error_hz = bench.plant_state.frequency_hz - bench.ndiv * REFERENCE_HZ
         case.figures["frequency_error_hz"] = round(error_hz, 1) + 0.0
         case.check(abs(error_hz) <= RATE_ERROR_HZ, f"ring {error_hz / 1e6:+.2f} MHz from N x 250 MHz")
