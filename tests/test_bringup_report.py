@@ -40,7 +40,7 @@ def test_failures_are_counted_apart(tmp_path):
     path, records = results(tmp_path, failed=("bringup_no_band", "bringup_lock_n24", "lock_at_e2"))
     lines = calibrate.report(path, records)
     assert figure(lines, "failures") == "1"
-    assert figure(lines, "cases") == "19"
+    assert figure(lines, "cases") == str(len(calibrate.CALIBRATE_CASES))
     assert figure(lines, "bringup_failures") == "2"
     assert figure(lines, "bringup_cases") == str(len(calibrate.BRINGUP_CASES))
     assert figure(lines, "bringup_no_band_passed") == "0"
