@@ -1530,10 +1530,36 @@ than the cycles need for the register path's latency.
 On its own time-out the program writes STOP, reads STATUS back, which must
 read IDLE, and reports the state and reason of its last poll with exit code
 10. FAIL reason 6 (detector not working) has its own exit code, 14. In the
-same run the bring-up program saw the dead detector's FAIL 63.96 us after
-START and reported reason 3 with exit code 7, so the new case
-bringup_dead_detector, which expects reason 6, was a miss until the
-logic's detector check was merged.
+run of commit f47023f the bring-up program saw the dead detector's FAIL
+63.96 us after START and reported reason 3 with exit code 7, so the new case
+bringup_dead_detector, which expects reason 6, was a miss until the logic's
+detector check was merged.
+
+With the detector check merged, the logic at first put every failure after
+a failed check down to the detector. The case bringup_lost_too_often steps
+the ring by 200 MHz 128 cycles into PHASE_LOCK, so the check failed along
+with the loss, and the case ended in reason 6 and exit code 14 instead of
+reason 4 (calibrate bench at tt, model with the logic, run of commit
+9701596). A failed check now waits two window ticks, so that a disturbance
+which also moves e counts as a loss. The results below are from the calibrate
+bench at tt on commit 1414301 (model with the logic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Outcome
+     - Figure
+   * - bringup_dead_detector
+     - FAIL reason 6, exit code 14, no lock reported
+     - 49.14 us from START to the verdict, 3 hand-overs, 2 band searches
+   * - bringup_lost_too_often
+     - FAIL reason 4, exit code 8
+     - 15.35 us from the first step to FAIL
+   * - every bring-up case
+     - 0 of 11 failed
+     - LOCKED seen 10.68 to 11.20 us after START
 
 4. Random jitter
 ================
