@@ -1542,24 +1542,36 @@ with the loss, and the case ended in reason 6 and exit code 14 instead of
 reason 4 (calibrate bench at tt, model with the logic, run of commit
 9701596). A failed check now waits two window ticks, so that a disturbance
 which also moves e counts as a loss. The results below are from the calibrate
-bench at tt on commit 1414301 (model with the logic).
+bench (model with the logic) at tt on commit 1414301 and at ss on commit
+ae43bcb, which differs from it only in this document.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 33 33
 
    * - Case
-     - Outcome
-     - Figure
-   * - bringup_dead_detector
+     - tt
+     - ss
+   * - bringup_dead_detector, outcome
      - FAIL reason 6, exit code 14, no lock reported
-     - 49.14 us from START to the verdict, 3 hand-overs, 2 band searches
-   * - bringup_lost_too_often
+     - FAIL reason 6, exit code 14, no lock reported
+   * - bringup_dead_detector, START to verdict
+     - 49.14 us
+     - 24.44 us
+   * - bringup_lost_too_often, outcome
      - FAIL reason 4, exit code 8
-     - 15.35 us from the first step to FAIL
-   * - every bring-up case
-     - 0 of 11 failed
-     - LOCKED seen 10.68 to 11.20 us after START
+     - FAIL reason 4, exit code 8
+   * - failed bring-up cases
+     - 0 of 11
+     - 0 of 11
+   * - LOCKED seen after START
+     - 10.68 to 11.20 us
+     - 10.68 to 11.20 us
+
+The same runs at the R crossings of the trim headroom rows (tt and ss with R
+nominal and R -20%) also failed 0 of 11 bring-up cases, with the dead
+detector's verdict 23.66 to 71.50 us after START, well inside the bound of
+520.3 us.
 
 4. Random jitter
 ================
