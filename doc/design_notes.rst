@@ -1596,6 +1596,80 @@ the loss. A failed check now waits two window ticks, and a loss of e in the
 same cycle or before makes it an ordinary loss. A scratch rerun of the same
 stepping on the saved tt fit then ended in FAIL with reason 4.
 
+3.10 Bring-up wait shorter than a dead detector's path to FAIL
+--------------------------------------------------------------
+
+The wait of section 3.4 was set from LOCKED alone. A dead detector reaches
+its verdict only after the returns to FREQ_TRACK and a second band search,
+and in the calibrate bench at tt (model with the logic, run of commit
+f47023f) the case dead_detector ended in FAIL 63.84 us after reset. The
+program would have given up at 40.96 us with its own time-out (exit code
+10), without the logic's reason, and it never wrote STOP, so the helper
+went on driving the ring after the program had exited.
+
+The wait is now bounded by the logic's longest path to LOCKED or FAIL. A
+waiting state with time-out T is left after at most T + 1 cycles. BIAS_WAIT
+is passed once, BAND_SEARCH and GAIN_TRIM once a band search, and
+FREQ_TRACK and PHASE_LOCK once a hand-over attempt, of which every band
+search is allowed RETURN_LIMIT + 1. The bound is SEARCH_LIMIT band searches
+of that kind, which does not rely on the return count being kept across a
+search. LOCKED has no time-out, and the retry counts are cleared only after
+CLEAR_CYCLES of LOCKED, so a shorter stay can fall between two polls and
+leave the counts as they were. Each hand-over attempt is therefore allowed
+one stay of CLEAR_CYCLES as well. The parameters are read from
+rtl/luazi_ctrl.sv by scripts/wait_bound.py, which writes them with the bound
+into the generated header sw/luazi_wait.h. A unit test regenerates the
+header and fails when it differs, and the script stops on a missing
+parameter, a value that is not a plain number, a TIMEOUT parameter that it
+has no place for, or one that the top does not pass down. With the RTL of
+commit f04c147 (TIMEOUT_BIAS 1024, _BAND 1024, _TRIM 2048, _TRACK 8192,
+_PHASE 4096, RETURN_LIMIT 2, SEARCH_LIMIT 2, CLEAR_CYCLES 8192) the bound
+is 130065 cycles (520.3 us), covered by 2034 polls 64 cycles apart, one more
+than the cycles need for the register path's latency.
+
+On its own time-out the program writes STOP, reads STATUS back, which must
+read IDLE, and reports the state and reason of its last poll with exit code
+10. FAIL reason 6 (detector not working) has its own exit code, 14. In the
+run of commit f47023f the bring-up program saw the dead detector's FAIL
+63.96 us after START and reported reason 3 with exit code 7, so the new case
+bringup_dead_detector, which expects reason 6, was a miss until the logic's
+detector check was merged.
+
+With the detector check merged, bringup_lost_too_often ended in reason 6
+and exit code 14 instead of reason 4 (calibrate bench at tt, model with the
+logic, run of commit 9701596), for the cause and fix of section 3.9. The
+results below are from the calibrate bench (model with the logic) at tt on
+commit 1414301 and at ss on commit ae43bcb, which differs from it only in
+this document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Case
+     - tt
+     - ss
+   * - bringup_dead_detector, outcome
+     - FAIL reason 6, exit code 14, no lock reported
+     - FAIL reason 6, exit code 14, no lock reported
+   * - bringup_dead_detector, START to verdict
+     - 49.14 us
+     - 24.44 us
+   * - bringup_lost_too_often, outcome
+     - FAIL reason 4, exit code 8
+     - FAIL reason 4, exit code 8
+   * - failed bring-up cases
+     - 0 of 11
+     - 0 of 11
+   * - LOCKED seen after START
+     - 10.68 to 11.20 us
+     - 10.68 to 11.20 us
+
+The same runs at the R crossings of the trim headroom rows (tt and ss with R
+nominal and R -20%) also failed 0 of 11 bring-up cases, with the dead
+detector's verdict 23.66 to 71.50 us after START, well inside the bound of
+520.3 us.
+
 4. Random jitter
 ================
 

@@ -19,13 +19,14 @@
 
 static const char usage[] =
     "usage: " PROGRAM " --ndiv N [--gain-target G] [--rate N2] [--watch POLLS] [--fds IN,OUT]\n"
-    "  Starts the helper at N, waits for LOCKED and reports band, trim, c_M and c_H.\n"
+    "  Starts the helper at N, waits for LOCKED and reports band, trim, c_M, c_H and OFS.\n"
     "  --rate N2      then rewrites NDIV to N2 and waits for LOCKED again\n"
     "  --watch POLLS  then polls the lock POLLS times, relocking after a loss\n"
     "  --fds IN,OUT   speaks the register protocol on these descriptors, not stdin and stdout\n"
     "  The report goes to stderr. Exit codes: 0 locked, 2 usage, 3 NDIV refused,\n"
-    "  4 GAIN_TARGET refused, 5 to 9 FAIL reasons 1 to 5, 10 own time-out,\n"
-    "  11 shim fault, 12 FAIL with an undefined reason, 13 sequence not running.\n";
+    "  4 GAIN_TARGET refused, 5 to 9 FAIL reasons 1 to 5, 14 FAIL reason 6,\n"
+    "  10 own time-out (STOP written), 11 shim fault, 12 FAIL with an undefined\n"
+    "  reason, 13 sequence not running.\n";
 
 /* ---------------------------------------------------------------- arguments */
 struct options {
@@ -116,8 +117,9 @@ static void report_lock(const struct luazi_result *result)
 {
     const struct luazi_lock *lock = &result->lock;
 
-    fprintf(stderr, PROGRAM ": locked at N = %u after %u polls: band %u, trim %u, c_M %u, c_H %ld\n",
-            lock->ndiv, lock->polls, lock->band, lock->trim, lock->c_m, lock->c_h);
+    fprintf(stderr, PROGRAM ": locked at N = %u after %u polls: band %u, trim %u, c_M %u, c_H %ld, "
+            "ofs %u\n", lock->ndiv, lock->polls, lock->band, lock->trim, lock->c_m, lock->c_h,
+            lock->ofs);
 }
 
 static int report_failure(int outcome, const struct luazi_result *result)
