@@ -65,7 +65,7 @@ def tenfold_run(header, netlist, folder, preset, first, settled):
     signals = loop.SIGNALS + loop.FILTER_SIGNALS
     vref = jitter.pump_reference(header, netlist, folder)
     ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=stop, ring_kick=RING_KICK, out="tenfold.dat",
-                          signals=signals, initial={"xpump.vref": vref}), folder, "tenfold", stop_time=stop,
+                          signals=signals, initial={"vref": vref}), folder, "tenfold", stop_time=stop,
                 timeout=loop.LOCK_TIMEOUT)
     c1, c2 = loop.corner_capacitors()
     values = loop.tenfold_figures(folder / "tenfold.dat", ngspice.corner_vdd(), settled, c1, c2, after=delay,

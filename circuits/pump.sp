@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------
 * pump.sp  pulse-gated transconductor with helper currents
 * ----------------------------------------------------------------------
-.subckt pump VDD VSS VBN VBP VS PULSE SSEN TRIM3 TRIM2 TRIM1 TRIM0 FUP FDN VCTRL C1TOP
+.subckt pump VDD VSS VBN VBP VS PULSE SSEN TRIM3 TRIM2 TRIM1 TRIM0 FUP FDN NUP NDN VCTRL C1TOP
++ VREF
 
 * ---------------------------------------------------------------- reference
 * replica of the isolation inverter, input tied to output
@@ -109,6 +110,26 @@ NEN  FDNB  FDN   VSS   VSS  nmos_rvt   l=20n  nfin=1
 NUK  UD    FUP   VDD   VDD  pmos_rvt   l=20n  nfin=1     $ keeps the idle source's drain at its rail
 NDK  DD    FDNB  VSS   VSS  nmos_rvt   l=20n  nfin=1
 
+* ---------------------------------------------------------------- nudge
+* A third of a bias branch into VCTRL itself, not C1, for one PULSE, so the
+* step goes through R as the proportional path's own correction. The
+* switches are single rvt fins that see only VCTRL less a rail when off.
+NWS  WU    VBP   VDD   VDD  pmos_rvt   l=40n  nfin=3     $ about 3 uA
+NWU  VCTRL WUG   WU    VDD  pmos_rvt   l=20n  nfin=1
+NZS  WD    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=3     $ about 3 uA
+NZD  VCTRL WDG   WD    VSS  nmos_rvt   l=20n  nfin=1
+* WUG = NAND(PULSE, NUP), WDG = AND(PULSE, NDN)
+NG1P WUG   PULSE VDD   VDD  pmos_rvt   l=20n  nfin=1
+NG2P WUG   NUP   VDD   VDD  pmos_rvt   l=20n  nfin=1
+NG1N WUG   PULSE WUM   VSS  nmos_rvt   l=20n  nfin=1
+NG2N WUM   NUP   VSS   VSS  nmos_rvt   l=20n  nfin=1
+NG3P WDN   PULSE VDD   VDD  pmos_rvt   l=20n  nfin=1
+NG4P WDN   NDN   VDD   VDD  pmos_rvt   l=20n  nfin=1
+NG3N WDN   PULSE WDM   VSS  nmos_rvt   l=20n  nfin=1
+NG4N WDM   NDN   VSS   VSS  nmos_rvt   l=20n  nfin=1
+NG5P WDG   WDN   VDD   VDD  pmos_rvt   l=20n  nfin=1
+NG5N WDG   WDN   VSS   VSS  nmos_rvt   l=20n  nfin=1
+
 * ---------------------------------------------------------------- wiring
 CW01 VRR   VSS {cwire}
 CW02 VREF  VSS {cwire}
@@ -144,4 +165,11 @@ CW31 FUPB  VSS {cwire}
 CW34 FDNB  VSS {cwire}
 CW32 VCTRL VSS {cwire}
 CW33 C1TOP VSS {cwire}
+CW35 WU    VSS {cwire}
+CW36 WD    VSS {cwire}
+CW37 WUG   VSS {cwire}
+CW38 WUM   VSS {cwire}
+CW39 WDN   VSS {cwire}
+CW40 WDM   VSS {cwire}
+CW41 WDG   VSS {cwire}
 .ends pump

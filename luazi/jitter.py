@@ -504,7 +504,7 @@ def reference_body(header, netlist, vctrl, vref, loads=True):
             "Xsamp  vdd 0 osc_s sck sckb vs  sampler",
             "Xbias  vdd 0 vdd vbn vbp  bias",
             f"VCTRL  vctrl  0  {vctrl:.6f}",
-            "Xpump  vdd 0 vbn vbp vs pulse vdd 0 vdd vdd vdd 0 0 vctrl vctrl  pump",
+            "Xpump  vdd 0 vbn vbp vs pulse vdd 0 vdd vdd vdd 0 0 0 0 vctrl vctrl vref  pump",
         ]
     return "\n".join(lines)
 
@@ -556,12 +556,12 @@ def pump_deck(header, netlist, vctrl, vs, data):
              "VDD    vdd    0  {vdd}",
              "Xbias  vdd 0 vdd vbn vbp  bias",
              f"VVS    vs     0  {vs:.6f} ac 1",
-             f"Xpump  vdd 0 vbn vbp vs vdd vdd {bits} 0 0 vctrl c1top  pump",
+             f"Xpump  vdd 0 vbn vbp vs vdd vdd {bits} 0 0 0 0 vctrl c1top vref  pump",
              f"VC1    c1top  0  {vctrl:.6f}",
              f"VHOLD  hold   0  {vctrl:.6f}",
              f"GHOLD  vctrl hold vctrl hold {1.0 / HOLD_OHM:g}", "",
              ".options gminsteps=0", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-             "op", "print v(xpump.vref)",
+             "op", "print v(vref)",
              "noise v(vctrl) vvs dec 2 1e3 1e9",
              "setplot noise1", f"wrdata {data} onoise_spectrum inoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -572,9 +572,9 @@ def vref_deck(header, netlist):
              "VDD    vdd    0  {vdd}",
              "Xbias  vdd 0 vdd vbn vbp  bias",
              "VVS    vs     0  0.35",
-             "Xpump  vdd 0 vbn vbp vs vdd vdd 0 vdd vdd vdd 0 0 vctrl vctrl  pump",
+             "Xpump  vdd 0 vbn vbp vs vdd vdd 0 vdd vdd vdd 0 0 0 0 vctrl vctrl vref  pump",
              "VC1    vctrl  0  0.325", "",
-             ".options gminsteps=0", ".control", "set noaskquit", "op", "print v(xpump.vref)", ".endc", ".end"]
+             ".options gminsteps=0", ".control", "set noaskquit", "op", "print v(vref)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -698,7 +698,7 @@ def ring_sources(header, netlist, folder, band, vctrl, taps):
 
 def pump_reference(header, netlist, folder):
     text = _run(vref_deck(header, netlist), folder, "pump_vref")
-    return _printed(text, "v(xpump.vref)")
+    return _printed(text, "v(vref)")
 
 
 def pump_sources(header, netlist, folder, vctrl, vref):

@@ -40,6 +40,8 @@ START_OFFSET  = 10e-12
 SETTLE_CYCLES = 50
 COUNT_WINDOW  = 32
 KV_NOMINAL    = 2.8e9
+# OFS5..OFS0 at code 32, the comparator's threshold with no added offset
+OFS_MID       = "vip 0 0 0 0 0"
 FREQ_TOLERANCE = 0.5e6
 
 # ---------------------------------------------------------------- tenfold run
@@ -110,13 +112,15 @@ Vsrc src 0 PULSE(0 {{vdd}} {preset.delay:.6e} 30p 30p {0.5 / REFERENCE_HZ - 30e-
 Xdrv 0 vbench src ref INVx1_ASAP7_75t_R
 
 * ---------------------------------------------------------------- loop
-Xpll vip 0 ref vip {band} {trim} 0 0 0 0 0 {rail[ssen]} clkout pre refo {top}
+Xpll vip 0 ref vip {band} {trim} 0 0 0 0 0 {rail[ssen]} 0 0 {OFS_MID} clkout pre refo comp {top}
 
 * ---------------------------------------------------------------- logic clock loads
 * PRE and REFO each drive the root buffer of a clock tree in the logic. A kit
 * flip-flop here cost 45% of every time point for the same input load.
 Xpreload 0 vbench pre  preroot BUFx2_ASAP7_75t_R
 Xrefload 0 vbench refo refroot BUFx2_ASAP7_75t_R
+* COMP drives one flip-flop's D input in the logic
+Xcmpload 0 vbench comp compq INVx1_ASAP7_75t_R
 
 * The operating point of a ring has no oscillation and does not converge
 * here, so the run starts from these nodes with every other node at 0 V.

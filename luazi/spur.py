@@ -9,7 +9,8 @@ import numpy as np
 
 REFERENCE_HZ = 250e6
 SIGMA_VT     = 12e-3
-IP_BLOCKS    = ("bias", "refbuf", "sampler", "pump", "filter", "ring", "prescaler", "outbuf")
+# The comparator comes last, so that the other blocks keep the draws of their seeds
+IP_BLOCKS    = ("bias", "refbuf", "sampler", "pump", "filter", "ring", "prescaler", "outbuf", "comparator")
 PERIOD_SLACK = 1e-3
 
 
