@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# comparator.py  comparator offset, kick, decision time and trim
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from luazi import comparator, detector, jitter, measure, ngspice, spur  # noqa: E402
+
+# ---------------------------------------------------------------- plan
+PERIOD      = comparator.PERIOD
+FIRST       = 2e-9
+STEP        = 3e-12
+VCTRL       = 0.33
+SETTLE      = 2
+READ_AFTER  = 0.15e-9
+SEEDS       = range(1, 11)
+SEED_CORNER = "ss"
+MIDDLE      = (-10e-3, 10e-3, 17)
+SEED_SPAN   = (-9e-3, 9e-3, 13)
+ENDS        = {0: (-70e-3, -10e-3, 25), 63: (10e-3, 70e-3, 25)}
+SMALL_INPUT = 0.5e-3
+TIMING_CYCLES = 6
+BEAT_SLIP   = 10e-12
+BEAT_CYCLES = 17
+OSC_HZ      = 6.0e9
+TIMEOUT_S   = 900
+SIGNALS     = ["v(sck)", "v(vs)", "v(vref)", "v(comp)", "v(pulse)"]
+
+
+def stair(levels, vref):
+    """OSC_S held at VREF plus each level for one reference cycle, changing in the hold phase before it."""
+    points = [f"0 {vref + levels[0]:.6f}"]
+    for k, level in enumerate(levels[1:], start=1):
+        change = FIRST + (k - 0.75) * PERIOD
+        points.append(f"{change:.6e} {vref + levels[k - 1]:.6f} {change + 20e-12:.6e} {vref + level:.6f}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def deck(header, netlist, osc_source, code, out, stop, quiet=False):
+    """Refbuf, sampler, pump and comparator; OSC_S from OSC_SOURCE through 1 kOhm, C1 holding VCTRL."""
+    bits = " ".join("vip" if bit else "0" for bit in comparator.ofs_bits(code))
+    strobe = "vip" if quiet else "sck"
+    return f"""luazi-clock comparator bench, OFS {code}
+.include "{header}"
+.include "{netlist}"
+
+* ---------------------------------------------------------------- supplies
+Vip    vip    0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+
+* ---------------------------------------------------------------- reference
+* 30 ps edges and one kit inverter. The source's rising edge is REF's falling
+* edge, the sampling instant, from FIRST on.
+Vsrc   src 0 PULSE(0 {{vdd}} {FIRST - 15e-12:.6e} 30p 30p {PERIOD / 2 - 30e-12:.6e} {PERIOD:.6e})
+Xdrv   0 vbench src ref INVx1_ASAP7_75t_R
+
+* ---------------------------------------------------------------- sampled input
+{osc_source}
+
+* ---------------------------------------------------------------- blocks
+Xbias  vip 0 vip vbn vbp bias
+Xrefb  vip 0 ref sck sckb pulse refo refbuf
+Xsamp  vip 0 osc_s sck sckb vs sampler
+Xpump  vip 0 vbn vbp vs pulse vip vip 0 0 0 0 0 0 0 vctrl c1top vref pump
+Xcomp  vip 0 vs vref {strobe} sckb {bits} comp comparator
+Xload  0 vbench refo refq INVx1_ASAP7_75t_R
+Xcmpld 0 vbench comp compq INVx1_ASAP7_75t_R
+
+* ---------------------------------------------------------------- filter as the pump's load
+Rz     vctrl c1top {{2k*rscale}}
+C1     c1top 0     {{100p*cscale}}
+C2     vctrl 0     {{2p*cscale}}
+.ic v(c1top)={VCTRL} v(vctrl)={VCTRL}
+""" + ngspice.transient(STEP, stop, SIGNALS, out).replace(" uic", "")
+
+
+def staircase(header, netlist, folder, name, vref, levels, code, vdd):
+    """Held input (mV) and decision of each cycle after SETTLE, and the threshold (mV)."""
+    stop = FIRST + len(levels) * PERIOD
+    source = f"Vosc   oscd 0 {stair(list(levels), vref)}\nRosc   oscd osc_s 1k"
+    ngspice.run(deck(header, netlist, source, code, f"{name}.dat", stop), folder, name, stop_time=stop,
+                timeout=TIMEOUT_S)
+    t, data = measure.read_wrdata(Path(folder) / f"{name}.dat", SIGNALS)
+    instants = comparator.strobes(t, data["v(sck)"], vdd)
+    instants = instants[(instants > FIRST - PERIOD / 4) & (instants + 1.5e-9 < t[-1])][SETTLE:]
+    inputs = comparator.held_inputs(t, data["v(vs)"], data["v(vref)"], instants, READ_AFTER) * 1e3
+    decided = comparator.decisions(t, data["v(comp)"], instants, vdd)
+    (Path(folder) / f"{name}.dat").unlink()
+    found, step = comparator.threshold(inputs, decided)
+    return found, step
+
+
+def levels(span, centre=0.0):
+    low, high, count = span
+    return [centre + value for value in np.linspace(low, high, count)]
+
+
+def timing_and_kick(header, netlist, folder, vref, centre_mv, vdd):
+    """Decision time with a 0.5 mV input of either sign, and the kick against a run with the latch held in reset."""
+    signs = [(-1) ** k for k in range(TIMING_CYCLES + SETTLE)]
+    inputs = [centre_mv * 1e-3 + sign * SMALL_INPUT for sign in signs]
+    stop = FIRST + len(inputs) * PERIOD
+    source = f"Vosc   oscd 0 {stair(inputs, vref)}\nRosc   oscd osc_s 1k"
+    records = {}
+    for quiet in (False, True):
+        name = "kick_quiet" if quiet else "timing"
+        ngspice.run(deck(header, netlist, source, comparator.OFS_MID, f"{name}.dat", stop, quiet=quiet), folder,
+                    name, stop_time=stop, timeout=TIMEOUT_S)
+        records[quiet] = measure.read_wrdata(Path(folder) / f"{name}.dat", SIGNALS)
+        (Path(folder) / f"{name}.dat").unlink()
+    t, data = records[False]
+    instants = comparator.strobes(t, data["v(sck)"], vdd)
+    instants = instants[(instants > FIRST - PERIOD / 4) & (instants + PERIOD / 2 < t[-1])][SETTLE:]
+    decided = comparator.decisions(t, data["v(comp)"], instants, vdd)
+    expected = [1 if sign > 0 else 0 for sign in signs[SETTLE:SETTLE + decided.size]]
+    if list(decided) != expected:
+        raise comparator.ComparatorError(f"0.5 mV inputs of alternating sign gave {list(decided)}")
+    decision, pulse_end = comparator.decision_times(t, data["v(comp)"], data["v(pulse)"], instants, vdd)
+    slowest, margin = comparator.decision_margin_ps(decision, pulse_end)
+    quiet_t, quiet = records[True]
+    quiet_vs = np.interp(t, quiet_t, quiet["v(vs)"])
+    mean, peak = comparator.kick_mv(t, data["v(vs)"], quiet_vs, instants, instants + pulse_end)
+    return slowest, margin, mean, peak
+
+
+def beat_slope(header, netlist, folder, vref, vdd):
+    """S (mV/ps) from a kit inverter's edges at OSC_S, their phase sliding BEAT_SLIP a reference cycle."""
+    cycles = round(OSC_HZ / comparator.REFERENCE_HZ)
+    period = (PERIOD + BEAT_SLIP) / cycles
+    stop = FIRST + BEAT_CYCLES * PERIOD
+    # Each reference period holds 24 oscillator periods and BEAT_SLIP more.
+    source = (f"Vosc   oscd 0 PULSE(0 {{vdd}} 0 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})\n"
+              f"Xosc   0 vbench oscd osc_s INVx1_ASAP7_75t_R")
+    name = "slope"
+    ngspice.run(deck(header, netlist, source, comparator.OFS_MID, f"{name}.dat", stop), folder, name,
+                stop_time=stop, timeout=TIMEOUT_S)
+    t, data = measure.read_wrdata(Path(folder) / f"{name}.dat", SIGNALS)
+    (Path(folder) / f"{name}.dat").unlink()
+    instants = comparator.strobes(t, data["v(sck)"], vdd)
+    instants = instants[(instants > FIRST - PERIOD / 4) & (instants + READ_AFTER < t[-1])][SETTLE:]
+    # Each instant lies BEAT_SLIP further along the oscillator's wave than the last.
+    phases = np.arange(instants.size) * BEAT_SLIP
+    held = np.interp(instants + READ_AFTER, t, data["v(vs)"])
+    level = float(np.interp(instants[0] + READ_AFTER, t, data["v(vref)"]))
+    return comparator.sampled_slope(phases, held, level)
+
+
+def pump_offset_mv(header, netlist, folder, vref, vdd):
+    pump = detector.pump_currents(header, netlist, folder, VCTRL, vdd)
+    return (pump.balance_v[8] - vref) * 1e3
+
+
+def seed_offsets(header, netlist, folder, centre_mv, vdd, notes):
+    """Comparator threshold and pump offset (mV) of each mismatch seed."""
+    thresholds, pumps = [], []
+    for seed in SEEDS:
+        place = Path(folder) / f"seed{seed:02d}"
+        detector.prepare(place)
+        text, rows = spur.mismatch_netlist(Path(netlist).read_text(), seed, blocks=("pump", "comparator"))
+        drawn = (place / "cells.spice").resolve()
+        drawn.write_text(text)
+        vref = jitter.pump_reference(header, drawn, place)
+        span = levels(SEED_SPAN, centre_mv * 1e-3)
+        try:
+            found, _ = staircase(header, drawn, place, "offset", vref, span, comparator.OFS_MID, vdd)
+        except comparator.ComparatorError as missed:
+            notes.append(f"seed {seed}: {missed}; widened")
+            found, _ = staircase(header, drawn, place, "offset_wide", vref,
+                                 levels((-24e-3, 24e-3, 25), centre_mv * 1e-3), comparator.OFS_MID, vdd)
+        thresholds.append(found)
+        pumps.append(pump_offset_mv(header, drawn, place, vref, vdd))
+        notes.append(f"seed {seed}: threshold {found:.3f} mV, pump offset {pumps[-1]:.3f} mV, {len(rows)} devices")
+    return np.asarray(thresholds), np.asarray(pumps)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    started = time.time()
+    header, netlist, folder = ngspice.environment_header()
+    header, netlist = header.resolve(), netlist.resolve()
+    folder = detector.prepare(folder)
+    vdd = ngspice.corner_vdd()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    notes = []
+
+    # ---------------------------------------------------------------- nominal part
+    vref = jitter.pump_reference(header, netlist, folder)
+    middle, resolution = staircase(header, netlist, folder, "offset", vref, levels(MIDDLE), comparator.OFS_MID, vdd)
+    by_code = {comparator.OFS_MID: middle}
+    for code, span in ENDS.items():
+        by_code[code], _ = staircase(header, netlist, folder, f"ofs{code:02d}", vref, levels(span), code, vdd)
+    trim = comparator.trim_figures(by_code)
+    slowest, margin, kick_mean, kick_peak = timing_and_kick(header, netlist, folder, vref, middle, vdd)
+    slope = beat_slope(header, netlist, folder, vref, vdd)
+    pump_mv = pump_offset_mv(header, netlist, folder, vref, vdd)
+
+    # ---------------------------------------------------------------- mismatch seeds
+    comparator_sigma = pump_sigma = comparator_sys = pump_sys = None
+    if corner == SEED_CORNER:
+        thresholds, pumps = seed_offsets(header, netlist, folder, middle, vdd, notes)
+        comparator_sigma, pump_sigma = comparator.sigma(thresholds), comparator.sigma(pumps)
+        comparator_sys, pump_sys = float(np.mean(thresholds)), float(np.mean(pumps))
+    (Path(folder) / "comparator_notes.txt").write_text("\n".join(notes) + "\n")
+
+    # ---------------------------------------------------------------- figures
+    print(f"vref_v = {vref:.5f}")
+    print(f"threshold_mv = {middle:.3f}")
+    print(f"threshold_resolution_mv = {resolution:.3f}")
+    print(f"pump_offset_mv = {pump_mv:.3f}")
+    print(f"slope_mv_per_ps = {slope:.3f}")
+    print(f"kick_mv = {kick_mean:.4f}")
+    print(f"kick_peak_mv = {kick_peak:.4f}")
+    print(f"kick_ps = {kick_mean / slope:.4f}")
+    print(f"kick_peak_ps = {kick_peak / slope:.4f}")
+    print(f"decision_ps = {slowest:.1f}")
+    print(f"decision_margin_ps = {margin:.1f}")
+    for code, value in sorted(by_code.items()):
+        print(f"threshold_ofs{code:02d}_mv = {value:.3f}")
+    print(f"ofs_up_mv = {trim['up_mv']:.3f}")
+    print(f"ofs_down_mv = {trim['down_mv']:.3f}")
+    print(f"ofs_range_mv = {trim['range_mv']:.3f}")
+    print(f"ofs_step_mv = {trim['step_mv']:.4f}")
+    print(f"ofs_step_ps = {trim['step_mv'] / slope:.4f}")
+    print(f"ofs_largest_step_mv = {trim['largest_step_mv']:.4f}")
+    if comparator_sigma is not None:
+        print(f"offset_sigma_mv = {comparator_sigma:.3f}")
+        print(f"offset_mean_mv = {comparator_sys:.3f}")
+        print(f"pump_offset_sigma_mv = {pump_sigma:.3f}")
+        print(f"pump_offset_mean_mv = {pump_sys:.3f}")
+        need_sigma_c, need_sigma_p = comparator_sigma, pump_sigma
+        shift_pump, shift_comp = pump_sys, comparator_sys
+    else:
+        # Away from the seed corner the spread is the analysis's 12 mV over
+        # the root of the fin count on the two 40-fin inputs and the pump's
+        # 6-fin pair; the systematic offsets are this run's.
+        need_sigma_c = 12 * (2 / 40) ** 0.5
+        need_sigma_p = 12 * (2 / 6) ** 0.5
+        shift_pump, shift_comp = pump_mv, middle
+    print(f"ofs_range_margin_mv = "
+          f"{comparator.range_margin_mv(trim['up_mv'], trim['down_mv'], shift_pump, shift_comp, need_sigma_p, need_sigma_c):.3f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {children.ru_utime + children.ru_stime + time.process_time():.0f}")
+    print(f"run_seconds = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, comparator.ComparatorError, ValueError) as failure:
+        print(f"comparator bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
