@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 import time
@@ -21,11 +22,12 @@ PERIOD      = comparator.PERIOD
 FIRST       = 2e-9
 STEP        = 3e-12
 VCTRL       = 0.33
-SETTLE      = 2
+SETTLE      = 4
 READ_AFTER  = 0.15e-9
 SEEDS       = range(1, 11)
 SEED_CORNER = "ss"
 MIDDLE      = (-10e-3, 10e-3, 17)
+FINE        = (-1.25e-3, 1.25e-3, 11)
 SEED_SPAN   = (-9e-3, 9e-3, 13)
 ENDS        = {0: (-70e-3, -10e-3, 25), 63: (10e-3, 70e-3, 25)}
 SMALL_INPUT = 0.5e-3
@@ -34,6 +36,14 @@ BEAT_SLIP   = 10e-12
 BEAT_CYCLES = 17
 OSC_HZ      = 6.0e9
 TIMEOUT_S   = 900
+# The trim's unit capacitor and VG's whole load in circuits/comparator.sp,
+# and TP's share of the period, for VG's starting level only
+TRIM_UNIT_F = 24e-18
+OFS_UNITS   = 64
+VG_TOTAL_F  = 6.6e-15
+TP_DUTY     = 0.2
+# Nodes that couple to VG through the VREF-side input and start at DC
+PREAMP_NODES = ("st", "dv", "dr", "pa", "pb", "vc")
 SIGNALS     = ["v(sck)", "v(vs)", "v(vref)", "v(comp)", "v(pulse)"]
 
 
@@ -46,10 +56,46 @@ def stair(levels, vref):
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(header, netlist, osc_source, code, out, stop, quiet=False):
-    """Refbuf, sampler, pump and comparator; OSC_S from OSC_SOURCE through 1 kOhm, C1 holding VCTRL."""
-    bits = " ".join("vip" if bit else "0" for bit in comparator.ofs_bits(code))
+def preamp_point(header, netlist, folder, vref):
+    """The comparator's own nodes at DC with VS and VREF at VREF, in the track phase at OFS 32."""
+    bits = " ".join("vip" if bit else "0" for bit in comparator.ofs_bits(comparator.OFS_MID))
+    text = ngspice.run(f"""luazi-clock comparator at DC
+.include "{header}"
+.include "{netlist}"
+Vip    vip  0 {{vdd}}
+Vref   vref 0 {vref:.6f}
+Vvs    vs   0 {vref:.6f}
+Xcomp  vip 0 vs vref vip vip {bits} comp comparator
+.control
+op
+print {" ".join(f"v(xcomp.{node})" for node in PREAMP_NODES)}
+.endc
+.end
+""", folder, "preamp_dc", timeout=TIMEOUT_S)
+    point = {}
+    for node in PREAMP_NODES:
+        found = re.findall(rf"(?im)^\s*v\(xcomp\.{node}\)\s*=\s*(\S+)", text)
+        if not found:
+            raise comparator.ComparatorError(f"the DC run printed no v(xcomp.{node})")
+        point[node] = float(found[-1])
+    return point
+
+
+def deck(header, netlist, osc_source, code, out, stop, vref, vdd, point, quiet=False):
+    """Refbuf, sampler, pump and comparator, OSC_S from OSC_SOURCE, C1 holding VCTRL.
+
+    The sampler's shorted dummy can leave the operating point singular, so
+    the run starts from uic. The refbuf starts in a track phase, so the trim
+    plates start where TP's pulse puts them, and VG starts where the plates'
+    mean levels leave it at VREF, because VG settles through RG over 10 ns."""
+    bits = comparator.ofs_bits(code)
+    names = " ".join("vip" if bit else "0" for bit in bits)
+    plates = " ".join(f"v(xcomp.b{5 - k})={0 if bit else vdd:.4f}" for k, bit in enumerate(bits))
+    on_tn = sum(TRIM_UNIT_F * 2 ** (5 - k) for k, bit in enumerate(bits) if bit)
+    on_tp = TRIM_UNIT_F * OFS_UNITS - on_tn
+    vg = vref + (1 - TP_DUTY) * vdd * (on_tp - on_tn) / VG_TOTAL_F
     strobe = "vip" if quiet else "sck"
+    preamp = " ".join(f"v(xcomp.{node})={value:.5f}" for node, value in point.items())
     return f"""luazi-clock comparator bench, OFS {code}
 .include "{header}"
 .include "{netlist}"
@@ -72,7 +118,7 @@ Xbias  vip 0 vip vbn vbp bias
 Xrefb  vip 0 ref sck sckb pulse refo refbuf
 Xsamp  vip 0 osc_s sck sckb vs sampler
 Xpump  vip 0 vbn vbp vs pulse vip vip 0 0 0 0 0 0 0 vctrl c1top vref pump
-Xcomp  vip 0 vs vref {strobe} sckb {bits} comp comparator
+Xcomp  vip 0 vs vref {strobe} sckb {names} comp comparator
 Xload  0 vbench refo refq INVx1_ASAP7_75t_R
 Xcmpld 0 vbench comp compq INVx1_ASAP7_75t_R
 
@@ -80,16 +126,21 @@ Xcmpld 0 vbench comp compq INVx1_ASAP7_75t_R
 Rz     vctrl c1top {{2k*rscale}}
 C1     c1top 0     {{100p*cscale}}
 C2     vctrl 0     {{2p*cscale}}
-.ic v(c1top)={VCTRL} v(vctrl)={VCTRL}
-""" + ngspice.transient(STEP, stop, SIGNALS, out).replace(" uic", "")
+.ic v(c1top)={VCTRL} v(vctrl)={VCTRL} v(vref)={vref:.5f} v(xcomp.vg)={vg:.5f} v(xcomp.tn)=0 v(xcomp.tp)={vdd:.4f}
++ {plates}
++ {preamp}
+""" + ngspice.transient(STEP, stop, SIGNALS, out)
 
 
-def staircase(header, netlist, folder, name, vref, levels, code, vdd):
-    """Held input (mV) and decision of each cycle after SETTLE, and the threshold (mV)."""
-    stop = FIRST + len(levels) * PERIOD
-    source = f"Vosc   oscd 0 {stair(list(levels), vref)}\nRosc   oscd osc_s 1k"
-    ngspice.run(deck(header, netlist, source, code, f"{name}.dat", stop), folder, name, stop_time=stop,
-                timeout=TIMEOUT_S)
+def staircase(header, netlist, folder, name, vref, steps, code, vdd, point):
+    """Threshold (mV of held VS less VREF), its resolution (mV) and the held input less OSC_S's level (mV).
+
+    The first of STEPS is held for SETTLE more cycles while VG settles."""
+    steps = [steps[0]] * SETTLE + list(steps)
+    stop = FIRST + len(steps) * PERIOD
+    source = f"Vosc   oscd 0 {stair(steps, vref)}\nRosc   oscd osc_s 1k"
+    ngspice.run(deck(header, netlist, source, code, f"{name}.dat", stop, vref, vdd, point), folder, name,
+                stop_time=stop, timeout=TIMEOUT_S)
     t, data = measure.read_wrdata(Path(folder) / f"{name}.dat", SIGNALS)
     instants = comparator.strobes(t, data["v(sck)"], vdd)
     instants = instants[(instants > FIRST - PERIOD / 4) & (instants + 1.5e-9 < t[-1])][SETTLE:]
@@ -97,7 +148,8 @@ def staircase(header, netlist, folder, name, vref, levels, code, vdd):
     decided = comparator.decisions(t, data["v(comp)"], instants, vdd)
     (Path(folder) / f"{name}.dat").unlink()
     found, step = comparator.threshold(inputs, decided)
-    return found, step
+    applied = np.asarray(steps[SETTLE:SETTLE + inputs.size]) * 1e3
+    return found, step, float(np.median(inputs - applied))
 
 
 def levels(span, centre=0.0):
@@ -105,26 +157,36 @@ def levels(span, centre=0.0):
     return [centre + value for value in np.linspace(low, high, count)]
 
 
-def timing_and_kick(header, netlist, folder, vref, centre_mv, vdd):
-    """Decision time with a 0.5 mV input of either sign, and the kick against a run with the latch held in reset."""
+def timing_and_kick(header, netlist, folder, vref, threshold_mv, pedestal_mv, vdd, point):
+    """Decision time with a 0.5 mV input of either sign, and the kick against a run with the latch held in reset.
+
+    OSC_S is set PEDESTAL below the level that holds VS at the threshold."""
     signs = [(-1) ** k for k in range(TIMING_CYCLES + SETTLE)]
-    inputs = [centre_mv * 1e-3 + sign * SMALL_INPUT for sign in signs]
+    inputs = [(threshold_mv - pedestal_mv) * 1e-3 + sign * SMALL_INPUT for sign in signs]
     stop = FIRST + len(inputs) * PERIOD
     source = f"Vosc   oscd 0 {stair(inputs, vref)}\nRosc   oscd osc_s 1k"
     records = {}
     for quiet in (False, True):
         name = "kick_quiet" if quiet else "timing"
-        ngspice.run(deck(header, netlist, source, comparator.OFS_MID, f"{name}.dat", stop, quiet=quiet), folder,
+        ngspice.run(deck(header, netlist, source, comparator.OFS_MID, f"{name}.dat", stop, vref, vdd, point,
+                         quiet=quiet),
+                    folder,
                     name, stop_time=stop, timeout=TIMEOUT_S)
         records[quiet] = measure.read_wrdata(Path(folder) / f"{name}.dat", SIGNALS)
         (Path(folder) / f"{name}.dat").unlink()
     t, data = records[False]
     instants = comparator.strobes(t, data["v(sck)"], vdd)
-    instants = instants[(instants > FIRST - PERIOD / 4) & (instants + PERIOD / 2 < t[-1])][SETTLE:]
+    # The last settling cycle is read too, so that COMP moves in every timed cycle.
+    instants = instants[(instants > FIRST - PERIOD / 4) & (instants + PERIOD / 2 < t[-1])][SETTLE - 1:]
     decided = comparator.decisions(t, data["v(comp)"], instants, vdd)
-    expected = [1 if sign > 0 else 0 for sign in signs[SETTLE:SETTLE + decided.size]]
+    held = comparator.held_inputs(t, data["v(vs)"], data["v(vref)"], instants, READ_AFTER) * 1e3 - threshold_mv
+    if np.any(np.abs(held) < 0.3):
+        raise comparator.ComparatorError(f"a held input lies {np.abs(held).min():.3f} mV from the threshold, "
+                                         "under 0.3 mV")
+    expected = [1 if value > 0 else 0 for value in held]
     if list(decided) != expected:
         raise comparator.ComparatorError(f"0.5 mV inputs of alternating sign gave {list(decided)}")
+    instants = instants[1:]
     decision, pulse_end = comparator.decision_times(t, data["v(comp)"], data["v(pulse)"], instants, vdd)
     slowest, margin = comparator.decision_margin_ps(decision, pulse_end)
     quiet_t, quiet = records[True]
@@ -133,7 +195,7 @@ def timing_and_kick(header, netlist, folder, vref, centre_mv, vdd):
     return slowest, margin, mean, peak
 
 
-def beat_slope(header, netlist, folder, vref, vdd):
+def beat_slope(header, netlist, folder, vref, vdd, point):
     """S (mV/ps) from a kit inverter's edges at OSC_S, their phase sliding BEAT_SLIP a reference cycle."""
     cycles = round(OSC_HZ / comparator.REFERENCE_HZ)
     period = (PERIOD + BEAT_SLIP) / cycles
@@ -142,7 +204,8 @@ def beat_slope(header, netlist, folder, vref, vdd):
     source = (f"Vosc   oscd 0 PULSE(0 {{vdd}} 0 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})\n"
               f"Xosc   0 vbench oscd osc_s INVx1_ASAP7_75t_R")
     name = "slope"
-    ngspice.run(deck(header, netlist, source, comparator.OFS_MID, f"{name}.dat", stop), folder, name,
+    ngspice.run(deck(header, netlist, source, comparator.OFS_MID, f"{name}.dat", stop, vref, vdd, point), folder,
+                name,
                 stop_time=stop, timeout=TIMEOUT_S)
     t, data = measure.read_wrdata(Path(folder) / f"{name}.dat", SIGNALS)
     (Path(folder) / f"{name}.dat").unlink()
@@ -170,13 +233,14 @@ def seed_offsets(header, netlist, folder, centre_mv, vdd, notes):
         drawn = (place / "cells.spice").resolve()
         drawn.write_text(text)
         vref = jitter.pump_reference(header, drawn, place)
+        point = preamp_point(header, drawn, place, vref)
         span = levels(SEED_SPAN, centre_mv * 1e-3)
         try:
-            found, _ = staircase(header, drawn, place, "offset", vref, span, comparator.OFS_MID, vdd)
+            found, _, _ = staircase(header, drawn, place, "offset", vref, span, comparator.OFS_MID, vdd, point)
         except comparator.ComparatorError as missed:
             notes.append(f"seed {seed}: {missed}; widened")
-            found, _ = staircase(header, drawn, place, "offset_wide", vref,
-                                 levels((-24e-3, 24e-3, 25), centre_mv * 1e-3), comparator.OFS_MID, vdd)
+            found, _, _ = staircase(header, drawn, place, "offset_wide", vref,
+                                    levels((-24e-3, 24e-3, 25), centre_mv * 1e-3), comparator.OFS_MID, vdd, point)
         thresholds.append(found)
         pumps.append(pump_offset_mv(header, drawn, place, vref, vdd))
         notes.append(f"seed {seed}: threshold {found:.3f} mV, pump offset {pumps[-1]:.3f} mV, {len(rows)} devices")
@@ -196,19 +260,25 @@ def main():
 
     # ---------------------------------------------------------------- nominal part
     vref = jitter.pump_reference(header, netlist, folder)
-    middle, resolution = staircase(header, netlist, folder, "offset", vref, levels(MIDDLE), comparator.OFS_MID, vdd)
+    point = preamp_point(header, netlist, folder, vref)
+    coarse, _, pedestal = staircase(header, netlist, folder, "offset", vref, levels(MIDDLE), comparator.OFS_MID,
+                                    vdd, point)
+    middle, resolution, pedestal = staircase(header, netlist, folder, "offset_fine", vref,
+                                             levels(FINE, (coarse - pedestal) * 1e-3), comparator.OFS_MID, vdd, point)
     by_code = {comparator.OFS_MID: middle}
     for code, span in ENDS.items():
-        by_code[code], _ = staircase(header, netlist, folder, f"ofs{code:02d}", vref, levels(span), code, vdd)
+        by_code[code], _, _ = staircase(header, netlist, folder, f"ofs{code:02d}", vref, levels(span), code, vdd,
+                                        point)
     trim = comparator.trim_figures(by_code)
-    slowest, margin, kick_mean, kick_peak = timing_and_kick(header, netlist, folder, vref, middle, vdd)
-    slope = beat_slope(header, netlist, folder, vref, vdd)
+    slowest, margin, kick_mean, kick_peak = timing_and_kick(header, netlist, folder, vref, middle, pedestal, vdd,
+                                                            point)
+    slope = beat_slope(header, netlist, folder, vref, vdd, point)
     pump_mv = pump_offset_mv(header, netlist, folder, vref, vdd)
 
     # ---------------------------------------------------------------- mismatch seeds
     comparator_sigma = pump_sigma = comparator_sys = pump_sys = None
     if corner == SEED_CORNER:
-        thresholds, pumps = seed_offsets(header, netlist, folder, middle, vdd, notes)
+        thresholds, pumps = seed_offsets(header, netlist, folder, middle - pedestal, vdd, notes)
         comparator_sigma, pump_sigma = comparator.sigma(thresholds), comparator.sigma(pumps)
         comparator_sys, pump_sys = float(np.mean(thresholds)), float(np.mean(pumps))
     (Path(folder) / "comparator_notes.txt").write_text("\n".join(notes) + "\n")
@@ -217,6 +287,7 @@ def main():
     print(f"vref_v = {vref:.5f}")
     print(f"threshold_mv = {middle:.3f}")
     print(f"threshold_resolution_mv = {resolution:.3f}")
+    print(f"pedestal_mv = {pedestal:.3f}")
     print(f"pump_offset_mv = {pump_mv:.3f}")
     print(f"slope_mv_per_ps = {slope:.3f}")
     print(f"kick_mv = {kick_mean:.4f}")

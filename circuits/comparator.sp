@@ -4,13 +4,25 @@
 
 .subckt comparator VDD VSS VS VREF SCK SCKB OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 COMP
 
+* ---------------------------------------------------------------- input switch
+* The pair's 0.7 fF on VS cut S by 16% at ff while the sampler tracked, so
+* CI meets VS only in the hold phase. The switch closes one inverter after
+* SCK falls, once the sample is held, and the gate opposite cancels most of
+* the channel charge it draws from VS.
+NQN  CI    H     VS    VSS  nmos_slvt  l=20n  nfin=2
+NQP  CI    HB    VS    VDD  pmos_slvt  l=20n  nfin=2
+
 * ---------------------------------------------------------------- preamp
 * A symmetric pair. A 1:3 ratioed pair with 1:3 loads was tried: the
 * latch's kick recovered three times faster on the low-ohm side and read as
 * 15 mV of offset.
-NIV  DV    VS    ST    VSS  nmos_slvt  l=20n  nfin=40    $ 1.9 mV sigma a side, about 0.7 fF on VS
+NIV  DV    CI    ST    VSS  nmos_slvt  l=20n  nfin=40    $ 1.9 mV sigma a side
 NIR  DR    VG    ST    VSS  nmos_slvt  l=20n  nfin=40
 RT   ST    VSS   {28k*rscale}                            $ tail, about 8 uA, no bias port
+* CI floats through the track phase and followed ST through the pair's
+* gate, rising 12 mV as the latch reset and the trim pulse moved it, and VS
+* took 1.4 mV of that back when the switch closed. CS holds ST still.
+CS   ST    VSS   {20f*cscale}
 NCV  PA    VC    DV    VSS  nmos_slvt  l=20n  nfin=12    $ cascode keeps the latch's kick off VS
 NCR  PB    VC    DR    VSS  nmos_slvt  l=20n  nfin=12
 RLV  VDD   PA    {30k*rscale}                            $ 0.12 V drop, gain near 4
@@ -22,27 +34,28 @@ CA   PA    VSS   {3f*cscale}
 CB   PB    VSS   {3f*cscale}
 
 * ---------------------------------------------------------------- cascode bias
-RCA  VDD   VC    {300k*rscale}                           $ VC near 0.7 VDD
-RCB  VC    VSS   {700k*rscale}
-CC   VC    VSS   {10f*cscale}                            $ holds VC through the latch's kick
+RCA  VDD   VC    {100k*rscale}                           $ VC near 0.7 VDD, 2 uA
+RCB  VC    VSS   {233k*rscale}
+CC   VC    VSS   {20f*cscale}                            $ holds VC through the latch's kick
 
 * ---------------------------------------------------------------- offset trim
 * VG follows VREF through RG at DC. Each trim capacitor's bottom plate is
 * driven by TP, high for the first 0.8 ns of the track phase, or by its
-* inverse TN, so VG sits below or above VREF through the whole hold phase
-* by a fixed fraction of the plate swing. No plate moves in the hold phase:
+* inverse TN, so VG sits below or above VREF in the hold phase by a share of
+* the plate swing. With RG at 1 MOhm a start or a new code took 50 ns to
+* settle, so RG is smaller and the unit larger for the same step. No plate moves in the hold phase:
 * plates that switched as SCK fell left VG settling when the latch fired.
 * A set bit puts its capacitor on TN and raises the threshold. CF sits on
 * TP, which leaves code 32 with no net step.
-RG   VREF  VG    {1e6*rscale}                            $ tau near 10 ns, slow against a cycle
+RG   VREF  VG    {300k*rscale}                           $ tau near 2 ns, a start or a new code settles in 4 cycles
 CG   VG    VSS   {4f*cscale}
-CT5  VG    B5    {1792e-18*cscale}
-CT4  VG    B4    {896e-18*cscale}
-CT3  VG    B3    {448e-18*cscale}
-CT2  VG    B2    {224e-18*cscale}
-CT1  VG    B1    {112e-18*cscale}
-CT0  VG    B0    {56e-18*cscale}                         $ unit, about 1.1 mV a code at tt
-CF   VG    TP    {56e-18*cscale}
+CT5  VG    B5    {768e-18*cscale}
+CT4  VG    B4    {384e-18*cscale}
+CT3  VG    B3    {192e-18*cscale}
+CT2  VG    B2    {96e-18*cscale}
+CT1  VG    B1    {48e-18*cscale}
+CT0  VG    B0    {24e-18*cscale}                         $ unit, about 1.1 mV a code at tt
+CF   VG    TP    {24e-18*cscale}
 
 * bit k picks TN (set) or TP (clear) for its plate
 NX5N B5    OFS5  TN    VSS  nmos_rvt   l=20n  nfin=1
@@ -98,6 +111,7 @@ NI0N O0B   OFS0  VSS   VSS  nmos_rvt   l=20n  nfin=1
 * ---------------------------------------------------------------- strobe
 * One single-fin gate on SCK. SCKB is left unloaded, because it drives the
 * sampler's dummy and its timing sets the charge the dummy takes back.
+* H also closes the input switch.
 NH1P H     SCK   VDD   VDD  pmos_rvt   l=20n  nfin=1     $ light load on SCK
 NH1N H     SCK   VSS   VSS  nmos_rvt   l=20n  nfin=1
 NH2P HB    H     VDD   VDD  pmos_rvt   l=20n  nfin=1
@@ -146,6 +160,7 @@ NON  COMP  SR    VSS   VSS  nmos_rvt   l=20n  nfin=2
 
 * ---------------------------------------------------------------- wire load
 CW01 DV    VSS {cwire}
+CW41 CI    VSS {cwire}
 CW02 DR    VSS {cwire}
 CW03 ST    VSS {cwire}
 CW04 PA    VSS {cwire}
