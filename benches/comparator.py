@@ -30,7 +30,10 @@ MIDDLE      = (-10e-3, 10e-3, 17)
 FINE        = (-1.25e-3, 1.25e-3, 11)
 SEED_SPAN   = (-9e-3, 9e-3, 13)
 ENDS        = {0: (-70e-3, -10e-3, 25), 63: (10e-3, 70e-3, 25)}
-SMALL_INPUT = 0.5e-3
+# The input switch shares VS with CI's last value, which shrinks an input
+# that alternates each cycle by about a quarter, so OSC_S alternates by
+# 0.7 mV for a held input near 0.5 mV.
+SMALL_INPUT = 0.7e-3
 TIMING_CYCLES = 6
 BEAT_SLIP   = 10e-12
 BEAT_CYCLES = 17
@@ -189,10 +192,11 @@ def timing_and_kick(header, netlist, folder, vref, threshold_mv, pedestal_mv, vd
     instants = instants[1:]
     decision, pulse_end = comparator.decision_times(t, data["v(comp)"], data["v(pulse)"], instants, vdd)
     slowest, margin = comparator.decision_margin_ps(decision, pulse_end)
+    overdrive = float(np.abs(held[1:]).min())
     quiet_t, quiet = records[True]
     quiet_vs = np.interp(t, quiet_t, quiet["v(vs)"])
     mean, peak = comparator.kick_mv(t, data["v(vs)"], quiet_vs, instants, instants + pulse_end)
-    return slowest, margin, mean, peak
+    return slowest, margin, mean, peak, overdrive
 
 
 def beat_slope(header, netlist, folder, vref, vdd, point):
@@ -270,7 +274,7 @@ def main():
         by_code[code], _, _ = staircase(header, netlist, folder, f"ofs{code:02d}", vref, levels(span), code, vdd,
                                         point)
     trim = comparator.trim_figures(by_code)
-    slowest, margin, kick_mean, kick_peak = timing_and_kick(header, netlist, folder, vref, middle, pedestal, vdd,
+    slowest, margin, kick_mean, kick_peak, overdrive = timing_and_kick(header, netlist, folder, vref, middle, pedestal, vdd,
                                                             point)
     slope = beat_slope(header, netlist, folder, vref, vdd, point)
     pump_mv = pump_offset_mv(header, netlist, folder, vref, vdd)
@@ -295,6 +299,7 @@ def main():
     print(f"kick_ps = {kick_mean / slope:.4f}")
     print(f"kick_peak_ps = {kick_peak / slope:.4f}")
     print(f"decision_ps = {slowest:.1f}")
+    print(f"decision_input_mv = {overdrive:.3f}")
     print(f"decision_margin_ps = {margin:.1f}")
     for code, value in sorted(by_code.items()):
         print(f"threshold_ofs{code:02d}_mv = {value:.3f}")
