@@ -1408,6 +1408,65 @@ next candidate must make S insensitive to SCKN's edge without lowering it at
 ff, and none has been tried. Both rows therefore stay in signoff/pending
 with the product's figures of section 2.15, and the product is unchanged.
 
+2.17 Comparator on the held sample
+----------------------------------
+
+The comparator compares the held sample VS with the pump's own VREF plus a
+trimmed offset, once a reference cycle. Its input switch closes one
+inverter after SCK falls, a 40-fin symmetric pair with cascodes and 30 kOhm
+loads drives a StrongARM latch about 280 ps later, and inverters and a NOR
+pair hold the decision on COMP through the track phase. The threshold is
+moved by OFS through binary capacitors on the VREF-side gate VG, whose
+plates switch only in the track phase. The failures below were met on
+scratch copies of the comparator bench's deck at tt (ngspice outside
+sign-off, held input stepped by 1.25 mV a cycle, transistors) unless a run
+is named.
+
+1. A ratioed pair (32 fins on VS, 96 on VG, 1:3 loads) was the first cut, so
+   that the VREF side's mismatch would count a third. The latch's
+   common-mode kick on PA and PB recovered three times faster on the
+   low-ohm side and read as about 15 mV of offset. The pair is symmetric.
+2. Trim plates driven by the strobe's own inverters switched as SCK fell and
+   left VG 4 mV from its final level when the latch fired. The plates now
+   move with TP, a 0.8 ns pulse at the start of the track phase.
+3. A NAND pair on QA and QB loaded the latch through its held state and gave
+   a hysteresis of about 10 mV at the input (a rising staircase turned
+   between +10 and +14 mV, a falling one between -4 and -8 mV). Inverters
+   now stand between the latch and a NOR pair, and both staircases turn
+   within the same 4 mV step.
+4. The latch's kick on PA and PB reached VS through the cascodes as a 3 mV
+   dip and came back to the pair as 5 mV of offset. PA and PB carry 3 fF
+   each and the latch fires about 280 ps after SCK falls.
+5. With RG at 1 MOhm, VG took about 50 ns to settle from a start or a new
+   code, and the bench's first thresholds drifted with it. RG is 300 kOhm
+   and the trim unit 24 aF, for about 1.2 mV a code.
+6. The trim of the first plan, about 20 mV in 64 steps, cannot cancel the
+   pump's systematic offset of about 7 mV plus three sigma of the pump's
+   6.9 mV (its 6-fin pair) and the comparator's 2.7 mV, about 29 mV. The
+   step is about 1.2 mV instead, so the range is near 38 mV each way, and a
+   step is still about 0.14 ps at tt.
+7. With the pair wired straight to VS (comparator of 7b65e38), the model
+   bench at ff gave a sampled slope of 10.53 mV/ps against 12.56 before the
+   comparator, a charge slope x R of 232.4 mV against the window's floor of
+   273.3 mV, and a least bandwidth of 7.37 MHz at the ss fast-passive
+   crossing (``signoff sim signoff/luazi_clock.toml model --corner ff``,
+   transistors). The pair's 0.7 fF loaded VS while the sampler tracked. A
+   transmission gate driven by H and HB now joins the pair's gate CI to VS
+   only in the hold phase. The same run with the switch, before the ST
+   capacitor and the stiffer cascode bias of 1b54067, gave 12.58 mV/ps,
+   277.2 mV and 8.89 MHz.
+8. The floating CI followed the tail node ST through the pair's gate and
+   rose about 12 mV during the track phase, and VS took 1.4 mV of it back
+   when the switch closed. Half-size dummies on CI raised the step to
+   16 mV and were removed. A 20 fF capacitor on ST brought it to 6 mV.
+9. CI keeps the last hold's value, so the switch shares each new sample
+   with it and an input that alternates each cycle reaches VS about a
+   quarter smaller. The bench's decision-time run drives OSC_S by 0.7 mV
+   either way and prints the least held overdrive beside the figure.
+10. The sampler's shorted dummy stopped the bench's operating point with
+   'singular matrix' at ss, so the bench starts from uic with VREF, VG, the
+   trim plates and the preamp's nodes at their levels.
+
 3. Logic
 ========
 
