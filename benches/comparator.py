@@ -29,6 +29,7 @@ SEED_CORNER = "ss"
 MIDDLE      = (-10e-3, 10e-3, 17)
 FINE        = (-1.25e-3, 1.25e-3, 11)
 SEED_SPAN   = (-9e-3, 9e-3, 13)
+CARRY       = (-3e-3, 3e-3, 13)
 ENDS        = {0: (-70e-3, -10e-3, 25), 63: (10e-3, 70e-3, 25)}
 # The input switch shares VS with CI's last value, which shrinks an input
 # that alternates each cycle by about a quarter, so OSC_S alternates by
@@ -273,6 +274,10 @@ def main():
     for code, span in ENDS.items():
         by_code[code], _, _ = staircase(header, netlist, folder, f"ofs{code:02d}", vref, levels(span), code, vdd,
                                         point)
+    # Code 31 against 32 is the largest carry, read finely about the mean step
+    mean_step = (by_code[63] - by_code[0]) / 63
+    by_code[31], _, _ = staircase(header, netlist, folder, "ofs31", vref,
+                                  levels(CARRY, (middle - mean_step - pedestal) * 1e-3), 31, vdd, point)
     trim = comparator.trim_figures(by_code)
     slowest, margin, kick_mean, kick_peak, overdrive = timing_and_kick(header, netlist, folder, vref, middle, pedestal, vdd,
                                                             point)
