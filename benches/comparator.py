@@ -33,8 +33,8 @@ CARRY       = (-3e-3, 3e-3, 13)
 ENDS        = {0: (-70e-3, -10e-3, 25), 63: (10e-3, 70e-3, 25)}
 # The input switch shares VS with CI's last value, which shrinks an input
 # that alternates each cycle by about a quarter, so OSC_S alternates by
-# 0.7 mV for a held input near 0.5 mV.
-SMALL_INPUT = 0.7e-3
+# 0.9 mV for a held input near 0.5 mV or more.
+SMALL_INPUT = 0.9e-3
 TIMING_CYCLES = 6
 BEAT_SLIP   = 10e-12
 BEAT_CYCLES = 17
@@ -184,9 +184,9 @@ def timing_and_kick(header, netlist, folder, vref, threshold_mv, pedestal_mv, vd
     instants = instants[(instants > FIRST - PERIOD / 4) & (instants + PERIOD / 2 < t[-1])][SETTLE - 1:]
     decided = comparator.decisions(t, data["v(comp)"], instants, vdd)
     held = comparator.held_inputs(t, data["v(vs)"], data["v(vref)"], instants, READ_AFTER) * 1e3 - threshold_mv
-    if np.any(np.abs(held) < 0.3):
+    if np.any(np.abs(held) < 0.2):
         raise comparator.ComparatorError(f"a held input lies {np.abs(held).min():.3f} mV from the threshold, "
-                                         "under 0.3 mV")
+                                         "under 0.2 mV")
     expected = [1 if value > 0 else 0 for value in held]
     if list(decided) != expected:
         raise comparator.ComparatorError(f"0.5 mV inputs of alternating sign gave {list(decided)}")

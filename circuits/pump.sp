@@ -129,6 +129,12 @@ NG3N WDN   PULSE WDM   VSS  nmos_rvt   l=20n  nfin=1
 NG4N WDM   NDN   VSS   VSS  nmos_rvt   l=20n  nfin=1
 NG5P WDG   WDN   VDD   VDD  pmos_rvt   l=20n  nfin=1
 NG5N WDG   WDN   VSS   VSS  nmos_rvt   l=20n  nfin=1
+* keepers hold an idle source's drain at its rail; floating, they stopped
+* the bias and pump operating point at ff and 0 C
+NG6P WUN   WUG   VDD   VDD  pmos_rvt   l=20n  nfin=1
+NG6N WUN   WUG   VSS   VSS  nmos_rvt   l=20n  nfin=1
+NWK  WU    WUN   VDD   VDD  pmos_rvt   l=20n  nfin=1
+NZK  WD    WDN   VSS   VSS  nmos_rvt   l=20n  nfin=1
 
 * ---------------------------------------------------------------- wiring
 CW01 VRR   VSS {cwire}
@@ -172,4 +178,5 @@ CW38 WUM   VSS {cwire}
 CW39 WDN   VSS {cwire}
 CW40 WDM   VSS {cwire}
 CW41 WDG   VSS {cwire}
+CW42 WUN   VSS {cwire}
 .ends pump
