@@ -30,7 +30,7 @@ MIDDLE      = (-10e-3, 10e-3, 17)
 FINE        = (-1.25e-3, 1.25e-3, 11)
 SEED_SPAN   = (-9e-3, 9e-3, 13)
 CARRY       = (-3e-3, 3e-3, 13)
-ENDS        = {0: (-70e-3, -10e-3, 25), 63: (10e-3, 70e-3, 25)}
+ENDS        = {0: (-90e-3, -15e-3, 31), 63: (10e-3, 70e-3, 25)}
 # The input switch shares VS with CI's last value, which shrinks an input
 # that alternates each cycle by about a quarter, so OSC_S alternates by
 # 0.9 mV for a held input near 0.5 mV or more.
@@ -42,9 +42,9 @@ OSC_HZ      = 6.0e9
 TIMEOUT_S   = 900
 # The trim's unit capacitor and VG's whole load in circuits/comparator.sp,
 # and TP's share of the period, for VG's starting level only
-TRIM_UNIT_F = 24e-18
+TRIM_UNIT_F = 40e-18
 OFS_UNITS   = 64
-VG_TOTAL_F  = 6.6e-15
+VG_TOTAL_F  = 7.6e-15
 TP_DUTY     = 0.2
 # Nodes that couple to VG through the VREF-side input and start at DC
 PREAMP_NODES = ("st", "dv", "dr", "pa", "pb", "vc")

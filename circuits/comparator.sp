@@ -43,19 +43,20 @@ CC   VC    VSS   {20f*cscale}                            $ holds VC through the 
 * driven by TP, high for the first 0.8 ns of the track phase, or by its
 * inverse TN, so VG sits below or above VREF in the hold phase by a share of
 * the plate swing. With RG at 1 MOhm a start or a new code took 50 ns to
-* settle, so RG is smaller and the unit larger for the same step. No plate moves in the hold phase:
+* settle, so RG is smaller. VG then decays between TP's fall and the latch,
+* so the step follows RG and CG against TP's width and is least at ff. No plate moves in the hold phase:
 * plates that switched as SCK fell left VG settling when the latch fired.
 * A set bit puts its capacitor on TN and raises the threshold. CF sits on
 * TP, which leaves code 32 with no net step.
 RG   VREF  VG    {300k*rscale}                           $ tau near 2 ns, a start or a new code settles in 4 cycles
 CG   VG    VSS   {4f*cscale}
-CT5  VG    B5    {768e-18*cscale}
-CT4  VG    B4    {384e-18*cscale}
-CT3  VG    B3    {192e-18*cscale}
-CT2  VG    B2    {96e-18*cscale}
-CT1  VG    B1    {48e-18*cscale}
-CT0  VG    B0    {24e-18*cscale}                         $ unit, about 1.1 mV a code at tt
-CF   VG    TP    {24e-18*cscale}
+CT5  VG    B5    {1280e-18*cscale}
+CT4  VG    B4    {640e-18*cscale}
+CT3  VG    B3    {320e-18*cscale}
+CT2  VG    B2    {160e-18*cscale}
+CT1  VG    B1    {80e-18*cscale}
+CT0  VG    B0    {40e-18*cscale}                         $ unit, 0.7 mV a code at ff and more elsewhere
+CF   VG    TP    {40e-18*cscale}
 
 * bit k picks TN (set) or TP (clear) for its plate
 NX5N B5    OFS5  TN    VSS  nmos_rvt   l=20n  nfin=1
