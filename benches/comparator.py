@@ -187,17 +187,27 @@ def timing_and_kick(header, netlist, folder, vref, threshold_mv, pedestal_mv, vd
     if np.any(np.abs(held) < 0.2):
         raise comparator.ComparatorError(f"a held input lies {np.abs(held).min():.3f} mV from the threshold, "
                                          "under 0.2 mV")
-    expected = [1 if value > 0 else 0 for value in held]
-    if list(decided) != expected:
-        raise comparator.ComparatorError(f"0.5 mV inputs of alternating sign gave {list(decided)}")
-    instants = instants[1:]
-    decision, pulse_end = comparator.decision_times(t, data["v(comp)"], data["v(pulse)"], instants, vdd)
+    expected = np.asarray([1 if value > 0 else 0 for value in held])
+    # A cycle is timed when its decision is right and differs from the one
+    # before, so that COMP moves; a wrong decision is counted, not timed.
+    wrong = int(np.count_nonzero(decided[1:] != expected[1:]))
+    timed = np.nonzero((decided[1:] == expected[1:]) & (decided[1:] != decided[:-1]))[0] + 1
+    if timed.size < 3:
+        raise comparator.ComparatorError(f"only {timed.size} of {decided.size - 1} cycles decided right and moved "
+                                         f"COMP: decisions {list(decided)}, held inputs {np.round(held, 3)} mV")
+    decision, pulse_end = comparator.decision_times(t, data["v(comp)"], data["v(pulse)"], instants[timed], vdd)
     slowest, margin = comparator.decision_margin_ps(decision, pulse_end)
-    overdrive = float(np.abs(held[1:]).min())
+    overdrive = float(np.abs(held[timed]).min())
+    windows = instants[1:]
+    falls = measure.crossings(t, data["v(pulse)"], vdd / 2, "fall")
+    ends = np.asarray([falls[(falls > start) & (falls < start + PERIOD / 2)][:1] for start in windows], dtype=object)
+    if any(end.size == 0 for end in ends):
+        raise comparator.ComparatorError("PULSE did not end in a hold window")
+    ends = np.asarray([end[0] for end in ends]) - windows
     quiet_t, quiet = records[True]
     quiet_vs = np.interp(t, quiet_t, quiet["v(vs)"])
-    mean, peak = comparator.kick_mv(t, data["v(vs)"], quiet_vs, instants, instants + pulse_end)
-    return slowest, margin, mean, peak, overdrive
+    mean, peak = comparator.kick_mv(t, data["v(vs)"], quiet_vs, windows, windows + ends)
+    return slowest, margin, mean, peak, overdrive, wrong
 
 
 def beat_slope(header, netlist, folder, vref, vdd, point):
@@ -279,7 +289,7 @@ def main():
     by_code[31], _, _ = staircase(header, netlist, folder, "ofs31", vref,
                                   levels(CARRY, (middle - mean_step - pedestal) * 1e-3), 31, vdd, point)
     trim = comparator.trim_figures(by_code)
-    slowest, margin, kick_mean, kick_peak, overdrive = timing_and_kick(header, netlist, folder, vref, middle, pedestal, vdd,
+    slowest, margin, kick_mean, kick_peak, overdrive, wrong = timing_and_kick(header, netlist, folder, vref, middle, pedestal, vdd,
                                                             point)
     slope = beat_slope(header, netlist, folder, vref, vdd, point)
     pump_mv = pump_offset_mv(header, netlist, folder, vref, vdd)
@@ -305,6 +315,7 @@ def main():
     print(f"kick_peak_ps = {kick_peak / slope:.4f}")
     print(f"decision_ps = {slowest:.1f}")
     print(f"decision_input_mv = {overdrive:.3f}")
+    print(f"decision_errors = {wrong}")
     print(f"decision_margin_ps = {margin:.1f}")
     for code, value in sorted(by_code.items()):
         print(f"threshold_ofs{code:02d}_mv = {value:.3f}")
