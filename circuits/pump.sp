@@ -112,29 +112,29 @@ NDK  DD    FDNB  VSS   VSS  nmos_rvt   l=20n  nfin=1
 
 * ---------------------------------------------------------------- nudge
 * A third of a bias branch into VCTRL itself, not C1, for one PULSE, so the
-* step goes through R as the proportional path's own correction. The
-* switches are single rvt fins that see only VCTRL less a rail when off.
-NWS  WU    VBP   VDD   VDD  pmos_rvt   l=40n  nfin=3     $ about 3 uA
-NWU  VCTRL WUG   WU    VDD  pmos_rvt   l=20n  nfin=1
-NZS  WD    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=3     $ about 3 uA
-NZD  VCTRL WDG   WD    VSS  nmos_rvt   l=20n  nfin=1
-* WUG = NAND(PULSE, NUP), WDG = AND(PULSE, NDN)
+* step goes through R as the proportional path's own correction. Each
+* source's gate is switched between its bias and its rail, as the output
+* slices' cascodes are, so no node floats when idle. Series switches with
+* keepers left the operating point failing at ff or singular at tt.
+NWS  VCTRL CGU   VDD   VDD  pmos_rvt   l=40n  nfin=3     $ about 3 uA
+NZS  VCTRL CGD   VSS   VSS  nmos_rvt   l=40n  nfin=3     $ about 3 uA
+NWP1 CGU   WUG   VBP   VDD  pmos_rvt   l=20n  nfin=1
+NWP2 CGU   WUN   VDD   VDD  pmos_rvt   l=20n  nfin=1
+NZN1 CGD   WDG   VBN   VSS  nmos_rvt   l=20n  nfin=1
+NZN2 CGD   WDN   VSS   VSS  nmos_rvt   l=20n  nfin=1
+* WUG = NAND(PULSE, NUP), WUN its inverse; WDN = NAND(PULSE, NDN), WDG its inverse
 NG1P WUG   PULSE VDD   VDD  pmos_rvt   l=20n  nfin=1
 NG2P WUG   NUP   VDD   VDD  pmos_rvt   l=20n  nfin=1
 NG1N WUG   PULSE WUM   VSS  nmos_rvt   l=20n  nfin=1
 NG2N WUM   NUP   VSS   VSS  nmos_rvt   l=20n  nfin=1
+NG6P WUN   WUG   VDD   VDD  pmos_rvt   l=20n  nfin=1
+NG6N WUN   WUG   VSS   VSS  nmos_rvt   l=20n  nfin=1
 NG3P WDN   PULSE VDD   VDD  pmos_rvt   l=20n  nfin=1
 NG4P WDN   NDN   VDD   VDD  pmos_rvt   l=20n  nfin=1
 NG3N WDN   PULSE WDM   VSS  nmos_rvt   l=20n  nfin=1
 NG4N WDM   NDN   VSS   VSS  nmos_rvt   l=20n  nfin=1
 NG5P WDG   WDN   VDD   VDD  pmos_rvt   l=20n  nfin=1
 NG5N WDG   WDN   VSS   VSS  nmos_rvt   l=20n  nfin=1
-* keepers hold an idle source's drain at its rail; floating, they stopped
-* the bias and pump operating point at ff and 0 C
-NG6P WUN   WUG   VDD   VDD  pmos_rvt   l=20n  nfin=1
-NG6N WUN   WUG   VSS   VSS  nmos_rvt   l=20n  nfin=1
-NWK  WU    WUN   VDD   VDD  pmos_rvt   l=20n  nfin=1
-NZK  WD    WDN   VSS   VSS  nmos_rvt   l=20n  nfin=1
 
 * ---------------------------------------------------------------- wiring
 CW01 VRR   VSS {cwire}
@@ -171,8 +171,8 @@ CW31 FUPB  VSS {cwire}
 CW34 FDNB  VSS {cwire}
 CW32 VCTRL VSS {cwire}
 CW33 C1TOP VSS {cwire}
-CW35 WU    VSS {cwire}
-CW36 WD    VSS {cwire}
+CW35 CGU   VSS {cwire}
+CW36 CGD   VSS {cwire}
 CW37 WUG   VSS {cwire}
 CW38 WUM   VSS {cwire}
 CW39 WDN   VSS {cwire}

@@ -1467,6 +1467,22 @@ is named.
    'singular matrix' at ss, so the bench starts from uic with VREF, VG, the
    trim plates and the preamp's nodes at their levels.
 
+2.18 Pump nudge and VREF port
+-----------------------------
+
+The pump's VREF is a port for the comparator, and NUP and NDN turn on a
+source and a sink of about 3 uA (three fins on VBP or VBN, l = 40 nm) into
+VCTRL while PULSE is high. The first cut put a single-fin switch in series
+with each source, and the idle source's drain floated to its rail. The bias
+and pump operating point that reads VREF then failed with every node at NaN
+at ff and 0 C. Keepers on the idle drains fixed ff, but the pump's DC sweep
+of the detector benches then stopped with a singular matrix at tt. Each
+source's gate is now switched between its bias and its rail, as the output
+slices' cascodes are, so no node floats. The VREF deck still found no point
+at ff with source stepping alone, so it keeps gmin stepping on, and it gives
+the same VREF to seven digits at tt and ss (0.34752 and 0.33782 V) and
+0.35997 V at ff, as the pump before the nudge did.
+
 3. Logic
 ========
 

@@ -574,7 +574,9 @@ def vref_deck(header, netlist):
              "VVS    vs     0  0.35",
              "Xpump  vdd 0 vbn vbp vs vdd vdd 0 vdd vdd vdd 0 0 0 0 vctrl vctrl vref  pump",
              "VC1    vctrl  0  0.325", "",
-             ".options gminsteps=0", ".control", "set noaskquit", "op", "print v(vref)", ".endc", ".end"]
+             # Gmin stepping stays on here: with the pump's nudge sources, source
+             # stepping alone did not find this point at ff and 0 C.
+             ".control", "set noaskquit", "op", "print v(vref)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
