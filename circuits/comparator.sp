@@ -42,12 +42,12 @@ CC   VC    VSS   {20f*cscale}                            $ holds VC through the 
 * VG follows VREF through RG at DC. Each trim capacitor's bottom plate is
 * driven by TP, high for the first 0.8 ns of the track phase, or by its
 * inverse TN, so VG sits below or above VREF in the hold phase by a share of
-* the plate swing. With RG at 1 MOhm a start or a new code took 50 ns to
-* settle, so RG is smaller. VG then decays between TP's fall and the latch,
-* so the step follows RG and CG against TP's width and is least at ff. No plate moves in the hold phase:
-* plates that switched as SCK fell left VG settling when the latch fired.
-* A set bit puts its capacitor on TN and raises the threshold. CF sits on
-* TP, which leaves code 32 with no net step.
+* the plate swing. A set bit puts its capacitor on TN and raises the
+* threshold, and CF on TP leaves code 32 with no net step.
+* No plate moves in the hold phase: plates that switched as SCK fell left
+* VG settling when the latch fired. With RG at 1 MOhm a start or a new code
+* took 50 ns to settle, so RG is smaller, VG decays between TP's fall and
+* the latch, and the step follows RG and CG against TP's width.
 RG   VREF  VG    {300k*rscale}                           $ tau near 2 ns, a start or a new code settles in 4 cycles
 CG   VG    VSS   {4f*cscale}
 CT5  VG    B5    {1280e-18*cscale}
