@@ -259,6 +259,7 @@ def seed_offsets(header, netlist, folder, centre_mv, vdd, notes):
         thresholds.append(found)
         pumps.append(pump_offset_mv(header, drawn, place, vref, vdd))
         notes.append(f"seed {seed}: threshold {found:.3f} mV, pump offset {pumps[-1]:.3f} mV, {len(rows)} devices")
+        (Path(folder) / "comparator_notes.txt").write_text("\n".join(notes) + "\n")
     return np.asarray(thresholds), np.asarray(pumps)
 
 
