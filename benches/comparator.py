@@ -295,15 +295,8 @@ def main():
     slope = beat_slope(header, netlist, folder, vref, vdd, point)
     pump_mv = pump_offset_mv(header, netlist, folder, vref, vdd)
 
-    # ---------------------------------------------------------------- mismatch seeds
-    comparator_sigma = pump_sigma = comparator_sys = pump_sys = None
-    if corner == SEED_CORNER:
-        thresholds, pumps = seed_offsets(header, netlist, folder, middle - pedestal, vdd, notes)
-        comparator_sigma, pump_sigma = comparator.sigma(thresholds), comparator.sigma(pumps)
-        comparator_sys, pump_sys = float(np.mean(thresholds)), float(np.mean(pumps))
-    (Path(folder) / "comparator_notes.txt").write_text("\n".join(notes) + "\n")
-
-    # ---------------------------------------------------------------- figures
+    # ---------------------------------------------------------------- nominal figures
+    # Printed before the seeds, so that a seed run that fails leaves them.
     print(f"vref_v = {vref:.5f}")
     print(f"threshold_mv = {middle:.3f}")
     print(f"threshold_resolution_mv = {resolution:.3f}")
@@ -326,6 +319,16 @@ def main():
     print(f"ofs_step_mv = {trim['step_mv']:.4f}")
     print(f"ofs_step_ps = {trim['step_mv'] / slope:.4f}")
     print(f"ofs_largest_step_mv = {trim['largest_step_mv']:.4f}")
+    sys.stdout.flush()
+
+    # ---------------------------------------------------------------- mismatch seeds
+    comparator_sigma = pump_sigma = comparator_sys = pump_sys = None
+    if corner == SEED_CORNER:
+        thresholds, pumps = seed_offsets(header, netlist, folder, middle - pedestal, vdd, notes)
+        comparator_sigma, pump_sigma = comparator.sigma(thresholds), comparator.sigma(pumps)
+        comparator_sys, pump_sys = float(np.mean(thresholds)), float(np.mean(pumps))
+    (Path(folder) / "comparator_notes.txt").write_text("\n".join(notes) + "\n")
+
     if comparator_sigma is not None:
         print(f"offset_sigma_mv = {comparator_sigma:.3f}")
         print(f"offset_mean_mv = {comparator_sys:.3f}")
