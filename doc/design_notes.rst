@@ -1467,11 +1467,11 @@ is named.
    'singular matrix' at ss, so the bench starts from uic with VREF, VG, the
    trim plates and the preamp's nodes at their levels.
 
-The kick on VS is still over its row. On the bench's runs of 9859882's
-circuits it is 1.30 mV averaged over the hold window at tt, of which about
-0.4 mV comes as the switch closes (CI's track-phase offset shared with VS)
-and the rest after the latch fires, in a rise that lasts about 0.7 ns and
-does not go back within the hold phase. Scratch runs at tt tried, in turn:
+The kick on VS is still over its row. On the bench's runs of e6bf434's
+circuits it is 1.30, 0.71 and 1.96 mV averaged over the hold window at
+tt, ss and ff. At tt about 0.4 mV comes as the switch closes (CI's
+track-phase offset shared with VS) and the rest after the latch fires, in a
+rise that lasts about 0.7 ns and does not go back within the hold phase. Scratch runs at tt tried, in turn:
 the ST capacitor (final step 1.35 to 1.10 mV), a cascode bias of a third of
 the impedance with 20 fF (no change, 1.15 mV), and half-size dummies on CI
 (2.3 mV, removed). The path of the part after the latch has not been
