@@ -16,8 +16,11 @@ first landed loop, which recomputed its figures with an independent loop
 calculation from the lock runs' presets, added findings 12 to 14. A review
 of the calibrated loop, which reran the lock bench at other settings, reran
 CI in a clean clone, applied hand-made slips to a copy of the code and tried
-the project as a new user, added findings 15 to 21. No limit of the
-specification was eased by any fix.
+the project as a new user, added findings 15 to 21. A review of the
+released integer loop added findings 23 to 31, and a review of the plan's
+comparator and lock check added findings P1 to P3; findings 24 and 27 to 31
+are open and named so below. No limit of the specification was eased by
+any fix.
 
 2. Findings
 ===========
@@ -302,3 +305,121 @@ listed in signoff/pending.
        logic bench caught 24 (design notes, section 7.10). The one survivor
        is a tick given for a window that a restart discards in
        error_track.
+   * - 23
+     - The model and calibrate benches read one block fit through a
+       content-keyed cache under build/ that whichever ran first wrote, so
+       one bench's figures depended on another's run and a fault's rerun
+       could read a fit made by the product.
+     - high
+     - The cache and LUAZI_FIT_CACHE are removed. Each of the two benches
+       runs its own block fit at its own corner.
+     - CI's budget line in .ci/run, and no bench reads a file under build/
+       that another bench wrote (design notes, section 6.21).
+   * - 24
+     - The tenfold run at ss for N = 20 starts 4.49 ps late with the hold
+       ladder and the off bank plates away from their lock values, and puts
+       -0.12 fC on the filter.
+     - high
+     - Open. The run is to start from the lock run's own state.
+     - lock_tenfold_correction in make lock-range, listed in signoff/pending
+       (lock_range_tenfold_ss_n20).
+   * - 25
+     - A dead detector ends in FAIL after 42.5 to 63.8 µs, but the bring-up
+       code polled for 40.96 µs, exited without the logic's reason and
+       never wrote STOP.
+     - high
+     - The wait is bounded by the logic's longest path to a verdict, taken
+       from the RTL's time-outs and retry limits by a generator whose
+       header the C code includes, and a test ties the two. On its own
+       time-out the program writes STOP and reports the state and reason.
+     - The bring-up case with a dead detector at every corner (calibrate
+       bench), and tests/test_bringup*.py.
+   * - 26
+     - With a dead detector and a hand-over residual under about 2 MHz, e
+       moves less than a count in 32 windows, so LOCKED rose, and LOCKED
+       cleared the retry count, so the loop cycled between lock and loss
+       without reaching FAIL.
+     - high
+     - A comparator on VS against the pump's VREF with a trimmed offset,
+       and a nudge on the pump. LOCKED also needs the offset servo settled
+       and held, and the comparator's block average to flip and return
+       after a nudge of each sign. The retry counts are cleared only after
+       LOCKED has held for a stretch, and a failed check ends in FAIL with
+       reason 6 (detector not working).
+     - Dead-detector cases at 0.5, 1, 2 and 5 MHz of either sign and at the
+       helper's own residual and a dead pump 1.5 MHz off, each expecting
+       FAIL with reason 6 and no LOCKED, and lock with the offsets at +3 and
+       -3 sigma at N = 20, 24 and 28, at every corner (calibrate bench,
+       model with the logic). The logic bench's lock-check cases, among
+       them an e ramp at 0.5 to 3.0 MHz with a dead comparator that must
+       never assert LOCKED (design notes, sections 3.5 to 3.9 and 7.11).
+   * - 27
+     - The model and calibrate benches sweep the detector at N = 24's band
+       alone and stretch that characteristic to N = 20 and 28.
+     - medium
+     - Open. One characteristic for each band that N = 20, 24 and 28 pick.
+     - Not built; the bandwidth and cold-start rows will cover it.
+   * - 28
+     - The PULSE timer's 316 ps margin at ss rests on a one-fin replica
+       inverter of about 50 ps sigma, and its output wire takes most of the
+       76 ps lost at the doubled wire load.
+     - medium
+     - Open. A four-fin replica with RDEG retrimmed, and the margin read in
+       the mismatch seeds.
+     - Not built; wire_double_charge_timer in signoff/pending.
+   * - 29
+     - Tests that compare seconds, coulombs or V²/Hz with pytest.approx's
+       rel= alone keep an absolute floor of 1e-12 and pass a doubled jitter
+       or a charge that ignores the trim.
+     - medium
+     - Open. Compare in ps, fC, mV or dB, or pass abs=.
+     - Not built; a slip check on copies of the code.
+   * - 30
+     - From a start of the other sign the model and the transistors differ
+       by 27 and 29% rms at ss, against the row's 20%.
+     - medium
+     - Open. The characteristic is to be fitted over the whole range that a
+       step of either sign crosses.
+     - Not built; model_agreement from starts of both signs in make
+       lock-range.
+   * - 31
+     - The oscillator measurement skips four start-up cycles, but the low
+       bands take up to 26 to settle, so the tuning plot shows band 5 above
+       band 6.
+     - medium
+     - Open. Measure from the first cycle after which the periods hold
+       within 0.5% of the run's last ones.
+     - Not built; the osc and model benches' tuning, and the tuning plot.
+   * - P1
+     - The plan's detector check kicked the loop with one REFO cycle of
+       FUP, 220 fC, a 22 ps excursion that saturates the detector and slips
+       cycles at ff.
+     - high
+     - NUP and NDN on the pump put a few fC into VCTRL for one PULSE, a
+       phase step of a few ps through the proportional path that the loop
+       removes on its fast pole.
+     - The working-loop calibrate cases at every corner, which pass the
+       check, and cold_start, which is judged by phase with the nudges in
+       place (design notes, section 3.8).
+   * - P2
+     - The comparator's threshold was VREF, while the loop locks where VS
+       equals VREF plus the pump's own offset, so a working loop read one
+       sign and would have failed the check.
+     - high
+     - A 6-bit offset trim OFS on the comparator, servoed to a 50% sign
+       density in PHASE_LOCK before the check, with flips judged on block
+       averages. The model plant carries the pump's and the comparator's
+       offsets and a seeded sampled noise of 1 ps rms.
+     - The calibrate cases with both offsets at +3 and -3 sigma at every
+       corner, and the comparator bench's OFS range against the offsets it
+       must cancel.
+   * - P3
+     - A pump that is dead while the sampler and comparator work, handed
+       over 1.5 MHz off, passed a check of flip and return, because the
+       sign is a square wave at the beat.
+     - high
+     - LOCKED also needs stationarity (OFS within 4 steps over 128 cycles)
+       and, after each nudge, a return within 16 cycles that then holds
+       for 128.
+     - The dead-pump calibrate case at every corner, expecting FAIL with
+       reason 6 and no LOCKED.
