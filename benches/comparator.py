@@ -263,6 +263,20 @@ def seed_offsets(header, netlist, folder, centre_mv, vdd, notes):
     return np.asarray(thresholds), np.asarray(pumps)
 
 
+def pump_seed_offsets(header, netlist, folder, vdd):
+    """The pump's offset (mV) of each mismatch seed, from DC runs alone."""
+    pumps = []
+    for seed in SEEDS:
+        place = Path(folder) / f"pump_seed{seed:02d}"
+        detector.prepare(place)
+        text, _ = spur.mismatch_netlist(Path(netlist).read_text(), seed, blocks=("pump", "comparator"))
+        drawn = (place / "cells.spice").resolve()
+        drawn.write_text(text)
+        vref = jitter.pump_reference(header, drawn, place)
+        pumps.append(pump_offset_mv(header, drawn, place, vref, vdd))
+    return np.asarray(pumps)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
@@ -337,11 +351,15 @@ def main():
         need_sigma_c, need_sigma_p = comparator_sigma, pump_sigma
         shift_pump, shift_comp = pump_sys, comparator_sys
     else:
-        # Away from the seed corner the spread is the analysis's 12 mV over
-        # the root of the fin count on the two 40-fin inputs and the pump's
-        # 6-fin pair; the systematic offsets are this run's.
+        # Away from the seed corner the pump's spread comes from DC runs of
+        # the same seeds, and the comparator's from the analysis's 12 mV over
+        # the root of the fin count on its two 40-fin inputs; the systematic
+        # offsets are this run's.
+        pump_spread = pump_seed_offsets(header, netlist, folder, vdd)
+        need_sigma_p = comparator.sigma(pump_spread)
         need_sigma_c = 12 * (2 / 40) ** 0.5
-        need_sigma_p = 12 * (2 / 6) ** 0.5
+        print(f"pump_offset_sigma_mv = {need_sigma_p:.3f}")
+        print(f"offset_sigma_analysis_mv = {need_sigma_c:.3f}")
         shift_pump, shift_comp = pump_mv, middle
     print(f"ofs_range_margin_mv = "
           f"{comparator.range_margin_mv(trim['up_mv'], trim['down_mv'], shift_pump, shift_comp, need_sigma_p, need_sigma_c):.3f}")
