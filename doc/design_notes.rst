@@ -1477,6 +1477,18 @@ the impedance with 20 fF (no change, 1.15 mV), and half-size dummies on CI
 (2.3 mV, removed). The path of the part after the latch has not been
 traced. The row stays in signoff/pending.
 
+The mismatch seeds show two larger problems, neither traced. At ss the
+comparator's threshold at OFS 32 spreads far more than its 40-fin pair
+allows (seeds 1 to 7 gave -6.9 to +18.9 mV, against 2.7 mV sigma from the
+pair). At code 32 the TN and TP plates each step about 1.3 fF by the full
+supply onto VG in opposite directions, so a small mismatch between their
+drivers' edges leaves a residual on VG, and this is the first suspect. The
+pump's own offset, read as its DC balance less VREF at TRIM 8, spreads
+56.5 mV (one sigma over seeds 1 to 10 at ff) against the 7 mV the plan took
+from its input pair, so the trim would have to reach about 170 mV. The
+pump's mirrors and slices, referred through its degenerated gm, are the
+likely cause. Both stay in signoff/pending.
+
 2.18 Pump nudge and VREF port
 -----------------------------
 
