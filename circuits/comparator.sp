@@ -55,7 +55,7 @@ CT4  VG    B4    {640e-18*cscale}
 CT3  VG    B3    {320e-18*cscale}
 CT2  VG    B2    {160e-18*cscale}
 CT1  VG    B1    {80e-18*cscale}
-CT0  VG    B0    {40e-18*cscale}                         $ unit, 0.7 mV a code at ff and more elsewhere
+CT0  VG    B0    {40e-18*cscale}                         $ unit, 1.1 to 1.9 mV a code over the corners
 CF   VG    TP    {40e-18*cscale}
 
 * bit k picks TN (set) or TP (clear) for its plate

@@ -1438,13 +1438,17 @@ is named.
    dip and came back to the pair as 5 mV of offset. PA and PB carry 3 fF
    each and the latch fires about 280 ps after SCK falls.
 5. With RG at 1 MOhm, VG took about 50 ns to settle from a start or a new
-   code, and the bench's first thresholds drifted with it. RG is 300 kOhm
-   and the trim unit 24 aF, for about 1.2 mV a code.
+   code, and the bench's first thresholds drifted with it. RG is 300 kOhm.
+   VG then decays between TP's fall and the latch, so the step depends on
+   the corner, and a 24 aF unit gave only 0.67 mV a code at ff, which left
+   OFS short at ff. The unit is 40 aF, for 1.50, 1.88 and 1.07 mV a code at
+   tt, ss and ff (comparator bench, runs of e6bf434's circuits).
 6. The trim of the first plan, about 20 mV in 64 steps, cannot cancel the
    pump's systematic offset of about 7 mV plus three sigma of the pump's
    6.9 mV (its 6-fin pair) and the comparator's 2.7 mV, about 29 mV. The
-   step is about 1.2 mV instead, so the range is near 38 mV each way, and a
-   step is still about 0.14 ps at tt.
+   step is larger instead (item 5), about 0.17 ps at tt against the loop's
+   8.66 mV/ps. The seeds later showed the pump's spread far larger than the
+   plan's figure (see below).
 7. With the pair wired straight to VS (comparator of 7b65e38), the model
    bench at ff gave a sampled slope of 10.53 mV/ps against 12.56 before the
    comparator, a charge slope x R of 232.4 mV against the window's floor of
