@@ -1438,13 +1438,17 @@ is named.
    dip and came back to the pair as 5 mV of offset. PA and PB carry 3 fF
    each and the latch fires about 280 ps after SCK falls.
 5. With RG at 1 MOhm, VG took about 50 ns to settle from a start or a new
-   code, and the bench's first thresholds drifted with it. RG is 300 kOhm
-   and the trim unit 24 aF, for about 1.2 mV a code.
+   code, and the bench's first thresholds drifted with it. RG is 300 kOhm.
+   VG then decays between TP's fall and the latch, so the step depends on
+   the corner, and a 24 aF unit gave only 0.67 mV a code at ff, which left
+   OFS short at ff. The unit is 40 aF, for 1.50, 1.88 and 1.07 mV a code at
+   tt, ss and ff (comparator bench, runs of e6bf434's circuits).
 6. The trim of the first plan, about 20 mV in 64 steps, cannot cancel the
    pump's systematic offset of about 7 mV plus three sigma of the pump's
    6.9 mV (its 6-fin pair) and the comparator's 2.7 mV, about 29 mV. The
-   step is about 1.2 mV instead, so the range is near 38 mV each way, and a
-   step is still about 0.14 ps at tt.
+   step is larger instead (item 5), about 0.17 ps at tt against the loop's
+   8.66 mV/ps. The seeds later showed the pump's spread far larger than the
+   plan's figure (see below).
 7. With the pair wired straight to VS (comparator of 7b65e38), the model
    bench at ff gave a sampled slope of 10.53 mV/ps against 12.56 before the
    comparator, a charge slope x R of 232.4 mV against the window's floor of
@@ -1476,6 +1480,18 @@ the ST capacitor (final step 1.35 to 1.10 mV), a cascode bias of a third of
 the impedance with 20 fF (no change, 1.15 mV), and half-size dummies on CI
 (2.3 mV, removed). The path of the part after the latch has not been
 traced. The row stays in signoff/pending.
+
+The mismatch seeds show two larger problems, neither traced. At ss the
+comparator's threshold at OFS 32 spreads far more than its 40-fin pair
+allows (seeds 1 to 7 gave -6.9 to +18.9 mV, against 2.7 mV sigma from the
+pair). At code 32 the TN and TP plates each step about 1.3 fF by the full
+supply onto VG in opposite directions, so a small mismatch between their
+drivers' edges leaves a residual on VG, and this is the first suspect. The
+pump's own offset, read as its DC balance less VREF at TRIM 8, spreads
+56.5 mV (one sigma over seeds 1 to 10 at ff) against the 7 mV the plan took
+from its input pair, so the trim would have to reach about 170 mV. The
+pump's mirrors and slices, referred through its degenerated gm, are the
+likely cause. Both stay in signoff/pending.
 
 2.18 Pump nudge and VREF port
 -----------------------------
