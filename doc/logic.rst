@@ -896,4 +896,7 @@ sets the flow's hold margin to -20 ps in place of 20 ps. On a scratch copy of
 commit 3474ca4 with the patch applied, the flow bench gave a hold slack of
 -0.0138 ns at the fast corner and -0.0048 ns at the slow one (bus_wdata[12]
 to control.search_again), so the row logic_hold_slack fails, in 9.09
-CPU-minutes. Setup slack (0.1689 ns) and routing (no violation) passed.
+CPU-minutes. Setup slack (0.1689 ns) and routing (no violation) passed. On
+a scratch copy of commit a97cb36, with the comparator's ports, the same
+patch gave a hold slack of -0.0107 ns and the row failed again, with setup
+slack (0.1421 ns) and routing (no violation) passing.
