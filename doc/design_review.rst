@@ -18,8 +18,8 @@ of the calibrated loop, which reran the lock bench at other settings, reran
 CI in a clean clone, applied hand-made slips to a copy of the code and tried
 the project as a new user, added findings 15 to 21. A review of the
 released integer loop added findings 23 to 31, and a review of the plan's
-comparator and lock check added findings P1 to P3; findings 24 and 27 to 31
-are open and named so below. No limit of the specification was eased by
+comparator and lock check added findings P1 to P3. Findings 24 and 27 to 31
+are open, and the table says so. No limit of the specification was eased by
 any fix.
 
 2. Findings
