@@ -17,7 +17,7 @@ WORKERS      ?= $(shell w=$$(( $(JOBS) * 3 / 8 )); [ $$w -ge 1 ] || w=1; echo $$
 SIGNOFF_JOBS := $(shell echo $$(( $(JOBS) - $(WORKERS) + 1 )))
 export LUAZI_WORKERS := $(WORKERS)
 
-.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch test pytest signoff logic lint sw wait-bound flow layout-plot wire-double crossings lock-ff-whole lock-range clean
+.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch comparator-seeds test pytest signoff logic lint sw wait-bound flow layout-plot wire-double crossings lock-ff-whole lock-range clean
 
 # ---------------------------------------------------------------- main job
 # The lock run and the tuning curves at tt, drawn under build/plots. The
@@ -73,6 +73,11 @@ spur:
 
 mismatch:
 	signoff sim $(CONFIG) mismatch --corner ss -j $(WORKERS)
+
+# The comparator's offset spreads over mismatch seeds 1 to 10 at ss, outside
+# CI for its CPU time.
+comparator-seeds:
+	signoff sim $(CONFIG) comparator_seeds --corner ss --out build/signoff/comparator_seeds
 
 # ---------------------------------------------------------------- tests
 test: pytest signoff

@@ -279,7 +279,9 @@ def pump_seed_offsets(header, netlist, folder, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
+    parser.add_argument("--seeds", action="store_true",
+                        help="also run mismatch seeds 1 to 10 and print the offset spreads and the OFS range margin")
+    options = parser.parse_args()
     started = time.time()
     header, netlist, folder = ngspice.environment_header()
     header, netlist = header.resolve(), netlist.resolve()
@@ -336,6 +338,11 @@ def main():
     sys.stdout.flush()
 
     # ---------------------------------------------------------------- mismatch seeds
+    # The seeds take 20 to 30 CPU-minutes, more than CI's budget leaves, so
+    # only make comparator-seeds runs them.
+    if not options.seeds:
+        finish(started)
+        return
     comparator_sigma = pump_sigma = comparator_sys = pump_sys = None
     if corner == SEED_CORNER:
         thresholds, pumps = seed_offsets(header, netlist, folder, middle - pedestal, vdd, notes)
@@ -363,6 +370,10 @@ def main():
         shift_pump, shift_comp = pump_mv, middle
     print(f"ofs_range_margin_mv = "
           f"{comparator.range_margin_mv(trim['up_mv'], trim['down_mv'], shift_pump, shift_comp, need_sigma_p, need_sigma_c):.3f}")
+    finish(started)
+
+
+def finish(started):
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_seconds = {children.ru_utime + children.ru_stime + time.process_time():.0f}")
     print(f"run_seconds = {time.time() - started:.0f}")
