@@ -131,6 +131,20 @@ inside the macro carries the estimated wire load of section 4.
    * - SSEN
      - in
      - Enables the sub-sampling pump's output current
+   * - NUP, NDN
+     - in
+     - Nudge for lock detection's check, a bias-derived current into or out
+       of VCTRL while PULSE is high, for one reference cycle
+   * - OFS5 to OFS0
+     - in
+     - Comparator offset trim, code 32 adds none, a higher code raises the
+       threshold by 1.1 to 1.9 mV a code (comparator bench at commit
+       e6bf434, transistors)
+   * - COMP
+     - out
+     - Comparator decision of the held sample against the pump's VREF plus
+       the OFS threshold, 1 when VS lies above it, decided 250 to 470 ps
+       after the sampling edge and held through the track phase
    * - CLKOUT
      - out
      - Output clock at the end of the spine stub, 5.0 to 7.0 GHz, loaded
@@ -179,6 +193,13 @@ logic and the analog macro are given in the table below.
    * - fup, fdn, ssen
      - FUP, FDN, SSEN
      -
+   * - nup, ndn, ofs[5:0]
+     - NUP, NDN, OFS5 to OFS0
+     - Nudges and the offset servo's code, in PHASE_LOCK and LOCKED
+   * - comp
+     - COMP
+     - Taken by one flop on REFO's rising edge, about 2 ns after the
+       decision
    * - rst_n, bus_*, locked
      - none
      - System reset, register bus and lock flag, to the PHY
@@ -203,7 +224,7 @@ layout, so no figure of this datasheet comes from an extracted netlist.
 ============
 
 The registers are 16 bits wide on a 4-bit address and are listed in the
-table below. Reserved bits read 0, and addresses 9 to 15 read 0 and ignore
+table below. Reserved bits read 0, and addresses 10 to 15 read 0 and ignore
 writes. A write takes effect on the next REFO edge.
 
 .. list-table::
@@ -328,6 +349,12 @@ writes. A write takes effect on the next REFO edge.
      - r
      - 0
      - Delta = c_H - c_M over 8 windows, signed
+   * - 0x9
+     - OFS
+     - [5:0]
+     - r
+     - 32
+     - The comparator's offset trim as the servo leaves it
 
 NDIV and GAIN_TARGET are checked on the whole 16-bit word. A value outside
 the legal range, stray upper bits included, is refused: the register keeps
@@ -1444,8 +1471,12 @@ frequency. The state codes are those of STATUS[3:0].
        count for 16 windows (hand-over)
    * - 5
      - PHASE_LOCK
-     - The detector holds the phase. LOCKED after e has held within one count
-       for 32 windows.
+     - The detector holds the phase. The offset servo moves OFS to a 50% sign
+       density of COMP, and the detector check follows: OFS held within 4
+       codes over 128 cycles, then four nudges (NUP, NDN, NUP, NDN), each of
+       which must flip COMP's sign within cycles 3 to 10 and let it return
+       and hold balanced for 128 cycles. LOCKED after the check has passed
+       and e has held within one count for 32 windows.
    * - 6
      - LOCKED
      - Lock watched. abs(e - e0) ≥ 3 is a loss, which returns to FREQ_TRACK.
@@ -1453,8 +1484,10 @@ frequency. The state codes are those of STATUS[3:0].
      - FAIL
      - The ring keeps running, so that COUNT can be read. Left by START or STOP.
 
-Each waiting state has a time-out, and repeated losses of lock lead to a
-second band search and then to FAIL. The windows, settling waits, step
+Each waiting state has a time-out. A failed detector check counts as a loss
+of lock, and repeated losses lead to a second band search and then to FAIL.
+The retry counts are cleared only after LOCKED has held for 8192 cycles
+(32.8 µs), so a loop that cycles between lock and loss ends in FAIL. The windows, settling waits, step
 sizes, time-outs and retry rules are given in sections 4 to 7 of the helper
 logic's datasheet.
 
@@ -1482,6 +1515,8 @@ The fail reasons in STATUS[9:7] are listed in the table below.
      - Lock lost too often
    * - 5
      - Time-out of a waiting state
+   * - 6
+     - Detector not working: a FAIL that follows a failed detector check
 
 10.3 Cold start
 ---------------
@@ -1656,7 +1691,8 @@ build/sw/luazi_bringup. The calibrate bench runs the program against the
 logic and the model through a register shim. Its cases start the program at
 N = 20, 24 and 28, with oscillator gains the trim cannot reach, with no band
 reaching 4N, with NDIV 19 and GAIN_TARGET 193 refused, with the lock lost
-too often while watched, and with a rate change from N = 24 to 28.
+too often while watched, with a rate change from N = 24 to 28, and with a
+dead detector.
 
 11.1 Register shim
 ------------------
@@ -1700,12 +1736,14 @@ detail on a failure, and returns one of the outcomes of section 11.3.
        that a refused value (ERR set) returns before anything starts, then
        START, then waits for lock as ``luazi_wait_lock``
    * - ``luazi_wait_lock(shim, ndiv, result)``
-     - Bounded wait. Polls STATUS every 64 reference cycles, at most 160
-       times (10240 cycles, 40.96 µs). LOCKED counts only after a poll has
-       seen another state, so that a
-       STATUS read before a restart took effect is never taken for the new
-       lock. At LOCKED it reads BAND, TRIM, CAL_M and CAL_D and then STATUS
-       again, and returns only if the lock still stands.
+     - Bounded wait. Polls STATUS every 64 reference cycles, at most
+       LUAZI_POLLS times (2034 polls, 130065 cycles, 520.3 µs). LOCKED counts
+       only after a poll has seen another state, so that a STATUS read before
+       a restart took effect is never taken for the new lock. At LOCKED it
+       reads BAND, TRIM, CAL_M, CAL_D and OFS and then STATUS again, and
+       returns only if the lock still stands. On its own time-out it writes
+       STOP, reads STATUS back, which must read IDLE, and reports the last
+       state and reason it polled.
    * - ``luazi_set_rate(shim, ndiv, result)``
      - Writes NDIV, which restarts the logic at band search by itself, and
        waits for lock. A refused value leaves the old rate running.
@@ -1720,7 +1758,7 @@ detail on a failure, and returns one of the outcomes of section 11.3.
      - Text of an outcome and of a state code
 
 At lock the result holds N, the band, the trim code, c_M, Delta, c_H =
-c_M + Delta and the number of polls the wait took. STATUS is decoded on
+c_M + Delta, OFS and the number of polls the wait took. STATUS is decoded on
 every read, and a word that the logic cannot return is a shim fault.
 
 11.3 Outcomes and exit codes
@@ -1768,7 +1806,7 @@ code, except LOST, which only ``luazi_watch`` returns.
      - FAIL reason 5
    * - 10
      - LUAZI_WAIT_TIME_OUT
-     - No LOCKED within the bounded wait
+     - No LOCKED or FAIL within the logic's longest path, STOP written
    * - 11
      - LUAZI_SHIM_FAULT
      - The shim failed, or a register read a value the logic cannot return
@@ -1778,6 +1816,9 @@ code, except LOST, which only ``luazi_watch`` returns.
    * - 13
      - LUAZI_NOT_STARTED
      - The sequence is in IDLE
+   * - 14
+     - LUAZI_DETECTOR_DEAD
+     - FAIL reason 6
 
 The program is called as below, and prints its report on standard error.
 
@@ -1789,15 +1830,19 @@ It starts the helper at N (GAIN_TARGET 50 by default), reports the band,
 trim, c_M and c_H at lock, then with --rate moves to N2 and waits again, and
 with --watch polls the lock and relocks after a loss.
 
-The bound of the wait is set from LOCKED, which follows the settled phase by
-32 windows (4.1 µs), and not from the 10 µs cold-start limit. In the
-calibrate bench at tt (model with the logic, run of commit 973772d) the
-program saw LOCKED 10.68 to 11.20 µs after START at N = 20, 24 and 28
-(design notes, section 3.4). Note that a dead detector reached FAIL 42 to
-64 µs after reset in the calibrate bench (section 10.3), later than the
-wait, so the code would report its own time-out (10) there rather than
-reason 3 or 4. No bring-up case runs a dead detector, and the row bringup
-has no figure in the clean-clone CI run (section 12).
+The wait is bounded by the logic's longest path to a verdict, LOCKED or
+FAIL: BIAS_WAIT once, band search and gain trim once for each of
+SEARCH_LIMIT band searches, and for each of RETURN_LIMIT + 1 hand-overs in
+a search, FREQ_TRACK and PHASE_LOCK to their time-outs and a LOCKED stay
+shorter than CLEAR_CYCLES, which keeps the retry counts. The figures are
+read from the parameters of rtl/luazi_ctrl.sv by scripts/wait_bound.py,
+which writes sw/luazi_wait.h (``make wait-bound``), and a unit test fails
+when the header and the RTL differ. In the calibrate bench at tt and ss
+(model with the logic, runs of commits 1414301 and ae43bcb) the program saw
+LOCKED 10.68 to 11.20 µs after START at N = 20, 24 and 28, and the dead
+detector ended in FAIL with reason 6 after 49.14 µs at tt and 24.44 µs at
+ss, which the program reported with exit code 14 (design notes, section
+3.10).
 
 12. Open items
 ==============
