@@ -103,8 +103,7 @@ Each figure says whether it comes from the transistors (the SPICE schematics
 of circuits/ with the kit's BSIM-CMG models, estimated wire loads of 0.15 fF
 on every local net, no layout), from the model (the two-timescale model
 fitted by block runs on transistors at the same corner, which the model and
-calibrate benches share through a content-keyed cache under build/, emptied
-at the start of every sign-off run), from the RTL, or from the routed logic
+calibrate benches each make for themselves), from the RTL, or from the routed logic
 (OpenROAD-flow-scripts on asap7).
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 100 °C, R +20%, C +10%) and ff
 (0.735 V, 0 °C, R −20%, C −10%). The osc rows take the worse of 0 and
@@ -251,8 +250,11 @@ runs it at N = 20 and 28 at tt and ss (about 16 CPU-minutes a run), `make
 crossings` runs the osc, duty and model benches at the crossings (about 60
 CPU-minutes), `make wire-double` repeats the sign-off with the doubled wire load, `make
 lock-ff-whole` runs the 1.0 µs whole-deck lock at ff (about 40
-CPU-minutes), `make flow` runs the logic's flow (about 13 CPU-minutes), and
-`make doc-plots` redraws the committed plots from new runs.
+CPU-minutes), `make flow` runs the logic's flow (about 13 CPU-minutes),
+`make comparator-seeds` runs the comparator bench over mismatch seeds 1 to
+10 at ss (about 30 CPU-minutes), `make wait-bound` regenerates the
+bring-up wait's header from the RTL, and `make doc-plots` redraws the
+committed plots from new runs.
 
 ## 5. Contents
 
@@ -276,10 +278,16 @@ The repository is laid out as follows.
 
 The whole loop of section 1 locks on transistors at tt, ss and ff from
 preset codes, and the helper logic brings it from reset to lock around the
-model at every corner, at N = 20 to 28 and after a rate change. The bring-up
+model at every corner, at N = 20 to 28 and after a rate change. A clocked
+comparator on the held sample, with a 6-bit offset trim servoed by the
+logic, and a nudge on the pump let lock detection check that the detector
+works before LOCKED, so a dead detector or a dead pump ends in FAIL with
+reason 6 (detector not working) and never asserts LOCKED. The bring-up
 code in sw/ reaches lock through its register shim at every corner for
 N = 20, 24 and 28, relocks after a rate change, and ends with the logic's
-own reason in each case where calibration cannot succeed. Every part of the
+own reason in each case where calibration cannot succeed, a dead detector
+among them, because its wait is bounded by the logic's longest path to a
+verdict. On its own time-out it writes STOP. Every part of the
 specification is built: the model, the random jitter estimate, the logic
 with its own benches and its routed layout, the calibrate and bring-up
 cases, the output duty correction, the spur and mismatch benches, the
