@@ -111,13 +111,19 @@ NUK  UD    FUP   VDD   VDD  pmos_rvt   l=20n  nfin=1     $ keeps the idle source
 NDK  DD    FDNB  VSS   VSS  nmos_rvt   l=20n  nfin=1
 
 * ---------------------------------------------------------------- nudge
-* A third of a bias branch into VCTRL itself, not C1, for one PULSE, so the
-* step goes through R as the proportional path's own correction. Each
-* source's gate is switched between its bias and its rail, as the output
-* slices' cascodes are, so no node floats when idle. Series switches with
-* keepers left the operating point failing at ff or singular at tt.
-NWS  VCTRL CGU   VDD   VDD  pmos_rvt   l=40n  nfin=3     $ about 3 uA
-NZS  VCTRL CGD   VSS   VSS  nmos_rvt   l=40n  nfin=3     $ about 3 uA
+* About 2 uA into VCTRL itself, not C1, for one PULSE, so the step goes
+* through R as the proportional path's own correction. Each source's gate is
+* switched between its bias and its rail, as the output slices' cascodes
+* are, so no node floats when idle. Series switches with keepers left the
+* operating point failing at ff or singular at tt.
+* The sources are slvt on the rvt bias on purpose. The bias current is PTAT
+* and rises at hot ss as much as 1/R lowers it, so an rvt copy gave 2.5 uA at
+* ss and 2.8 uA at ff. The lower Vt gains more at 0 C than at 100 C and
+* widens that ratio from 1.1 to about 1.8, as the loop's phase step per
+* unit of charge needs (design notes, section 3.8). NWS is 96n because 100n
+* and 120n left the pump's DC deck singular at tt on its thermal node.
+NWS  VCTRL CGU   VDD   VDD  pmos_slvt  l=96n  nfin=1     $ one fin, L sets 1.4 to 1.8 uA at ss for a step under 4.3 ps
+NZS  VCTRL CGD   VSS   VSS  nmos_slvt  l=180n nfin=1     $ longer than NWS to match it, 1.5 to 1.8 uA at ss
 NWP1 CGU   WUG   VBP   VDD  pmos_rvt   l=20n  nfin=1
 NWP2 CGU   WUN   VDD   VDD  pmos_rvt   l=20n  nfin=1
 NZN1 CGD   WDG   VBN   VSS  nmos_rvt   l=20n  nfin=1

@@ -35,6 +35,9 @@ TAP_LOAD      = 45e-15
 VS_SWEEP      = (0.05, 0.65, 0.005)
 C1_SWEEP      = (0.0, 1.0, 0.01)
 HELPER_RANGE  = (0.10, 0.55)
+NUDGE_SWEEP   = (0.10, 0.55, 0.01)
+NUDGE_RANGE   = (0.15, 0.50)
+NUDGE_IDLE    = 0.01
 TIMEOUT_S     = 900
 
 SIGNALS     = ["v(sck)", "v(osc_s)", "v(vs)", "i(vsense)", "v(pulse)"]
@@ -437,12 +440,21 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
 
 @dataclasses.dataclass
 class PumpCurrents:
-    """The pump's transconductance at every trim code and its helper currents into C1's top plate."""
+    """The pump's transconductance at every trim code, its helper currents into C1's top plate
+    and its nudge currents into VCTRL.
+
+    nudge_up_a is the current into VCTRL with NUP high, nudge_down_a the
+    current out of it with NDN high, both magnitudes, and nudge_idle_a the
+    signed current into VCTRL with both low, all with SSEN low and PULSE high."""
     gm_s: list
     balance_v: list
     c1_v: list
     fup_a: list
     fdn_a: list
+    nudge_v: list = None
+    nudge_up_a: list = None
+    nudge_down_a: list = None
+    nudge_idle_a: list = None
 
     def gm_ratio(self, trim, reference=SWEEP_TRIM):
         return self.gm_s[trim] / self.gm_s[reference]
@@ -458,11 +470,40 @@ class PumpCurrents:
         return (float(np.interp(c1_v, self.c1_v, self.fup_a)),
                 float(np.interp(c1_v, self.c1_v, self.fdn_a)))
 
+    def check_nudge(self):
+        """Raise unless the nudge curves are present, matching, finite and positive."""
+        names = ("nudge_v", "nudge_up_a", "nudge_down_a", "nudge_idle_a")
+        missing = [name for name in names if getattr(self, name) is None]
+        if missing:
+            raise DetectorError(f"the pump fit has no nudge curves ({', '.join(missing)}); "
+                                f"refit the corner with the present pump deck")
+        try:
+            curves = [np.asarray(getattr(self, name), float) for name in names]
+        except (TypeError, ValueError):
+            raise DetectorError("the pump's nudge curves are not lists of numbers") from None
+        vctrl = curves[0]
+        if any(curve.ndim != 1 or curve.size != vctrl.size for curve in curves) or vctrl.size < 2:
+            raise DetectorError("the pump's nudge curves are not matching records of two points or more")
+        if not all(np.all(np.isfinite(curve)) for curve in curves):
+            raise DetectorError("the pump's nudge curves hold NaN or infinite values")
+        if np.any(np.diff(vctrl) <= 0):
+            raise DetectorError("the pump's nudge curves do not rise in VCTRL")
+        if np.any(curves[1] < 0) or np.any(curves[2] < 0) or curves[1].max() <= 0 or curves[2].max() <= 0:
+            raise DetectorError("a nudge current is negative or never positive")
+
+    def nudge(self, vctrl):
+        """NUP and NDN magnitudes (A) at VCTRL, held at the ends of the sweep."""
+        self.check_nudge()
+        return (float(np.interp(vctrl, self.nudge_v, self.nudge_up_a)),
+                float(np.interp(vctrl, self.nudge_v, self.nudge_down_a)))
+
 
 def pump_deck(header, netlist, vctrl, vdd):
     low, high, step = VS_SWEEP
     c_low, c_high, c_step = C1_SWEEP
     c_high = min(c_high, vdd)
+    n_low, n_high, n_step = NUDGE_SWEEP
+    n_high = min(n_high, vdd)
     lines = [f"""luazi-clock pump at DC
 .include "{header}"
 .include "{netlist}"
@@ -478,10 +519,12 @@ Vt1    t1    0 0
 Vt0    t0    0 0
 Vfup   fup   0 0
 Vfdn   fdn   0 0
+Vnup   nup   0 0
+Vndn   ndn   0 0
 
 * ---------------------------------------------------------------- blocks
 Xbias  vip 0 vip vbn vbp bias
-Xpump  vip 0 vbn vbp vs pulse ssen t3 t2 t1 t0 fup fdn 0 0 vctrl c1top vref pump
+Xpump  vip 0 vbn vbp vs pulse ssen t3 t2 t1 t0 fup fdn nup ndn vctrl c1top vref pump
 
 * ---------------------------------------------------------------- held outputs
 * VCTRL and C1's top plate are held near lock, and the sources read the currents
@@ -496,7 +539,12 @@ Vc1    c1top 0 {vctrl:.4f}
               "alter vpulse dc = 0",
               f"alter vfup dc = {vdd}", f"dc vc1 {c_low} {c_high} {c_step}", "wrdata fup.dat i(vc1)",
               "alter vfup dc = 0", f"alter vfdn dc = {vdd}", f"dc vc1 {c_low} {c_high} {c_step}",
-              "wrdata fdn.dat -i(vc1)", ".endc", ".end"]
+              "wrdata fdn.dat -i(vc1)",
+              "alter vfdn dc = 0", "alter vssen dc = 0", f"alter vpulse dc = {vdd}",
+              f"dc vctl {n_low} {n_high} {n_step}", "wrdata nudge_idle.dat i(vctl)",
+              f"alter vnup dc = {vdd}", f"dc vctl {n_low} {n_high} {n_step}", "wrdata nudge_up.dat i(vctl)",
+              "alter vnup dc = 0", f"alter vndn dc = {vdd}", f"dc vctl {n_low} {n_high} {n_step}",
+              "wrdata nudge_down.dat -i(vctl)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -547,5 +595,35 @@ def pump_currents(header, netlist, folder, vctrl, vdd):
     inside = (c1 >= HELPER_RANGE[0]) & (c1 <= HELPER_RANGE[1])
     if not np.any(inside) or np.any(fup[inside] <= 0) or np.any(fdn[inside] <= 0):
         raise DetectorError("a helper current runs the wrong way inside the control range")
-    return PumpCurrents(gm_s=gm, balance_v=balance, c1_v=c1.tolist(), fup_a=np.clip(fup, 0, None).tolist(),
-                        fdn_a=np.clip(fdn, 0, None).tolist())
+
+    nudge_v, idle = read_sweep(folder / "nudge_idle.dat")
+    up_v, up = read_sweep(folder / "nudge_up.dat")
+    down_v, down = read_sweep(folder / "nudge_down.dat")
+    up, down = nudge_currents(nudge_v, idle, up_v, up, down_v, down)
+    pump = PumpCurrents(gm_s=gm, balance_v=balance, c1_v=c1.tolist(), fup_a=np.clip(fup, 0, None).tolist(),
+                        fdn_a=np.clip(fdn, 0, None).tolist(), nudge_v=nudge_v.tolist(), nudge_up_a=up.tolist(),
+                        nudge_down_a=down.tolist(), nudge_idle_a=idle.tolist())
+    pump.check_nudge()
+    return pump
+
+
+def nudge_currents(vctrl, idle, up_vctrl, up, down_vctrl, down):
+    """The NUP and NDN currents over the compliance range, checked against the idle current.
+
+    Each must run the right way at every point of NUDGE_RANGE, and the idle
+    current with both low must stay under NUDGE_IDLE of the smaller of the
+    two there. Returns the two curves over the whole sweep."""
+    vctrl, idle, up, down = (np.asarray(values, float) for values in (vctrl, idle, up, down))
+    if not (np.allclose(vctrl, up_vctrl) and np.allclose(vctrl, down_vctrl)):
+        raise DetectorError("the nudge sweeps do not share their points")
+    inside = (vctrl >= NUDGE_RANGE[0] - 1e-9) & (vctrl <= NUDGE_RANGE[1] + 1e-9)
+    if not np.any(inside):
+        raise DetectorError(f"the nudge sweep misses {NUDGE_RANGE[0]} to {NUDGE_RANGE[1]} V")
+    if np.any(up[inside] <= 0) or np.any(down[inside] <= 0):
+        raise DetectorError("a nudge current runs the wrong way inside the compliance range")
+    least = min(up[inside].min(), down[inside].min())
+    worst = float(np.max(np.abs(idle[inside])))
+    if worst > NUDGE_IDLE * least:
+        raise DetectorError(f"with NUP and NDN low the nudge still puts {worst * 1e9:.2f} nA into VCTRL, "
+                            f"over {NUDGE_IDLE:.0%} of its {least * 1e6:.3f} uA")
+    return np.clip(up, 0, None), np.clip(down, 0, None)

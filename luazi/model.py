@@ -41,12 +41,11 @@ CENTRAL_S      = 40e-12
 PADE_ORDER     = 4
 TIMEOUT_S      = 900
 
-# ---------------------------------------------------------------- comparator and nudge
+# ---------------------------------------------------------------- comparator
 # Nominal design values. The calibrate bench does not fit the comparator's
-# step or the nudge's current at its corner yet, so the plant takes these.
+# step at its corner yet, so the plant takes these.
 OFS_STEP_V     = 0.6e-3
 OFS_CENTRE     = 32
-NUDGE_A        = 3e-6
 SAMPLE_NOISE_S = 1e-12
 
 # The fit carries no VREF. The plant places it this far below the held
@@ -137,6 +136,7 @@ class CornerFit:
             pump = self.pump_currents()
             if len(pump.gm_s) != 16 or min(pump.gm_s) <= 0:
                 raise ModelError("the pump needs a positive gm at each of the 16 trim codes")
+            pump.check_nudge()
             bands = self.tuning["vm_hz"]
             curves = self.tuning["curves"]
         except (TypeError, KeyError, ValueError, detector.DetectorError) as fault:
@@ -784,6 +784,10 @@ class Plant:
         self.delay = fit.logic_delay_s
         self.switch = fit.logic_delay_s + fit.logic_switch_s * math.log(2)
 
+        pump = fit.pump_currents()
+        self.nudge_table = tuple(np.asarray(values, float) for values in
+                                 (pump.nudge_v, pump.nudge_up_a, pump.nudge_down_a))
+
         # comparator reference and the pump's shift of its zero-charge point
         self.slope = char.sampled_slope
         self.balance_v = fit.held(char.zero_offset_s, char.oscillator_hz)
@@ -914,10 +918,12 @@ class Plant:
         return int(self.held_v(now, error) > self.threshold_v(now.ofs))
 
     def nudge_charge(self, now):
-        """Charge of NUP (into VCTRL) or NDN (out of it) over one PULSE, C."""
-        if not now.en:
+        """Charge of NUP (into VCTRL) or NDN (out of it) over one PULSE at the present VCTRL, C."""
+        if not now.en or now.nup == now.ndn == 0:
             return 0.0
-        return (now.nup - now.ndn) * NUDGE_A * (self.pulse[1] - self.pulse[0])
+        vctrl, up, down = self.nudge_table
+        current = now.nup * np.interp(self.x[1], vctrl, up) - now.ndn * np.interp(self.x[1], vctrl, down)
+        return float(current) * (self.pulse[1] - self.pulse[0])
 
     def _pre_edges(self, cycles, turned, start, stop):
         if turned <= 0:

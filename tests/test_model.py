@@ -29,7 +29,9 @@ def synthetic_fit(**changes):
                          "11": [[VM, vm_frequency(11)]], "15": [[VM, vm_frequency(15)]]},
               "shape_band": "10", "picks": {}}
     pump = {"gm_s": [0.44e-6 * (8 + code) for code in range(16)], "balance_v": [0.34] * 16,
-            "c1_v": [0.1, 0.6], "fup_a": [60e-6, 60e-6], "fdn_a": [60e-6, 60e-6]}
+            "c1_v": [0.1, 0.6], "fup_a": [60e-6, 60e-6], "fdn_a": [60e-6, 60e-6],
+            "nudge_v": [0.1, 0.6], "nudge_up_a": [4e-6, 2e-6], "nudge_down_a": [1e-6, 3e-6],
+            "nudge_idle_a": [0.0, 0.0]}
     values = dict(corner="tt", vdd=0.7, rscale=1.0, cscale=1.0,
                   detector=dataclasses.asdict(characteristic()), pump=pump,
                   ladder_v={"vl": VL, "vm": VM, "vh": VH}, hold_tau_s=80e-9, tuning=tuning,

@@ -80,19 +80,37 @@ def test_dead_pump_beats():
 
 
 # ---------------------------------------------------------------- nudge
-def test_nudge_charge_in_fc():
+# The synthetic pump sources 4 uA at 0.1 V falling to 2 uA at 0.6 V with NUP,
+# and sinks 1 uA rising to 3 uA with NDN.
+def made_up_nudge(vctrl):
+    return 4e-6 - 4e-6 * (vctrl - 0.1), 1e-6 + 4e-6 * (vctrl - 0.1)
+
+
+@pytest.mark.parametrize("vctrl, up_fc, down_fc", [(0.35, 5.88, -3.92), (0.20, 7.056, -2.744)])
+def test_nudge_charge_in_fc(vctrl, up_fc, down_fc):
     loop = plant()
     pulse = loop.pulse[1] - loop.pulse[0]
     assert pulse * 1e9 == pytest.approx(1.96, abs=1e-6)
-    assert loop.nudge_charge(controls(nup=1)) * 1e15 == pytest.approx(5.88, abs=1e-3)
-    assert loop.nudge_charge(controls(ndn=1)) * 1e15 == pytest.approx(-5.88, abs=1e-3)
+    loop.x[1] = vctrl
+    assert loop.nudge_charge(controls(nup=1)) * 1e15 == pytest.approx(up_fc, abs=1e-3)
+    assert loop.nudge_charge(controls(ndn=1)) * 1e15 == pytest.approx(down_fc, abs=1e-3)
     assert loop.nudge_charge(controls()) == 0.0
     assert loop.nudge_charge(controls(en=0, nup=1)) == 0.0
+
+
+def test_nudge_held_beyond_the_sweep():
+    loop = plant()
+    loop.x[1] = 0.05
+    assert loop.nudge_charge(controls(nup=1)) * 1e15 == pytest.approx(4.0 * 1.96, abs=1e-3)
+    loop.x[1] = 0.65
+    assert loop.nudge_charge(controls(ndn=1)) * 1e15 == pytest.approx(-3.0 * 1.96, abs=1e-3)
 
 
 @pytest.mark.parametrize("nudge, sign", [({"nup": 1}, 1), ({"ndn": 1}, -1)])
 def test_nudge_lands_on_the_filter(nudge, sign):
     quiet, nudged = plant(pump_scale=0.0), plant(pump_scale=0.0)
+    up, down = made_up_nudge(float(nudged.x[1]))
+    expected_fc = (up if sign > 0 else -down) * 1.96e-9 * 1e15
     quiet.step(controls())
     nudged.step(controls(**nudge))
     fit = quiet.fit
@@ -100,7 +118,7 @@ def test_nudge_lands_on_the_filter(nudge, sign):
     def stored(loop):
         return loop.x[0] * fit.c1_f + loop.x[1] * fit.c2_f
 
-    assert (stored(nudged) - stored(quiet)) * 1e15 == pytest.approx(sign * 5.88, abs=0.01)
+    assert (stored(nudged) - stored(quiet)) * 1e15 == pytest.approx(expected_fc, abs=0.01)
 
 
 # ---------------------------------------------------------------- sampled noise
