@@ -208,10 +208,71 @@ def test_unit_gm_and_ratio():
     gm = [0.44e-6 * (8 + code) for code in range(16)]
     pump = detector.PumpCurrents(gm_s=gm, balance_v=[0.34] * 16, c1_v=[0.1, 0.6], fup_a=[60e-6, 40e-6],
                                  fdn_a=[50e-6, 60e-6])
+    with pytest.raises(detector.DetectorError, match="no nudge curves"):
+        pump.nudge(0.35)
     assert pump.unit_gm() == pytest.approx(0.44e-6)
     assert pump.gm_ratio(15, 8) == pytest.approx(23 / 16)
     assert pump.gm_ratio(0, 8) == pytest.approx(8 / 16)
     assert pump.helper(0.35) == pytest.approx((50e-6, 55e-6))
+
+
+# ---------------------------------------------------------------- nudge at DC
+NUDGE_VCTRL = np.round(np.arange(0.10, 0.5501, 0.01), 3)
+
+
+def test_nudge_currents_known_answer():
+    up = 2e-6 + 0 * NUDGE_VCTRL
+    down = 3e-6 - 2e-6 * (NUDGE_VCTRL - 0.10)
+    idle = 5e-9 + 0 * NUDGE_VCTRL
+    up_a, down_a = detector.nudge_currents(NUDGE_VCTRL, idle, NUDGE_VCTRL, up, NUDGE_VCTRL, down)
+    pump = detector.PumpCurrents(gm_s=[1e-6] * 16, balance_v=[0.34] * 16, c1_v=[0.1, 0.6], fup_a=[1e-5] * 2,
+                                 fdn_a=[1e-5] * 2, nudge_v=NUDGE_VCTRL.tolist(), nudge_up_a=up_a.tolist(),
+                                 nudge_down_a=down_a.tolist(), nudge_idle_a=idle.tolist())
+    up_ua, down_ua = (value * 1e6 for value in pump.nudge(0.35))
+    assert up_ua == pytest.approx(2.0, abs=1e-6)
+    assert down_ua == pytest.approx(2.5, abs=1e-6)
+
+
+def test_nudge_swapped_sign_fails():
+    up = 2e-6 + 0 * NUDGE_VCTRL
+    idle = 0 * NUDGE_VCTRL
+    with pytest.raises(detector.DetectorError, match="wrong way"):
+        detector.nudge_currents(NUDGE_VCTRL, idle, NUDGE_VCTRL, up, NUDGE_VCTRL, -up)
+    with pytest.raises(detector.DetectorError, match="wrong way"):
+        detector.nudge_currents(NUDGE_VCTRL, idle, NUDGE_VCTRL, -up, NUDGE_VCTRL, up)
+
+
+@pytest.mark.parametrize("idle_na, fails", [(15.0, False), (25.0, True), (-25.0, True)])
+def test_nudge_idle_current(idle_na, fails):
+    # 1% of the smaller of 2 and 3 uA is 20 nA
+    up, down = 2e-6 + 0 * NUDGE_VCTRL, 3e-6 + 0 * NUDGE_VCTRL
+    idle = idle_na * 1e-9 + 0 * NUDGE_VCTRL
+    if fails:
+        with pytest.raises(detector.DetectorError, match="NUP and NDN low"):
+            detector.nudge_currents(NUDGE_VCTRL, idle, NUDGE_VCTRL, up, NUDGE_VCTRL, down)
+    else:
+        detector.nudge_currents(NUDGE_VCTRL, idle, NUDGE_VCTRL, up, NUDGE_VCTRL, down)
+
+
+def test_nudge_sweeps_must_share_points():
+    up = 2e-6 + 0 * NUDGE_VCTRL
+    with pytest.raises(detector.DetectorError, match="share"):
+        detector.nudge_currents(NUDGE_VCTRL, 0 * up, NUDGE_VCTRL + 0.005, up, NUDGE_VCTRL, up)
+
+
+def test_pump_deck_sweeps_the_nudge():
+    deck = detector.pump_deck("header.sp", "cells.sp", 0.33, 0.7)
+    assert "fup fdn nup ndn vctrl c1top vref pump" in deck
+    tail = deck[deck.index("wrdata fdn.dat"):].splitlines()
+    assert tail[1:4] == ["alter vfdn dc = 0", "alter vssen dc = 0", "alter vpulse dc = 0.7"]
+    sweeps = [line for line in tail if line.startswith("dc ")]
+    assert sweeps == ["dc vctl 0.1 0.55 0.01"] * 3
+    order = [line for line in tail if line.startswith(("alter vnup", "alter vndn", "wrdata nudge"))]
+    assert order == ["wrdata nudge_idle.dat i(vctl)", "alter vnup dc = 0.7", "wrdata nudge_up.dat i(vctl)",
+                     "alter vnup dc = 0", "alter vndn dc = 0.7", "wrdata nudge_down.dat -i(vctl)"]
+    # the trim inputs were last set to code 0
+    trims = [line for line in deck.splitlines() if line.startswith("alter vt")]
+    assert trims[-4:] == [f"alter vt{bit} dc = 0" for bit in (3, 2, 1, 0)]
 
 
 def test_read_sweep_garbled(tmp_path):

@@ -108,6 +108,35 @@ def test_load_garbled(tmp_path):
         model.CornerFit.load(path)
 
 
+def test_fit_without_nudge_curves_fails(tmp_path):
+    pump = dataclasses.asdict(synthetic_fit())["pump"]
+    for name in ("nudge_v", "nudge_up_a", "nudge_down_a", "nudge_idle_a"):
+        del pump[name]
+    with pytest.raises(model.ModelError, match="no nudge curves"):
+        synthetic_fit(pump=pump).check()
+
+    raw = dataclasses.asdict(synthetic_fit())
+    raw["pump"] = pump
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(raw))
+    with pytest.raises(model.ModelError, match="no nudge curves"):
+        model.CornerFit.load(path)
+
+
+@pytest.mark.parametrize("name, values", [
+    ("nudge_up_a", [4e-6]),
+    ("nudge_down_a", [1e-6, float("nan")]),
+    ("nudge_up_a", [-4e-6, -2e-6]),
+    ("nudge_v", [0.6, 0.1]),
+    ("nudge_down_a", ["low", 3e-6]),
+])
+def test_garbled_nudge_curves_fail(name, values):
+    pump = dataclasses.asdict(synthetic_fit())["pump"]
+    pump[name] = values
+    with pytest.raises(model.ModelError, match="nudge"):
+        synthetic_fit(pump=pump).check()
+
+
 def test_charge_scales_with_trim():
     fit = synthetic_fit()
     zero = fit.characteristic().zero_offset_s
