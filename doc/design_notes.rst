@@ -1493,6 +1493,54 @@ at ff with source stepping alone, so it keeps gmin stepping on, and it gives
 the same VREF to seven digits at tt and ss (0.34752 and 0.33782 V) and
 0.35997 V at ff, as the pump before the nudge did.
 
+2.19 Nudge sources over corners
+-------------------------------
+
+The nudge sources of section 2.18 were rvt copies of the beta multiplier's
+bias. That bias runs in weak inversion, so its current goes as n Vt ln(8)/R
+and rises with temperature. At ss (100 C, R +20%) the two effects nearly
+cancel. A scratch DC deck of the pump and bias of commit 2c6d5cb
+(schematic) gave NUP and NDN currents of 2.46 to 2.48 uA at ss and 2.77 to
+2.79 uA at ff against 2.37 to 2.39 uA at tt, at VCTRL = 0.35 V. That ratio
+of 1.1 from ff to ss does not narrow the spread of the phase step
+(section 3.8).
+
+NWS and NZS are now single-fin slvt devices on the rvt bias (l = 96 nm and
+180 nm). A lower threshold than the bias's own gains more current at 0 C
+than at 100 C, and the ratio of ff to ss grows to 1.8 to 1.9 at 0.35 V. The
+currents from the calibrate bench's own pump DC deck at each corner
+(schematic, runs of commit b1287c6 at tt and 605ad5a at ss and ff, which
+differ only in tests) are given in the table below, over VCTRL from 0.15 to
+0.50 V with SSEN low, PULSE high and the trim at 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - NUP current into VCTRL (uA)
+     - 2.11 to 2.42
+     - 1.44 to 1.79
+     - 2.99 to 3.30
+   * - NDN current out of VCTRL (uA)
+     - 2.01 to 2.38
+     - 1.47 to 1.78
+     - 2.71 to 3.20
+   * - current into VCTRL with NUP and NDN low (nA)
+     - 0.07 to 0.13
+     - 1.77 to 2.39
+     - -0.03 to 0.02
+
+The idle current at ss is the two sources' leakage at 100 C. It is under
+0.2% of either nudge current, and the fit fails where it passes 1% of the
+smaller one. In scratch runs of the same deck a pmos source of 100 or
+120 nm gave a singular matrix at tt on the device's thermal node in the NDN
+sweep. Gmin stepping recovered, but the runs treat that warning as a
+failure. Lengths of 96 and 104 nm passed at tt, ss and ff, so NWS is 96 nm.
+
 3. Logic
 ========
 
@@ -1664,9 +1712,21 @@ Three attempts were made on the model.
    the offsets at 3 sigma.
 
 The third needs the pump's nudge to be drawn from its trimmed slices, a
-circuit change outside the logic. Until it is made, the nominal model stays
-in the product and the cold-start row is open (section 7.11 gives the
-figures of the whole bench).
+circuit change outside the logic, and it was not made. The fourth attempt
+changed the circuit's own sources instead.
+
+4. Nudge sources sized over corners and measured by the fit. The pump DC
+   deck now reads the NUP and NDN currents into VCTRL at the corner, and the
+   plant takes the measured current at the present VCTRL for the PULSE
+   width. The sources of section 2.19 give 2.0 to 2.4 uA at tt, 1.4 to
+   1.8 uA at ss and 2.7 to 3.3 uA at ff. On the calibrate bench's own fits
+   (runs of commit b1287c6 at tt and 605ad5a at ss and ff) the noiseless
+   plant, locked at the band and trim that the helper picks, gives steps of
+   2.93 to 3.47 ps at tt, 2.68 to 3.91 ps at ss and 2.35 to 2.77 ps at ff
+   over N = 20 to 28 and both signs. In the whole bench every cold start
+   came within 10 us at every corner (worst 7.246 us at tt, 6.326 us at ss
+   and 6.366 us at ff) and every flip of a working loop passed. One case
+   missed at tt, dead_detector_m5mhz, and section 7.11 gives it.
 
 3.9 A frequency step read as a dead detector
 --------------------------------------------
@@ -4849,6 +4909,70 @@ balance, just past the trim's reach of 18.6 mV. The servo stopped at 58 to
 61, where 1 ps of noise (about 14 codes at tt) already holds the density
 inside its dead band, and none of the offset cases returned from
 PHASE_LOCK.
+
+With the nudge measured by the fit and the sources of section 2.19, the
+calibrate bench was run whole again (model with the logic, 35 calibrate
+cases and 11 bring-up cases at each corner), on commit b1287c6 at tt and
+605ad5a at ss and ff. Its figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - cold start, worst of N = 20 to 28 (us)
+     - 7.246 (N = 21)
+     - 6.326 (N = 25)
+     - 6.366 (N = 28)
+   * - LOCKED after release, N = 20 to 28 (us)
+     - 10.41 to 13.20
+     - 10.41 to 12.44
+     - 10.61 to 12.23
+   * - cold start with offsets at +3 sigma, N = 20, 24, 28 (us)
+     - 5.65, 5.01, 4.61
+     - 5.57, 5.58, 5.03
+     - 4.65, 5.19, 6.04
+   * - cold start with offsets at -3 sigma, N = 20, 24, 28 (us)
+     - 5.68, 5.01, 4.60
+     - 5.53, 5.59, 4.98
+     - 4.64, 5.16, 6.04
+   * - OFS at LOCKED, +3 and -3 sigma
+     - 61 to 63, 23 to 24
+     - 59 to 61, 22 to 23
+     - 59 to 60, 25 to 26
+   * - dead detector and dead pump cases ending in FAIL 6 without LOCKED
+     - 10 of 11
+     - 11 of 11
+     - 11 of 11
+   * - longest run to that FAIL (us)
+     - 24.32
+     - 27.45
+     - 44.68
+   * - calibrate cases missed
+     - 1
+     - 0
+     - 0
+   * - bring-up cases missed
+     - 0
+     - 0
+     - 0
+
+Every cold start now settles within 10 us, the offset cases included. The
+one miss is dead_detector_m5mhz at tt, which ran its 80 us bound and ended
+in FREQ_TRACK with reason 0, not FAIL 6. Its first return from PHASE_LOCK
+came at 8.43 us on a loss of e, before the check's verdict, so it counted
+as an ordinary loss. The FREQ_TRACK time-out that followed (section 3.7)
+then led to a second band search and a second loss of e at 48.80 us, and
+the run ended during the next time-out. On a scratch copy of commit
+605ad5a whose plant took the fixed 3 uA again, the same case on the same tt
+fit ended in FAIL 6 at 41.19 us, as before, and with the measured nudge it
+missed as in the bench. The smaller nudge at tt therefore moves the race
+between the loss of e and the check's verdict. The case stays a listed
+miss, because a dead detector that loses e first reaches FAIL 6 within the
+bound only with a change to the logic's rules.
 
 8. Margins
 ==========

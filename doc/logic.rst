@@ -160,11 +160,11 @@ hold half-period about 2 ns before REFO rises, and is taken by one flop.
    * - nup
      - out
      - 1
-     - Nudge into VCTRL, about 3 uA during PULSE of one cycle
+     - Nudge into VCTRL during PULSE of one cycle
    * - ndn
      - out
      - 1
-     - Nudge out of VCTRL, about 3 uA during PULSE of one cycle
+     - Nudge out of VCTRL during PULSE of one cycle
 
 The outputs after reset are given in the table below.
 
@@ -512,10 +512,11 @@ the default parameters.
        reads all 1 or all 0.
 
 NUP raises VCTRL, so the ring's edge moves earlier and VS, sampled on a
-falling slope, rises: comp reads 1. The nudge moves the phase by about 4 ps
-through the filter's resistor, and a working loop removes it on its fast
-pole within about 20 cycles. In the circuit the first moved sign reaches the
-logic in cycle 2, after the comparator's decision and the retiming flop. The
+falling slope, rises: comp reads 1. The nudge moves the phase by 2.35 to
+3.91 ps through the filter's resistor (noiseless model plant on the
+calibrate bench's fits at tt, ss and ff, runs of commits b1287c6 and
+605ad5a), and a working loop removes it on its fast pole within about 20
+cycles. In the circuit the first moved sign reaches the logic in cycle 2, after the comparator's decision and the retiming flop. The
 calibrate testbench applies the nudge one cycle later, so the flip window
 starts at cycle 3 to read alike in both.
 
