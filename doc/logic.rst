@@ -516,9 +516,10 @@ falling slope, rises: comp reads 1. The nudge moves the phase by 2.35 to
 3.91 ps through the filter's resistor (noiseless model plant on the
 calibrate bench's fits at tt, ss and ff, runs of commits b1287c6 and
 605ad5a), and a working loop removes it on its fast pole within about 20
-cycles. In the circuit the first moved sign reaches the logic in cycle 2, after the comparator's decision and the retiming flop. The
-calibrate testbench applies the nudge one cycle later, so the flip window
-starts at cycle 3 to read alike in both.
+cycles. In the circuit the first moved sign reaches the logic in cycle 2,
+after the comparator's decision and the retiming flop. The calibrate
+testbench applies the nudge one cycle later, so the flip window starts at
+cycle 3 to read alike in both.
 
 A dead detector passes neither step. With a dead sampler VS stands still, so
 after the servo has settled comp is constant while the servo is frozen, and
