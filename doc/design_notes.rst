@@ -1541,6 +1541,16 @@ smaller one. In scratch runs of the same deck a pmos source of 100 or
 sweep. Gmin stepping recovered, but the runs treat that warning as a
 failure. Lengths of 96 and 104 nm passed at tt, ss and ff, so NWS is 96 nm.
 
+With the longer pump DC deck the model bench at tt (run of commit 605ad5a,
+model on the schematic's block fits) met every row it prints: bandwidth
+9.07 to 10.65 MHz, peaking 0.84 dB, charge slope x R 286.3 mV, PULSE timer
+margin 764.0 ps, trim headroom 4.79 codes, 1.13 ps rms of random jitter
+(estimate from simulated sensitivities and .noise with BSIM-CMG's default
+noise parameters) and 9.18 MHz of least bandwidth at rscale 0.8 and cscale
+0.9. The loop, spur, comparator and duty benches, whose transistor decks
+carry the pump with its nudge sources idle, were not rerun with these
+sources.
+
 3. Logic
 ========
 
