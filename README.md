@@ -47,48 +47,54 @@ CI run named in section 3.
 | least overlap of adjacent bands in 5 to 7 GHz (% of step) | ≥ 20 | 106.0 ✓ | 74.9 ✓ | 137.4 ✓ | osc, transistors |
 | fastest frequency of any band (GHz) | ≤ 16 | 10.62 ✓ | 7.92 ✓ | 13.68 ✓ | osc, transistors |
 | bands the prescaler fails to divide by 8 | 0 | 0 ✓ | 0 ✓ | 0 ✓ | osc, transistors |
-| least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≥ 7 | 9.29 ✓ | 9.73 ✓ | 9.04 ✓ | model |
-| greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≤ 14 | 10.93 ✓ | 9.94 ✓ | 10.44 ✓ | model |
-| least bandwidth at ss with R −20% and C −10% (MHz), the project's own row | ≥ 7 | – | 9.46 ✓ | – | model |
-| greatest jitter peaking (dB) | ≤ 1.5 | 0.83 ✓ | 0.66 ✓ | 1.09 ✓ | model |
-| integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.12 ✓ | – | – | model |
-| reference spur at 6.0 GHz (dBc) | ≤ −32 (stretch −35) | – | −82.0 ✓ | – | spur, transistors |
-| reference spur, mean plus three sigma over 10 mismatch seeds (dBc) | ≤ −32 | – | −65.7 ✓ | – | mismatch, transistors |
-| charge slope × R referred to the tt ladder step (mV), the project's own row | 273.3 to 320.7 | 292.3 ✓ | 288.7 ✓ | 281.6 ✓ | model's detector run, transistors |
-| PULSE timer ahead of the half period (ps), the project's own row | ≥ 250 | 765 ✓ | 316 ✓ | 1125 ✓ | model's detector run, transistors |
+| least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≥ 7 | 9.07 ✓ | 9.80 ✓ | 8.94 ✓ | model |
+| greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≤ 14 | 10.65 ✓ | 10.01 ✓ | 10.32 ✓ | model |
+| least bandwidth at ss with R −20% and C −10% (MHz), the project's own row | ≥ 7 | – | 9.54 ✓ | – | model |
+| greatest jitter peaking (dB) | ≤ 1.5 | 0.84 ✓ | 0.66 ✓ | 1.10 ✓ | model |
+| integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.13 ✓ | – | – | model |
+| reference spur at 6.0 GHz (dBc) | ≤ −32 (stretch −35) | – | −78.9 ✓ | – | spur, transistors |
+| reference spur, mean plus three sigma over 10 mismatch seeds (dBc) | ≤ −32 | – | −65.4 ✓ | – | mismatch, transistors |
+| charge slope × R referred to the tt ladder step (mV), the project's own row | 273.3 to 320.7 | 286.3 ✓ | 290.3 ✓ | 278.6 ✓ | model's detector run, transistors |
+| PULSE timer ahead of the half period (ps), the project's own row | ≥ 250 | 764 ✓ | 315 ✓ | 1125 ✓ | model's detector run, transistors |
 | least trim headroom over N = 20 to 28 (codes), the project's own row | ≥ 1 | 4.79 ✓ | 4.87 ✓ | 5.42 ✓ | model |
 | least trim headroom at ss with R nominal (codes), the project's own row | ≥ 1 | – | 4.39 ✓ | – | calibrate's fit, model |
 | least trim headroom at ss with R −20% (codes), the project's own row | ≥ 1 | – | 3.32 ✓ | – | calibrate's fit, model |
-| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.873 ✓ | 0.680 ✓ | 1.591 ✓ | loop, transistors |
-| start error from the settled value (ps) | ≥ 20 | 38.0 ✓ | 46.2 ✓ | 31.1 ✓ | loop, transistors |
+| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.833 ✓ | 0.707 ✓ | 1.547 ✓ | loop, transistors |
+| start error from the settled value (ps) | ≥ 20 | 37.0 ✓ | 44.8 ✓ | 30.2 ✓ | loop, transistors |
 | output cycles in 32 reference cycles less 32N | 0 | 0 ✓ | 0 ✓ | 0 ✓ | loop, transistors |
 | output-cycle error in ten cycles started in lock, the project's own row | 0 | 0 ✓ | 0 ✓ | 0 ✓ | loop, transistors |
 | pump charge corrects a 5 ps offset (1 = yes), the project's own row | 1 | 1 ✓ | 1 ✓ | 1 ✓ | loop, transistors |
-| rms of model less transistor phase error over the step response, % of the transistors' rms | ≤ 20 | 15.8 ✓ | 12.6 ✓ | 8.4 ✓ | loop, model against transistors |
-| power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.96 ✓ | – | – | loop, transistors |
+| rms of model less transistor phase error over the step response, % of the transistors' rms | ≤ 20 | 12.4 ✓ | 6.2 ✓ | 24.5 ✗ | loop, model against transistors |
+| power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.97 ✓ | – | – | loop, transistors |
 | duty cycle at the end of the spine stub in lock (%) | 45 to 55 | 50.3 ✓ | 50.9 ✓ | 50.0 ✓ | loop, transistors |
 | duty farthest from 50% at 5.0, 6.0 and 7.0 GHz, ring open loop (%), the project's own row | 45 to 55 | 50.38 ✓ | 51.10 ✓ | 49.86 ✓ | duty, transistors |
 | distance of the duty loop's trim node from the nearer rail (mV), the project's own row | ≥ 50 | 321.1 ✓ | 295.1 ✓ | 291.6 ✓ | duty, transistors |
-| duty farthest from 50% over 10 mismatch seeds in lock (%), the project's own row | 45 to 55 | – | 52.11 ✓ | – | mismatch, transistors |
-| failed calibrate cases (19 a corner) | 0 | 0 ✓ | 0 ✓ | 0 ✓ | calibrate, model with the logic |
-| cold start to ±5 ps, worst of N = 20 to 28 (µs) | ≤ 10 | 6.80 ✓ | 6.45 ✓ | 6.26 ✓ | calibrate, model with the logic |
-| failed cases of the bring-up code through its register shim (10 a corner) | 0 | 0 ✓ | 0 ✓ | 0 ✓ | calibrate, C code with the logic and model |
+| duty farthest from 50% over 10 mismatch seeds in lock (%), the project's own row | 45 to 55 | – | 52.73 ✓ | – | mismatch, transistors |
+| failed calibrate cases (19 a corner) | 0 | 1 ✗ | 0 ✓ | 0 ✓ | calibrate, model with the logic |
+| cold start to ±5 ps, worst of N = 20 to 28 (µs) | ≤ 10 | 7.25 ✓ | 6.33 ✓ | 6.37 ✓ | calibrate, model with the logic |
+| failed cases of the bring-up code through its register shim (11 a corner) | 0 | 0 ✓ | 0 ✓ | 0 ✓ | calibrate, C code with the logic and model |
 | failed cases of the logic's own benches (78) | 0 | 0 ✓ | – | – | logic, RTL |
 | output bits unknown after reset in Icarus | 0 | 0 ✓ | – | – | logic, RTL |
 | Verilator -Wall warnings, the project's own row | 0 | 0 ✓ | – | – | logic, RTL |
 | latches after Yosys synthesis, the project's own row | 0 | 0 ✓ | – | – | logic, RTL |
-| worst setup slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.169 ✓ | – | – | flow, routed layout |
-| worst hold slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.0222 ✓ | – | – | flow, routed layout |
+| worst setup slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.142 ✓ | – | – | flow, routed layout |
+| worst hold slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.0196 ✓ | – | – | flow, routed layout |
 | violations left by the router | 0 | 0 ✓ | – | – | flow, routed layout |
 
-Every row is met at every corner where it is given. signoff/pending lists
-what is still missed outside CI's own runs: the tenfold correction at ss for
-N = 20 in `make lock-range`, and the charge-slope product and PULSE timer
-margin at the doubled wire load (section 3).
+The clean-clone CI run of commit a5406f8 ended SIGNOFF FAIL on one row
+only: model agreement at ff (24.5% against 20%), which signoff/pending now
+lists, so the same run ends SIGNOFF OPEN. Also open are the calibrate case
+of a dead detector 5 MHz slow at tt, the comparator's kick, offset spread
+and trim range, and CI's budget (47 minutes and 256.2 core-minutes against
+40 and 200). signoff/pending gives each with its figures and cause.
 
 ## 3. Where the figures come from
 
 The table comes from CI's `signoff run signoff/luazi_clock.toml` in a clean
+clone of commit a5406f8 with an empty HOME on this 8-core machine, which
+took 2825 s and 256.2 core-minutes and ended SIGNOFF FAIL on model agreement
+at ff alone, with all four planted faults caught. The paragraph below is the
+record of the earlier release run. The earlier table came from a clean
 clone of commit 4ce4e79 with an empty HOME on this 8-core machine
 (`bash .ci/run`), which ended SIGNOFF PASS, with all four planted faults
 caught. That run took 2148 s (35 minutes) and 167.3 core-minutes summed
