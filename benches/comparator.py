@@ -121,7 +121,7 @@ Xdrv   0 vbench src ref INVx1_ASAP7_75t_R
 Xbias  vip 0 vip vbn vbp bias
 Xrefb  vip 0 ref sck sckb pulse refo refbuf
 Xsamp  vip 0 osc_s sck sckb vs sampler
-Xpump  vip 0 vbn vbp vs pulse vip vip 0 0 0 0 0 0 0 vctrl c1top vref pump
+Xpump  vip 0 vbn vbp vs pulse vip vip 0 0 0 0 0 0 0 vip 0 0 0 0 0 0 0 vctrl c1top vref pump
 Xcomp  vip 0 vs vref {strobe} sckb {names} comp comparator
 Xload  0 vbench refo refq INVx1_ASAP7_75t_R
 Xcmpld 0 vbench comp compq INVx1_ASAP7_75t_R

@@ -39,7 +39,7 @@ def lock_run(header, netlist, folder, preset, first, *, length, timeout, ring_ki
     preset = dataclasses.replace(preset, delay=delay)
     out = f"{name}.dat"
     before = children_cpu_s()
-    ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=length, ring_kick=ring_kick, out=out, model=model),
+    ngspice.run(loop.deck(header, netlist, preset, ssen=1, cen=1, stop=length, ring_kick=ring_kick, out=out, model=model),
                 folder, name, stop_time=length, timeout=timeout)
     values, samples, errors = loop.figures(folder / out, ngspice.corner_vdd(), ndiv=loop.NDIV)
     values["run_cpu_minutes"] = (children_cpu_s() - before) / 60
@@ -64,7 +64,7 @@ def tenfold_run(header, netlist, folder, preset, first, settled):
     stop = delay + (loop.TENFOLD_CYCLES + 1) / loop.REFERENCE_HZ + 0.5e-9
     signals = loop.SIGNALS + loop.FILTER_SIGNALS
     vref = jitter.pump_reference(header, netlist, folder)
-    ngspice.run(loop.deck(header, netlist, preset, ssen=1, stop=stop, ring_kick=RING_KICK, out="tenfold.dat",
+    ngspice.run(loop.deck(header, netlist, preset, ssen=1, cen=0, stop=stop, ring_kick=RING_KICK, out="tenfold.dat",
                           signals=signals, initial={"vref": vref}), folder, "tenfold", stop_time=stop,
                 timeout=loop.LOCK_TIMEOUT)
     c1, c2 = loop.corner_capacitors()

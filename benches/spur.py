@@ -71,7 +71,7 @@ def spur_run(header, netlist, folder, preset, first, kv, name="spur"):
     started = dataclasses.replace(preset, delay=delay)
     stop = delay + (SETTLE_CYCLES + WINDOW_CYCLES + 0.5) / loop.REFERENCE_HZ + 0.5e-9
     out = f"{name}.dat"
-    ngspice.run(loop.deck(header, netlist, started, ssen=1, stop=stop, ring_kick=presets.RING_KICK, out=out,
+    ngspice.run(loop.deck(header, netlist, started, ssen=1, cen=0, stop=stop, ring_kick=presets.RING_KICK, out=out,
                           signals=SIGNALS), folder, name, stop_time=stop, timeout=RUN_TIMEOUT)
     figures = spur_figures(Path(folder) / out, ngspice.corner_vdd(), kv, after=delay)
     (Path(folder) / out).unlink()

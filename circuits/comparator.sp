@@ -2,7 +2,7 @@
 * comparator.sp  clocked comparator on the held sample
 * ----------------------------------------------------------------------
 
-.subckt comparator VDD VSS VS VREF SCK SCKB OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 COMP
+.subckt comparator VDD VSS VS VREF SCK SCKB CEN COMP
 
 * ---------------------------------------------------------------- input switch
 * The pair's 0.7 fF on VS cut S by 16% at ff while the sampler tracked, so
@@ -20,7 +20,7 @@ NIV  DV    CI    ST    VSS  nmos_slvt  l=20n  nfin=40    $ 1.9 mV sigma a side
 NIR  DR    VG    ST    VSS  nmos_slvt  l=20n  nfin=40
 RT   ST    VSS   {28k*rscale}                            $ tail, about 8 uA, no bias port
 * CI floats through the track phase and followed ST through the pair's
-* gate, rising 12 mV as the latch reset and the trim pulse moved it, and VS
+* gate, rising 12 mV as the latch reset moved it, and VS
 * took 1.4 mV of that back when the switch closed. CS holds ST still.
 CS   ST    VSS   {20f*cscale}
 NCV  PA    VC    DV    VSS  nmos_slvt  l=20n  nfin=12    $ cascode keeps the latch's kick off VS
@@ -38,83 +38,26 @@ RCA  VDD   VC    {100k*rscale}                           $ VC near 0.7 VDD, 2 uA
 RCB  VC    VSS   {233k*rscale}
 CC   VC    VSS   {20f*cscale}                            $ holds VC through the latch's kick
 
-* ---------------------------------------------------------------- offset trim
-* VG follows VREF through RG at DC. Each trim capacitor's bottom plate is
-* driven by TP, high for the first 0.8 ns of the track phase, or by its
-* inverse TN, so VG sits below or above VREF in the hold phase by a share of
-* the plate swing. A set bit puts its capacitor on TN and raises the
-* threshold, and CF on TP leaves code 32 with no net step.
-* No plate moves in the hold phase: plates that switched as SCK fell left
-* VG settling when the latch fired. With RG at 1 MOhm a start or a new code
-* took 50 ns to settle, so RG is smaller, VG decays between TP's fall and
-* the latch, and the step follows RG and CG against TP's width.
-RG   VREF  VG    {300k*rscale}                           $ tau near 2 ns, a start or a new code settles in 4 cycles
+* ---------------------------------------------------------------- reference input
+* The comparator has no trim of its own: the pump's balance trim brings the
+* loop's lock point onto this threshold (VS = VREF). VG follows VREF through
+* RG, so the latch's kick through the reference-side pair does not reach the
+* pump's own reference, which VREF also feeds.
+RG   VREF  VG    {300k*rscale}                           $ tau near 1.2 ns with CG and the pair's gate
 CG   VG    VSS   {4f*cscale}
-CT5  VG    B5    {1280e-18*cscale}
-CT4  VG    B4    {640e-18*cscale}
-CT3  VG    B3    {320e-18*cscale}
-CT2  VG    B2    {160e-18*cscale}
-CT1  VG    B1    {80e-18*cscale}
-CT0  VG    B0    {40e-18*cscale}                         $ unit, 1.1 to 1.9 mV a code over the corners
-CF   VG    TP    {40e-18*cscale}
-
-* bit k picks TN (set) or TP (clear) for its plate
-NX5N B5    OFS5  TN    VSS  nmos_rvt   l=20n  nfin=1
-NX5P B5    O5B   TN    VDD  pmos_rvt   l=20n  nfin=1
-NY5N B5    O5B   TP    VSS  nmos_rvt   l=20n  nfin=1
-NY5P B5    OFS5  TP    VDD  pmos_rvt   l=20n  nfin=1
-NX4N B4    OFS4  TN    VSS  nmos_rvt   l=20n  nfin=1
-NX4P B4    O4B   TN    VDD  pmos_rvt   l=20n  nfin=1
-NY4N B4    O4B   TP    VSS  nmos_rvt   l=20n  nfin=1
-NY4P B4    OFS4  TP    VDD  pmos_rvt   l=20n  nfin=1
-NX3N B3    OFS3  TN    VSS  nmos_rvt   l=20n  nfin=1
-NX3P B3    O3B   TN    VDD  pmos_rvt   l=20n  nfin=1
-NY3N B3    O3B   TP    VSS  nmos_rvt   l=20n  nfin=1
-NY3P B3    OFS3  TP    VDD  pmos_rvt   l=20n  nfin=1
-NX2N B2    OFS2  TN    VSS  nmos_rvt   l=20n  nfin=1
-NX2P B2    O2B   TN    VDD  pmos_rvt   l=20n  nfin=1
-NY2N B2    O2B   TP    VSS  nmos_rvt   l=20n  nfin=1
-NY2P B2    OFS2  TP    VDD  pmos_rvt   l=20n  nfin=1
-NX1N B1    OFS1  TN    VSS  nmos_rvt   l=20n  nfin=1
-NX1P B1    O1B   TN    VDD  pmos_rvt   l=20n  nfin=1
-NY1N B1    O1B   TP    VSS  nmos_rvt   l=20n  nfin=1
-NY1P B1    OFS1  TP    VDD  pmos_rvt   l=20n  nfin=1
-NX0N B0    OFS0  TN    VSS  nmos_rvt   l=20n  nfin=1
-NX0P B0    O0B   TN    VDD  pmos_rvt   l=20n  nfin=1
-NY0N B0    O0B   TP    VSS  nmos_rvt   l=20n  nfin=1
-NY0P B0    OFS0  TP    VDD  pmos_rvt   l=20n  nfin=1
-
-* ---------------------------------------------------------------- trim pulse
-* TP = NOR(H, TD), TD being HB delayed by RE and CE
-RE   HB    TD    {300k*rscale}                           $ TP lasts about 0.8 ns
-CE   TD    VSS   {4f*cscale}
-NT1P TM    H     VDD   VDD  pmos_rvt   l=20n  nfin=2
-NT2P TP    TD    TM    VDD  pmos_rvt   l=20n  nfin=2
-NT1N TP    H     VSS   VSS  nmos_rvt   l=20n  nfin=1
-NT2N TP    TD    VSS   VSS  nmos_rvt   l=20n  nfin=1
-NT3P TN    TP    VDD   VDD  pmos_rvt   l=20n  nfin=2     $ drives half the plates
-NT3N TN    TP    VSS   VSS  nmos_rvt   l=20n  nfin=2
-
-* ---------------------------------------------------------------- trim inverters
-NI5P O5B   OFS5  VDD   VDD  pmos_rvt   l=20n  nfin=1
-NI5N O5B   OFS5  VSS   VSS  nmos_rvt   l=20n  nfin=1
-NI4P O4B   OFS4  VDD   VDD  pmos_rvt   l=20n  nfin=1
-NI4N O4B   OFS4  VSS   VSS  nmos_rvt   l=20n  nfin=1
-NI3P O3B   OFS3  VDD   VDD  pmos_rvt   l=20n  nfin=1
-NI3N O3B   OFS3  VSS   VSS  nmos_rvt   l=20n  nfin=1
-NI2P O2B   OFS2  VDD   VDD  pmos_rvt   l=20n  nfin=1
-NI2N O2B   OFS2  VSS   VSS  nmos_rvt   l=20n  nfin=1
-NI1P O1B   OFS1  VDD   VDD  pmos_rvt   l=20n  nfin=1
-NI1N O1B   OFS1  VSS   VSS  nmos_rvt   l=20n  nfin=1
-NI0P O0B   OFS0  VDD   VDD  pmos_rvt   l=20n  nfin=1
-NI0N O0B   OFS0  VSS   VSS  nmos_rvt   l=20n  nfin=1
 
 * ---------------------------------------------------------------- strobe
-* One single-fin gate on SCK. SCKB is left unloaded, because it drives the
-* sampler's dummy and its timing sets the charge the dummy takes back.
+* One single-fin gate pair on SCK. SCKB is left unloaded, because it drives
+* the sampler's dummy and its timing sets the charge the dummy takes back.
+* H = NOR(SCK, CENB): with CEN low H stays low, so the input switch stays
+* open and the latch stays in reset, and COMP holds its last decision.
 * H also closes the input switch.
-NH1P H     SCK   VDD   VDD  pmos_rvt   l=20n  nfin=1     $ light load on SCK
+NH1P HM    SCK   VDD   VDD  pmos_rvt   l=20n  nfin=1     $ light load on SCK
+NH3P H     CENB  HM    VDD  pmos_rvt   l=20n  nfin=2     $ series with NH1P, two fins so H rises as before
 NH1N H     SCK   VSS   VSS  nmos_rvt   l=20n  nfin=1
+NH3N H     CENB  VSS   VSS  nmos_rvt   l=20n  nfin=1     $ holds H low while idle
+NCEP CENB  CEN   VDD   VDD  pmos_rvt   l=20n  nfin=1     $ CEN is static, one fin
+NCEN CENB  CEN   VSS   VSS  nmos_rvt   l=20n  nfin=1
 NH2P HB    H     VDD   VDD  pmos_rvt   l=20n  nfin=1
 NH2N HB    H     VSS   VSS  nmos_rvt   l=20n  nfin=1
 RD   H     HD    {60k*rscale}                            $ PA and PB settle for about 3 tau
@@ -168,21 +111,11 @@ CW04 PA    VSS {cwire}
 CW05 PB    VSS {cwire}
 CW06 VC    VSS {cwire}
 CW07 VG    VSS {cwire}
-CW08 B5    VSS {cwire}
-CW09 B4    VSS {cwire}
-CW10 B3    VSS {cwire}
-CW11 B2    VSS {cwire}
-CW12 B1    VSS {cwire}
-CW13 B0    VSS {cwire}
-CW14 O5B   VSS {cwire}
-CW15 O4B   VSS {cwire}
-CW16 O3B   VSS {cwire}
-CW17 O2B   VSS {cwire}
-CW18 O1B   VSS {cwire}
-CW19 O0B   VSS {cwire}
 CW20 H     VSS {cwire}
 CW21 HB    VSS {cwire}
 CW22 HD    VSS {cwire}
+CW08 HM    VSS {cwire}
+CW09 CENB  VSS {cwire}
 CW23 KB    VSS {cwire}
 CW24 CK    VSS {cwire}
 CW25 XA    VSS {cwire}
@@ -197,9 +130,5 @@ CW33 RM    VSS {cwire}
 CW34 COMP  VSS {cwire}
 CW39 QAN   VSS {cwire}
 CW40 QBN   VSS {cwire}
-CW35 TD    VSS {cwire}
-CW36 TM    VSS {cwire}
-CW37 TP    VSS {cwire}
-CW38 TN    VSS {cwire}
 
 .ends comparator

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------
 * pump.sp  pulse-gated transconductor with helper currents
 * ----------------------------------------------------------------------
-.subckt pump VDD VSS VBN VBP VS PULSE SSEN TRIM3 TRIM2 TRIM1 TRIM0 FUP FDN NUP NDN VCTRL C1TOP
-+ VREF
+.subckt pump VDD VSS VBN VBP VS PULSE SSEN TRIM3 TRIM2 TRIM1 TRIM0 FUP FDN NUP NDN
++ OFS7 OFS6 OFS5 OFS4 OFS3 OFS2 OFS1 OFS0 VCTRL C1TOP VREF
 
 * ---------------------------------------------------------------- reference
 * replica of the isolation inverter, input tied to output

@@ -327,8 +327,8 @@ C2r    vring 0   {{2p*cscale}}
 Xbias  vip 0 vip vbn vbp bias
 Xrefb  vip 0 ref sck sckb pulse refo refbuf
 Xsamp  vip 0 osc_s sck sckb vs sampler
-Xpump  vip 0 vbn vbp vs pulse vip {trim_nodes} 0 0 0 0 vp c1top vref pump
-Xcomp  vip 0 vs vref sck sckb vip 0 0 0 0 0 comp comparator
+Xpump  vip 0 vbn vbp vs pulse vip {trim_nodes} 0 0 0 0 vip 0 0 0 0 0 0 0 vp c1top vref pump
+Xcomp  vip 0 vs vref sck sckb vip comp comparator
 Xload  0 vbench refo refq INVx1_ASAP7_75t_R
 Xcmpld 0 vbench comp compq INVx1_ASAP7_75t_R
 
@@ -524,7 +524,7 @@ Vndn   ndn   0 0
 
 * ---------------------------------------------------------------- blocks
 Xbias  vip 0 vip vbn vbp bias
-Xpump  vip 0 vbn vbp vs pulse ssen t3 t2 t1 t0 fup fdn nup ndn vctrl c1top vref pump
+Xpump  vip 0 vbn vbp vs pulse ssen t3 t2 t1 t0 fup fdn nup ndn vip 0 0 0 0 0 0 0 vctrl c1top vref pump
 
 * ---------------------------------------------------------------- held outputs
 * VCTRL and C1's top plate are held near lock, and the sources read the currents

@@ -504,7 +504,7 @@ def reference_body(header, netlist, vctrl, vref, loads=True):
             "Xsamp  vdd 0 osc_s sck sckb vs  sampler",
             "Xbias  vdd 0 vdd vbn vbp  bias",
             f"VCTRL  vctrl  0  {vctrl:.6f}",
-            "Xpump  vdd 0 vbn vbp vs pulse vdd 0 vdd vdd vdd 0 0 0 0 vctrl vctrl vref  pump",
+            "Xpump  vdd 0 vbn vbp vs pulse vdd 0 vdd vdd vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 vctrl vctrl vref  pump",
         ]
     return "\n".join(lines)
 
@@ -556,7 +556,7 @@ def pump_deck(header, netlist, vctrl, vs, data):
              "VDD    vdd    0  {vdd}",
              "Xbias  vdd 0 vdd vbn vbp  bias",
              f"VVS    vs     0  {vs:.6f} ac 1",
-             f"Xpump  vdd 0 vbn vbp vs vdd vdd {bits} 0 0 0 0 vctrl c1top vref  pump",
+             f"Xpump  vdd 0 vbn vbp vs vdd vdd {bits} 0 0 0 0 vdd 0 0 0 0 0 0 0 vctrl c1top vref  pump",
              f"VC1    c1top  0  {vctrl:.6f}",
              f"VHOLD  hold   0  {vctrl:.6f}",
              f"GHOLD  vctrl hold vctrl hold {1.0 / HOLD_OHM:g}", "",
@@ -572,7 +572,7 @@ def vref_deck(header, netlist):
              "VDD    vdd    0  {vdd}",
              "Xbias  vdd 0 vdd vbn vbp  bias",
              "VVS    vs     0  0.35",
-             "Xpump  vdd 0 vbn vbp vs vdd vdd 0 vdd vdd vdd 0 0 0 0 vctrl vctrl vref  pump",
+             "Xpump  vdd 0 vbn vbp vs vdd vdd 0 vdd vdd vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 vctrl vctrl vref  pump",
              "VC1    vctrl  0  0.325", "",
              # Gmin stepping stays on here: with the pump's nudge sources, source
              # stepping alone did not find this point at ff and 0 C.

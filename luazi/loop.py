@@ -40,8 +40,9 @@ START_OFFSET  = 10e-12
 SETTLE_CYCLES = 50
 COUNT_WINDOW  = 32
 KV_NOMINAL    = 2.8e9
-# OFS5..OFS0 at code 32, the comparator's threshold with no added offset
-OFS_MID       = "vip 0 0 0 0 0"
+# The pump's balance trim OFS7..OFS0 at mid-code, no added offset
+OFS_MID       = 128
+OFS_BITS      = 8
 FREQ_TOLERANCE = 0.5e6
 
 # ---------------------------------------------------------------- tenfold run
@@ -85,9 +86,13 @@ def bits(value, width=4):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def deck(header, netlist, preset, *, ssen, stop, ring_kick, out, signals=SIGNALS, model=None, initial=None):
+def deck(header, netlist, preset, *, ssen, cen, stop, ring_kick, out, signals=SIGNALS, model=None, initial=None,
+         ofs=OFS_MID):
     """The whole PLL with a reference driver and the logic's clock loads.
 
+    CEN 1 strobes the comparator every cycle, as in PHASE_LOCK; CEN 0 leaves
+    it idle, as in integer LOCKED between servo blocks. OFS is the pump's
+    balance trim code.
     With MODEL (a RingModel) the ring's core and the prescaler's divider are
     behavioural, and every other device is the transistor deck's own.
     INITIAL gives more starting voltages, by node under the pll instance."""
@@ -95,6 +100,7 @@ def deck(header, netlist, preset, *, ssen, stop, ring_kick, out, signals=SIGNALS
     top, core = ("pll", "") if model is None else ("pll_model", model.netlist(netlist))
     band = " ".join(rail[bit] for bit in bits(preset.band))
     trim = " ".join(rail[bit] for bit in bits(preset.trim))
+    balance = " ".join(rail[bit] for bit in bits(ofs, OFS_BITS))
     kick = " ".join(f"v(xpll.xring.{node})={value}" for node, value in ring_kick.items())
     kick += "".join(f" v(xpll.{node})={value:.6f}" for node, value in (initial or {}).items())
     return f"""luazi-clock lock run
@@ -112,7 +118,7 @@ Vsrc src 0 PULSE(0 {{vdd}} {preset.delay:.6e} 30p 30p {0.5 / REFERENCE_HZ - 30e-
 Xdrv 0 vbench src ref INVx1_ASAP7_75t_R
 
 * ---------------------------------------------------------------- loop
-Xpll vip 0 ref vip {band} {trim} 0 0 0 0 0 {rail[ssen]} 0 0 {OFS_MID} clkout pre refo comp {top}
+Xpll vip 0 ref vip {band} {trim} 0 0 0 0 0 {rail[ssen]} 0 0 {balance} {rail[cen]} clkout pre refo comp {top}
 
 * ---------------------------------------------------------------- logic clock loads
 * PRE and REFO each drive the root buffer of a clock tree in the logic. A kit

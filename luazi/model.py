@@ -482,7 +482,7 @@ Vdat   dsrc 0 {data_in}
 Xdat   0 vbench dsrc d INVx1_ASAP7_75t_R
 Xff    0 vbench clk d qn DFFHQNx1_ASAP7_75t_R
 Xbias  vip 0 vip vbn vbp bias
-Xpump  vip 0 vbn vbp vs 0 0 0 0 0 0 qn 0 0 0 vctrl c1top vref pump
+Xpump  vip 0 vbn vbp vs 0 0 0 0 0 0 qn 0 0 0 vip 0 0 0 0 0 0 0 vctrl c1top vref pump
 Vvs    vs     0 {vm:.4f}
 Vctl   vctrl  0 {vm:.4f}
 Vc1    c1top  0 {vm:.4f}

@@ -62,10 +62,13 @@ def test_trim_out_of_range_fails():
 # ---------------------------------------------------------------- deck
 def test_deck_ties_codes_to_rails():
     preset = loop.Preset(band=10, trim=4, vctrl=0.3281, delay=3.9e-9)
-    text = loop.deck("h.sp", "n.sp", preset, ssen=1, stop=1e-6, ring_kick={"tap1": 0.0}, out="x.dat")
+    text = loop.deck("h.sp", "n.sp", preset, ssen=1, cen=1, stop=1e-6, ring_kick={"tap1": 0.0}, out="x.dat")
     line = next(row for row in text.split("\n") if row.startswith("Xpll"))
     assert line.split()[5:13] == ["vip", "0", "vip", "0", "0", "vip", "0", "0"]
     assert line.split()[18] == "vip"
+    # OFS7..OFS0 at mid-code 128, then CEN
+    assert line.split()[21:29] == ["vip", "0", "0", "0", "0", "0", "0", "0"]
+    assert line.split()[29] == "vip"
     assert "3.900000e-09" in text
     assert "v(xpll.c1top)=0.328100" in text
     assert "v(xpll.xring.tap1)=0.0" in text
@@ -73,9 +76,19 @@ def test_deck_ties_codes_to_rails():
 
 def test_deck_open_loop_disables_pump():
     preset = loop.Preset(band=0, trim=0, vctrl=0.3)
-    text = loop.deck("h.sp", "n.sp", preset, ssen=0, stop=3e-8, ring_kick={}, out="x.dat")
+    text = loop.deck("h.sp", "n.sp", preset, ssen=0, cen=0, stop=3e-8, ring_kick={}, out="x.dat")
     line = next(row for row in text.split("\n") if row.startswith("Xpll"))
     assert line.split()[18] == "0"
+    assert line.split()[29] == "0"
+
+
+def test_deck_sets_the_balance_code_and_refuses_a_wide_one():
+    preset = loop.Preset(band=0, trim=0, vctrl=0.3)
+    text = loop.deck("h.sp", "n.sp", preset, ssen=1, cen=0, stop=3e-8, ring_kick={}, out="x.dat", ofs=0x35)
+    line = next(row for row in text.split("\n") if row.startswith("Xpll"))
+    assert line.split()[21:29] == ["0", "0", "vip", "vip", "0", "vip", "0", "vip"]
+    with pytest.raises(ValueError):
+        loop.deck("h.sp", "n.sp", preset, ssen=1, cen=0, stop=3e-8, ring_kick={}, out="x.dat", ofs=256)
 
 
 # ---------------------------------------------------------------- ngspice runs

@@ -41,10 +41,10 @@ def test_illegal_n_is_refused_and_keeps_the_old_one(restore_ndiv, ndiv):
 
 def test_deck_starts_given_nodes_at_their_values():
     preset = loop.Preset(band=10, trim=7, vctrl=0.3)
-    text = loop.deck("h.sp", "c.sp", preset, ssen=1, stop=1e-8, ring_kick={"tap1": 0.0}, out="x.dat",
+    text = loop.deck("h.sp", "c.sp", preset, ssen=1, cen=1, stop=1e-8, ring_kick={"tap1": 0.0}, out="x.dat",
                      initial={"vref": 0.3475})
     start = [line for line in text.splitlines() if line.startswith(".ic ")]
     assert start == [".ic v(xpll.c1top)=0.300000 v(xpll.vctrl)=0.300000 v(xpll.xring.tap1)=0.0 "
                      "v(xpll.vref)=0.347500"]
-    plain = loop.deck("h.sp", "c.sp", preset, ssen=1, stop=1e-8, ring_kick={"tap1": 0.0}, out="x.dat")
+    plain = loop.deck("h.sp", "c.sp", preset, ssen=1, cen=1, stop=1e-8, ring_kick={"tap1": 0.0}, out="x.dat")
     assert "vref" not in plain
