@@ -262,7 +262,7 @@ def test_nudge_sweeps_must_share_points():
 
 def test_pump_deck_sweeps_the_nudge():
     deck = detector.pump_deck("header.sp", "cells.sp", 0.33, 0.7)
-    assert "fup fdn nup ndn vctrl c1top vref pump" in deck
+    assert "fup fdn nup ndn vip 0 0 0 0 0 0 0 vctrl c1top vref pump" in deck
     tail = deck[deck.index("wrdata fdn.dat"):].splitlines()
     assert tail[1:4] == ["alter vfdn dc = 0", "alter vssen dc = 0", "alter vpulse dc = 0.7"]
     sweeps = [line for line in tail if line.startswith("dc ")]
