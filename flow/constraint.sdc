@@ -31,10 +31,10 @@ set controls [get_ports {en band[*] trim[*] hold hsel[*] fup fdn ssen locked}]
 set_output_delay -clock refo -max [expr 0.25 * $refo_period] $controls
 set_output_delay -clock refo -min 0 $controls
 
-# NUP, NDN and OFS act in the cycle they are launched, NUP and NDN during
-# PULSE and OFS at the comparator's strobe, both just after mid-cycle, so
-# they must settle within the first 45% of the cycle.
-set nudge_controls [get_ports {ofs[*] nup ndn}]
+# NUP, NDN and OFS act during PULSE and CEN at the comparator's strobe, all
+# just after mid-cycle in the cycle they are launched, so they must settle
+# within the first 45% of the cycle.
+set nudge_controls [get_ports {ofs[*] cen nup ndn}]
 set_output_delay -clock refo -max [expr 0.55 * $refo_period] $nudge_controls
 set_output_delay -clock refo -min 0 $nudge_controls
 set_load 4 [all_outputs]

@@ -31,7 +31,7 @@ LIBERTY = [
 
 LATCH_CELL  = re.compile(r"dlatch|DLATCH|^D[HL]Lx\d", re.IGNORECASE)
 TIMEOUT_S   = 600
-OUTPUT_BITS = 44
+OUTPUT_BITS = 47
 
 
 class LogicError(RuntimeError):

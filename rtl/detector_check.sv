@@ -21,7 +21,7 @@ module detector_check #(
     input  logic       enable,
     input  logic       tick,
     input  logic       comp,
-    input  logic [5:0] ofs,
+    input  logic [7:0] ofs,
     output logic       freeze,
     output logic       nup,
     output logic       ndn,
@@ -52,8 +52,8 @@ module detector_check #(
     logic [STEP_BITS-1:0]        step;
     logic [STEP_BITS-1:0]        ones;
     logic [STEP_BITS-1:0]        ones_total;
-    logic [5:0]                  ofs_start;
-    logic [6:0]                  ofs_moved;
+    logic [7:0]                  ofs_start;
+    logic [8:0]                  ofs_moved;
     logic                        stretch_end;
     logic                        balanced;
     logic                        in_flip;
@@ -72,7 +72,7 @@ module detector_check #(
     assign ones_total = ones + STEP_BITS'(comp);
 
     // stationarity: OFS near its value at the stretch start, density near half
-    assign ofs_moved   = ofs >= ofs_start ? 7'(ofs - ofs_start) : 7'(ofs_start - ofs);
+    assign ofs_moved   = ofs >= ofs_start ? 9'(ofs - ofs_start) : 9'(ofs_start - ofs);
     assign stretch_end = step == STEP_BITS'(STATION_CYCLES - 1);
     assign balanced    = 32'(ones_total) >= STATION_CYCLES / 2 - STATION_ONES
                          && 32'(ones_total) <= STATION_CYCLES / 2 + STATION_ONES;
@@ -95,7 +95,7 @@ module detector_check #(
             ticks     <= '0;
             step      <= '0;
             ones      <= '0;
-            ofs_start <= 6'd32;
+            ofs_start <= 8'd128;
             nup       <= 1'b0;
             ndn       <= 1'b0;
             fail      <= 1'b0;

@@ -25,6 +25,7 @@ module luazi_ctrl #(
     parameter int CLEAR_CYCLES      = 8192,
     parameter int SERVO_BLOCK       = 16,
     parameter int SERVO_BAND        = 5,
+    parameter int SERVO_INTERVAL    = 4096,
     parameter int STATION_CYCLES    = 128,
     parameter int STATION_STEPS     = 4,
     parameter int STATION_ONES      = 16,
@@ -55,7 +56,8 @@ module luazi_ctrl #(
     output logic        fdn,
     output logic        ssen,
     output logic        locked,
-    output logic [5:0]  ofs,
+    output logic [7:0]  ofs,
+    output logic        cen,
     output logic        nup,
     output logic        ndn
 );
@@ -112,6 +114,8 @@ module luazi_ctrl #(
     logic        track_fail;
 
     logic        lock_enable;
+    logic        servo_tracking;
+    logic        servo_holding;
     logic        lock_locked;
     logic        lock_lost;
 
@@ -224,50 +228,52 @@ module luazi_ctrl #(
         .SEARCH_LIMIT  (SEARCH_LIMIT),
         .CLEAR_CYCLES  (CLEAR_CYCLES)
     ) control (
-        .clk           (clk),
-        .rst_n         (rst_sync_n),
-        .start         (start),
-        .stop          (stop),
-        .retune        (retune),
-        .band_override (band_override),
-        .trim_override (trim_override),
-        .band_value    (band_value),
-        .trim_value    (trim_value),
-        .tick          (tick),
-        .count         (count),
-        .band_enable   (band_enable),
-        .band_found    (band_found),
-        .band_hsel     (band_hsel),
-        .band_done     (band_done),
-        .band_fail     (band_fail),
-        .trim_enable   (trim_enable),
-        .trim_found    (trim_found),
-        .trim_hsel     (trim_hsel),
-        .trim_done     (trim_done),
-        .trim_fail     (trim_fail),
-        .track_enable  (track_enable),
-        .track_ssen    (track_ssen),
-        .track_fup     (track_fup),
-        .track_fdn     (track_fdn),
-        .track_done    (track_done),
-        .track_fail    (track_fail),
-        .lock_enable   (lock_enable),
-        .lock_locked   (lock_locked),
-        .lock_lost     (lock_lost),
-        .check_enable  (check_enable),
-        .check_fail    (check_fail),
-        .settled       (settled),
-        .state         (state),
-        .reason        (reason),
-        .en            (en),
-        .band          (band),
-        .trim          (trim),
-        .hold          (hold),
-        .hsel          (hsel),
-        .ssen          (ssen),
-        .fup           (fup),
-        .fdn           (fdn),
-        .locked        (locked)
+        .clk            (clk),
+        .rst_n          (rst_sync_n),
+        .start          (start),
+        .stop           (stop),
+        .retune         (retune),
+        .band_override  (band_override),
+        .trim_override  (trim_override),
+        .band_value     (band_value),
+        .trim_value     (trim_value),
+        .tick           (tick),
+        .count          (count),
+        .band_enable    (band_enable),
+        .band_found     (band_found),
+        .band_hsel      (band_hsel),
+        .band_done      (band_done),
+        .band_fail      (band_fail),
+        .trim_enable    (trim_enable),
+        .trim_found     (trim_found),
+        .trim_hsel      (trim_hsel),
+        .trim_done      (trim_done),
+        .trim_fail      (trim_fail),
+        .track_enable   (track_enable),
+        .track_ssen     (track_ssen),
+        .track_fup      (track_fup),
+        .track_fdn      (track_fdn),
+        .track_done     (track_done),
+        .track_fail     (track_fail),
+        .lock_enable    (lock_enable),
+        .servo_tracking (servo_tracking),
+        .servo_holding  (servo_holding),
+        .lock_locked    (lock_locked),
+        .lock_lost      (lock_lost),
+        .check_enable   (check_enable),
+        .check_fail     (check_fail),
+        .settled        (settled),
+        .state          (state),
+        .reason         (reason),
+        .en             (en),
+        .band           (band),
+        .trim           (trim),
+        .hold           (hold),
+        .hsel           (hsel),
+        .ssen           (ssen),
+        .fup            (fup),
+        .fdn            (fdn),
+        .locked         (locked)
     );
 
     band_search #(.BAND_WAIT(BAND_WAIT)) search (
@@ -340,15 +346,18 @@ module luazi_ctrl #(
 
     // ---------------------------------------------------------------- detector check
     offset_servo #(
-        .SERVO_BLOCK (SERVO_BLOCK),
-        .SERVO_BAND  (SERVO_BAND)
+        .SERVO_BLOCK    (SERVO_BLOCK),
+        .SERVO_BAND     (SERVO_BAND),
+        .SERVO_INTERVAL (SERVO_INTERVAL)
     ) servo (
-        .clk    (clk),
-        .rst_n  (rst_sync_n),
-        .enable (lock_enable),
-        .freeze (check_freeze),
-        .comp   (comp_sync),
-        .ofs    (ofs)
+        .clk      (clk),
+        .rst_n    (rst_sync_n),
+        .tracking (servo_tracking),
+        .holding  (servo_holding),
+        .freeze   (check_freeze),
+        .comp     (comp_sync),
+        .cen      (cen),
+        .ofs      (ofs)
     );
 
     detector_check #(

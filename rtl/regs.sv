@@ -20,7 +20,7 @@ module regs #(
     input  logic [7:0]  e,
     input  logic [15:0] cal_m,
     input  logic [15:0] cal_d,
-    input  logic [5:0]  ofs,
+    input  logic [7:0]  ofs,
     output logic        start,
     output logic        stop,
     output logic        retune,
@@ -114,7 +114,7 @@ module regs #(
             ADDR_COUNT:       bus_rdata = {e, count};
             ADDR_CAL_M:       bus_rdata = cal_m;
             ADDR_CAL_D:       bus_rdata = cal_d;
-            ADDR_OFS:         bus_rdata = {10'd0, ofs};
+            ADDR_OFS:         bus_rdata = {8'd0, ofs};
             default:          bus_rdata = 16'd0;
         endcase
     end

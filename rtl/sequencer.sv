@@ -47,6 +47,8 @@ module sequencer #(
     input  logic       track_fail,
 
     output logic       lock_enable,
+    output logic       servo_tracking,
+    output logic       servo_holding,
     input  logic       lock_locked,
     input  logic       lock_lost,
 
@@ -123,6 +125,10 @@ module sequencer #(
     assign track_enable = (state == FREQ_TRACK);
     assign lock_enable  = (state == PHASE_LOCK) || (state == LOCKED);
     assign check_enable = (state == PHASE_LOCK);
+
+    // the servo's strobe follows the coming state
+    assign servo_tracking = state_next == PHASE_LOCK;
+    assign servo_holding  = state_next == LOCKED;
 
     // a failed detector check counts as a loss of lock
     assign loss = lock_lost || (check_enable && check_fail);

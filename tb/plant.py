@@ -16,13 +16,14 @@ HELPER_V   = 2.4e-3
 CAPTURE_HZ = 16e6
 PULL_IN_NS = 150.0
 
-# comparator and nudge
-OFS_STEP_MV  = 0.6
+# comparator, balance trim and nudge
+OFS_STEP_MV  = 1.5
+OFS_CENTRE   = 128
 SLOPE_MV_PS  = 8.7
 NOISE_PS     = 1.0
 NUDGE_PS     = 4.4
 NUDGE_DECAY  = 0.88
-BALANCE_CODE = 40.3
+BALANCE_CODE = 136.3
 
 
 def band_table(base_ghz=3.0, ratio=1.09):
@@ -36,17 +37,22 @@ class Plant:
     per reference cycle of FUP or FDN, and is pulled to the exact rate N x
     250 MHz once SSEN is high and the ring is within the capture range.
 
-    The comparator reads the sampled phase against the threshold that OFS
-    sets, with the loop's balance at BALANCE_CODE. A captured loop removes a
-    nudge's phase step by NUDGE_DECAY a cycle. Without capture the phase
-    beats at the frequency error and a nudge stays. COMPARATOR "frozen" is a
-    dead sampler held at the balance, and a callable of (plant, ofs) is a
+    The comparator reads the held sample against VREF. OFS lowers the
+    pump's balance by OFS_STEP_MV a code, so the captured loop locks
+    (BALANCE_CODE - OFS) steps above VREF and the sign is balanced at
+    BALANCE_CODE. It decides in the hold half-period of each cycle with CEN
+    high and holds its last decision while CEN is low; HOLD_IDLE False lets
+    a scripted source drive COMP in those cycles too. A captured loop
+    removes a nudge's phase step by NUDGE_DECAY a cycle. Without capture the
+    phase beats at the frequency error and a nudge stays. COMPARATOR
+    "frozen" is a dead sampler, its VS held where the pump balances at
+    mid-code, out of the trim's reach, and a callable of (plant, ofs) is a
     scripted source.
     """
 
     def __init__(self, dut, table=None, kv_per_volt=0.75, helper_scale=1.0,
                  capture=True, ndiv=24, comparator="sampled", balance_code=BALANCE_CODE,
-                 noise_ps=NOISE_PS, seed=1):
+                 noise_ps=NOISE_PS, hold_idle=True, seed=1):
         if comparator not in ("sampled", "frozen") and not callable(comparator):
             raise ValueError(f"comparator {comparator!r} is not 'sampled', 'frozen' or a callable")
         self.dut = dut
@@ -69,6 +75,8 @@ class Plant:
         self.captured = False
         self.cycles = 0
         self.nudges = []
+        self.hold_idle = hold_idle
+        self.cen = 0
 
     def kick(self, cycles):
         """Insert extra prescaled cycles, a phase jump of that many counts."""
@@ -91,7 +99,7 @@ class Plant:
         if callable(self.comparator):
             return int(self.comparator(self, ofs))
         if self.comparator == "frozen":
-            return int(self.balance_code > ofs)
+            return int(self.balance_code > OFS_CENTRE)
         if not self.running or self.frequency_hz <= 0:
             return 0
         period_ps = 1e12 / self.frequency_hz
@@ -99,7 +107,7 @@ class Plant:
         noise_mv = SLOPE_MV_PS * self.random.gauss(0.0, self.noise_ps)
         return int(held_mv + noise_mv + (self.balance_code - ofs) * OFS_STEP_MV > 0)
 
-    def _sample(self):
+    def _drift(self):
         goal = self.ndiv * 250e6
         if self.captured:
             self.phase_ps *= NUDGE_DECAY
@@ -107,11 +115,18 @@ class Plant:
             period_ps = 1e12 / self.frequency_hz
             drift = (self.frequency_hz - goal) / goal * REF_NS * 1e3
             self.phase_ps = (self.phase_ps + drift + period_ps / 2) % period_ps - period_ps / 2
+
+    # The sample is taken at REFO's fall, with this cycle's OFS, CEN and
+    # nudge settled, and the decision reaches COMP before the next rise. A
+    # nudge acts after the sample, so its own cycle's decision misses it.
+    def _sample(self):
+        self.cen = int(self.dut.cen.value)
+        if self.cen or not self.hold_idle:
+            self.dut.comp.value = self.compare(int(self.dut.ofs.value))
         nudge = int(self.dut.nup.value) - int(self.dut.ndn.value)
         if nudge:
             self.nudges.append((self.cycles, nudge))
             self.phase_ps -= NUDGE_PS * nudge
-        self.dut.comp.value = self.compare(int(self.dut.ofs.value))
 
     def start(self):
         self.tasks = [cocotb.start_soon(self._control()), cocotb.start_soon(self._prescaled())]
@@ -145,6 +160,8 @@ class Plant:
                         self.vctrl += (target - self.vctrl) * pull
                         self.captured = True
             self.frequency_hz = self.ring_hz(band, self.vctrl)
+            self._drift()
+            await FallingEdge(dut.clk)
             self._sample()
 
     async def _prescaled(self):

@@ -6,7 +6,7 @@
 
 module reset_tb;
 
-    localparam int OUTPUT_BITS = 44;
+    localparam int OUTPUT_BITS = 47;
 
     logic        clk = 1'b0;
     logic        pre = 1'b0;
@@ -25,7 +25,8 @@ module reset_tb;
     logic        fdn;
     logic        ssen;
     logic        locked;
-    logic [5:0]  ofs;
+    logic [7:0]  ofs;
+    logic        cen;
     logic        nup;
     logic        ndn;
 
@@ -39,7 +40,7 @@ module reset_tb;
     always #0.667 pre = !pre;
     always #6 comp = !comp;
 
-    assign outputs = {bus_rdata, en, band, trim, hold, hsel, fup, fdn, ssen, locked, ofs, nup, ndn};
+    assign outputs = {bus_rdata, en, band, trim, hold, hsel, fup, fdn, ssen, locked, ofs, cen, nup, ndn};
 
     // every bit that is ever X or Z at a sample is counted once
     task automatic sample(input int cycles);

@@ -13,8 +13,11 @@ from plant import Plant
 OVERRIDES = bus.BAND_OVR | bus.TRIM_OVR
 GOAL_HZ   = 24 * 250e6
 
-# detector check parameters, as luazi_ctrl's defaults
+# servo and detector check parameters, as luazi_ctrl's defaults
+OFS_START      = 128
+OFS_TOP        = 255
 SERVO_BLOCK    = 16
+SERVO_INTERVAL = 4096
 STATION_LIMIT  = 2048
 FLIP_END       = 11
 RETURN_CYCLES  = 16
@@ -60,7 +63,7 @@ class Watch:
         while True:
             await RisingEdge(dut.clk)
             self.rows.append((state(dut), int(dut.ofs.value), int(dut.nup.value),
-                              int(dut.ndn.value), int(dut.locked.value)))
+                              int(dut.ndn.value), int(dut.locked.value), int(dut.cen.value)))
 
     def stop(self):
         self.task.cancel()
@@ -70,6 +73,23 @@ class Watch:
 
     def locked_ever(self):
         return any(row[4] for row in self.rows)
+
+    def enabled_outside_phase_lock(self):
+        """Rows before LOCKED whose CEN differs from the state being PHASE_LOCK."""
+        return [index for index, row in enumerate(self.rows)
+                if row[0] != bus.LOCKED and row[5] != (row[0] == bus.PHASE_LOCK)]
+
+
+def runs(flags):
+    """(start, length) of every run of ones in FLAGS."""
+    found, start = [], None
+    for index, flag in enumerate(list(flags) + [0]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            found.append((start, index - start))
+            start = None
+    return found
 
 
 class Script:
@@ -85,37 +105,93 @@ class Script:
 # ---------------------------------------------------------------- servo
 @cocotb.test()
 async def servo_follows_the_comparator(dut):
-    """A comparator at 1 moves OFS up one step a block to 63, at 0 down to 0; OFS holds outside lock."""
-    for level, rail in ((1, 63), (0, 0)):
+    """OFS starts at 128 and steps a block toward 255 or 0 with the sign, stops at the rail and holds outside lock."""
+    for level, rail in ((1, OFS_TOP), (0, 0)):
         plant = await begin(dut, comparator=Script(lambda plant, ofs: level))
         await until_state(dut, {bus.FREQ_TRACK}, 3000)
         await ClockCycles(dut.clk, 200)
-        assert int(dut.ofs.value) == 32, "OFS moved before PHASE_LOCK"
-        assert await bus.read(dut, bus.OFS) == 32
+        assert int(dut.ofs.value) == OFS_START, "OFS moved before PHASE_LOCK"
+        assert await bus.read(dut, bus.OFS) == OFS_START
 
+        # The one-sided sign fails the check, and the servo goes on from its
+        # code at the next PHASE_LOCK.
         await until_state(dut, {bus.PHASE_LOCK}, 3000)
         watch = Watch(dut)
         await ClockCycles(dut.clk, 10 * SERVO_BLOCK)
         codes = [row[1] for row in watch.rows]
         direction = 1 if level else -1
-        assert all((b - a) * direction in (0, 1) for a, b in zip(codes, codes[1:])), codes
-        assert (codes[-1] - 32) * direction in (9, 10), codes[-1]
+        assert (codes[-1] - OFS_START) * direction in (9, 10), codes[-1]
 
-        await ClockCycles(dut.clk, 24 * SERVO_BLOCK)
-        assert int(dut.ofs.value) == rail
-        assert await bus.read(dut, bus.OFS) == rail
+        await until_state(dut, {bus.FREQ_TRACK}, STATION_LIMIT + 200)
+        await until_state(dut, {bus.PHASE_LOCK}, 3000)
+        await ClockCycles(dut.clk, 8 * SERVO_BLOCK)
         watch.stop()
+        codes = [row[1] for row in watch.rows]
+        assert all((b - a) * direction in (0, 1) for a, b in zip(codes, codes[1:])), codes
+        steps = [index for index, (a, b) in enumerate(zip(codes, codes[1:])) if a != b]
+        assert len(steps) == abs(rail - OFS_START), len(steps)
+        assert codes[-1] == rail
+        assert await bus.read(dut, bus.OFS) == rail
         plant.stop()
 
 
 @cocotb.test()
 async def servo_settles_on_the_balance(dut):
     """With a sampled comparator the servo ends within two steps of the loop's balance."""
-    plant = await begin(dut, balance_code=45.5)
+    plant = await begin(dut, balance_code=141.5)
     await until_state(dut, {bus.LOCKED}, 5000)
     code = int(dut.ofs.value)
     dut._log.info("OFS %d at LOCKED, balance %.1f", code, plant.balance_code)
     assert abs(code - plant.balance_code) <= 2.5
+
+
+# ---------------------------------------------------------------- comparator enable
+@cocotb.test()
+async def cen_follows_the_state(dut):
+    """CEN is low before PHASE_LOCK, high through it, and in LOCKED high for one block every 4096 cycles."""
+    plant = await begin(dut)
+    watch = Watch(dut)
+    await until_state(dut, {bus.LOCKED}, 6000)
+    await ClockCycles(dut.clk, 2 * SERVO_INTERVAL + 64)
+    watch.stop()
+    plant.stop()
+    rows = watch.rows
+    assert not watch.enabled_outside_phase_lock()
+    assert any(row[0] == bus.PHASE_LOCK for row in rows)
+
+    first = next(index for index, row in enumerate(rows) if row[0] == bus.LOCKED)
+    assert all(row[0] == bus.LOCKED for row in rows[first:])
+    windows = runs(row[5] for row in rows[first:])
+    assert windows == [(SERVO_INTERVAL - SERVO_BLOCK, SERVO_BLOCK),
+                       (2 * SERVO_INTERVAL - SERVO_BLOCK, SERVO_BLOCK)], windows
+
+
+@cocotb.test()
+async def servo_in_locked_takes_its_block_only(dut):
+    """In LOCKED a sign that reads one way with CEN high and the other with CEN low moves OFS once a window."""
+    for inside, direction in ((0, -1), (1, 1)):
+        plant = await begin(dut)
+        await until_state(dut, {bus.LOCKED}, 6000)
+
+        # COMP is driven in every cycle here, though the comparator holds it
+        # while CEN is low, so that a decision taken outside the block shows.
+        plant.hold_idle = False
+        plant.comparator = Script(lambda plant, ofs: inside if plant.cen else 1 - inside)
+        watch = Watch(dut)
+        await ClockCycles(dut.clk, 2 * SERVO_INTERVAL + 64)
+        watch.stop()
+        plant.stop()
+
+        rows = watch.rows
+        assert all(row[0] == bus.LOCKED for row in rows)
+        codes = [row[1] for row in rows]
+        changes = [index for index in range(1, len(codes)) if codes[index] != codes[index - 1]]
+        assert [codes[index] - codes[index - 1] for index in changes] == [direction] * 2, changes
+        windows = runs(row[5] for row in rows)
+        assert [length for _, length in windows] == [SERVO_BLOCK] * 2, windows
+
+        # the step follows the block's last decision through COMP's retiming
+        assert changes == [start + SERVO_BLOCK + 1 for start, _ in windows], (changes, windows)
 
 
 # ---------------------------------------------------------------- stationarity
@@ -125,8 +201,8 @@ async def ramped_balance(dut, cycles_per_step):
 
     def rule(plant, ofs):
         if not start:
-            return int(ofs < 32)
-        return int(ofs < 32 + (plant.cycles - start[0]) // cycles_per_step)
+            return int(ofs < OFS_START)
+        return int(ofs < OFS_START + (plant.cycles - start[0]) // cycles_per_step)
 
     plant = await begin(dut, comparator=Script(rule))
     await until_state(dut, {bus.PHASE_LOCK}, 3000)
@@ -156,13 +232,13 @@ async def stationarity_bound(dut):
 @cocotb.test()
 async def stationarity_needs_half_density(dut):
     """OFS held at its rail by a comparator that always reads 1 is not stationary."""
-    await begin(dut, comparator="frozen", balance_code=80)
+    await begin(dut, comparator="frozen", balance_code=300)
     await until_state(dut, {bus.PHASE_LOCK}, 3000)
     watch = Watch(dut)
     await until_state(dut, {bus.FREQ_TRACK, bus.LOCKED, bus.FAIL}, STATION_LIMIT + 100)
     watch.stop()
     assert state(dut) == bus.FREQ_TRACK
-    assert int(dut.ofs.value) == 63
+    assert int(dut.ofs.value) == OFS_TOP
     assert not watch.cycles(2) and not watch.locked_ever()
 
 
@@ -247,7 +323,7 @@ async def nudge_return_that_does_not_hold_fails(dut):
 # ---------------------------------------------------------------- dead detector
 @cocotb.test()
 async def dead_detector_ends_in_reason_6(dut):
-    """A dead sampler, its comparator frozen at the balance, ends in FAIL 6 without LOCKED."""
+    """A dead sampler, its sign frozen, ends in FAIL 6 without LOCKED, CEN high only in PHASE_LOCK."""
     await begin(dut, capture=False, comparator="frozen")
     watch = Watch(dut)
     await until_state(dut, {bus.FAIL, bus.LOCKED}, 40000)
@@ -260,6 +336,7 @@ async def dead_detector_ends_in_reason_6(dut):
                   fields["reason"], len(states), returns, searches)
     assert fields["state"] == bus.FAIL and fields["reason"] == NO_DETECTOR, fields
     assert not watch.locked_ever()
+    assert not watch.enabled_outside_phase_lock()
     assert returns == 2 and searches == 1, (returns, searches)
 
 

@@ -18,14 +18,14 @@ RESET_VALUES = {
     bus.COUNT:       0x0000,
     bus.CAL_M:       0x0000,
     bus.CAL_D:       0x0000,
-    bus.OFS:         32,
+    bus.OFS:         128,
 }
 
 
 def outputs(dut):
     return {name: int(getattr(dut, name).value)
             for name in ("en", "band", "trim", "hold", "hsel", "fup", "fdn", "ssen", "locked",
-                         "ofs", "nup", "ndn")}
+                         "ofs", "cen", "nup", "ndn")}
 
 
 @cocotb.test()
@@ -36,7 +36,7 @@ async def reset_values(dut):
         assert await bus.read(dut, address) == value, f"register {address:#x}"
     assert outputs(dut) == {"en": 0, "band": 8, "trim": 8, "hold": 1, "hsel": 0,
                             "fup": 0, "fdn": 0, "ssen": 0, "locked": 0,
-                            "ofs": 32, "nup": 0, "ndn": 0}
+                            "ofs": 128, "cen": 0, "nup": 0, "ndn": 0}
     for address in range(10, 16):
         assert await bus.read(dut, address) == 0, f"unused address {address:#x}"
 

@@ -141,7 +141,7 @@ module luazi_ctrl (
     output logic [15:0] bus_rdata, output logic en, output logic [3:0] band,
     output logic [3:0] trim, output logic hold, output logic [1:0] hsel,
     output logic fup, output logic fdn, output logic ssen, output logic locked,
-    output logic [5:0] ofs, output logic nup, output logic ndn
+    output logic [7:0] ofs, output logic cen, output logic nup, output logic ndn
 );
     logic [3:0] stored;
     always_ff @(posedge clk) if (bus_write) stored <= bus_wdata[3:0];
@@ -153,7 +153,8 @@ module luazi_ctrl (
     assign hold = 1'bz;
     assign hsel = 2'b00;
     assign {fup, fdn, ssen, locked} = 4'b0000;
-    assign ofs = 6'd32;
+    assign ofs = 8'd128;
+    assign cen = 1'b0;
     assign nup = comp;
     assign ndn = 1'b0;
 endmodule
