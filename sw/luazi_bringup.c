@@ -143,7 +143,7 @@ static int read_lock(struct luazi_shim *shim, unsigned ndiv, struct luazi_result
         return outcome;
     if ((outcome = read_field(shim, LUAZI_TRIM, 0x000Fu, &trim, result)) != LUAZI_OK)
         return outcome;
-    if ((outcome = read_field(shim, LUAZI_OFS, 0x003Fu, &ofs, result)) != LUAZI_OK)
+    if ((outcome = read_field(shim, LUAZI_OFS, 0x00FFu, &ofs, result)) != LUAZI_OK)
         return outcome;
     if ((outcome = read_field(shim, LUAZI_CAL_M, 0xFFFFu, &c_m, result)) != LUAZI_OK)
         return outcome;

@@ -48,7 +48,7 @@ class RegisterFile:
     An entry is a state or a (state, reason) pair, and the last one holds.
     A legal NDIV written after START starts RATE_SCRIPT in its place."""
 
-    def __init__(self, script, rate_script=None, band=0, trim=0, cal_m=0, cal_d=0, ofs=32,
+    def __init__(self, script, rate_script=None, band=0, trim=0, cal_m=0, cal_d=0, ofs=128,
                  override=None):
         self.script = script
         self.rate_script = rate_script or script
@@ -186,13 +186,13 @@ def assert_no_lock(text):
 
 # ---------------------------------------------------------------- locked sequence
 def test_known_answer_lock(program):
-    registers = RegisterFile(COLD, band=11, trim=5, cal_m=1234, cal_d=57, ofs=41)
+    registers = RegisterFile(COLD, band=11, trim=5, cal_m=1234, cal_d=57, ofs=201)
     code, text = converse(program, registers, "--ndiv", 24)
     assert code == CODES["OK"], text
     report = parse_report(text)
     assert report["errors"] == []
     assert report["locks"] == [dict(ndiv=24, polls=len(COLD), band=11, trim=5, c_m=1234, c_h=1291,
-                                    ofs=41)]
+                                    ofs=201)]
 
     assert registers.requests[:6] == [("write", CTRL, CLEAR), ("write", NDIV, 24), ("read", STATUS),
                                       ("write", GAIN_TARGET, 50), ("read", STATUS),
@@ -392,7 +392,7 @@ def test_refusal_from_the_testbench(program):
     assert "no such bus" in assert_no_lock(text)
 
 
-@pytest.mark.parametrize("field", [dict(band=0x13), dict(ofs=64), dict(ofs=0x8020)])
+@pytest.mark.parametrize("field", [dict(band=0x13), dict(ofs=0x100), dict(ofs=0x8020)])
 def test_garbled_field_register(program, field):
     registers = RegisterFile(COLD, **dict(dict(band=3, trim=2, cal_m=800, cal_d=50), **field))
     code, text = converse(program, registers, "--ndiv", 24)

@@ -71,6 +71,7 @@ class Program:
         self.log = Path(PROGRAM).parent / f"{name}.log"
         self.arguments = [str(a) for a in arguments]
         self.served = []
+        self.ofs_served = None
         self.reported = False
         self.code = None
         self.text = ""
@@ -139,6 +140,8 @@ async def serve(bench, program):
             value = await bench.read_register(rest[0])
             if rest[0] == STATUS and last_read == CAL_D:
                 program.reported = True
+            if rest[0] == OFS:
+                program.ofs_served = value
             last_read = rest[0]
             program.reply(f"D {value}\n")
         elif kind == "write":
@@ -209,8 +212,11 @@ async def judge(bench, case, program):
             printed = (last["ndiv"], last["band"], last["trim"], last["c_m"], last["c_h"])
             read = (bench.ndiv, band, trim, c_m, c_m + delta)
             case.check(printed == read, f"printed N, band, trim, c_M, c_H {printed}, the logic holds {read}")
-            # The offset servo keeps running in LOCKED, so OFS is recorded, not compared.
+            # OFS can step in LOCKED after the program's read, so the
+            # printed code is held to the value that read was served.
             case.figures["ofs_printed"] = last["ofs"]
+            case.check(last["ofs"] == program.ofs_served,
+                       f"printed OFS {last['ofs']}, the program's read was served {program.ofs_served}")
         error_hz = bench.plant_state.frequency_hz - bench.ndiv * REFERENCE_HZ
         case.figures["frequency_error_hz"] = round(error_hz, 1) + 0.0
         case.check(abs(error_hz) <= RATE_ERROR_HZ, f"ring {error_hz / 1e6:+.2f} MHz from N x 250 MHz")
