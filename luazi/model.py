@@ -41,11 +41,10 @@ CENTRAL_S      = 40e-12
 PADE_ORDER     = 4
 TIMEOUT_S      = 900
 
-# ---------------------------------------------------------------- comparator
-# Nominal design values. The calibrate bench does not fit the comparator's
-# step at its corner yet, so the plant takes these.
-OFS_STEP_V     = 0.6e-3
-OFS_CENTRE     = 32
+# ---------------------------------------------------------------- comparator and balance trim
+# The trim's step and reach come from the fit's own pump record.
+OFS_CENTRE     = 128
+OFS_TOP        = 255
 SAMPLE_NOISE_S = 1e-12
 
 # The fit carries no VREF. The plant places it this far below the held
@@ -690,6 +689,47 @@ def fit_corner(header, netlist, folder, *, taps=None, tuning=None, ring=None):
     return fit
 
 
+# ---------------------------------------------------------------- balance trim
+
+@dataclasses.dataclass(frozen=True)
+class BalanceTrim:
+    """The pump's balance trim as its DC deck measured it, in volts at the input.
+
+    down_v is how far code 255 lowers the balance from mid-code, up_v how far
+    code 0 raises it; each side is taken as linear in the code."""
+    step_v: float
+    down_v: float
+    up_v: float
+    largest_step_v: float
+
+    def lowering_v(self, ofs):
+        """Fall of the pump's balance VS at code OFS from its mid-code value, V."""
+        if isinstance(ofs, bool) or not isinstance(ofs, numbers.Integral) or not 0 <= ofs <= OFS_TOP:
+            raise ModelError(f"OFS {ofs!r} is not an integer from 0 to {OFS_TOP}")
+        if ofs >= OFS_CENTRE:
+            return (ofs - OFS_CENTRE) / (OFS_TOP - OFS_CENTRE) * self.down_v
+        return -(OFS_CENTRE - ofs) / OFS_CENTRE * self.up_v
+
+
+TRIM_FIELDS = ("ofs_step_mv", "ofs_down_mv", "ofs_up_mv", "ofs_largest_step_mv")
+
+
+def balance_trim(pump):
+    """BalanceTrim from a pump record's ofs_step_mv, ofs_down_mv, ofs_up_mv and ofs_largest_step_mv."""
+    missing = [name for name in TRIM_FIELDS if getattr(pump, name, None) is None]
+    if missing:
+        raise ModelError(f"the pump fit has no balance trim ({', '.join(missing)}); "
+                         f"refit the corner with the present pump deck")
+    step, down, up, largest = (_finite(name, getattr(pump, name)) * 1e-3 for name in TRIM_FIELDS)
+    for name, value in zip(TRIM_FIELDS, (step, down, up, largest)):
+        if value <= 0:
+            raise ModelError(f"the pump's {name} is {value * 1e3:g} mV, not a positive magnitude")
+    if largest < step:
+        raise ModelError(f"the pump's largest OFS step of {largest * 1e3:g} mV is under its mean step "
+                         f"of {step * 1e3:g} mV")
+    return BalanceTrim(step_v=step, down_v=down, up_v=up, largest_step_v=largest)
+
+
 # ---------------------------------------------------------------- plant
 
 @dataclasses.dataclass(frozen=True)
@@ -705,10 +745,11 @@ class Controls:
     nup: int = 0
     ndn: int = 0
     ofs: int = OFS_CENTRE
+    cen: int = 1
 
     def __post_init__(self):
         limits = {"en": 1, "band": 15, "trim": 15, "hold": 1, "hsel": 3, "fup": 1, "fdn": 1, "ssen": 1,
-                  "nup": 1, "ndn": 1, "ofs": 63}
+                  "nup": 1, "ndn": 1, "ofs": OFS_TOP, "cen": 1}
         for name, top in limits.items():
             value = getattr(self, name)
             if isinstance(value, bool):
@@ -793,6 +834,8 @@ class Plant:
         self.balance_v = fit.held(char.zero_offset_s, char.oscillator_hz)
         self.vref = self.balance_v - PUMP_OFFSET_V
         self.pump_shift_s = (self.pump_offset - PUMP_OFFSET_V) / self.slope
+        self.comp = 0
+        self._trim = None
 
     # -------------------------------------------- linear part
     def _matrices(self, hold):
@@ -858,7 +901,9 @@ class Plant:
                 error = self._sample(now)
                 sampled = error + self.sample_noise * float(self.rng.standard_normal())
                 self.sampled_s = sampled
-                comp = self.compare(now, sampled)
+                if now.cen:
+                    self.comp = self.compare(now, sampled)
+                comp = self.comp
                 pump_current = (self._pump_charge(now, sampled) + self.nudge_charge(now)) \
                     / (self.pulse[1] - self.pulse[0])
             pumping = self.pulse[0] <= start < self.pulse[1]
@@ -893,29 +938,42 @@ class Plant:
         fraction = self.cycles - math.floor(self.cycles + 0.5)
         return -fraction / frequency
 
+    def ofs_trim(self):
+        """The balance trim of the fit's pump record, read when a code off mid-code first needs it."""
+        if self._trim is None:
+            self._trim = balance_trim(self.fit.pump_currents())
+        return self._trim
+
+    def trim_shift_s(self, ofs):
+        """Shift of the pump's zero-charge point in time by the trim at OFS; mid-code moves nothing."""
+        if ofs == OFS_CENTRE:
+            return 0.0
+        return -self.ofs_trim().lowering_v(ofs) / self.slope
+
     def _pump_charge(self, now, error):
         if not (now.en and now.ssen) or not math.isfinite(error) or self.detector_scale == 0:
             return 0.0
         frequency = self._frequency(now.band, self.x[2])
         scale = self.detector_scale * self.pump_scale
-        return scale * self.fit.charge(error + self.pump_shift_s, frequency, now.trim)
+        shift = self.pump_shift_s + self.trim_shift_s(now.ofs)
+        return scale * self.fit.charge(error + shift, frequency, now.trim)
 
-    def threshold_v(self, ofs):
-        """Comparator threshold at code OFS, VREF plus the trim and the comparator's own offset."""
-        return self.vref + (ofs - OFS_CENTRE) * OFS_STEP_V + self.comparator_offset
+    def threshold_v(self):
+        """Comparator threshold, VREF plus the comparator's own offset."""
+        return self.vref + self.comparator_offset
 
     def held_v(self, now, error):
-        """VS that the comparator sees. A dead sampler leaves it at the loop's balance point,
-        where the offset servo can still settle, the harder case for lock detection."""
+        """VS that the comparator sees. A dead sampler leaves it where the pump's balance sits
+        at mid-code, and the trim, which moves only the pump, cannot reach it."""
         if self.detector_scale == 0:
             return self.balance_v + self.pump_offset - PUMP_OFFSET_V
         return self.fit.held(error, self._frequency(now.band, self.x[2]))
 
     def compare(self, now, error):
-        """Comparator decision, 1 when VS lies above the threshold at NOW's OFS."""
+        """Comparator decision, 1 when VS lies above the threshold."""
         if not now.en or (self.detector_scale != 0 and not math.isfinite(error)):
             return 0
-        return int(self.held_v(now, error) > self.threshold_v(now.ofs))
+        return int(self.held_v(now, error) > self.threshold_v())
 
     def nudge_charge(self, now):
         """Charge of NUP (into VCTRL) or NDN (out of it) over one PULSE at the present VCTRL, C."""

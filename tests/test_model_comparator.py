@@ -2,6 +2,8 @@
 # test_model_comparator.py  plant comparator, nudge and sampled noise
 # ----------------------------------------------------------------------
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -11,11 +13,20 @@ from test_model import controls, synthetic_fit, vctrl_for
 
 MV_PER_PS = VS_SLOPE * 1e-9         # 8 mV/ps in the synthetic characteristic
 
+# A made-up balance trim: 1 mV a code down from mid-code, 0.5 mV a code up.
+TRIM_MV = {"ofs_step_mv": 0.75, "ofs_down_mv": 127.0, "ofs_up_mv": 64.0, "ofs_largest_step_mv": 1.2}
 
-def plant(**options):
+
+def plant(trim=TRIM_MV, **options):
     options.setdefault("sample_noise_s", 0.0)
     fit = synthetic_fit()
-    return model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), **options)
+    loop = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), **options)
+    if trim is not None:
+        record = fit.pump_currents()
+        for name, value in trim.items():
+            setattr(record, name, value)
+        fit.pump_currents = lambda: record
+    return loop
 
 
 def zero():
@@ -23,7 +34,7 @@ def zero():
 
 
 # ---------------------------------------------------------------- comparator
-# The threshold sits 7 mV (PUMP_OFFSET_V) below the balance at OFS 32, so
+# The threshold sits 7 mV (PUMP_OFFSET_V) below the balance at mid-code, so
 # the sign turns between 0.75 and 1.0 ps late.
 @pytest.mark.parametrize("late_ps, comp", [(-1.0, 1), (0.5, 1), (0.75, 1), (1.0, 0), (2.0, 0)])
 def test_comparator_sign_at_known_error(late_ps, comp):
@@ -33,41 +44,78 @@ def test_comparator_sign_at_known_error(late_ps, comp):
 
 def test_threshold_in_mv():
     loop = plant(comparator_offset_v=3e-3)
-    base = loop.threshold_v(32)
-    assert (loop.threshold_v(42) - base) * 1e3 == pytest.approx(6.0, abs=1e-6)
-    assert (loop.threshold_v(22) - base) * 1e3 == pytest.approx(-6.0, abs=1e-6)
-    assert (loop.balance_v - base) * 1e3 == pytest.approx(4.0, abs=1e-6)
+    assert (loop.balance_v - loop.threshold_v()) * 1e3 == pytest.approx(4.0, abs=1e-6)
+    assert (loop.threshold_v() - plant().threshold_v()) * 1e3 == pytest.approx(3.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("offset_mv, ofs, late_ps, comp", [
-    (3.0, 32, 0.4, 1), (3.0, 32, 0.6, 0),       # threshold 4 mV below the balance
-    (-3.0, 32, 1.1, 1), (-3.0, 32, 1.4, 0),     # 10 mV below
-    (0.0, 42, 0.05, 1), (0.0, 42, 0.2, 0),      # OFS +10 steps: 1 mV below
-    (0.0, 22, 1.5, 1), (0.0, 22, 1.7, 0),       # OFS -10 steps: 13 mV below
+@pytest.mark.parametrize("offset_mv, late_ps, comp", [
+    (3.0, 0.4, 1), (3.0, 0.6, 0),       # threshold 4 mV below the balance
+    (-3.0, 1.1, 1), (-3.0, 1.4, 0),     # 10 mV below
 ])
-def test_offsets_and_trim_move_the_sign(offset_mv, ofs, late_ps, comp):
+def test_comparator_offset_moves_the_sign(offset_mv, late_ps, comp):
     loop = plant(comparator_offset_v=offset_mv * 1e-3)
-    assert loop.compare(controls(ofs=ofs), zero() + late_ps * 1e-12) == comp
+    assert loop.compare(controls(), zero() + late_ps * 1e-12) == comp
 
 
-@pytest.mark.parametrize("pump_mv, shift_ps", [(15.0, 1.0), (-1.0, -1.0), (7.0, 0.0)])
-def test_pump_offset_moves_its_zero(pump_mv, shift_ps):
-    loop = plant(pump_offset_v=pump_mv * 1e-3)
-    assert loop.pump_shift_s * 1e12 == pytest.approx(shift_ps, abs=1e-6)
-    # the charge is zero at the moved point, and 0.1 fC/ps from it at the fit's own zero
-    moved = loop._pump_charge(controls(ssen=1), zero() - shift_ps * 1e-12)
-    own = loop._pump_charge(controls(ssen=1), zero())
+@pytest.mark.parametrize("ofs", [0, 127, 129, 255])
+def test_trim_leaves_the_comparator_alone(ofs):
+    loop = plant()
+    for late_ps, comp in ((0.75, 1), (1.0, 0)):
+        assert loop.compare(controls(ofs=ofs), zero() + late_ps * 1e-12) == comp
+
+
+# OFS 138 lowers the balance 10 mV, 8 mV/ps puts the zero 1.25 ps later; OFS
+# 118 raises it 5 mV, 0.625 ps earlier; the rails reach 127 and 64 mV.
+@pytest.mark.parametrize("ofs, lowered_mv, later_ps", [
+    (128, 0.0, 0.0), (138, 10.0, 1.25), (118, -5.0, -0.625), (255, 127.0, 15.875), (0, -64.0, -8.0)])
+def test_trim_moves_the_pump_zero(ofs, lowered_mv, later_ps):
+    loop = plant()
+    assert loop.ofs_trim().lowering_v(ofs) * 1e3 == pytest.approx(lowered_mv, abs=1e-9)
+    assert loop.trim_shift_s(ofs) * 1e12 == pytest.approx(-later_ps, abs=1e-9)
+    moved = loop._pump_charge(controls(ssen=1, ofs=ofs), zero() + later_ps * 1e-12)
     assert moved * 1e15 == pytest.approx(0.0, abs=1e-3)
-    assert own * 1e15 == pytest.approx(0.1 * shift_ps, abs=1e-3)
+    if ofs != 128:
+        own = loop._pump_charge(controls(ssen=1, ofs=ofs), zero())
+        assert own * 1e15 == pytest.approx(-0.1 * later_ps, abs=1e-3)
 
 
-def test_dead_sampler_holds_the_sign():
-    # VS frozen at the balance, 7 mV above the threshold at OFS 32, so 11.7 steps up
+def test_trim_read_from_the_pump_record():
+    loop = plant(trim=dict(TRIM_MV, ofs_down_mv=254.0))
+    assert loop.ofs_trim().down_v * 1e3 == pytest.approx(254.0, abs=1e-9)
+    assert loop.trim_shift_s(129) * 1e12 == pytest.approx(-0.25, abs=1e-9)
+
+
+def test_mid_code_needs_no_trim_record():
+    loop = plant(trim=None)
+    assert loop.step(controls(ssen=1))[1].comp in (0, 1)
+    with pytest.raises(model.ModelError, match="balance trim"):
+        loop.step(controls(ssen=1, ofs=129))
+
+
+@pytest.mark.parametrize("ofs", [0, 128, 255])
+def test_dead_sampler_holds_the_sign(ofs):
+    # VS frozen where the pump balances at mid-code, 7 mV above the threshold
     loop = plant(detector_scale=0.0, frequency_offset_hz=2e6)
-    signs = {loop.step(controls(ssen=1, ofs=44))[1].comp for _ in range(300)}
-    assert signs == {0}
-    signs = {loop.step(controls(ssen=1, ofs=43))[1].comp for _ in range(300)}
+    signs = {loop.step(controls(ssen=1, ofs=ofs))[1].comp for _ in range(100)}
     assert signs == {1}
+    loop = plant(detector_scale=0.0, frequency_offset_hz=2e6, pump_offset_v=-1e-3)
+    signs = {loop.step(controls(ssen=1, ofs=ofs))[1].comp for _ in range(100)}
+    assert signs == {0}
+
+
+def test_comparator_holds_while_cen_is_low():
+    # a 2 MHz beat with the pump dead: the sign flips within 125 cycles while enabled
+    loop = plant(pump_scale=0.0, frequency_offset_hz=2e6)
+    enabled = [loop.step(controls(ssen=1, cen=1))[1].comp for _ in range(20)]
+    held = [loop.step(controls(ssen=1, cen=0))[1].comp for _ in range(200)]
+    assert held == [enabled[-1]] * 200
+    after = [loop.step(controls(ssen=1, cen=1))[1].comp for _ in range(125)]
+    assert set(after) == {0, 1}
+
+
+def test_comparator_starts_low():
+    loop = plant(pump_scale=0.0)
+    assert loop.step(controls(ssen=1, cen=0))[1].comp == 0
 
 
 def test_dead_pump_beats():
@@ -144,7 +192,8 @@ def test_sampled_noise_is_seeded():
 
 
 # ---------------------------------------------------------------- refused values
-@pytest.mark.parametrize("name, value", [("nup", 2), ("ndn", -1), ("ofs", 64), ("ofs", -1), ("ofs", 31.5)])
+@pytest.mark.parametrize("name, value", [("nup", 2), ("ndn", -1), ("ofs", 256), ("ofs", -1), ("ofs", 127.5),
+                                         ("cen", 2), ("cen", -1)])
 def test_bad_control_is_refused(name, value):
     with pytest.raises(model.ModelError):
         controls(**{name: value})
@@ -156,3 +205,36 @@ def test_bad_control_is_refused(name, value):
 def test_bad_option_is_refused(name, value):
     with pytest.raises(model.ModelError):
         plant(**{name: value})
+
+
+# ---------------------------------------------------------------- balance trim record
+def record(**changes):
+    return SimpleNamespace(**dict(TRIM_MV, **changes))
+
+
+def test_trim_record_in_mv():
+    trim = model.balance_trim(record())
+    assert (trim.step_v * 1e3, trim.down_v * 1e3, trim.up_v * 1e3, trim.largest_step_v * 1e3) == \
+        pytest.approx((0.75, 127.0, 64.0, 1.2), abs=1e-9)
+    assert trim.lowering_v(255) * 1e3 == pytest.approx(127.0, abs=1e-9)
+    assert trim.lowering_v(0) * 1e3 == pytest.approx(-64.0, abs=1e-9)
+    assert trim.lowering_v(192) * 1e3 == pytest.approx(64.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("changes", [
+    dict(ofs_step_mv=None), dict(ofs_down_mv=-127.0), dict(ofs_up_mv=0.0), dict(ofs_down_mv=float("nan")),
+    dict(ofs_up_mv="64"), dict(ofs_largest_step_mv=0.5)])
+def test_trim_record_garbled_fails(changes):
+    with pytest.raises(model.ModelError):
+        model.balance_trim(record(**changes))
+
+
+def test_trim_record_missing_fails():
+    with pytest.raises(model.ModelError, match="ofs_step_mv"):
+        model.balance_trim(SimpleNamespace(ofs_down_mv=127.0, ofs_up_mv=64.0, ofs_largest_step_mv=1.2))
+
+
+@pytest.mark.parametrize("ofs", [256, -1, 12.0, True])
+def test_trim_code_refused(ofs):
+    with pytest.raises(model.ModelError):
+        model.balance_trim(record()).lowering_v(ofs)

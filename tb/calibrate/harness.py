@@ -23,7 +23,7 @@ def state_name(code):
     return STATE_NAMES[code] if 0 <= code < len(STATE_NAMES) else f"state {code}"
 
 
-OUTPUTS = ("en", "band", "trim", "hold", "hsel", "fup", "fdn", "ssen", "locked", "nup", "ndn", "ofs")
+OUTPUTS = ("en", "band", "trim", "hold", "hsel", "fup", "fdn", "ssen", "locked", "nup", "ndn", "ofs", "cen")
 
 
 class HarnessError(RuntimeError):
@@ -159,7 +159,7 @@ class Bench:
         self.controls = model.Controls(outputs["en"], outputs["band"], outputs["trim"],
                                        outputs["hold"], outputs["hsel"], outputs["fup"],
                                        outputs["fdn"], outputs["ssen"], nup=outputs["nup"],
-                                       ndn=outputs["ndn"], ofs=outputs["ofs"])
+                                       ndn=outputs["ndn"], ofs=outputs["ofs"], cen=outputs["cen"])
         edges, state = self.plant.step(self.controls)
         self.plant_state = state
         self.check_compliance(outputs, state)
