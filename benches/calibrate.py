@@ -3,15 +3,19 @@
 # calibrate.py  helper logic in Icarus around the fitted model
 # ----------------------------------------------------------------------
 
+import json
+import math
 import os
 import resource
 import shutil
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tb" / "calibrate"
+LIMITS  = ROOT / "signoff" / "luazi_clock.limits.toml"
 
 # The runner hands this process's own path to the simulator's Python, so the
 # cases and the luazi package are found through it.
@@ -55,6 +59,45 @@ def environment(name):
     return value
 
 
+# ---------------------------------------------------------------- corner or crossing
+# The cases run only where the corner's own supply, temperature and passives
+# apply. A crossing of them (the ss process with nominal or low R) is there
+# for the gain trim's reach alone, so it fits the ladder and the ring that
+# c* needs and runs no case.
+CORNER_VALUES = ("vdd", "temp", "rscale", "cscale")
+
+
+def corner_table(limits=LIMITS):
+    """{corner: {vdd, temp, rscale, cscale}} from the [[corner]] entries of the limits file."""
+    try:
+        corners = tomllib.loads(Path(limits).read_text())["corner"]
+        table = {}
+        for corner in corners:
+            values = {"vdd": corner["vdd"], "temp": corner["temp"], **corner["params"]}
+            table[corner["name"]] = {name: float(values[name]) for name in CORNER_VALUES}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as fault:
+        raise BenchError(f"{limits}: no corner table ({type(fault).__name__}: {fault})") from None
+    return table
+
+
+def at_own_corner(environment, table):
+    """True where SIGNOFF_* give the named corner's own values, False at a crossing of them."""
+    name = environment.get("SIGNOFF_CORNER")
+    if name not in table:
+        raise BenchError(f"SIGNOFF_CORNER {name!r} is none of the corners {sorted(table)}")
+    for value in CORNER_VALUES:
+        key = f"SIGNOFF_{value.upper()}"
+        try:
+            given = float(environment[key])
+        except KeyError:
+            raise BenchError(f"{key} is not set; run this bench through signoff") from None
+        except ValueError:
+            raise BenchError(f"{key} = {environment[key]!r} is not a number") from None
+        if not math.isclose(given, table[name][value], rel_tol=1e-9, abs_tol=1e-12):
+            return False
+    return True
+
+
 # ---------------------------------------------------------------- model fit
 def fit_model(header, netlist, folder):
     from luazi import model
@@ -64,10 +107,24 @@ def fit_model(header, netlist, folder):
     return path
 
 
-def trim_headroom(fit_path):
+def fit_ring(header, netlist, folder):
+    """The ladder taps and ring tuning of the corner, all that the gain trim's counts read."""
+    from luazi import model
+    corner, vdd, rscale, cscale = model.corner_environment()
+    work = Path(folder) / "fit"
+    work.mkdir(parents=True, exist_ok=True)
+    taps = model.ladder_taps(Path(header).resolve(), Path(netlist).resolve(), work, vdd)
+    tuning = model.tuning_points(Path(header).resolve(), Path(netlist).resolve(), work / "osc", vdd, taps)
+    (Path(folder) / "ring.json").write_text(json.dumps({"ladder_v": taps, "tuning": tuning}, indent=1))
+    nothing = float("nan")
+    return model.CornerFit(corner=corner, vdd=vdd, rscale=rscale, cscale=cscale, detector={}, pump={},
+                           ladder_v=taps, hold_tau_s=nothing, tuning=tuning, lowpass_s=nothing,
+                           logic_delay_s=nothing, logic_switch_s=nothing)
+
+
+def trim_headroom(fit):
     """Lines for the least trim headroom over N = 20 to 28, from the fit's counts."""
     from luazi import model, trim
-    fit = model.CornerFit.load(fit_path)
     counts = {}
     for ndiv in NDIVS:
         _, c_mid, c_high = model.trim_counts(fit, ndiv)
@@ -161,10 +218,16 @@ def main():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
 
-    fit_path = fit_model(header, netlist, folder)
-    fit_cpu = cpu_seconds()
-    results, records = run_cases(rtl_sources(ROOT / "rtl"), fit_path, folder)
-    lines = report(results, records) + trim_headroom(fit_path)
+    if not at_own_corner(os.environ, corner_table()):
+        lines = trim_headroom(fit_ring(header, netlist, folder)) + ["cases_run = 0"]
+        fit_cpu = cpu_seconds()
+    else:
+        from luazi import model
+        fit_path = fit_model(header, netlist, folder)
+        fit_cpu = cpu_seconds()
+        results, records = run_cases(rtl_sources(ROOT / "rtl"), fit_path, folder)
+        lines = report(results, records) + trim_headroom(model.CornerFit.load(fit_path))
+        lines.append(f"cases_run = {len(EXPECTED)}")
 
     for line in lines:
         print(line)

@@ -213,3 +213,73 @@ def test_bench_lists_every_case():
 
     assert calibrate.EXPECTED == calibrate.CALIBRATE_CASES + calibrate.BRINGUP_CASES
     assert len(set(calibrate.EXPECTED)) == len(calibrate.EXPECTED)
+
+
+# ---------------------------------------------------------------- corner or crossing
+def bench_module():
+    root = Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(root / "benches"))
+    import calibrate
+    return calibrate
+
+
+def told(corner="ss", **changes):
+    own = {"ss": ("0.665", "100", "1.2", "1.1"), "tt": ("0.7", "25", "1.0", "1.0"),
+           "ff": ("0.735", "0", "0.8", "0.9")}[corner]
+    values = dict(zip(("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE"), own))
+    values.update({f"SIGNOFF_{name.upper()}": str(value) for name, value in changes.items()})
+    return dict(values, SIGNOFF_CORNER=corner)
+
+
+def test_corner_table_known():
+    table = bench_module().corner_table()
+    assert table["ss"] == pytest.approx({"vdd": 0.665, "temp": 100, "rscale": 1.2, "cscale": 1.1}, abs=1e-12)
+    assert table["ff"] == pytest.approx({"vdd": 0.735, "temp": 0, "rscale": 0.8, "cscale": 0.9}, abs=1e-12)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_own_corner_runs_the_cases(corner):
+    calibrate = bench_module()
+    assert calibrate.at_own_corner(told(corner), calibrate.corner_table())
+
+
+@pytest.mark.parametrize("corner, changes", [
+    ("ss", dict(rscale=1.0)), ("ss", dict(rscale=0.8)), ("ss", dict(temp=0)), ("ff", dict(vdd=0.665)),
+    ("ff", dict(rscale=1.2, cscale=1.1)), ("tt", dict(cscale=0.9))])
+def test_crossing_runs_no_case(corner, changes):
+    calibrate = bench_module()
+    assert not calibrate.at_own_corner(told(corner, **changes), calibrate.corner_table())
+
+
+@pytest.mark.parametrize("environment", [
+    {k: v for k, v in told().items() if k != "SIGNOFF_TEMP"}, told(rscale="1.2x"),
+    dict(told(), SIGNOFF_CORNER="sf"),
+    {k: v for k, v in told().items() if k != "SIGNOFF_CORNER"}])
+def test_corner_environment_garbled_fails(environment):
+    calibrate = bench_module()
+    with pytest.raises(calibrate.BenchError):
+        calibrate.at_own_corner(environment, calibrate.corner_table())
+
+
+@pytest.mark.parametrize("text", [None, "[[corner]\nname = 'ss'", "[[corner]]\nname = 'ss'\nvdd = 0.665\ntemp = 100\n",
+                                  "[[corner]]\nname = 'ss'\nvdd = 0.665\ntemp = 100\nparams = {rscale = 1.2}\n"])
+def test_corner_table_missing_or_garbled_fails(tmp_path, text):
+    calibrate = bench_module()
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(calibrate.BenchError):
+        calibrate.corner_table(path)
+
+
+def test_ring_fit_gives_the_whole_fit_headroom():
+    # the crossing's fit holds the ladder and tuning alone, and c* reads nothing else
+    from luazi import model
+    from test_model import synthetic_fit
+    calibrate = bench_module()
+    whole = synthetic_fit()
+    nothing = float("nan")
+    ring = model.CornerFit(corner="ss", vdd=0.665, rscale=1.0, cscale=1.1, detector={}, pump={},
+                           ladder_v=whole.ladder_v, hold_tau_s=nothing, tuning=whole.tuning,
+                           lowpass_s=nothing, logic_delay_s=nothing, logic_switch_s=nothing)
+    assert calibrate.trim_headroom(ring) == calibrate.trim_headroom(whole)
