@@ -209,6 +209,7 @@ async def cold_start(dut, ndiv):
         case.check(locked, f"LOCKED not asserted in {LOCK_BOUND} cycles")
         if locked:
             case.figures["locked_us"] = round((bench.now_s() - bench.release_s) * 1e6, 4)
+            case.figures["ofs"] = bench.trace.outputs[-1]["ofs"]
             await bench.run(SETTLE_TAIL)
             held = bench.output("locked")[-SETTLE_TAIL:]
             case.check(held.all(), "LOCKED fell after it was asserted")
