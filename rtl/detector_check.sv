@@ -56,6 +56,7 @@ module detector_check #(
     logic [8:0]                  ofs_moved;
     logic                        stretch_end;
     logic                        balanced;
+    logic                        railed;
     logic                        in_flip;
     logic                        flip_end;
     logic                        flipped;
@@ -76,6 +77,11 @@ module detector_check #(
     assign stretch_end = step == STEP_BITS'(STATION_CYCLES - 1);
     assign balanced    = 32'(ones_total) >= STATION_CYCLES / 2 - STATION_ONES
                          && 32'(ones_total) <= STATION_CYCLES / 2 + STATION_ONES;
+
+    // OFS at an end of its range with the sign one way for a whole stretch:
+    // the balance is out of the trim's reach, or the detector is dead.
+    assign railed      = (ofs == 8'd0 || ofs == 8'd255)
+                         && (ones_total == '0 || 32'(ones_total) == STATION_CYCLES);
 
     // nudge: a flip in its window, then balanced blocks from RETURN_CYCLES on
     assign in_flip        = 32'(step) >= FLIP_DELAY && 32'(step) < FLIP_END;
@@ -138,6 +144,8 @@ module detector_check #(
                         if (balanced) begin
                             state <= NUDGE;
                             nup   <= 1'b1;
+                        end else if (railed) begin
+                            state <= FAILING;
                         end
                     end else begin
                         step <= step + 1'b1;

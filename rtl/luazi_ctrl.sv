@@ -26,6 +26,7 @@ module luazi_ctrl #(
     parameter int SERVO_BLOCK       = 16,
     parameter int SERVO_BAND        = 5,
     parameter int SERVO_INTERVAL    = 4096,
+    parameter int SLEW_RUN          = 32,
     parameter int STATION_CYCLES    = 128,
     parameter int STATION_STEPS     = 4,
     parameter int STATION_ONES      = 16,
@@ -348,7 +349,8 @@ module luazi_ctrl #(
     offset_servo #(
         .SERVO_BLOCK    (SERVO_BLOCK),
         .SERVO_BAND     (SERVO_BAND),
-        .SERVO_INTERVAL (SERVO_INTERVAL)
+        .SERVO_INTERVAL (SERVO_INTERVAL),
+        .SLEW_RUN       (SLEW_RUN)
     ) servo (
         .clk      (clk),
         .rst_n    (rst_sync_n),

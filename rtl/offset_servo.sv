@@ -5,7 +5,8 @@
 module offset_servo #(
     parameter int SERVO_BLOCK    = 16,
     parameter int SERVO_BAND     = 5,
-    parameter int SERVO_INTERVAL = 4096
+    parameter int SERVO_INTERVAL = 4096,
+    parameter int SLEW_RUN       = 32
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,6 +21,7 @@ module offset_servo #(
     localparam int COUNT_BITS    = $clog2(SERVO_BLOCK + 1);
     localparam int INTERVAL_BITS = $clog2(SERVO_INTERVAL);
     localparam int WINDOW_START  = SERVO_INTERVAL - SERVO_BLOCK;
+    localparam int RUN_BITS      = $clog2(SLEW_RUN + 1);
 
     logic [COUNT_BITS-1:0]    position;
     logic [COUNT_BITS-1:0]    ones;
@@ -34,9 +36,21 @@ module offset_servo #(
     logic                     taking;
     logic                     taking_held;
     logic                     counting;
+    logic [RUN_BITS-1:0]      run;
+    logic [RUN_BITS-1:0]      run_next;
+    logic                     last;
+    logic                     slew;
 
     assign ones_total = ones + COUNT_BITS'(comp);
     assign block_end  = position == COUNT_BITS'(SERVO_BLOCK - 1);
+
+    // slew
+    // In PHASE_LOCK, SLEW_RUN equal decisions in a row and each one after
+    // them step OFS at once, so the servo crosses a large offset in about a
+    // code a cycle. LOCKED takes block steps only.
+    assign run_next = (run != '0 && comp == last) ? (run == RUN_BITS'(SLEW_RUN) ? run : run + 1'b1)
+                                                  : RUN_BITS'(1);
+    assign slew     = tracked && run_next == RUN_BITS'(SLEW_RUN);
 
     // strobe schedule
     // Tracking and holding decode the coming state (PHASE_LOCK, LOCKED), so
@@ -82,19 +96,33 @@ module offset_servo #(
             ofs      <= 8'd128;
             position <= '0;
             ones     <= '0;
+            run      <= '0;
+            last     <= 1'b0;
         end else if (!counting) begin
             position <= '0;
             ones     <= '0;
-        end else if (block_end) begin
-            position <= '0;
-            ones     <= '0;
-            if (ones_total >= COUNT_BITS'(SERVO_BLOCK - SERVO_BAND) && ofs != 8'd255)
-                ofs <= ofs + 1'b1;
-            else if (ones_total <= COUNT_BITS'(SERVO_BAND) && ofs != 8'd0)
-                ofs <= ofs - 1'b1;
+            run      <= '0;
         end else begin
-            position <= position + 1'b1;
-            ones     <= ones_total;
+            run  <= run_next;
+            last <= comp;
+            if (slew) begin
+                position <= '0;
+                ones     <= '0;
+                if (comp && ofs != 8'd255)
+                    ofs <= ofs + 1'b1;
+                else if (!comp && ofs != 8'd0)
+                    ofs <= ofs - 1'b1;
+            end else if (block_end) begin
+                position <= '0;
+                ones     <= '0;
+                if (ones_total >= COUNT_BITS'(SERVO_BLOCK - SERVO_BAND) && ofs != 8'd255)
+                    ofs <= ofs + 1'b1;
+                else if (ones_total <= COUNT_BITS'(SERVO_BAND) && ofs != 8'd0)
+                    ofs <= ofs - 1'b1;
+            end else begin
+                position <= position + 1'b1;
+                ones     <= ones_total;
+            end
         end
     end
 

@@ -18,6 +18,8 @@ OFS_START      = 128
 OFS_TOP        = 255
 SERVO_BLOCK    = 16
 SERVO_INTERVAL = 4096
+SLEW_RUN       = 32
+STATION_CYCLES = 128
 STATION_LIMIT  = 2048
 FLIP_END       = 11
 RETURN_CYCLES  = 16
@@ -105,7 +107,7 @@ class Script:
 # ---------------------------------------------------------------- servo
 @cocotb.test()
 async def servo_follows_the_comparator(dut):
-    """OFS starts at 128 and steps a block toward 255 or 0 with the sign, stops at the rail and holds outside lock."""
+    """OFS starts at 128, a one-sided sign slews it a code a cycle to 255 or 0, the check fails there, and OFS holds."""
     for level, rail in ((1, OFS_TOP), (0, 0)):
         plant = await begin(dut, comparator=Script(lambda plant, ofs: level))
         await until_state(dut, {bus.FREQ_TRACK}, 3000)
@@ -113,24 +115,26 @@ async def servo_follows_the_comparator(dut):
         assert int(dut.ofs.value) == OFS_START, "OFS moved before PHASE_LOCK"
         assert await bus.read(dut, bus.OFS) == OFS_START
 
-        # The one-sided sign fails the check, and the servo goes on from its
-        # code at the next PHASE_LOCK.
         await until_state(dut, {bus.PHASE_LOCK}, 3000)
         watch = Watch(dut)
-        await ClockCycles(dut.clk, 10 * SERVO_BLOCK)
+        left = await until_state(dut, {bus.FREQ_TRACK, bus.LOCKED, bus.FAIL}, STATION_LIMIT)
+        watch.stop()
+        assert state(dut) == bus.FREQ_TRACK
+        assert not watch.cycles(2) and not watch.locked_ever()
+
         codes = [row[1] for row in watch.rows]
         direction = 1 if level else -1
-        assert (codes[-1] - OFS_START) * direction in (9, 10), codes[-1]
-
-        await until_state(dut, {bus.FREQ_TRACK}, STATION_LIMIT + 200)
-        await until_state(dut, {bus.PHASE_LOCK}, 3000)
-        await ClockCycles(dut.clk, 8 * SERVO_BLOCK)
-        watch.stop()
-        codes = [row[1] for row in watch.rows]
-        assert all((b - a) * direction in (0, 1) for a, b in zip(codes, codes[1:])), codes
         steps = [index for index, (a, b) in enumerate(zip(codes, codes[1:])) if a != b]
+        assert all((b - a) * direction in (0, 1) for a, b in zip(codes, codes[1:])), codes
         assert len(steps) == abs(rail - OFS_START), len(steps)
-        assert codes[-1] == rail
+        # a block step after the first block, then the slew from SLEW_RUN on
+        assert steps[0] <= SERVO_BLOCK + 2, steps[:3]
+        assert steps[1:] == list(range(steps[1], steps[-1] + 1)), steps
+        assert steps[1] <= SLEW_RUN + 2, steps[:3]
+        assert left <= steps[-1] + 2 * STATION_CYCLES + FAIL_WAIT, (left, steps[-1])
+
+        await ClockCycles(dut.clk, 20)
+        assert int(dut.ofs.value) == rail
         assert await bus.read(dut, bus.OFS) == rail
         plant.stop()
 
@@ -230,16 +234,18 @@ async def stationarity_bound(dut):
 
 
 @cocotb.test()
-async def stationarity_needs_half_density(dut):
-    """OFS held at its rail by a comparator that always reads 1 is not stationary."""
+async def rail_with_one_sided_sign_fails(dut):
+    """OFS at its rail under a sign that always reads 1 fails the check within a stretch there, with no nudge."""
     await begin(dut, comparator="frozen", balance_code=300)
     await until_state(dut, {bus.PHASE_LOCK}, 3000)
     watch = Watch(dut)
-    await until_state(dut, {bus.FREQ_TRACK, bus.LOCKED, bus.FAIL}, STATION_LIMIT + 100)
+    left = await until_state(dut, {bus.FREQ_TRACK, bus.LOCKED, bus.FAIL}, STATION_LIMIT + 100)
     watch.stop()
     assert state(dut) == bus.FREQ_TRACK
     assert int(dut.ofs.value) == OFS_TOP
     assert not watch.cycles(2) and not watch.locked_ever()
+    railed = next(index for index, row in enumerate(watch.rows) if row[1] == OFS_TOP)
+    assert left <= railed + 2 * STATION_CYCLES + FAIL_WAIT, (left, railed)
 
 
 # ---------------------------------------------------------------- nudge and return
