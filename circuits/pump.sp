@@ -27,6 +27,39 @@ NDB  DB    DB    VDD   VDD  pmos_lvt   l=60n  nfin=13
 NMB  NG    DB    VDD   VDD  pmos_lvt   l=60n  nfin=13    $ copies the VS-side current down
 NDN  NG    NG    VSS   VSS  nmos_lvt   l=60n  nfin=13    $ diode, 13 units
 
+* ---------------------------------------------------------------- balance trim
+* An R-2R ladder on the OFS lines sets GA from 0 to VDD*255/256, and the
+* divider holds VM at VDD/2, so code 128 adds nothing. The degenerated pair
+* turns GA - VM into a current at DA and DB, where it scales with the slices
+* and is gated by PULSE as the signal is. A higher code pulls more from DB and
+* lowers the balance VS. The ladder and VM are ratios of one resistor kind and
+* g of the trim pair follows gm of the core, so a code holds its mV of input
+* over corners in proportion to VDD.
+RL7  OFS7  GA    {2000k*rscale}
+RL6  OFS6  LD6   {2000k*rscale}
+RL5  OFS5  LD5   {2000k*rscale}
+RL4  OFS4  LD4   {2000k*rscale}
+RL3  OFS3  LD3   {2000k*rscale}
+RL2  OFS2  LD2   {2000k*rscale}
+RL1  OFS1  LD1   {2000k*rscale}
+RL0  OFS0  LD0   {2000k*rscale}
+RS6  GA    LD6   {1000k*rscale}
+RS5  LD6   LD5   {1000k*rscale}
+RS4  LD5   LD4   {1000k*rscale}
+RS3  LD4   LD3   {1000k*rscale}
+RS2  LD3   LD2   {1000k*rscale}
+RS1  LD2   LD1   {1000k*rscale}
+RS0  LD1   LD0   {1000k*rscale}
+RLT  LD0   VSS   {2000k*rscale}                           $ terminator
+RGA  GA    VM    {430k*rscale}                            $ sets the full scale
+RMP  VDD   VM    {100k*rscale}
+RMN  VM    VSS   {100k*rscale}
+NOA  DB    GA    OSA   VSS  nmos_slvt  l=20n  nfin=12
+NOB  DA    VM    OSB   VSS  nmos_slvt  l=20n  nfin=12
+ROA  OSA   OT    {38k*rscale}
+ROB  OSB   OT    {38k*rscale}
+NOT  OT    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=2      $ trim tail, about 1.6 uA
+
 * ---------------------------------------------------------------- output slices
 * gm = gm_core*(8+TRIM)/13, binary slices by fin count
 NPS  PSUM  DA    VDD   VDD  pmos_lvt   l=60n  nfin=8
@@ -185,4 +218,16 @@ CW39 WDN   VSS {cwire}
 CW40 WDM   VSS {cwire}
 CW41 WDG   VSS {cwire}
 CW42 WUN   VSS {cwire}
+CW43 GA    VSS {cwire}
+CW44 LD6   VSS {cwire}
+CW45 LD5   VSS {cwire}
+CW46 LD4   VSS {cwire}
+CW47 LD3   VSS {cwire}
+CW48 LD2   VSS {cwire}
+CW49 LD1   VSS {cwire}
+CW50 LD0   VSS {cwire}
+CW51 VM    VSS {cwire}
+CW52 OSA   VSS {cwire}
+CW53 OSB   VSS {cwire}
+CW54 OT    VSS {cwire}
 .ends pump

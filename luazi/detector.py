@@ -38,6 +38,9 @@ HELPER_RANGE  = (0.10, 0.55)
 NUDGE_SWEEP   = (0.10, 0.55, 0.01)
 NUDGE_RANGE   = (0.15, 0.50)
 NUDGE_IDLE    = 0.01
+OFS_MID       = 128
+OFS_CODES     = 256
+OFS_GRID      = (0.05, 0.65, 0.02)
 TIMEOUT_S     = 900
 
 SIGNALS     = ["v(sck)", "v(osc_s)", "v(vs)", "i(vsense)", "v(pulse)"]
@@ -59,6 +62,12 @@ def prepare(folder):
     if "SPICE_USERINIT_DIR" not in os.environ and not (folder / ".spiceinit").exists():
         (folder / ".spiceinit").write_text(SPICEINIT)
     return folder
+
+
+def bit_source(name, node, control, bit):
+    """A B source that drives NODE to VDD when bit BIT of the integer held on CONTROL is set."""
+    return (f"{name:<6} {node:<5} 0 V = {{vdd}} * (floor((V({control}) + 0.5) / {2 ** bit}) - "
+            f"2 * floor((V({control}) + 0.5) / {2 ** (bit + 1)}))")
 
 
 def trim_bits(code):
@@ -445,7 +454,12 @@ class PumpCurrents:
 
     nudge_up_a is the current into VCTRL with NUP high, nudge_down_a the
     current out of it with NDN high, both magnitudes, and nudge_idle_a the
-    signed current into VCTRL with both low, all with SSEN low and PULSE high."""
+    signed current into VCTRL with both low, all with SSEN low and PULSE high.
+
+    The ofs_ figures are the balance trim's at TRIM 8 in mV of VS: the mean
+    step a code, the balance's fall from code 128 to 255 and its rise from
+    128 to 0, the largest fall between adjacent codes, and the codes from
+    which the balance rises to the next, which a working trim never has."""
     gm_s: list
     balance_v: list
     c1_v: list
@@ -455,6 +469,11 @@ class PumpCurrents:
     nudge_up_a: list = None
     nudge_down_a: list = None
     nudge_idle_a: list = None
+    ofs_step_mv: float = None
+    ofs_down_mv: float = None
+    ofs_up_mv: float = None
+    ofs_largest_step_mv: float = None
+    ofs_rising_codes: list = None
 
     def gm_ratio(self, trim, reference=SWEEP_TRIM):
         return self.gm_s[trim] / self.gm_s[reference]
@@ -500,11 +519,18 @@ class PumpCurrents:
 
 def pump_deck(header, netlist, vctrl, vdd):
     low, high, step = VS_SWEEP
+    g_low, g_high, g_step = OFS_GRID
     c_low, c_high, c_step = C1_SWEEP
     c_high = min(c_high, vdd)
     n_low, n_high, n_step = NUDGE_SWEEP
     n_high = min(n_high, vdd)
-    lines = [f"""luazi-clock pump at DC
+    trims = "\n".join(bit_source(f"Bt{bit}", f"t{bit}", "tcode", bit) for bit in (3, 2, 1, 0))
+    offsets = "\n".join(bit_source(f"Bo{bit}", f"o{bit}", "ocode", bit) for bit in range(7, -1, -1))
+    # A nested sweep over the trim codes left points unconverged at ff, so
+    # each code gets its own sweep.
+    sweeps = "\n".join(f"alter vtcode dc = {code}\ndc vvs {high} {low} {-step}\nwrdata gm_{code:02d}.dat i(vctl)"
+                        for code in range(16))
+    return f"""luazi-clock pump at DC
 .include "{header}"
 .include "{netlist}"
 
@@ -513,39 +539,62 @@ Vip    vip   0 {{vdd}}
 Vvs    vs    0 {vctrl:.4f}
 Vpulse pulse 0 {{vdd}}
 Vssen  ssen  0 {{vdd}}
-Vt3    t3    0 0
-Vt2    t2    0 0
-Vt1    t1    0 0
-Vt0    t0    0 0
 Vfup   fup   0 0
 Vfdn   fdn   0 0
 Vnup   nup   0 0
 Vndn   ndn   0 0
 
+* ---------------------------------------------------------------- register codes
+* Each code is a voltage whose binary digits drive the bits from the rails,
+* so that one DC sweep steps OFS through every code from the last point's
+* solution. VS is swept downwards for the trim codes because a cold start
+* with VS at 0.05 V, the pair's B side off, failed to converge.
+Vtcode tcode 0 {SWEEP_TRIM}
+Vocode ocode 0 {OFS_MID}
+{trims}
+{offsets}
+
 * ---------------------------------------------------------------- blocks
 Xbias  vip 0 vip vbn vbp bias
-Xpump  vip 0 vbn vbp vs pulse ssen t3 t2 t1 t0 fup fdn nup ndn vip 0 0 0 0 0 0 0 vctrl c1top vref pump
+Xpump  vip 0 vbn vbp vs pulse ssen t3 t2 t1 t0 fup fdn nup ndn o7 o6 o5 o4 o3 o2 o1 o0 vctrl c1top vref pump
 
 * ---------------------------------------------------------------- held outputs
 * VCTRL and C1's top plate are held near lock, and the sources read the currents
 Vctl   vctrl 0 {vctrl:.4f}
 Vc1    c1top 0 {vctrl:.4f}
-.control"""]
-    for code in range(16):
-        for name, bit in zip(("vt3", "vt2", "vt1", "vt0"), trim_bits(code)):
-            lines.append(f"alter {name} dc = {vdd if bit else 0}")
-        lines += [f"dc vvs {low} {high} {step}", f"wrdata gm_{code:02d}.dat i(vctl)"]
-    lines += ["alter vt3 dc = 0", "alter vt2 dc = 0", "alter vt1 dc = 0", "alter vt0 dc = 0",
-              "alter vpulse dc = 0",
-              f"alter vfup dc = {vdd}", f"dc vc1 {c_low} {c_high} {c_step}", "wrdata fup.dat i(vc1)",
-              "alter vfup dc = 0", f"alter vfdn dc = {vdd}", f"dc vc1 {c_low} {c_high} {c_step}",
-              "wrdata fdn.dat -i(vc1)",
-              "alter vfdn dc = 0", "alter vssen dc = 0", f"alter vpulse dc = {vdd}",
-              f"dc vctl {n_low} {n_high} {n_step}", "wrdata nudge_idle.dat i(vctl)",
-              f"alter vnup dc = {vdd}", f"dc vctl {n_low} {n_high} {n_step}", "wrdata nudge_up.dat i(vctl)",
-              "alter vnup dc = 0", f"alter vndn dc = {vdd}", f"dc vctl {n_low} {n_high} {n_step}",
-              "wrdata nudge_down.dat -i(vctl)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+.control
+{sweeps}
+alter vtcode dc = {SWEEP_TRIM}
+dc vocode 0 {OFS_CODES - 1} 1 vvs {g_low} {g_high} {g_step}
+wrdata ofs.dat i(vctl)
+alter vtcode dc = 0
+alter vpulse dc = 0
+alter vfup dc = {vdd}
+dc vc1 {c_low} {c_high} {c_step}
+wrdata fup.dat i(vc1)
+alter vfup dc = 0
+alter vfdn dc = {vdd}
+dc vc1 {c_low} {c_high} {c_step}
+wrdata fdn.dat -i(vc1)
+alter vfdn dc = 0
+alter vssen dc = 0
+alter vpulse dc = {vdd}
+dc vctl {n_low} {n_high} {n_step}
+wrdata nudge_idle.dat i(vctl)
+alter vnup dc = {vdd}
+dc vctl {n_low} {n_high} {n_step}
+wrdata nudge_up.dat i(vctl)
+alter vnup dc = 0
+alter vndn dc = {vdd}
+dc vctl {n_low} {n_high} {n_step}
+wrdata nudge_down.dat -i(vctl)
+.endc
+.end
+"""
+
+
+def sweep_points(low, high, step):
+    return np.round(np.arange(low, high + step / 2, step), 6)
 
 
 def read_sweep(path):
@@ -559,6 +608,78 @@ def read_sweep(path):
     if not np.all(np.isfinite(data)):
         raise DetectorError(f"{path}: NaN or infinite values")
     return data[:, 0], data[:, 1]
+
+
+def read_blocks(path, inner, blocks):
+    """A nested DC sweep's wrdata as BLOCKS rows, one for each outer value, of the INNER points."""
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as fault:
+        raise DetectorError(f"{path}: {fault}") from None
+    inner = np.asarray(inner, float)
+    if data.ndim != 2 or data.shape != (inner.size * blocks, 2):
+        raise DetectorError(f"{path}: not {blocks} sweeps of {inner.size} points in two columns")
+    if not np.all(np.isfinite(data)):
+        raise DetectorError(f"{path}: NaN or infinite values")
+    swept = data[:, 0].reshape(blocks, inner.size)
+    if not np.allclose(swept, inner, rtol=0, atol=1e-6):
+        raise DetectorError(f"{path}: the swept values are not the expected points")
+    return data[:, 1].reshape(blocks, inner.size)
+
+
+def ofs_balances(vs, currents):
+    """The VS at which each row of CURRENTS (one a code, over the points VS) crosses zero.
+
+    Every row must cross exactly once. The crossing is read from the parabola
+    through the bracketing points and the nearer outer neighbour, so that the
+    steps between adjacent codes do not carry the grid's chord error."""
+    vs, currents = np.asarray(vs, float), np.asarray(currents, float)
+    if currents.ndim != 2 or currents.shape[1] != vs.size or vs.size < 3:
+        raise DetectorError("the trim's currents are not one row of VS points a code")
+    balances = []
+    for code, row in enumerate(currents):
+        crossing = np.nonzero(row[:-1] * row[1:] < 0)[0]
+        zeros = np.nonzero(row == 0)[0]
+        if crossing.size + zeros.size != 1:
+            raise DetectorError(f"at OFS {code} the pump's output current crosses zero "
+                                f"{crossing.size + zeros.size} times over VS {vs[0]:.3f} to {vs[-1]:.3f} V, not once")
+        if zeros.size:
+            balances.append(float(vs[zeros[0]]))
+            continue
+        k = int(crossing[0])
+        linear = vs[k] - row[k] * (vs[k + 1] - vs[k]) / (row[k + 1] - row[k])
+        if k == 0:
+            near = [0, 1, 2]
+        elif k + 2 >= vs.size:
+            near = [k - 1, k, k + 1]
+        else:
+            near = [k - 1, k, k + 1] if abs(row[k - 1]) < abs(row[k + 2]) else [k, k + 1, k + 2]
+        roots = np.roots(np.polyfit(vs[near], row[near], 2))
+        roots = roots[np.isreal(roots)].real
+        roots = roots[(roots >= vs[k]) & (roots <= vs[k + 1])]
+        balances.append(float(roots[0]) if roots.size == 1 else float(linear))
+    return np.asarray(balances)
+
+
+def trim_figures(balances):
+    """Step, reach and largest step (mV) of the balance trim, and the codes from which it rises."""
+    balances = np.asarray(balances, float)
+    if balances.shape != (OFS_CODES,) or not np.all(np.isfinite(balances)):
+        raise DetectorError(f"the trim needs {OFS_CODES} finite balances, one a code")
+    falls = (balances[:-1] - balances[1:]) * 1e3
+    return {"step_mv": float((balances[0] - balances[-1]) * 1e3 / (OFS_CODES - 1)),
+            "down_mv": float((balances[OFS_MID] - balances[-1]) * 1e3),
+            "up_mv": float((balances[0] - balances[OFS_MID]) * 1e3),
+            "largest_step_mv": float(falls.max()),
+            "rising_codes": [int(code) for code in np.nonzero(falls <= 0)[0]]}
+
+
+def check_monotonic(trim):
+    """Raise unless the balance falls at every code step of TRIM, as trim_figures gives it."""
+    if trim["rising_codes"]:
+        first = trim["rising_codes"][0]
+        raise DetectorError(f"the balance trim is not monotonic: the balance rises from OFS {first} to {first + 1} "
+                            f"({len(trim['rising_codes'])} code steps in all)")
 
 
 def transconductance(vs, current):
@@ -576,16 +697,23 @@ def transconductance(vs, current):
     return float(abs(slope)), float(balance)
 
 
-def pump_currents(header, netlist, folder, vctrl, vdd):
+def pump_currents(header, netlist, folder, vctrl, vdd, monotonic=True):
+    """The pump's DC figures at VCTRL. With MONOTONIC a balance trim that rises anywhere raises."""
     folder = prepare(folder)
     ngspice.run(pump_deck(Path(header).resolve(), Path(netlist).resolve(), vctrl, vdd), folder, "pump_dc",
                 timeout=TIMEOUT_S)
+    vs = sweep_points(*VS_SWEEP)
     gm, balance = [], []
     for code in range(16):
-        vs, current = read_sweep(folder / f"gm_{code:02d}.dat")
-        value, centre = transconductance(vs, current)
+        current = read_blocks(folder / f"gm_{code:02d}.dat", vs[::-1], 1)[0]
+        value, centre = transconductance(vs, current[::-1])
         gm.append(value)
         balance.append(centre)
+    codes = np.arange(OFS_CODES)
+    grid = sweep_points(*OFS_GRID)
+    trim = trim_figures(ofs_balances(grid, read_blocks(folder / "ofs.dat", codes, grid.size).T))
+    if monotonic:
+        check_monotonic(trim)
     c1, fup = read_sweep(folder / "fup.dat")
     c1_down, fdn = read_sweep(folder / "fdn.dat")
     if not np.allclose(c1, c1_down):
@@ -602,7 +730,9 @@ def pump_currents(header, netlist, folder, vctrl, vdd):
     up, down = nudge_currents(nudge_v, idle, up_v, up, down_v, down)
     pump = PumpCurrents(gm_s=gm, balance_v=balance, c1_v=c1.tolist(), fup_a=np.clip(fup, 0, None).tolist(),
                         fdn_a=np.clip(fdn, 0, None).tolist(), nudge_v=nudge_v.tolist(), nudge_up_a=up.tolist(),
-                        nudge_down_a=down.tolist(), nudge_idle_a=idle.tolist())
+                        nudge_down_a=down.tolist(), nudge_idle_a=idle.tolist(), ofs_step_mv=trim["step_mv"],
+                        ofs_down_mv=trim["down_mv"], ofs_up_mv=trim["up_mv"],
+                        ofs_largest_step_mv=trim["largest_step_mv"], ofs_rising_codes=trim["rising_codes"])
     pump.check_nudge()
     return pump
 

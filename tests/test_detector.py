@@ -262,7 +262,7 @@ def test_nudge_sweeps_must_share_points():
 
 def test_pump_deck_sweeps_the_nudge():
     deck = detector.pump_deck("header.sp", "cells.sp", 0.33, 0.7)
-    assert "fup fdn nup ndn vip 0 0 0 0 0 0 0 vctrl c1top vref pump" in deck
+    assert "fup fdn nup ndn o7 o6 o5 o4 o3 o2 o1 o0 vctrl c1top vref pump" in deck
     tail = deck[deck.index("wrdata fdn.dat"):].splitlines()
     assert tail[1:4] == ["alter vfdn dc = 0", "alter vssen dc = 0", "alter vpulse dc = 0.7"]
     sweeps = [line for line in tail if line.startswith("dc ")]
@@ -270,9 +270,148 @@ def test_pump_deck_sweeps_the_nudge():
     order = [line for line in tail if line.startswith(("alter vnup", "alter vndn", "wrdata nudge"))]
     assert order == ["wrdata nudge_idle.dat i(vctl)", "alter vnup dc = 0.7", "wrdata nudge_up.dat i(vctl)",
                      "alter vnup dc = 0", "alter vndn dc = 0.7", "wrdata nudge_down.dat -i(vctl)"]
-    # the trim inputs were last set to code 0
-    trims = [line for line in deck.splitlines() if line.startswith("alter vt")]
-    assert trims[-4:] == [f"alter vt{bit} dc = 0" for bit in (3, 2, 1, 0)]
+    # the helpers and the nudge run at trim code 0 and OFS at mid-code
+    helpers = deck[deck.index("wrdata ofs.dat"):deck.index("wrdata fup.dat")]
+    assert "alter vtcode dc = 0" in helpers
+    assert "Vocode ocode 0 128" in deck and "alter vocode" not in deck
+
+
+def test_pump_deck_sweeps_every_code():
+    deck = detector.pump_deck("header.sp", "cells.sp", 0.33, 0.7)
+    lines = deck.splitlines()
+    for code in range(16):
+        at = lines.index(f"alter vtcode dc = {code}")
+        assert lines[at + 1:at + 3] == ["dc vvs 0.65 0.05 -0.005", f"wrdata gm_{code:02d}.dat i(vctl)"]
+    at = lines.index("wrdata ofs.dat i(vctl)")
+    assert lines[at - 2:at] == ["alter vtcode dc = 8", "dc vocode 0 255 1 vvs 0.05 0.65 0.02"]
+
+
+def bit_levels(deck, prefix, control, code, vdd=0.7):
+    """Evaluate the deck's B sources for the bits of CONTROL at CODE."""
+    levels = {}
+    for line in deck.splitlines():
+        if line.startswith(prefix):
+            name, node, _, _, _, expression = line.split(None, 5)
+            expression = expression.replace("{vdd}", str(vdd)).replace(f"V({control})", str(code))
+            levels[node] = eval(expression, {"floor": math.floor})
+    return levels
+
+
+@pytest.mark.parametrize("code", [0, 1, 127, 128, 129, 170, 255])
+def test_ofs_bits_known(code):
+    levels = bit_levels(detector.pump_deck("h", "n", 0.33, 0.7), "Bo", "ocode", code)
+    assert [levels[f"o{bit}"] for bit in range(7, -1, -1)] == \
+        [pytest.approx(0.7 * ((code >> bit) & 1), abs=1e-12) for bit in range(7, -1, -1)]
+
+
+@pytest.mark.parametrize("code", [0, 5, 8, 10, 15])
+def test_trim_bits_from_the_code_source(code):
+    levels = bit_levels(detector.pump_deck("h", "n", 0.33, 0.7), "Bt", "tcode", code)
+    assert [levels[f"t{bit}"] for bit in (3, 2, 1, 0)] == \
+        [pytest.approx(0.7 * bit, abs=1e-12) for bit in detector.trim_bits(code)]
+
+
+# ---------------------------------------------------------------- balance trim
+TRIM_VS = np.round(np.arange(0.05, 0.6501, 0.02), 3)
+
+
+def trim_currents(step_mv, centre=0.34, gm=12e-6, bend=0.0):
+    """Output currents of a pump whose balance falls STEP_MV a code from CENTRE at code 128."""
+    balances = centre - step_mv * 1e-3 * (np.arange(256) - 128)
+    x = TRIM_VS[None, :] - balances[:, None]
+    return balances, -gm * (x + bend * x ** 2)
+
+
+def test_ofs_balances_known():
+    balances, currents = trim_currents(1.0, bend=2.0)
+    found = detector.ofs_balances(TRIM_VS, currents)
+    assert np.max(np.abs(found - balances)) * 1e3 == pytest.approx(0.0, abs=1e-6)
+
+
+def test_trim_figures_known():
+    balances, currents = trim_currents(0.75)
+    trim = detector.trim_figures(detector.ofs_balances(TRIM_VS, currents))
+    assert trim["step_mv"] == pytest.approx(0.75, abs=1e-4)
+    assert trim["up_mv"] == pytest.approx(96.0, abs=1e-3)
+    assert trim["down_mv"] == pytest.approx(95.25, abs=1e-3)
+    assert trim["largest_step_mv"] == pytest.approx(0.75, abs=1e-4)
+    assert trim["rising_codes"] == []
+    detector.check_monotonic(trim)
+
+
+def test_trim_figures_double_step():
+    trim = detector.trim_figures(trim_currents(1.5)[0])
+    assert trim["step_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert trim["up_mv"] == pytest.approx(192.0, abs=1e-6)
+
+
+def test_trim_largest_step_both_orders():
+    balances = trim_currents(0.5)[0]
+    for wide in (3, 200):
+        uneven = balances.copy()
+        uneven[wide + 1:] -= 1.2e-3
+        trim = detector.trim_figures(uneven)
+        assert trim["largest_step_mv"] == pytest.approx(1.7, abs=1e-6)
+
+
+def test_trim_rising_with_code_fails():
+    balances = trim_currents(-0.75)[0]
+    trim = detector.trim_figures(balances)
+    assert trim["step_mv"] == pytest.approx(-0.75, abs=1e-6)
+    assert len(trim["rising_codes"]) == 255
+    with pytest.raises(detector.DetectorError, match="not monotonic"):
+        detector.check_monotonic(trim)
+
+
+def test_trim_one_step_back_fails():
+    balances = trim_currents(0.75)[0]
+    balances[128:] += 1.0e-3
+    trim = detector.trim_figures(balances)
+    assert trim["rising_codes"] == [127]
+    with pytest.raises(detector.DetectorError, match="from OFS 127 to 128"):
+        detector.check_monotonic(trim)
+
+
+def test_trim_balance_outside_the_grid_fails():
+    _, currents = trim_currents(0.75)
+    with pytest.raises(detector.DetectorError, match="crosses zero 0 times"):
+        detector.ofs_balances(TRIM_VS, currents + 1e-5)
+
+
+@pytest.mark.parametrize("count", [255, 257])
+def test_trim_figures_need_every_code(count):
+    with pytest.raises(detector.DetectorError):
+        detector.trim_figures(np.linspace(0.4, 0.3, count))
+
+
+def test_read_blocks_known(tmp_path):
+    codes = np.arange(4)
+    path = tmp_path / "ofs.dat"
+    rows = [f"{code} {1e-6 * (block - code)}" for block in range(3) for code in codes]
+    path.write_text("\n".join(rows) + "\n")
+    blocks = detector.read_blocks(path, codes, 3)
+    assert blocks.shape == (3, 4)
+    assert blocks[2, 0] * 1e6 == pytest.approx(2.0, abs=1e-9)
+    assert blocks[0, 3] * 1e6 == pytest.approx(-3.0, abs=1e-9)
+
+
+def test_read_blocks_garbled(tmp_path):
+    codes = np.arange(4)
+    path = tmp_path / "ofs.dat"
+    with pytest.raises(detector.DetectorError):
+        detector.read_blocks(path, codes, 3)
+    path.write_text("\n".join(f"{code} 1e-6" for code in list(codes) * 2) + "\n")
+    with pytest.raises(detector.DetectorError, match="not 3 sweeps"):
+        detector.read_blocks(path, codes, 3)
+    path.write_text("\n".join(f"{code} 1e-6" for code in [0, 1, 3, 2] * 3) + "\n")
+    with pytest.raises(detector.DetectorError, match="expected points"):
+        detector.read_blocks(path, codes, 3)
+    path.write_text("\n".join(f"{code} nan" for code in list(codes) * 3) + "\n")
+    with pytest.raises(detector.DetectorError, match="NaN"):
+        detector.read_blocks(path, codes, 3)
+    path.write_text("0 1e-6\n1 oops\n")
+    with pytest.raises(detector.DetectorError):
+        detector.read_blocks(path, codes, 3)
 
 
 def test_read_sweep_garbled(tmp_path):
