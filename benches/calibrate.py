@@ -134,6 +134,14 @@ def trim_headroom(fit):
             f"trim_headroom_c_star = {c_star:.4f}"]
 
 
+def trim_record(fit):
+    """Lines for the balance trim that the plant takes from the fit's pump record, mV."""
+    from luazi import model
+    trim = model.balance_trim(fit.pump_currents())
+    return [f"ofs_step_mv = {trim.step_v * 1e3:.4f}", f"ofs_down_mv = {trim.down_v * 1e3:.3f}",
+            f"ofs_up_mv = {trim.up_v * 1e3:.3f}", f"ofs_largest_step_mv = {trim.largest_step_v * 1e3:.4f}"]
+
+
 # ---------------------------------------------------------------- logic around the model
 def rtl_sources(rtl):
     sources = sorted(Path(rtl).glob("*.sv"))
@@ -225,8 +233,9 @@ def main():
         from luazi import model
         fit_path = fit_model(header, netlist, folder)
         fit_cpu = cpu_seconds()
+        fit = model.CornerFit.load(fit_path)
         results, records = run_cases(rtl_sources(ROOT / "rtl"), fit_path, folder)
-        lines = report(results, records) + trim_headroom(model.CornerFit.load(fit_path))
+        lines = report(results, records) + trim_headroom(fit) + trim_record(fit)
         lines.append(f"cases_run = {len(EXPECTED)}")
 
     for line in lines:

@@ -283,3 +283,19 @@ def test_ring_fit_gives_the_whole_fit_headroom():
                            ladder_v=whole.ladder_v, hold_tau_s=nothing, tuning=whole.tuning,
                            lowpass_s=nothing, logic_delay_s=nothing, logic_switch_s=nothing)
     assert calibrate.trim_headroom(ring) == calibrate.trim_headroom(whole)
+
+
+def test_trim_record_lines_in_mv():
+    from test_model import synthetic_fit
+    calibrate = bench_module()
+    fit = synthetic_fit()
+    fit.pump.update(ofs_step_mv=1.5, ofs_down_mv=180.0, ofs_up_mv=202.5, ofs_largest_step_mv=2.25)
+    assert calibrate.trim_record(fit) == ["ofs_step_mv = 1.5000", "ofs_down_mv = 180.000",
+                                          "ofs_up_mv = 202.500", "ofs_largest_step_mv = 2.2500"]
+
+
+def test_trim_record_missing_fails():
+    from luazi import model
+    from test_model import synthetic_fit
+    with pytest.raises(model.ModelError):
+        bench_module().trim_record(synthetic_fit())

@@ -20,13 +20,9 @@ TRIM_MV = {"ofs_step_mv": 0.75, "ofs_down_mv": 127.0, "ofs_up_mv": 64.0, "ofs_la
 def plant(trim=TRIM_MV, **options):
     options.setdefault("sample_noise_s", 0.0)
     fit = synthetic_fit()
-    loop = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), **options)
     if trim is not None:
-        record = fit.pump_currents()
-        for name, value in trim.items():
-            setattr(record, name, value)
-        fit.pump_currents = lambda: record
-    return loop
+        fit.pump.update(trim)
+    return model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), **options)
 
 
 def zero():
