@@ -44,15 +44,14 @@ module offset_servo #(
     assign ones_total = ones + COUNT_BITS'(comp);
     assign block_end  = position == COUNT_BITS'(SERVO_BLOCK - 1);
 
-    // slew
-    // In PHASE_LOCK, SLEW_RUN equal decisions in a row and each one after
-    // them step OFS at once, so the servo crosses a large offset in about a
-    // code a cycle. LOCKED takes block steps only.
+    // In PHASE_LOCK every decision from the SLEW_RUN-th equal one in a row
+    // steps OFS, so a large offset is crossed at a code a cycle. The run is
+    // longer than the half-beat of a dead pump above 3.9 MHz, whose blocks
+    // must stay still for the nudges to judge it. LOCKED has no slew.
     assign run_next = (run != '0 && comp == last) ? (run == RUN_BITS'(SLEW_RUN) ? run : run + 1'b1)
                                                   : RUN_BITS'(1);
     assign slew     = tracked && run_next == RUN_BITS'(SLEW_RUN);
 
-    // strobe schedule
     // Tracking and holding decode the coming state (PHASE_LOCK, LOCKED), so
     // CEN changes in the same cycle as the state. In LOCKED the comparator
     // runs for the last block of every interval counted from entry.
@@ -61,10 +60,9 @@ module offset_servo #(
                          : interval + 1'b1;
     assign window_next   = holding && 32'(interval_next) >= WINDOW_START;
 
-    // A decision reaches comp one cycle after its strobe, so the servo takes
-    // comp while taking, CEN delayed by one cycle. A block is dropped when
-    // the state changes under it, so that nothing decided in PHASE_LOCK
-    // moves OFS in LOCKED.
+    // A decision reaches comp one cycle after its strobe, so comp is taken
+    // one cycle behind CEN. A block is dropped when the state changes under
+    // it, so that nothing decided in PHASE_LOCK moves OFS in LOCKED.
     assign counting = (tracked || held) && taking && taking_held == held && !freeze;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -87,7 +85,6 @@ module offset_servo #(
         end
     end
 
-    // block steps
     // OFS keeps its code outside PHASE_LOCK and LOCKED, so a return to lock
     // starts from the last balance. A higher code lowers the pump's balance,
     // so a sign held high steps the code up.
