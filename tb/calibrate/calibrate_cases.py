@@ -8,7 +8,7 @@ import sys
 import cocotb
 import numpy as np
 
-from luazi import model, trim
+from luazi import bringup, model, trim
 
 import figures
 from harness import (BAND_SEARCH, CAL_D, CAL_M, CLEAR, CTRL, FAIL, FREQ_TRACK, GAIN_TARGET,
@@ -23,8 +23,12 @@ SEED    = 1
 LOCK_BOUND     = 10000     # 40 us to the first LOCKED
 SETTLE_TAIL    = 500       # 2 us kept after LOCKED, to judge the settled phase
 FAIL_BOUND     = 3000      # 12 us for a calibration that must fail
-RETRY_BOUND    = 20000     # 80 us for a dead detector
 IDLE_CYCLES    = 200
+
+# A dead detector runs to the logic's own longest path to a verdict, the
+# bound that the bring-up wait is generated with, so that a case never
+# judges a sequence that is still retrying.
+RETRY_BOUND    = bringup.constants()["VERDICT_CYCLES"]
 
 # ---------------------------------------------------------------- residual error of cold starts
 # Each N takes one pair, so that the nine N cover every pair once.
