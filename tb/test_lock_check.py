@@ -53,7 +53,7 @@ async def until_state(dut, states, limit):
 
 
 class Watch:
-    """Per-cycle record of the check's outputs, LOCKED and the state."""
+    """Per-cycle record of the state, OFS, the nudges, LOCKED and CEN."""
 
     def __init__(self, dut):
         self.dut = dut
