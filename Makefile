@@ -17,7 +17,7 @@ WORKERS      ?= $(shell w=$$(( $(JOBS) * 3 / 8 )); [ $$w -ge 1 ] || w=1; echo $$
 SIGNOFF_JOBS := $(shell echo $$(( $(JOBS) - $(WORKERS) + 1 )))
 export LUAZI_WORKERS := $(WORKERS)
 
-.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch comparator-seeds test pytest signoff logic lint sw wait-bound flow layout-plot wire-double crossings lock-ff-whole lock-range clean
+.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch comparator-seeds pump-seeds test pytest signoff logic lint sw wait-bound flow layout-plot wire-double crossings lock-ff-whole lock-range clean
 
 # ---------------------------------------------------------------- main job
 # The lock run and the tuning curves at tt, drawn under build/plots. The
@@ -78,6 +78,15 @@ mismatch:
 # CI for its CPU time.
 comparator-seeds:
 	signoff sim $(CONFIG) comparator_seeds --corner ss --out build/signoff/comparator_seeds
+
+# The pump's offset, gm and balance trim over mismatch seeds 1 to 10 at ss
+# and ff. Both corners run when one misses a row, and the target then fails.
+pump-seeds:
+	status=0; \
+	for corner in ss ff; do \
+	    signoff sim $(CONFIG) pump_seeds --corner $$corner --out build/signoff/pump_seeds_$$corner || status=1; \
+	done; \
+	exit $$status
 
 # ---------------------------------------------------------------- tests
 test: pytest signoff

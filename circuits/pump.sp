@@ -14,18 +14,25 @@ CREF VREF  VSS   {50f*cscale}
 * ---------------------------------------------------------------- core
 * separate tails, gm_u = 2/(13 (RDEG + 2/gm_pair)); the pair runs in weak
 * inversion on the bias current, so 2/gm_pair tracks R as RDEG does.
-* Three-fin tails keep the pump linear over the detector's slope fit and
-* shorten the diodes' settling, so that the charge per pulse follows
+* Tails of about 2.3 uA keep the pump linear over the detector's slope fit
+* and shorten the diodes' settling, so that the charge per pulse follows
 * S gm tau over the corners (design notes, section 2.13).
+* The tails, the diodes and the slices are sized for matching, because a
+* current error e in any of them refers to the input as about e x 0.2 V. The
+* tails are twelve fins on VBN with about 50 mV across RTA and RTB, which
+* holds their ratio to the bias in weak inversion and cuts their mismatch by
+* about 3.5. The diodes and slices have twice the fins of the first cut.
 NIA  DA    VREF  SA    VSS  nmos_slvt  l=20n  nfin=6     $ low density for a low Vgs at VS = VREF-0.2
 NIB  DB    VS    SB    VSS  nmos_slvt  l=20n  nfin=6
-RDEG SA    SB    {144k*rscale}                            $ sets gm_u
-NTA  SA    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=3     $ tail, about 2.4 uA from VBN
-NTB  SB    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=3
-NDA  DA    DA    VDD   VDD  pmos_lvt   l=60n  nfin=13    $ diode, 13 units
-NDB  DB    DB    VDD   VDD  pmos_lvt   l=60n  nfin=13
-NMB  NG    DB    VDD   VDD  pmos_lvt   l=60n  nfin=13    $ copies the VS-side current down
-NDN  NG    NG    VSS   VSS  nmos_lvt   l=60n  nfin=13    $ diode, 13 units
+RDEG SA    SB    {124k*rscale}                            $ sets gm_u
+NTA  SA    VBN   TA    VSS  nmos_rvt   l=40n  nfin=12    $ tail, about 2.3 uA from VBN
+NTB  SB    VBN   TB    VSS  nmos_rvt   l=40n  nfin=12
+RTA  TA    VSS   {21k*rscale}
+RTB  TB    VSS   {21k*rscale}
+NDA  DA    DA    VDD   VDD  pmos_lvt   l=60n  nfin=26    $ diode, 13 units of two fins
+NDB  DB    DB    VDD   VDD  pmos_lvt   l=60n  nfin=26
+NMB  NG    DB    VDD   VDD  pmos_lvt   l=60n  nfin=26    $ copies the VS-side current down
+NDN  NG    NG    VSS   VSS  nmos_lvt   l=60n  nfin=26    $ diode, 13 units of two fins
 
 * ---------------------------------------------------------------- balance trim
 * An R-2R ladder on the OFS lines sets GA from 0 to VDD*255/256, and the
@@ -35,6 +42,9 @@ NDN  NG    NG    VSS   VSS  nmos_lvt   l=60n  nfin=13    $ diode, 13 units
 * lowers the balance VS. The ladder and VM are ratios of one resistor kind and
 * g of the trim pair follows gm of the core, so a code holds its mV of input
 * over corners in proportion to VDD.
+* NCA and NCB return the trim pair's standing current to DA and DB, so that
+* the diodes and slices carry about the tail current alone. Left in the
+* diodes, it raised the mirrors' share of the offset in proportion.
 RL7  OFS7  GA    {2000k*rscale}
 RL6  OFS6  LD6   {2000k*rscale}
 RL5  OFS5  LD5   {2000k*rscale}
@@ -51,31 +61,35 @@ RS2  LD3   LD2   {1000k*rscale}
 RS1  LD2   LD1   {1000k*rscale}
 RS0  LD1   LD0   {1000k*rscale}
 RLT  LD0   VSS   {2000k*rscale}                           $ terminator
-RGA  GA    VM    {430k*rscale}                            $ sets the full scale
+RGA  GA    VM    {420k*rscale}                            $ sets the full scale
 RMP  VDD   VM    {100k*rscale}
 RMN  VM    VSS   {100k*rscale}
-NOA  DB    GA    OSA   VSS  nmos_slvt  l=20n  nfin=12
-NOB  DA    VM    OSB   VSS  nmos_slvt  l=20n  nfin=12
-ROA  OSA   OT    {38k*rscale}
-ROB  OSB   OT    {38k*rscale}
-NOT  OT    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=2      $ trim tail, about 1.6 uA
+NOA  DB    GA    OSA   VSS  nmos_slvt  l=20n  nfin=24
+NOB  DA    VM    OSB   VSS  nmos_slvt  l=20n  nfin=24
+ROA  OSA   OT    {30k*rscale}
+ROB  OSB   OT    {30k*rscale}
+NOT  OT    VBN   VSS   VSS  nmos_rvt   l=40n  nfin=6      $ trim tail, about 4.5 uA
+NCA  DA    VBP   CA    VDD  pmos_rvt   l=40n  nfin=16     $ about 2.3 uA back into DA
+NCB  DB    VBP   CB    VDD  pmos_rvt   l=40n  nfin=16
+RCA  VDD   CA    {22k*rscale}
+RCB  VDD   CB    {22k*rscale}
 
 * ---------------------------------------------------------------- output slices
-* gm = gm_core*(8+TRIM)/13, binary slices by fin count
-NPS  PSUM  DA    VDD   VDD  pmos_lvt   l=60n  nfin=8
-NP0  PE0   DA    VDD   VDD  pmos_lvt   l=60n  nfin=1
-NP1  PE1   DA    VDD   VDD  pmos_lvt   l=60n  nfin=2
-NP2  PE2   DA    VDD   VDD  pmos_lvt   l=60n  nfin=4
-NP3  PE3   DA    VDD   VDD  pmos_lvt   l=60n  nfin=8
+* gm = gm_core*(8+TRIM)/13, binary slices by fin count, two fins a unit
+NPS  PSUM  DA    VDD   VDD  pmos_lvt   l=60n  nfin=16
+NP0  PE0   DA    VDD   VDD  pmos_lvt   l=60n  nfin=2
+NP1  PE1   DA    VDD   VDD  pmos_lvt   l=60n  nfin=4
+NP2  PE2   DA    VDD   VDD  pmos_lvt   l=60n  nfin=8
+NP3  PE3   DA    VDD   VDD  pmos_lvt   l=60n  nfin=16
 NQ0  PE0   TB0   PSUM  VDD  pmos_lvt   l=20n  nfin=1
 NQ1  PE1   TB1   PSUM  VDD  pmos_lvt   l=20n  nfin=1
 NQ2  PE2   TB2   PSUM  VDD  pmos_lvt   l=20n  nfin=1
 NQ3  PE3   TB3   PSUM  VDD  pmos_lvt   l=20n  nfin=1
-NNS  NSUM  NG    VSS   VSS  nmos_lvt   l=60n  nfin=8
-NN0  NE0   NG    VSS   VSS  nmos_lvt   l=60n  nfin=1
-NN1  NE1   NG    VSS   VSS  nmos_lvt   l=60n  nfin=2
-NN2  NE2   NG    VSS   VSS  nmos_lvt   l=60n  nfin=4
-NN3  NE3   NG    VSS   VSS  nmos_lvt   l=60n  nfin=8
+NNS  NSUM  NG    VSS   VSS  nmos_lvt   l=60n  nfin=16
+NN0  NE0   NG    VSS   VSS  nmos_lvt   l=60n  nfin=2
+NN1  NE1   NG    VSS   VSS  nmos_lvt   l=60n  nfin=4
+NN2  NE2   NG    VSS   VSS  nmos_lvt   l=60n  nfin=8
+NN3  NE3   NG    VSS   VSS  nmos_lvt   l=60n  nfin=16
 NM0  NE0   TRIM0 NSUM  VSS  nmos_lvt   l=20n  nfin=1
 NM1  NE1   TRIM1 NSUM  VSS  nmos_lvt   l=20n  nfin=1
 NM2  NE2   TRIM2 NSUM  VSS  nmos_lvt   l=20n  nfin=1
@@ -230,4 +244,8 @@ CW51 VM    VSS {cwire}
 CW52 OSA   VSS {cwire}
 CW53 OSB   VSS {cwire}
 CW54 OT    VSS {cwire}
+CW55 TA    VSS {cwire}
+CW56 TB    VSS {cwire}
+CW57 CA    VSS {cwire}
+CW58 CB    VSS {cwire}
 .ends pump

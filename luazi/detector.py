@@ -40,7 +40,7 @@ NUDGE_RANGE   = (0.15, 0.50)
 NUDGE_IDLE    = 0.01
 OFS_MID       = 128
 OFS_CODES     = 256
-OFS_GRID      = (0.05, 0.65, 0.02)
+OFS_GRID      = (0.05, 0.65, 0.03)
 TIMEOUT_S     = 900
 
 SIGNALS     = ["v(sck)", "v(osc_s)", "v(vs)", "i(vsense)", "v(pulse)"]
@@ -475,6 +475,11 @@ class PumpCurrents:
     ofs_largest_step_mv: float = None
     ofs_rising_codes: list = None
 
+    def trim(self):
+        """The balance trim's figures in trim_figures' form."""
+        return {"step_mv": self.ofs_step_mv, "down_mv": self.ofs_down_mv, "up_mv": self.ofs_up_mv,
+                "largest_step_mv": self.ofs_largest_step_mv, "rising_codes": self.ofs_rising_codes}
+
     def gm_ratio(self, trim, reference=SWEEP_TRIM):
         return self.gm_s[trim] / self.gm_s[reference]
 
@@ -630,8 +635,8 @@ def read_blocks(path, inner, blocks):
 def ofs_balances(vs, currents):
     """The VS at which each row of CURRENTS (one a code, over the points VS) crosses zero.
 
-    Every row must cross exactly once. The crossing is read from the parabola
-    through the bracketing points and the nearer outer neighbour, so that the
+    Every row must cross exactly once. The crossing is read from the cubic
+    through the bracketing points and their outer neighbours, so that the
     steps between adjacent codes do not carry the grid's chord error."""
     vs, currents = np.asarray(vs, float), np.asarray(currents, float)
     if currents.ndim != 2 or currents.shape[1] != vs.size or vs.size < 3:
@@ -648,13 +653,9 @@ def ofs_balances(vs, currents):
             continue
         k = int(crossing[0])
         linear = vs[k] - row[k] * (vs[k + 1] - vs[k]) / (row[k + 1] - row[k])
-        if k == 0:
-            near = [0, 1, 2]
-        elif k + 2 >= vs.size:
-            near = [k - 1, k, k + 1]
-        else:
-            near = [k - 1, k, k + 1] if abs(row[k - 1]) < abs(row[k + 2]) else [k, k + 1, k + 2]
-        roots = np.roots(np.polyfit(vs[near], row[near], 2))
+        first = min(max(k - 1, 0), vs.size - 4) if vs.size >= 4 else 0
+        near = list(range(first, min(first + 4, vs.size)))
+        roots = np.roots(np.polyfit(vs[near], row[near], len(near) - 1))
         roots = roots[np.isreal(roots)].real
         roots = roots[(roots >= vs[k]) & (roots <= vs[k + 1])]
         balances.append(float(roots[0]) if roots.size == 1 else float(linear))
@@ -757,3 +758,103 @@ def nudge_currents(vctrl, idle, up_vctrl, up, down_vctrl, down):
         raise DetectorError(f"with NUP and NDN low the nudge still puts {worst * 1e9:.2f} nA into VCTRL, "
                             f"over {NUDGE_IDLE:.0%} of its {least * 1e6:.3f} uA")
     return np.clip(up, 0, None), np.clip(down, 0, None)
+
+
+# ---------------------------------------------------------------- pump over mismatch seeds
+DRIFT_TEMPS = (0, 100)
+
+
+def drift_deck(header, netlist, vctrl):
+    """VS sweeps of the pump at TRIM 8 and OFS 128 at both ends of DRIFT_TEMPS, with VREF."""
+    low, high, step = VS_SWEEP
+    bits = " ".join("vip" if bit else "0" for bit in trim_bits(SWEEP_TRIM))
+    offsets = " ".join("vip" if (OFS_MID >> bit) & 1 else "0" for bit in range(7, -1, -1))
+    sweeps = []
+    # A later .options temp loses to the header's .temp, but the control
+    # language's option command sets it between analyses.
+    for temp in DRIFT_TEMPS:
+        sweeps += [f"option temp={temp}", f"dc vvs {high} {low} {-step}",
+                   f"wrdata drift_{temp}.dat i(vctl) v(vref)"]
+    body = "\n".join(sweeps)
+    return f"""luazi-clock pump balance against temperature
+.include "{header}"
+.include "{netlist}"
+
+* ---------------------------------------------------------------- supplies and controls
+Vip    vip   0 {{vdd}}
+Vvs    vs    0 {vctrl:.4f}
+Vpulse pulse 0 {{vdd}}
+Vssen  ssen  0 {{vdd}}
+
+* ---------------------------------------------------------------- blocks
+Xbias  vip 0 vip vbn vbp bias
+Xpump  vip 0 vbn vbp vs pulse ssen {bits} 0 0 0 0 {offsets} vctrl c1top vref pump
+Vctl   vctrl 0 {vctrl:.4f}
+Vc1    c1top 0 {vctrl:.4f}
+.control
+{body}
+.endc
+.end
+"""
+
+
+def balance_offsets(folder):
+    """The balance less VREF (mV) at each of DRIFT_TEMPS, from drift_deck's records."""
+    vs = sweep_points(*VS_SWEEP)
+    found = []
+    for temp in DRIFT_TEMPS:
+        path = Path(folder) / f"drift_{temp}.dat"
+        try:
+            data = np.loadtxt(path)
+        except (OSError, ValueError) as fault:
+            raise DetectorError(f"{path}: {fault}") from None
+        if data.ndim != 2 or data.shape != (vs.size, 4) or not np.all(np.isfinite(data)):
+            raise DetectorError(f"{path}: not one sweep of {vs.size} points of current and VREF")
+        if not np.allclose(data[::-1, 0], vs, rtol=0, atol=1e-6):
+            raise DetectorError(f"{path}: the swept values are not the expected points")
+        _, balance = transconductance(vs, data[::-1, 1])
+        found.append((balance - float(np.median(data[:, 3]))) * 1e3)
+    return found
+
+
+def balance_drift(header, netlist, folder, vctrl):
+    """The balance's move relative to VREF (mV) from the first to the last of DRIFT_TEMPS."""
+    folder = prepare(folder)
+    ngspice.run(drift_deck(Path(header).resolve(), Path(netlist).resolve(), vctrl), folder, "pump_drift",
+                timeout=TIMEOUT_S)
+    cold, hot = balance_offsets(folder)
+    return hot - cold
+
+
+def seed_figures(offsets_mv, gm_s, trims, drifts_mv):
+    """Figures of the pump over its mismatch seeds, one entry a seed in each list.
+
+    TRIMS are trim_figures' dictionaries. The range margin is the least reach
+    of any seed from code 128 to either end, less |mean| + 3 sigma of the
+    seeds' offsets."""
+    offsets, gm, drifts = (np.asarray(values, float) for values in (offsets_mv, gm_s, drifts_mv))
+    count = offsets.size
+    if count < 3 or gm.size != count or drifts.size != count or len(trims) != count:
+        raise DetectorError(f"the seed figures need three seeds or more and one entry a seed in every list "
+                            f"({offsets.size} offsets, {gm.size} gm, {len(trims)} trims, {drifts.size} drifts)")
+    if not all(np.all(np.isfinite(values)) for values in (offsets, gm, drifts)) or np.any(gm <= 0):
+        raise DetectorError("a seed's offset, gm or drift is missing, NaN or not positive")
+    try:
+        steps = np.asarray([trim["step_mv"] for trim in trims], float)
+        largest = np.asarray([trim["largest_step_mv"] for trim in trims], float)
+        reach = np.asarray([min(trim["up_mv"], trim["down_mv"]) for trim in trims], float)
+        monotonic = sum(1 for trim in trims if not trim["rising_codes"])
+    except (KeyError, TypeError) as fault:
+        raise DetectorError(f"a seed's trim figures are incomplete: {fault}") from None
+    mean, sigma = float(offsets.mean()), float(offsets.std(ddof=1))
+    worst = int(np.argmax(np.abs(drifts)))
+    return {"pump_offset_mean_mv": mean,
+            "pump_offset_sigma_mv": sigma,
+            "gm_sigma_pct": float(gm.std(ddof=1) / gm.mean() * 100),
+            "ofs_step_mv": float(steps.mean()),
+            "ofs_largest_step_mv": float(largest.max()),
+            "ofs_monotonic_seeds": monotonic,
+            "ofs_reach_mv": float(reach.min()),
+            "ofs_range_margin_mv": float(reach.min() - (abs(mean) + 3 * sigma)),
+            "drift_mean_mv": float(drifts.mean()),
+            "drift_worst_mv": float(drifts[worst])}

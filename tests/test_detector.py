@@ -283,7 +283,7 @@ def test_pump_deck_sweeps_every_code():
         at = lines.index(f"alter vtcode dc = {code}")
         assert lines[at + 1:at + 3] == ["dc vvs 0.65 0.05 -0.005", f"wrdata gm_{code:02d}.dat i(vctl)"]
     at = lines.index("wrdata ofs.dat i(vctl)")
-    assert lines[at - 2:at] == ["alter vtcode dc = 8", "dc vocode 0 255 1 vvs 0.05 0.65 0.02"]
+    assert lines[at - 2:at] == ["alter vtcode dc = 8", "dc vocode 0 255 1 vvs 0.05 0.65 0.03"]
 
 
 def bit_levels(deck, prefix, control, code, vdd=0.7):
@@ -312,18 +312,18 @@ def test_trim_bits_from_the_code_source(code):
 
 
 # ---------------------------------------------------------------- balance trim
-TRIM_VS = np.round(np.arange(0.05, 0.6501, 0.02), 3)
+TRIM_VS = np.round(np.arange(0.05, 0.6501, 0.03), 3)
 
 
-def trim_currents(step_mv, centre=0.34, gm=12e-6, bend=0.0):
+def trim_currents(step_mv, centre=0.34, gm=12e-6, bend=0.0, cube=0.0):
     """Output currents of a pump whose balance falls STEP_MV a code from CENTRE at code 128."""
     balances = centre - step_mv * 1e-3 * (np.arange(256) - 128)
     x = TRIM_VS[None, :] - balances[:, None]
-    return balances, -gm * (x + bend * x ** 2)
+    return balances, -gm * (x + bend * x ** 2 + cube * x ** 3)
 
 
 def test_ofs_balances_known():
-    balances, currents = trim_currents(1.0, bend=2.0)
+    balances, currents = trim_currents(1.0, bend=2.0, cube=4.0)
     found = detector.ofs_balances(TRIM_VS, currents)
     assert np.max(np.abs(found - balances)) * 1e3 == pytest.approx(0.0, abs=1e-6)
 
