@@ -26,7 +26,8 @@ def run_seed(header, netlist, folder, seed, vdd):
     drawn.write_text(text)
     vref = jitter.pump_reference(header, drawn, place)
     pump = detector.pump_currents(header, drawn, place, VCTRL, vdd, monotonic=False)
-    drift = detector.balance_drift(header, drawn, place, VCTRL)
+    start = detector.operating_point((place / "pump_op.log").read_text())
+    drift = detector.balance_drift(header, drawn, place, VCTRL, start)
     return (pump.balance_v[detector.SWEEP_TRIM] - vref) * 1e3, pump.gm_s[detector.SWEEP_TRIM], pump.trim(), drift
 
 

@@ -4,6 +4,7 @@
 
 import dataclasses
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +42,7 @@ NUDGE_IDLE    = 0.01
 OFS_MID       = 128
 OFS_CODES     = 256
 OFS_GRID      = (0.05, 0.65, 0.03)
+OFS_RETURN    = 15
 TIMEOUT_S     = 900
 
 SIGNALS     = ["v(sck)", "v(osc_s)", "v(vs)", "i(vsense)", "v(pulse)"]
@@ -64,10 +66,10 @@ def prepare(folder):
     return folder
 
 
-def bit_source(name, node, control, bit):
-    """A B source that drives NODE to VDD when bit BIT of the integer held on CONTROL is set."""
-    return (f"{name:<6} {node:<5} 0 V = {{vdd}} * (floor((V({control}) + 0.5) / {2 ** bit}) - "
-            f"2 * floor((V({control}) + 0.5) / {2 ** (bit + 1)}))")
+def bit_source(name, node, value, bit):
+    """A B source that drives NODE to VDD when bit BIT of the integer VALUE (an expression) is set."""
+    return (f"{name:<6} {node:<5} 0 V = {{vdd}} * (floor(({value} + 0.5) / {2 ** bit}) - "
+            f"2 * floor(({value} + 0.5) / {2 ** (bit + 1)}))")
 
 
 def trim_bits(code):
@@ -522,15 +524,45 @@ class PumpCurrents:
                 float(np.interp(vctrl, self.nudge_v, self.nudge_down_a)))
 
 
-def pump_deck(header, netlist, vctrl, vdd):
+def operating_point(text):
+    """Node voltages of a 'print all' after an op, for .nodeset: the pump's own nodes and its bias."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        if "." in name or name in ("vbn", "vbp", "vref"):
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise DetectorError(f"the operating point gives {name} = {value!r}") from None
+    if not any(name.startswith("xpump.") for name in found) or not {"vbn", "vbp", "vref"} <= set(found):
+        raise DetectorError("the operating point printed no pump nodes or no bias")
+    return found
+
+
+def nodeset_lines(voltages):
+    names = sorted(voltages)
+    return "\n".join(".nodeset " + " ".join(f"v({name})={voltages[name]:.6g}" for name in names[start:start + 8])
+                     for start in range(0, len(names), 8))
+
+
+def pump_op_deck(header, netlist, vctrl, vdd):
+    """The pump deck's circuit at its first setting, for one operating point and 'print all'."""
+    deck = pump_deck(header, netlist, vctrl, vdd)
+    return deck[:deck.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
+
+
+def pump_deck(header, netlist, vctrl, vdd, nodeset=None):
     low, high, step = VS_SWEEP
     g_low, g_high, g_step = OFS_GRID
     c_low, c_high, c_step = C1_SWEEP
     c_high = min(c_high, vdd)
     n_low, n_high, n_step = NUDGE_SWEEP
     n_high = min(n_high, vdd)
-    trims = "\n".join(bit_source(f"Bt{bit}", f"t{bit}", "tcode", bit) for bit in (3, 2, 1, 0))
-    offsets = "\n".join(bit_source(f"Bo{bit}", f"o{bit}", "ocode", bit) for bit in range(7, -1, -1))
+    trims = "\n".join(bit_source(f"Bt{bit}", f"t{bit}", "V(tcode)", bit) for bit in (3, 2, 1, 0))
+    top, back = OFS_CODES - 1, OFS_RETURN
+    # min(x, top - back (x - top)), written with abs
+    turn = top * (back + 1)
+    code = f"((V(ocode) + {turn} - {back} * V(ocode) - abs({back + 1} * V(ocode) - {turn})) / 2)"
+    offsets = "\n".join(bit_source(f"Bo{bit}", f"o{bit}", code, bit) for bit in range(7, -1, -1))
     # A nested sweep over the trim codes left points unconverged at ff, so
     # each code gets its own sweep.
     sweeps = "\n".join(f"alter vtcode dc = {code}\ndc vvs {high} {low} {-step}\nwrdata gm_{code:02d}.dat i(vctl)"
@@ -552,8 +584,10 @@ Vndn   ndn   0 0
 * ---------------------------------------------------------------- register codes
 * Each code is a voltage whose binary digits drive the bits from the rails,
 * so that one DC sweep steps OFS through every code from the last point's
-* solution. VS is swept downwards for the trim codes because a cold start
-* with VS at 0.05 V, the pair's B side off, failed to converge.
+* solution. OCODE runs up to 255 and back to 0 in steps of 15, because a
+* jump from 255 to 0 between VS points sent ngspice into gmin stepping,
+* which once met a singular matrix. The return pass checks the rising one. VS is swept downwards for the trim codes because a cold
+* start with VS at 0.05 V, the pair's B side off, failed to converge.
 Vtcode tcode 0 {SWEEP_TRIM}
 Vocode ocode 0 {OFS_MID}
 {trims}
@@ -567,10 +601,11 @@ Xpump  vip 0 vbn vbp vs pulse ssen t3 t2 t1 t0 fup fdn nup ndn o7 o6 o5 o4 o3 o2
 * VCTRL and C1's top plate are held near lock, and the sources read the currents
 Vctl   vctrl 0 {vctrl:.4f}
 Vc1    c1top 0 {vctrl:.4f}
+{nodeset_lines(nodeset) if nodeset else ""}
 .control
 {sweeps}
 alter vtcode dc = {SWEEP_TRIM}
-dc vocode 0 {OFS_CODES - 1} 1 vvs {g_low} {g_high} {g_step}
+dc vocode 0 {ofs_points() - 1} 1 vvs {g_low} {g_high} {g_step}
 wrdata ofs.dat i(vctl)
 alter vtcode dc = 0
 alter vpulse dc = 0
@@ -630,6 +665,33 @@ def read_blocks(path, inner, blocks):
     if not np.allclose(swept, inner, rtol=0, atol=1e-6):
         raise DetectorError(f"{path}: the swept values are not the expected points")
     return data[:, 1].reshape(blocks, inner.size)
+
+
+def ofs_points():
+    """Points of the OFS sweep at one VS: every code rising, then back to 0 in steps of OFS_RETURN."""
+    return OFS_CODES + (OFS_CODES - 1) // OFS_RETURN
+
+
+def both_passes(passes):
+    """The OFS sweep's currents at codes 0 to 255, one row a VS point, from its rising pass.
+
+    The return pass must agree with it to a quarter of a step at its codes,
+    plus ngspice's relative tolerance of 1e-3 twice over, or the sweep did
+    not converge."""
+    passes = np.asarray(passes, float)
+    if passes.ndim != 2 or passes.shape[1] != ofs_points():
+        raise DetectorError(f"the OFS sweep holds {passes.shape[-1]} points a VS, not {ofs_points()}")
+    rising = passes[:, :OFS_CODES]
+    codes = OFS_CODES - 1 - OFS_RETURN * np.arange(1, ofs_points() - OFS_CODES + 1)
+    steps = np.median(np.abs(np.diff(rising, axis=1)), axis=1)
+    apart = np.abs(rising[:, codes] - passes[:, OFS_CODES:])
+    allowed = steps[:, None] / 4 + 2e-3 * np.abs(rising[:, codes])
+    if np.any(apart > allowed):
+        row, column = np.unravel_index(np.argmax(apart / allowed), apart.shape)
+        raise DetectorError(f"the OFS sweep's rising and return passes differ by {apart[row, column] * 1e9:.3f} nA "
+                            f"at OFS {codes[column]} and its VS point {row}, over the "
+                            f"{allowed[row, column] * 1e9:.3f} nA allowed")
+    return rising
 
 
 def ofs_balances(vs, currents):
@@ -701,8 +763,13 @@ def transconductance(vs, current):
 def pump_currents(header, netlist, folder, vctrl, vdd, monotonic=True):
     """The pump's DC figures at VCTRL. With MONOTONIC a balance trim that rises anywhere raises."""
     folder = prepare(folder)
-    ngspice.run(pump_deck(Path(header).resolve(), Path(netlist).resolve(), vctrl, vdd), folder, "pump_dc",
-                timeout=TIMEOUT_S)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    # Every sweep starts from a cold operating point, and 1 to 2% of those
+    # passed through a singular matrix in gmin stepping on a mismatch seed,
+    # on OSDI thermal nodes or VREF. Seeded from one operating point, none did.
+    start = operating_point(ngspice.run(pump_op_deck(header, netlist, vctrl, vdd), folder, "pump_op",
+                                        timeout=TIMEOUT_S))
+    ngspice.run(pump_deck(header, netlist, vctrl, vdd, start), folder, "pump_dc", timeout=TIMEOUT_S)
     vs = sweep_points(*VS_SWEEP)
     gm, balance = [], []
     for code in range(16):
@@ -710,9 +777,9 @@ def pump_currents(header, netlist, folder, vctrl, vdd, monotonic=True):
         value, centre = transconductance(vs, current[::-1])
         gm.append(value)
         balance.append(centre)
-    codes = np.arange(OFS_CODES)
     grid = sweep_points(*OFS_GRID)
-    trim = trim_figures(ofs_balances(grid, read_blocks(folder / "ofs.dat", codes, grid.size).T))
+    passes = read_blocks(folder / "ofs.dat", np.arange(ofs_points()), grid.size)
+    trim = trim_figures(ofs_balances(grid, both_passes(passes).T))
     if monotonic:
         check_monotonic(trim)
     c1, fup = read_sweep(folder / "fup.dat")
@@ -764,7 +831,7 @@ def nudge_currents(vctrl, idle, up_vctrl, up, down_vctrl, down):
 DRIFT_TEMPS = (0, 100)
 
 
-def drift_deck(header, netlist, vctrl):
+def drift_deck(header, netlist, vctrl, nodeset=None):
     """VS sweeps of the pump at TRIM 8 and OFS 128 at both ends of DRIFT_TEMPS, with VREF."""
     low, high, step = VS_SWEEP
     bits = " ".join("vip" if bit else "0" for bit in trim_bits(SWEEP_TRIM))
@@ -791,6 +858,7 @@ Xbias  vip 0 vip vbn vbp bias
 Xpump  vip 0 vbn vbp vs pulse ssen {bits} 0 0 0 0 {offsets} vctrl c1top vref pump
 Vctl   vctrl 0 {vctrl:.4f}
 Vc1    c1top 0 {vctrl:.4f}
+{nodeset_lines(nodeset) if nodeset else ""}
 .control
 {body}
 .endc
@@ -817,10 +885,10 @@ def balance_offsets(folder):
     return found
 
 
-def balance_drift(header, netlist, folder, vctrl):
+def balance_drift(header, netlist, folder, vctrl, nodeset=None):
     """The balance's move relative to VREF (mV) from the first to the last of DRIFT_TEMPS."""
     folder = prepare(folder)
-    ngspice.run(drift_deck(Path(header).resolve(), Path(netlist).resolve(), vctrl), folder, "pump_drift",
+    ngspice.run(drift_deck(Path(header).resolve(), Path(netlist).resolve(), vctrl, nodeset), folder, "pump_drift",
                 timeout=TIMEOUT_S)
     cold, hot = balance_offsets(folder)
     return hot - cold

@@ -283,25 +283,27 @@ def test_pump_deck_sweeps_every_code():
         at = lines.index(f"alter vtcode dc = {code}")
         assert lines[at + 1:at + 3] == ["dc vvs 0.65 0.05 -0.005", f"wrdata gm_{code:02d}.dat i(vctl)"]
     at = lines.index("wrdata ofs.dat i(vctl)")
-    assert lines[at - 2:at] == ["alter vtcode dc = 8", "dc vocode 0 255 1 vvs 0.05 0.65 0.03"]
+    assert lines[at - 2:at] == ["alter vtcode dc = 8", "dc vocode 0 272 1 vvs 0.05 0.65 0.03"]
 
 
-def bit_levels(deck, prefix, control, code, vdd=0.7):
-    """Evaluate the deck's B sources for the bits of CONTROL at CODE."""
+def bit_levels(deck, prefix, control, value, vdd=0.7):
+    """Evaluate the deck's B sources for the bits driven from CONTROL held at VALUE."""
     levels = {}
     for line in deck.splitlines():
         if line.startswith(prefix):
             name, node, _, _, _, expression = line.split(None, 5)
-            expression = expression.replace("{vdd}", str(vdd)).replace(f"V({control})", str(code))
-            levels[node] = eval(expression, {"floor": math.floor})
+            expression = expression.replace("{vdd}", str(vdd)).replace(f"V({control})", str(value))
+            levels[node] = eval(expression, {"floor": math.floor, "abs": abs})
     return levels
 
 
-@pytest.mark.parametrize("code", [0, 1, 127, 128, 129, 170, 255])
-def test_ofs_bits_known(code):
-    levels = bit_levels(detector.pump_deck("h", "n", 0.33, 0.7), "Bo", "ocode", code)
-    assert [levels[f"o{bit}"] for bit in range(7, -1, -1)] == \
-        [pytest.approx(0.7 * ((code >> bit) & 1), abs=1e-12) for bit in range(7, -1, -1)]
+@pytest.mark.parametrize("code", [0, 1, 127, 128, 129, 165, 170, 240, 255])
+def test_ofs_bits_known_on_both_passes(code):
+    deck = detector.pump_deck("h", "n", 0.33, 0.7)
+    for value in [code] + ([(4080 - code) / 15] if code % 15 == 0 else []):
+        levels = bit_levels(deck, "Bo", "ocode", value)
+        assert [levels[f"o{bit}"] for bit in range(7, -1, -1)] == \
+            [pytest.approx(0.7 * ((code >> bit) & 1), abs=1e-12) for bit in range(7, -1, -1)]
 
 
 @pytest.mark.parametrize("code", [0, 5, 8, 10, 15])
@@ -372,6 +374,34 @@ def test_trim_one_step_back_fails():
         detector.check_monotonic(trim)
 
 
+def sweep_passes(currents):
+    """The rising and return passes of the OFS sweep from one row of currents a code."""
+    return np.concatenate([currents.T, currents.T[:, 240::-15]], axis=1)
+
+
+def test_both_passes_known():
+    _, currents = trim_currents(0.75)
+    passes = sweep_passes(currents)
+    assert passes.shape == (TRIM_VS.size, 273)
+    passes[:, 256:] += 1e-9
+    rising = detector.both_passes(passes)
+    assert rising.shape == (TRIM_VS.size, 256)
+    assert (rising[3, 10] - currents[10, 3]) * 1e9 == pytest.approx(0.0, abs=1e-6)
+
+
+def test_passes_that_disagree_fail():
+    _, currents = trim_currents(0.75)
+    passes = sweep_passes(currents)
+    # the step is 9 nA and the current at OFS 180 and VS 0.17 V is 1.57 uA, so 5.4 nA is allowed
+    passes[4, 260] += 5.0e-9
+    detector.both_passes(passes)
+    passes[4, 260] += 3.0e-9
+    with pytest.raises(detector.DetectorError, match="differ by 8.000 nA at OFS 180 and its VS point 4"):
+        detector.both_passes(passes)
+    with pytest.raises(detector.DetectorError, match="not 273"):
+        detector.both_passes(passes[:, :-1])
+
+
 def test_trim_balance_outside_the_grid_fails():
     _, currents = trim_currents(0.75)
     with pytest.raises(detector.DetectorError, match="crosses zero 0 times"):
@@ -412,6 +442,40 @@ def test_read_blocks_garbled(tmp_path):
     path.write_text("0 1e-6\n1 oops\n")
     with pytest.raises(detector.DetectorError):
         detector.read_blocks(path, codes, 3)
+
+
+OP_PRINT = """Doing analysis at TEMP = 100.000000
+vbn = 3.349459e-01
+vbp = 3.406255e-01
+vref = 3.378179e-01
+vip = 6.650000e-01
+xpump.da = 4.636815e-01
+xpump.ng = 2.176716e-01
+vip#branch = -1.2e-05
+"""
+
+
+def test_operating_point_known():
+    found = detector.operating_point(OP_PRINT)
+    assert sorted(found) == ["vbn", "vbp", "vref", "xpump.da", "xpump.ng"]
+    assert found["xpump.da"] * 1e3 == pytest.approx(463.6815, abs=1e-4)
+    lines = detector.nodeset_lines(found).splitlines()
+    assert lines == [".nodeset v(vbn)=0.334946 v(vbp)=0.340626 v(vref)=0.337818 v(xpump.da)=0.463682 "
+                     "v(xpump.ng)=0.217672"]
+
+
+@pytest.mark.parametrize("text", ["", OP_PRINT.replace("xpump.", "xother."), OP_PRINT.replace("vref =", "vrf =")])
+def test_operating_point_missing_fails(text):
+    with pytest.raises(detector.DetectorError):
+        detector.operating_point(text)
+
+
+def test_pump_deck_carries_the_nodeset():
+    deck = detector.pump_deck("h", "n", 0.33, 0.7, {"vbn": 0.33, "xpump.da": 0.46})
+    assert ".nodeset v(vbn)=0.33 v(xpump.da)=0.46\n.control" in deck
+    assert ".nodeset" not in detector.pump_deck("h", "n", 0.33, 0.7)
+    op = detector.pump_op_deck("h", "n", 0.33, 0.7)
+    assert op.endswith(".control\nop\nprint all\n.endc\n.end\n") and "dc " not in op
 
 
 def test_read_sweep_garbled(tmp_path):
