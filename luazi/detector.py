@@ -544,6 +544,29 @@ def nodeset_lines(voltages):
                      for start in range(0, len(names), 8))
 
 
+def run_seeded(deck, start, folder, name):
+    """Run DECK(nodeset) seeded from START, then once unseeded if ngspice met a singular matrix or
+    gave up on an operating point.
+
+    Each cold operating point goes through gmin stepping, and about one in
+    a hundred of those passed a singular matrix on an OSDI thermal or drain
+    node on some mismatch seed. The seeds that met it with the nodeset ran
+    clean without it and the reverse, so the second run is the other start.
+    A figure always comes from a run whose log is clean."""
+    failures = []
+    for nodeset in (start, None):
+        try:
+            return ngspice.run(deck(nodeset), folder, name, timeout=TIMEOUT_S)
+        except ngspice.SimulationError as failure:
+            if not re.search(r"(?i)singular matrix|timestep too small", str(failure)):
+                raise
+            text = (Path(folder) / f"{name}.log").read_text()
+            found = re.findall(r"(?im)^.*(?:singular matrix|timestep too small).*$", text)
+            failures.append(f"{'seeded' if nodeset else 'unseeded'}: {'; '.join(found[:2]) or failure}")
+            (Path(folder) / f"{name}_retries.txt").write_text("\n".join(failures) + "\n")
+    raise DetectorError(f"{name} failed seeded and unseeded in {folder}: " + " | ".join(failures))
+
+
 def pump_op_deck(header, netlist, vctrl, vdd):
     """The pump deck's circuit at its first setting, for one operating point and 'print all'."""
     deck = pump_deck(header, netlist, vctrl, vdd)
@@ -558,15 +581,13 @@ def pump_deck(header, netlist, vctrl, vdd, nodeset=None):
     n_low, n_high, n_step = NUDGE_SWEEP
     n_high = min(n_high, vdd)
     trims = "\n".join(bit_source(f"Bt{bit}", f"t{bit}", "V(tcode)", bit) for bit in (3, 2, 1, 0))
+    sweeps = "\n".join(f"alter vtcode dc = {code}\ndc vvs {high} {low} {-step}\nwrdata gm_{code:02d}.dat i(vctl)"
+                        for code in range(16))
     top, back = OFS_CODES - 1, OFS_RETURN
     # min(x, top - back (x - top)), written with abs
     turn = top * (back + 1)
     code = f"((V(ocode) + {turn} - {back} * V(ocode) - abs({back + 1} * V(ocode) - {turn})) / 2)"
     offsets = "\n".join(bit_source(f"Bo{bit}", f"o{bit}", code, bit) for bit in range(7, -1, -1))
-    # A nested sweep over the trim codes left points unconverged at ff, so
-    # each code gets its own sweep.
-    sweeps = "\n".join(f"alter vtcode dc = {code}\ndc vvs {high} {low} {-step}\nwrdata gm_{code:02d}.dat i(vctl)"
-                        for code in range(16))
     return f"""luazi-clock pump at DC
 .include "{header}"
 .include "{netlist}"
@@ -586,8 +607,11 @@ Vndn   ndn   0 0
 * so that one DC sweep steps OFS through every code from the last point's
 * solution. OCODE runs up to 255 and back to 0 in steps of 15, because a
 * jump from 255 to 0 between VS points sent ngspice into gmin stepping,
-* which once met a singular matrix. The return pass checks the rising one. VS is swept downwards for the trim codes because a cold
-* start with VS at 0.05 V, the pair's B side off, failed to converge.
+* which once met a singular matrix. The return pass checks the rising one.
+* A walk over the trim codes in one sweep failed to converge where a code
+* switched its slices at ff, so each trim code has its own sweep, from the
+* top of VS, because a cold start with VS at 0.05 V, the pair's B side off,
+* failed to converge too.
 Vtcode tcode 0 {SWEEP_TRIM}
 Vocode ocode 0 {OFS_MID}
 {trims}
@@ -764,12 +788,9 @@ def pump_currents(header, netlist, folder, vctrl, vdd, monotonic=True):
     """The pump's DC figures at VCTRL. With MONOTONIC a balance trim that rises anywhere raises."""
     folder = prepare(folder)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    # Every sweep starts from a cold operating point, and 1 to 2% of those
-    # passed through a singular matrix in gmin stepping on a mismatch seed,
-    # on OSDI thermal nodes or VREF. Seeded from one operating point, none did.
     start = operating_point(ngspice.run(pump_op_deck(header, netlist, vctrl, vdd), folder, "pump_op",
                                         timeout=TIMEOUT_S))
-    ngspice.run(pump_deck(header, netlist, vctrl, vdd, start), folder, "pump_dc", timeout=TIMEOUT_S)
+    run_seeded(lambda nodeset: pump_deck(header, netlist, vctrl, vdd, nodeset), start, folder, "pump_dc")
     vs = sweep_points(*VS_SWEEP)
     gm, balance = [], []
     for code in range(16):
@@ -888,8 +909,8 @@ def balance_offsets(folder):
 def balance_drift(header, netlist, folder, vctrl, nodeset=None):
     """The balance's move relative to VREF (mV) from the first to the last of DRIFT_TEMPS."""
     folder = prepare(folder)
-    ngspice.run(drift_deck(Path(header).resolve(), Path(netlist).resolve(), vctrl, nodeset), folder, "pump_drift",
-                timeout=TIMEOUT_S)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    run_seeded(lambda start: drift_deck(header, netlist, vctrl, start), nodeset, folder, "pump_drift")
     cold, hot = balance_offsets(folder)
     return hot - cold
 

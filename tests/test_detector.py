@@ -297,6 +297,13 @@ def bit_levels(deck, prefix, control, value, vdd=0.7):
     return levels
 
 
+@pytest.mark.parametrize("code", [0, 5, 8, 10, 15])
+def test_trim_bits_from_the_code_source(code):
+    levels = bit_levels(detector.pump_deck("h", "n", 0.33, 0.7), "Bt", "tcode", code)
+    assert [levels[f"t{bit}"] for bit in (3, 2, 1, 0)] == \
+        [pytest.approx(0.7 * bit, abs=1e-12) for bit in detector.trim_bits(code)]
+
+
 @pytest.mark.parametrize("code", [0, 1, 127, 128, 129, 165, 170, 240, 255])
 def test_ofs_bits_known_on_both_passes(code):
     deck = detector.pump_deck("h", "n", 0.33, 0.7)
@@ -304,13 +311,6 @@ def test_ofs_bits_known_on_both_passes(code):
         levels = bit_levels(deck, "Bo", "ocode", value)
         assert [levels[f"o{bit}"] for bit in range(7, -1, -1)] == \
             [pytest.approx(0.7 * ((code >> bit) & 1), abs=1e-12) for bit in range(7, -1, -1)]
-
-
-@pytest.mark.parametrize("code", [0, 5, 8, 10, 15])
-def test_trim_bits_from_the_code_source(code):
-    levels = bit_levels(detector.pump_deck("h", "n", 0.33, 0.7), "Bt", "tcode", code)
-    assert [levels[f"t{bit}"] for bit in (3, 2, 1, 0)] == \
-        [pytest.approx(0.7 * bit, abs=1e-12) for bit in detector.trim_bits(code)]
 
 
 # ---------------------------------------------------------------- balance trim
@@ -488,3 +488,39 @@ def test_read_sweep_garbled(tmp_path):
     path.write_text("0.1 1e-6 3\n0.2 1e-6 3\n0.3 2e-6 3\n")
     with pytest.raises(detector.DetectorError):
         detector.read_sweep(path)
+
+
+# ---------------------------------------------------------------- seeded runs
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    """Replace ngspice.run by one that follows OUTCOMES in turn, logging each deck it gets."""
+    decks = []
+
+    def run(deck, folder, name, timeout=None):
+        decks.append(deck)
+        outcome = outcomes[len(decks) - 1]
+        (tmp_path / f"{name}.log").write_text(outcome or "fine\n")
+        if outcome:
+            raise detector.ngspice.SimulationError(f"ngspice reported '{outcome.strip()}' on {name}.sp")
+        return "fine\n"
+    monkeypatch.setattr(detector.ngspice, "run", run)
+    return decks
+
+
+def test_seeded_run_retries_unseeded_once(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["singular matrix\n", None])
+    assert detector.run_seeded(lambda start: f"deck {start}", {"vbn": 0.3}, tmp_path, "pump_dc") == "fine\n"
+    assert decks == ["deck {'vbn': 0.3}", "deck None"]
+    assert "seeded: singular matrix" in (tmp_path / "pump_dc_retries.txt").read_text()
+
+
+def test_seeded_run_fails_when_both_fail(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["singular matrix\n", "timestep too small\n"])
+    with pytest.raises(detector.DetectorError, match="failed seeded and unseeded"):
+        detector.run_seeded(lambda start: "deck", {"vbn": 0.3}, tmp_path, "pump_dc")
+
+
+def test_seeded_run_other_errors_are_not_retried(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["no such vector\n", None])
+    with pytest.raises(detector.ngspice.SimulationError, match="no such vector"):
+        detector.run_seeded(lambda start: "deck", {"vbn": 0.3}, tmp_path, "pump_dc")
+    assert len(decks) == 1
