@@ -611,7 +611,8 @@ Vndn   ndn   0 0
 * A walk over the trim codes in one sweep failed to converge where a code
 * switched its slices at ff, so each trim code has its own sweep, from the
 * top of VS, because a cold start with VS at 0.05 V, the pair's B side off,
-* failed to converge too.
+* failed to converge too. The nudge sweeps also start at the top, because
+* a start at VCTRL = 0.10 V met a singular matrix on NZS on one seed.
 Vtcode tcode 0 {SWEEP_TRIM}
 Vocode ocode 0 {OFS_MID}
 {trims}
@@ -643,14 +644,14 @@ wrdata fdn.dat -i(vc1)
 alter vfdn dc = 0
 alter vssen dc = 0
 alter vpulse dc = {vdd}
-dc vctl {n_low} {n_high} {n_step}
+dc vctl {n_high} {n_low} {-n_step}
 wrdata nudge_idle.dat i(vctl)
 alter vnup dc = {vdd}
-dc vctl {n_low} {n_high} {n_step}
+dc vctl {n_high} {n_low} {-n_step}
 wrdata nudge_up.dat i(vctl)
 alter vnup dc = 0
 alter vndn dc = {vdd}
-dc vctl {n_low} {n_high} {n_step}
+dc vctl {n_high} {n_low} {-n_step}
 wrdata nudge_down.dat -i(vctl)
 .endc
 .end
@@ -813,9 +814,10 @@ def pump_currents(header, netlist, folder, vctrl, vdd, monotonic=True):
     if not np.any(inside) or np.any(fup[inside] <= 0) or np.any(fdn[inside] <= 0):
         raise DetectorError("a helper current runs the wrong way inside the control range")
 
-    nudge_v, idle = read_sweep(folder / "nudge_idle.dat")
-    up_v, up = read_sweep(folder / "nudge_up.dat")
-    down_v, down = read_sweep(folder / "nudge_down.dat")
+    # the nudge sweeps run down from the top of VCTRL
+    nudge_v, idle = (values[::-1] for values in read_sweep(folder / "nudge_idle.dat"))
+    up_v, up = (values[::-1] for values in read_sweep(folder / "nudge_up.dat"))
+    down_v, down = (values[::-1] for values in read_sweep(folder / "nudge_down.dat"))
     up, down = nudge_currents(nudge_v, idle, up_v, up, down_v, down)
     pump = PumpCurrents(gm_s=gm, balance_v=balance, c1_v=c1.tolist(), fup_a=np.clip(fup, 0, None).tolist(),
                         fdn_a=np.clip(fdn, 0, None).tolist(), nudge_v=nudge_v.tolist(), nudge_up_a=up.tolist(),

@@ -266,7 +266,7 @@ def test_pump_deck_sweeps_the_nudge():
     tail = deck[deck.index("wrdata fdn.dat"):].splitlines()
     assert tail[1:4] == ["alter vfdn dc = 0", "alter vssen dc = 0", "alter vpulse dc = 0.7"]
     sweeps = [line for line in tail if line.startswith("dc ")]
-    assert sweeps == ["dc vctl 0.1 0.55 0.01"] * 3
+    assert sweeps == ["dc vctl 0.55 0.1 -0.01"] * 3
     order = [line for line in tail if line.startswith(("alter vnup", "alter vndn", "wrdata nudge"))]
     assert order == ["wrdata nudge_idle.dat i(vctl)", "alter vnup dc = 0.7", "wrdata nudge_up.dat i(vctl)",
                      "alter vnup dc = 0", "alter vndn dc = 0.7", "wrdata nudge_down.dat -i(vctl)"]
