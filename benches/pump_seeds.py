@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import detector, jitter, ngspice, spur  # noqa: E402
+from luazi import detector, ngspice, spur  # noqa: E402
 
 # ---------------------------------------------------------------- plan
 VCTRL = 0.33
@@ -24,9 +24,11 @@ def run_seed(header, netlist, folder, seed, vdd):
     text, _ = spur.mismatch_netlist(Path(netlist).read_text(), seed, blocks=("pump",))
     drawn = (place / "cells.spice").resolve()
     drawn.write_text(text)
-    vref = jitter.pump_reference(header, drawn, place)
     pump = detector.pump_currents(header, drawn, place, VCTRL, vdd, monotonic=False)
+    # VREF is read from the same seed's operating point, which the DC deck
+    # starts from, so that no further cold operating point is needed.
     start = detector.operating_point((place / "pump_op.log").read_text())
+    vref = start["vref"]
     drift = detector.balance_drift(header, drawn, place, VCTRL, start)
     return (pump.balance_v[detector.SWEEP_TRIM] - vref) * 1e3, pump.gm_s[detector.SWEEP_TRIM], pump.trim(), drift
 

@@ -567,9 +567,25 @@ def run_seeded(deck, start, folder, name):
     raise DetectorError(f"{name} failed seeded and unseeded in {folder}: " + " | ".join(failures))
 
 
-def pump_op_deck(header, netlist, vctrl, vdd):
-    """The pump deck's circuit at its first setting, for one operating point and 'print all'."""
-    deck = pump_deck(header, netlist, vctrl, vdd)
+def run_op(header, netlist, folder, vctrl, vdd):
+    """The pump deck's operating point at VS = VCTRL, or 0.1 V above it if ngspice met a singular matrix
+    or gave up there; the log text of the run that was clean."""
+    failures = []
+    for vs in (vctrl, vctrl + 0.1):
+        try:
+            return ngspice.run(pump_op_deck(header, netlist, vs, vdd, vctrl), folder, "pump_op", timeout=TIMEOUT_S)
+        except ngspice.SimulationError as failure:
+            if not re.search(r"(?i)singular matrix|timestep too small", str(failure)):
+                raise
+            failures.append(f"VS {vs:.3f} V: {failure}")
+    raise DetectorError("the pump's operating point failed: " + " | ".join(failures))
+
+
+def pump_op_deck(header, netlist, vctrl, vdd, held=None):
+    """The pump deck's circuit with VS at VCTRL and the outputs at HELD (VCTRL when None), for one
+    operating point and 'print all'."""
+    deck = pump_deck(header, netlist, vctrl if held is None else held, vdd)
+    deck = deck.replace(f"Vvs    vs    0 {(vctrl if held is None else held):.4f}", f"Vvs    vs    0 {vctrl:.4f}")
     return deck[:deck.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
 
 
@@ -789,8 +805,7 @@ def pump_currents(header, netlist, folder, vctrl, vdd, monotonic=True):
     """The pump's DC figures at VCTRL. With MONOTONIC a balance trim that rises anywhere raises."""
     folder = prepare(folder)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    start = operating_point(ngspice.run(pump_op_deck(header, netlist, vctrl, vdd), folder, "pump_op",
-                                        timeout=TIMEOUT_S))
+    start = operating_point(run_op(header, netlist, folder, vctrl, vdd))
     run_seeded(lambda nodeset: pump_deck(header, netlist, vctrl, vdd, nodeset), start, folder, "pump_dc")
     vs = sweep_points(*VS_SWEEP)
     gm, balance = [], []

@@ -476,6 +476,8 @@ def test_pump_deck_carries_the_nodeset():
     assert ".nodeset" not in detector.pump_deck("h", "n", 0.33, 0.7)
     op = detector.pump_op_deck("h", "n", 0.33, 0.7)
     assert op.endswith(".control\nop\nprint all\n.endc\n.end\n") and "dc " not in op
+    moved = detector.pump_op_deck("h", "n", 0.43, 0.7, 0.33)
+    assert "Vvs    vs    0 0.4300" in moved and "Vctl   vctrl 0 0.3300" in moved
 
 
 def test_read_sweep_garbled(tmp_path):
