@@ -4,6 +4,7 @@
 
 import dataclasses
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -40,7 +41,8 @@ NUDGE_RANGE   = (0.15, 0.50)
 NUDGE_IDLE    = 0.01
 OFS_MID       = 128
 OFS_CODES     = 256
-OFS_GRID      = (0.05, 0.65, 0.02)
+OFS_GRID      = (0.05, 0.65, 0.03)
+OFS_RETURN    = 15
 TIMEOUT_S     = 900
 
 SIGNALS     = ["v(sck)", "v(osc_s)", "v(vs)", "i(vsense)", "v(pulse)"]
@@ -64,10 +66,10 @@ def prepare(folder):
     return folder
 
 
-def bit_source(name, node, control, bit):
-    """A B source that drives NODE to VDD when bit BIT of the integer held on CONTROL is set."""
-    return (f"{name:<6} {node:<5} 0 V = {{vdd}} * (floor((V({control}) + 0.5) / {2 ** bit}) - "
-            f"2 * floor((V({control}) + 0.5) / {2 ** (bit + 1)}))")
+def bit_source(name, node, value, bit):
+    """A B source that drives NODE to VDD when bit BIT of the integer VALUE (an expression) is set."""
+    return (f"{name:<6} {node:<5} 0 V = {{vdd}} * (floor(({value} + 0.5) / {2 ** bit}) - "
+            f"2 * floor(({value} + 0.5) / {2 ** (bit + 1)}))")
 
 
 def trim_bits(code):
@@ -475,6 +477,11 @@ class PumpCurrents:
     ofs_largest_step_mv: float = None
     ofs_rising_codes: list = None
 
+    def trim(self):
+        """The balance trim's figures in trim_figures' form."""
+        return {"step_mv": self.ofs_step_mv, "down_mv": self.ofs_down_mv, "up_mv": self.ofs_up_mv,
+                "largest_step_mv": self.ofs_largest_step_mv, "rising_codes": self.ofs_rising_codes}
+
     def gm_ratio(self, trim, reference=SWEEP_TRIM):
         return self.gm_s[trim] / self.gm_s[reference]
 
@@ -517,19 +524,86 @@ class PumpCurrents:
                 float(np.interp(vctrl, self.nudge_v, self.nudge_down_a)))
 
 
-def pump_deck(header, netlist, vctrl, vdd):
+def operating_point(text):
+    """Node voltages of a 'print all' after an op, for .nodeset: the pump's own nodes and its bias."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        if "." in name or name in ("vbn", "vbp", "vref"):
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise DetectorError(f"the operating point gives {name} = {value!r}") from None
+    if not any(name.startswith("xpump.") for name in found) or not {"vbn", "vbp", "vref"} <= set(found):
+        raise DetectorError("the operating point printed no pump nodes or no bias")
+    return found
+
+
+def nodeset_lines(voltages):
+    names = sorted(voltages)
+    return "\n".join(".nodeset " + " ".join(f"v({name})={voltages[name]:.6g}" for name in names[start:start + 8])
+                     for start in range(0, len(names), 8))
+
+
+def run_seeded(deck, start, folder, name):
+    """Run DECK(nodeset) seeded from START, then once unseeded if ngspice met a singular matrix or
+    gave up on an operating point.
+
+    Each cold operating point goes through gmin stepping, and about one in
+    a hundred of those passed a singular matrix on an OSDI thermal or drain
+    node on some mismatch seed. The seeds that met it with the nodeset ran
+    clean without it and the reverse, so the second run is the other start.
+    A figure always comes from a run whose log is clean."""
+    failures = []
+    for nodeset in (start, None):
+        try:
+            return ngspice.run(deck(nodeset), folder, name, timeout=TIMEOUT_S)
+        except ngspice.SimulationError as failure:
+            if not re.search(r"(?i)singular matrix|timestep too small", str(failure)):
+                raise
+            text = (Path(folder) / f"{name}.log").read_text()
+            found = re.findall(r"(?im)^.*(?:singular matrix|timestep too small).*$", text)
+            failures.append(f"{'seeded' if nodeset else 'unseeded'}: {'; '.join(found[:2]) or failure}")
+            (Path(folder) / f"{name}_retries.txt").write_text("\n".join(failures) + "\n")
+    raise DetectorError(f"{name} failed seeded and unseeded in {folder}: " + " | ".join(failures))
+
+
+def run_op(header, netlist, folder, vctrl, vdd):
+    """The pump deck's operating point at VS = VCTRL, or 0.1 V above it if ngspice met a singular matrix
+    or gave up there; the log text of the run that was clean."""
+    failures = []
+    for vs in (vctrl, vctrl + 0.1):
+        try:
+            return ngspice.run(pump_op_deck(header, netlist, vs, vdd, vctrl), folder, "pump_op", timeout=TIMEOUT_S)
+        except ngspice.SimulationError as failure:
+            if not re.search(r"(?i)singular matrix|timestep too small", str(failure)):
+                raise
+            failures.append(f"VS {vs:.3f} V: {failure}")
+    raise DetectorError("the pump's operating point failed: " + " | ".join(failures))
+
+
+def pump_op_deck(header, netlist, vctrl, vdd, held=None):
+    """The pump deck's circuit with VS at VCTRL and the outputs at HELD (VCTRL when None), for one
+    operating point and 'print all'."""
+    deck = pump_deck(header, netlist, vctrl if held is None else held, vdd)
+    deck = deck.replace(f"Vvs    vs    0 {(vctrl if held is None else held):.4f}", f"Vvs    vs    0 {vctrl:.4f}")
+    return deck[:deck.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
+
+
+def pump_deck(header, netlist, vctrl, vdd, nodeset=None):
     low, high, step = VS_SWEEP
     g_low, g_high, g_step = OFS_GRID
     c_low, c_high, c_step = C1_SWEEP
     c_high = min(c_high, vdd)
     n_low, n_high, n_step = NUDGE_SWEEP
     n_high = min(n_high, vdd)
-    trims = "\n".join(bit_source(f"Bt{bit}", f"t{bit}", "tcode", bit) for bit in (3, 2, 1, 0))
-    offsets = "\n".join(bit_source(f"Bo{bit}", f"o{bit}", "ocode", bit) for bit in range(7, -1, -1))
-    # A nested sweep over the trim codes left points unconverged at ff, so
-    # each code gets its own sweep.
+    trims = "\n".join(bit_source(f"Bt{bit}", f"t{bit}", "V(tcode)", bit) for bit in (3, 2, 1, 0))
     sweeps = "\n".join(f"alter vtcode dc = {code}\ndc vvs {high} {low} {-step}\nwrdata gm_{code:02d}.dat i(vctl)"
                         for code in range(16))
+    top, back = OFS_CODES - 1, OFS_RETURN
+    # min(x, top - back (x - top)), written with abs
+    turn = top * (back + 1)
+    code = f"((V(ocode) + {turn} - {back} * V(ocode) - abs({back + 1} * V(ocode) - {turn})) / 2)"
+    offsets = "\n".join(bit_source(f"Bo{bit}", f"o{bit}", code, bit) for bit in range(7, -1, -1))
     return f"""luazi-clock pump at DC
 .include "{header}"
 .include "{netlist}"
@@ -547,8 +621,14 @@ Vndn   ndn   0 0
 * ---------------------------------------------------------------- register codes
 * Each code is a voltage whose binary digits drive the bits from the rails,
 * so that one DC sweep steps OFS through every code from the last point's
-* solution. VS is swept downwards for the trim codes because a cold start
-* with VS at 0.05 V, the pair's B side off, failed to converge.
+* solution. OCODE runs up to 255 and back to 0 in steps of 15, because a
+* jump from 255 to 0 between VS points sent ngspice into gmin stepping,
+* which once met a singular matrix. The return pass checks the rising one.
+* A walk over the trim codes in one sweep failed to converge where a code
+* switched its slices at ff, so each trim code has its own sweep, from the
+* top of VS, because a cold start with VS at 0.05 V, the pair's B side off,
+* failed to converge too. The nudge sweeps also start at the top, because
+* a start at VCTRL = 0.10 V met a singular matrix on NZS on one seed.
 Vtcode tcode 0 {SWEEP_TRIM}
 Vocode ocode 0 {OFS_MID}
 {trims}
@@ -562,10 +642,11 @@ Xpump  vip 0 vbn vbp vs pulse ssen t3 t2 t1 t0 fup fdn nup ndn o7 o6 o5 o4 o3 o2
 * VCTRL and C1's top plate are held near lock, and the sources read the currents
 Vctl   vctrl 0 {vctrl:.4f}
 Vc1    c1top 0 {vctrl:.4f}
+{nodeset_lines(nodeset) if nodeset else ""}
 .control
 {sweeps}
 alter vtcode dc = {SWEEP_TRIM}
-dc vocode 0 {OFS_CODES - 1} 1 vvs {g_low} {g_high} {g_step}
+dc vocode 0 {ofs_points() - 1} 1 vvs {g_low} {g_high} {g_step}
 wrdata ofs.dat i(vctl)
 alter vtcode dc = 0
 alter vpulse dc = 0
@@ -579,14 +660,14 @@ wrdata fdn.dat -i(vc1)
 alter vfdn dc = 0
 alter vssen dc = 0
 alter vpulse dc = {vdd}
-dc vctl {n_low} {n_high} {n_step}
+dc vctl {n_high} {n_low} {-n_step}
 wrdata nudge_idle.dat i(vctl)
 alter vnup dc = {vdd}
-dc vctl {n_low} {n_high} {n_step}
+dc vctl {n_high} {n_low} {-n_step}
 wrdata nudge_up.dat i(vctl)
 alter vnup dc = 0
 alter vndn dc = {vdd}
-dc vctl {n_low} {n_high} {n_step}
+dc vctl {n_high} {n_low} {-n_step}
 wrdata nudge_down.dat -i(vctl)
 .endc
 .end
@@ -627,11 +708,38 @@ def read_blocks(path, inner, blocks):
     return data[:, 1].reshape(blocks, inner.size)
 
 
+def ofs_points():
+    """Points of the OFS sweep at one VS: every code rising, then back to 0 in steps of OFS_RETURN."""
+    return OFS_CODES + (OFS_CODES - 1) // OFS_RETURN
+
+
+def both_passes(passes):
+    """The OFS sweep's currents at codes 0 to 255, one row a VS point, from its rising pass.
+
+    The return pass must agree with it to a quarter of a step at its codes,
+    plus ngspice's relative tolerance of 1e-3 twice over, or the sweep did
+    not converge."""
+    passes = np.asarray(passes, float)
+    if passes.ndim != 2 or passes.shape[1] != ofs_points():
+        raise DetectorError(f"the OFS sweep holds {passes.shape[-1]} points a VS, not {ofs_points()}")
+    rising = passes[:, :OFS_CODES]
+    codes = OFS_CODES - 1 - OFS_RETURN * np.arange(1, ofs_points() - OFS_CODES + 1)
+    steps = np.median(np.abs(np.diff(rising, axis=1)), axis=1)
+    apart = np.abs(rising[:, codes] - passes[:, OFS_CODES:])
+    allowed = steps[:, None] / 4 + 2e-3 * np.abs(rising[:, codes])
+    if np.any(apart > allowed):
+        row, column = np.unravel_index(np.argmax(apart / allowed), apart.shape)
+        raise DetectorError(f"the OFS sweep's rising and return passes differ by {apart[row, column] * 1e9:.3f} nA "
+                            f"at OFS {codes[column]} and its VS point {row}, over the "
+                            f"{allowed[row, column] * 1e9:.3f} nA allowed")
+    return rising
+
+
 def ofs_balances(vs, currents):
     """The VS at which each row of CURRENTS (one a code, over the points VS) crosses zero.
 
-    Every row must cross exactly once. The crossing is read from the parabola
-    through the bracketing points and the nearer outer neighbour, so that the
+    Every row must cross exactly once. The crossing is read from the cubic
+    through the bracketing points and their outer neighbours, so that the
     steps between adjacent codes do not carry the grid's chord error."""
     vs, currents = np.asarray(vs, float), np.asarray(currents, float)
     if currents.ndim != 2 or currents.shape[1] != vs.size or vs.size < 3:
@@ -648,13 +756,9 @@ def ofs_balances(vs, currents):
             continue
         k = int(crossing[0])
         linear = vs[k] - row[k] * (vs[k + 1] - vs[k]) / (row[k + 1] - row[k])
-        if k == 0:
-            near = [0, 1, 2]
-        elif k + 2 >= vs.size:
-            near = [k - 1, k, k + 1]
-        else:
-            near = [k - 1, k, k + 1] if abs(row[k - 1]) < abs(row[k + 2]) else [k, k + 1, k + 2]
-        roots = np.roots(np.polyfit(vs[near], row[near], 2))
+        first = min(max(k - 1, 0), vs.size - 4) if vs.size >= 4 else 0
+        near = list(range(first, min(first + 4, vs.size)))
+        roots = np.roots(np.polyfit(vs[near], row[near], len(near) - 1))
         roots = roots[np.isreal(roots)].real
         roots = roots[(roots >= vs[k]) & (roots <= vs[k + 1])]
         balances.append(float(roots[0]) if roots.size == 1 else float(linear))
@@ -700,8 +804,9 @@ def transconductance(vs, current):
 def pump_currents(header, netlist, folder, vctrl, vdd, monotonic=True):
     """The pump's DC figures at VCTRL. With MONOTONIC a balance trim that rises anywhere raises."""
     folder = prepare(folder)
-    ngspice.run(pump_deck(Path(header).resolve(), Path(netlist).resolve(), vctrl, vdd), folder, "pump_dc",
-                timeout=TIMEOUT_S)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    start = operating_point(run_op(header, netlist, folder, vctrl, vdd))
+    run_seeded(lambda nodeset: pump_deck(header, netlist, vctrl, vdd, nodeset), start, folder, "pump_dc")
     vs = sweep_points(*VS_SWEEP)
     gm, balance = [], []
     for code in range(16):
@@ -709,9 +814,9 @@ def pump_currents(header, netlist, folder, vctrl, vdd, monotonic=True):
         value, centre = transconductance(vs, current[::-1])
         gm.append(value)
         balance.append(centre)
-    codes = np.arange(OFS_CODES)
     grid = sweep_points(*OFS_GRID)
-    trim = trim_figures(ofs_balances(grid, read_blocks(folder / "ofs.dat", codes, grid.size).T))
+    passes = read_blocks(folder / "ofs.dat", np.arange(ofs_points()), grid.size)
+    trim = trim_figures(ofs_balances(grid, both_passes(passes).T))
     if monotonic:
         check_monotonic(trim)
     c1, fup = read_sweep(folder / "fup.dat")
@@ -724,9 +829,10 @@ def pump_currents(header, netlist, folder, vctrl, vdd, monotonic=True):
     if not np.any(inside) or np.any(fup[inside] <= 0) or np.any(fdn[inside] <= 0):
         raise DetectorError("a helper current runs the wrong way inside the control range")
 
-    nudge_v, idle = read_sweep(folder / "nudge_idle.dat")
-    up_v, up = read_sweep(folder / "nudge_up.dat")
-    down_v, down = read_sweep(folder / "nudge_down.dat")
+    # the nudge sweeps run down from the top of VCTRL
+    nudge_v, idle = (values[::-1] for values in read_sweep(folder / "nudge_idle.dat"))
+    up_v, up = (values[::-1] for values in read_sweep(folder / "nudge_up.dat"))
+    down_v, down = (values[::-1] for values in read_sweep(folder / "nudge_down.dat"))
     up, down = nudge_currents(nudge_v, idle, up_v, up, down_v, down)
     pump = PumpCurrents(gm_s=gm, balance_v=balance, c1_v=c1.tolist(), fup_a=np.clip(fup, 0, None).tolist(),
                         fdn_a=np.clip(fdn, 0, None).tolist(), nudge_v=nudge_v.tolist(), nudge_up_a=up.tolist(),
@@ -757,3 +863,104 @@ def nudge_currents(vctrl, idle, up_vctrl, up, down_vctrl, down):
         raise DetectorError(f"with NUP and NDN low the nudge still puts {worst * 1e9:.2f} nA into VCTRL, "
                             f"over {NUDGE_IDLE:.0%} of its {least * 1e6:.3f} uA")
     return np.clip(up, 0, None), np.clip(down, 0, None)
+
+
+# ---------------------------------------------------------------- pump over mismatch seeds
+DRIFT_TEMPS = (0, 100)
+
+
+def drift_deck(header, netlist, vctrl, nodeset=None):
+    """VS sweeps of the pump at TRIM 8 and OFS 128 at both ends of DRIFT_TEMPS, with VREF."""
+    low, high, step = VS_SWEEP
+    bits = " ".join("vip" if bit else "0" for bit in trim_bits(SWEEP_TRIM))
+    offsets = " ".join("vip" if (OFS_MID >> bit) & 1 else "0" for bit in range(7, -1, -1))
+    sweeps = []
+    # A later .options temp loses to the header's .temp, but the control
+    # language's option command sets it between analyses.
+    for temp in DRIFT_TEMPS:
+        sweeps += [f"option temp={temp}", f"dc vvs {high} {low} {-step}",
+                   f"wrdata drift_{temp}.dat i(vctl) v(vref)"]
+    body = "\n".join(sweeps)
+    return f"""luazi-clock pump balance against temperature
+.include "{header}"
+.include "{netlist}"
+
+* ---------------------------------------------------------------- supplies and controls
+Vip    vip   0 {{vdd}}
+Vvs    vs    0 {vctrl:.4f}
+Vpulse pulse 0 {{vdd}}
+Vssen  ssen  0 {{vdd}}
+
+* ---------------------------------------------------------------- blocks
+Xbias  vip 0 vip vbn vbp bias
+Xpump  vip 0 vbn vbp vs pulse ssen {bits} 0 0 0 0 {offsets} vctrl c1top vref pump
+Vctl   vctrl 0 {vctrl:.4f}
+Vc1    c1top 0 {vctrl:.4f}
+{nodeset_lines(nodeset) if nodeset else ""}
+.control
+{body}
+.endc
+.end
+"""
+
+
+def balance_offsets(folder):
+    """The balance less VREF (mV) at each of DRIFT_TEMPS, from drift_deck's records."""
+    vs = sweep_points(*VS_SWEEP)
+    found = []
+    for temp in DRIFT_TEMPS:
+        path = Path(folder) / f"drift_{temp}.dat"
+        try:
+            data = np.loadtxt(path)
+        except (OSError, ValueError) as fault:
+            raise DetectorError(f"{path}: {fault}") from None
+        if data.ndim != 2 or data.shape != (vs.size, 4) or not np.all(np.isfinite(data)):
+            raise DetectorError(f"{path}: not one sweep of {vs.size} points of current and VREF")
+        if not np.allclose(data[::-1, 0], vs, rtol=0, atol=1e-6):
+            raise DetectorError(f"{path}: the swept values are not the expected points")
+        _, balance = transconductance(vs, data[::-1, 1])
+        found.append((balance - float(np.median(data[:, 3]))) * 1e3)
+    return found
+
+
+def balance_drift(header, netlist, folder, vctrl, nodeset=None):
+    """The balance's move relative to VREF (mV) from the first to the last of DRIFT_TEMPS."""
+    folder = prepare(folder)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    run_seeded(lambda start: drift_deck(header, netlist, vctrl, start), nodeset, folder, "pump_drift")
+    cold, hot = balance_offsets(folder)
+    return hot - cold
+
+
+def seed_figures(offsets_mv, gm_s, trims, drifts_mv):
+    """Figures of the pump over its mismatch seeds, one entry a seed in each list.
+
+    TRIMS are trim_figures' dictionaries. The range margin is the least reach
+    of any seed from code 128 to either end, less |mean| + 3 sigma of the
+    seeds' offsets."""
+    offsets, gm, drifts = (np.asarray(values, float) for values in (offsets_mv, gm_s, drifts_mv))
+    count = offsets.size
+    if count < 3 or gm.size != count or drifts.size != count or len(trims) != count:
+        raise DetectorError(f"the seed figures need three seeds or more and one entry a seed in every list "
+                            f"({offsets.size} offsets, {gm.size} gm, {len(trims)} trims, {drifts.size} drifts)")
+    if not all(np.all(np.isfinite(values)) for values in (offsets, gm, drifts)) or np.any(gm <= 0):
+        raise DetectorError("a seed's offset, gm or drift is missing, NaN or not positive")
+    try:
+        steps = np.asarray([trim["step_mv"] for trim in trims], float)
+        largest = np.asarray([trim["largest_step_mv"] for trim in trims], float)
+        reach = np.asarray([min(trim["up_mv"], trim["down_mv"]) for trim in trims], float)
+        monotonic = sum(1 for trim in trims if not trim["rising_codes"])
+    except (KeyError, TypeError) as fault:
+        raise DetectorError(f"a seed's trim figures are incomplete: {fault}") from None
+    mean, sigma = float(offsets.mean()), float(offsets.std(ddof=1))
+    worst = int(np.argmax(np.abs(drifts)))
+    return {"pump_offset_mean_mv": mean,
+            "pump_offset_sigma_mv": sigma,
+            "gm_sigma_pct": float(gm.std(ddof=1) / gm.mean() * 100),
+            "ofs_step_mv": float(steps.mean()),
+            "ofs_largest_step_mv": float(largest.max()),
+            "ofs_monotonic_seeds": monotonic,
+            "ofs_reach_mv": float(reach.min()),
+            "ofs_range_margin_mv": float(reach.min() - (abs(mean) + 3 * sigma)),
+            "drift_mean_mv": float(drifts.mean()),
+            "drift_worst_mv": float(drifts[worst])}
