@@ -74,7 +74,7 @@ spur:
 mismatch:
 	signoff sim $(CONFIG) mismatch --corner ss -j $(WORKERS)
 
-# The comparator's offset spreads over mismatch seeds 1 to 10 at ss, outside
+# The comparator's offset spread over mismatch seeds 1 to 10 at ss, outside
 # CI for its CPU time.
 comparator-seeds:
 	signoff sim $(CONFIG) comparator_seeds --corner ss --out build/signoff/comparator_seeds

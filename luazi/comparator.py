@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# comparator.py  comparator threshold, timing, kick and trim figures
+# comparator.py  comparator threshold, timing and kick figures
 # ----------------------------------------------------------------------
 
 import math
@@ -10,8 +10,6 @@ from . import measure
 
 REFERENCE_HZ = 250e6
 PERIOD       = 1 / REFERENCE_HZ
-OFS_CODES    = 64
-OFS_MID      = 32
 
 
 class ComparatorError(ValueError):
@@ -25,13 +23,6 @@ def _finite(name, values):
     if not np.all(np.isfinite(values)):
         raise ComparatorError(f"{name} holds NaN or infinite values")
     return values
-
-
-def ofs_bits(code):
-    """OFS5..OFS0 of CODE, most significant first."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < OFS_CODES:
-        raise ComparatorError(f"OFS code {code!r} is not an integer from 0 to 63")
-    return [(int(code) >> bit) & 1 for bit in range(5, -1, -1)]
 
 
 # ---------------------------------------------------------------- cycles
@@ -72,27 +63,55 @@ def held_inputs(time, vs, vref, instants, read_after):
 
 
 # ---------------------------------------------------------------- threshold
-def threshold(inputs_mv, decided):
-    """Input (mV) at which the decisions turn from 0 to 1, halfway between the highest 0 and the lowest 1.
-
-    The decisions must hold exactly one step when sorted by input, with 0
-    below and 1 above; anything else is a missed or reversed decision."""
-    inputs = _finite("inputs", inputs_mv)
+def _steps(applied, decided):
+    """APPLIED levels and their decisions sorted by level, checked for one turn from 0 to 1."""
+    applied = _finite("applied levels", applied)
     decided = np.asarray(decided)
-    if decided.shape != inputs.shape:
-        raise ComparatorError("inputs and decisions differ in length")
+    if decided.shape != applied.shape:
+        raise ComparatorError("levels and decisions differ in length")
     if not set(np.unique(decided)) <= {0, 1}:
         raise ComparatorError("decisions must be 0 or 1")
-    order = np.argsort(inputs)
-    inputs, decided = inputs[order], decided[order]
-    if np.any(np.diff(inputs) <= 0):
-        raise ComparatorError("two cycles share one input")
+    order = np.argsort(applied, kind="stable")
+    applied, decided = applied[order], decided[order]
+    if np.any(np.diff(applied) <= 0):
+        raise ComparatorError("two cycles share one level")
     if decided[0] != 0 or decided[-1] != 1:
-        raise ComparatorError(f"the threshold lies outside {inputs[0]:.2f} to {inputs[-1]:.2f} mV")
+        raise ComparatorError(f"the threshold lies outside {applied[0] * 1e3:.2f} to {applied[-1] * 1e3:.2f} mV")
     if np.count_nonzero(np.diff(decided) != 0) != 1:
         raise ComparatorError("the decisions turn more than once over the input")
-    step = int(np.argmax(decided))
-    return float(0.5 * (inputs[step - 1] + inputs[step])), float(inputs[step] - inputs[step - 1])
+    return order, int(np.argmax(decided))
+
+
+def bracket(applied, decided):
+    """The highest level that decided 0 and the lowest that decided 1."""
+    order, turn = _steps(applied, decided)
+    levels = np.asarray(applied, float)[order]
+    return float(levels[turn - 1]), float(levels[turn])
+
+
+def fill(bounds, count):
+    """COUNT levels evenly spaced inside BOUNDS, the ends left out."""
+    low, high = bounds
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise ComparatorError(f"a staircase needs a whole number of levels, not {count!r}")
+    if not (math.isfinite(low) and math.isfinite(high)) or high <= low:
+        raise ComparatorError(f"the bracket {low!r} to {high!r} is empty")
+    return [low + (high - low) * (k + 1) / (count + 1) for k in range(count)]
+
+
+def threshold_between(applied, held_mv, decided):
+    """Threshold (mV) halfway between the held inputs either side of the turn, and their distance (mV).
+
+    APPLIED orders the cycles; HELD_MV is what each cycle held at the
+    comparator. A held input that does not rise across the turn raises."""
+    order, turn = _steps(applied, decided)
+    held = _finite("held inputs", held_mv)
+    if held.shape != order.shape:
+        raise ComparatorError("levels and held inputs differ in length")
+    below, above = held[order[turn - 1]], held[order[turn]]
+    if above <= below:
+        raise ComparatorError(f"the held input falls across the turn, {below:.3f} to {above:.3f} mV")
+    return float(0.5 * (below + above)), float(above - below)
 
 
 def sigma(values):
@@ -137,27 +156,68 @@ def decision_margin_ps(decided_s, pulse_end_s):
 
 
 # ---------------------------------------------------------------- kick
-def kick_mv(time, vs_strobed, vs_quiet, instants, pulse_ends):
-    """The comparator's kick on VS over each hold window, in mV.
+def pulse_ends(time, pulse, instants, vdd):
+    """PULSE's first falling crossing of VDD/2 within half a period of each instant (s)."""
+    time, pulse = _finite("time", time), _finite("PULSE", pulse)
+    falls = measure.crossings(time, pulse, vdd / 2, "fall")
+    ends = []
+    for instant in np.asarray(instants, float):
+        found = falls[(falls > instant) & (falls < instant + PERIOD / 2)]
+        if not found.size:
+            raise ComparatorError(f"PULSE did not end after the instant at {instant * 1e9:.3f} ns")
+        ends.append(found[0])
+    return np.asarray(ends)
 
-    Returns (mean, peak): the largest magnitude over the cycles of the mean
-    difference from the sampling instant to PULSE's end, which is what the
-    pump integrates, and the largest magnitude of the difference itself."""
+
+def window_means(time, vs_strobed, vs_reference, starts, ends):
+    """Mean of VS strobed less VS of the reference run over each window (mV)."""
     time = _finite("time", time)
-    strobed, quiet = _finite("strobed VS", vs_strobed), _finite("quiet VS", vs_quiet)
-    if strobed.shape != time.shape or quiet.shape != time.shape:
+    strobed, reference = _finite("strobed VS", vs_strobed), _finite("reference VS", vs_reference)
+    if strobed.shape != time.shape or reference.shape != time.shape:
         raise ComparatorError("the VS records do not match the time vector")
-    instants, ends = np.asarray(instants, float), np.asarray(pulse_ends, float)
-    if instants.size == 0 or instants.shape != ends.shape or np.any(ends <= instants):
+    starts, ends = np.asarray(starts, float), np.asarray(ends, float)
+    if starts.size == 0 or starts.shape != ends.shape or np.any(ends <= starts):
         raise ComparatorError("every hold window needs a sampling instant before its PULSE end")
-    difference = strobed - quiet
-    means, peaks = [], []
-    for start, stop in zip(instants, ends):
+    if starts.min() < time[0] or ends.max() > time[-1]:
+        raise ComparatorError("a hold window lies outside the record")
+    difference = strobed - reference
+    means = []
+    for start, stop in zip(starts, ends):
         grid = np.linspace(start, stop, 200)
-        values = np.interp(grid, time, difference)
-        means.append(np.trapezoid(values, grid) / (stop - start))
-        peaks.append(np.max(np.abs(values)))
-    return float(np.max(np.abs(means)) * 1e3), float(np.max(peaks) * 1e3)
+        means.append(np.trapezoid(np.interp(grid, time, difference), grid) / (stop - start))
+    return np.asarray(means) * 1e3
+
+
+def kick_split(means_mv, decided):
+    """The kick's largest window mean and its part that follows the decision (mV).
+
+    Returns mean_mv, the largest magnitude over the windows, high_mv and
+    low_mv, the averages over windows that decided 1 and 0, and
+    decision_mv, half the magnitude of their difference."""
+    means = _finite("window means", means_mv)
+    decided = np.asarray(decided)
+    if decided.shape != means.shape:
+        raise ComparatorError("window means and decisions differ in length")
+    if not set(np.unique(decided)) <= {0, 1}:
+        raise ComparatorError("decisions must be 0 or 1")
+    if not (np.any(decided == 1) and np.any(decided == 0)):
+        raise ComparatorError("the kick's split needs windows after both decisions")
+    high, low = float(means[decided == 1].mean()), float(means[decided == 0].mean())
+    return {"mean_mv": float(np.abs(means).max()), "high_mv": high, "low_mv": low,
+            "decision_mv": abs(high - low) / 2}
+
+
+def comp_edges(time, comp, after, vdd):
+    """COMP's crossings of VDD/2 after AFTER (s)."""
+    time, comp = _finite("time", time), _finite("COMP", comp)
+    if comp.shape != time.shape:
+        raise ComparatorError("COMP does not match the time vector")
+    if not time[0] <= after < time[-1]:
+        raise ComparatorError(f"{after * 1e9:.3f} ns lies outside the record")
+    later = time > after
+    edges = np.concatenate([measure.crossings(time[later], comp[later], vdd / 2, "rise"),
+                            measure.crossings(time[later], comp[later], vdd / 2, "fall")])
+    return int(edges.size)
 
 
 def sampled_slope(phases_s, held_v, level_v):
@@ -178,47 +238,3 @@ def sampled_slope(phases_s, held_v, level_v):
         raise ComparatorError(f"the held sample never crosses {level_v:.4f} V")
     slopes = np.abs((held[turns + 1] - held[turns]) / (phases[turns + 1] - phases[turns]))
     return float(slopes.min() * 1e-9)
-
-
-# ---------------------------------------------------------------- trim
-def trim_figures(threshold_by_code_mv):
-    """Range (mV), mean step (mV) and largest step (mV) of the OFS trim.
-
-    THRESHOLD_BY_CODE maps codes (0, 32 and 63 at least) to thresholds.
-    The range is the lesser reach from code 32 to either end, the mean step
-    spans 0 to 63, and the largest step is the largest of the measured
-    neighbouring codes' differences. A threshold that does not rise with
-    the code raises."""
-    codes = sorted(threshold_by_code_mv)
-    for needed in (0, OFS_MID, OFS_CODES - 1):
-        if needed not in codes:
-            raise ComparatorError(f"the trim needs the threshold at code {needed}")
-    values = [float(threshold_by_code_mv[code]) for code in codes]
-    if not all(math.isfinite(value) for value in values):
-        raise ComparatorError("a threshold is not finite")
-    if any(b <= a for a, b in zip(values, values[1:])):
-        raise ComparatorError("the threshold does not rise with the OFS code")
-    middle = threshold_by_code_mv[OFS_MID]
-    up = threshold_by_code_mv[OFS_CODES - 1] - middle
-    down = middle - threshold_by_code_mv[0]
-    mean = (threshold_by_code_mv[OFS_CODES - 1] - threshold_by_code_mv[0]) / (OFS_CODES - 1)
-    neighbours = [threshold_by_code_mv[c + 1] - threshold_by_code_mv[c] for c in codes if c + 1 in threshold_by_code_mv]
-    largest = max(neighbours) if neighbours else float("nan")
-    return {"up_mv": up, "down_mv": down, "range_mv": min(up, down), "step_mv": mean, "largest_step_mv": largest}
-
-
-def range_margin_mv(up_mv, down_mv, pump_offset_mv, comparator_offset_mv, pump_sigma_mv, comparator_sigma_mv):
-    """Least margin (mV) of the trim's reach over the offset it must cancel, on the worse side.
-
-    The threshold must reach VREF plus the pump's offset, from VREF plus the
-    comparator's own offset, for every part within three sigma of both."""
-    for name, value in (("up", up_mv), ("down", down_mv), ("pump offset", pump_offset_mv),
-                        ("comparator offset", comparator_offset_mv)):
-        if not math.isfinite(value):
-            raise ComparatorError(f"{name} is not finite")
-    for name, value in (("pump sigma", pump_sigma_mv), ("comparator sigma", comparator_sigma_mv)):
-        if not math.isfinite(value) or value < 0:
-            raise ComparatorError(f"{name} must be a finite value of zero or more")
-    shift = pump_offset_mv - comparator_offset_mv
-    spread = 3 * math.hypot(pump_sigma_mv, comparator_sigma_mv)
-    return float(min(up_mv - (shift + spread), down_mv - (spread - shift)))

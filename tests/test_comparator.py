@@ -10,54 +10,90 @@ from luazi import comparator
 VDD = 0.7
 
 
-# ---------------------------------------------------------------- codes
-def test_ofs_bits_put_the_top_bit_first():
-    assert comparator.ofs_bits(32) == [1, 0, 0, 0, 0, 0]
-    assert comparator.ofs_bits(1) == [0, 0, 0, 0, 0, 1]
-
-
-@pytest.mark.parametrize("code", [-1, 64, 3.0, True])
-def test_ofs_bits_refuse_bad_codes(code):
-    with pytest.raises(comparator.ComparatorError):
-        comparator.ofs_bits(code)
-
-
 # ---------------------------------------------------------------- threshold
-def test_threshold_lies_between_the_last_zero_and_first_one():
-    inputs = np.arange(-5.0, 5.5, 1.0)
-    decided = (inputs > 2.2).astype(int)
-    found, step = comparator.threshold(inputs, decided)
-    assert found == pytest.approx(2.5, abs=1e-9)
+def staircase(levels_mv, turn_mv):
+    levels = np.asarray(levels_mv, float)
+    return levels * 1e-3, (levels > turn_mv).astype(int)
+
+
+def test_bracket_holds_the_turn_in_either_order():
+    applied, decided = staircase(np.arange(-5.0, 5.5, 1.0), 2.2)
+    assert comparator.bracket(applied, decided) == pytest.approx((2e-3, 3e-3), abs=1e-9)
+    assert comparator.bracket(applied[::-1], decided[::-1]) == pytest.approx((2e-3, 3e-3), abs=1e-9)
+
+
+def test_bracket_narrows_over_runs():
+    first, first_decided = staircase([-6.0, -3.0, 0.0, 3.0, 6.0], -1.1)
+    bounds = comparator.bracket(first, first_decided)
+    assert bounds == pytest.approx((-3e-3, 0.0), abs=1e-9)
+    second, second_decided = staircase(np.asarray(comparator.fill(bounds, 5)) * 1e3, -1.1)
+    applied = np.concatenate([first, second])
+    decided = np.concatenate([first_decided, second_decided])
+    assert comparator.bracket(applied, decided) == pytest.approx((-1.5e-3, -1e-3), abs=1e-9)
+
+
+def test_fill_leaves_the_ends_out():
+    assert comparator.fill((-3e-3, 1e-3), 3) == pytest.approx([-2e-3, -1e-3, 0.0], abs=1e-12)
+
+
+@pytest.mark.parametrize("bounds, count", [((1e-3, -1e-3), 3), ((0.0, 0.0), 3), ((0.0, 1e-3), 0),
+                                           ((0.0, 1e-3), 2.0), ((np.nan, 1e-3), 3)])
+def test_fill_refuses_an_empty_bracket_or_count(bounds, count):
+    with pytest.raises(comparator.ComparatorError):
+        comparator.fill(bounds, count)
+
+
+def test_threshold_lies_between_the_held_inputs_either_side():
+    applied, decided = staircase(np.arange(-5.0, 5.5, 1.0), 2.2)
+    held = applied * 1e3 + 0.4
+    found, step = comparator.threshold_between(applied, held, decided)
+    assert found == pytest.approx(2.9, abs=1e-9)
     assert step == pytest.approx(1.0, abs=1e-9)
 
 
 def test_threshold_reads_a_falling_staircase_the_same():
-    inputs = np.arange(5.0, -5.5, -1.0)
-    found, _ = comparator.threshold(inputs, (inputs > -1.7).astype(int))
+    applied, decided = staircase(np.arange(5.0, -5.5, -1.0), -1.7)
+    found, _ = comparator.threshold_between(applied, applied * 1e3, decided)
     assert found == pytest.approx(-1.5, abs=1e-9)
 
 
 def test_threshold_refuses_a_reversed_comparator():
-    inputs = np.arange(-5.0, 5.5, 1.0)
+    applied = np.arange(-5.0, 5.5, 1.0) * 1e-3
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold(inputs, (inputs < 0).astype(int))
+        comparator.threshold_between(applied, applied * 1e3, (applied < 0).astype(int))
+    with pytest.raises(comparator.ComparatorError):
+        comparator.bracket(applied, (applied < 0).astype(int))
 
 
 def test_threshold_refuses_two_turns_and_a_missing_turn():
-    inputs = np.arange(-3.0, 4.0, 1.0)
+    applied = np.arange(-3.0, 4.0, 1.0) * 1e-3
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold(inputs, [0, 0, 1, 0, 1, 1, 1])
+        comparator.bracket(applied, [0, 0, 1, 0, 1, 1, 1])
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold(inputs, [0] * 7)
+        comparator.bracket(applied, [0] * 7)
+    with pytest.raises(comparator.ComparatorError):
+        comparator.bracket(applied, [1] * 7)
+
+
+def test_threshold_refuses_a_held_input_that_falls_across_the_turn():
+    applied, decided = staircase([-1.0, 0.0, 1.0, 2.0], 0.5)
+    with pytest.raises(comparator.ComparatorError):
+        comparator.threshold_between(applied, [-1.0, 0.3, 0.1, 2.0], decided)
 
 
 def test_threshold_refuses_garbled_input():
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold([0.0, np.nan, 2.0], [0, 1, 1])
+        comparator.threshold_between([0.0, np.nan, 2e-3], [0.0, 1.0, 2.0], [0, 1, 1])
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold([0.0, 1.0], [0, 1, 1])
+        comparator.threshold_between([0.0, 1e-3], [0.0, 1.0], [0, 1, 1])
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold([], [])
+        comparator.threshold_between([0.0, 1e-3, 2e-3], [0.0, 1.0], [0, 1, 1])
+    with pytest.raises(comparator.ComparatorError):
+        comparator.threshold_between([0.0, 1e-3, 1e-3], [0.0, 1.0, 1.0], [0, 1, 1])
+    with pytest.raises(comparator.ComparatorError):
+        comparator.threshold_between([0.0, 1e-3], [0.0, 1.0], [0, 2])
+    with pytest.raises(comparator.ComparatorError):
+        comparator.bracket([], [])
 
 
 # ---------------------------------------------------------------- decisions
@@ -119,29 +155,77 @@ def test_decision_time_fails_when_comp_stays():
 
 
 # ---------------------------------------------------------------- kick
-def test_kick_is_the_window_mean_and_keeps_its_peak():
+def test_window_mean_of_a_step_inside_the_window():
     time = np.arange(0, 4e-9, 1e-12)
-    quiet = np.full_like(time, 0.35)
-    strobed = quiet + np.where((time > 1.5e-9) & (time < 2.0e-9), -1e-3, 0.0)
-    mean, peak = comparator.kick_mv(time, strobed, quiet, [1.0e-9], [2.0e-9])
-    assert mean == pytest.approx(0.5, abs=0.01)
-    assert peak == pytest.approx(1.0, abs=1e-6)
+    reference = np.full_like(time, 0.35)
+    strobed = reference + np.where((time > 1.5e-9) & (time < 2.0e-9), -1e-3, 0.0)
+    means = comparator.window_means(time, strobed, reference, [1.0e-9], [2.0e-9])
+    assert means == pytest.approx([-0.5], abs=0.01)
 
 
-def test_kick_takes_the_worst_window_in_either_order():
+def test_window_means_keep_the_order_of_the_windows():
     time = np.arange(0, 8e-9, 1e-12)
-    quiet = np.zeros_like(time)
     strobed = np.where(time < 4e-9, 0.2e-3, -0.6e-3)
-    first = comparator.kick_mv(time, strobed, quiet, [1e-9, 5e-9], [2e-9, 6e-9])
-    second = comparator.kick_mv(time, strobed, quiet, [5e-9, 1e-9], [6e-9, 2e-9])
-    assert first == pytest.approx((0.6, 0.6), abs=1e-6)
-    assert second == pytest.approx((0.6, 0.6), abs=1e-6)
+    means = comparator.window_means(time, strobed, np.zeros_like(time), [5e-9, 1e-9], [6e-9, 2e-9])
+    assert means == pytest.approx([-0.6, 0.2], abs=1e-6)
 
 
-def test_kick_refuses_a_window_that_ends_first():
+def test_window_means_refuse_a_window_that_ends_first_or_runs_out():
     time = np.arange(0, 4e-9, 1e-12)
     with pytest.raises(comparator.ComparatorError):
-        comparator.kick_mv(time, time * 0, time * 0, [2e-9], [1e-9])
+        comparator.window_means(time, time * 0, time * 0, [2e-9], [1e-9])
+    with pytest.raises(comparator.ComparatorError):
+        comparator.window_means(time, time * 0, time * 0, [3e-9], [5e-9])
+    with pytest.raises(comparator.ComparatorError):
+        comparator.window_means(time, time * 0, time[:-1] * 0, [1e-9], [2e-9])
+
+
+def test_kick_split_halves_the_difference_after_each_decision():
+    split = comparator.kick_split([0.5, 0.7, -0.1, 0.1], [1, 1, 0, 0])
+    assert split["high_mv"] == pytest.approx(0.6, abs=1e-9)
+    assert split["low_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert split["decision_mv"] == pytest.approx(0.3, abs=1e-9)
+    assert split["mean_mv"] == pytest.approx(0.7, abs=1e-9)
+
+
+def test_kick_split_is_a_magnitude_and_takes_the_worst_window_in_either_order():
+    first = comparator.kick_split([0.2, -0.9, 0.4], [0, 1, 0])
+    second = comparator.kick_split([0.4, -0.9, 0.2], [0, 1, 0])
+    for split in (first, second):
+        assert split["mean_mv"] == pytest.approx(0.9, abs=1e-9)
+        assert split["decision_mv"] == pytest.approx(0.6, abs=1e-9)
+    swapped = comparator.kick_split([0.2, -0.9, 0.4], [1, 0, 1])
+    assert swapped["decision_mv"] == pytest.approx(0.6, abs=1e-9)
+    assert swapped["high_mv"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_kick_split_needs_both_decisions_and_clean_input():
+    with pytest.raises(comparator.ComparatorError):
+        comparator.kick_split([0.1, 0.2], [1, 1])
+    with pytest.raises(comparator.ComparatorError):
+        comparator.kick_split([0.1, np.nan], [1, 0])
+    with pytest.raises(comparator.ComparatorError):
+        comparator.kick_split([0.1, 0.2], [1, 0, 1])
+    with pytest.raises(comparator.ComparatorError):
+        comparator.kick_split([0.1, 0.2], [1, 2])
+
+
+def test_pulse_ends_in_each_window():
+    time = np.arange(0, 10e-9, 1e-12)
+    pulse = np.where(((time > 1.05e-9) & (time < 2.2e-9)) | ((time > 5.05e-9) & (time < 6.4e-9)), VDD, 0.0)
+    assert comparator.pulse_ends(time, pulse, [1e-9, 5e-9], VDD) == pytest.approx([2.2e-9, 6.4e-9], abs=2e-12)
+    with pytest.raises(comparator.ComparatorError):
+        comparator.pulse_ends(time, pulse, [7e-9], VDD)
+
+
+def test_comp_edges_count_after_the_given_time():
+    time = np.arange(0, 10e-9, 1e-12)
+    comp = np.where((time > 2e-9) & (time < 6e-9), VDD, 0.0)
+    assert comparator.comp_edges(time, comp, 1e-9, VDD) == 2
+    assert comparator.comp_edges(time, comp, 3e-9, VDD) == 1
+    assert comparator.comp_edges(time, comp, 7e-9, VDD) == 0
+    with pytest.raises(comparator.ComparatorError):
+        comparator.comp_edges(time, comp, 11e-9, VDD)
 
 
 # ---------------------------------------------------------------- slope
@@ -163,40 +247,14 @@ def test_sampled_slope_needs_a_crossing():
         comparator.sampled_slope(phases, np.full(5, 0.5), 0.35)
 
 
-# ---------------------------------------------------------------- trim
-def test_trim_figures_from_three_codes():
-    figures = comparator.trim_figures({0: -33.0, 32: 2.0, 63: 36.0})
-    assert figures["up_mv"] == pytest.approx(34.0, abs=1e-9)
-    assert figures["down_mv"] == pytest.approx(35.0, abs=1e-9)
-    assert figures["range_mv"] == pytest.approx(34.0, abs=1e-9)
-    assert figures["step_mv"] == pytest.approx(69.0 / 63, abs=1e-9)
-
-
-def test_trim_largest_step_over_measured_neighbours():
-    figures = comparator.trim_figures({0: -33.0, 31: 0.2, 32: 2.0, 63: 36.0})
-    assert figures["largest_step_mv"] == pytest.approx(1.8, abs=1e-9)
-
-
-def test_trim_refuses_a_reversed_code_and_a_missing_end():
-    with pytest.raises(comparator.ComparatorError):
-        comparator.trim_figures({0: 33.0, 32: 2.0, 63: -36.0})
-    with pytest.raises(comparator.ComparatorError):
-        comparator.trim_figures({0: -33.0, 32: 2.0})
-
-
-def test_range_margin_takes_the_worse_side_in_both_orders():
-    # need up: 7 + 3 x 5 = 22, need down: 15 - 7 = 8
-    assert comparator.range_margin_mv(30.0, 30.0, 7.0, 0.0, 3.0, 4.0) == pytest.approx(8.0, abs=1e-9)
-    assert comparator.range_margin_mv(30.0, 30.0, -7.0, 0.0, 3.0, 4.0) == pytest.approx(8.0, abs=1e-9)
-    assert comparator.range_margin_mv(30.0, 20.0, 0.0, 7.0, 3.0, 4.0) == pytest.approx(-2.0, abs=1e-9)
-
-
-def test_range_margin_refuses_a_negative_sigma():
-    with pytest.raises(comparator.ComparatorError):
-        comparator.range_margin_mv(30.0, 30.0, 7.0, 0.0, -3.0, 4.0)
-
-
-def test_sigma_needs_three_values():
+# ---------------------------------------------------------------- spread
+def test_sigma_divides_by_n_less_one():
     assert comparator.sigma([1.0, 2.0, 3.0]) == pytest.approx(1.0, abs=1e-9)
+    assert comparator.sigma([0.0, 0.0, 3.0, 3.0]) == pytest.approx(3**0.5, abs=1e-9)
+
+
+def test_sigma_needs_three_finite_values():
     with pytest.raises(comparator.ComparatorError):
         comparator.sigma([1.0, 2.0])
+    with pytest.raises(comparator.ComparatorError):
+        comparator.sigma([1.0, np.inf, 2.0])
