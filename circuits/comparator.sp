@@ -7,10 +7,13 @@
 * ---------------------------------------------------------------- input switch
 * The pair's 0.7 fF on VS cut S by 16% at ff while the sampler tracked, so
 * CI meets VS only in the hold phase. The switch closes one inverter after
-* SCK falls, once the sample is held, and the gate opposite cancels most of
-* the channel charge it draws from VS.
+* SCK falls, once the sample is held.
+* The charge that the switch sends to the tracking VS as it opens comes back
+* onto the held VS as it closes. NQN opens first, so all of its charge goes
+* to VS and only the part of NQP's on the VS side, and NQP is the wider to
+* balance them.
 NQN  CI    H     VS    VSS  nmos_slvt  l=20n  nfin=2
-NQP  CI    HB    VS    VDD  pmos_slvt  l=20n  nfin=2
+NQP  CI    HB    VS    VDD  pmos_slvt  l=20n  nfin=3     $ 3 fins against NQN's 2 nets the kick on VS near zero
 
 * ---------------------------------------------------------------- preamp
 * A symmetric pair. A 1:3 ratioed pair with 1:3 loads was tried: the
@@ -60,7 +63,11 @@ NCEP CENB  CEN   VDD   VDD  pmos_rvt   l=20n  nfin=1     $ CEN is static, one fi
 NCEN CENB  CEN   VSS   VSS  nmos_rvt   l=20n  nfin=1
 NH2P HB    H     VDD   VDD  pmos_rvt   l=20n  nfin=1
 NH2N HB    H     VSS   VSS  nmos_rvt   l=20n  nfin=1
-RD   H     HD    {60k*rscale}                            $ PA and PB settle for about 3 tau
+* RD hangs on its own inverter. On H it held H 60 mV low for 0.5 ns after
+* the edge, and NQN's gate carried the rest of the swing onto the held VS.
+NH4P HBB   HB    VDD   VDD  pmos_rvt   l=20n  nfin=1
+NH4N HBB   HB    VSS   VSS  nmos_rvt   l=20n  nfin=1
+RD   HBB   HD    {60k*rscale}                            $ PA and PB settle for about 3 tau
 CD   HD    VSS   {4f*cscale}                             $ phase before the latch fires
 NK1P KB    HD    VDD   VDD  pmos_rvt   l=20n  nfin=1
 NK1N KB    HD    VSS   VSS  nmos_rvt   l=20n  nfin=1
@@ -113,6 +120,7 @@ CW06 VC    VSS {cwire}
 CW07 VG    VSS {cwire}
 CW20 H     VSS {cwire}
 CW21 HB    VSS {cwire}
+CW42 HBB   VSS {cwire}
 CW22 HD    VSS {cwire}
 CW08 HM    VSS {cwire}
 CW09 CENB  VSS {cwire}
