@@ -28,15 +28,14 @@ SEEDS        = range(1, 11)
 SEED_CORNER  = "ss"
 # Threshold search: the first staircase spans the range, each later one
 # fills the bracket that the last left with evenly spaced levels.
-SEARCH       = ((-8e-3, 8e-3), (7, 5))
+SEARCH       = ((-8e-3, 8e-3), (7, 9))
 SEED_SEARCH  = ((-36e-3, 36e-3), (13, 11))
 # The input switch shares VS with CI's last value, which shrinks an input
 # that alternates each cycle by about a quarter, so OSC_S steps by 0.9 mV
 # either side for a held input near 0.5 mV or more.
 SMALL_INPUT  = 0.9e-3
-BLOCK        = 3
+BLOCK        = 2
 BLOCKS       = 3
-IDLE_AFTER   = 1
 IDLE_CYCLES  = 2
 BEAT_SLIP    = 10e-12
 BEAT_CYCLES  = 15
@@ -177,33 +176,42 @@ def threshold(header, netlist, folder, vref, vdd, point, search, centre=0.0):
     return value, resolution, pedestal
 
 
-# ---------------------------------------------------------------- decision time and kick
+# ---------------------------------------------------------------- decision time, kick and idle
 def block_levels(threshold_mv, pedestal_mv):
-    """OSC_S levels: SETTLE cycles below the threshold, then BLOCKS blocks of BLOCK cycles alternately above and below."""
+    """OSC_S levels: SETTLE cycles below the threshold, BLOCKS blocks of BLOCK cycles alternately above and below, then IDLE_CYCLES of the next sign."""
     centre = (threshold_mv - pedestal_mv) * 1e-3
     signs = [-1] * SETTLE + [1 if (k // BLOCK) % 2 == 0 else -1 for k in range(BLOCK * BLOCKS)]
+    signs += [-signs[-1]] * IDLE_CYCLES
     return [centre + sign * SMALL_INPUT for sign in signs]
 
 
 def timing_and_kick(header, netlist, folder, vref, threshold_mv, pedestal_mv, vdd, point):
-    """Decision time and the kick on VS, each against a reference run with CEN low.
+    """Decision time, the kick on VS and the idle check, each against a reference run with CEN low.
 
     Blocks of equal inputs alternate in sign. The first cycle of a block
     moves COMP and is timed; in the rest CI shares VS with a sample of the
     same level, so the kick after a decision is not mixed with the input
-    switch's memory of the last sample."""
+    switch's memory of the last sample. CEN comes through a kit inverter and
+    falls in the track phase after the last block, and the last IDLE_CYCLES
+    must then take no decision and leave VS as the reference run does."""
     steps = block_levels(threshold_mv, pedestal_mv)
     source = held_source(steps, vref)
     cycles = len(steps)
-    t, data = simulate(header, netlist, folder, "timing", source, cycles + 0.5, vref, point)
+    active = SETTLE + BLOCK * BLOCKS
+    fall = FIRST + (active - 1) * PERIOD + 0.6 * PERIOD
+    enable_source = (f"Vcen   cend 0 PWL(0 0 {fall:.6e} 0 {fall + 30e-12:.6e} {{vdd}})\n"
+                     f"Xcen   0 vbench cend cen INVx1_ASAP7_75t_R\n")
+    t, data = simulate(header, netlist, folder, "timing", source, cycles + 0.5, vref, point,
+                       enable="cen", enable_source=enable_source)
     quiet_t, quiet = simulate(header, netlist, folder, "kick_reference", source, cycles + 0.5, vref, point,
                               enable="0")
-    instants = cycle_starts(t, data, vdd, cycles)[SETTLE - 1:]
+    starts = cycle_starts(t, data, vdd, cycles)
+    instants = starts[SETTLE - 1:active]
     decided = comparator.decisions(t, data["v(comp)"], instants, vdd)
     held = comparator.held_inputs(t, data["v(vs)"], data["v(vref)"], instants, READ_AFTER) * 1e3 - threshold_mv
     if np.any(np.abs(held) < 0.2):
         raise comparator.ComparatorError(f"a held input lies {np.abs(held).min():.3f} mV from the threshold, "
-                                         "under 0.2 mV")
+                                         f"under 0.2 mV: held inputs {np.round(held, 3)} mV")
     expected = (held > 0).astype(int)
     wrong = int(np.count_nonzero(decided[1:] != expected[1:]))
     timed = np.nonzero((decided[1:] == expected[1:]) & (decided[1:] != decided[:-1]))[0] + 1
@@ -215,39 +223,23 @@ def timing_and_kick(header, netlist, folder, vref, threshold_mv, pedestal_mv, vd
     overdrive = float(np.abs(held[timed]).min())
 
     # kick over each hold window
-    windows = instants[1:]
-    ends = comparator.pulse_ends(t, data["v(pulse)"], windows, vdd)
     quiet_vs = np.interp(t, quiet_t, quiet["v(vs)"])
-    means = comparator.window_means(t, data["v(vs)"], quiet_vs, windows, ends)
+    windows = instants[1:]
+    means = comparator.window_means(t, data["v(vs)"], quiet_vs, windows,
+                                    comparator.pulse_ends(t, data["v(pulse)"], windows, vdd))
     steady = np.asarray([k % BLOCK != 0 for k in range(windows.size)])
     kick = comparator.kick_split(means[steady], decided[1:][steady])
     kick["step_mv"] = float(np.max(np.abs(means[~steady])))
 
-    # reference run takes no decision
-    quiet_instants = cycle_starts(quiet_t, quiet, vdd, cycles)[SETTLE - 1:]
-    kick["reference_edges"] = comparator.comp_edges(quiet_t, quiet["v(comp)"], quiet_instants[0], vdd)
-    return slowest, margin, overdrive, wrong, kick, (quiet_t, quiet)
-
-
-def idle_check(header, netlist, folder, vref, threshold_mv, pedestal_mv, vdd, point, reference):
-    """COMP edges and the largest window mean of VS less the reference's (mV) once CEN has fallen.
-
-    CEN comes through a kit inverter and falls in the track phase after
-    IDLE_AFTER decisions."""
-    steps = block_levels(threshold_mv, pedestal_mv)[:SETTLE + IDLE_AFTER + IDLE_CYCLES]
-    cycles = len(steps)
-    fall = FIRST + (SETTLE + IDLE_AFTER - 1) * PERIOD + 0.6 * PERIOD
-    enable_source = (f"Vcen   cend 0 PWL(0 0 {fall:.6e} 0 {fall + 30e-12:.6e} {{vdd}})\n"
-                     f"Xcen   0 vbench cend cen INVx1_ASAP7_75t_R\n")
-    t, data = simulate(header, netlist, folder, "idle", held_source(steps, vref), cycles + 0.5, vref, point,
-                       enable="cen", enable_source=enable_source)
-    instants = cycle_starts(t, data, vdd, cycles)[SETTLE + IDLE_AFTER:]
-    reference_t, quiet = reference
-    edges = comparator.comp_edges(t, data["v(comp)"], fall, vdd)
-    ends = comparator.pulse_ends(t, data["v(pulse)"], instants, vdd)
-    quiet_vs = np.interp(t, reference_t, quiet["v(vs)"])
-    means = comparator.window_means(t, data["v(vs)"], quiet_vs, instants, ends)
-    return edges, float(np.max(np.abs(means)))
+    # idle cycles and the reference run take no decision
+    idle = starts[active:]
+    idle_means = comparator.window_means(t, data["v(vs)"], quiet_vs, idle,
+                                         comparator.pulse_ends(t, data["v(pulse)"], idle, vdd))
+    kick["idle_mv"] = float(np.max(np.abs(idle_means)))
+    kick["idle_edges"] = comparator.comp_edges(t, data["v(comp)"], fall, vdd)
+    quiet_starts = cycle_starts(quiet_t, quiet, vdd, cycles)
+    kick["reference_edges"] = comparator.comp_edges(quiet_t, quiet["v(comp)"], quiet_starts[SETTLE - 1], vdd)
+    return slowest, margin, overdrive, wrong, kick
 
 
 # ---------------------------------------------------------------- sampled slope
@@ -328,9 +320,8 @@ def main():
     vref = jitter.pump_reference(header, netlist, folder)
     point = preamp_point(header, netlist, folder, vref)
     middle, resolution, pedestal = threshold(header, netlist, folder, vref, vdd, point, SEARCH)
-    slowest, margin, overdrive, wrong, kick, reference = timing_and_kick(header, netlist, folder, vref, middle,
-                                                                         pedestal, vdd, point)
-    idle_edges, idle_kick = idle_check(header, netlist, folder, vref, middle, pedestal, vdd, point, reference)
+    slowest, margin, overdrive, wrong, kick = timing_and_kick(header, netlist, folder, vref, middle, pedestal, vdd,
+                                                              point)
     slope = beat_slope(header, netlist, folder, vref, vdd, point)
 
     # ---------------------------------------------------------------- figures
@@ -351,10 +342,10 @@ def main():
     print(f"kick_low_mv = {kick['low_mv']:.4f}")
     print(f"kick_step_mv = {kick['step_mv']:.4f}")
     print(f"reference_comp_edges = {kick['reference_edges']}")
-    print(f"idle_comp_edges = {idle_edges}")
-    print(f"idle_kick_mv = {idle_kick:.4f}")
+    print(f"idle_comp_edges = {kick['idle_edges']}")
+    print(f"idle_kick_mv = {kick['idle_mv']:.4f}")
     finish(started)
-    if kick["reference_edges"] or idle_edges:
+    if kick["reference_edges"] or kick["idle_edges"]:
         raise comparator.ComparatorError("COMP moved with CEN low")
 
 

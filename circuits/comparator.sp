@@ -6,14 +6,13 @@
 
 * ---------------------------------------------------------------- input switch
 * The pair's 0.7 fF on VS cut S by 16% at ff while the sampler tracked, so
-* CI meets VS only in the hold phase. The switch closes one inverter after
-* SCK falls, once the sample is held.
-* The charge that the switch sends to the tracking VS as it opens comes back
-* onto the held VS as it closes. NQN opens first, so all of its charge goes
-* to VS and only the part of NQP's on the VS side, and NQP is the wider to
-* balance them.
-NQN  CI    H     VS    VSS  nmos_slvt  l=20n  nfin=2
-NQP  CI    HB    VS    VDD  pmos_slvt  l=20n  nfin=3     $ 3 fins against NQN's 2 nets the kick on VS near zero
+* CI meets VS only in the hold phase. SW closes the switch one gate after
+* SCK falls, once the sample is held, and opens it again as HD crosses
+* mid-supply, about one gate before the latch fires. The charge the switch
+* takes from the held VS as it closes goes back as it opens, and the latch's
+* kick stays on CI, so VS carries the kick only for about 0.2 ns of PULSE.
+NQN  CI    SW    VS    VSS  nmos_slvt  l=20n  nfin=2
+NQP  CI    SWB   VS    VDD  pmos_slvt  l=20n  nfin=2
 
 * ---------------------------------------------------------------- preamp
 * A symmetric pair. A 1:3 ratioed pair with 1:3 loads was tried: the
@@ -54,7 +53,6 @@ CG   VG    VSS   {4f*cscale}
 * the sampler's dummy and its timing sets the charge the dummy takes back.
 * H = NOR(SCK, CENB): with CEN low H stays low, so the input switch stays
 * open and the latch stays in reset, and COMP holds its last decision.
-* H also closes the input switch.
 NH1P HM    SCK   VDD   VDD  pmos_rvt   l=20n  nfin=1     $ light load on SCK
 NH3P H     CENB  HM    VDD  pmos_rvt   l=20n  nfin=2     $ series with NH1P, two fins so H rises as before
 NH1N H     SCK   VSS   VSS  nmos_rvt   l=20n  nfin=1
@@ -64,9 +62,16 @@ NCEN CENB  CEN   VSS   VSS  nmos_rvt   l=20n  nfin=1
 NH2P HB    H     VDD   VDD  pmos_rvt   l=20n  nfin=1
 NH2N HB    H     VSS   VSS  nmos_rvt   l=20n  nfin=1
 * RD hangs on its own inverter. On H it held H 60 mV low for 0.5 ns after
-* the edge, and NQN's gate carried the rest of the swing onto the held VS.
+* the edge, and the input switch's gate carried that swing onto VS.
 NH4P HBB   HB    VDD   VDD  pmos_rvt   l=20n  nfin=1
 NH4N HBB   HB    VSS   VSS  nmos_rvt   l=20n  nfin=1
+* SW = NOR(HB, HD), high from H's rise until HD crosses mid-supply
+NSP1 GM    HB    VDD   VDD  pmos_rvt   l=20n  nfin=2     $ series pair, two fins each for SW's rise
+NSP2 SW    HD    GM    VDD  pmos_rvt   l=20n  nfin=2
+NSN1 SW    HB    VSS   VSS  nmos_rvt   l=20n  nfin=1
+NSN2 SW    HD    VSS   VSS  nmos_rvt   l=20n  nfin=1
+NSIP SWB   SW    VDD   VDD  pmos_rvt   l=20n  nfin=1
+NSIN SWB   SW    VSS   VSS  nmos_rvt   l=20n  nfin=1
 RD   HBB   HD    {60k*rscale}                            $ PA and PB settle for about 3 tau
 CD   HD    VSS   {4f*cscale}                             $ phase before the latch fires
 NK1P KB    HD    VDD   VDD  pmos_rvt   l=20n  nfin=1
@@ -121,6 +126,9 @@ CW07 VG    VSS {cwire}
 CW20 H     VSS {cwire}
 CW21 HB    VSS {cwire}
 CW42 HBB   VSS {cwire}
+CW43 SW    VSS {cwire}
+CW44 SWB   VSS {cwire}
+CW45 GM    VSS {cwire}
 CW22 HD    VSS {cwire}
 CW08 HM    VSS {cwire}
 CW09 CENB  VSS {cwire}

@@ -38,7 +38,7 @@ def strobes(time, sck, vdd):
 def decisions(time, comp, instants, vdd, read_after=1.5e-9):
     """COMP read READ_AFTER each sampling instant, as 0 or 1.
 
-    A level within 20% of VDD/2 is no decision and raises."""
+    A level within 0.3 VDD of VDD/2 is no decision and raises."""
     time, comp = _finite("time", time), _finite("COMP", comp)
     if comp.shape != time.shape:
         raise ComparatorError("COMP does not match the time vector")
