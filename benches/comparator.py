@@ -29,7 +29,7 @@ SEED_CORNER  = "ss"
 # Threshold search: the first staircase spans the range, each later one
 # fills the bracket that the last left with evenly spaced levels.
 SEARCH       = ((-8e-3, 8e-3), (7, 9))
-SEED_SEARCH  = ((-36e-3, 36e-3), (13, 11))
+SEED_SEARCH  = ((-36e-3, 36e-3), (13, 11, 5))
 # The input switch shares VS with CI's last value, which shrinks an input
 # that alternates each cycle by about a quarter, so OSC_S steps by 0.9 mV
 # either side for a held input near 0.5 mV or more.
