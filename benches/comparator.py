@@ -27,7 +27,7 @@ READ_AFTER   = 0.15e-9
 SEEDS        = range(1, 11)
 SEED_CORNER  = "ss"
 # Threshold search: the first staircase spans the range, each later one
-# fills the bracket that the last left with evenly spaced levels.
+# fills the turn that the held inputs so far leave with evenly spaced levels.
 SEARCH       = ((-8e-3, 8e-3), (7, 9))
 SEED_SEARCH  = ((-36e-3, 36e-3), (13, 11, 5))
 # The input switch shares VS with CI's last value, which shrinks an input
@@ -155,25 +155,27 @@ def staircase(header, netlist, folder, name, vref, steps, vdd, point):
 
 
 def threshold(header, netlist, folder, vref, vdd, point, search, centre=0.0):
-    """Threshold (mV of held VS less VREF), its resolution (mV) and the held input less OSC_S's level (mV).
+    """Threshold (mV of held VS less VREF), the turn's width (mV) and the held input less OSC_S's level (mV).
 
-    Each staircase rises through the bracket that the last one left, so
-    every decision follows a lower input, as on the first staircase."""
+    Each later staircase rises through the turn that the held inputs so far
+    leave, mapped back to OSC_S by their median offset. The turn is read on
+    held inputs, not on OSC_S, because a cycle after a large step holds an
+    input short of its level by the input switch's memory."""
     (low, high), counts = search
     levels = list(np.linspace(centre + low, centre + high, counts[0]))
     applied, held, decided = [], [], []
-    bracket = None
     for run, count in enumerate(counts):
         if run:
-            levels = comparator.fill(bracket, count)
+            offset = float(np.median(np.asarray(held) - np.asarray(applied) * 1e3))
+            below, above = comparator.bracket(held, decided)
+            levels = [level * 1e-3 for level in comparator.fill((below - offset, above - offset), count)]
         inputs, found = staircase(header, netlist, folder, f"threshold{run}", vref, levels, vdd, point)
         applied += list(levels)
         held += list(inputs)
         decided += list(found)
-        bracket = comparator.bracket(applied, decided)
-    value, resolution = comparator.threshold_between(applied, held, decided)
+    value, width = comparator.threshold_between(held, decided)
     pedestal = float(np.median(np.asarray(held) - np.asarray(applied) * 1e3))
-    return value, resolution, pedestal
+    return value, width, pedestal
 
 
 # ---------------------------------------------------------------- decision time, kick and idle

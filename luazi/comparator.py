@@ -63,30 +63,32 @@ def held_inputs(time, vs, vref, instants, read_after):
 
 
 # ---------------------------------------------------------------- threshold
-def _steps(applied, decided):
-    """APPLIED levels and their decisions sorted by level, checked for one turn from 0 to 1."""
-    applied = _finite("applied levels", applied)
+def _steps(held_mv, decided):
+    """HELD_MV and the decisions sorted by held input, checked for one turn from 0 to 1."""
+    held = _finite("held inputs", held_mv)
     decided = np.asarray(decided)
-    if decided.shape != applied.shape:
-        raise ComparatorError("levels and decisions differ in length")
+    if decided.shape != held.shape:
+        raise ComparatorError("held inputs and decisions differ in length")
     if not set(np.unique(decided)) <= {0, 1}:
         raise ComparatorError("decisions must be 0 or 1")
-    order = np.argsort(applied, kind="stable")
-    applied, decided = applied[order], decided[order]
-    if np.any(np.diff(applied) <= 0):
-        raise ComparatorError("two cycles share one level")
+    order = np.argsort(held, kind="stable")
+    held, decided = held[order], decided[order]
+    if np.any(np.diff(held) <= 0):
+        raise ComparatorError("two cycles share one held input")
     if decided[0] != 0 or decided[-1] != 1:
-        raise ComparatorError(f"the threshold lies outside {applied[0] * 1e3:.2f} to {applied[-1] * 1e3:.2f} mV")
+        raise ComparatorError(f"the threshold lies outside {held[0]:.2f} to {held[-1]:.2f} mV")
     if np.count_nonzero(np.diff(decided) != 0) != 1:
-        raise ComparatorError("the decisions turn more than once over the input")
-    return order, int(np.argmax(decided))
+        raise ComparatorError("the decisions turn more than once over the held input")
+    turn = int(np.argmax(decided))
+    return float(held[turn - 1]), float(held[turn])
 
 
-def bracket(applied, decided):
-    """The highest level that decided 0 and the lowest that decided 1."""
-    order, turn = _steps(applied, decided)
-    levels = np.asarray(applied, float)[order]
-    return float(levels[turn - 1]), float(levels[turn])
+def bracket(held_mv, decided):
+    """The highest held input (mV) that decided 0 and the lowest that decided 1.
+
+    Sorted by held input the decisions must turn exactly once, from 0 to 1;
+    anything else is a missed or reversed decision, or hysteresis."""
+    return _steps(held_mv, decided)
 
 
 def fill(bounds, count):
@@ -99,19 +101,10 @@ def fill(bounds, count):
     return [low + (high - low) * (k + 1) / (count + 1) for k in range(count)]
 
 
-def threshold_between(applied, held_mv, decided):
-    """Threshold (mV) halfway between the held inputs either side of the turn, and their distance (mV).
-
-    APPLIED orders the cycles; HELD_MV is what each cycle held at the
-    comparator. A held input that does not rise across the turn raises."""
-    order, turn = _steps(applied, decided)
-    held = _finite("held inputs", held_mv)
-    if held.shape != order.shape:
-        raise ComparatorError("levels and held inputs differ in length")
-    below, above = held[order[turn - 1]], held[order[turn]]
-    if above <= below:
-        raise ComparatorError(f"the held input falls across the turn, {below:.3f} to {above:.3f} mV")
-    return float(0.5 * (below + above)), float(above - below)
+def threshold_between(held_mv, decided):
+    """Threshold (mV) halfway across the turn of the held inputs, and the turn's width (mV)."""
+    below, above = _steps(held_mv, decided)
+    return 0.5 * (below + above), above - below
 
 
 def sigma(values):

@@ -11,25 +11,32 @@ VDD = 0.7
 
 
 # ---------------------------------------------------------------- threshold
-def staircase(levels_mv, turn_mv):
-    levels = np.asarray(levels_mv, float)
-    return levels * 1e-3, (levels > turn_mv).astype(int)
+def staircase(held_mv, turn_mv):
+    held = np.asarray(held_mv, float)
+    return held, (held > turn_mv).astype(int)
 
 
 def test_bracket_holds_the_turn_in_either_order():
-    applied, decided = staircase(np.arange(-5.0, 5.5, 1.0), 2.2)
-    assert comparator.bracket(applied, decided) == pytest.approx((2e-3, 3e-3), abs=1e-9)
-    assert comparator.bracket(applied[::-1], decided[::-1]) == pytest.approx((2e-3, 3e-3), abs=1e-9)
+    held, decided = staircase(np.arange(-5.0, 5.5, 1.0), 2.2)
+    assert comparator.bracket(held, decided) == pytest.approx((2.0, 3.0), abs=1e-9)
+    assert comparator.bracket(held[::-1], decided[::-1]) == pytest.approx((2.0, 3.0), abs=1e-9)
 
 
 def test_bracket_narrows_over_runs():
     first, first_decided = staircase([-6.0, -3.0, 0.0, 3.0, 6.0], -1.1)
     bounds = comparator.bracket(first, first_decided)
-    assert bounds == pytest.approx((-3e-3, 0.0), abs=1e-9)
-    second, second_decided = staircase(np.asarray(comparator.fill(bounds, 5)) * 1e3, -1.1)
-    applied = np.concatenate([first, second])
+    assert bounds == pytest.approx((-3.0, 0.0), abs=1e-9)
+    second, second_decided = staircase(comparator.fill(bounds, 5), -1.1)
+    held = np.concatenate([first, second])
     decided = np.concatenate([first_decided, second_decided])
-    assert comparator.bracket(applied, decided) == pytest.approx((-1.5e-3, -1e-3), abs=1e-9)
+    assert comparator.bracket(held, decided) == pytest.approx((-1.5, -1.0), abs=1e-9)
+
+
+def test_bracket_follows_the_held_input_not_the_order_of_the_runs():
+    # A coarse step left the 0 at -0.9 mV; the fine run turned between -0.4 and -0.3 mV
+    held = [-6.9, -0.9, 5.0, -0.4, -0.3, 0.2]
+    decided = [0, 0, 1, 0, 1, 1]
+    assert comparator.bracket(held, decided) == pytest.approx((-0.4, -0.3), abs=1e-9)
 
 
 def test_fill_leaves_the_ends_out():
@@ -43,55 +50,52 @@ def test_fill_refuses_an_empty_bracket_or_count(bounds, count):
         comparator.fill(bounds, count)
 
 
-def test_threshold_lies_between_the_held_inputs_either_side():
-    applied, decided = staircase(np.arange(-5.0, 5.5, 1.0), 2.2)
-    held = applied * 1e3 + 0.4
-    found, step = comparator.threshold_between(applied, held, decided)
+def test_threshold_lies_halfway_across_the_turn():
+    held, decided = staircase(np.arange(-5.0, 5.5, 1.0) + 0.4, 2.6)
+    found, width = comparator.threshold_between(held, decided)
     assert found == pytest.approx(2.9, abs=1e-9)
-    assert step == pytest.approx(1.0, abs=1e-9)
+    assert width == pytest.approx(1.0, abs=1e-9)
 
 
 def test_threshold_reads_a_falling_staircase_the_same():
-    applied, decided = staircase(np.arange(5.0, -5.5, -1.0), -1.7)
-    found, _ = comparator.threshold_between(applied, applied * 1e3, decided)
+    held, decided = staircase(np.arange(5.0, -5.5, -1.0), -1.7)
+    found, _ = comparator.threshold_between(held, decided)
     assert found == pytest.approx(-1.5, abs=1e-9)
 
 
 def test_threshold_refuses_a_reversed_comparator():
-    applied = np.arange(-5.0, 5.5, 1.0) * 1e-3
+    held = np.arange(-5.0, 5.5, 1.0)
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold_between(applied, applied * 1e3, (applied < 0).astype(int))
+        comparator.threshold_between(held, (held < 0).astype(int))
     with pytest.raises(comparator.ComparatorError):
-        comparator.bracket(applied, (applied < 0).astype(int))
+        comparator.bracket(held, (held < 0).astype(int))
 
 
 def test_threshold_refuses_two_turns_and_a_missing_turn():
-    applied = np.arange(-3.0, 4.0, 1.0) * 1e-3
+    held = np.arange(-3.0, 4.0, 1.0)
     with pytest.raises(comparator.ComparatorError):
-        comparator.bracket(applied, [0, 0, 1, 0, 1, 1, 1])
+        comparator.bracket(held, [0, 0, 1, 0, 1, 1, 1])
     with pytest.raises(comparator.ComparatorError):
-        comparator.bracket(applied, [0] * 7)
+        comparator.bracket(held, [0] * 7)
     with pytest.raises(comparator.ComparatorError):
-        comparator.bracket(applied, [1] * 7)
+        comparator.bracket(held, [1] * 7)
 
 
-def test_threshold_refuses_a_held_input_that_falls_across_the_turn():
-    applied, decided = staircase([-1.0, 0.0, 1.0, 2.0], 0.5)
+def test_threshold_refuses_overlapping_decisions():
+    # a 1 held below a 0 is hysteresis or a wrong decision
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold_between(applied, [-1.0, 0.3, 0.1, 2.0], decided)
+        comparator.threshold_between([-1.0, 0.3, 0.1, 2.0], [0, 0, 1, 1])
 
 
 def test_threshold_refuses_garbled_input():
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold_between([0.0, np.nan, 2e-3], [0.0, 1.0, 2.0], [0, 1, 1])
+        comparator.threshold_between([0.0, np.nan, 2.0], [0, 1, 1])
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold_between([0.0, 1e-3], [0.0, 1.0], [0, 1, 1])
+        comparator.threshold_between([0.0, 1.0], [0, 1, 1])
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold_between([0.0, 1e-3, 2e-3], [0.0, 1.0], [0, 1, 1])
+        comparator.threshold_between([0.0, 1.0, 1.0], [0, 1, 1])
     with pytest.raises(comparator.ComparatorError):
-        comparator.threshold_between([0.0, 1e-3, 1e-3], [0.0, 1.0, 1.0], [0, 1, 1])
-    with pytest.raises(comparator.ComparatorError):
-        comparator.threshold_between([0.0, 1e-3], [0.0, 1.0], [0, 2])
+        comparator.threshold_between([0.0, 1.0], [0, 2])
     with pytest.raises(comparator.ComparatorError):
         comparator.bracket([], [])
 
