@@ -27,13 +27,14 @@ RT   ST    VSS   {28k*rscale}                            $ tail, about 8 uA, no 
 CS   ST    VSS   {20f*cscale}
 NCV  PA    VC    DV    VSS  nmos_slvt  l=20n  nfin=12    $ cascode keeps the latch's kick off VS
 NCR  PB    VC    DR    VSS  nmos_slvt  l=20n  nfin=12
-RLV  VDD   PA    {30k*rscale}                            $ 0.12 V drop, gain near 4
-RLR  VDD   PB    {30k*rscale}
+RLV  VDD   PA    {45k*rscale}                            $ 0.18 V drop, gain near 6 against the latch's mismatch
+RLR  VDD   PB    {45k*rscale}
 * The latch's common-mode kick reached VS through the cascodes as 3 mV and
-* came back to the pair as 5 mV of offset, so PA and PB carry 3 fF each and
-* the latch fires later, once they have settled from the track phase.
-CA   PA    VSS   {3f*cscale}
-CB   PB    VSS   {3f*cscale}
+* came back to the pair as 5 mV of offset, so PA and PB carry added
+* capacitance and the latch fires later, once they have settled from the
+* track phase.
+CA   PA    VSS   {1f*cscale}                             $ the latch's 48-fin gates add the rest
+CB   PB    VSS   {1f*cscale}
 
 * ---------------------------------------------------------------- cascode bias
 RCA  VDD   VC    {100k*rscale}                           $ VC near 0.7 VDD, 2 uA
@@ -80,10 +81,10 @@ NK2P CK    KB    VDD   VDD  pmos_rvt   l=20n  nfin=4     $ tail and precharge ga
 NK2N CK    KB    VSS   VSS  nmos_rvt   l=20n  nfin=4
 
 * ---------------------------------------------------------------- latch
-* StrongARM; 16-fin inputs, so their mismatch over the preamp gain stays
-* near 1 mV
-NLA  XA    PA    LT    VSS  nmos_slvt  l=20n  nfin=16
-NLB  XB    PB    LT    VSS  nmos_slvt  l=20n  nfin=16
+* StrongARM. The cross-coupled NMOS's mismatch reaches the input through
+* the ratio of its gm to the inputs', and at 16 fins it gave 4 mV sigma.
+NLA  XA    PA    LT    VSS  nmos_slvt  l=20n  nfin=48     $ 48 fins for the cross-coupled pair's offset
+NLB  XB    PB    LT    VSS  nmos_slvt  l=20n  nfin=48
 NLT  LT    CK    VSS   VSS  nmos_rvt   l=20n  nfin=8
 NNA  QA    QB    XA    VSS  nmos_rvt   l=20n  nfin=4
 NNB  QB    QA    XB    VSS  nmos_rvt   l=20n  nfin=4
