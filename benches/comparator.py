@@ -300,7 +300,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     # ---------------------------------------------------------------- mismatch seeds
-    # The seeds take about 27 CPU-minutes, more than CI's budget leaves, so
+    # The seeds take about 25 CPU-minutes, more than CI's budget leaves, so
     # only make comparator-seeds runs them, and only at the slow corner.
     if options.seeds:
         if corner != SEED_CORNER:
