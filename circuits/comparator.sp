@@ -6,11 +6,13 @@
 
 * ---------------------------------------------------------------- input switch
 * The pair's 0.7 fF on VS cut S by 16% at ff while the sampler tracked, so
-* CI meets VS only in the hold phase. The switch closes one inverter after
-* SCK falls, once the sample is held, and the gate opposite cancels most of
-* the channel charge it draws from VS.
-NQN  CI    H     VS    VSS  nmos_slvt  l=20n  nfin=2
-NQP  CI    HB    VS    VDD  pmos_slvt  l=20n  nfin=2
+* CI meets VS only in the hold phase. SW closes the switch one gate after
+* SCK falls, once the sample is held, and opens it again as HD crosses
+* mid-supply, about one gate before the latch fires. The charge the switch
+* takes from the held VS as it closes goes back as it opens, and the latch's
+* kick stays on CI, so VS carries the kick only for about 0.2 ns of PULSE.
+NQN  CI    SW    VS    VSS  nmos_slvt  l=20n  nfin=2
+NQP  CI    SWB   VS    VDD  pmos_slvt  l=20n  nfin=2
 
 * ---------------------------------------------------------------- preamp
 * A symmetric pair. A 1:3 ratioed pair with 1:3 loads was tried: the
@@ -25,13 +27,14 @@ RT   ST    VSS   {28k*rscale}                            $ tail, about 8 uA, no 
 CS   ST    VSS   {20f*cscale}
 NCV  PA    VC    DV    VSS  nmos_slvt  l=20n  nfin=12    $ cascode keeps the latch's kick off VS
 NCR  PB    VC    DR    VSS  nmos_slvt  l=20n  nfin=12
-RLV  VDD   PA    {30k*rscale}                            $ 0.12 V drop, gain near 4
-RLR  VDD   PB    {30k*rscale}
+RLV  VDD   PA    {45k*rscale}                            $ 0.18 V drop, gain near 6 against the latch's mismatch
+RLR  VDD   PB    {45k*rscale}
 * The latch's common-mode kick reached VS through the cascodes as 3 mV and
-* came back to the pair as 5 mV of offset, so PA and PB carry 3 fF each and
-* the latch fires later, once they have settled from the track phase.
-CA   PA    VSS   {3f*cscale}
-CB   PB    VSS   {3f*cscale}
+* came back to the pair as 5 mV of offset, so PA and PB carry added
+* capacitance and the latch fires later, once they have settled from the
+* track phase.
+CA   PA    VSS   {1f*cscale}                             $ the latch's 48-fin gates add the rest
+CB   PB    VSS   {1f*cscale}
 
 * ---------------------------------------------------------------- cascode bias
 RCA  VDD   VC    {100k*rscale}                           $ VC near 0.7 VDD, 2 uA
@@ -51,7 +54,6 @@ CG   VG    VSS   {4f*cscale}
 * the sampler's dummy and its timing sets the charge the dummy takes back.
 * H = NOR(SCK, CENB): with CEN low H stays low, so the input switch stays
 * open and the latch stays in reset, and COMP holds its last decision.
-* H also closes the input switch.
 NH1P HM    SCK   VDD   VDD  pmos_rvt   l=20n  nfin=1     $ light load on SCK
 NH3P H     CENB  HM    VDD  pmos_rvt   l=20n  nfin=2     $ series with NH1P, two fins so H rises as before
 NH1N H     SCK   VSS   VSS  nmos_rvt   l=20n  nfin=1
@@ -60,7 +62,18 @@ NCEP CENB  CEN   VDD   VDD  pmos_rvt   l=20n  nfin=1     $ CEN is static, one fi
 NCEN CENB  CEN   VSS   VSS  nmos_rvt   l=20n  nfin=1
 NH2P HB    H     VDD   VDD  pmos_rvt   l=20n  nfin=1
 NH2N HB    H     VSS   VSS  nmos_rvt   l=20n  nfin=1
-RD   H     HD    {60k*rscale}                            $ PA and PB settle for about 3 tau
+* RD hangs on its own inverter. On H it held H 60 mV low for 0.5 ns after
+* the edge, and the input switch's gate carried that swing onto VS.
+NH4P HBB   HB    VDD   VDD  pmos_rvt   l=20n  nfin=1
+NH4N HBB   HB    VSS   VSS  nmos_rvt   l=20n  nfin=1
+* SW = NOR(HB, HD), high from H's rise until HD crosses mid-supply
+NSP1 GM    HB    VDD   VDD  pmos_rvt   l=20n  nfin=2     $ series pair, two fins each for SW's rise
+NSP2 SW    HD    GM    VDD  pmos_rvt   l=20n  nfin=2
+NSN1 SW    HB    VSS   VSS  nmos_rvt   l=20n  nfin=1
+NSN2 SW    HD    VSS   VSS  nmos_rvt   l=20n  nfin=1
+NSIP SWB   SW    VDD   VDD  pmos_rvt   l=20n  nfin=1
+NSIN SWB   SW    VSS   VSS  nmos_rvt   l=20n  nfin=1
+RD   HBB   HD    {60k*rscale}                            $ PA and PB settle for about 3 tau
 CD   HD    VSS   {4f*cscale}                             $ phase before the latch fires
 NK1P KB    HD    VDD   VDD  pmos_rvt   l=20n  nfin=1
 NK1N KB    HD    VSS   VSS  nmos_rvt   l=20n  nfin=1
@@ -68,10 +81,10 @@ NK2P CK    KB    VDD   VDD  pmos_rvt   l=20n  nfin=4     $ tail and precharge ga
 NK2N CK    KB    VSS   VSS  nmos_rvt   l=20n  nfin=4
 
 * ---------------------------------------------------------------- latch
-* StrongARM; 16-fin inputs, so their mismatch over the preamp gain stays
-* near 1 mV
-NLA  XA    PA    LT    VSS  nmos_slvt  l=20n  nfin=16
-NLB  XB    PB    LT    VSS  nmos_slvt  l=20n  nfin=16
+* StrongARM. The cross-coupled NMOS's mismatch reaches the input through
+* the ratio of its gm to the inputs', and at 16 fins it gave 4 mV sigma.
+NLA  XA    PA    LT    VSS  nmos_slvt  l=20n  nfin=48     $ 48 fins for the cross-coupled pair's offset
+NLB  XB    PB    LT    VSS  nmos_slvt  l=20n  nfin=48
 NLT  LT    CK    VSS   VSS  nmos_rvt   l=20n  nfin=8
 NNA  QA    QB    XA    VSS  nmos_rvt   l=20n  nfin=4
 NNB  QB    QA    XB    VSS  nmos_rvt   l=20n  nfin=4
@@ -113,6 +126,10 @@ CW06 VC    VSS {cwire}
 CW07 VG    VSS {cwire}
 CW20 H     VSS {cwire}
 CW21 HB    VSS {cwire}
+CW42 HBB   VSS {cwire}
+CW43 SW    VSS {cwire}
+CW44 SWB   VSS {cwire}
+CW45 GM    VSS {cwire}
 CW22 HD    VSS {cwire}
 CW08 HM    VSS {cwire}
 CW09 CENB  VSS {cwire}
