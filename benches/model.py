@@ -86,6 +86,7 @@ def main():
     headroom_n, headroom_c_star, headroom = trim_headroom(fit)
     worst_n, worst = model.worst_peaking(results)
     suffix = "_clamped" if failures else ""
+    steepest_at, steepest_slope = char.steepest
 
     figures = {
         f"bw_min{suffix}_mhz": low,
@@ -104,6 +105,9 @@ def main():
         "sampled_slope_mv_per_ps": char.sampled_slope * 1e-9,
         "pulse_width_ps": char.pulse_s * 1e12,
         "charge_slope_fc_per_ps": char.charge_slope * 1e3,
+        "detector_gain_ratio_pct": char.gain_ratio * 100,
+        "steepest_slope_fc_per_ps": steepest_slope * 1e3,
+        "steepest_offset_signed_ps": steepest_at * 1e12,
         "zero_offset_signed_ps": char.zero_offset_s * 1e12,
         "charge_low_signed_fc": char.saturation_c[0] * 1e15,
         "charge_high_fc": char.saturation_c[1] * 1e15,

@@ -31,6 +31,8 @@ STEPS         = (3e-12, 2e-12, 1.5e-12)
 HOLD_READ     = 0.5e-9
 SLOPE_SPAN    = 12e-12
 SLOPE_POINTS  = 25
+PEAK_STEP     = 0.5e-12
+PEAK_GAP      = 0.2
 TAP_LOAD      = 45e-15
 VS_SWEEP      = (0.05, 0.65, 0.005)
 C1_SWEEP      = (0.0, 1.0, 0.01)
@@ -104,6 +106,17 @@ class Characteristic:
         return -local_slope(offset, held, self.zero_offset_s, 1 / self.oscillator_hz)
 
     @property
+    def steepest(self):
+        """(offset, dQ/d(offset)) of the characteristic's largest slope, read as charge_slope is, (s, C/s)."""
+        offset, charge, _ = self.arrays()
+        return steepest(offset, charge, 1 / self.oscillator_hz, also=self.zero_offset_s)
+
+    @property
+    def gain_ratio(self):
+        """Charge slope at the zero-charge offset over the characteristic's largest slope."""
+        return self.charge_slope / self.steepest[1]
+
+    @property
     def gm(self):
         """Effective transconductance, so that dQ/d(offset) = S gm tau."""
         return self.charge_slope / (self.sampled_slope * self.pulse_s)
@@ -163,9 +176,7 @@ def local_slope(offset, values, at, period, span=SLOPE_SPAN):
     both edges of the window, each within SPAN of it, and hold two points
     inside the window on each side of AT."""
     offset, values = _periodic(offset, values, period)
-    distance = (offset - at + period / 2) % period - period / 2
-    order = np.argsort(distance)
-    distance, values = distance[order], values[order]
+    distance, values = _centred(offset, values, at, period)
     inside_below = np.count_nonzero((distance < 0) & (distance >= -span))
     inside_above = np.count_nonzero((distance >= 0) & (distance <= span))
     below = distance[distance <= -span]
@@ -174,6 +185,38 @@ def local_slope(offset, values, at, period, span=SLOPE_SPAN):
             below.max() < -2 * span or above.min() > 2 * span:
         raise DetectorError(f"too few points about {at * 1e12:.2f} ps to read a slope within "
                             f"{span * 1e12:g} ps of it")
+    return _window_slope(distance, values, span)
+
+
+def steepest(offset, values, period, span=SLOPE_SPAN, also=None):
+    """(centre, slope) of the largest slope of VALUES over OFFSET, each read as local_slope's line over SPAN
+    either side.
+
+    The centres step PEAK_STEP around the whole period, with ALSO added, so
+    that the peak is never below the slope read at ALSO. A gap between
+    neighbouring points wider than PEAK_GAP of the period could hide the
+    peak, and fails."""
+    offset, values = _periodic(offset, values, period)
+    gaps = np.diff(np.append(offset, offset[0] + period))
+    if gaps.max() > PEAK_GAP * period:
+        raise DetectorError(f"the characteristic has a gap of {gaps.max() * 1e12:.1f} ps, over "
+                            f"{PEAK_GAP:.0%} of the oscillator period, where its peak slope could hide")
+    centres = list(np.arange(offset[0], offset[0] + period, PEAK_STEP))
+    if also is not None:
+        centres.append(float(also))
+    slopes = [_window_slope(*_centred(offset, values, at, period), span) for at in centres]
+    k = int(np.argmax(slopes))
+    return wrap(centres[k], period), slopes[k]
+
+
+def _centred(offset, values, at, period):
+    """Distances from AT, wrapped into one period about it, in order, with their values."""
+    distance = (offset - at + period / 2) % period - period / 2
+    order = np.argsort(distance)
+    return distance[order], values[order]
+
+
+def _window_slope(distance, values, span):
     grid = np.linspace(-span, span, SLOPE_POINTS)
     slope, _ = np.polyfit(grid, np.interp(grid, distance, values), 1)
     return float(slope)
