@@ -64,15 +64,32 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime) / 60
 
 
+def centre_gain(table):
+    """(band, VCTRL, Kv/f0 per volt) of the band whose ends lie about 6.0 GHz, from runs at LOW, MIDDLE and HIGH."""
+    ranges = {band: (table[(band, LOW)][0], table[(band, HIGH)][0]) for band in BANDS
+              if (band, LOW) in table and (band, HIGH) in table and (band, MIDDLE) in table}
+    if not ranges:
+        raise osc.OscError(f"no band was run at {LOW}, {MIDDLE} and {HIGH} V")
+    centre = min(ranges, key=lambda band: abs(sum(ranges[band]) / 2e9 - CENTRE_GHZ))
+    vctrl = min((LOW, MIDDLE, HIGH), key=lambda v: abs(table[(centre, v)][0] / 1e9 - CENTRE_GHZ))
+    gain = osc.gain_per_volt(table[(centre, LOW)][0], table[(centre, MIDDLE)][0], table[(centre, HIGH)][0],
+                             LOW, HIGH)
+    return centre, vctrl, gain
+
+
 def curves(sweep, folder):
     """Every band at every CURVE_VCTRL point, frequency only, fastest first, for the tuning plot."""
     for band in reversed(BANDS):
         for vctrl in reversed(CURVE_VCTRL):
             sweep.frequency(band, vctrl)
     write_table(folder / "tuning.csv", sweep.results)
+    centre, centre_vctrl, gain = centre_gain(sweep.results)
     print(f"curve_points = {len(sweep.results)}")
     print(f"f_low_curves_ghz = {min(f for f, _ in sweep.results.values()) / 1e9:.4f}")
     print(f"f_high_curves_ghz = {max(f for f, _ in sweep.results.values()) / 1e9:.4f}")
+    print(f"kv_per_v_6ghz = {gain:.4f}")
+    print(f"band_6ghz = {centre}")
+    print(f"vctrl_6ghz = {centre_vctrl:.3f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
@@ -101,28 +118,21 @@ def main():
     sweep.frequency(0, LOW, bounds=(high_end(sweep, 0), high_end(sweep, 0) / 1.6))
     inside = window_bands(sweep)
 
+    # The middle point of the band about 6.0 GHz, for its gain, is run by
+    # the tuning curves (make curves) and not here, because no row reads it.
     ranges = {band: (sweep.results[(band, LOW)][0] / 1e9, sweep.results[(band, HIGH)][0] / 1e9)
               for band in BANDS if (band, LOW) in sweep.results}
-    centre = min(inside or ranges, key=lambda band: abs(sum(ranges[band]) / 2 - CENTRE_GHZ))
-    estimate = sum(ranges[centre]) / 2 * 1e9
-    f_middle = sweep.frequency(centre, MIDDLE, bounds=(1.05 * estimate, estimate / 1.1))
     table = {point: result for point, result in sweep.results.items()}
-    centre_vctrl = min((LOW, MIDDLE, HIGH), key=lambda v: abs(table[(centre, v)][0] / 1e9 - CENTRE_GHZ))
-
     write_table(folder / "tuning.csv", table)
 
     failing = sorted(band for band in BANDS if not table[(band, HIGH)][1])
     overlap = osc.least_overlap({band: ranges[band] for band in inside}, *WINDOW_GHZ)
-    gain = osc.gain_per_volt(table[(centre, LOW)][0], f_middle, table[(centre, HIGH)][0], LOW, HIGH)
 
     print(f"f_low_ghz = {ranges[0][0]:.4f}")
     print(f"f_high_ghz = {table[(15, HIGH)][0] / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"f_max_ghz = {max(table[(band, HIGH)][0] for band in BANDS) / 1e9:.4f}")
     print(f"prescaler_errors = {len(failing)}")
-    print(f"kv_per_v_6ghz = {gain:.4f}")
-    print(f"band_6ghz = {centre}")
-    print(f"vctrl_6ghz = {centre_vctrl:.3f}")
     print(f"oscillator_runs = {len(table)}")
     print(f"reruns_at_half_step = {len(osc.RERUNS)}")
     print(f"run_seconds = {time.time() - started:.0f}")

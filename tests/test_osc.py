@@ -377,3 +377,35 @@ def test_frequency_only_short_run_asks_for_a_longer_one():
     frequency, enough = osc.measure_frequency(time, value, VDD, time[-1], settle=20)
     assert frequency == pytest.approx(6e9, rel=5e-3)
     assert not enough
+
+
+def test_centre_gain_known_answer():
+    plan = bench("osc")
+    sweep = TableSweep(linear_bands)
+    for band in range(16):
+        for vctrl in plan.CURVE_VCTRL:
+            sweep.frequency(band, vctrl)
+    centre, vctrl, gain = plan.centre_gain(sweep.results)
+    middles = {band: (linear_bands(band, 0.15) + linear_bands(band, 0.5)) / 2 for band in range(16)}
+    assert centre == min(middles, key=lambda band: abs(middles[band] - 6.0))
+    assert gain == pytest.approx(0.8 / (1 + 0.8 * 0.175), abs=1e-6)
+    assert vctrl == min((0.15, 0.325, 0.5), key=lambda v: abs(linear_bands(centre, v) - 6.0))
+
+
+def test_centre_gain_picks_nearest_from_either_side():
+    plan = bench("osc")
+    for middles, expected in (((5.8, 6.3), 1), ((5.7, 6.2), 2)):
+        table = {}
+        for band, middle in enumerate(middles, start=1):
+            for vctrl, shift in ((0.15, -0.2), (0.325, 0.0), (0.5, 0.2)):
+                table[(band, vctrl)] = ((middle + shift) * 1e9, None)
+        centre, vctrl, gain = plan.centre_gain(table)
+        assert centre == expected
+        assert gain == pytest.approx(0.4 / 0.35 / middles[expected - 1], abs=1e-9)
+
+
+def test_centre_gain_without_middle_points_raises():
+    plan = bench("osc")
+    table = {(0, 0.15): (5.0e9, True), (0, 0.5): (7.0e9, True)}
+    with pytest.raises(osc.OscError, match="no band was run"):
+        plan.centre_gain(table)
