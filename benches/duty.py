@@ -41,12 +41,22 @@ def tune(header, netlist, folder, label, start, target, vdd, step, notes):
 
 
 def measure_target(header, netlist, folder, label, start, target, vdd, step, notes):
-    band, vctrl = tune(header, netlist, folder, label, start, target, vdd, step, notes)
-    time_s, data = simulate(header, netlist, folder, f"duty_{label}", band, vctrl, vdd, step,
-                            duty.RUN_TIME, vdd / 2)
-    frequency = duty.ring_frequency(time_s, data["v(osc_d)"], vdd, duty.RUN_TIME - duty.WINDOW)
-    if abs(frequency / target - 1) > duty.FREQ_TOLERANCE:
-        raise duty.DutyError(f"{label}: the duty run ran at {frequency / 1e9:.4f} GHz")
+    """The duty run at the corner's start point, and where its ring misses TARGET, tuned by short runs and run again.
+
+    The start points hit the target at every corner, so the short runs
+    are made only after a miss."""
+    band, vctrl = start
+    for attempt in range(2):
+        name = f"duty_{label}" if attempt == 0 else f"duty_{label}_tuned"
+        time_s, data = simulate(header, netlist, folder, name, band, vctrl, vdd, step, duty.RUN_TIME, vdd / 2)
+        frequency = duty.ring_frequency(time_s, data["v(osc_d)"], vdd, duty.RUN_TIME - duty.WINDOW)
+        notes.append(f"{label}: duty run at band {band} VCTRL {vctrl:.4f} V gives {frequency / 1e9:.4f} GHz")
+        if abs(frequency / target - 1) <= duty.FREQ_TOLERANCE:
+            break
+        if attempt == 1:
+            raise duty.DutyError(f"{label}: the duty run ran at {frequency / 1e9:.4f} GHz")
+        band, vctrl = tune(header, netlist, folder, label, duty.next_point(band, vctrl, frequency, target),
+                           target, vdd, step, notes)
     value, drift = duty.settled_duty(time_s, data["v(clkout)"], vdd)
     trim, ripple = duty.trim_window(time_s, data[f"v({duty.TRIM_NODE})"])
     return {"duty_pct": value, "drift_pct": drift, "f_ghz": frequency / 1e9, "band": band,

@@ -306,3 +306,51 @@ def test_mismatch_refuses_a_second_draw():
     twice = duty.mismatched(NETLIST, "outbuf", 1)
     with pytest.raises(duty.DutyError, match="already"):
         duty.mismatched(twice, "outbuf", 2)
+
+
+# ---------------------------------------------------------------- bench plan
+
+def duty_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("duty_bench", Path(__file__).resolve().parent.parent / "benches" / "duty.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def square_ring(frequency):
+    """OSC_D at FREQUENCY and a 50% CLKOUT over a duty run, with the trim node at mid-rail."""
+    time = np.arange(0, duty.RUN_TIME, 1 / frequency / 40)
+    wave = np.where((time * frequency) % 1 < 0.5, VDD, 0.0)
+    return time, {"v(osc_d)": wave, "v(clkout)": wave, f"v({duty.TRIM_NODE})": np.full(time.size, VDD / 2)}
+
+
+# The 4 ns windows hold whole cycles at 6.0, 6.25 and 6.5 GHz, so the duty reads 50% exactly.
+@pytest.mark.parametrize("first_ghz, runs", [(6.0, ["duty_6ghz"]), (6.25, ["duty_6ghz", "freq", "duty_6ghz_tuned"])])
+def test_duty_run_first_then_tuned_after_a_miss(monkeypatch, first_ghz, runs):
+    bench = duty_bench()
+    asked = []
+
+    def simulate(header, netlist, folder, name, band, vctrl, vdd, step, stop, preset):
+        asked.append("freq" if name.startswith("freq") else name)
+        return square_ring(first_ghz * 1e9 if len(asked) == 1 else 6.0e9)
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    notes = []
+    result = bench.measure_target("h", "n", "f", "6ghz", (10, 0.296), 6.0e9, VDD, 2.5e-12, notes)
+    assert asked == runs
+    assert result["f_ghz"] == pytest.approx(first_ghz if len(runs) == 1 else 6.0, abs=0.01)
+    assert result["duty_pct"] == pytest.approx(50, abs=1)
+
+
+def test_duty_run_missing_twice_fails(monkeypatch):
+    bench = duty_bench()
+    calls = []
+
+    def simulate(header, netlist, folder, name, band, vctrl, vdd, step, stop, preset):
+        calls.append(name)
+        return square_ring(6.0e9 if name.startswith("freq") else 6.5e9)
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    with pytest.raises(duty.DutyError, match="ran at 6.5"):
+        bench.measure_target("h", "n", "f", "6ghz", (10, 0.296), 6.0e9, VDD, 2.5e-12, [])
