@@ -289,6 +289,24 @@ def target_offsets(oscillator_hz):
     return [wrap(value, period) for value in coarse + dense]
 
 
+def sweep_order(targets, dense=DENSE_OFFSETS[2]):
+    """The offsets run, in order, and a mask of the cycles read.
+
+    The comparator's input switch shares VS with the charge its gate held
+    from the last hold phase, so a cycle reads part of the sample before
+    it. A sweep that steps 4.5 ps a cycle put the zero 0.84 ps early at ff,
+    half its move when the order was reversed. In lock the sample before is
+    alike, so each of the last DENSE targets is run twice and read on its
+    second cycle."""
+    targets = list(targets)
+    if not 0 <= dense <= len(targets):
+        raise DetectorError(f"{dense} dense offsets among {len(targets)} targets")
+    head, tail = targets[:len(targets) - dense], targets[len(targets) - dense:]
+    run = head + [value for value in tail for _ in range(2)]
+    read = [True] * len(head) + [False, True] * len(tail)
+    return run, np.array(read)
+
+
 def wrap(value, period):
     """VALUE moved by whole periods into [-period/2, period/2)."""
     return float((value + period / 2) % period - period / 2)
@@ -443,7 +461,8 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
                             f"{target_hz / 1e9:g} GHz in band {band}: {tried}")
 
     targets = target_offsets(frequency)
-    shifts = placed_shifts(targets, frequency, anchor, delay)
+    run, read = sweep_order(targets)
+    shifts = placed_shifts(run, frequency, anchor, delay)
     # A late shift and the path delay put the last instant up to about 0.2 ns past its source edge.
     stop = FIRST_SAMPLE + len(shifts) * PERIOD + 0.3e-9
     out = f"{name}.dat"
@@ -468,8 +487,9 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
     (folder / out).unlink()
 
     offsets, charges, held = (values[SETTLE_CYCLES:] for values in (offsets, charges, held))
-    if offsets.size != len(targets):
-        raise DetectorError(f"{name}: {offsets.size} cycles read, {len(targets)} expected")
+    if offsets.size != len(run):
+        raise DetectorError(f"{name}: {offsets.size} cycles read, {len(run)} expected")
+    offsets, charges, held = offsets[read], charges[read], held[read]
     period = 1 / frequency
     misses = [wrap(got - want, period) for got, want in zip(offsets, targets)]
     lines = [f"# band {band}, VCTRL {vctrl:.5f} V, ring {frequency / 1e9:.5f} GHz", "target_ps,offset_ps,miss_ps"] + [f"{want * 1e12:.3f},{got * 1e12:.3f},{miss * 1e12:.3f}"

@@ -254,3 +254,51 @@ def test_slope_needs_points_past_both_edges():
         detector.local_slope(offsets, bent(offsets), -26e-12, OSC_T)
     with pytest.raises(detector.DetectorError, match="too few points"):
         detector.local_slope(offsets + 30e-12, bent(offsets + 30e-12), -26e-12, OSC_T)
+
+
+# ---------------------------------------------------------------- read order
+
+def test_sweep_order_runs_each_dense_target_twice():
+    targets = [40e-12, 15e-12, -10e-12, -20e-12, -30e-12]
+    run, read = detector.sweep_order(targets, dense=3)
+    assert run == [40e-12, 15e-12, -10e-12, -10e-12, -20e-12, -20e-12, -30e-12, -30e-12]
+    assert list(read) == [True, True, False, True, False, True, False, True]
+    assert [value for value, kept in zip(run, read) if kept] == targets
+
+
+def test_sweep_order_checks_its_count():
+    with pytest.raises(detector.DetectorError):
+        detector.sweep_order([1e-12, 2e-12], dense=3)
+
+
+def remembered(run, share, slope=-12.5e9, level=0.35):
+    """Held samples of a track-and-hold whose sample keeps SHARE of the one before, held voltage linear in offset."""
+    held, previous = [], level
+    for offset in run:
+        value = (1 - share) * (level + slope * offset) + share * previous
+        held.append(value)
+        previous = value
+    return np.array(held)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sweep_order_reads_the_zero_free_of_memory(order):
+    # A share a of 0.16 moves the zero read by a plain sweep by a / (1 - a) of
+    # the 4.5 ps step, 0.86 ps; the second cycle at each target leaves
+    # a^2 / (1 - a^2) of it, 0.12 ps.
+    targets = list(np.linspace(-5.5e-12, -55e-12, 12)[::order])
+    slope, level, share = -12.5e9, 0.35, 0.16
+    zero = -30.1e-12
+    balance = level + slope * zero
+    plain = remembered(targets, share, slope, level)
+    run, read = detector.sweep_order(targets, dense=12)
+    primed = remembered(run, share, slope, level)[read]
+
+    def zero_read(held):
+        order_by = np.argsort(held)
+        return float(np.interp(balance, held[order_by], np.array(targets)[order_by]))
+
+    step = abs(targets[1] - targets[0])
+    assert (zero_read(plain) - zero) * order * 1e12 == pytest.approx(-share / (1 - share) * step * 1e12, abs=0.05)
+    assert (zero_read(primed) - zero) * order * 1e12 == pytest.approx(-share ** 2 / (1 - share ** 2) * step * 1e12,
+                                                                       abs=0.01)
