@@ -115,8 +115,9 @@ def lock_ends(preset):
 
 def model_agreement(header, netlist, folder, sweep, taps, preset, errors):
     """The model fitted by this bench's block runs, stepped from the presets and the first phase error."""
+    # The lock run strobes the comparator, as in PHASE_LOCK, so the sweep does too.
     fit = model.fit_corner(header, netlist, folder / "model", taps=taps, tuning=bench_tuning(sweep, preset.band, taps, ends=lock_ends(preset)),
-                           ring=(preset.band, preset.vctrl))
+                           ring=(preset.band, preset.vctrl), comparator=True)
     fit.save(folder / "fit.json")
     predicted = model.phase_trajectory(fit, loop.NDIV, preset.band, preset.trim, None, float(errors[0]), errors.size)
     np.savetxt(folder / "model_phase.csv", np.column_stack([np.arange(errors.size), errors * 1e12, predicted * 1e12]),

@@ -61,7 +61,9 @@ def main():
     corner, *_ = model.corner_environment()
 
     # ---------------------------------------------------------------- block fits
-    fit = model.fit_corner(header, netlist, folder / "blocks")
+    # The loop figures here are those of integer LOCKED, where the comparator
+    # is idle, so the detector sweep runs with it idle.
+    fit = model.fit_corner(header, netlist, folder / "blocks", comparator=False)
     fit.save(folder / "fit.json")
     char = fit.characteristic()
     pump = fit.pump_currents()

@@ -353,9 +353,13 @@ def placed_shifts(targets, frequency, anchor, delay, first=FIRST_SAMPLE, settle=
     return shifts
 
 
-def sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, step=STEPS[0]):
-    """Refbuf, sampler and pump sampling the ring's own OSC_S, the ring held at VCTRL in BAND."""
+def sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, step=STEPS[0], comparator=True):
+    """Refbuf, sampler and pump sampling the ring's own OSC_S, the ring held at VCTRL in BAND.
+
+    COMPARATOR strobes the comparator every cycle, as in PHASE_LOCK;
+    without it the comparator is idle, as in integer LOCKED."""
     trim_nodes = " ".join("vip" if bit else "0" for bit in trim_bits(trim))
+    enable = "vip" if comparator else "0"
     band_nodes = " ".join("vip" if bit else "0" for bit in trim_bits(band))
     return f"""luazi-clock detector sweep, band {band}, trim {trim}
 .include "{header}"
@@ -389,7 +393,7 @@ Xbias  vip 0 vip vbn vbp bias
 Xrefb  vip 0 ref sck sckb pulse refo refbuf
 Xsamp  vip 0 osc_s sck sckb vs sampler
 Xpump  vip 0 vbn vbp vs pulse vip {trim_nodes} 0 0 0 0 vip 0 0 0 0 0 0 0 vp c1top vref pump
-Xcomp  vip 0 vs vref sck sckb vip comp comparator
+Xcomp  vip 0 vs vref sck sckb {enable} comp comparator
 Xload  0 vbench refo refq INVx1_ASAP7_75t_R
 Xcmpld 0 vbench comp compq INVx1_ASAP7_75t_R
 
@@ -420,14 +424,16 @@ def _run_steps(make_deck, folder, name, stop):
     raise DetectorError("no step to run")
 
 
-def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=None, kv_hz_per_v=None):
+def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=None, kv_hz_per_v=None,
+          comparator=True):
     """The characteristic at one trim code, the sampler on the ring's own OSC_S in BAND at VCTRL.
 
     A free run of the same deck, unshifted, gives the ring's edge grid, and
     the sweep then moves each reference edge so that its sampling instant
     lands on a chosen offset. The offsets are read back from the sweep itself.
     With TARGET_HZ and KV_HZ_PER_V, VCTRL is first moved by secant steps
-    until the free ring runs within FREE_ERROR_HZ of the target."""
+    until the free ring runs within FREE_ERROR_HZ of the target. COMPARATOR
+    is sweep_deck's."""
     folder = prepare(folder)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     name = f"detector_t{trim:02d}"
@@ -438,7 +444,7 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
     tried = []
     for attempt in range(FREE_ATTEMPTS):
         step = _run_steps(lambda step: sweep_deck(header, netlist, free_shifts, trim, band, vctrl, free_stop,
-                                                  free_out, step), folder, f"{name}_free", free_stop)
+                                                  free_out, step, comparator), folder, f"{name}_free", free_stop)
         try:
             time, data = measure.read_wrdata(folder / free_out, SIGNALS)
             frequency, anchor, delay = free_run_phase(time, data["v(osc_s)"], data["v(sck)"], vdd)
@@ -461,7 +467,8 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
                             f"{target_hz / 1e9:g} GHz in band {band}: {tried}")
 
     targets = target_offsets(frequency)
-    run, read = sweep_order(targets)
+    # An idle comparator holds no sample over, so each target runs once.
+    run, read = sweep_order(targets, dense=DENSE_OFFSETS[2] if comparator else 0)
     shifts = placed_shifts(run, frequency, anchor, delay)
     # A late shift and the path delay put the last instant up to about 0.2 ns past its source edge.
     stop = FIRST_SAMPLE + len(shifts) * PERIOD + 0.3e-9
@@ -470,8 +477,8 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
     steps = [value for value in STEPS if value <= step]
     for value in steps:
         try:
-            ngspice.run(sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, value), folder, name,
-                        stop_time=stop, timeout=TIMEOUT_S)
+            ngspice.run(sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, value, comparator),
+                        folder, name, stop_time=stop, timeout=TIMEOUT_S)
             break
         except ngspice.StepFailure:
             if value == steps[-1]:

@@ -647,7 +647,7 @@ def detector_point(tuning, target=DETECTOR_NDIV * REFERENCE_HZ):
     return int(band), float(vctrl), float(kv)
 
 
-def fit_corner(header, netlist, folder, *, taps=None, tuning=None, ring=None):
+def fit_corner(header, netlist, folder, *, taps=None, tuning=None, ring=None, comparator=True):
     """Run every block bench at the corner of the environment and return its CornerFit.
 
     A bench that has already run the ladder or the ring at this corner hands
@@ -655,7 +655,9 @@ def fit_corner(header, netlist, folder, *, taps=None, tuning=None, ring=None):
     it) from its own runs, and those benches are not run again. The detector
     samples the ring itself, in band and at VCTRL of RING, (band, volts);
     without it, in the tuning's shape band at the VCTRL where it runs at
-    6.0 GHz."""
+    6.0 GHz. COMPARATOR strobes the comparator through the detector sweep,
+    as in PHASE_LOCK; without it the comparator is idle, as in integer
+    LOCKED."""
     corner, vdd, rscale, cscale = corner_environment()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
@@ -675,9 +677,9 @@ def fit_corner(header, netlist, folder, *, taps=None, tuning=None, ring=None):
     if ring is None:
         band, vctrl, kv = detector_point(tuning)
         char = detector.sweep(header, netlist, folder, vdd, band, vctrl, target_hz=DETECTOR_NDIV * REFERENCE_HZ,
-                              kv_hz_per_v=kv)
+                              kv_hz_per_v=kv, comparator=comparator)
     else:
-        char = detector.sweep(header, netlist, folder, vdd, *ring)
+        char = detector.sweep(header, netlist, folder, vdd, *ring, comparator=comparator)
     band = int(tuning["shape_band"])
     lowpass, _ = control_lowpass(header, netlist, folder, band, taps["vm"], vdd,
                                  float(tuning["vm_hz"][str(band)]))

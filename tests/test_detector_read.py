@@ -302,3 +302,12 @@ def test_sweep_order_reads_the_zero_free_of_memory(order):
     assert (zero_read(plain) - zero) * order * 1e12 == pytest.approx(-share / (1 - share) * step * 1e12, abs=0.05)
     assert (zero_read(primed) - zero) * order * 1e12 == pytest.approx(-share ** 2 / (1 - share ** 2) * step * 1e12,
                                                                        abs=0.01)
+
+
+@pytest.mark.parametrize("comparator, enable", [(True, "vip"), (False, "0")])
+def test_sweep_deck_strobes_the_comparator_or_not(comparator, enable):
+    text = detector.sweep_deck("h.sp", "n.sp", [0.0] * 4, 8, 10, 0.3, 20e-9, "x.dat", comparator=comparator)
+    lines = [line.split() for line in text.splitlines() if line.startswith("Xcomp")]
+    assert len(lines) == 1
+    assert lines[0][7] == enable
+    assert lines[0][-1] == "comparator"
