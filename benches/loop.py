@@ -106,11 +106,12 @@ def bench_tuning(sweep, band, taps, ends=()):
 def lock_ends(preset):
     """Where the model's curve of the run's band is run besides the presets' points.
 
-    The compliance ends and VDD bound the curve, and two runs either side
-    of the C1 preset give its slope at the lock point, which the PCHIP
-    interpolation between VL and the compliance end would otherwise put
-    about a fifth low at tt."""
-    return (*model.COMPLIANCE_V, ngspice.corner_vdd(), preset.vctrl - presets.KV_SPAN, preset.vctrl + presets.KV_SPAN)
+    Two runs either side of the C1 preset give the curve's slope at the lock
+    point, which the PCHIP interpolation between VL and VH would otherwise
+    put about a fifth low at tt. The step response keeps VCTRL well inside
+    them, so the compliance ends and VDD are not run: without them the
+    settling run's comparison at ff moved by 0.001 points."""
+    return (preset.vctrl - presets.KV_SPAN, preset.vctrl + presets.KV_SPAN)
 
 
 def model_agreement(header, netlist, folder, sweep, taps, preset, errors):

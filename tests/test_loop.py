@@ -765,13 +765,12 @@ def test_bench_tuning_runs_its_band_at_the_ends():
     assert min(curve.values()) < 6.0e9 - 1e8 < max(curve.values())
 
 
-def test_lock_ends_bound_the_curve_and_straddle_the_preset(monkeypatch):
+def test_lock_ends_straddle_the_preset():
     bench = loop_bench()
-    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
     preset = types.SimpleNamespace(vctrl=0.2974)
     ends = bench.lock_ends(preset)
-    assert ends[:3] == (0.15, 0.50, 0.665)
-    assert ends[3] == pytest.approx(0.2774) and ends[4] == pytest.approx(0.3174)
+    assert len(ends) == 2
+    assert ends[0] == pytest.approx(0.2774, abs=1e-9) and ends[1] == pytest.approx(0.3174, abs=1e-9)
 
 
 def test_bench_tuning_top_band_takes_the_one_below():
