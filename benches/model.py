@@ -108,6 +108,7 @@ def main():
         "pulse_width_ps": char.pulse_s * 1e12,
         "charge_slope_fc_per_ps": char.charge_slope * 1e3,
         "detector_gain_ratio_pct": char.gain_ratio * 100,
+        "sampled_gain_ratio_pct": char.sampled_ratio * 100,
         "steepest_slope_fc_per_ps": steepest_slope * 1e3,
         "steepest_offset_signed_ps": steepest_at * 1e12,
         "zero_offset_signed_ps": char.zero_offset_s * 1e12,

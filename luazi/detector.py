@@ -117,6 +117,13 @@ class Characteristic:
         return self.charge_slope / self.steepest[1]
 
     @property
+    def sampled_ratio(self):
+        """The held sample's slope at the zero-charge offset over its largest slope, without the pump."""
+        offset, _, held = self.arrays()
+        _, peak = steepest(offset, -held, 1 / self.oscillator_hz, also=self.zero_offset_s)
+        return self.sampled_slope / peak
+
+    @property
     def gm(self):
         """Effective transconductance, so that dQ/d(offset) = S gm tau."""
         return self.charge_slope / (self.sampled_slope * self.pulse_s)

@@ -27,8 +27,8 @@ def sine(offsets, shift):
     return AMPLITUDE * (np.sin(x) - shift)
 
 
-def characteristic(offsets, charge):
-    held = [0.3] * len(offsets)
+def characteristic(offsets, charge, held=None):
+    held = [0.3] * len(offsets) if held is None else list(held)
     return detector.Characteristic(offset_s=list(offsets), charge_c=list(charge), held_v=held, trim=8,
                                    oscillator_hz=1 / PERIOD, pulse_s=1.96e-9, pulse_delay_s=40e-12)
 
@@ -100,6 +100,19 @@ def test_flat_lock_point_reads_low():
     char = characteristic(offsets, sine(offsets, 0.95))
     assert gain_pct(char) == pytest.approx(100 * math.sqrt(1 - 0.95 ** 2), abs=2.0)
     assert gain_pct(char) < 45
+
+
+def test_sampled_ratio_leaves_out_the_pump():
+    # The held sample falls as a sine about its steepest point, while the
+    # charge bends with the pump, so the two ratios differ.
+    shift = 0.6
+    offsets = np.linspace(-PERIOD / 2, PERIOD / 2, 120, endpoint=False)
+    x = 2 * math.pi * (offsets - CENTRE) / PERIOD
+    held = 0.35 - 0.2 * np.sin(x)
+    charge = AMPLITUDE * (np.sin(x) - shift) * (1 + 0.3 * np.sin(x))
+    char = characteristic(offsets, charge, held)
+    assert char.sampled_ratio * 100 == pytest.approx(80, abs=1.0)
+    assert abs(gain_pct(char) - 80) > 3
 
 
 # ---------------------------------------------------------------- garbled input
