@@ -106,17 +106,19 @@ def bench_tuning(sweep, band, taps, ends=()):
 def lock_ends(preset):
     """Where the model's curve of the run's band is run besides the presets' points.
 
-    The compliance ends and VDD bound the curve, and two runs either side
-    of the C1 preset give its slope at the lock point, which the PCHIP
-    interpolation between VL and the compliance end would otherwise put
-    about a fifth low at tt."""
-    return (*model.COMPLIANCE_V, ngspice.corner_vdd(), preset.vctrl - presets.KV_SPAN, preset.vctrl + presets.KV_SPAN)
+    Two runs either side of the C1 preset give the curve's slope at the lock
+    point, which the PCHIP interpolation between VL and VH would otherwise
+    put about a fifth low at tt. The step response keeps VCTRL well inside
+    them, so the compliance ends and VDD are not run: without them the
+    settling run's comparison at ff moved by 0.001 points."""
+    return (preset.vctrl - presets.KV_SPAN, preset.vctrl + presets.KV_SPAN)
 
 
 def model_agreement(header, netlist, folder, sweep, taps, preset, errors):
     """The model fitted by this bench's block runs, stepped from the presets and the first phase error."""
+    # The lock run strobes the comparator, as in PHASE_LOCK, so the sweep does too.
     fit = model.fit_corner(header, netlist, folder / "model", taps=taps, tuning=bench_tuning(sweep, preset.band, taps, ends=lock_ends(preset)),
-                           ring=(preset.band, preset.vctrl))
+                           ring=(preset.band, preset.vctrl), comparator=True)
     fit.save(folder / "fit.json")
     predicted = model.phase_trajectory(fit, loop.NDIV, preset.band, preset.trim, None, float(errors[0]), errors.size)
     np.savetxt(folder / "model_phase.csv", np.column_stack([np.arange(errors.size), errors * 1e12, predicted * 1e12]),

@@ -32,6 +32,8 @@ STEPS         = (3e-12, 2e-12, 1.5e-12)
 HOLD_READ     = 0.5e-9
 SLOPE_SPAN    = 12e-12
 SLOPE_POINTS  = 25
+PEAK_STEP     = 0.5e-12
+PEAK_GAP      = 0.2
 TAP_LOAD      = 45e-15
 VS_SWEEP      = (0.05, 0.65, 0.005)
 C1_SWEEP      = (0.0, 1.0, 0.01)
@@ -115,6 +117,24 @@ class Characteristic:
         return -local_slope(offset, held, self.zero_offset_s, 1 / self.oscillator_hz)
 
     @property
+    def steepest(self):
+        """(offset, dQ/d(offset)) of the characteristic's largest slope, read as charge_slope is, (s, C/s)."""
+        offset, charge, _ = self.arrays()
+        return steepest(offset, charge, 1 / self.oscillator_hz, also=self.zero_offset_s)
+
+    @property
+    def gain_ratio(self):
+        """Charge slope at the zero-charge offset over the characteristic's largest slope."""
+        return self.charge_slope / self.steepest[1]
+
+    @property
+    def sampled_ratio(self):
+        """The held sample's slope at the zero-charge offset over its largest slope, without the pump."""
+        offset, _, held = self.arrays()
+        _, peak = steepest(offset, -held, 1 / self.oscillator_hz, also=self.zero_offset_s)
+        return self.sampled_slope / peak
+
+    @property
     def gm(self):
         """Effective transconductance, so that dQ/d(offset) = S gm tau."""
         return self.charge_slope / (self.sampled_slope * self.pulse_s)
@@ -174,9 +194,7 @@ def local_slope(offset, values, at, period, span=SLOPE_SPAN):
     both edges of the window, each within SPAN of it, and hold two points
     inside the window on each side of AT."""
     offset, values = _periodic(offset, values, period)
-    distance = (offset - at + period / 2) % period - period / 2
-    order = np.argsort(distance)
-    distance, values = distance[order], values[order]
+    distance, values = _centred(offset, values, at, period)
     inside_below = np.count_nonzero((distance < 0) & (distance >= -span))
     inside_above = np.count_nonzero((distance >= 0) & (distance <= span))
     below = distance[distance <= -span]
@@ -185,6 +203,38 @@ def local_slope(offset, values, at, period, span=SLOPE_SPAN):
             below.max() < -2 * span or above.min() > 2 * span:
         raise DetectorError(f"too few points about {at * 1e12:.2f} ps to read a slope within "
                             f"{span * 1e12:g} ps of it")
+    return _window_slope(distance, values, span)
+
+
+def steepest(offset, values, period, span=SLOPE_SPAN, also=None):
+    """(centre, slope) of the largest slope of VALUES over OFFSET, each read as local_slope's line over SPAN
+    either side.
+
+    The centres step PEAK_STEP around the whole period, with ALSO added, so
+    that the peak is never below the slope read at ALSO. A gap between
+    neighbouring points wider than PEAK_GAP of the period could hide the
+    peak, and fails."""
+    offset, values = _periodic(offset, values, period)
+    gaps = np.diff(np.append(offset, offset[0] + period))
+    if gaps.max() > PEAK_GAP * period:
+        raise DetectorError(f"the characteristic has a gap of {gaps.max() * 1e12:.1f} ps, over "
+                            f"{PEAK_GAP:.0%} of the oscillator period, where its peak slope could hide")
+    centres = list(np.arange(offset[0], offset[0] + period, PEAK_STEP))
+    if also is not None:
+        centres.append(float(also))
+    slopes = [_window_slope(*_centred(offset, values, at, period), span) for at in centres]
+    k = int(np.argmax(slopes))
+    return wrap(centres[k], period), slopes[k]
+
+
+def _centred(offset, values, at, period):
+    """Distances from AT, wrapped into one period about it, in order, with their values."""
+    distance = (offset - at + period / 2) % period - period / 2
+    order = np.argsort(distance)
+    return distance[order], values[order]
+
+
+def _window_slope(distance, values, span):
     grid = np.linspace(-span, span, SLOPE_POINTS)
     slope, _ = np.polyfit(grid, np.interp(grid, distance, values), 1)
     return float(slope)
@@ -257,6 +307,24 @@ def target_offsets(oscillator_hz):
     return [wrap(value, period) for value in coarse + dense]
 
 
+def sweep_order(targets, dense=DENSE_OFFSETS[2]):
+    """The offsets run, in order, and a mask of the cycles read.
+
+    The comparator's input switch shares VS with the charge its gate held
+    from the last hold phase, so a cycle reads part of the sample before
+    it. A sweep that steps 4.5 ps a cycle put the zero 0.84 ps early at ff,
+    half its move when the order was reversed. In lock the sample before is
+    alike, so each of the last DENSE targets is run twice and read on its
+    second cycle."""
+    targets = list(targets)
+    if not 0 <= dense <= len(targets):
+        raise DetectorError(f"{dense} dense offsets among {len(targets)} targets")
+    head, tail = targets[:len(targets) - dense], targets[len(targets) - dense:]
+    run = head + [value for value in tail for _ in range(2)]
+    read = [True] * len(head) + [False, True] * len(tail)
+    return run, np.array(read)
+
+
 def wrap(value, period):
     """VALUE moved by whole periods into [-period/2, period/2)."""
     return float((value + period / 2) % period - period / 2)
@@ -303,9 +371,13 @@ def placed_shifts(targets, frequency, anchor, delay, first=FIRST_SAMPLE, settle=
     return shifts
 
 
-def sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, step=STEPS[0]):
-    """Refbuf, sampler and pump sampling the ring's own OSC_S, the ring held at VCTRL in BAND."""
+def sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, step=STEPS[0], comparator=True):
+    """Refbuf, sampler and pump sampling the ring's own OSC_S, the ring held at VCTRL in BAND.
+
+    COMPARATOR strobes the comparator every cycle, as in PHASE_LOCK;
+    without it the comparator is idle, as in integer LOCKED."""
     trim_nodes = " ".join("vip" if bit else "0" for bit in trim_bits(trim))
+    enable = "vip" if comparator else "0"
     band_nodes = " ".join("vip" if bit else "0" for bit in trim_bits(band))
     return f"""luazi-clock detector sweep, band {band}, trim {trim}
 .include "{header}"
@@ -339,7 +411,7 @@ Xbias  vip 0 vip vbn vbp bias
 Xrefb  vip 0 ref sck sckb pulse refo refbuf
 Xsamp  vip 0 osc_s sck sckb vs sampler
 Xpump  vip 0 vbn vbp vs pulse vip {trim_nodes} 0 0 0 0 vip 0 0 0 0 0 0 0 vp c1top vref pump
-Xcomp  vip 0 vs vref sck sckb vip comp comparator
+Xcomp  vip 0 vs vref sck sckb {enable} comp comparator
 Xload  0 vbench refo refq INVx1_ASAP7_75t_R
 Xcmpld 0 vbench comp compq INVx1_ASAP7_75t_R
 
@@ -370,14 +442,16 @@ def _run_steps(make_deck, folder, name, stop):
     raise DetectorError("no step to run")
 
 
-def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=None, kv_hz_per_v=None):
+def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=None, kv_hz_per_v=None,
+          comparator=True):
     """The characteristic at one trim code, the sampler on the ring's own OSC_S in BAND at VCTRL.
 
     A free run of the same deck, unshifted, gives the ring's edge grid, and
     the sweep then moves each reference edge so that its sampling instant
     lands on a chosen offset. The offsets are read back from the sweep itself.
     With TARGET_HZ and KV_HZ_PER_V, VCTRL is first moved by secant steps
-    until the free ring runs within FREE_ERROR_HZ of the target."""
+    until the free ring runs within FREE_ERROR_HZ of the target. COMPARATOR
+    is sweep_deck's."""
     folder = prepare(folder)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     name = f"detector_t{trim:02d}"
@@ -388,7 +462,7 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
     tried = []
     for attempt in range(FREE_ATTEMPTS):
         step = _run_steps(lambda step: sweep_deck(header, netlist, free_shifts, trim, band, vctrl, free_stop,
-                                                  free_out, step), folder, f"{name}_free", free_stop)
+                                                  free_out, step, comparator), folder, f"{name}_free", free_stop)
         try:
             time, data = measure.read_wrdata(folder / free_out, SIGNALS)
             frequency, anchor, delay = free_run_phase(time, data["v(osc_s)"], data["v(sck)"], vdd)
@@ -411,7 +485,9 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
                             f"{target_hz / 1e9:g} GHz in band {band}: {tried}")
 
     targets = target_offsets(frequency)
-    shifts = placed_shifts(targets, frequency, anchor, delay)
+    # An idle comparator holds no sample over, so each target runs once.
+    run, read = sweep_order(targets, dense=DENSE_OFFSETS[2] if comparator else 0)
+    shifts = placed_shifts(run, frequency, anchor, delay)
     # A late shift and the path delay put the last instant up to about 0.2 ns past its source edge.
     stop = FIRST_SAMPLE + len(shifts) * PERIOD + 0.3e-9
     out = f"{name}.dat"
@@ -419,8 +495,8 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
     steps = [value for value in STEPS if value <= step]
     for value in steps:
         try:
-            ngspice.run(sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, value), folder, name,
-                        stop_time=stop, timeout=TIMEOUT_S)
+            ngspice.run(sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, value, comparator),
+                        folder, name, stop_time=stop, timeout=TIMEOUT_S)
             break
         except ngspice.StepFailure:
             if value == steps[-1]:
@@ -436,8 +512,9 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
     (folder / out).unlink()
 
     offsets, charges, held = (values[SETTLE_CYCLES:] for values in (offsets, charges, held))
-    if offsets.size != len(targets):
-        raise DetectorError(f"{name}: {offsets.size} cycles read, {len(targets)} expected")
+    if offsets.size != len(run):
+        raise DetectorError(f"{name}: {offsets.size} cycles read, {len(run)} expected")
+    offsets, charges, held = offsets[read], charges[read], held[read]
     period = 1 / frequency
     misses = [wrap(got - want, period) for got, want in zip(offsets, targets)]
     lines = [f"# band {band}, VCTRL {vctrl:.5f} V, ring {frequency / 1e9:.5f} GHz", "target_ps,offset_ps,miss_ps"] + [f"{want * 1e12:.3f},{got * 1e12:.3f},{miss * 1e12:.3f}"
