@@ -71,8 +71,10 @@ duty:
 spur:
 	signoff sim $(CONFIG) spur --corner ss
 
+# The mismatch rows sit at ss and ff, the spur rows at ss alone, so the
+# bench runs without --corner, once at each of its rows' corners.
 mismatch:
-	signoff sim $(CONFIG) mismatch --corner ss -j $(WORKERS)
+	signoff sim $(CONFIG) mismatch -j 1
 
 # The comparator's offset spreads over mismatch seeds 1 to 10 at ss, outside
 # CI for its CPU time.

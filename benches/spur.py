@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from luazi import loop, measure, ngspice, presets, spur  # noqa: E402
+from luazi import detector, jitter, loop, measure, model, ngspice, presets, servo, spur, trim  # noqa: E402
 
 # The loop settles with the ring's rising crossing 27 to 38 ps before the
 # sampling instant, so the run starts there; the residual phase step and the
@@ -65,21 +65,48 @@ def spur_figures(path, vdd, kv, after):
                        duty_pct=measure.duty(time, data["v(clkout)"], vdd / 2, start, stop))
 
 
-def spur_run(header, netlist, folder, preset, first, kv, name="spur"):
-    """The whole deck from the C1 preset, its first sampling instant START_PHASE from the ring's crossing."""
+def spur_run(header, netlist, folder, preset, first, kv, name="spur", ofs=loop.OFS_MID):
+    """The whole deck from the C1 preset, its first sampling instant START_PHASE from the ring's crossing, at OFS."""
     delay = preset.delay + first - START_PHASE
     started = dataclasses.replace(preset, delay=delay)
     stop = delay + (SETTLE_CYCLES + WINDOW_CYCLES + 0.5) / loop.REFERENCE_HZ + 0.5e-9
     out = f"{name}.dat"
     ngspice.run(loop.deck(header, netlist, started, ssen=1, cen=0, stop=stop, ring_kick=presets.RING_KICK, out=out,
-                          signals=SIGNALS), folder, name, stop_time=stop, timeout=RUN_TIMEOUT)
+                          signals=SIGNALS, ofs=ofs), folder, name, stop_time=stop, timeout=RUN_TIMEOUT)
     figures = spur_figures(Path(folder) / out, ngspice.corner_vdd(), kv, after=delay)
     (Path(folder) / out).unlink()
     return figures
 
 
-def seed_run(header, netlist, folder, nominal, kv, seed):
-    """One mismatch draw: its own netlist, its own C1 preset, then the spur run."""
+@dataclasses.dataclass
+class Servo:
+    """What every seed's balance search shares: the nominal die's placement and figures at the corner."""
+    trim: int
+    vctrl: float
+    vm: float
+    centre_s: float
+    slope_v_per_s: float
+    start: int
+    step_guess_v: float
+
+
+@dataclasses.dataclass
+class SeedResult:
+    seed: int
+    devices: int
+    die: servo.DieResult
+    lock_v: float
+    slope_v_per_s: float
+    gm_s: list
+    spur: SpurFigures = None
+    vctrl: float = None
+    f_nominal: float = None
+    notes: list = dataclasses.field(default_factory=list)
+
+
+def seed_run(header, netlist, folder, shared, spur_preset, kv, seed):
+    """One mismatch draw: its own netlist, its balance code, its pump's gm and slope, then with SPUR_PRESET its
+    own C1 preset and the spur run at its code."""
     notes = []
     folder = Path(folder) / f"seed{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -88,10 +115,26 @@ def seed_run(header, netlist, folder, nominal, kv, seed):
     drawn.write_text(text)
     np.savetxt(folder / "delvtrand.csv", [[row[2], row[3]] for row in rows], fmt="%.6g", delimiter=",",
                header="nfin,delvtrand_v", comments="")
-    vctrl, frequency, first, found = loop.find_lock_point(header, drawn, folder, nominal, kv, presets.RING_KICK,
+
+    vdd = ngspice.corner_vdd()
+    vref = jitter.pump_reference(header, drawn, folder / "servo")
+    die = servo.balance_die(header, drawn, folder / "servo", shared.centre_s, shared.slope_v_per_s, shared.trim,
+                            shared.vctrl, vref, vdd, start=shared.start, step_guess_v=shared.step_guess_v, log=notes)
+    lock = die.window.threshold_v + dict(die.probes)[die.code]
+    slope = servo.sampled_slope(die.window.shift_s, die.window.held_v, lock)
+    gm = servo.pump_gm(header, drawn, folder / "pump", shared.vm, vdd, die.code)
+    result = SeedResult(seed=seed, devices=len(rows), die=die, lock_v=lock, slope_v_per_s=slope, gm_s=gm, notes=notes)
+    notes.append(f"seed {seed}: OFS {die.code}{' (railed)' if die.railed else ''} after {len(die.probes)} probes, "
+                 f"threshold {die.window.threshold_v * 1e3:.3f} mV, lock point {lock * 1e3:.3f} mV")
+    if spur_preset is None:
+        return result
+
+    vctrl, frequency, first, found = loop.find_lock_point(header, drawn, folder, spur_preset, kv, presets.RING_KICK,
                                                           notes, name=f"seed{seed:02d}_open")
-    preset = dataclasses.replace(nominal, vctrl=vctrl)
-    return spur_run(header, drawn, folder, preset, first, kv), vctrl, found[0][1], len(rows), notes
+    preset = dataclasses.replace(spur_preset, vctrl=vctrl)
+    result.spur = spur_run(header, drawn, folder, preset, first, kv, ofs=die.code)
+    result.vctrl, result.f_nominal = vctrl, found[0][1]
+    return result
 
 
 def worker_count(environment=os.environ, seeds=SEEDS):
@@ -102,56 +145,165 @@ def worker_count(environment=os.environ, seeds=SEEDS):
     return min(int(text), len(seeds))
 
 
-def seed_runs(header, netlist, folder, nominal, kv, workers, seeds=SEEDS):
+def seed_runs(header, netlist, folder, shared, spur_preset, kv, workers, seeds=SEEDS):
     """Every seed's result in seed order, run in WORKERS processes."""
     if workers == 1:
-        return [seed_run(header, netlist, folder, nominal, kv, seed) for seed in seeds]
+        return [seed_run(header, netlist, folder, shared, spur_preset, kv, seed) for seed in seeds]
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(seed_run, header, netlist, folder, nominal, kv, seed) for seed in seeds]
+        jobs = [pool.submit(seed_run, header, netlist, folder, shared, spur_preset, kv, seed) for seed in seeds]
         return [job.result() for job in jobs]
+
+
+# ---------------------------------------------------------------- nominal die
+def nominal_servo(header, netlist, folder, trim_code, vctrl, vm, notes):
+    """Placement, window and balance search on the nominal die, which every seed starts from."""
+    vdd = ngspice.corner_vdd()
+    vref = jitter.pump_reference(header, netlist, folder / "servo")
+    centre, slope = servo.placement(header, netlist, folder / "servo", trim_code, vctrl, vref, vdd)
+    die = servo.balance_die(header, netlist, folder / "servo", centre, slope, trim_code, vctrl, vref, vdd, log=notes)
+    # The fit's characteristic is the nominal die's at mid-code, so its own
+    # slope is read at that code's lock point.
+    window = die.window
+    fit_slope = servo.sampled_slope(window.shift_s, window.held_v, window.balance_v)
+    probes = dict(die.probes)
+    codes = sorted(probes)
+    step = None
+    if not die.railed and len(codes) >= 2 and codes[-1] > codes[0]:
+        step = (probes[codes[0]] - probes[codes[-1]]) / (codes[-1] - codes[0])
+        if not step > 0:
+            step = None
+    shared = Servo(trim=trim_code, vctrl=vctrl, vm=vm, centre_s=window.shift_at(window.threshold_v),
+                   slope_v_per_s=window.slope_v_per_s, start=servo.OFS_MID if die.railed else die.code,
+                   step_guess_v=step)
+    return shared, die, fit_slope
+
+
+def seed_loops(fit, picks, result, gm_nominal, slope_nominal):
+    """Each N's loop for one seed, its charge slope scaled by its gm at the N's trim and its sampled slope."""
+    loops = {}
+    for ndiv, (_, code, _, _) in picks.items():
+        scale = servo.charge_scale(result.gm_s[code], gm_nominal[code], result.slope_v_per_s, slope_nominal)
+        loops[ndiv] = model.dynamics(fit, ndiv, charge_scale=scale) | {"scale": scale}
+    return loops
+
+
+def mismatch(header, netlist, folder, spur_corner, notes):
+    """Balance code, gm, slope and loop of every seed, and at SPUR_CORNER their spur runs."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    figures = {}
+    fit_run = "model's loop equations, nominal fit at the corner"
+
+    # ---------------------------------------------------------------- nominal fit
+    fit = model.fit_corner(header, netlist, folder / "fit")
+    fit.save(folder / "fit.json")
+    picks = {ndiv: model.pick(fit, ndiv) for ndiv in model.DYNAMICS_NDIV}
+    gm_nominal = fit.pump_currents().gm_s
+    nominal = {ndiv: model.dynamics(fit, ndiv) for ndiv in model.DYNAMICS_NDIV}
+    for ndiv, result in nominal.items():
+        figures |= {f"bw_nominal_n{ndiv}_mhz": (result["bw_mhz"], fit_run),
+                    f"peaking_nominal_n{ndiv}_db": (result["peaking_db"], fit_run),
+                    f"trim_n{ndiv}": (result["trim"], "gain trim rule on the fit's counts")}
+
+    # ---------------------------------------------------------------- spur presets
+    spur_preset, kv = None, None
+    trim_code = picks[loop.NDIV][1]
+    if corner == spur_corner:
+        presets_here = presets.corner_presets(header, netlist, folder, notes)
+        spur_preset, band = presets_here.preset, presets_here.preset.band
+        f_lock = presets_here.sweep.frequency(band, spur_preset.vctrl,
+                                              bounds=(1.1 * presets_here.frequency, presets_here.frequency / 1.1))
+        kv = presets.oscillator_gain(presets_here.sweep, band, spur_preset.vctrl, f_lock)
+        figures |= dict(presets_here.figures) | {"kv_lock_ghz_per_v": (kv / 1e9, presets.OSC_RUN)}
+        if spur_preset.trim != trim_code:
+            notes.append(f"the spur presets' trim {spur_preset.trim} differs from the fit's {trim_code} at "
+                         f"N = {loop.NDIV}; the balance search runs at the presets' code")
+            trim_code = spur_preset.trim
+
+    # ---------------------------------------------------------------- nominal die
+    shared, die, slope_nominal = nominal_servo(header, netlist, folder, trim_code, nominal[loop.NDIV]["vctrl_v"],
+                                               fit.ladder_v["vm"], notes)
+    servo_run = "balance servo deck, transistors"
+    figures |= {"ofs_nominal": (die.code, servo_run), "ofs_nominal_railed": (int(die.railed), servo_run),
+                "slope_nominal_mv_per_ps": (slope_nominal * 1e-9, servo_run),
+                "threshold_nominal_mv": (die.window.threshold_v * 1e3, servo_run)}
+
+    # ---------------------------------------------------------------- seeds
+    results = seed_runs(header, netlist, folder, shared, spur_preset, kv, worker_count())
+    loops, railed = {}, []
+    for result in results:
+        seed, notes_seed = result.seed, result.notes
+        notes += notes_seed
+        loops[seed] = seed_loops(fit, picks, result, gm_nominal, slope_nominal)
+        if result.die.railed:
+            railed.append((seed, result.die.code))
+        figures |= {f"ofs_seed{seed}": (result.die.code, servo_run),
+                    f"ofs_probes_seed{seed}": (len(result.die.probes), servo_run),
+                    f"ofs_railed_seed{seed}": (int(result.die.railed), servo_run),
+                    f"threshold_seed{seed}_mv": (result.die.window.threshold_v * 1e3, servo_run),
+                    f"lock_point_seed{seed}_mv": (result.lock_v * 1e3, servo_run),
+                    f"gm_seed{seed}_us": (result.gm_s[trim_code] * 1e6, f"pump DC deck at its OFS, TRIM {trim_code}"),
+                    f"slope_seed{seed}_mv_per_ps": (result.slope_v_per_s * 1e-9, servo_run)}
+        for ndiv, found in loops[seed].items():
+            figures[f"bw_seed{seed}_n{ndiv}_mhz"] = (found["bw_mhz"], fit_run + ", scaled by the seed's gm and slope")
+        figures[f"peaking_seed{seed}_db"] = (max(found["peaking_db"] for found in loops[seed].values()), fit_run)
+    every = f"seeds {SEEDS[0]} to {SEEDS[-1]} at N = 20, 24 and 28, {fit_run}, scaled by each seed's gm and slope"
+    (low, low_seed, low_n), (high, high_seed, high_n), (peak, peak_seed, peak_n) = servo.seed_span(loops)
+    figures |= {"bw_min_mhz": (low, every), "bw_min_seed": (low_seed, every), "bw_min_n": (low_n, every),
+                "bw_max_mhz": (high, every), "bw_max_seed": (high_seed, every), "bw_max_n": (high_n, every),
+                "peaking_db": (peak, every), "peaking_seed": (peak_seed, every), "peaking_n": (peak_n, every),
+                "ofs_railed_seeds": (len(railed), servo_run),
+                "devices": (results[0].devices, f"FinFETs drawn, delvtrand at {spur.SIGMA_VT * 1e3:g} mV over root nfin")}
+    for seed, code in railed:
+        notes.append(f"seed {seed}: the balance search railed at OFS {code}, so the trim cannot reach its balance")
+        print(f"seed {seed}: the balance search railed at OFS {code}", file=sys.stderr)
+
+    # ---------------------------------------------------------------- spur
+    if spur_preset is not None:
+        control = []
+        for result in results:
+            seed, found = result.seed, result.spur
+            run = f"seed {seed}, {SPUR_RUN}"
+            control.append(found.control_dbc)
+            figures |= {f"spur_seed{seed}_dbc": (found.control_dbc, run),
+                        f"edge_spur_seed{seed}_dbc": (found.edge_dbc, run),
+                        f"duty_seed{seed}_pct": (found.duty_pct, run),
+                        f"phase_motion_seed{seed}_ps": (found.motion_ps, run),
+                        f"f_shift_seed{seed}_mhz": ((result.f_nominal - loop.TARGET_HZ) / 1e6,
+                                                    "open-loop run at the nominal C1"),
+                        f"vctrl_seed{seed}_v": (result.vctrl, "open-loop runs, whole transistor deck")}
+        worst_duty = max((result.spur.duty_pct for result in results), key=lambda duty: abs(duty - 50))
+        every = f"seeds {SEEDS[0]} to {SEEDS[-1]}, {SPUR_RUN}, each at its own OFS"
+        figures |= {"ref_spur_3sigma_dbc": (spur.three_sigma_dbc(control), every),
+                    "ref_spur_worst_dbc": (max(control), every),
+                    "edge_spur_3sigma_dbc": (spur.three_sigma_dbc([r.spur.edge_dbc for r in results]), every),
+                    "duty_worst_pct": (worst_duty, every)}
+    return figures
 
 
 # ---------------------------------------------------------------- bench
 def main():
     parser = argparse.ArgumentParser(description="reference spur of luazi-clock in lock at the corner of the environment")
-    parser.add_argument("--mismatch", action="store_true", help=f"over the fixed seeds {SEEDS[0]} to {SEEDS[-1]}")
+    parser.add_argument("--mismatch", action="store_true",
+                        help=f"balance code, gm, slope and bandwidth over the fixed seeds {SEEDS[0]} to {SEEDS[-1]}")
+    parser.add_argument("--spur-corner", default="ss",
+                        help="the corner at which the mismatch seeds also run the spur (default ss)")
     args = parser.parse_args()
     header, netlist, folder = ngspice.environment_header()
     notes = []
 
-    corner = presets.corner_presets(header, netlist, folder, notes)
-    preset, band = corner.preset, corner.preset.band
-    f_lock = corner.sweep.frequency(band, preset.vctrl, bounds=(1.1 * corner.frequency, corner.frequency / 1.1))
-    kv = presets.oscillator_gain(corner.sweep, band, preset.vctrl, f_lock)
-    figures = dict(corner.figures)
-    figures["kv_lock_ghz_per_v"] = (kv / 1e9, presets.OSC_RUN)
-
-    if not args.mismatch:
+    if args.mismatch:
+        figures = mismatch(header, netlist, folder, args.spur_corner, notes)
+    else:
+        corner = presets.corner_presets(header, netlist, folder, notes)
+        preset, band = corner.preset, corner.preset.band
+        f_lock = corner.sweep.frequency(band, preset.vctrl, bounds=(1.1 * corner.frequency, corner.frequency / 1.1))
+        kv = presets.oscillator_gain(corner.sweep, band, preset.vctrl, f_lock)
+        figures = dict(corner.figures)
+        figures["kv_lock_ghz_per_v"] = (kv / 1e9, presets.OSC_RUN)
         result = spur_run(header, netlist, folder, preset, corner.first, kv)
         figures |= {"ref_spur_dbc": (result.control_dbc, SPUR_RUN), "edge_spur_dbc": (result.edge_dbc, SPUR_RUN),
                     "ripple_uv": (result.ripple_v * 1e6, SPUR_RUN), "phase_ps": (result.phase_ps, SPUR_RUN),
                     "phase_motion_ps": (result.motion_ps, SPUR_RUN), "duty_pct": (result.duty_pct, SPUR_RUN)}
-    else:
-        rows = []
-        results = seed_runs(header, netlist, folder, preset, kv, worker_count())
-        for seed, (result, vctrl, f_nominal, devices, seed_notes) in zip(SEEDS, results):
-            rows.append((seed, result, vctrl, f_nominal))
-            notes += seed_notes
-            run = f"seed {seed}, {SPUR_RUN}"
-            figures |= {f"spur_seed{seed}_dbc": (result.control_dbc, run),
-                        f"edge_spur_seed{seed}_dbc": (result.edge_dbc, run),
-                        f"duty_seed{seed}_pct": (result.duty_pct, run),
-                        f"phase_motion_seed{seed}_ps": (result.motion_ps, run),
-                        f"f_shift_seed{seed}_mhz": ((f_nominal - loop.TARGET_HZ) / 1e6, "open-loop run at the nominal C1"),
-                        f"vctrl_seed{seed}_v": (vctrl, "open-loop runs, whole transistor deck")}
-        control = [result.control_dbc for _, result, _, _ in rows]
-        worst_duty = max((result.duty_pct for _, result, _, _ in rows), key=lambda duty: abs(duty - 50))
-        every = f"seeds {SEEDS[0]} to {SEEDS[-1]}, {SPUR_RUN}"
-        figures |= {"ref_spur_3sigma_dbc": (spur.three_sigma_dbc(control), every),
-                    "ref_spur_worst_dbc": (max(control), every),
-                    "edge_spur_3sigma_dbc": (spur.three_sigma_dbc([r.edge_dbc for _, r, _, _ in rows]), every),
-                    "duty_worst_pct": (worst_duty, every),
-                    "devices": (devices, f"FinFETs drawn, delvtrand at {spur.SIGMA_VT * 1e3:g} mV over root nfin")}
 
     (folder / "presets.txt").write_text("\n".join(notes) + "\n")
     presets.print_figures(figures)

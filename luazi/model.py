@@ -992,18 +992,23 @@ def closed_loop_figures(loop, points=4000):
     return float(bandwidth), peaking
 
 
-def dynamics(fit, ndiv, gain_target=trim_rule.GAIN_TARGET, trim=None):
+def dynamics(fit, ndiv, gain_target=trim_rule.GAIN_TARGET, trim=None, charge_scale=1.0):
     """Band, trim, lock point and the small-signal loop at N.
 
     TRIM of None takes the gain trim's code and raises TrimError where the
-    rule fails; a given TRIM is used as it stands."""
+    rule fails; a given TRIM is used as it stands. CHARGE_SCALE multiplies
+    the detector's charge slope, for a die whose pump and sampled slope
+    differ from the fit's."""
+    if not (math.isfinite(_finite("charge scale", charge_scale)) and charge_scale > 0):
+        raise ModelError(f"the charge scale must be positive, got {charge_scale!r}")
     band, c_mid, c_high = trim_counts(fit, ndiv)
     unclamped = trim_rule.unclamped(c_mid, c_high, gain_target)
     code = trim_rule.trim_code(c_mid, c_high, gain_target) if trim is None else trim
     vctrl = lock_vctrl(fit, band, ndiv)
     f0 = ndiv * REFERENCE_HZ
     kv = fit.kv(band, vctrl)
-    loop = open_loop(fit.charge_slope(code), PERIOD, fit.r_ohm, fit.c1_f, fit.c2_f, kv / f0, fit.lowpass_s)
+    loop = open_loop(fit.charge_slope(code) * charge_scale, PERIOD, fit.r_ohm, fit.c1_f, fit.c2_f, kv / f0,
+                     fit.lowpass_s)
     bandwidth, peaking = closed_loop_figures(loop)
     return {"band": band, "trim": code, "trim_unclamped": unclamped, "c_mid": c_mid, "c_high": c_high,
             "vctrl_v": vctrl, "kv_hz_per_v": kv, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking}

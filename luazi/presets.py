@@ -109,7 +109,8 @@ def print_figures(figures):
     """Each figure as 'name = value  (run)', this process's CPU time with its ngspice runs last."""
     own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
-    figures = dict(figures) | {"cpu_minutes": (cpu / 60, "this bench and its ngspice runs")}
+    figures = dict(figures) | {"cpu_minutes": (cpu / 60, "this bench and its ngspice runs"),
+                               "cpu_seconds": (cpu, "this bench and its ngspice runs")}
     for name, (value, run) in figures.items():
         print(f"{name} = {value:.6g}  ({run})")
 

@@ -36,21 +36,21 @@ def test_worker_count_garbled_fails(text):
 def test_seed_runs_keep_seed_order(monkeypatch):
     calls = []
 
-    def fake(header, netlist, folder, nominal, kv, seed):
+    def fake(header, netlist, folder, shared, spur_preset, kv, seed):
         calls.append(seed)
         return seed * 10, seed, kv, 224, [f"seed {seed}"]
 
     monkeypatch.setattr(bench, "seed_run", fake)
-    results = bench.seed_runs("h", "n", "f", None, 7.0, 1, seeds=(3, 1, 2))
+    results = bench.seed_runs("h", "n", "f", None, None, 7.0, 1, seeds=(3, 1, 2))
     assert calls == [3, 1, 2]
     assert [result[0] for result in results] == [30, 10, 20]
     assert [result[4] for result in results] == [["seed 3"], ["seed 1"], ["seed 2"]]
 
 
-def _square(header, netlist, folder, nominal, kv, seed):
+def _square(header, netlist, folder, shared, spur_preset, kv, seed):
     return seed * seed
 
 
 def test_seed_runs_in_processes_keep_seed_order(monkeypatch):
     monkeypatch.setattr(bench, "seed_run", _square)
-    assert bench.seed_runs("h", "n", "f", None, 1.0, 2, seeds=(4, 1, 3)) == [16, 1, 9]
+    assert bench.seed_runs("h", "n", "f", None, None, 1.0, 2, seeds=(4, 1, 3)) == [16, 1, 9]
