@@ -120,8 +120,7 @@ def seed_run(header, netlist, folder, shared, spur_preset, kv, seed):
     vref = jitter.pump_reference(header, drawn, folder / "servo")
     die = servo.balance_die(header, drawn, folder / "servo", shared.centre_s, shared.slope_v_per_s, shared.trim,
                             shared.vctrl, vref, vdd, start=shared.start, step_guess_v=shared.step_guess_v, log=notes)
-    lock = die.window.threshold_v + dict(die.probes)[die.code]
-    slope = servo.sampled_slope(die.window.shift_s, die.window.held_v, lock)
+    lock, slope = servo.slope_at_lock(header, drawn, folder / "servo", die, shared.trim, shared.vctrl, vref, vdd)
     gm = servo.pump_gm(header, drawn, folder / "pump", shared.vm, vdd, die.code)
     result = SeedResult(seed=seed, devices=len(rows), die=die, lock_v=lock, slope_v_per_s=slope, gm_s=gm, notes=notes)
     notes.append(f"seed {seed}: OFS {die.code}{' (railed)' if die.railed else ''} after {len(die.probes)} probes, "
@@ -155,23 +154,28 @@ def seed_runs(header, netlist, folder, shared, spur_preset, kv, workers, seeds=S
 
 
 # ---------------------------------------------------------------- nominal die
-def nominal_servo(header, netlist, folder, trim_code, vctrl, vm, notes):
-    """Placement, window and balance search on the nominal die, which every seed starts from."""
+def nominal_servo(header, netlist, folder, trim_code, vctrl, vm, step_guess, notes):
+    """Placement, window and balance search on the nominal die, which every seed starts from.
+
+    STEP_GUESS (V a code) is the trim's mean step from the fit's pump DC
+    deck; the seeds take the nominal die's own pulsed step where its search
+    gives one."""
     vdd = ngspice.corner_vdd()
     vref = jitter.pump_reference(header, netlist, folder / "servo")
     centre, slope = servo.placement(header, netlist, folder / "servo", trim_code, vctrl, vref, vdd)
-    die = servo.balance_die(header, netlist, folder / "servo", centre, slope, trim_code, vctrl, vref, vdd, log=notes)
+    die = servo.balance_die(header, netlist, folder / "servo", centre, slope, trim_code, vctrl, vref, vdd,
+                            step_guess_v=step_guess, log=notes)
     # The fit's characteristic is the nominal die's at mid-code, so its own
     # slope is read at that code's lock point.
     window = die.window
-    fit_slope = servo.sampled_slope(window.shift_s, window.held_v, window.balance_v)
+    fit_slope = servo.slope_at_level(header, netlist, folder / "servo", window, window.balance_v, window.code,
+                                     trim_code, vctrl, vref, vdd)
     probes = dict(die.probes)
     codes = sorted(probes)
-    step = None
-    if not die.railed and len(codes) >= 2 and codes[-1] > codes[0]:
-        step = (probes[codes[0]] - probes[codes[-1]]) / (codes[-1] - codes[0])
-        if not step > 0:
-            step = None
+    step = step_guess
+    if not die.railed and codes[-1] - codes[0] >= servo.SPAN_CODES:
+        measured = (probes[codes[0]] - probes[codes[-1]]) / (codes[-1] - codes[0])
+        step = measured if measured > 0 else step_guess
     shared = Servo(trim=trim_code, vctrl=vctrl, vm=vm, centre_s=window.shift_at(window.threshold_v),
                    slope_v_per_s=window.slope_v_per_s, start=servo.OFS_MID if die.railed else die.code,
                    step_guess_v=step)
@@ -220,12 +224,20 @@ def mismatch(header, netlist, folder, spur_corner, notes):
             trim_code = spur_preset.trim
 
     # ---------------------------------------------------------------- nominal die
+    step_dc = fit.pump_currents().ofs_step_mv
+    step_guess = step_dc * 1e-3 if step_dc and step_dc > 0 else None
     shared, die, slope_nominal = nominal_servo(header, netlist, folder, trim_code, nominal[loop.NDIV]["vctrl_v"],
-                                               fit.ladder_v["vm"], notes)
+                                               fit.ladder_v["vm"], step_guess, notes)
     servo_run = "balance servo deck, transistors"
     figures |= {"ofs_nominal": (die.code, servo_run), "ofs_nominal_railed": (int(die.railed), servo_run),
+                "ofs_nominal_probes": (len(die.probes), servo_run),
                 "slope_nominal_mv_per_ps": (slope_nominal * 1e-9, servo_run),
                 "threshold_nominal_mv": (die.window.threshold_v * 1e3, servo_run)}
+
+    if step_dc:
+        figures["ofs_step_dc_mv"] = (step_dc, "fit's pump DC deck, TRIM 8")
+    if shared.step_guess_v:
+        figures["ofs_step_guess_mv"] = (shared.step_guess_v * 1e3, "nominal die's probes, or the DC step")
 
     # ---------------------------------------------------------------- seeds
     results = seed_runs(header, netlist, folder, shared, spur_preset, kv, worker_count())

@@ -5,6 +5,7 @@
 import dataclasses
 import math
 import numbers
+import re
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ REFERENCE_HZ  = 250e6
 PERIOD        = 1 / REFERENCE_HZ
 OSC_HZ        = 24 * REFERENCE_HZ
 OSC_EDGE      = 20e-12
-FIRST         = 2e-9
+FIRST         = 1e-9
 READ_AFTER    = 0.15e-9
 STEPS         = (3e-12, 2e-12, 1.5e-12)
 TIMEOUT_S     = 900
@@ -37,6 +38,7 @@ WINDOW_SETTLE = 2
 WINDOW_ATTEMPTS = 3
 PROBE_SETTLE  = 1
 MAX_PROBES    = 12
+SPAN_CODES    = 4
 
 SIGNALS = ["v(sck)", "v(vs)", "v(vref)", "v(comp)", "v(pulse)", "i(vsense)"]
 
@@ -299,11 +301,17 @@ def search(probe, start=OFS_MID, step_guess_v=None, low=0, high=OFS_CODES - 1, l
     COMP reads, and a higher code lowers the lock point. The search keeps the
     highest code seen with the sign up and the lowest with it down, and
     ends when they are neighbours, at the one whose lock point lies nearer
-    the threshold. Each next code is the secant's through the last two probes
-    (or through START with STEP_GUESS_V, volts a code) where that lies
-    strictly inside the bracket, else the bracket's middle; outside a
-    bracket it moves past the last probe by at least a code, doubling each
-    time. A search that reaches LOW or HIGH with the sign unchanged rails."""
+    the threshold. A search that reaches LOW or HIGH with the sign unchanged
+    rails.
+
+    Inside a bracket the next code is the chord's through its ends, kept a
+    code inside them, or the middle where the last chord did not halve the
+    bracket. Outside one it is the
+    chord's through the two probes farthest apart, or with one probe the
+    step STEP_GUESS_V (volts a code), and moves past the last probe by at
+    least a code, doubling each time. Neighbouring codes can differ by far
+    less than the mean step at a major carry, so a chord is drawn only
+    between probes SPAN_CODES or more apart."""
     for name, value in (("start", start), ("low", low), ("high", high)):
         if isinstance(value, bool) or not isinstance(value, numbers.Integral):
             raise ServoError(f"{name} {value!r} is not an integer")
@@ -319,8 +327,13 @@ def search(probe, start=OFS_MID, step_guess_v=None, low=0, high=OFS_CODES - 1, l
         seen[code] = float(value)
         order.append((code, float(value)))
 
+    def chord(first, second):
+        if abs(second - first) < SPAN_CODES or seen[first] == seen[second]:
+            return None
+        return first - seen[first] * (second - first) / (seen[second] - seen[first])
+
     take(start)
-    stride = 1
+    stride, chorded, last_width = 1, False, high - low + 1
     while True:
         up = [code for code, value in seen.items() if value > 0]
         down = [code for code, value in seen.items() if value <= 0]
@@ -336,29 +349,27 @@ def search(probe, start=OFS_MID, step_guess_v=None, low=0, high=OFS_CODES - 1, l
         if len(order) >= limit:
             raise ServoError(f"no balance after {limit} probes: {order}")
 
-        last, value = order[-1]
-        if len(order) >= 2 and order[-2][1] != value:
-            previous, earlier = order[-2]
-            estimate = last - value * (last - previous) / (value - earlier)
-        elif step_guess_v and len(order) == 1:
-            estimate = last + value / step_guess_v
-        else:
-            estimate = None
         if below is not None and above is not None:
-            if estimate is not None and below < round(estimate) < above and round(estimate) not in seen:
-                code = int(round(estimate))
+            width = above - below
+            estimate = chord(below, above)
+            if estimate is None or (chorded and 2 * width > last_width):
+                code, chorded = (below + above) // 2, False
             else:
-                code = (below + above) // 2
-        elif above is None:
-            target = below + stride if estimate is None else max(round(estimate), below + stride)
-            code = int(min(high, target))
-            stride *= 2
+                code, chorded = int(min(max(round(estimate), below + 1), above - 1)), True
+            last_width = width
         else:
-            target = above - stride if estimate is None else min(round(estimate), above - stride)
-            code = int(max(low, target))
+            last = order[-1][0]
+            codes = sorted(seen)
+            estimate = chord(codes[0], codes[-1]) if len(codes) >= 2 else None
+            if estimate is None and step_guess_v and step_guess_v > 0:
+                estimate = last + seen[last] / step_guess_v
+            if above is None:
+                target = below + stride if estimate is None else max(round(estimate), below + stride)
+                code = int(min(high, target))
+            else:
+                target = above - stride if estimate is None else min(round(estimate), above - stride)
+                code = int(max(low, target))
             stride *= 2
-        if code in seen:
-            raise ServoError(f"the search returned to OFS {code}: {order}")
         take(code)
 
 
@@ -423,22 +434,36 @@ def placement(header, netlist, folder, trim, vctrl, vref, vdd):
     return rising_crossing(cycles.shift_s[SCAN_SETTLE:], cycles.held_v[SCAN_SETTLE:])
 
 
+def slope_at_level(header, netlist, folder, window, level, code, trim, vctrl, vref, vdd):
+    """The sampled slope (V/s) at LEVEL (V less VREF), from WINDOW where it brackets LEVEL.
+
+    A lock point far from the threshold, as on a railed die, can lie
+    outside the window, and then a second window at CODE is run about it."""
+    held = np.asarray(window.held_v)
+    if held.min() <= level <= held.max():
+        return sampled_slope(window.shift_s, window.held_v, level)
+    centre = window.shift_at(window.threshold_v) + (level - window.threshold_v) / window.slope_v_per_s
+    shifts = window_shifts(centre, window.slope_v_per_s)
+    cycles = run_cycles(header, netlist, folder, f"window_at{code:03d}", [shifts[0]] * WINDOW_SETTLE + shifts, trim,
+                        code, vctrl, vref, vdd, decide=False)
+    return sampled_slope(cycles.shift_s[WINDOW_SETTLE:], cycles.held_v[WINDOW_SETTLE:], level)
+
+
+def slope_at_lock(header, netlist, folder, die, trim, vctrl, vref, vdd):
+    """The lock point (V less VREF) at the die's code and the sampled slope there (V/s)."""
+    lock = die.window.threshold_v + dict(die.probes)[die.code]
+    return lock, slope_at_level(header, netlist, folder, die.window, lock, die.code, trim, vctrl, vref, vdd)
+
+
 # ---------------------------------------------------------------- pump at DC
 def pump_deck_at(header, netlist, vctrl, vdd, code):
-    """The pump DC deck of the detector bench with OFS set to CODE."""
+    """The pump DC deck of the detector bench with OFS held at CODE for its gm sweeps."""
+    ofs_bits(code)
     text = detector.pump_deck(header, netlist, vctrl, vdd)
-    lines = text.split("\n")
-    placed = [k for k, line in enumerate(lines) if line.split()[:1] == ["Xpump"]]
-    if len(placed) != 1:
-        raise ServoError("the pump DC deck no longer holds one Xpump line")
-    words = lines[placed[0]].split()
-    # ports after the instance name: VDD VSS VBN VBP VS PULSE SSEN TRIM3..0 FUP FDN NUP NDN OFS7..OFS0 ...
-    first = 1 + 15
-    if len(words) != 1 + 27 or words[-1] != "pump":
-        raise ServoError(f"the pump DC deck's Xpump line has an unexpected form: {lines[placed[0]]}")
-    words[first:first + OFS_BITS] = ["vip" if bit else "0" for bit in ofs_bits(code)]
-    lines[placed[0]] = " ".join(words)
-    return "\n".join(lines)
+    held = re.compile(r"(?m)^(Vocode\s+ocode\s+0\s+)\S+\s*$")
+    if len(held.findall(text)) != 1:
+        raise ServoError("the pump DC deck no longer holds its OFS code on one source Vocode")
+    return held.sub(lambda found: f"{found.group(1)}{int(code)}", text)
 
 
 def pump_gm(header, netlist, folder, vctrl, vdd, code):
@@ -446,10 +471,11 @@ def pump_gm(header, netlist, folder, vctrl, vdd, code):
     folder = detector.prepare(folder)
     ngspice.run(pump_deck_at(Path(header).resolve(), Path(netlist).resolve(), vctrl, vdd, code), folder,
                 "pump_dc", timeout=TIMEOUT_S)
+    vs = detector.sweep_points(*detector.VS_SWEEP)
     gm = []
     for trim in range(16):
-        vs, current = detector.read_sweep(Path(folder) / f"gm_{trim:02d}.dat")
-        gm.append(detector.transconductance(vs, current)[0])
+        current = detector.read_blocks(Path(folder) / f"gm_{trim:02d}.dat", vs[::-1], 1)[0]
+        gm.append(detector.transconductance(vs, current[::-1])[0])
     return gm
 
 

@@ -234,11 +234,12 @@ def test_read_cycles_refuses_a_missing_cycle_or_wrong_shifts():
 
 
 # ---------------------------------------------------------------- pump deck at a code
-def test_pump_deck_at_sets_the_code():
-    text = servo.pump_deck_at("header.sp", "cells.sp", 0.33, 0.7, 0b10010110)
-    line = [line for line in text.split("\n") if line.startswith("Xpump")][0].split()
-    assert line[16:24] == ["vip", "0", "0", "vip", "0", "vip", "vip", "0"]
-    assert line[-1] == "pump"
+def test_pump_deck_at_sets_the_code(monkeypatch):
+    text = servo.pump_deck_at("header.sp", "cells.sp", 0.33, 0.7, 150)
+    assert [line.split() for line in text.split("\n") if line.startswith("Vocode")] == [["Vocode", "ocode", "0", "150"]]
+    monkeypatch.setattr(detector, "pump_deck", lambda *args: "Xpump vip 0 vbn vbp\n.end\n")
+    with pytest.raises(servo.ServoError):
+        servo.pump_deck_at("header.sp", "cells.sp", 0.33, 0.7, 150)
 
 
 def test_ofs_bits_refuse_a_bad_code():
@@ -299,3 +300,18 @@ def test_seed_span_both_orders():
 def test_seed_span_refuses_missing_or_garbled_figures(garbled):
     with pytest.raises(servo.ServoError):
         servo.seed_span(garbled)
+
+
+def carry_die(balance_code, step_mv=0.75, carry_mv=0.04):
+    """A die whose step at the major carry (127 to 128) is far under the mean step."""
+    def die(code):
+        steps = code * step_mv - (step_mv - carry_mv) * (code >= 128)
+        return (balance_code * step_mv - (step_mv - carry_mv) * (balance_code >= 128) - steps) * MV
+    return die
+
+
+@pytest.mark.parametrize("balance, guess", [(122.6, None), (122.6, 0.75), (131.2, 0.75), (60.4, 0.9)])
+def test_search_is_not_thrown_by_a_small_step_at_the_carry(balance, guess):
+    found = servo.search(carry_die(balance), start=128, step_guess_v=guess and guess * MV)
+    assert found.code == round(balance)
+    assert found.steps <= (5 if guess else 9)
