@@ -84,6 +84,7 @@ class Servo:
     trim: int
     vctrl: float
     vm: float
+    vref: float
     centre_s: float
     slope_v_per_s: float
     start: int
@@ -116,8 +117,10 @@ def seed_run(header, netlist, folder, shared, spur_preset, kv, seed):
     np.savetxt(folder / "delvtrand.csv", [[row[2], row[3]] for row in rows], fmt="%.6g", delimiter=",",
                header="nfin,delvtrand_v", comments="")
 
-    vdd = ngspice.corner_vdd()
-    vref = jitter.pump_reference(header, drawn, folder / "servo")
+    # A seed's VREF starts at the nominal die's level and settles in the
+    # deck's first cycles, because the pump's DC operating point is singular
+    # on some seeds; each held sample is read against VREF at its instant.
+    vdd, vref = ngspice.corner_vdd(), shared.vref
     die = servo.balance_die(header, drawn, folder / "servo", shared.centre_s, shared.slope_v_per_s, shared.trim,
                             shared.vctrl, vref, vdd, start=shared.start, step_guess_v=shared.step_guess_v, log=notes)
     lock, slope = servo.slope_at_lock(header, drawn, folder / "servo", die, shared.trim, shared.vctrl, vref, vdd)
@@ -161,6 +164,7 @@ def nominal_servo(header, netlist, folder, trim_code, vctrl, vm, step_guess, not
     deck; the seeds take the nominal die's own pulsed step where its search
     gives one."""
     vdd = ngspice.corner_vdd()
+    detector.prepare(folder / "servo")
     vref = jitter.pump_reference(header, netlist, folder / "servo")
     centre, slope = servo.placement(header, netlist, folder / "servo", trim_code, vctrl, vref, vdd)
     die = servo.balance_die(header, netlist, folder / "servo", centre, slope, trim_code, vctrl, vref, vdd,
@@ -176,7 +180,7 @@ def nominal_servo(header, netlist, folder, trim_code, vctrl, vm, step_guess, not
     if not die.railed and codes[-1] - codes[0] >= servo.SPAN_CODES:
         measured = (probes[codes[0]] - probes[codes[-1]]) / (codes[-1] - codes[0])
         step = measured if measured > 0 else step_guess
-    shared = Servo(trim=trim_code, vctrl=vctrl, vm=vm, centre_s=window.shift_at(window.threshold_v),
+    shared = Servo(trim=trim_code, vctrl=vctrl, vm=vm, vref=vref, centre_s=window.shift_at(window.threshold_v),
                    slope_v_per_s=window.slope_v_per_s, start=servo.OFS_MID if die.railed else die.code,
                    step_guess_v=step)
     return shared, die, fit_slope

@@ -180,7 +180,18 @@ def rising_crossing(shift_s, held_v, period=1 / OSC_HZ):
     k = up[0]
     rise = wrapped_held[k + 1] - wrapped_held[k]
     slope = rise / (wrapped_shift[k + 1] - wrapped_shift[k])
-    return float(wrapped_shift[k] - wrapped_held[k] / slope), float(slope)
+    crossing = wrapped_shift[k] - wrapped_held[k] / slope
+    # A cubic through the two points either side follows the rounded edge
+    # better than the chord, where it has one root between the middle two.
+    offsets = (-1, 0, 1, 2)
+    times = np.array([shift[(k + o) % shift.size] + period * ((k + o) // shift.size) for o in offsets])
+    values = np.array([held[(k + o) % shift.size] for o in offsets])
+    scale = times[2] - times[1]
+    roots = np.roots(np.polyfit((times - times[1]) / scale, values, 3))
+    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and 0 <= root.real <= 1]
+    if len(inside) == 1:
+        crossing = times[1] + inside[0] * scale
+    return float(crossing), float(slope)
 
 
 def window_shifts(centre_s, slope_v_per_s, cycles=WINDOW_CYCLES, step_v=WINDOW_STEP_V):
@@ -234,18 +245,24 @@ def sampled_slope(shift_s, held_v, level_v, least=3):
     return float(slope)
 
 
-def recentre(cycles, centre_s):
-    """None when the window's decisions hold both values, else the centre that moves it across the threshold.
+def recentre(cycles):
+    """None when the window's decisions hold both values, else (centre, slope) of a window one span across.
 
     With every decision low the threshold lies above the window, so the
-    window moves up by its own span, and down likewise."""
+    next window is centred half a span above its top, and below likewise.
+    The move is read along the held sample's own line over the window."""
     decided = np.asarray(cycles.decided)
     if decided.min() == 0 and decided.max() == 1:
         return None
-    span = float(np.ptp(cycles.shift_s))
-    if not span > 0:
+    shift, held = np.asarray(cycles.shift_s, float), np.asarray(cycles.held_v, float)
+    if np.ptp(shift) <= 0:
         raise ServoError("the window's shifts do not spread")
-    return centre_s + (span if decided.min() == 0 else -span)
+    slope = float(np.polyfit(shift, held, 1)[0])
+    if not slope > 0:
+        raise ServoError("the held sample does not rise along the window")
+    span = float(np.ptp(held))
+    target = held.max() + span / 2 if decided.max() == 0 else held.min() - span / 2
+    return float(shift.mean() + (target - held.mean()) / slope), slope
 
 
 def window_figures(code, cycles):
@@ -396,10 +413,11 @@ def balance_die(header, netlist, folder, centre_s, slope_guess, trim, vctrl, vre
                             start, vctrl, vref, vdd)
         kept = Cycles(cycles.shift_s[WINDOW_SETTLE:], cycles.held_v[WINDOW_SETTLE:], cycles.decided[WINDOW_SETTLE:],
                       cycles.charge_c[WINDOW_SETTLE:])
-        centre_s = recentre(kept, centre_s)
-        if centre_s is None:
+        moved = recentre(kept)
+        if moved is None:
             window = window_figures(start, kept)
             break
+        centre_s, slope_guess = moved
         if log is not None:
             log.append(f"window {attempt}: COMP reads {set(kept.decided.tolist())} over "
                        f"{kept.held_v.min() * 1e3:.2f} to {kept.held_v.max() * 1e3:.2f} mV; moved")
@@ -457,13 +475,19 @@ def slope_at_lock(header, netlist, folder, die, trim, vctrl, vref, vdd):
 
 # ---------------------------------------------------------------- pump at DC
 def pump_deck_at(header, netlist, vctrl, vdd, code):
-    """The pump DC deck of the detector bench with OFS held at CODE for its gm sweeps."""
+    """The gm sweeps of the detector bench's pump DC deck, with OFS held at CODE.
+
+    The deck's later sweeps (every OFS code, the helpers and the nudge) are
+    left out, because they cost three times the gm sweeps and a seed needs
+    only its gm."""
     ofs_bits(code)
     text = detector.pump_deck(header, netlist, vctrl, vdd)
     held = re.compile(r"(?m)^(Vocode\s+ocode\s+0\s+)\S+\s*$")
-    if len(held.findall(text)) != 1:
-        raise ServoError("the pump DC deck no longer holds its OFS code on one source Vocode")
-    return held.sub(lambda found: f"{found.group(1)}{int(code)}", text)
+    last = "wrdata gm_15.dat i(vctl)\n"
+    if len(held.findall(text)) != 1 or text.count(last) != 1 or text.count(".control\n") != 1:
+        raise ServoError("the pump DC deck no longer holds its OFS code on Vocode and its gm sweeps in one block")
+    text = held.sub(lambda found: f"{found.group(1)}{int(code)}", text)
+    return text[:text.index(last) + len(last)] + ".endc\n.end\n"
 
 
 def pump_gm(header, netlist, folder, vctrl, vdd, code):

@@ -189,11 +189,13 @@ def test_window_refuses_a_pump_of_the_wrong_sign_and_an_unbracketed_threshold():
 
 
 def test_recentre_moves_the_window_toward_the_threshold():
-    assert servo.recentre(window_cycles(), 93 * PS) is None
-    up = servo.recentre(window_cycles(threshold_mv=40), 93 * PS)
-    down = servo.recentre(window_cycles(threshold_mv=-40), 93 * PS)
-    assert up / PS == pytest.approx(99.0, abs=1e-9)
-    assert down / PS == pytest.approx(87.0, abs=1e-9)
+    assert servo.recentre(window_cycles()) is None
+    up, slope = servo.recentre(window_cycles(threshold_mv=40))
+    down, _ = servo.recentre(window_cycles(threshold_mv=-40))
+    # the window spans 30 mV at 5 mV/ps about 93 ps, so it moves 30 mV (6 ps)
+    assert up / PS == pytest.approx(99.0, abs=1e-6)
+    assert down / PS == pytest.approx(87.0, abs=1e-6)
+    assert slope * PS / MV == pytest.approx(5.0, abs=1e-6)
 
 
 def synthetic_record(shifts, held_mv, charge_fc, comp, vdd=0.7):
@@ -237,6 +239,8 @@ def test_read_cycles_refuses_a_missing_cycle_or_wrong_shifts():
 def test_pump_deck_at_sets_the_code(monkeypatch):
     text = servo.pump_deck_at("header.sp", "cells.sp", 0.33, 0.7, 150)
     assert [line.split() for line in text.split("\n") if line.startswith("Vocode")] == [["Vocode", "ocode", "0", "150"]]
+    assert all(f"wrdata gm_{trim:02d}.dat" in text for trim in range(16))
+    assert "dc vocode" not in text and text.rstrip().endswith(".endc\n.end")
     monkeypatch.setattr(detector, "pump_deck", lambda *args: "Xpump vip 0 vbn vbp\n.end\n")
     with pytest.raises(servo.ServoError):
         servo.pump_deck_at("header.sp", "cells.sp", 0.33, 0.7, 150)
