@@ -172,8 +172,8 @@ def nominal_servo(header, netlist, folder, trim_code, vctrl, vm, step_guess, not
     # The fit's characteristic is the nominal die's at mid-code, so its own
     # slope is read at that code's lock point.
     window = die.window
-    fit_slope = servo.slope_at_level(header, netlist, folder / "servo", window, window.balance_v, window.code,
-                                     trim_code, vctrl, vref, vdd)
+    fit_slope = servo.slope_run(header, netlist, folder / "servo", "slope", servo.lock_shift(window, window.balance_v),
+                                window.code, trim_code, vctrl, vref, vdd)
     probes = dict(die.probes)
     codes = sorted(probes)
     step = step_guess

@@ -35,9 +35,13 @@ SCAN_SETTLE   = 2
 WINDOW_CYCLES = 7
 WINDOW_STEP_V = 5e-3
 WINDOW_SETTLE = 2
-WINDOW_ATTEMPTS = 3
+WINDOW_ATTEMPTS = 5
 PROBE_SETTLE  = 1
 MAX_PROBES    = 12
+SLOPE_POINTS  = 3
+SLOPE_SPACING = 1e-12
+SLOPE_SETTLE  = 1
+SLOPE_STEP    = 1e-12
 SPAN_CODES    = 4
 
 SIGNALS = ["v(sck)", "v(vs)", "v(vref)", "v(comp)", "v(pulse)", "i(vsense)"]
@@ -136,17 +140,17 @@ def read_cycles(time, data, vdd, shifts, decide=True):
     return Cycles(np.asarray(shifts, float), held, decided, per_cycle)
 
 
-def run_cycles(header, netlist, folder, name, shifts, trim, code, vctrl, vref, vdd, decide=True):
+def run_cycles(header, netlist, folder, name, shifts, trim, code, vctrl, vref, vdd, decide=True, steps=STEPS):
     """One run of the deck, at the first of STEPS that passes."""
     stop = FIRST + len(shifts) * PERIOD + max(0.0, max(shifts)) + 0.3e-9
     out = f"{name}.dat"
-    for step in STEPS:
+    for step in steps:
         try:
             ngspice.run(deck(header, netlist, shifts, trim, code, vctrl, vref, stop, out, step), folder, name,
                         stop_time=stop, timeout=TIMEOUT_S)
             break
         except ngspice.StepFailure:
-            if step == STEPS[-1]:
+            if step == steps[-1]:
                 raise
     try:
         time, data = measure.read_wrdata(Path(folder) / out, SIGNALS)
@@ -225,26 +229,6 @@ class Window:
         return float(np.interp(level_v, held[order], shift[order]))
 
 
-def sampled_slope(shift_s, held_v, level_v, least=3):
-    """S (V/s) at LEVEL from a line through the window's points, which must bracket it.
-
-    The points nearest LEVEL are used, LEAST of them or more."""
-    shift, held = np.asarray(shift_s, float), np.asarray(held_v, float)
-    if shift.ndim != 1 or shift.shape != held.shape or shift.size < least:
-        raise ServoError(f"a slope needs matching records of {least} points or more")
-    if not (np.all(np.isfinite(shift)) and np.all(np.isfinite(held))) or not math.isfinite(level_v):
-        raise ServoError("the slope's record holds NaN or infinite values")
-    if not held.min() <= level_v <= held.max():
-        raise ServoError(f"the window's samples do not bracket {level_v * 1e3:.2f} mV")
-    nearest = np.argsort(np.abs(held - level_v))[:least]
-    if np.ptp(shift[nearest]) == 0:
-        raise ServoError("the slope's points share one shift")
-    slope, _ = np.polyfit(shift[nearest], held[nearest], 1)
-    if not slope > 0:
-        raise ServoError("the held sample does not rise along the window, so it is not the edge the loop locks on")
-    return float(slope)
-
-
 def recentre(cycles):
     """None when the window's decisions hold both values, else (centre, slope) of a window one span across.
 
@@ -280,7 +264,7 @@ def window_figures(code, cycles):
     threshold = threshold_mv * 1e-3
     return Window(code=int(code), threshold_v=threshold, resolution_v=step_mv * 1e-3, charge_per_v=float(per_volt),
                   balance_v=float(-intercept / per_volt),
-                  slope_v_per_s=sampled_slope(cycles.shift_s, held, threshold),
+                  slope_v_per_s=line_slope(cycles.shift_s, held),
                   shift_s=[float(value) for value in cycles.shift_s], held_v=[float(value) for value in held])
 
 
@@ -447,30 +431,53 @@ def placement(header, netlist, folder, trim, vctrl, vref, vdd):
     folder = detector.prepare(folder)
     period = 1 / OSC_HZ
     shifts = [k * period / SCAN_CYCLES for k in range(SCAN_CYCLES)]
-    cycles = run_cycles(header, netlist, folder, "placement", [shifts[0]] * SCAN_SETTLE + shifts, trim, OFS_MID,
+    # Each shift is held for two cycles and the second read, because the
+    # comparator's input switch carries about a quarter of the last
+    # cycle's sample into the next, and the scan's steps are large.
+    doubled = [shift for shift in shifts for _ in range(2)]
+    cycles = run_cycles(header, netlist, folder, "placement", [shifts[0]] * SCAN_SETTLE + doubled, trim, OFS_MID,
                         vctrl, vref, vdd, decide=False)
-    return rising_crossing(cycles.shift_s[SCAN_SETTLE:], cycles.held_v[SCAN_SETTLE:])
+    return rising_crossing(cycles.shift_s[SCAN_SETTLE + 1::2], cycles.held_v[SCAN_SETTLE + 1::2])
 
 
-def slope_at_level(header, netlist, folder, window, level, code, trim, vctrl, vref, vdd):
-    """The sampled slope (V/s) at LEVEL (V less VREF), from WINDOW where it brackets LEVEL.
+def slope_run(header, netlist, folder, name, centre_s, code, trim, vctrl, vref, vdd):
+    """S (V/s) from a line through SLOPE_POINTS held samples SLOPE_SPACING apart about CENTRE, at CODE.
 
-    A lock point far from the threshold, as on a railed die, can lie
-    outside the window, and then a second window at CODE is run about it."""
-    held = np.asarray(window.held_v)
-    if held.min() <= level <= held.max():
-        return sampled_slope(window.shift_s, window.held_v, level)
-    centre = window.shift_at(window.threshold_v) + (level - window.threshold_v) / window.slope_v_per_s
-    shifts = window_shifts(centre, window.slope_v_per_s)
-    cycles = run_cycles(header, netlist, folder, f"window_at{code:03d}", [shifts[0]] * WINDOW_SETTLE + shifts, trim,
-                        code, vctrl, vref, vdd, decide=False)
-    return sampled_slope(cycles.shift_s[WINDOW_SETTLE:], cycles.held_v[WINDOW_SETTLE:], level)
+    The run takes a 1 ps step, because at 3 ps the sampling instant moves
+    against the time grid from one shift to the next and the held sample
+    scatters by a few mV about its edge, a tenth of the slope over a window.
+    The shifts rise by equal steps, so that the comparator's input switch,
+    which shares VS with the last sample, lags every point alike."""
+    shifts = [centre_s + (k - (SLOPE_POINTS - 1) / 2) * SLOPE_SPACING for k in range(SLOPE_POINTS)]
+    cycles = run_cycles(header, netlist, folder, name, [shifts[0]] * SLOPE_SETTLE + shifts, trim, code, vctrl, vref,
+                        vdd, decide=False, steps=(SLOPE_STEP,))
+    return line_slope(cycles.shift_s[SLOPE_SETTLE:], cycles.held_v[SLOPE_SETTLE:])
+
+
+def line_slope(shift_s, held_v):
+    """Slope (V/s) of a least-squares line through the held samples, which must rise along the shifts."""
+    shift, held = np.asarray(shift_s, float), np.asarray(held_v, float)
+    if shift.ndim != 1 or shift.shape != held.shape or shift.size < 3:
+        raise ServoError("a slope needs matching records of three points or more")
+    if not (np.all(np.isfinite(shift)) and np.all(np.isfinite(held))) or np.ptp(shift) <= 0:
+        raise ServoError("the slope's record holds NaN or infinite values or a single shift")
+    slope = float(np.polyfit(shift, held, 1)[0])
+    if not slope > 0:
+        raise ServoError("the held sample does not rise along the shifts, so it is not the edge the loop locks on")
+    return slope
+
+
+def lock_shift(window, level):
+    """The shift (s) that holds the sample near LEVEL, along the window's own line beyond its ends."""
+    return window.shift_at(window.threshold_v) + (level - window.threshold_v) / window.slope_v_per_s
 
 
 def slope_at_lock(header, netlist, folder, die, trim, vctrl, vref, vdd):
     """The lock point (V less VREF) at the die's code and the sampled slope there (V/s)."""
     lock = die.window.threshold_v + dict(die.probes)[die.code]
-    return lock, slope_at_level(header, netlist, folder, die.window, lock, die.code, trim, vctrl, vref, vdd)
+    slope = slope_run(header, netlist, folder, "slope", lock_shift(die.window, lock), die.code, trim, vctrl, vref,
+                      vdd)
+    return lock, slope
 
 
 # ---------------------------------------------------------------- pump at DC

@@ -112,36 +112,42 @@ def test_lock_offset_refuses_bad_input(args):
 
 # ---------------------------------------------------------------- slope
 def test_slope_of_a_line():
-    shift = np.arange(7) * 1.0 * PS + 90 * PS
-    held = (shift - 93 * PS) * 5.0 * MV / PS
-    assert servo.sampled_slope(shift, held, 0.0) * PS / MV == pytest.approx(5.0, abs=1e-6)
+    shift = np.arange(4) * 1.0 * PS + 90 * PS
+    held = (shift - 91.5 * PS) * 5.0 * MV / PS
+    assert servo.line_slope(shift, held) * PS / MV == pytest.approx(5.0, abs=1e-6)
 
 
 def test_slope_at_the_lock_point_of_a_sine():
-    amplitude, frequency = 130 * MV, 6e9
-    shift = np.arange(-3, 4) * 0.3 * PS
-    held = amplitude * np.sin(2 * math.pi * frequency * shift)
+    amplitude, frequency = 286 * MV, 6e9
     peak = amplitude * 2 * math.pi * frequency * PS / MV
-    assert servo.sampled_slope(shift, held, 0.0) * PS / MV == pytest.approx(peak, abs=0.01 * peak)
-    # further up the wave the slope is lower, as sqrt(1 - (v/A)^2)
-    shift = np.arange(-3, 4) * 0.3 * PS + 10 * PS
+    shift = (np.arange(4) - 1.5) * PS
     held = amplitude * np.sin(2 * math.pi * frequency * shift)
-    level = float(held[3])
+    assert servo.line_slope(shift, held) * PS / MV == pytest.approx(peak, abs=0.005 * peak)
+    # a lock point further up the wave has less slope, as sqrt(1 - (v/A)^2)
+    centre = 20 * PS
+    level = amplitude * math.sin(2 * math.pi * frequency * centre)
+    held = amplitude * np.sin(2 * math.pi * frequency * (shift + centre))
     expected = peak * math.sqrt(1 - (level / amplitude) ** 2)
-    assert servo.sampled_slope(shift, held, level) * PS / MV == pytest.approx(expected, abs=0.02 * peak)
+    assert servo.line_slope(shift + centre, held) * PS / MV == pytest.approx(expected, abs=0.005 * peak)
 
 
-def test_slope_refuses_a_level_outside_the_window_and_a_falling_edge():
-    shift = np.arange(7) * PS
-    held = (shift - 3 * PS) * 5 * MV / PS
+def test_slope_refuses_a_falling_edge_and_garbled_records():
+    shift = np.arange(4) * PS
+    held = (shift - 1.5 * PS) * 5 * MV / PS
     with pytest.raises(servo.ServoError):
-        servo.sampled_slope(shift, held, 20 * MV)
+        servo.line_slope(shift, -held)
     with pytest.raises(servo.ServoError):
-        servo.sampled_slope(shift, -held, 0.0)
+        servo.line_slope(shift, np.where(held > 0, np.nan, held))
     with pytest.raises(servo.ServoError):
-        servo.sampled_slope(shift, np.where(held > 0, np.nan, held), 0.0)
+        servo.line_slope(shift[:2], held[:2])
     with pytest.raises(servo.ServoError):
-        servo.sampled_slope(shift[:2], held[:2], 0.0)
+        servo.line_slope(np.zeros(4), held)
+
+
+def test_lock_shift_follows_the_window_line():
+    window = servo.window_figures(128, window_cycles())
+    assert servo.lock_shift(window, 2.5 * MV) / PS == pytest.approx(93.5, abs=1e-9)
+    assert servo.lock_shift(window, 42.5 * MV) / PS == pytest.approx(101.5, abs=1e-9)
 
 
 # ---------------------------------------------------------------- placement and window
