@@ -448,6 +448,7 @@ def slope_run(header, netlist, folder, name, centre_s, code, trim, vctrl, vref, 
     scatters by a few mV about its edge, a tenth of the slope over a window.
     The shifts rise by equal steps, so that the comparator's input switch,
     which shares VS with the last sample, lags every point alike."""
+    folder = detector.prepare(folder)
     shifts = [centre_s + (k - (SLOPE_POINTS - 1) / 2) * SLOPE_SPACING for k in range(SLOPE_POINTS)]
     cycles = run_cycles(header, netlist, folder, name, [shifts[0]] * SLOPE_SETTLE + shifts, trim, code, vctrl, vref,
                         vdd, decide=False, steps=(SLOPE_STEP,))
