@@ -160,8 +160,9 @@ def free_running(time, osc, sck, vdd, delay, name):
 def open_loop(header, netlist, folder, preset, ring_kick, name, model=None):
     """Frequency of the free-running ring inside the whole deck, pump disabled, C1 held at the preset."""
     out = f"{name}.dat"
-    ngspice.run(deck(header, netlist, preset, ssen=0, stop=OPEN_TIME, ring_kick=ring_kick, out=out, model=model),
-                folder, name, stop_time=OPEN_TIME)
+    # The pump is off, so nothing reads COMP and the comparator stays idle.
+    ngspice.run(deck(header, netlist, preset, ssen=0, cen=0, stop=OPEN_TIME, ring_kick=ring_kick, out=out,
+                     model=model), folder, name, stop_time=OPEN_TIME)
     time, data = waveforms(Path(folder) / out)
     vdd = ngspice.corner_vdd()
     frequency, first = free_running(time, data["v(xpll.osc_s)"], data["v(xpll.sck)"], vdd, preset.delay, name)

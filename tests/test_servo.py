@@ -325,3 +325,23 @@ def test_search_is_not_thrown_by_a_small_step_at_the_carry(balance, guess):
     found = servo.search(carry_die(balance), start=128, step_guess_v=guess and guess * MV)
     assert found.code == round(balance)
     assert found.steps <= (5 if guess else 9)
+
+
+# ---------------------------------------------------------------- open-loop preset deck
+def test_open_loop_deck_holds_the_pump_and_comparator_off(monkeypatch, tmp_path):
+    from luazi import loop, ngspice
+
+    decks = []
+
+    def capture(text, *args, **kwargs):
+        decks.append(text)
+        raise ngspice.SimulationError("captured")
+
+    monkeypatch.setattr(ngspice, "run", capture)
+    with pytest.raises(ngspice.SimulationError):
+        loop.open_loop("header.sp", "cells.sp", tmp_path, loop.Preset(band=5, trim=7, vctrl=0.33), {"tap1": 0.0},
+                       "open0")
+    line = [row.split() for row in decks[0].split("\n") if row.startswith("Xpll")][0]
+    ports = "VDD VSS REF EN BAND3 BAND2 BAND1 BAND0 TRIM3 TRIM2 TRIM1 TRIM0 HOLD HSEL1 HSEL0 FUP FDN SSEN".split()
+    assert line[1 + ports.index("SSEN")] == "0"
+    assert line[1 + len(ports) + 2 + 8] == "0"          # CEN, after NUP, NDN and OFS7..OFS0
