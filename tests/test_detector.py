@@ -266,7 +266,7 @@ def test_pump_deck_sweeps_the_nudge():
     tail = deck[deck.index("wrdata fdn.dat"):].splitlines()
     assert tail[1:4] == ["alter vfdn dc = 0", "alter vssen dc = 0", "alter vpulse dc = 0.7"]
     sweeps = [line for line in tail if line.startswith("dc ")]
-    assert sweeps == ["dc vctl 0.1 0.55 0.01"] * 3
+    assert sweeps == ["dc vctl 0.55 0.1 -0.01"] * 3
     order = [line for line in tail if line.startswith(("alter vnup", "alter vndn", "wrdata nudge"))]
     assert order == ["wrdata nudge_idle.dat i(vctl)", "alter vnup dc = 0.7", "wrdata nudge_up.dat i(vctl)",
                      "alter vnup dc = 0", "alter vndn dc = 0.7", "wrdata nudge_down.dat -i(vctl)"]
@@ -283,25 +283,18 @@ def test_pump_deck_sweeps_every_code():
         at = lines.index(f"alter vtcode dc = {code}")
         assert lines[at + 1:at + 3] == ["dc vvs 0.65 0.05 -0.005", f"wrdata gm_{code:02d}.dat i(vctl)"]
     at = lines.index("wrdata ofs.dat i(vctl)")
-    assert lines[at - 2:at] == ["alter vtcode dc = 8", "dc vocode 0 255 1 vvs 0.05 0.65 0.02"]
+    assert lines[at - 2:at] == ["alter vtcode dc = 8", "dc vocode 0 272 1 vvs 0.05 0.65 0.03"]
 
 
-def bit_levels(deck, prefix, control, code, vdd=0.7):
-    """Evaluate the deck's B sources for the bits of CONTROL at CODE."""
+def bit_levels(deck, prefix, control, value, vdd=0.7):
+    """Evaluate the deck's B sources for the bits driven from CONTROL held at VALUE."""
     levels = {}
     for line in deck.splitlines():
         if line.startswith(prefix):
             name, node, _, _, _, expression = line.split(None, 5)
-            expression = expression.replace("{vdd}", str(vdd)).replace(f"V({control})", str(code))
-            levels[node] = eval(expression, {"floor": math.floor})
+            expression = expression.replace("{vdd}", str(vdd)).replace(f"V({control})", str(value))
+            levels[node] = eval(expression, {"floor": math.floor, "abs": abs})
     return levels
-
-
-@pytest.mark.parametrize("code", [0, 1, 127, 128, 129, 170, 255])
-def test_ofs_bits_known(code):
-    levels = bit_levels(detector.pump_deck("h", "n", 0.33, 0.7), "Bo", "ocode", code)
-    assert [levels[f"o{bit}"] for bit in range(7, -1, -1)] == \
-        [pytest.approx(0.7 * ((code >> bit) & 1), abs=1e-12) for bit in range(7, -1, -1)]
 
 
 @pytest.mark.parametrize("code", [0, 5, 8, 10, 15])
@@ -311,19 +304,28 @@ def test_trim_bits_from_the_code_source(code):
         [pytest.approx(0.7 * bit, abs=1e-12) for bit in detector.trim_bits(code)]
 
 
+@pytest.mark.parametrize("code", [0, 1, 127, 128, 129, 165, 170, 240, 255])
+def test_ofs_bits_known_on_both_passes(code):
+    deck = detector.pump_deck("h", "n", 0.33, 0.7)
+    for value in [code] + ([(4080 - code) / 15] if code % 15 == 0 else []):
+        levels = bit_levels(deck, "Bo", "ocode", value)
+        assert [levels[f"o{bit}"] for bit in range(7, -1, -1)] == \
+            [pytest.approx(0.7 * ((code >> bit) & 1), abs=1e-12) for bit in range(7, -1, -1)]
+
+
 # ---------------------------------------------------------------- balance trim
-TRIM_VS = np.round(np.arange(0.05, 0.6501, 0.02), 3)
+TRIM_VS = np.round(np.arange(0.05, 0.6501, 0.03), 3)
 
 
-def trim_currents(step_mv, centre=0.34, gm=12e-6, bend=0.0):
+def trim_currents(step_mv, centre=0.34, gm=12e-6, bend=0.0, cube=0.0):
     """Output currents of a pump whose balance falls STEP_MV a code from CENTRE at code 128."""
     balances = centre - step_mv * 1e-3 * (np.arange(256) - 128)
     x = TRIM_VS[None, :] - balances[:, None]
-    return balances, -gm * (x + bend * x ** 2)
+    return balances, -gm * (x + bend * x ** 2 + cube * x ** 3)
 
 
 def test_ofs_balances_known():
-    balances, currents = trim_currents(1.0, bend=2.0)
+    balances, currents = trim_currents(1.0, bend=2.0, cube=4.0)
     found = detector.ofs_balances(TRIM_VS, currents)
     assert np.max(np.abs(found - balances)) * 1e3 == pytest.approx(0.0, abs=1e-6)
 
@@ -372,6 +374,34 @@ def test_trim_one_step_back_fails():
         detector.check_monotonic(trim)
 
 
+def sweep_passes(currents):
+    """The rising and return passes of the OFS sweep from one row of currents a code."""
+    return np.concatenate([currents.T, currents.T[:, 240::-15]], axis=1)
+
+
+def test_both_passes_known():
+    _, currents = trim_currents(0.75)
+    passes = sweep_passes(currents)
+    assert passes.shape == (TRIM_VS.size, 273)
+    passes[:, 256:] += 1e-9
+    rising = detector.both_passes(passes)
+    assert rising.shape == (TRIM_VS.size, 256)
+    assert (rising[3, 10] - currents[10, 3]) * 1e9 == pytest.approx(0.0, abs=1e-6)
+
+
+def test_passes_that_disagree_fail():
+    _, currents = trim_currents(0.75)
+    passes = sweep_passes(currents)
+    # the step is 9 nA and the current at OFS 180 and VS 0.17 V is 1.57 uA, so 5.4 nA is allowed
+    passes[4, 260] += 5.0e-9
+    detector.both_passes(passes)
+    passes[4, 260] += 3.0e-9
+    with pytest.raises(detector.DetectorError, match="differ by 8.000 nA at OFS 180 and its VS point 4"):
+        detector.both_passes(passes)
+    with pytest.raises(detector.DetectorError, match="not 273"):
+        detector.both_passes(passes[:, :-1])
+
+
 def test_trim_balance_outside_the_grid_fails():
     _, currents = trim_currents(0.75)
     with pytest.raises(detector.DetectorError, match="crosses zero 0 times"):
@@ -414,6 +444,40 @@ def test_read_blocks_garbled(tmp_path):
         detector.read_blocks(path, codes, 3)
 
 
+OP_PRINT = """Doing analysis at TEMP = 100.000000
+vbn = 3.349459e-01
+vbp = 3.406255e-01
+vref = 3.378179e-01
+vip = 6.650000e-01
+xpump.da = 4.636815e-01
+xpump.ng = 2.176716e-01
+vip#branch = -1.2e-05
+"""
+
+
+def test_operating_point_known():
+    found = detector.operating_point(OP_PRINT)
+    assert sorted(found) == ["vbn", "vbp", "vref", "xpump.da", "xpump.ng"]
+    assert found["xpump.da"] * 1e3 == pytest.approx(463.6815, abs=1e-4)
+    lines = detector.nodeset_lines(found).splitlines()
+    assert lines == [".nodeset v(vbn)=0.334946 v(vbp)=0.340626 v(vref)=0.337818 v(xpump.da)=0.463682 "
+                     "v(xpump.ng)=0.217672"]
+
+
+@pytest.mark.parametrize("text", ["", OP_PRINT.replace("xpump.", "xother."), OP_PRINT.replace("vref =", "vrf =")])
+def test_operating_point_missing_fails(text):
+    with pytest.raises(detector.DetectorError):
+        detector.operating_point(text)
+
+
+def test_pump_deck_carries_the_nodeset():
+    deck = detector.pump_deck("h", "n", 0.33, 0.7, {"vbn": 0.33, "xpump.da": 0.46})
+    assert ".nodeset v(vbn)=0.33 v(xpump.da)=0.46\n.control" in deck
+    assert ".nodeset" not in detector.pump_deck("h", "n", 0.33, 0.7)
+    op = detector.pump_op_deck("h", "n", 0.33, 0.7)
+    assert op.endswith(".control\nop\nprint all\n.endc\n.end\n") and "dc " not in op
+
+
 def test_read_sweep_garbled(tmp_path):
     path = tmp_path / "gm.dat"
     path.write_text("0.1 1e-6\n0.2 nan\n0.3 2e-6\n")
@@ -424,3 +488,39 @@ def test_read_sweep_garbled(tmp_path):
     path.write_text("0.1 1e-6 3\n0.2 1e-6 3\n0.3 2e-6 3\n")
     with pytest.raises(detector.DetectorError):
         detector.read_sweep(path)
+
+
+# ---------------------------------------------------------------- seeded runs
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    """Replace ngspice.run by one that follows OUTCOMES in turn, logging each deck it gets."""
+    decks = []
+
+    def run(deck, folder, name, timeout=None):
+        decks.append(deck)
+        outcome = outcomes[len(decks) - 1]
+        (tmp_path / f"{name}.log").write_text(outcome or "fine\n")
+        if outcome:
+            raise detector.ngspice.SimulationError(f"ngspice reported '{outcome.strip()}' on {name}.sp")
+        return "fine\n"
+    monkeypatch.setattr(detector.ngspice, "run", run)
+    return decks
+
+
+def test_seeded_run_retries_unseeded_once(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["singular matrix\n", None])
+    assert detector.run_seeded(lambda start: f"deck {start}", {"vbn": 0.3}, tmp_path, "pump_dc") == "fine\n"
+    assert decks == ["deck {'vbn': 0.3}", "deck None"]
+    assert "seeded: singular matrix" in (tmp_path / "pump_dc_retries.txt").read_text()
+
+
+def test_seeded_run_fails_when_both_fail(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["singular matrix\n", "timestep too small\n"])
+    with pytest.raises(detector.DetectorError, match="failed seeded and unseeded"):
+        detector.run_seeded(lambda start: "deck", {"vbn": 0.3}, tmp_path, "pump_dc")
+
+
+def test_seeded_run_other_errors_are_not_retried(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["no such vector\n", None])
+    with pytest.raises(detector.ngspice.SimulationError, match="no such vector"):
+        detector.run_seeded(lambda start: "deck", {"vbn": 0.3}, tmp_path, "pump_dc")
+    assert len(decks) == 1
