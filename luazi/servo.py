@@ -482,14 +482,14 @@ def slope_at_lock(header, netlist, folder, die, trim, vctrl, vref, vdd):
 
 
 # ---------------------------------------------------------------- pump at DC
-def pump_deck_at(header, netlist, vctrl, vdd, code):
+def pump_deck_at(header, netlist, vctrl, vdd, code, nodeset=None):
     """The gm sweeps of the detector bench's pump DC deck, with OFS held at CODE.
 
     The deck's later sweeps (every OFS code, the helpers and the nudge) are
     left out, because they cost three times the gm sweeps and a seed needs
     only its gm."""
     ofs_bits(code)
-    text = detector.pump_deck(header, netlist, vctrl, vdd)
+    text = detector.pump_deck(header, netlist, vctrl, vdd, nodeset)
     held = re.compile(r"(?m)^(Vocode\s+ocode\s+0\s+)\S+\s*$")
     last = "wrdata gm_15.dat i(vctl)\n"
     if len(held.findall(text)) != 1 or text.count(last) != 1 or text.count(".control\n") != 1:
@@ -499,10 +499,17 @@ def pump_deck_at(header, netlist, vctrl, vdd, code):
 
 
 def pump_gm(header, netlist, folder, vctrl, vdd, code):
-    """The pump's gm (S) at each of the 16 trim codes, at OFS CODE, from the pump DC deck."""
+    """The pump's gm (S) at each of the 16 trim codes, at OFS CODE, from the pump DC deck.
+
+    The sweeps start from the pump deck's own operating point, and run
+    again unseeded where that meets a singular matrix, as the detector
+    bench's pump run does."""
     folder = detector.prepare(folder)
-    ngspice.run(pump_deck_at(Path(header).resolve(), Path(netlist).resolve(), vctrl, vdd, code), folder,
-                "pump_dc", timeout=TIMEOUT_S)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    start = detector.operating_point(ngspice.run(detector.pump_op_deck(header, netlist, vctrl, vdd), folder,
+                                                 "pump_op", timeout=TIMEOUT_S))
+    detector.run_seeded(lambda nodeset: pump_deck_at(header, netlist, vctrl, vdd, code, nodeset), start, folder,
+                        "pump_dc")
     vs = detector.sweep_points(*detector.VS_SWEEP)
     gm = []
     for trim in range(16):
