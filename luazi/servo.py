@@ -506,8 +506,7 @@ def pump_gm(header, netlist, folder, vctrl, vdd, code):
     bench's pump run does."""
     folder = detector.prepare(folder)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    start = detector.operating_point(ngspice.run(detector.pump_op_deck(header, netlist, vctrl, vdd), folder,
-                                                 "pump_op", timeout=TIMEOUT_S))
+    start = detector.operating_point(detector.run_op(header, netlist, folder, vctrl, vdd))
     detector.run_seeded(lambda nodeset: pump_deck_at(header, netlist, vctrl, vdd, code, nodeset), start, folder,
                         "pump_dc")
     vs = detector.sweep_points(*detector.VS_SWEEP)
