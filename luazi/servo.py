@@ -40,7 +40,7 @@ PROBE_SETTLE  = 1
 MAX_PROBES    = 12
 SLOPE_POINTS  = 3
 SLOPE_SPACING = 1e-12
-SLOPE_SETTLE  = 1
+SLOPE_SETTLE  = 3
 SLOPE_STEP    = 1e-12
 SPAN_CODES    = 4
 
@@ -110,12 +110,13 @@ C2     vctrl 0     {{2p*cscale}}
 
 @dataclasses.dataclass
 class Cycles:
-    """One row a sampling instant: the source's shift (s), held VS less VREF (V), COMP (None when not read)
-    and the pump's charge (C)."""
+    """One row a sampling instant: the source's shift (s), held VS less VREF (V), COMP (None when not read),
+    the pump's charge (C) and held VS itself (V)."""
     shift_s: np.ndarray
     held_v: np.ndarray
     decided: np.ndarray
     charge_c: np.ndarray
+    sample_v: np.ndarray = None
 
 
 def read_cycles(time, data, vdd, shifts, decide=True):
@@ -137,7 +138,8 @@ def read_cycles(time, data, vdd, shifts, decide=True):
     current = np.asarray(data["i(vsense)"], float)
     charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))])
     per_cycle = np.interp(instants + PERIOD, time, charge) - np.interp(instants, time, charge)
-    return Cycles(np.asarray(shifts, float), held, decided, per_cycle)
+    sample = np.interp(instants + READ_AFTER, time, np.asarray(data["v(vs)"], float))
+    return Cycles(np.asarray(shifts, float), held, decided, per_cycle, sample)
 
 
 def run_cycles(header, netlist, folder, name, shifts, trim, code, vctrl, vref, vdd, decide=True, steps=STEPS):
@@ -447,12 +449,14 @@ def slope_run(header, netlist, folder, name, centre_s, code, trim, vctrl, vref, 
     against the time grid from one shift to the next and the held sample
     scatters by a few mV about its edge, a tenth of the slope over a window.
     The shifts rise by equal steps, so that the comparator's input switch,
-    which shares VS with the last sample, lags every point alike."""
+    which shares VS with the last sample, lags every point alike. The slope
+    is read on VS itself, because a seed's VREF starts at the nominal die's
+    level and still moves by a few mV over the first cycles."""
     folder = detector.prepare(folder)
     shifts = [centre_s + (k - (SLOPE_POINTS - 1) / 2) * SLOPE_SPACING for k in range(SLOPE_POINTS)]
     cycles = run_cycles(header, netlist, folder, name, [shifts[0]] * SLOPE_SETTLE + shifts, trim, code, vctrl, vref,
                         vdd, decide=False, steps=(SLOPE_STEP,))
-    return line_slope(cycles.shift_s[SLOPE_SETTLE:], cycles.held_v[SLOPE_SETTLE:])
+    return line_slope(cycles.shift_s[SLOPE_SETTLE:], cycles.sample_v[SLOPE_SETTLE:])
 
 
 def line_slope(shift_s, held_v):

@@ -230,6 +230,7 @@ def test_read_cycles_known():
     assert np.allclose(cycles.held_v / MV, [-3.0, 1.0, 4.0], atol=1e-6)
     assert list(cycles.decided) == [0, 1, 1]
     assert np.allclose(cycles.charge_c / 1e-15, [0.2, -0.05, -0.3], atol=1e-3)
+    assert np.allclose(cycles.sample_v / MV, [347.0, 351.0, 354.0], atol=1e-6)
 
 
 def test_read_cycles_refuses_a_missing_cycle_or_wrong_shifts():
