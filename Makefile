@@ -17,7 +17,7 @@ WORKERS      ?= $(shell w=$$(( $(JOBS) * 3 / 8 )); [ $$w -ge 1 ] || w=1; echo $$
 SIGNOFF_JOBS := $(shell echo $$(( $(JOBS) - $(WORKERS) + 1 )))
 export LUAZI_WORKERS := $(WORKERS)
 
-.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch comparator-seeds pump-seeds test pytest signoff logic lint sw wait-bound flow layout-plot wire-double crossings lock-ff-whole lock-range clean
+.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch mismatch-seeds comparator-seeds pump-seeds test pytest signoff logic lint sw wait-bound flow layout-plot wire-double crossings lock-ff-whole lock-range clean
 
 # ---------------------------------------------------------------- main job
 # The lock run and the tuning curves at tt, drawn under build/plots. The
@@ -72,9 +72,13 @@ spur:
 	signoff sim $(CONFIG) spur --corner ss
 
 # The mismatch rows sit at ss and ff, the spur rows at ss alone, so the
-# bench runs without --corner, once at each of its rows' corners.
+# bench runs without --corner, once at each of its rows' corners. The
+# seeds' balance search and bandwidth run only with mismatch-seeds.
 mismatch:
 	signoff sim $(CONFIG) mismatch -j 1
+
+mismatch-seeds:
+	signoff sim $(CONFIG) mismatch -j 1 -D servo=--servo --out build/signoff/mismatch_seeds
 
 # The comparator's offset spread over mismatch seeds 1 to 10 at ss, outside
 # CI for its CPU time.

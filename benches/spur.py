@@ -296,19 +296,87 @@ def mismatch(header, netlist, folder, spur_corner, notes):
     return figures
 
 
+# ---------------------------------------------------------------- seeds at mid-code
+def plain_seed_run(header, netlist, folder, nominal, kv, seed):
+    """One mismatch draw at OFS 128 with the comparator idle: its own C1 preset, then the spur run."""
+    notes = []
+    folder = Path(folder) / f"seed{seed:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    text, rows = spur.mismatch_netlist(Path(netlist).read_text(), seed)
+    drawn = (folder / "cells.spice").resolve()
+    drawn.write_text(text)
+    np.savetxt(folder / "delvtrand.csv", [[row[2], row[3]] for row in rows], fmt="%.6g", delimiter=",",
+               header="nfin,delvtrand_v", comments="")
+    vctrl, frequency, first, found = loop.find_lock_point(header, drawn, folder, nominal, kv, presets.RING_KICK,
+                                                          notes, name=f"seed{seed:02d}_open")
+    preset = dataclasses.replace(nominal, vctrl=vctrl)
+    return spur_run(header, drawn, folder, preset, first, kv), vctrl, found[0][1], len(rows), notes
+
+
+def plain_seed_runs(header, netlist, folder, nominal, kv, workers, seeds=SEEDS):
+    """Every mid-code seed's result in seed order, run in WORKERS processes."""
+    if workers == 1:
+        return [plain_seed_run(header, netlist, folder, nominal, kv, seed) for seed in seeds]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(plain_seed_run, header, netlist, folder, nominal, kv, seed) for seed in seeds]
+        return [job.result() for job in jobs]
+
+
+def plain_mismatch(header, netlist, folder, notes):
+    """The spur and duty over the seeds, each die at OFS 128 with the comparator idle."""
+    corner = presets.corner_presets(header, netlist, folder, notes)
+    preset, band = corner.preset, corner.preset.band
+    f_lock = corner.sweep.frequency(band, preset.vctrl, bounds=(1.1 * corner.frequency, corner.frequency / 1.1))
+    kv = presets.oscillator_gain(corner.sweep, band, preset.vctrl, f_lock)
+    figures = dict(corner.figures)
+    figures["kv_lock_ghz_per_v"] = (kv / 1e9, presets.OSC_RUN)
+    rows = []
+    results = plain_seed_runs(header, netlist, folder, preset, kv, worker_count())
+    for seed, (result, vctrl, f_nominal, devices, seed_notes) in zip(SEEDS, results):
+        rows.append(result)
+        notes += seed_notes
+        run = f"seed {seed}, {SPUR_RUN}, OFS 128"
+        figures |= {f"spur_seed{seed}_dbc": (result.control_dbc, run),
+                    f"edge_spur_seed{seed}_dbc": (result.edge_dbc, run),
+                    f"duty_seed{seed}_pct": (result.duty_pct, run),
+                    f"phase_motion_seed{seed}_ps": (result.motion_ps, run),
+                    f"f_shift_seed{seed}_mhz": ((f_nominal - loop.TARGET_HZ) / 1e6, "open-loop run at the nominal C1"),
+                    f"vctrl_seed{seed}_v": (vctrl, "open-loop runs, whole transistor deck")}
+    control = [result.control_dbc for result in rows]
+    worst_duty = max((result.duty_pct for result in rows), key=lambda duty: abs(duty - 50))
+    every = f"seeds {SEEDS[0]} to {SEEDS[-1]}, {SPUR_RUN}, OFS 128"
+    figures |= {"ref_spur_3sigma_dbc": (spur.three_sigma_dbc(control), every),
+                "ref_spur_worst_dbc": (max(control), every),
+                "edge_spur_3sigma_dbc": (spur.three_sigma_dbc([result.edge_dbc for result in rows]), every),
+                "duty_worst_pct": (worst_duty, every),
+                "devices": (devices, f"FinFETs drawn, delvtrand at {spur.SIGMA_VT * 1e3:g} mV over root nfin")}
+    return figures
+
+
 # ---------------------------------------------------------------- bench
 def main():
     parser = argparse.ArgumentParser(description="reference spur of luazi-clock in lock at the corner of the environment")
     parser.add_argument("--mismatch", action="store_true",
-                        help=f"balance code, gm, slope and bandwidth over the fixed seeds {SEEDS[0]} to {SEEDS[-1]}")
+                        help=f"spur and duty over the fixed seeds {SEEDS[0]} to {SEEDS[-1]} at the spur corner, OFS 128")
+    parser.add_argument("--servo", action="store_true",
+                        help="with --mismatch, each seed's OFS by the servo's search, then its gm, slope and bandwidth "
+                             "at every corner and its spur at its own OFS at the spur corner")
     parser.add_argument("--spur-corner", default="ss",
                         help="the corner at which the mismatch seeds also run the spur (default ss)")
     args = parser.parse_args()
     header, netlist, folder = ngspice.environment_header()
     notes = []
 
-    if args.mismatch:
+    # The servo's search and the bandwidth over the seeds take about 40
+    # CPU-minutes a corner more than CI's budget leaves, so only make
+    # mismatch-seeds runs them; CI's bench runs the spur seeds at mid-code.
+    if args.mismatch and args.servo:
         figures = mismatch(header, netlist, folder, args.spur_corner, notes)
+    elif args.mismatch and os.environ.get("SIGNOFF_CORNER", "") == args.spur_corner:
+        figures = plain_mismatch(header, netlist, folder, notes)
+    elif args.mismatch:
+        notes.append("no spur runs away from the spur corner, and the bandwidth over the seeds needs --servo")
+        figures = {}
     else:
         corner = presets.corner_presets(header, netlist, folder, notes)
         preset, band = corner.preset, corner.preset.band

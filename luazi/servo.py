@@ -255,7 +255,7 @@ def window_figures(code, cycles):
     """Threshold, charge slope, balance and sampled slope of a window run at CODE."""
     held, charge = cycles.held_v, cycles.charge_c
     try:
-        threshold_mv, step_mv = comparator.threshold(held * 1e3, cycles.decided)
+        threshold_mv, step_mv = comparator.threshold_between(held * 1e3, cycles.decided)
     except comparator.ComparatorError as fault:
         raise ServoError(f"window at OFS {code}: {fault}") from None
     if not (np.all(np.isfinite(charge)) and charge.shape == held.shape):
