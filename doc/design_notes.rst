@@ -1567,6 +1567,317 @@ noise parameters) and 9.18 MHz of least bandwidth at rscale 0.8 and cscale
 carry the pump with its nudge sources idle, were not rerun with these
 sources.
 
+2.20 Pump sized for matching, with its balance trim
+---------------------------------------------------
+
+.. rubric:: Balance trim
+
+OFS7..OFS0 drive an R-2R ladder (2 MOhm legs, 1 MOhm series, 2 MOhm
+terminator to VSS) straight from the register lines, so its output GA runs
+from 0 to VDD x 255/256, and VM is held at VDD/2 by two 100 kOhm resistors.
+RGA (420 kOhm) between GA and VM sets the full scale. A pair with a common
+tail (NOA and NOB, 24 slvt fins each, 30 kOhm in each source, a six-fin tail
+NOT on VBN) turns GA - VM into a current at DB and DA, where it scales with
+(8 + TRIM)/13 as the signal does and reaches VCTRL only through the slices,
+so PULSE gates it. A higher code pulls more from DB and lowers the balance
+VS. Code 128 puts GA on VM and adds nothing but the pair's own mismatch.
+NCA and NCB (16 rvt fins on VBP, 22 kOhm in each source) return the pair's
+standing current to DA and DB. The trim in mV of input is a ratio of
+resistors of one kind times VDD, because the trim pair's degenerated gm
+follows the core's, so it holds over corners as gm R does. The trim adds
+5 devices to the pump (95 in all) and 20 resistors.
+
+The balance is monotonic by construction, because the ladder is linear in
+the code and the pair's current is a monotonic function of GA - VM.
+
+.. rubric:: Pump DC deck
+
+The deck measures the trim at TRIM 8 with one DC sweep of OFS over every
+code at 21 VS points, 0.05 to 0.65 V (OFS rises to 255 and returns to 0 in
+steps of 15, and the return pass must agree with the rising one). Each
+code's balance is read from a cubic through the four points about its zero
+crossing. It gives the mean step, the reach from code 128 to 0 and to 255,
+the largest step between adjacent codes, and fails when the balance rises
+anywhere.
+
+Cause and fix of the deck's convergence failures. Every DC sweep starts
+from a cold operating point, and each went through gmin stepping. About one
+in a hundred of those passed a singular matrix on an OSDI thermal or
+internal drain node (nws#t, nzs#t, nzs#di), on fupb or on VREF, or stopped
+with 'timestep too small' at VS = 0.05 V or in the FUP sweep, on some
+mismatch seeds. A nested sweep of the trim codes left points unconverged at
+ff (jumps of 0.2 to 0.4 uA at code 4), and a walk of all trim codes in one
+sweep failed to converge where a code switched its slices at ff. The fix:
+the trim sweeps run from the top of VS, the OFS sweep never jumps from 255
+to 0, every sweep is seeded by a .nodeset from one operating point of the
+same circuit, and a run that meets a singular matrix or gives up is rerun
+once unseeded, which cleared every case tried (seed 3 and 6 at ss, seeds 3
+and 7 at ff, seed 4 at ss). A figure always comes from a run with a clean log. The deck's own
+operating point is retried 0.1 V higher in VS after such a failure, and
+pump_seeds reads each seed's VREF from it, because the separate VREF deck
+met a singular matrix on seed 3 at tt (run of 35479de).
+
+.. rubric:: Sizing for matching
+
+A current error e in the tails, diodes or slices refers to the input as
+about e x 0.2 V. The figures below are predictions from the pump DC deck at
+ss and TRIM 8 with a 10 mV delvtrand on one device at a time, root sum of
+squares at 12 mV over the root of the fin count (transistors, scratch decks
+of commits 4a895e2 and d59e977). They overstate the seeds' spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Offset sigma (mV)
+     - gm sigma (%)
+   * - first cut with the trim, trim pair's 0.8 uA left in the diodes
+     - 64.0
+     - 14.8
+   * - 1. diodes and slices three times the fins, tails 9 fins at 120 nm
+     - 45.8
+     - 12.3
+   * - 1 with a six-fin trim tail, 2.4 uA left in each diode
+     - 55.8
+     - 16.2
+   * - 2. diodes and slices at 120 nm, tails 9 fins at 120 nm
+     - 54.1
+     - 11.8
+   * - 3. tails 12 fins with 21 kOhm (about 50 mV) on VBN, trim current
+       returned by NCA and NCB, diodes and slices of two fins a unit
+     - 32.0
+     - 9.3
+
+Attempt 3 is kept. The tails cannot take more degeneration (SA sits about
+0.19 V at ss) and the diodes and slices none, because the slices' drains
+already sit about 4 Vt from the rail and the compliance range leaves no
+room, so the mirrors are reduced by area alone, and in weak inversion only
+as the root of the fin count. Their share (about 10 to 13 mV each of the four
+largest) remains.
+
+Area and settling cost. The pump's mirrors went from 13 to 26 fins a diode
+and from 29 to 58 fins of slices (16 to 32 at TRIM 8), the tails from 6 to
+24 fins, and the trim adds 48 fins of pair, 6 of tail and 32 of return
+sources. On the model bench at ff (transistors), gm at TRIM 8 rose 10.3%
+from the run of 4a895e2 to that of RDEG 130 kOhm with the doubled mirrors
+(16.75 to 18.47 uS), while the charge slope x R rose only 1.0% (274.3 to
+277.0 mV), so the doubled diode nodes cost about 8.5% of the charge at ff
+in settling. RDEG went to 124 kOhm to centre the product.
+
+.. rubric:: Results over the mismatch seeds
+
+The bench pump_seeds runs the pump DC deck on each of seeds 1 to 10
+(delvtrand at 12 mV over the root of the fin count on the pump's devices
+only), reads each seed's offset as its balance at OFS 128 and TRIM 8 less its
+own VREF, and runs a second deck of each seed at 0 and 100 C for the
+balance's drift. The table gives its figures at tt, ss and ff (runs of
+e9c7df6, make pump-seeds and signoff sim pump_seeds --corner tt),
+transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - pump offset, mean (mV)
+     - 3.98
+     - 2.41
+     - 3.80
+   * - pump offset, sigma (mV)
+     - 26.9
+     - 27.0
+     - 27.9
+   * - gm at TRIM 8, sigma (%)
+     - 5.13
+     - 4.74
+     - 5.28
+   * - OFS step, mean over the seeds (mV)
+     - 1.258
+     - 1.166
+     - 1.350
+   * - largest OFS step, all seeds and codes (mV)
+     - 1.397
+     - 1.297
+     - 1.515
+   * - seeds whose balance falls at every code
+     - 10
+     - 10
+     - 10
+   * - least reach from code 128 (mV)
+     - 141.0
+     - 126.1
+     - 153.1
+   * - range margin (mV)
+     - 56.4
+     - 42.7
+     - 65.5
+   * - balance drift from 0 to 100 C at OFS 128, mean (mV)
+     - -4.32
+     - -3.16
+     - -5.17
+   * - balance drift, worst seed (mV)
+     - -8.33
+     - -7.18
+     - -8.95
+   * - CPU (s)
+     - 197
+     - 194
+     - 183
+
+The seeds' offsets were 29.9, 20.2, 52.9, -1.0, -23.5, -6.2, 5.4, -2.1, -8.7
+and -42.7 mV at ss. The offset's spread is about half that of the first cut
+(57 mV at ss and 61 mV at ff, seeds 2 to 10) but above the plan's 20 mV,
+and gm's spread is at the plan's 5% at ss and just over it at ff. Seed 3 at
+ss needed the unseeded rerun of its DC deck in the runs of 35479de and e9c7df6
+(its seeded run met a singular matrix on nzs#di, the unseeded one was clean).
+
+.. rubric:: Model bench on the final circuit
+
+The model bench ran at tt, ss and ff on the circuit of d59e977 (pump.sp has
+not changed since), each with its crossing of R -20% and C -10% (signoff sim
+model --corner X -j 1, model with the blocks fitted on transistors). The
+first cut with the trim alone (4a895e2) gave 274.3 mV of charge slope x R
+at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - charge slope x R (mV, 273.3 to 320.7)
+     - 302.96
+     - 299.75
+     - 285.30
+   * - PULSE timer margin (ps, at least 250)
+     - 764.0
+     - 314.9
+     - 1124.7
+   * - trim headroom (codes, at least 1)
+     - 4.79
+     - 4.87
+     - 5.42
+   * - least and greatest bandwidth (MHz)
+     - 9.64, 11.34
+     - 10.07, 10.36
+     - 9.15, 10.57
+   * - peaking (dB)
+     - 0.81
+     - 0.65
+     - 1.08
+   * - gm at TRIM 8 (uS)
+     - 15.40
+     - 12.53
+     - 19.14
+   * - least bandwidth with R -20% and C -10% (MHz)
+     - 9.43
+     - 9.41
+     - 9.15
+
+Jitter at tt is 1.108 ps rms (estimate).
+
+Compliance. The output current at VS 40 mV either side of the balance was
+read over VCTRL of 0.15 to 0.50 V against its value at 0.33 V (scratch DC
+decks, transistors). The worst deviation at ss is 12.5 to 16.1% over TRIM 0,
+8 and 15 (19.9 to 22.1% on the circuit of 3cadcf9 by the same reading) and
+4.7 to 5.7% at ff, so this reading of the 10% budget is not met at ss, as it
+was not before.
+
+
+2.21 Comparator without its trim
+--------------------------------
+
+The comparator bench reads each threshold from short staircases of held
+inputs, each rising through the bracket that the last one left, and times
+the decision and measures the kick on blocks of equal inputs against a
+reference run with CEN low. The notes below were met on the way.
+
+1. VS and VREF take about four reference cycles to settle from the bench's
+   uic start, VREF rising about 5 mV in the first 2 ns and decaying over
+   the next cycles. Setting every named node of the bias, refbuf, pump and
+   comparator from a DC run did not shorten it, and the cause is not traced.
+   A run from its operating point instead of uic started settled at tt and
+   ss, but its operating point failed at ff ('timestep too small'), as did
+   a DC run of the bench's blocks with the pump in it. Every bench run
+   therefore keeps four settling cycles (scratch runs at tt, ss and ff,
+   transistors).
+2. With two settling cycles a narrowing staircase gave a bracket of 1.36 mV
+   from the held inputs, because its first steps were read while VS was
+   still settling (scratch run at tt, transistors).
+3. With the trim gone the kick was still over its row: 1.02 mV, 0.29 ps on
+   the bench's 3.49 mV/ps at tt (comparator bench at tt, run of e14dcb0,
+   transistors). Held VS rose about 1.4 mV over the first nanosecond after
+   the switch closed, with the latch firing or not. A scratch deck with the
+   pair's gate taken off CI still rose, so the switch itself was the
+   source. RD loaded H, whose NOR could not hold it up, so H rose its last
+   60 mV over about 0.5 ns, and NQN's gate carried that onto the held VS.
+   RD now hangs on an inverter of its own (HBB).
+4. H then rose cleanly, but VS stepped by the same 1.4 mV as the switch
+   closed. The charge that the switch sends to the tracking VS as it opens
+   comes back onto the held VS as it closes, whatever the closing edges do.
+   NQN opens first, so all of its charge reaches VS, and only NQP's share
+   on the VS side. Scratch runs at tt gave the step after closing as
+   +1.4 mV with 2 fins on NQN and 2 on NQP, -1.0 mV with 1 and 2, -2.4 mV
+   with 1 and 3, +0.04 mV with 2 and 3, and -0.56 mV with 3 and 5. A one-fin
+   dummy on VS driven by HB gave -1.9, -1.6 and -1.3 mV as slvt, lvt and
+   rvt, and a one-fin dummy on CI changed nothing, because CI's own charge
+   is shared back at the next closing. With NQP at 3 fins and NQN at 2
+   (commit 18ab615) the bench gave a kick of 0.163, -0.402 and 0.674 mV,
+   0.048, 0.205 and 0.137 ps on slopes of 3.43, 1.96 and 4.93 mV/ps at tt,
+   ss and ff, and decision parts of 0.009, 0.013 and 0.008 ps (comparator
+   bench at each corner, transistors). The balance of NQN's whole charge
+   against NQP's share on the VS side moves with the edge rates, so no
+   pair of sizes holds both ss and ff within 0.1 ps.
+5. The switch now closes only for about 0.2 ns of the hold phase. SW, a NOR
+   of HB and HD, opens it as HD crosses mid-supply, about one gate before
+   the latch fires, so the charge the switch takes from the held VS as it
+   closes goes back as it opens, and the latch's kick lands on CI alone.
+   Scratch runs at tt and ss with 2 fins on each side of the switch gave
+   steady-window kicks within 0.17 and 0.08 mV, and with NQP at 3 fins
+   within 0.36 and 0.40 mV. NQN and NQP have 2 fins each. The bench then
+   gave a kick of 0.169, 0.075 and 0.254 mV, 0.048, 0.035 and 0.048 ps on
+   slopes of 3.54, 2.15 and 5.35 mV/ps at tt, ss and ff, and decision parts
+   of 0.018, 0.023 and 0.015 ps (comparator bench at each corner, run of
+   ac8adfc, transistors).
+6. A staircase's bracket of 0.44 mV left the threshold too coarse at ss
+   for the timing run's 0.9 mV steps, and a held input fell 0.13 mV from
+   it. The second staircase now has 9 levels, for a bracket near 0.3 mV.
+7. A narrowing staircase read on OSC_S's levels could end its bracket on a
+   cycle that followed a 6 mV step, whose held input fell short of its
+   level by about 0.9 mV through the switch's memory, so four of ten seeds
+   came out to 1.4 mV only. Each staircase now fills the turn of the held
+   inputs themselves, and every seed turned within 0.4 to 0.6 mV (comparator
+   seeds at ss, runs of ac8adfc and 4ff703a, transistors).
+8. The comparator's own offset is over its row. Over seeds 1 to 10 at ss
+   with mismatch on the comparator alone the threshold spread 6.42 mV sigma
+   about a mean of 1.30 mV (comparator seeds at ss, run of 4ff703a,
+   transistors; 6.32 mV and 1.18 mV from the run of ac8adfc). A
+   least-squares fit of the ten thresholds on the devices' drawn threshold
+   shifts, with 0.79 mV rms left over, gives -0.96 mV per mV of NIV less
+   NIR, 0.48 of NNA less NNB, -0.10 of NPA less NPB and 0.22 of NLA less
+   NLB, that is about 2.6 mV sigma from the 40-fin pair and 4.1 mV from the
+   latch's 4-fin cross-coupled NMOS. The preamp's gain near 4 does not hold
+   the latch's mismatch under the pair's.
+9. Scratch seeds 1 to 4 at ss moved from -6.58, -7.87, 6.10 and -6.07 mV
+   to -4.62, -4.27 and 2.76 mV (seeds 1 to 3) with 48-fin latch inputs and
+   1 fF on PA and PB, and to -4.59 and -3.72 mV (seeds 1 and 2) with 45 kOhm
+   loads and 2 fF (scratch runs of the comparator seeds, transistors). Both
+   changes are now in: RLV and RLR are 45 kOhm, CA and CB 1 fF, and NLA and
+   NLB have 48 fins (commit 535752f). Over seeds 1 to 10 at ss the threshold
+   then spread 3.31 mV sigma about a mean of 0.96 mV (comparator seeds at
+   ss, run of 535752f, transistors), still over the row's 3 mV. The same fit
+   now gives 2.5 mV sigma from the 40-fin pair, 1.0 mV from the
+   cross-coupled NMOS and under 0.5 mV from each other pair, with 0.53 mV
+   rms left over, so the next step is the input pair itself, whose gate
+   adds to the switch's memory of the last sample. The kick rows held: 0.047,
+   0.034 and 0.046 ps for the mean and 0.018, 0.024 and 0.015 ps for the
+   decision part at tt, ss and ff (comparator bench, run of 535752f,
+   transistors).
+
+
 3. Logic
 ========
 
@@ -1840,6 +2151,115 @@ The same runs at the R crossings of the trim headroom rows (tt and ss with R
 nominal and R -20%) also failed 0 of 11 bring-up cases, with the dead
 detector's verdict 23.66 to 71.50 us after START, well inside the bound of
 520.3 us.
+
+3.11 Offset servo on the pump's trim and CEN
+--------------------------------------------
+
+.. rubric:: Dead detectors ended in FAIL 3 or 4
+
+A dead sampler's VS no longer follows OFS in either plant, because the trim
+now moves the pump and not the comparator's threshold (b65bdb3, 97b83b7).
+Its sign is then one-sided. The calibrate bench at tt on a scratch copy of
+5cc7f15, with a nominal trim of 1.5 mV a code written into the pump record
+because the pump DC deck did not yet measure it (model with the logic),
+passed 31 of 35 cases and 10 of 11 bring-up cases. dead_detector and
+dead_detector_p5mhz ended in FAIL 3, dead_detector_m5mhz and
+dead_detector_helper in FAIL 4, and bringup_dead_detector exited with
+reason 3, none with LOCKED. At one code a block the servo took 2032 cycles
+to code 255, and the detector check waited for STATION_LIMIT (2048 cycles,
+8.2 µs), while a ring 4.4 to 5 MHz off moved e by three counts within about
+6 µs. Each return was therefore taken as an ordinary loss of lock.
+
+The servo now slews one code a cycle from the 32nd equal decision in a row
+in PHASE_LOCK, and the detector check fails a 128-cycle stretch in which
+OFS sits at 0 or 255 and every decision has the same sign (a82e69d). A dead
+sampler now fails its check about 1.3 µs after hand-over. The same scratch
+run with a run length of 8 passed all 35 and 11 cases (cold start 7.114 µs
+at N = 21).
+
+.. rubric:: A run of 8 let a dead pump's beat swing OFS
+
+With a run length of 8 the logic bench at tt failed
+test_sequence.dead_detector_never_locks in Icarus and Verilator (FAIL 4
+instead of 6, working tree of a82e69d). A dead pump 5 MHz off beats with
+half-periods of 25 cycles, each half-beat started the slew, and OFS swung
+about 17 codes each way. Stationarity never held, the check waited for
+STATION_LIMIT and e moved first. The run was raised to 32, longer than the
+half-beat of any beat above 3.9 MHz, whose blocks then stay still for the
+nudges to judge. The logic bench at tt then passed 102 of 102 tests (a82e69d,
+lint 0, latches 0, unknown outputs 0).
+
+.. rubric:: The table plant decided a cycle late
+
+The logic bench's table plant (tb/plant.py) computed COMP at REFO's rise
+from the outputs of the cycle just ended, so its decision reached the
+retiming flop one cycle after the comparator's would. With CEN, the servo
+takes COMP exactly one cycle behind CEN, and such a plant would have handed
+the first cycle of every LOCKED block a held decision. The plant now
+decides at REFO's fall with the cycle's own OFS, CEN and nudge, and holds
+COMP while CEN is low (b65bdb3). This was found by reading, not by a failed
+run.
+
+.. rubric:: Calibrate bench at the ss crossings
+
+The rows trim_headroom_ss_r_nominal and trim_headroom_ss_r_low read only c*,
+which depends on the hold ladder's taps and the ring's tuning. The bench now
+runs its cases only where SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_RSCALE and
+SIGNOFF_CSCALE equal the named corner's own values in the limits file, and
+at a crossing it fits the ladder and the ring alone (ff8e04f). At ss with
+rscale 1.0 the bench took 390 CPU-seconds before (284 for the fit and 106
+for the cases, 3cadcf9) and 91 after (ff8e04f), and both runs gave a
+headroom of 4.391 codes (c* = 11.109 at N = 28, model). Note that
+`signoff sim ... calibrate --corner tt` also puts the two crossing rows at
+tt, where rscale 1.0 is tt's own value, so that command runs the cases twice
+and the crossing at rscale 0.8 once.
+
+.. rubric:: dead_detector_m5mhz judged a sequence still retrying
+
+After the merge of the pump's DC deck, the calibrate bench at tt (c551607,
+model with the logic, trim from the fit's own pump record) passed 34 of 35
+cases and 11 of 11 bring-up cases, with the worst cold start 7.138 µs at
+N = 21. dead_detector_m5mhz ended in FREQ_TRACK with reason 0 at the case's
+own bound of 80 µs. Its detector check had failed at 8.30 µs, but the
+return's FREQ_TRACK ran to its time-out and a second band search followed,
+so the logic had not yet given its verdict. The dead-detector cases now run
+to the logic's longest path to a verdict, 130065 cycles (520.3 µs), read
+from the bound that the bring-up wait is generated with (44c277a). The same
+case then ended in FAIL 6 at 80.93 µs with no LOCKED.
+
+The calibrate bench at tt on 44c277a passed 35 of 35 cases and 11 of 11
+bring-up cases (model with the logic). The worst cold start was 7.138 µs at
+N = 21. OFS settled at 136 to 138 in the cold starts, where the pump's
+systematic offset of 7 mV is 9.6 codes of 0.7317 mV, and at 120 to 154 in
+the offset cases. Every dead detector ended in FAIL 6 within 21.9 to
+80.9 µs.
+
+.. rubric:: Flow with the 8-bit trim and CEN
+
+The stock flow (make flow) on the logic with the 8-bit OFS, CEN and the
+servo's slew (44c277a, routed layout, slow and fast Liberty corners with a
+5% derate) gave a worst setup slack of 0.1423 ns (slow corner), a worst hold
+slack of 0.0225 ns (fast corner), no routing violations and no DRC errors in
+13.36 CPU-minutes. Before the slew (b65bdb3) it gave 0.1459 ns and 0.0225 ns
+with no violations in 12.18 CPU-minutes. CEN is constrained with OFS, NUP
+and NDN, to settle within the first 45% of the cycle.
+
+The calibrate bench at ss on 44c277a (model with the logic) passed 35 of
+35 cases and 11 of 11 bring-up cases, with the worst cold start 6.926 µs at
+N = 25. Its fit measured a trim step of 0.7121 mV, a reach of 87.41 mV down
+and 94.17 mV up, and a largest step of 0.7982 mV. At the two ss crossings
+the same command fitted the ladder and ring alone in 101 and 103
+CPU-seconds and gave a headroom of 4.391 codes with R nominal and 3.321
+codes with R low (model).
+
+The calibrate bench at ff on 44c277a (model with the logic) passed 35 of
+35 cases and 11 of 11 bring-up cases, with the worst cold start 6.326 µs at
+N = 28. Its fit measured a trim step of 0.7549 mV, a reach of 95.73 mV down
+and 96.77 mV up, and a largest step of 0.9184 mV. The crossing at rscale
+1.0 fitted the ladder and ring alone in 226 CPU-seconds (headroom 5.117
+codes), and the point at rscale 0.8, which is ff's own value, ran every
+case again with the same figures.
+
 
 4. Random jitter
 ================
@@ -2827,6 +3247,158 @@ printed 294 s of CPU for its fit and 74 s for its cases there, against
 at 4ea3cf3 476 s at ff (16 points) and 262 s at ss (13 points). All these
 runs shared the machine with other jobs, so its load moves the totals by
 as much as the added runs do.
+
+5.18 Model agreement at ff and the comparator's memory of the last sample
+-------------------------------------------------------------------------
+
+The loop bench at ff (`signoff sim signoff/luazi_clock.toml loop --corner
+ff`, commit fd115ac, N = 24) gave model_error_pct 24.42% against the
+settling run (behavioural ring and prescaler, every other block on
+transistors), with the model settling 1.69 ps earlier than the transistors
+(-21.86 against -20.17 ps over the last 50 cycles) and the two trajectories
+alike in shape: from cycle 12 on they differ by 1.6 to 1.9 ps, and that
+offset is most of the rms difference over a transistor spread of 6.68 ps.
+
+Scratch runs from that bench's own decks placed the cause. The table gives
+their figures (transistors, and the model against the settling run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, ff
+     - Figure
+   * - settling run, comparator strobed (bench, fd115ac)
+     - settled phase -20.17 ps, model_error_pct 24.42%
+   * - settling run, comparator idle (CEN low, same deck)
+     - settled phase -21.51 ps, model_error_pct 7.65% against the same model
+   * - detector sweep, comparator strobed, dense offsets stepped down (bench's order)
+     - zero-charge offset -20.52 ps
+   * - the same sweep with the dense offsets stepped up
+     - -18.84 ps
+   * - detector sweep, comparator idle, stepped down
+     - -20.71 ps
+   * - detector sweep, comparator idle, stepped up
+     - -20.71 ps
+
+With the comparator idle the order of the sweep does not matter. With it
+strobed, the zero moves by 1.68 ps when the order is reversed: its input
+switch shares VS in each hold phase with the charge that the pair's gate
+kept from the hold phase before, so each cycle reads part of the previous
+cycle's sample. A step of 4.5 ps a cycle through the dense part put the
+zero 0.84 ps early at ff, which gives a share of about 0.16. The same
+reversal at tt, from the model bench's sweep, moved the zero by 1.43 ps
+(-27.43 against -26.01 ps). In lock the previous sample is the same as the
+present one, so the loop locks at the memory-free zero, about 1.0 ps later
+than the zero with the comparator idle. Before the comparator joined the
+deck the model settled 0.70 ps early at ff (run of 388c1d3), from the
+behavioural ring, and the memory added about 0.8 ps to that, which crossed
+the row at ff alone. At tt the older offset had the other sign (+0.44
+ps), and the fix below took tt from 12.41% (CI run of a5406f8) to 3.71%.
+
+Fix: the detector sweep, when the comparator is strobed, runs each dense
+offset twice and reads the second cycle, as the loop in lock sees it. The
+model bench's loop figures hold in integer LOCKED, where the comparator is
+idle, so its sweep now runs with CEN low and reads each offset once. The
+loop bench's sweep strobes the comparator as its lock run does. The loop
+bench then gave the figures below (model against transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - model_error_pct (%)
+     - settled phase, model less transistors (ps)
+     - CPU of the bench (minutes)
+   * - ff, fd115ac, settling run
+     - 24.42
+     - -1.69
+     - 24.9 (27.6 when run beside the next)
+   * - ff, 4d4cdaa, settling run
+     - 11.88
+     - -0.84
+     - 30.9 (on a loaded machine)
+   * - ff, c0526c9, settling run
+     - 11.88
+     - -0.84
+     - 29.0
+   * - tt, d40ed15, lock run, whole deck
+     - 3.71
+     - -0.13
+     - 28.2
+
+The zero from the primed sweep at ff is -19.55 ps, within 0.13 ps of the
+middle of the two orders. The transistor runs at ff are the same deck in
+every row, and their settled phase (-20.17 ps) did not move. The remaining
+-0.84 ps at ff is close to the -0.70 ps that the run of 388c1d3 showed
+before the comparator, which was put down to the behavioural ring. The ss
+corner was not rerun. The sweep with its dense offsets run twice is 126 ns
+in place of 78 ns, which cost the loop bench about 2.0 CPU-minutes at ff.
+
+Note that the comparator strobing every cycle moves the loop's lock point
+at ff by about +1.0 ps (sweep zeros) to +1.35 ps (settling runs 87 cycles
+in), while the comparator bench reports a mean kick of 0.16 ps on the loop's
+slope. The lock point therefore steps by about 1 ps at the hand-over from
+PHASE_LOCK to LOCKED.
+
+
+5.19 Detector gain at the lock point
+------------------------------------
+
+The model bench now prints detector_gain_ratio_pct, the slope of the
+detector run's charge characteristic at its zero-charge offset (OFS at
+mid-code 128, TRIM 8) over the characteristic's largest slope anywhere in
+the oscillator period, each read as a line over 12 ps either side of the
+interpolated record, and the row detector_gain_at_lock holds it at 90% or
+more at every corner. The held sample's own ratio, without the pump, is
+printed beside it as sampled_gain_ratio_pct and is judged by no row. The
+steepest point is read on a grid of 0.5 ps. Where it falls among the
+coarse points, 25 ps apart, the peak reads up to 4% low, so the ratio there
+errs high, never low. The table gives the model bench's figures
+(`signoff sim signoff/luazi_clock.toml model --corner C`, transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - charge ratio (%)
+     - held ratio (%)
+     - zero-charge offset (ps)
+     - steepest point (ps)
+   * - tt, 6d03bd3
+     - 78.97
+     - 83.54
+     - -27.91
+     - -17.92
+   * - tt with R -20% and C -10%, 6d03bd3
+     - 85.35
+     - 86.25
+     - -22.89
+     - -16.86
+   * - ss, d40ed15
+     - 59.91
+     - 72.27
+     - -34.57
+     - -17.33
+   * - ss with R -20% and C -10%, d40ed15
+     - 69.43
+     - 76.92
+     - -25.51
+     - -16.41
+   * - ff, c0526c9
+     - 89.89
+     - 88.07
+     - -20.73
+     - -16.06
+
+The row is missed at every corner. The lock point, where the pump's charge
+is zero, sits 10 to 17 ps later than the steepest point, and at ss the
+pump's gm also grows toward low VS (its charge saturates at -3.0 and +4.7
+fC), so the charge ratio falls further than the held sample's. This is the
+pump's offset of design review finding 33 at mid-code OFS. It is left to the
+balance trim and the pump's resizing, and the row's figures go to
+signoff/pending. The same bench at tt before the sweep's comparator was
+idled (79a2e5e) gave 77.80%, and 84.38% with the fast passives.
+
 
 6. Sign-off runs
 ================
@@ -4349,6 +4921,58 @@ keep its present start, which corrects there with 3.77 fC (section 6.16).
 Until the change is adopted and the loop bench rerun at every corner, the
 miss stays in signoff/pending.
 
+6.21 CI's budget, seventh attempt
+---------------------------------
+
+Each bench's runs were checked against the rows that read its figures. The
+table gives what was moved or cut and what it saved, with the CPU time the
+benches print (transistors, runs on a machine shared with other jobs, where
+the same deck's CPU time moved by up to 15% between hours).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - CPU before and after
+   * - osc
+     - the middle run of the band about 6.0 GHz, read only by kv_per_v_6ghz,
+       is no longer run; osc_curves (make curves and the main job) prints
+       that figure from its own runs
+     - ff, 0 and 100 C: 4.58 and 3.38 against 4.54 and 3.02 CPU-minutes
+       (fd115ac against 18e11e0), 27 and 26 runs against 26 and 25, every
+       row's figure the same
+   * - duty
+     - the 20 ns duty run is made at the corner's start point first, and
+       the 3 ns tuning runs only after a miss; the start points hit at tt,
+       ss and ff
+     - tt: 84 against 63 CPU-seconds (fd115ac against 5fda9e4), the same
+       figures; ss 55 and ff 75 CPU-seconds after
+   * - loop
+     - the model's curve no longer runs the compliance ends and VDD, which
+       moved the comparison by 0.001 points at ff; the dense sweep points
+       are run twice (section above)
+     - ff, run side by side: 27.64 against 29.01 CPU-minutes (fd115ac
+       against c0526c9), the primed sweep 5.4 against 3.4 minutes and the
+       curve's runs 9 against 25 seconds
+   * - model
+     - the detector sweep runs with the comparator idle, as in integer
+       LOCKED, so it needs no second cycle at each offset
+     - the sweep deck alone at tt, run side by side: 142.8 CPU-seconds
+       strobed against 144.1 idle, so no saving beyond the second cycles
+       that the loop bench pays
+   * - spur
+     - none found: every run feeds ref_spur_dbc through the preset or Kv at
+       the lock point
+     - not rerun
+
+Runs that no row reads but that were left in place: the hold ladder's
+settling run and the logic-edge run in the model and loop benches (under
+15 CPU-seconds a bench, kept because the fit's format needs them for the
+calibrate bench's plant), and the helper and nudge sweeps of the pump's DC
+deck (a few seconds).
+
+
 7. Logic around the model
 =========================
 
@@ -5336,6 +5960,135 @@ run, lock_at_e2 at ff among them (section 8.4), and the margins datasheet
      - 6.982 (N = 24)
      - 6.638
      - 13.33
+
+8.7 Mismatch seeds with the balance trim
+----------------------------------------
+
+The mismatch bench finds each seed's OFS code as the logic's servo would,
+on the seed's own refbuf, sampler, pump and comparator (CEN high), with
+delvtrand drawn on every block at 12 mV over the root of the fin count.
+OSC_S is driven by a four-drive kit inverter from 20 ps edges at exactly
+24 times the reference, and the pump runs into the loop filter held near
+VCTRL. Each reference edge is shifted on its own, so every cycle samples
+the phase that its shift sets. One run of seven cycles (the window), with
+the held sample about 5 mV apart about VREF, gives the comparator's
+threshold from its decisions and the pump's charge against the held
+sample at the starting code. Each further code is a short run that holds
+the sample at the threshold, and its charge gives the sign of the lock
+point (the pump's zero-charge point) against the threshold, which is the
+sign that COMP reads in lock. The search keeps the highest code with the
+sign up and the lowest with it down, and stops when they are neighbours,
+at the one whose lock point lies nearer the threshold. A search that
+reaches code 0 or 255 with the sign unchanged is counted in
+ofs_railed_seeds, which the row balance_trim_range_mismatch holds at 0.
+
+The loop's bandwidth and peaking over the seeds come from the model's loop
+equations on the corner's own fit (model.fit_corner, run by the bench),
+with the fit's charge slope scaled for each seed by its pump gm at the N's
+trim (the pump DC deck's gm sweeps with OFS at the seed's code) over the
+fit's, and by its sampled slope at its lock point over the nominal die's
+at mid-code, where the fit's detector run locks. Each slope comes from a
+run of its own at a 1 ps step, three samples 1 ps apart about the lock
+point after three settling cycles, read on VS itself. The rows take the least and greatest bandwidth and the greatest
+peaking over seeds 1 to 10 at N = 20, 24 and 28, at ss and ff. At ss each
+seed then runs the spur run at its own OFS with the comparator idle, as
+before; at ff the spur runs are left out, because the spur rows are given
+at ss alone.
+
+.. rubric:: Failures met while building the bench
+
+The search stalled at the major carry. On the merged pump (scratch run of
+the nominal die at ss, commit df44f3e with the bench of 91a55c3,
+transistors) codes 128 and 127 gave lock points 3.74 and 3.70 mV under the
+threshold, a step of 0.04 mV against a mean step of 0.75 mV, and the
+secant through them sent the next probe to code 31. The search now draws
+a chord only between probes four codes or more apart, and the nominal die
+starts from the mean step of the fit's pump DC deck (commit d6969e9).
+
+The pump's DC operating point is singular on seed 1 at ff. The VREF run of
+the jitter estimate (bias and pump at DC) stopped with 'singular matrix'
+on seed 1's netlist (scratch run of the bench of commit d6969e9 at ff with
+the fit of its first ff attempt, transistors), as the pump DC
+deck had on seeds 1, 5 and 9 at ff before. Each seed's deck now starts
+VREF at the nominal die's level and lets it settle in the first cycles,
+and every held sample is read against VREF at its own instant (commit
+ff98440).
+
+The placement scan read the rising crossing several ps off at ff. The
+comparator's input switch carries about a quarter of the last cycle's
+sample into the next, and the scan steps the sample by up to 170 mV a
+cycle at ff, so the nominal die's window at the scan's crossing read 25 to
+53 mV with COMP high throughout and took three moves to reach the
+threshold (scratch runs at ff, commit ff98440, transistors). The scan now
+holds each shift for two cycles and reads the second, the crossing is read
+from a cubic through the points either side, and a window that misses the
+threshold moves along its own line (commit bc2b39b).
+
+At a 3 ps step the held sample scatters about its edge. Shifts 0.5 ps
+apart moved the held sample by 1.3, 0.1, 4.7, 5.4, 10.5 and 5.9 mV at ff
+on seed 3, where a 1 ps step gave 5.7, 5.4, 5.2, 5.1, 4.9 and 4.8 mV
+(scratch runs at ff, commit ff98440, transistors), because the sampling
+instant moves against the time grid from one shift to the next. The
+threshold and the lock point are read in the held sample itself and agree
+at both steps (lock point -14.73 and -14.57 mV), but a slope from the
+window's nearest points gave 4.31 and 10.56 mV/ps for seeds 3 and 5 against
+15.44 nominal, and bandwidths of 3.5 to 6.5 MHz against 8.9 to 10.2 MHz
+for the nominal die. The slope now comes from its own run at a 1 ps step
+(commit bc2b39b).
+
+The open-loop preset runs stopped on the whole deck's CEN argument. The
+base commit made CEN a required argument of luazi/loop.py's deck, and the
+open-loop run that sets C1 did not pass it, so every bench that presets
+C1 (loop, spur, mismatch) stopped at its first open-loop run with a
+TypeError (mismatch bench at ss, commit 53ef89c). The open-loop run now
+holds CEN low, as nothing reads COMP with the pump off (commit f7905aa).
+
+The slope run read a seed's VREF while it settled. A seed's deck starts
+VREF at the nominal die's level, and the first slope runs read the held
+sample against VREF after one settling cycle. At ss seed 7's VREF moved
+from 342.1 to 349.3, 350.2 and 350.0 mV over the run's cycles, and its
+slope read 2.58 mV/ps against 4.36 mV/ps for the nominal die (mismatch_bw
+scratch bench at ss, commit ad131ae, transistors), which took its
+bandwidth to 5.39 MHz. Read on VS itself after three settling cycles the
+same decks give 3.79 and 4.05 mV/ps (scratch reruns, commit 7ec7481,
+transistors). The bandwidth figures of the runs of ad131ae below carry the
+first reading and are not a measurement of the rows.
+
+.. rubric:: Runs made
+
+The table gives the runs of commit ad131ae (pump of 35479de merged,
+circuits as at e9c7df6). The ss run is a scratch bench that runs the
+mismatch bench with its spur runs left out (--spur-corner none); the ff
+run is the mismatch bench itself (signoff sim ... mismatch --corner ff).
+Both take the slope after one settling cycle against VREF, so the slopes
+and bandwidths are not valid figures of the rows (see above); the codes,
+thresholds, lock points and gm are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss (bandwidth part only)
+     - ff
+   * - OFS codes, seeds 1 to 10
+     - 139, 93, 132, 144, 100, 157, 155, 111, 91, 120
+     - 144, 101, 147, 144, 111, 156, 159, 124, 98, 129
+   * - nominal die's code, mean DC step
+     - 128, 1.16 mV
+     - 135, 1.35 mV
+   * - seeds railed
+     - 0
+     - 0
+   * - gm at the N = 24 trim, least to greatest (uS)
+     - 11.38 to 13.39
+     - 14.57 to 18.70
+   * - least and greatest bandwidth (MHz), peaking (dB)
+     - 5.39, 12.08, 0.96 (slope reading not valid)
+     - 8.24, 12.49, 1.16 (slope reading not valid)
+   * - CPU (minutes)
+     - 37.97
+     - 42.61
+
 
 9. Logic layout
 ===============

@@ -18,8 +18,11 @@ of the calibrated loop, which reran the lock bench at other settings, reran
 CI in a clean clone, applied hand-made slips to a copy of the code and tried
 the project as a new user, added findings 15 to 21. A review of the
 released integer loop added findings 23 to 31, and a review of the plan's
-comparator and lock check added findings P1 to P3. Findings 24 and 27 to 31
-are open, and the table says so. No limit of the specification was eased by
+comparator and lock check added findings P1 to P3. A review of the
+comparator and the detector check as built added findings 32 to 37, and a
+review of the plan's balance trim added findings P6 to P9. Findings 24 and
+27 to 31 are open, parts of 33, 34 and 37 and of P7 and P8 are left to the
+logic's next change, and the table says so. No limit of the specification was eased by
 any fix.
 
 2. Findings
@@ -390,6 +393,79 @@ listed in signoff/pending.
      - Open. Measure from the first cycle after which the periods hold
        within 0.5% of the run's last ones.
      - Not built; the osc and model benches' tuning, and the tuning plot.
+   * - 32
+     - The pump's input-referred offset spread about 57 mV sigma at ss and
+       61 mV at ff over the mismatch seeds, and the comparator's 6-bit trim
+       reached only +51 mV at ss and +30 mV at ff, so on many working dies
+       the servo railed and the die ended in FAIL 6.
+     - critical
+     - The trim moved onto the pump: OFS[7:0] drives an R-2R ladder whose
+       voltage a degenerated pair turns into a current at the core's diode
+       nodes DA and DB, so it scales with (8 + TRIM)/13 as the signal does
+       and PULSE gates it. Code 128 adds nothing and a higher code lowers
+       the balance. The comparator lost its capacitive trim and compares VS
+       with VREF.
+     - pump_trim_range_margin at ss and ff and pump_trim_largest_step at ss
+       (pump_seeds bench: 42.7 and 65.5 mV of margin, largest step
+       1.297 mV, every seed monotonic, runs of e9c7df6); the calibrate
+       cases at tt, ss and ff with the fitted step (design notes, sections
+       2.20 and 3.11). The offset cases at the measured spread are
+       offset_cases_spread in signoff/pending.
+   * - 33
+     - The pump's offset moves the lock point down the sampled
+       characteristic, where the detector gain, and the bandwidth with it,
+       falls, and no bench measured the bandwidth over the seeds.
+     - high
+     - The servo puts the lock point at VREF on every die. The mismatch
+       bench finds each seed's OFS by the servo's search and scales the
+       corner's fit by the seed's gm and slope at its lock point.
+     - detector_gain_at_lock (model bench) and the bandwidth rows over the
+       seeds (make mismatch-seeds), both in signoff/pending with their
+       figures (design notes, sections 5.19 and 8.7).
+   * - 34
+     - Nudges 144 cycles apart meet alternating half-beats of a dead pump at
+       4.34 MHz and pass 44% of checks, and the plant held a dead
+       sampler's VS with no noise.
+     - medium
+     - Open. LFSR gaps before eight alternating nudges and a noisy dead
+       sampler are the logic's next change.
+     - Not built.
+   * - 35
+     - The comparator strobed in LOCKED, where nothing read it, and its
+       kick of 0.37 ps at tt disturbed the pump every cycle.
+     - medium
+     - CEN gates the strobe and the input switch. The logic raises it in
+       PHASE_LOCK and for one servo block every 4096 cycles in LOCKED. The
+       spur, mismatch and tenfold decks run it idle. The input switch
+       closes only until a gate before the latch fires.
+     - comparator_kick and comparator_kick_decision at every corner
+       (0.047, 0.034 and 0.046 ps, and 0.018, 0.024 and 0.015 ps at tt, ss
+       and ff, comparator bench, run of 535752f) and the logic bench's CEN
+       cases (design notes, sections 2.21 and 3.11).
+   * - 36
+     - Model agreement at ff was 24.5% against 20, and CI took 47 minutes
+       and 256.2 core-minutes.
+     - high
+     - The comparator's input switch carries a share of the last sample
+       into the next, so the detector sweep's zero moved with the sweep's
+       order. The sweep now runs each dense offset twice and reads the
+       second cycle when the comparator is strobed. The comparator bench
+       finds thresholds from short narrowing staircases, the calibrate
+       bench fits only c*'s blocks at the ss crossings, and the osc and
+       duty benches lost runs that no row read.
+     - model_agreement at every corner (11.88% at ff and 3.71% at tt, loop
+       bench, runs of c0526c9 and d40ed15) and CI's budget line (design
+       notes, sections 5.18 and 6.21).
+   * - 37
+     - The plant's trim step was a fixed 0.6 mV against the circuit's 1.07
+       to 1.88 mV, and dead_detector_m5mhz stopped at its own 80 us bound
+       while the logic's verdict can take 520.3 us.
+     - medium
+     - The plant takes the trim's step and reach from the fit's own pump
+       DC deck at the corner, and every dead-detector case runs to the
+       logic's own bound, read from the bring-up wait's generated header.
+     - The calibrate cases at tt, ss and ff (35 of 35 and 11 of 11 bring-up
+       cases on 44c277a, dead_detector_m5mhz in FAIL 6 at 80.93 us at tt).
    * - P1
      - The plan's detector check kicked the loop with one REFO cycle of
        FUP, 220 fC, a 22 ps excursion that saturates the detector and slips
@@ -423,3 +499,40 @@ listed in signoff/pending.
        for 128.
      - The dead-pump calibrate case at every corner, expecting FAIL with
        reason 6 and no LOCKED.
+   * - P6
+     - A trim on the pair's reference input would push the tails into
+       triode on positive dies at 0.665 V.
+     - high
+     - The trim current is injected at DA and DB and leaves the pair and
+       tails at their operating point.
+     - The pump DC deck's trim sweep at every corner, with its monotonic
+       check, and pump_seeds over the seeds (design notes, section 2.20).
+   * - P7
+     - At mid-code a die at +3 sigma barely captures, and gm spread 8 to 11%
+       sigma over the seeds.
+     - high
+     - Tails degenerated and widened to 12 fins, diodes and slices of two
+       fins a unit, the trim pair's standing current returned. The offset
+       spreads 27.0 and 27.9 mV sigma at ss and ff and gm 4.74 and 5.28%,
+       against the plan's about 20 mV and 5%. The servo slews a code a
+       cycle after 32 equal decisions. Trying OFS at about A/2 either side
+       is the logic's next change.
+     - pump_seeds at ss and ff; pump_matching_budget in signoff/pending with
+       three attempts (design notes, section 2.20).
+   * - P8
+     - Nothing held the lock point against temperature in integer LOCKED.
+     - medium
+     - One servo block every 4096 cycles in LOCKED with CEN raised for it.
+       The balance drifts -3.16 mV on average and -7.18 mV at worst from
+       0 to 100 C at a fixed code over the seeds at ss (pump_seeds, e9c7df6).
+     - The logic bench's case servo_in_locked_takes_its_block_only. The
+       temperature-step calibrate case is the logic's next change.
+   * - P9
+     - An OFS computed from the DC balance leaves out the pulsed pump, the
+       comparator's spread and the DAC's steps, and a bandwidth row at ss
+       alone misses the greatest bandwidth at ff.
+     - medium
+     - The mismatch bench's servo search on each seed's own pulsed deck
+       against its own comparator, at ss and ff.
+     - make mismatch-seeds, whose bandwidth rows stand in signoff/pending
+       (design notes, section 8.7).
