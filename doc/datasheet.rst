@@ -135,16 +135,22 @@ inside the macro carries the estimated wire load of section 4.
      - in
      - Nudge for lock detection's check, a bias-derived current into or out
        of VCTRL while PULSE is high, for one reference cycle
-   * - OFS5 to OFS0
+   * - OFS7 to OFS0
      - in
-     - Comparator offset trim, code 32 adds none, a higher code raises the
-       threshold by 1.1 to 1.9 mV a code (comparator bench at commit
-       e6bf434, transistors)
+     - Pump balance trim. Code 128 adds none, and a higher code lowers the
+       VS at which the pump's charge is zero by a mean step of 1.17, 1.26
+       and 1.35 mV a code at ss, tt and ff, largest step over the mismatch
+       seeds 1.52 mV (pump_seeds bench, run of e9c7df6, transistors)
+   * - CEN
+     - in
+     - Comparator enable. Low holds the input switch open and the latch in
+       reset, and COMP keeps its last decision.
    * - COMP
      - out
-     - Comparator decision of the held sample against the pump's VREF plus
-       the OFS threshold, 1 when VS lies above it, decided 250 to 470 ps
-       after the sampling edge and held through the track phase
+     - Comparator decision of the held sample against VREF, 1 when VS lies
+       above it, decided 263 to 497 ps after the sampling edge and held
+       through the track phase (comparator bench, run of 535752f,
+       transistors)
    * - CLKOUT
      - out
      - Output clock at the end of the spine stub, 5.0 to 7.0 GHz, loaded
@@ -193,9 +199,9 @@ logic and the analog macro are given in the table below.
    * - fup, fdn, ssen
      - FUP, FDN, SSEN
      -
-   * - nup, ndn, ofs[5:0]
-     - NUP, NDN, OFS5 to OFS0
-     - Nudges and the offset servo's code, in PHASE_LOCK and LOCKED
+   * - nup, ndn, ofs[7:0], cen
+     - NUP, NDN, OFS7 to OFS0, CEN
+     - Nudges, the offset servo's code and the comparator's enable
    * - comp
      - COMP
      - Taken by one flop on REFO's rising edge, about 2 ns after the
@@ -351,10 +357,15 @@ writes. A write takes effect on the next REFO edge.
      - Delta = c_H - c_M over 8 windows, signed
    * - 0x9
      - OFS
-     - [5:0]
+     - [7:0]
      - r
-     - 32
-     - The comparator's offset trim as the servo leaves it
+     - 128
+     - The pump's balance trim as the servo leaves it; [15:8] read 0
+
+Once the loop is locked, OFS reads the die's own pump offset: the balance
+that the servo has removed is (OFS − 128) times the trim's step, positive
+for a pump whose balance sat above VREF, to within a step and the
+comparator's own offset (3.3 mV sigma at ss).
 
 NDIV and GAIN_TARGET are checked on the whole 16-bit word. A value outside
 the legal range, stray upper bits included, is refused: the register keeps
@@ -1471,15 +1482,20 @@ frequency. The state codes are those of STATUS[3:0].
        count for 16 windows (hand-over)
    * - 5
      - PHASE_LOCK
-     - The detector holds the phase. The offset servo moves OFS to a 50% sign
-       density of COMP, and the detector check follows: OFS held within 4
-       codes over 128 cycles, then four nudges (NUP, NDN, NUP, NDN), each of
+     - The detector holds the phase and CEN is high. The offset servo moves
+       OFS until COMP's sign density is 50%, which puts the lock point on
+       VREF, slewing a code a cycle after 32 equal decisions and otherwise
+       stepping on 16-cycle blocks. The detector check follows: OFS held
+       within 4 codes over 128 cycles, then four nudges (NUP, NDN, NUP, NDN), each of
        which must flip COMP's sign within cycles 3 to 10 and let it return
        and hold balanced for 128 cycles. LOCKED after the check has passed
        and e has held within one count for 32 windows.
    * - 6
      - LOCKED
      - Lock watched. abs(e - e0) ≥ 3 is a loss, which returns to FREQ_TRACK.
+       CEN is high for the last 16 cycles of every 4096, and the servo takes
+       one block step from those decisions alone, so the balance follows
+       the pump's offset as it drifts with temperature.
    * - 7
      - FAIL
      - The ring keeps running, so that COUNT can be read. Left by START or STOP.

@@ -155,8 +155,14 @@ hold half-period about 2 ns before REFO rises, and is taken by one flop.
      - LOCKED
    * - ofs
      - out
-     - 6
-     - Comparator threshold trim, VREF + (OFS - 32) x 0.6 mV, about +-20 mV
+     - 8
+     - Pump balance trim, code 128 adds none, a higher code lowers the
+       pump's balance by about 1.2 to 1.4 mV a code
+   * - cen
+     - out
+     - 1
+     - Comparator enable, high through PHASE_LOCK and for the last 16
+       cycles of every 4096 in LOCKED
    * - nup
      - out
      - 1
@@ -191,8 +197,11 @@ The outputs after reset are given in the table below.
      - 0
      -
    * - ofs
-     - 32
+     - 128
      - Trim at its middle code
+   * - cen
+     - 0
+     - Comparator idle
    * - nup, ndn
      - 0
      - No nudge
@@ -261,8 +270,8 @@ on the whole word.
    * - 9
      - OFS
      - ro
-     - [5:0] comparator offset trim
-     - 0x0020
+     - [7:0] pump balance trim
+     - 0x0080
 
 START, STOP and CLEAR are strobes and read 0. BAND_OVR and TRIM_OVR read back
 as written. A write of NDIV outside 20 to 28, or of GAIN_TARGET outside 32 to
@@ -476,13 +485,23 @@ caught. At LOCKED, e0 becomes the latched value of the confirming stretch.
 -----------------------------------
 
 The loop locks where the pump's charge is zero, which is VS = VREF plus the
-pump's own offset (about 7 mV systematic and 7 mV sigma) and not VS = VREF.
-In PHASE_LOCK and LOCKED the servo therefore moves OFS so that comp reads 1
-in half the cycles. It counts the ones of each block of SERVO_BLOCK (16)
-cycles and steps OFS up by one when the count is at least 11, down by one
-when it is at most 5, and holds it otherwise. OFS stops at 0 and 63. The
-code is kept outside PHASE_LOCK and LOCKED, so a return to lock starts from
-the last balance, and only the reset sets it to 32.
+pump's own offset (about 27 mV sigma over the mismatch seeds) and not
+VS = VREF, while the comparator compares VS with VREF. In PHASE_LOCK the
+servo therefore moves the pump's balance trim OFS so that comp reads 1 in
+half the cycles, which puts the lock point on VREF. It counts the ones of
+each block of SERVO_BLOCK (16) cycles and steps OFS up by one when the count
+is at least 11, down by one when it is at most 5, and holds it otherwise.
+After 32 equal decisions in a row it slews one code a cycle until the sign
+changes, so that a die far from mid-code reaches its balance in about a
+microsecond. 32 cycles is longer than the half-beat of any beat above
+3.9 MHz, so a dead pump's beat does not swing OFS. OFS stops at 0 and 255.
+In LOCKED, cen is high for the last 16 cycles of every 4096 and the servo
+takes one block step from those decisions alone, so the balance follows the
+pump's offset as it drifts with temperature. comp is taken one cycle
+behind cen, through the flop that retimes it, and a block that spans a
+change of state is dropped. The code is kept in every other state, so a
+return to lock starts from the last balance, and only the reset sets it to
+128.
 
 The check runs once each time PHASE_LOCK is entered and must pass before
 LOCKED. Its steps are given in the table below, with the cycle counts of
@@ -500,6 +519,10 @@ the default parameters.
        48 to 80 cycles. A stretch that breaks either rule starts again. No
        stretch passed within STATION_LIMIT (2048) cycles of PHASE_LOCK is a
        failed check.
+   * - Rail
+     - A stretch of 128 cycles in which OFS sits at 0 or 255 and every
+       decision has the same sign is a failed check at once, because the
+       trim cannot reach the balance, as with a dead sampler.
    * - Nudge
      - NUP for one cycle, then NDN, NUP and NDN, each NUDGE_END (144) cycles
        after the one before. The servo is frozen from the first nudge to the
@@ -821,7 +844,7 @@ Liberty gives them.
      - 1600 ps late and 0 early after REFO, driven by BUFx2
    * - Analog controls and bus_rdata
      - 1000 ps late and 0 early before REFO, 4 fF load
-   * - ofs, nup, ndn
+   * - ofs, cen, nup, ndn
      - 2200 ps late and 0 early before REFO, 4 fF load, because PULSE and the
        comparator's strobe follow mid-cycle
    * - comp
