@@ -258,7 +258,12 @@ CPU-minutes), `make wire-double` repeats the sign-off with the doubled wire load
 lock-ff-whole` runs the 1.0 µs whole-deck lock at ff (about 40
 CPU-minutes), `make flow` runs the logic's flow (about 13 CPU-minutes),
 `make comparator-seeds` runs the comparator bench over mismatch seeds 1 to
-10 at ss (about 30 CPU-minutes), `make wait-bound` regenerates the
+10 at ss (about 25 CPU-minutes), `make pump-seeds` runs the pump's DC deck
+over the same seeds at ss and ff (about 3 CPU-minutes a corner, the same
+bench CI runs), `make mismatch-seeds` runs the mismatch bench with each
+seed's balance found by the servo's search and the bandwidth over the
+seeds at ss and ff (about 40 CPU-minutes a corner on top of the spur
+runs), `make wait-bound` regenerates the
 bring-up wait's header from the RTL, and `make doc-plots` redraws the
 committed plots from new runs.
 
@@ -285,9 +290,12 @@ The repository is laid out as follows.
 The whole loop of section 1 locks on transistors at tt, ss and ff from
 preset codes, and the helper logic brings it from reset to lock around the
 model at every corner, at N = 20 to 28 and after a rate change. A clocked
-comparator on the held sample, with a 6-bit offset trim servoed by the
-logic, and a nudge on the pump let lock detection check that the detector
-works before LOCKED, so a dead detector or a dead pump ends in FAIL with
+comparator compares the held sample with VREF, and the logic servoes an
+8-bit balance trim on the pump (OFS) until the comparator's sign density
+is 50%, which puts the lock point on VREF on every die. The comparator's
+enable CEN is high in PHASE_LOCK and for one servo block every 4096 cycles
+in LOCKED, so it adds no kick in lock. The servo and a nudge on the pump
+let lock detection check that the detector works before LOCKED, so a dead detector or a dead pump ends in FAIL with
 reason 6 (detector not working) and never asserts LOCKED. The bring-up
 code in sw/ reaches lock through its register shim at every corner for
 N = 20, 24 and 28, relocks after a rate change, and ends with the logic's
