@@ -3341,6 +3341,11 @@ slope. The lock point therefore steps by about 1 ps at the hand-over from
 PHASE_LOCK to LOCKED.
 
 
+In the clean-clone CI run of 0edad44, with the resized pump and the
+comparator whose input switch opens before the latch fires, the loop bench
+gave model_error_pct 5.29%, 11.96% and 14.85% at tt, ss and ff (model
+against transistors), so the row is met at every corner.
+
 5.19 Detector gain at the lock point
 ------------------------------------
 
@@ -4972,6 +4977,20 @@ settling run and the logic-edge run in the model and loop benches (under
 calibrate bench's plant), and the helper and nudge sweeps of the pump's DC
 deck (a few seconds).
 
+
+The clean-clone CI run of commit 0edad44 (`bash .ci/run` with an empty
+HOME on 8 cores) ended SIGNOFF OPEN with every failed item in
+signoff/pending and all four planted faults caught, in 2797 s and 215.4
+core-minutes, against 47 minutes and 256.2 core-minutes in the run of
+a5406f8. The benches printed: loop 20.1, 20.0 and 27.5 CPU-minutes at tt,
+ss and ff, mismatch 25.8 at ss (the spur seeds at mid-code with the
+comparator idle, against 35.3), calibrate 8.5, 7.5 and 10.7 at the three
+corners and 1.3 at each ss crossing, comparator 3.4 a corner, model 4.3 to
+7.0, osc 1.9 to 3.1 a temperature run, pump_seeds 2.4 a corner, spur 3.1,
+duty 0.8 to 1.1, logic 1.8, flow 10.2 and the faults 23.0 (the flow's own
+12.0). The budget of 40 minutes and 200 core-minutes is still missed. The
+wall time is the spec checks' 2055 s and the faults' 719 s, which run after
+every other check, and the longest chain is the loop bench at ff.
 
 7. Logic around the model
 =========================

@@ -47,63 +47,73 @@ CI run named in section 3.
 | least overlap of adjacent bands in 5 to 7 GHz (% of step) | ≥ 20 | 106.0 ✓ | 74.9 ✓ | 137.4 ✓ | osc, transistors |
 | fastest frequency of any band (GHz) | ≤ 16 | 10.62 ✓ | 7.92 ✓ | 13.68 ✓ | osc, transistors |
 | bands the prescaler fails to divide by 8 | 0 | 0 ✓ | 0 ✓ | 0 ✓ | osc, transistors |
-| least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≥ 7 | 9.07 ✓ | 9.80 ✓ | 8.94 ✓ | model |
-| greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≤ 14 | 10.65 ✓ | 10.01 ✓ | 10.32 ✓ | model |
-| least bandwidth at ss with R −20% and C −10% (MHz), the project's own row | ≥ 7 | – | 9.54 ✓ | – | model |
-| greatest jitter peaking (dB) | ≤ 1.5 | 0.84 ✓ | 0.66 ✓ | 1.10 ✓ | model |
-| integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.13 ✓ | – | – | model |
-| reference spur at 6.0 GHz (dBc) | ≤ −32 (stretch −35) | – | −78.9 ✓ | – | spur, transistors |
-| reference spur, mean plus three sigma over 10 mismatch seeds (dBc) | ≤ −32 | – | −65.4 ✓ | – | mismatch, transistors |
-| charge slope × R referred to the tt ladder step (mV), the project's own row | 273.3 to 320.7 | 286.3 ✓ | 290.3 ✓ | 278.6 ✓ | model's detector run, transistors |
+| least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≥ 7 | 9.55 ✓ | 9.91 ✓ | 9.09 ✓ | model |
+| greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≤ 14 | 11.23 ✓ | 10.19 ✓ | 10.50 ✓ | model |
+| least bandwidth at ss with R −20% and C −10% (MHz), the project's own row | ≥ 7 | – | 9.35 ✓ | – | model |
+| greatest jitter peaking (dB) | ≤ 1.5 | 0.82 ✓ | 0.65 ✓ | 1.09 ✓ | model |
+| integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.11 ✓ | – | – | model |
+| reference spur at 6.0 GHz (dBc) | ≤ −32 (stretch −35) | – | −78.4 ✓ | – | spur, transistors |
+| reference spur, mean plus three sigma over 10 mismatch seeds (dBc) | ≤ −32 | – | −69.1 ✓ | – | mismatch, transistors |
+| charge slope × R referred to the tt ladder step (mV), the project's own row | 273.3 to 320.7 | 300.6 ✓ | 295.9 ✓ | 283.6 ✓ | model's detector run, transistors |
 | PULSE timer ahead of the half period (ps), the project's own row | ≥ 250 | 764 ✓ | 315 ✓ | 1125 ✓ | model's detector run, transistors |
 | least trim headroom over N = 20 to 28 (codes), the project's own row | ≥ 1 | 4.79 ✓ | 4.87 ✓ | 5.42 ✓ | model |
 | least trim headroom at ss with R nominal (codes), the project's own row | ≥ 1 | – | 4.39 ✓ | – | calibrate's fit, model |
 | least trim headroom at ss with R −20% (codes), the project's own row | ≥ 1 | – | 3.32 ✓ | – | calibrate's fit, model |
-| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.833 ✓ | 0.707 ✓ | 1.547 ✓ | loop, transistors |
-| start error from the settled value (ps) | ≥ 20 | 37.0 ✓ | 44.8 ✓ | 30.2 ✓ | loop, transistors |
+| detector gain at the lock point over its peak (%), the project's own row | ≥ 90 | 88.6 ✗ | 71.0 ✗ | 97.2 ✓ | model's detector run, transistors |
+| balance trim's reach beyond the seeds' mean and 3 sigma (mV), the project's own row | ≥ 0 | – | 42.7 ✓ | 65.5 ✓ | pump_seeds, transistors |
+| balance trim's largest step over the seeds (mV), the project's own row | ≤ 2 | – | 1.297 ✓ | – | pump_seeds, transistors |
+| comparator's mean kick on VS (ps), the project's own row | ≤ 0.1 | 0.048 ✓ | 0.035 ✓ | 0.046 ✓ | comparator, transistors |
+| comparator's kick that follows its decision (ps), the project's own row | ≤ 0.1 | 0.018 ✓ | 0.024 ✓ | 0.015 ✓ | comparator, transistors |
+| comparator's decision ahead of PULSE's end (ps), the project's own row | ≥ 0 | 873 ✓ | 1185 ✓ | 614 ✓ | comparator, transistors |
+| comparator's offset over 10 seeds, sigma (mV), the project's own row | ≤ 3 | – | no figure ✗ | – | comparator seeds, transistors |
+| least bandwidth over 10 mismatch seeds (MHz), the project's own row | ≥ 7 | – | no figure ✗ | no figure ✗ | mismatch seeds, model with transistors |
+| greatest bandwidth over 10 mismatch seeds (MHz), the project's own row | ≤ 14 | – | no figure ✗ | no figure ✗ | mismatch seeds, model with transistors |
+| greatest peaking over 10 mismatch seeds (dB), the project's own row | ≤ 1.5 | – | no figure ✗ | no figure ✗ | mismatch seeds, model with transistors |
+| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.469 ✓ | 0.631 ✓ | 1.503 ✓ | loop, transistors |
+| start error from the settled value (ps) | ≥ 20 | 36.3 ✓ | 45.1 ✓ | 31.4 ✓ | loop, transistors |
 | output cycles in 32 reference cycles less 32N | 0 | 0 ✓ | 0 ✓ | 0 ✓ | loop, transistors |
 | output-cycle error in ten cycles started in lock, the project's own row | 0 | 0 ✓ | 0 ✓ | 0 ✓ | loop, transistors |
 | pump charge corrects a 5 ps offset (1 = yes), the project's own row | 1 | 1 ✓ | 1 ✓ | 1 ✓ | loop, transistors |
-| rms of model less transistor phase error over the step response, % of the transistors' rms | ≤ 20 | 12.4 ✓ | 6.2 ✓ | 24.5 ✗ | loop, model against transistors |
+| rms of model less transistor phase error over the step response, % of the transistors' rms | ≤ 20 | 5.3 ✓ | 12.0 ✓ | 14.8 ✓ | loop, model against transistors |
 | power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.97 ✓ | – | – | loop, transistors |
 | duty cycle at the end of the spine stub in lock (%) | 45 to 55 | 50.3 ✓ | 50.9 ✓ | 50.0 ✓ | loop, transistors |
 | duty farthest from 50% at 5.0, 6.0 and 7.0 GHz, ring open loop (%), the project's own row | 45 to 55 | 50.38 ✓ | 51.10 ✓ | 49.86 ✓ | duty, transistors |
 | distance of the duty loop's trim node from the nearer rail (mV), the project's own row | ≥ 50 | 321.1 ✓ | 295.1 ✓ | 291.6 ✓ | duty, transistors |
-| duty farthest from 50% over 10 mismatch seeds in lock (%), the project's own row | 45 to 55 | – | 52.73 ✓ | – | mismatch, transistors |
-| failed calibrate cases (19 a corner) | 0 | 1 ✗ | 0 ✓ | 0 ✓ | calibrate, model with the logic |
-| cold start to ±5 ps, worst of N = 20 to 28 (µs) | ≤ 10 | 7.25 ✓ | 6.33 ✓ | 6.37 ✓ | calibrate, model with the logic |
+| duty farthest from 50% over 10 mismatch seeds in lock (%), the project's own row | 45 to 55 | – | 51.67 ✓ | – | mismatch, transistors |
+| failed calibrate cases (35 a corner) | 0 | 0 ✓ | 0 ✓ | 0 ✓ | calibrate, model with the logic |
+| cold start to ±5 ps, worst of N = 20 to 28 (µs) | ≤ 10 | 6.25 ✓ | 7.42 ✓ | 6.53 ✓ | calibrate, model with the logic |
 | failed cases of the bring-up code through its register shim (11 a corner) | 0 | 0 ✓ | 0 ✓ | 0 ✓ | calibrate, C code with the logic and model |
-| failed cases of the logic's own benches (78) | 0 | 0 ✓ | – | – | logic, RTL |
+| failed cases of the logic's own benches (102) | 0 | 0 ✓ | – | – | logic, RTL |
 | output bits unknown after reset in Icarus | 0 | 0 ✓ | – | – | logic, RTL |
 | Verilator -Wall warnings, the project's own row | 0 | 0 ✓ | – | – | logic, RTL |
 | latches after Yosys synthesis, the project's own row | 0 | 0 ✓ | – | – | logic, RTL |
 | worst setup slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.142 ✓ | – | – | flow, routed layout |
-| worst hold slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.0196 ✓ | – | – | flow, routed layout |
+| worst hold slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.0225 ✓ | – | – | flow, routed layout |
 | violations left by the router | 0 | 0 ✓ | – | – | flow, routed layout |
 
-The clean-clone CI run of commit a5406f8 ended SIGNOFF FAIL on one row
-only: model agreement at ff (24.5% against 20%), which signoff/pending now
-lists, so the same run ends SIGNOFF OPEN. Also open are the calibrate case
-of a dead detector 5 MHz slow at tt, the comparator's kick, offset spread
-and trim range, and CI's budget (47 minutes and 256.2 core-minutes against
-40 and 200). signoff/pending gives each with its figures and cause.
+The clean-clone CI run of commit 0edad44 ended SIGNOFF OPEN, with every
+failed item listed in signoff/pending: the detector gain at the lock point
+at tt and ss, the comparator's offset spread over the seeds (printed only
+by `make comparator-seeds`, 3.31 mV sigma against 3), and the bandwidth
+rows over the mismatch seeds, which only `make mismatch-seeds` prints
+because their runs cost more CPU than CI's budget leaves. CI's budget is
+also missed (46 minutes and 215.4 core-minutes against 40 and 200).
+signoff/pending gives each with its figures and cause.
 
 ## 3. Where the figures come from
 
 The table comes from CI's `signoff run signoff/luazi_clock.toml` in a clean
-clone of commit a5406f8 with an empty HOME on this 8-core machine, which
-took 2825 s and 256.2 core-minutes and ended SIGNOFF FAIL on model agreement
-at ff alone, with all four planted faults caught. The paragraph below is the
-record of the earlier release run. The earlier table came from a clean
-clone of commit 4ce4e79 with an empty HOME on this 8-core machine
-(`bash .ci/run`), which ended SIGNOFF PASS, with all four planted faults
-caught. That run took 2148 s (35 minutes) and 167.3 core-minutes summed
-over every job, within CI's budget of 40 minutes and 200 core-minutes; the
-benches' own CPU figures add up to 166.7 core-minutes, and .ci/run prints
-each of them. Commits after 4ce4e79 change only the documents, the pending
-list's reasons and the table generators. A second clean-clone CI run, of
-commit fd01799, ended SIGNOFF PASS with every figure of the table the same,
-in 2071 s (34 minutes) and 164.1 core-minutes.
+clone of commit 0edad44 with an empty HOME on this 8-core machine
+(`bash .ci/run`), which took 2797 s and 215.4 core-minutes and ended
+SIGNOFF OPEN, with all four planted faults caught. The benches' own CPU
+figures add up to 214.6 core-minutes: loop 20.1, 20.0 and 27.5 at tt, ss
+and ff, mismatch 25.8, calibrate 8.5, 7.5 and 10.7 at the three corners
+and 1.3 at each ss crossing, comparator 3.4 a corner, model 4.3 to 7.0,
+pump_seeds 2.4 a corner, flow 10.2 and its fault 12.0. Commits after
+0edad44 change only the documents, the pending list's reasons and the
+results table's generator. The earlier release run, of commit 4ce4e79,
+ended SIGNOFF PASS in 2148 s and 167.3 core-minutes, before the comparator
+joined the loop.
 
 Each figure says whether it comes from the transistors (the SPICE schematics
 of circuits/ with the kit's BSIM-CMG models, estimated wire loads of 0.15 fF
@@ -312,10 +322,16 @@ the duty bench, the flow's hold margin typed with the wrong sign, caught by
 the flow bench's hold slack, and lock detection that keeps its count when e
 leaves its window, caught by the logic bench.
 
-CI's `signoff run` ends SIGNOFF PASS. signoff/pending, which CI prints,
-lists what is still missed outside CI's own runs, each with its best figure:
-the tenfold correction at ss for N = 20 in `make lock-range`, and the
-charge-slope product and PULSE timer margin at the doubled wire load. The
+CI's `signoff run` ends SIGNOFF OPEN. signoff/pending, which CI prints,
+lists every failed item with its best figure and cause: the detector gain
+at the lock point at tt and ss, the comparator's offset spread at ss, the
+bandwidth rows over the mismatch seeds, which only `make mismatch-seeds`
+prints, and, outside CI's own runs, the tenfold correction at ss for
+N = 20 in `make lock-range` and the charge-slope product and PULSE timer
+margin at the doubled wire load. It also lists CI's budget, the pump's
+matching and compliance budgets, the calibrate cases at the measured
+offset spread and the loop bench's nudge figures, which are not built or
+not met yet. The
 design review and its cover are in doc/design_review.rst, the IP in
 doc/datasheet.rst, the logic in doc/logic.rst, the margins in
 doc/wire_loads.rst, and the failures met during the design, with cause and
