@@ -470,7 +470,7 @@ stand in its place. The power and duty at ff come from the ten-cycle run.
    /work/ci-clone/build/signoff/luazi_clock
 
 The table gives every row at the three corners from the clean-clone CI run
-of commit 4ce4e79. A figure carries ✓ where it meets the specification's
+of commit 0edad44. A figure carries ✓ where it meets the specification's
 limit or the project's own row and ✗ where it does not, and a dash marks a
 row given at fewer corners. Each line names the bench and whether its figure
 comes from the transistors, the model, the RTL or the routed logic.
@@ -516,56 +516,56 @@ comes from the transistors, the model, the RTL or the routed logic.
      - osc, transistors
    * - least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
      - ≥ 7
-     - 9.29 ✓
-     - 9.73 ✓
-     - 9.04 ✓
+     - 9.55 ✓
+     - 9.91 ✓
+     - 9.09 ✓
      - model
    * - greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
      - ≤ 14
-     - 10.93 ✓
-     - 9.94 ✓
-     - 10.44 ✓
+     - 11.23 ✓
+     - 10.19 ✓
+     - 10.50 ✓
      - model
    * - least bandwidth at ss with R −20% and C −10% (MHz), the project's own row
      - ≥ 7
      - –
-     - 9.46 ✓
+     - 9.35 ✓
      - –
      - model
    * - greatest jitter peaking (dB)
      - ≤ 1.5
-     - 0.83 ✓
-     - 0.66 ✓
+     - 0.82 ✓
+     - 0.65 ✓
      - 1.09 ✓
      - model
    * - integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate)
      - ≤ 4 (stretch 3)
-     - 1.12 ✓
+     - 1.11 ✓
      - –
      - –
      - model
    * - reference spur at 6.0 GHz (dBc)
      - ≤ −32 (stretch −35)
      - –
-     - −82.0 ✓
+     - −78.4 ✓
      - –
      - spur, transistors
    * - reference spur, mean plus three sigma over 10 mismatch seeds (dBc)
      - ≤ −32
      - –
-     - −65.7 ✓
+     - −69.1 ✓
      - –
      - mismatch, transistors
    * - charge slope × R referred to the tt ladder step (mV), the project's own row
      - 273.3 to 320.7
-     - 292.3 ✓
-     - 288.7 ✓
-     - 281.6 ✓
+     - 300.6 ✓
+     - 295.9 ✓
+     - 283.6 ✓
      - model's detector run, transistors
    * - PULSE timer ahead of the half period (ps), the project's own row
      - ≥ 250
-     - 765 ✓
-     - 316 ✓
+     - 764 ✓
+     - 315 ✓
      - 1125 ✓
      - model's detector run, transistors
    * - least trim headroom over N = 20 to 28 (codes), the project's own row
@@ -586,17 +586,77 @@ comes from the transistors, the model, the RTL or the routed logic.
      - 3.32 ✓
      - –
      - calibrate's fit, model
+   * - detector gain at the lock point over its peak (%), the project's own row
+     - ≥ 90
+     - 88.6 ✗
+     - 71.0 ✗
+     - 97.2 ✓
+     - model's detector run, transistors
+   * - balance trim's reach beyond the seeds' mean and 3 sigma (mV), the project's own row
+     - ≥ 0
+     - –
+     - 42.7 ✓
+     - 65.5 ✓
+     - pump_seeds, transistors
+   * - balance trim's largest step over the seeds (mV), the project's own row
+     - ≤ 2
+     - –
+     - 1.297 ✓
+     - –
+     - pump_seeds, transistors
+   * - comparator's mean kick on VS (ps), the project's own row
+     - ≤ 0.1
+     - 0.048 ✓
+     - 0.035 ✓
+     - 0.046 ✓
+     - comparator, transistors
+   * - comparator's kick that follows its decision (ps), the project's own row
+     - ≤ 0.1
+     - 0.018 ✓
+     - 0.024 ✓
+     - 0.015 ✓
+     - comparator, transistors
+   * - comparator's decision ahead of PULSE's end (ps), the project's own row
+     - ≥ 0
+     - 873 ✓
+     - 1185 ✓
+     - 614 ✓
+     - comparator, transistors
+   * - comparator's offset over 10 seeds, sigma (mV), the project's own row
+     - ≤ 3
+     - –
+     - no figure ✗
+     - –
+     - comparator seeds, transistors
+   * - least bandwidth over 10 mismatch seeds (MHz), the project's own row
+     - ≥ 7
+     - –
+     - no figure ✗
+     - no figure ✗
+     - mismatch seeds, model with transistors
+   * - greatest bandwidth over 10 mismatch seeds (MHz), the project's own row
+     - ≤ 14
+     - –
+     - no figure ✗
+     - no figure ✗
+     - mismatch seeds, model with transistors
+   * - greatest peaking over 10 mismatch seeds (dB), the project's own row
+     - ≤ 1.5
+     - –
+     - no figure ✗
+     - no figure ✗
+     - mismatch seeds, model with transistors
    * - phase error about its settled value, last 50 cycles (ps)
      - ≤ 5
-     - 0.873 ✓
-     - 0.680 ✓
-     - 1.591 ✓
+     - 0.469 ✓
+     - 0.631 ✓
+     - 1.503 ✓
      - loop, transistors
    * - start error from the settled value (ps)
      - ≥ 20
-     - 38.0 ✓
-     - 46.2 ✓
-     - 31.1 ✓
+     - 36.3 ✓
+     - 45.1 ✓
+     - 31.4 ✓
      - loop, transistors
    * - output cycles in 32 reference cycles less 32N
      - 0
@@ -618,13 +678,13 @@ comes from the transistors, the model, the RTL or the routed logic.
      - loop, transistors
    * - rms of model less transistor phase error over the step response, % of the transistors' rms
      - ≤ 20
-     - 15.8 ✓
-     - 12.6 ✓
-     - 8.4 ✓
+     - 5.3 ✓
+     - 12.0 ✓
+     - 14.8 ✓
      - loop, model against transistors
    * - power in lock at 6.0 GHz (mW)
      - ≤ 20 at tt
-     - 0.96 ✓
+     - 0.97 ✓
      - –
      - –
      - loop, transistors
@@ -649,10 +709,10 @@ comes from the transistors, the model, the RTL or the routed logic.
    * - duty farthest from 50% over 10 mismatch seeds in lock (%), the project's own row
      - 45 to 55
      - –
-     - 52.11 ✓
+     - 51.67 ✓
      - –
      - mismatch, transistors
-   * - failed calibrate cases (19 a corner)
+   * - failed calibrate cases (35 a corner)
      - 0
      - 0 ✓
      - 0 ✓
@@ -660,17 +720,17 @@ comes from the transistors, the model, the RTL or the routed logic.
      - calibrate, model with the logic
    * - cold start to ±5 ps, worst of N = 20 to 28 (µs)
      - ≤ 10
-     - 6.80 ✓
-     - 6.45 ✓
-     - 6.26 ✓
+     - 6.25 ✓
+     - 7.42 ✓
+     - 6.53 ✓
      - calibrate, model with the logic
-   * - failed cases of the bring-up code through its register shim (10 a corner)
+   * - failed cases of the bring-up code through its register shim (11 a corner)
      - 0
      - 0 ✓
      - 0 ✓
      - 0 ✓
      - calibrate, C code with the logic and model
-   * - failed cases of the logic's own benches (78)
+   * - failed cases of the logic's own benches (102)
      - 0
      - 0 ✓
      - –
@@ -696,13 +756,13 @@ comes from the transistors, the model, the RTL or the routed logic.
      - logic, RTL
    * - worst setup slack of the routed logic, slow and fast corners, 5% derate (ns)
      - ≥ 0
-     - 0.169 ✓
+     - 0.142 ✓
      - –
      - –
      - flow, routed layout
    * - worst hold slack of the routed logic, slow and fast corners, 5% derate (ns)
      - ≥ 0
-     - 0.0222 ✓
+     - 0.0225 ✓
      - –
      - –
      - flow, routed layout
@@ -833,7 +893,7 @@ the specification's 7 to 14 MHz.
 The table gives the closed-loop bandwidth and jitter peaking of the model
 after trim at each N that the model bench runs, with the band and TRIM that
 its trim rule picks and the ring's gain at the lock point, from the model
-bench of the clean-clone CI run of commit 4ce4e79. The marks are against the
+bench of the clean-clone CI run of commit 0edad44. The marks are against the
 specification's 7 to 14 MHz and 1.5 dB.
 
 .. list-table::
@@ -853,23 +913,23 @@ specification's 7 to 14 MHz and 1.5 dB.
      - 7
      - 4
      - 3.67
-     - 9.38 ✓
-     - 0.83 ✓
+     - 9.62 ✓
+     - 0.81 ✓
    * - 20
      - 5.00
      - ss
      - 11
      - 5
      - 3.76
-     - 9.73 ✓
-     - 0.66 ✓
+     - 9.91 ✓
+     - 0.65 ✓
    * - 20
      - 5.00
      - ff
      - 2
      - 5
      - 3.53
-     - 9.87 ✓
+     - 9.93 ✓
      - 1.03 ✓
    * - 24
      - 6.00
@@ -877,23 +937,23 @@ specification's 7 to 14 MHz and 1.5 dB.
      - 10
      - 5
      - 4.63
-     - 10.93 ✓
-     - 0.75 ✓
+     - 11.23 ✓
+     - 0.74 ✓
    * - 24
      - 6.00
      - ss
      - 13
      - 7
      - 4.01
-     - 9.94 ✓
-     - 0.65 ✓
+     - 10.16 ✓
+     - 0.64 ✓
    * - 24
      - 6.00
      - ff
      - 5
      - 5
      - 3.91
-     - 9.04 ✓
+     - 9.09 ✓
      - 1.09 ✓
    * - 28
      - 7.00
@@ -901,23 +961,23 @@ specification's 7 to 14 MHz and 1.5 dB.
      - 11
      - 5
      - 4.72
-     - 9.29 ✓
-     - 0.83 ✓
+     - 9.55 ✓
+     - 0.82 ✓
    * - 28
      - 7.00
      - ss
      - 15
      - 11
      - 3.77
-     - 9.85 ✓
-     - 0.66 ✓
+     - 10.19 ✓
+     - 0.64 ✓
    * - 28
      - 7.00
      - ff
      - 8
      - 5
      - 5.19
-     - 10.44 ✓
+     - 10.50 ✓
      - 0.99 ✓
 
 .. end generated bandwidth
@@ -1356,7 +1416,7 @@ so every .noise run uses BSIM-CMG's defaults.
 
 The table gives the integrated jitter from 10 kHz to 125 MHz at 6.0 GHz and
 N = 24 by source, from the model bench at tt of the clean-clone CI run of
-commit 4ce4e79. Every figure is an estimate from simulated sensitivities and
+commit 0edad44. Every figure is an estimate from simulated sensitivities and
 .noise with BSIM-CMG's default noise parameters, referred to the output
 through the loop of the bench's own fit. The free-running ring gives −82.9
 dBc/Hz at 1 MHz and −106.0 dBc/Hz at 10 MHz (estimate).
@@ -1367,17 +1427,17 @@ dBc/Hz at 1 MHz and −106.0 dBc/Hz at 10 MHz (estimate).
    * - Source
      - Jitter (ps rms, estimate)
    * - ring (thermal and flicker, ISF kicks and .noise)
-     - 1.054
+     - 1.042
    * - filter resistor (4kTR)
-     - 0.342
+     - 0.339
    * - pump (input-referred .noise, gated by the pulse)
-     - 0.140
+     - 0.176
    * - reference path (each stage frozen at its crossing)
-     - 0.060
+     - 0.061
    * - sampler (.noise on VS while tracking)
-     - 0.034
+     - 0.036
    * - total, the sources added in power
-     - 1.119 ✓
+     - 1.112 ✓
 
 .. end generated jitter
 
@@ -1407,7 +1467,7 @@ lock at ss (section 5.1). The mismatch bench repeats it over the fixed seeds
 
 The table gives the supply power of the whole analog macro in lock at 6.0
 GHz and N = 24 from the loop bench of the clean-clone CI run of commit
-4ce4e79 (transistors). The specification's limit of 20 mW holds at tt alone,
+0edad44 (transistors). The specification's limit of 20 mW holds at tt alone,
 and the other corners are given for information.
 
 .. list-table::
@@ -1417,13 +1477,13 @@ and the other corners are given for information.
      - Power (mW)
      - Run within the loop bench
    * - tt
-     - 0.959 ✓
+     - 0.973 ✓
      - lock run, whole transistor deck
    * - ss
-     - 0.704
+     - 0.716
      - lock run, whole transistor deck
    * - ff
-     - 1.420
+     - 1.435
      - tenfold run, whole transistor deck started in lock
 
 .. end generated power
@@ -1550,7 +1610,7 @@ and one of three phases (0, 40 and −60 ps).
 
 The table gives the time from reset release to a phase within ±5 ps of its
 settled value, against the specification's 10 µs, and to LOCKED, at every N
-from the calibrate bench of the clean-clone CI run of commit 4ce4e79 (the
+from the calibrate bench of the clean-clone CI run of commit 0edad44 (the
 logic in Icarus around the model).
 
 .. list-table::
@@ -1564,68 +1624,68 @@ logic in Icarus around the model).
      - ff, ±5 ps (µs)
      - ff, LOCKED (µs)
    * - 20
-     - 5.58 ✓
+     - 6.12 ✓
      - 11.22
-     - 5.51 ✓
+     - 5.61 ✓
      - 11.08
-     - 4.72 ✓
+     - 4.60 ✓
      - 10.76
    * - 21
-     - 6.80 ✓
-     - 12.69
-     - 5.65 ✓
+     - 6.25 ✓
+     - 11.59
+     - 6.25 ✓
      - 11.79
-     - 4.81 ✓
+     - 4.87 ✓
      - 10.77
    * - 22
-     - 6.30 ✓
-     - 12.08
-     - 5.96 ✓
+     - 6.23 ✓
+     - 10.98
+     - 6.32 ✓
      - 11.08
-     - 4.67 ✓
+     - 4.65 ✓
      - 10.61
    * - 23
-     - 4.78 ✓
+     - 4.95 ✓
      - 10.88
-     - 5.28 ✓
+     - 5.45 ✓
      - 11.10
-     - 4.70 ✓
+     - 4.69 ✓
      - 10.61
    * - 24
-     - 6.09 ✓
+     - 5.45 ✓
      - 11.23
-     - 5.63 ✓
-     - 11.74
-     - 4.89 ✓
+     - 5.77 ✓
+     - 11.49
+     - 5.01 ✓
      - 11.00
    * - 25
-     - 4.62 ✓
+     - 4.68 ✓
      - 10.76
-     - 6.45 ✓
-     - 12.31
-     - 4.72 ✓
+     - 7.42 ✓
+     - 13.46
+     - 4.89 ✓
      - 10.65
    * - 26
-     - 4.87 ✓
-     - 10.66
-     - 4.80 ✓
-     - 10.41
      - 4.89 ✓
+     - 10.66
+     - 4.73 ✓
+     - 10.41
+     - 5.02 ✓
      - 10.61
    * - 27
-     - 4.59 ✓
+     - 4.60 ✓
      - 10.41
-     - 5.59 ✓
+     - 5.82 ✓
      - 11.15
-     - 5.32 ✓
+     - 5.23 ✓
      - 11.00
    * - 28
-     - 4.60 ✓
+     - 4.62 ✓
      - 10.66
-     - 4.94 ✓
+     - 5.03 ✓
      - 10.61
-     - 6.26 ✓
-     - 12.36
+     - 6.53 ✓
+     - 12.49
 
 .. end generated cold_start
 
@@ -1642,7 +1702,7 @@ and the rate changes and refused writes that the bring-up code relies on.
    /work/ci-clone/build/signoff/luazi_clock
 
 The table gives the calibrate bench's cases other than the cold starts, from
-the clean-clone CI run of commit 4ce4e79 (the logic in Icarus around the
+the clean-clone CI run of commit 0edad44 (the logic in Icarus around the
 model). Times run from the step or the write, flags read 1 for yes, and each
 case carries the bench's own verdict.
 
@@ -1662,29 +1722,29 @@ case carries the bench's own verdict.
      - FAIL 2 with Kv × 2.95 ✓
      - FAIL 2 with Kv × 2.66 ✓
    * - Detector dead, ring 5 MHz off
-     - FAIL 3 after 63.8 µs ✓
-     - FAIL 4 after 43.7 µs ✓
-     - FAIL 4 after 42.5 µs ✓
+     - FAIL 6 after 77.9 µs ✓
+     - FAIL 6 after 26.2 µs ✓
+     - FAIL 6 after 53.2 µs ✓
    * - Frequency step of 16 MHz as SSEN rises
-     - ±5 ps 5.06 µs, LOCKED 6.49 µs ✓
-     - ±5 ps 5.15 µs, LOCKED 6.50 µs ✓
-     - ±5 ps 4.89 µs, LOCKED 6.14 µs ✓
+     - ±5 ps 5.15 µs, LOCKED 6.49 µs ✓
+     - ±5 ps 5.16 µs, LOCKED 6.50 µs ✓
+     - ±5 ps 5.14 µs, LOCKED 6.14 µs ✓
    * - Ring advanced 16 cycles after pull-in, so e moves by 2
      - LOCKED 1, back to FREQ_TRACK 0 ✓
      - LOCKED 1, back to FREQ_TRACK 0 ✓
      - LOCKED 1, back to FREQ_TRACK 0 ✓
    * - Frequency step of 200 MHz in LOCKED
-     - lost 0.18 µs, ±5 ps 3.80 µs, LOCKED 9.86 µs ✓
-     - lost 0.18 µs, ±5 ps 2.55 µs, LOCKED 8.34 µs ✓
-     - lost 0.18 µs, ±5 ps 1.64 µs, LOCKED 7.41 µs ✓
+     - lost 0.18 µs, ±5 ps 2.16 µs, LOCKED 8.00 µs ✓
+     - lost 0.18 µs, ±5 ps 2.78 µs, LOCKED 8.59 µs ✓
+     - lost 0.18 µs, ±5 ps 1.53 µs, LOCKED 6.69 µs ✓
    * - NDIV 24 to 20 written in LOCKED
-     - ±5 ps 5.24 µs, LOCKED 10.72 µs ✓
-     - ±5 ps 5.50 µs, LOCKED 11.03 µs ✓
-     - ±5 ps 4.58 µs, LOCKED 10.71 µs ✓
+     - ±5 ps 4.75 µs, LOCKED 10.60 µs ✓
+     - ±5 ps 5.93 µs, LOCKED 12.04 µs ✓
+     - ±5 ps 5.51 µs, LOCKED 11.42 µs ✓
    * - NDIV 24 to 25 written in LOCKED
-     - ±5 ps 5.62 µs, LOCKED 10.83 µs ✓
-     - ±5 ps 7.92 µs, LOCKED 13.61 µs ✓
-     - ±5 ps 4.67 µs, LOCKED 10.60 µs ✓
+     - ±5 ps 4.68 µs, LOCKED 10.71 µs ✓
+     - ±5 ps 7.21 µs, LOCKED 11.54 µs ✓
+     - ±5 ps 5.24 µs, LOCKED 11.03 µs ✓
    * - NDIV 19 refused
      - ERR 1, START with ERR 0, after CLEAR 1 ✓
      - ERR 1, START with ERR 0, after CLEAR 1 ✓
@@ -1880,6 +1940,28 @@ not met.
 
    * - Key
      - Reason
+   * - ``offset_cases_spread``
+     - the calibrate bench's lock cases with the pump's and the comparator's offsets at +3 and -3 sigma take the plan's 7 mV and 3 mV sigma, while the resized pump's offset spreads 26.9, 27.0 and 27.9 mV sigma about means of 3.98, 2.41 and 3.80 mV at tt, ss and ff (pump_seeds bench, runs of e9c7df6, transistors) and the comparator's 3.31 mV at ss; the cases at the measured mean and 3 sigma are not built yet
+   * - ``pump_matching_budget``
+     - the plan sizes the pump for an offset of about 20 mV sigma and gm within about 5% sigma; the resized pump gives 27.0 and 27.9 mV sigma at ss and ff and gm 4.74% and 5.28% sigma (pump_seeds bench, runs of e9c7df6, transistors); attempts, predicted at ss from one device perturbed at a time: 1. diodes and slices at three times the fins, tails 9 fins at 120 nm, 45.8 mV and 12.3%; 2. diodes and slices at 120 nm, 54.1 mV and 11.8%; 3. degenerated 12-fin tails, the trim pair's standing current returned, mirrors of two fins a unit, 32.0 mV and 9.3% predicted, 27.0 mV and 4.74% over the seeds (kept, best); the rest is the weak-inversion mirrors, which have no headroom for degeneration; the trim's range still covers the seeds' mean and 3 sigma with 42.7 mV to spare at ss and 65.5 at ff (design notes 2.20)
+   * - ``pump_compliance_budget``
+     - the plan keeps the pump's current within 10% for VCTRL 0.15 to 0.50 V; read 40 mV either side of the balance against its value at 0.33 V, the resized pump deviates 12.5 to 16.1% at ss and 4.7 to 5.7% at ff, where the pump before this change gave 19.9 to 22.1% at ss by the same reading (scratch decks of e9c7df6, transistors); no row reads it and no attempt has been made (design notes 2.20)
+   * - ``loop_nudge_figures``
+     - the loop bench does not yet print the nudge's phase step (ps), its return time (cycles) or OFS's settled code at each corner, because its whole-deck runs hold NUP and NDN low and OFS at code 32 with no logic acting; the step and return are measured only in the model with the logic (calibrate bench, design notes 3.8 and 7.11)
+   * - ``ci_budget``
+     - the clean-clone CI run of 0edad44 took 2797 s (46 minutes) and 215.4 core-minutes against 40 minutes and 200 (benches 214.6: loop 20.1, 20.0 and 27.5 at tt, ss and ff, mismatch 25.8, calibrate 8.5, 7.5 and 10.7 and 1.3 at each ss crossing, comparator 3.4 a corner, model 4.3 to 7.0, osc 1.9 to 3.1 a temperature run, pump_seeds 2.4 a corner, flow 10.2 and its fault 12.0); the run of a5406f8 took 47 minutes and 256.2 core-minutes; this attempt idled the comparator in the spur, mismatch and tenfold decks, cut the comparator bench to narrowing staircases (8.2 to 3.4 CPU-minutes a corner), fitted only c*'s blocks at the ss crossings (about 7.5 to 1.3), and dropped runs no row read from the osc, duty and loop benches, while the loop bench's primed detector sweep added about 2 CPU-minutes at each corner and pump_seeds 4.8; the wall time is set by the loop bench at ff (27.5) and the flow's fault (12.0), which runs after every other check; not met after seven recorded attempts (design notes 6.10, 6.12, 6.18, 6.19 and 6.21)
+   * - ``luazi_clock:spec:comparator_offset_sigma``
+     - 3.314 mV sigma (n - 1) about a 0.958 mV mean over seeds 1 to 10 at ss with mismatch on the comparator alone, against at most 3 (make comparator-seeds, run of 535752f, transistors; seed thresholds -3.77, -3.47, 0.48, -1.73, 1.38, 5.30, -0.19, 5.38, 3.52 and 2.68 mV); CI's comparator bench prints no sigma, because the seeds take 25 CPU-minutes; attempts: 1. trim removed, circuit unchanged, 6.42 mV (run of 4ff703a); 2. input switch closed only until a gate before the latch fires, 6.32 mV (ac8adfc); 3. preamp loads 45 kOhm, 1 fF on PA and PB and 48-fin latch inputs, 3.31 mV (535752f, best), where a fit on the drawn shifts puts 2.5 mV on the 40-fin input pair and 1.0 mV on the latch's cross-coupled NMOS (design notes 2.21)
+   * - ``luazi_clock:spec:detector_gain_at_lock``
+     - the charge characteristic's slope at the lock point (zero charge at OFS 128, TRIM 8) over its largest slope is 88.65% at tt and 70.99% at ss against at least 90, and 97.19% at ff (model bench in the clean-clone CI run of 0edad44, model's detector sweep on transistors; 78.97, 59.91 and 89.89% on the pump before its resizing, runs of c0526c9): the lock point sits past the steepest point of the sampled edge, because VREF, the replica inverter's trip point, lies away from the slope network's steepest level, and at ss the pump's gm also grows toward low VS; the servo puts the lock point on VREF, so moving VREF or the slope network's steepest level is the fix, and no attempt has been made yet (design notes 5.19)
+   * - ``luazi_clock:spec:bandwidth_mismatch_low``
+     - printed only by make mismatch-seeds (the mismatch bench with -D servo=--servo), whose balance search, slope runs and corner fit take about 38 CPU-minutes at ss and 43 at ff, more than CI's budget leaves, so CI prints no figure; the last runs (ad131ae, transistors with the model's loop) read each seed's slope against a VREF still settling and are not a measurement of the row; the fix (7ec7481) is merged and the target has not been rerun on the merged design (design notes 8.7)
+   * - ``luazi_clock:spec:bandwidth_mismatch_high``
+     - as bandwidth_mismatch_low: printed only by make mismatch-seeds, over CI's budget, not yet rerun on the merged design (design notes 8.7)
+   * - ``luazi_clock:spec:peaking_mismatch``
+     - as bandwidth_mismatch_low: printed only by make mismatch-seeds, over CI's budget, not yet rerun on the merged design (design notes 8.7)
+   * - ``luazi_clock:spec:balance_trim_range_mismatch``
+     - as bandwidth_mismatch_low: the seeds' balance search runs only in make mismatch-seeds; its runs of ad131ae railed no seed at ss or ff (codes 91 to 157 at ss, 98 to 159 at ff), and the pump_seeds bench's range margin over the same seeds is met in CI (design notes 8.7)
    * - ``lock_range_tenfold_ss_n20``
      - make lock-range at ss for N = 20: the tenfold run started 4.49 ps late of the settled phase put -0.12 fC on the filter over its ten cycles (first cycle +0.19 fC; whole transistor deck, run of b9fce91 with the circuits of b5d91b0), so lock_tenfold_correction reads 0 there. Scratch reruns traced it to the start state, not the detector (linear, 0.098 fC/ps) nor wander (the lock run's spread is a noiseless tail still rising 0.028 ps a cycle): the open-loop preset with every other node at 0 V leaves the hold ladder at 0.37 V against 0.61 V and the off bank plates at 0.009 against 0.035 V, with the ring 0.8 MHz fast, so the sum turns positive only above a 4.67 ps offset. Three attempts on scratch decks: C1 and VCTRL from the lock run's end, +0.34 fC at 4.76 ps (not a fix); every node from the lock run's state, +1.22 fC at 4.96 ps; the lock run continued with its last eleven reference edges 5 ps earlier, +1.55 fC at 5.58 ps (best figure), all with no cycle error. The last needs a loop-bench change not yet adopted, with the loop bench rerun at every corner (design notes 6.15, 6.16 and 6.20)
    * - ``wire_double_charge_timer``
