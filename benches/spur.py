@@ -105,10 +105,8 @@ class SeedResult:
     notes: list = dataclasses.field(default_factory=list)
 
 
-def seed_run(header, netlist, folder, shared, spur_preset, kv, seed):
-    """One mismatch draw: its own netlist, its balance code, its pump's gm and slope, then with SPUR_PRESET its
-    own C1 preset and the spur run at its code."""
-    notes = []
+def draw_seed(netlist, folder, seed):
+    """The seed's own folder, its drawn netlist and its delvtrand rows, written beside it."""
     folder = Path(folder) / f"seed{seed:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     text, rows = spur.mismatch_netlist(Path(netlist).read_text(), seed)
@@ -116,6 +114,14 @@ def seed_run(header, netlist, folder, shared, spur_preset, kv, seed):
     drawn.write_text(text)
     np.savetxt(folder / "delvtrand.csv", [[row[2], row[3]] for row in rows], fmt="%.6g", delimiter=",",
                header="nfin,delvtrand_v", comments="")
+    return folder, drawn, rows
+
+
+def seed_run(header, netlist, folder, shared, spur_preset, kv, seed):
+    """One mismatch draw: its own netlist, its balance code, its pump's gm and slope, then with SPUR_PRESET its
+    own C1 preset and the spur run at its code."""
+    notes = []
+    folder, drawn, rows = draw_seed(netlist, folder, seed)
 
     # A seed's VREF starts at the nominal die's level and settles in the
     # deck's first cycles, because the pump's DC operating point is singular
@@ -300,13 +306,7 @@ def mismatch(header, netlist, folder, spur_corner, notes):
 def plain_seed_run(header, netlist, folder, nominal, kv, seed):
     """One mismatch draw at OFS 128 with the comparator idle: its own C1 preset, then the spur run."""
     notes = []
-    folder = Path(folder) / f"seed{seed:02d}"
-    folder.mkdir(parents=True, exist_ok=True)
-    text, rows = spur.mismatch_netlist(Path(netlist).read_text(), seed)
-    drawn = (folder / "cells.spice").resolve()
-    drawn.write_text(text)
-    np.savetxt(folder / "delvtrand.csv", [[row[2], row[3]] for row in rows], fmt="%.6g", delimiter=",",
-               header="nfin,delvtrand_v", comments="")
+    folder, drawn, rows = draw_seed(netlist, folder, seed)
     vctrl, frequency, first, found = loop.find_lock_point(header, drawn, folder, nominal, kv, presets.RING_KICK,
                                                           notes, name=f"seed{seed:02d}_open")
     preset = dataclasses.replace(nominal, vctrl=vctrl)
