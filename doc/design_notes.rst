@@ -6109,6 +6109,23 @@ thresholds, lock points and gm are.
      - 42.61
 
 
+The bench was then run on the merged design with the slope read on VS
+after three settling cycles (make mismatch-seeds, commit 6f9e527, 3 seed
+workers, model's loop equations on each corner's own fit scaled by each
+seed's gm and slope on transistors). No seed railed. At ss the seeds took
+codes 140, 83, 129, 141, 90, 146, 155, 118, 79 and 117, the bandwidth over
+the seeds at N = 20, 24 and 28 ran from 8.44 to 11.32 MHz with peaking of
+at most 0.72 dB, and the spur runs at each seed's own OFS gave -72.1 dBc at
+mean plus three sigma and a worst duty of 51.67%. At ff the codes were 142,
+86, 137, 135, 96, 142, 154, 125, 81 and 120, the slopes 8.08 to 8.68 mV/ps
+against 8.31 nominal, the gm at the N = 24 trim 14.56 to 18.64 uS, the
+bandwidth 8.87 to 13.00 MHz (greatest at seed 10, N = 28) and the peaking
+at most 1.10 dB. Every row of the bench was met. The run took 77.7
+CPU-minutes at ss and 46.7 at ff, so CI's mismatch bench runs the spur
+seeds at OFS 128 with the comparator idle (25.8 CPU-minutes in the CI run
+of 0edad44), and the bandwidth rows stand in signoff/pending with these
+figures.
+
 9. Logic layout
 ===============
 

@@ -96,7 +96,9 @@ failed item listed in signoff/pending: the detector gain at the lock point
 at tt and ss, the comparator's offset spread over the seeds (printed only
 by `make comparator-seeds`, 3.31 mV sigma against 3), and the bandwidth
 rows over the mismatch seeds, which only `make mismatch-seeds` prints
-because their runs cost more CPU than CI's budget leaves. CI's budget is
+because their runs cost more CPU than CI's budget leaves. Those rows were
+met there on commit 6f9e527: 8.44 to 11.32 MHz and 0.72 dB at ss, 8.87 to
+13.00 MHz and 1.10 dB at ff, with no seed's trim at a rail. CI's budget is
 also missed (46 minutes and 215.4 core-minutes against 40 and 200).
 signoff/pending gives each with its figures and cause.
 
