@@ -222,12 +222,9 @@ def mismatch(header, netlist, folder, spur_corner, notes):
     spur_preset, kv = None, None
     trim_code = picks[loop.NDIV][1]
     if corner == spur_corner:
-        presets_here = presets.corner_presets(header, netlist, folder, notes)
-        spur_preset, band = presets_here.preset, presets_here.preset.band
-        f_lock = presets_here.sweep.frequency(band, spur_preset.vctrl,
-                                              bounds=(1.1 * presets_here.frequency, presets_here.frequency / 1.1))
-        kv = presets.oscillator_gain(presets_here.sweep, band, spur_preset.vctrl, f_lock)
-        figures |= dict(presets_here.figures) | {"kv_lock_ghz_per_v": (kv / 1e9, presets.OSC_RUN)}
+        presets_here, kv, preset_figures = lock_presets(header, netlist, folder, notes)
+        spur_preset = presets_here.preset
+        figures |= preset_figures
         if spur_preset.trim != trim_code:
             notes.append(f"the spur presets' trim {spur_preset.trim} differs from the fit's {trim_code} at "
                          f"N = {loop.NDIV}; the balance search runs at the presets' code")
@@ -322,14 +319,20 @@ def plain_seed_runs(header, netlist, folder, nominal, kv, workers, seeds=SEEDS):
         return [job.result() for job in jobs]
 
 
-def plain_mismatch(header, netlist, folder, notes):
-    """The spur and duty over the seeds, each die at OFS 128 with the comparator idle."""
+def lock_presets(header, netlist, folder, notes):
+    """The corner's presets, the ring's gain at the lock point and their figures."""
     corner = presets.corner_presets(header, netlist, folder, notes)
     preset, band = corner.preset, corner.preset.band
     f_lock = corner.sweep.frequency(band, preset.vctrl, bounds=(1.1 * corner.frequency, corner.frequency / 1.1))
     kv = presets.oscillator_gain(corner.sweep, band, preset.vctrl, f_lock)
-    figures = dict(corner.figures)
-    figures["kv_lock_ghz_per_v"] = (kv / 1e9, presets.OSC_RUN)
+    figures = dict(corner.figures) | {"kv_lock_ghz_per_v": (kv / 1e9, presets.OSC_RUN)}
+    return corner, kv, figures
+
+
+def plain_mismatch(header, netlist, folder, notes):
+    """The spur and duty over the seeds, each die at OFS 128 with the comparator idle."""
+    corner, kv, figures = lock_presets(header, netlist, folder, notes)
+    preset = corner.preset
     rows = []
     results = plain_seed_runs(header, netlist, folder, preset, kv, worker_count())
     for seed, (result, vctrl, f_nominal, devices, seed_notes) in zip(SEEDS, results):
@@ -378,13 +381,8 @@ def main():
         notes.append("no spur runs away from the spur corner, and the bandwidth over the seeds needs --servo")
         figures = {}
     else:
-        corner = presets.corner_presets(header, netlist, folder, notes)
-        preset, band = corner.preset, corner.preset.band
-        f_lock = corner.sweep.frequency(band, preset.vctrl, bounds=(1.1 * corner.frequency, corner.frequency / 1.1))
-        kv = presets.oscillator_gain(corner.sweep, band, preset.vctrl, f_lock)
-        figures = dict(corner.figures)
-        figures["kv_lock_ghz_per_v"] = (kv / 1e9, presets.OSC_RUN)
-        result = spur_run(header, netlist, folder, preset, corner.first, kv)
+        corner, kv, figures = lock_presets(header, netlist, folder, notes)
+        result = spur_run(header, netlist, folder, corner.preset, corner.first, kv)
         figures |= {"ref_spur_dbc": (result.control_dbc, SPUR_RUN), "edge_spur_dbc": (result.edge_dbc, SPUR_RUN),
                     "ripple_uv": (result.ripple_v * 1e6, SPUR_RUN), "phase_ps": (result.phase_ps, SPUR_RUN),
                     "phase_motion_ps": (result.motion_ps, SPUR_RUN), "duty_pct": (result.duty_pct, SPUR_RUN)}
