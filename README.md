@@ -113,8 +113,8 @@ and ff, mismatch 25.8, calibrate 8.5, 7.5 and 10.7 at the three corners
 and 1.3 at each ss crossing, comparator 3.4 a corner, model 4.3 to 7.0,
 pump_seeds 2.4 a corner, flow 10.2 and its fault 12.0. Commits after
 0edad44 change the documents, the pending list's reasons, the results
-table's generator and, without a change of behaviour, how the mismatch
-bench draws a seed's netlist. The earlier release run, of commit 4ce4e79,
+table's generator and, without a change of behaviour, how the spur and
+mismatch benches draw a seed's netlist and take the corner's presets. The earlier release run, of commit 4ce4e79,
 ended SIGNOFF PASS in 2148 s and 167.3 core-minutes, before the comparator
 joined the loop.
 
