@@ -8,7 +8,12 @@
 * The isolation inverter's own edge is near 85 mV/ps, which leaves the
 * detector a linear range of 2 ps. This pole near 7 GHz rounds the edge to
 * about 15 mV/ps, so the pump saturates only beyond 13 ps of error.
-RIN    OSC_S  SIN   {2.4e3*rscale}
+* An RC edge is steepest where it leaves the rail, and VREF sat well up it,
+* where the slope had fallen to 71% of its peak at ss. RUP lifts the edge's
+* foot to 0.22 VDD, just under VREF, so the loop locks near the steepest
+* point. RIN || RUP keeps the 2.4 kOhm of the first cut, and with it S at VREF.
+RIN    OSC_S  SIN   {3.08e3*rscale}
+RUP    VDD    SIN   {10.9e3*rscale}
 CIN    SIN    VSS   {8e-15*cscale}
 
 * ---------------------------------------------------------------- switch

@@ -16,7 +16,7 @@ REFERENCE_HZ  = 250e6
 PERIOD        = 1 / REFERENCE_HZ
 OSC_HZ        = 6.0e9
 SETTLE_CYCLES = 2
-DENSE_OFFSETS = (-5.5e-12, -55e-12, 12)
+DENSE_OFFSETS = (10e-12, -39.5e-12, 12)
 COARSE_STEP   = 25e-12
 SWEEP_TRIM    = 8
 EDGE          = 30e-12
@@ -295,7 +295,7 @@ def target_offsets(oscillator_hz):
     """Offsets to sample at: dense about the zero-charge offset, then evenly, at most COARSE_STEP apart, once
     around the oscillator period.
 
-    The zero lies at -21 to -38 ps over the corners, and the dense points
+    The zero lies at -13 to -22 ps over the corners, and the dense points
     reach past both edges of the slope's window about it."""
     period = 1 / oscillator_hz
     start, stop, count = DENSE_OFFSETS
