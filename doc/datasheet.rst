@@ -66,7 +66,8 @@ subcircuit a file in circuits/.
      - Squares REF and makes the sampling clocks SCK and SCKB, the pump pulse
        PULSE timed by an RC of the slope network's kinds, and REFO for the logic
    * - sampler
-     - Slope network (2.4 kΩ into 8 fF), SLVT NMOS switch with a half-size
+     - Slope network (3.08 kΩ from OSC_S and 10.9 kΩ to VDD into 8 fF, so
+       the edge rises from 0.22 VDD), SLVT NMOS switch with a half-size
        dummy, 5 fF hold capacitor
    * - pump
      - Degenerated transconductor, gm = gm_u (8 + TRIM), gated by PULSE and

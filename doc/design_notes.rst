@@ -3405,6 +3405,63 @@ signoff/pending. The same bench at tt before the sweep's comparator was
 idled (79a2e5e) gave 77.80%, and 84.38% with the fast passives.
 
 
+The sampled edge is an RC step from the isolation inverter, whose slope
+falls in proportion to the distance from its final value, so it is steepest
+at its foot near 0 V, and VREF lies well up it. At ss the sampling switch's
+smaller overdrive at VREF takes a further part of the slope there. The
+attempts below were run as detector sweeps alone on scratch copies of
+014b209 (each corner's own band and VCTRL at 6.0 GHz from the CI run of
+0edad44, comparator idle, TRIM 8, transistors). Charge slope is the change
+against 0edad44 at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss ratio (%)
+     - tt ratio (%)
+     - ff ratio (%)
+     - charge slope change, ss, tt, ff (%)
+   * - 1. switch made a transmission gate (10-fin slvt PMOS beside the NMOS)
+     - 82.40
+     - not run
+     - not run
+     - +14.5 at ss
+   * - 2. NMOS switch of 20 fins, dummy of 10
+     - 78.56
+     - not run
+     - not run
+     - +6.5 at ss
+   * - 3. pull-up to VDD, foot at 0.25 VDD (RIN 3.2 kOhm, RUP 9.6 kOhm)
+     - 98.64
+     - 98.43
+     - 99.05
+     - -3.9, -2.1, -4.4
+   * - 4. pull-up, foot at 0.20 VDD (RIN 3.0 kOhm, RUP 12 kOhm)
+     - 91.76
+     - 94.75
+     - 97.85
+     - -0.5, +0.5, +1.3
+   * - 5. pull-up, foot at 0.22 VDD (RIN 3.08 kOhm, RUP 10.9 kOhm)
+     - 93.75
+     - 96.32
+     - 98.81
+     - -1.4, -0.3, +0.2
+
+A stronger switch raises S at VREF, but not the ratio to 90%, and it moves S
+x tau at ss alone by as much as the charge-slope row's whole window. A
+resistor from SIN to VDD lifts the foot of the edge toward VREF. With RIN
+parallel to RUP held at the first cut's 2.4 kOhm, the slope at VREF is
+unchanged to first order and the steepest slope falls to meet it. A foot at
+0.28 or 0.33 VDD left no rising zero within the sweep's points, because the
+held foot then sits at or above VREF, and a foot at 0.25 VDD puts the
+charge product at ff 4.4% lower, under its floor of 273.3 mV. Attempt 5 was
+kept (5397b8f). Its charge spans -3.35 to +2.23 fC at ss and -3.14 to
++2.64 fC at tt, where the first cut spanned -3.11 to +4.02 and -3.10 to
++3.40 fC, so the side of a pull-in on which VS lies under VREF loses a
+quarter to nearly half of its charge. The detector sweep's dense points now
+run from +10 to -39.5 ps, because the zero moved to -13 to -22 ps.
+
 6. Sign-off runs
 ================
 
