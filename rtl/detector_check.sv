@@ -7,7 +7,8 @@ module detector_check #(
     parameter int STATION_STEPS  = 4,
     parameter int STATION_ONES   = 16,
     parameter int STATION_LIMIT  = 2048,
-    parameter int NUDGES         = 4,
+    parameter int NUDGES         = 8,
+    parameter int GAP_BITS       = 6,
     parameter int FLIP_DELAY     = 3,
     parameter int FLIP_CYCLES    = 8,
     parameter int FLIP_ONES      = 5,
@@ -26,10 +27,12 @@ module detector_check #(
     output logic       nup,
     output logic       ndn,
     output logic       passed,
+    output logic       balance_found,
     output logic       fail
 );
 
     localparam int NUDGE_END = RETURN_CYCLES + HOLD_CYCLES;
+    localparam int GAP_STEPS = 7;
     localparam int FLIP_END  = FLIP_DELAY + FLIP_CYCLES;
     localparam int WAIT_BITS = $clog2(STATION_LIMIT + 1);
     localparam int STEP_BITS = $clog2((STATION_CYCLES > NUDGE_END ? STATION_CYCLES : NUDGE_END) + 1);
@@ -41,6 +44,10 @@ module detector_check #(
     localparam logic [2:0] PASSED  = 3'd3;
     localparam logic [2:0] FAILING = 3'd4;
     localparam logic [2:0] FAILED  = 3'd5;
+    localparam logic [2:0] GAP     = 3'd6;
+
+    // gap generator seed
+    localparam logic [7:0] LFSR_SEED = 8'hB5;
 
     localparam int NUDGE_BITS = $clog2(NUDGES + 1);
     localparam int TICK_BITS  = $clog2(FAIL_TICKS + 1);
@@ -65,11 +72,34 @@ module detector_check #(
     logic                        hold_balanced;
     logic                        nudge_end;
     logic [TICK_BITS-1:0]        ticks;
+    logic [7:0]                  lfsr;
+    logic [7:0]                  lfsr_next;
+    logic [GAP_BITS-1:0]         drawn;
+    logic [GAP_BITS-1:0]         gap_left;
+    logic                        next_down;
+    logic                        found;
 
-    // nudges alternate, NUP first
+    // x^8 + x^6 + x^5 + x^4 + 1, a period of 255 states
+    function automatic logic [7:0] lfsr_shift(logic [7:0] value);
+        return {value[6:0], value[7] ^ value[5] ^ value[4] ^ value[3]};
+    endfunction
+
+    // Seven shifts a draw, coprime to the period, so that every gap has six
+    // fresh bits and the draws still visit all 255 states.
+    always_comb begin
+        lfsr_next = lfsr;
+        for (int shift = 0; shift < GAP_STEPS; shift++)
+            lfsr_next = lfsr_shift(lfsr_next);
+    end
+    assign drawn = lfsr_next[GAP_BITS-1:0];
+
+    // Nudges alternate, NUP first. nudges counts those already judged, and
+    // the count moves on in the cycle that the next nudge may be sent.
     assign down       = nudges[0];
-    assign freeze     = state == NUDGE;
+    assign next_down  = state == NUDGE ? !nudges[0] : nudges[0];
+    assign freeze     = state == NUDGE || state == GAP;
     assign passed     = state == PASSED;
+    assign balance_found = found;
     assign ones_total = ones + STEP_BITS'(comp);
 
     // stationarity: OFS near its value at the stretch start, density near half
@@ -102,11 +132,15 @@ module detector_check #(
             step      <= '0;
             ones      <= '0;
             ofs_start <= 8'd128;
+            lfsr      <= LFSR_SEED;
+            gap_left  <= '0;
+            found     <= 1'b0;
             nup       <= 1'b0;
             ndn       <= 1'b0;
             fail      <= 1'b0;
         end else if (!enable) begin
             state <= IDLE;
+            found <= 1'b0;
             nup   <= 1'b0;
             ndn   <= 1'b0;
             fail  <= 1'b0;
@@ -142,14 +176,32 @@ module detector_check #(
                         ones      <= '0;
                         ofs_start <= ofs;
                         if (balanced) begin
-                            state <= NUDGE;
-                            nup   <= 1'b1;
+                            found <= 1'b1;
+                            lfsr  <= lfsr_next;
+                            if (drawn == '0) begin
+                                state <= NUDGE;
+                                nup   <= !next_down;
+                                ndn   <= next_down;
+                            end else begin
+                                state    <= GAP;
+                                gap_left <= drawn - 1'b1;
+                            end
                         end else if (railed) begin
                             state <= FAILING;
                         end
                     end else begin
                         step <= step + 1'b1;
                         ones <= ones_total;
+                    end
+                end
+
+                GAP: begin
+                    if (gap_left == '0) begin
+                        state <= NUDGE;
+                        nup   <= !next_down;
+                        ndn   <= next_down;
+                    end else begin
+                        gap_left <= gap_left - 1'b1;
                     end
                 end
 
@@ -176,8 +228,14 @@ module detector_check #(
                                 if (32'(nudges) == NUDGES - 1) begin
                                     state <= PASSED;
                                 end else begin
-                                    nup <= down;
-                                    ndn <= !down;
+                                    lfsr <= lfsr_next;
+                                    if (drawn == '0) begin
+                                        nup <= !next_down;
+                                        ndn <= next_down;
+                                    end else begin
+                                        state    <= GAP;
+                                        gap_left <= drawn - 1'b1;
+                                    end
                                 end
                             end
                         end

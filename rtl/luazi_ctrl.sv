@@ -19,19 +19,24 @@ module luazi_ctrl #(
     parameter int TIMEOUT_BAND      = 1024,
     parameter int TIMEOUT_TRIM      = 2048,
     parameter int TIMEOUT_TRACK     = 8192,
-    parameter int TIMEOUT_PHASE     = 4096,
+    parameter int TIMEOUT_PHASE     = 5120,
     parameter int RETURN_LIMIT      = 2,
     parameter int SEARCH_LIMIT      = 2,
+    parameter int TRY_LIMIT         = 2,
     parameter int CLEAR_CYCLES      = 8192,
     parameter int SERVO_BLOCK       = 16,
     parameter int SERVO_BAND        = 5,
     parameter int SERVO_INTERVAL    = 4096,
     parameter int SLEW_RUN          = 32,
+    // 64 codes is about A/2 at ss (128 mV at about 1 mV a code), the corner
+    // where a die far up the characteristic keeps the least gain.
+    parameter int OFS_TRY           = 64,
     parameter int STATION_CYCLES    = 128,
     parameter int STATION_STEPS     = 4,
     parameter int STATION_ONES      = 16,
     parameter int STATION_LIMIT     = 2048,
-    parameter int NUDGES            = 4,
+    parameter int NUDGES            = 8,
+    parameter int GAP_BITS          = 6,
     parameter int FLIP_DELAY        = 3,
     parameter int FLIP_CYCLES       = 8,
     parameter int FLIP_ONES         = 5,
@@ -124,6 +129,8 @@ module luazi_ctrl #(
     logic        check_enable;
     logic        check_freeze;
     logic        check_passed;
+    logic        check_balance;
+    logic [1:0]  servo_preset;
     logic        check_fail;
 
     assign target  = {ndiv, 2'b00};
@@ -227,6 +234,7 @@ module luazi_ctrl #(
         .TIMEOUT_PHASE (TIMEOUT_PHASE),
         .RETURN_LIMIT  (RETURN_LIMIT),
         .SEARCH_LIMIT  (SEARCH_LIMIT),
+        .TRY_LIMIT     (TRY_LIMIT),
         .CLEAR_CYCLES  (CLEAR_CYCLES)
     ) control (
         .clk            (clk),
@@ -261,7 +269,10 @@ module luazi_ctrl #(
         .servo_holding  (servo_holding),
         .lock_locked    (lock_locked),
         .lock_lost      (lock_lost),
+        .servo_preset   (servo_preset),
         .check_enable   (check_enable),
+        .check_passed   (check_passed),
+        .check_balance  (check_balance),
         .check_fail     (check_fail),
         .settled        (settled),
         .state          (state),
@@ -350,13 +361,15 @@ module luazi_ctrl #(
         .SERVO_BLOCK    (SERVO_BLOCK),
         .SERVO_BAND     (SERVO_BAND),
         .SERVO_INTERVAL (SERVO_INTERVAL),
-        .SLEW_RUN       (SLEW_RUN)
+        .SLEW_RUN       (SLEW_RUN),
+        .OFS_TRY        (OFS_TRY)
     ) servo (
         .clk      (clk),
         .rst_n    (rst_sync_n),
         .tracking (servo_tracking),
         .holding  (servo_holding),
         .freeze   (check_freeze),
+        .preset   (servo_preset),
         .comp     (comp_sync),
         .cen      (cen),
         .ofs      (ofs)
@@ -368,6 +381,7 @@ module luazi_ctrl #(
         .STATION_ONES   (STATION_ONES),
         .STATION_LIMIT  (STATION_LIMIT),
         .NUDGES         (NUDGES),
+        .GAP_BITS       (GAP_BITS),
         .FLIP_DELAY     (FLIP_DELAY),
         .FLIP_CYCLES    (FLIP_CYCLES),
         .FLIP_ONES      (FLIP_ONES),
@@ -376,17 +390,18 @@ module luazi_ctrl #(
         .HOLD_CYCLES    (HOLD_CYCLES),
         .FAIL_TICKS     (FAIL_TICKS)
     ) check (
-        .clk    (clk),
-        .rst_n  (rst_sync_n),
-        .enable (check_enable),
-        .tick   (tick),
-        .comp   (comp_sync),
-        .ofs    (ofs),
-        .freeze (check_freeze),
-        .nup    (nup),
-        .ndn    (ndn),
-        .passed (check_passed),
-        .fail   (check_fail)
+        .clk           (clk),
+        .rst_n         (rst_sync_n),
+        .enable        (check_enable),
+        .tick          (tick),
+        .comp          (comp_sync),
+        .ofs           (ofs),
+        .freeze        (check_freeze),
+        .nup           (nup),
+        .ndn           (ndn),
+        .passed        (check_passed),
+        .balance_found (check_balance),
+        .fail          (check_fail)
     );
 
 endmodule

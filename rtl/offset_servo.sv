@@ -6,13 +6,15 @@ module offset_servo #(
     parameter int SERVO_BLOCK    = 16,
     parameter int SERVO_BAND     = 5,
     parameter int SERVO_INTERVAL = 4096,
-    parameter int SLEW_RUN       = 32
+    parameter int SLEW_RUN       = 32,
+    parameter int OFS_TRY        = 64
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       tracking,
     input  logic       holding,
     input  logic       freeze,
+    input  logic [1:0] preset,
     input  logic       comp,
     output logic       cen,
     output logic [7:0] ofs
@@ -22,6 +24,12 @@ module offset_servo #(
     localparam int INTERVAL_BITS = $clog2(SERVO_INTERVAL);
     localparam int WINDOW_START  = SERVO_INTERVAL - SERVO_BLOCK;
     localparam int RUN_BITS      = $clog2(SLEW_RUN + 1);
+
+    // preset codes
+    localparam logic [1:0] KEEP = 2'd0;
+    localparam logic [1:0] MID  = 2'd1;
+    localparam logic [1:0] UP   = 2'd2;
+    localparam logic [1:0] DOWN = 2'd3;
 
     logic [COUNT_BITS-1:0]    position;
     logic [COUNT_BITS-1:0]    ones;
@@ -87,7 +95,8 @@ module offset_servo #(
 
     // OFS keeps its code outside PHASE_LOCK and LOCKED, so a return to lock
     // starts from the last balance. A higher code lowers the pump's balance,
-    // so a sign held high steps the code up.
+    // so a sign held high steps the code up. The sequencer presets mid-code
+    // at START, and the try codes when an attempt finds no balance.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ofs      <= 8'd128;
@@ -95,6 +104,16 @@ module offset_servo #(
             ones     <= '0;
             run      <= '0;
             last     <= 1'b0;
+        end else if (preset != KEEP) begin
+            position <= '0;
+            ones     <= '0;
+            run      <= '0;
+            case (preset)
+                MID:     ofs <= 8'd128;
+                UP:      ofs <= 8'(128 + OFS_TRY);
+                DOWN:    ofs <= 8'(128 - OFS_TRY);
+                default: ;
+            endcase
         end else if (!counting) begin
             position <= '0;
             ones     <= '0;

@@ -13,6 +13,7 @@ module sequencer #(
     parameter int TIMEOUT_PHASE = 4096,
     parameter int RETURN_LIMIT  = 2,
     parameter int SEARCH_LIMIT  = 2,
+    parameter int TRY_LIMIT     = 2,
     parameter int CLEAR_CYCLES  = 8192
 ) (
     input  logic       clk,
@@ -52,7 +53,11 @@ module sequencer #(
     input  logic       lock_locked,
     input  logic       lock_lost,
 
+    output logic [1:0] servo_preset,
+
     output logic       check_enable,
+    input  logic       check_passed,
+    input  logic       check_balance,
     input  logic       check_fail,
 
     output logic       settled,
@@ -89,6 +94,12 @@ module sequencer #(
 
     localparam logic [1:0] HSEL_VM = 2'b00;
 
+    // servo presets
+    localparam logic [1:0] OFS_KEEP = 2'd0;
+    localparam logic [1:0] OFS_MID  = 2'd1;
+    localparam logic [1:0] OFS_UP   = 2'd2;
+    localparam logic [1:0] OFS_DOWN = 2'd3;
+
     logic [3:0]  state_next;
     logic [2:0]  reason_next;
     logic [13:0] in_state;
@@ -97,15 +108,21 @@ module sequencer #(
     logic        alive;
     localparam int RETURN_BITS = $clog2(RETURN_LIMIT + 1);
     localparam int SEARCH_BITS = $clog2(SEARCH_LIMIT + 1);
+    localparam int TRY_BITS    = $clog2(TRY_LIMIT + 2);
 
     logic [RETURN_BITS-1:0] returns;
     logic [RETURN_BITS-1:0] returns_next;
     logic [SEARCH_BITS-1:0] searches;
     logic [SEARCH_BITS-1:0] searches_next;
     logic                   search_left;
+    logic [TRY_BITS-1:0]    tries;
+    logic [TRY_BITS-1:0]    tries_next;
     logic                   loss;
-    logic                   check_failed;
-    logic                   check_failed_next;
+    logic                   try_left;
+    logic                   attempted;
+    logic                   attempted_next;
+    logic                   check_ok;
+    logic                   check_ok_next;
     logic        new_rate;
     logic        search_again;
 
@@ -132,6 +149,10 @@ module sequencer #(
 
     // a failed detector check counts as a loss of lock
     assign loss = lock_lost || (check_enable && check_fail);
+
+    // An attempt whose check never saw a balanced stretch tries the next
+    // code before the loss is counted.
+    assign try_left = state == PHASE_LOCK && !check_balance && 32'(tries) < TRY_LIMIT;
 
     // hold and tap
     always_comb begin
@@ -165,7 +186,10 @@ module sequencer #(
         reason_next   = reason;
         returns_next      = returns;
         searches_next     = searches;
-        check_failed_next = check_failed || (check_enable && check_fail && !lock_lost);
+        tries_next        = tries;
+        servo_preset      = OFS_KEEP;
+        attempted_next    = attempted || state == PHASE_LOCK;
+        check_ok_next     = check_ok || (check_enable && check_passed);
 
         case (state)
             BIAS_WAIT:
@@ -196,7 +220,8 @@ module sequencer #(
                 if (track_done)
                     state_next = PHASE_LOCK;
                 else if (track_fail) begin
-                    if (returns != '0 && search_left) begin
+                    tries_next = '0;
+                    if ((returns != '0 || tries != '0) && search_left) begin
                         state_next    = BAND_SEARCH;
                         searches_next = searches + 1'b1;
                     end else begin
@@ -209,7 +234,14 @@ module sequencer #(
             // CLEAR_CYCLES, so a loop that cycles between lock and loss
             // still ends in FAIL.
             PHASE_LOCK, LOCKED:
-                if (loss) begin
+                if (loss && try_left) begin
+                    state_next   = FREQ_TRACK;
+                    tries_next   = tries + 1'b1;
+                    servo_preset = tries == '0 ? OFS_UP : OFS_DOWN;
+                end else if (loss) begin
+                    tries_next = '0;
+                    if (state == PHASE_LOCK && !check_balance)
+                        servo_preset = OFS_MID;
                     if (32'(returns) < RETURN_LIMIT) begin
                         state_next   = FREQ_TRACK;
                         returns_next = returns + 1'b1;
@@ -222,10 +254,10 @@ module sequencer #(
                     end
                 end else if (lock_locked && state == PHASE_LOCK) begin
                     state_next = LOCKED;
+                    tries_next = '0;
                 end else if (state == LOCKED && in_state == 14'(CLEAR_CYCLES - 1)) begin
-                    returns_next      = '0;
-                    searches_next     = '0;
-                    check_failed_next = 1'b0;
+                    returns_next  = '0;
+                    searches_next = '0;
                 end
 
             default: ;
@@ -238,20 +270,24 @@ module sequencer #(
             reason_next = TIME_OUT;
         end
 
-        // Once a detector check has failed, a later failure to track, to
-        // hold lock or to leave a state in time is put down to the detector.
-        if (state_next == FAIL && state != FAIL && check_failed_next
+        // When attempts were made and none passed the detector check, a
+        // failure to track, to hold lock or to leave a state in time is put
+        // down to the detector, also when e was lost before the verdict.
+        if (state_next == FAIL && state != FAIL && attempted_next && !check_ok_next
             && (reason_next == NO_TRACK || reason_next == LOST_TOO_OFTEN || reason_next == TIME_OUT))
             reason_next = NO_DETECTOR;
 
         if (stop) begin
             state_next  = IDLE;
         end else if (start || new_rate) begin
-            state_next    = start ? BIAS_WAIT : BAND_SEARCH;
-            reason_next       = '0;
-            returns_next      = '0;
-            searches_next     = '0;
-            check_failed_next = 1'b0;
+            state_next     = start ? BIAS_WAIT : BAND_SEARCH;
+            reason_next    = '0;
+            returns_next   = '0;
+            searches_next  = '0;
+            tries_next     = '0;
+            attempted_next = 1'b0;
+            check_ok_next  = 1'b0;
+            servo_preset   = start ? OFS_MID : OFS_KEEP;
         end
     end
 
@@ -263,7 +299,9 @@ module sequencer #(
             alive        <= 1'b0;
             returns      <= '0;
             searches     <= '0;
-            check_failed <= 1'b0;
+            tries        <= '0;
+            attempted    <= 1'b0;
+            check_ok     <= 1'b0;
             settle_count <= '0;
             search_again <= 1'b0;
             en           <= 1'b0;
@@ -280,7 +318,9 @@ module sequencer #(
             reason       <= reason_next;
             returns      <= returns_next;
             searches     <= searches_next;
-            check_failed <= check_failed_next;
+            tries        <= tries_next;
+            attempted    <= attempted_next;
+            check_ok     <= check_ok_next;
             search_again <= new_rate && state == BAND_SEARCH;
 
             if (state_next != state || start || new_rate)

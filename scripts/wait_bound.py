@@ -30,7 +30,13 @@ ROLES = {
     "TIMEOUT_TRACK": "pass",
     "TIMEOUT_PHASE": "pass",
 }
-LIMITS = ("RETURN_LIMIT", "SEARCH_LIMIT")
+LIMITS = ("RETURN_LIMIT", "SEARCH_LIMIT", "TRY_LIMIT")
+
+# The detector check runs inside PHASE_LOCK, and LOCKED may then wait for a
+# whole confirming stretch of e, so TIMEOUT_PHASE must hold both.
+CHECK  = ("STATION_LIMIT", "NUDGES", "GAP_BITS", "RETURN_CYCLES", "HOLD_CYCLES", "FAIL_TICKS",
+          "LOCK_WINDOWS")
+WINDOW_CYCLES = 32
 
 # LOCKED has no time-out. A stay shorter than CLEAR_CYCLES keeps the retry
 # counts and can fall between two polls, so every pass is allowed one.
@@ -84,7 +90,7 @@ def rtl_parameters(rtl=RTL):
     if name != TOP:
         raise BoundError(f"{top_path} declares no parameters of module {TOP}")
 
-    wanted = sorted(set(ROLES) | set(LIMITS) | {LOCKED_STAY})
+    wanted = sorted(set(ROLES) | set(LIMITS) | set(CHECK) | {LOCKED_STAY})
     missing = [key for key in wanted if key not in top]
     if missing:
         raise BoundError(f"{top_path} lacks parameter {', '.join(missing)}")
@@ -108,25 +114,53 @@ def rtl_parameters(rtl=RTL):
             if not re.search(rf"\.{key}\s*\(\s*{key}\s*\)", top_text):
                 raise BoundError(f"{top_path} does not pass {key} down to {module}")
 
+    if not 0 <= values["TRY_LIMIT"] <= 2:
+        raise BoundError(f"TRY_LIMIT = {values['TRY_LIMIT']}, the servo has two try codes")
     if values["SEARCH_LIMIT"] < 1:
         raise BoundError(f"SEARCH_LIMIT = {values['SEARCH_LIMIT']}, at least one band search is run")
     for key in (*ROLES, LOCKED_STAY):
         if values[key] < 1:
             raise BoundError(f"{key} = {values[key]}, a wait of no cycles")
+    need = phase_cycles(values)
+    if values["TIMEOUT_PHASE"] < need:
+        raise BoundError(f"TIMEOUT_PHASE = {values['TIMEOUT_PHASE']} is under the {need} cycles "
+                         f"that the detector check and the confirming stretch may take")
     return values
 
 
 # ---------------------------------------------------------------- bound
+def check_cycles(values):
+    """Longest path of the detector check from PHASE_LOCK's first cycle to its verdict.
+
+    One cycle to start, the stationarity limit, then every nudge after the
+    longest gap, and a failure's wait for its window ticks."""
+    nudge = (1 << values["GAP_BITS"]) - 1 + values["RETURN_CYCLES"] + values["HOLD_CYCLES"]
+    return (1 + values["STATION_LIMIT"] + values["NUDGES"] * nudge
+            + values["FAIL_TICKS"] * WINDOW_CYCLES)
+
+
+def phase_cycles(values):
+    """Longest stay in PHASE_LOCK of a loop that locks: a check that passes
+    last, then a confirming stretch of e restarted just before it."""
+    return (check_cycles(values) - values["FAIL_TICKS"] * WINDOW_CYCLES
+            + (values["LOCK_WINDOWS"] + 1) * WINDOW_CYCLES)
+
+
 def verdict_cycles(values):
     """Reference cycles from START to a LOCKED that lasts or to FAIL, on the longest path.
 
     A state whose time-out is T leaves it after at most T + 1 cycles. Each
     band search is taken to allow RETURN_LIMIT returns of its own, which
-    holds whether or not the logic clears the return count on a search."""
+    holds whether or not the logic clears the return count on a search.
+    Each counted return may follow TRY_LIMIT uncounted ones, in which the
+    servo's try codes were tracked and checked, and none of them reaches
+    LOCKED."""
     stay = {key: values[key] + 1 for key in ROLES}
     once = sum(stay[key] for key, role in ROLES.items() if role == "once")
     search = sum(stay[key] for key, role in ROLES.items() if role == "search")
-    attempt = sum(stay[key] for key, role in ROLES.items() if role == "pass") + values[LOCKED_STAY]
+    tries = values["TRY_LIMIT"] + 1
+    attempt = tries * sum(stay[key] for key, role in ROLES.items() if role == "pass") \
+        + values[LOCKED_STAY]
     passes = values["RETURN_LIMIT"] + 1
     return once + values["SEARCH_LIMIT"] * (search + passes * attempt)
 
@@ -144,7 +178,7 @@ def render(rtl=RTL):
     cycles = verdict_cycles(values)
     count = polls(cycles)
     rows = [(f"LUAZI_{key}", values[key]) for key in (*ROLES, *LIMITS, LOCKED_STAY)]
-    rows += [("LUAZI_VERDICT_CYCLES", cycles), ("LUAZI_POLL_CYCLES", POLL_CYCLES),
+    rows += [("LUAZI_CHECK_CYCLES", check_cycles(values)), ("LUAZI_VERDICT_CYCLES", cycles), ("LUAZI_POLL_CYCLES", POLL_CYCLES),
              ("LUAZI_POLLS", count)]
     width = max(len(name) for name, _ in rows) + 1
     table = "\n".join(f"#define {name:<{width}}{value}u" for name, value in rows)

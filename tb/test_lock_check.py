@@ -8,6 +8,7 @@ import cocotb
 from cocotb.triggers import ClockCycles, RisingEdge
 
 import bus
+from gaps import gaps
 from plant import Plant
 
 OVERRIDES = bus.BAND_OVR | bus.TRIM_OVR
@@ -16,6 +17,8 @@ GOAL_HZ   = 24 * 250e6
 # servo and detector check parameters, as luazi_ctrl's defaults
 OFS_START      = 128
 OFS_TOP        = 255
+OFS_TRY        = 64
+TRY_CODES      = (OFS_START, OFS_START + OFS_TRY, OFS_START - OFS_TRY)
 SERVO_BLOCK    = 16
 SERVO_INTERVAL = 4096
 SLEW_RUN       = 32
@@ -25,7 +28,10 @@ FLIP_END       = 11
 RETURN_CYCLES  = 16
 HOLD_BLOCK     = 32
 NUDGE_END      = 144
+NUDGES         = 8
 NO_DETECTOR    = 6
+LOST_TOO_OFTEN = 4
+VERDICT_CYCLES = 295977         # sw/luazi_wait.h
 FAIL_WAIT      = 2 * 32 + 4     # a failed check waits two window ticks for a loss of e
 
 RESIDUALS_HZ = (0.5e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6)
@@ -107,7 +113,7 @@ class Script:
 # ---------------------------------------------------------------- servo
 @cocotb.test()
 async def servo_follows_the_comparator(dut):
-    """OFS starts at 128, a one-sided sign slews it a code a cycle to 255 or 0, the check fails there, and OFS holds."""
+    """OFS starts at 128, a one-sided sign slews it a code a cycle to 255 or 0, the check fails there, and OFS takes 192."""
     for level, rail in ((1, OFS_TOP), (0, 0)):
         plant = await begin(dut, comparator=Script(lambda plant, ofs: level))
         await until_state(dut, {bus.FREQ_TRACK}, 3000)
@@ -122,7 +128,7 @@ async def servo_follows_the_comparator(dut):
         assert state(dut) == bus.FREQ_TRACK
         assert not watch.cycles(2) and not watch.locked_ever()
 
-        codes = [row[1] for row in watch.rows]
+        codes = [row[1] for row in watch.rows if row[0] == bus.PHASE_LOCK]
         direction = 1 if level else -1
         steps = [index for index, (a, b) in enumerate(zip(codes, codes[1:])) if a != b]
         assert all((b - a) * direction in (0, 1) for a, b in zip(codes, codes[1:])), codes
@@ -133,9 +139,11 @@ async def servo_follows_the_comparator(dut):
         assert steps[1] <= SLEW_RUN + 2, steps[:3]
         assert left <= steps[-1] + 2 * STATION_CYCLES + FAIL_WAIT, (left, steps[-1])
 
+        # no balance found, so the first try code follows
+        assert codes[-1] == rail
         await ClockCycles(dut.clk, 20)
-        assert int(dut.ofs.value) == rail
-        assert await bus.read(dut, bus.OFS) == rail
+        assert int(dut.ofs.value) == OFS_START + OFS_TRY
+        assert await bus.read(dut, bus.OFS) == OFS_START + OFS_TRY
         plant.stop()
 
 
@@ -242,7 +250,7 @@ async def rail_with_one_sided_sign_fails(dut):
     left = await until_state(dut, {bus.FREQ_TRACK, bus.LOCKED, bus.FAIL}, STATION_LIMIT + 100)
     watch.stop()
     assert state(dut) == bus.FREQ_TRACK
-    assert int(dut.ofs.value) == OFS_TOP
+    assert watch.rows[-2][1] == OFS_TOP and int(dut.ofs.value) == OFS_START + OFS_TRY
     assert not watch.cycles(2) and not watch.locked_ever()
     railed = next(index for index, row in enumerate(watch.rows) if row[1] == OFS_TOP)
     assert left <= railed + 2 * STATION_CYCLES + FAIL_WAIT, (left, railed)
@@ -251,21 +259,22 @@ async def rail_with_one_sided_sign_fails(dut):
 # ---------------------------------------------------------------- nudge and return
 @cocotb.test()
 async def nudge_and_return(dut):
-    """A working loop sees NUP, NDN, NUP, NDN 144 cycles apart, OFS frozen through them, then LOCKED."""
+    """A working loop sees eight nudges, NUP first and alternating, each 144 cycles plus the LFSR's gap after the last, OFS frozen through them, then LOCKED."""
     plant = await begin(dut)
     await until_state(dut, {bus.PHASE_LOCK}, 3000)
     watch = Watch(dut)
-    await until_state(dut, {bus.LOCKED, bus.FREQ_TRACK, bus.FAIL}, 4000)
+    await until_state(dut, {bus.LOCKED, bus.FREQ_TRACK, bus.FAIL}, 6000)
     await ClockCycles(dut.clk, 2)
     watch.stop()
     assert state(dut) == bus.LOCKED
     up, down = watch.cycles(2), watch.cycles(3)
-    first = up[0]
-    assert up == [first, first + 2 * NUDGE_END], up
-    assert down == [first + NUDGE_END, first + 3 * NUDGE_END], down
-    codes = {row[1] for row in watch.rows[first:first + 4 * NUDGE_END]}
+    sent = sorted(up + down)
+    assert len(sent) == NUDGES and up == sent[0::2] and down == sent[1::2], (up, down)
+    drawn = gaps(NUDGES)
+    assert [b - a for a, b in zip(sent, sent[1:])] == [NUDGE_END + gap for gap in drawn[1:]], sent
+    codes = {row[1] for row in watch.rows[sent[0]:sent[-1] + NUDGE_END]}
     assert len(codes) == 1, codes
-    assert [sign for _, sign in plant.nudges] == [1, -1, 1, -1]
+    assert [sign for _, sign in plant.nudges] == [1, -1] * (NUDGES // 2)
 
 
 async def failed_nudge(dut, rule):
@@ -329,10 +338,10 @@ async def nudge_return_that_does_not_hold_fails(dut):
 # ---------------------------------------------------------------- dead detector
 @cocotb.test()
 async def dead_detector_ends_in_reason_6(dut):
-    """A dead sampler, its sign frozen, ends in FAIL 6 without LOCKED, CEN high only in PHASE_LOCK."""
+    """A dead sampler, its sign frozen, ends in FAIL 6 without LOCKED, CEN high only in PHASE_LOCK, after 128, 192 and 64 in every pass."""
     await begin(dut, capture=False, comparator="frozen")
     watch = Watch(dut)
-    await until_state(dut, {bus.FAIL, bus.LOCKED}, 40000)
+    await until_state(dut, {bus.FAIL, bus.LOCKED}, VERDICT_CYCLES)
     watch.stop()
     fields = await bus.status(dut)
     states = [row[0] for row in watch.rows]
@@ -343,7 +352,12 @@ async def dead_detector_ends_in_reason_6(dut):
     assert fields["state"] == bus.FAIL and fields["reason"] == NO_DETECTOR, fields
     assert not watch.locked_ever()
     assert not watch.enabled_outside_phase_lock()
-    assert returns == 2 and searches == 1, (returns, searches)
+    entries = [row[1] for previous, row in zip(watch.rows, watch.rows[1:])
+               if row[0] == bus.PHASE_LOCK and previous[0] != bus.PHASE_LOCK]
+    path = [b for a, b in zip(states, states[1:]) if a != b]
+    dut._log.info("OFS at each PHASE_LOCK entry %s, states %s", entries, path)
+    assert entries == list(TRY_CODES) * 4, entries
+    assert returns == 10 and searches == 1, (returns, searches)
 
 
 async def residual_run(dut, residual_hz, comparator):

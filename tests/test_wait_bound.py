@@ -15,7 +15,9 @@ from wait_bound import BoundError  # noqa: E402
 
 # ---------------------------------------------------------------- a small RTL
 VALUES = {"TIMEOUT_BIAS": "10", "TIMEOUT_BAND": "20", "TIMEOUT_TRIM": "30", "TIMEOUT_TRACK": "40",
-          "TIMEOUT_PHASE": "50", "RETURN_LIMIT": "2", "SEARCH_LIMIT": "2", "CLEAR_CYCLES": "100"}
+          "TIMEOUT_PHASE": "50", "RETURN_LIMIT": "2", "SEARCH_LIMIT": "2", "TRY_LIMIT": "0",
+          "CLEAR_CYCLES": "100", "STATION_LIMIT": "4", "NUDGES": "1", "GAP_BITS": "1",
+          "RETURN_CYCLES": "2", "HOLD_CYCLES": "4", "FAIL_TICKS": "1", "LOCK_WINDOWS": "0"}
 
 
 def write_rtl(folder, values=VALUES, passed=None, child=None, extra=""):
@@ -62,6 +64,34 @@ def test_roles_are_not_swapped(tmp_path):
     assert cycles_of(tmp_path / "a", TIMEOUT_BAND=40, TIMEOUT_TRACK=20) == 11 + 2 * (72 + 3 * 172)
     assert cycles_of(tmp_path / "b", TIMEOUT_BAND=20, TIMEOUT_TRACK=40) == 1267
     assert cycles_of(tmp_path / "c", TIMEOUT_BIAS=1000) == 1267 + 990
+
+
+def test_tries_repeat_each_pass(tmp_path):
+    # every counted pass tracks and checks TRY_LIMIT + 1 codes, LOCKED once
+    assert cycles_of(tmp_path / "a", TRY_LIMIT=1) == 11 + 2 * (52 + 3 * (2 * 92 + 100)) == 1819
+    assert cycles_of(tmp_path / "b", TRY_LIMIT=2) == 11 + 2 * (52 + 3 * (3 * 92 + 100)) == 2371
+    for value in (-1, 3):
+        with pytest.raises(BoundError, match="TRY_LIMIT"):
+            cycles_of(tmp_path / f"c{value}", TRY_LIMIT=value)
+
+
+def test_check_cycles_known_answer():
+    values = {"STATION_LIMIT": 2048, "NUDGES": 8, "GAP_BITS": 6, "RETURN_CYCLES": 16,
+              "HOLD_CYCLES": 128, "FAIL_TICKS": 2, "LOCK_WINDOWS": 32}
+    # 1 + 2048 + 8 x (63 + 144) + 2 x 32, and a pass then 33 windows
+    assert wait_bound.check_cycles(values) == 3769
+    assert wait_bound.phase_cycles(values) == 3769 - 64 + 33 * 32 == 4761
+    assert wait_bound.check_cycles(dict(values, GAP_BITS=5)) == 3769 - 8 * 32
+    assert wait_bound.check_cycles(dict(values, NUDGES=4)) == 3769 - 4 * 207
+
+
+def test_phase_time_out_must_hold_the_check(tmp_path):
+    # 1 + 4 + (1 + 2 + 4) from the small RTL, then one window: 44 cycles
+    assert cycles_of(tmp_path / "a", TIMEOUT_PHASE=44) == 1267 - 6 * 6
+    with pytest.raises(BoundError, match="TIMEOUT_PHASE = 43 is under the 44 cycles"):
+        cycles_of(tmp_path / "b", TIMEOUT_PHASE=43)
+    with pytest.raises(BoundError, match="TIMEOUT_PHASE = 50 is under the 51 cycles"):
+        cycles_of(tmp_path / "c", GAP_BITS=2, NUDGES=2, STATION_LIMIT=0)
 
 
 def test_polls_cover_the_cycles():
