@@ -14,6 +14,9 @@ from luazi import logic  # noqa: E402
 
 MODULES = ["test_regs", "test_band", "test_trim", "test_sequence", "test_timeouts", "test_lock_check"]
 
+# blocks tested on their own, each at its thresholds
+UNITS = [("detector_check", "test_check_edges"), ("offset_servo", "test_servo_edges")]
+
 # Each waiting state is built once with a time-out shorter than its normal
 # stay. BIAS_WAIT times out in the default build, on a ring that never starts.
 SHORT_TIMEOUTS = [
@@ -31,8 +34,8 @@ def declared_tests(module):
     return len(re.findall(r"^@cocotb\.test\(\)", text, re.MULTILINE))
 
 
-def cocotb_run(simulator, folder, modules, parameters=None, environment=None):
-    """Build once and run the modules; return (tests, failed names)."""
+def cocotb_run(simulator, folder, modules, parameters=None, environment=None, top=logic.TOP):
+    """Build TOP once and run the modules; return (tests, failed names)."""
     from cocotb_tools import runner as cocotb_runner
 
     cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1
@@ -41,7 +44,7 @@ def cocotb_run(simulator, folder, modules, parameters=None, environment=None):
     build.mkdir(parents=True, exist_ok=True)
     arguments = ["--timing", "-CFLAGS", "-O0"] if simulator == "verilator" else []
     try:
-        runner.build(sources=logic.sources(), hdl_toplevel=logic.TOP, build_dir=build,
+        runner.build(sources=logic.sources(), hdl_toplevel=top, build_dir=build,
                      timescale=TIMESCALE, build_args=arguments, parameters=parameters or {},
                      always=True, log_file=build / "build.log")
     except Exception as error:
@@ -52,7 +55,7 @@ def cocotb_run(simulator, folder, modules, parameters=None, environment=None):
         results = build / f"{module}.xml"
         results.unlink(missing_ok=True)
         try:
-            runner.test(test_module=module, hdl_toplevel=logic.TOP, build_dir=build,
+            runner.test(test_module=module, hdl_toplevel=top, build_dir=build,
                         test_dir=logic.ROOT / "tb", timescale=TIMESCALE, seed=SEED,
                         results_xml=str(results), extra_env=environment or {},
                         log_file=build / f"{module}.log")
@@ -93,6 +96,11 @@ def main():
         count, names = cocotb_run("verilator", folder / "verilator", MODULES)
         tests += count
         failed += names
+        for simulator in ("icarus", "verilator"):
+            for top, module in UNITS:
+                count, names = cocotb_run(simulator, folder / f"{simulator}_{top}", [module], top=top)
+                tests += count
+                failed += names
     except logic.LogicError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
