@@ -382,3 +382,150 @@ async def e_ramp_with_dead_comparator_never_locks(dut):
             seen.append((comparator, residual_hz / 1e6, locked, cycles))
     dut._log.info("comparator, residual MHz, LOCKED, cycles in PHASE_LOCK: %s", seen)
     assert not any(locked for _, _, locked, _ in seen), seen
+
+
+# ---------------------------------------------------------------- try codes and reason 6
+class Kicker:
+    """Moves e by KICK counts KICK_AFTER cycles into every stay in a state of
+    STATES whose OFS at entry WHEN accepts, so lock detection sees a loss
+    before the check's first stretch ends. Records OFS at each PHASE_LOCK
+    entry."""
+
+    KICK       = 4
+    KICK_AFTER = 40
+
+    def __init__(self, dut, plant, states=(bus.PHASE_LOCK,), when=lambda ofs: True):
+        self.dut, self.plant, self.states, self.when = dut, plant, set(states), when
+        self.entries = []
+        self.check_failures = 0
+        self.task = cocotb.start_soon(self._run())
+
+    async def _run(self):
+        dut = self.dut
+        previous = state(dut)
+        while True:
+            await RisingEdge(dut.clk)
+            now = state(dut)
+            if int(dut.check_fail.value):
+                self.check_failures += 1
+            if now != previous and now == bus.PHASE_LOCK:
+                self.entries.append(int(dut.ofs.value))
+            if now != previous and now in self.states and self.when(int(dut.ofs.value)):
+                for _ in range(self.KICK_AFTER):
+                    await RisingEdge(dut.clk)
+                    self.check_failures += int(dut.check_fail.value)
+                if state(dut) == now:
+                    self.plant.kick(self.KICK)
+            previous = state(dut)
+
+    def stop(self):
+        self.task.cancel()
+
+
+def random_sign(plant, ofs):
+    return plant.random.random() < 0.5
+
+
+async def run_to(dut, states, limit=VERDICT_CYCLES):
+    await until_state(dut, states, limit)
+    return await bus.status(dut)
+
+
+@cocotb.test()
+async def tries_192_then_64_before_a_loss_counts(dut):
+    """A die that loses e at codes 128 and 192 is tried at 64 next, locks there with no return counted, and OFS settles on its balance."""
+    plant = await begin(dut, balance_code=60.0)
+    kicker = Kicker(dut, plant, when=lambda ofs: ofs != OFS_START - OFS_TRY)
+    fields = await run_to(dut, {bus.LOCKED, bus.FAIL})
+    kicker.stop()
+    plant.stop()
+    dut._log.info("OFS at each PHASE_LOCK entry %s, OFS %d at LOCKED", kicker.entries, int(dut.ofs.value))
+    assert fields["state"] == bus.LOCKED, fields
+    assert kicker.entries == list(TRY_CODES), kicker.entries
+    assert int(dut.control.returns.value) == 0 and int(dut.control.tries.value) == 0
+    assert abs(int(dut.ofs.value) - 60.0) <= 2.5
+
+
+@cocotb.test()
+async def loss_after_a_balance_counts_at_once(dut):
+    """A sign that balances but never flips fails each check after its balance: every loss is counted, OFS is never preset, and FAIL reason 6 follows."""
+    plant = await begin(dut, comparator=Script(random_sign))
+    watch = Watch(dut)
+    tries = []
+
+    async def sample_tries():
+        while True:
+            await RisingEdge(dut.clk)
+            tries.append(int(dut.control.tries.value))
+
+    sampler = cocotb.start_soon(sample_tries())
+    fields = await run_to(dut, {bus.LOCKED, bus.FAIL})
+    sampler.cancel()
+    watch.stop()
+    plant.stop()
+    states = [row[0] for row in watch.rows]
+    returns = sum(1 for a, b in zip(states, states[1:]) if a == bus.PHASE_LOCK and b == bus.FREQ_TRACK)
+    assert fields["state"] == bus.FAIL and fields["reason"] == NO_DETECTOR, fields
+    assert returns == 2 and not any(tries), (returns, max(tries))
+
+
+@cocotb.test()
+async def reason_6_when_e_is_lost_before_every_verdict(dut):
+    """A balanced sign that never flips, with e moved 40 cycles into every PHASE_LOCK: no check reaches its verdict, and FAIL reason 6 follows."""
+    plant = await begin(dut, comparator=Script(random_sign))
+    kicker = Kicker(dut, plant)
+    fields = await run_to(dut, {bus.LOCKED, bus.FAIL})
+    kicker.stop()
+    plant.stop()
+    dut._log.info("FAIL reason %d, OFS at each PHASE_LOCK entry %s", fields["reason"], kicker.entries)
+    assert kicker.check_failures == 0
+    assert fields["state"] == bus.FAIL and fields["reason"] == NO_DETECTOR, fields
+    assert kicker.entries == list(TRY_CODES) * 4, kicker.entries
+
+
+async def working_then(dut, restart):
+    """A working loop to LOCKED, then the detector dies and RESTART is written; returns the FAIL fields."""
+    plant = await begin(dut)
+    fields = await run_to(dut, {bus.LOCKED, bus.FAIL}, 6000)
+    assert fields["state"] == bus.LOCKED, fields
+    plant.capture = False
+    plant.comparator = "frozen"
+    await bus.write(dut, *restart)
+    fields = await run_to(dut, {bus.FAIL, bus.LOCKED})
+    plant.stop()
+    return fields
+
+
+@cocotb.test()
+async def start_clears_the_passed_check(dut):
+    """A die that passed its check, restarted by START with its detector dead, ends in FAIL 6."""
+    fields = await working_then(dut, (bus.CTRL, OVERRIDES | bus.START))
+    assert fields["state"] == bus.FAIL and fields["reason"] == NO_DETECTOR, fields
+
+
+@cocotb.test()
+async def ndiv_write_clears_the_passed_check(dut):
+    """A die that passed its check, restarted by an NDIV write with its detector dead, ends in FAIL 6."""
+    fields = await working_then(dut, (bus.NDIV, 24))
+    assert fields["state"] == bus.FAIL and fields["reason"] == NO_DETECTOR, fields
+
+
+@cocotb.test()
+async def failure_after_a_passed_restart_keeps_its_reason(dut):
+    """FAIL 6 from a dead detector, then START on a working one that locks, then e lost over and over: FAIL reason 4, not 6."""
+    plant = await begin(dut, capture=False, comparator="frozen")
+    fields = await run_to(dut, {bus.FAIL, bus.LOCKED})
+    assert fields["state"] == bus.FAIL and fields["reason"] == NO_DETECTOR, fields
+
+    plant.capture = True
+    plant.comparator = "sampled"
+    await bus.write(dut, bus.CTRL, OVERRIDES | bus.START)
+    fields = await run_to(dut, {bus.LOCKED, bus.FAIL}, 6000)
+    assert fields["state"] == bus.LOCKED, fields
+
+    kicker = Kicker(dut, plant, states=(bus.PHASE_LOCK, bus.LOCKED))
+    plant.kick(Kicker.KICK)
+    fields = await run_to(dut, {bus.FAIL})
+    kicker.stop()
+    plant.stop()
+    assert fields["state"] == bus.FAIL and fields["reason"] == LOST_TOO_OFTEN, fields
