@@ -1542,20 +1542,27 @@ frequency. The state codes are those of STATUS[3:0].
        count for 16 windows (hand-over)
    * - 5
      - PHASE_LOCK
-     - The detector holds the phase and CEN is high. The offset servo moves
-       OFS until COMP's sign density is 50%, which puts the lock point on
-       VREF, slewing a code a cycle after 32 equal decisions and otherwise
-       stepping on 16-cycle blocks. The detector check follows: OFS held
-       within 4 codes over 128 cycles, then four nudges (NUP, NDN, NUP, NDN), each of
-       which must flip COMP's sign within cycles 3 to 10 and let it return
-       and hold balanced for 128 cycles. LOCKED after the check has passed
-       and e has held within one count for 32 windows.
+     - The detector holds the phase and CEN is high. The offset servo
+       starts from the code it holds (128 after START) and moves OFS until
+       COMP's sign density is 50%, which puts the lock point on VREF,
+       slewing a code a cycle from the 32nd equal decision in a row and
+       otherwise stepping on 16-cycle blocks. The detector check follows:
+       OFS held within 4 codes over 128 cycles, then eight nudges, NUP first
+       and alternating, each after a gap of 0 to 63 cycles drawn from a
+       fixed-seed LFSR. Each nudge must flip COMP's sign within cycles 3 to
+       10 and let it return and hold balanced for 128 cycles. LOCKED after
+       the check has passed and e has held within one count for 32 windows.
+       A loss before the check's stationary stretch is not counted at once:
+       OFS is tried at 192 and then at 64 (about +A/2 and -A/2 of the
+       sampled characteristic at ss), each from FREQ_TRACK, and the loss
+       after them is counted with OFS back at 128.
    * - 6
      - LOCKED
      - Lock watched. abs(e - e0) ≥ 3 is a loss, which returns to FREQ_TRACK.
-       CEN is high for the last 16 cycles of every 4096, and the servo takes
-       one block step from those decisions alone, so the balance follows
-       the pump's offset as it drifts with temperature.
+       The servo keeps its code. CEN is high for the last 16 cycles of every
+       4096 and low otherwise, and the servo takes one block step from those
+       decisions alone, with no slew, so the balance follows the pump's
+       offset as it drifts with temperature.
    * - 7
      - FAIL
      - The ring keeps running, so that COUNT can be read. Left by START or STOP.
@@ -1592,7 +1599,9 @@ The fail reasons in STATUS[9:7] are listed in the table below.
    * - 5
      - Time-out of a waiting state
    * - 6
-     - Detector not working: a FAIL that follows a failed detector check
+     - Detector not working: a FAIL with reason 3, 4 or 5 when PHASE_LOCK
+       was entered since START or the last NDIV write and no detector check
+       passed, whether or not a check reached its verdict
 
 10.3 Cold start
 ---------------
@@ -1813,7 +1822,7 @@ detail on a failure, and returns one of the outcomes of section 11.3.
        START, then waits for lock as ``luazi_wait_lock``
    * - ``luazi_wait_lock(shim, ndiv, result)``
      - Bounded wait. Polls STATUS every 64 reference cycles, at most
-       LUAZI_POLLS times (2034 polls, 130065 cycles, 520.3 µs). LOCKED counts
+       LUAZI_POLLS times (4626 polls, 295977 cycles, 1.184 ms). LOCKED counts
        only after a poll has seen another state, so that a STATUS read before
        a restart took effect is never taken for the new lock. At LOCKED it
        reads BAND, TRIM, CAL_M, CAL_D and OFS and then STATUS again, and
@@ -1908,9 +1917,10 @@ with --watch polls the lock and relocks after a loss.
 
 The wait is bounded by the logic's longest path to a verdict, LOCKED or
 FAIL: BIAS_WAIT once, band search and gain trim once for each of
-SEARCH_LIMIT band searches, and for each of RETURN_LIMIT + 1 hand-overs in
-a search, FREQ_TRACK and PHASE_LOCK to their time-outs and a LOCKED stay
-shorter than CLEAR_CYCLES, which keeps the retry counts. The figures are
+SEARCH_LIMIT band searches, and for each of RETURN_LIMIT + 1 counted
+hand-overs in a search, FREQ_TRACK and PHASE_LOCK to their time-outs at
+each of the TRY_LIMIT + 1 codes tried, and a LOCKED stay shorter than
+CLEAR_CYCLES, which keeps the retry counts. The figures are
 read from the parameters of rtl/luazi_ctrl.sv by scripts/wait_bound.py,
 which writes sw/luazi_wait.h (``make wait-bound``), and a unit test fails
 when the header and the RTL differ. In the calibrate bench at tt and ss

@@ -51,9 +51,10 @@ rtl/.
    * - lock_detect
      - LOCKED on 32 steady windows and a passed detector check, loss of lock
    * - offset_servo
-     - Comparator offset trim OFS, servoed to a 50% sign density
+     - Pump balance trim OFS, servoed to a 50% sign density
    * - detector_check
-     - Stationarity of OFS and four nudges with their flips and returns
+     - Stationarity of OFS and eight nudges after random gaps, with their
+       flips and returns
    * - regs
      - Register bank with range checks
    * - gray_counter
@@ -282,10 +283,11 @@ nothing starts. START is judged against ERR as it stood before the write, so
 START in the same write as CLEAR is refused. STOP wins over START in one write.
 
 START is taken in every state and restarts the sequence at BIAS_WAIT, with
-the fail reason and the retry counts cleared. STOP returns to IDLE with en
+the fail reason and the retry counts cleared and OFS set to 128. STOP returns to IDLE with en
 low. A legal NDIV written while en is high sends the sequence back to
 BAND_SEARCH in the next cycle, again with the fail reason and the retry
-counts cleared, because a new rate needs a new band and trim. This holds in
+counts cleared, because a new rate needs a new band and trim. OFS keeps its
+code, because the pump's balance does not depend on N. This holds in
 every state from BAND_SEARCH to FAIL, and a band search already running
 starts again from band 8. In BIAS_WAIT the new value is taken and the wait
 goes on, and in IDLE nothing starts. ERR does not block this, because the
@@ -385,8 +387,9 @@ read. The fail reasons in STATUS[9:7] are listed in the table below.
    * - 5
      - Time-out of a waiting state
    * - 6
-     - Detector not working: reason 3, 4 or 5 after a detector check has
-       failed since the counts were last cleared
+     - Detector not working: reason 3, 4 or 5 when PHASE_LOCK was entered
+       at least once since START or the last NDIV write and no detector
+       check passed
 
 5. Sequence
 ===========
@@ -491,17 +494,34 @@ servo therefore moves the pump's balance trim OFS so that comp reads 1 in
 half the cycles, which puts the lock point on VREF. It counts the ones of
 each block of SERVO_BLOCK (16) cycles and steps OFS up by one when the count
 is at least 11, down by one when it is at most 5, and holds it otherwise.
-After 32 equal decisions in a row it slews one code a cycle until the sign
-changes, so that a die far from mid-code reaches its balance in about a
-microsecond. 32 cycles is longer than the half-beat of any beat above
-3.9 MHz, so a dead pump's beat does not swing OFS. OFS stops at 0 and 255.
-In LOCKED, cen is high for the last 16 cycles of every 4096 and the servo
-takes one block step from those decisions alone, so the balance follows the
-pump's offset as it drifts with temperature. comp is taken one cycle
-behind cen, through the flop that retimes it, and a block that spans a
-change of state is dropped. The code is kept in every other state, so a
-return to lock starts from the last balance, and only the reset sets it to
-128.
+From the SLEW_RUN-th (32nd) equal decision in a row it slews one code a
+cycle until the sign changes, so that a die far from mid-code reaches its
+balance in about a microsecond without a cycle slip. 32 cycles is longer
+than the half-beat of any beat above 3.9 MHz, so a dead pump's beat does not
+swing OFS. OFS stops at 0 and 255. In LOCKED the servo keeps its code, and
+cen is high for the last SERVO_BLOCK (16) cycles of every SERVO_INTERVAL
+(4096) counted from LOCKED and low otherwise. The servo takes one block
+step from those 16 decisions alone and never slews there, so the balance
+follows the pump's offset as it drifts with temperature. comp is taken one
+cycle behind cen, through the flop that retimes it, and a block that spans
+a change of state is dropped.
+
+The reset and START set OFS to mid-code (128). The code is kept in every
+other state, so a return to lock starts from the last balance. A die whose
+first lock point sits far up the sampled characteristic keeps little
+detector gain, and while its ring beats the pump's offset drifts it by
+about 28 MHz/us at ss, so it may never hold still long enough for the
+servo to start. An attempt whose check has not yet seen a stationary stretch
+when it ends in a loss is therefore not counted. The sequencer presets OFS
+to 128 + OFS_TRY (192) and returns to FREQ_TRACK, and after a second such
+attempt to 128 - OFS_TRY (64). The loss after the second try is counted as
+usual, and OFS then returns to 128, so the next attempt starts the round
+again. OFS_TRY is 64 codes, about half the characteristic's amplitude A at
+ss (128 mV at about 1 mV a code), the corner where a die far up the
+characteristic keeps the least gain. A at tt and ff is 197 and 286 mV, so
+there the tries sit nearer the middle, where the gain is ample. A loss
+after a stationary stretch, in PHASE_LOCK or LOCKED, is counted at once and
+keeps the code.
 
 The check runs once each time PHASE_LOCK is entered and must pass before
 LOCKED. Its steps are given in the table below, with the cycle counts of
@@ -523,16 +543,28 @@ the default parameters.
      - A stretch of 128 cycles in which OFS sits at 0 or 255 and every
        decision has the same sign is a failed check at once, because the
        trim cannot reach the balance, as with a dead sampler.
+   * - Gap
+     - Before each nudge, a gap of 0 to 63 cycles, the low GAP_BITS (6) bits
+       of an 8-bit LFSR (x^8 + x^6 + x^5 + x^4 + 1, seed 0xB5) advanced by
+       seven shifts a draw.
    * - Nudge
-     - NUP for one cycle, then NDN, NUP and NDN, each NUDGE_END (144) cycles
-       after the one before. The servo is frozen from the first nudge to the
-       end of the last.
+     - NUDGES (8) nudges of one cycle each, NUP first and alternating. Each
+       comes NUDGE_END (144) cycles plus its gap after the one before, and
+       the first its gap after the stationary stretch. The servo is frozen
+       from the end of that stretch to the end of the last nudge.
    * - Flip
      - In cycles 3 to 10 after each nudge, comp reads 1 in at least 5 of 8
        after NUP and in at most 3 of 8 after NDN.
    * - Return and hold
      - From cycle 16 after each nudge, four blocks of 32 cycles, none of which
        reads all 1 or all 0.
+   * - Pass
+     - The hold of the eighth nudge ends with no rule broken.
+
+The LFSR is set only by the reset and moves on by one draw a gap, so
+successive checks, and the attempts of one start-up, take different gaps.
+Seven shifts are coprime to the LFSR's period of 255, so the draws visit
+every state, and every gap from 0 to 63 occurs.
 
 NUP raises VCTRL, so the ring's edge moves earlier and VS, sampled on a
 falling slope, rises: comp reads 1. The nudge moves the phase by 2.35 to
@@ -549,7 +581,13 @@ after the servo has settled comp is constant while the servo is frozen, and
 one nudge of each pair fails its flip. With a dead pump comp is a square
 wave at the beat, and a nudge moves the phase for good: a beat slower than
 about 4 MHz fills a block of 32 with one sign, and a faster one moves e by
-more than a count in 32 windows.
+more than a count in 32 windows. Nudges at a fixed spacing meet a fixed
+part of the beat. At 144 cycles, 2.5 beats of a dead pump at 4.34 MHz either
+way, alternating nudges met alternating half-beats, so every flip came out
+right for a start phase in a wide range and the four-nudge check passed
+44% of such pumps (a script that follows the rules, on synthetic signs).
+The random gaps put each nudge at its own phase of the beat, and eight of
+them must all flip.
 
 A check that fails counts as a loss of lock. Its verdict waits for
 FAIL_TICKS (2) window ticks first, because a disturbance that upsets the
@@ -558,21 +596,25 @@ detection then reports the loss within those windows. A loss reported in
 the same cycle as the failed check, or before it, is an ordinary loss and
 does not count as a failed check.
 
-The check was sized on the model plant at tt, ss and ff with 1 ps rms of
-sampled noise (development runs of a script that follows the RTL's rules,
-not part of any bench). Working loops with the pump and comparator offsets
-at 0 and +-3 sigma failed 1 check in 90 at ff with 3-sigma offsets and none
-otherwise, and 270 runs with a dead pump at 0.1 to 2 MHz and 270 with a dead
-sampler at 0.5 to 5 MHz all failed. A comparator that answers only noise
-passes one flip in 2.8 and all four in about 60.
+The four-nudge check with fixed spacing was sized on the model plant at tt,
+ss and ff with 1 ps rms of sampled noise (development runs of a script that
+followed the RTL's rules then, not part of any bench). Working loops with
+the pump and comparator offsets at 0 and +-3 sigma failed 1 check in 90 at
+ff with 3-sigma offsets and none otherwise, and 270 runs with a dead pump at
+0.1 to 2 MHz and 270 with a dead sampler at 0.5 to 5 MHz all failed. A
+comparator that answers only noise passes one flip in 2.8. Those runs were
+not repeated for the eight-nudge check.
 
 5.7 Retries
 -----------
 
-A loss or a failed check drops LOCKED and returns to FREQ_TRACK. After
-RETURN_LIMIT (2) returns the next one starts band search again, and after
+A loss or a failed check drops LOCKED and returns to FREQ_TRACK. A loss in
+PHASE_LOCK before the check's first stationary stretch first takes the two
+try codes of section 5.6 (TRY_LIMIT, 2), and only the loss after them is
+counted. After RETURN_LIMIT (2) counted returns the next one starts band
+search again, and after
 SEARCH_LIMIT (2) band searches the next one ends in FAIL with reason 4. A
-tracking failure after a loss starts band search at once, or ends in FAIL
+tracking failure after a loss or a try starts band search at once, or ends in FAIL
 with reason 3 once the searches are spent. The counts of returns and band
 searches are cleared only after LOCKED has held for CLEAR_CYCLES (8192
 cycles, 32.8 us), and by START or an NDIV write. A loop that cycles between
@@ -580,11 +622,18 @@ lock and loss therefore ends in FAIL. The stretch is longer than the time a
 dead detector 0.75 MHz off takes to move e by three counts, so a lock that
 e alone would have let through does not clear the counts.
 
-Once a check has failed, a later FAIL with reason 3, 4 or 5 carries reason
-6 instead, until the counts are cleared. A dead detector can end in any of
-the three: a failed check returns to FREQ_TRACK with the ring still a few
-MHz off, where a steering charge of STEP_GAIN (abs(e) - 1/2) / n rounds to
-no cycles at all, and the state then ends in its time-out.
+When PHASE_LOCK has been entered since START or the last legal NDIV write
+and no detector check has passed, a FAIL with reason 3, 4 or 5 carries
+reason 6 instead. The rule does not depend on a check's verdict, because a
+dead detector's e can be lost before the check reaches one, and the loss
+then reads as an ordinary loss of lock. A dead detector can end in any of
+the three reasons: a failed check returns to FREQ_TRACK with the ring still
+a few MHz off, where a steering charge of STEP_GAIN (abs(e) - 1/2) / n
+rounds to no cycles at all, and the state then ends in its time-out. The
+flag that records a passed check is cleared only by START and by a legal
+NDIV write, so a start-up whose check passed once reports its own reason
+for a later failure. Reasons 1 and 2 keep their own meaning in every case,
+because band search and gain trim do not use the detector.
 
 6. Timing
 =========
@@ -622,7 +671,7 @@ not the model.
    * - PHASE_LOCK
      - 32 windows and a passed detector check, 1024 at least
      - 1024
-     - 4096
+     - 5120
 
 Hand-over came 1568 to 1734 cycles (6.3 to 6.9 us) after START in that test
 with the full helper current, and 2007 cycles (8.0 us) with the helper at
@@ -634,6 +683,17 @@ began. The test steering_settles_without_detector, which keeps three of
 those offsets, took at most 1301 cycles with HOLD_WINDOWS at 16, and its
 worst error at hand-over was 4.2 MHz. The cold-start
 figure itself comes from the calibrate bench around the model.
+
+The detector check's longest path from PHASE_LOCK's first cycle to its
+verdict is 1 + STATION_LIMIT + NUDGES (63 + NUDGE_END) + FAIL_TICKS x 32 =
+3769 cycles (15.1 us). A check that passes does so by cycle 3705, and LOCKED
+may then wait for a whole confirming stretch of 33 windows, so a loop that
+locks leaves PHASE_LOCK within 4761 cycles, which TIMEOUT_PHASE (5120)
+holds. scripts/wait_bound.py computes both figures from the parameters of
+luazi_ctrl, refuses a TIMEOUT_PHASE under the second, and allows TRY_LIMIT
++ 1 stays in FREQ_TRACK and PHASE_LOCK in every counted return. The bound
+of the bring-up wait in sw/luazi_wait.h is then 295977 cycles (1.184 ms),
+against 130065 cycles (520.3 us) with the four-nudge check and no tries.
 
 7. Parameters
 =============
@@ -683,20 +743,34 @@ The parameters of ``luazi_ctrl`` are listed in the table below.
      - 3
      - abs(e - e0) that is a loss of lock
    * - TIMEOUT_BIAS, _BAND, _TRIM, _TRACK, _PHASE
-     - 1024, 1024, 2048, 8192, 4096
-     - Time-out of each waiting state in cycles
+     - 1024, 1024, 2048, 8192, 5120
+     - Time-out of each waiting state in cycles. TIMEOUT_PHASE must hold
+       the check's longest pass and a confirming stretch (section 6)
    * - RETURN_LIMIT
      - 2
      - Returns to FREQ_TRACK after a loss or a failed check before band search
    * - SEARCH_LIMIT
      - 2
      - Band searches before FAIL
+   * - TRY_LIMIT
+     - 2
+     - Uncounted returns at the try codes before a loss without a
+       stationary stretch is counted, at most 2
    * - CLEAR_CYCLES
      - 8192
      - Cycles of LOCKED that clear the retry counts, at most 16383
    * - SERVO_BLOCK, SERVO_BAND
      - 16, 5
      - Servo block, and the margin from either end that steps OFS
+   * - SERVO_INTERVAL
+     - 4096
+     - Cycles from one servo block to the next in LOCKED
+   * - SLEW_RUN
+     - 32
+     - Equal decisions in a row from which OFS slews a code a cycle
+   * - OFS_TRY
+     - 64
+     - Distance of the try codes from 128
    * - STATION_CYCLES, STATION_STEPS, STATION_ONES
      - 128, 4, 16
      - Stationarity stretch, its OFS bound and its bound on the ones from half
@@ -704,8 +778,11 @@ The parameters of ``luazi_ctrl`` are listed in the table below.
      - 2048
      - Cycles of PHASE_LOCK allowed for the first stationary stretch
    * - NUDGES
-     - 4
+     - 8
      - Nudges of the check, alternating from NUP
+   * - GAP_BITS
+     - 6
+     - Bits of the gap drawn before each nudge, at most 7
    * - FLIP_DELAY, FLIP_CYCLES, FLIP_ONES
      - 3, 8, 5
      - Flip window after a nudge and the ones it needs
