@@ -299,3 +299,50 @@ async def hold_block_edges(dut):
             assert len(sent) == 2 and not failed, (ones, sent, failed)
         else:
             assert len(sent) == 1 and failed == [sent[0][0] + last + 1 + 2], (ones, sent, failed)
+
+
+# ---------------------------------------------------------------- a dead pump at one beat
+BEAT_HZ     = 4.34e6
+REF_HZ      = 250e6
+OUTPUT_PS   = 1e12 / 6.0e9
+NUDGE_PS    = 4.0
+TRIALS      = 200
+PASS_LIMIT  = 0.15
+
+
+def dead_pump(beat_hz, start, nudge_ps=NUDGE_PS):
+    """Synthetic signs of a dead pump: a square wave at the beat, whose phase
+    (in beats, from START) each nudge moves by NUDGE_PS of the output cycle
+    for good, NUP earlier."""
+    phase = {"beats": start, "last": None}
+
+    def rule(edge, since, sign):
+        if since == 0 and phase["last"] != edge:
+            phase["beats"] -= sign * nudge_ps / OUTPUT_PS
+            phase["last"] = edge
+        beats = phase["beats"] + edge * beat_hz / REF_HZ
+        return int(beats % 1.0 < 0.5)
+
+    return rule
+
+
+@cocotb.test()
+async def dead_pump_at_4p34_mhz_rarely_passes(dut):
+    """Synthetic signs of a dead pump 4.34 MHz off either way, from 200 start phases each, pass under 15% of checks; the share is logged."""
+    import random
+    draw = random.Random(34)
+    bench = Bench(dut)
+    await bench.reset()
+    shares = {}
+    for beat_hz in (BEAT_HZ, -BEAT_HZ):
+        passes = 0
+        for _ in range(TRIALS):
+            await bench.idle()
+            await bench.run(STATION_LIMIT + NUDGES * (NUDGE_END + 64) + 80,
+                            dead_pump(beat_hz, draw.random()),
+                            stop=lambda row: row["passed"] or row["fail"])
+            assert bench.edges("passed") or bench.edges("fail")
+            passes += bool(bench.edges("passed"))
+        shares[beat_hz / 1e6] = passes / TRIALS
+    dut._log.info("share of checks passed by a dead pump, by beat in MHz: %s", shares)
+    assert all(share < PASS_LIMIT for share in shares.values()), shares

@@ -12,6 +12,7 @@ WINDOW       = 32
 LOCK_WINDOWS = 32
 LOSS_LIMIT   = 3
 CLEAR_CYCLES = 8192
+NUDGES       = 8
 OVERRIDES    = bus.BAND_OVR | bus.TRIM_OVR
 
 # Hand-over must leave the 1 us that the cold-start budget gives the
@@ -135,16 +136,21 @@ async def loss_of_lock_returns(dut):
 
 @cocotb.test()
 async def lock_lost_too_often(dut):
-    """The third loss without LOCKED searches the bands again, the fourth ends in FAIL 4."""
+    """After one LOCKED, losses that come after each check's first nudge: the third searches the bands again, the fourth ends in FAIL 4."""
     plant = await begin(dut, 24)
     history = []
-    losses = 0
-    fields = await bus.status(dut)
+    fields, history = await bus.trace(dut, {bus.LOCKED, bus.FAIL}, 6000, history)
+    assert fields["state"] == bus.LOCKED, history
+    plant.kick(4)
+    losses = 1
+    fields, history = await bus.trace(dut, {bus.FREQ_TRACK, bus.FAIL}, 3 * WINDOW, history)
     while fields["state"] != bus.FAIL and losses < 10:
         fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000, history)
         if fields["state"] != bus.PHASE_LOCK:
             break
-        await ClockCycles(dut.clk, 2 * WINDOW)
+
+        # after a stationary stretch, so that the loss is counted at once
+        await after_nudges(dut, 1)
         plant.kick(4)
         losses += 1
         fields, history = await bus.trace(dut, {bus.FREQ_TRACK, bus.BAND_SEARCH, bus.FAIL},
@@ -295,6 +301,14 @@ async def loss_limit_in_locked(dut):
         assert dut.locked.value == 0
 
 
+async def after_nudges(dut, count):
+    """Waits until the detector check has sent COUNT more nudges."""
+    sent = 0
+    while sent < count:
+        await FallingEdge(dut.clk)
+        sent += int(dut.nup.value) + int(dut.ndn.value)
+
+
 async def windows_to_lock(dut, jump_after=None, plant=None, counts=2):
     """Ticks from the start of PHASE_LOCK until lock detection asserts LOCKED."""
     ticks = 0
@@ -310,27 +324,35 @@ async def windows_to_lock(dut, jump_after=None, plant=None, counts=2):
 
 @cocotb.test()
 async def lock_after_32_steady_windows(dut):
-    """LOCKED on the 32nd steady window, and a jump in the 32nd window starts the count again."""
+    """A jump of 2 counts after the check's seventh nudge starts the stretch again and LOCKED comes on its 32nd steady window; a jump of 1 does not restart it."""
     plant = await begin(dut, 24, control=OVERRIDES)
     await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000)
-    assert await windows_to_lock(dut) == LOCK_WINDOWS
-
-    await bus.write(dut, bus.CTRL, OVERRIDES | bus.START)
-    await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000)
     handover = e_reference(dut)
-    ticks = await windows_to_lock(dut, jump_after=LOCK_WINDOWS - 1, plant=plant)
-    assert ticks == 2 * LOCK_WINDOWS, ticks
+    await after_nudges(dut, NUDGES - 1)
+    await next_tick(dut)
+    jump(plant, 2)
+    ticks = await windows_to_lock(dut)
+    assert ticks == LOCK_WINDOWS + 1, ticks
     assert int(dut.control.state.value) == bus.PHASE_LOCK
 
     # LOCKED judges from the value latched at the restart
     await ClockCycles(dut.clk, 2)
     assert e_now(dut) == handover + 2 and e_reference(dut) == handover + 2
 
-    # a count of one is inside the stretch and does not restart it
+    # a count of one is inside the stretch, so LOCKED follows the check at once
     await bus.write(dut, bus.CTRL, OVERRIDES | bus.START)
     await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000)
-    assert await windows_to_lock(dut, jump_after=LOCK_WINDOWS // 2, plant=plant, counts=1) \
-        == LOCK_WINDOWS
+    await after_nudges(dut, NUDGES - 1)
+    await next_tick(dut)
+    jump(plant, 1)
+    passed = None
+    for cycle in range(LOCK_WINDOWS * WINDOW):
+        await FallingEdge(dut.clk)
+        if passed is None and dut.check_passed.value == 1:
+            passed = cycle
+        if dut.lock.locked.value == 1:
+            break
+    assert passed is not None and cycle == passed + 1, (passed, cycle)
 
 
 @cocotb.test()

@@ -13,7 +13,7 @@ from test_timeouts import STATES, stay
 
 @cocotb.test()
 async def shortened_time_out(dut):
-    """The state named in LUAZI_TIMEOUT_STATE, built with a short time-out, ends in FAIL 5."""
+    """The state named in LUAZI_TIMEOUT_STATE, built with a short time-out, ends in FAIL 5, or 6 from PHASE_LOCK, where no check has passed."""
     name = os.environ.get("LUAZI_TIMEOUT_STATE", "")
     limit = int(os.environ.get("LUAZI_TIMEOUT_CYCLES", "0"))
     assert name in STATES and limit > 0, f"no time-out case given ({name!r}, {limit})"
@@ -25,6 +25,7 @@ async def shortened_time_out(dut):
     await bus.write(dut, bus.CTRL, bus.START)
     fields, history = await bus.trace(dut, {bus.FAIL, bus.LOCKED}, 6000)
     dut._log.info("%s, states %s", name, history)
-    assert fields["state"] == bus.FAIL and fields["reason"] == 5, history
+    reason = 6 if state == bus.PHASE_LOCK else 5
+    assert fields["state"] == bus.FAIL and fields["reason"] == reason, history
     assert history[-2][1] == state, history
     assert abs(stay(history, state) - limit) <= 2, history
