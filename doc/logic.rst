@@ -669,13 +669,15 @@ not the model.
      - 549 to 988
      - 8192
    * - PHASE_LOCK
-     - 32 windows and a passed detector check, 1024 at least
-     - 1024
+     - a passed detector check, 1281 at least, and 32 steady windows
+     - 1623
      - 5120
 
 Hand-over came 1568 to 1734 cycles (6.3 to 6.9 us) after START in that test
 with the full helper current, and 2007 cycles (8.0 us) with the helper at
-68%. LOCKED followed 1024 cycles after hand-over. The step sizes of FREQ_TRACK were checked with
+68%. LOCKED followed 1623 cycles after hand-over, when the detector check
+passed, at commit 9c91eb5. The check then took the first eight gaps after
+reset (259 cycles in all). The step sizes of FREQ_TRACK were checked with
 the table ring off by -300 to +300 MHz at full and 68% helper current, with
 the detector's capture off, in a development sweep (not part of the bench)
 with HOLD_WINDOWS at 8: hand-over came at most 854 cycles after FREQ_TRACK
@@ -827,12 +829,40 @@ FAIL with reason 3. The detector check is tested by the servo's direction
 and rails with the comparator held at 1 and at 0, the servo settling within
 2.5 codes of the balance, OFS moving 5 codes in 128 cycles (no nudge, a
 failed check at STATION_LIMIT) against 1 code (nudges), OFS held at its rail
-with every sign 1 (no nudge), the four nudges 144 cycles apart with OFS
-frozen, a sign that ignores the nudge, one that flips and stays, one that
+with every sign 1 (no nudge, then the first try code), the eight nudges with
+OFS frozen, spaced 144 cycles plus the gaps that tb/gaps.py computes from
+the LFSR, a sign that ignores the nudge, one that flips and stays, one that
 returns and then beats, a dead sampler that ends in FAIL with reason 6
-after two returns and a band search, and the ring held 0.5 to 3.0 MHz off
-(and -0.5 to -2.5 MHz) with a frozen or beating comparator, which never
-asserts LOCKED. The rate
+with OFS at 128, 192 and 64 in every counted attempt, and the ring held 0.5
+to 3.0 MHz off (and -0.5 to -2.5 MHz) with a frozen or beating comparator,
+which never asserts LOCKED. The try codes are tested by a die that loses e
+at 128 and 192 and locks at 64 with no return counted. Reason 6 is tested
+with checks that fail after their balance (every loss counted, no try code),
+with e moved before every check's verdict (no failed check at all), and
+after a passed check followed by START or an NDIV write with the detector
+dead. A start-up that ended in FAIL 6, then START on a working detector that
+locks, then repeated losses ends in reason 4.
+
+Two blocks are also tested on their own, in both simulators, each rule one
+count either side of its threshold. For detector_check these are 47, 48,
+80 and 81 ones in a stationary stretch, OFS moved 4 and 5 codes either way,
+a stretch that ends on the last cycle before STATION_LIMIT and one on it,
+a rail with every sign alike against one sign different or code 254 or 1,
+5 and 4 ones after NUP and 3 and 4 after NDN with the cycles just outside
+the flip window set the other way, hold blocks of 32, 31, 0 and 1 ones, the
+failure on the second window tick and not the first, PASSED at the end of
+the eighth hold, and the gaps of 32 checks (256 draws) against tb/gaps.py,
+which take every value from 0 to 63. For offset_servo they are blocks of
+11, 10, 6, 5, 16 and 0 ones, runs of 31, 32 and 40 equal decisions, the
+freeze, the presets and both rails, and in LOCKED a CEN window of exactly
+16 cycles every 4096 with one block step each and no slew.
+
+Synthetic signs of a dead pump 4.34 MHz off either way (a square wave at the
+beat, each nudge a lasting 4 ps step of the sampled phase) pass the
+eight-nudge check from 3 and 2 of 200 start phases (1.5% and 1.0%), and the
+test fails above 15%. The same test run on the four-nudge check of commit
+014b209 passed 92 and 91 of 200 (46% and 45.5%) (Icarus runs of
+detector_check alone, the earlier one a scratch build). The rate
 tests write NDIV in IDLE, BIAS_WAIT, every state from BAND_SEARCH to FAIL,
 and LOCKED, where the loop locks again at 5.0 and 7.0 GHz and an illegal
 value leaves the lock alone. The time-outs of BAND_SEARCH, GAIN_TRIM,
@@ -942,8 +972,9 @@ kept on its release.
 9.2 Results
 -----------
 
-The results of the run ``signoff sim signoff/luazi_clock.toml flow --corner
-tt`` at commit c2e6cdc are given in the table below. They come from the routed logic (OpenROAD-flow-scripts on
+The results of the run ``signoff sim signoff/luazi_clock.toml flow -j 1``
+at commit 2a447f6, the RTL with the eight-nudge check and the servo's try
+codes, are given in the table below. They come from the routed logic (OpenROAD-flow-scripts on
 asap7, one core, OR_SEED 1). Each slack is the worst of its corner with the
 5% derate, recovery and removal included.
 
@@ -955,27 +986,27 @@ asap7, one core, OR_SEED 1). Each slack is the worst of its corner with the
      - Value
      - Note
    * - setup_slack_ns, slow
-     - 0.1424
-     -
+     - 0.1393
+     - 0.1424 at c2e6cdc
    * - setup_slack_ns, fast
-     - 0.3198
-     -
+     - 0.3191
+     - 0.3198 at c2e6cdc
    * - hold_slack_ns, slow
-     - 0.0543
-     -
+     - 0.0542
+     - 0.0543 at c2e6cdc
    * - hold_slack_ns, fast
-     - 0.0196
-     -
+     - 0.0194
+     - 0.0196 at c2e6cdc
    * - route_violations
      - 0
      - no DRC error and no antenna net
    * - cpu_minutes
-     - 11.35
-     - one core
+     - 13.67
+     - one core, 11.35 at c2e6cdc
 
 The figures in the rest of this section are from the earlier run at commit
 3474ca4, before the servo and the check were added, and were not read again
-for c2e6cdc.
+for c2e6cdc or 2a447f6.
 
 The routed block is 42.2 um square, and its cells other than tap and fill
 cells take 476 um2 (33% of the core). Besides 351 tap cells it holds 4,037

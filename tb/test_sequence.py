@@ -103,11 +103,14 @@ async def windows_of_e(dut, windows):
 
 @cocotb.test()
 async def lock_count_restarts(dut):
-    """A jump of 2 counts in PHASE_LOCK restarts the 32 windows without a loss."""
+    """A jump of 2 counts in PHASE_LOCK two nudges before the check passes restarts the 32 windows without a loss."""
     plant = await begin(dut, 24)
     fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 3000)
     assert fields["state"] == bus.PHASE_LOCK, history
-    seen = await windows_of_e(dut, 6)
+
+    # late enough that LOCKED would otherwise follow the check at once
+    await after_nudges(dut, NUDGES - 2)
+    seen = await windows_of_e(dut, 4)
     reference = bus.signed8(int(dut.lock.e_lock.value))
 
     # jump away from the side that e toggles to, so that it stays under 3
