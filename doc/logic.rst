@@ -870,7 +870,7 @@ FREQ_TRACK and PHASE_LOCK are reached in four Icarus builds with that
 time-out shortened, and that of BIAS_WAIT on a ring that never starts.
 
 The results of the run ``signoff sim signoff/luazi_clock.toml logic --corner
-tt`` at commit c2e6cdc are given in the table below. They come from the RTL
+tt -j 1`` at commit 94e0473 are given in the table below. They come from the RTL
 and its Yosys netlist, and no analog corner applies.
 
 .. list-table::
@@ -882,10 +882,10 @@ and its Yosys netlist, and no analog corner applies.
      - Note
    * - failures
      - 0
-     - of 98 cases, Icarus and Verilator
+     - of 146 cases, Icarus and Verilator
    * - unknown_outputs
      - 0
-     - of 44 output bits
+     - of 47 output bits
    * - lint_warnings
      - 0
      - Verilator 5.046 -Wall
@@ -893,12 +893,18 @@ and its Yosys netlist, and no analog corner applies.
      - 0
      - Yosys, before and after mapping
    * - cells
-     - 3349
+     - 3661
      - ASAP7 RVT TT
+   * - cpu_s
+     - 192
+     - the whole bench, one core
 
 The planted fault lock_count_not_restarted (tests/faults/) was applied to a
-copy of commit c2e6cdc, and the Icarus run of test_sequence then failed
-lock_count_restarts and lock_after_32_steady_windows.
+copy of the RTL and testbenches of commit 94e0473, and the Icarus run of
+test_sequence then failed lock_count_restarts and
+lock_after_32_steady_windows. Both cases apply their jump late in the
+detector check, because an early jump restarts a stretch that would end
+before the check passes in any case.
 
 9. Layout
 =========
