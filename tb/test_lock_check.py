@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 
 import random
+import re
+from pathlib import Path
 
 import cocotb
 from cocotb.triggers import ClockCycles, RisingEdge
@@ -31,10 +33,20 @@ NUDGE_END      = 144
 NUDGES         = 8
 NO_DETECTOR    = 6
 LOST_TOO_OFTEN = 4
-VERDICT_CYCLES = 295977         # sw/luazi_wait.h
 FAIL_WAIT      = 2 * 32 + 4     # a failed check waits two window ticks for a loss of e
 
 RESIDUALS_HZ = (0.5e6, 1.0e6, 1.5e6, 2.0e6, 2.5e6, 3.0e6)
+
+
+def verdict_cycles():
+    """The logic's longest path to a verdict, as the bring-up wait reads it."""
+    text = (Path(__file__).resolve().parents[1] / "sw" / "luazi_wait.h").read_text()
+    found = re.findall(r"^#define LUAZI_VERDICT_CYCLES\s+(\d+)u$", text, re.MULTILINE)
+    assert len(found) == 1, "sw/luazi_wait.h gives no LUAZI_VERDICT_CYCLES"
+    return int(found[0])
+
+
+VERDICT_CYCLES = verdict_cycles()
 
 
 # ---------------------------------------------------------------- helpers
