@@ -5700,6 +5700,34 @@ between the loss of e and the check's verdict. The case stays a listed
 miss, because a dead detector that loses e first reaches FAIL 6 within the
 bound only with a change to the logic's rules.
 
+7.12 The eight-nudge check and the tries
+----------------------------------------
+
+The check now waits a gap of 0 to 63 cycles from an LFSR before each of
+eight alternating nudges, and it passes 1623 cycles after the hand-over,
+later than the 1024-cycle stretch of 32 windows. The first logic bench run
+of the change (020b228) failed lock_lost_too_often and
+lock_after_32_steady_windows in Icarus and Verilator, and the PHASE_LOCK
+build of shortened_time_out in Icarus. LOCKED waited for the check, so 50
+windows were counted where the tests expected 32. Kicks two windows into
+PHASE_LOCK came before the first stationary stretch, so they took the try
+codes, and with no check passed the FAIL read 6. A 400-cycle PHASE_LOCK
+time-out ends before any check can pass, so its FAIL also reads 6. The
+tests now apply their jumps after the seventh nudge, the losses follow one
+LOCKED and end in reason 4, and the short time-out expects reason 6
+(f18911a, 146 cases, no failure).
+
+A check that passes last (cycle 3705) after a confirming stretch restarted
+just before it needs 4761 cycles, more than the 4096 of TIMEOUT_PHASE, so
+TIMEOUT_PHASE is now 5120 and scripts/wait_bound.py refuses less. The
+bring-up bound grew from 130065 to 295977 reference cycles (1.184 ms).
+
+The planted fault lock_count_not_restarted stopped failing
+lock_count_restarts, because its jump six windows into PHASE_LOCK restarted
+a stretch that ended before the check passed anyway. The jump now comes two
+nudges before the check passes, and the fault fails the test again (a copy
+of 94e0473 with the patch applied).
+
 8. Margins
 ==========
 
