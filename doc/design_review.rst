@@ -416,12 +416,16 @@ listed in signoff/pending.
        characteristic, where the detector gain, and the bandwidth with it,
        falls, and no bench measured the bandwidth over the seeds.
      - high
-     - The servo puts the lock point at VREF on every die. The mismatch
-       bench finds each seed's OFS by the servo's search and scales the
-       corner's fit by the seed's gm and slope at its lock point.
-     - detector_gain_at_lock (model bench) and the bandwidth rows over the
-       seeds (make mismatch-seeds), both in signoff/pending with their
-       figures (design notes, sections 5.19 and 8.7).
+     - The servo puts the lock point at VREF on every die. VREF lay well
+       up the sampled RC edge, so a pull-up on the slope network lifts the
+       edge's foot to 0.22 VDD, and the lock point sits near the steepest
+       point. The mismatch bench finds each seed's OFS by the servo's
+       search and scales the corner's fit by the seed's gm and slope at its
+       lock point.
+     - detector_gain_at_lock at every corner (model bench) and the
+       bandwidth rows over the seeds (make mismatch-seeds, in
+       signoff/pending with their figures) (design notes, sections 5.19
+       and 8.7).
    * - 34
      - Nudges 144 cycles apart meet alternating half-beats of a dead pump at
        4.34 MHz and pass 44% of checks, and the plant held a dead

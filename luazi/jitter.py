@@ -41,6 +41,7 @@ KICK_SPACING    = 3
 KICK_SETTLE     = 1.5
 WARMUP_S        = 1.2e-9
 STEPS_PER_CYCLE = 200
+STEP_RETRIES    = (1.0, 2 / 3, 1 / 2)
 
 # ring bias points
 BIAS_POINTS     = 24
@@ -630,6 +631,36 @@ def _all_crossings(time, waves, vdd):
     return np.sort(np.concatenate(edges))
 
 
+def _kick_runs(header, netlist, folder, band, vctrl, vdd, step, stop, kicks):
+    runs = {}
+    for name, charge in (("isf_reference", 0.0), ("isf_kicked", KICK_CHARGE)):
+        data = folder / f"{name}.dat"
+        try:
+            ngspice.run(ring_deck(header, netlist, band, vctrl, vdd, step, stop, kicks, charge, data.name),
+                        folder, name, stop_time=stop, timeout=osc.TIMEOUT_S)
+        except ngspice.StepFailure:
+            raise
+        except ngspice.SimulationError as fault:
+            raise JitterError(str(fault)) from None
+        try:
+            runs[name] = measure.read_wrdata(data, ["tap1", "tap2", "tap3"])
+        except ValueError as fault:
+            raise JitterError(str(fault)) from None
+    return runs
+
+
+def kick_runs(header, netlist, folder, band, vctrl, vdd, step, stop, kicks):
+    """The unkicked and kicked runs, both rerun at a smaller step after a 'timestep too small' in
+    either, so that the two keep one step control until the first kick."""
+    for factor in STEP_RETRIES:
+        try:
+            return _kick_runs(header, netlist, folder, band, vctrl, vdd, step * factor, stop, kicks)
+        except ngspice.StepFailure:
+            continue
+    raise JitterError(f"the ring's kick runs stopped with 'timestep too small' down to "
+                      f"{step * STEP_RETRIES[-1] * 1e12:.3f} ps")
+
+
 def ring_sensitivity(header, netlist, folder, band, vctrl, vdd, f_guess):
     """ISF of tap 1 from charge kicks, and the tap voltages at spread phases of one cycle."""
     period_guess = 1.0 / f_guess
@@ -638,15 +669,7 @@ def ring_sensitivity(header, netlist, folder, band, vctrl, vdd, f_guess):
     kicks = WARMUP_S + (np.arange(KICKS) * KICK_SPACING + targets) * period_guess
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period_guess
 
-    runs = {}
-    for name, charge in (("isf_reference", 0.0), ("isf_kicked", KICK_CHARGE)):
-        data = folder / f"{name}.dat"
-        _run(ring_deck(header, netlist, band, vctrl, vdd, step, stop, kicks, charge, data.name),
-             folder, name, stop)
-        try:
-            runs[name] = measure.read_wrdata(data, ["tap1", "tap2", "tap3"])
-        except ValueError as fault:
-            raise JitterError(str(fault)) from None
+    runs = kick_runs(header, netlist, folder, band, vctrl, vdd, step, stop, kicks)
 
     time, waves = runs["isf_reference"]
     rises = measure.crossings(time, waves["tap1"], vdd / 2, "rise")

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -422,3 +423,43 @@ def test_plot_reader_refuses_garbled_tables(tmp_path):
         reader(headless)
     with pytest.raises(OSError):
         reader(tmp_path / "absent.csv")
+
+
+# ---------------------------------------------------------------- kick runs at a smaller step
+def _fake_runs(monkeypatch, failures):
+    steps = []
+
+    def run(deck, folder, name, stop_time=None, timeout=None):
+        step = float(re.search(r"^tran (\S+)", deck, re.M).group(1))
+        steps.append((name, step))
+        if failures:
+            failures.pop(0)
+            raise jitter.ngspice.StepFailure("timestep too small")
+
+    monkeypatch.setattr(jitter.ngspice, "run", run)
+    monkeypatch.setattr(jitter.measure, "read_wrdata", lambda path, names: (np.zeros(3), {}))
+    return steps
+
+
+def test_a_step_failure_reruns_both_kick_runs_smaller(monkeypatch, tmp_path):
+    steps = _fake_runs(monkeypatch, [True])
+    jitter.kick_runs("h", "n", tmp_path, 5, 0.3, 0.7, 1e-12, 5e-9, [2e-9])
+    assert [name for name, _ in steps] == ["isf_reference", "isf_reference", "isf_kicked"]
+    assert steps[1][1] * 1e12 == pytest.approx(2 / 3, abs=1e-3)
+    assert steps[2][1] * 1e12 == pytest.approx(2 / 3, abs=1e-3)
+
+
+def test_step_failures_at_every_step_fail(monkeypatch, tmp_path):
+    steps = _fake_runs(monkeypatch, [True] * 3)
+    with pytest.raises(jitter.JitterError, match="down to 0.500 ps"):
+        jitter.kick_runs("h", "n", tmp_path, 5, 0.3, 0.7, 1e-12, 5e-9, [2e-9])
+    assert len(steps) == 3
+
+
+def test_another_simulation_error_is_not_retried(monkeypatch, tmp_path):
+    def run(deck, folder, name, stop_time=None, timeout=None):
+        raise jitter.ngspice.SimulationError("singular matrix")
+
+    monkeypatch.setattr(jitter.ngspice, "run", run)
+    with pytest.raises(jitter.JitterError, match="singular"):
+        jitter.kick_runs("h", "n", tmp_path, 5, 0.3, 0.7, 1e-12, 5e-9, [2e-9])
