@@ -46,6 +46,7 @@ TIMEOUT_S      = 900
 OFS_CENTRE     = 128
 OFS_TOP        = 255
 SAMPLE_NOISE_S = 1e-12
+COMPARATOR_NOISE_V = 1e-3
 
 # The fit carries no VREF. The plant places it this far below the held
 # sample at the fitted pump's zero charge, the systematic offset of the
@@ -786,7 +787,8 @@ class Plant:
 
     def __init__(self, fit, ndiv, *, kv_scale=1.0, detector_scale=1.0, pump_scale=1.0,
                  pump_offset_v=PUMP_OFFSET_V, comparator_offset_v=0.0, sample_noise_s=SAMPLE_NOISE_S,
-                 start_vctrl=None, start_phase_s=0.0, frequency_offset_hz=0.0, seed=1):
+                 comparator_noise_v=COMPARATOR_NOISE_V, start_vctrl=None, start_phase_s=0.0,
+                 frequency_offset_hz=0.0, seed=1):
         if isinstance(ndiv, bool) or not isinstance(ndiv, numbers.Integral) or \
                 not NDIV_RANGE[0] <= ndiv <= NDIV_RANGE[1]:
             raise ModelError(f"N = {ndiv!r} lies outside {NDIV_RANGE[0]} to {NDIV_RANGE[1]}")
@@ -804,10 +806,17 @@ class Plant:
         self.sample_noise = _finite("sample_noise_s", sample_noise_s)
         if self.sample_noise < 0:
             raise ModelError("sample_noise_s is negative")
+        self.comparator_noise = _finite("comparator_noise_v", comparator_noise_v)
+        if self.comparator_noise < 0:
+            raise ModelError("comparator_noise_v is negative")
         self.frequency_offset = _finite("frequency_offset_hz", frequency_offset_hz)
         start = fit.ladder_v["vm"] if start_vctrl is None else _finite("start_vctrl", start_vctrl)
         self.start_phase = _finite("start_phase_s", start_phase_s)
         self.rng = np.random.default_rng(seed)
+
+        # The comparator's noise has a generator of its own, so that turning
+        # it on leaves the sampled noise of every run as it was.
+        self.comparator_rng = np.random.default_rng([seed, 1])
 
         self.reference_period = PERIOD
         self.x = np.array([start, start, start, 0.0, 0.0, 0.0])
@@ -871,9 +880,12 @@ class Plant:
     def _frequency(self, band, vctrl):
         return self.fit.frequency(band, vctrl, self.kv_scale) + self.frequency_offset
 
-    def disturb(self, phase_s=0.0, frequency_hz=0.0):
-        """A step of the ring's timing (positive: later) and of its frequency."""
+    def disturb(self, phase_s=0.0, frequency_hz=0.0, pump_offset_v=0.0):
+        """A step of the ring's timing (positive: later), of its frequency and of the pump's offset."""
         phase_s, frequency_hz = _finite("phase_s", phase_s), _finite("frequency_hz", frequency_hz)
+        pump_offset_v = _finite("pump_offset_v", pump_offset_v)
+        self.pump_offset += pump_offset_v
+        self.pump_shift_s = (self.pump_offset - PUMP_OFFSET_V) / self.slope
         if self.cycles is not None and self.previous is not None:
             self.cycles -= phase_s * max(self._frequency(self.previous.band, self.x[2]), 0.0)
         elif phase_s:
@@ -972,10 +984,17 @@ class Plant:
         return self.fit.held(error, self._frequency(now.band, self.x[2]))
 
     def compare(self, now, error):
-        """Comparator decision, 1 when VS lies above the threshold."""
+        """Comparator decision, 1 when VS and the comparator's own noise lie above the threshold."""
         if not now.en or (self.detector_scale != 0 and not math.isfinite(error)):
             return 0
-        return int(self.held_v(now, error) > self.threshold_v())
+        noise = self.comparator_noise * float(self.comparator_rng.standard_normal()) \
+            if self.comparator_noise else 0.0
+        return int(self.held_v(now, error) + noise > self.threshold_v())
+
+    def balance_residual_v(self, ofs):
+        """The pump's balance at code OFS less the comparator's threshold, V; the servo nulls it."""
+        lowering = self.ofs_trim().lowering_v(ofs) if ofs != OFS_CENTRE else 0.0
+        return self.pump_offset - lowering - self.comparator_offset
 
     def nudge_charge(self, now):
         """Charge of NUP (into VCTRL) or NDN (out of it) over one PULSE at the present VCTRL, C."""

@@ -19,6 +19,7 @@ TRIM_MV = {"ofs_step_mv": 0.75, "ofs_down_mv": 127.0, "ofs_up_mv": 64.0, "ofs_la
 
 def plant(trim=TRIM_MV, **options):
     options.setdefault("sample_noise_s", 0.0)
+    options.setdefault("comparator_noise_v", 0.0)
     fit = synthetic_fit()
     if trim is not None:
         fit.pump.update(trim)
@@ -89,7 +90,7 @@ def test_mid_code_needs_no_trim_record():
 
 
 @pytest.mark.parametrize("ofs", [0, 128, 255])
-def test_dead_sampler_holds_the_sign(ofs):
+def test_quiet_dead_sampler_holds_the_sign(ofs):
     # VS frozen where the pump balances at mid-code, 7 mV above the threshold
     loop = plant(detector_scale=0.0, frequency_offset_hz=2e6)
     signs = {loop.step(controls(ssen=1, ofs=ofs))[1].comp for _ in range(100)}
@@ -97,6 +98,102 @@ def test_dead_sampler_holds_the_sign(ofs):
     loop = plant(detector_scale=0.0, frequency_offset_hz=2e6, pump_offset_v=-1e-3)
     signs = {loop.step(controls(ssen=1, ofs=ofs))[1].comp for _ in range(100)}
     assert signs == {0}
+
+
+def density(loop, cycles=4000, **changes):
+    return float(np.mean([loop.step(controls(ssen=1, **changes))[1].comp for _ in range(cycles)]))
+
+
+# A dead sampler's VS sits at the pump's balance, pump_offset_v above VREF, so
+# 0 and +-1 mV against a 1 mV noise give densities of 50%, 84% and 16%.
+@pytest.mark.parametrize("offset_mv, ones", [(0.0, 0.500), (1.0, 0.841), (-1.0, 0.159), (2.0, 0.977)])
+def test_dead_sampler_sign_density(offset_mv, ones):
+    loop = plant(detector_scale=0.0, frequency_offset_hz=2e6, pump_offset_v=offset_mv * 1e-3,
+                 comparator_noise_v=1e-3, seed=3)
+    assert density(loop) == pytest.approx(ones, abs=0.025)
+
+
+def test_comparator_noise_by_default():
+    loop = model.Plant(synthetic_fit(), 24, detector_scale=0.0, pump_offset_v=0.0)
+    assert loop.comparator_noise * 1e3 == pytest.approx(1.0, abs=1e-9)
+    assert density(loop, cycles=2000) == pytest.approx(0.5, abs=0.04)
+
+
+def test_comparator_noise_is_seeded_apart():
+    # the comparator's noise leaves the sampled noise's sequence alone
+    quiet = plant(sample_noise_s=1e-12, seed=5)
+    noisy = plant(sample_noise_s=1e-12, comparator_noise_v=1e-3, seed=5)
+    for _ in range(20):
+        quiet.step(controls(ssen=1))
+        noisy.step(controls(ssen=1))
+    assert noisy.sampled_s == quiet.sampled_s
+    again = plant(detector_scale=0.0, pump_offset_v=0.0, comparator_noise_v=1e-3, seed=5)
+    first = plant(detector_scale=0.0, pump_offset_v=0.0, comparator_noise_v=1e-3, seed=5)
+    assert [again.step(controls())[1].comp for _ in range(50)] == \
+        [first.step(controls())[1].comp for _ in range(50)]
+
+
+def crossing_s():
+    """Late error at which the quiet comparator turns, found by bisection."""
+    loop = plant()
+    early, late = zero(), zero() + 2e-12
+    for _ in range(60):
+        middle = (early + late) / 2
+        if loop.compare(controls(), middle):
+            early = middle
+        else:
+            late = middle
+    return early
+
+
+# The ring runs at exactly 6 GHz with the pump off, so the noiseless error
+# stays where it starts; only the sampled noise of 1 ps moves the sign. Fed
+# the noiseless error instead, the comparator would give 0% or 100%.
+@pytest.mark.parametrize("beyond_ps, ones", [(0.0, 0.500), (1.0, 0.159), (-1.0, 0.841)])
+def test_comparator_follows_the_noisy_sample(beyond_ps, ones):
+    start = crossing_s() + beyond_ps * 1e-12
+    loop = plant(pump_scale=0.0, sample_noise_s=1e-12, start_phase_s=start, seed=7)
+    signs, errors = [], []
+    for _ in range(4000):
+        state = loop.step(controls(ssen=1))[1]
+        signs.append(state.comp)
+        errors.append(state.phase_error_s)
+    assert np.ptp(errors) * 1e15 < 1.0
+    assert np.mean(errors) * 1e12 == pytest.approx(start * 1e12, abs=1e-3)
+    assert float(np.mean(signs)) == pytest.approx(ones, abs=0.025)
+
+
+# ---------------------------------------------------------------- balance and its residual
+# With the pump's offset at 20 mV and the comparator's at 3 mV, the trim's
+# 1 mV a code lowering leaves 17 mV at mid-code, 7 at OFS 138 and 0 at 145.
+@pytest.mark.parametrize("ofs, residual_mv", [(128, 17.0), (138, 7.0), (145, 0.0), (118, 22.0)])
+def test_balance_residual_in_mv(ofs, residual_mv):
+    loop = plant(pump_offset_v=20e-3, comparator_offset_v=3e-3)
+    assert loop.balance_residual_v(ofs) * 1e3 == pytest.approx(residual_mv, abs=1e-9)
+
+
+@pytest.mark.parametrize("ofs", [128, 150, 100])
+def test_residual_is_the_zero_charge_sample_against_the_threshold(ofs):
+    loop = plant(pump_offset_v=20e-3, comparator_offset_v=3e-3)
+    now = controls(ssen=1, ofs=ofs)
+    early, late = zero() - 10e-12, zero() + 10e-12
+    for _ in range(60):
+        middle = (early + late) / 2
+        if loop._pump_charge(now, middle) < 0:
+            early = middle
+        else:
+            late = middle
+    held = loop.held_v(now, early)
+    assert (held - loop.threshold_v()) * 1e3 == pytest.approx(loop.balance_residual_v(ofs) * 1e3, abs=0.01)
+
+
+def test_pump_offset_step():
+    loop = plant(pump_offset_v=20e-3)
+    loop.disturb(pump_offset_v=-8e-3)
+    assert loop.balance_residual_v(128) * 1e3 == pytest.approx(12.0, abs=1e-9)
+    assert loop.pump_shift_s * 1e12 == pytest.approx((12e-3 - model.PUMP_OFFSET_V) / loop.slope * 1e12, abs=1e-9)
+    with pytest.raises(model.ModelError):
+        loop.disturb(pump_offset_v=float("nan"))
 
 
 def test_comparator_holds_while_cen_is_low():
@@ -197,7 +294,9 @@ def test_bad_control_is_refused(name, value):
 
 @pytest.mark.parametrize("name, value", [("sample_noise_s", -1e-12), ("pump_scale", -0.5),
                                          ("pump_offset_v", float("nan")),
-                                         ("comparator_offset_v", float("inf"))])
+                                         ("comparator_offset_v", float("inf")),
+                                         ("comparator_noise_v", -1e-3),
+                                         ("comparator_noise_v", float("nan"))])
 def test_bad_option_is_refused(name, value):
     with pytest.raises(model.ModelError):
         plant(**{name: value})
