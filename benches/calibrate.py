@@ -33,8 +33,12 @@ CALIBRATE_CASES = ([f"cold_start_n{n}" for n in NDIVS]
                       "lock_at_e2", "loss_of_lock", "ndiv_24_to_20", "ndiv_24_to_25",
                       "ndiv_19_refused", "ndiv_29_refused"]
                    + [f"dead_detector_{sign}{mhz}mhz" for mhz in ("0_5", "1", "2", "5") for sign in "pm"]
-                   + ["dead_detector_helper", "dead_pump"]
-                   + [f"offsets_{side}_n{n}" for n in (20, 24, 28) for side in ("plus", "minus")])
+                   + ["dead_detector_helper", "dead_pump", "dead_pump_p4_34mhz", "dead_pump_m4_34mhz",
+                      "dead_sampler_p0_5mhz", "dead_sampler_p2mhz"]
+                   + [f"offsets_{side}_n{n}" for n in (20, 24, 28) for side in ("plus", "minus")]
+                   + ["temperature_step"])
+OFFSET_CASES = [case for case in CALIBRATE_CASES if case.startswith("offsets_")]
+COLD_START_DESIGN_US = 8.0
 BRINGUP_CASES = ["bringup_lock_n20", "bringup_lock_n24", "bringup_lock_n28",
                  "bringup_gain_too_low", "bringup_gain_too_high", "bringup_no_band",
                  "bringup_ndiv_19_refused", "bringup_gain_target_refused",
@@ -197,6 +201,7 @@ def report(results, records):
 
     lines = []
     cold = {}
+    servo = {}
     for case in EXPECTED:
         record = figures.read_record(records, case)
         lines.append(f"{case}_passed = {int(verdicts[case])}")
@@ -206,15 +211,24 @@ def report(results, records):
             if "us" not in record["figures"]:
                 raise BenchError(f"case {case} printed no cold-start time")
             cold[int(case[len("cold_start_n"):])] = record["figures"]["us"]
+        if case in OFFSET_CASES:
+            if "us" not in record["figures"]:
+                raise BenchError(f"case {case} printed no cold-start time")
+            servo[case] = record["figures"]["us"]
         if not verdicts[case]:
             print(f"calibrate miss {case}: " + "; ".join(record["notes"]), file=sys.stderr)
 
     # failures keeps counting the logic's own cases, and the bring-up
     # program's cases are counted apart
     worst_n, worst_us = figures.worst_case(cold)
+    _, servo_us = figures.worst_case(servo)
     failures = sum(1 for case in CALIBRATE_CASES if not verdicts[case])
     bringup_failures = sum(1 for case in BRINGUP_CASES if not verdicts[case])
+    # The dies at the offsets' 3 sigma carry the servo's longest slew, and
+    # their cold start is printed beside the row's figure, not judged here.
     lines += [f"cold_start_worst_n = {worst_n}", f"cold_start_us = {worst_us}",
+              f"cold_start_design_us = {COLD_START_DESIGN_US:g}",
+              f"cold_start_servo_us = {servo_us}",
               f"failures = {failures}", f"cases = {len(CALIBRATE_CASES)}",
               f"bringup_failures = {bringup_failures}", f"bringup_cases = {len(BRINGUP_CASES)}"]
     return lines

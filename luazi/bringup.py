@@ -2,6 +2,8 @@
 # bringup.py  build, protocol and report of the bring-up code
 # ----------------------------------------------------------------------
 
+import math
+import numbers
 import re
 import shutil
 import subprocess
@@ -103,9 +105,27 @@ def parse_request(line):
     return request
 
 
+# ---------------------------------------------------------------- OFS as the pump's offset
+OFS_CENTRE = 128
+OFS_TOP    = 255
+
+
+def pump_offset_mv(code, step_mv):
+    """The die's pump offset, balance less VREF in mV, that OFS at lock reads as.
+
+    A higher code lowers the pump's balance, so a code above mid-code reads
+    a pump whose balance sat above VREF."""
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code <= OFS_TOP:
+        raise BringupError(f"OFS {code!r} is not an integer from 0 to {OFS_TOP}")
+    if isinstance(step_mv, bool) or not isinstance(step_mv, numbers.Real) or not math.isfinite(step_mv) \
+            or step_mv <= 0:
+        raise BringupError(f"trim step {step_mv!r} mV is not a positive number")
+    return (code - OFS_CENTRE) * step_mv
+
+
 # ---------------------------------------------------------------- report
 LOCKED = re.compile(r"^luazi_bringup: locked at N = (\d+) after (\d+) polls: band (\d+), trim (\d+), "
-                    r"c_M (\d+), c_H (-?\d+), ofs (\d+)$", re.MULTILINE)
+                    r"c_M (\d+), c_H (-?\d+), ofs (\d+), pump offset ([+-]\d+\.\d{3}) mV$", re.MULTILINE)
 ERROR  = re.compile(r"^luazi_bringup: error: (.*)$", re.MULTILINE)
 LOST   = re.compile(r"^luazi_bringup: lock lost at watch poll (\d+)", re.MULTILINE)
 STOPPED = re.compile(r"^luazi_bringup: error: [^:\n]*, helper stopped: state ([A-Z_]+), reason (\d+), "
@@ -116,8 +136,8 @@ STOPPED = re.compile(r"^luazi_bringup: error: [^:\n]*, helper stopped: state ([A
 def parse_report(text):
     """Locks, losses, the error line, and the state and reason reported at the wait's own time-out."""
     locks = [dict(ndiv=int(n), polls=int(p), band=int(b), trim=int(t), c_m=int(m), c_h=int(h),
-                  ofs=int(o))
-             for n, p, b, t, m, h, o in LOCKED.findall(text)]
+                  ofs=int(o), offset_mv=float(v))
+             for n, p, b, t, m, h, o, v in LOCKED.findall(text)]
     errors = ERROR.findall(text)
     stopped = [dict(state=s, reason=int(r), status=int(w, 16), polls=int(p), poll_cycles=int(c),
                     after_stop=int(a, 16))

@@ -16,12 +16,21 @@
 #define PROGRAM        "luazi_bringup"
 #define GAIN_DEFAULT   50u
 #define WATCH_MAX      1000000ul
+#define OFS_CENTRE     128
+#define STEP_MAX_UV    100000ul
+
+/* The trim's mean step at tt over the pump's mismatch seeds, for a part
+ * with no step of its own given on the command line. */
+#define STEP_DEFAULT_UV 1260u
 
 static const char usage[] =
-    "usage: " PROGRAM " --ndiv N [--gain-target G] [--rate N2] [--watch POLLS] [--fds IN,OUT]\n"
-    "  Starts the helper at N, waits for LOCKED and reports band, trim, c_M, c_H and OFS.\n"
+    "usage: " PROGRAM " --ndiv N [--gain-target G] [--rate N2] [--watch POLLS] [--ofs-step-uv U]\n"
+    "       [--fds IN,OUT]\n"
+    "  Starts the helper at N, waits for LOCKED and reports band, trim, c_M, c_H and OFS,\n"
+    "  with OFS read as the pump's offset in mV.\n"
     "  --rate N2      then rewrites NDIV to N2 and waits for LOCKED again\n"
     "  --watch POLLS  then polls the lock POLLS times, relocking after a loss\n"
+    "  --ofs-step-uv U  the balance trim's step in uV a code (default 1260)\n"
     "  --fds IN,OUT   speaks the register protocol on these descriptors, not stdin and stdout\n"
     "  The report goes to stderr. Exit codes: 0 locked, 2 usage, 3 NDIV refused,\n"
     "  4 GAIN_TARGET refused, 5 to 9 FAIL reasons 1 to 5, 14 FAIL reason 6,\n"
@@ -34,6 +43,7 @@ struct options {
     unsigned      gain_target;
     unsigned      rate;
     unsigned long watch;
+    unsigned long step_uv;
     int           has_ndiv;
     int           has_rate;
     int           fd_in;
@@ -78,6 +88,7 @@ static int parse(int count, char **words, struct options *options)
 
     memset(options, 0, sizeof *options);
     options->gain_target = GAIN_DEFAULT;
+    options->step_uv = STEP_DEFAULT_UV;
     options->fd_in = 0;
     options->fd_out = 1;
 
@@ -96,6 +107,8 @@ static int parse(int count, char **words, struct options *options)
             options->has_rate = 1;
         } else if (strcmp(word, "--watch") == 0 && !number(next, WATCH_MAX, &value)) {
             options->watch = value;
+        } else if (strcmp(word, "--ofs-step-uv") == 0 && !number(next, STEP_MAX_UV, &value) && value > 0) {
+            options->step_uv = value;
         } else if (strcmp(word, "--fds") == 0 && !descriptors(next, &options->fd_in, &options->fd_out)) {
             ;
         } else {
@@ -113,13 +126,17 @@ static int parse(int count, char **words, struct options *options)
 }
 
 /* ---------------------------------------------------------------- report */
-static void report_lock(const struct luazi_result *result)
+/* A higher code lowers the pump's balance, so a code above mid-code reads a
+ * pump whose balance sat above VREF: its offset is (OFS - 128) steps. */
+static void report_lock(const struct luazi_result *result, unsigned long step_uv)
 {
     const struct luazi_lock *lock = &result->lock;
+    long offset_uv = ((long)lock->ofs - OFS_CENTRE) * (long)step_uv;
+    unsigned long size = (unsigned long)(offset_uv < 0 ? -offset_uv : offset_uv);
 
     fprintf(stderr, PROGRAM ": locked at N = %u after %u polls: band %u, trim %u, c_M %u, c_H %ld, "
-            "ofs %u\n", lock->ndiv, lock->polls, lock->band, lock->trim, lock->c_m, lock->c_h,
-            lock->ofs);
+            "ofs %u, pump offset %c%lu.%03lu mV\n", lock->ndiv, lock->polls, lock->band, lock->trim,
+            lock->c_m, lock->c_h, lock->ofs, offset_uv < 0 ? '-' : '+', size / 1000, size % 1000);
 }
 
 static int report_failure(int outcome, const struct luazi_result *result)
@@ -160,14 +177,14 @@ int main(int count, char **words)
     outcome = luazi_start(&shim, options.ndiv, options.gain_target, &result);
     if (outcome != LUAZI_OK)
         return report_failure(outcome, &result);
-    report_lock(&result);
+    report_lock(&result, options.step_uv);
 
     if (options.has_rate) {
         fprintf(stderr, PROGRAM ": rate change to N = %u\n", options.rate);
         outcome = luazi_set_rate(&shim, options.rate, &result);
         if (outcome != LUAZI_OK)
             return report_failure(outcome, &result);
-        report_lock(&result);
+        report_lock(&result, options.step_uv);
     }
 
     for (left = options.watch; left > 0; left -= used) {
@@ -182,7 +199,7 @@ int main(int count, char **words)
         outcome = luazi_wait_lock(&shim, result.lock.ndiv, &result);
         if (outcome != LUAZI_OK)
             return report_failure(outcome, &result);
-        report_lock(&result);
+        report_lock(&result, options.step_uv);
     }
     return LUAZI_OK;
 }

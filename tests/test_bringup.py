@@ -192,7 +192,7 @@ def test_known_answer_lock(program):
     report = parse_report(text)
     assert report["errors"] == []
     assert report["locks"] == [dict(ndiv=24, polls=len(COLD), band=11, trim=5, c_m=1234, c_h=1291,
-                                    ofs=201)]
+                                    ofs=201, offset_mv=91.98)]
 
     assert registers.requests[:6] == [("write", CTRL, CLEAR), ("write", NDIV, 24), ("read", STATUS),
                                       ("write", GAIN_TARGET, 50), ("read", STATUS),
@@ -208,8 +208,22 @@ def test_delta_is_signed(program):
     code, text = converse(program, registers, "--ndiv", 20, "--gain-target", 64)
     assert code == CODES["OK"], text
     assert parse_report(text)["locks"] == [dict(ndiv=20, polls=len(COLD), band=3, trim=14,
-                                                c_m=900, c_h=880, ofs=0)]
+                                                c_m=900, c_h=880, ofs=0, offset_mv=-161.28)]
     assert registers.writes(GAIN_TARGET) == [64]
+
+
+# OFS read as the pump's offset: (OFS - 128) steps, positive above mid-code
+@pytest.mark.parametrize("ofs, step_uv, offset_mv", [(128, 1880, 0.0), (129, 1880, 1.88), (127, 1880, -1.88),
+                                                     (100, 1880, -52.64), (150, 1070, 23.54),
+                                                     (255, 100000, 12700.0)])
+def test_ofs_printed_as_pump_offset(program, ofs, step_uv, offset_mv):
+    registers = RegisterFile(COLD, band=7, trim=8, cal_m=1000, cal_d=60, ofs=ofs)
+    code, text = converse(program, registers, "--ndiv", 24, "--ofs-step-uv", step_uv)
+    assert code == CODES["OK"], text
+    lock = parse_report(text)["locks"][0]
+    assert lock["ofs"] == ofs
+    assert lock["offset_mv"] == pytest.approx(offset_mv, abs=1e-9)
+    assert lock["offset_mv"] == pytest.approx(bringup.pump_offset_mv(ofs, step_uv / 1000), abs=1e-9)
 
 
 def test_lock_lost_between_poll_and_figures_is_not_taken(program):
@@ -533,7 +547,10 @@ def test_watch_ends_in_lost_too_often(program):
 # ---------------------------------------------------------------- usage and build
 @pytest.mark.parametrize("arguments", [[], ["--ndiv"], ["--ndiv", "x"], ["--ndiv", "70000"],
                                        ["--ndiv", "24", "--fast"], ["--ndiv", "-1"],
-                                       ["--ndiv", "24", "--fds", "3"]])
+                                       ["--ndiv", "24", "--fds", "3"], ["--ndiv", "24", "--ofs-step-uv", "0"],
+                                       ["--ndiv", "24", "--ofs-step-uv", "1.5"],
+                                       ["--ndiv", "24", "--ofs-step-uv", "100001"],
+                                       ["--ndiv", "24", "--ofs-step-uv"]])
 def test_usage_error_sends_nothing(program, arguments):
     registers = RegisterFile(COLD)
     code, text = converse(program, registers, *arguments)
@@ -573,3 +590,23 @@ def test_requests_parse():
     assert parse_request("R 5\n") == ("read", 5)
     assert parse_request("W 1 24\n") == ("write", 1, 24)
     assert parse_request("T 64\n") == ("wait", 64)
+
+
+# ---------------------------------------------------------------- pump offset from OFS
+@pytest.mark.parametrize("code, step_mv, offset_mv", [(128, 1.5, 0.0), (138, 1.5, 15.0), (118, 1.88, -18.8),
+                                                      (0, 1.07, -136.96), (255, 1.0, 127.0)])
+def test_pump_offset_known_answer(code, step_mv, offset_mv):
+    assert bringup.pump_offset_mv(code, step_mv) == pytest.approx(offset_mv, abs=1e-9)
+
+
+@pytest.mark.parametrize("code, step_mv", [(256, 1.5), (-1, 1.5), (130.0, 1.5), (True, 1.5), ("130", 1.5),
+                                           (130, 0.0), (130, -1.5), (130, float("nan")), (130, None)])
+def test_pump_offset_refuses_bad_input(code, step_mv):
+    with pytest.raises(bringup.BringupError):
+        bringup.pump_offset_mv(code, step_mv)
+
+
+def test_garbled_offset_is_not_a_lock():
+    line = ("luazi_bringup: locked at N = 24 after 9 polls: band 7, trim 8, c_M 1000, c_H 1060, "
+            "ofs 140, pump offset 15.12 mV\n")
+    assert parse_report(line)["locks"] == []

@@ -21,7 +21,8 @@ def results(tmp_path, failed=(), left_out=()):
     for index, case in enumerate(calibrate.EXPECTED):
         if case in left_out:
             continue
-        values = {"us": 5.0 + index / 10} if case.startswith("cold_start_n") else {"exit_code": 0}
+        timed = case.startswith("cold_start_n") or case in calibrate.OFFSET_CASES
+        values = {"us": 5.0 + index / 10} if timed else {"exit_code": 0}
         figures.write_record(records, case, values)
         verdict = '<failure message="miss"/>' if case in failed else ""
         rows.append(f'<testcase name="{case}">{verdict}</testcase>')
@@ -40,7 +41,7 @@ def test_failures_are_counted_apart(tmp_path):
     path, records = results(tmp_path, failed=("bringup_no_band", "bringup_lock_n24", "lock_at_e2"))
     lines = calibrate.report(path, records)
     assert figure(lines, "failures") == "1"
-    assert figure(lines, "cases") == "35"
+    assert figure(lines, "cases") == "40"
     assert figure(lines, "bringup_failures") == "2"
     assert figure(lines, "bringup_cases") == str(len(calibrate.BRINGUP_CASES))
     assert figure(lines, "bringup_no_band_passed") == "0"

@@ -197,12 +197,12 @@ def test_bench_lists_every_case():
     text = (root / "tb" / "calibrate" / "calibrate_cases.py").read_text()
     declared = re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(dut\):", text, re.MULTILINE)
     declared += [f"cold_start_n{n}" for n in calibrate.NDIVS]
-    declared += re.findall(r'"(dead_detector_\w+)":', text)
+    declared += re.findall(r'"(dead_(?:detector|pump|sampler)_\w+)":', text)
     ndivs = re.search(r"^OFFSET_NDIVS\s*=\s*\(([\d, ]+)\)", text, re.MULTILINE).group(1)
     declared += [f"offsets_{side}_n{n.strip()}" for n in ndivs.split(",") for side in ("plus", "minus")]
     assert "ndiv_24_to_20" in declared and "ndiv_24_to_25" in declared
     assert sorted(declared) == sorted(calibrate.CALIBRATE_CASES)
-    assert len(calibrate.CALIBRATE_CASES) == 35
+    assert len(calibrate.CALIBRATE_CASES) == 40
 
     text = (root / "tb" / "calibrate" / "bringup_cases.py").read_text()
     bringup = re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(dut\):", text, re.MULTILINE)

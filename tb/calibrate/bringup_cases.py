@@ -12,13 +12,16 @@ import cocotb
 from luazi import bringup
 
 from calibrate_cases import (DEAD_OFFSET_HZ, FIT, LOSS_STEP_HZ, RATE_ERROR_HZ, REFERENCE_HZ,
-                             TRIM_HIGH_TARGET, TRIM_LOW_TARGET, Case, nominal_code, open_bench)
+                             TRIM_HIGH_TARGET, TRIM_LOW_TARGET, Case, bench_trim, nominal_code, open_bench)
 from harness import (BAND, BAND_SEARCH, CAL_D, CAL_M, CTRL, FAIL, FREQ_TRACK, IDLE, LOCKED, NDIV,
                      PERIOD_PS, PHASE_LOCK, START, STATUS, STOP, TRIM, Status, state_name)
 from registers import OFS
 
 PROGRAM = os.environ.get("CALIBRATE_BRINGUP")
 CODES   = bringup.constants()
+
+# the program reads OFS at lock as the pump's offset on the fit's own step
+STEP_UV = round(bench_trim().step_v * 1e6)
 
 # ---------------------------------------------------------------- limits of a conversation
 REPLY_TIMEOUT_S = 30          # wall time the program may take over one request
@@ -69,7 +72,7 @@ class Program:
         if not PROGRAM or not Path(PROGRAM).is_file():
             raise AssertionError(f"no bring-up program built (CALIBRATE_BRINGUP = {PROGRAM!r})")
         self.log = Path(PROGRAM).parent / f"{name}.log"
-        self.arguments = [str(a) for a in arguments]
+        self.arguments = [str(a) for a in (*arguments, "--ofs-step-uv", STEP_UV)]
         self.served = []
         self.ofs_served = None
         self.reported = False
@@ -217,6 +220,14 @@ async def judge(bench, case, program):
             case.figures["ofs_printed"] = last["ofs"]
             case.check(last["ofs"] == program.ofs_served,
                        f"printed OFS {last['ofs']}, the program's read was served {program.ofs_served}")
+            case.figures.update(offset_printed_mv=last["offset_mv"], step_uv=STEP_UV,
+                                die_offset_mv=round((bench.plant.pump_offset - bench.plant.comparator_offset)
+                                                    * 1e3, 3))
+            if program.ofs_served is not None:
+                expected = bringup.pump_offset_mv(program.ofs_served, STEP_UV / 1000)
+                case.check(abs(last["offset_mv"] - expected) < 5e-4,
+                           f"printed a pump offset of {last['offset_mv']} mV for OFS {program.ofs_served}, "
+                           f"not {expected:.3f} mV")
         error_hz = bench.plant_state.frequency_hz - bench.ndiv * REFERENCE_HZ
         case.figures["frequency_error_hz"] = round(error_hz, 1) + 0.0
         case.check(abs(error_hz) <= RATE_ERROR_HZ, f"ring {error_hz / 1e6:+.2f} MHz from N x 250 MHz")

@@ -2,11 +2,14 @@
 # calibrate_cases.py  self-checking cases of the logic around the model
 # ----------------------------------------------------------------------
 
+import math
 import os
 import sys
+from pathlib import Path
 
 import cocotb
 import numpy as np
+from scipy.stats import norm
 
 from luazi import bringup, model, trim
 
@@ -18,17 +21,28 @@ from harness import (BAND_SEARCH, CAL_D, CAL_M, CLEAR, CTRL, FAIL, FREQ_TRACK, G
 FIT     = model.CornerFit.load(os.environ["CALIBRATE_FIT"])
 RECORDS = os.environ["CALIBRATE_RECORDS"]
 SEED    = 1
+ROOT    = Path(__file__).resolve().parents[2]
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import wait_bound  # noqa: E402
 
 # ---------------------------------------------------------------- bounds, in reference cycles
 LOCK_BOUND     = 10000     # 40 us to the first LOCKED
 SETTLE_TAIL    = 500       # 2 us kept after LOCKED, to judge the settled phase
-FAIL_BOUND     = 3000      # 12 us for a calibration that must fail
 IDLE_CYCLES    = 200
 
-# A dead detector runs to the logic's own longest path to a verdict, the
-# bound that the bring-up wait is generated with, so that a case never
-# judges a sequence that is still retrying.
+# Every case that must fail runs to the logic's own longest path to a
+# verdict, the bound that the bring-up wait is generated with, so that a
+# case never judges a sequence that is still retrying.
 RETRY_BOUND    = bringup.constants()["VERDICT_CYCLES"]
+FAIL_BOUND     = RETRY_BOUND
+TRIM_BOUND     = 3000      # 12 us for the nominal trim that aims the unreachable gains
+
+# the offset servo's block, band and interval in LOCKED
+_, SERVO = wait_bound.module_parameters(ROOT / "rtl" / "luazi_ctrl.sv")
+SERVO_BLOCK    = int(SERVO["SERVO_BLOCK"])
+SERVO_BAND     = int(SERVO["SERVO_BAND"])
+SERVO_INTERVAL = int(SERVO["SERVO_INTERVAL"])
 
 # ---------------------------------------------------------------- residual error of cold starts
 # Each N takes one pair, so that the nine N cover every pair once.
@@ -39,6 +53,7 @@ COLD_START_LIMIT_US = 10.0
 HANDOVER_STEP_HZ    = 16e6
 DEAD_OFFSET_HZ      = 5e6
 DEAD_PUMP_HZ        = 1.5e6
+COLD_START_DESIGN_US = 8.0
 NO_DETECTOR         = 6
 LOSS_STEP_HZ        = 200e6
 REFERENCE_HZ        = 250e6
@@ -59,11 +74,29 @@ DEAD_RESIDUALS = {
     "dead_detector_helper":  None,
 }
 
-# pump and comparator offsets, the first loop's figures
-PUMP_OFFSET_V       = model.PUMP_OFFSET_V
-PUMP_SIGMA_V        = 7e-3
-COMPARATOR_SIGMA_V  = 3e-3
+# dead pump at the half-beat that meets 144-cycle nudges, and dead sampler
+DEAD_PUMP_RESIDUALS = {"dead_pump_p4_34mhz": 4.34e6, "dead_pump_m4_34mhz": -4.34e6}
+DEAD_SAMPLER_RESIDUALS = {"dead_sampler_p0_5mhz": 0.5e6, "dead_sampler_p2mhz": 2e6}
+
+# ---------------------------------------------------------------- measured offsets
+# The resized pump's offset (balance less VREF at OFS 128 and TRIM 8) over
+# seeds 1 to 10, mean and sigma, and its balance's worst drift from 0 to
+# 100 C at a fixed code (pump_seeds bench, runs of e9c7df6, transistors).
+#   corner   mean       sigma      drift
+PUMP_SEEDS = {
+    "tt":  (3.98e-3,   26.9e-3,   -8.33e-3),
+    "ss":  (2.41e-3,   27.0e-3,   -7.18e-3),
+    "ff":  (3.80e-3,   27.9e-3,   -8.95e-3),
+}
+if FIT.corner not in PUMP_SEEDS:
+    raise RuntimeError(f"no measured pump offset for corner {FIT.corner!r}")
+PUMP_MEAN_V, PUMP_SIGMA_V, PUMP_DRIFT_V = PUMP_SEEDS[FIT.corner]
+
+# The comparator's offset over seeds 1 to 10 at ss (make comparator-seeds,
+# run of 535752f, transistors), the only corner measured, taken at all.
+COMPARATOR_SIGMA_V  = 3.314e-3
 OFFSET_NDIVS        = (20, 24, 28)
+TEMPERATURE_NDIV    = 24
 
 
 # ---------------------------------------------------------------- helpers
@@ -120,6 +153,7 @@ def sequence(bench, limit=60):
 
 async def open_bench(dut, ndiv, **plant_options):
     plant_options.setdefault("seed", SEED)
+    plant_options.setdefault("pump_offset_v", PUMP_MEAN_V)
     plant = model.Plant(FIT, ndiv, **plant_options)
     bench = Bench(dut, plant)
     bench.ndiv = ndiv
@@ -249,7 +283,7 @@ async def nominal_code(dut, case, ndiv=24):
     """c* of the nominal ring at NDIV, from the logic's own counts, to aim the unreachable gains."""
     bench = await open_bench(dut, ndiv)
     await calibrate(bench, ndiv)
-    await bench.run(FAIL_BOUND, until=lambda b: state_now(b) >= FREQ_TRACK)
+    await bench.run(TRIM_BOUND, until=lambda b: state_now(b) >= FREQ_TRACK)
     # A nominal trim out of range still leaves its counts, and aims as well.
     trimmed = state_now(bench) in (FREQ_TRACK, FAIL) and bench.status.reason in (0, 2)
     if not trimmed:
@@ -325,7 +359,9 @@ async def dead_detector_run(dut, name, residual_hz, **plant_options):
     try:
         await calibrate(bench, 24)
         bench.hooks.append(offset_at_handover)
-        await bench.run(RETRY_BOUND, until=lambda b: state_now(b) == FAIL)
+        # LOCKED with a dead detector is a miss whatever follows, so the run
+        # stops there as well as at FAIL.
+        await bench.run(RETRY_BOUND, until=lambda b: state_now(b) == FAIL or is_locked(b))
         status = bench.status
         states = bench.states()
         returns = sum(1 for a, b in zip(states, states[1:]) if a == PHASE_LOCK and b == FREQ_TRACK)
@@ -333,7 +369,12 @@ async def dead_detector_run(dut, name, residual_hz, **plant_options):
         case.figures.update(handovers=len(handovers), returns=returns, band_searches=searches,
                             final_state=status.state, fail_reason=status.reason,
                             locked_ever=int(bench.output("locked").any()),
-                            run_us=round((bench.now_s() - bench.release_s) * 1e6, 3))
+                            run_us=round((bench.now_s() - bench.release_s) * 1e6, 3),
+                            bound_us=round(RETRY_BOUND * REFERENCE_PERIOD_S * 1e6, 3))
+        decided = bench.output("cen")[:-1] == 1
+        if decided.any():
+            signs = np.asarray(bench.trace.comp[1:], dtype=float)[decided]
+            case.figures["sign_density"] = round(float(np.mean(signs)), 4)
         if handovers:
             case.figures["first_residual_mhz"] = handovers[0]
         case.check(not bench.output("locked").any(), "LOCKED was asserted with a dead detector")
@@ -369,12 +410,63 @@ async def dead_pump(dut):
     await dead_detector_run(dut, "dead_pump", DEAD_PUMP_HZ, pump_scale=0.0)
 
 
+def dead_pump_case(name, residual_hz):
+    async def case(dut):
+        await dead_detector_run(dut, name, residual_hz, pump_scale=0.0)
+    return cocotb.test(name=name)(case)
+
+
+for _name, _residual in DEAD_PUMP_RESIDUALS.items():
+    globals()[_name] = dead_pump_case(_name, _residual)
+
+
+# The dead sampler's VS is held on the comparator's threshold, so that every
+# sign is the comparator's own noise and half of them are high.
+def dead_sampler_case(name, residual_hz):
+    async def case(dut):
+        await dead_detector_run(dut, name, residual_hz, detector_scale=0.0, pump_offset_v=0.0,
+                                comparator_offset_v=0.0)
+    return cocotb.test(name=name)(case)
+
+
+for _name, _residual in DEAD_SAMPLER_RESIDUALS.items():
+    globals()[_name] = dead_sampler_case(_name, _residual)
+
+
 # ---------------------------------------------------------------- offsets at 3 sigma
+def rail_margin():
+    """Codes that the balance's worst 0 to 100 C drift takes at the fit's own step."""
+    step = bench_trim().step_v
+    return math.ceil(abs(PUMP_DRIFT_V) / step)
+
+
+def bench_trim():
+    return model.balance_trim(FIT.pump_currents())
+
+
+def offset_figures(bench, case, name="ofs"):
+    """OFS now, the pump offset it reads as, and the balance left against the threshold."""
+    code = bench.trace.outputs[-1]["ofs"]
+    case.figures[name] = code
+    case.figures[f"{name}_offset_mv"] = round(bringup.pump_offset_mv(code, bench_trim().step_v * 1e3), 3)
+    case.figures[f"{name}_residual_mv"] = round(bench.plant.balance_residual_v(code) * 1e3, 3)
+    return code
+
+
+def away_from_rails(case, code, margin):
+    case.check(margin <= code <= model.OFS_TOP - margin,
+               f"OFS {code} lies within {margin} codes of a rail")
+
+
+# The comparator's offset opposes the pump's, so the servo has the whole of
+# both to take up and the trim's reach is tried in full.
 async def offset_lock(dut, name, ndiv, sign):
     case = Case(name)
-    pump_v = PUMP_OFFSET_V + sign * 3 * PUMP_SIGMA_V
-    comparator_v = sign * 3 * COMPARATOR_SIGMA_V
-    case.figures.update(pump_offset_mv=round(pump_v * 1e3, 2), comparator_offset_mv=round(comparator_v * 1e3, 2))
+    pump_v = PUMP_MEAN_V + sign * 3 * PUMP_SIGMA_V
+    comparator_v = -sign * 3 * COMPARATOR_SIGMA_V
+    margin = rail_margin()
+    case.figures.update(pump_offset_mv=round(pump_v * 1e3, 2), comparator_offset_mv=round(comparator_v * 1e3, 2),
+                        rail_margin_codes=margin)
     bench = await open_bench(dut, ndiv, pump_offset_v=pump_v, comparator_offset_v=comparator_v)
     try:
         await calibrate(bench, ndiv)
@@ -383,11 +475,14 @@ async def offset_lock(dut, name, ndiv, sign):
         case.check(locked, f"LOCKED not asserted in {LOCK_BOUND} cycles")
         if locked:
             case.figures["locked_us"] = round((bench.now_s() - bench.release_s) * 1e6, 4)
-            case.figures["ofs"] = bench.trace.outputs[-1]["ofs"]
+            away_from_rails(case, offset_figures(bench, case), margin)
             await bench.run(SETTLE_TAIL)
             case.check(bench.output("locked")[-SETTLE_TAIL:].all(), "LOCKED fell after it was asserted")
-        checks = sum(1 for a, b in zip(bench.states(), bench.states()[1:]) if a == PHASE_LOCK and b == FREQ_TRACK)
-        case.figures["returns"] = checks
+        else:
+            offset_figures(bench, case, "ofs_end")
+        states = bench.states()
+        case.figures["returns"] = sum(1 for a, b in zip(states, states[1:]) if a == PHASE_LOCK and b == FREQ_TRACK)
+        case.figures["final_state"] = state_now(bench)
         start_s = settled_figures(bench, case, time_name="us")
         if start_s is not None:
             case.check(start_s * 1e6 <= COLD_START_LIMIT_US,
@@ -409,6 +504,67 @@ def offset_case(ndiv, sign):
 for _ndiv in OFFSET_NDIVS:
     for _sign in (1, -1):
         globals()[offset_name(_ndiv, _sign)] = offset_case(_ndiv, _sign)
+
+
+# ---------------------------------------------------------------- temperature step in LOCKED
+def servo_tolerance_v(plant):
+    """Residual that the servo's block may leave: the sign density of its dead band, plus a step.
+
+    A block steps at SERVO_BLOCK - SERVO_BAND or more high signs of
+    SERVO_BLOCK, or SERVO_BAND or fewer, so it holds while the density lies
+    within that band about 50%, a residual of up to the band's edge in units
+    of the comparator's whole input noise (sample and comparator)."""
+    noise = math.hypot(plant.sample_noise * plant.slope, plant.comparator_noise)
+    edge = norm.ppf((SERVO_BLOCK - SERVO_BAND - 1) / SERVO_BLOCK) * noise
+    return edge + bench_trim().step_v
+
+
+@cocotb.test()
+async def temperature_step(dut):
+    # Once LOCKED has held, the pump's offset moves by its worst measured
+    # drift from 0 to 100 C in one step, and only the periodic block of the
+    # servo in LOCKED can bring the balance back onto the threshold. The step
+    # goes the way the servo already leaves the balance, so that the residual
+    # it makes is never less than the drift.
+    case = Case("temperature_step")
+    bench = await open_bench(dut, TEMPERATURE_NDIV)
+    codes = abs(PUMP_DRIFT_V) / bench_trim().step_v
+    bound = (2 * math.ceil(codes) + 4) * SERVO_INTERVAL
+    tolerance = servo_tolerance_v(bench.plant)
+    case.figures.update(drift_mv=round(abs(PUMP_DRIFT_V) * 1e3, 2), drift_codes=round(codes, 2),
+                        tolerance_mv=round(tolerance * 1e3, 3), bound_us=round(bound * REFERENCE_PERIOD_S * 1e6, 1))
+    try:
+        await calibrate(bench, TEMPERATURE_NDIV)
+        await bench.run(LOCK_BOUND, until=locked_or_failed)
+        locked = is_locked(bench)
+        case.check(locked, f"LOCKED not asserted in {LOCK_BOUND} cycles")
+        if not locked:
+            return
+        await bench.run(SETTLE_TAIL)
+        before = offset_figures(bench, case, "ofs_before")
+        drift = math.copysign(PUMP_DRIFT_V, bench.plant.balance_residual_v(before))
+        bench.plant.disturb(pump_offset_v=drift)
+        step_s = bench.now_s()
+        mark = len(bench.trace.time_s)
+        case.figures["step_residual_mv"] = round(bench.plant.balance_residual_v(before) * 1e3, 3)
+
+        def restored(bench):
+            return abs(bench.plant.balance_residual_v(bench.trace.outputs[-1]["ofs"])) <= tolerance
+
+        done = await bench.run(bound, until=restored)
+        if done:
+            case.figures["restored_us"] = round((bench.now_s() - step_s) * 1e6, 3)
+            await bench.run(SERVO_INTERVAL)
+        after = offset_figures(bench, case, "ofs_after")
+        case.figures["codes_moved"] = after - before
+        case.check(done, f"the balance stayed {case.figures['ofs_after_residual_mv']} mV off the threshold "
+                   f"{bound} cycles after the step, over {tolerance * 1e3:.2f} mV")
+        case.check(bench.output("locked")[mark:].all(), "LOCKED fell after the step")
+        case.check(abs(bench.plant.balance_residual_v(after)) <= tolerance,
+                   f"the balance left {case.figures['ofs_after_residual_mv']} mV off the threshold "
+                   f"one interval later, over {tolerance * 1e3:.2f} mV")
+    finally:
+        case.close(bench)
 
 
 # ---------------------------------------------------------------- hand-over 16 MHz off
