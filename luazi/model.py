@@ -2,6 +2,7 @@
 # model.py  two-timescale behavioural model of luazi-clock
 # ----------------------------------------------------------------------
 
+import bisect
 import dataclasses
 import json
 import math
@@ -59,6 +60,19 @@ TAP_OF_HSEL = {0: "vm", 1: "vl", 2: "vh", 3: "vm"}
 
 class ModelError(ngspice.SimulationError):
     pass
+
+
+def interp_scalar(x, xp, fp):
+    """np.interp for one float on Python lists, ends held, by the same formula.
+
+    The plant reads its tables some thirty times a reference period, where
+    np.interp's own overhead on a scalar is most of the plant's time."""
+    if x <= xp[0]:
+        return fp[0]
+    if x >= xp[-1]:
+        return fp[-1]
+    j = bisect.bisect_right(xp, x) - 1
+    return (fp[j + 1] - fp[j]) / (xp[j + 1] - xp[j]) * (x - xp[j]) + fp[j]
 
 
 def _finite(name, value):
@@ -239,11 +253,16 @@ class CornerFit:
 
     def relative_gain(self, band):
         *_, k_axis, k_value = self._tables()
-        return float(np.interp(band, k_axis, k_value))
+        known = self.__dict__.setdefault("_gain_by_band", {})
+        if band not in known:
+            known[band] = float(np.interp(band, k_axis, k_value))
+        return known[band]
 
     def frequency(self, band, vctrl, kv_scale=1.0):
-        _, _, grid, ratio, _, _ = self._tables()
-        r = float(np.interp(vctrl, grid, ratio))
+        if getattr(self, "_ratio_lists", None) is None:
+            _, _, grid, ratio, _, _ = self._tables()
+            self._ratio_lists = (grid.tolist(), ratio.tolist())
+        r = interp_scalar(float(vctrl), *self._ratio_lists)
         return max(0.0, self.vm_frequency(band) * (1 + kv_scale * self.relative_gain(band) * (r - 1)))
 
     def kv(self, band, vctrl, kv_scale=1.0, span=1e-3):
@@ -287,14 +306,16 @@ class CornerFit:
             pump = self.pump_currents()
             self._detector_cache = (offset, charge, 1 / char.oscillator_hz, char.zero_offset_s,
                                     [pump.gm_ratio(code, char.trim) for code in range(16)])
-            self._helper_cache = (np.asarray(pump.c1_v), np.asarray(pump.fup_a), np.asarray(pump.fdn_a))
+            self._helper_cache = tuple(np.asarray(values, float).tolist()
+                                       for values in (pump.c1_v, pump.fup_a, pump.fdn_a))
         return self._detector_cache
 
     def helper(self, c1_v):
         """FUP and FDN magnitudes (A) at C1's top-plate voltage."""
         self._detector_tables()
         c1, up, down = self._helper_cache
-        return float(np.interp(c1_v, c1, up)), float(np.interp(c1_v, c1, down))
+        c1_v = float(c1_v)
+        return interp_scalar(c1_v, c1, up), interp_scalar(c1_v, c1, down)
 
     def charge_slope(self, trim):
         """dQ/d(error) at the zero-charge offset and TRIM, C/s."""

@@ -2,6 +2,7 @@
 # test_model_tuning.py  ring tuning curves beyond the measured points
 # ----------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
 from luazi import model
@@ -104,3 +105,17 @@ def test_tuning_points_reach_the_compliance_ends_and_vdd(monkeypatch, tmp_path):
     assert len(points) == len(set(points))
     others = [v for b, v in points if str(b) != shape]
     assert min(others) >= VM and max(others) <= VH
+
+
+# ---------------------------------------------------------------- scalar interpolation
+@pytest.mark.parametrize("x", [-1.0, 0.1, 0.15, 0.2, 0.275, 0.3, 0.4999, 0.5, 0.9])
+def test_scalar_interpolation_is_np_interp(x):
+    xp, fp = [0.1, 0.2, 0.3, 0.5], [2.0, 3.0, 5.0, 4.0]
+    assert model.interp_scalar(x, xp, fp) == float(np.interp(x, xp, fp))
+
+
+def test_scalar_interpolation_known_answer():
+    # 3 at 0.2 rising to 5 at 0.3: 4.5 three quarters of the way, ends held
+    assert model.interp_scalar(0.275, [0.1, 0.2, 0.3], [2.0, 3.0, 5.0]) == pytest.approx(4.5, abs=1e-12)
+    assert model.interp_scalar(0.0, [0.1, 0.2, 0.3], [2.0, 3.0, 5.0]) == 2.0
+    assert model.interp_scalar(0.4, [0.1, 0.2, 0.3], [2.0, 3.0, 5.0]) == 5.0

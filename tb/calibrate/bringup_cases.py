@@ -453,8 +453,7 @@ async def bringup_dead_detector(dut):
     handovers = []
 
     def offset_at_handover(bench):
-        states = bench.states()
-        if len(states) >= 2 and states[-1] == PHASE_LOCK and states[-2] != PHASE_LOCK:
+        if bench.entered_now(PHASE_LOCK):
             error = bench.plant_state.frequency_hz - bench.ndiv * REFERENCE_HZ
             bench.plant.disturb(frequency_hz=DEAD_OFFSET_HZ - error)
             handovers.append(bench.cycles)

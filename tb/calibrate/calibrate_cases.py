@@ -227,7 +227,7 @@ def settled_figures(bench, case, time_name="settle_us", since_s=None):
 
 def captured(bench, cycles=50, spread_s=1e-12):
     """The detector has pulled in: the last CYCLES phases lie within SPREAD_S of each other."""
-    phases = bench.trace.array("phase_s")[-cycles:]
+    phases = np.asarray(bench.trace.phase_s[-cycles:], dtype=float)
     return phases.size == cycles and bool(np.all(np.isfinite(phases))) \
         and float(np.ptp(phases)) < spread_s
 
@@ -349,8 +349,7 @@ async def dead_detector_run(dut, name, residual_hz, **plant_options):
     handovers = []
 
     def offset_at_handover(bench):
-        states = bench.states()
-        if len(states) >= 2 and states[-1] == PHASE_LOCK and states[-2] != PHASE_LOCK:
+        if bench.entered_now(PHASE_LOCK):
             error = bench.plant_state.frequency_hz - bench.ndiv * REFERENCE_HZ
             if residual_hz is not None:
                 bench.plant.disturb(frequency_hz=residual_hz - error)
@@ -609,7 +608,7 @@ async def lock_at_e2(dut):
     burst_hz = 8 * E_TARGET / (BURST_CYCLES * REFERENCE_PERIOD_S)
 
     def kick_after_pull_in(bench):
-        if not kicked and bench.states()[-1] == PHASE_LOCK and captured(bench):
+        if not kicked and bench.state_at(-1) == PHASE_LOCK and captured(bench):
             bench.plant.disturb(frequency_hz=burst_hz)
             kicked.append(len(bench.trace.time_s))
             case.figures["e_before"] = bench.count[1]

@@ -260,5 +260,14 @@ class Bench:
     def states(self):
         return [s.state if s is not None else -1 for s in self.trace.state]
 
+    def state_at(self, index):
+        """State read at one cycle of the trace, -1 before the first read; hooks use it every cycle."""
+        status = self.trace.state[index]
+        return status.state if status is not None else -1
+
+    def entered_now(self, state):
+        """True on the first cycle that reads STATE after a cycle that did not."""
+        return len(self.trace.state) >= 2 and self.state_at(-1) == state and self.state_at(-2) != state
+
     def output(self, name):
         return np.asarray([o[name] for o in self.trace.outputs])
