@@ -63,3 +63,20 @@ def test_missing_compiler_is_a_bench_error(tmp_path, monkeypatch):
     monkeypatch.setattr(bringup.shutil, "which", lambda name: None)
     with pytest.raises(calibrate.BenchError, match="gcc is not on PATH"):
         calibrate.build_bringup(tmp_path)
+
+
+def test_servo_cold_start_printed_beside_the_row(tmp_path):
+    lines = calibrate.report(*results(tmp_path))
+    index = {case: number for number, case in enumerate(calibrate.EXPECTED)}
+    worst = max(5.0 + index[case] / 10 for case in calibrate.OFFSET_CASES)
+    row = max(5.0 + index[f"cold_start_n{n}"] / 10 for n in calibrate.NDIVS)
+    assert float(figure(lines, "cold_start_servo_us")) == pytest.approx(worst, abs=1e-9)
+    assert float(figure(lines, "cold_start_us")) == pytest.approx(row, abs=1e-9)
+    assert figure(lines, "cold_start_design_us") == "8"
+
+
+def test_offset_case_without_its_time_is_an_error(tmp_path):
+    path, records = results(tmp_path)
+    figures.write_record(records, "offsets_plus_n24", {"locked_us": 11.0})
+    with pytest.raises(calibrate.BenchError, match="offsets_plus_n24"):
+        calibrate.report(path, records)
