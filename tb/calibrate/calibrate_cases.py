@@ -53,7 +53,6 @@ COLD_START_LIMIT_US = 10.0
 HANDOVER_STEP_HZ    = 16e6
 DEAD_OFFSET_HZ      = 5e6
 DEAD_PUMP_HZ        = 1.5e6
-COLD_START_DESIGN_US = 8.0
 NO_DETECTOR         = 6
 LOSS_STEP_HZ        = 200e6
 REFERENCE_HZ        = 250e6
@@ -74,7 +73,7 @@ DEAD_RESIDUALS = {
     "dead_detector_helper":  None,
 }
 
-# dead pump at the half-beat that meets 144-cycle nudges, and dead sampler
+# a dead pump 4.34 MHz off, 2.5 beats in 144 cycles, and a dead sampler
 DEAD_PUMP_RESIDUALS = {"dead_pump_p4_34mhz": 4.34e6, "dead_pump_m4_34mhz": -4.34e6}
 DEAD_SAMPLER_RESIDUALS = {"dead_sampler_p0_5mhz": 0.5e6, "dead_sampler_p2mhz": 2e6}
 
