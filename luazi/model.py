@@ -2,6 +2,7 @@
 # model.py  two-timescale behavioural model of luazi-clock
 # ----------------------------------------------------------------------
 
+import bisect
 import dataclasses
 import json
 import math
@@ -46,6 +47,7 @@ TIMEOUT_S      = 900
 OFS_CENTRE     = 128
 OFS_TOP        = 255
 SAMPLE_NOISE_S = 1e-12
+COMPARATOR_NOISE_V = 1e-3
 
 # The fit carries no VREF. The plant places it this far below the held
 # sample at the fitted pump's zero charge, the systematic offset of the
@@ -58,6 +60,19 @@ TAP_OF_HSEL = {0: "vm", 1: "vl", 2: "vh", 3: "vm"}
 
 class ModelError(ngspice.SimulationError):
     pass
+
+
+def interp_scalar(x, xp, fp):
+    """np.interp for one float on Python lists, ends held, by the same formula.
+
+    The plant reads its tables some thirty times a reference period, where
+    np.interp's own overhead on a scalar is most of the plant's time."""
+    if x <= xp[0]:
+        return fp[0]
+    if x >= xp[-1]:
+        return fp[-1]
+    j = bisect.bisect_right(xp, x) - 1
+    return (fp[j + 1] - fp[j]) / (xp[j + 1] - xp[j]) * (x - xp[j]) + fp[j]
 
 
 def _finite(name, value):
@@ -238,11 +253,16 @@ class CornerFit:
 
     def relative_gain(self, band):
         *_, k_axis, k_value = self._tables()
-        return float(np.interp(band, k_axis, k_value))
+        known = self.__dict__.setdefault("_gain_by_band", {})
+        if band not in known:
+            known[band] = float(np.interp(band, k_axis, k_value))
+        return known[band]
 
     def frequency(self, band, vctrl, kv_scale=1.0):
-        _, _, grid, ratio, _, _ = self._tables()
-        r = float(np.interp(vctrl, grid, ratio))
+        if getattr(self, "_ratio_lists", None) is None:
+            _, _, grid, ratio, _, _ = self._tables()
+            self._ratio_lists = (grid.tolist(), ratio.tolist())
+        r = interp_scalar(float(vctrl), *self._ratio_lists)
         return max(0.0, self.vm_frequency(band) * (1 + kv_scale * self.relative_gain(band) * (r - 1)))
 
     def kv(self, band, vctrl, kv_scale=1.0, span=1e-3):
@@ -286,14 +306,16 @@ class CornerFit:
             pump = self.pump_currents()
             self._detector_cache = (offset, charge, 1 / char.oscillator_hz, char.zero_offset_s,
                                     [pump.gm_ratio(code, char.trim) for code in range(16)])
-            self._helper_cache = (np.asarray(pump.c1_v), np.asarray(pump.fup_a), np.asarray(pump.fdn_a))
+            self._helper_cache = tuple(np.asarray(values, float).tolist()
+                                       for values in (pump.c1_v, pump.fup_a, pump.fdn_a))
         return self._detector_cache
 
     def helper(self, c1_v):
         """FUP and FDN magnitudes (A) at C1's top-plate voltage."""
         self._detector_tables()
         c1, up, down = self._helper_cache
-        return float(np.interp(c1_v, c1, up)), float(np.interp(c1_v, c1, down))
+        c1_v = float(c1_v)
+        return interp_scalar(c1_v, c1, up), interp_scalar(c1_v, c1, down)
 
     def charge_slope(self, trim):
         """dQ/d(error) at the zero-charge offset and TRIM, C/s."""
@@ -786,7 +808,8 @@ class Plant:
 
     def __init__(self, fit, ndiv, *, kv_scale=1.0, detector_scale=1.0, pump_scale=1.0,
                  pump_offset_v=PUMP_OFFSET_V, comparator_offset_v=0.0, sample_noise_s=SAMPLE_NOISE_S,
-                 start_vctrl=None, start_phase_s=0.0, frequency_offset_hz=0.0, seed=1):
+                 comparator_noise_v=COMPARATOR_NOISE_V, start_vctrl=None, start_phase_s=0.0,
+                 frequency_offset_hz=0.0, seed=1):
         if isinstance(ndiv, bool) or not isinstance(ndiv, numbers.Integral) or \
                 not NDIV_RANGE[0] <= ndiv <= NDIV_RANGE[1]:
             raise ModelError(f"N = {ndiv!r} lies outside {NDIV_RANGE[0]} to {NDIV_RANGE[1]}")
@@ -804,10 +827,17 @@ class Plant:
         self.sample_noise = _finite("sample_noise_s", sample_noise_s)
         if self.sample_noise < 0:
             raise ModelError("sample_noise_s is negative")
+        self.comparator_noise = _finite("comparator_noise_v", comparator_noise_v)
+        if self.comparator_noise < 0:
+            raise ModelError("comparator_noise_v is negative")
         self.frequency_offset = _finite("frequency_offset_hz", frequency_offset_hz)
         start = fit.ladder_v["vm"] if start_vctrl is None else _finite("start_vctrl", start_vctrl)
         self.start_phase = _finite("start_phase_s", start_phase_s)
         self.rng = np.random.default_rng(seed)
+
+        # The comparator's noise has a generator of its own, so that turning
+        # it on leaves the sampled noise of every run as it was.
+        self.comparator_rng = np.random.default_rng([seed, 1])
 
         self.reference_period = PERIOD
         self.x = np.array([start, start, start, 0.0, 0.0, 0.0])
@@ -871,9 +901,12 @@ class Plant:
     def _frequency(self, band, vctrl):
         return self.fit.frequency(band, vctrl, self.kv_scale) + self.frequency_offset
 
-    def disturb(self, phase_s=0.0, frequency_hz=0.0):
-        """A step of the ring's timing (positive: later) and of its frequency."""
+    def disturb(self, phase_s=0.0, frequency_hz=0.0, pump_offset_v=0.0):
+        """A step of the ring's timing (positive: later), of its frequency and of the pump's offset."""
         phase_s, frequency_hz = _finite("phase_s", phase_s), _finite("frequency_hz", frequency_hz)
+        pump_offset_v = _finite("pump_offset_v", pump_offset_v)
+        self.pump_offset += pump_offset_v
+        self.pump_shift_s = (self.pump_offset - PUMP_OFFSET_V) / self.slope
         if self.cycles is not None and self.previous is not None:
             self.cycles -= phase_s * max(self._frequency(self.previous.band, self.x[2]), 0.0)
         elif phase_s:
@@ -972,10 +1005,17 @@ class Plant:
         return self.fit.held(error, self._frequency(now.band, self.x[2]))
 
     def compare(self, now, error):
-        """Comparator decision, 1 when VS lies above the threshold."""
+        """Comparator decision, 1 when VS and the comparator's own noise lie above the threshold."""
         if not now.en or (self.detector_scale != 0 and not math.isfinite(error)):
             return 0
-        return int(self.held_v(now, error) > self.threshold_v())
+        noise = self.comparator_noise * float(self.comparator_rng.standard_normal()) \
+            if self.comparator_noise else 0.0
+        return int(self.held_v(now, error) + noise > self.threshold_v())
+
+    def balance_residual_v(self, ofs):
+        """The pump's balance at code OFS less the comparator's threshold, V; the servo nulls it."""
+        lowering = self.ofs_trim().lowering_v(ofs) if ofs != OFS_CENTRE else 0.0
+        return self.pump_offset - lowering - self.comparator_offset
 
     def nudge_charge(self, now):
         """Charge of NUP (into VCTRL) or NDN (out of it) over one PULSE at the present VCTRL, C."""
