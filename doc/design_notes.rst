@@ -3462,6 +3462,26 @@ kept (5397b8f). Its charge spans -3.35 to +2.23 fC at ss and -3.14 to
 quarter to nearly half of its charge. The detector sweep's dense points now
 run from +10 to -39.5 ps, because the zero moved to -13 to -22 ps.
 
+5.20 Model agreement after the pull-up
+--------------------------------------
+
+The lock run starts its first sampling instant START_OFFSET ahead of the
+ring's rising crossing. With the pull-up the lock point moved 8 to 14 ps
+later, so the 10 ps start left the step response 24.0, 31.1 and 23.4 ps
+at tt, ss and ff, against 36.3, 45.1 and 31.4 ps before, and model_error_pct
+rose to 18.36, 26.75 and 19.88% (loop bench, runs of 5397b8f, model against
+transistors). A foot at 0.20 VDD gave 15.77 and 25.92% at tt and ss. The
+model leads the transistors by 4 to 6 ps over the first eight cycles, where
+the ring of the transistor deck still runs about 0.8 MHz off the open-loop
+preset, and the smaller step gives that lead a larger share of its rms.
+START_OFFSET is now 22 ps, which starts 36.3, 43.7 and 36.3 ps off lock, the
+size of step that the bench ran before, and gives 12.89, 17.96 and 14.01%
+(scratch runs of 7dc6911 with the new start). In the same runs the tenfold
+run at ss put -0.153 fC on the filter from 4.63 ps late, where the 10 ps
+start had given +0.125 fC from 4.59 ps. Its sign turns on the preset state,
+as at N = 20 (section 6.20), and the row stands in signoff/pending until the
+tenfold run starts from the lock run's own state.
+
 6. Sign-off runs
 ================
 

@@ -21,8 +21,7 @@ released integer loop added findings 23 to 31, and a review of the plan's
 comparator and lock check added findings P1 to P3. A review of the
 comparator and the detector check as built added findings 32 to 37, and a
 review of the plan's balance trim added findings P6 to P9. Findings 24 and
-27 to 31 are open, parts of 33, 34 and 37 and of P7 and P8 are left to the
-logic's next change, and the table says so. No limit of the specification was eased by
+27 to 31 are open, and the table says so. No limit of the specification was eased by
 any fix.
 
 2. Findings
@@ -431,9 +430,18 @@ listed in signoff/pending.
        4.34 MHz and pass 44% of checks, and the plant held a dead
        sampler's VS with no noise.
      - medium
-     - Open. LFSR gaps before eight alternating nudges and a noisy dead
-       sampler are the logic's next change.
-     - Not built.
+     - Before each of eight alternating nudges the check waits 0 to 63
+       cycles drawn from a fixed-seed LFSR. FAIL reason 6 is given whenever
+       PHASE_LOCK was entered since START or the last NDIV write and no
+       check passed. The plant's comparator decides on the noisy sample
+       plus a seeded noise of 1 mV rms, so a dead sampler held on the
+       threshold gives a sign density near 50%.
+     - The logic bench's check cases (synthetic signs of a dead pump at
+       +4.34 and -4.34 MHz pass 1.5% and 1.0% of 200 checks, against 46%
+       and 45.5% for the four-nudge check, f18911a), and the calibrate
+       cases dead_pump_p4_34mhz, dead_pump_m4_34mhz, dead_sampler_p0_5mhz
+       and dead_sampler_p2mhz, each in FAIL 6 with no LOCKED at tt, ss and
+       ff (a052fb4, model with the logic; design notes, section 7.12).
    * - 35
      - The comparator strobed in LOCKED, where nothing read it, and its
        kick of 0.37 ps at tt disturbed the pump every cycle.
@@ -468,8 +476,10 @@ listed in signoff/pending.
      - The plant takes the trim's step and reach from the fit's own pump
        DC deck at the corner, and every dead-detector case runs to the
        logic's own bound, read from the bring-up wait's generated header.
-     - The calibrate cases at tt, ss and ff (35 of 35 and 11 of 11 bring-up
-       cases on 44c277a, dead_detector_m5mhz in FAIL 6 at 80.93 us at tt).
+     - The calibrate cases at tt, ss and ff (40 of 40 and 11 of 11
+       bring-up cases on a052fb4). Every case that must fail runs to the
+       bring-up wait's bound, now 1183.9 us, and dead_detector_m5mhz ends
+       in FAIL 6 at 65.4 us at ss.
    * - P1
      - The plan's detector check kicked the loop with one REFO cycle of
        FUP, 220 fC, a 22 ps excursion that saturates the detector and slips
@@ -519,18 +529,27 @@ listed in signoff/pending.
        fins a unit, the trim pair's standing current returned. The offset
        spreads 27.0 and 27.9 mV sigma at ss and ff and gm 4.74 and 5.28%,
        against the plan's about 20 mV and 5%. The servo slews a code a
-       cycle after 32 equal decisions. Trying OFS at about A/2 either side
-       is the logic's next change.
+       cycle after 32 equal decisions. A loss in PHASE_LOCK before any
+       stationary stretch presets OFS to 192 and then 64 before it is
+       counted.
      - pump_seeds at ss and ff; pump_matching_budget in signoff/pending with
-       three attempts (design notes, section 2.20).
+       three attempts (design notes, section 2.20). The calibrate cases
+       offsets_plus_nN and offsets_minus_nN lock dies at the measured mean
+       and 3 sigma of the pump (3.98 +- 80.7, 2.41 +- 81.0 and 3.80 +- 83.7
+       mV at tt, ss and ff) with the comparator's 3 sigma of 9.94 mV
+       opposed, at N = 20, 24 and 28, with OFS 58 and 213 to 214 at ss, at
+       least 7 codes from either rail (a052fb4), and the logic bench's
+       case tries_192_then_64_before_a_loss_counts.
    * - P8
      - Nothing held the lock point against temperature in integer LOCKED.
      - medium
      - One servo block every 4096 cycles in LOCKED with CEN raised for it.
        The balance drifts -3.16 mV on average and -7.18 mV at worst from
        0 to 100 C at a fixed code over the seeds at ss (pump_seeds, e9c7df6).
-     - The logic bench's case servo_in_locked_takes_its_block_only. The
-       temperature-step calibrate case is the logic's next change.
+     - The logic bench's cases servo_in_locked_takes_its_block_only and
+       locked_block_every_interval, and the calibrate case temperature_step,
+       in which the periodic block restores the balance after the pump's
+       offset moves by its worst 0 to 100 C drift.
    * - P9
      - An OFS computed from the DC balance leaves out the pulsed pump, the
        comparator's spread and the DAC's steps, and a bandwidth row at ss

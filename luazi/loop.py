@@ -33,10 +33,10 @@ WHOLE_TIME    = 1.0e-6
 WHOLE_TIMEOUT = 180 * 60
 OPEN_TIME     = 14e-9
 OPEN_FROM     = 6e-9
-# The loop settles with the ring's rising crossing 27 to 38 ps before the
-# sampling instant (the slope network's delay and the pump's offset), so a
-# first instant 10 ps ahead of the crossing starts about 40 ps off lock.
-START_OFFSET  = 10e-12
+# The loop settles with the ring's rising crossing 13 to 24 ps before the
+# sampling instant (the slope network's delay), so a first instant 22 ps
+# ahead of the crossing starts 36 to 44 ps off lock.
+START_OFFSET  = 22e-12
 SETTLE_CYCLES = 50
 COUNT_WINDOW  = 32
 KV_NOMINAL    = 2.8e9
