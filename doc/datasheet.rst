@@ -1910,11 +1910,19 @@ The program is called as below, and prints its report on standard error.
 
 ::
 
-    luazi_bringup --ndiv N [--gain-target G] [--rate N2] [--watch POLLS] [--fds IN,OUT]
+    luazi_bringup --ndiv N [--gain-target G] [--rate N2] [--watch POLLS] [--ofs-step-uv U] [--fds IN,OUT]
 
 It starts the helper at N (GAIN_TARGET 50 by default), reports the band,
 trim, c_M and c_H at lock, then with --rate moves to N2 and waits again, and
 with --watch polls the lock and relocks after a loss.
+
+At lock the program also prints OFS and the pump offset that it reads as,
+(OFS - 128) times the trim's step, positive for a pump whose balance sat
+above VREF (for example ``ofs 206, pump offset +98.231 mV``). The step is
+given in µV with --ofs-step-uv and defaults to 1260 µV, the mean step at tt
+over the mismatch seeds. The reading also holds the comparator's offset and
+the servo's residual. The calibrate bench passes each corner's own fitted
+step and checks the printed value.
 
 The wait is bounded by the logic's longest path to a verdict, LOCKED or
 FAIL: BIAS_WAIT once, band search and gain trim once for each of

@@ -5748,6 +5748,62 @@ a stretch that ended before the check passed anyway. The jump now comes two
 nudges before the check passes, and the fault fails the test again (a copy
 of 94e0473 with the patch applied).
 
+7.13 Cases at the measured offsets
+----------------------------------
+
+The offset cases now take the resized pump's measured mean and 3 sigma at
+each corner (pump_seeds, e9c7df6) with the comparator's 3 sigma of 9.94 mV
+(comparator-seeds, 535752f) opposed, so that the servo takes up both. The
+plant's comparator decides on the noisy sample plus a seeded 1 mV rms of
+its own. The table gives the calibrate bench's figures on a052fb4 (model
+with the logic, each corner's own fit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - OFS at lock, +3 and -3 sigma, N = 20
+     - 206, 64
+     - 214, 58
+     - 201, 64
+   * - cold start, worst of N = 20 to 28 (us)
+     - 7.014
+     - 6.182
+     - 6.310
+   * - cold start of the offset cases, servo included (us)
+     - 7.690
+     - 8.654
+     - 7.994
+   * - dead pump at +4.34 and -4.34 MHz, FAIL 6 after (us)
+     - 37.3, 32.0
+     - 30.1, 34.2
+     - 32.1, 76.6
+   * - dead sampler at 0.5 and 2 MHz, FAIL 6 after (us)
+     - 24.2, 25.3
+     - 24.6, 25.5
+     - 24.6, 25.1
+   * - temperature step, balance restored after (us)
+     - 63.5
+     - 79.9
+     - 79.9
+   * - CPU of the cases (s)
+     - 189
+     - 196
+     - 173
+
+The offset cases keep their cold start within the 10 us limit, but up to
+0.65 us over the plan's design figure of 8 us at ss, where the servo slews
+about 86 codes. The tt figures come from the bench's run at tt with nominal
+R, the corner's own values. The cases cost about 60 CPU-seconds more a
+corner than the 35 cases before them, because the dead cases' bound grew
+to 1183.9 us with the eight-nudge check, although each stops at its FAIL.
+The bench's per-cycle hooks had rebuilt the whole list of states every
+cycle, so a long case cost the square of its length, and they now read
+only the last states.
+
 8. Margins
 ==========
 
