@@ -30,6 +30,10 @@ SEED_CORNER  = "ss"
 # fills the turn that the held inputs so far leave with evenly spaced levels.
 SEARCH       = ((-8e-3, 8e-3), (7, 9))
 SEED_SEARCH  = ((-36e-3, 36e-3), (13, 11, 5))
+# OSC_S levels about VREF of the run that maps the applied level to the held
+# input, either side of the held input's zero, and the cycles held at each
+MAP_LEVELS   = (-0.16, -0.06)
+MAP_CYCLES   = 4
 # The input switch shares VS with CI's last value, which shrinks an input
 # that alternates each cycle by about a quarter, so OSC_S steps by 0.9 mV
 # either side for a held input near 0.5 mV or more.
@@ -154,40 +158,59 @@ def staircase(header, netlist, folder, name, vref, steps, vdd, point):
     return inputs, comparator.decisions(t, data["v(comp)"], instants, vdd)
 
 
-def threshold(header, netlist, folder, vref, vdd, point, search, centre=0.0):
-    """Threshold (mV of held VS less VREF), the turn's width (mV) and the held input less OSC_S's level (mV).
+def input_map(header, netlist, folder, vref, vdd, point):
+    """(gain, intercept in mV) of the held input against OSC_S's level less VREF, from the last two cycles at
+    each of MAP_LEVELS."""
+    levels = [level for level in MAP_LEVELS for _ in range(MAP_CYCLES)]
+    inputs, _ = staircase(header, netlist, folder, "input_map", vref, levels, vdd, point)
+    kept = [k for k in range(len(levels)) if k % MAP_CYCLES >= MAP_CYCLES - 2]
+    return comparator.input_map(np.asarray(levels)[kept] * 1e3, np.asarray(inputs)[kept])
 
-    Each later staircase rises through the turn that the held inputs so far
-    leave, mapped back to OSC_S by their median offset. The turn is read on
-    held inputs, not on OSC_S, because a cycle after a large step holds an
-    input short of its level by the input switch's memory."""
+
+def threshold(header, netlist, folder, vref, vdd, point, search, mapping, centre_mv=0.0):
+    """Threshold (mV of held VS less VREF), the turn's width (mV) and the input map at the end (gain,
+    intercept in mV).
+
+    The first staircase spans SEARCH about CENTRE_MV of held input, through
+    MAPPING. Each later one rises through the turn that the held inputs so
+    far leave, mapped back to OSC_S by the map's gain and their median
+    intercept. The turn is read on held inputs, not on OSC_S, because a
+    cycle after a large step holds an input short of its level by the input
+    switch's memory."""
     (low, high), counts = search
-    levels = list(np.linspace(centre + low, centre + high, counts[0]))
+    gain, intercept = mapping
+    targets = np.linspace(centre_mv + low * 1e3, centre_mv + high * 1e3, counts[0])
+    levels = list(comparator.applied_for(targets, gain, intercept) * 1e-3)
     applied, held, decided = [], [], []
     for run, count in enumerate(counts):
         if run:
-            offset = float(np.median(np.asarray(held) - np.asarray(applied) * 1e3))
+            intercept = float(np.median(np.asarray(held) - gain * np.asarray(applied) * 1e3))
             below, above = comparator.bracket(held, decided)
-            levels = [level * 1e-3 for level in comparator.fill((below - offset, above - offset), count)]
+            targets = comparator.fill((below, above), count)
+            levels = list(comparator.applied_for(targets, gain, intercept) * 1e-3)
         inputs, found = staircase(header, netlist, folder, f"threshold{run}", vref, levels, vdd, point)
         applied += list(levels)
         held += list(inputs)
         decided += list(found)
     value, width = comparator.threshold_between(held, decided)
-    pedestal = float(np.median(np.asarray(held) - np.asarray(applied) * 1e3))
-    return value, width, pedestal
+    intercept = float(np.median(np.asarray(held) - gain * np.asarray(applied) * 1e3))
+    return value, width, (gain, intercept)
 
 
 # ---------------------------------------------------------------- decision time, kick and idle
-def block_levels(threshold_mv, pedestal_mv):
-    """OSC_S levels: SETTLE cycles below the threshold, BLOCKS blocks of BLOCK cycles alternately above and below, then IDLE_CYCLES of the next sign."""
-    centre = (threshold_mv - pedestal_mv) * 1e-3
+def block_levels(threshold_mv, mapping):
+    """OSC_S levels: SETTLE cycles below the threshold, BLOCKS blocks of BLOCK cycles alternately above and below, then IDLE_CYCLES of the next sign.
+
+    SMALL_INPUT is a step of held input, so OSC_S steps by it over the map's
+    gain."""
+    gain, intercept = mapping
+    centre = float(comparator.applied_for(threshold_mv, gain, intercept)) * 1e-3
     signs = [-1] * SETTLE + [1 if (k // BLOCK) % 2 == 0 else -1 for k in range(BLOCK * BLOCKS)]
     signs += [-signs[-1]] * IDLE_CYCLES
-    return [centre + sign * SMALL_INPUT for sign in signs]
+    return [centre + sign * SMALL_INPUT / gain for sign in signs]
 
 
-def timing_and_kick(header, netlist, folder, vref, threshold_mv, pedestal_mv, vdd, point):
+def timing_and_kick(header, netlist, folder, vref, threshold_mv, mapping, vdd, point):
     """Decision time, the kick on VS and the idle check, each against a reference run with CEN low.
 
     Blocks of equal inputs alternate in sign. The first cycle of a block
@@ -196,7 +219,7 @@ def timing_and_kick(header, netlist, folder, vref, threshold_mv, pedestal_mv, vd
     switch's memory of the last sample. CEN comes through a kit inverter and
     falls in the track phase after the last block, and the last IDLE_CYCLES
     must then take no decision and leave VS as the reference run does."""
-    steps = block_levels(threshold_mv, pedestal_mv)
+    steps = block_levels(threshold_mv, mapping)
     source = held_source(steps, vref)
     cycles = len(steps)
     active = SETTLE + BLOCK * BLOCKS
@@ -263,7 +286,7 @@ def beat_slope(header, netlist, folder, vref, vdd, point):
 
 
 # ---------------------------------------------------------------- mismatch seeds
-def seed_thresholds(header, netlist, folder, centre_mv, vdd, notes):
+def seed_thresholds(header, netlist, folder, centre_mv, mapping, vdd, notes):
     """The comparator's threshold (mV) for each mismatch seed, with mismatch on the comparator alone.
 
     The threshold is read as VS less VREF at the comparator's own pins, so
@@ -278,7 +301,7 @@ def seed_thresholds(header, netlist, folder, centre_mv, vdd, notes):
         try:
             vref = jitter.pump_reference(header, drawn, place)
             point = preamp_point(header, drawn, place, vref)
-            value, resolution, _ = threshold(header, drawn, place, vref, vdd, point, SEED_SEARCH, centre_mv * 1e-3)
+            value, resolution, _ = threshold(header, drawn, place, vref, vdd, point, SEED_SEARCH, mapping, centre_mv)
         except (ngspice.SimulationError, comparator.ComparatorError, ValueError) as failure:
             raise comparator.ComparatorError(f"seed {seed}: {failure}") from None
         found.append(value)
@@ -308,9 +331,10 @@ def main():
         notes = []
         vref = jitter.pump_reference(header, netlist, folder)
         point = preamp_point(header, netlist, folder, vref)
-        middle, _, pedestal = threshold(header, netlist, folder, vref, vdd, point, SEARCH)
+        mapping = input_map(header, netlist, folder, vref, vdd, point)
+        middle, _, mapping = threshold(header, netlist, folder, vref, vdd, point, SEARCH, mapping)
         print(f"threshold_mv = {middle:.3f}")
-        values = seed_thresholds(header, netlist, folder, middle - pedestal, vdd, notes)
+        values = seed_thresholds(header, netlist, folder, middle, mapping, vdd, notes)
         for seed, value in zip(SEEDS, values):
             print(f"threshold_seed{seed:02d}_mv = {value:.3f}")
         print(f"offset_sigma_mv = {comparator.sigma(values):.3f}")
@@ -321,8 +345,9 @@ def main():
     # ---------------------------------------------------------------- nominal runs
     vref = jitter.pump_reference(header, netlist, folder)
     point = preamp_point(header, netlist, folder, vref)
-    middle, resolution, pedestal = threshold(header, netlist, folder, vref, vdd, point, SEARCH)
-    slowest, margin, overdrive, wrong, kick = timing_and_kick(header, netlist, folder, vref, middle, pedestal, vdd,
+    mapping = input_map(header, netlist, folder, vref, vdd, point)
+    middle, resolution, mapping = threshold(header, netlist, folder, vref, vdd, point, SEARCH, mapping)
+    slowest, margin, overdrive, wrong, kick = timing_and_kick(header, netlist, folder, vref, middle, mapping, vdd,
                                                               point)
     slope = beat_slope(header, netlist, folder, vref, vdd, point)
 
@@ -330,7 +355,8 @@ def main():
     print(f"vref_v = {vref:.5f}")
     print(f"threshold_mv = {middle:.3f}")
     print(f"threshold_resolution_mv = {resolution:.3f}")
-    print(f"pedestal_mv = {pedestal:.3f}")
+    print(f"input_gain = {mapping[0]:.4f}")
+    print(f"pedestal_mv = {mapping[1]:.3f}")
     print(f"slope_mv_per_ps = {slope:.3f}")
     print(f"decision_ps = {slowest:.1f}")
     print(f"decision_input_mv = {overdrive:.3f}")

@@ -101,6 +101,35 @@ def fill(bounds, count):
     return [low + (high - low) * (k + 1) / (count + 1) for k in range(count)]
 
 
+INPUT_GAIN_RANGE = (0.2, 1.5)
+
+
+def input_map(applied_mv, held_mv):
+    """(gain, intercept in mV) of the held input against the applied level, a line through every cycle.
+
+    The slope network's pull-up and the source's resistance divide the
+    applied level on its way to VS, so the held input is a line of the
+    applied level, not the level itself."""
+    applied = _finite("applied levels", applied_mv)
+    held = _finite("held inputs", held_mv)
+    if applied.shape != held.shape or applied.ndim != 1:
+        raise ComparatorError("applied levels and held inputs differ in length")
+    if np.unique(applied).size < 2:
+        raise ComparatorError("an input map needs at least two applied levels")
+    gain, intercept = np.polyfit(applied, held, 1)
+    if not INPUT_GAIN_RANGE[0] <= gain <= INPUT_GAIN_RANGE[1]:
+        raise ComparatorError(f"the held input follows the applied level with a gain of {gain:.3f}, "
+                              f"outside {INPUT_GAIN_RANGE[0]} to {INPUT_GAIN_RANGE[1]}")
+    return float(gain), float(intercept)
+
+
+def applied_for(held_mv, gain, intercept_mv):
+    """Applied levels (mV) that hold HELD_MV at VS less VREF on the map (gain, intercept)."""
+    if not (math.isfinite(gain) and gain > 0 and math.isfinite(intercept_mv)):
+        raise ComparatorError(f"the input map ({gain!r}, {intercept_mv!r}) is not usable")
+    return (np.asarray(held_mv, float) - intercept_mv) / gain
+
+
 def threshold_between(held_mv, decided):
     """Threshold (mV) halfway across the turn of the held inputs, and the turn's width (mV)."""
     below, above = _steps(held_mv, decided)

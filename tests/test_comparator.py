@@ -262,3 +262,39 @@ def test_sigma_needs_three_finite_values():
         comparator.sigma([1.0, 2.0])
     with pytest.raises(comparator.ComparatorError):
         comparator.sigma([1.0, np.inf, 2.0])
+
+
+# ---------------------------------------------------------------- input map
+def test_input_map_reads_a_divided_level():
+    applied = np.array([-160.0, -160.0, -60.0, -60.0])
+    held = 0.7276 * applied + 80.5
+    gain, intercept = comparator.input_map(applied, held)
+    assert gain == pytest.approx(0.7276, abs=1e-6)
+    assert intercept == pytest.approx(80.5, abs=1e-6)
+
+
+def test_input_map_is_not_read_backwards():
+    applied = np.array([-160.0, -60.0])
+    gain, _ = comparator.input_map(applied, 0.5 * applied + 40.0)
+    assert gain == pytest.approx(0.5, abs=1e-9)
+    with pytest.raises(comparator.ComparatorError, match="gain"):
+        comparator.input_map(applied, -0.5 * applied)
+
+
+@pytest.mark.parametrize("applied, held", [
+    ([-60.0, -60.0], [10.0, 10.0]),
+    ([-160.0, -60.0], [1.0, float("nan")]),
+    ([-160.0, -60.0, 0.0], [1.0, 2.0]),
+    ([-160.0, -60.0], [-150.0, 150.0]),
+])
+def test_input_map_refuses_a_bad_run(applied, held):
+    with pytest.raises(comparator.ComparatorError):
+        comparator.input_map(applied, held)
+
+
+def test_applied_level_lands_on_the_held_target():
+    levels = comparator.applied_for([0.0, 8.0], 0.8, 80.0)
+    assert levels[0] == pytest.approx(-100.0, abs=1e-9)
+    assert levels[1] == pytest.approx(-90.0, abs=1e-9)
+    with pytest.raises(comparator.ComparatorError):
+        comparator.applied_for(0.0, 0.0, 80.0)
