@@ -51,7 +51,7 @@ def test_a_late_excursion_restarts_the_count():
     times, phases = trajectory(settle_at_s=3.0e-6)
     kick = np.flatnonzero(times >= 6.0e-6)[0]
     phases[kick] += 8 * PS
-    assert cold_start_time(times, phases, RELEASE) == pytest.approx(times[kick + 1] - RELEASE)
+    assert cold_start_time(times, phases, RELEASE) == pytest.approx(times[kick + 1] - RELEASE, abs=1e-15)
 
 
 def test_excursion_of_either_sign_counts():
@@ -60,13 +60,13 @@ def test_excursion_of_either_sign_counts():
     for sign in (+1, -1):
         moved = phases.copy()
         moved[kick] += sign * 6 * PS
-        assert cold_start_time(times, moved, RELEASE) == pytest.approx(times[kick + 1] - RELEASE)
+        assert cold_start_time(times, moved, RELEASE) == pytest.approx(times[kick + 1] - RELEASE, abs=1e-15)
 
 
 def test_stopped_ring_counts_as_outside():
     times, phases = trajectory(settle_at_s=1.0e-6)
     phases[:500] = np.nan
-    assert cold_start_time(times, phases, RELEASE) == pytest.approx(times[500] - RELEASE)
+    assert cold_start_time(times, phases, RELEASE) == pytest.approx(times[500] - RELEASE, abs=1e-15)
 
 
 def test_settled_phase_across_the_wrap():
@@ -82,7 +82,7 @@ def test_wrap_is_not_an_excursion():
     periods = np.full(times.size, T_OSC)
     wrapped = phases - T_OSC * np.round(phases / T_OSC)
     assert cold_start_time(times, wrapped, RELEASE, periods) == \
-        pytest.approx(cold_start_time(times, phases, RELEASE, periods))
+        pytest.approx(cold_start_time(times, phases, RELEASE, periods), abs=1e-15)
 
 
 # ---------------------------------------------------------------- no settling

@@ -14,6 +14,7 @@ ZERO = -26e-12
 SLOPE = 0.1e-3          # C/s, 0.1 fC/ps
 LIMIT = 2e-15
 VS_SLOPE = 8e9          # V/s, 8 mV/ps
+FC = 1e15               # coulombs to fC
 
 
 def triangle(offset, zero=ZERO, slope=SLOPE, limit=LIMIT, period=PERIOD):
@@ -38,20 +39,20 @@ def characteristic(offsets=None, sign=1.0, **kwargs):
 def test_zero_and_slope_known():
     char = characteristic()
     assert char.zero_offset_s == pytest.approx(ZERO, abs=0.01e-12)
-    assert char.charge_slope == pytest.approx(SLOPE, rel=1e-6)
-    assert char.sampled_slope == pytest.approx(VS_SLOPE, rel=1e-6)
-    assert char.gm == pytest.approx(SLOPE / (VS_SLOPE * 1.96e-9), rel=1e-6)
+    assert char.charge_slope * FC / 1e12 == pytest.approx(0.1, abs=1e-7)
+    assert char.sampled_slope * 1e3 / 1e12 == pytest.approx(8.0, abs=1e-6)
+    assert char.gm * 1e6 == pytest.approx(0.1e-3 / (8e9 * 1.96e-9) * 1e6, abs=1e-6)
 
 
 def test_saturation_both_ways():
     low, high = characteristic().saturation_c
-    assert low == pytest.approx(-LIMIT)
-    assert high == pytest.approx(LIMIT)
+    assert low * FC == pytest.approx(-2.0, abs=1e-6)
+    assert high * FC == pytest.approx(2.0, abs=1e-6)
 
 
 def test_half_slope_is_seen():
     char = characteristic(slope=SLOPE / 2)
-    assert char.charge_slope == pytest.approx(SLOPE / 2, rel=1e-6)
+    assert char.charge_slope * FC / 1e12 == pytest.approx(0.05, abs=1e-7)
 
 
 def test_rising_zero_not_falling():
@@ -132,7 +133,7 @@ def test_cycle_figures_known():
     assert samples[:3] == pytest.approx(0.5e-9 + 4e-9 * np.arange(3), abs=0.1e-12)
     assert held[:3] == pytest.approx(levels[:3], abs=1e-9)
     assert found[:3] == pytest.approx(offsets, abs=0.2e-12)
-    assert per_cycle[:3] == pytest.approx(charges, rel=2e-3)
+    assert per_cycle[:3] * FC == pytest.approx(charges * FC, abs=4e-3)
     assert width == pytest.approx(1.9e-9, abs=2e-12)
     assert delay == pytest.approx(40e-12, abs=2e-12)
 
@@ -146,8 +147,8 @@ def test_cycle_figures_skip_a_start_up_sck_edge():
     data["v(sck)"] = np.where(time < 10e-12, np.where(glitch, 0.7, 0.0), data["v(sck)"])
     data["v(sck)"][(time >= 10e-12) & (time < 20e-12)] = 0.7
     found = detector.cycle_figures(time, data, 0.7, 6e9, after=0.25e-9)
-    assert found[0] == pytest.approx(clean[0])
-    assert found[2] == pytest.approx(clean[2])
+    assert found[0] * 1e12 == pytest.approx(clean[0] * 1e12, abs=1e-3)
+    assert found[2] * FC == pytest.approx(clean[2] * FC, abs=1e-6)
     with pytest.raises((detector.DetectorError, ValueError)):
         detector.cycle_figures(time, data, 0.7, 6e9)
 
@@ -173,8 +174,8 @@ def test_reference_edges_follow_shifts():
     text = detector.reference_pwl([0.0, -10e-12], vdd_text="0.7")
     values = [float(v) for v in text[4:-1].split()]
     times = values[0::2]
-    assert times[1] == pytest.approx(detector.FIRST_SAMPLE - 15e-12)
-    assert times[5] == pytest.approx(detector.FIRST_SAMPLE + 4e-9 - 10e-12 - 15e-12)
+    assert times[1] * 1e12 == pytest.approx((detector.FIRST_SAMPLE - 15e-12) * 1e12, abs=1e-3)
+    assert times[5] * 1e12 == pytest.approx((detector.FIRST_SAMPLE + 4e-9 - 10e-12 - 15e-12) * 1e12, abs=1e-3)
 
 
 @pytest.mark.parametrize("code", [-1, 16, 3.0, True, "5"])
@@ -194,7 +195,7 @@ def test_transconductance_known():
     vs = np.arange(0.1, 0.6, 0.005)
     current = -7e-6 * (vs - 0.34)
     gm, balance = detector.transconductance(vs, current)
-    assert gm == pytest.approx(7e-6, rel=1e-6)
+    assert gm * 1e6 == pytest.approx(7.0, abs=1e-6)
     assert balance == pytest.approx(0.34, abs=1e-6)
 
 
@@ -210,10 +211,10 @@ def test_unit_gm_and_ratio():
                                  fdn_a=[50e-6, 60e-6])
     with pytest.raises(detector.DetectorError, match="no nudge curves"):
         pump.nudge(0.35)
-    assert pump.unit_gm() == pytest.approx(0.44e-6)
+    assert pump.unit_gm() * 1e6 == pytest.approx(0.44, abs=1e-9)
     assert pump.gm_ratio(15, 8) == pytest.approx(23 / 16)
     assert pump.gm_ratio(0, 8) == pytest.approx(8 / 16)
-    assert pump.helper(0.35) == pytest.approx((50e-6, 55e-6))
+    assert np.array(pump.helper(0.35)) * 1e6 == pytest.approx((50.0, 55.0), abs=1e-6)
 
 
 # ---------------------------------------------------------------- nudge at DC

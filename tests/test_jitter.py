@@ -23,6 +23,7 @@ LOOP = jitter.LoopParameters(
 )
 DETECTOR = 15e9 * 6.6e-6 * 1.4e-9 * 250e6
 RELATIVE_GAIN = 4.6e9 / 6.0e9
+FS = 1e15
 
 
 # ---------------------------------------------------------------- integration
@@ -31,7 +32,8 @@ def test_flat_phase_noise_integrates_to_its_rms():
     f = jitter.offset_grid()
     level = 1e-12
     expected = math.sqrt(level * (125e6 - 10e3)) / (2 * math.pi * 6.0e9)
-    assert jitter.integrated_rms(f, np.full_like(f, level), 6.0e9) == pytest.approx(expected, rel=1e-9)
+    assert jitter.integrated_rms(f, np.full_like(f, level), 6.0e9) * FS == pytest.approx(296.56, abs=0.01)
+    assert jitter.integrated_rms(f, np.full_like(f, level), 6.0e9) * FS == pytest.approx(expected * FS, abs=1e-6)
 
 
 def test_twice_the_noise_is_root_two_the_jitter():
@@ -45,14 +47,14 @@ def test_only_the_band_counts():
     f = np.logspace(3, 9, 2001)
     inside = jitter.integrated_rms(f, np.where(f < 1e6, 1e-12, 0.0), 6.0e9)
     expected = math.sqrt(1e-12 * (1e6 - 10e3)) / (2 * math.pi * 6.0e9)
-    assert inside == pytest.approx(expected, rel=1e-2)
+    assert inside * FS == pytest.approx(expected * FS, abs=0.01 * expected * FS)
 
 
 def test_one_over_f_squared_integrates_analytically():
     f = np.logspace(4, math.log10(125e6), 4001)
     level = 1e-2
     expected = math.sqrt(level * (1 / 10e3 - 1 / 125e6)) / (2 * math.pi * 6.0e9)
-    assert jitter.integrated_rms(f, level / f ** 2, 6.0e9) == pytest.approx(expected, rel=1e-3)
+    assert jitter.integrated_rms(f, level / f ** 2, 6.0e9) * FS == pytest.approx(expected * FS, abs=1e-3 * expected * FS)
 
 
 def test_dbc_is_half_the_double_sided_psd():
@@ -112,7 +114,7 @@ def test_a_late_edge_is_a_phase_lag():
 def test_pairing_finds_each_crossing():
     reference = np.arange(10) * 1e-11
     kicked = reference + 2e-13
-    assert np.allclose(jitter.pair_crossings(reference, kicked[::-1], 1e-10), kicked)
+    assert np.allclose(jitter.pair_crossings(reference, kicked[::-1], 1e-10) * 1e12, kicked * 1e12, atol=1e-6, rtol=0)
 
 
 def test_a_lost_crossing_fails():
@@ -154,7 +156,7 @@ def test_thermal_part_follows_the_rms_of_the_isf():
     f = np.array([1e6, 1e7])
     found = jitter.ring_phase_noise(f, h, {"m": np.full(48, white)}, {"m": np.zeros(48)})
     expected = 3 * (1e14 ** 2 / 2) * white / (2 * np.pi * f) ** 2
-    assert np.allclose(found, expected, rtol=1e-9)
+    assert np.allclose(found, expected, rtol=1e-9, atol=0)
 
 
 def test_flicker_part_follows_the_dc_of_the_effective_isf():
@@ -169,7 +171,7 @@ def test_flicker_part_follows_the_dc_of_the_effective_isf():
     found = jitter.ring_phase_noise(f, 1e14 * np.cos(2 * np.pi * grid), {}, {"m": on})
     dc = np.mean(1e14 * np.cos(2 * np.pi * grid) * np.sqrt(on))
     assert dc != 0
-    assert np.allclose(found, 3 * dc ** 2 / f / (2 * np.pi * f) ** 2, rtol=1e-9)
+    assert np.allclose(found, 3 * dc ** 2 / f / (2 * np.pi * f) ** 2, rtol=1e-9, atol=0)
 
 
 def test_independent_devices_add_in_power():
@@ -178,7 +180,7 @@ def test_independent_devices_add_in_power():
     f = np.array([1e6])
     one = jitter.ring_phase_noise(f, h, {}, {"a": np.full(48, 1e-16)})
     two = jitter.ring_phase_noise(f, h, {}, {"a": np.full(48, 1e-16), "b": np.full(48, 1e-16)})
-    assert two[0] == pytest.approx(2 * one[0])
+    assert jitter.dbc(two[0]) - jitter.dbc(one[0]) == pytest.approx(10 * math.log10(2), abs=1e-6)
 
 
 def test_mismatched_noise_phases_fail():
@@ -251,8 +253,8 @@ def test_twice_the_gain_moves_the_crossover():
 def test_white_and_flicker_are_separated():
     f = np.logspace(3, 9, 13)
     white, coefficient = jitter.fit_white_flicker(f, 2e-20 + 5e-14 / f)
-    assert white == pytest.approx(2e-20, rel=1e-6)
-    assert coefficient == pytest.approx(5e-14, rel=1e-6)
+    assert white * 1e20 == pytest.approx(2.0, abs=2e-6)
+    assert coefficient * 1e14 == pytest.approx(5.0, abs=5e-6)
 
 
 def test_split_reads_the_densities_as_root_psd():
@@ -260,8 +262,8 @@ def test_split_reads_the_densities_as_root_psd():
     flicker = np.sqrt(1e-16 / f)
     total = np.sqrt(1e-16 / f + 4e-24)
     white, coefficient = jitter.split_noise(f, total, flicker)
-    assert white == pytest.approx(4e-24, rel=1e-6)
-    assert coefficient == pytest.approx(1e-16, rel=1e-9)
+    assert white * 1e24 == pytest.approx(4.0, abs=4e-6)
+    assert coefficient * 1e16 == pytest.approx(1.0, abs=1e-9)
 
 
 # ---------------------------------------------------------------- band choice

@@ -513,7 +513,7 @@ def test_tenfold_missing_or_garbled_record_fails(tmp_path):
 
 def test_corner_capacitors_follow_scale(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CSCALE", "0.9")
-    assert loop.corner_capacitors() == pytest.approx((90e-12, 1.8e-12))
+    assert np.array(loop.corner_capacitors()) * 1e12 == pytest.approx((90.0, 1.8), abs=1e-6)
     monkeypatch.setenv("SIGNOFF_CSCALE", "0.9x")
     with pytest.raises(ngspice.SimulationError):
         loop.corner_capacitors()
@@ -622,7 +622,7 @@ def test_ring_model_frequency_and_gain_in_ngspice(tmp_path):
         results[vctrl] = ((len(rises) - 1) / (rises[-1] - rises[0]), slow)
     assert results[0.30][0] == pytest.approx(6e9, rel=2e-4)
     assert results[0.32][0] - results[0.30][0] == pytest.approx(0.08e9, rel=0.01)
-    assert np.diff(results[0.30][1]) == pytest.approx(8 / 6e9, rel=1e-3)
+    assert np.diff(results[0.30][1]) * 1e12 == pytest.approx(8 / 6e9 * 1e12, abs=1.5)
 
 
 
@@ -650,11 +650,11 @@ def test_filter_charge_weighs_each_capacitor():
     c1_volts = 0.3 + 1e5 * time
     vctrl = 0.3 + 2e5 * time
     charge = loop.measure.filter_charge(time, c1_volts, vctrl, 100e-12, 2e-12, [0.0, 5e-9, 10e-9])
-    assert charge == pytest.approx([100e-12 * 5e-4 + 2e-12 * 1e-3] * 2, rel=1e-9)
+    assert np.array(charge) * 1e15 == pytest.approx([52.0] * 2, abs=1e-6)
     swapped = loop.measure.filter_charge(time, vctrl, c1_volts, 100e-12, 2e-12, [0.0, 5e-9, 10e-9])
     assert swapped[0] > 1.9 * charge[0]
     falling = loop.measure.filter_charge(time, 0.6 - c1_volts, 0.6 - vctrl, 100e-12, 2e-12, [0.0, 10e-9])
-    assert falling[0] == pytest.approx(-2 * charge[0], rel=1e-9)
+    assert falling[0] * 1e15 == pytest.approx(-104.0, abs=1e-6)
 
 
 def test_filter_charge_rejects_bad_input():

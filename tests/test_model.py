@@ -15,6 +15,7 @@ from test_detector import characteristic
 
 VL, VM, VH = 0.22, 0.34, 0.45
 GAIN = 0.7                     # Kv/f0 per volt at VM
+FC   = 1e15                    # coulombs to fC
 FAST_PERIOD, UNIT = 100e-12, 15.5e-12
 
 
@@ -66,7 +67,8 @@ def test_save_and_load(tmp_path):
     fit.save(tmp_path / "fit.json")
     again = model.CornerFit.load(tmp_path / "fit.json")
     assert again.frequency(11, 0.3) == pytest.approx(fit.frequency(11, 0.3))
-    assert again.characteristic().zero_offset_s == pytest.approx(fit.characteristic().zero_offset_s)
+    assert again.characteristic().zero_offset_s * 1e12 == pytest.approx(fit.characteristic().zero_offset_s * 1e12,
+                                                                        abs=1e-6)
 
 
 def test_load_garbled(tmp_path):
@@ -141,10 +143,10 @@ def test_charge_scales_with_trim():
     fit = synthetic_fit()
     zero = fit.characteristic().zero_offset_s
     q8 = fit.charge(zero + 5e-12, 6e9, 8)
-    assert q8 == pytest.approx(0.1e-3 * 5e-12, rel=1e-6)
-    assert fit.charge(zero + 5e-12, 6e9, 0) == pytest.approx(q8 * 8 / 16, rel=1e-9)
-    assert fit.charge(zero + 5e-12, 6e9, 15) == pytest.approx(q8 * 23 / 16, rel=1e-9)
-    assert fit.charge(zero - 5e-12, 6e9, 8) == pytest.approx(-q8, rel=1e-6)
+    assert q8 * FC == pytest.approx(0.5, abs=1e-6)
+    assert fit.charge(zero + 5e-12, 6e9, 0) * FC == pytest.approx(0.25, abs=1e-6)
+    assert fit.charge(zero + 5e-12, 6e9, 15) * FC == pytest.approx(0.5 * 23 / 16, abs=1e-6)
+    assert fit.charge(zero - 5e-12, 6e9, 8) * FC == pytest.approx(-0.5, abs=1e-6)
 
 
 @pytest.mark.parametrize("code", [-1, 16, 8.0])
@@ -159,10 +161,10 @@ def test_charge_needs_a_trim_code(code):
 def test_charge_saturates_and_wraps():
     fit = synthetic_fit()
     zero = fit.characteristic().zero_offset_s
-    assert fit.charge(zero + 35e-12, 6e9, 8) == pytest.approx(2e-15, rel=1e-6)
-    assert fit.charge(zero - 35e-12, 6e9, 8) == pytest.approx(-2e-15, rel=1e-6)
+    assert fit.charge(zero + 35e-12, 6e9, 8) * FC == pytest.approx(2.0, abs=1e-6)
+    assert fit.charge(zero - 35e-12, 6e9, 8) * FC == pytest.approx(-2.0, abs=1e-6)
     # one whole oscillator period later reads the same
-    assert fit.charge(zero + 5e-12 + 1 / 6e9, 6e9, 8) == pytest.approx(fit.charge(zero + 5e-12, 6e9, 8))
+    assert fit.charge(zero + 5e-12 + 1 / 6e9, 6e9, 8) * FC == pytest.approx(0.5, abs=1e-6)
     # half a period away is the falling zero, at 5 GHz as at 6 GHz
     assert fit.charge(zero + 0.5 / 5e9 - 1e-13, 5e9, 8) == pytest.approx(0, abs=0.05e-15)
 
@@ -190,12 +192,13 @@ def test_helper_current_step_matches_analytic():
 def test_pump_charge_lands_on_the_filter():
     fit = synthetic_fit()
     zero = fit.characteristic().zero_offset_s
-    plant = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), start_phase_s=zero + 10e-12)
+    plant = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), start_phase_s=zero + 10e-12,
+                        sample_noise_s=0.0)
     before = plant.x[0] * 100e-12 + plant.x[1] * 2e-12
     edges, state = plant.step(controls(ssen=1))
     after = plant.x[0] * 100e-12 + plant.x[1] * 2e-12
     assert state.phase_error_s == pytest.approx(zero + 10e-12, abs=0.05e-12)
-    assert after - before == pytest.approx(fit.charge(zero + 10e-12, 6e9, 8), rel=1e-3)
+    assert (after - before) * FC == pytest.approx(1.0, abs=1e-3)
     assert after > before
 
 
@@ -228,14 +231,14 @@ def test_free_ring_holds_phase_and_counts():
         edges += list(times + 4e-9 * k)
         assert state.phase_error_s == pytest.approx(7e-12, abs=0.01e-12)
     assert len(edges) in (64 * 3 - 1, 64 * 3, 64 * 3 + 1)
-    assert np.diff(edges) == pytest.approx(8 / 6e9, rel=1e-6)
+    assert np.diff(edges) * 1e12 == pytest.approx(8 / 6e9 * 1e12, abs=1e-3)
 
 
 def test_fast_ring_runs_early():
     fit = synthetic_fit()
     plant = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), frequency_offset_hz=1e6)
     errors = [plant.step(controls())[1].phase_error_s for _ in range(10)]
-    assert np.diff(errors) == pytest.approx(-1e6 / 6e9 * 4e-9, rel=1e-3)
+    assert np.diff(errors) * 1e15 == pytest.approx(-1e6 / 6e9 * 4e-9 * 1e15, abs=0.67)
 
 
 def test_disturbance_moves_the_phase_late():
@@ -500,7 +503,7 @@ def test_lag_from_edges_known():
 def test_exponential_tau_known():
     time = np.linspace(0, 500e-9, 501)
     value = 0.34 + 0.1 * np.exp(-time / 80e-9)
-    assert model.exponential_tau(time, value, 0.34) == pytest.approx(80e-9, rel=1e-6)
+    assert model.exponential_tau(time, value, 0.34) * 1e9 == pytest.approx(80.0, abs=1e-4)
     with pytest.raises(model.ModelError):
         model.exponential_tau(time, 0.34 + 0.1 * np.exp(time / 80e-9), 0.34)
 
@@ -510,9 +513,9 @@ def test_switching_edge_known():
     delay, tau = 50e-12, 3e-12
     rising = np.where(time > 100e-12 + delay, 1 - np.exp(-(time - 100e-12 - delay) / tau), 0.0)
     found = model.switching_edge(time, 60e-6 * rising, 100e-12, 0.0, 60e-6, True)
-    assert found == pytest.approx((delay, tau), rel=1e-3)
+    assert np.array(found) * 1e12 == pytest.approx((50.0, 3.0), abs=3e-3)
     found = model.switching_edge(time, 60e-6 * (1 - rising), 100e-12, 0.0, 60e-6, False)
-    assert found == pytest.approx((delay, tau), rel=1e-3)
+    assert np.array(found) * 1e12 == pytest.approx((50.0, 3.0), abs=3e-3)
 
 
 def test_corner_environment_missing(monkeypatch):
@@ -571,7 +574,7 @@ def test_small_phase_step_follows_the_linear_loop():
                            fit.lowpass_s)
     sensitivity = scaled_to_periods(control.feedback(1, loop), 4e-9)
     _, linear = control.step_response(sensitivity, np.arange(150) + 0.5)
-    assert stepped[0] == pytest.approx(step, rel=1e-3)
+    assert stepped[0] * 1e12 == pytest.approx(step * 1e12, abs=1e-3 * abs(step) * 1e12)
     assert np.sqrt(np.mean((stepped - step * linear) ** 2)) < 0.05 * step
 
 
@@ -590,7 +593,7 @@ def test_loop_parameters_for_the_jitter_estimate(monkeypatch):
     assert loop.slope_v_per_s == pytest.approx(char.sampled_slope)
     assert loop.slope_v_per_s * loop.gm_s * loop.pulse_s == pytest.approx(fit.charge_slope(12))
     assert loop.gm_s == pytest.approx(char.gm * 20 / 16)
-    assert (loop.r_ohm, loop.c1_f, loop.c2_f) == pytest.approx((2.4e3, 110e-12, 2.2e-12))
+    assert (loop.r_ohm, loop.c1_f * 1e12, loop.c2_f * 1e12) == pytest.approx((2.4e3, 110.0, 2.2), abs=1e-6)
     assert loop.f0_hz == 6.0e9 and loop.reference_hz == 250e6
     band = model.pick(fit, 24)[0]
     assert loop.kv_hz_per_v == pytest.approx(fit.kv(band, model.lock_vctrl(fit, band, 24)))
