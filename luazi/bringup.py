@@ -134,7 +134,8 @@ STOPPED = re.compile(r"^luazi_bringup: error: [^:\n]*, helper stopped: state ([A
 
 
 def parse_report(text):
-    """Locks, losses, the error line, and the state and reason reported at the wait's own time-out."""
+    """Locks, losses and the watch poll of each, the error line, and the state and reason
+    reported at the wait's own time-out."""
     locks = [dict(ndiv=int(n), polls=int(p), band=int(b), trim=int(t), c_m=int(m), c_h=int(h),
                   ofs=int(o), offset_mv=float(v))
              for n, p, b, t, m, h, o, v in LOCKED.findall(text)]
@@ -142,4 +143,6 @@ def parse_report(text):
     stopped = [dict(state=s, reason=int(r), status=int(w, 16), polls=int(p), poll_cycles=int(c),
                     after_stop=int(a, 16))
                for s, r, w, p, c, a in STOPPED.findall(text)]
-    return {"locks": locks, "errors": errors, "losses": len(LOST.findall(text)), "stopped": stopped}
+    loss_polls = [int(poll) for poll in LOST.findall(text)]
+    return {"locks": locks, "errors": errors, "losses": len(loss_polls), "loss_polls": loss_polls,
+            "stopped": stopped}

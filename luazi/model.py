@@ -559,9 +559,13 @@ def count(frequency, windows=1):
 
 
 def nearest_band(vm_frequency, ndiv, bands=range(16)):
-    """The band whose count at VM is nearest 4N, the lower band on a tie."""
+    """The band whose count at VM is nearest 4N, the odd band on a tie.
+
+    The band search ends its binary part on an odd band and keeps it unless
+    the neighbour across 4N counts strictly nearer, so a tie keeps the upper
+    band when the odd band counts above 4N and the lower one otherwise."""
     target = 4 * ndiv
-    return min(bands, key=lambda band: (abs(count(vm_frequency(band)) - target), band))
+    return min(bands, key=lambda band: (abs(count(vm_frequency(band)) - target), band % 2 == 0, band))
 
 
 def across(band, frequency, ndiv):

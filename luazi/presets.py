@@ -36,7 +36,8 @@ def band_search(sweep):
         if band_frequency(sweep, code | bit) <= loop.TARGET_HZ:
             code |= bit
     near = [code] + ([code + 1] if code < 15 else [])
-    return min(near, key=lambda band: abs(band_frequency(sweep, band) - loop.TARGET_HZ))
+    # the logic keeps its last binary trial, an odd band, on a tie
+    return min(near, key=lambda band: (abs(band_frequency(sweep, band) - loop.TARGET_HZ), band % 2 == 0))
 
 
 def oscillator_gain(sweep, band, vctrl, estimate):

@@ -60,6 +60,33 @@ async def nearest_band_every_ndiv(dut):
     assert worst <= 200
 
 
+def tie_table(odd_band, odd_count, even_count):
+    """Monotonic bands with ODD_BAND and its even neighbour at whole counts.
+
+    A count n is f = n x 62.5 MHz, whose prescaled period divides the
+    128 ns window exactly, so the count reads the same at any phase."""
+    even_band = odd_band - 1 if odd_count > even_count else odd_band + 1
+    low, high = sorted([(odd_band, odd_count), (even_band, even_count)])
+    table = [0.0] * 16
+    table[low[0]], table[high[0]] = low[1] * 0.0625, high[1] * 0.0625
+    for band in range(low[0] - 1, -1, -1):
+        table[band] = table[band + 1] * 0.95
+    for band in range(high[0] + 1, 16):
+        table[band] = table[band - 1] * 1.03
+    return table
+
+
+@cocotb.test()
+async def tie_keeps_the_last_binary_trial(dut):
+    """Neighbours equally far either side of 4N: the search keeps its odd band, above or below 4N."""
+    for ndiv, odd_band, odd_count, even_count in ((26, 9, 128, 80), (26, 9, 80, 128), (24, 13, 128, 64),
+                                                  (24, 5, 64, 128)):
+        fields, band, taps, _ = await search(dut, ndiv, tie_table(odd_band, odd_count, even_count))
+        assert fields["state"] == bus.GAIN_TRIM, (odd_band, fields)
+        assert band == odd_band, (ndiv, odd_band, odd_count, even_count, band)
+        assert taps == {0}, taps
+
+
 @cocotb.test()
 async def top_band_reached_at_vh(dut):
     """Band 15 a little slow at VM is kept once it reaches 4N at VH."""

@@ -212,6 +212,26 @@ def test_delta_is_signed(program):
     assert registers.writes(GAIN_TARGET) == [64]
 
 
+# CAL_D is two's complement, so 0x8000 is the most negative difference
+@pytest.mark.parametrize("cal_m, cal_d, c_h", [(900, 0x8000, 900 - 32768), (40000, 0x8000, 40000 - 32768),
+                                               (900, 0x7FFF, 900 + 32767), (900, 0xFFFF, 899),
+                                               (0, 0x8001, -32767)])
+def test_delta_at_the_ends_of_its_range(program, cal_m, cal_d, c_h):
+    registers = RegisterFile(COLD, band=9, trim=6, cal_m=cal_m, cal_d=cal_d, ofs=128)
+    code, text = converse(program, registers, "--ndiv", 24)
+    assert code == CODES["OK"], text
+    assert parse_report(text)["locks"] == [dict(ndiv=24, polls=len(COLD), band=9, trim=6, c_m=cal_m, c_h=c_h,
+                                                ofs=128, offset_mv=0.0)]
+
+
+@pytest.mark.parametrize("c_h", [-31868, -1, 0, 1060])
+def test_report_reader_keeps_the_sign_of_c_h(c_h):
+    line = (f"luazi_bringup: locked at N = 24 after 9 polls: band 7, trim 8, c_M 900, c_H {c_h}, "
+            "ofs 140, pump offset +18.000 mV\n")
+    assert parse_report(line)["locks"] == [dict(ndiv=24, polls=9, band=7, trim=8, c_m=900, c_h=c_h, ofs=140,
+                                                offset_mv=18.0)]
+
+
 # OFS read as the pump's offset: (OFS - 128) steps, positive above mid-code
 @pytest.mark.parametrize("ofs, step_uv, offset_mv", [(128, 1880, 0.0), (129, 1880, 1.88), (127, 1880, -1.88),
                                                      (100, 1880, -52.64), (150, 1070, 23.54),
@@ -532,6 +552,19 @@ def test_watch_relocks_after_a_loss(program):
     assert report["losses"] == 1 and len(report["locks"]) == 2
     # ten watch polls, and two more of the relock's own wait
     assert sum(1 for r in registers.requests if r[0] == "wait") == len(COLD) + 10 + 2
+
+
+def test_watch_reports_the_poll_of_each_loss(program):
+    # losses at watch polls 3 and 6, each relock taking 2 polls of its own
+    script = COLD + [LOCKED, LOCKED, FREQ_TRACK, PHASE_LOCK, LOCKED, LOCKED, LOCKED, PHASE_LOCK, PHASE_LOCK,
+                     LOCKED]
+    registers = RegisterFile(script, band=8, trim=7, cal_m=1300, cal_d=66)
+    code, text = converse(program, registers, "--ndiv", 24, "--watch", 10)
+    assert code == CODES["OK"], text
+    report = parse_report(text)
+    assert report["loss_polls"] == [3, 6]
+    assert [lock["polls"] for lock in report["locks"]] == [len(COLD), 2, 2]
+    assert sum(1 for r in registers.requests if r[0] == "wait") == len(COLD) + 10 + 2 + 2
 
 
 def test_watch_ends_in_lost_too_often(program):

@@ -64,7 +64,7 @@ def test_dbc_is_half_the_double_sided_psd():
 def test_sampled_white_noise_keeps_its_variance():
     rate = 250e6
     psd = jitter.white_sample_psd(3e-6, rate)
-    assert psd * rate / 2 == pytest.approx(3e-6)
+    assert psd * rate / 2 * 1e6 == pytest.approx(3.0, abs=1e-9)
 
 
 # ---------------------------------------------------------------- impulse sensitivity
@@ -204,12 +204,28 @@ def test_open_loop_high_frequency_limit():
     assert abs(jitter.open_loop(LOOP, f)) == pytest.approx(expected, rel=0.02)
 
 
-def test_open_loop_carries_the_half_period_delay():
-    f = 1e8
+def pole_zero_loop(f):
+    """L(s) with the filter in pole-zero form and the half-period delay, apart from the product's code."""
+    s = 2j * np.pi * f
+    zero_tau = 2e3 * 100e-12
+    pole_tau = 2e3 * 100e-12 * 2e-12 / 102e-12
+    impedance = (1 + s * zero_tau) / (s * 102e-12 * (1 + s * pole_tau))
+    return DETECTOR * RELATIVE_GAIN * impedance / s * np.exp(-s * 2e-9)
+
+
+# |L| and its angle, the half-period delay adding -72 degrees at 100 MHz
+LOOP_POINTS = [(1e6, 20.499, -130.643), (1e7, -1.857, -115.592), (1e8, -30.124, 129.634)]
+
+
+@pytest.mark.parametrize("f, gain_db, phase_deg", LOOP_POINTS)
+def test_open_loop_known_answer(f, gain_db, phase_deg):
+    reference = pole_zero_loop(f)
+    assert 20 * np.log10(abs(reference)) == pytest.approx(gain_db, abs=0.001)
+    assert np.degrees(np.angle(reference)) == pytest.approx(phase_deg, abs=0.001)
+
     gain = jitter.open_loop(LOOP, f)
-    without = gain / np.exp(-2j * np.pi * f * 2e-9)
-    assert abs(gain) == pytest.approx(abs(without))
-    assert np.angle(without / gain) == pytest.approx(2 * np.pi * f * 2e-9, rel=1e-9)
+    assert 20 * np.log10(abs(gain)) == pytest.approx(gain_db, abs=0.001)
+    assert np.degrees(np.angle(gain)) == pytest.approx(phase_deg, abs=0.001)
 
 
 def test_crossover_near_ten_megahertz():
@@ -237,10 +253,23 @@ def test_resistor_noise_peaks_near_the_bandwidth():
     assert mid > 30 * high
 
 
-def test_the_two_closed_loop_responses_add_to_one():
-    f = np.logspace(4, 9, 11)
-    total = jitter.ring_transfer(LOOP, f) + jitter.reference_transfer(LOOP, f)
-    assert np.allclose(total, 1)
+# ring and reference transfers in dB and degrees
+CLOSED_POINTS = [(1e6, -19.973, 126.278, 0.526, -4.365), (1e7, 0.203, 48.197, -1.655, -67.395),
+                 (1e8, 0.172, -1.403, -29.952, 128.230)]
+
+
+@pytest.mark.parametrize("f, ring_db, ring_deg, reference_db, reference_deg", CLOSED_POINTS)
+def test_closed_loop_known_answers(f, ring_db, ring_deg, reference_db, reference_deg):
+    ring = jitter.ring_transfer(LOOP, f)
+    reference = jitter.reference_transfer(LOOP, f)
+    assert 20 * np.log10(abs(ring)) == pytest.approx(ring_db, abs=0.001)
+    assert np.degrees(np.angle(ring)) == pytest.approx(ring_deg, abs=0.001)
+    assert 20 * np.log10(abs(reference)) == pytest.approx(reference_db, abs=0.001)
+    assert np.degrees(np.angle(reference)) == pytest.approx(reference_deg, abs=0.001)
+
+    gain = pole_zero_loop(f)
+    assert 20 * np.log10(abs(1 / (1 + gain))) == pytest.approx(ring_db, abs=0.001)
+    assert 20 * np.log10(abs(gain / (1 + gain))) == pytest.approx(reference_db, abs=0.001)
 
 
 def test_twice_the_gain_moves_the_crossover():

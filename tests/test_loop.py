@@ -698,6 +698,16 @@ def test_band_search_keeps_the_nearer_neighbour(f10, f11, expected):
     assert len(sweep.results) <= 6
 
 
+# 300 MHz either side of 6.0 GHz: the odd band is kept, above the target or below it
+@pytest.mark.parametrize("odd, even, expected", [(6.3e9, 5.7e9, 11), (5.7e9, 6.3e9, 11)])
+def test_band_search_tie_keeps_the_odd_band(odd, even, expected):
+    table = [3e9 + 0.1e9 * band for band in range(16)]
+    neighbour = 10 if odd > even else 12
+    table[11], table[neighbour] = odd, even
+    table[12 if neighbour == 10 else 13:] = [7e9 + 0.3e9 * k for k in range(16 - (12 if neighbour == 10 else 13))]
+    assert presets.band_search(BandSweep(table)) == expected
+
+
 def test_band_search_at_the_ends():
     assert presets.band_search(BandSweep([7e9 + 0.1e9 * band for band in range(16)])) == 0
     assert presets.band_search(BandSweep([3e9 + 0.1e9 * band for band in range(16)])) == 15

@@ -111,6 +111,15 @@ def test_phase_error_settles_to_offset():
     assert figures["phase_error_ps"] < 1e-3
 
 
+# dyadic times, so that a sample exactly between two rises is a tie in floating point
+def test_phase_error_tie_takes_the_later_rise():
+    period = 2.0 ** -33
+    rises = np.arange(64) * period
+    samples = np.array([10.5, 20.5, 30.25]) * period
+    errors = phase_errors(samples, rises)
+    assert errors * 1e12 == pytest.approx(np.array([0.5, 0.5, -0.25]) * period * 1e12, abs=1e-9)
+
+
 def test_phase_error_outside_record_raises():
     rises = oscillator(24 * 5, 30 * PS)
     with pytest.raises(ValueError, match="outside"):
@@ -139,6 +148,16 @@ def test_lock_figures_of_decaying_error(start, signed):
     assert figures["phase_error_ps"] == pytest.approx(2.0, abs=1e-6)
     assert figures["start_error_signed_ps"] == pytest.approx(signed, abs=1e-6)
     assert figures["start_error_ps"] == pytest.approx(abs(signed), abs=1e-6)
+
+
+# one sample 3 ps off a flat tail: the figure is its distance from the tail's mean
+@pytest.mark.parametrize("dip", [-3.0, 3.0])
+def test_lock_figures_of_a_one_sided_excursion(dip):
+    errors = np.full(150, 5.0)
+    errors[120] += dip
+    figures = lock_figures(errors * PS)
+    assert figures["settled_mean_ps"] == pytest.approx(5.0 + dip / 50, abs=1e-9)
+    assert figures["phase_error_ps"] == pytest.approx(3.0 * 49 / 50, abs=1e-9)
 
 
 def test_lock_figures_rejects_short_or_nan():

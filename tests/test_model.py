@@ -259,6 +259,34 @@ def test_stopped_ring_has_no_edges():
         assert math.isnan(state.phase_error_s)
 
 
+def tie_table(odd_band, odd_count, even_count):
+    """Monotonic VM frequencies with ODD_BAND and its even neighbour at whole counts."""
+    even_band = odd_band - 1 if odd_count > even_count else odd_band + 1
+    table = {odd_band: (odd_count + 0.5) / model.COUNT_TIME, even_band: (even_count + 0.5) / model.COUNT_TIME}
+    low, high = min(table), max(table)
+    for band in range(low - 1, -1, -1):
+        table[band] = table[band + 1] * 0.95
+    for band in range(high + 1, 16):
+        table[band] = table[band - 1] * 1.03
+    return table
+
+
+# 24 counts either side of 4N = 104, and 32 either side of 96
+@pytest.mark.parametrize("ndiv, odd_band, odd_count, even_count", [(26, 9, 128, 80), (26, 9, 80, 128),
+                                                                   (24, 13, 128, 64), (24, 5, 64, 128)])
+def test_band_tie_keeps_the_odd_band_as_the_logic_does(ndiv, odd_band, odd_count, even_count):
+    table = tie_table(odd_band, odd_count, even_count)
+    assert model.count(table[odd_band]) == odd_count
+    assert model.nearest_band(table.get, ndiv) == odd_band
+
+
+def test_band_nearer_by_one_count_wins_over_the_odd_band():
+    table = tie_table(9, 129, 80)
+    assert model.nearest_band(table.get, 26) == 8
+    table = tie_table(9, 80, 127)
+    assert model.nearest_band(table.get, 26) == 10
+
+
 def test_band_change_waits_for_the_logic_edge():
     fit = synthetic_fit(logic_delay_s=1e-9, logic_switch_s=1e-15)
     plant = model.Plant(fit, 24, start_vctrl=VM)

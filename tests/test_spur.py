@@ -26,23 +26,23 @@ def ripple(amplitude, slope=0.0, phase=0.3, cycles=4, points=4001):
 
 def test_ripple_amplitude_known_answer():
     time, value = ripple(100e-6)
-    assert spur.ripple_amplitude(time, value, 0, 4 * PERIOD) == pytest.approx(100e-6, rel=1e-3)
+    assert spur.ripple_amplitude(time, value, 0, 4 * PERIOD) * 1e3 == pytest.approx(0.1, abs=1e-4)
 
 
 def test_ripple_ignores_a_settling_ramp():
     time, value = ripple(20e-6, slope=0.5e-3 / 1e-9)
-    assert spur.ripple_amplitude(time, value, 0, 4 * PERIOD) == pytest.approx(20e-6, rel=2e-2)
+    assert spur.ripple_amplitude(time, value, 0, 4 * PERIOD) * 1e3 == pytest.approx(0.02, abs=4e-4)
 
 
 def test_ripple_ignores_the_ring_and_second_harmonic():
     time, value = ripple(50e-6, points=40001)
     value = value + 2e-3 * np.sin(2 * math.pi * 24 * FREF * time) + 1e-3 * np.sin(4 * math.pi * FREF * time)
-    assert spur.ripple_amplitude(time, value, 0, 4 * PERIOD) == pytest.approx(50e-6, rel=1e-2)
+    assert spur.ripple_amplitude(time, value, 0, 4 * PERIOD) * 1e3 == pytest.approx(0.05, abs=5e-4)
 
 
 def test_ripple_window_inside_run():
     time, value = ripple(100e-6, cycles=6)
-    assert spur.ripple_amplitude(time, value, PERIOD, 5 * PERIOD) == pytest.approx(100e-6, rel=1e-3)
+    assert spur.ripple_amplitude(time, value, PERIOD, 5 * PERIOD) * 1e3 == pytest.approx(0.1, abs=1e-4)
 
 
 def test_control_spur_known_answer():
