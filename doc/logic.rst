@@ -405,8 +405,9 @@ again when en rises, so the hold has settled by the end of BIAS_WAIT.
 Band search holds VCTRL at VM. It tries band 8 and then decides one bit a
 window from the most significant, keeping a trial bit while the count is at
 or below 4N. The fifth window counts the neighbour across 4N from the fourth
-trial, and the band whose count is nearer 4N is kept (the first of the two on
-a tie). If the band kept is band 15 and still below 4N, it is counted once
+trial, and the band whose count is nearer 4N is kept. On a tie the fourth
+trial is kept. It is always an odd band, so a tie keeps the upper band when
+that trial counts above 4N and the lower band otherwise. If the band kept is band 15 and still below 4N, it is counted once
 more at VH. If it is band 0 and still above 4N, it is counted once more at VL.
 A recount that does not reach 4N ends in FAIL with reason 1. Each band change
 waits 4 cycles before its window starts.
