@@ -871,7 +871,7 @@ FREQ_TRACK and PHASE_LOCK are reached in four Icarus builds with that
 time-out shortened, and that of BIAS_WAIT on a ring that never starts.
 
 The results of the run ``signoff sim signoff/luazi_clock.toml logic --corner
-tt -j 1`` at commit f18911a are given in the table below. They come from the RTL
+tt -j 1`` at commit b1f1e5f are given in the table below. They come from the RTL
 and its Yosys netlist, and no analog corner applies.
 
 .. list-table::
@@ -883,7 +883,7 @@ and its Yosys netlist, and no analog corner applies.
      - Note
    * - failures
      - 0
-     - of 146 cases, Icarus and Verilator
+     - of 148 cases, Icarus and Verilator
    * - unknown_outputs
      - 0
      - of 47 output bits
@@ -897,7 +897,7 @@ and its Yosys netlist, and no analog corner applies.
      - 3661
      - ASAP7 RVT TT
    * - cpu_s
-     - 197
+     - 247
      - the whole bench, one core
 
 The planted fault lock_count_not_restarted (tests/faults/) was applied to a

@@ -101,7 +101,7 @@ ROWS = [
      "≤ 10",            "calibrate, model with the logic", 2),
     ("bringup",                 "failed cases of the bring-up code through its register shim (11 a corner)",
      "0",               "calibrate, C code with the logic and model", 0),
-    ("logic_bench",             "failed cases of the logic's own benches (146)",
+    ("logic_bench",             "failed cases of the logic's own benches (148)",
      "0",               "logic, RTL", 0),
     ("logic_reset",             "output bits unknown after reset in Icarus",
      "0",               "logic, RTL", 0),
