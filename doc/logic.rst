@@ -405,8 +405,9 @@ again when en rises, so the hold has settled by the end of BIAS_WAIT.
 Band search holds VCTRL at VM. It tries band 8 and then decides one bit a
 window from the most significant, keeping a trial bit while the count is at
 or below 4N. The fifth window counts the neighbour across 4N from the fourth
-trial, and the band whose count is nearer 4N is kept (the first of the two on
-a tie). If the band kept is band 15 and still below 4N, it is counted once
+trial, and the band whose count is nearer 4N is kept. On a tie the fourth
+trial is kept. It is always an odd band, so a tie keeps the upper band when
+that trial counts above 4N and the lower band otherwise. If the band kept is band 15 and still below 4N, it is counted once
 more at VH. If it is band 0 and still above 4N, it is counted once more at VL.
 A recount that does not reach 4N ends in FAIL with reason 1. Each band change
 waits 4 cycles before its window starts.
@@ -870,7 +871,7 @@ FREQ_TRACK and PHASE_LOCK are reached in four Icarus builds with that
 time-out shortened, and that of BIAS_WAIT on a ring that never starts.
 
 The results of the run ``signoff sim signoff/luazi_clock.toml logic --corner
-tt -j 1`` at commit f18911a are given in the table below. They come from the RTL
+tt -j 1`` at commit b1f1e5f are given in the table below. They come from the RTL
 and its Yosys netlist, and no analog corner applies.
 
 .. list-table::
@@ -882,7 +883,7 @@ and its Yosys netlist, and no analog corner applies.
      - Note
    * - failures
      - 0
-     - of 146 cases, Icarus and Verilator
+     - of 148 cases, Icarus and Verilator
    * - unknown_outputs
      - 0
      - of 47 output bits
@@ -896,7 +897,7 @@ and its Yosys netlist, and no analog corner applies.
      - 3661
      - ASAP7 RVT TT
    * - cpu_s
-     - 197
+     - 247
      - the whole bench, one core
 
 The planted fault lock_count_not_restarted (tests/faults/) was applied to a
