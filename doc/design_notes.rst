@@ -5804,6 +5804,27 @@ The bench's per-cycle hooks had rebuilt the whole list of states every
 cycle, so a long case cost the square of its length, and they now read
 only the last states.
 
+7.14 Band ties and tests in the figure's unit
+--------------------------------------------
+
+The model and the loop bench's presets chose the lower band when two
+bands' counts at VM lay equally far from 4N, but the band search keeps its
+fourth binary trial, which is always an odd band. The logic therefore keeps
+the upper band on a tie when that trial counts above 4N, and the lower band
+otherwise. The model's nearest band and the presets' band search now keep
+the odd band on a tie, and known-answer tie cases check it in the model, in
+the presets and in the logic bench (tie_keeps_the_last_binary_trial, logic
+bench at b1f1e5f, 148 cases, no failure). No bench was rerun for this,
+because it moves a figure only where two counts tie exactly.
+
+pytest.approx with rel= alone keeps an absolute floor of 1e-12, so tests in
+seconds, coulombs and V^2/Hz had accepted a doubled rms jitter, a charge
+that ignored the trim and a noise split that returned zero. These tests now
+compare in ps, fs, fC, mV or dB with a tight abs=, and the identity tests of
+the loop's transfers became known answers at 1, 10 and 100 MHz. Of 21 slips
+applied one at a time to a copy of 6af56ce, 14 had passed every test, and
+every one of them is now caught (luazi, sw and rtl).
+
 8. Margins
 ==========
 
