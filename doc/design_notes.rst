@@ -5821,9 +5821,9 @@ pytest.approx with rel= alone keeps an absolute floor of 1e-12, so tests in
 seconds, coulombs and V^2/Hz had accepted a doubled rms jitter, a charge
 that ignored the trim and a noise split that returned zero. These tests now
 compare in ps, fs, fC, mV or dB with a tight abs=, and the identity tests of
-the loop's transfers became known answers at 1, 10 and 100 MHz. Of 21 slips
-applied one at a time to a copy of 6af56ce, 14 had passed every test, and
-every one of them is now caught (luazi, sw and rtl).
+the loop's transfers became known answers at 1, 10 and 100 MHz. Of the 19
+slips that applied one at a time to a copy of 6af56ce, 14 had passed every
+test, and every slip tried is now caught (luazi, sw and rtl).
 
 8. Margins
 ==========
