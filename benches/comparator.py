@@ -269,12 +269,17 @@ def timing_and_kick(header, netlist, folder, vref, threshold_mv, mapping, vdd, p
 
 # ---------------------------------------------------------------- sampled slope
 def beat_slope(header, netlist, folder, vref, vdd, point):
-    """S (mV/ps) from a kit inverter's edges at OSC_S, their phase sliding BEAT_SLIP a reference cycle."""
+    """S (mV/ps) from a kit inverter's edges at OSC_S, their phase sliding BEAT_SLIP a reference cycle.
+
+    The slope network's pull-up draws about 50 uA from OSC_S while it is
+    low, so the stand-in for the isolation inverter is the kit's
+    thirteen-drive inverter. A one-drive inverter could not pull OSC_S down
+    against it and read S as 0.41 mV/ps at tt."""
     cycles = round(OSC_HZ / comparator.REFERENCE_HZ)
     period = (PERIOD + BEAT_SLIP) / cycles
     # Each reference period holds 24 oscillator periods and BEAT_SLIP more.
     source = (f"Vosc   oscd 0 PULSE(0 {{vdd}} 0 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})\n"
-              f"Xosc   0 vbench oscd osc_s INVx1_ASAP7_75t_R")
+              f"Xosc   0 vbench oscd osc_s INVx13_ASAP7_75t_R")
     t, data = simulate(header, netlist, folder, "slope", source, BEAT_CYCLES, vref, point)
     instants = comparator.strobes(t, data["v(sck)"], vdd)
     instants = instants[(instants > FIRST - PERIOD / 4) & (instants + READ_AFTER < t[-1])][SETTLE:]

@@ -82,10 +82,11 @@ Vsrc   src 0 {detector.reference_pwl(shifts, first=FIRST)}
 Xdrv   0 vbench src ref INVx1_ASAP7_75t_R
 
 * ---------------------------------------------------------------- oscillator stand-in
-* A four-drive kit inverter from 20 ps edges at exactly N = 24, so each
-* reference cycle samples the phase its shift sets
+* A thirteen-drive kit inverter from 20 ps edges at exactly N = 24, so each
+* reference cycle samples the phase its shift sets. It must hold OSC_S low
+* against the slope network's pull-up.
 Vosc   oscd 0 PULSE(0 {{vdd}} 0 {OSC_EDGE:.3e} {OSC_EDGE:.3e} {half - OSC_EDGE:.6e} {1 / OSC_HZ:.6e})
-Xosc   0 vbench oscd osc_s INVx4_ASAP7_75t_R
+Xosc   0 vbench oscd osc_s INVx13_ASAP7_75t_R
 
 * ---------------------------------------------------------------- blocks
 Xbias  vip 0 vip vbn vbp bias
