@@ -1877,6 +1877,26 @@ reference run with CEN low. The notes below were met on the way.
    decision part at tt, ss and ff (comparator bench, run of 535752f,
    transistors).
 
+2.22 Comparator bench after the slope network's pull-up
+-------------------------------------------------------
+
+The comparator bench drives OSC_S at VREF plus a level through 1 kOhm and
+read the held input as that level less a pedestal. With the pull-up the
+held input is a line of the applied level, about 0.72 times it plus 84 to
+103 mV, so every staircase of the clean-clone CI run of 071a341 held inputs
+80 to 110 mV above the threshold, and the bench stopped at every corner
+with 'the threshold lies outside'. A first short run now maps the applied
+level to the held input (two levels, the last two of four cycles each), and
+the staircases and the kick's blocks aim through that map. The beat run
+that reads S drove OSC_S from a one-drive kit inverter, which could not
+pull OSC_S down against the pull-up and read S as 0.41 mV/ps at tt, so the
+kick came out at 0.42 ps. The kit's thirteen-drive inverter now stands in
+for the isolation inverter there and in the servo's deck. The bench then
+gave input gains of 0.716, 0.728 and 0.700, S of 7.94, 4.91 and 11.57
+mV/ps, mean kicks of 0.022, 0.015 and 0.022 ps and decision parts of
+0.008, 0.011 and 0.007 ps at tt, ss and ff (comparator bench, transistors,
+runs of 494e756), each within its row.
+
 
 3. Logic
 ========
