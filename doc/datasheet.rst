@@ -471,7 +471,7 @@ stand in its place. The power and duty at ff come from the ten-cycle run.
    /work/ci-clone/build/signoff/luazi_clock
 
 The table gives every row at the three corners from the clean-clone CI run
-of commit 0edad44. A figure carries ✓ where it meets the specification's
+of commit 494e756. A figure carries ✓ where it meets the specification's
 limit or the project's own row and ✗ where it does not, and a dash marks a
 row given at fewer corners. Each line names the bench and whether its figure
 comes from the transistors, the model, the RTL or the routed logic.
@@ -487,26 +487,26 @@ comes from the transistors, the model, the RTL or the routed logic.
      - Bench, source
    * - lowest frequency of the slowest band (GHz)
      - ≤ 5.0
-     - 2.99 ✓
-     - 2.15 ✓
-     - 4.09 ✓
+     - 2.98 ✓
+     - 2.14 ✓
+     - 4.08 ✓
      - osc, transistors
    * - highest frequency of the fastest band (GHz)
      - ≥ 7.0
-     - 10.17 ✓
-     - 7.66 ✓
-     - 13.00 ✓
+     - 10.16 ✓
+     - 7.65 ✓
+     - 12.99 ✓
      - osc, transistors
    * - least overlap of adjacent bands in 5 to 7 GHz (% of step)
      - ≥ 20
-     - 106.0 ✓
+     - 106.2 ✓
      - 74.9 ✓
-     - 137.4 ✓
+     - 137.8 ✓
      - osc, transistors
    * - fastest frequency of any band (GHz)
      - ≤ 16
      - 10.62 ✓
-     - 7.92 ✓
+     - 7.91 ✓
      - 13.68 ✓
      - osc, transistors
    * - bands the prescaler fails to divide by 8
@@ -517,27 +517,27 @@ comes from the transistors, the model, the RTL or the routed logic.
      - osc, transistors
    * - least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
      - ≥ 7
-     - 9.55 ✓
-     - 9.91 ✓
-     - 9.09 ✓
+     - 9.47 ✓
+     - 9.74 ✓
+     - 9.12 ✓
      - model
    * - greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz)
      - ≤ 14
-     - 11.23 ✓
-     - 10.19 ✓
-     - 10.50 ✓
+     - 11.18 ✓
+     - 10.02 ✓
+     - 10.54 ✓
      - model
    * - least bandwidth at ss with R −20% and C −10% (MHz), the project's own row
      - ≥ 7
      - –
-     - 9.35 ✓
+     - 9.04 ✓
      - –
      - model
    * - greatest jitter peaking (dB)
      - ≤ 1.5
      - 0.82 ✓
-     - 0.65 ✓
-     - 1.09 ✓
+     - 0.66 ✓
+     - 1.08 ✓
      - model
    * - integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate)
      - ≤ 4 (stretch 3)
@@ -548,20 +548,20 @@ comes from the transistors, the model, the RTL or the routed logic.
    * - reference spur at 6.0 GHz (dBc)
      - ≤ −32 (stretch −35)
      - –
-     - −78.4 ✓
+     - −77.9 ✓
      - –
      - spur, transistors
    * - reference spur, mean plus three sigma over 10 mismatch seeds (dBc)
      - ≤ −32
      - –
-     - −69.1 ✓
+     - −72.3 ✓
      - –
      - mismatch, transistors
    * - charge slope × R referred to the tt ladder step (mV), the project's own row
      - 273.3 to 320.7
-     - 300.6 ✓
-     - 295.9 ✓
-     - 283.6 ✓
+     - 299.6 ✓
+     - 292.2 ✓
+     - 284.4 ✓
      - model's detector run, transistors
    * - PULSE timer ahead of the half period (ps), the project's own row
      - ≥ 250
@@ -578,20 +578,20 @@ comes from the transistors, the model, the RTL or the routed logic.
    * - least trim headroom at ss with R nominal (codes), the project's own row
      - ≥ 1
      - –
-     - 4.39 ✓
+     - 3.86 ✓
      - –
      - calibrate's fit, model
    * - least trim headroom at ss with R −20% (codes), the project's own row
      - ≥ 1
      - –
-     - 3.32 ✓
+     - 3.34 ✓
      - –
      - calibrate's fit, model
    * - detector gain at the lock point over its peak (%), the project's own row
      - ≥ 90
-     - 88.6 ✗
-     - 71.0 ✗
-     - 97.2 ✓
+     - 96.4 ✓
+     - 93.6 ✓
+     - 98.6 ✓
      - model's detector run, transistors
    * - balance trim's reach beyond the seeds' mean and 3 sigma (mV), the project's own row
      - ≥ 0
@@ -607,21 +607,21 @@ comes from the transistors, the model, the RTL or the routed logic.
      - pump_seeds, transistors
    * - comparator's mean kick on VS (ps), the project's own row
      - ≤ 0.1
-     - 0.048 ✓
-     - 0.035 ✓
-     - 0.046 ✓
+     - 0.022 ✓
+     - 0.015 ✓
+     - 0.022 ✓
      - comparator, transistors
    * - comparator's kick that follows its decision (ps), the project's own row
      - ≤ 0.1
-     - 0.018 ✓
-     - 0.024 ✓
-     - 0.015 ✓
+     - 0.008 ✓
+     - 0.011 ✓
+     - 0.007 ✓
      - comparator, transistors
    * - comparator's decision ahead of PULSE's end (ps), the project's own row
      - ≥ 0
-     - 873 ✓
-     - 1185 ✓
-     - 614 ✓
+     - 874 ✓
+     - 1184 ✓
+     - 613 ✓
      - comparator, transistors
    * - comparator's offset over 10 seeds, sigma (mV), the project's own row
      - ≤ 3
@@ -649,15 +649,15 @@ comes from the transistors, the model, the RTL or the routed logic.
      - mismatch seeds, model with transistors
    * - phase error about its settled value, last 50 cycles (ps)
      - ≤ 5
-     - 0.469 ✓
-     - 0.631 ✓
-     - 1.503 ✓
+     - 0.689 ✓
+     - 0.899 ✓
+     - 2.028 ✓
      - loop, transistors
    * - start error from the settled value (ps)
      - ≥ 20
      - 36.3 ✓
-     - 45.1 ✓
-     - 31.4 ✓
+     - 43.7 ✓
+     - 36.3 ✓
      - loop, transistors
    * - output cycles in 32 reference cycles less 32N
      - 0
@@ -674,18 +674,18 @@ comes from the transistors, the model, the RTL or the routed logic.
    * - pump charge corrects a 5 ps offset (1 = yes), the project's own row
      - 1
      - 1 ✓
-     - 1 ✓
+     - 0 ✗
      - 1 ✓
      - loop, transistors
    * - rms of model less transistor phase error over the step response, % of the transistors' rms
      - ≤ 20
-     - 5.3 ✓
-     - 12.0 ✓
-     - 14.8 ✓
+     - 12.9 ✓
+     - 18.0 ✓
+     - 14.0 ✓
      - loop, model against transistors
    * - power in lock at 6.0 GHz (mW)
      - ≤ 20 at tt
-     - 0.97 ✓
+     - 0.98 ✓
      - –
      - –
      - loop, transistors
@@ -697,15 +697,15 @@ comes from the transistors, the model, the RTL or the routed logic.
      - loop, transistors
    * - duty farthest from 50% at 5.0, 6.0 and 7.0 GHz, ring open loop (%), the project's own row
      - 45 to 55
-     - 50.38 ✓
-     - 51.10 ✓
-     - 49.86 ✓
+     - 50.41 ✓
+     - 51.09 ✓
+     - 49.85 ✓
      - duty, transistors
    * - distance of the duty loop's trim node from the nearer rail (mV), the project's own row
      - ≥ 50
-     - 321.1 ✓
-     - 295.1 ✓
-     - 291.6 ✓
+     - 320.8 ✓
+     - 295.3 ✓
+     - 291.5 ✓
      - duty, transistors
    * - duty farthest from 50% over 10 mismatch seeds in lock (%), the project's own row
      - 45 to 55
@@ -713,7 +713,7 @@ comes from the transistors, the model, the RTL or the routed logic.
      - 51.67 ✓
      - –
      - mismatch, transistors
-   * - failed calibrate cases (35 a corner)
+   * - failed calibrate cases (40 a corner)
      - 0
      - 0 ✓
      - 0 ✓
@@ -721,9 +721,9 @@ comes from the transistors, the model, the RTL or the routed logic.
      - calibrate, model with the logic
    * - cold start to ±5 ps, worst of N = 20 to 28 (µs)
      - ≤ 10
-     - 6.25 ✓
-     - 7.42 ✓
-     - 6.53 ✓
+     - 7.01 ✓
+     - 6.18 ✓
+     - 6.31 ✓
      - calibrate, model with the logic
    * - failed cases of the bring-up code through its register shim (11 a corner)
      - 0
@@ -731,7 +731,7 @@ comes from the transistors, the model, the RTL or the routed logic.
      - 0 ✓
      - 0 ✓
      - calibrate, C code with the logic and model
-   * - failed cases of the logic's own benches (102)
+   * - failed cases of the logic's own benches (148)
      - 0
      - 0 ✓
      - –
@@ -757,13 +757,13 @@ comes from the transistors, the model, the RTL or the routed logic.
      - logic, RTL
    * - worst setup slack of the routed logic, slow and fast corners, 5% derate (ns)
      - ≥ 0
-     - 0.142 ✓
+     - 0.139 ✓
      - –
      - –
      - flow, routed layout
    * - worst hold slack of the routed logic, slow and fast corners, 5% derate (ns)
      - ≥ 0
-     - 0.0225 ✓
+     - 0.0194 ✓
      - –
      - –
      - flow, routed layout
@@ -894,7 +894,7 @@ the specification's 7 to 14 MHz.
 The table gives the closed-loop bandwidth and jitter peaking of the model
 after trim at each N that the model bench runs, with the band and TRIM that
 its trim rule picks and the ring's gain at the lock point, from the model
-bench of the clean-clone CI run of commit 0edad44. The marks are against the
+bench of the clean-clone CI run of commit 494e756. The marks are against the
 specification's 7 to 14 MHz and 1.5 dB.
 
 .. list-table::
@@ -914,22 +914,22 @@ specification's 7 to 14 MHz and 1.5 dB.
      - 7
      - 4
      - 3.67
-     - 9.62 ✓
-     - 0.81 ✓
+     - 9.60 ✓
+     - 0.82 ✓
    * - 20
      - 5.00
      - ss
      - 11
      - 5
-     - 3.76
-     - 9.91 ✓
-     - 0.65 ✓
+     - 3.75
+     - 9.74 ✓
+     - 0.66 ✓
    * - 20
      - 5.00
      - ff
      - 2
      - 5
-     - 3.53
+     - 3.52
      - 9.93 ✓
      - 1.03 ✓
    * - 24
@@ -938,7 +938,7 @@ specification's 7 to 14 MHz and 1.5 dB.
      - 10
      - 5
      - 4.63
-     - 11.23 ✓
+     - 11.18 ✓
      - 0.74 ✓
    * - 24
      - 6.00
@@ -946,39 +946,39 @@ specification's 7 to 14 MHz and 1.5 dB.
      - 13
      - 7
      - 4.01
-     - 10.16 ✓
-     - 0.64 ✓
+     - 10.02 ✓
+     - 0.65 ✓
    * - 24
      - 6.00
      - ff
      - 5
      - 5
-     - 3.91
-     - 9.09 ✓
-     - 1.09 ✓
+     - 3.92
+     - 9.12 ✓
+     - 1.08 ✓
    * - 28
      - 7.00
      - tt
      - 11
      - 5
-     - 4.72
-     - 9.55 ✓
+     - 4.70
+     - 9.47 ✓
      - 0.82 ✓
    * - 28
      - 7.00
      - ss
      - 15
      - 11
-     - 3.77
-     - 10.19 ✓
-     - 0.64 ✓
+     - 3.76
+     - 10.01 ✓
+     - 0.65 ✓
    * - 28
      - 7.00
      - ff
      - 8
      - 5
-     - 5.19
-     - 10.50 ✓
+     - 5.20
+     - 10.54 ✓
      - 0.99 ✓
 
 .. end generated bandwidth
@@ -1417,7 +1417,7 @@ so every .noise run uses BSIM-CMG's defaults.
 
 The table gives the integrated jitter from 10 kHz to 125 MHz at 6.0 GHz and
 N = 24 by source, from the model bench at tt of the clean-clone CI run of
-commit 0edad44. Every figure is an estimate from simulated sensitivities and
+commit 494e756. Every figure is an estimate from simulated sensitivities and
 .noise with BSIM-CMG's default noise parameters, referred to the output
 through the loop of the bench's own fit. The free-running ring gives −82.9
 dBc/Hz at 1 MHz and −106.0 dBc/Hz at 10 MHz (estimate).
@@ -1428,17 +1428,17 @@ dBc/Hz at 1 MHz and −106.0 dBc/Hz at 10 MHz (estimate).
    * - Source
      - Jitter (ps rms, estimate)
    * - ring (thermal and flicker, ISF kicks and .noise)
-     - 1.042
+     - 1.045
    * - filter resistor (4kTR)
      - 0.339
    * - pump (input-referred .noise, gated by the pulse)
-     - 0.176
+     - 0.175
    * - reference path (each stage frozen at its crossing)
      - 0.061
    * - sampler (.noise on VS while tracking)
      - 0.036
    * - total, the sources added in power
-     - 1.112 ✓
+     - 1.114 ✓
 
 .. end generated jitter
 
@@ -1468,7 +1468,7 @@ lock at ss (section 5.1). The mismatch bench repeats it over the fixed seeds
 
 The table gives the supply power of the whole analog macro in lock at 6.0
 GHz and N = 24 from the loop bench of the clean-clone CI run of commit
-0edad44 (transistors). The specification's limit of 20 mW holds at tt alone,
+494e756 (transistors). The specification's limit of 20 mW holds at tt alone,
 and the other corners are given for information.
 
 .. list-table::
@@ -1478,13 +1478,13 @@ and the other corners are given for information.
      - Power (mW)
      - Run within the loop bench
    * - tt
-     - 0.973 ✓
+     - 0.981 ✓
      - lock run, whole transistor deck
    * - ss
-     - 0.716
+     - 0.720
      - lock run, whole transistor deck
    * - ff
-     - 1.435
+     - 1.451
      - tenfold run, whole transistor deck started in lock
 
 .. end generated power
@@ -1620,7 +1620,7 @@ and one of three phases (0, 40 and −60 ps).
 
 The table gives the time from reset release to a phase within ±5 ps of its
 settled value, against the specification's 10 µs, and to LOCKED, at every N
-from the calibrate bench of the clean-clone CI run of commit 0edad44 (the
+from the calibrate bench of the clean-clone CI run of commit 494e756 (the
 logic in Icarus around the model).
 
 .. list-table::
@@ -1634,68 +1634,68 @@ logic in Icarus around the model).
      - ff, ±5 ps (µs)
      - ff, LOCKED (µs)
    * - 20
-     - 6.12 ✓
-     - 11.22
-     - 5.61 ✓
-     - 11.08
-     - 4.60 ✓
-     - 10.76
+     - 7.01 ✓
+     - 13.43
+     - 5.76 ✓
+     - 13.61
+     - 5.76 ✓
+     - 13.92
    * - 21
-     - 6.25 ✓
-     - 11.59
-     - 6.25 ✓
-     - 11.79
-     - 4.87 ✓
-     - 10.77
+     - 4.61 ✓
+     - 12.83
+     - 5.55 ✓
+     - 13.27
+     - 5.53 ✓
+     - 14.06
    * - 22
-     - 6.23 ✓
-     - 10.98
-     - 6.32 ✓
-     - 11.08
-     - 4.65 ✓
-     - 10.61
+     - 6.39 ✓
+     - 13.77
+     - 5.99 ✓
+     - 13.87
+     - 5.76 ✓
+     - 12.69
    * - 23
-     - 4.95 ✓
-     - 10.88
-     - 5.45 ✓
-     - 11.10
-     - 4.69 ✓
-     - 10.61
+     - 6.12 ✓
+     - 14.05
+     - 6.08 ✓
+     - 12.71
+     - 4.57 ✓
+     - 12.69
    * - 24
-     - 5.45 ✓
-     - 11.23
-     - 5.77 ✓
-     - 11.49
-     - 5.01 ✓
-     - 11.00
+     - 5.73 ✓
+     - 13.68
+     - 4.82 ✓
+     - 13.20
+     - 6.31 ✓
+     - 14.43
    * - 25
-     - 4.68 ✓
-     - 10.76
-     - 7.42 ✓
-     - 13.46
-     - 4.89 ✓
-     - 10.65
+     - 5.43 ✓
+     - 13.41
+     - 5.79 ✓
+     - 13.08
+     - 5.60 ✓
+     - 13.03
    * - 26
-     - 4.89 ✓
-     - 10.66
-     - 4.73 ✓
-     - 10.41
-     - 5.02 ✓
-     - 10.61
-   * - 27
-     - 4.60 ✓
-     - 10.41
-     - 5.82 ✓
-     - 11.15
-     - 5.23 ✓
-     - 11.00
-   * - 28
      - 4.62 ✓
-     - 10.66
-     - 5.03 ✓
-     - 10.61
-     - 6.53 ✓
+     - 12.73
+     - 6.18 ✓
+     - 14.30
+     - 5.69 ✓
+     - 13.78
+   * - 27
+     - 4.35 ✓
      - 12.49
+     - 5.27 ✓
+     - 12.98
+     - 5.96 ✓
+     - 14.17
+   * - 28
+     - 5.23 ✓
+     - 12.73
+     - 5.48 ✓
+     - 13.31
+     - 4.63 ✓
+     - 12.71
 
 .. end generated cold_start
 
@@ -1712,7 +1712,7 @@ and the rate changes and refused writes that the bring-up code relies on.
    /work/ci-clone/build/signoff/luazi_clock
 
 The table gives the calibrate bench's cases other than the cold starts, from
-the clean-clone CI run of commit 0edad44 (the logic in Icarus around the
+the clean-clone CI run of commit 494e756 (the logic in Icarus around the
 model). Times run from the step or the write, flags read 1 for yes, and each
 case carries the bench's own verdict.
 
@@ -1724,37 +1724,37 @@ case carries the bench's own verdict.
      - ss
      - ff
    * - Oscillator gain under the trim's reach
-     - FAIL 2 with Kv × 0.44 ✓
-     - FAIL 2 with Kv × 0.51 ✓
-     - FAIL 2 with Kv × 0.46 ✓
+     - FAIL 2 with Kv × 0.45 ✓
+     - FAIL 2 with Kv × 0.52 ✓
+     - FAIL 2 with Kv × 0.45 ✓
    * - Oscillator gain over the trim's reach
-     - FAIL 2 with Kv × 2.53 ✓
-     - FAIL 2 with Kv × 2.95 ✓
-     - FAIL 2 with Kv × 2.66 ✓
+     - FAIL 2 with Kv × 2.58 ✓
+     - FAIL 2 with Kv × 3.02 ✓
+     - FAIL 2 with Kv × 2.60 ✓
    * - Detector dead, ring 5 MHz off
-     - FAIL 6 after 77.9 µs ✓
-     - FAIL 6 after 26.2 µs ✓
-     - FAIL 6 after 53.2 µs ✓
+     - FAIL 6 after 87.8 µs ✓
+     - FAIL 6 after 74.2 µs ✓
+     - FAIL 6 after 61.9 µs ✓
    * - Frequency step of 16 MHz as SSEN rises
-     - ±5 ps 5.15 µs, LOCKED 6.49 µs ✓
-     - ±5 ps 5.16 µs, LOCKED 6.50 µs ✓
-     - ±5 ps 5.14 µs, LOCKED 6.14 µs ✓
+     - ±5 ps 5.11 µs, LOCKED 8.68 µs ✓
+     - ±5 ps 7.81 µs, LOCKED 10.51 µs ✓
+     - ±5 ps 5.61 µs, LOCKED 9.06 µs ✓
    * - Ring advanced 16 cycles after pull-in, so e moves by 2
      - LOCKED 1, back to FREQ_TRACK 0 ✓
      - LOCKED 1, back to FREQ_TRACK 0 ✓
      - LOCKED 1, back to FREQ_TRACK 0 ✓
    * - Frequency step of 200 MHz in LOCKED
-     - lost 0.18 µs, ±5 ps 2.16 µs, LOCKED 8.00 µs ✓
-     - lost 0.18 µs, ±5 ps 2.78 µs, LOCKED 8.59 µs ✓
-     - lost 0.18 µs, ±5 ps 1.53 µs, LOCKED 6.69 µs ✓
+     - lost 0.15 µs, ±5 ps 3.27 µs, LOCKED 11.51 µs ✓
+     - lost 0.15 µs, ±5 ps 2.53 µs, LOCKED 9.96 µs ✓
+     - lost 0.15 µs, ±5 ps 1.85 µs, LOCKED 10.13 µs ✓
    * - NDIV 24 to 20 written in LOCKED
-     - ±5 ps 4.75 µs, LOCKED 10.60 µs ✓
-     - ±5 ps 5.93 µs, LOCKED 12.04 µs ✓
-     - ±5 ps 5.51 µs, LOCKED 11.42 µs ✓
+     - ±5 ps 5.51 µs, LOCKED 12.80 µs ✓
+     - ±5 ps 6.26 µs, LOCKED 14.50 µs ✓
+     - ±5 ps 5.74 µs, LOCKED 14.04 µs ✓
    * - NDIV 24 to 25 written in LOCKED
-     - ±5 ps 4.68 µs, LOCKED 10.71 µs ✓
-     - ±5 ps 7.21 µs, LOCKED 11.54 µs ✓
-     - ±5 ps 5.24 µs, LOCKED 11.03 µs ✓
+     - ±5 ps 5.99 µs, LOCKED 12.95 µs ✓
+     - ±5 ps 5.68 µs, LOCKED 13.20 µs ✓
+     - ±5 ps 5.61 µs, LOCKED 13.15 µs ✓
    * - NDIV 19 refused
      - ERR 1, START with ERR 0, after CLEAR 1 ✓
      - ERR 1, START with ERR 0, after CLEAR 1 ✓
@@ -1959,8 +1959,6 @@ not met.
 
    * - Key
      - Reason
-   * - ``offset_cases_spread``
-     - the calibrate bench's lock cases with the pump's and the comparator's offsets at +3 and -3 sigma take the plan's 7 mV and 3 mV sigma, while the resized pump's offset spreads 26.9, 27.0 and 27.9 mV sigma about means of 3.98, 2.41 and 3.80 mV at tt, ss and ff (pump_seeds bench, runs of e9c7df6, transistors) and the comparator's 3.31 mV at ss; the cases at the measured mean and 3 sigma are not built yet
    * - ``pump_matching_budget``
      - the plan sizes the pump for an offset of about 20 mV sigma and gm within about 5% sigma; the resized pump gives 27.0 and 27.9 mV sigma at ss and ff and gm 4.74% and 5.28% sigma (pump_seeds bench, runs of e9c7df6, transistors); attempts, predicted at ss from one device perturbed at a time: 1. diodes and slices at three times the fins, tails 9 fins at 120 nm, 45.8 mV and 12.3%; 2. diodes and slices at 120 nm, 54.1 mV and 11.8%; 3. degenerated 12-fin tails, the trim pair's standing current returned, mirrors of two fins a unit, 32.0 mV and 9.3% predicted, 27.0 mV and 4.74% over the seeds (kept, best); the rest is the weak-inversion mirrors, which have no headroom for degeneration; the trim's range still covers the seeds' mean and 3 sigma with 42.7 mV to spare at ss and 65.5 at ff (design notes 2.20)
    * - ``pump_compliance_budget``
@@ -1968,19 +1966,19 @@ not met.
    * - ``loop_nudge_figures``
      - the loop bench does not yet print the nudge's phase step (ps), its return time (cycles) or OFS's settled code at each corner, because its whole-deck runs hold NUP and NDN low and OFS at code 32 with no logic acting; the step and return are measured only in the model with the logic (calibrate bench, design notes 3.8 and 7.11)
    * - ``ci_budget``
-     - the clean-clone CI run of 0edad44 took 2797 s (46 minutes) and 215.4 core-minutes against 40 minutes and 200 (benches 214.6: loop 20.1, 20.0 and 27.5 at tt, ss and ff, mismatch 25.8, calibrate 8.5, 7.5 and 10.7 and 1.3 at each ss crossing, comparator 3.4 a corner, model 4.3 to 7.0, osc 1.9 to 3.1 a temperature run, pump_seeds 2.4 a corner, flow 10.2 and its fault 12.0); the run of a5406f8 took 47 minutes and 256.2 core-minutes; this attempt idled the comparator in the spur, mismatch and tenfold decks, cut the comparator bench to narrowing staircases (8.2 to 3.4 CPU-minutes a corner), fitted only c*'s blocks at the ss crossings (about 7.5 to 1.3), and dropped runs no row read from the osc, duty and loop benches, while the loop bench's primed detector sweep added about 2 CPU-minutes at each corner and pump_seeds 4.8; the wall time is set by the loop bench at ff (27.5) and the flow's fault (12.0), which runs after every other check; not met after seven recorded attempts (design notes 6.10, 6.12, 6.18, 6.19 and 6.21)
+     - the clean-clone CI run of 494e756 took 3157 s (52 minutes) and 276.2 core-minutes against 40 minutes and 200 (benches 275.1: loop 26.6, 26.0 and 32.8 at tt, ss and ff, mismatch 32.0, calibrate 12.2, 11.4 and 14.9 and 1.7 and 1.9 at the ss crossings, model 5.5 to 10.0, comparator 4.8 a corner, osc 2.6 to 4.2 a temperature run, pump_seeds 3.0 a corner, flow 13.4 and its fault 10.6); pump_seeds, whose circuits and code did not change, took 3.0 against 2.4 CPU-minutes a corner in the run of 0edad44, so about a quarter of the rise is the machine's speed in that hour; the rest is the calibrate bench's 40 cases with the eight-nudge check's longer bound, the comparator bench's input map, and the loop and model decks with the slope network's pull-up; the run of 0edad44 took 2797 s and 215.4 core-minutes; not met after seven recorded attempts, and no attempt was made in this change (design notes 6.10, 6.12, 6.18, 6.19 and 6.21)
    * - ``luazi_clock:spec:comparator_offset_sigma``
      - 3.314 mV sigma (n - 1) about a 0.958 mV mean over seeds 1 to 10 at ss with mismatch on the comparator alone, against at most 3 (make comparator-seeds, run of 535752f, transistors; seed thresholds -3.77, -3.47, 0.48, -1.73, 1.38, 5.30, -0.19, 5.38, 3.52 and 2.68 mV); CI's comparator bench prints no sigma, because the seeds take 25 CPU-minutes; attempts: 1. trim removed, circuit unchanged, 6.42 mV (run of 4ff703a); 2. input switch closed only until a gate before the latch fires, 6.32 mV (ac8adfc); 3. preamp loads 45 kOhm, 1 fF on PA and PB and 48-fin latch inputs, 3.31 mV (535752f, best), where a fit on the drawn shifts puts 2.5 mV on the 40-fin input pair and 1.0 mV on the latch's cross-coupled NMOS (design notes 2.21)
-   * - ``luazi_clock:spec:detector_gain_at_lock``
-     - the charge characteristic's slope at the lock point (zero charge at OFS 128, TRIM 8) over its largest slope is 88.65% at tt and 70.99% at ss against at least 90, and 97.19% at ff (model bench in the clean-clone CI run of 0edad44, model's detector sweep on transistors; 78.97, 59.91 and 89.89% on the pump before its resizing, runs of c0526c9): the lock point sits past the steepest point of the sampled edge, because VREF, the replica inverter's trip point, lies away from the slope network's steepest level, and at ss the pump's gm also grows toward low VS; the servo puts the lock point on VREF, so moving VREF or the slope network's steepest level is the fix, and no attempt has been made yet (design notes 5.19)
+   * - ``luazi_clock:spec:lock_tenfold_correction``
+     - at ss the tenfold run, started 4.63 ps late of the settled phase from the open-loop preset, put -0.153 fC on the filter over its ten cycles (first cycle -0.017 fC), the wrong sign (loop bench at ss, whole transistor deck, clean-clone CI run of 494e756 and a scratch run of 7dc6911 with the same start of 22 ps; tt and ff met); the same deck with the lock run started 10 ps ahead (run of 5397b8f) gave +0.125 fC at 4.59 ps, so the sign turns on the start state, not on the detector: the open-loop preset leaves the hold ladder and the off bank plates away from their values in lock and the ring about 0.8 MHz fast, as in lock_range_tenfold_ss_n20, whose three recorded attempts found the run continued from the lock run's own state the fix (design notes 6.15, 6.16, 6.20 and 5.19); not yet built
    * - ``luazi_clock:spec:bandwidth_mismatch_low``
-     - printed only by make mismatch-seeds (the mismatch bench with -D servo=--servo), whose balance search, slope runs and corner fit take about 38 CPU-minutes at ss and 43 at ff, more than CI's budget leaves, so CI prints no figure; the last runs (ad131ae, transistors with the model's loop) read each seed's slope against a VREF still settling and are not a measurement of the row; the fix (7ec7481) is merged and the target has not been rerun on the merged design (design notes 8.7)
+     - met outside CI, printed only by make mismatch-seeds: least bandwidth over seeds 1 to 10 at N = 20, 24 and 28 of 8.44 MHz at ss and 8.87 MHz at ff against at least 7 (make mismatch-seeds on 6f9e527, model's loop equations on each corner's own fit scaled by each seed's gm and slope on transistors); that run's balance search, slope runs and corner fit took 77.7 CPU-minutes at ss (with the spur seeds at each seed's own OFS) and 46.7 at ff, more than CI's budget leaves, so CI's mismatch bench runs the spur seeds at OFS 128 and prints no bandwidth (design notes 8.7); not rerun since the slope network's pull-up (5397b8f), which moved each corner's lock point and slope
    * - ``luazi_clock:spec:bandwidth_mismatch_high``
-     - as bandwidth_mismatch_low: printed only by make mismatch-seeds, over CI's budget, not yet rerun on the merged design (design notes 8.7)
+     - met outside CI, printed only by make mismatch-seeds: greatest bandwidth over the seeds of 11.32 MHz at ss and 13.00 MHz at ff (seed 10, N = 28) against at most 14 (make mismatch-seeds on 6f9e527, model's loop equations on each corner's own fit scaled by each seed's gm and slope on transistors); not in CI for its CPU, as bandwidth_mismatch_low (design notes 8.7); not rerun since the slope network's pull-up (5397b8f), which moved each corner's lock point and slope
    * - ``luazi_clock:spec:peaking_mismatch``
-     - as bandwidth_mismatch_low: printed only by make mismatch-seeds, over CI's budget, not yet rerun on the merged design (design notes 8.7)
+     - met outside CI, printed only by make mismatch-seeds: greatest peaking over the seeds of 0.72 dB at ss and 1.10 dB at ff against at most 1.5 (make mismatch-seeds on 6f9e527, model's loop equations on each corner's own fit scaled by each seed's gm and slope on transistors); not in CI for its CPU, as bandwidth_mismatch_low (design notes 8.7); not rerun since the slope network's pull-up (5397b8f), which moved each corner's lock point and slope
    * - ``luazi_clock:spec:balance_trim_range_mismatch``
-     - as bandwidth_mismatch_low: the seeds' balance search runs only in make mismatch-seeds; its runs of ad131ae railed no seed at ss or ff (codes 91 to 157 at ss, 98 to 159 at ff), and the pump_seeds bench's range margin over the same seeds is met in CI (design notes 8.7)
+     - met outside CI, printed only by make mismatch-seeds: no seed's balance search railed at ss (codes 140, 83, 129, 141, 90, 146, 155, 118, 79 and 117 for seeds 1 to 10) or ff (142, 86, 137, 135, 96, 142, 154, 125, 81 and 120) (make mismatch-seeds on 6f9e527, servo deck on transistors); CI's pump_seeds bench holds the trim's range margin over the same seeds (42.7 and 65.5 mV); not in CI for its CPU, as bandwidth_mismatch_low (design notes 8.7); not rerun since the slope network's pull-up (5397b8f), which moved each corner's lock point and slope
    * - ``lock_range_tenfold_ss_n20``
      - make lock-range at ss for N = 20: the tenfold run started 4.49 ps late of the settled phase put -0.12 fC on the filter over its ten cycles (first cycle +0.19 fC; whole transistor deck, run of b9fce91 with the circuits of b5d91b0), so lock_tenfold_correction reads 0 there. Scratch reruns traced it to the start state, not the detector (linear, 0.098 fC/ps) nor wander (the lock run's spread is a noiseless tail still rising 0.028 ps a cycle): the open-loop preset with every other node at 0 V leaves the hold ladder at 0.37 V against 0.61 V and the off bank plates at 0.009 against 0.035 V, with the ring 0.8 MHz fast, so the sum turns positive only above a 4.67 ps offset. Three attempts on scratch decks: C1 and VCTRL from the lock run's end, +0.34 fC at 4.76 ps (not a fix); every node from the lock run's state, +1.22 fC at 4.96 ps; the lock run continued with its last eleven reference edges 5 ps earlier, +1.55 fC at 5.58 ps (best figure), all with no cycle error. The last needs a loop-bench change not yet adopted, with the loop bench rerun at every corner (design notes 6.15, 6.16 and 6.20)
    * - ``wire_double_charge_timer``

@@ -42,79 +42,81 @@ CI run named in section 3.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lowest frequency of the slowest band (GHz) | ≤ 5.0 | 2.99 ✓ | 2.15 ✓ | 4.09 ✓ | osc, transistors |
-| highest frequency of the fastest band (GHz) | ≥ 7.0 | 10.17 ✓ | 7.66 ✓ | 13.00 ✓ | osc, transistors |
-| least overlap of adjacent bands in 5 to 7 GHz (% of step) | ≥ 20 | 106.0 ✓ | 74.9 ✓ | 137.4 ✓ | osc, transistors |
-| fastest frequency of any band (GHz) | ≤ 16 | 10.62 ✓ | 7.92 ✓ | 13.68 ✓ | osc, transistors |
+| lowest frequency of the slowest band (GHz) | ≤ 5.0 | 2.98 ✓ | 2.14 ✓ | 4.08 ✓ | osc, transistors |
+| highest frequency of the fastest band (GHz) | ≥ 7.0 | 10.16 ✓ | 7.65 ✓ | 12.99 ✓ | osc, transistors |
+| least overlap of adjacent bands in 5 to 7 GHz (% of step) | ≥ 20 | 106.2 ✓ | 74.9 ✓ | 137.8 ✓ | osc, transistors |
+| fastest frequency of any band (GHz) | ≤ 16 | 10.62 ✓ | 7.91 ✓ | 13.68 ✓ | osc, transistors |
 | bands the prescaler fails to divide by 8 | 0 | 0 ✓ | 0 ✓ | 0 ✓ | osc, transistors |
-| least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≥ 7 | 9.55 ✓ | 9.91 ✓ | 9.09 ✓ | model |
-| greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≤ 14 | 11.23 ✓ | 10.19 ✓ | 10.50 ✓ | model |
-| least bandwidth at ss with R −20% and C −10% (MHz), the project's own row | ≥ 7 | – | 9.35 ✓ | – | model |
-| greatest jitter peaking (dB) | ≤ 1.5 | 0.82 ✓ | 0.65 ✓ | 1.09 ✓ | model |
+| least closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≥ 7 | 9.47 ✓ | 9.74 ✓ | 9.12 ✓ | model |
+| greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≤ 14 | 11.18 ✓ | 10.02 ✓ | 10.54 ✓ | model |
+| least bandwidth at ss with R −20% and C −10% (MHz), the project's own row | ≥ 7 | – | 9.04 ✓ | – | model |
+| greatest jitter peaking (dB) | ≤ 1.5 | 0.82 ✓ | 0.66 ✓ | 1.08 ✓ | model |
 | integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.11 ✓ | – | – | model |
-| reference spur at 6.0 GHz (dBc) | ≤ −32 (stretch −35) | – | −78.4 ✓ | – | spur, transistors |
-| reference spur, mean plus three sigma over 10 mismatch seeds (dBc) | ≤ −32 | – | −69.1 ✓ | – | mismatch, transistors |
-| charge slope × R referred to the tt ladder step (mV), the project's own row | 273.3 to 320.7 | 300.6 ✓ | 295.9 ✓ | 283.6 ✓ | model's detector run, transistors |
+| reference spur at 6.0 GHz (dBc) | ≤ −32 (stretch −35) | – | −77.9 ✓ | – | spur, transistors |
+| reference spur, mean plus three sigma over 10 mismatch seeds (dBc) | ≤ −32 | – | −72.3 ✓ | – | mismatch, transistors |
+| charge slope × R referred to the tt ladder step (mV), the project's own row | 273.3 to 320.7 | 299.6 ✓ | 292.2 ✓ | 284.4 ✓ | model's detector run, transistors |
 | PULSE timer ahead of the half period (ps), the project's own row | ≥ 250 | 764 ✓ | 315 ✓ | 1125 ✓ | model's detector run, transistors |
 | least trim headroom over N = 20 to 28 (codes), the project's own row | ≥ 1 | 4.79 ✓ | 4.87 ✓ | 5.42 ✓ | model |
-| least trim headroom at ss with R nominal (codes), the project's own row | ≥ 1 | – | 4.39 ✓ | – | calibrate's fit, model |
-| least trim headroom at ss with R −20% (codes), the project's own row | ≥ 1 | – | 3.32 ✓ | – | calibrate's fit, model |
-| detector gain at the lock point over its peak (%), the project's own row | ≥ 90 | 88.6 ✗ | 71.0 ✗ | 97.2 ✓ | model's detector run, transistors |
+| least trim headroom at ss with R nominal (codes), the project's own row | ≥ 1 | – | 3.86 ✓ | – | calibrate's fit, model |
+| least trim headroom at ss with R −20% (codes), the project's own row | ≥ 1 | – | 3.34 ✓ | – | calibrate's fit, model |
+| detector gain at the lock point over its peak (%), the project's own row | ≥ 90 | 96.4 ✓ | 93.6 ✓ | 98.6 ✓ | model's detector run, transistors |
 | balance trim's reach beyond the seeds' mean and 3 sigma (mV), the project's own row | ≥ 0 | – | 42.7 ✓ | 65.5 ✓ | pump_seeds, transistors |
 | balance trim's largest step over the seeds (mV), the project's own row | ≤ 2 | – | 1.297 ✓ | – | pump_seeds, transistors |
-| comparator's mean kick on VS (ps), the project's own row | ≤ 0.1 | 0.048 ✓ | 0.035 ✓ | 0.046 ✓ | comparator, transistors |
-| comparator's kick that follows its decision (ps), the project's own row | ≤ 0.1 | 0.018 ✓ | 0.024 ✓ | 0.015 ✓ | comparator, transistors |
-| comparator's decision ahead of PULSE's end (ps), the project's own row | ≥ 0 | 873 ✓ | 1185 ✓ | 614 ✓ | comparator, transistors |
+| comparator's mean kick on VS (ps), the project's own row | ≤ 0.1 | 0.022 ✓ | 0.015 ✓ | 0.022 ✓ | comparator, transistors |
+| comparator's kick that follows its decision (ps), the project's own row | ≤ 0.1 | 0.008 ✓ | 0.011 ✓ | 0.007 ✓ | comparator, transistors |
+| comparator's decision ahead of PULSE's end (ps), the project's own row | ≥ 0 | 874 ✓ | 1184 ✓ | 613 ✓ | comparator, transistors |
 | comparator's offset over 10 seeds, sigma (mV), the project's own row | ≤ 3 | – | no figure ✗ | – | comparator seeds, transistors |
 | least bandwidth over 10 mismatch seeds (MHz), the project's own row | ≥ 7 | – | no figure ✗ | no figure ✗ | mismatch seeds, model with transistors |
 | greatest bandwidth over 10 mismatch seeds (MHz), the project's own row | ≤ 14 | – | no figure ✗ | no figure ✗ | mismatch seeds, model with transistors |
 | greatest peaking over 10 mismatch seeds (dB), the project's own row | ≤ 1.5 | – | no figure ✗ | no figure ✗ | mismatch seeds, model with transistors |
-| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.469 ✓ | 0.631 ✓ | 1.503 ✓ | loop, transistors |
-| start error from the settled value (ps) | ≥ 20 | 36.3 ✓ | 45.1 ✓ | 31.4 ✓ | loop, transistors |
+| phase error about its settled value, last 50 cycles (ps) | ≤ 5 | 0.689 ✓ | 0.899 ✓ | 2.028 ✓ | loop, transistors |
+| start error from the settled value (ps) | ≥ 20 | 36.3 ✓ | 43.7 ✓ | 36.3 ✓ | loop, transistors |
 | output cycles in 32 reference cycles less 32N | 0 | 0 ✓ | 0 ✓ | 0 ✓ | loop, transistors |
 | output-cycle error in ten cycles started in lock, the project's own row | 0 | 0 ✓ | 0 ✓ | 0 ✓ | loop, transistors |
-| pump charge corrects a 5 ps offset (1 = yes), the project's own row | 1 | 1 ✓ | 1 ✓ | 1 ✓ | loop, transistors |
-| rms of model less transistor phase error over the step response, % of the transistors' rms | ≤ 20 | 5.3 ✓ | 12.0 ✓ | 14.8 ✓ | loop, model against transistors |
-| power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.97 ✓ | – | – | loop, transistors |
+| pump charge corrects a 5 ps offset (1 = yes), the project's own row | 1 | 1 ✓ | 0 ✗ | 1 ✓ | loop, transistors |
+| rms of model less transistor phase error over the step response, % of the transistors' rms | ≤ 20 | 12.9 ✓ | 18.0 ✓ | 14.0 ✓ | loop, model against transistors |
+| power in lock at 6.0 GHz (mW) | ≤ 20 at tt | 0.98 ✓ | – | – | loop, transistors |
 | duty cycle at the end of the spine stub in lock (%) | 45 to 55 | 50.3 ✓ | 50.9 ✓ | 50.0 ✓ | loop, transistors |
-| duty farthest from 50% at 5.0, 6.0 and 7.0 GHz, ring open loop (%), the project's own row | 45 to 55 | 50.38 ✓ | 51.10 ✓ | 49.86 ✓ | duty, transistors |
-| distance of the duty loop's trim node from the nearer rail (mV), the project's own row | ≥ 50 | 321.1 ✓ | 295.1 ✓ | 291.6 ✓ | duty, transistors |
+| duty farthest from 50% at 5.0, 6.0 and 7.0 GHz, ring open loop (%), the project's own row | 45 to 55 | 50.41 ✓ | 51.09 ✓ | 49.85 ✓ | duty, transistors |
+| distance of the duty loop's trim node from the nearer rail (mV), the project's own row | ≥ 50 | 320.8 ✓ | 295.3 ✓ | 291.5 ✓ | duty, transistors |
 | duty farthest from 50% over 10 mismatch seeds in lock (%), the project's own row | 45 to 55 | – | 51.67 ✓ | – | mismatch, transistors |
-| failed calibrate cases (35 a corner) | 0 | 0 ✓ | 0 ✓ | 0 ✓ | calibrate, model with the logic |
-| cold start to ±5 ps, worst of N = 20 to 28 (µs) | ≤ 10 | 6.25 ✓ | 7.42 ✓ | 6.53 ✓ | calibrate, model with the logic |
+| failed calibrate cases (40 a corner) | 0 | 0 ✓ | 0 ✓ | 0 ✓ | calibrate, model with the logic |
+| cold start to ±5 ps, worst of N = 20 to 28 (µs) | ≤ 10 | 7.01 ✓ | 6.18 ✓ | 6.31 ✓ | calibrate, model with the logic |
 | failed cases of the bring-up code through its register shim (11 a corner) | 0 | 0 ✓ | 0 ✓ | 0 ✓ | calibrate, C code with the logic and model |
-| failed cases of the logic's own benches (102) | 0 | 0 ✓ | – | – | logic, RTL |
+| failed cases of the logic's own benches (148) | 0 | 0 ✓ | – | – | logic, RTL |
 | output bits unknown after reset in Icarus | 0 | 0 ✓ | – | – | logic, RTL |
 | Verilator -Wall warnings, the project's own row | 0 | 0 ✓ | – | – | logic, RTL |
 | latches after Yosys synthesis, the project's own row | 0 | 0 ✓ | – | – | logic, RTL |
-| worst setup slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.142 ✓ | – | – | flow, routed layout |
-| worst hold slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.0225 ✓ | – | – | flow, routed layout |
+| worst setup slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.139 ✓ | – | – | flow, routed layout |
+| worst hold slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.0194 ✓ | – | – | flow, routed layout |
 | violations left by the router | 0 | 0 ✓ | – | – | flow, routed layout |
 
-The clean-clone CI run of commit 0edad44 ended SIGNOFF OPEN, with every
-failed item listed in signoff/pending: the detector gain at the lock point
-at tt and ss, the comparator's offset spread over the seeds (printed only
-by `make comparator-seeds`, 3.31 mV sigma against 3), and the bandwidth
-rows over the mismatch seeds, which only `make mismatch-seeds` prints
-because their runs cost more CPU than CI's budget leaves. Those rows were
-met there on commit 6f9e527: 8.44 to 11.32 MHz and 0.72 dB at ss, 8.87 to
-13.00 MHz and 1.10 dB at ff, with no seed's trim at a rail. CI's budget is
-also missed (46 minutes and 215.4 core-minutes against 40 and 200).
-signoff/pending gives each with its figures and cause.
+The clean-clone CI run of commit 494e756 ended SIGNOFF OPEN, with every
+failed item listed in signoff/pending: the tenfold run's correction at ss,
+whose sign turns on the open-loop preset's state, the comparator's offset
+spread over the seeds (printed only by `make comparator-seeds`, 3.31 mV
+sigma against 3), and the bandwidth rows over the mismatch seeds, which
+only `make mismatch-seeds` prints because their runs cost more CPU than
+CI's budget leaves. That target met them on commit 6f9e527 (8.44 to
+11.32 MHz and 0.72 dB at ss, 8.87 to 13.00 MHz and 1.10 dB at ff, with no
+seed's trim at a rail), before the slope network's pull-up, and have not
+been rerun since. CI's budget is also missed (52 minutes and 276.2
+core-minutes against 40 and 200). signoff/pending gives each with its
+figures and cause.
 
 ## 3. Where the figures come from
 
 The table comes from CI's `signoff run signoff/luazi_clock.toml` in a clean
-clone of commit 0edad44 with an empty HOME on this 8-core machine
-(`bash .ci/run`), which took 2797 s and 215.4 core-minutes and ended
-SIGNOFF OPEN, with all four planted faults caught. The benches' own CPU
-figures add up to 214.6 core-minutes: loop 20.1, 20.0 and 27.5 at tt, ss
-and ff, mismatch 25.8, calibrate 8.5, 7.5 and 10.7 at the three corners
-and 1.3 at each ss crossing, comparator 3.4 a corner, model 4.3 to 7.0,
-pump_seeds 2.4 a corner, flow 10.2 and its fault 12.0. Commits after
-0edad44 change the documents, the pending list's reasons, the results
-table's generator and, without a change of behaviour, how the spur and
-mismatch benches draw a seed's netlist and take the corner's presets. The earlier release run, of commit 4ce4e79,
+clone of commit 494e756 with an empty HOME on this 8-core machine
+(`bash .ci/run`), which took 3157 s and 276.2 core-minutes and ended
+SIGNOFF OPEN, with 1211 unit tests passed and all four planted faults
+caught. The benches' own CPU figures add up to 275.1 core-minutes: loop
+26.6, 26.0 and 32.8 at tt, ss and ff, mismatch 32.0, calibrate 12.2, 11.4
+and 14.9 at the three corners and 1.7 and 1.9 at the ss crossings, model
+5.5 to 10.0, comparator 4.8 a corner, osc 2.6 to 4.2 a temperature run,
+pump_seeds 3.0 a corner, flow 13.4 and its fault 10.6. Commits after
+494e756 change only the documents, the pending list's reasons and the
+generated tables. The earlier release run, of commit 4ce4e79,
 ended SIGNOFF PASS in 2148 s and 167.3 core-minutes, before the comparator
 joined the loop.
 
