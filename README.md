@@ -260,9 +260,9 @@ make test     # unit tests, then signoff run signoff/luazi_clock.toml
 ```
 
 `make` runs the loop bench and the osc_curves bench at tt side by side and
-draws their plots under build/plots. In a clean clone of commit 5e372d3
-with an empty HOME, `make` ended with status 0 after 23.9 minutes on this
-machine (loop bench 23.8 CPU-minutes, osc_curves 4.4), and left every
+draws their plots under build/plots. In a clean clone of commit e095042
+with an empty HOME, `make` ended with status 0 after 22.4 minutes on this
+machine (loop bench 22.3 CPU-minutes, osc_curves 4.2), and left every
 committed file as it was.
 `make test` is CI's own command: the unit tests take about 10 s and the
 sign-off the rest of the 35 minutes of section 3 on eight cores.
