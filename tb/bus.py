@@ -12,11 +12,15 @@ from registers import *  # noqa: F401,F403
 _clock = {}
 
 
-async def reset(dut, cycles=5):
-    # one reference clock per test, kept across resets inside a test
+def start_clock(dut):
+    """One 4 ns reference clock on CLK per test, kept across resets inside a test."""
     task = _clock.get("task")
     if task is None or task.done():
         _clock["task"] = cocotb.start_soon(Clock(dut.clk, 4, unit="ns").start())
+
+
+async def reset(dut, cycles=5):
+    start_clock(dut)
     dut.rst_n.value = 0
     dut.bus_addr.value = 0
     dut.bus_wdata.value = 0

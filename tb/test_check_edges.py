@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
+from bus import start_clock
 from gaps import gaps
 
 # detector_check's defaults
@@ -18,8 +18,6 @@ RETURN_CYCLES  = 16
 HOLD_BLOCK     = 32
 MID            = 128
 
-# one reference clock per test, kept across resets inside a test
-CLOCK = {}
 
 
 # ---------------------------------------------------------------- bench
@@ -38,9 +36,7 @@ class Bench:
 
     async def reset(self):
         dut = self.dut
-        task = CLOCK.get("task")
-        if task is None or task.done():
-            CLOCK["task"] = cocotb.start_soon(Clock(dut.clk, 4, unit="ns").start())
+        start_clock(dut)
         dut.rst_n.value = 0
         dut.enable.value = 0
         dut.tick.value = 0
@@ -239,6 +235,20 @@ def window(ones):
     return signs
 
 
+async def scripted_nudges(bench, signs, polarity, count):
+    """The first COUNT nudges, COMP taken from SIGNS at the steps after a nudge of POLARITY and from a
+    working detector elsewhere, and the edges at which the check failed."""
+    rule = good()
+
+    def scripted(edge, since, sign):
+        if sign == polarity and since is not None and since in signs:
+            return signs[since]
+        return rule(edge, since, sign)
+
+    sent = await first_nudges(bench, scripted, count)
+    return sent, bench.edges("fail")
+
+
 @cocotb.test()
 async def flip_edges(dut):
     """NUP flips with 5 ones of 8 in steps 3 to 10 and fails with 4; NDN with 3 ones passes and 4 fails; steps 2 and 11 do not count."""
@@ -246,15 +256,7 @@ async def flip_edges(dut):
     await bench.reset()
     for ones, passes in ((5, True), (4, False)):
         signs = window(ones)
-        rule = good()
-
-        def scripted(edge, since, sign, signs=signs):
-            if sign > 0 and since is not None and since in signs:
-                return signs[since]
-            return rule(edge, since, sign)
-
-        sent = await first_nudges(bench, scripted, 1)
-        failed = bench.edges("fail")
+        sent, failed = await scripted_nudges(bench, signs, 1, 1)
         if passes:
             assert len(sent) == 2 and not failed, (ones, sent, failed)
         else:
@@ -262,15 +264,7 @@ async def flip_edges(dut):
 
     for ones, passes in ((3, True), (4, False)):
         signs = window(ones)
-        rule = good()
-
-        def scripted(edge, since, sign, signs=signs):
-            if sign < 0 and since is not None and since in signs:
-                return signs[since]
-            return rule(edge, since, sign)
-
-        sent = await first_nudges(bench, scripted, 2)
-        failed = bench.edges("fail")
+        sent, failed = await scripted_nudges(bench, signs, -1, 2)
         if passes:
             assert len(sent) == 3 and not failed, (ones, sent, failed)
         else:
@@ -286,15 +280,7 @@ async def hold_block_edges(dut):
     for ones, passes in ((HOLD_BLOCK, False), (HOLD_BLOCK - 1, True), (0, False), (1, True)):
         signs = {step: 1 for step in range(FLIP_END, RETURN_CYCLES)}
         signs.update({step: int(step - first < ones) for step in range(first, last + 1)})
-        rule = good()
-
-        def scripted(edge, since, sign, signs=signs):
-            if sign > 0 and since is not None and since in signs:
-                return signs[since]
-            return rule(edge, since, sign)
-
-        sent = await first_nudges(bench, scripted, 1)
-        failed = bench.edges("fail")
+        sent, failed = await scripted_nudges(bench, signs, 1, 1)
         if passes:
             assert len(sent) == 2 and not failed, (ones, sent, failed)
         else:

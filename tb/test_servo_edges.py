@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
+
+from bus import start_clock
 
 # offset_servo's defaults
 SERVO_BLOCK    = 16
@@ -14,9 +15,6 @@ SLEW_RUN       = 32
 OFS_TRY        = 64
 MID            = 128
 KEEP, PRESET_MID, UP, DOWN = range(4)
-
-# one reference clock per test, kept across resets inside a test
-CLOCK = {}
 
 
 # ---------------------------------------------------------------- bench
@@ -31,9 +29,7 @@ class Bench:
 
     async def reset(self):
         dut = self.dut
-        task = CLOCK.get("task")
-        if task is None or task.done():
-            CLOCK["task"] = cocotb.start_soon(Clock(dut.clk, 4, unit="ns").start())
+        start_clock(dut)
         dut.rst_n.value = 0
         for name in ("tracking", "holding", "freeze", "preset", "comp"):
             getattr(dut, name).value = 0

@@ -391,14 +391,14 @@ async def dead_detector(dut):
     await dead_detector_run(dut, "dead_detector", DEAD_OFFSET_HZ, detector_scale=0.0)
 
 
-def dead_residual_case(name, residual_hz):
+def dead_case(name, residual_hz, **plant):
     async def case(dut):
-        await dead_detector_run(dut, name, residual_hz, detector_scale=0.0)
+        await dead_detector_run(dut, name, residual_hz, **plant)
     return cocotb.test(name=name)(case)
 
 
 for _name, _residual in DEAD_RESIDUALS.items():
-    globals()[_name] = dead_residual_case(_name, _residual)
+    globals()[_name] = dead_case(_name, _residual, detector_scale=0.0)
 
 
 # The pump is dead while the sampler and the comparator work, so the sign
@@ -408,27 +408,14 @@ async def dead_pump(dut):
     await dead_detector_run(dut, "dead_pump", DEAD_PUMP_HZ, pump_scale=0.0)
 
 
-def dead_pump_case(name, residual_hz):
-    async def case(dut):
-        await dead_detector_run(dut, name, residual_hz, pump_scale=0.0)
-    return cocotb.test(name=name)(case)
-
-
 for _name, _residual in DEAD_PUMP_RESIDUALS.items():
-    globals()[_name] = dead_pump_case(_name, _residual)
+    globals()[_name] = dead_case(_name, _residual, pump_scale=0.0)
 
 
 # The dead sampler's VS is held on the comparator's threshold, so that every
 # sign is the comparator's own noise and half of them are high.
-def dead_sampler_case(name, residual_hz):
-    async def case(dut):
-        await dead_detector_run(dut, name, residual_hz, detector_scale=0.0, pump_offset_v=0.0,
-                                comparator_offset_v=0.0)
-    return cocotb.test(name=name)(case)
-
-
 for _name, _residual in DEAD_SAMPLER_RESIDUALS.items():
-    globals()[_name] = dead_sampler_case(_name, _residual)
+    globals()[_name] = dead_case(_name, _residual, detector_scale=0.0, pump_offset_v=0.0, comparator_offset_v=0.0)
 
 
 # ---------------------------------------------------------------- offsets at 3 sigma
