@@ -1970,7 +1970,7 @@ not met.
    * - ``luazi_clock:spec:comparator_offset_sigma``
      - 3.314 mV sigma (n - 1) about a 0.958 mV mean over seeds 1 to 10 at ss with mismatch on the comparator alone, against at most 3 (make comparator-seeds, run of 535752f, transistors; seed thresholds -3.77, -3.47, 0.48, -1.73, 1.38, 5.30, -0.19, 5.38, 3.52 and 2.68 mV); CI's comparator bench prints no sigma, because the seeds take 25 CPU-minutes; attempts: 1. trim removed, circuit unchanged, 6.42 mV (run of 4ff703a); 2. input switch closed only until a gate before the latch fires, 6.32 mV (ac8adfc); 3. preamp loads 45 kOhm, 1 fF on PA and PB and 48-fin latch inputs, 3.31 mV (535752f, best), where a fit on the drawn shifts puts 2.5 mV on the 40-fin input pair and 1.0 mV on the latch's cross-coupled NMOS (design notes 2.21)
    * - ``luazi_clock:spec:lock_tenfold_correction``
-     - at ss the tenfold run, started 4.63 ps late of the settled phase from the open-loop preset, put -0.153 fC on the filter over its ten cycles (first cycle -0.017 fC), the wrong sign (loop bench at ss, whole transistor deck, clean-clone CI run of 494e756 and a scratch run of 7dc6911 with the same start of 22 ps; tt and ff met); the same deck with the lock run started 10 ps ahead (run of 5397b8f) gave +0.125 fC at 4.59 ps, so the sign turns on the start state, not on the detector: the open-loop preset leaves the hold ladder and the off bank plates away from their values in lock and the ring about 0.8 MHz fast, as in lock_range_tenfold_ss_n20, whose three recorded attempts found the run continued from the lock run's own state the fix (design notes 6.15, 6.16, 6.20 and 5.19); not yet built
+     - at ss the tenfold run, started 4.63 ps late of the settled phase from the open-loop preset, put -0.153 fC on the filter over its ten cycles, the wrong sign (loop bench at ss, whole transistor deck, clean-clone CI run of 494e756; tt and ff met); a regression of the slope network's pull-up, whose lock point moved 8 to 14 ps later, with the lock run's start moved from 10 to 22 ps to keep model_agreement; the tenfold run's sign turns on the state the lock run leaves in the open-loop preset, not on the detector (as lock_range_tenfold_ss_n20); attempts, each the loop bench at ss on a scratch copy of 0829221 with START_OFFSET changed: 1. 16 ps, -0.006 fC and model_agreement 22.6%; 2. 18 ps, -0.047 fC and 21.1%; 3. 20 ps, -0.093 fC and 19.7%; a 10 ps start gave +0.125 fC but 26.7% (run of 5397b8f), so no start meets both rows; best figure is CI's -0.153 fC with model_agreement met; the fix is the tenfold run started from the lock run's own state (design notes 5.20 and 6.20)
    * - ``luazi_clock:spec:bandwidth_mismatch_low``
      - met outside CI, printed only by make mismatch-seeds: least bandwidth over seeds 1 to 10 at N = 20, 24 and 28 of 8.44 MHz at ss and 8.87 MHz at ff against at least 7 (make mismatch-seeds on 6f9e527, model's loop equations on each corner's own fit scaled by each seed's gm and slope on transistors); that run's balance search, slope runs and corner fit took 77.7 CPU-minutes at ss (with the spur seeds at each seed's own OFS) and 46.7 at ff, more than CI's budget leaves, so CI's mismatch bench runs the spur seeds at OFS 128 and prints no bandwidth (design notes 8.7); not rerun since the slope network's pull-up (5397b8f), which moved each corner's lock point and slope
    * - ``luazi_clock:spec:bandwidth_mismatch_high``

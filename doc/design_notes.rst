@@ -3499,8 +3499,35 @@ size of step that the bench ran before, and gives 12.89, 17.96 and 14.01%
 (scratch runs of 7dc6911 with the new start). In the same runs the tenfold
 run at ss put -0.153 fC on the filter from 4.63 ps late, where the 10 ps
 start had given +0.125 fC from 4.59 ps. Its sign turns on the preset state,
-as at N = 20 (section 6.20), and the row stands in signoff/pending until the
-tenfold run starts from the lock run's own state.
+as at N = 20 (section 6.20). The table adds three starts run at ss on
+scratch copies of 0829221 (loop bench, whole transistor deck) to the runs
+above, 10 ps on 5397b8f and 22 ps in the CI run of 494e756.
+
+.. list-table::
+   :header-rows: 1
+
+   * - START_OFFSET (ps)
+     - tenfold charge (fC)
+     - model_error_pct (%)
+   * - 10
+     - +0.125
+     - 26.75
+   * - 16
+     - -0.006
+     - 22.62
+   * - 18
+     - -0.047
+     - 21.12
+   * - 20
+     - -0.093
+     - 19.72
+   * - 22
+     - -0.153
+     - 17.96
+
+The charge falls steadily with the start, and no start meets both rows, so
+the 22 ps start was kept and lock_tenfold_correction at ss stands in
+signoff/pending until the tenfold run starts from the lock run's own state.
 
 6. Sign-off runs
 ================
