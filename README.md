@@ -115,8 +115,10 @@ caught. The benches' own CPU figures add up to 275.1 core-minutes: loop
 and 14.9 at the three corners and 1.7 and 1.9 at the ss crossings, model
 5.5 to 10.0, comparator 4.8 a corner, osc 2.6 to 4.2 a temperature run,
 pump_seeds 3.0 a corner, flow 13.4 and its fault 10.6. Commits after
-494e756 change only the documents, the pending list's reasons and the
-generated tables. The earlier release run, of commit 4ce4e79,
+494e756 change the documents, the pending list's reasons and the
+generated tables, and share repeated code among the logic's cocotb benches
+(logic bench at tt, 148 cases, and calibrate bench at ss, 51 cases, no
+failure, runs of the working tree that became 6e2527e). The earlier release run, of commit 4ce4e79,
 ended SIGNOFF PASS in 2148 s and 167.3 core-minutes, before the comparator
 joined the loop.
 
