@@ -17,7 +17,7 @@ WORKERS      ?= $(shell w=$$(( $(JOBS) * 3 / 8 )); [ $$w -ge 1 ] || w=1; echo $$
 SIGNOFF_JOBS := $(shell echo $$(( $(JOBS) - $(WORKERS) + 1 )))
 export LUAZI_WORKERS := $(WORKERS)
 
-.PHONY: all lock curves plots doc-plots model calibrate duty spur mismatch mismatch-seeds comparator-seeds pump-seeds test pytest signoff logic lint sw wait-bound flow layout-plot wire-double crossings lock-ff-whole lock-range clean
+.PHONY: all lock curves plots doc-plots model calibrate offset-spread duty spur mismatch mismatch-seeds comparator-seeds pump-seeds test pytest signoff logic lint sw wait-bound flow layout-plot wire-double crossings lock-ff-whole lock-range clean
 
 # ---------------------------------------------------------------- main job
 # The lock run and the tuning curves at tt, drawn under build/plots. The
@@ -91,6 +91,15 @@ pump-seeds:
 	status=0; \
 	for corner in ss ff; do \
 	    signoff sim $(CONFIG) pump_seeds --corner $$corner --out build/signoff/pump_seeds_$$corner || status=1; \
+	done; \
+	exit $$status
+
+# Dies across the pump's offset spread, -3 to +3 sigma at every N, logic
+# around the model. Every corner runs even when one has a miss.
+offset-spread:
+	status=0; \
+	for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) calibrate_spread --corner $$corner --out build/signoff/offset_spread_$$corner || status=1; \
 	done; \
 	exit $$status
 

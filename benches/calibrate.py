@@ -36,9 +36,17 @@ CALIBRATE_CASES = ([f"cold_start_n{n}" for n in NDIVS]
                    + ["dead_detector_helper", "dead_pump", "dead_pump_p4_34mhz", "dead_pump_m4_34mhz",
                       "dead_sampler_p0_5mhz", "dead_sampler_p2mhz"]
                    + [f"offsets_{side}_n{n}" for n in (20, 24, 28) for side in ("plus", "minus")]
+                   + [f"offsets_low_n{n}" for n in NDIVS]
                    + ["temperature_step"])
 OFFSET_CASES = [case for case in CALIBRATE_CASES if case.startswith("offsets_")]
 COLD_START_DESIGN_US = 8.0
+# make offset-spread: dies at -3 to +3 sigma of the pump's offset at every N,
+# the comparator at its nominal threshold, outside CI for their CPU time
+SPREAD_MODULES = ["spread_cases"]
+SPREAD_SIGMAS  = (-3, -2, -1, 1, 2, 3)
+SPREAD_DIES    = {f"spread_{'plus' if s > 0 else 'minus'}{abs(s)}_n{n}": (n, s) for n in NDIVS for s in SPREAD_SIGMAS}
+SPREAD_CASES   = list(SPREAD_DIES)
+LOCKED_STATE   = 6
 BRINGUP_CASES = ["bringup_lock_n20", "bringup_lock_n24", "bringup_lock_n28",
                  "bringup_gain_too_low", "bringup_gain_too_high", "bringup_no_band",
                  "bringup_ndiv_19_refused", "bringup_gain_target_refused",
@@ -163,7 +171,7 @@ def build_bringup(folder):
         raise BenchError(str(fault)) from None
 
 
-def run_cases(sources, fit_path, folder):
+def run_cases(sources, fit_path, folder, modules=MODULES):
     """Builds the logic in Icarus and runs every case; returns the results file and records folder."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("Icarus Verilog (iverilog, vvp) is not on PATH")
@@ -179,7 +187,7 @@ def run_cases(sources, fit_path, folder):
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build",
                      timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
-        runner.test(test_module=MODULES, hdl_toplevel=TOP, build_dir=folder / "sim_build",
+        runner.test(test_module=modules, hdl_toplevel=TOP, build_dir=folder / "sim_build",
                     test_dir=folder, results_xml=str(results), seed=1,
                     extra_env={"CALIBRATE_FIT": str(fit_path), "CALIBRATE_RECORDS": str(records),
                                "CALIBRATE_BRINGUP": str(program)},
@@ -234,13 +242,46 @@ def report(results, records):
     return lines
 
 
+def spread_report(results, records):
+    """Lines for the spread cases: each case's figures, then failures, dies never locked and the worst cold start."""
+    verdicts = figures.case_verdicts(results)
+    missing = [case for case in SPREAD_CASES if case not in verdicts]
+    extra = [case for case in verdicts if case not in SPREAD_CASES]
+    if missing or extra:
+        raise BenchError(f"spread cases missing {missing}, unexpected {extra}")
+    lines, times, unlocked = [], {}, []
+    for case in SPREAD_CASES:
+        record = figures.read_record(records, case)
+        values = record["figures"]
+        lines.append(f"{case}_passed = {int(verdicts[case])}")
+        lines += [f"{case}_{name} = {value}" for name, value in values.items()]
+        if "us" not in values or "final_state" not in values:
+            raise BenchError(f"case {case} printed no cold-start time or final state")
+        times[case] = values["us"]
+        if values["final_state"] != LOCKED_STATE:
+            unlocked.append(case)
+        if not verdicts[case]:
+            print(f"spread miss {case}: " + "; ".join(record["notes"][:2]), file=sys.stderr)
+    worst_case, worst_us = figures.worst_case(times)
+    return lines + [f"spread_failures = {sum(1 for case in SPREAD_CASES if not verdicts[case])}",
+                    f"spread_not_locked = {len(unlocked)}", f"spread_cases = {len(SPREAD_CASES)}",
+                    f"spread_worst_n = {SPREAD_DIES[worst_case][0]}",
+                    f"spread_worst_sigma = {SPREAD_DIES[worst_case][1]}", f"spread_worst_us = {worst_us}"]
+
+
 def main():
     started = time.time()
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
 
-    if not at_own_corner(os.environ, corner_table()):
+    if "--spread" in sys.argv[1:]:
+        from luazi import model
+        fit_path = fit_model(header, netlist, folder)
+        fit_cpu = cpu_seconds()
+        results, records = run_cases(rtl_sources(ROOT / "rtl"), fit_path, folder, SPREAD_MODULES)
+        lines = spread_report(results, records)
+    elif not at_own_corner(os.environ, corner_table()):
         lines = trim_headroom(fit_ring(header, netlist, folder)) + ["cases_run = 0"]
         fit_cpu = cpu_seconds()
     else:

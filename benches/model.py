@@ -69,6 +69,15 @@ def main():
     pump = fit.pump_currents()
     write_tables(folder, char, pump)
 
+    # ---------------------------------------------------------------- beat at a trimmed balance
+    # FREQ_TRACK raises SSEN while the ring still beats, with the comparator
+    # idle, so the pump's balance sets a steady charge over the beat. The
+    # model is held to a transistor beat with the balance lowered by OFS.
+    band, vctrl, kv = model.detector_point(fit.tuning)
+    beat = detector.beat(header, netlist, folder / "beat", fit.vdd, band, vctrl,
+                         target_hz=model.DETECTOR_NDIV * model.REFERENCE_HZ, kv_hz_per_v=kv)
+    beat_model = model.beat_charge(fit, beat)
+
     # ---------------------------------------------------------------- loop at each N
     # Where the gain trim's rule fails the helper stops in FAIL and there is no
     # loop after trim, so the judged figures are left unprinted. The loop is
@@ -114,6 +123,13 @@ def main():
         "zero_offset_signed_ps": char.zero_offset_s * 1e12,
         "charge_low_signed_fc": char.saturation_c[0] * 1e15,
         "charge_high_fc": char.saturation_c[1] * 1e15,
+        "beat_charge_error_fc": abs(beat_model - beat.mean_charge_c) * 1e15,
+        "beat_charge_signed_fc": beat.mean_charge_c * 1e15,
+        "beat_model_signed_fc": beat_model * 1e15,
+        "beat_model_mid_code_signed_fc": model.beat_charge(fit, beat, ofs=model.OFS_CENTRE) * 1e15,
+        "beat_ofs": beat.ofs,
+        "beat_balance_lowered_mv": model.balance_trim(pump).lowering_v(beat.ofs) * 1e3,
+        "beat_ring_ghz": beat.oscillator_hz / 1e9,
         "gm_trim8_us": pump.gm_s[8] * 1e6,
         "gm_unit_us": pump.unit_gm() * 1e6,
         "gm_ratio_15_to_0": pump.gm_s[15] / pump.gm_s[0],

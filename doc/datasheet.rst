@@ -1539,8 +1539,10 @@ frequency. The state codes are those of STATUS[3:0].
    * - 4
      - FREQ_TRACK
      - Hold released. Frequency steps of FUP or FDN while abs(d) > 1, then SSEN
-       high and steering on the mean frequency error, until e holds within one
-       count for 16 windows (hand-over)
+       high and steering on the mean frequency error, with a charge the same
+       way as the last one doubled so that a ring drifting on the pump's
+       balance is carried past the rate, until e holds within one count for
+       16 windows (hand-over)
    * - 5
      - PHASE_LOCK
      - The detector holds the phase and CEN is high. The offset servo

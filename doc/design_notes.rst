@@ -2598,7 +2598,16 @@ the pump charge from the measured characteristic. Within 40 ps of the
 zero-charge offset the curve is read in time at any ring frequency, and beyond
 it the rest of the ring's period is stretched onto the rest of the measured
 one, so saturation and the wrap at half a period stay in. The charge enters
-V_CTRL as a constant current over PULSE. Controls sampled at the REFO edge act
+V_CTRL as a constant current over PULSE. The pump acts on the held sample, so
+a die's pump offset and the balance trim move its balance in VS and not the
+characteristic in time. The plant reads VS at the timing error from the same
+characteristic and adds tau (I(VS - dV) - I(VS)) to the charge, with dV the
+balance's move from the fitted pump's (the die's offset less 7 mV, less the
+trim's fall at OFS read from the pump DC deck's balance at every code), I
+the pump's DC output current at TRIM 8 and tau the charge slope over S times
+the DC gm. Near the zero this moves the lock point as a shift in time would,
+and over a beat it also moves the mean charge a cycle, which a shift in time
+leaves unchanged. Controls sampled at the REFO edge act
 after the logic-edge delay: the helper currents start their exponentials
 there, and HOLD, HSEL, band, trim, EN and SSEN switch at the edge's 50% point.
 
@@ -5871,6 +5880,70 @@ compare in ps, fs, fC, mV or dB with a tight abs=, and the identity tests of
 the loop's transfers became known answers at 1, 10 and 100 MHz. Of the 19
 slips that applied one at a time to a copy of 6af56ce, 14 had passed every
 test, and every slip tried is now caught (luazi, sw and rtl).
+
+7.15 A die with its pump balance low did not track
+--------------------------------------------------
+
+A die whose pump balance sat 20 to 40 mV under VREF could end calibration
+in FAIL 3. FREQ_TRACK raises SSEN with OFS at 128 while the ring still
+beats against the reference, and the pump is a transconductor on the held
+sample, so over a beat its mean charge follows the mean of VS less the
+balance. A low balance therefore adds a steady negative charge every cycle,
+about -1.2 fC at tt for a die 1.5 sigma low, which slows the ring by about
+14 MHz a microsecond. Each steering charge removed the mean frequency error
+of its interval and left the ring on the slow side, where the drift carried
+it away from lock faster than the detector could pull it in, and after 16
+steering charges the state ended in FAIL 3.
+
+The model had applied the pump's offset and OFS as a shift of the
+characteristic in time. That moves the lock point correctly, but leaves the
+mean charge over a beat unchanged, so no calibrate case saw the drift. The
+plant now moves the pump's balance in VS, as section 5.2 gives, with the
+trim's fall at each code read from the pump DC deck's balance at every
+code, because the two straight sides of the earlier record put code 200
+6.8 mV short of the deck's 92.7 mV at tt. The model bench holds this
+against a transistor beat, the beat_charge_agreement row. In the model
+bench's runs of the working tree at tt and ss (32 cycles at OFS 200) the
+transistors gave -2.09 and -2.43 fC a cycle, and the model -1.99 and
+-2.30 fC with the trim read at every code (0.09 and 0.14 fC apart), -1.89
+and -2.18 fC with the straight-sided trim (0.20 and 0.25 fC apart), and
+-0.43 and -0.72 fC at mid-code over the same offsets, which is also what
+the shift in time gave at OFS 200.
+
+With that model the calibrate cases showed the failure. On the old logic,
+cases at 1.5 sigma low ended in FAIL 3 at N = 20, 22 and 23 at tt and at
+N = 20 and 24 at ss, offsets_minus_n20 and n24 at ss never locked, and
+offsets_minus_n28 at tt took 11.28 us (development runs of the calibrate
+cases on the bench's own fits, the logic in Icarus around the model).
+
+The fix is in freq_track. A steering charge the same way as the one before
+it is doubled, so the ring is carried past the rate and the drift brings it
+back through the detector's capture range. The attempts, each run on the
+same fits over every calibrate case at the three corners and over make
+offset-spread's 162 dies (-3 to +3 sigma, every N, comparator at its
+nominal threshold), were these:
+
+1. The doubled charge alone. Every calibrate case passed at tt, ss and ff.
+   Of the 162 dies all locked, and four took over 10 us to settle: -2 sigma
+   at N = 22 at tt (10.56 us), -2 sigma at N = 21 at ss (15.91 us), and
+   -3 sigma at N = 22 (13.23 us) and +3 sigma at N = 20 (10.57 us) at ff.
+   Kept.
+2. Twice the charge and one cycle more. One die over 10 us at tt and none
+   at ss, but the ring then overshot by up to 24 MHz, and at times was
+   steered back just as the drift brought it into capture.
+3. Attempt 2 with a steer the other way held off until e reached 3. Three
+   dies over 10 us at tt and ss.
+4. Attempt 1 with OFS moved 16 codes against the drift on each repeated
+   steer. The spread was best (one die over 10 us, 10.60 us at tt), but a
+   repeat after an ordinary undershoot moved OFS the wrong way, and the
+   calibrate case offsets_plus_n20 took 10.89 us at tt.
+5. Attempt 4 with OFS moved only when both steers were of two cycles or
+   less. offsets_low_n20 took 14.33 us and offsets_plus_n20 11.53 us at ss.
+
+The logic bench's steering_carries_a_pulled_ring_into_capture pulls the
+table ring 14 MHz a microsecond either way and lets it be captured only from
+the side the pull drives it toward. The logic before this change failed it
+(Icarus, scratch build) and the present logic passes it.
 
 8. Margins
 ==========

@@ -531,7 +531,9 @@ listed in signoff/pending.
        against the plan's about 20 mV and 5%. The servo slews a code a
        cycle after 32 equal decisions. A loss in PHASE_LOCK before any
        stationary stretch presets OFS to 192 and then 64 before it is
-       counted.
+       counted. FREQ_TRACK doubles a steering charge that repeats the last
+       one's direction, so a ring drifting on the pump's balance while it
+       beats is carried past lock and drifts back into capture.
      - pump_seeds at ss and ff; pump_matching_budget in signoff/pending with
        three attempts (design notes, section 2.20). The calibrate cases
        offsets_plus_nN and offsets_minus_nN lock dies at the measured mean
@@ -539,7 +541,10 @@ listed in signoff/pending.
        mV at tt, ss and ff) with the comparator's 3 sigma of 9.94 mV
        opposed, at N = 20, 24 and 28, with OFS 58 and 213 to 214 at ss, at
        least 7 codes from either rail (a052fb4), and the logic bench's
-       case tries_192_then_64_before_a_loss_counts.
+       case tries_192_then_64_before_a_loss_counts. The plant moves the
+       balance in VS, held to a transistor beat by beat_charge_agreement;
+       offsets_low_nN puts a die 1.5 sigma low at every N, and make
+       offset-spread runs -3 to +3 sigma (design notes, section 7.15).
    * - P8
      - Nothing held the lock point against temperature in integer LOCKED.
      - medium

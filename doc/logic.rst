@@ -454,6 +454,15 @@ When abs(e) reaches 2 after n windows, one charge of STEP_GAIN (abs(e) - 1/2)
 cleared and a new window starts. Half a count is taken off because e first
 reads 2 when the phase has moved by between 1 and 2 counts.
 
+A steering charge the same way as the one before it is doubled. While the
+ring beats, a pump balance off VREF adds a steady charge every cycle, which
+drifts the ring by up to about 20 MHz a microsecond for a die at 3 sigma. A
+charge against the mean error alone leaves the ring on the side from which
+the drift carries it away, where the detector cannot capture it, and the
+steering then repeats until STEER_LIMIT ends it in FAIL. The doubled charge
+carries the ring past the rate, and the drift brings it back through the
+detector's capture range.
+
 Hand-over to PHASE_LOCK follows once e has stayed within one count of a value
 latched at the start of a stretch for HOLD_WINDOWS (16) windows. The stretch
 restarts whenever e leaves. This bounds the frequency error at hand-over to
@@ -816,7 +825,10 @@ at the balance (a dead sampler) or script it. The cases cover the register
 reset values, read-back and range checks, the band found at every N, both
 end bands, a band search and a trim that fail, trim codes on both sides of
 -0.5 and 15.5, the length of a frequency step, steering with the capture off,
-lock detect restarting after a jump of 2 counts, loss of lock and its
+steering of a ring that a pump balance off VREF pulls by 14 MHz a
+microsecond either way, which the table ring captures only from the side the
+pull drives it toward (the logic of the commit before the doubled charge
+failed it), lock detect restarting after a jump of 2 counts, loss of lock and its
 retries, a dead pump 5 MHz off at every hand-over that ends in FAIL with
 reason 6 and never reaches LOCKED, and the time-out of every waiting state. Lock detection is tested at its bounds:
 jumps of 2 and 3 counts of either sign in PHASE_LOCK and in LOCKED, LOCKED

@@ -45,6 +45,11 @@ OFS_MID       = 128
 OFS_CODES     = 256
 OFS_GRID      = (0.05, 0.65, 0.03)
 OFS_RETURN    = 15
+# The beat run lowers the balance by about a 3 sigma die's offset, and steps
+# 5.2 ps a cycle at 6.0 GHz, a ring 7.8 MHz slow, the helper's hand-over bound.
+BEAT_OFS      = 200
+BEAT_CYCLES   = 32
+BEAT_SETTLE   = 2
 TIMEOUT_S     = 900
 
 SIGNALS     = ["v(sck)", "v(osc_s)", "v(vs)", "i(vsense)", "v(pulse)"]
@@ -371,12 +376,21 @@ def placed_shifts(targets, frequency, anchor, delay, first=FIRST_SAMPLE, settle=
     return shifts
 
 
-def sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, step=STEPS[0], comparator=True):
+def ofs_bits(code):
+    """OFS[7:0] as rail nodes, most significant bit first."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < OFS_CODES:
+        raise DetectorError(f"OFS code {code!r} is not an integer from 0 to {OFS_CODES - 1}")
+    return " ".join("vip" if (int(code) >> bit) & 1 else "0" for bit in range(7, -1, -1))
+
+
+def sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, step=STEPS[0], comparator=True,
+               ofs=OFS_MID):
     """Refbuf, sampler and pump sampling the ring's own OSC_S, the ring held at VCTRL in BAND.
 
     COMPARATOR strobes the comparator every cycle, as in PHASE_LOCK;
     without it the comparator is idle, as in integer LOCKED."""
     trim_nodes = " ".join("vip" if bit else "0" for bit in trim_bits(trim))
+    ofs_nodes = ofs_bits(ofs)
     enable = "vip" if comparator else "0"
     band_nodes = " ".join("vip" if bit else "0" for bit in trim_bits(band))
     return f"""luazi-clock detector sweep, band {band}, trim {trim}
@@ -410,7 +424,7 @@ C2r    vring 0   {{2p*cscale}}
 Xbias  vip 0 vip vbn vbp bias
 Xrefb  vip 0 ref sck sckb pulse refo refbuf
 Xsamp  vip 0 osc_s sck sckb vs sampler
-Xpump  vip 0 vbn vbp vs pulse vip {trim_nodes} 0 0 0 0 vip 0 0 0 0 0 0 0 vp c1top vref pump
+Xpump  vip 0 vbn vbp vs pulse vip {trim_nodes} 0 0 0 0 {ofs_nodes} vp c1top vref pump
 Xcomp  vip 0 vs vref sck sckb {enable} comp comparator
 Xload  0 vbench refo refq INVx1_ASAP7_75t_R
 Xcmpld 0 vbench comp compq INVx1_ASAP7_75t_R
@@ -442,27 +456,20 @@ def _run_steps(make_deck, folder, name, stop):
     raise DetectorError("no step to run")
 
 
-def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=None, kv_hz_per_v=None,
-          comparator=True):
-    """The characteristic at one trim code, the sampler on the ring's own OSC_S in BAND at VCTRL.
+def free_run(header, netlist, folder, name, vdd, band, vctrl, trim, target_hz, kv_hz_per_v, comparator,
+             ofs=OFS_MID):
+    """(VCTRL, frequency, anchor, delay, step) of the sweep deck run unshifted, free_run_phase's figures.
 
-    A free run of the same deck, unshifted, gives the ring's edge grid, and
-    the sweep then moves each reference edge so that its sampling instant
-    lands on a chosen offset. The offsets are read back from the sweep itself.
-    With TARGET_HZ and KV_HZ_PER_V, VCTRL is first moved by secant steps
-    until the free ring runs within FREE_ERROR_HZ of the target. COMPARATOR
-    is sweep_deck's."""
-    folder = prepare(folder)
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    name = f"detector_t{trim:02d}"
-
+    With TARGET_HZ and KV_HZ_PER_V, VCTRL is moved by secant steps until the
+    free ring runs within FREE_ERROR_HZ of the target."""
     free_stop = FIRST_SAMPLE + FREE_CYCLES * PERIOD
     free_out = f"{name}_free.dat"
     free_shifts = [0.0] * (FREE_CYCLES + 1)
     tried = []
     for attempt in range(FREE_ATTEMPTS):
         step = _run_steps(lambda step: sweep_deck(header, netlist, free_shifts, trim, band, vctrl, free_stop,
-                                                  free_out, step, comparator), folder, f"{name}_free", free_stop)
+                                                  free_out, step, comparator, ofs),
+                          folder, f"{name}_free", free_stop)
         try:
             time, data = measure.read_wrdata(folder / free_out, SIGNALS)
             frequency, anchor, delay = free_run_phase(time, data["v(osc_s)"], data["v(sck)"], vdd)
@@ -471,7 +478,7 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
         (folder / free_out).unlink()
         tried.append((vctrl, frequency))
         if target_hz is None or abs(frequency - target_hz) <= FREE_ERROR_HZ:
-            break
+            return vctrl, frequency, anchor, delay, step
         if len(tried) == 1:
             if not kv_hz_per_v or kv_hz_per_v <= 0:
                 raise DetectorError(f"a target of {target_hz / 1e9:g} GHz needs a positive Kv, got {kv_hz_per_v!r}")
@@ -480,23 +487,23 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
             (v0, f0), (v1, f1) = tried[-2], tried[-1]
             slope = (f1 - f0) / (v1 - v0) if v1 != v0 and f1 != f0 else kv_hz_per_v
         vctrl = vctrl + (target_hz - frequency) / slope
-    else:
-        raise DetectorError(f"{name}_free: no VCTRL within {FREE_ERROR_HZ / 1e6:g} MHz of "
-                            f"{target_hz / 1e9:g} GHz in band {band}: {tried}")
+    raise DetectorError(f"{name}_free: no VCTRL within {FREE_ERROR_HZ / 1e6:g} MHz of "
+                        f"{target_hz / 1e9:g} GHz in band {band}: {tried}")
 
-    targets = target_offsets(frequency)
-    # An idle comparator holds no sample over, so each target runs once.
-    run, read = sweep_order(targets, dense=DENSE_OFFSETS[2] if comparator else 0)
-    shifts = placed_shifts(run, frequency, anchor, delay)
+
+def placed_run(make_deck, folder, name, vdd, frequency, cycles, step):
+    """Offsets, charges, held samples, pulse width and delay of every cycle of a run of CYCLES placed edges.
+
+    MAKE_DECK(step, stop, out) gives the deck. The free run's STEP is kept,
+    or a smaller one of STEPS after 'timestep too small', because the ring's
+    simulated frequency moves with the step."""
     # A late shift and the path delay put the last instant up to about 0.2 ns past its source edge.
-    stop = FIRST_SAMPLE + len(shifts) * PERIOD + 0.3e-9
+    stop = FIRST_SAMPLE + cycles * PERIOD + 0.3e-9
     out = f"{name}.dat"
-    # The free run's step is kept, because the ring's simulated frequency moves with the step.
     steps = [value for value in STEPS if value <= step]
     for value in steps:
         try:
-            ngspice.run(sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, value, comparator),
-                        folder, name, stop_time=stop, timeout=TIMEOUT_S)
+            ngspice.run(make_deck(value, stop, out), folder, name, stop_time=stop, timeout=TIMEOUT_S)
             break
         except ngspice.StepFailure:
             if value == steps[-1]:
@@ -510,6 +517,32 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
     except ValueError as fault:
         raise DetectorError(f"{name}: {fault}") from None
     (folder / out).unlink()
+    return offsets, charges, held, width, pulse_delay
+
+
+def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=None, kv_hz_per_v=None,
+          comparator=True):
+    """The characteristic at one trim code, the sampler on the ring's own OSC_S in BAND at VCTRL.
+
+    A free run of the same deck, unshifted, gives the ring's edge grid, and
+    the sweep then moves each reference edge so that its sampling instant
+    lands on a chosen offset. The offsets are read back from the sweep itself.
+    With TARGET_HZ and KV_HZ_PER_V, VCTRL is first moved by secant steps
+    until the free ring runs within FREE_ERROR_HZ of the target. COMPARATOR
+    is sweep_deck's."""
+    folder = prepare(folder)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    name = f"detector_t{trim:02d}"
+    vctrl, frequency, anchor, delay, step = free_run(header, netlist, folder, name, vdd, band, vctrl, trim,
+                                                     target_hz, kv_hz_per_v, comparator)
+
+    targets = target_offsets(frequency)
+    # An idle comparator holds no sample over, so each target runs once.
+    run, read = sweep_order(targets, dense=DENSE_OFFSETS[2] if comparator else 0)
+    shifts = placed_shifts(run, frequency, anchor, delay)
+    offsets, charges, held, width, pulse_delay = placed_run(
+        lambda value, stop, out: sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, value, comparator),
+        folder, name, vdd, frequency, len(shifts), step)
 
     offsets, charges, held = (values[SETTLE_CYCLES:] for values in (offsets, charges, held))
     if offsets.size != len(run):
@@ -522,6 +555,66 @@ def sweep(header, netlist, folder, vdd, band, vctrl, trim=SWEEP_TRIM, target_hz=
     (folder / f"{name}_offsets.csv").write_text("\n".join(lines) + "\n")
     return Characteristic(offset_s=offsets.tolist(), charge_c=charges.tolist(), held_v=held.tolist(),
                           trim=trim, oscillator_hz=frequency, pulse_s=width, pulse_delay_s=pulse_delay)
+
+
+# ---------------------------------------------------------------- beat
+@dataclasses.dataclass
+class Beat:
+    """Charge of each reference cycle over one whole beat of the ring against the reference, at OFS."""
+    offset_s: list
+    charge_c: list
+    oscillator_hz: float
+    trim: int
+    ofs: int
+
+    @property
+    def mean_charge_c(self):
+        return float(np.mean(self.charge_c))
+
+
+def beat_targets(period, cycles=BEAT_CYCLES, start=0.0):
+    """Offsets one beat visits: CYCLES evenly over PERIOD from START, later each cycle, as a slow ring."""
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 4:
+        raise DetectorError(f"a beat needs at least 4 cycles, got {cycles!r}")
+    return [wrap(start + period * k / cycles, period) for k in range(cycles)]
+
+
+def check_beat(offsets, period, cycles):
+    """Raise unless OFFSETS visit the whole period, no two neighbours over twice the mean step apart."""
+    offsets = np.sort((np.asarray(offsets, float) + period / 2) % period - period / 2)
+    if offsets.size != cycles:
+        raise DetectorError(f"the beat read {offsets.size} cycles, {cycles} expected")
+    gaps = np.diff(np.append(offsets, offsets[0] + period))
+    if gaps.max() > 2 * period / cycles:
+        raise DetectorError(f"the beat left a gap of {gaps.max() * 1e12:.2f} ps in the oscillator period, over "
+                            f"twice its step of {period / cycles * 1e12:.2f} ps")
+
+
+def beat(header, netlist, folder, vdd, band, vctrl, ofs=BEAT_OFS, trim=SWEEP_TRIM, target_hz=None,
+         kv_hz_per_v=None, cycles=BEAT_CYCLES):
+    """The sweep deck with the comparator idle and the balance trim at OFS, the ring one beat off the reference.
+
+    A free run places the reference edges so that the sampling instant walks
+    once through the ring's period in CYCLES even steps, as a ring slow by
+    the reference frequency over CYCLES does in FREQ_TRACK, after
+    BEAT_SETTLE cycles at the beat's first offset."""
+    folder = prepare(folder)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    name = f"beat_o{ofs:03d}"
+    vctrl, frequency, anchor, delay, step = free_run(header, netlist, folder, name, vdd, band, vctrl, trim,
+                                                     target_hz, kv_hz_per_v, False, ofs)
+    targets = beat_targets(1 / frequency, cycles)
+    run = [targets[0]] * BEAT_SETTLE + targets
+    shifts = placed_shifts(run, frequency, anchor, delay)
+    offsets, charges, *_ = placed_run(
+        lambda value, stop, out: sweep_deck(header, netlist, shifts, trim, band, vctrl, stop, out, value, False, ofs),
+        folder, name, vdd, frequency, len(shifts), step)
+    skip = SETTLE_CYCLES + BEAT_SETTLE
+    if offsets.size != len(run) + SETTLE_CYCLES:
+        raise DetectorError(f"{name}: {offsets.size} cycles read, {len(run) + SETTLE_CYCLES} expected")
+    offsets, charges = offsets[skip:], charges[skip:]
+    check_beat(offsets, 1 / frequency, cycles)
+    return Beat(offset_s=offsets.tolist(), charge_c=charges.tolist(), oscillator_hz=frequency, trim=trim, ofs=ofs)
 
 
 # ---------------------------------------------------------------- pump at DC
@@ -538,7 +631,11 @@ class PumpCurrents:
     The ofs_ figures are the balance trim's at TRIM 8 in mV of VS: the mean
     step a code, the balance's fall from code 128 to 255 and its rise from
     128 to 0, the largest fall between adjacent codes, and the codes from
-    which the balance rises to the next, which a working trim never has."""
+    which the balance rises to the next, which a working trim never has.
+    ofs_balance_v holds the balance VS at each of the 256 codes.
+
+    dc_current_a is the output current into VCTRL against the held input
+    dc_vs_v, at TRIM 8 and OFS 128, rising in VS."""
     gm_s: list
     balance_v: list
     c1_v: list
@@ -553,6 +650,9 @@ class PumpCurrents:
     ofs_up_mv: float = None
     ofs_largest_step_mv: float = None
     ofs_rising_codes: list = None
+    dc_vs_v: list = None
+    dc_current_a: list = None
+    ofs_balance_v: list = None
 
     def trim(self):
         """The balance trim's figures in trim_figures' form."""
@@ -593,6 +693,29 @@ class PumpCurrents:
             raise DetectorError("the pump's nudge curves do not rise in VCTRL")
         if np.any(curves[1] < 0) or np.any(curves[2] < 0) or curves[1].max() <= 0 or curves[2].max() <= 0:
             raise DetectorError("a nudge current is negative or never positive")
+
+    def check_dc(self):
+        """Raise unless the DC curve is present, finite, rising in VS and falling in current through zero."""
+        if self.dc_vs_v is None or self.dc_current_a is None:
+            raise DetectorError("the pump fit has no DC curve (dc_vs_v, dc_current_a); "
+                                "refit the corner with the present pump deck")
+        try:
+            vs, current = (np.asarray(values, float) for values in (self.dc_vs_v, self.dc_current_a))
+        except (TypeError, ValueError):
+            raise DetectorError("the pump's DC curve is not a list of numbers") from None
+        if vs.ndim != 1 or vs.shape != current.shape or vs.size < 3:
+            raise DetectorError("the pump's DC curve is not two matching records of three points or more")
+        if not (np.all(np.isfinite(vs)) and np.all(np.isfinite(current))):
+            raise DetectorError("the pump's DC curve holds NaN or infinite values")
+        if np.any(np.diff(vs) <= 0):
+            raise DetectorError("the pump's DC curve does not rise in VS")
+        if not current[0] > 0 > current[-1]:
+            raise DetectorError("the pump's DC current does not run from sourcing at low VS to sinking at high VS")
+
+    def dc_current(self, vs):
+        """Output current into VCTRL (A) at a held input VS, TRIM 8, held at the ends of the sweep."""
+        self.check_dc()
+        return float(np.interp(vs, self.dc_vs_v, self.dc_current_a))
 
     def nudge(self, vctrl):
         """NUP and NDN magnitudes (A) at VCTRL, held at the ends of the sweep."""
@@ -885,15 +1008,17 @@ def pump_currents(header, netlist, folder, vctrl, vdd, monotonic=True):
     start = operating_point(run_op(header, netlist, folder, vctrl, vdd))
     run_seeded(lambda nodeset: pump_deck(header, netlist, vctrl, vdd, nodeset), start, folder, "pump_dc")
     vs = sweep_points(*VS_SWEEP)
-    gm, balance = [], []
+    gm, balance, curves = [], [], []
     for code in range(16):
         current = read_blocks(folder / f"gm_{code:02d}.dat", vs[::-1], 1)[0]
         value, centre = transconductance(vs, current[::-1])
         gm.append(value)
         balance.append(centre)
+        curves.append(current[::-1])
     grid = sweep_points(*OFS_GRID)
     passes = read_blocks(folder / "ofs.dat", np.arange(ofs_points()), grid.size)
-    trim = trim_figures(ofs_balances(grid, both_passes(passes).T))
+    ofs_balance = ofs_balances(grid, both_passes(passes).T)
+    trim = trim_figures(ofs_balance)
     if monotonic:
         check_monotonic(trim)
     c1, fup = read_sweep(folder / "fup.dat")
@@ -915,8 +1040,11 @@ def pump_currents(header, netlist, folder, vctrl, vdd, monotonic=True):
                         fdn_a=np.clip(fdn, 0, None).tolist(), nudge_v=nudge_v.tolist(), nudge_up_a=up.tolist(),
                         nudge_down_a=down.tolist(), nudge_idle_a=idle.tolist(), ofs_step_mv=trim["step_mv"],
                         ofs_down_mv=trim["down_mv"], ofs_up_mv=trim["up_mv"],
-                        ofs_largest_step_mv=trim["largest_step_mv"], ofs_rising_codes=trim["rising_codes"])
+                        ofs_largest_step_mv=trim["largest_step_mv"], ofs_rising_codes=trim["rising_codes"],
+                        dc_vs_v=vs.tolist(), dc_current_a=curves[SWEEP_TRIM].tolist(),
+                        ofs_balance_v=ofs_balance.tolist())
     pump.check_nudge()
+    pump.check_dc()
     return pump
 
 

@@ -271,15 +271,40 @@ class CornerFit:
         return self.vm_frequency(band) * kv_scale * self.relative_gain(band) * float(slope)
 
     # -------------------------------------------- detector
-    def charge(self, error_s, oscillator_hz, trim):
+    def charge(self, error_s, oscillator_hz, trim, balance_v=0.0):
         """Pump charge of one reference cycle at a timing error, with saturation and wrap.
 
         Within CENTRAL_S of the zero-charge offset the measured curve is read in
         time; beyond it the rest of the oscillator period is stretched onto the
-        rest of the measured period, so the curve wraps at the ring's own period."""
+        rest of the measured period, so the curve wraps at the ring's own period.
+
+        BALANCE_V moves the pump's balance in VS from the fit's, up positive.
+        The pump is a transconductor on the held sample, so it then acts on
+        VS - BALANCE_V at every phase, and the charge changes by
+        tau (I(VS - BALANCE_V) - I(VS)), with I the pump's DC curve and tau
+        the charge slope over S times the DC gm."""
         offset, charge, measured, _, ratio = self._detector_tables()
-        q = float(np.interp(self._measured_offset(error_s, oscillator_hz), offset, charge, period=measured))
+        position = self._measured_offset(error_s, oscillator_hz)
+        q = float(np.interp(position, offset, charge, period=measured))
+        if balance_v:
+            vs_points, current_points, tau = self._balance_tables()
+            held = float(np.interp(position, offset, self._held_cache, period=measured))
+            q += tau * (interp_scalar(held - balance_v, vs_points, current_points)
+                        - interp_scalar(held, vs_points, current_points))
         return q * ratio[_code(trim)]
+
+    def _balance_tables(self):
+        """The pump's DC curve as lists, and the time that turns its current into the characteristic's charge."""
+        if getattr(self, "_balance_cache", None) is None:
+            pump = self.pump_currents()
+            try:
+                pump.check_dc()
+            except detector.DetectorError as fault:
+                raise ModelError(str(fault)) from None
+            char = self.characteristic()
+            tau = char.charge_slope / (char.sampled_slope * pump.gm_s[detector.SWEEP_TRIM])
+            self._balance_cache = ([float(v) for v in pump.dc_vs_v], [float(i) for i in pump.dc_current_a], tau)
+        return self._balance_cache
 
     def held(self, error_s, oscillator_hz):
         """Held sample VS (V) at a timing error, read on the same mapping as the charge."""
@@ -724,16 +749,20 @@ class BalanceTrim:
     """The pump's balance trim as its DC deck measured it, in volts at the input.
 
     down_v is how far code 255 lowers the balance from mid-code, up_v how far
-    code 0 raises it; each side is taken as linear in the code."""
+    code 0 raises it. With the balance at every code (balance_v) the fall is
+    read from it, else each side is taken as linear in the code."""
     step_v: float
     down_v: float
     up_v: float
     largest_step_v: float
+    balance_v: tuple = None
 
     def lowering_v(self, ofs):
         """Fall of the pump's balance VS at code OFS from its mid-code value, V."""
         if isinstance(ofs, bool) or not isinstance(ofs, numbers.Integral) or not 0 <= ofs <= OFS_TOP:
             raise ModelError(f"OFS {ofs!r} is not an integer from 0 to {OFS_TOP}")
+        if self.balance_v is not None:
+            return self.balance_v[OFS_CENTRE] - self.balance_v[ofs]
         if ofs >= OFS_CENTRE:
             return (ofs - OFS_CENTRE) / (OFS_TOP - OFS_CENTRE) * self.down_v
         return -(OFS_CENTRE - ofs) / OFS_CENTRE * self.up_v
@@ -755,7 +784,33 @@ def balance_trim(pump):
     if largest < step:
         raise ModelError(f"the pump's largest OFS step of {largest * 1e3:g} mV is under its mean step "
                          f"of {step * 1e3:g} mV")
-    return BalanceTrim(step_v=step, down_v=down, up_v=up, largest_step_v=largest)
+    table = getattr(pump, "ofs_balance_v", None)
+    if table is not None:
+        try:
+            table = tuple(_finite("an OFS balance", value) for value in table)
+        except TypeError:
+            raise ModelError("the pump's OFS balances are not a list of numbers") from None
+        if len(table) != OFS_TOP + 1:
+            raise ModelError(f"the pump holds {len(table)} OFS balances, not {OFS_TOP + 1}")
+        if any(later >= earlier for earlier, later in zip(table, table[1:])):
+            raise ModelError("the pump's OFS balances do not fall at every code")
+    return BalanceTrim(step_v=step, down_v=down, up_v=up, largest_step_v=largest, balance_v=table)
+
+
+# ---------------------------------------------------------------- beat against the transistors
+
+def beat_charge(fit, beat, ofs=None):
+    """The model's mean charge a reference cycle over a transistor beat's own offsets, at OFS (the beat's by default).
+
+    The fit's characteristic was taken at mid-code, so the trim's lowering
+    of the balance at OFS, from the fit's own pump record, is the move."""
+    ofs = beat.ofs if ofs is None else ofs
+    if not beat.offset_s:
+        raise ModelError("the beat holds no cycles")
+    lowering = balance_trim(fit.pump_currents()).lowering_v(ofs) if ofs != OFS_CENTRE else 0.0
+    charges = [fit.charge(_finite("a beat offset", offset), beat.oscillator_hz, beat.trim, balance_v=-lowering)
+               for offset in beat.offset_s]
+    return float(np.mean(charges))
 
 
 # ---------------------------------------------------------------- plant
@@ -865,11 +920,10 @@ class Plant:
         self.nudge_table = tuple(np.asarray(values, float) for values in
                                  (pump.nudge_v, pump.nudge_up_a, pump.nudge_down_a))
 
-        # comparator reference and the pump's shift of its zero-charge point
+        # comparator reference, PUMP_OFFSET_V under the fitted pump's balance
         self.slope = char.sampled_slope
         self.balance_v = fit.held(char.zero_offset_s, char.oscillator_hz)
         self.vref = self.balance_v - PUMP_OFFSET_V
-        self.pump_shift_s = (self.pump_offset - PUMP_OFFSET_V) / self.slope
         self.comp = 0
         self._trim = None
 
@@ -910,7 +964,6 @@ class Plant:
         phase_s, frequency_hz = _finite("phase_s", phase_s), _finite("frequency_hz", frequency_hz)
         pump_offset_v = _finite("pump_offset_v", pump_offset_v)
         self.pump_offset += pump_offset_v
-        self.pump_shift_s = (self.pump_offset - PUMP_OFFSET_V) / self.slope
         if self.cycles is not None and self.previous is not None:
             self.cycles -= phase_s * max(self._frequency(self.previous.band, self.x[2]), 0.0)
         elif phase_s:
@@ -983,19 +1036,17 @@ class Plant:
             self._trim = balance_trim(self.fit.pump_currents())
         return self._trim
 
-    def trim_shift_s(self, ofs):
-        """Shift of the pump's zero-charge point in time by the trim at OFS; mid-code moves nothing."""
-        if ofs == OFS_CENTRE:
-            return 0.0
-        return -self.ofs_trim().lowering_v(ofs) / self.slope
+    def balance_shift_v(self, ofs):
+        """The pump's balance at code OFS less the fitted pump's, V; mid-code takes no trim record."""
+        lowering = self.ofs_trim().lowering_v(ofs) if ofs != OFS_CENTRE else 0.0
+        return self.pump_offset - PUMP_OFFSET_V - lowering
 
     def _pump_charge(self, now, error):
         if not (now.en and now.ssen) or not math.isfinite(error) or self.detector_scale == 0:
             return 0.0
         frequency = self._frequency(now.band, self.x[2])
         scale = self.detector_scale * self.pump_scale
-        shift = self.pump_shift_s + self.trim_shift_s(now.ofs)
-        return scale * self.fit.charge(error + shift, frequency, now.trim)
+        return scale * self.fit.charge(error, frequency, now.trim, balance_v=self.balance_shift_v(now.ofs))
 
     def threshold_v(self):
         """Comparator threshold, VREF plus the comparator's own offset."""

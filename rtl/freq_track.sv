@@ -39,6 +39,9 @@ module freq_track #(
     logic [7:0]  windows;
     logic signed [7:0] e_start;
     logic [3:0]  held;
+    logic        steered;
+    logic        last_raise;
+    logic        repeat_steer;
 
     logic [8:0]  d_magnitude;
     logic [7:0]  e_magnitude;
@@ -49,6 +52,7 @@ module freq_track #(
     logic [7:0]  quotient;
     logic        overflow;
     logic [8:0]  steer_length;
+    logic [9:0]  steer_charge;
 
     assign d_magnitude = d[8] ? 9'(-d) : 9'(d);
     assign e_magnitude = e[7] ? 8'(-e) : 8'(e);
@@ -60,6 +64,12 @@ module freq_track #(
     // first seen at 2 when the phase has moved by 1 to 2 counts, so half a
     // count is taken off to avoid a charge that overshoots and hunts.
     assign steer_length = overflow ? 9'(STEP_MAX) : (9'(quotient) + 9'd1) >> 1;
+
+    // A steer the same way as the last one means the ring drifts, as a pump
+    // balance off VREF makes it do while it beats. That steer is doubled, so
+    // the ring is carried past lock and the drift brings it back through the
+    // detector's capture range instead of away from it.
+    assign steer_charge = repeat_steer ? 10'(steer_length) << 1 : 10'(steer_length);
 
     divider #(
         .NUM_WIDTH (16),
@@ -92,6 +102,9 @@ module freq_track #(
             windows      <= '0;
             e_start      <= '0;
             held         <= '0;
+            steered      <= 1'b0;
+            last_raise   <= 1'b0;
+            repeat_steer <= 1'b0;
             ssen         <= 1'b0;
             fup          <= 1'b0;
             fdn          <= 1'b0;
@@ -113,6 +126,7 @@ module freq_track #(
                 S_START: begin
                     steps   <= '0;
                     steers  <= '0;
+                    steered <= 1'b0;
                     ssen    <= 1'b0;
                     gap     <= '0;
                     state   <= S_GAP;
@@ -161,6 +175,9 @@ module freq_track #(
                             end else begin
                                 steers       <= steers + 1'b1;
                                 raise        <= e[7];
+                                steered      <= 1'b1;
+                                last_raise   <= e[7];
+                                repeat_steer <= steered && (e[7] == last_raise);
                                 divide_start <= 1'b1;
                                 state        <= S_DIVIDE;
                             end
@@ -177,8 +194,8 @@ module freq_track #(
 
                 S_DIVIDE: begin
                     if (divide_done) begin
-                        pulse <= (steer_length > 9'(STEP_MAX)) ? 8'(STEP_MAX) : steer_length[7:0];
-                        if (steer_length == '0) begin
+                        pulse <= (steer_charge > 10'(STEP_MAX)) ? 8'(STEP_MAX) : steer_charge[7:0];
+                        if (steer_charge == '0) begin
                             clear   <= 1'b1;
                             windows <= '0;
                             e_start <= '0;

@@ -48,11 +48,16 @@ class Plant:
     "frozen" is a dead sampler, its VS held where the pump balances at
     mid-code, out of the trim's reach, and a callable of (plant, ofs) is a
     scripted source.
+
+    PULL_V moves VCTRL each cycle that SSEN is high and the ring is not
+    captured, as a pump balance off VREF does while the ring beats. Capture
+    then takes only a ring on the side from which the pull drives it toward
+    the rate, because on the other side the pull outruns the detector.
     """
 
     def __init__(self, dut, table=None, kv_per_volt=0.75, helper_scale=1.0,
                  capture=True, ndiv=24, comparator="sampled", balance_code=BALANCE_CODE,
-                 noise_ps=NOISE_PS, hold_idle=True, seed=1):
+                 noise_ps=NOISE_PS, hold_idle=True, pull_v=0.0, seed=1):
         if comparator not in ("sampled", "frozen") and not callable(comparator):
             raise ValueError(f"comparator {comparator!r} is not 'sampled', 'frozen' or a callable")
         self.dut = dut
@@ -77,6 +82,7 @@ class Plant:
         self.nudges = []
         self.hold_idle = hold_idle
         self.cen = 0
+        self.pull_v = pull_v
 
     def kick(self, cycles):
         """Insert extra prescaled cycles, a phase jump of that many counts."""
@@ -153,12 +159,16 @@ class Plant:
                     self.vctrl += HELPER_V * self.helper_scale
                 if dut.fdn.value == 1:
                     self.vctrl -= HELPER_V * self.helper_scale
-                if self.capture and dut.ssen.value == 1:
+                if dut.ssen.value == 1:
                     goal = self.ndiv * 250e6
-                    if abs(self.ring_hz(band, self.vctrl) - goal) < CAPTURE_HZ:
+                    error = self.ring_hz(band, self.vctrl) - goal
+                    toward = self.pull_v == 0 or error * self.pull_v <= 0
+                    if self.capture and abs(error) < CAPTURE_HZ and toward:
                         target = self.vctrl_for(band, goal)
                         self.vctrl += (target - self.vctrl) * pull
                         self.captured = True
+                    else:
+                        self.vctrl += self.pull_v
             self.frequency_hz = self.ring_hz(band, self.vctrl)
             self._drift()
             await FallingEdge(dut.clk)

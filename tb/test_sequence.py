@@ -204,6 +204,25 @@ async def steering_settles_without_detector(dut):
 
 
 @cocotb.test()
+async def steering_carries_a_pulled_ring_into_capture(dut):
+    """A ring pulled 14 MHz a us either way by the pump's balance is steered past the rate and captured."""
+    for pull_v, offset_hz in ((-1.24e-5, -120e6), (1.24e-5, -100e6), (-1.24e-5, 100e6), (1.24e-5, 120e6)):
+        await bus.reset(dut)
+        plant = Plant(dut, pull_v=pull_v)
+        plant.offset_hz = offset_hz
+        plant.start()
+        await bus.write(dut, bus.CTRL, bus.BAND_OVR | bus.TRIM_OVR | bus.START)
+        fields, history = await bus.trace(dut, {bus.PHASE_LOCK, bus.FAIL}, 4000)
+        tracking = history[-1][0] - entered(history, bus.FREQ_TRACK)[0]
+        dut._log.info("pull %.2g V a cycle from %+.0f MHz: state %d after %d cycles of tracking",
+                      pull_v, offset_hz / 1e6, fields["state"], tracking)
+        assert fields["state"] == bus.PHASE_LOCK, (pull_v, offset_hz, history)
+        assert plant.captured
+        await bus.write(dut, bus.CTRL, bus.STOP)
+        plant.stop()
+
+
+@cocotb.test()
 async def dead_detector_never_locks(dut):
     """A dead pump 5 MHz off at every hand-over: no LOCKED, and FAIL with reason 6."""
     plant = await begin(dut, 24, capture=False)

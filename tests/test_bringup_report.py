@@ -41,7 +41,7 @@ def test_failures_are_counted_apart(tmp_path):
     path, records = results(tmp_path, failed=("bringup_no_band", "bringup_lock_n24", "lock_at_e2"))
     lines = calibrate.report(path, records)
     assert figure(lines, "failures") == "1"
-    assert figure(lines, "cases") == "40"
+    assert figure(lines, "cases") == "49"
     assert figure(lines, "bringup_failures") == "2"
     assert figure(lines, "bringup_cases") == str(len(calibrate.BRINGUP_CASES))
     assert figure(lines, "bringup_no_band_passed") == "0"
@@ -80,3 +80,53 @@ def test_offset_case_without_its_time_is_an_error(tmp_path):
     figures.write_record(records, "offsets_plus_n24", {"locked_us": 11.0})
     with pytest.raises(calibrate.BenchError, match="offsets_plus_n24"):
         calibrate.report(path, records)
+
+
+# ---------------------------------------------------------------- offset spread
+def spread_results(tmp_path, failed=(), unlocked=(), times=None, left_out=()):
+    records = tmp_path / "records"
+    rows = []
+    for index, case in enumerate(calibrate.SPREAD_CASES):
+        if case in left_out:
+            continue
+        us = (times or {}).get(case, 5.0 + index / 100)
+        state = 7 if case in unlocked else calibrate.LOCKED_STATE
+        figures.write_record(records, case, {"us": us, "final_state": state})
+        verdict = '<failure message="miss"/>' if case in failed else ""
+        rows.append(f'<testcase name="{case}">{verdict}</testcase>')
+    path = tmp_path / "results.xml"
+    path.write_text("<testsuites><testsuite>" + "".join(rows) + "</testsuite></testsuites>")
+    return path, records
+
+
+def test_spread_cases_match_the_module():
+    text = (ROOT / "tb" / "calibrate" / "spread_cases.py").read_text()
+    assert "SPREAD_SIGMAS = (-3.0, -2.0, -1.0, 1.0, 2.0, 3.0)" in text
+    assert len(calibrate.SPREAD_CASES) == 54
+    assert calibrate.SPREAD_CASES[0] == "spread_minus3_n20" and calibrate.SPREAD_CASES[-1] == "spread_plus3_n28"
+
+
+def test_spread_counts_and_worst(tmp_path):
+    times = {"spread_minus2_n21": 15.9, "spread_plus3_n20": 10.6}
+    path, records = spread_results(tmp_path, failed=("spread_minus2_n21", "spread_plus3_n20", "spread_minus1_n22"),
+                                   unlocked=("spread_minus1_n22",), times=times)
+    lines = calibrate.spread_report(path, records)
+    assert figure(lines, "spread_failures") == "3"
+    assert figure(lines, "spread_not_locked") == "1"
+    assert figure(lines, "spread_worst_n") == "21"
+    assert figure(lines, "spread_worst_sigma") == "-2"
+    assert float(figure(lines, "spread_worst_us")) == pytest.approx(15.9, abs=1e-9)
+    # the other order of the two worst gives the other die
+    times = {"spread_minus2_n21": 10.6, "spread_plus3_n20": 15.9}
+    lines = calibrate.spread_report(*spread_results(tmp_path / "again", times=times))
+    assert (figure(lines, "spread_worst_n"), figure(lines, "spread_worst_sigma")) == ("20", "3")
+    assert figure(lines, "spread_failures") == "0"
+
+
+def test_spread_missing_case_or_time_is_an_error(tmp_path):
+    with pytest.raises(calibrate.BenchError, match="spread_plus1_n24"):
+        calibrate.spread_report(*spread_results(tmp_path, left_out=("spread_plus1_n24",)))
+    path, records = spread_results(tmp_path / "timeless")
+    figures.write_record(records, "spread_plus1_n24", {"final_state": 6})
+    with pytest.raises(calibrate.BenchError, match="spread_plus1_n24"):
+        calibrate.spread_report(path, records)

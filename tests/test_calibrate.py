@@ -200,9 +200,11 @@ def test_bench_lists_every_case():
     declared += re.findall(r'"(dead_(?:detector|pump|sampler)_\w+)":', text)
     ndivs = re.search(r"^OFFSET_NDIVS\s*=\s*\(([\d, ]+)\)", text, re.MULTILINE).group(1)
     declared += [f"offsets_{side}_n{n.strip()}" for n in ndivs.split(",") for side in ("plus", "minus")]
+    declared += [f"offsets_low_n{n}" for n in calibrate.NDIVS]
+    assert re.search(r'globals\(\)\[f"offsets_low_n\{_ndiv\}"\] = low_case\(_ndiv\)', text)
     assert "ndiv_24_to_20" in declared and "ndiv_24_to_25" in declared
     assert sorted(declared) == sorted(calibrate.CALIBRATE_CASES)
-    assert len(calibrate.CALIBRATE_CASES) == 40
+    assert len(calibrate.CALIBRATE_CASES) == 49
 
     text = (root / "tb" / "calibrate" / "bringup_cases.py").read_text()
     bringup = re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(dut\):", text, re.MULTILINE)

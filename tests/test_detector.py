@@ -217,6 +217,33 @@ def test_unit_gm_and_ratio():
     assert np.array(pump.helper(0.35)) * 1e6 == pytest.approx((50.0, 55.0), abs=1e-6)
 
 
+# ---------------------------------------------------------------- DC curve
+def dc_pump(vs, current):
+    return detector.PumpCurrents(gm_s=[1e-6] * 16, balance_v=[0.34] * 16, c1_v=[0.1, 0.6], fup_a=[1e-5] * 2,
+                                 fdn_a=[1e-5] * 2, dc_vs_v=vs, dc_current_a=current)
+
+
+def test_dc_current_known_answer():
+    # 10 uA/V through 0.34 V, held at the sweep's ends
+    pump = dc_pump([0.05, 0.34, 0.65], [2.9e-6, 0.0, -3.1e-6])
+    assert pump.dc_current(0.30) * 1e6 == pytest.approx(0.4, abs=1e-9)
+    assert pump.dc_current(0.40) * 1e6 == pytest.approx(-0.6, abs=1e-9)
+    assert pump.dc_current(0.70) * 1e6 == pytest.approx(-3.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("vs, current, message", [
+    (None, [1e-6, 0.0, -1e-6], "no DC curve"),
+    ([0.05, 0.34], [1e-6, 0.0, -1e-6], "matching"),
+    ([0.05, "x", 0.65], [1e-6, 0.0, -1e-6], "not a list of numbers"),
+    ([0.05, float("nan"), 0.65], [1e-6, 0.0, -1e-6], "NaN"),
+    ([0.65, 0.34, 0.05], [1e-6, 0.0, -1e-6], "does not rise"),
+    ([0.05, 0.34, 0.65], [-1e-6, 0.0, 1e-6], "sourcing at low VS"),
+])
+def test_dc_curve_missing_or_garbled_fails(vs, current, message):
+    with pytest.raises(detector.DetectorError, match=message):
+        dc_pump(vs, current).dc_current(0.3)
+
+
 # ---------------------------------------------------------------- nudge at DC
 NUDGE_VCTRL = np.round(np.arange(0.10, 0.5501, 0.01), 3)
 
@@ -527,3 +554,40 @@ def test_seeded_run_other_errors_are_not_retried(monkeypatch, tmp_path):
     with pytest.raises(detector.ngspice.SimulationError, match="no such vector"):
         detector.run_seeded(lambda start: "deck", {"vbn": 0.3}, tmp_path, "pump_dc")
     assert len(decks) == 1
+
+
+# ---------------------------------------------------------------- beat
+def test_beat_targets_walk_later_through_one_period():
+    targets = detector.beat_targets(PERIOD, 8)
+    assert len(targets) == 8
+    steps = np.diff(np.unwrap(np.asarray(targets) * 2 * np.pi / PERIOD)) * PERIOD / (2 * np.pi)
+    assert steps * 1e12 == pytest.approx([PERIOD / 8 * 1e12] * 7, abs=1e-6)
+    detector.check_beat(targets, PERIOD, 8)
+
+
+def test_beat_with_a_gap_fails():
+    targets = detector.beat_targets(PERIOD, 8)
+    with pytest.raises(detector.DetectorError, match="gap"):
+        detector.check_beat(targets[:4] + [targets[3] + 1e-13] * 4, PERIOD, 8)
+    with pytest.raises(detector.DetectorError, match="7 cycles"):
+        detector.check_beat(targets[:7], PERIOD, 8)
+    with pytest.raises(detector.DetectorError, match="at least 4"):
+        detector.beat_targets(PERIOD, 3)
+
+
+def test_beat_mean_charge_known():
+    beat = detector.Beat(offset_s=[0.0, 1e-12, 2e-12, 3e-12], charge_c=[1e-15, -3e-15, 2e-15, 4e-15],
+                         oscillator_hz=6e9, trim=8, ofs=200)
+    assert beat.mean_charge_c * 1e15 == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("code, nodes", [(128, "vip 0 0 0 0 0 0 0"), (200, "vip vip 0 0 vip 0 0 0"),
+                                         (1, "0 0 0 0 0 0 0 vip")])
+def test_ofs_bits_most_significant_first(code, nodes):
+    assert detector.ofs_bits(code) == nodes
+
+
+@pytest.mark.parametrize("code", [-1, 256, 12.0, True])
+def test_ofs_bits_refuse_a_bad_code(code):
+    with pytest.raises(detector.DetectorError):
+        detector.ofs_bits(code)

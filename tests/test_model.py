@@ -23,6 +23,10 @@ def vm_frequency(band):
     return 1 / (FAST_PERIOD + UNIT * (15 - band))
 
 
+# The synthetic pump's DC curve: linear, 7.04 uA/V through 0.34 V, its gm at TRIM 8.
+DC_GM = 0.44e-6 * 16
+
+
 def synthetic_fit(**changes):
     shape = [[v, vm_frequency(10) * (1 + GAIN * (v - VM))] for v in (0.15, VL, VM, VH, 0.5)]
     tuning = {"vm_hz": {str(b): vm_frequency(b) for b in (0, 9, 10, 11, 15)},
@@ -32,7 +36,8 @@ def synthetic_fit(**changes):
     pump = {"gm_s": [0.44e-6 * (8 + code) for code in range(16)], "balance_v": [0.34] * 16,
             "c1_v": [0.1, 0.6], "fup_a": [60e-6, 60e-6], "fdn_a": [60e-6, 60e-6],
             "nudge_v": [0.1, 0.6], "nudge_up_a": [4e-6, 2e-6], "nudge_down_a": [1e-6, 3e-6],
-            "nudge_idle_a": [0.0, 0.0]}
+            "nudge_idle_a": [0.0, 0.0],
+            "dc_vs_v": [0.05, 0.34, 0.65], "dc_current_a": [DC_GM * 0.29, 0.0, -DC_GM * 0.31]}
     values = dict(corner="tt", vdd=0.7, rscale=1.0, cscale=1.0,
                   detector=dataclasses.asdict(characteristic()), pump=pump,
                   ladder_v={"vl": VL, "vm": VM, "vh": VH}, hold_tau_s=80e-9, tuning=tuning,

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from luazi import model
+from luazi import detector, model
 from test_detector import VS_SLOPE
 from test_model import controls, synthetic_fit, vctrl_for
 
@@ -62,13 +62,14 @@ def test_trim_leaves_the_comparator_alone(ofs):
 
 
 # OFS 138 lowers the balance 10 mV, 8 mV/ps puts the zero 1.25 ps later; OFS
-# 118 raises it 5 mV, 0.625 ps earlier; the rails reach 127 and 64 mV.
+# 118 raises it 5 mV, 0.625 ps earlier; code 0 reaches 64 mV up and code 192
+# 64 mV down, whose zeros stay on the characteristic's linear part.
 @pytest.mark.parametrize("ofs, lowered_mv, later_ps", [
-    (128, 0.0, 0.0), (138, 10.0, 1.25), (118, -5.0, -0.625), (255, 127.0, 15.875), (0, -64.0, -8.0)])
+    (128, 0.0, 0.0), (138, 10.0, 1.25), (118, -5.0, -0.625), (192, 64.0, 8.0), (0, -64.0, -8.0)])
 def test_trim_moves_the_pump_zero(ofs, lowered_mv, later_ps):
     loop = plant()
     assert loop.ofs_trim().lowering_v(ofs) * 1e3 == pytest.approx(lowered_mv, abs=1e-9)
-    assert loop.trim_shift_s(ofs) * 1e12 == pytest.approx(-later_ps, abs=1e-9)
+    assert loop.balance_shift_v(ofs) * 1e3 == pytest.approx(-lowered_mv, abs=1e-9)
     moved = loop._pump_charge(controls(ssen=1, ofs=ofs), zero() + later_ps * 1e-12)
     assert moved * 1e15 == pytest.approx(0.0, abs=1e-3)
     if ofs != 128:
@@ -76,10 +77,52 @@ def test_trim_moves_the_pump_zero(ofs, lowered_mv, later_ps):
         assert own * 1e15 == pytest.approx(-0.1 * later_ps, abs=1e-3)
 
 
+# The synthetic pump is linear at 0.1 fC/ps over 8 mV/ps, 0.0125 fC a mV, so a
+# balance 10 mV low takes 0.125 fC from every cycle, also where the charge
+# has saturated, and a time shift of the characteristic would not.
+@pytest.mark.parametrize("late_ps", [-30.0, -22.0, -5.0, 0.0, 10.0, 24.0, 34.0])
+@pytest.mark.parametrize("low_mv, change_fc", [(10.0, -0.125), (-10.0, 0.125), (20.0, -0.25)])
+def test_balance_moves_the_charge_at_every_phase(late_ps, low_mv, change_fc):
+    nominal = plant()
+    moved = plant(pump_offset_v=model.PUMP_OFFSET_V - low_mv * 1e-3)
+    error = zero() + late_ps * 1e-12
+    now = controls(ssen=1)
+    change = moved._pump_charge(now, error) - nominal._pump_charge(now, error)
+    assert change * 1e15 == pytest.approx(change_fc, abs=1e-6)
+
+
+def test_balance_moves_the_mean_over_a_beat():
+    # within 30 ps of the zero the held sample, 40 mV up, stays on the DC curve
+    errors = zero() + np.linspace(-30e-12, 30e-12, 121)
+    now = controls(ssen=1)
+    nominal, low = plant(), plant(pump_offset_v=model.PUMP_OFFSET_V - 40e-3)
+    mean = lambda loop: np.mean([loop._pump_charge(now, error) for error in errors])
+    assert (mean(low) - mean(nominal)) * 1e15 == pytest.approx(-0.5, abs=1e-6)
+
+
+def test_trim_code_moves_the_charge_as_the_offset_does():
+    # OFS 138 lowers the balance 10 mV, as a pump offset 10 mV lower does
+    error = zero() + 30e-12
+    by_code = plant()._pump_charge(controls(ssen=1, ofs=138), error)
+    by_offset = plant(pump_offset_v=model.PUMP_OFFSET_V - 10e-3)._pump_charge(controls(ssen=1), error)
+    assert by_code * 1e15 == pytest.approx(by_offset * 1e15, abs=1e-9)
+
+
+def test_balance_shift_needs_the_dc_curve():
+    fit = synthetic_fit()
+    fit.pump.update(TRIM_MV)
+    del fit.pump["dc_current_a"]
+    nominal = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), sample_noise_s=0.0)
+    assert nominal._pump_charge(controls(ssen=1), zero() + 1e-12) * 1e15 == pytest.approx(0.1, abs=1e-6)
+    shifted = model.Plant(fit, 24, start_vctrl=vctrl_for(fit, 6e9), sample_noise_s=0.0, pump_offset_v=0.0)
+    with pytest.raises(model.ModelError, match="DC curve"):
+        shifted._pump_charge(controls(ssen=1), zero())
+
+
 def test_trim_read_from_the_pump_record():
     loop = plant(trim=dict(TRIM_MV, ofs_down_mv=254.0))
     assert loop.ofs_trim().down_v * 1e3 == pytest.approx(254.0, abs=1e-9)
-    assert loop.trim_shift_s(129) * 1e12 == pytest.approx(-0.25, abs=1e-9)
+    assert loop.balance_shift_v(129) * 1e3 == pytest.approx(-2.0, abs=1e-9)
 
 
 def test_mid_code_needs_no_trim_record():
@@ -191,7 +234,7 @@ def test_pump_offset_step():
     loop = plant(pump_offset_v=20e-3)
     loop.disturb(pump_offset_v=-8e-3)
     assert loop.balance_residual_v(128) * 1e3 == pytest.approx(12.0, abs=1e-9)
-    assert loop.pump_shift_s * 1e12 == pytest.approx((12e-3 - model.PUMP_OFFSET_V) / loop.slope * 1e12, abs=1e-9)
+    assert loop.balance_shift_v(128) * 1e3 == pytest.approx(12.0 - model.PUMP_OFFSET_V * 1e3, abs=1e-9)
     with pytest.raises(model.ModelError):
         loop.disturb(pump_offset_v=float("nan"))
 
@@ -329,7 +372,68 @@ def test_trim_record_missing_fails():
         model.balance_trim(SimpleNamespace(ofs_down_mv=127.0, ofs_up_mv=64.0, ofs_largest_step_mv=1.2))
 
 
+# A bowed trim, 0.5 mV a code below mid-code and 1 mV a code, then 1.5 mV,
+# above it: the table is read as measured, not as two straight sides.
+BOWED_V = [0.40 - 0.5e-3 * code for code in range(129)] + \
+          [0.336 - 1e-3 * step for step in range(1, 64)] + [0.273 - 1.5e-3 * step for step in range(1, 65)]
+
+
+def test_trim_record_read_from_its_table():
+    trim = model.balance_trim(record(ofs_balance_v=BOWED_V))
+    assert trim.lowering_v(128) * 1e3 == pytest.approx(0.0, abs=1e-9)
+    assert trim.lowering_v(160) * 1e3 == pytest.approx(32.0, abs=1e-9)
+    assert trim.lowering_v(200) * 1e3 == pytest.approx(63.0 + 1.5 * 9, abs=1e-9)
+    assert trim.lowering_v(64) * 1e3 == pytest.approx(-32.0, abs=1e-9)
+    assert model.balance_trim(record()).lowering_v(200) * 1e3 == pytest.approx(72.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("table, message", [
+    (BOWED_V[:255], "255 OFS balances"),
+    (BOWED_V[:100] + [float("nan")] + BOWED_V[101:], "OFS balance"),
+    (BOWED_V[:100] + [BOWED_V[98]] + BOWED_V[101:], "fall at every code"),
+    (5.0, "not a list"),
+])
+def test_trim_table_garbled_fails(table, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.balance_trim(record(ofs_balance_v=table))
+
+
 @pytest.mark.parametrize("ofs", [256, -1, 12.0, True])
 def test_trim_code_refused(ofs):
     with pytest.raises(model.ModelError):
         model.balance_trim(record()).lowering_v(ofs)
+
+
+# ---------------------------------------------------------------- beat against the transistors
+def beat_at(ofs, span_ps=30.0, count=61):
+    offsets = zero() + np.linspace(-span_ps, span_ps, count) * 1e-12
+    return detector.Beat(offset_s=offsets.tolist(), charge_c=[0.0] * count, oscillator_hz=6e9, trim=8, ofs=ofs)
+
+
+@pytest.mark.parametrize("ofs, change_fc", [(138, -0.125), (118, 0.0625), (148, -0.25)])
+def test_beat_charge_follows_the_trim(ofs, change_fc):
+    # 1 mV a code down and 0.5 mV a code up, 0.0125 fC a mV
+    fit = synthetic_fit()
+    fit.pump.update(TRIM_MV)
+    beat = beat_at(ofs)
+    moved = model.beat_charge(fit, beat)
+    mid = model.beat_charge(fit, beat, ofs=model.OFS_CENTRE)
+    assert (moved - mid) * 1e15 == pytest.approx(change_fc, abs=1e-6)
+
+
+def test_beat_charge_of_a_symmetric_beat_at_mid_code():
+    # the synthetic characteristic is odd about its zero, on its dense points
+    fit = synthetic_fit()
+    assert model.beat_charge(fit, beat_at(128, span_ps=11.0)) * 1e15 == pytest.approx(0.0, abs=1e-9)
+
+
+def test_beat_charge_refuses_an_empty_or_garbled_beat():
+    fit = synthetic_fit()
+    fit.pump.update(TRIM_MV)
+    empty = detector.Beat(offset_s=[], charge_c=[], oscillator_hz=6e9, trim=8, ofs=138)
+    with pytest.raises(model.ModelError, match="no cycles"):
+        model.beat_charge(fit, empty)
+    garbled = beat_at(138)
+    garbled.offset_s[3] = float("nan")
+    with pytest.raises(model.ModelError, match="beat offset"):
+        model.beat_charge(fit, garbled)

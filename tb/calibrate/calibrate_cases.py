@@ -445,14 +445,14 @@ def away_from_rails(case, code, margin):
 
 # The comparator's offset opposes the pump's, so the servo has the whole of
 # both to take up and the trim's reach is tried in full.
-async def offset_lock(dut, name, ndiv, sign):
+async def offset_lock(dut, name, ndiv, sign, sigmas=3.0, comparator_sigmas=3.0, **start):
     case = Case(name)
-    pump_v = PUMP_MEAN_V + sign * 3 * PUMP_SIGMA_V
-    comparator_v = -sign * 3 * COMPARATOR_SIGMA_V
+    pump_v = PUMP_MEAN_V + sign * sigmas * PUMP_SIGMA_V
+    comparator_v = -sign * comparator_sigmas * COMPARATOR_SIGMA_V
     margin = rail_margin()
     case.figures.update(pump_offset_mv=round(pump_v * 1e3, 2), comparator_offset_mv=round(comparator_v * 1e3, 2),
                         rail_margin_codes=margin)
-    bench = await open_bench(dut, ndiv, pump_offset_v=pump_v, comparator_offset_v=comparator_v)
+    bench = await open_bench(dut, ndiv, pump_offset_v=pump_v, comparator_offset_v=comparator_v, **start)
     try:
         await calibrate(bench, ndiv)
         await bench.run(LOCK_BOUND, until=locked_or_failed)
@@ -489,6 +489,23 @@ def offset_case(ndiv, sign):
 for _ndiv in OFFSET_NDIVS:
     for _sign in (1, -1):
         globals()[offset_name(_ndiv, _sign)] = offset_case(_ndiv, _sign)
+
+
+# A die 1.5 sigma low, with the comparator at its nominal threshold, from the
+# cold starts' own residual errors at every N.
+LOW_SIGMAS = 1.5
+
+
+def low_case(ndiv):
+    async def case(dut):
+        index = ndiv - 20
+        await offset_lock(dut, f"offsets_low_n{ndiv}", ndiv, -1, sigmas=LOW_SIGMAS, comparator_sigmas=0.0,
+                          start_vctrl=START_VCTRL_V[index % 3], start_phase_s=START_PHASE_S[index // 3 % 3])
+    return cocotb.test(name=f"offsets_low_n{ndiv}")(case)
+
+
+for _ndiv in range(20, 29):
+    globals()[f"offsets_low_n{_ndiv}"] = low_case(_ndiv)
 
 
 # ---------------------------------------------------------------- temperature step in LOCKED
