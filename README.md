@@ -280,7 +280,9 @@ over the same seeds at ss and ff (about 3 CPU-minutes a corner, the same
 bench CI runs), `make mismatch-seeds` runs the mismatch bench with each
 seed's balance found by the servo's search and the bandwidth over the
 seeds at ss and ff (about 40 CPU-minutes a corner on top of the spur
-runs), `make wait-bound` regenerates the
+runs), `make offset-spread` runs the calibrate cases for dies from 3 sigma
+under to 3 sigma over the pump's measured offset at every N, one corner
+after another (about 16 CPU-minutes a corner), `make wait-bound` regenerates the
 bring-up wait's header from the RTL, and `make doc-plots` redraws the
 committed plots from new runs.
 
@@ -318,7 +320,9 @@ code in sw/ reaches lock through its register shim at every corner for
 N = 20, 24 and 28, relocks after a rate change, and ends with the logic's
 own reason in each case where calibration cannot succeed, a dead detector
 among them, because its wait is bounded by the logic's longest path to a
-verdict. On its own time-out it writes STOP. Every part of the
+verdict. On its own time-out it writes STOP. Dies from 3 sigma under to
+3 sigma over the pump's measured offset calibrate and lock at every N and
+corner (`make offset-spread`). Every part of the
 specification is built: the model, the random jitter estimate, the logic
 with its own benches and its routed layout, the calibrate and bring-up
 cases, the output duty correction, the spur and mismatch benches, the
@@ -330,15 +334,16 @@ the flow bench's hold slack, and lock detection that keeps its count when e
 leaves its window, caught by the logic bench.
 
 CI's `signoff run` ends SIGNOFF OPEN. signoff/pending, which CI prints,
-lists every failed item with its best figure and cause: the detector gain
-at the lock point at tt and ss, the comparator's offset spread at ss, the
-bandwidth rows over the mismatch seeds, which only `make mismatch-seeds`
-prints, and, outside CI's own runs, the tenfold correction at ss for
-N = 20 in `make lock-range` and the charge-slope product and PULSE timer
-margin at the doubled wire load. It also lists CI's budget, the pump's
-matching and compliance budgets, the calibrate cases at the measured
-offset spread and the loop bench's nudge figures, which are not built or
-not met yet. The
+lists every failed item with its best figure and cause: the tenfold run's
+correction at ss, the comparator's offset spread at ss, the four rows over
+the mismatch seeds (least and greatest bandwidth, peaking and the balance
+trim's range), which only `make mismatch-seeds` prints, and, outside CI's
+own runs, the tenfold correction at ss for N = 20 in `make lock-range`,
+the charge-slope product and PULSE timer margin at the doubled wire load,
+and the four dies of `make offset-spread` that settle after more than
+10 us. It also lists CI's budget, the pump's matching and compliance
+budgets and the loop bench's nudge figures, which are not met or not
+built yet. The
 design review and its cover are in doc/design_review.rst, the IP in
 doc/datasheet.rst, the logic in doc/logic.rst, the margins in
 doc/wire_loads.rst, and the failures met during the design, with cause and
