@@ -471,7 +471,7 @@ stand in its place. The power and duty at ff come from the ten-cycle run.
    /work/ci-clone/build/signoff/luazi_clock
 
 The table gives every row at the three corners from the clean-clone CI run
-of commit 494e756. A figure carries ✓ where it meets the specification's
+of commit bfab856. A figure carries ✓ where it meets the specification's
 limit or the project's own row and ✗ where it does not, and a dash marks a
 row given at fewer corners. Each line names the bench and whether its figure
 comes from the transistors, the model, the RTL or the routed logic.
@@ -593,6 +593,12 @@ comes from the transistors, the model, the RTL or the routed logic.
      - 93.6 ✓
      - 98.6 ✓
      - model's detector run, transistors
+   * - model less transistors, mean charge over a beat at OFS 200 (fC), the project's own row
+     - ≤ 0.3
+     - 0.093 ✓
+     - 0.136 ✓
+     - 0.011 ✓
+     - model's beat run, model against transistors
    * - balance trim's reach beyond the seeds' mean and 3 sigma (mV), the project's own row
      - ≥ 0
      - –
@@ -713,7 +719,7 @@ comes from the transistors, the model, the RTL or the routed logic.
      - 51.67 ✓
      - –
      - mismatch, transistors
-   * - failed calibrate cases (40 a corner)
+   * - failed calibrate cases (49 a corner)
      - 0
      - 0 ✓
      - 0 ✓
@@ -721,9 +727,9 @@ comes from the transistors, the model, the RTL or the routed logic.
      - calibrate, model with the logic
    * - cold start to ±5 ps, worst of N = 20 to 28 (µs)
      - ≤ 10
-     - 7.01 ✓
-     - 6.18 ✓
-     - 6.31 ✓
+     - 5.98 ✓
+     - 7.15 ✓
+     - 7.39 ✓
      - calibrate, model with the logic
    * - failed cases of the bring-up code through its register shim (11 a corner)
      - 0
@@ -731,7 +737,7 @@ comes from the transistors, the model, the RTL or the routed logic.
      - 0 ✓
      - 0 ✓
      - calibrate, C code with the logic and model
-   * - failed cases of the logic's own benches (148)
+   * - failed cases of the logic's own benches (150)
      - 0
      - 0 ✓
      - –
@@ -757,13 +763,13 @@ comes from the transistors, the model, the RTL or the routed logic.
      - logic, RTL
    * - worst setup slack of the routed logic, slow and fast corners, 5% derate (ns)
      - ≥ 0
-     - 0.139 ✓
+     - 0.141 ✓
      - –
      - –
      - flow, routed layout
    * - worst hold slack of the routed logic, slow and fast corners, 5% derate (ns)
      - ≥ 0
-     - 0.0194 ✓
+     - 0.0199 ✓
      - –
      - –
      - flow, routed layout
@@ -894,7 +900,7 @@ the specification's 7 to 14 MHz.
 The table gives the closed-loop bandwidth and jitter peaking of the model
 after trim at each N that the model bench runs, with the band and TRIM that
 its trim rule picks and the ring's gain at the lock point, from the model
-bench of the clean-clone CI run of commit 494e756. The marks are against the
+bench of the clean-clone CI run of commit bfab856. The marks are against the
 specification's 7 to 14 MHz and 1.5 dB.
 
 .. list-table::
@@ -1417,7 +1423,7 @@ so every .noise run uses BSIM-CMG's defaults.
 
 The table gives the integrated jitter from 10 kHz to 125 MHz at 6.0 GHz and
 N = 24 by source, from the model bench at tt of the clean-clone CI run of
-commit 494e756. Every figure is an estimate from simulated sensitivities and
+commit bfab856. Every figure is an estimate from simulated sensitivities and
 .noise with BSIM-CMG's default noise parameters, referred to the output
 through the loop of the bench's own fit. The free-running ring gives −82.9
 dBc/Hz at 1 MHz and −106.0 dBc/Hz at 10 MHz (estimate).
@@ -1468,7 +1474,7 @@ lock at ss (section 5.1). The mismatch bench repeats it over the fixed seeds
 
 The table gives the supply power of the whole analog macro in lock at 6.0
 GHz and N = 24 from the loop bench of the clean-clone CI run of commit
-494e756 (transistors). The specification's limit of 20 mW holds at tt alone,
+bfab856 (transistors). The specification's limit of 20 mW holds at tt alone,
 and the other corners are given for information.
 
 .. list-table::
@@ -1622,7 +1628,7 @@ and one of three phases (0, 40 and −60 ps).
 
 The table gives the time from reset release to a phase within ±5 ps of its
 settled value, against the specification's 10 µs, and to LOCKED, at every N
-from the calibrate bench of the clean-clone CI run of commit 494e756 (the
+from the calibrate bench of the clean-clone CI run of commit bfab856 (the
 logic in Icarus around the model).
 
 .. list-table::
@@ -1636,66 +1642,66 @@ logic in Icarus around the model).
      - ff, ±5 ps (µs)
      - ff, LOCKED (µs)
    * - 20
-     - 7.01 ✓
-     - 13.43
-     - 5.76 ✓
-     - 13.61
-     - 5.76 ✓
-     - 13.92
+     - 5.83 ✓
+     - 13.44
+     - 6.61 ✓
+     - 14.14
+     - 7.39 ✓
+     - 14.89
    * - 21
-     - 4.61 ✓
+     - 4.63 ✓
      - 12.83
-     - 5.55 ✓
+     - 5.56 ✓
      - 13.27
-     - 5.53 ✓
-     - 14.06
+     - 6.48 ✓
+     - 14.14
    * - 22
-     - 6.39 ✓
-     - 13.77
-     - 5.99 ✓
-     - 13.87
-     - 5.76 ✓
+     - 5.95 ✓
+     - 13.65
+     - 6.08 ✓
+     - 13.75
+     - 5.89 ✓
      - 12.69
    * - 23
-     - 6.12 ✓
+     - 5.90 ✓
      - 14.05
-     - 6.08 ✓
+     - 6.03 ✓
      - 12.71
      - 4.57 ✓
      - 12.69
    * - 24
-     - 5.73 ✓
+     - 5.54 ✓
      - 13.68
-     - 4.82 ✓
-     - 13.20
-     - 6.31 ✓
-     - 14.43
+     - 4.83 ✓
+     - 12.69
+     - 7.27 ✓
+     - 14.30
    * - 25
-     - 5.43 ✓
-     - 13.41
-     - 5.79 ✓
+     - 5.98 ✓
+     - 14.14
+     - 5.71 ✓
      - 13.08
-     - 5.60 ✓
+     - 5.49 ✓
      - 13.03
    * - 26
      - 4.62 ✓
      - 12.73
-     - 6.18 ✓
-     - 14.30
-     - 5.69 ✓
-     - 13.78
+     - 6.75 ✓
+     - 14.18
+     - 5.47 ✓
+     - 13.65
    * - 27
      - 4.35 ✓
      - 12.49
      - 5.27 ✓
      - 12.98
      - 5.96 ✓
-     - 14.17
+     - 22.30
    * - 28
-     - 5.23 ✓
+     - 5.20 ✓
      - 12.73
-     - 5.48 ✓
-     - 13.31
+     - 7.15 ✓
+     - 15.13
      - 4.63 ✓
      - 12.71
 
@@ -1706,7 +1712,13 @@ the cold starts, the calibrate bench runs the cases below at every corner:
 two oscillator gains that the trim cannot reach, which must end in FAIL
 with reason 2 before the hold is released, a dead detector, which must never
 assert LOCKED, the disturbances that lock detection must ride out or catch,
-and the rate changes and refused writes that the bring-up code relies on.
+the rate changes and refused writes that the bring-up code relies on, and
+dies whose pump balance lies 3 sigma either side of the measured mean (with
+the comparator 3 sigma the other way) at N = 20, 24 and 28 and 1.5 sigma
+low at every N. `make offset-spread` adds dies at 1, 2 and 3 sigma either
+side at every N and corner, all of which calibrate and lock. Four of its
+162 dies settle after more than 10 µs, the slowest in 15.91 µs (2 sigma
+low, N = 21, ss), as signoff/pending records.
 
 .. begin generated calibrate_cases
 
@@ -1714,7 +1726,7 @@ and the rate changes and refused writes that the bring-up code relies on.
    /work/ci-clone/build/signoff/luazi_clock
 
 The table gives the calibrate bench's cases other than the cold starts, from
-the clean-clone CI run of commit 494e756 (the logic in Icarus around the
+the clean-clone CI run of commit bfab856 (the logic in Icarus around the
 model). Times run from the step or the write, flags read 1 for yes, and each
 case carries the bench's own verdict.
 
@@ -1735,28 +1747,40 @@ case carries the bench's own verdict.
      - FAIL 2 with Kv × 2.60 ✓
    * - Detector dead, ring 5 MHz off
      - FAIL 6 after 87.8 µs ✓
-     - FAIL 6 after 74.2 µs ✓
+     - FAIL 6 after 70.1 µs ✓
      - FAIL 6 after 61.9 µs ✓
    * - Frequency step of 16 MHz as SSEN rises
      - ±5 ps 5.11 µs, LOCKED 8.68 µs ✓
-     - ±5 ps 7.81 µs, LOCKED 10.51 µs ✓
-     - ±5 ps 5.61 µs, LOCKED 9.06 µs ✓
+     - ±5 ps 5.67 µs, LOCKED 9.30 µs ✓
+     - ±5 ps 5.63 µs, LOCKED 9.06 µs ✓
    * - Ring advanced 16 cycles after pull-in, so e moves by 2
      - LOCKED 1, back to FREQ_TRACK 0 ✓
      - LOCKED 1, back to FREQ_TRACK 0 ✓
      - LOCKED 1, back to FREQ_TRACK 0 ✓
    * - Frequency step of 200 MHz in LOCKED
-     - lost 0.15 µs, ±5 ps 3.27 µs, LOCKED 11.51 µs ✓
-     - lost 0.15 µs, ±5 ps 2.53 µs, LOCKED 9.96 µs ✓
-     - lost 0.15 µs, ±5 ps 1.85 µs, LOCKED 10.13 µs ✓
+     - lost 0.15 µs, ±5 ps 2.87 µs, LOCKED 11.13 µs ✓
+     - lost 0.15 µs, ±5 ps 1.48 µs, LOCKED 8.93 µs ✓
+     - lost 0.15 µs, ±5 ps 1.76 µs, LOCKED 10.00 µs ✓
    * - NDIV 24 to 20 written in LOCKED
-     - ±5 ps 5.51 µs, LOCKED 12.80 µs ✓
-     - ±5 ps 6.26 µs, LOCKED 14.50 µs ✓
-     - ±5 ps 5.74 µs, LOCKED 14.04 µs ✓
+     - ±5 ps 5.40 µs, LOCKED 12.80 µs ✓
+     - ±5 ps 5.58 µs, LOCKED 13.86 µs ✓
+     - ±5 ps 7.62 µs, LOCKED 15.26 µs ✓
    * - NDIV 24 to 25 written in LOCKED
-     - ±5 ps 5.99 µs, LOCKED 12.95 µs ✓
-     - ±5 ps 5.68 µs, LOCKED 13.20 µs ✓
-     - ±5 ps 5.61 µs, LOCKED 13.15 µs ✓
+     - ±5 ps 6.39 µs, LOCKED 14.43 µs ✓
+     - ±5 ps 7.63 µs, LOCKED 15.86 µs ✓
+     - ±5 ps 5.54 µs, LOCKED 13.15 µs ✓
+   * - Pump balance 1.5 sigma low, N = 24
+     - ±5 ps 5.51 µs, LOCKED 13.43 µs, OFS 102 ✓
+     - ±5 ps 9.01 µs, LOCKED 15.24 µs, OFS 99 ✓
+     - ±5 ps 7.58 µs, LOCKED 15.95 µs, OFS 104 ✓
+   * - Pump balance 3 sigma low, comparator 3 sigma high, N = 24
+     - ±5 ps 6.80 µs, LOCKED 13.07 µs, OFS 67 ✓
+     - ±5 ps 7.35 µs, LOCKED 14.11 µs, OFS 59 ✓
+     - ±5 ps 8.19 µs, LOCKED 14.91 µs, OFS 66 ✓
+   * - Pump balance 3 sigma high, comparator 3 sigma low, N = 24
+     - ±5 ps 7.41 µs, LOCKED 14.24 µs, OFS 201 ✓
+     - ±5 ps 7.62 µs, LOCKED 13.88 µs, OFS 207 ✓
+     - ±5 ps 7.15 µs, LOCKED 13.76 µs, OFS 197 ✓
    * - NDIV 19 refused
      - ERR 1, START with ERR 0, after CLEAR 1 ✓
      - ERR 1, START with ERR 0, after CLEAR 1 ✓
@@ -1968,7 +1992,7 @@ not met.
    * - ``loop_nudge_figures``
      - the loop bench does not yet print the nudge's phase step (ps), its return time (cycles) or OFS's settled code at each corner, because its whole-deck runs hold NUP and NDN low and OFS at code 32 with no logic acting; the step and return are measured only in the model with the logic (calibrate bench, design notes 3.8 and 7.11)
    * - ``ci_budget``
-     - the clean-clone CI run of 494e756 took 3157 s (52 minutes) and 276.2 core-minutes against 40 minutes and 200 (benches 275.1: loop 26.6, 26.0 and 32.8 at tt, ss and ff, mismatch 32.0, calibrate 12.2, 11.4 and 14.9 and 1.7 and 1.9 at the ss crossings, model 5.5 to 10.0, comparator 4.8 a corner, osc 2.6 to 4.2 a temperature run, pump_seeds 3.0 a corner, flow 13.4 and its fault 10.6); pump_seeds, whose circuits and code did not change, took 3.0 against 2.4 CPU-minutes a corner in the run of 0edad44, so about a quarter of the rise is the machine's speed in that hour; the rest is the calibrate bench's 40 cases with the eight-nudge check's longer bound, the comparator bench's input map, and the loop and model decks with the slope network's pull-up; the run of 0edad44 took 2797 s and 215.4 core-minutes; not met after seven recorded attempts, and no attempt was made in this change (design notes 6.10, 6.12, 6.18, 6.19 and 6.21)
+     - the clean-clone CI run of bfab856 took 5268 s (87 minutes) and 457.4 core-minutes against 40 minutes and 200 (benches 455.4: loop 38.0, 36.5 and 45.9 at tt, ss and ff, mismatch 47.5, calibrate 18.8, 19.3 and 23.4 and 2.2 and 2.4 at the ss crossings, model 24.0, 17.7 and 23.5 and 15.3 at the ss crossing, comparator 6.7 to 6.9 a corner, osc 4.4 to 7.2 a temperature run, pump_seeds 4.1 and 4.2, flow 19.6 and its fault 18.4, the model fault 15.9); the loop, comparator, pump_seeds, osc and flow benches, whose code did not change, took 1.37 to 1.7 times their CPU in the run of 494e756 (276.2 core-minutes), so most of the rise is the machine's speed in that hour; the rest is the model bench's transistor beat, about 6 CPU-minutes a run at the earlier speed in each of its five runs, and the calibrate bench's nine cases at 1.5 sigma; the beat runs at the ss crossing and in the slope-capacitor fault's rerun, where its row is not judged, and skipping it there would save about 12 CPU-minutes, not done in this change; not met after seven recorded attempts (design notes 6.10, 6.12, 6.18, 6.19, 6.21 and 7.15)
    * - ``luazi_clock:spec:comparator_offset_sigma``
      - 3.314 mV sigma (n - 1) about a 0.958 mV mean over seeds 1 to 10 at ss with mismatch on the comparator alone, against at most 3 (make comparator-seeds, run of 535752f, transistors; seed thresholds -3.77, -3.47, 0.48, -1.73, 1.38, 5.30, -0.19, 5.38, 3.52 and 2.68 mV); CI's comparator bench prints no sigma, because the seeds take 25 CPU-minutes; attempts: 1. trim removed, circuit unchanged, 6.42 mV (run of 4ff703a); 2. input switch closed only until a gate before the latch fires, 6.32 mV (ac8adfc); 3. preamp loads 45 kOhm, 1 fF on PA and PB and 48-fin latch inputs, 3.31 mV (535752f, best), where a fit on the drawn shifts puts 2.5 mV on the 40-fin input pair and 1.0 mV on the latch's cross-coupled NMOS (design notes 2.21)
    * - ``luazi_clock:spec:lock_tenfold_correction``
@@ -1981,6 +2005,8 @@ not met.
      - met outside CI, printed only by make mismatch-seeds: greatest peaking over the seeds of 0.72 dB at ss and 1.10 dB at ff against at most 1.5 (make mismatch-seeds on 6f9e527, model's loop equations on each corner's own fit scaled by each seed's gm and slope on transistors); not in CI for its CPU, as bandwidth_mismatch_low (design notes 8.7); not rerun since the slope network's pull-up (5397b8f), which moved each corner's lock point and slope
    * - ``luazi_clock:spec:balance_trim_range_mismatch``
      - met outside CI, printed only by make mismatch-seeds: no seed's balance search railed at ss (codes 140, 83, 129, 141, 90, 146, 155, 118, 79 and 117 for seeds 1 to 10) or ff (142, 86, 137, 135, 96, 142, 154, 125, 81 and 120) (make mismatch-seeds on 6f9e527, servo deck on transistors); CI's pump_seeds bench holds the trim's range margin over the same seeds (42.7 and 65.5 mV); not in CI for its CPU, as bandwidth_mismatch_low (design notes 8.7); not rerun since the slope network's pull-up (5397b8f), which moved each corner's lock point and slope
+   * - ``offset_spread_cold_start``
+     - make offset-spread on 2ba36ea (logic in Icarus around each corner's own model fit, dies at -3, -2, -1, +1, +2 and +3 sigma of the pump's measured offset at N = 20 to 28, comparator at its nominal threshold): all 162 dies calibrate and reach LOCKED, but four settle to +-5 ps after more than 10 us, -2 sigma at N = 22 at tt (10.56 us), -2 sigma at N = 21 at ss (15.91 us), -3 sigma at N = 22 (13.23 us) and +3 sigma at N = 20 (10.57 us) at ff, against the cold-start figure of 10 us that the specification sets for nominal dies; attempts on the steering rule, each over every calibrate case and the 162 dies: 1. repeated steers doubled, kept, every calibrate case met; 2. doubled and one cycle more, one die over 10 us, overshoots of up to 24 MHz; 3. attempt 2 with the opposite steer held to e = 3, three dies over; 4. attempt 1 with OFS moved 16 codes against the drift on each repeat, one die over (10.60 us at tt) but offsets_plus_n20 at 10.89 us at tt; 5. attempt 4 only for steers of two cycles or less, offsets_low_n20 at 14.33 us and offsets_plus_n20 at 11.53 us at ss (design notes 7.15)
    * - ``lock_range_tenfold_ss_n20``
      - make lock-range at ss for N = 20: the tenfold run started 4.49 ps late of the settled phase put -0.12 fC on the filter over its ten cycles (first cycle +0.19 fC; whole transistor deck, run of b9fce91 with the circuits of b5d91b0), so lock_tenfold_correction reads 0 there. Scratch reruns traced it to the start state, not the detector (linear, 0.098 fC/ps) nor wander (the lock run's spread is a noiseless tail still rising 0.028 ps a cycle): the open-loop preset with every other node at 0 V leaves the hold ladder at 0.37 V against 0.61 V and the off bank plates at 0.009 against 0.035 V, with the ring 0.8 MHz fast, so the sum turns positive only above a 4.67 ps offset. Three attempts on scratch decks: C1 and VCTRL from the lock run's end, +0.34 fC at 4.76 ps (not a fix); every node from the lock run's state, +1.22 fC at 4.96 ps; the lock run continued with its last eleven reference edges 5 ps earlier, +1.55 fC at 5.58 ps (best figure), all with no cycle error. The last needs a loop-bench change not yet adopted, with the loop bench rerun at every corner (design notes 6.15, 6.16 and 6.20)
    * - ``wire_double_charge_timer``

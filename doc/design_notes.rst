@@ -5940,6 +5940,16 @@ nominal threshold), were these:
 5. Attempt 4 with OFS moved only when both steers were of two cycles or
    less. offsets_low_n20 took 14.33 us and offsets_plus_n20 11.53 us at ss.
 
+In the clean-clone CI run of bfab856 the beat row read 0.093, 0.136 and
+0.011 fC at tt, ss and ff (model bench, model against transistors), every
+calibrate case passed at the three corners, the offset cases settled within
+9.41, 9.01 and 9.05 us, and the nominal cold starts within 5.98, 7.15 and
+7.39 us, against 7.01, 6.18 and 6.31 us in the run of 494e756 (logic in
+Icarus around the model). make offset-spread on 2ba36ea gave the spread
+figures of attempt 1 above, the same code. The beat run costs about 6
+CPU-minutes a model-bench run, and the nine new cases about 1 to 3 a
+corner, at the speed of the run of 494e756.
+
 The logic bench's steering_carries_a_pulled_ring_into_capture pulls the
 table ring 14 MHz a microsecond either way and lets it be captured only from
 the side the pull drives it toward. The logic before this change failed it

@@ -882,8 +882,8 @@ value leaves the lock alone. The time-outs of BAND_SEARCH, GAIN_TRIM,
 FREQ_TRACK and PHASE_LOCK are reached in four Icarus builds with that
 time-out shortened, and that of BIAS_WAIT on a ring that never starts.
 
-The results of the run ``signoff sim signoff/luazi_clock.toml logic --corner
-tt -j 1`` at commit b1f1e5f are given in the table below. They come from the RTL
+The results of the logic bench in the clean-clone CI run of commit bfab856
+are given in the table below. They come from the RTL
 and its Yosys netlist, and no analog corner applies.
 
 .. list-table::
@@ -895,7 +895,7 @@ and its Yosys netlist, and no analog corner applies.
      - Note
    * - failures
      - 0
-     - of 148 cases, Icarus and Verilator
+     - of 150 cases, Icarus and Verilator
    * - unknown_outputs
      - 0
      - of 47 output bits
@@ -906,10 +906,10 @@ and its Yosys netlist, and no analog corner applies.
      - 0
      - Yosys, before and after mapping
    * - cells
-     - 3661
+     - 3691
      - ASAP7 RVT TT
    * - cpu_s
-     - 247
+     - 346
      - the whole bench, one core
 
 The planted fault lock_count_not_restarted (tests/faults/) was applied to a
@@ -991,11 +991,11 @@ kept on its release.
 9.2 Results
 -----------
 
-The results of the run ``signoff sim signoff/luazi_clock.toml flow -j 1``
-at commit 2a447f6, the RTL with the eight-nudge check and the servo's try
-codes, are given in the table below. They come from the routed logic (OpenROAD-flow-scripts on
-asap7, one core, OR_SEED 1). Each slack is the worst of its corner with the
-5% derate, recovery and removal included.
+The results of the flow bench in the clean-clone CI run of commit bfab856,
+the RTL with the doubled repeat steer, are given in the table below. They
+come from the routed logic (OpenROAD-flow-scripts on asap7, one core,
+OR_SEED 1). Each slack is the worst of its corner with the 5% derate,
+recovery and removal included.
 
 .. list-table::
    :header-rows: 1
@@ -1005,27 +1005,27 @@ asap7, one core, OR_SEED 1). Each slack is the worst of its corner with the
      - Value
      - Note
    * - setup_slack_ns, slow
-     - 0.1393
-     - 0.1424 at c2e6cdc
+     - 0.1410
+     - 0.1393 at 2a447f6
    * - setup_slack_ns, fast
-     - 0.3191
-     - 0.3198 at c2e6cdc
+     - 0.3194
+     - 0.3191 at 2a447f6
    * - hold_slack_ns, slow
-     - 0.0542
-     - 0.0543 at c2e6cdc
+     - 0.0586
+     - 0.0542 at 2a447f6
    * - hold_slack_ns, fast
-     - 0.0194
-     - 0.0196 at c2e6cdc
+     - 0.0199
+     - 0.0194 at 2a447f6
    * - route_violations
      - 0
      - no DRC error and no antenna net
    * - cpu_minutes
-     - 13.67
-     - one core, 11.35 at c2e6cdc
+     - 19.55
+     - one core, 13.67 at 2a447f6 in a faster hour
 
 The figures in the rest of this section are from the earlier run at commit
 3474ca4, before the servo and the check were added, and were not read again
-for c2e6cdc or 2a447f6.
+for c2e6cdc, 2a447f6 or bfab856.
 
 The routed block is 42.2 um square, and its cells other than tap and fill
 cells take 476 um2 (33% of the core). Besides 351 tap cells it holds 4,037

@@ -60,6 +60,7 @@ CI run named in section 3.
 | least trim headroom at ss with R nominal (codes), the project's own row | ≥ 1 | – | 3.86 ✓ | – | calibrate's fit, model |
 | least trim headroom at ss with R −20% (codes), the project's own row | ≥ 1 | – | 3.34 ✓ | – | calibrate's fit, model |
 | detector gain at the lock point over its peak (%), the project's own row | ≥ 90 | 96.4 ✓ | 93.6 ✓ | 98.6 ✓ | model's detector run, transistors |
+| model less transistors, mean charge over a beat at OFS 200 (fC), the project's own row | ≤ 0.3 | 0.093 ✓ | 0.136 ✓ | 0.011 ✓ | model's beat run, model against transistors |
 | balance trim's reach beyond the seeds' mean and 3 sigma (mV), the project's own row | ≥ 0 | – | 42.7 ✓ | 65.5 ✓ | pump_seeds, transistors |
 | balance trim's largest step over the seeds (mV), the project's own row | ≤ 2 | – | 1.297 ✓ | – | pump_seeds, transistors |
 | comparator's mean kick on VS (ps), the project's own row | ≤ 0.1 | 0.022 ✓ | 0.015 ✓ | 0.022 ✓ | comparator, transistors |
@@ -80,47 +81,49 @@ CI run named in section 3.
 | duty farthest from 50% at 5.0, 6.0 and 7.0 GHz, ring open loop (%), the project's own row | 45 to 55 | 50.41 ✓ | 51.09 ✓ | 49.85 ✓ | duty, transistors |
 | distance of the duty loop's trim node from the nearer rail (mV), the project's own row | ≥ 50 | 320.8 ✓ | 295.3 ✓ | 291.5 ✓ | duty, transistors |
 | duty farthest from 50% over 10 mismatch seeds in lock (%), the project's own row | 45 to 55 | – | 51.67 ✓ | – | mismatch, transistors |
-| failed calibrate cases (40 a corner) | 0 | 0 ✓ | 0 ✓ | 0 ✓ | calibrate, model with the logic |
-| cold start to ±5 ps, worst of N = 20 to 28 (µs) | ≤ 10 | 7.01 ✓ | 6.18 ✓ | 6.31 ✓ | calibrate, model with the logic |
+| failed calibrate cases (49 a corner) | 0 | 0 ✓ | 0 ✓ | 0 ✓ | calibrate, model with the logic |
+| cold start to ±5 ps, worst of N = 20 to 28 (µs) | ≤ 10 | 5.98 ✓ | 7.15 ✓ | 7.39 ✓ | calibrate, model with the logic |
 | failed cases of the bring-up code through its register shim (11 a corner) | 0 | 0 ✓ | 0 ✓ | 0 ✓ | calibrate, C code with the logic and model |
-| failed cases of the logic's own benches (148) | 0 | 0 ✓ | – | – | logic, RTL |
+| failed cases of the logic's own benches (150) | 0 | 0 ✓ | – | – | logic, RTL |
 | output bits unknown after reset in Icarus | 0 | 0 ✓ | – | – | logic, RTL |
 | Verilator -Wall warnings, the project's own row | 0 | 0 ✓ | – | – | logic, RTL |
 | latches after Yosys synthesis, the project's own row | 0 | 0 ✓ | – | – | logic, RTL |
-| worst setup slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.139 ✓ | – | – | flow, routed layout |
-| worst hold slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.0194 ✓ | – | – | flow, routed layout |
+| worst setup slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.141 ✓ | – | – | flow, routed layout |
+| worst hold slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.0199 ✓ | – | – | flow, routed layout |
 | violations left by the router | 0 | 0 ✓ | – | – | flow, routed layout |
 
-The clean-clone CI run of commit 494e756 ended SIGNOFF OPEN, with every
+The clean-clone CI run of commit bfab856 ended SIGNOFF OPEN, with every
 failed item listed in signoff/pending: the tenfold run's correction at ss,
 whose sign turns on the open-loop preset's state, the comparator's offset
 spread over the seeds (printed only by `make comparator-seeds`, 3.31 mV
-sigma against 3), and the bandwidth rows over the mismatch seeds, which
-only `make mismatch-seeds` prints because their runs cost more CPU than
-CI's budget leaves. That target met them on commit 6f9e527 (8.44 to
-11.32 MHz and 0.72 dB at ss, 8.87 to 13.00 MHz and 1.10 dB at ff, with no
-seed's trim at a rail), before the slope network's pull-up, and have not
-been rerun since. CI's budget is also missed (52 minutes and 276.2
-core-minutes against 40 and 200). signoff/pending gives each with its
-figures and cause.
+sigma against 3), and the rows over the mismatch seeds, which only `make
+mismatch-seeds` prints because their runs cost more CPU than CI's budget
+leaves. That target met them on commit 6f9e527 (8.44 to 11.32 MHz and
+0.72 dB at ss, 8.87 to 13.00 MHz and 1.10 dB at ff, with no seed's trim at
+a rail), before the slope network's pull-up, and they have not been rerun
+since. CI's budget is also missed (87 minutes and 457.4 core-minutes
+against 40 and 200, in an hour when the benches whose code did not change
+ran about 1.45 times slower than in the run of 494e756). signoff/pending
+gives each with its figures and cause.
 
 ## 3. Where the figures come from
 
 The table comes from CI's `signoff run signoff/luazi_clock.toml` in a clean
-clone of commit 494e756 with an empty HOME on this 8-core machine
-(`bash .ci/run`), which took 3157 s and 276.2 core-minutes and ended
-SIGNOFF OPEN, with 1211 unit tests passed and all four planted faults
-caught. The benches' own CPU figures add up to 275.1 core-minutes: loop
-26.6, 26.0 and 32.8 at tt, ss and ff, mismatch 32.0, calibrate 12.2, 11.4
-and 14.9 at the three corners and 1.7 and 1.9 at the ss crossings, model
-5.5 to 10.0, comparator 4.8 a corner, osc 2.6 to 4.2 a temperature run,
-pump_seeds 3.0 a corner, flow 13.4 and its fault 10.6. Commits after
-494e756 change the documents, the pending list's reasons and the
-generated tables, and share repeated code among the logic's cocotb benches
-(logic bench at tt, 148 cases, and calibrate bench at ss, 51 cases, no
-failure, runs of the working tree that became 6e2527e). The earlier release run, of commit 4ce4e79,
-ended SIGNOFF PASS in 2148 s and 167.3 core-minutes, before the comparator
-joined the loop.
+clone of commit bfab856 with an empty HOME on this 8-core machine
+(`bash .ci/run`), which took 5268 s and 457.4 core-minutes and ended
+SIGNOFF OPEN, with 1265 unit tests passed and all four planted faults
+caught. The benches' own CPU figures add up to 455.4 core-minutes: loop
+38.0, 36.5 and 45.9 at tt, ss and ff, mismatch 47.5, calibrate 18.8, 19.3
+and 23.4 at the three corners and 2.2 and 2.4 at the ss crossings, model
+17.7 to 24.0 (15.3 at the ss crossing), comparator 6.7 to 6.9 a corner,
+osc 4.4 to 7.2 a temperature run, pump_seeds 4.1 and 4.2, flow 19.6 and
+its fault 18.4. The loop, comparator, pump_seeds, osc and flow benches did
+not change since the run of 494e756 and took 1.37 to 1.7 times its CPU, so
+most of the rise is the machine's speed in that hour. The rest is the model
+bench's beat run (about 6 CPU-minutes a run at the earlier speed, in each
+of its five runs) and the calibrate bench's nine cases at 1.5 sigma. The
+earlier release run, of commit 4ce4e79, ended SIGNOFF PASS in 2148 s and
+167.3 core-minutes, before the comparator joined the loop.
 
 Each figure says whether it comes from the transistors (the SPICE schematics
 of circuits/ with the kit's BSIM-CMG models, estimated wire loads of 0.15 fF
