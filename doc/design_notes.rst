@@ -3538,6 +3538,134 @@ The charge falls steadily with the start, and no start meets both rows, so
 the 22 ps start was kept and lock_tenfold_correction at ss stands in
 signoff/pending until the tenfold run starts from the lock run's own state.
 
+5.21 Bandwidth after a temperature move
+--------------------------------------
+
+Band and TRIM are picked once, at START, and held in LOCKED, where a loss
+is abs(e - e0) >= 3, which a tracking loop never reaches. A die that
+calibrates at one end of 0 to 100 C and runs at the other therefore holds
+N x 250 MHz by moving VCTRL along the same band. The temp_move bench fits
+the blocks at 0 and 100 C at the corner's process and supply (ladder, pump,
+detector sweep and every band that either end picks, with the shape band
+measured up to 0.60 V), picks band and TRIM at one end by the helper's
+rules and figures the loop at the other end's lock point. Its first runs,
+signoff sim at each corner on the commit that adds it (model on transistor
+fits), are in the table below, with each end calibrated in place for
+comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least bandwidth (MHz)
+     - Greatest bandwidth (MHz)
+     - Greatest peaking (dB)
+     - In place, both ends (MHz)
+   * - tt
+     - 5.31 (cal. 0 C, N = 24)
+     - 12.29 (cal. 100 C, N = 21)
+     - 1.21 (cal. 0 C, N = 24)
+     - 8.85 to 10.22
+   * - ss
+     - 2.59 (cal. 100 C, N = 27)
+     - 12.23 (cal. 100 C, N = 22)
+     - 1.68 (cal. 100 C, N = 27)
+     - 7.56 to 10.16
+   * - ff
+     - 2.91 (cal. 0 C, N = 23)
+     - 12.55 (cal. 100 C, N = 28)
+     - 2.61 (cal. 0 C, N = 23)
+     - 7.81 to 10.18
+
+Two causes add. The ring slows as it warms, so the held band's lock point
+rises: at ff from 0.396 to 0.604 V at N = 23, where Kv falls from about
+4 to 1.18 GHz/V, and at tt by 0.04 to 0.08 V. At ss the ring's drift is
+small, but band 15, the fastest, locks N = 27 at 0.223 V at 100 C and
+0.173 V at 0 C, below the starving device's threshold, where Kv is 0.93
+GHz/V. And the held TRIM is the calibration end's: the trim rule reads the
+ring's gain between VM and VH, and at 100 C it picks 2 or 3 codes more than
+at 0 C for the same band, so a die calibrated cold and run hot loses loop
+gain even where Kv holds: at ss the moves from 0 to 100 C keep Kv at 3.60
+to 3.96 GHz/V and give 6.51 to 8.35 MHz. Calibrated in place, every N at both ends meets 7 to 14 MHz
+and 1.5 dB, so a re-calibration at the running temperature would meet the
+rows.
+
+Attempts, each the temp_move bench at ff on a scratch copy with the ring's
+starving changed in all three stages (fixed footer NF, 32 fins rvt;
+starving device NV, 16 fins slvt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Least (MHz)
+     - Greatest (MHz)
+     - Peaking (dB)
+     - Gain trim
+   * - as built
+     - 2.91
+     - 12.55
+     - 2.61
+     - in range
+   * - 1. NF 16 fins
+     - 7.52
+     - 11.99
+     - 1.23
+     - fails at every N at 0 C
+   * - 2. NF 16, NV 8 fins
+     - 5.81
+     - 10.54
+     - 1.49
+     - in range
+   * - 3. NF 24 fins
+     - 5.23
+     - 12.21
+     - 1.61
+     - in range
+   * - 4. NV 8 slvt with 16 lvt fins
+     - 5.43
+     - 9.95
+     - 1.57
+     - in range
+   * - 5. NV 8 fins
+     - 0 (7 moves unreached)
+     - 6.08
+     - 3.24
+     - fails at 7 N
+   * - 6. NF 8 fins
+     - 11.35
+     - 18.87
+     - 0.94
+     - fails at every N
+
+A lighter fixed footer puts more of the ring's current under VCTRL, which
+both raises Kv and lowers the ring's drift with temperature: with NF at 16
+fins band 11 at VM falls 2.7% from 0 to 100 C, against 7.2% for band 5 as
+built, and the lock point moves 0.01 to 0.04 V. But Kv rises to 5.4 to 8.6
+GHz/V, and the trim's c* falls to -1.3 to -0.7 at 0 C. Bringing it back
+needs a pump gm per code about 1.8 times lower, which takes the detector
+and pump's share of the loop gain, charge_slope_product, out of its window.
+Where the trim stays in range (attempts 2 to 4) the lock point still moves
+0.01 to 0.11 V and the held TRIM still differs from the running end's, and
+the least bandwidth stays under 6 MHz. A seventh attempt, on the logic's gain target at tt
+(model on the bench's fits), ran the target from 40 to 75: at 50 the moves
+span 5.31 to 12.29 MHz, wider than the 2:1 window, so no target meets both
+ends.
+
+The fix is a re-trim from LOCKED when the lock point or the gain has moved:
+for that the logic needs a sensor of the lock point, such as a comparator
+of C1's top against the ladder's taps, which the macro has not got, and a
+PHY that accepts the re-lock. Neither is built, so bandwidth_low_temperature_move
+and peaking_temperature_move stand in signoff/pending with the product's
+own figures, and bandwidth_high_temperature_move is met.
+
+The ss fit at 0 C first stopped in the pump's DC deck, with a singular
+matrix on the thermal node of the pump's NWS device unseeded and on CGN
+seeded. A 1 GOhm shunt on every node, unseeded, ran it clean (10 and 1000
+GOhm still stopped on VBN), so that is now the DC deck's third start
+(detector.run_seeded), 0.3 nA over the control range against the pump's
+microamperes.
+
 6. Sign-off runs
 ================
 

@@ -20,8 +20,9 @@ the project as a new user, added findings 15 to 21. A review of the
 released integer loop added findings 23 to 31, and a review of the plan's
 comparator and lock check added findings P1 to P3. A review of the
 comparator and the detector check as built added findings 32 to 37, and a
-review of the plan's balance trim added findings P6 to P9. Findings 24 and
-27 to 31 are open, and the table says so. No limit of the specification was eased by
+review of the plan's balance trim added findings P6 to P9. A review of the
+locked loop after a temperature move added finding 38. Findings 24, 27 to
+31 and 38 are open, and the table says so. No limit of the specification was eased by
 any fix.
 
 2. Findings
@@ -480,6 +481,11 @@ listed in signoff/pending.
        bring-up cases on a052fb4). Every case that must fail runs to the
        bring-up wait's bound, now 1183.9 us, and dead_detector_m5mhz ends
        in FAIL 6 at 65.4 us at ss.
+   * - 38
+     - Band and TRIM held in LOCKED lose loop gain when temperature moves.
+     - high
+     - Not fixed: a re-trim needs a lock-point sensor.
+     - temp_move bench; two rows pending (design notes, section 5.21).
    * - P1
      - The plan's detector check kicked the loop with one REFO cycle of
        FUP, 220 fC, a 22 ps excursion that saturates the detector and slips

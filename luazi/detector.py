@@ -738,6 +738,9 @@ def operating_point(text):
     return found
 
 
+RSHUNT_OPTION = ".option rshunt=1e9"
+
+
 def nodeset_lines(voltages):
     names = sorted(voltages)
     return "\n".join(".nodeset " + " ".join(f"v({name})={voltages[name]:.6g}" for name in names[start:start + 8])
@@ -745,26 +748,36 @@ def nodeset_lines(voltages):
 
 
 def run_seeded(deck, start, folder, name):
-    """Run DECK(nodeset) seeded from START, then once unseeded if ngspice met a singular matrix or
-    gave up on an operating point.
+    """Run DECK(nodeset) seeded from START, then unseeded, then unseeded with a shunt on every node,
+    each only if the one before met a singular matrix or gave up on an operating point.
 
     Each cold operating point goes through gmin stepping, and about one in
     a hundred of those passed a singular matrix on an OSDI thermal or drain
     node on some mismatch seed. The seeds that met it with the nodeset ran
     clean without it and the reverse, so the second run is the other start.
-    A figure always comes from a run whose log is clean."""
+    The pump's DC deck at the ss process and 0 C met it both ways, on the
+    thermal node of the pump's NWS device unseeded, and ran clean unseeded
+    with a 1 GOhm shunt on every node (RSHUNT_OPTION, 0.3 nA over the
+    control range against the pump's microamperes), where 10 and 1000 GOhm
+    still stopped on the bias node VBN, so that is the third. A figure
+    always comes from a run whose log is clean."""
     failures = []
-    for nodeset in (start, None):
+    for label, nodeset, shunt in (("seeded", start, False), ("unseeded", None, False), ("shunted", None, True)):
+        text = deck(nodeset)
+        if shunt:
+            if text.count("\n.control") != 1:
+                raise DetectorError(f"{name}: the deck has no single .control line to put the shunt before")
+            text = text.replace("\n.control", f"\n{RSHUNT_OPTION}\n.control", 1)
         try:
-            return ngspice.run(deck(nodeset), folder, name, timeout=TIMEOUT_S)
+            return ngspice.run(text, folder, name, timeout=TIMEOUT_S)
         except ngspice.SimulationError as failure:
             if not re.search(r"(?i)singular matrix|timestep too small", str(failure)):
                 raise
-            text = (Path(folder) / f"{name}.log").read_text()
-            found = re.findall(r"(?im)^.*(?:singular matrix|timestep too small).*$", text)
-            failures.append(f"{'seeded' if nodeset else 'unseeded'}: {'; '.join(found[:2]) or failure}")
+            log = (Path(folder) / f"{name}.log").read_text()
+            found = re.findall(r"(?im)^.*(?:singular matrix|timestep too small).*$", log)
+            failures.append(f"{label}: {'; '.join(found[:2]) or failure}")
             (Path(folder) / f"{name}_retries.txt").write_text("\n".join(failures) + "\n")
-    raise DetectorError(f"{name} failed seeded and unseeded in {folder}: " + " | ".join(failures))
+    raise DetectorError(f"{name} failed seeded, unseeded and shunted in {folder}: " + " | ".join(failures))
 
 
 def run_op(header, netlist, folder, vctrl, vdd):

@@ -599,16 +599,26 @@ def across(band, frequency, ndiv):
     return neighbour if 0 <= neighbour <= 15 else None
 
 
-def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
+def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV, *, extra_v=(), bands=(), known=None):
     """Ring frequencies at the points the model needs, fewest first.
 
     Bands 8 and 15 at VM give every band by the period's slope in the band
     code, which picks a band for each N. Each pick is measured with its neighbour across
     4N until the pick stands on measured bands alone. The picks are then
     measured at VH for the gain trim, and the N = 24 pick at VL, at the
-    pump's compliance ends and at VDD for the shape."""
+    pump's compliance ends and at VDD for the shape. BANDS are measured at
+    VM and VH as well, and the shape band at EXTRA_V. KNOWN, a tuning that
+    this function returned with the same header and taps, hands in the
+    points already measured, which are not run again."""
     vm, vh, vl = taps["vm"], taps["vh"], taps["vl"]
     measured = {}
+    if known is not None:
+        try:
+            for band, points in known["curves"].items():
+                for v, f in points:
+                    measured[(int(band), float(v))] = float(f)
+        except (KeyError, TypeError, ValueError, AttributeError) as fault:
+            raise ModelError(f"the known tuning is not one that tuning_points returned: {fault}") from None
     # One sweep for every point, so that each run is seeded from those before
     # it and the first alone needs a probe; frequency only, since the model
     # needs no prescaler check, after TUNING_SETTLE_CYCLES of start-up, since
@@ -650,12 +660,17 @@ def tuning_points(header, netlist, folder, vdd, taps, ndivs=DYNAMICS_NDIV):
 
     shape_band = picks[24] if 24 in picks else picks[ndivs[len(ndivs) // 2]]
     measure_points([(band, vh) for band in picks.values()] + [(shape_band, vl)])
+    if bands:
+        if any(isinstance(b, bool) or not isinstance(b, numbers.Integral) or not 0 <= b <= 15 for b in bands):
+            raise ModelError(f"the bands asked for are not codes from 0 to 15: {sorted(bands)}")
+        measure_points([(int(band), vm) for band in bands])
+        measure_points([(int(band), vh) for band in bands])
 
     # The shape band also runs at the pump's compliance ends and at VDD,
     # where the ring still speeds up. Below the low end the starving device
     # is off and the ring's frequency holds within 0.4%, so that end is held
     # and not run (design notes, section 5.17).
-    measure_points([(shape_band, v) for v in (*COMPLIANCE_V, vdd)])
+    measure_points([(shape_band, v) for v in (*COMPLIANCE_V, vdd, *extra_v)])
 
     curves = {}
     for (band, v), f in sorted(measured.items()):
@@ -1196,6 +1211,128 @@ def loop_parameters(fit, trim, ndiv=24):
     return jitter.LoopParameters(slope_v_per_s=slope, gm_s=gm, pulse_s=char.pulse_s, reference_hz=REFERENCE_HZ,
                                  r_ohm=fit.r_ohm, c1_f=fit.c1_f, c2_f=fit.c2_f,
                                  kv_hz_per_v=fit.kv(band, vctrl), f0_hz=ndiv * REFERENCE_HZ)
+
+
+# ---------------------------------------------------------------- temperature move
+# Band and TRIM are picked once, at START, and held in LOCKED, so when the
+# die's temperature moves the loop holds N x 250 MHz by moving VCTRL along
+# the same band, where the ring's gain is not the one trimmed.
+
+TEMPERATURE_ENDS = (0.0, 100.0)
+MOVE_NDIV        = tuple(range(NDIV_RANGE[0], NDIV_RANGE[1] + 1))
+# A held band's lock point moves past the ladder's taps, so the shape band
+# is measured between them and the compliance ends and beyond the upper end.
+MOVE_EXTRA_V     = (0.20, 0.45, 0.55, 0.60)
+
+_TEMP_LINE = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
+
+
+def header_temperature(header):
+    """The temperature (degrees C) that the corner's header sets with its one .temp line."""
+    try:
+        text = Path(header).read_text()
+    except OSError as fault:
+        raise ModelError(f"{header}: {fault}") from None
+    found = [match.group(1) for line in text.splitlines() if (match := _TEMP_LINE.match(line))]
+    if len(found) != 1:
+        raise ModelError(f"{header} sets .temp {len(found)} times, not once")
+    try:
+        return _finite(".temp", float(found[0]))
+    except ValueError:
+        raise ModelError(f"{header}: .temp {found[0]!r} is not a number") from None
+
+
+def header_at(header, folder, temp):
+    """A copy of the corner's header in FOLDER with its .temp line set to TEMP."""
+    header_temperature(header)
+    lines = Path(header).read_text().splitlines(keepends=True)
+    text = "".join(f".temp {temp:g}\n" if _TEMP_LINE.match(line) else line for line in lines)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"header_{temp:g}C.spice"
+    path.write_text(text)
+    return path
+
+
+def end_fits(header, netlist, folder, ends=TEMPERATURE_ENDS):
+    """{temperature: CornerFit} at each temperature end, at the corner's process and supply.
+
+    Every N from 20 to 28 is picked at each end, and each end also measures
+    at VM and VH the bands that the other ends pick, so that a band held
+    from another temperature stands on its own points. The comparator is
+    idle through the detector sweep, as in integer LOCKED."""
+    _, vdd, _, _ = corner_environment()
+    netlist = Path(netlist).resolve()
+    folder = Path(folder)
+    headers, taps, tunings = {}, {}, {}
+    for temp in ends:
+        own = detector.prepare(folder / f"{temp:g}C")
+        headers[temp] = header_at(header, own, temp).resolve()
+        taps[temp] = ladder_taps(headers[temp], netlist, own, vdd)
+        tunings[temp] = tuning_points(headers[temp], netlist, own / "osc", vdd, taps[temp], MOVE_NDIV,
+                                      extra_v=MOVE_EXTRA_V)
+    for temp in ends:
+        others = sorted({int(b) for t in ends if t != temp for b in tunings[t]["picks"].values()})
+        tunings[temp] = tuning_points(headers[temp], netlist, folder / f"{temp:g}C" / "osc", vdd, taps[temp],
+                                      MOVE_NDIV, extra_v=MOVE_EXTRA_V, bands=others, known=tunings[temp])
+    return {temp: fit_corner(headers[temp], netlist, folder / f"{temp:g}C", taps=taps[temp],
+                             tuning=tunings[temp], comparator=False)
+            for temp in ends}
+
+
+def temperature_move(calibrated, running, ndiv, gain_target=trim_rule.GAIN_TARGET):
+    """The loop at RUNNING's temperature with the band and TRIM picked at CALIBRATED's.
+
+    The band and code are the helper's rule on CALIBRATED's counts, the
+    nearest legal code where the rule fails there (trim_failed). The lock
+    point, the ring's gain there, the detector, pump and low-pass are
+    RUNNING's. Where the held band no longer reaches N x 250 MHz the loop
+    cannot hold lock on it: reached is False and the bandwidth is 0."""
+    band, c_mid, c_high = trim_counts(calibrated, ndiv)
+    unclamped = trim_rule.unclamped(c_mid, c_high, gain_target)
+    try:
+        code, trim_failed = trim_rule.trim_code(c_mid, c_high, gain_target), False
+    except trim_rule.TrimError:
+        code, trim_failed = min(15, max(0, round(unclamped))), True
+    result = {"band": band, "trim": code, "trim_failed": trim_failed, "reached": True,
+              "vctrl_cal_v": lock_vctrl(calibrated, band, ndiv)}
+    try:
+        vctrl = lock_vctrl(running, band, ndiv)
+    except ModelError:
+        return result | {"reached": False, "vctrl_v": math.nan, "kv_hz_per_v": 0.0, "bw_mhz": 0.0,
+                         "peaking_db": math.nan}
+    f0 = ndiv * REFERENCE_HZ
+    kv = running.kv(band, vctrl)
+    if kv <= 0:
+        return result | {"reached": False, "vctrl_v": vctrl, "kv_hz_per_v": kv, "bw_mhz": 0.0,
+                         "peaking_db": math.nan}
+    loop = open_loop(running.charge_slope(code), PERIOD, running.r_ohm, running.c1_f, running.c2_f, kv / f0,
+                     running.lowpass_s)
+    bandwidth, peaking = closed_loop_figures(loop)
+    return result | {"vctrl_v": vctrl, "kv_hz_per_v": kv, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking}
+
+
+def temperature_moves(fits, ndivs=MOVE_NDIV, gain_target=trim_rule.GAIN_TARGET):
+    """{(calibrated, running, N): temperature_move} for every ordered pair of distinct ends in FITS."""
+    if len(fits) < 2:
+        raise ModelError("a temperature move needs fits at two temperatures")
+    return {(cal, run, n): temperature_move(fits[cal], fits[run], n, gain_target)
+            for cal in fits for run in fits if cal != run for n in ndivs}
+
+
+def move_span(moves):
+    """(least bandwidth, greatest bandwidth, greatest peaking) over MOVES, and the key of each.
+
+    A move whose band no longer reaches the rate counts as 0 MHz and has no
+    peaking; where no move has a peaking the peaking is NaN."""
+    if not moves:
+        raise ModelError("no temperature moves to pick the worst from")
+    low = min(moves, key=lambda k: (moves[k]["bw_mhz"], k))
+    high = max(moves, key=lambda k: (moves[k]["bw_mhz"], tuple(-x for x in k)))
+    peaked = [k for k in moves if math.isfinite(moves[k]["peaking_db"])]
+    worst = max(peaked, key=lambda k: (moves[k]["peaking_db"], tuple(-x for x in k))) if peaked else None
+    return {"bw_min": (moves[low]["bw_mhz"], low), "bw_max": (moves[high]["bw_mhz"], high),
+            "peaking": (moves[worst]["peaking_db"], worst) if worst else (math.nan, None)}
 
 
 def phase_trajectory(fit, ndiv, band, trim, c1_v, start_phase_s, cycles, *, vctrl_v=None, seed=1):

@@ -543,9 +543,24 @@ def test_seeded_run_retries_unseeded_once(monkeypatch, tmp_path):
     assert "seeded: singular matrix" in (tmp_path / "pump_dc_retries.txt").read_text()
 
 
-def test_seeded_run_fails_when_both_fail(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, tmp_path, ["singular matrix\n", "timestep too small\n"])
-    with pytest.raises(detector.DetectorError, match="failed seeded and unseeded"):
+def test_seeded_run_fails_when_all_three_fail(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["singular matrix\n", "timestep too small\n", "singular matrix\n"])
+    with pytest.raises(detector.DetectorError, match="failed seeded, unseeded and shunted"):
+        detector.run_seeded(lambda start: "deck\n.control\n.endc\n", {"vbn": 0.3}, tmp_path, "pump_dc")
+    assert (tmp_path / "pump_dc_retries.txt").read_text().count("\n") == 3
+
+
+def test_the_third_run_is_unseeded_with_a_shunt(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, ["singular matrix\n", "singular matrix\n", None])
+    deck = lambda start: f"* {start}\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    assert detector.run_seeded(deck, {"vbn": 0.3}, tmp_path, "pump_dc") == "fine\n"
+    assert decks[2] == "* None\nR1 a 0 1k\n.option rshunt=1e9\n.control\nop\n.endc\n.end\n"
+    assert "rshunt" not in decks[0] + decks[1]
+
+
+def test_a_deck_without_one_control_line_gets_no_shunt(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, tmp_path, ["singular matrix\n", "singular matrix\n", None])
+    with pytest.raises(detector.DetectorError, match="no single .control"):
         detector.run_seeded(lambda start: "deck", {"vbn": 0.3}, tmp_path, "pump_dc")
 
 

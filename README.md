@@ -133,7 +133,14 @@ calibrate benches each make for themselves), from the RTL, or from the routed lo
 (OpenROAD-flow-scripts on asap7).
 Corners are tt (0.70 V, 25 °C), ss (0.665 V, 100 °C, R +20%, C +10%) and ff
 (0.735 V, 0 °C, R −20%, C −10%). The osc rows take the worse of 0 and
-100 °C.
+100 °C. The temp_move bench fits the blocks at both 0 and 100 °C at each
+corner's process and supply, picks band and TRIM by the helper's rules at
+one end and figures the loop at the other end's lock point, since LOCKED
+holds both codes while the die's temperature moves. Its first runs, by
+signoff sim on the commit that adds it, give a least bandwidth of 5.31,
+2.59 and 2.91 MHz and a greatest peaking of 1.21, 1.68 and 2.61 dB at tt,
+ss and ff (model on transistor fits), against 7 MHz and 1.5 dB; both rows
+stand in signoff/pending (design notes, section 5.21).
 
 The lock figures at tt and ss come from 450 ns runs of the whole transistor
 deck at a 3 ps step (design notes, section 6.7). The FF models need a 2 ps
@@ -344,7 +351,9 @@ trim's range), which only `make mismatch-seeds` prints, and, outside CI's
 own runs, the tenfold correction at ss for N = 20 in `make lock-range`,
 the charge-slope product and PULSE timer margin at the doubled wire load,
 and the four dies of `make offset-spread` that settle after more than
-10 us. It also lists CI's budget, the pump's matching and compliance
+10 us. It lists the least bandwidth and greatest peaking after a
+temperature move in LOCKED, whose fix, a re-trim from LOCKED, needs a
+sensor of the lock point that the macro has not got. It also lists CI's budget, the pump's matching and compliance
 budgets and the loop bench's nudge figures, which are not met or not
 built yet. The
 design review and its cover are in doc/design_review.rst, the IP in
