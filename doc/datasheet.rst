@@ -471,7 +471,7 @@ stand in its place. The power and duty at ff come from the ten-cycle run.
    /work/ci-clone/build/signoff/luazi_clock
 
 The table gives every row at the three corners from the clean-clone CI run
-of commit bfab856. A figure carries ✓ where it meets the specification's
+of commit 02d7b19. A figure carries ✓ where it meets the specification's
 limit or the project's own row and ✗ where it does not, and a dash marks a
 row given at fewer corners. Each line names the bench and whether its figure
 comes from the transistors, the model, the RTL or the routed logic.
@@ -539,6 +539,24 @@ comes from the transistors, the model, the RTL or the routed logic.
      - 0.66 ✓
      - 1.08 ✓
      - model
+   * - least bandwidth, band and TRIM from the other temperature end, N = 20 to 28 (MHz), the project's own row
+     - ≥ 7
+     - 5.31 ✗
+     - 2.59 ✗
+     - 2.91 ✗
+     - temp_move, model
+   * - greatest bandwidth, band and TRIM from the other temperature end (MHz), the project's own row
+     - ≤ 14
+     - 12.29 ✓
+     - 12.23 ✓
+     - 12.55 ✓
+     - temp_move, model
+   * - greatest peaking, band and TRIM from the other temperature end (dB), the project's own row
+     - ≤ 1.5
+     - 1.21 ✓
+     - 1.68 ✗
+     - 2.61 ✗
+     - temp_move, model
    * - integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate)
      - ≤ 4 (stretch 3)
      - 1.11 ✓
@@ -900,7 +918,7 @@ the specification's 7 to 14 MHz.
 The table gives the closed-loop bandwidth and jitter peaking of the model
 after trim at each N that the model bench runs, with the band and TRIM that
 its trim rule picks and the ring's gain at the lock point, from the model
-bench of the clean-clone CI run of commit bfab856. The marks are against the
+bench of the clean-clone CI run of commit 02d7b19. The marks are against the
 specification's 7 to 14 MHz and 1.5 dB.
 
 .. list-table::
@@ -1094,9 +1112,8 @@ calibrated at one end of 0 to 100 °C and run at the other keeps its band,
 whose lock point moves along the ring's curve, and its TRIM. The temp_move
 bench figures this loop (model on transistor fits at 0 and 100 °C, band
 and TRIM by the helper's rules at one end, the loop at the other end's lock
-point, N = 20 to 28, both directions). Its runs by signoff sim at each
-corner, on the commit that adds the bench, give the figures in the table
-below.
+point, N = 20 to 28, both directions). The clean-clone CI run of commit
+02d7b19 gives the figures in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1467,7 +1484,7 @@ so every .noise run uses BSIM-CMG's defaults.
 
 The table gives the integrated jitter from 10 kHz to 125 MHz at 6.0 GHz and
 N = 24 by source, from the model bench at tt of the clean-clone CI run of
-commit bfab856. Every figure is an estimate from simulated sensitivities and
+commit 02d7b19. Every figure is an estimate from simulated sensitivities and
 .noise with BSIM-CMG's default noise parameters, referred to the output
 through the loop of the bench's own fit. The free-running ring gives −82.9
 dBc/Hz at 1 MHz and −106.0 dBc/Hz at 10 MHz (estimate).
@@ -1518,7 +1535,7 @@ lock at ss (section 5.1). The mismatch bench repeats it over the fixed seeds
 
 The table gives the supply power of the whole analog macro in lock at 6.0
 GHz and N = 24 from the loop bench of the clean-clone CI run of commit
-bfab856 (transistors). The specification's limit of 20 mW holds at tt alone,
+02d7b19 (transistors). The specification's limit of 20 mW holds at tt alone,
 and the other corners are given for information.
 
 .. list-table::
@@ -1673,7 +1690,7 @@ and one of three phases (0, 40 and −60 ps).
 
 The table gives the time from reset release to a phase within ±5 ps of its
 settled value, against the specification's 10 µs, and to LOCKED, at every N
-from the calibrate bench of the clean-clone CI run of commit bfab856 (the
+from the calibrate bench of the clean-clone CI run of commit 02d7b19 (the
 logic in Icarus around the model).
 
 .. list-table::
@@ -1771,7 +1788,7 @@ low, N = 21, ss), as signoff/pending records.
    /work/ci-clone/build/signoff/luazi_clock
 
 The table gives the calibrate bench's cases other than the cold starts, from
-the clean-clone CI run of commit bfab856 (the logic in Icarus around the
+the clean-clone CI run of commit 02d7b19 (the logic in Icarus around the
 model). Times run from the step or the write, flags read 1 for yes, and each
 case carries the bench's own verdict.
 
@@ -2037,13 +2054,13 @@ not met.
    * - ``loop_nudge_figures``
      - the loop bench does not yet print the nudge's phase step (ps), its return time (cycles) or OFS's settled code at each corner, because its whole-deck runs hold NUP and NDN low and OFS at code 32 with no logic acting; the step and return are measured only in the model with the logic (calibrate bench, design notes 3.8 and 7.11)
    * - ``ci_budget``
-     - the clean-clone CI run of bfab856 took 5268 s (87 minutes) and 457.4 core-minutes against 40 minutes and 200 (benches 455.4: loop 38.0, 36.5 and 45.9 at tt, ss and ff, mismatch 47.5, calibrate 18.8, 19.3 and 23.4 and 2.2 and 2.4 at the ss crossings, model 24.0, 17.7 and 23.5 and 15.3 at the ss crossing, comparator 6.7 to 6.9 a corner, osc 4.4 to 7.2 a temperature run, pump_seeds 4.1 and 4.2, flow 19.6 and its fault 18.4, the model fault 15.9); the loop, comparator, pump_seeds, osc and flow benches, whose code did not change, took 1.37 to 1.7 times their CPU in the run of 494e756 (276.2 core-minutes), so most of the rise is the machine's speed in that hour; the rest is the model bench's transistor beat, about 6 CPU-minutes a run at the earlier speed in each of its five runs, and the calibrate bench's nine cases at 1.5 sigma; the beat runs at the ss crossing and in the slope-capacitor fault's rerun, where its row is not judged, and skipping it there would save about 12 CPU-minutes, not done in this change; not met after seven recorded attempts (design notes 6.10, 6.12, 6.18, 6.19, 6.21 and 7.15)
+     - the clean-clone CI run of 02d7b19 took 3492 s (58 minutes) and 316.7 core-minutes against 40 minutes and 200 (benches 315.6: loop 22.4, 22.4 and 30.3 at tt, ss and ff, mismatch 26.7, temp_move 12.9, 12.8 and 16.7, calibrate 10.9, 10.8 and 14.1 and 1.7 and 1.6 at the ss crossings, model 14.2, 10.2 and 13.8 and 10.1 at the ss crossing, comparator 4.4 to 4.7 a corner, osc 1.9 to 3.1 a temperature run, pump_seeds 2.5 and 2.7, spur 2.7, logic 4.2, duty 0.8 to 1.7, flow 11.7, and the faults' reruns 10.9 (flow), 10.9 (model), 4.2 (logic) and 3.8 (duty)); the run of bfab856 took 5268 s and 457.4 core-minutes without the temp_move bench, in an hour when the benches whose code did not change ran 1.37 to 1.7 times their CPU in the run of 494e756, so the machine's speed moves the total by more than the temp_move bench's 42.4 CPU-minutes; the model bench's beat runs at the ss crossing and in the slope-capacitor fault's rerun, where its row is not judged, and skipping it there would save about 12 CPU-minutes, not done; not met after seven recorded attempts (design notes 6.10, 6.12, 6.18, 6.19, 6.21 and 7.15)
    * - ``luazi_clock:spec:comparator_offset_sigma``
      - 3.314 mV sigma (n - 1) about a 0.958 mV mean over seeds 1 to 10 at ss with mismatch on the comparator alone, against at most 3 (make comparator-seeds, run of 535752f, transistors; seed thresholds -3.77, -3.47, 0.48, -1.73, 1.38, 5.30, -0.19, 5.38, 3.52 and 2.68 mV); CI's comparator bench prints no sigma, because the seeds take 25 CPU-minutes; attempts: 1. trim removed, circuit unchanged, 6.42 mV (run of 4ff703a); 2. input switch closed only until a gate before the latch fires, 6.32 mV (ac8adfc); 3. preamp loads 45 kOhm, 1 fF on PA and PB and 48-fin latch inputs, 3.31 mV (535752f, best), where a fit on the drawn shifts puts 2.5 mV on the 40-fin input pair and 1.0 mV on the latch's cross-coupled NMOS (design notes 2.21)
    * - ``luazi_clock:spec:bandwidth_low_temperature_move``
-     - with band and TRIM picked at one temperature end and the loop at the other end's lock point, the least bandwidth over N = 20 to 28 is 5.31 MHz at tt (calibrated at 0 C, N = 24), 2.59 MHz at ss (at 100 C, N = 27, lock point 0.223 to 0.173 V, Kv 0.93 GHz/V) and 2.91 MHz at ff (at 0 C, N = 23, 0.396 to 0.604 V, Kv 1.18 GHz/V) against at least 7, where each end calibrated in place gives 7.56 to 10.22 MHz (temp_move bench run by signoff sim at each corner on the commit that adds the row, model on transistor fits at 0 and 100 C); two causes: the held band's lock point moves onto the ring's flanks, and the held TRIM keeps the calibration end's code while the trim at the run end would be 2 or 3 codes higher or lower; attempts, each the temp_move bench at ff on a scratch copy: 1. fixed footers 16 fins, 7.52 MHz and 1.23 dB, but Kv rose to 5.4 to 8.6 GHz/V and the gain trim fails at every N at 0 C (c* -1.3 to -0.7), which only a lower pump gm per code, and so a charge_slope_product out of its window, would bring back; 2. footers 16 fins and starving devices 8, 5.81 MHz; 3. footers 24 fins, 5.23 MHz; 4. starving 8 slvt and 16 lvt fins, 5.43 MHz; 5. starving 8 fins, 7 moves no longer reach the rate; 6. footers 8 fins, trims fail at both ends; 7. the gain target from 40 to 75 at tt: the moves span 5.31 to 12.29 MHz at 50, more than the 2:1 window, so no target meets both ends (model); the fix is a re-trim in LOCKED, which needs a sensor of the lock point that the macro has not got; best figures are the product's own (design notes 5.21)
+     - with band and TRIM picked at one temperature end and the loop at the other end's lock point, the least bandwidth over N = 20 to 28 is 5.31 MHz at tt (calibrated at 0 C, N = 24), 2.59 MHz at ss (at 100 C, N = 27, lock point 0.223 to 0.173 V, Kv 0.93 GHz/V) and 2.91 MHz at ff (at 0 C, N = 23, 0.396 to 0.604 V, Kv 1.18 GHz/V) against at least 7, where each end calibrated in place gives 7.56 to 10.22 MHz (temp_move bench, clean-clone CI run of 02d7b19, model on transistor fits at 0 and 100 C; the same figures as its first runs by signoff sim); two causes: the held band's lock point moves onto the ring's flanks, and the held TRIM keeps the calibration end's code while the trim at the run end would be 2 or 3 codes higher or lower; attempts, each the temp_move bench at ff on a scratch copy: 1. fixed footers 16 fins, 7.52 MHz and 1.23 dB, but Kv rose to 5.4 to 8.6 GHz/V and the gain trim fails at every N at 0 C (c* -1.3 to -0.7), which only a lower pump gm per code, and so a charge_slope_product out of its window, would bring back; 2. footers 16 fins and starving devices 8, 5.81 MHz; 3. footers 24 fins, 5.23 MHz; 4. starving 8 slvt and 16 lvt fins, 5.43 MHz; 5. starving 8 fins, 7 moves no longer reach the rate; 6. footers 8 fins, trims fail at both ends; 7. the gain target from 40 to 75 at tt: the moves span 5.31 to 12.29 MHz at 50, more than the 2:1 window, so no target meets both ends (model); the fix is a re-trim in LOCKED, which needs a sensor of the lock point that the macro has not got; best figures are the product's own (design notes 5.21)
    * - ``luazi_clock:spec:peaking_temperature_move``
-     - with band and TRIM picked at one temperature end and the loop at the other end's lock point, the greatest peaking over N = 20 to 28 is 1.68 dB at ss (calibrated at 100 C, N = 27) and 2.61 dB at ff (at 0 C, N = 23) against at most 1.5, and 1.21 dB at tt, met (temp_move bench run by signoff sim at each corner on the commit that adds the row, model on transistor fits at 0 and 100 C); the loop gain that bandwidth_low_temperature_move loses raises the peaking; the attempts there gave at ff 1.23 dB (footers 16 fins, gain trim failing), 1.49 dB (footers 16, starving 8), 1.61 dB (footers 24) and 1.57 dB (starving 8 slvt and 16 lvt); best figures are the product's own (design notes 5.21)
+     - with band and TRIM picked at one temperature end and the loop at the other end's lock point, the greatest peaking over N = 20 to 28 is 1.68 dB at ss (calibrated at 100 C, N = 27) and 2.61 dB at ff (at 0 C, N = 23) against at most 1.5, and 1.21 dB at tt, met (temp_move bench, clean-clone CI run of 02d7b19, model on transistor fits at 0 and 100 C; the same figures as its first runs by signoff sim); the loop gain that bandwidth_low_temperature_move loses raises the peaking; the attempts there gave at ff 1.23 dB (footers 16 fins, gain trim failing), 1.49 dB (footers 16, starving 8), 1.61 dB (footers 24) and 1.57 dB (starving 8 slvt and 16 lvt); best figures are the product's own (design notes 5.21)
    * - ``luazi_clock:spec:lock_tenfold_correction``
      - at ss the tenfold run, started 4.63 ps late of the settled phase from the open-loop preset, put -0.153 fC on the filter over its ten cycles, the wrong sign (loop bench at ss, whole transistor deck, clean-clone CI run of 494e756; tt and ff met); a regression of the slope network's pull-up, whose lock point moved 8 to 14 ps later, with the lock run's start moved from 10 to 22 ps to keep model_agreement; the tenfold run's sign turns on the state the lock run leaves in the open-loop preset, not on the detector (as lock_range_tenfold_ss_n20); attempts, each the loop bench at ss on a scratch copy of 0829221 with START_OFFSET changed: 1. 16 ps, -0.006 fC and model_agreement 22.6%; 2. 18 ps, -0.047 fC and 21.1%; 3. 20 ps, -0.093 fC and 19.7%; a 10 ps start gave +0.125 fC but 26.7% (run of 5397b8f), so no start meets both rows; best figure is CI's -0.153 fC with model_agreement met; the fix is the tenfold run started from the lock run's own state (design notes 5.20 and 6.20)
    * - ``luazi_clock:spec:bandwidth_mismatch_low``

@@ -3551,7 +3551,7 @@ measured up to 0.60 V), picks band and TRIM at one end by the helper's
 rules and figures the loop at the other end's lock point. Its first runs,
 signoff sim at each corner on the commit that adds it (model on transistor
 fits), are in the table below, with each end calibrated in place for
-comparison.
+comparison; the clean-clone CI run of 02d7b19 gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -51,6 +51,9 @@ CI run named in section 3.
 | greatest closed-loop bandwidth, N = 20, 24, 28 after trim (MHz) | ≤ 14 | 11.18 ✓ | 10.02 ✓ | 10.54 ✓ | model |
 | least bandwidth at ss with R −20% and C −10% (MHz), the project's own row | ≥ 7 | – | 9.04 ✓ | – | model |
 | greatest jitter peaking (dB) | ≤ 1.5 | 0.82 ✓ | 0.66 ✓ | 1.08 ✓ | model |
+| least bandwidth, band and TRIM from the other temperature end, N = 20 to 28 (MHz), the project's own row | ≥ 7 | 5.31 ✗ | 2.59 ✗ | 2.91 ✗ | temp_move, model |
+| greatest bandwidth, band and TRIM from the other temperature end (MHz), the project's own row | ≤ 14 | 12.29 ✓ | 12.23 ✓ | 12.55 ✓ | temp_move, model |
+| greatest peaking, band and TRIM from the other temperature end (dB), the project's own row | ≤ 1.5 | 1.21 ✓ | 1.68 ✗ | 2.61 ✗ | temp_move, model |
 | integrated jitter, 10 kHz to 125 MHz at 6.0 GHz (ps rms, estimate) | ≤ 4 (stretch 3) | 1.11 ✓ | – | – | model |
 | reference spur at 6.0 GHz (dBc) | ≤ −32 (stretch −35) | – | −77.9 ✓ | – | spur, transistors |
 | reference spur, mean plus three sigma over 10 mismatch seeds (dBc) | ≤ −32 | – | −72.3 ✓ | – | mismatch, transistors |
@@ -92,38 +95,39 @@ CI run named in section 3.
 | worst hold slack of the routed logic, slow and fast corners, 5% derate (ns) | ≥ 0 | 0.0199 ✓ | – | – | flow, routed layout |
 | violations left by the router | 0 | 0 ✓ | – | – | flow, routed layout |
 
-The clean-clone CI run of commit bfab856 ended SIGNOFF OPEN, with every
-failed item listed in signoff/pending: the tenfold run's correction at ss,
-whose sign turns on the open-loop preset's state, the comparator's offset
-spread over the seeds (printed only by `make comparator-seeds`, 3.31 mV
-sigma against 3), and the rows over the mismatch seeds, which only `make
-mismatch-seeds` prints because their runs cost more CPU than CI's budget
-leaves. That target met them on commit 6f9e527 (8.44 to 11.32 MHz and
-0.72 dB at ss, 8.87 to 13.00 MHz and 1.10 dB at ff, with no seed's trim at
-a rail), before the slope network's pull-up, and they have not been rerun
-since. CI's budget is also missed (87 minutes and 457.4 core-minutes
-against 40 and 200, in an hour when the benches whose code did not change
-ran about 1.45 times slower than in the run of 494e756). signoff/pending
+The clean-clone CI run of commit 02d7b19 ended SIGNOFF OPEN, with every
+failed item listed in signoff/pending: the least bandwidth and greatest
+peaking after a temperature move in LOCKED (temp_move bench), the tenfold
+run's correction at ss, whose sign turns on the open-loop preset's state,
+the comparator's offset spread over the seeds (printed only by `make
+comparator-seeds`, 3.31 mV sigma against 3), and the rows over the mismatch
+seeds, which only `make mismatch-seeds` prints because their runs cost more
+CPU than CI's budget leaves. That target met them on commit 6f9e527 (8.44
+to 11.32 MHz and 0.72 dB at ss, 8.87 to 13.00 MHz and 1.10 dB at ff, with
+no seed's trim at a rail), before the slope network's pull-up, and they
+have not been rerun since. CI's budget is also missed (58 minutes and
+316.7 core-minutes against 40 and 200). signoff/pending
 gives each with its figures and cause.
 
 ## 3. Where the figures come from
 
 The table comes from CI's `signoff run signoff/luazi_clock.toml` in a clean
-clone of commit bfab856 with an empty HOME on this 8-core machine
-(`bash .ci/run`), which took 5268 s and 457.4 core-minutes and ended
-SIGNOFF OPEN, with 1265 unit tests passed and all four planted faults
-caught. The benches' own CPU figures add up to 455.4 core-minutes: loop
-38.0, 36.5 and 45.9 at tt, ss and ff, mismatch 47.5, calibrate 18.8, 19.3
-and 23.4 at the three corners and 2.2 and 2.4 at the ss crossings, model
-17.7 to 24.0 (15.3 at the ss crossing), comparator 6.7 to 6.9 a corner,
-osc 4.4 to 7.2 a temperature run, pump_seeds 4.1 and 4.2, flow 19.6 and
-its fault 18.4. The loop, comparator, pump_seeds, osc and flow benches did
-not change since the run of 494e756 and took 1.37 to 1.7 times its CPU, so
-most of the rise is the machine's speed in that hour. The rest is the model
-bench's beat run (about 6 CPU-minutes a run at the earlier speed, in each
-of its five runs) and the calibrate bench's nine cases at 1.5 sigma. The
-earlier release run, of commit 4ce4e79, ended SIGNOFF PASS in 2148 s and
-167.3 core-minutes, before the comparator joined the loop.
+clone of commit 02d7b19 with an empty HOME on this 8-core machine
+(`bash .ci/run`), which took 3492 s and 316.7 core-minutes and ended
+SIGNOFF OPEN, with 1282 unit tests passed and all four planted faults
+caught. The benches' own CPU figures add up to 315.6 core-minutes: loop
+22.4, 22.4 and 30.3 at tt, ss and ff, mismatch 26.7, temp_move 12.9, 12.8
+and 16.7, calibrate 10.9, 10.8 and 14.1 at the three corners and 1.7 and
+1.6 at the ss crossings, model 10.2 to 14.2 (10.1 at the ss crossing),
+comparator 4.4 to 4.7 a corner, osc 1.9 to 3.1 a temperature run,
+pump_seeds 2.5 and 2.7, spur 2.7, logic 4.2, duty 0.8 to 1.7, flow 11.7,
+and the faults' reruns 10.9 (flow), 10.9 (model), 4.2 (logic) and 3.8
+(duty). The run of bfab856, without the temp_move bench, took 5268 s and
+457.4 core-minutes in an hour when the benches whose code did not change
+ran about 1.45 times slower than in the run of 494e756, so the machine's
+speed moves these figures by more than the new bench adds. The earlier
+release run, of commit 4ce4e79, ended SIGNOFF PASS in 2148 s and 167.3
+core-minutes, before the comparator joined the loop.
 
 Each figure says whether it comes from the transistors (the SPICE schematics
 of circuits/ with the kit's BSIM-CMG models, estimated wire loads of 0.15 fF
@@ -136,8 +140,8 @@ Corners are tt (0.70 V, 25 °C), ss (0.665 V, 100 °C, R +20%, C +10%) and ff
 100 °C. The temp_move bench fits the blocks at both 0 and 100 °C at each
 corner's process and supply, picks band and TRIM by the helper's rules at
 one end and figures the loop at the other end's lock point, since LOCKED
-holds both codes while the die's temperature moves. Its first runs, by
-signoff sim on the commit that adds it, give a least bandwidth of 5.31,
+holds both codes while the die's temperature moves. In the CI run of
+02d7b19 it gives a least bandwidth of 5.31,
 2.59 and 2.91 MHz and a greatest peaking of 1.21, 1.68 and 2.61 dB at tt,
 ss and ff (model on transistor fits), against 7 MHz and 1.5 dB; both rows
 stand in signoff/pending (design notes, section 5.21).
