@@ -89,7 +89,7 @@ def main():
         except trim.TrimError as failure:
             failures[ndiv] = str(failure)
             band, c_mid, c_high = model.trim_counts(fit, ndiv)
-            code = min(15, max(0, round(trim.unclamped(c_mid, c_high))))
+            code = trim.nearest_code(c_mid, c_high)
             results[ndiv] = model.dynamics(fit, ndiv, trim=code)
     low, high = model.bandwidth_span(results)
     ladder_step = fit.ladder_v["vh"] - fit.ladder_v["vm"]

@@ -1175,13 +1175,17 @@ def dynamics(fit, ndiv, gain_target=trim_rule.GAIN_TARGET, trim=None, charge_sca
     unclamped = trim_rule.unclamped(c_mid, c_high, gain_target)
     code = trim_rule.trim_code(c_mid, c_high, gain_target) if trim is None else trim
     vctrl = lock_vctrl(fit, band, ndiv)
-    f0 = ndiv * REFERENCE_HZ
     kv = fit.kv(band, vctrl)
-    loop = open_loop(fit.charge_slope(code) * charge_scale, PERIOD, fit.r_ohm, fit.c1_f, fit.c2_f, kv / f0,
-                     fit.lowpass_s)
-    bandwidth, peaking = closed_loop_figures(loop)
+    bandwidth, peaking = loop_figures(fit, ndiv, code, kv, charge_scale)
     return {"band": band, "trim": code, "trim_unclamped": unclamped, "c_mid": c_mid, "c_high": c_high,
             "vctrl_v": vctrl, "kv_hz_per_v": kv, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking}
+
+
+def loop_figures(fit, ndiv, code, kv, charge_scale=1.0):
+    """Closed-loop bandwidth (Hz) and peaking (dB) of FIT's loop at N, TRIM CODE and ring gain KV (Hz/V)."""
+    loop = open_loop(fit.charge_slope(code) * charge_scale, PERIOD, fit.r_ohm, fit.c1_f, fit.c2_f,
+                     kv / (ndiv * REFERENCE_HZ), fit.lowpass_s)
+    return closed_loop_figures(loop)
 
 
 def worst_peaking(results):
@@ -1264,19 +1268,19 @@ def end_fits(header, netlist, folder, ends=TEMPERATURE_ENDS):
     _, vdd, _, _ = corner_environment()
     netlist = Path(netlist).resolve()
     folder = Path(folder)
-    headers, taps, tunings = {}, {}, {}
+    places, headers, taps, tunings = {}, {}, {}, {}
     for temp in ends:
-        own = detector.prepare(folder / f"{temp:g}C")
-        headers[temp] = header_at(header, own, temp).resolve()
-        taps[temp] = ladder_taps(headers[temp], netlist, own, vdd)
-        tunings[temp] = tuning_points(headers[temp], netlist, own / "osc", vdd, taps[temp], MOVE_NDIV,
+        places[temp] = detector.prepare(folder / f"{temp:g}C")
+        headers[temp] = header_at(header, places[temp], temp).resolve()
+        taps[temp] = ladder_taps(headers[temp], netlist, places[temp], vdd)
+        tunings[temp] = tuning_points(headers[temp], netlist, places[temp] / "osc", vdd, taps[temp], MOVE_NDIV,
                                       extra_v=MOVE_EXTRA_V)
     for temp in ends:
         others = sorted({int(b) for t in ends if t != temp for b in tunings[t]["picks"].values()})
-        tunings[temp] = tuning_points(headers[temp], netlist, folder / f"{temp:g}C" / "osc", vdd, taps[temp],
-                                      MOVE_NDIV, extra_v=MOVE_EXTRA_V, bands=others, known=tunings[temp])
-    return {temp: fit_corner(headers[temp], netlist, folder / f"{temp:g}C", taps=taps[temp],
-                             tuning=tunings[temp], comparator=False)
+        tunings[temp] = tuning_points(headers[temp], netlist, places[temp] / "osc", vdd, taps[temp], MOVE_NDIV,
+                                      extra_v=MOVE_EXTRA_V, bands=others, known=tunings[temp])
+    return {temp: fit_corner(headers[temp], netlist, places[temp], taps=taps[temp], tuning=tunings[temp],
+                             comparator=False)
             for temp in ends}
 
 
@@ -1289,11 +1293,10 @@ def temperature_move(calibrated, running, ndiv, gain_target=trim_rule.GAIN_TARGE
     RUNNING's. Where the held band no longer reaches N x 250 MHz the loop
     cannot hold lock on it: reached is False and the bandwidth is 0."""
     band, c_mid, c_high = trim_counts(calibrated, ndiv)
-    unclamped = trim_rule.unclamped(c_mid, c_high, gain_target)
     try:
         code, trim_failed = trim_rule.trim_code(c_mid, c_high, gain_target), False
     except trim_rule.TrimError:
-        code, trim_failed = min(15, max(0, round(unclamped))), True
+        code, trim_failed = trim_rule.nearest_code(c_mid, c_high, gain_target), True
     result = {"band": band, "trim": code, "trim_failed": trim_failed, "reached": True,
               "vctrl_cal_v": lock_vctrl(calibrated, band, ndiv)}
     try:
@@ -1301,14 +1304,11 @@ def temperature_move(calibrated, running, ndiv, gain_target=trim_rule.GAIN_TARGE
     except ModelError:
         return result | {"reached": False, "vctrl_v": math.nan, "kv_hz_per_v": 0.0, "bw_mhz": 0.0,
                          "peaking_db": math.nan}
-    f0 = ndiv * REFERENCE_HZ
     kv = running.kv(band, vctrl)
     if kv <= 0:
         return result | {"reached": False, "vctrl_v": vctrl, "kv_hz_per_v": kv, "bw_mhz": 0.0,
                          "peaking_db": math.nan}
-    loop = open_loop(running.charge_slope(code), PERIOD, running.r_ohm, running.c1_f, running.c2_f, kv / f0,
-                     running.lowpass_s)
-    bandwidth, peaking = closed_loop_figures(loop)
+    bandwidth, peaking = loop_figures(running, ndiv, code, kv)
     return result | {"vctrl_v": vctrl, "kv_hz_per_v": kv, "bw_mhz": bandwidth / 1e6, "peaking_db": peaking}
 
 

@@ -86,6 +86,11 @@ def unclamped(c_mid, c_high, gain_target=GAIN_TARGET):
     return _count("gain_target", gain_target) * c_mid / (GAIN_UNIT * delta) - 8
 
 
+def nearest_code(c_mid, c_high, gain_target=GAIN_TARGET):
+    """The legal code nearest c*, for figuring a loop where trim_code fails; the logic stops in FAIL there."""
+    return min(CODE_RANGE[1], max(CODE_RANGE[0], round(unclamped(c_mid, c_high, gain_target))))
+
+
 # ---------------------------------------------------------------- headroom
 def headroom(c_star):
     """Codes from c* to the nearer end of its legal range, -0.5 to 15.5; negative outside it."""

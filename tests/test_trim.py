@@ -134,3 +134,18 @@ def test_garbled_input_fails(args):
 def test_dead_oscillator_fails():
     with pytest.raises(TrimError):
         trim_code(0, 64, 64)
+
+
+# ---------------------------------------------------------------- nearest legal code
+def test_nearest_code_rounds_c_star_and_clamps_at_both_ends():
+    # G = 64: c* = c_mid / Delta - 8
+    assert trim.unclamped(790, 850, 64) == pytest.approx(790 / 60 - 8, abs=1e-12)
+    assert trim.nearest_code(790, 850, 64) == 5 == trim.trim_code(790, 850, 64)
+    assert trim.unclamped(700, 800, 64) == pytest.approx(-1.0, abs=1e-12)
+    assert trim.nearest_code(700, 800, 64) == 0
+    assert trim.unclamped(2400, 2500, 64) == pytest.approx(16.0, abs=1e-12)
+    assert trim.nearest_code(2400, 2500, 64) == 15
+    with pytest.raises(trim.TrimError):
+        trim.nearest_code(800, 790, 64)
+    with pytest.raises(trim.TrimError):
+        trim.nearest_code("many", 850, 64)
