@@ -25,13 +25,14 @@ detector gain is the slope of the sampled edge. A pulse-gated transconductor
 with a 4-bit trim turns the held sample into a charge packet for a passive
 RC filter (R 2 kΩ, C1 100 pF, C2 2 pF), which tunes a three-stage inverter
 ring with a 4-bit capacitor bank. The PHY's deskew assumes one loop
-bandwidth, so the helper logic holds the loop gain still over PVT. It
+bandwidth, so the helper logic sets the loop gain at every START. It
 counts the ring through a divide-by-8 prescaler over 32 reference cycles,
 selects the band, trims the pump so that detector gain times oscillator gain
-stays constant, and steers the ring into the detector's capture range before
-it hands over. A slow duty loop at the end of the output's spine stub trims
-the output buffer's first stage, so that the duty holds near 50% over
-corners, wire load and mismatch.
+is the same over PVT, and steers the ring into the detector's capture range
+before it hands over. LOCKED holds band and TRIM, so the bandwidth moves
+with the die's temperature after that (section 6.3). A slow duty loop at
+the end of the output's spine stub trims the output buffer's first stage,
+so that the duty holds near 50% over corners, wire load and mismatch.
 
 1.1 Block diagram
 -----------------

@@ -3666,6 +3666,13 @@ GOhm still stopped on VBN), so that is now the DC deck's third start
 (detector.run_seeded), 0.3 nA over the control range against the pump's
 microamperes.
 
+After these rows went into signoff/pending, the datasheet's description
+(section 1) and the README's opening paragraph still said that the helper
+holds the loop gain still over PVT, which the held codes do not do once the
+temperature moves. Both now say that the gain is set at every START and
+that LOCKED holds band and TRIM, so the bandwidth moves with temperature,
+and point to the datasheet's section 6.3 for the figures.
+
 6. Sign-off runs
 ================
 

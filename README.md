@@ -8,11 +8,13 @@ the ring oscillator's own waveform, so there is no divider in the loop and the
 detector gain is the edge slope of the sampled waveform. A pulse-gated
 transconductor with a 4-bit trim turns the held sample into charge for a
 passive RC filter that tunes a three-stage banded ring. A counter-based
-frequency-locked helper selects the band, trims the pump so that detector gain
-times oscillator gain holds still over PVT, and steers the ring into the
-detector's capture range before it hands over. A slow duty loop at the end of
-the output's spine stub trims the output buffer's first stage, so that the
-duty holds near 50% over corners, wire load and mismatch.
+frequency-locked helper selects the band, trims the pump at every start so that
+detector gain times oscillator gain is the same over PVT, and steers the ring
+into the detector's capture range before it hands over. In lock it holds both
+codes, so the bandwidth moves with the die's temperature (datasheet, section
+6.3). A slow duty loop at the end of the output's spine stub trims the output
+buffer's first stage, so that the duty holds near 50% over corners, wire load
+and mismatch.
 
 The IP's datasheet, doc/datasheet.rst, gives its pins, registers, operating
 conditions, performance at each corner, calibration and bring-up code.
